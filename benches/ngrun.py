@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Run one plain ngspice deck of benches/ at one corner of the locked limits file, for design work.
+
+    python3 benches/ngrun.py benches/seg_tune.sp --corner tt [--param NAME=VALUE ...]
+
+The corner (process, supply, temperature, rmul, cmul, cwire, sigvt) is read from
+signoff/lerka_quad.limits.toml, the kit's models and OSDI file from $PDK_ROOT, and the deck
+runs in its own folder build/bench/<deck>-<corner>/ with every cell of cells/ included. The
+script prints the lines the deck prints as "name = value" and exits non-zero when ngspice
+reports an error, aborts (ASAP7 aborts with exit code 0) or a measure fails.
+This is the designer's runner; signoff runs the same decks through its own header.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lerka_quad.limits.toml"
+CELLS = ["lq_inbuf", "lq_seg", "lq_tdc", "lq_bbpd", "lq_div8", "lq_obuf", "lq_refdet"]
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                   r"no such command|unable to open|undefined parameter|too (few|many) parameters",
+                   re.I | re.M)
+FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed", re.I | re.M)
+
+
+def corner(name):
+    table = tomllib.loads(LIMITS.read_text())
+    for entry in table["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SystemExit(f"ngrun: no corner {name} in {LIMITS}")
+
+
+def header(c, seed=1):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f".include {pdk}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm",
+             f".option seed={seed}", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in c["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return folder
+
+
+def cells_text(core=True):
+    """Every leaf cell of cells/, and (for designers' decks) cells/lq_core.sp, which wires them."""
+    names = CELLS + (["lq_core"] if core else [])
+    return "".join((ROOT / "cells" / f"{name}.sp").read_text() + "\n"
+                   for name in names if (ROOT / "cells" / f"{name}.sp").exists())
+
+
+def check_log(text):
+    """Raise SystemExit on any line that voids a run."""
+    bad = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if bad:
+        raise SystemExit("ngspice failed: " + " | ".join(bad[:3]))
+    failed = FAILED.findall(text)
+    if failed:
+        raise SystemExit("measure failed: " + ", ".join(failed[:5]))
+    if "Doing analysis at TEMP" not in text and "Initial Transient Solution" not in text:
+        raise SystemExit("ngspice ran no analysis")
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("deck")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--param", action="append", default=[])
+    ap.add_argument("--tag", default="")
+    a = ap.parse_args()
+    deck = Path(a.deck).resolve()
+    c = corner(a.corner)
+    run = ROOT / "build" / "bench" / f"{deck.stem}{a.tag}-{a.corner}"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "header.spice").write_text(header(c))
+    (run / "cells.spice").write_text(cells_text())
+    extra = "".join(f".param {p}\n" for p in a.param)
+    text = deck.read_text()
+    title, body = text.split("\n", 1)
+    (run / "deck.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}\n{extra}")
+    # the deck's own .param defaults come first; corner and command-line values are appended last
+    body_lines = body.splitlines()
+    end = [i for i, line in enumerate(body_lines) if line.strip().lower() == ".end"]
+    if end:
+        body_lines.insert(end[-1], extra.rstrip("\n"))
+        (run / "deck.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n" + "\n".join(body_lines) + "\n")
+    env = os.environ | {"SPICE_USERINIT_DIR": str(spiceinit(ROOT / "build" / "spiceinit")), "ROOT": str(ROOT)}
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, env=env, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (run / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise SystemExit(f"ngspice exit code {done.returncode}; see {run}/run.log")
+    check_log(log)
+    for line in log.splitlines():
+        m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            print(f"{m[1]} = {m[2]}")
+    print(f"# run folder: {run}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""lq_seg started from random latch words passes edges within two input periods (R3).
+
+    python3 benches/seg_random.py --corner tt|ss|ff [--jobs N]
+
+For each fixed seed 1..8 a random.Random(seed) draws the fourteen stored bits (c0..c7, f0..f5);
+benches/seg_random.sp runs with `.ic` on every latch storage node (xdut.cq*, xdut.fq* at the bit,
+xdut.cqb*, xdut.fqb* at its complement, the window shut), `uic`, rst_n high and ld low, at
+4.4 GHz, each seed in build/bench/seg_random-<corner>/seed<k>/ (at most 4 ngspice at once).
+From the run's wrdata the script counts the output's rising edges (v(out) crossing vdd/2) in
+input periods 1, 2, 3, period k being [0.25 T + (k-1) T, 0.25 T + k T) (the source's rises):
+
+    pass(seed)     = rises in period 3 >= 1       (edges within two periods)
+    held(seed)     = every storage node at the end of the run on the side of vdd/2 it started on
+    random_starts  = number of seeds run,  random_stuck = seeds that did not pass,
+    random_held    = seeds whose word held (fewer than random_starts means ld low did not hold
+                     the word, so the start was not the random one: the script then fails)
+
+A run that fails (or runs other than once), a missing or short wrdata file, a level between
+0.3 and 0.7 vdd on a storage node at the end, or a supply that does not match the corner fails
+the script. The counting functions are tested in tests/test_seg_sweep.py.
+"""
+import argparse
+import os
+import random
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import ngrun  # noqa: E402
+import measure  # noqa: E402
+
+ROOT = ngrun.ROOT
+DECK = ROOT / "benches" / "seg_random.sp"
+SEEDS = range(1, 9)
+MAX_JOBS = 4
+FIN = 4.4e9
+COARSE = [f"cq{k}" for k in range(8)]
+FINE = [f"fq{k}" for k in range(6)]
+STORE = COARSE + FINE
+PERIODS = 3
+
+
+class RandomError(Exception):
+    """A run that can't say whether the segment passes edges."""
+
+
+def word(seed):
+    """{storage node: 0 or 1} for one seed."""
+    rng = random.Random(seed)
+    return {node: rng.randint(0, 1) for node in STORE}
+
+
+def ic_lines(bits, vdd):
+    """.ic lines: each storage node at its bit, its complement opposite, the window shut."""
+    out = []
+    for node, b in bits.items():
+        comp = node[:2] + "b" + node[2:]
+        out.append(f".ic v(xdut.{node})={vdd * b:g} v(xdut.{comp})={vdd * (1 - b):g}")
+    out.append(f".ic v(xdut.en)=0 v(xdut.enb)={vdd:g}")
+    return out
+
+
+def compose(deck_text, extra):
+    title, body = deck_text.split("\n", 1)
+    lines = body.splitlines()
+    end = [i for i, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not end:
+        raise RandomError("deck has no .end line")
+    lines[end[-1]:end[-1]] = extra
+    return f"{title}\n.include header.spice\n.include cells.spice\n" + "\n".join(lines) + "\n"
+
+
+def rises_per_period(t, v, vdd, period, periods=PERIODS):
+    """Output rises in input periods 1..periods, period k = [0.25 T + (k-1) T, 0.25 T + k T)."""
+    if len(t) < 2 or t[-1] < 0.25 * period + periods * period:
+        raise RandomError(f"run ends at {t[-1]:.4g} s, before period {periods} ends")
+    try:
+        rises = measure.crossings(t, v, vdd / 2, "rise")
+    except measure.MeasureError as e:
+        raise RandomError(f"output wave: {e}") from None
+    edges = [0.25 * period + k * period for k in range(periods + 1)]
+    return [int(((rises >= a) & (rises < b)).sum()) for a, b in zip(edges, edges[1:])]
+
+
+def passes(counts):
+    """Edges within two periods: at least one output rise in each period after the first two."""
+    if len(counts) < 3:
+        raise RandomError(f"need counts of 3 periods, got {len(counts)}")
+    return all(n >= 1 for n in counts[2:])
+
+
+def held(data, bits, vdd):
+    """True when every storage node ends on the side of vdd/2 that its bit set."""
+    try:
+        end = [data[f"v(xdut.{node})"][-1] for node in bits]
+        got = measure.levels_to_bits(end, vdd)
+    except (KeyError, IndexError, measure.MeasureError) as e:
+        raise RandomError(f"storage levels at the end of the run: {e}") from None
+    return all(int(g) == b for g, b in zip(got, bits.values()))
+
+
+def run_seed(corner_name, seed, base):
+    entry = ngrun.corner(corner_name)
+    vdd = float(entry["vdd"])
+    bits = word(seed)
+    folder = base / f"seed{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(ngrun.header(entry))
+    (folder / "cells.spice").write_text(ngrun.cells_text())
+    (folder / "deck.sp").write_text(compose(DECK.read_text(),
+                                            [f".param fin={FIN:g}"] + ic_lines(bits, vdd)))
+    dat = folder / "seg_random.dat"
+    dat.unlink(missing_ok=True)
+    env = os.environ | {"SPICE_USERINIT_DIR": str(ngrun.spiceinit(ROOT / "build" / "spiceinit"))}
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise RandomError(f"seed {seed}: ngspice exit code {done.returncode}; see {folder}/run.log")
+    try:
+        ngrun.check_log(log)
+        rows = [int(n) for n in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log)]
+        if len(rows) != 1 or rows[0] < 2:
+            raise RandomError(f"seed {seed}: transient data rows {rows}, want one run")
+        names = ["v(in)", "v(out)"] + [f"v(xdut.{n})" for n in STORE]
+        data = measure.load_wrdata(dat, names)
+        supply = [float(line.split("=")[1]) for line in log.splitlines()
+                  if line.strip().lower().startswith("vdd_end")]
+        if len(supply) != 1 or abs(supply[0] - vdd) > 1e-6:
+            raise RandomError(f"supply read {supply}, corner {vdd} V")
+        counts = rises_per_period(data["time"], data["v(out)"], vdd, 1 / FIN)
+        ok_held = held(data, bits, vdd)
+    except SystemExit as e:
+        raise RandomError(f"seed {seed}: {e}; see {folder}/run.log") from None
+    except measure.MeasureError as e:
+        raise RandomError(f"seed {seed}: {e}; see {folder}") from None
+    return seed, bits, counts, passes(counts), ok_held
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", required=True, choices=("tt", "ss", "ff"))
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (1 to 4)")
+    a = ap.parse_args()
+    if not 1 <= a.jobs <= MAX_JOBS:
+        raise SystemExit(f"seg_random: --jobs must be 1 to {MAX_JOBS}")
+    base = ROOT / "build" / "bench" / f"seg_random-{a.corner}"
+    with ThreadPoolExecutor(max_workers=a.jobs) as pool:
+        futures = [pool.submit(run_seed, a.corner, seed, base) for seed in SEEDS]
+        results, errors = [], []
+        for fut in futures:
+            try:
+                results.append(fut.result())
+            except RandomError as e:
+                errors.append(str(e))
+    if errors:
+        raise SystemExit("seg_random failed:\n  " + "\n  ".join(errors))
+    for seed, bits, counts, ok, ok_held in results:
+        c = "".join(str(bits[n]) for n in reversed(COARSE))
+        f = "".join(str(bits[n]) for n in reversed(FINE))
+        print(f"# seed {seed}: c7..c0 {c} f5..f0 {f}  rises in periods 1-3 {counts}  "
+              f"{'pass' if ok else 'STUCK'}  {'held' if ok_held else 'NOT HELD'}")
+    print(f"random_starts = {len(results)}")
+    print(f"random_stuck = {sum(not r[3] for r in results)}")
+    print(f"random_held = {sum(r[4] for r in results)}")
+    if sum(r[4] for r in results) != len(results):
+        raise SystemExit("seg_random: a random word did not hold with ld low; the start was not"
+                         " the drawn one")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,51 @@
+* lq_core: Lerka-Quad's analog core, every block as transistors (cells/*.sp), wired.
+* ck_pad -> lq_inbuf -> ck_m -> four master segments -> lq_bbpd d; ck_pd -> lq_bbpd ck;
+* ck_s -> slave segment -> lq_obuf -> out90; ck_o -> lq_obuf -> out0; ck_x -> lq_div8,
+* lq_refdet and the TDC clock. The code bus (c, f), tdc_en and oe come from the logic; ck_div,
+* bb_q, ref_lost and the TDC word q1..q32 go to it.
+* Equal loads (review R1): every segment output drives one segment input (the next segment, or
+* lq_segin) and one standard input (lq_bbpd's d, lq_obuf's in, or lq_stdin); ck_m, ck_pd, ck_s
+* and ck_o each drive the same: one segment input's worth plus lq_segin. The slave's taps carry the TDC's off-state samplers' copies.
+* This file holds no devices of its own beyond the dummies' instances.
+.subckt lq_core ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 vdd vss
+XIN ck_pad ck_m ck_pd ck_s ck_o ck_x vdd vss lq_inbuf
+XDIV ck_x rst_n ck_div ld strobe vdd vss lq_div8
+XRD ck_x rst_n ref_lost vdd vss lq_refdet
+XM1 ck_m m1 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss lq_seg
+XM2 m1 m2 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss lq_seg
+XM3 m2 m3 tp17 tp18 tp19 tp20 tp21 tp22 tp23 tp24 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss lq_seg
+XM4 m3 m4 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss lq_seg
+XS1 ck_s s1 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss lq_seg
+XTDC tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tp32 ck_x strobe tdc_en q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 vdd vss lq_tdc
+XTDS ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 vdd vss lq_tdcdummy
+XPD m4 ck_pd ck_div bb_q vdd vss lq_bbpd
+XO0 ck_o oe out0 vdd vss lq_obuf
+XO90 s1 oe out90 vdd vss lq_obuf
+* replica loads
+XL1 m1 vdd vss lq_stdin
+XL2 m2 vdd vss lq_stdin
+XL3 m3 vdd vss lq_stdin
+XL4 m4 vdd vss lq_segin
+XL5 s1 vdd vss lq_segin
+XL6 ck_pd vdd vss lq_stdin
+XL7 ck_o vdd vss lq_stdin
+* the four timed replica clocks carry a segment output's whole load (one segment input, one
+* window input, one standard input): with only one segment input's worth, ck_m and ck_s rose in
+* 3.7 ps against a segment output's 12 ps and the first master segment and the slave ran 3.5 ps
+* faster than segments 2 to 4 (review R1)
+XL8 ck_m vdd vss lq_segin
+XL9 ck_s vdd vss lq_segin
+XL10 ck_pd vdd vss lq_segin
+XL11 ck_o vdd vss lq_segin
+Cm1 m1 0 {cwire}
+Cm2 m2 0 {cwire}
+Cm3 m3 0 {cwire}
+Cm4 m4 0 {cwire}
+Cs1 s1 0 {cwire}
+Cckm ck_m 0 {cwire}
+Cckpd ck_pd 0 {cwire}
+Ccks ck_s 0 {cwire}
+Ccko ck_o 0 {cwire}
+Cckx ck_x 0 {cwire}
+Cstr strobe 0 {cwire}
+.ends lq_core

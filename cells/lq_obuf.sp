@@ -1,0 +1,82 @@
+* lq_obuf: output buffer with a glitch-free enable, retimed on its own clock (ASAP7, hand-written).
+* out = in AND en into 10 fF. en is oe passed by two static latches clocked by in itself:
+*   L1 transparent while in is high (it closes two to three gate delays after an in fall),
+*   L2 transparent while in is low, fed from L1 through a buffer: en changes only while in is
+*   low (the latch that a clock gate needs).
+* The gate is a NAND of b (in after two inversions) and en, then the output inverter: both out
+* edges come from the same tap b, so the enable sets no edge and the in-to-out delay does not
+* depend on oe timing.
+* Why glitch-free: after an in fall, L2 opens when a rises, and en moves only after L2's gate and
+* the slow en inverter, later than b's fall blocks the NAND. Around an in rise en cannot move:
+* L2 closes as b rises, and L1, whose output L2 reads, opens only then (n side on b). A sample
+* of oe taken as L1 closes has the low half period to resolve in L1's own loop (L2 reads a
+* buffer, not L1's nodes) before b opens the NAND.
+* Two identical instances give out0 and out90.
+* Measured (bench_obuf, 4 GHz, 10 fF): 10-90 % rise/fall 11.8/10.9 ps at tt, 17.8/15.9 at ss,
+* 8.1/7.8 at ff; in to out 31.4/31.1 ps (rise/fall) at tt, 41.1/41.6 ss, 24.7/24.1 ff; duty
+* error -0.12 % (tt), +0.19 (ss), -0.24 (ff); with oe toggling at 32 phases, at 32 phases 1.25 ps
+* apart across the capture instant and at 0.01 ps from it, every out pulse was full (least high
+* time 124.2 ps) and none was a runt.
+* Devices: 30 (6 of them slvt, the rest rvt).
+.subckt lq_obuf in oe out vdd vss
+* standard input: one nfin=2 inverter (the load every replica output and segment sees)
+Nna a in vss vss nmos_rvt l=20n nfin=2
+Npa a in vdd vdd pmos_rvt l=20n nfin=2
+* b: drives the NAND's b side (19 fins), c and four latch gates: 6 fins, effort about 4
+Nnb b a vss vss nmos_rvt l=20n nfin=6
+Npb b a vdd vdd pmos_rvt l=20n nfin=6
+* c: only two latch gates; 1 fin
+Nnc c b vss vss nmos_rvt l=20n nfin=1
+Npc c b vdd vdd pmos_rvt l=20n nfin=1
+* L1: transparent while in is high (n side b, p side c); 1-fin static latch, oe is a slow level.
+* Its loop (two inverters and the feedback gate) is slvt: at ss its metastable point (vdd/2,
+* 0.33 V) sits near the rvt threshold: with rvt (and L2 on L1's node) a sample 0.01 ps from the
+* capture boundary was still unresolved at the next in rise (loop time constant about 20 ps,
+* read off the waveform). With slvt, samples 0.16 and 0.01 ps from the boundary settled 57 and
+* 70 ps after the in fall (about 5 ps a factor e), against about 100 ps before en must be still.
+Nt1n n1 b oe vss nmos_rvt l=20n nfin=1
+Nt1p n1 c oe vdd pmos_rvt l=20n nfin=1
+Ni1n n1b n1 vss vss nmos_slvt l=20n nfin=1
+Ni1p n1b n1 vdd vdd pmos_slvt l=20n nfin=1
+Nf1n n1f n1b vss vss nmos_slvt l=20n nfin=1
+Nf1p n1f n1b vdd vdd pmos_slvt l=20n nfin=1
+Ng1n n1 c n1f vss nmos_slvt l=20n nfin=1
+Ng1p n1 b n1f vdd pmos_slvt l=20n nfin=1
+* buffer n1x = NOT n1 for L2, so L1's loop carries only this gate, not L2's gate and node
+Nbxn n1x n1 vss vss nmos_rvt l=20n nfin=1
+Nbxp n1x n1 vdd vdd pmos_rvt l=20n nfin=1
+* L2: transparent while in is low (n side a, p side b), reads n1x; n2 = NOT oe
+Nt2n n2 a n1x vss nmos_rvt l=20n nfin=1
+Nt2p n2 b n1x vdd pmos_rvt l=20n nfin=1
+Nf2n n2f en vss vss nmos_rvt l=20n nfin=1
+Nf2p n2f en vdd vdd pmos_rvt l=20n nfin=1
+Ng2n n2 b n2f vss nmos_rvt l=20n nfin=1
+Ng2p n2 a n2f vdd pmos_rvt l=20n nfin=1
+* en = NOT n2; 1 fin into the NAND's 11 fins of en gate: slow on purpose, en must come after b
+Nien en n2 vss vss nmos_rvt l=20n nfin=1
+Niep en n2 vdd vdd pmos_rvt l=20n nfin=1
+* gate: g = NAND(b, en); b's nmos next to g; en's pmos is 1 fin (en moves only while b is low).
+* 10+10 nmos (stacked) and 9 pmos drive the 56 fins of the output inverter (effort about 3);
+* the p/n split sets the duty error: 8 pmos gave +0.51 % at ss (+0.11 tt, -0.05 ff)
+Nngb g b ge vss nmos_rvt l=20n nfin=10
+Nnge ge en vss vss nmos_rvt l=20n nfin=10
+Npgb g b vdd vdd pmos_rvt l=20n nfin=9
+Npge g en vdd vdd pmos_rvt l=20n nfin=1
+* output inverter into 10 fF: 32p/24n fins give a 10-90 % rise of 17.8 ps at ss (30p/24n
+* behind a 6-pmos NAND gave 19.5 ps); 23 or 25 nmos fins moved the duty error by -+0.15 %
+Nno out g vss vss nmos_rvt l=20n nfin=24
+Npo out g vdd vdd pmos_rvt l=20n nfin=32
+* wire load of every internal net
+Ca a 0 {cwire}
+Cb b 0 {cwire}
+Cc c 0 {cwire}
+Cn1 n1 0 {cwire}
+Cn1b n1b 0 {cwire}
+Cn1f n1f 0 {cwire}
+Cn1x n1x 0 {cwire}
+Cn2 n2 0 {cwire}
+Cn2f n2f 0 {cwire}
+Cen en 0 {cwire}
+Cg g 0 {cwire}
+Cge ge 0 {cwire}
+.ends lq_obuf

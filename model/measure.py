@@ -1,0 +1,266 @@
+"""Measurements on the closed-loop transistor run of the DLL.
+
+The loop bench writes its run with ngspice's `wrdata` (`set wr_singlescale`, `set wr_vecnames`)
+and reads it back here: output edges give the quarter-cycle error, the logic's outputs read at the
+ck_div rises give the lock flag and the code position. Every function raises MeasureError on an
+input it can't measure; none returns 0 or a pass in its place.
+
+    t_k(rise)  = t_i + (level - v_i) (t_{i+1} - t_i) / (v_{i+1} - v_i),  v_i < level <= v_{i+1}
+    e_k        = (t90_k - t0_k) - T/4,   t90_k the first out90 rise after out0 rise t0_k
+    bus        = sum_i b_i 2^i,          b_i = [v_i > vdd/2], no v_i in (0.3 vdd, 0.7 vdd)
+    locked     = lock rose at read r, stayed 1 to the last read N-1, N-1-r >= 2 need,
+                 |p_j - median(p_r..p_{N-1})| <= 1 for every read j >= r
+"""
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A run or an input that can't be measured."""
+
+
+def _name(raw):
+    """`V(Out0)`, `v(out0)` and `out0` all name the vector `out0`."""
+    name = raw.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1].strip()
+    return name
+
+
+def load_wrdata(path, names):
+    """Read a wrdata file: a header of vector names (the first is `time`), then rows of numbers.
+
+    Returns {name: array} for each requested name (keyed as the caller spelled it) plus 'time'.
+    A time point that ngspice repeats at a breakpoint is kept once (its first row).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    numbered = [(n, line) for n, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
+                if line.strip()]
+    if not numbered:
+        raise MeasureError(f"{path}: empty file")
+    header = [_name(field) for field in numbered[0][1].split()]
+    if header[0] != "time":
+        raise MeasureError(f"{path}: first column is '{header[0]}', not time "
+                           "(written without wr_vecnames?)")
+    if "time" in header[1:]:
+        raise MeasureError(f"{path}: more than one time column (written without wr_singlescale?)")
+    columns = {}
+    for raw in names:
+        want = _name(raw)
+        hits = [i for i, h in enumerate(header) if h == want]
+        if len(hits) != 1:
+            raise MeasureError(f"{path}: header has {len(hits)} columns named '{want}'")
+        columns[raw] = hits[0]
+    rows = []
+    for number, line in numbered[1:]:
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            row = [float(f) for f in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(np.isfinite(row)):
+            raise MeasureError(f"{path}:{number}: nan or inf in '{line.strip()}'")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, need at least 2")
+    data = np.array(rows)
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        number = numbered[1 + int(np.argmax(step < 0)) + 1][0]
+        raise MeasureError(f"{path}:{number}: time goes backwards")
+    keep = np.concatenate(([True], step > 0))
+    data = data[keep]
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than 2 distinct time points")
+    out = {"time": data[:, 0]}
+    for raw, i in columns.items():
+        out[raw] = data[:, i]
+    return out
+
+
+def _series(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise MeasureError(f"time and value need the same length >= 2, got {t.shape}, {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("nan or inf in a waveform")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return t, v
+
+
+def crossings(t, v, level, edge):
+    """Times where v crosses level going up (edge='rise') or down ('fall'), linearly interpolated.
+
+    A sample at or above the level counts as high: a touch that turns back is no crossing.
+    """
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t, v = _series(t, v)
+    high = v >= level
+    if edge == "rise":
+        i = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        i = np.flatnonzero(high[:-1] & ~high[1:])
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def sample(t, v, at_times):
+    """v interpolated at the instants at_times, all of which must lie within the run."""
+    t, v = _series(t, v)
+    at = np.asarray(at_times, dtype=float)
+    if at.ndim != 1 or len(at) == 0 or not np.all(np.isfinite(at)):
+        raise MeasureError("no sampling instants, or nan among them")
+    if at.min() < t[0] or at.max() > t[-1]:
+        raise MeasureError(f"sampling instant outside the run [{t[0]:.4g}, {t[-1]:.4g}] s")
+    return np.interp(at, t, v)
+
+
+def levels_to_bits(v, vdd):
+    """Logic levels read at sampling instants -> 0/1 at vdd/2; a level in (0.3, 0.7) vdd raises."""
+    v = np.asarray(v, dtype=float)
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"supply {vdd!r} is not a positive voltage")
+    if v.size == 0 or not np.all(np.isfinite(v)):
+        raise MeasureError("no levels, or nan among them")
+    middle = (v > 0.3 * vdd) & (v < 0.7 * vdd)
+    if np.any(middle):
+        k = int(np.argmax(middle))
+        raise MeasureError(f"level {v[k]:.3f} V at read {k} is in the forbidden band "
+                           f"{0.3 * vdd:.3f} to {0.7 * vdd:.3f} V")
+    return (v > vdd / 2).astype(np.int64)
+
+
+def bus_value(bit_arrays):
+    """Integer value of a bus from its bits' arrays, LSB first: sum_i b_i 2^i."""
+    if len(bit_arrays) == 0:
+        raise MeasureError("a bus needs at least one bit")
+    bits = [np.asarray(b) for b in bit_arrays]
+    if any(b.ndim != 1 or b.shape != bits[0].shape or b.size == 0 for b in bits):
+        raise MeasureError("bus bits need arrays of one equal, non-zero length")
+    if any(np.any((b != 0) & (b != 1)) for b in bits):
+        raise MeasureError("a bus bit is not 0 or 1")
+    value = np.zeros(bits[0].shape, dtype=np.int64)
+    for i, b in enumerate(bits):
+        value += b.astype(np.int64) << i
+    return value
+
+
+def _edges(times, what):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise MeasureError(f"{what}: edge times must be a 1-D array of numbers")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{what}: edge times are not strictly increasing")
+    return times
+
+
+def quarter_errors(t0_rises, t90_rises, period, t_from, t_end=None):
+    """Quarter-cycle error of each out0 rise at or after t_from: (t90 - t0) - period/4.
+
+    t90 is the first out90 rise after t0; none within one period raises. With t_end (the run's
+    end), out0 rises later than t_end - period are left out, as their out90 may lie past the end.
+    Fewer than 4 pairs raises.
+    """
+    t0 = _edges(t0_rises, "out0")
+    t90 = _edges(t90_rises, "out90")
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError(f"period {period!r} is not a positive time")
+    chosen = t0 >= t_from
+    if t_end is not None:
+        chosen &= t0 <= t_end - period
+    t0 = t0[chosen]
+    j = np.searchsorted(t90, t0, side="right")
+    if np.any(j >= len(t90)):
+        k = int(np.argmax(j >= len(t90)))
+        raise MeasureError(f"out0 rise at {t0[k]:.6g} s has no out90 rise after it")
+    gap = t90[j] - t0
+    if np.any(gap > period):
+        k = int(np.argmax(gap > period))
+        raise MeasureError(f"out0 rise at {t0[k]:.6g} s has no out90 rise within one period")
+    if len(t0) < 4:
+        raise MeasureError(f"{len(t0)} out0/out90 pairs after {t_from:.6g} s, need at least 4")
+    return gap - period / 4
+
+
+def worst_abs(values):
+    """Greatest magnitude among values, as a non-negative number."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to take the worst of")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("nan or inf among the values")
+    return float(np.max(np.abs(values)))
+
+
+def locked(dec_times, lock_bits, positions, need=4):
+    """(1, r) if the loop locked at read r and held, else (0, None).
+
+    Reads are taken at the ck_div rises dec_times. Lock holds when the lock flag went from 0 to 1
+    at read r and stayed 1 through the last read, at least 2*need reads follow read r (one settled
+    decision takes two ck_div cycles), and every position from read r on lies within +-1 of the
+    median position over reads r to the last. A flag already 1 at the first read shows no rise.
+    """
+    times = _edges(dec_times, "decision reads")
+    lock = np.asarray(lock_bits)
+    pos = np.asarray(positions)
+    if int(need) != need or need < 1:
+        raise MeasureError(f"need={need!r} is not a positive whole number")
+    if len(times) == 0 or lock.shape != times.shape or pos.shape != times.shape:
+        raise MeasureError("read times, lock flags and positions need one equal, non-zero length")
+    if np.any((lock != 0) & (lock != 1)):
+        raise MeasureError("a lock flag is not 0 or 1")
+    if not np.all(np.isfinite(pos.astype(float))) or np.any(pos != np.round(pos)):
+        raise MeasureError("a code position is not a whole number")
+    zeros = np.flatnonzero(lock == 0)
+    if len(zeros) == 0 or zeros[-1] == len(lock) - 1:
+        return 0, None
+    r = int(zeros[-1]) + 1
+    if len(lock) - 1 - r < 2 * need:
+        return 0, None
+    stretch = pos[r:].astype(float)
+    if np.any(np.abs(stretch - np.median(stretch)) > 1):
+        return 0, None
+    return 1, r
+
+
+_LOG_BAD = re.compile(
+    r"^\s*(error|fatal)\b"
+    r"|simulation\(s\)\s+aborted"
+    r"|timestep too small"
+    r"|^\s*doAnalyses:"
+    r"|no simulations run"
+    r"|instance line, ignored",
+    re.I | re.M)
+_LOG_ROWS = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\d+)", re.M)
+_LOG_TRAN = re.compile(r"^\s*(Initial Transient Solution|Measurements for Transient Analysis"
+                       r"|now using transient initial conditions)", re.M)
+
+
+def check_ngspice_log(text):
+    """Raise MeasureError unless an ngspice log shows a transient run that finished.
+
+    ASAP7 runs abort with exit code 0, so the log decides. A log fails on an error or fatal line,
+    an aborted run, a time step too small, a doAnalyses message, "no simulations run", a netlist
+    line dropped as invalid; and it fails unless it shows a transient analysis ("Initial Transient
+    Solution", a transient .meas block when the deck sets `.options noinit`, or the start from
+    initial conditions that `uic` prints), some
+    "No. of Data Rows" of at least 2 (an .op prints 1) and none of 0.
+    """
+    if not isinstance(text, str) or not text.strip():
+        raise MeasureError("empty ngspice log")
+    bad = [line.strip() for line in text.splitlines() if _LOG_BAD.search(line)]
+    if bad:
+        raise MeasureError("ngspice failed: " + " | ".join(bad[:3]))
+    if not _LOG_TRAN.search(text):
+        raise MeasureError("ngspice log shows no transient analysis")
+    rows = [int(n) for n in _LOG_ROWS.findall(text)]
+    if not rows or max(rows) < 2 or 0 in rows:
+        raise MeasureError(f"ngspice transient did not finish (data rows {rows})")

@@ -1,0 +1,188 @@
+// Unit bench of lq_tdc_decode: known answers, bubbles, no low run, a run to the end, duty
+// 40/50/60 %, first-run selection in both orders, range limits, rounding and clamping, tap
+// polarity. Self-checking; closing line "N passed, M failed"; exits non-zero on a failure.
+`timescale 1ps/1ps
+module tb_decode;
+    logic        clk = 1'b0, rst_n = 1'b0, cap = 1'b0;
+    logic [31:0] q;
+    logic [11:0] k0   = 12'd64;
+    logic [7:0]  gain = 8'd16;
+    logic [6:0]  k    = 7'd40;
+    logic [5:0]  fmid = 6'd32, nmin = 6'd4, nmax = 6'd31;
+    logic [5:0]  n, n2;
+    logic        found, valid, found2, valid2;
+    logic [2:0]  c_dec, c_dec2;
+    logic [5:0]  f_dec, f_dec2;
+    int          passed = 0, failed = 0;
+
+    localparam logic [31:0] ALT = 32'hAAAA_AAAA;  // every second tap inverted
+
+    lq_tdc_decode u0 (
+        .clk(clk), .rst_n(rst_n), .cap(cap), .tdc_q(q), .k0(k0), .gain(gain), .k(k),
+        .fmid(fmid), .nmin(nmin), .nmax(nmax), .n(n), .found(found), .valid(valid),
+        .c_dec(c_dec), .f_dec(f_dec)
+    );
+    lq_tdc_decode #(.TAP_INV(ALT)) u1 (
+        .clk(clk), .rst_n(rst_n), .cap(cap), .tdc_q(q ^ ALT), .k0(k0), .gain(gain), .k(k),
+        .fmid(fmid), .nmin(nmin), .nmax(nmax), .n(n2), .found(found2), .valid(valid2),
+        .c_dec(c_dec2), .f_dec(f_dec2)
+    );
+
+    always #1000 clk = ~clk;
+
+    // taps a..b-1 low, c..d-1 low (second low run), all others high (1-based taps)
+    function automatic logic [31:0] word(input int a, input int b, input int c2 = 99,
+                                         input int d2 = 99);
+        logic [31:0] w;
+        for (int t = 1; t <= 32; t++)
+            w[t-1] = !((t >= a && t < b) || (t >= c2 && t < d2));
+        return w;
+    endfunction
+
+    // taps sampled at a reference fall: tap t at t*tap ps reads high when (delay mod T) < duty*T
+    function automatic logic [31:0] sampled(input real t_ps, input real duty, input real tap);
+        logic [31:0] w;
+        real         tau, ph;
+        for (int t = 1; t <= 32; t++) begin
+            tau = t * tap;
+            ph  = tau - t_ps * $floor(tau / t_ps);
+            w[t-1] = (ph < duty * t_ps);
+        end
+        return w;
+    endfunction
+
+    task automatic check(input bit ok, input string what);
+        if (ok) passed++;
+        else begin
+            failed++;
+            $display("FAIL: %s", what);
+        end
+    endtask
+
+    // capture a word and wait until the result is ready (third rise after the capture)
+    task automatic decode(input logic [31:0] w);
+        @(negedge clk) begin q = w; cap = 1'b1; end
+        @(negedge clk) begin cap = 1'b0; q = ~w; end   // the word may change after the capture
+        @(posedge clk);
+        @(posedge clk);
+        #1;
+    endtask
+
+    task automatic expect_ok(input logic [31:0] w, input int en, input int ec, input int ef,
+                             input string name);
+        decode(w);
+        check(found && valid && n == en && c_dec == ec && f_dec == ef,
+              $sformatf("%s: got found %0d valid %0d n %0d C %0d f %0d, want n %0d C %0d f %0d",
+                        name, found, valid, n, c_dec, f_dec, en, ec, ef));
+        check(n2 == n && valid2 == valid && c_dec2 == c_dec && f_dec2 == f_dec,
+              $sformatf("%s: alternate tap polarity gave n %0d valid %0d C %0d f %0d",
+                        name, n2, valid2, c_dec2, f_dec2));
+    endtask
+
+    task automatic expect_bad(input logic [31:0] w, input bit efound, input int en,
+                              input string name);
+        decode(w);
+        check(!valid && found == efound && (!efound || n == en),
+              $sformatf("%s: got found %0d valid %0d n %0d, want invalid, found %0d n %0d",
+                        name, found, valid, n, efound, en));
+        check(!valid2 && found2 == found && n2 == n,
+              $sformatf("%s: alternate tap polarity gave found %0d valid %0d n %0d",
+                        name, found2, valid2, n2));
+    endtask
+
+    initial begin
+        q = 32'h0;
+        repeat (2) @(posedge clk);
+        #300 rst_n = 1'b1;
+        repeat (2) @(posedge clk);
+
+        // ---- known answers, default fit (GAIN 1/4, K0 1, K 40, FMID 32) ----
+        // n = 16: x = 16/4 - 1 = 3.0   -> C 3, f = 32 + round(40*(0 - 1/2))    = 12
+        expect_ok(word(8, 16), 16, 3, 12, "n16");
+        // n = 17: x = 3.25             -> C 3, f = 32 + round(40*(1/4 - 1/2))  = 22
+        expect_ok(word(8, 17), 17, 3, 22, "n17");
+        // n = 18: x = 3.5              -> C 3, f = 32
+        expect_ok(word(9, 18), 18, 3, 32, "n18");
+        // n = 19: x = 3.75             -> C 3, f = 42
+        expect_ok(word(9, 19), 19, 3, 42, "n19");
+        // n = 20: x = 4.0              -> C 4, f = 12 (a factor 2 in GAIN would give C 9)
+        expect_ok(word(10, 20), 20, 4, 12, "n20");
+        // n = 4 (NMIN): x = 0          -> C 0, f = 12
+        expect_ok(word(2, 4), 4, 0, 12, "n4 at NMIN");
+        // n = 31 (NMAX): x = 6.75      -> C 6, f = 42
+        expect_ok(word(16, 31), 31, 6, 42, "n31 at NMAX");
+
+        // ---- sampled reference, 4 GHz (T = 250 ps), taps 16 ps apart, duty 40/50/60 % ----
+        expect_ok(sampled(250.0, 0.5, 16.0), 16, 3, 12, "4 GHz duty 50");
+        expect_ok(sampled(250.0, 0.4, 16.0), 16, 3, 12, "4 GHz duty 40");
+        expect_ok(sampled(250.0, 0.6, 16.0), 16, 3, 12, "4 GHz duty 60");
+        // 3.6 GHz (277.8 ps): n = 18; 4.4 GHz (227.3 ps): n = 15 -> x 2.75 -> C 2, f 42
+        expect_ok(sampled(277.8, 0.5, 16.0), 18, 3, 32, "3.6 GHz duty 50");
+        expect_ok(sampled(277.8, 0.4, 16.0), 18, 3, 32, "3.6 GHz duty 40");
+        expect_ok(sampled(227.3, 0.6, 16.0), 15, 2, 42, "4.4 GHz duty 60");
+
+        // ---- one-bit bubbles ----
+        expect_ok(word(8, 16) ^ (32'h1 << 3), 16, 3, 12, "bubble in the first high run");
+        expect_ok(word(8, 16) ^ (32'h1 << 10), 16, 3, 12, "bubble in the low run");
+        expect_ok(word(8, 16) ^ (32'h1 << 22), 16, 3, 12, "bubble after the low run");
+        expect_ok(word(8, 16, 24, 28) ^ (32'h1 << 25), 16, 3, 12,
+                  "bubble in a second low run");
+        // documented limits: the end taps are not filtered, two-bit bubbles are not filtered
+        expect_bad(word(8, 16) ^ 32'h1, 1'b1, 2, "low tap 1 (end tap, unfiltered): n 2");
+        expect_ok(word(8, 16) ^ (32'h3 << 10), 11, 1, 42, "two-bit bubble (unfiltered): n 11");
+
+        // ---- first low run, whatever the lengths, in both orders ----
+        expect_ok(word(3, 5, 7, 21), 5, 0, 22, "short run then long run: first ends at 5");
+        expect_ok(word(3, 17, 19, 21), 17, 3, 22, "long run then short run: first ends at 17");
+
+        // ---- no low run, run to the end, ends at the last tap ----
+        expect_bad(32'hFFFF_FFFF, 1'b0, 0, "no low run");
+        expect_bad(32'h0000_0000, 1'b0, 0, "all low: run to the end");
+        expect_bad(word(8, 33), 1'b0, 0, "low run reaches tap 32");
+        expect_bad(word(8, 32), 1'b1, 32, "run ends at tap 32: n 32 > NMAX");
+        expect_bad(word(1, 3), 1'b1, 3, "n 3 < NMIN");
+
+        // ---- range limits from the registers ----
+        nmax = 6'd32;
+        expect_ok(word(8, 32), 32, 7, 12, "n 32 with NMAX 32");
+        nmax = 6'd31;
+        nmin = 6'd17;
+        expect_bad(word(8, 16), 1'b1, 16, "n 16 below NMIN 17");
+        expect_ok(word(8, 17), 17, 3, 22, "n 17 at NMIN 17");
+        nmin = 6'd4;
+        k0 = 12'd300;   // x = 16/4 - 4.69 < 0
+        expect_bad(word(8, 16), 1'b1, 16, "x negative");
+        k0 = 12'd64;
+        gain = 8'd64;   // one coarse step a tap
+        expect_ok(word(5, 8), 8, 7, 12, "GAIN 1: n 8 -> C 7");
+        expect_bad(word(5, 9), 1'b1, 9, "GAIN 1: n 9 -> C 8 is out of range");
+        gain = 8'd32;
+        expect_ok(word(8, 16), 16, 7, 12, "GAIN 1/2: n 16 -> C 7");
+        gain = 8'd16;
+
+        // ---- rounding half up, both signs; clamping at both ends ----
+        k = 7'd42;
+        expect_ok(word(8, 17), 17, 3, 22, "K 42: 32 + round(-10.5) = 22");
+        expect_ok(word(9, 19), 19, 3, 43, "K 42: 32 + round(+10.5) = 43");
+        k = 7'd41;
+        expect_ok(word(8, 17), 17, 3, 22, "K 41: 32 + round(-10.25) = 22");
+        expect_ok(word(9, 19), 19, 3, 42, "K 41: 32 + round(+10.25) = 42");
+        k = 7'd127;
+        expect_ok(word(8, 16), 16, 3, 0, "K 127: 32 - 63.5 clamps to 0");
+        fmid = 6'd60;
+        expect_ok(word(9, 19), 19, 3, 63, "K 127, FMID 60: 60 + 32 clamps to 63");
+        k = 7'd40;
+        fmid = 6'd32;
+
+        // ---- reset clears the result ----
+        rst_n = 1'b0;
+        #1;
+        check(!valid && !found && n == 0, "reset clears the count");
+        @(negedge clk) rst_n = 1'b1;
+
+        $display("tb_decode done");
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "tb_decode: %0d failed", failed);
+        $finish;
+    end
+endmodule
