@@ -89,7 +89,11 @@ def main():
     text = deck.read_text()
     title, body = text.split("\n", 1)
     (run / "deck.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}\n{extra}")
-    # the deck's own .param defaults come first; corner and command-line values are appended last
+    # the corner's header comes before the deck, so a deck must not set the corner's own names;
+    # --param values are appended last and win over the deck's defaults
+    owned = re.findall(r"(?im)^\.param\b.*?\b(vdd|rmul|cmul|cwire|sigvt)\s*=", body)
+    if owned:
+        raise SystemExit(f"ngrun: the deck sets the corner's own parameter(s) {sorted(set(owned))}")
     body_lines = body.splitlines()
     end = [i for i, line in enumerate(body_lines) if line.strip().lower() == ".end"]
     if end:

@@ -2,6 +2,7 @@
 """Lerka-Quad's transistor loop bench (signoff bench `loop`).
 
     python3 model/bench.py --loop [--corner tt] [--fin 4e9]
+    python3 model/bench.py --model [--corner tt]
 
 Under signoff it runs in $SIGNOFF_DIR with the corner's $SIGNOFF_HEADER and the cells of
 $SIGNOFF_NETLIST; by hand (make loop CORNER=tt) it makes both from the locked limits file and
@@ -22,8 +23,9 @@ cells/ in build/loop-<corner>/.
    step for at least 4 settled decisions), quarter_err_ps (worst |out90 - out0 - T/4| over the
    settled stretch, dither included), and the run's facts (devices, simulated ns, minutes).
 
-The model part of the architecture (fit, lock rows, harmonic and reference-stop runs) is not
-written yet; `--loop` is the only mode.
+`--model` is the model bench's first part only: the segment's range at the corner from its
+transistor bench (seg_min_ps, seg_max_ps, fine_over_coarse). The behavioural model itself (fit,
+lock rows, harmonic and reference-stop runs) is not written yet.
 """
 import argparse
 import os
@@ -41,6 +43,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import ngrun  # noqa: E402
+import seg_sweep  # noqa: E402
 
 VVP = ROOT / "build" / "cosim" / "lq_cosim.vvp"
 K_FINE = 44          # fine steps per coarse step, the logic's reset value (hand-over)
@@ -51,7 +54,7 @@ class BenchError(Exception):
     pass
 
 
-def setup(corner_name):
+def setup(corner_name, kind="loop"):
     """Folder, header text and cells text for this corner, under signoff or by hand."""
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -61,7 +64,7 @@ def setup(corner_name):
         env = dict(os.environ)
     else:
         c = ngrun.corner(corner_name)
-        folder = ROOT / "build" / f"loop-{corner_name}"
+        folder = ROOT / "build" / f"{kind}-{corner_name}"
         header = ngrun.header(c)
         cells = ngrun.cells_text(core=False)
         corner = corner_name
@@ -85,6 +88,11 @@ def run_ngspice(folder, deck_name, text, env):
 
 def seg_delay(folder, env, ccode, fcode, fin, tag):
     """Mean of rise and fall delay of one segment (seg_tune.sp) at a code, ps."""
+    return sum(seg_delays(folder, env, ccode, fcode, fin, tag)) / 2
+
+
+def seg_delays(folder, env, ccode, fcode, fin, tag):
+    """(rise, fall) delay of one segment (seg_tune.sp) at a code, ps."""
     body = (ROOT / "benches" / "seg_tune.sp").read_text().split("\n", 1)[1]
     body = body.replace(".end\n", "").rstrip()
     if body.endswith(".end"):
@@ -95,7 +103,24 @@ def seg_delay(folder, env, ccode, fcode, fin, tag):
     vals = {m[1]: float(m[2]) for m in re.finditer(r"^(d_rise|d_fall)\s*=\s*(\S+)", log, re.M)}
     if set(vals) != {"d_rise", "d_fall"}:
         raise BenchError(f"seg_tune {tag}: no delay in the log")
-    return (vals["d_rise"] + vals["d_fall"]) / 2
+    period_ps = 1e12 / fin
+    if not all(0 < v < period_ps for v in vals.values()):
+        raise BenchError(f"seg_tune {tag}: a delay outside (0, T): {vals}")
+    return vals["d_rise"], vals["d_fall"]
+
+
+def segment_range(folder, env, fin=3e9):
+    """The segment's range from its transistor bench at this corner: (C, f) = (0..7, 0 and 63),
+    at 3 GHz so that the slowest code (226 ps at ss) stays inside one period of seg_tune's timing.
+    Returns seg_min_ps = d(0, 0), seg_max_ps = d(7, 63) and fine_over_coarse = least over C of
+    (d(C, 63) - d(C, 0)) / (d(C + 1, 0) - d(C, 0)), each d the mean of rise and fall."""
+    from concurrent.futures import ThreadPoolExecutor
+    points = [(c, f) for c in range(8) for f in (0, 63)]
+    with ThreadPoolExecutor(2) as pool:
+        done = list(pool.map(lambda p: seg_delays(folder, env, p[0], p[1], fin, f"r{p[0]}f{p[1]}"), points))
+    table = dict(zip(points, done))
+    return {"seg_min_ps": seg_sweep.mean(table, 0, 0), "seg_max_ps": seg_sweep.mean(table, 7, 63),
+            "fine_over_coarse": seg_sweep.fine_over_coarse(table)}
 
 
 def lock_point(folder, env, fin):
@@ -268,9 +293,10 @@ def report(r):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--loop", action="store_true")
+    ap.add_argument("--model", action="store_true", help="the model bench (for now its segment-range part only)")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--fin", type=float, default=4e9)
-    ap.add_argument("--stop-ns", type=float, default=60.0)
+    ap.add_argument("--stop-ns", type=float, default=70.0)
     ap.add_argument("--analyse", metavar="FOLDER", help="read a finished run (loop.sp.log, loop.txt) again")
     a = ap.parse_args()
     if a.analyse:
@@ -280,6 +306,14 @@ def main():
         report(analyse(folder / "loop.txt", a.fin, vdd))
         return
     started = time.time()
+    if a.model:
+        folder, corner, env = setup(a.corner, "model")
+        for name, value in segment_range(folder, env).items():
+            print(f"{name} = {value:.4f}")
+        print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+        return
+    if not a.loop:
+        raise SystemExit("bench: give --loop or --model")
     if not VVP.exists():
         raise SystemExit(f"bench: {VVP} is missing; run make cosim-vvp first")
     folder, corner, env = setup(a.corner)

@@ -42,13 +42,67 @@ Each entry names the bench that showed it. Schematic runs on the ASAP7 models (n
    straight from the latch's one-fin inverter.** Fix: both control lines come from inverters
    with one fin for each unit fin they drive.
 
+8. **Latch path 86 ps at tt and 114 ps at ss against 46.8 ps (review R2), `benches/seg_latch.sp`.**
+   At 4.4 GHz the f5 latch never loaded at tt (its storage node crossed mid-supply at +44 ps and
+   the keeper restored it when the window shut), so C2/f32 landed as C2/f0; at ss the window
+   gate gave a 0.45 V runt and nothing loaded. In the first closed-loop runs (60 ns, override
+   three steps off the segment bench's lock point) the decisions then never turned: the line
+   held codes other than the bus's. Causes: a two-fin window gate and one inverter driving all
+   fourteen transmission gates (enable 29 ps after the output at tt), one-fin latch inverters
+   loaded by the fine-line drivers, one-fin prefix gates. Fix: three-fin window gate and two
+   four-fin inverters, latch inverters sized for what they drive (the NMOS fine units hang on
+   them directly), two-fin prefix gates, 80 nm keepers. After the fix (4.4 GHz, C1/f31 -> C2/f32):
+   every node lands, the last one (element 2's pass input) 61.5 ps after the output's rise at
+   tt and 128 ps at ss, where the old code's window is only 36 ps. The 46.8 ps budget is still
+   missed; the element-2 input has until the input's next edge reaches it (about T/4 plus two
+   gate delays after the window opens, about 69 ps at 4.4 GHz, tt), which the code-step bench
+   (not built) must show on edges.
+9. **First segment and slave 3.5 ps faster than segments 2 to 4 in place (review R1),
+   `benches/core_segs.sp`.** ck_m and ck_s rose in 3.7 ps (20-80 %), a segment output in 11.5 to
+   13.6 ps, so the first segment and the slave, driven by replica clocks, were faster: a
+   systematic quarter error of about -2.6 ps (budget 0.5 ps). Fix: each timed replica clock
+   carries a whole segment output's load (one more segment input's worth, `lq_segin`).
+10. **Segment bench timed the wrong edge at ss, 4 GHz.** `seg_tune.sp` pairs an output edge with
+    the input edge 4.2 periods in; a delay over about 0.88 T is paired with the previous input
+    edge (d(7,63) printed -27.9 ps). Fix: the sweep runs ss at 3 GHz and rejects any delay
+    outside (0, T).
+
+Open (measured, not yet fixed), `benches/seg_sweep.py`: at ss the fine bank moves the falling
+edge more than the rising (fine range 30.2 against 26.1 ps at C3), a 5.3 ps duty error at f63
+against 1.7 ps at tt; fine range over the coarse step is 1.29 at ss and 1.82 at ff, outside the
+design band 1.3 to 1.6 (the row's bar is 1.0).
+
+## Peripheral blocks (benches/bench_*.sp)
+
+11. **Phase detector offset -8.5 ps.** The sampler's master closed on ckb and cki; the clock
+    reached the master's gates a gate delay before d was captured. Fix: a third clock inverter on
+    the master's n side and master feedback sizing; flip point within +-1.2 ps at every corner.
+12. **Phase detector hysteresis 3.3 ps (tt), 4.75 ps (ss).** The slave opened while the master
+    still decided and its node shared charge with the master's loop. Fix: a buffer between
+    master and slave, slave opening on the later phases; 0.36 to 0.64 ps left.
+13. **Operating point of static latches failed at ff, -40 C.** Ill-conditioned through off gates
+    at cold. Fix: `.option rshunt=1e12` in the benches, `uic` for the divider.
+14. **Output buffer's enable latch stalled near mid-supply for 80 ps at ss.** The second latch
+    read the first latch's storage node and its feedback fought it. Fix: the second latch reads a
+    driven buffer; the first latch's loop devices are slvt (time constant about 5 ps at ss
+    instead of 20 ps).
+15. **Divider bench tested only 4 of the 8 illegal starts.** Only the slaves were set and they
+    took the masters' values at t = 0. Fix: masters and slaves set to the same state; a planted
+    plain ring in a copy then showed 8 of 8 bad starts.
+16. **Bench measurements.** A count as mean x (n-1) gave 1.9999 (fixed with rounding); ngspice's
+    `let` takes `>` as a redirection (use `gt`); a refdet stimulus put the returning edge a period
+    early and its self-check used the same wrong time (fixed by measuring the edges on ck).
+17. **Trims.** refdet set time 1.3 to 6.05 ns with 4 fF (now 3.2 fF); input buffer duty 50.24 to
+    50.35 % with equal fins (one more p fin in stage 3: 50.04 to 50.06 %); output buffer rise
+    19.5 ps at ss (final stage 32p/24n fins).
+
 ## Logic and co-simulation
 
-8. **Wide co-simulation ports garbled.** With the wrapper's input as one 57-bit port, ck_div
+18. **Wide co-simulation ports garbled.** With the wrapper's input as one 57-bit port, ck_div
    arrived on an output bit. Cause: ngspice's Icarus bridge passes each port as one 32-bit word.
    Fix: each vector is split into ports of at most 32 bits, highest first; ngspice still sees one
    57-pin input and one 34-pin output vector.
-9. **Reset test saw every output unknown.** The bench started `rst_n` at 0, so no flop saw a
+19. **Reset test saw every output unknown.** The bench started `rst_n` at 0, so no flop saw a
    reset edge. Fix: `rst_n` starts unknown, then goes low.
-10. **A bench hung under a planted slip.** An unbounded wait for a quiet cycle. Fix: every wait is
+20. **A bench hung under a planted slip.** An unbounded wait for a quiet cycle. Fix: every wait is
     bounded by a count and fails when exhausted.
