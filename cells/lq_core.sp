@@ -6,7 +6,7 @@
 * Equal loads (review R1): every segment output drives one segment input (the next segment, or
 * lq_segin) and one standard input (lq_bbpd's d, lq_obuf's in, or lq_stdin); ck_m, ck_pd, ck_s
 * and ck_o each drive the same: one segment input's worth plus lq_segin. The slave's taps carry the TDC's off-state samplers' copies.
-* This file holds no devices of its own beyond the dummies' instances.
+* The load dummies are defined here, after the core: they are loads, not blocks of their own.
 .subckt lq_core ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 vdd vss
 XIN ck_pad ck_m ck_pd ck_s ck_o ck_x vdd vss lq_inbuf
 XDIV ck_x rst_n ck_div ld strobe vdd vss lq_div8
@@ -49,3 +49,43 @@ Ccko ck_o 0 {cwire}
 Cckx ck_x 0 {cwire}
 Cstr strobe 0 {cwire}
 .ends lq_core
+
+* ---- load dummies of the core
+.subckt lq_segin in vdd vss
+* the input load of one segment (its standard inverter and its window gate's in input),
+* hung on the outputs that drive no next segment, so that all five segments and the four
+* timed replica clocks see equal loads
+Np1 y1 in vdd vdd pmos_rvt l=20n nfin=2
+Nn1 y1 in vss vss nmos_rvt l=20n nfin=2
+Np2 y2 in vdd vdd pmos_rvt l=20n nfin=2
+Nn2 y2 in vss vss nmos_rvt l=20n nfin=2
+Cy1 y1 0 {cwire}
+Cy2 y2 0 {cwire}
+.ends
+
+.subckt lq_stdin in vdd vss
+* one standard input (two-fin inverter): the replica load of a segment output that drives no
+* output buffer or phase detector
+Np1 y1 in vdd vdd pmos_rvt l=20n nfin=2
+Nn1 y1 in vss vss nmos_rvt l=20n nfin=2
+Cy1 y1 0 {cwire}
+.ends
+
+.subckt lqt_dummy t vdd vss
+* the slave's tap load: a sampler's transmission gate held off, its far side on a keeper-sized node
+Ntn t vss q vss nmos_rvt l=20n nfin=1
+Ntp t vdd q vdd pmos_rvt l=20n nfin=1
+Cq q 0 {cwire}
+.ends
+
+.subckt lq_tdcdummy t1 t2 t3 t4 t5 t6 t7 t8 vdd vss
+* the slave segment's eight taps, loaded as the master's are while the TDC is off
+XD1 t1 vdd vss lqt_dummy
+XD2 t2 vdd vss lqt_dummy
+XD3 t3 vdd vss lqt_dummy
+XD4 t4 vdd vss lqt_dummy
+XD5 t5 vdd vss lqt_dummy
+XD6 t6 vdd vss lqt_dummy
+XD7 t7 vdd vss lqt_dummy
+XD8 t8 vdd vss lqt_dummy
+.ends

@@ -249,25 +249,3 @@ Cn2 n2 0 {cwire}
 Np y a vdd vdd pmos_rvt l=20n nfin=1 m={n}
 Nn y a vss vss nmos_rvt l=20n nfin=1 m={n}
 .ends
-
-
-
-.subckt lq_segin in vdd vss
-* the input load of one segment (its standard inverter and its window gate's in input),
-* hung on the outputs that drive no next segment, so that all five segments and the four
-* timed replica clocks see equal loads
-Np1 y1 in vdd vdd pmos_rvt l=20n nfin=2
-Nn1 y1 in vss vss nmos_rvt l=20n nfin=2
-Np2 y2 in vdd vdd pmos_rvt l=20n nfin=2
-Nn2 y2 in vss vss nmos_rvt l=20n nfin=2
-Cy1 y1 0 {cwire}
-Cy2 y2 0 {cwire}
-.ends
-
-.subckt lq_stdin in vdd vss
-* one standard input (two-fin inverter): the replica load of a segment output that drives no
-* output buffer or phase detector
-Np1 y1 in vdd vdd pmos_rvt l=20n nfin=2
-Nn1 y1 in vss vss nmos_rvt l=20n nfin=2
-Cy1 y1 0 {cwire}
-.ends

@@ -9,7 +9,7 @@
 * first low run, whatever the duty. q = x (true polarity, no inversion), held until the next
 * marked edge; the logic reads it at the next ck_div rise. While en is low (tracking) the gates
 * are off and each tap sees only a transmission gate's off diffusion, which the slave's dummy
-* samplers copy.
+* samplers in cells/lq_core.sp copy.
 *
 * Devices: 32 x 6 + gate 6 + driver 2 = 200.
 
@@ -25,12 +25,6 @@ Nkn q qb vss vss nmos_rvt l=60n nfin=1
 Cqb qb 0 {cwire}
 .ends
 
-.subckt lqt_dummy t vdd vss
-* the slave's tap load: a sampler's transmission gate held off, its far side on a keeper-sized node
-Ntn t vss q vss nmos_rvt l=20n nfin=1
-Ntp t vdd q vdd pmos_rvt l=20n nfin=1
-Cq q 0 {cwire}
-.ends
 
 .subckt lq_tdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 ck strobe en q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 vdd vss
 * sampling gate pb = !(ck & strobe & en): four fins, it drives 32 PMOS gates (about 1.5 fF)
@@ -79,16 +73,4 @@ XS29 t29 p pb q29 vdd vss lqt_samp
 XS30 t30 p pb q30 vdd vss lqt_samp
 XS31 t31 p pb q31 vdd vss lqt_samp
 XS32 t32 p pb q32 vdd vss lqt_samp
-.ends
-
-.subckt lq_tdcdummy t1 t2 t3 t4 t5 t6 t7 t8 vdd vss
-* the slave segment's eight taps, loaded as the master's are while the TDC is off
-XD1 t1 vdd vss lqt_dummy
-XD2 t2 vdd vss lqt_dummy
-XD3 t3 vdd vss lqt_dummy
-XD4 t4 vdd vss lqt_dummy
-XD5 t5 vdd vss lqt_dummy
-XD6 t6 vdd vss lqt_dummy
-XD7 t7 vdd vss lqt_dummy
-XD8 t8 vdd vss lqt_dummy
 .ends

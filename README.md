@@ -25,7 +25,34 @@ Figures from schematic (transistor) runs on the ASAP7 models unless marked; no l
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; today the verdict is `SIGNOFF OPEN`.
 
-RESULTS_TABLE
+| row | what | limit | value | corner | run |
+|---|---|---|---|---|---|
+| `lock_3g6` | lock from reset, 3.6 GHz (model) | <= 60 ns | pending | all | model not built |
+| `lock_4g0` | lock from reset, 4.0 GHz (model) | <= 60 ns | pending | all | model not built |
+| `lock_4g4` | lock from reset, 4.4 GHz (model) | <= 60 ns | pending | all | model not built |
+| `no_harmonic_lock` | starts up to 2T that settle elsewhere than T (model) | 0 runs | pending | all | model not built |
+| `refstop_hold` | code steps during a 50 ns reference stop (model) | 0 | pending | all | model not built |
+| `refstop_relock` | lock back after the stop (model) | <= 60 ns | pending | all | model not built |
+| `range_fast_end` | segment's least delay, C0 f0 | <= 56.8 ps | 32.9 / 45.0 / 24.5 ps | tt / ss / ff | signoff bench `model` (`model/bench.py --model`, 3 GHz input), schematic |
+| `range_slow_end` | segment's greatest delay, C7 f63 | >= 69.4 ps | 166.9 / 225.8 / 128.1 ps | tt / ss / ff | signoff bench `model`, schematic |
+| `fine_covers_coarse` | fine range over one coarse step, least over C | >= 1.0 | 1.49 / 1.29 / 1.82 | tt / ss / ff | signoff bench `model`, schematic |
+| `loop_lock_tt` | closed transistor loop locks and holds (tt) | >= 1 | 1 | tt | signoff bench `loop` (`model/bench.py --loop`, 70 ns), schematic |
+| `loop_lock` | closed transistor loop locks and holds | >= 1 | 1 / 1 / 1 | tt / ss / ff | signoff bench `loop`, schematic |
+| `loop_quarter` | quarter error of the settled loop, worst | <= 5 ps | LQ_TT / LQ_SS / LQ_FF ps | tt / ss / ff | signoff bench `loop`, schematic, no mismatch |
+| `model_agreement` | model against transistors, phase step | <= 20 % | pending | all | model not built |
+| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | pending | all | mismatch bench not built |
+| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | pending | all | mismatch bench not built |
+| `duty_low` | least duty over mismatch | >= 47 % | pending | all | mismatch bench not built |
+| `duty_high` | greatest duty over mismatch | <= 53 % | pending | all | mismatch bench not built |
+| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | pending | all | code-step bench not built |
+| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz | <= 3 ps pp | pending | all | ripple bench not built |
+| `power` | power at 4 GHz, 10 fF loads | <= 2 mW | pending | tt | power bench not built |
+| `logic_bench` | failed checks of the logic's bench around the model | 0 | pending | tt | not built (unit benches tests/rtl: 180 passed, 0 failed, make test) |
+| `logic_reset` | outputs unknown after reset (Icarus) | 0 | pending | tt | no signoff bench yet (tests/rtl/tb_reset.sv: 0, make test) |
+| `flow_setup` | setup slack, slow and fast, 5 % derate | >= 0 ns | pending | tt | flow not built |
+| `flow_hold` | hold slack, slow and fast, 5 % derate | >= 0 ns | pending | tt | flow not built |
+| `flow_drc` | routing violations | 0 | pending | tt | flow not built |
+| `random_jitter` | added random jitter, 10 kHz to 100 MHz (stretch, estimate) | <= 0.4 ps rms | pending | all | noise estimate not built |
 
 ## Set-up on a fresh machine
 

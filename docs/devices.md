@@ -4,7 +4,22 @@ Device counts are transistor instances (OSDI BSIM-CMG) after flattening, from
 `python3 tools/devcount.py` (`make devices`); an instance with `m=` counts once, as ngspice
 evaluates it once. Budgets from the architecture: segment <= 300, core <= 2000.
 
-DEVICE_TABLE
+| block | devices |
+|---|---|
+| lq_inbuf | 16 |
+| lq_seg | 266 |
+| lq_tdc | 200 |
+| lq_bbpd | 40 |
+| lq_div8 | 90 |
+| lq_obuf | 30 |
+| lq_refdet | 16 |
+| lq_core | 1802 |
+
+The segment's 266: 96 in the eight NAND elements, 4 in the input and output inverters, 98 in
+the fourteen code latches, 36 in the prefix decode, 12 in the window gate and its two
+inverters, 10 fine units and 10 fine-line drivers (each `m=` instance once).
+The core's 1802 include the dummies that equalise loads (`lq_segin`, `lq_stdin`, the slave's
+eight off-state TDC samplers).
 
 Cost, measured here (8-core machine, one thread an ngspice run; ~9 us per device per Newton
 iteration, about 26 to 39 us per device per time point with these circuits):
@@ -22,7 +37,7 @@ iteration, about 26 to 39 us per device per time point with these circuits):
 | `benches/bench_obuf.sp` | 30 | oe phase sweep and bisection | | 276 to 358 s |
 | `benches/bench_refdet.sp` | 16 | 1 x ~120 | | 28 to 42 s |
 | `benches/cosim_smoke.sp` (logic only) | 0 | 1 x 160 | | 0.75 s |
-| `model/bench.py --loop` (lock point, then the loop) | LOOP_DEVICES | ~16 segment runs + 1 x 5 core + 1 x 60 loop | 2.5 ps (loop) | LOOP_TIME |
+| `model/bench.py --loop` (lock point, then the loop) | 1802 | ~16 segment runs + 1 x 5 core + 1 x 60 loop | 2.5 ps (loop) | LOOP_TIME |
 
 The closed loop is the cost that matters: about 32 to 40 s of wall time per simulated ns with
 the core's ~1800 devices and the co-simulated logic (ngspice lowers `trtol` to 1 when XSPICE
