@@ -72,6 +72,23 @@ def check_log(text):
         raise SystemExit("ngspice ran no analysis")
 
 
+def run_deck(folder, deck_text, entry, name="deck.sp"):
+    """Write the corner's header, every cell and a deck into folder, run ngspice there with the
+    project's start-up file, keep run.log, and return the log. Raise SystemExit on a non-zero
+    exit code; the caller reads the log (check_log) for what voids a run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(entry))
+    (folder / "cells.spice").write_text(cells_text())
+    (folder / name).write_text(deck_text)
+    env = os.environ | {"SPICE_USERINIT_DIR": str(spiceinit(ROOT / "build" / "spiceinit")), "ROOT": str(ROOT)}
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise SystemExit(f"ngspice exit code {done.returncode}; see {folder}/run.log")
+    return log
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("deck")

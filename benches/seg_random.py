@@ -21,10 +21,8 @@ A run that fails (or runs other than once), a missing or short wrdata file, a le
 the script. The counting functions are tested in tests/test_seg_sweep.py.
 """
 import argparse
-import os
 import random
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -109,20 +107,13 @@ def run_seed(corner_name, seed, base):
     vdd = float(entry["vdd"])
     bits = word(seed)
     folder = base / f"seed{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(ngrun.header(entry))
-    (folder / "cells.spice").write_text(ngrun.cells_text())
-    (folder / "deck.sp").write_text(compose(DECK.read_text(),
-                                            [f".param fin={FIN:g}"] + ic_lines(bits, vdd)))
     dat = folder / "seg_random.dat"
     dat.unlink(missing_ok=True)
-    env = os.environ | {"SPICE_USERINIT_DIR": str(ngrun.spiceinit(ROOT / "build" / "spiceinit"))}
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise RandomError(f"seed {seed}: ngspice exit code {done.returncode}; see {folder}/run.log")
+    deck = compose(DECK.read_text(), [f".param fin={FIN:g}"] + ic_lines(bits, vdd))
+    try:
+        log = ngrun.run_deck(folder, deck, entry)
+    except SystemExit as e:
+        raise RandomError(f"seed {seed}: {e}") from None
     try:
         ngrun.check_log(log)
         rows = [int(n) for n in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log)]

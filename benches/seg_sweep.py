@@ -29,9 +29,7 @@ With --plot, also writes docs/seg_tuning_<corner>.png (needs matplotlib).
 import argparse
 import csv
 import math
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -96,20 +94,12 @@ def parse_values(log, names):
 
 def run_point(corner_name, c, f, fin, base):
     """Run seg_tune.sp at (C, f) in base/c<C>_f<ff>/; return (C, f, d_rise, d_fall) in ps."""
-    entry = ngrun.corner(corner_name)
     folder = base / f"c{c}_f{f:02d}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(ngrun.header(entry))
-    (folder / "cells.spice").write_text(ngrun.cells_text())
-    (folder / "deck.sp").write_text(compose(SEG_TUNE.read_text(),
-                                            {"ccode": c, "fcode": f, "fin": f"{fin:g}"}))
-    env = os.environ | {"SPICE_USERINIT_DIR": str(ngrun.spiceinit(ROOT / "build" / "spiceinit"))}
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise SweepError(f"C={c} f={f}: ngspice exit code {done.returncode}; see {folder}/run.log")
+    deck = compose(SEG_TUNE.read_text(), {"ccode": c, "fcode": f, "fin": f"{fin:g}"})
+    try:
+        log = ngrun.run_deck(folder, deck, ngrun.corner(corner_name))
+    except SystemExit as e:
+        raise SweepError(f"C={c} f={f}: {e}") from None
     try:
         ngrun.check_log(log)
     except SystemExit as e:

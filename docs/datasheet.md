@@ -65,9 +65,9 @@ from every start at tt, ss and ff.
 | lq_refdet | set time, stopped low / high | 2.48 / 2.42 ns | 4.99 / 4.84 ns | 1.12 / 1.09 ns |
 | lq_refdet | clear time after the first edge | 71 / 63 ps | 106 / 93 ps | 49 / 43 ps |
 
-Five segments in place in the core (`benches/core_segs.sp`, tt, C1 f38, before the replica
-clocks got a segment output's load): 63.27, 66.80, 66.79, 66.80 ps (master), 63.30 ps (slave):
-spread 3.54 ps; the replica loads were then equalised and this bench has not been rerun.
+Five segments in place in the core (`benches/core_segs.sp`, tt, C1 f38): 66.39, 68.50, 68.51,
+67.89 ps (master), 65.80 ps (slave): spread 2.71 ps (3.54 ps before the replica clocks got a
+segment output's load); replica skew 0.34 ps.
 
 ## Not yet measured
 

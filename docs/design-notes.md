@@ -60,8 +60,12 @@ Each entry names the bench that showed it. Schematic runs on the ASAP7 models (n
 9. **First segment and slave 3.5 ps faster than segments 2 to 4 in place (review R1),
    `benches/core_segs.sp`.** ck_m and ck_s rose in 3.7 ps (20-80 %), a segment output in 11.5 to
    13.6 ps, so the first segment and the slave, driven by replica clocks, were faster: a
-   systematic quarter error of about -2.6 ps (budget 0.5 ps). Fix: each timed replica clock
-   carries a whole segment output's load (one more segment input's worth, `lq_segin`).
+   systematic quarter error of about -2.6 ps (budget 0.5 ps). Fix, in part: each timed replica
+   clock carries a whole segment output's load (one more segment input's worth, `lq_segin`).
+   Rerun: 66.39, 68.50, 68.51, 67.89 ps (master), 65.80 ps (slave), spread 2.71 ps, still over
+   the budget; the replica stage's input edge is still sharper than a segment's. In the closed
+   loop the out90 buffer's slower input edge partly cancels it (mean quarter error -0.3 to
+   -0.6 ps, no mismatch). Open.
 10. **Segment bench timed the wrong edge at ss, 4 GHz.** `seg_tune.sp` pairs an output edge with
     the input edge 4.2 periods in; a delay over about 0.88 T is paired with the previous input
     edge (d(7,63) printed -27.9 ps). Fix: the sweep runs ss at 3 GHz and rejects any delay
@@ -96,13 +100,33 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     50.35 % with equal fins (one more p fin in stage 3: 50.04 to 50.06 %); output buffer rise
     19.5 ps at ss (final stage 32p/24n fins).
 
+## Closed loop (model/bench.py --loop)
+
+18. **First closed-loop runs never turned their decision.** With the override three steps off
+    the segment bench's lock point, tt and ff stepped down and ss up for 36 ns without a single
+    flip. Causes: the latch path of entry 8 (the line held other codes than the bus), and the
+    in-place line being about 20 ps longer over four segments than four times the segment
+    bench's delay (the segments in place drive and are driven by slower edges). Fix: entry 8,
+    and the bench now finds the lock point in place: one 5 ns run of the whole core at the
+    segment bench's code measures the fourth segment's rise against the detector's clock
+    (`core_line_err_ps` 21.4 / 22.3 / 19.7 ps at tt / ss / ff) and moves the fine code by it.
+    The detector's own flip point in place then lay 2 to 3 fine steps lower still (the fourth
+    segment about 2 to 3 ps early, against +0.2 to +0.8 ps offset in the detector's bench with
+    15 ps edges), so the runs started 5 to 6 steps, not 3, from where they settled; all three
+    corners then locked (flag at 45.0 / 45.0 / 49.2 ns). A 60 ns run left too few settled
+    decisions after the flag at ff; the run is 70 ns.
+19. **The core's load dummies were missing under signoff.** signoff's netlist of the listed cells
+    holds each cell and what it instantiates, so dummies defined beside a cell but used only by
+    `lq_core` were dropped and the core failed to parse. Fix: they are defined in
+    `cells/lq_core.sp`.
+
 ## Logic and co-simulation
 
-18. **Wide co-simulation ports garbled.** With the wrapper's input as one 57-bit port, ck_div
+20. **Wide co-simulation ports garbled.** With the wrapper's input as one 57-bit port, ck_div
    arrived on an output bit. Cause: ngspice's Icarus bridge passes each port as one 32-bit word.
    Fix: each vector is split into ports of at most 32 bits, highest first; ngspice still sees one
    57-pin input and one 34-pin output vector.
-19. **Reset test saw every output unknown.** The bench started `rst_n` at 0, so no flop saw a
+21. **Reset test saw every output unknown.** The bench started `rst_n` at 0, so no flop saw a
    reset edge. Fix: `rst_n` starts unknown, then goes low.
-20. **A bench hung under a planted slip.** An unbounded wait for a quiet cycle. Fix: every wait is
+22. **A bench hung under a planted slip.** An unbounded wait for a quiet cycle. Fix: every wait is
     bounded by a count and fails when exhausted.

@@ -6,7 +6,7 @@ The second review's cases are in `doc/design_review.rst`.
 
 | # | finding | test or run | result |
 |---|---|---|---|
-| R1 | unequal segment output loads | `benches/core_segs.sp` (`make bench-core-segs`): the five segments' delays in place in `lq_core` at one code; design: every segment output drives one segment input and one standard input, ck_m/ck_pd/ck_s/ck_o drive equal loads (`cells/lq_core.sp`) | R1_RESULT |
+| R1 | unequal segment output loads | `benches/core_segs.sp` (`make bench-core-segs`): the five segments' delays in place in `lq_core` at one code; design: every segment output drives one segment input and one standard input, ck_m/ck_pd/ck_s/ck_o drive equal loads (`cells/lq_core.sp`) | fails the 0.5 ps budget: spread 3.54 ps before the replica loads were equalised, 2.71 ps after (tt, C1 f38: 66.39 / 68.50 / 68.51 / 67.89 ps master, 65.80 ps slave); replica skew 0.34 ps. The settled loop's quarter error (no mismatch) stays under 1 ps (`loop_quarter`); `quarter_*` pending (bench-mismatch) |
 | R2 | shared code registers too slow for their window | `benches/seg_latch.sp` (`make bench-latch CORNER=ss`): window opening to the last switched node, against 46.8 ps; design: each segment has its own latches, opened by its own output | fails the 46.8 ps budget: after the fix (entry 8 of `docs/design-notes.md`) every node lands, the last 61.5 ps after the window opens at tt, 128 ps at ss (old code's window 36 ps); before the fix 86.2 / 113.7 ps and codes lost. `min_pulse` pending (bench-codestep) |
 | R3 | code registers without reset, clocked by the segment they program | `benches/seg_random.py` (`make bench-random`): segment from random latch words, rst_n held high; design: preset to the measurement code on rst_n, prefix decode (any word gives one turn point, element 8 always turns) | passed: 8 seeded words at tt, ss and ff, every start passes edges in periods 1 to 3 (`random_stuck = 0`); the all-ones word is not among the seeds (checked once by hand at ss: passes, 222 ps) |
 | R4 | update strobe and decision latency | `tests/rtl/tb_loop.sv` (make test): steps exactly 2 rises apart, decisions read 2 rises after the code they judge, alternation and lock; `ld` = ck_div low from `lq_div8` | passed (180 checks of tests/rtl, 0 failed, make test) |
