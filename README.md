@@ -23,7 +23,10 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
-line of `SIGNOFF PASS` from `signoff run` is signed off; today the verdict is `SIGNOFF OPEN`.
+line of `SIGNOFF PASS` from `signoff run` is signed off; today the verdict is `SIGNOFF OPEN`
+(`make test` on a clean clone of commit aa3a143: 6 of 25 rows met, every other row pending).
+The loop's figures are from that run (70 ns at each corner); the closed-loop lock transient is
+`docs/lock_transient.png` (by-hand 60 ns runs of the same netlists, `tools/plot_lock.py`).
 
 | row | what | limit | value | corner | run |
 |---|---|---|---|---|---|
@@ -38,7 +41,7 @@ line of `SIGNOFF PASS` from `signoff run` is signed off; today the verdict is `S
 | `fine_covers_coarse` | fine range over one coarse step, least over C | >= 1.0 | 1.49 / 1.29 / 1.82 | tt / ss / ff | signoff bench `model`, schematic |
 | `loop_lock_tt` | closed transistor loop locks and holds (tt) | >= 1 | 1 | tt | signoff bench `loop` (`model/bench.py --loop`, 70 ns), schematic |
 | `loop_lock` | closed transistor loop locks and holds | >= 1 | 1 / 1 / 1 | tt / ss / ff | signoff bench `loop`, schematic |
-| `loop_quarter` | quarter error of the settled loop, worst | <= 5 ps | LQ_TT / LQ_SS / LQ_FF ps | tt / ss / ff | signoff bench `loop`, schematic, no mismatch |
+| `loop_quarter` | quarter error of the settled loop, worst | <= 5 ps | 0.54 / 0.60 / 0.87 ps | tt / ss / ff | signoff bench `loop`, schematic, no mismatch |
 | `model_agreement` | model against transistors, phase step | <= 20 % | pending | all | model not built |
 | `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | pending | all | mismatch bench not built |
 | `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | pending | all | mismatch bench not built |

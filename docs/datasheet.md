@@ -20,7 +20,22 @@ passives -20 %).
 
 ## Closed loop on transistors (`model/bench.py --loop`, 4 GHz)
 
-LOOP_TABLE
+From `signoff run` (`make test`) on a clean clone of commit aa3a143, schematic, no mismatch:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| locked (flag up and held, code within +-1 step for >= 4 settled decisions) | 1 | 1 | 1 |
+| worst quarter error after lock, dither included (ps) | 0.54 | 0.60 | 0.87 |
+| mean quarter error (ps) | -0.26 | -0.25 | -0.59 |
+| settled from (lock flag read, ns) | 45.2 | 45.2 | 49.4 |
+| settled code (C, f) | 1, 22/23 | 0, 25/26 | 2, 26/27 |
+| override start (C, f) | 1, 26 | 0, 29 | 2, 31 |
+| in-place line error at the segment bench's code (ps) | 21.4 | 22.3 | 19.7 |
+| ngspice time of the 70 ns loop / whole bench (min) | 42.3 / 50.4 | 42.7 / 50.1 | 46.3 / 55.1 |
+
+TDC acquisition on transistors in the same runs (fixed decode constants from tt): first code
+C1 f33 (tt), C0 f34 (ss), C2 f47 (ff); the first search step went the right way at every
+corner.
 
 The loop bench starts from reset with the reference running through 50 ohm (15 ps edges); the
 logic measures the line with the TDC and searches (the time-quantized acquisition, on

@@ -37,7 +37,7 @@ iteration, about 26 to 39 us per device per time point with these circuits):
 | `benches/bench_obuf.sp` | 30 | oe phase sweep and bisection | | 276 to 358 s |
 | `benches/bench_refdet.sp` | 16 | 1 x ~120 | | 28 to 42 s |
 | `benches/cosim_smoke.sp` (logic only) | 0 | 1 x 160 | | 0.75 s |
-| `model/bench.py --loop` (lock point, then the loop) | 1802 | ~16 segment runs + 1 x 5 core + 1 x 60 loop | 2.5 ps (loop) | LOOP_TIME |
+| `model/bench.py --loop` (lock point, then the loop) | 1802 | ~16 segment runs + 1 x 5 core + 1 x 70 loop | 2.5 ps (loop) | loop 42.3 / 42.7 / 46.3 min, whole bench 50.4 / 50.1 / 55.1 min (tt / ss / ff, three at once, signoff run of commit aa3a143); the whole `.ci/run` took 57 min |
 
 The closed loop is the cost that matters: about 32 to 40 s of wall time per simulated ns with
 the core's ~1800 devices and the co-simulated logic (ngspice lowers `trtol` to 1 when XSPICE

@@ -12,9 +12,9 @@ The second review's cases are in `doc/design_review.rst`.
 | R4 | update strobe and decision latency | `tests/rtl/tb_loop.sv` (make test): steps exactly 2 rises apart, decisions read 2 rises after the code they judge, alternation and lock; `ld` = ck_div low from `lq_div8` | passed (180 checks of tests/rtl, 0 failed, make test) |
 | R5 | search too short for the TDC's residual | fine preset from the count's fraction in `rtl/lq_tdc_decode.sv`, `tests/rtl/tb_decode.sv` known answers; lock rows in the model | decode: passed in make test; lock rows: pending (bench-model) |
 | R6 | relock after a reference stop waited on hclk | `lq_refdet` (transistors) with `benches/bench_refdet.sp`; blanking of 3 cycles in `tests/rtl/tb_loop.sv`; `refstop_hold`, `refstop_relock` in the model | refdet bench: set 2.48 / 4.99 / 1.12 ns stopped low and 2.42 / 4.84 / 1.09 ns stopped high, clear 63 to 106 ps, no false set at 3.6 GHz (tt / ss / ff); RTL: passed; model rows: pending (bench-model) |
-| R7 | test start from override codes fought the coarse window | `tests/rtl/tb_loop.sv` case G (override at C1, C6 accepted, C0, C7 rejected with the bench's fit); the transistor loop bench starts from override codes (`model/bench.py --loop`) and its run time is recorded | RTL: passed. Transistor loop: starts from override codes at every corner and settles (lock flag up at 45.0 / 45.0 / 49.2 ns, tt / ss / ff, 60 ns runs); no whole-step jump or re-acquisition seen; run time about 57 minutes a corner (see R10) |
+| R7 | test start from override codes fought the coarse window | `tests/rtl/tb_loop.sv` case G (override at C1, C6 accepted, C0, C7 rejected with the bench's fit); the transistor loop bench starts from override codes (`model/bench.py --loop`) and its run time is recorded | RTL: passed. Transistor loop: starts from override codes at every corner and settles (locked at every corner in signoff, settled from 45.2 / 45.2 / 49.4 ns, tt / ss / ff, 70 ns runs); no whole-step jump or re-acquisition seen; run time about 57 minutes a corner (see R10) |
 | R8 | a sign() detector in the model hides harmonic lock | the edge-time model | pending (bench-model) |
 | R9 | the planned logic fault could not fail its row | the `[[fault]]` of re-acquisition from hclk, caught by `refstop_hold` | pending (fault-hclk-reacq) |
-| R10 | simulation cost over CI's budget | `docs/devices.md`: device count per block and run-cost table | device table in `docs/devices.md`: segment 266, core 1802 (budgets 300, 2000). The closed loop costs 36 to 40 minutes of ngspice for 60 ns, about 50 to 57 minutes with its lock-point runs and 70 ns: over the 25-minute aim and over 30 minutes a corner; not split yet (the specification's two-run split is the next step if it stays so) |
+| R10 | simulation cost over CI's budget | `docs/devices.md`: device count per block and run-cost table | device table in `docs/devices.md`: segment 266, core 1802 (budgets 300, 2000). The closed loop costs 36 to 40 minutes of ngspice for 60 ns, 50 to 55 minutes with its lock-point runs and 70 ns (signoff run): over the 25-minute aim and over 30 minutes a corner; not split yet (the specification's two-run split is the next step if it stays so) |
 | R11 | quarter-error budget dropped terms | `quarter_3g6`, `quarter_4g4` over the mismatch run with the master and detector per seed | pending (bench-mismatch) |
 | R12 | enables at a corner-dependent phase; outputs during re-acquisition | `lq_div8` strobe retimed on ck (`benches/bench_div8.sp`); `lq_obuf` enable retimed on its own input (`benches/bench_obuf.sp`); logic: oe falls and 2 cycles pass before MEASURE on loss of lock (`tests/rtl/tb_loop.sv`, case of loss at a code end); code-step case of a loss of lock while enabled | strobe spans exactly one ck fall, the second after ck_div rises, at every corner; out never shows a runt while oe toggles at 32 phases and by bisection at the capture boundary (least high time 124.2 ps); RTL loss-of-lock case passed; code-step case pending (bench-codestep) |
