@@ -97,17 +97,11 @@ def main():
     ap.add_argument("--tag", default="")
     a = ap.parse_args()
     deck = Path(a.deck).resolve()
-    c = corner(a.corner)
     run = ROOT / "build" / "bench" / f"{deck.stem}{a.tag}-{a.corner}"
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "header.spice").write_text(header(c))
-    (run / "cells.spice").write_text(cells_text())
     extra = "".join(f".param {p}\n" for p in a.param)
-    text = deck.read_text()
-    title, body = text.split("\n", 1)
-    (run / "deck.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{body}\n{extra}")
+    title, body = deck.read_text().split("\n", 1)
     # the corner's header comes before the deck, so a deck must not set the corner's own names;
-    # --param values are appended last and win over the deck's defaults
+    # --param values go in just before .end (or last) and win over the deck's defaults
     owned = re.findall(r"(?im)^\.param\b.*?\b(vdd|rmul|cmul|cwire|sigvt)\s*=", body)
     if owned:
         raise SystemExit(f"ngrun: the deck sets the corner's own parameter(s) {sorted(set(owned))}")
@@ -115,13 +109,10 @@ def main():
     end = [i for i, line in enumerate(body_lines) if line.strip().lower() == ".end"]
     if end:
         body_lines.insert(end[-1], extra.rstrip("\n"))
-        (run / "deck.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n" + "\n".join(body_lines) + "\n")
-    env = os.environ | {"SPICE_USERINIT_DIR": str(spiceinit(ROOT / "build" / "spiceinit")), "ROOT": str(ROOT)}
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, env=env, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (run / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise SystemExit(f"ngspice exit code {done.returncode}; see {run}/run.log")
+        text = "\n".join(body_lines) + "\n"
+    else:
+        text = f"{body}\n{extra}"
+    log = run_deck(run, f"{title}\n.include header.spice\n.include cells.spice\n{text}", corner(a.corner))
     check_log(log)
     for line in log.splitlines():
         m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)

@@ -124,7 +124,8 @@ def segment_range(folder, env, fin=3e9):
 
 
 def lock_point(folder, env, fin):
-    """(C, f, delay) nearest T/4 from the segment's transistor bench."""
+    """(C, f, delay, fine slope) nearest T/4 from the segment's transistor bench; the slope is
+    (d(C, 63) - d(C, 0)) / 63 at that coarse code, ps per fine step."""
     target = 0.25e12 / fin
     lo_hi = {}
     for c in range(8):
@@ -146,7 +147,8 @@ def lock_point(folder, env, fin):
             lo, dlo = mid, d
         else:
             hi, dhi = mid, d
-    return (c, lo, dlo) if abs(dlo - target) <= abs(dhi - target) else (c, hi, dhi)
+    slope = (lo_hi[c][1] - lo_hi[c][0]) / 63.0
+    return (c, lo, dlo, slope) if abs(dlo - target) <= abs(dhi - target) else (c, hi, dhi, slope)
 
 
 def core_phase_error(folder, env, fin, c, f):
@@ -321,14 +323,11 @@ def main():
     link.unlink(missing_ok=True)
     shutil.copy(VVP, link)
     vdd = float(re.search(r"\.param vdd=(\S+)", (folder / "loop_header.spice").read_text())[1])
-    c, f, d = lock_point(folder, env, a.fin)
+    c, f, d, slope = lock_point(folder, env, a.fin)
     print(f"seg_lock_c = {c}\nseg_lock_f = {f}\nseg_lock_delay_ps = {d:.3f}")
     # the lock point in place: the four segments' error against one period at (c, f), removed
     # with the segment bench's own fine slope at c
     err = core_phase_error(folder, env, a.fin, c, f)
-    d0 = seg_delay(folder, env, c, 0, a.fin, f"c{c}f0")
-    d63 = seg_delay(folder, env, c, 63, a.fin, f"c{c}f63")
-    slope = (d63 - d0) / 63.0
     f_lock = int(round(f - err / (4.0 * slope)))
     print(f"core_line_err_ps = {err:.3f}\nfine_slope_ps = {slope:.4f}\nlock_f_in_place = {f_lock}")
     if not 0 <= f_lock <= 63:
