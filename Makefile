@@ -8,7 +8,7 @@
 #   make bench-random CORNER=tt  segment from random latch states (review R3)
 #   make bench-core-segs         five segments in place at one code (review R1), tt
 #   make bench-BLOCK CORNER=tt   one block bench: inbuf bbpd div8 obuf refdet
-#   make devices         device count per block (docs/devices.md's table)
+#   make devices         device count per block (doc/devices.md's table)
 #
 # Designers' runs write under build/ (never committed).
 

@@ -24,7 +24,7 @@ build/bench/seg_sweep-<corner>.csv (C, f, d_rise, d_fall in ps) and prints, as "
 seg_tune.sp times the first input and output edges after 4.2 periods, so a delay above about
 0.88 T pairs with the previous input edge and reads as d - T. At ss d(7, 63) is about 225 ps
 (0.9 T at 4 GHz), so ss runs at 3 GHz; tt and ff run at 4 GHz. A delay outside (0, T) fails.
-With --plot, also writes docs/seg_tuning_<corner>.png (needs matplotlib).
+With --plot, also writes doc/seg_tuning_<corner>.png (needs matplotlib).
 """
 import argparse
 import csv

@@ -17,7 +17,7 @@
 * r8 r6 r4 r2 (stages 2, 4, ... 16 from in at the measurement code).
 *
 * Devices: 4 (in/out) + 32 (8 elements x 3 NAND2... 24 NAND2 x 4 = 96) + 36 (prefix)
-* + 12 (fine switches) + 98 (14 latches x 7) + 8 (window) = see docs/devices.md.
+* + 12 (fine switches) + 98 (14 latches x 7) + 8 (window) = see doc/devices.md.
 
 .subckt lqs_inv a y vdd vss
 * unit inverter for the segment's control paths: one fin each, the smallest device

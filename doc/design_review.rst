@@ -3,7 +3,7 @@ Second review of the plan: cases kept
 
 Cases raised by reading the plan and the specification (nothing was simulated by the review).
 Each entry says what the case is, what the project does about it, and where it stands. The
-project's own review table of the first round is ``docs/review.md``.
+project's own review table of the first round is ``doc/review.md``.
 
 1. One decode fit for every corner
 ----------------------------------

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Plot the closed transistor loop's lock transient at each corner (docs/lock_transient.png).
+"""Plot the closed transistor loop's lock transient at each corner (doc/lock_transient.png).
 
     python3 tools/plot_lock.py [build/loop-tt build/loop-ss build/loop-ff]
 
 Reads each run folder's loop.txt (written by model/bench.py --loop) and plots the code position
 (coarse x K + fine, read just after every ck_div rise) and the lock flag against time. This file
-generated docs/lock_transient.png; the runs it read are named in the figure's title lines.
+generated doc/lock_transient.png; the runs it read are named in the figure's title lines.
 """
 import sys
 from pathlib import Path

@@ -26,7 +26,7 @@ ASAP7. `pending` means not measured yet; every such row stands in `signoff/pendi
 line of `SIGNOFF PASS` from `signoff run` is signed off; today the verdict is `SIGNOFF OPEN`
 (`make test` on a clean clone of commit aa3a143: 6 of 25 rows met, every other row pending).
 The loop's figures are from that run (70 ns at each corner); the closed-loop lock transient is
-`docs/lock_transient.png` (by-hand 60 ns runs of the same netlists, `tools/plot_lock.py`).
+`doc/lock_transient.png` (by-hand 60 ns runs of the same netlists, `tools/plot_lock.py`).
 
 | row | what | limit | value | corner | run |
 |---|---|---|---|---|---|
@@ -76,5 +76,5 @@ PASS` is signed off. Block benches: `make bench-seg CORNER=ss`, `make bench-latc
 `cells/` analog blocks (one a file) and `lq_core.sp`, which wires them; `rtl/` the logic and its
 co-simulation wrapper; `model/` the loop bench and the measurements; `benches/` plain ngspice
 decks and their runners; `signoff/` the configuration, the locked limits and `pending`;
-`tests/` unit tests (`tests/cases/` own inputs); `docs/` datasheet, design notes, review table,
+`tests/` unit tests (`tests/cases/` own inputs); `doc/` datasheet, design notes, review table,
 device and run-cost tables, plots; `doc/design_review.rst` the second review's cases.

@@ -58,11 +58,11 @@ against one period, `core_line_err_ps`).
 | largest rise/fall delay difference (ps) | 1.5 | 5.1 | 1.7 | |
 
 The signoff bench `model` prints the first three rows' figures at each corner (3 GHz input,
-`model/bench.py --model`). Tuning curves: `docs/seg_tuning_tt.png`, `_ss.png`, `_ff.png`.
+`model/bench.py --model`). Tuning curves: `doc/seg_tuning_tt.png`, `_ss.png`, `_ff.png`.
 
 Latch path (`benches/seg_latch.sp`, 4.4 GHz, C1 f31 -> C2 f32): every switched node lands; last
 node 61.5 ps after the window opens at tt, 128 ps at ss (where the old code's window is 36 ps).
-The architecture's budget of 46.8 ps is missed (see `docs/design-notes.md`, entry 8).
+The architecture's budget of 46.8 ps is missed (see `doc/design-notes.md`, entry 8).
 Random starts (`benches/seg_random.py`, 8 seeded words, latches held): the output passes edges
 from every start at tt, ss and ff.
 
