@@ -11,7 +11,7 @@
 * seg_spread_ps = max - min of the five, skew_pd_ps skew_s_ps skew_o_ps (each - ck_m) and
 * replica_skew_ps = max - min of the four replica rise times; also edge_spread_ps, the largest
 * change of any one segment's delay between the three edges (the code has settled if it is
-* small). Cost: 1846 device instances, 3 ns at a 1 ps maximum step; 293 s at tt on this machine.
+* small). Cost: 1962 device instances, 3 ns at a 1 ps maximum step; 301 s at tt on this machine.
 .param fin=4e9 ccode=1 fcode=38
 .param per={1/fin}
 .param b0={ccode>0 ? vdd : 0} b1={ccode>1 ? vdd : 0} b2={ccode>2 ? vdd : 0} b3={ccode>3 ? vdd : 0}

@@ -20,6 +20,7 @@ build/bench/seg_sweep-<corner>.csv (C, f, d_rise, d_fall in ps) and prints, as "
                          of (d_edge(3, f_j) - d_edge(3, f_i)) / (f_j - f_i)
     fine_monotonic     = 1 if every such step is > 0 for d_rise and for d_fall, else 0
     duty_err_ps_max    = max over all points of |d_rise - d_fall|
+    duty_err_ps_c0_3   = the same over the points at C = 0..3 (where the loop settles)
 
 seg_tune.sp times the first input and output edges after 4.2 periods, so a delay above about
 0.88 T pairs with the previous input edge and reads as d - T. At ss d(7, 63) is about 225 ps
@@ -219,8 +220,12 @@ def fine_monotonic(table, c=FINE_C):
     return int(all(r > 0 and fa > 0 for _, _, r, fa in fine_steps(table, c)))
 
 
-def duty_err_max(table):
-    return max(abs(r - fa) for r, fa in table.values())
+def duty_err_max(table, coarse=range(8)):
+    """Largest |d_rise - d_fall| over the points whose coarse code is in `coarse`."""
+    values = [abs(r - fa) for (c, _), (r, fa) in table.items() if c in coarse]
+    if not values:
+        raise SweepError(f"no point at C in {list(coarse)}")
+    return max(values)
 
 
 def figures(table):
@@ -238,6 +243,7 @@ def figures(table):
         "fine_lsb_max_ps": fine_lsb_max(table),
         "fine_monotonic": fine_monotonic(table),
         "duty_err_ps_max": duty_err_max(table),
+        "duty_err_ps_c0_3": duty_err_max(table, range(4)),
     }
 
 
@@ -303,7 +309,7 @@ def main():
     for name, value in figures(table).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     if a.plot:
-        png = ROOT / "docs" / f"seg_tuning_{a.corner}.png"
+        png = ROOT / "doc" / f"seg_tuning_{a.corner}.png"
         plot(table, a.corner, png)
         print(f"# plot {png}")
 

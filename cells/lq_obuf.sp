@@ -12,11 +12,12 @@
 * of oe taken as L1 closes has the low half period to resolve in L1's own loop (L2 reads a
 * buffer, not L1's nodes) before b opens the NAND.
 * Two identical instances give out0 and out90.
-* Measured (bench_obuf, 4 GHz, 10 fF): 10-90 % rise/fall 11.8/10.9 ps at tt, 17.8/15.9 at ss,
-* 8.1/7.8 at ff; in to out 31.4/31.1 ps (rise/fall) at tt, 41.1/41.6 ss, 24.7/24.1 ff; duty
-* error -0.12 % (tt), +0.19 (ss), -0.24 (ff); with oe toggling at 32 phases, at 32 phases 1.25 ps
-* apart across the capture instant and at 0.01 ps from it, every out pulse was full (least high
-* time 124.2 ps) and none was a runt.
+* Measured (bench_obuf, 4 GHz, 10 fF): 10-90 % rise/fall 11.7/11.5 ps at tt, 17.8/16.8 at ss,
+* 8.1/8.2 at ff; in to out 31.0/32.0 ps (rise/fall) at tt, 40.6/42.8 ss, 24.4/24.8 ff; duty
+* error +0.39 % (tt), +0.91 (ss), +0.15 (ff) with this bench's driver (the duty is trimmed in
+* the core, see the gate below); with oe toggling at 32 phases, at 32 phases 1.25 ps apart
+* across the capture instant and at 0.01 ps from it, every out pulse was full (least high time
+* 125.2 ps) and none was a runt.
 * Devices: 30 (6 of them slvt, the rest rvt).
 .subckt lq_obuf in oe out vdd vss
 * standard input: one nfin=2 inverter (the load every replica output and segment sees)
@@ -56,15 +57,17 @@ Ng2p n2 a n2f vdd pmos_rvt l=20n nfin=1
 Nien en n2 vss vss nmos_rvt l=20n nfin=1
 Niep en n2 vdd vdd pmos_rvt l=20n nfin=1
 * gate: g = NAND(b, en); b's nmos next to g; en's pmos is 1 fin (en moves only while b is low).
-* 10+10 nmos (stacked) and 9 pmos drive the 56 fins of the output inverter (effort about 3);
-* the p/n split sets the duty error: 8 pmos gave +0.51 % at ss (+0.11 tt, -0.05 ff)
+* 10+10 nmos (stacked) and 8 pmos drive the 55 fins of the output inverter (effort about 3);
+* the p/n split sets the duty error. In the core (benches/outpath_duty.sp, 4.4 GHz) 9 pmos and
+* 24 output nmos gave out0 49.36 % at tt (49.28 ss, 49.46 ff); 8 and 23 give 49.92 % (50.10,
+* 49.87)
 Nngb g b ge vss nmos_rvt l=20n nfin=10
 Nnge ge en vss vss nmos_rvt l=20n nfin=10
-Npgb g b vdd vdd pmos_rvt l=20n nfin=9
+Npgb g b vdd vdd pmos_rvt l=20n nfin=8
 Npge g en vdd vdd pmos_rvt l=20n nfin=1
-* output inverter into 10 fF: 32p/24n fins give a 10-90 % rise of 17.8 ps at ss (30p/24n
-* behind a 6-pmos NAND gave 19.5 ps); 23 or 25 nmos fins moved the duty error by -+0.15 %
-Nno out g vss vss nmos_rvt l=20n nfin=24
+* output inverter into 10 fF: 32p fins give a 10-90 % rise of 17.8 ps at ss (30p behind a
+* 6-pmos NAND gave 19.5 ps); 23n fins are part of the duty trim above
+Nno out g vss vss nmos_rvt l=20n nfin=23
 Npo out g vdd vdd pmos_rvt l=20n nfin=32
 * wire load of every internal net
 Ca a 0 {cwire}

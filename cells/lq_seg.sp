@@ -1,119 +1,136 @@
-* lq_seg: one delay-line segment of Lerka-Quad (four in the master line, one in the slave).
-*
-* in -> I1 (standard input inverter, node a, carries the switched-load fine bank) -> eight
-* NAND delay elements in the pass / turn / return scheme -> I2 -> out. Non-inverting.
-* Element j: forward F_j = NAND(fwd_{j-1}, pass_j), turn T_j = NAND(fwd_{j-1}, turn_j),
-* return R_j = NAND(T_j, R_{j+1}), R_9 = vdd. The signal runs forward to the first element
-* with pass = 0, turns there and comes back: delay = 2 + 2k gate delays for a turn at element
-* k (coarse code C = k-1). pass_j is a prefix AND of the stored coarse bits (pass_1 = c0,
-* pass_j = c_{j-1} & pass_{j-1}), so any stored word gives exactly one turn point, and
-* element 8 always turns: no stored state can stop the segment's own latch clock.
-* Fine: six binary-weighted transmission-gate switched capacitors, each split between node a
-* and node r1 so that both edges move alike.
-* Code latch: fourteen static latches, preset to the measurement code (all ones) while
-* rst_n is low, transparent while ld & in & out (the quarter period in which the segment
-* holds no edge: its output has risen, its input has not yet fallen).
-* Taps (ports 3 to 10) are the true-polarity nodes two gate stages apart: fw1 fw3 fw5 fw7
-* r8 r6 r4 r2 (stages 2, 4, ... 16 from in at the measurement code).
-*
-* Devices: 4 (in/out) + 32 (8 elements x 3 NAND2... 24 NAND2 x 4 = 96) + 36 (prefix)
-* + 12 (fine switches) + 98 (14 latches x 7) + 8 (window) = see doc/devices.md.
+* lq_seg: delay-line segment of Lerka-Quad
+* Devices: 298.
 
-.subckt lqs_inv a y vdd vss
-* unit inverter for the segment's control paths: one fin each, the smallest device
-Np y a vdd vdd pmos_rvt l=20n nfin=1
-Nn y a vss vss nmos_rvt l=20n nfin=1
-.ends
-
-.subckt lqs_nand2 a b y vdd vss
-* delay-element NAND: two fins each; FO1 + 0.15 fF measured 6.2 ps at tt, which sets a
-* coarse step (two gates) of about 12.5 ps, below the fine range of the bank on node a
-Npa y a vdd vdd pmos_rvt l=20n nfin=2
-Npb y b vdd vdd pmos_rvt l=20n nfin=2
+.subckt lqs_nand2 a b y vdd vss np=2
+* delay element: two fins; FO1 + 0.15 fF measured 6.2 ps at tt, a coarse step (two gates) of
+* about 16 ps in place, below the fine range of the bank
+Npa y a vdd vdd pmos_rvt l=20n nfin={np}
+Npb y b vdd vdd pmos_rvt l=20n nfin={np}
 Nna y a x vss nmos_rvt l=20n nfin=2
 Nnb x b vss vss nmos_rvt l=20n nfin=2
 Cx x 0 {cwire}
 .ends
 
 .subckt lqs_nand2s a b y vdd vss
-* control NAND of the prefix decode: two fins, it is on the latch path (within T/4 - 10 ps)
-Npa y a vdd vdd pmos_rvt l=20n nfin=2
-Npb y b vdd vdd pmos_rvt l=20n nfin=2
-Nna y a x vss nmos_rvt l=20n nfin=2
-Nnb x b vss vss nmos_rvt l=20n nfin=2
+* control NAND on the latch path: slvt, the path must settle within T/4 - 10 ps at ss
+Npa y a vdd vdd pmos_slvt l=20n nfin=2
+Npb y b vdd vdd pmos_slvt l=20n nfin=2
+Nna y a x vss nmos_slvt l=20n nfin=2
+Nnb x b vss vss nmos_slvt l=20n nfin=2
 Cx x 0 {cwire}
 .ends
 
-.subckt lqs_latch d en enb x xb rst_n vdd vss nt=1 ni=1
-* static code latch: transmission gate in (nt fins), inverter out (ni fins, sized for what xb
-* drives), weak keeper back, preset to 1. The path from the window's opening to the switched
-* node must settle within T/4 - 10 ps (46.8 ps at 4.4 GHz, ss): a one-fin inverter that drove a
-* big fine-line load flipped so slowly that the keeper restored the old bit when the gate closed
-Ntn d en x vss nmos_rvt l=20n nfin={nt}
-Ntp d enb x vdd pmos_rvt l=20n nfin={nt}
-Nip xb x vdd vdd pmos_rvt l=20n nfin={ni}
-Nin xb x vss vss nmos_rvt l=20n nfin={ni}
-* keeper: 80 nm gates, so that the transmission gate and the preset overpower it at once
+.subckt lqs_invn a y vdd vss n=1
+* control inverter: n one-fin slvt devices in parallel, one for every fin it drives
+Np y a vdd vdd pmos_slvt l=20n nfin=1 m={n}
+Nn y a vss vss nmos_slvt l=20n nfin=1 m={n}
+.ends
+
+.subckt lqs_latch d en enb x xb rst_n vdd vss nt=2 ni=1
+* code latch: transmission gate in, inverter out, weak keeper back, preset to 1
+* slvt gate and inverter: with rvt the window closed at ss before the storage node had
+* settled, and the keeper alone took 60 ps to finish the coarse bit's edge
+Ntn d en x vss nmos_slvt l=20n nfin={nt}
+Ntp d enb x vdd pmos_slvt l=20n nfin={nt}
+Nip xb x vdd vdd pmos_slvt l=20n nfin={ni}
+Nin xb x vss vss nmos_slvt l=20n nfin={ni}
+* keeper: 80 nm rvt, so that the gate and the preset overpower it at once
 Nkp x xb vdd vdd pmos_rvt l=80n nfin=1
 Nkn x xb vss vss nmos_rvt l=80n nfin=1
-* preset to the measurement code (one) while rst_n is low
+* preset to the measurement code while rst_n is low
 Nrp x rst_n vdd vdd pmos_rvt l=20n nfin=1
 Cxb xb 0 {cwire}
 .ends
 
+.subckt lqs_win ld i o k y vdd vss
+* window gate y = !(ld & (i & o | k)), which drives the latches' p gates itself
+* slvt, four n fins: the window opens on the output's rise through the n stack (rvt, three fins
+* and two inverters: enable 21 ps after the output at tt, 29 ps at ss); two p fins, as the
+* closing edge is not timed; i and o load their nets as before (six fins each)
+Npl y ld vdd vdd pmos_slvt l=20n nfin=2
+Npk m1 k vdd vdd pmos_slvt l=20n nfin=2
+Npi y i m1 vdd pmos_slvt l=20n nfin=2
+Npo y o m1 vdd pmos_slvt l=20n nfin=2
+Nnl y ld n1 vss nmos_slvt l=20n nfin=4
+Nni n1 i n2 vss nmos_slvt l=20n nfin=4
+Nno n2 o vss vss nmos_slvt l=20n nfin=4
+Nnk n1 k vss vss nmos_slvt l=20n nfin=4
+Cm1 m1 0 {cwire}
+Cn1 n1 0 {cwire}
+Cn2 n2 0 {cwire}
+.ends
+
+.subckt lqs_mbb p s pass turn vdd vss
+* make-before-break control of an even element: pass = p | p_late, turn = !(p & p_late)
+* On an increase pass rises one gate after the decode and turn falls four gates after it, so
+* the new path (forward, next turn, next return) has settled before the old turn lets go; on a
+* decrease turn rises before pass falls. The delay inverters are rvt, like the elements whose
+* settling they must outlast.
+Nsdp sd p vdd vdd pmos_rvt l=20n nfin=1
+Nsdn sd p vss vss nmos_rvt l=20n nfin=1
+Npdp pd sd vdd vdd pmos_rvt l=20n nfin=1
+Npdn pd sd vss vss nmos_rvt l=20n nfin=1
+XP s sd pass vdd vss lqs_nand2s
+XT p pd turn vdd vss lqs_nand2s
+Csd sd 0 {cwire}
+Cpd pd 0 {cwire}
+.ends
+
 .subckt lq_seg in out fw1 fw3 fw5 fw7 r8 r6 r4 r2 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss
-* ---- input stage: the standard input (two fins) that every replica clock drives
+* input stage: the standard input (two fins) that every replica clock drives
 NI1p a in vdd vdd pmos_rvt l=20n nfin=2
 NI1n a in vss vss nmos_rvt l=20n nfin=2
 Ca a 0 {cwire}
-* ---- fine bank: MOS-capacitor units, gate on the timed node and source/drain on the bit's
-*      control line: no series switch and no floating node. An NMOS unit on node a has a channel
-*      only while its control is low (bit set) and slows a's falling edge most; a PMOS unit on
-*      node r1 only while its control is high (bit set) and slows r1's rising edge most; a and
-*      r1 have the same polarity, so bits split between them move both edges alike.
-*      A cleared unit still loads its node with its two overlap capacitances, independent of L
-*      and threshold (measured: one-fin 20 nm units, 63 on each node, added 26 ps to the
-*      shortest delay whatever the gate length or threshold, while 30 nm gates raised the range
-*      from 20 to 28 ps). So the units are one fin with 40 nm gates, the unit of weight being
-*      half of one (bit 0 is a single 20 nm device): 32 devices' overlap for 63 weights.
-*      bit 0: 1 x 20 nm NMOS on a; bit 1: 1 x 40 nm PMOS on r1; bit k >= 2: 2^(k-2) x 40 nm on
-*      each node.
+* fine bank: MOS capacitor units, gate on the timed node, source and drain on the bit's
+* control line. An NMOS unit on a (control low when set) slows a's fall, the input's rise; a
+* PMOS unit on r1 (control high when set) slows r1's rise, the input's fall. a and r1 share a
+* polarity and both lie outside the taps. A cleared unit still loads its node with its overlap
+* capacitance, so the units are few and long: bit 0 one NMOS unit of half size, bit 1 one PMOS
+* unit, bit k >= 2 2^(k-2) units on each node. r1's units are 118 nm, which sets the two edges'
+* ranges about equal (the PMOS half gains on the NMOS half from ff to ss, by 15 %).
 NFA0 fqb0 a fqb0 vss nmos_rvt l=48n nfin=1 m=1
-NFR1 fg1 r1 fg1 vdd pmos_rvt l=85n nfin=1 m=1
+NFR1 fg1 r1 fg1 vdd pmos_rvt l=118n nfin=1 m=1
 NFA2 fqb2 a fqb2 vss nmos_rvt l=95n nfin=1 m=1
-NFR2 fg2 r1 fg2 vdd pmos_rvt l=85n nfin=1 m=1
+NFR2 fg2 r1 fg2 vdd pmos_rvt l=118n nfin=1 m=1
 NFA3 fqb3 a fqb3 vss nmos_rvt l=95n nfin=1 m=2
-NFR3 fg3 r1 fg3 vdd pmos_rvt l=85n nfin=1 m=2
+NFR3 fg3 r1 fg3 vdd pmos_rvt l=118n nfin=1 m=2
 NFA4 fqb4 a fqb4 vss nmos_rvt l=95n nfin=1 m=4
-NFR4 fg4 r1 fg4 vdd pmos_rvt l=85n nfin=1 m=4
+NFR4 fg4 r1 fg4 vdd pmos_rvt l=118n nfin=1 m=4
 NFA5 fqb5 a fqb5 vss nmos_rvt l=95n nfin=1 m=8
-NFR5 fg5 r1 fg5 vdd pmos_rvt l=85n nfin=1 m=8
-* ---- eight delay elements
+NFR5 fg5 r1 fg5 vdd pmos_rvt l=118n nfin=1 m=8
+* delay elements: forward F = NAND(fwd, pass), turn T = NAND(fwd, turn), return R = NAND(T, R next)
+* R_1 has three p fins: r1's rise (the input's fall) was the slow, corner-dependent part of
+* the fall delay, and the r1 units' share of it (rise and fall drifted 3.5 ps apart from ff
+* to ss with two fins)
 XF_1 a cq0 fw1 vdd vss lqs_nand2
 XT_1 a cqb0 tn1 vdd vss lqs_nand2
-XR_1 tn1 r2 r1 vdd vss lqs_nand2
-XF_2 fw1 p2 fw2 vdd vss lqs_nand2
-XT_2 fw1 s2 tn2 vdd vss lqs_nand2
+XR_1 tn1 r2 r1 vdd vss lqs_nand2 np=3
+XF_2 fw1 ps2 fw2 vdd vss lqs_nand2
+XT_2 fw1 tr2 tn2 vdd vss lqs_nand2
 XR_2 tn2 r3 r2 vdd vss lqs_nand2
 XF_3 fw2 p3 fw3 vdd vss lqs_nand2
 XT_3 fw2 s3 tn3 vdd vss lqs_nand2
 XR_3 tn3 r4 r3 vdd vss lqs_nand2
-XF_4 fw3 p4 fw4 vdd vss lqs_nand2
-XT_4 fw3 s4 tn4 vdd vss lqs_nand2
+XF_4 fw3 ps4 fw4 vdd vss lqs_nand2
+XT_4 fw3 tr4 tn4 vdd vss lqs_nand2
 XR_4 tn4 r5 r4 vdd vss lqs_nand2
 XF_5 fw4 p5 fw5 vdd vss lqs_nand2
 XT_5 fw4 s5 tn5 vdd vss lqs_nand2
 XR_5 tn5 r6 r5 vdd vss lqs_nand2
-XF_6 fw5 p6 fw6 vdd vss lqs_nand2
-XT_6 fw5 s6 tn6 vdd vss lqs_nand2
+XF_6 fw5 ps6 fw6 vdd vss lqs_nand2
+XT_6 fw5 tr6 tn6 vdd vss lqs_nand2
 XR_6 tn6 r7 r6 vdd vss lqs_nand2
 XF_7 fw6 p7 fw7 vdd vss lqs_nand2
 XT_7 fw6 s7 tn7 vdd vss lqs_nand2
 XR_7 tn7 r8 r7 vdd vss lqs_nand2
-* element 8 always turns; its forward gate stays as a load equal to the others' (output unused)
-XF_8 fw7 vss fw8 vdd vss lqs_nand2
-XT_8 fw7 vdd tn8 vdd vss lqs_nand2
-XR_8 tn8 vdd r8 vdd vss lqs_nand2
+* element 8 always turns: inverters in place of NANDs with one input tied high, the turn and
+* return ones with one n fin (the tied NAND's two-fin stack); the forward one only loads fw7
+NT8p tn8 fw7 vdd vdd pmos_rvt l=20n nfin=2
+NT8n tn8 fw7 vss vss nmos_rvt l=20n nfin=1
+NR8p r8 tn8 vdd vdd pmos_rvt l=20n nfin=2
+NR8n r8 tn8 vss vss nmos_rvt l=20n nfin=1
+NF8p fw8 fw7 vdd vdd pmos_rvt l=20n nfin=2
+NF8n fw8 fw7 vss vss nmos_rvt l=20n nfin=2
 Cfw1 fw1 0 {cwire}
 Cfw2 fw2 0 {cwire}
 Cfw3 fw3 0 {cwire}
@@ -138,14 +155,15 @@ Cr5 r5 0 {cwire}
 Cr6 r6 0 {cwire}
 Cr7 r7 0 {cwire}
 Cr8 r8 0 {cwire}
-* ---- taps: the ports fw1 fw3 fw5 fw7 r8 r6 r4 r2, true-polarity nodes two stages apart,
-*      loaded by the TDC's transmission gates or, on the slave, by identical dummies
-* ---- output stage: three fins drive the next segment's input, the window gates and one
-*      output-buffer-sized replica load
-NI2p out r1 vdd vdd pmos_rvt l=20n nfin=3
-NI2n out r1 vss vss nmos_rvt l=20n nfin=3
-* ---- prefix decode: pass_j = c_{j-1} & pass_{j-1}; turn_j = !pass_j
-*      pass_1 and turn_1 are latch 0's two outputs
+* taps fw1 fw3 fw5 fw7 r8 r6 r4 r2 (ports): true-polarity nodes two gate stages apart
+* output stage: drives the next segment's input, the window gates and a replica load; four p
+* and two n fins set rise and fall delays equal at f0 (with three and three the fall was
+* 2.2 ps slower at tt, with R_1's three p fins)
+NI2p out r1 vdd vdd pmos_rvt l=20n nfin=4
+NI2n out r1 vss vss nmos_rvt l=20n nfin=2
+* prefix decode: p_j = c_(j-1) & p_(j-1), s_j = !p_j; element 1 reads latch 0 directly
+* A stored word turns at its first cleared bit and every element after it turns too, so no
+* word can stop the segment's own latch clock.
 XS2 cq1 cq0 s2 vdd vss lqs_nand2s
 XP2 s2 p2 vdd vss lqs_invn n=2
 XS3 cq2 p2 s3 vdd vss lqs_nand2s
@@ -158,6 +176,11 @@ XS6 cq5 p5 s6 vdd vss lqs_nand2s
 XP6 s6 p6 vdd vss lqs_invn n=2
 XS7 cq6 p6 s7 vdd vss lqs_nand2s
 XP7 s7 p7 vdd vss lqs_invn n=2
+* make-before-break on the even elements, which see the input high inside the window and so
+* switch live; the odd ones are idle there and take p_j and s_j directly
+XB2 p2 s2 ps2 tr2 vdd vss lqs_mbb
+XB4 p4 s4 ps4 tr4 vdd vss lqs_mbb
+XB6 p6 s6 ps6 tr6 vdd vss lqs_mbb
 Cp2 p2 0 {cwire}
 Cp3 p3 0 {cwire}
 Cp4 p4 0 {cwire}
@@ -170,18 +193,31 @@ Cs4 s4 0 {cwire}
 Cs5 s5 0 {cwire}
 Cs6 s6 0 {cwire}
 Cs7 s7 0 {cwire}
-* c7 is stored like the others (the bus is eight bits) but element 8 always turns
-* ---- latch window: en = ld & (in & out | cq7). Stored bit 7 is one only at the
-*      measurement code; there the latches follow the bus for all of ld, so the first code
-*      after a measurement loads whatever the line's delay (the in & out window vanishes when
-*      the delay is near half a period); outputs are gated during acquisition
-XW1 ld in out cq7 w1 vdd vss lqs_win
-XW2 w1 en vdd vss lqs_invn n=4
-XW3 en enb vdd vss lqs_invn n=4
-Cw1 w1 0 {cwire}
-Cen en 0 {cwire}
+Cps2 ps2 0 {cwire}
+Cps4 ps4 0 {cwire}
+Cps6 ps6 0 {cwire}
+Ctr2 tr2 0 {cwire}
+Ctr4 tr4 0 {cwire}
+Ctr6 tr6 0 {cwire}
+* latch window: en = ld & (in & out | cq7)
+* Stored bit 7 is one only at the measurement code: there the latches follow the bus for all of
+* ld, so the first code after a measurement loads whatever the line's delay (the in & out window
+* vanishes near half a period); outputs are gated during acquisition.
+XW1 ld in out k7 enb vdd vss lqs_win
+* c7 term through two slow inverters: when latch 7 itself closes the window (the first code
+* after a measurement), every other latch must have loaded first (undelayed, the slvt latch 7
+* won that race and left fine bits at the preset at tt, C5, 4 GHz, where no in & out window
+* follows to mend them)
+Nk1p k1 cq7 vdd vdd pmos_rvt l=40n nfin=1
+Nk1n k1 cq7 vss vss nmos_rvt l=40n nfin=1
+Nk2p k7 k1 vdd vdd pmos_rvt l=40n nfin=1
+Nk2n k7 k1 vss vss nmos_rvt l=40n nfin=1
+Ck1 k1 0 {cwire}
+Ck7 k7 0 {cwire}
+XW2 enb en vdd vss lqs_invn n=6
 Cenb enb 0 {cwire}
-* ---- fourteen code latches
+Cen en 0 {cwire}
+* coarse latches; c7 is stored for the window only, element 8 always turns
 XL0 c0 en enb cq0 cqb0 rst_n vdd vss lqs_latch ni=2
 XL1 c1 en enb cq1 cqb1 rst_n vdd vss lqs_latch
 XL2 c2 en enb cq2 cqb2 rst_n vdd vss lqs_latch
@@ -190,27 +226,6 @@ XL4 c4 en enb cq4 cqb4 rst_n vdd vss lqs_latch
 XL5 c5 en enb cq5 cqb5 rst_n vdd vss lqs_latch
 XL6 c6 en enb cq6 cqb6 rst_n vdd vss lqs_latch
 XL7 c7 en enb cq7 cqb7 rst_n vdd vss lqs_latch
-* control lines: the NMOS units on node a hang on their latch's inverter output (low when the
-* bit is set), the PMOS units on node r1 on one more inverter (fg, high when set); each inverter
-* has about one fin for each unit fin it drives (with a one-fin latch inverter on the NMOS units
-* the falling edge lost 0.2 ps from code 15 to 16; the r1 units have the later deadline, the
-* input's next edge reaches r1 a segment delay after node a)
-XG1 fqb1 fg1 vdd vss lqs_invn n=1
-Cfg1 fg1 0 {cwire}
-XG2 fqb2 fg2 vdd vss lqs_invn n=1
-Cfg2 fg2 0 {cwire}
-XG3 fqb3 fg3 vdd vss lqs_invn n=2
-Cfg3 fg3 0 {cwire}
-XG4 fqb4 fg4 vdd vss lqs_invn n=3
-Cfg4 fg4 0 {cwire}
-XG5 fqb5 fg5 vdd vss lqs_invn n=6
-Cfg5 fg5 0 {cwire}
-XM0 f0 en enb fq0 fqb0 rst_n vdd vss lqs_latch nt=1 ni=1
-XM1 f1 en enb fq1 fqb1 rst_n vdd vss lqs_latch nt=1 ni=1
-XM2 f2 en enb fq2 fqb2 rst_n vdd vss lqs_latch nt=1 ni=1
-XM3 f3 en enb fq3 fqb3 rst_n vdd vss lqs_latch nt=1 ni=2
-XM4 f4 en enb fq4 fqb4 rst_n vdd vss lqs_latch nt=2 ni=3
-XM5 f5 en enb fq5 fqb5 rst_n vdd vss lqs_latch nt=2 ni=6
 Ccq0 cq0 0 {cwire}
 Ccq1 cq1 0 {cwire}
 Ccq2 cq2 0 {cwire}
@@ -219,33 +234,31 @@ Ccq4 cq4 0 {cwire}
 Ccq5 cq5 0 {cwire}
 Ccq6 cq6 0 {cwire}
 Ccq7 cq7 0 {cwire}
+* fine latches and control lines
+* The NMOS units on a hang on their latch's inverter (low when set), the PMOS units on r1 on
+* one more inverter (high when set); each inverter has about a fin for each unit fin it drives
+* (with one fin on the a units the fall lost 0.2 ps from code 15 to 16). The r1 lines have the
+* later deadline: the input's next edge reaches r1 a segment delay after a.
+XM0 f0 en enb fq0 fqb0 rst_n vdd vss lqs_latch nt=1 ni=1
+XM1 f1 en enb fq1 fqb1 rst_n vdd vss lqs_latch nt=1 ni=1
+XM2 f2 en enb fq2 fqb2 rst_n vdd vss lqs_latch nt=1 ni=1
+XM3 f3 en enb fq3 fqb3 rst_n vdd vss lqs_latch nt=1 ni=2
+XM4 f4 en enb fq4 fqb4 rst_n vdd vss lqs_latch nt=2 ni=3
+XM5 f5 en enb fq5 fqb5 rst_n vdd vss lqs_latch nt=2 ni=6
+XG1 fqb1 fg1 vdd vss lqs_invn n=1
+XG2 fqb2 fg2 vdd vss lqs_invn n=1
+XG3 fqb3 fg3 vdd vss lqs_invn n=2
+XG4 fqb4 fg4 vdd vss lqs_invn n=3
+XG5 fqb5 fg5 vdd vss lqs_invn n=6
+Cfg1 fg1 0 {cwire}
+Cfg2 fg2 0 {cwire}
+Cfg3 fg3 0 {cwire}
+Cfg4 fg4 0 {cwire}
+Cfg5 fg5 0 {cwire}
 Cfq0 fq0 0 {cwire}
 Cfq1 fq1 0 {cwire}
 Cfq2 fq2 0 {cwire}
 Cfq3 fq3 0 {cwire}
 Cfq4 fq4 0 {cwire}
 Cfq5 fq5 0 {cwire}
-.ends
-
-.subckt lqs_win ld i o k y vdd vss
-* latch-window gate y = !(ld & (i & o | k)): three fins, so that it opens the latches soon
-* after the output's rise (with two fins and one inverter driving all fourteen gates, the enable
-* came 29 ps after the output at tt, 40 ps at ss: its delay eats into the quarter period)
-Npl y ld vdd vdd pmos_rvt l=20n nfin=3
-Npk m1 k vdd vdd pmos_rvt l=20n nfin=3
-Npi y i m1 vdd pmos_rvt l=20n nfin=3
-Npo y o m1 vdd pmos_rvt l=20n nfin=3
-Nnl y ld n1 vss nmos_rvt l=20n nfin=3
-Nni n1 i n2 vss nmos_rvt l=20n nfin=3
-Nno n2 o vss vss nmos_rvt l=20n nfin=3
-Nnk n1 k vss vss nmos_rvt l=20n nfin=3
-Cm1 m1 0 {cwire}
-Cn1 n1 0 {cwire}
-Cn2 n2 0 {cwire}
-.ends
-
-.subckt lqs_invn a y vdd vss n=1
-* fine-gate driver: n one-fin devices in parallel, one for every switch fin it drives
-Np y a vdd vdd pmos_rvt l=20n nfin=1 m={n}
-Nn y a vss vss nmos_rvt l=20n nfin=1 m={n}
 .ends

@@ -138,6 +138,31 @@ def test_duty_error_largest_magnitude_either_sign_anywhere(sign, point):
     assert s.duty_err_max(t) == pytest.approx(3.0)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("point,counted", [((0, 0), True), ((3, 63), True), ((3, 31), True),
+                                           ((4, 0), False), ((7, 63), False)])
+def test_duty_error_at_settling_codes_counts_c0_to_c3_only(sign, point, counted):
+    t = known()
+    r, _ = t[point]
+    t[point] = (r, r + sign * 3.0)
+    assert s.figures(t)["duty_err_ps_c0_3"] == pytest.approx(3.0 if counted else 1.0)
+    assert s.figures(t)["duty_err_ps_max"] == pytest.approx(3.0)
+
+
+def test_duty_error_at_settling_codes_picks_the_larger_of_two_in_either_order():
+    for first, second in ((2.0, 2.5), (2.5, 2.0)):
+        t = known()
+        t[(1, 0)] = (t[(1, 0)][0], t[(1, 0)][0] - first)
+        t[(2, 63)] = (t[(2, 63)][0], t[(2, 63)][0] + second)
+        assert s.duty_err_max(t, range(4)) == pytest.approx(2.5)
+
+
+def test_duty_error_with_no_point_in_range_raises():
+    t = {(5, 0): (100.0, 101.0)}
+    with pytest.raises(s.SweepError):
+        s.duty_err_max(t, range(4))
+
+
 # ---------------------------------------------------------------- csv round trip and swaps
 
 def test_csv_round_trip(tmp_path):

@@ -24,9 +24,9 @@ def parse(text):
             subs[cur] = {"n": 0, "x": []}
         elif low.startswith(".ends"):
             cur = None
-        elif cur and line[:1] in "Nn":
+        elif cur and line.startswith(("N", "n")):
             subs[cur]["n"] += 1
-        elif cur and line[:1] in "Xx":
+        elif cur and line.startswith(("X", "x")):
             words = [w for w in line.split()[1:] if "=" not in w]
             subs[cur]["x"].append(words[-1].lower())
     return subs
