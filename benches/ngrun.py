@@ -2,10 +2,14 @@
 """Run one plain ngspice deck of benches/ at one corner of the locked limits file, for design work.
 
     python3 benches/ngrun.py benches/seg_tune.sp --corner tt [--param NAME=VALUE ...]
+    python3 benches/ngrun.py benches/bench_bbpd.sp --crossing slow_cold
+    python3 benches/ngrun.py --list-crossings
 
 The corner (process, supply, temperature, rmul, cmul, cwire, sigvt) is read from
 signoff/lerka_quad.limits.toml, the kit's models and OSDI file from $PDK_ROOT, and the deck
-runs in its own folder build/bench/<deck>-<corner>/ with every cell of cells/ included. The
+runs in its own folder build/bench/<deck>-<corner>/ with every cell of cells/ included.
+A crossing (CROSSINGS below: the ranges' corners that signoff does not run) takes the place of
+the corner and runs in build/crossings/<deck>-<crossing>/. The
 script prints the lines the deck prints as "name = value" and exits non-zero when ngspice
 reports an error, aborts (ASAP7 aborts with exit code 0) or a measure fails.
 This is the designer's runner; signoff runs the same decks through its own header.
@@ -22,6 +26,19 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lerka_quad.limits.toml"
 CELLS = ["lq_inbuf", "lq_seg", "lq_tdc", "lq_bbpd", "lq_div8", "lq_obuf", "lq_refdet"]
 
+# Crossings of the ranges outside the three signoff corners, run once before the corners close
+# (make crossings). sigvt is the limits file's; no bench run here draws mismatch.
+CROSSINGS = {
+    "slow_cold": {"process": "ss", "vdd": 0.665, "temp": -40,
+                  "params": {"rmul": 1.2, "cmul": 1.2, "cwire": 0.15e-15, "sigvt": 0.010}},
+    "fast_hot_low": {"process": "ff", "vdd": 0.665, "temp": 125,
+                     "params": {"rmul": 0.8, "cmul": 0.8, "cwire": 0.15e-15, "sigvt": 0.010}},
+    "ss_passives_low": {"process": "ss", "vdd": 0.665, "temp": 125,
+                        "params": {"rmul": 0.8, "cmul": 0.8, "cwire": 0.15e-15, "sigvt": 0.010}},
+    "ff_passives_high": {"process": "ff", "vdd": 0.735, "temp": -40,
+                         "params": {"rmul": 1.2, "cmul": 1.2, "cwire": 0.15e-15, "sigvt": 0.010}},
+}
+
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"no such command|unable to open|undefined parameter|too (few|many) parameters",
                    re.I | re.M)
@@ -34,6 +51,15 @@ def corner(name):
         if entry["name"] == name:
             return entry
     raise SystemExit(f"ngrun: no corner {name} in {LIMITS}")
+
+
+def crossing(name):
+    """A crossing of CROSSINGS in the form of a corner entry (name, process, vdd, temp, params)."""
+    if name not in CROSSINGS:
+        raise SystemExit(f"ngrun: no crossing {name}; known: {' '.join(CROSSINGS)}")
+    entry = CROSSINGS[name]
+    return {"name": name, "process": entry["process"], "vdd": entry["vdd"],
+            "temp": entry["temp"], "params": dict(entry["params"])}
 
 
 def header(c, seed=1):
@@ -91,13 +117,32 @@ def run_deck(folder, deck_text, entry, name="deck.sp"):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("deck")
+    ap.add_argument("deck", nargs="?")
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--crossing", default=None, help="a crossing of CROSSINGS instead of the corner")
+    ap.add_argument("--list-crossings", action="store_true",
+                    help="print each crossing as: name process vdd temp rmul cmul cwire")
     ap.add_argument("--param", action="append", default=[])
     ap.add_argument("--tag", default="")
     a = ap.parse_args()
+
+    # list the crossings for other scripts
+    if a.list_crossings:
+        for name, c in CROSSINGS.items():
+            p = c["params"]
+            print(f"{name} {c['process']} {c['vdd']} {c['temp']} {p['rmul']} {p['cmul']} {p['cwire']}")
+        return
+    if not a.deck:
+        ap.error("a deck is needed")
+
+    # the corner, or a crossing in its place
+    if a.crossing:
+        entry = crossing(a.crossing)
+        run = ROOT / "build" / "crossings" / f"{Path(a.deck).stem}{a.tag}-{a.crossing}"
+    else:
+        entry = corner(a.corner)
+        run = ROOT / "build" / "bench" / f"{Path(a.deck).stem}{a.tag}-{a.corner}"
     deck = Path(a.deck).resolve()
-    run = ROOT / "build" / "bench" / f"{deck.stem}{a.tag}-{a.corner}"
     extra = "".join(f".param {p}\n" for p in a.param)
     title, body = deck.read_text().split("\n", 1)
     # the corner's header comes before the deck, so a deck must not set the corner's own names;
@@ -112,7 +157,7 @@ def main():
         text = "\n".join(body_lines) + "\n"
     else:
         text = f"{body}\n{extra}"
-    log = run_deck(run, f"{title}\n.include header.spice\n.include cells.spice\n{text}", corner(a.corner))
+    log = run_deck(run, f"{title}\n.include header.spice\n.include cells.spice\n{text}", entry)
     check_log(log)
     for line in log.splitlines():
         m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
