@@ -13,9 +13,11 @@
 //  - configuration and override codes (hclk -> ck_div): quasi-static values, each bit
 //    synchronised on its own. They are meant to be written while the loop does not use them (a
 //    count decoded while K0, GAIN, K, FMID, NMIN or NMAX change can use a mix of old and new
-//    bits). The override codes are written before go, at an earlier hclk edge; the go toggle
-//    passes the same two flops plus an edge detector, so the codes have settled in the ck_div
-//    domain before the pulse uses them.
+//    bits). One write of register 1 with bit 15 set loads the override codes and toggles go
+//    together. The go toggle passes one flop more than the codes (three, then the edge
+//    detector), so a code bit that resolved late in its first flop has reached the second
+//    before the pulse uses it. The load lands at the third ck_div rise after the first one
+//    that sees the write.
 //  - status (ck_div -> hclk): quasi-static, each bit synchronised on its own.
 //  - ref_lost (asynchronous, from the transistor missing-edge detector): drops the lock output
 //    at once (combinational gating) and asynchronously sets a three-flop ck_div flag, released
@@ -105,7 +107,7 @@ module lq_logic #(
     logic [7:0]  gain;
     logic [6:0]  k;
     logic [5:0]  fmid, nmin, nmax;
-    logic        go_m, go_s, go_p, go;
+    logic        go_m, go_d, go_s, go_p, go;
 
     assign cfg_h = {h_ov_c, h_ov_f, h_k0, h_gain, h_k, h_fmid, h_nmin, h_nmax};
     assign {ov_c, ov_f, k0, gain, k, fmid, nmin, nmax} = cfg_s;
@@ -113,10 +115,10 @@ module lq_logic #(
     always_ff @(posedge ck_div or negedge rst_ck_n)
         if (!rst_ck_n) begin
             {cfg_s, cfg_m}     <= {CFG_RST, CFG_RST};
-            {go_p, go_s, go_m} <= 3'b000;
+            {go_p, go_s, go_d, go_m} <= 4'b0000;
         end else begin
             {cfg_s, cfg_m}     <= {cfg_m, cfg_h};
-            {go_p, go_s, go_m} <= {go_s, go_m, go_t};
+            {go_p, go_s, go_d, go_m} <= {go_s, go_d, go_m, go_t};
         end
 
     assign go = go_s ^ go_p;

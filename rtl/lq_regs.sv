@@ -4,7 +4,9 @@
 //  addr  write                                   read
 //   0    bit 0: go (self-clearing; toggles go_t)  {14'b0, page, 1'b0}
 //        bit 1: status page select (held)
-//   1    {7'b0, C[2:0], f[5:0]} override codes    same
+//   1    {go, 6'b0, C[2:0], f[5:0]} override      {7'b0, C[2:0], f[5:0]}
+//        codes; go (bit 15, self-clearing) toggles
+//        go_t in the same write
 //   2    K0[11:0]   offset, Q.6 coarse steps       same
 //   3    GAIN[7:0]  coarse steps per tap, Q.6      same
 //   4    K[6:0]     fine steps per coarse step     same
@@ -62,7 +64,10 @@ module lq_regs #(
                     if (wdata[0]) go_t <= !go_t;
                     page <= wdata[1];
                 end
-                3'd1: {ov_c, ov_f} <= wdata[8:0];
+                3'd1: begin
+                    {ov_c, ov_f} <= wdata[8:0];
+                    if (wdata[15]) go_t <= !go_t;
+                end
                 3'd2: k0   <= wdata[11:0];
                 3'd3: gain <= wdata[7:0];
                 3'd4: k    <= wdata[6:0];

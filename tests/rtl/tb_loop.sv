@@ -2,7 +2,7 @@
 // (lq_standin.sv): acquisition (MEASURE, SEARCH 8/4/2/1, TRACK, lock) at 3.6, 4.0 and 4.4 GHz
 // and duty 40/60 %, tap polarity, hand-over up and down (also with K from the register), loss
 // of lock at a code end (locked, and from an override at the window's top), override inside and
-// outside the fitted window, lost-reference blanking (a 50 ns stop and a short pulse),
+// outside the fitted window, the one-write override and its latency, lost-reference blanking (a 50 ns stop and a short pulse),
 // calibration failure and retry, register access and status.
 // ck_div runs at 500 MHz, hclk at 103 MHz (unrelated phase). Every wait is bounded by a count
 // of rises. Self-checking; closing line "N passed, M failed"; exits non-zero on a failure.
@@ -149,9 +149,9 @@ module tb_loop;
         #1 d = rdata;
     endtask
 
+    // one write: the codes and go (bit 15) together
     task automatic override(input int oc, input int of);
-        reg_write(3'd1, 16'((oc << 6) | of));
-        reg_write(3'd0, 16'd1);
+        reg_write(3'd1, 16'h8000 | 16'((oc << 6) | of));
     endtask
 
     // wait (bounded) until the bus shows code (oc, of); return the record index of that rise
@@ -517,6 +517,58 @@ module tb_loop;
         reg_write(3'd7, 16'hFFFF);
         reg_read(3'd7, rd);
         check(rd[15], "J: status is read-only");
+
+        // ================= K: one-write override =================
+        set_ref(250.0, 0.5);
+        do_reset();
+        wait_lock(40, i_lk);
+        rises(2);
+        e0 = nr;
+        reg_write(3'd1, 16'((2 << 6) | 40));       // codes without go: no load
+        rises(12);
+        bad = 0;
+        for (int i = e0; i < nr; i++) if (cc(hc[i]) != 3 || hcal[i]) bad++;
+        check(bad == 0, "K: codes written without bit 15 are not loaded");
+        reg_read(3'd1, rd);
+        check(rd == 16'((2 << 6) | 40), $sformatf("K: register 1 reads the codes (%h)", rd));
+        // the write lands at an hclk rise; the load comes at the third ck_div rise after the
+        // first rise that sees it, so 3 or 4 rises after the hclk edge
+        @(negedge hclk);
+        addr  = 3'd1;
+        wdata = 16'h8000 | 16'((2 << 6) | 44);
+        we    = 1'b1;
+        @(posedge hclk);
+        e1 = nr;
+        @(negedge hclk);
+        we    = 1'b0;
+        wait_code(2, 44, 10, i_ld);
+        check(i_ld > 0 && (i_ld - e1 == 2 || i_ld - e1 == 3),
+              $sformatf("K: one write loads C2/f44 at the 3rd or 4th rise after the write (%0d)",
+                        i_ld - e1 + 1));
+        bad = 0;
+        for (int i = e1; i < i_ld; i++) if (cc(hc[i]) != 3) bad++;
+        check(bad == 0, "K: no other code before the load");
+        rises(6);
+        check(!cal_fail && hchg[i_ld+2] && !hchg[i_ld+1], "K: tracking (first step 2 rises after the load)");
+        reg_read(3'd1, rd);
+        check(rd == 16'((2 << 6) | 44), $sformatf("K: bit 15 reads 0 (%h)", rd));
+        reg_read(3'd7, rd);
+        check(rd[12:10] == 3'd5, $sformatf("K: state TRACK after the one write (%h)", rd));
+        // the two-write form (codes, then go in register 0) still works
+        reg_write(3'd1, 16'((3 << 6) | 20));
+        reg_write(3'd0, 16'd1);
+        wait_code(3, 20, 10, i_ld);
+        check(i_ld > 0, "K: codes then go in register 0 load C3/f20");
+        // from reset, the first write after the hclk reset synchroniser
+        do_reset();
+        repeat (2) @(posedge hclk);                // the hclk reset synchroniser
+        e0 = nr;
+        override(2, 50);
+        wait_code(2, 50, 12, i_ld);
+        check(i_ld > 0 && !cal_fail, $sformatf("K: one write right after reset tracks from C2/f50 (%0d rises)", i_ld - e0));
+        wait_lock(60, i_lk);
+        // C2/f48 is C3/f8 with the stand-in's 40 fine steps a coarse step
+        check(i_lk > 0 && cc(c) == 2 && (f == 48 || f == 49), $sformatf("K: locked at %s after the one write", code(c, f)));
 
         // ================= global monitors =================
         check(off_edge == 0, $sformatf("bus, tdc_en and oe change only at ck_div rises (%0d off)", off_edge));
