@@ -1,39 +1,50 @@
 #!/usr/bin/env python3
-"""Lerka-Quad's transistor loop bench (signoff bench `loop`).
+"""Lerka-Quad's loop bench (signoff bench `loop`) and the whole transistor loop (make loop-full).
 
-    python3 model/bench.py --loop [--corner tt] [--fin 4e9]
+    python3 model/bench.py --loop [--corner tt] [--fin 4e9]      the signoff bench's two runs
+    python3 model/bench.py --full [--corner tt] [--stop-ns 70]   the whole transistor loop
     python3 model/bench.py --model [--corner tt]
 
 Under signoff it runs in $SIGNOFF_DIR with the corner's $SIGNOFF_HEADER and the cells of
-$SIGNOFF_NETLIST; by hand (make loop CORNER=tt) it makes both from the locked limits file and
-cells/ in build/loop-<corner>/.
+$SIGNOFF_NETLIST; by hand it makes both from the locked limits file and cells/ in
+build/loop-<corner>/ (--loop) or build/loop-full-<corner>/ (--full).
 
-1. Lock point. The segment's delay is measured on transistors at this corner (benches/seg_tune.sp
-   through the same header and cells): coarse codes at fine 0 and 63, then a bisection on the
-   fine code, for the code (C, f) whose delay is nearest T/4.
-   The same code in the whole core with the bus held (no logic) gives the in-place line's error
-   against one period (fourth master segment against the detector's clock); the fine code is
-   moved by that error over four times the segment's fine slope: the lock point in place.
-2. Closed loop. The whole transistor core (cells/lq_core.sp: input buffer, four master segments,
-   slave, TDC, phase detector, divider, reference detector, two output buffers) with the logic
-   (rtl/, co-simulated through d_cosim and Icarus) starts from reset; two register writes on
-   hclk load override codes three fine steps above the in-place lock point and release into tracking.
-   The reference runs through 50 ohm with 15 ps edges; each output drives 10 fF.
-3. Figures: locked (1 only if the lock flag rose and stayed up, with the code within +-1 fine
-   step for at least 4 settled decisions), quarter_err_ps (worst |out90 - out0 - T/4| over the
-   settled stretch, dither included), and the run's facts (devices, simulated ns, minutes).
+Lock point, from the detector's own decision in place:
+1. The segment's transistor bench (benches/seg_tune.sp) gives the code (C, f) nearest T/4 and
+   its delay table d(C, f) at the corner.
+2. The whole transistor core with the bus held at that code and 24 steps below (bench sources,
+   no logic) gives the fourth segment's rise against ck_pd at both, so the code where the timing
+   in place crosses zero, the line's slope in place and the divider's phases.
+3. One run of the whole core steps the bus once a ck_div cycle through that code and three
+   below; bb_q read two rises after each code gives the two adjacent codes where the
+   detector flips (lock_flip_c, lock_flip_f = the lower one, which reads "too short"), and the
+   detector's input error at each gives the line's slope in place.
 
-`--model` is the model bench's first part only: the segment's range at the corner from its
-transistor bench (seg_min_ps, seg_max_ps, fine_over_coarse). The behavioural model itself (fit,
-lock rows, harmonic and reference-stop runs) is not written yet.
+--loop, the specification's two runs (each figure names its run):
+- settling run: behavioural segments (model/behavioural/lqb_seg.sp, delay from the segment's
+  table moved by the in-place error so that the line flips where the transistor line does) and
+  a behavioural divider at the measured phases; every other block of the core as transistors;
+  the logic in d_cosim; one register write starts it 6 fine steps above the flip's upper code;
+  it must set the lock flag and hold 4 settled decisions within +-1 step.
+- transistor run: the whole transistor core and the logic, started at the flip's lower code by
+  one register write; at least ten reference cycles in lock (divider count 8, corrections of the
+  right sign), then a frequency step of the reference worth 6 or more fine steps in place and
+  13 ns of its correction. The detector's input error of every reference cycle and the bus code
+  of every ck_div cycle go to tr_error.csv and tr_code.csv. quarter_err_ps is this run's, in
+  lock before the step. It starts while step 3 runs and waits at 9 ns for the write's data.
+--full: the whole transistor core and the logic from one register write 5 fine steps above the
+flip's upper code, through lock and hold.
 """
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,13 +52,24 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import devcount  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 import seg_sweep  # noqa: E402
 
 VVP = ROOT / "build" / "cosim" / "lq_cosim.vvp"
+BEHAVIOURAL = ROOT / "model" / "behavioural"
 K_FINE = 44          # fine steps per coarse step, the logic's reset value (hand-over)
-OFFSET_STEPS = 3     # the override starts this many fine steps above the lock point
+SETTLE_OFFSET = 6    # the settling run starts this many fine steps above the flip's upper code
+FULL_OFFSET = 5      # the whole transistor loop starts this many above it (6 above the lower)
+STEP_FINE = 6        # the least frequency step, in fine steps of the line in place
+AFTER_STEP_NS = 13.0
+MAX_STEP = "2.5p"    # a 4 ps step moved line edges by 5 ps
+T_WRITE_NS = 10.41   # the one register write: third hclk rise (200 MHz) after reset
+T_PAUSE_NS = 9.0     # the transistor run waits here for the write's data
+STEP_PLAN = 7.5      # the frequency step in fine steps of the held run's slope in place
+NGSPICE_SLOTS = [threading.Semaphore(3)]   # ngspice runs at once (--jobs)
 
 
 class BenchError(Exception):
@@ -70,26 +92,47 @@ def setup(corner_name, kind="loop"):
         corner = corner_name
         env = os.environ | {"SPICE_USERINIT_DIR": str(ngrun.spiceinit(ROOT / "build" / "spiceinit"))}
     folder.mkdir(parents=True, exist_ok=True)
+    core = (ROOT / "cells" / "lq_core.sp").read_text()
     (folder / "loop_header.spice").write_text(header)
-    (folder / "loop_cells.spice").write_text(cells + "\n" + (ROOT / "cells" / "lq_core.sp").read_text())
+    (folder / "loop_cells.spice").write_text(cells + "\n" + core)
+    (folder / "settle_cells.spice").write_text(settle_core(core) + "\n"
+                                               + (BEHAVIOURAL / "lqb_seg.sp").read_text() + "\n"
+                                               + (BEHAVIOURAL / "lqb_div8.sp").read_text())
     return folder, corner, env
+
+
+PAUSE_LINES = ("doAnalyses: pause requested", "run simulation interrupted")
+
+
+def check_paused_log(log, pauses, what):
+    """A run's log must show a finished transient; a run paused on purpose must print each pause
+    line exactly `pauses` times, and those lines are taken out before the check."""
+    lines = log.splitlines()
+    for pause_line in PAUSE_LINES:
+        n = sum(1 for line in lines if line.strip() == pause_line)
+        if n != pauses:
+            raise BenchError(f"{what}: '{pause_line}' {n} times, expected {pauses}")
+    measure.check_ngspice_log("\n".join(line for line in lines if line.strip() not in PAUSE_LINES))
 
 
 def run_ngspice(folder, deck_name, text, env):
     (folder / deck_name).write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env, capture_output=True, text=True)
+    with NGSPICE_SLOTS[0]:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / (deck_name + ".log")).write_text(log)
     if done.returncode != 0:
         raise BenchError(f"ngspice exit code {done.returncode} on {deck_name}")
-    measure.check_ngspice_log(log)
+    check_paused_log(log, 0, deck_name)
     return log
 
 
-def seg_delay(folder, env, ccode, fcode, fin, tag):
-    """Mean of rise and fall delay of one segment (seg_tune.sp) at a code, ps."""
-    return sum(seg_delays(folder, env, ccode, fcode, fin, tag)) / 2
+def devices(folder, cells_files, top):
+    subs = devcount.parse("\n".join((folder / name).read_text() for name in cells_files))
+    return devcount.count(subs, top)
 
+
+# ---------------------------------------------------------------- segment bench
 
 def seg_delays(folder, env, ccode, fcode, fin, tag):
     """(rise, fall) delay of one segment (seg_tune.sp) at a code, ps."""
@@ -114,7 +157,6 @@ def segment_range(folder, env, fin=3e9):
     at 3 GHz so that the slowest code (226 ps at ss) stays inside one period of seg_tune's timing.
     Returns seg_min_ps = d(0, 0), seg_max_ps = d(7, 63) and fine_over_coarse = least over C of
     (d(C, 63) - d(C, 0)) / (d(C + 1, 0) - d(C, 0)), each d the mean of rise and fall."""
-    from concurrent.futures import ThreadPoolExecutor
     points = [(c, f) for c in range(8) for f in (0, 63)]
     with ThreadPoolExecutor(2) as pool:
         done = list(pool.map(lambda p: seg_delays(folder, env, p[0], p[1], fin, f"r{p[0]}f{p[1]}"), points))
@@ -124,113 +166,179 @@ def segment_range(folder, env, fin=3e9):
 
 
 def lock_point(folder, env, fin):
-    """(C, f, delay, fine slope) nearest T/4 from the segment's transistor bench; the slope is
-    (d(C, 63) - d(C, 0)) / 63 at that coarse code, ps per fine step."""
+    """The code (C, f) whose bench delay (mean of rise and fall) is nearest T/4, the fine slope
+    at C (ps a step, from f 0 and 63) and every (C, f) -> (rise, fall) measured on the way."""
     target = 0.25e12 / fin
-    lo_hi = {}
+    table = {}
+
+    def run(points):
+        with ThreadPoolExecutor(2) as pool:
+            got = list(pool.map(lambda p: seg_delays(folder, env, p[0], p[1], fin, f"c{p[0]}f{p[1]}"), points))
+        table.update(zip(points, got))
+
+    def mean(c, f):
+        return sum(table[(c, f)]) / 2
+
     for c in range(8):
-        d0 = seg_delay(folder, env, c, 0, fin, f"c{c}f0")
-        d63 = seg_delay(folder, env, c, 63, fin, f"c{c}f63")
-        lo_hi[c] = (d0, d63)
-        if d0 <= target <= d63:
+        run([(c, 0), (c, 63)])
+        if mean(c, 0) <= target <= mean(c, 63):
             break
-        if d0 > target:
-            raise BenchError(f"T/4 = {target:.1f} ps lies below coarse {c} fine 0 ({d0:.1f} ps)")
+        if mean(c, 0) > target:
+            raise BenchError(f"T/4 = {target:.1f} ps lies below coarse {c} fine 0 ({mean(c, 0):.1f} ps)")
     else:
         raise BenchError(f"T/4 = {target:.1f} ps lies above the slowest code")
     lo, hi = 0, 63
-    dlo, dhi = lo_hi[c]
     while hi - lo > 1:
-        mid = (lo + hi) // 2
-        d = seg_delay(folder, env, c, mid, fin, f"c{c}f{mid}")
-        if d < target:
-            lo, dlo = mid, d
-        else:
-            hi, dhi = mid, d
-    slope = (lo_hi[c][1] - lo_hi[c][0]) / 63.0
-    return (c, lo, dlo, slope) if abs(dlo - target) <= abs(dhi - target) else (c, hi, dhi, slope)
+        # two points a round, splitting [lo, hi] in three
+        a = lo + max(1, (hi - lo) // 3)
+        b = max(a + 1, hi - max(1, (hi - lo) // 3)) if hi - lo > 2 else a
+        points = sorted({a, b} - {lo, hi})
+        run([(c, p) for p in points])
+        for p in points:
+            if mean(c, p) < target:
+                lo = max(lo, p)
+            else:
+                hi = min(hi, p)
+    slope = (mean(c, 63) - mean(c, 0)) / 63.0
+    f = lo if abs(mean(c, lo) - target) <= abs(mean(c, hi) - target) else hi
+    return c, f, slope, table
 
 
-def core_phase_error(folder, env, fin, c, f):
-    """ps by which the fourth master segment's rise trails ck_pd's in the whole core at a fixed
-    code (bus from sources, no logic): the in-place line's error against one period."""
-    cb = (1 << c) - 1
-    bus = "\n".join(f"Vc{i} c{i} 0 {{{'vdd' if (cb >> i) & 1 else 0}}}" for i in range(8))
-    bus += "\n" + "\n".join(f"Vf{i} f{i} 0 {{{'vdd' if (f >> i) & 1 else 0}}}" for i in range(6))
+def delay_table(table, shift_ps):
+    """pwl() points (x = C + f/64, rise ns) and (x, fall ns) over C = 0..7 from the segment's
+    measured codes; coarse codes above the highest measured one repeat its last coarse step."""
+    coarse = sorted({c for c, _ in table})
+    top = max(coarse)
+    step = [(table[(top, f)][k] - table[(top - 1, f)][k]) if top >= 1 and (top - 1, f) in table else 12.5
+            for f in (0, 63) for k in (0, 1)]
+    points = {}
+    for (c, f), rf in table.items():
+        points[c + f / 64] = rf
+    for c in range(top + 1, 8):
+        for n, f in enumerate((0, 63)):
+            points[c + f / 64] = tuple(table[(top, f)][k] + (c - top) * step[2 * n + k] for k in (0, 1))
+    xs = sorted(points)
+    rise = [(x, (points[x][0] + shift_ps) * 1e-3) for x in xs]
+    fall = [(x, (points[x][1] + shift_ps) * 1e-3) for x in xs]
+    return rise, fall
+
+
+def interp_table(table, c, f, k):
+    """Delay (ps, k = 0 rise, 1 fall) at (c, f), linear between the measured fine codes at c."""
+    fs = sorted(ff for cc, ff in table if cc == c)
+    if not fs or f < fs[0] or f > fs[-1]:
+        raise BenchError(f"no segment delay measured round C{c} f{f}")
+    return float(np.interp(f, fs, [table[(c, ff)][k] for ff in fs]))
+
+
+# ---------------------------------------------------------------- decks
+
+def core_pins(name="lq_core"):
     qs = " ".join(f"q{i}" for i in range(1, 33))
-    deck = f"""* core at a fixed code: in-place line error
-.include loop_header.spice
-.include loop_cells.spice
-.param per={1.0 / fin}
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Vck src 0 pulse(0 {{vdd}} {{0.1*per}} 15p 15p {{0.5*per-15p}} {{per}})
-Rsrc src ck_pad {{50*rmul}}
-Vrst rst_n 0 pwl(0 0 300p 0 320p {{vdd}})
-Vten tdc_en 0 0
-Voe oe 0 {{vdd}}
-{bus}
-Xcore ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost {qs} vdd vss lq_core
-Cl0 out0 0 10f
-Cl90 out90 0 10f
-.options method=trap
-.tran 2p 5n uic
-.control
-run
-meas tran tpd when v(xcore.ck_pd)={{vdd/2}} rise=1 td=4.0n
-meas tran tm4 when v(xcore.m4)={{vdd/2}} rise=1 td=3.9n
-let err_ps = (tm4 - tpd) * 1e12
-print err_ps
-.endc
-.end
-"""
-    log = run_ngspice(folder, "core_phase.sp", deck, env)
-    m = re.search(r"^err_ps\s*=\s*(\S+)", log, re.M)
+    return (f"Xcore ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost\n"
+            f"+ {qs} vdd vss {name}")
+
+
+def settle_core(core_text):
+    """lq_core with the five segments and the divider behavioural (model/behavioural/), every
+    other block and load dummy as in cells/lq_core.sp. Each behavioural part's input keeps the
+    transistor part's input load (a segment's: lq_segin; the divider's: lq_stdin)."""
+    m = re.search(r"^\.subckt lq_core .*?^\.ends lq_core", core_text, re.M | re.S)
     if not m:
-        raise BenchError("core_phase: no phase error in the log")
-    err = float(m[1])
-    per_ps = 1e12 / fin
-    return (err + per_ps / 2) % per_ps - per_ps / 2
+        raise BenchError("cells/lq_core.sp: no .subckt lq_core ... .ends lq_core")
+    out, segs, div = [], 0, 0
+    for line in m[0].splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            out.append(line.replace(" lq_core ", " lq_core_settle ", 1))
+        elif words and words[0].lower() == ".ends":
+            out.append(".ends lq_core_settle")
+        elif words and words[-1].lower() == "lq_seg":
+            out.append(" ".join(words[:-1] + ["lqb_seg"]))
+            out.append(f"XBL{words[0]} {words[1]} vdd vss lq_segin")
+            segs += 1
+        elif words and words[-1].lower() == "lq_div8":
+            ck, rst, ckdiv, ld, strobe = words[1:6]
+            out.append(f"{words[0]} {ck} {rst} {ckdiv} {ld} {strobe} vdd vss lqb_div8 "
+                       "tdiv={tdiv} tdivf={tdivf} tldf={tldf} tldr={tldr} tstr={tstr} tstrf={tstrf} "
+                       "per8={per8} tedge={tedge}")
+            out.append(f"XBL{words[0]} {ck} vdd vss lq_stdin")
+            div += 1
+        else:
+            out.append(line)
+    if segs != 5 or div != 1:
+        raise BenchError(f"lq_core: found {segs} segments and {div} dividers, expected 5 and 1")
+    return "\n".join(out) + "\n"
 
 
-def loop_deck(fin, ovr_c, ovr_f, t_stop_ns):
-    per = 1.0 / fin
-    word = ovr_c * 64 + ovr_f
-    wbits = " ".join("hi" if (word >> (15 - i)) & 1 else "lo" for i in range(16))
-    # hclk 200 MHz, rising at 0.5, 5.5, 10.5 ... ns; reset released at 0.3 ns; write addr 1
-    # (codes) at the 10.5 ns rise, addr 0 (go) at the 15.5 ns rise; addr[0] high for the first only
-    return f"""* Lerka-Quad closed loop: transistor core with the logic in d_cosim
-.include loop_header.spice
-.include loop_cells.spice
-.param per={per}
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-* reference: ideal pulse, 15 ps edges, behind 50 ohm (bench parts)
-Vck src 0 pulse(0 {{vdd}} {{0.1*per}} 15p 15p {{0.5*per-15p}} {{per}})
-Rsrc src ck_pad {{50*rmul}}
-Vrst rst_n 0 pwl(0 0 300p 0 320p {{vdd}})
-Vhck ahck 0 pulse(0 {{vdd}} 0.5n 20p 20p 2.48n 5n)
-Vwe awe 0 pwl(0 0 8n 0 8.02n {{vdd}} 13n {{vdd}} 13.02n 0 13.5n 0 13.52n {{vdd}} 18n {{vdd}} 18.02n 0)
-Va0 aa0 0 pwl(0 0 8n 0 8.02n {{vdd}} 13n {{vdd}} 13.02n 0)
-Vw0 aw0 0 pwl(0 0 13.5n 0 13.52n {{vdd}} 18n {{vdd}} 18.02n 0)
-Xcore ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost
-+ {" ".join(f"q{i}" for i in range(1, 33))} vdd vss lq_core
-* each output drives 10 fF
-Cl0 out0 0 10f
-Cl90 out90 0 10f
+def bus_pwl(schedule, vdd_name="vdd"):
+    """Bench sources for the code bus: schedule [(t_s, C, f)], the first at t = 0; each change
+    takes 20 ps."""
+    lines = []
+    for bit in range(14):
+        def level(c, f):
+            return ((1 << c) - 1 >> bit) & 1 if bit < 8 else (f >> (bit - 8)) & 1
+        pts = [f"0 {{{level(schedule[0][1], schedule[0][2]) * 1.0}*{vdd_name}}}"]
+        prev = level(schedule[0][1], schedule[0][2])
+        for t, c, f in schedule[1:]:
+            now = level(c, f)
+            if now != prev:
+                pts.append(f"{t * 1e9:.4f}n {{{prev * 1.0}*{vdd_name}}} {t * 1e9 + 0.02:.4f}n {{{now * 1.0}*{vdd_name}}}")
+                prev = now
+        name = f"c{bit}" if bit < 8 else f"f{bit - 8}"
+        lines.append(f"V{name} {name} 0 pwl({' '.join(pts)})")
+    return "\n".join(lines)
+
+
+def ref_pulse():
+    return ("Vck src 0 pulse(0 {vdd} {0.1*per} 15p 15p {0.5*per-15p} {per})\n"
+            "Rsrc src ck_pad {50*rmul}")
+
+
+def ref_step(per, t_step, per2, t_stop):
+    """The reference as a PWL with 15 ps edges: period per, then per2 from the first period
+    that starts after t_step."""
+    pts, t = ["0 0"], 0.1 * per
+    while t < t_stop:
+        p = per if t < t_step else per2
+        pts.append(f"{t * 1e12:.3f}p 0 {t * 1e12 + 15:.3f}p {{vdd}} {(t + p / 2) * 1e12:.3f}p {{vdd}} "
+                   f"{(t + p / 2) * 1e12 + 15:.3f}p 0")
+        t += p
+    body = "\n".join("+ " + " ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
+    return f"Vck src 0 pwl(\n{body} )\nRsrc src ck_pad {{50*rmul}}"
+
+
+def logic_block(word, pause=False):
+    """The logic in d_cosim, its bridges, and one register write of `word` to register 1 at
+    the hclk rise of T_WRITE_NS (hclk 200 MHz, rising at 0.41 ns + k 5 ns; reset released at
+    0.31 ns, so this is the first rise after the hclk reset synchroniser)."""
+    qs = " ".join(f"q{i}" for i in range(1, 33))
+    if pause:
+        # the write's data: sources set at the run's pause, then bridged
+        wbits = " ".join(f"dwd{15 - i}" for i in range(16))
+        wsrc = "\n".join(f"Vwd{i} awd{i} 0 dc 0" for i in range(16)) + (
+            "\nawd [" + " ".join(f"awd{i}" for i in range(16)) + "] ["
+            + " ".join(f"dwd{i}" for i in range(16)) + "] adcb\n")
+    else:
+        wbits = " ".join("hi" if (word >> (15 - i)) & 1 else "lo" for i in range(16))
+        wsrc = ""
+    dqs = " ".join(f"dq{i}" for i in range(1, 33))
+    t0 = T_WRITE_NS - 2.5
+    return f"""Vhck ahck 0 pulse(0 {{vdd}} 0.4n 20p 20p 2.48n 5n)
+Vwe awe 0 pwl(0 0 {t0:.3f}n 0 {t0 + 0.02:.3f}n {{vdd}} {t0 + 5:.3f}n {{vdd}} {t0 + 5.02:.3f}n 0)
 * ---- bridges into the logic (bench parts): thresholds at mid-supply, 1 ps delays
 .model adcb adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-abr [ck_div ahck rst_n bb_q ref_lost awe aa0 aw0 {" ".join(f"q{i}" for i in range(1, 33))}]
-+ [dck dhck drst dbb drl dwe da0 dw0 {" ".join(f"dq{i}" for i in range(1, 33))}] adcb
+abr [ck_div ahck rst_n bb_q ref_lost awe {qs}]
++ [dck dhck drst dbb drl dwe {dqs}] adcb
 alo lo d_lo
 .model d_lo d_pulldown
 ahi hi d_hi
 .model d_hi d_pullup
-* input pins, din[56] first: tdc_q[31:0] (tap 32 first), wdata[15:0], addr[2:0], we, ref_lost,
-* bb_q, rst_n, hclk, ck_div. wdata is {ovr_c} x 64 + {ovr_f} on every write but the go, which is 1.
+{wsrc}* input pins, din[56] first: tdc_q[31:0] (tap 32 first), wdata[15:0], addr[2:0], we, ref_lost,
+* bb_q, rst_n, hclk, ck_div. One write to register 1: bit 15 (go) and the codes.
 adut [ {" ".join(f"dq{i}" for i in range(32, 0, -1))}
-+ {wbits.rsplit(" ", 1)[0]} {"hi" if word & 1 else "dw0"}
-+ lo lo da0 dwe drl dbb drst dhck dck ]
++ {wbits}
++ lo lo hi dwe drl dbb drst dhck dck ]
 + [ rd15 rd14 rd13 rd12 rd11 rd10 rd9 rd8 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
 + dcal dlock doe dten df5 df4 df3 df2 df1 df0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ] lq_logic
 .model lq_logic d_cosim simulation="ivlng" sim_args=["./lq_cosim.vvp"] delay=1p
@@ -239,18 +347,445 @@ adut [ {" ".join(f"dq{i}" for i in range(32, 0, -1))}
 abus [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe]
 + [c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe] dacb
 .model dobs dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
-aobs [dlock dcal] [lock cal] dobs
+aobs [dlock dcal] [lock cal] dobs"""
+
+
+def override_word(c, f):
+    if not (0 <= c <= 7 and 0 <= f <= 63):
+        raise BenchError(f"override C{c} f{f} is not a code")
+    return 0x8000 | (c << 6) | f
+
+
+LOOP_VECTORS = ("v(ck_pad) v(out0) v(out90) v(ck_div) v(lock) v(cal) v(xcore.m4) v(xcore.ck_pd) "
+                "v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) "
+                "v(bb_q) v(oe) v(tdc_en)")
+CONTROL = """.control
+set wr_singlescale
+set wr_vecnames
+{start}
+meas tran t_end_check find v(ck_pad) at={t_check:.3f}n
+wrdata loop.txt """ + LOOP_VECTORS + """
+.endc
+"""
+
+
+def loop_deck(title, fin, word, t_stop_ns, core="lq_core", cells=("loop_cells.spice",), ref=None,
+              params="", pause=False):
+    ref = ref or ref_pulse()
+    return f"""* {title}
+.include loop_header.spice
+{"".join(f".include {name}" + chr(10) for name in cells)}.param per={1.0 / fin}
+{params}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+* reference: ideal edges (15 ps) behind 50 ohm (bench parts)
+{ref}
+Vrst rst_n 0 pwl(0 0 300p 0 320p {{vdd}})
+{core_pins(core)}
+* each output drives 10 fF
+Cl0 out0 0 10f
+Cl90 out90 0 10f
+{logic_block(word, pause)}
 .options method=trap
-.tran 2.5p {t_stop_ns}n uic
+.tran {MAX_STEP} {t_stop_ns:.3f}n uic
+{"" if pause else CONTROL.format(start="run", t_check=t_stop_ns - 0.05)}.end
+"""
+
+
+def held_deck(title, fin, schedule, t_stop_ns, out_name, core="lq_core", cells=("loop_cells.spice",),
+              params=""):
+    """The core with the bus from bench sources (no logic): tdc_en low, oe high."""
+    return f"""* {title}
+.include loop_header.spice
+{"".join(f".include {name}" + chr(10) for name in cells)}.param per={1.0 / fin}
+{params}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{ref_pulse()}
+Vrst rst_n 0 pwl(0 0 300p 0 320p {{vdd}})
+Vten tdc_en 0 0
+Voe oe 0 {{vdd}}
+{bus_pwl(schedule)}
+{core_pins(core)}
+Cl0 out0 0 10f
+Cl90 out90 0 10f
+.options method=trap
+.tran {MAX_STEP} {t_stop_ns:.3f}n uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran t_end_check find v(ck_pad) at={t_stop_ns - 0.05}n
-wrdata loop.txt v(ck_pad) v(out0) v(out90) v(ck_div) v(lock) v(cal) v(xcore.m4) v(xcore.ck_pd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(bb_q) v(oe) v(tdc_en)
+meas tran t_end_check find v(ck_pad) at={t_stop_ns - 0.05:.3f}n
+wrdata {out_name} v(ck_pad) v(xcore.ck_x) v(xcore.ck_m) v(xcore.ck_pd) v(xcore.m4) v(ck_div) v(ld) v(xcore.strobe) v(bb_q)
 .endc
 .end
 """
+
+
+HELD_NAMES = ["ck_pad", "xcore.ck_x", "xcore.ck_m", "xcore.ck_pd", "xcore.m4", "ck_div", "ld",
+              "xcore.strobe", "bb_q"]
+
+
+# ---------------------------------------------------------------- lock point in place
+
+def held_edges(path, vdd):
+    w = measure.load_wrdata(path, HELD_NAMES)
+    t = w["time"]
+    e = {"time": t, "w": w}
+    for name in HELD_NAMES:
+        key = name.split(".")[-1]
+        # from uic every node starts at 0: the divider's outputs move before reset holds them
+        after = 0.4e-9 if key in ("ck_div", "ld", "strobe") else 0.0
+        for edge in ("rise", "fall"):
+            x = measure.crossings(t, w[name], vdd / 2, edge)
+            e[f"{key}_{edge[0]}"] = x[x > after]
+    return e
+
+
+def rise_time(t, v, vdd, after):
+    """20 to 80 % time of the rises of v after `after`, mean, s."""
+    r20 = measure.crossings(t, v, 0.2 * vdd, "rise")
+    r80 = measure.crossings(t, v, 0.8 * vdd, "rise")
+    r20 = r20[r20 > after]
+    j = np.searchsorted(r80, r20)
+    ok = j < len(r80)
+    d = r80[j[ok]] - r20[ok]
+    d = d[(d > 0) & (d < 50e-12)]
+    if len(d) == 0:
+        raise BenchError("no m4 rise to time")
+    return float(np.mean(d))
+
+
+def held_run(folder, env, fin, vdd, code_a, code_b, name="core_held", **deck):
+    """The whole core at two held codes for 6 ns: the fourth segment's rise against ck_pd at
+    each, ck_pd against ck_m, the divider's phases and the m4 edge. code_a is held from reset,
+    code_b from 3.35 ns, inside ck_div's second high phase whether the divider's first rise
+    comes 3 or 4 ck falls after reset (0.97 to 1.25 ns here), so it loads in that cycle's ld."""
+    per = 1.0 / fin
+    t_b = 3.35e-9
+    run_ngspice(folder, name + ".sp",
+                held_deck("core at two held codes: in-place line error, divider phases", fin,
+                          [(0.0,) + code_a, (t_b,) + code_b], 6.0, name + ".txt", **deck), env)
+    e = held_edges(folder / (name + ".txt"), vdd)
+    div_r, div_f = e["ck_div_r"], e["ck_div_f"]
+    if len(div_r) < 3 or len(div_f) < 1:
+        raise BenchError(f"{name}: ck_div rose fewer than 3 times")
+    if not div_r[1] + 20e-12 < t_b < div_r[1] + 4 * per - 20e-12:
+        raise BenchError(f"{name}: the second code came outside ck_div's high phase "
+                         f"({t_b * 1e9:.2f} ns, rise at {div_r[1] * 1e9:.2f} ns)")
+    tpd, err = measure.cycle_errors(e["m4_r"], e["ck_pd_r"], per)
+    at_a = (tpd > div_r[0] + 2 * per) & (tpd < div_r[1] + 4.5 * per)
+    at_b = tpd > div_r[1] + 6 * per
+    if np.count_nonzero(at_a) < 3 or np.count_nonzero(at_b) < 3:
+        raise BenchError(f"{name}: fewer than 3 settled cycles at a code")
+    skew = measure.cycle_errors(e["ck_m_r"], e["ck_pd_r"], per)[1]
+    r1 = div_r[0]
+    f1 = div_f[div_f > r1][0]
+    ldf = e["ld_f"][0]
+    ldr = e["ld_r"][e["ld_r"] > ldf][0]
+    strr = e["strobe_r"][e["strobe_r"] > r1][0]
+    strf = e["strobe_f"][e["strobe_f"] > strr][0]
+    phases = {"tdiv": r1, "tdivf": f1, "tldf": ldf, "tldr": ldr, "tstr": strr, "tstrf": strf,
+              "per8": 8 * per, "tedge": 15e-12}
+    return {"err_ps": float(np.mean(err[at_a])) * 1e12, "err_b_ps": float(np.mean(err[at_b])) * 1e12,
+            "skew_ps": -float(np.mean(skew)) * 1e12, "phases": phases, "div_rise": r1,
+            "m4_rise_ps": rise_time(e["time"], e["w"]["xcore.m4"], vdd, 1.5e-9) * 1e12}
+
+
+def stepped_run(folder, env, fin, vdd, r1, codes, tag):
+    """The whole core with the bus stepped by bench sources: codes[0] from reset, codes[j] from
+    ck_div rise j + 150 ps (rise 1 at r1). Per code: bb_q read at rise j + 2 (the logic's own
+    timing: the detector samples in cycle j + 1, recaptures at its ck_div fall) and the
+    detector's input error over the ck_pd rises in which the line holds that code."""
+    per = 1.0 / fin
+    div = 8 * per
+    rises = [r1 + k * div for k in range(len(codes) + 2)]    # rises[k] is rise k + 1
+    schedule = [(0.0,) + codes[0]] + [(rises[j - 1] + 150e-12,) + codes[j] for j in range(1, len(codes))]
+    t_stop = rises[len(codes)] + 0.2e-9
+    name = f"core_step_{tag}"
+    run_ngspice(folder, name + ".sp",
+                held_deck(f"core with the bus stepped once a ck_div cycle ({tag})", fin, schedule,
+                          t_stop * 1e9, name + ".txt"), env)
+    e = held_edges(folder / (name + ".txt"), vdd)
+    real_r = e["ck_div_r"]
+    if len(real_r) < len(codes) + 1 or abs(real_r[0] - r1) > 20e-12:
+        raise BenchError(f"{name}: ck_div rises moved from the held run's ({real_r[:2]} against {r1})")
+    tpd, err = measure.cycle_errors(e["m4_r"], e["ck_pd_r"], per)
+    out = []
+    for j, code in enumerate(codes):
+        read = real_r[j + 1] + 0.1e-9
+        bb = measure.levels_to_bits(measure.sample(e["time"], e["w"]["bb_q"], [read]), vdd)[0]
+        start = (real_r[0] - 2 * per) if j == 0 else (real_r[j - 1] + 6 * per)
+        stop = real_r[j] + 4.5 * per
+        sel = (tpd > start) & (tpd < stop)
+        if np.count_nonzero(sel) < 3:
+            raise BenchError(f"{name}: fewer than 3 ck_pd rises at code {code}")
+        out.append((code, int(bb), float(np.mean(err[sel])) * 1e12))
+    return out
+
+
+def code_at(c, p, kc_below, kc_above):
+    """The bus code (C, f) of fine position p counted from coarse c's f 0."""
+    if p < 0:
+        return c - 1, p + kc_below
+    if p > 63:
+        return c + 1, p - kc_above
+    return c, p
+
+
+HELD_SPAN = 24   # the held run's second code, this many fine steps below the bench's lock code
+
+
+def zero_code(points):
+    """Fine position where the detector's input error crosses zero, from (position, error ps)
+    points: a straight line through them (the two nearest zero when there are more)."""
+    pts = sorted(points, key=lambda pe: abs(pe[1]))[:2]
+    (p1, e1), (p2, e2) = pts
+    if p1 == p2 or e1 == e2:
+        raise BenchError(f"no slope between the codes {pts}")
+    slope = (e2 - e1) / (p2 - p1)
+    return p1 - e1 / slope, slope
+
+
+def lock_estimate(folder, env, fin, vdd, log):
+    """Steps 1 and 2 of the lock point: the segment bench's code and table, the held core run at
+    that code and HELD_SPAN steps below, and the code where the timing in place crosses zero."""
+    c, f_seg, slope, table = lock_point(folder, env, fin)
+    log(f"seg_lock_c = {c}\nseg_lock_f = {f_seg}\nseg_fine_slope_ps = {slope:.4f}")
+    kc_below = kc_above = int(round(12.5 / slope))
+    if c >= 1 and (c - 1, 0) in table:
+        kc_below = int(round((sum(table[(c, 0)]) - sum(table[(c - 1, 0)])) / 2
+                             / ((sum(table[(c - 1, 63)]) - sum(table[(c - 1, 0)])) / 2 / 63)))
+    held = held_run(folder, env, fin, vdd, (c, f_seg), code_at(c, f_seg - HELD_SPAN, kc_below, kc_above))
+    log(f"core_line_err_ps = {held['err_ps']:.3f}\ncore_line_err_below_ps = {held['err_b_ps']:.3f}\n"
+        f"core_ckpd_skew_ps = {held['skew_ps']:.3f}")
+    zero, slope_held = zero_code([(f_seg, held["err_ps"]), (f_seg - HELD_SPAN, held["err_b_ps"])])
+    f_est = int(round(zero))
+    log(f"lock_f_estimate = {f_est}\nline_slope_held_ps = {slope_held:.4f}")
+    return {"c": c, "f_seg": f_seg, "slope": slope, "table": table, "held": held, "f_est": f_est,
+            "slope_held": slope_held, "kc_below": kc_below, "kc_above": kc_above}
+
+
+def lock_flip(folder, env, fin, vdd, est, log):
+    """Step 3: one run of the whole core through the estimate and three codes below it (the
+    detector flipped 1 to 2 steps below the timing's zero in place, at m4 - ck_pd of -1.8 to
+    -2.9 ps);
+    while the flip is not among the codes tried, up to twice more round the zero of the errors
+    measured so far. Returns est with the flip added."""
+    c, held = est["c"], est["held"]
+    tried = {}
+    points = [(est["f_seg"], held["err_ps"]), (est["f_seg"] - HELD_SPAN, held["err_b_ps"])]
+
+    def try_codes(positions, tag):
+        codes = [code_at(c, p, est["kc_below"], est["kc_above"]) for p in positions]
+        for p, (code, bb, err) in zip(positions, stepped_run(folder, env, fin, vdd, held["div_rise"], codes, tag)):
+            tried[p] = (code, bb, err)
+            points.append((p, err))
+
+    try_codes(list(range(est["f_est"] - 3, est["f_est"] + 1)), "0")
+    for attempt in range(3):
+        pos = sorted(tried)
+        try:
+            lo, hi = measure.flip_codes(pos, [tried[p][1] for p in pos])
+            break
+        except measure.MeasureError as error:
+            if attempt == 2:
+                raise BenchError(f"no flip found in place: {error}")
+            if not (all(tried[p][1] == 1 for p in pos) or all(tried[p][1] == 0 for p in pos)):
+                raise BenchError(f"decisions in place out of order: {error}")
+            z = int(round(zero_code(points)[0]))
+            more = [p for p in range(z - 2, z + 2) if p not in tried]
+            if not more:
+                more = list(range(pos[-1] + 1, pos[-1] + 4)) if tried[pos[-1]][1] == 1 else list(range(pos[0] - 3, pos[0]))
+            log(f"# flip outside the codes tried, trying {more}")
+            try_codes(more, str(attempt + 1))
+    pos = sorted(tried)
+    errs = np.array([tried[p][2] for p in pos])
+    slope_in_place = float(np.polyfit(pos, errs, 1)[0])
+    for p in pos:
+        code, bb, err = tried[p]
+        log(f"# in place C{code[0]} f{code[1]}: bb_q {bb}, m4 - ck_pd {err:+.2f} ps")
+    flip_err = (tried[lo][2] + tried[hi][2]) / 2
+    lo_code, hi_code = tried[lo][0], tried[hi][0]
+    log(f"lock_flip_c = {lo_code[0]}\nlock_flip_f = {lo_code[1]}\nlock_flip_err_ps = {flip_err:.3f}\n"
+        f"line_slope_in_place_ps = {slope_in_place:.4f}")
+    return dict(est, lo=lo_code, hi=hi_code, flip_err_ps=flip_err, slope_in_place=slope_in_place)
+
+
+def find_flip(folder, env, fin, vdd, log):
+    return lock_flip(folder, env, fin, vdd, lock_estimate(folder, env, fin, vdd, log), log)
+
+
+# ---------------------------------------------------------------- the two runs
+
+def settle_shift(fin, flip):
+    """First guess of the behavioural line's shift (ps a segment) against the segment bench: the
+    behavioural m4 must stand where the transistor line's did at the flip,
+    4 d(f*) = T + (ck_pd - ck_m) + (m4 - ck_pd at the flip)."""
+    c, f_lo = flip["lo"]
+    want = (1e12 / fin + flip["held"]["skew_ps"] + flip["flip_err_ps"]) / 4
+    return want - interp_table(flip["table"], c, min(63.0, f_lo + 0.5), 0)
+
+
+def settle_params(flip, shift):
+    """The behavioural parts' parameters: delay tables, edge and the divider's phases."""
+    held = flip["held"]
+    rise, fall = delay_table(flip["table"], shift)
+    pwl_r = ", ".join(f"{x:.6f}, {y:.7f}" for x, y in rise)
+    pwl_f = ", ".join(f"{x:.6f}, {y:.7f}" for x, y in fall)
+    edge_ns = held["m4_rise_ps"] / 0.6 * 1e-3
+    ph = held["phases"]
+    return (f".param lqb_edge={edge_ns:.5f}\n"
+            f".func lqb_drise(x) {{pwl(x, {pwl_r})}}\n"
+            f".func lqb_dfall(x) {{pwl(x, {pwl_f})}}\n"
+            + "".join(f".param {k}={v:.6e}\n" for k, v in ph.items()))
+
+
+def settle_calibrate(run_dir, env, fin, vdd, flip, log):
+    """The behavioural line held at the two flip codes (the flip's lower code from reset, its
+    upper one from the held run's second load): its mean m4 - ck_pd there must equal the
+    transistor line's at the flip, so the shift is moved by a quarter of the difference. The
+    guess from the segment bench alone missed by 0.9 to 2.3 ps at the detector, which put a code
+    inside the detector's hysteresis and left the settling run dithering over three codes."""
+    shift = settle_shift(fin, flip)
+    for attempt in range(2):
+        r = held_run(run_dir, env, fin, vdd, flip["lo"], flip["hi"], name=f"settle_held_{attempt}",
+                     core="lq_core_settle", cells=("loop_cells.spice", "settle_cells.spice"),
+                     params=settle_params(flip, shift))
+        miss = (r["err_ps"] + r["err_b_ps"]) / 2 - flip["flip_err_ps"]
+        log(f"settle_cal_miss_ps_{attempt} = {miss:.3f}")
+        shift -= miss / 4
+        if abs(miss) < 0.2:
+            break
+    return shift
+
+
+def settle_deck(fin, flip, word, t_stop_ns, shift):
+    """The settling run: behavioural segments and divider fitted at the corner."""
+    params = settle_params(flip, shift)
+    deck = loop_deck("Lerka-Quad settling run: behavioural segments and divider, every other block as "
+                     "transistors, the logic in d_cosim", fin, word, t_stop_ns, core="lq_core_settle",
+                     cells=("loop_cells.spice", "settle_cells.spice"), params=params)
+    return deck
+
+
+def settle_run(folder, env, fin, vdd, flip, log):
+    c, f = code_at(flip["hi"][0], flip["hi"][1] + SETTLE_OFFSET, flip["kc_below"], flip["kc_above"])
+    # load, a step every 2 cycles to the flip, lock (3 alternating decisions), 4 settled decisions
+    t_stop = step_plan(fin, flip)["t_load"] * 1e9 + 16 * (SETTLE_OFFSET + 1) / fin * 1e9 + 12 + 16 + 4
+    run_dir = folder / "settle"
+    run_dir.mkdir(exist_ok=True)
+    for name in ("loop_header.spice", "loop_cells.spice", "settle_cells.spice", "lq_cosim.vvp"):
+        shutil.copy(folder / name, run_dir / name)
+    shift = settle_calibrate(run_dir, env, fin, vdd, flip, log)
+    deck = settle_deck(fin, flip, override_word(c, f), t_stop, shift)
+    n_dev = devices(folder, ["loop_cells.spice", "settle_cells.spice"], "lq_core_settle")
+    log(f"settle_devices = {n_dev}\nsettle_steps_min = {int(t_stop / 2.5e-3)}\n"
+        f"settle_line_shift_ps = {shift:.3f}\nsettle_start_c = {c}\nsettle_start_f = {f}\n"
+        f"settle_start_steps = {SETTLE_OFFSET}")
+    t0 = time.time()
+    run_ngspice(run_dir, "loop.sp", deck, env)
+    r = analyse(run_dir / "loop.txt", fin, vdd)
+    r["minutes"] = (time.time() - t0) / 60
+    return r
+
+
+def step_plan(fin, est):
+    """Times of the transistor run: the load (third ck_div rise after the first that follows the
+    write), the frequency step (7 rises later: lock needs 3 alternating decisions, 6 rises) and
+    the end; the step's size (STEP_PLAN fine steps of the line's slope in place over the held
+    run's two codes) and sign (up unless the estimate lies near the top fine codes)."""
+    per = 1.0 / fin
+    r1, div = est["held"]["phases"]["tdiv"], 8 * per
+    k = int(np.ceil((T_WRITE_NS * 1e-9 + 20e-12 - r1) / div))
+    t_load = r1 + (k + 3) * div
+    t_step = t_load + 7 * div + 0.3e-9
+    d_t = STEP_PLAN * abs(est["slope_held"]) * 1e-12
+    sign = 1 if est["f_est"] + STEP_PLAN + 2 <= 63 else -1
+    return {"t_load": t_load, "t_step": t_step, "t_stop": t_step + AFTER_STEP_NS * 1e-9,
+            "per2": per + sign * d_t, "sign": sign, "d_t": d_t}
+
+
+def write_command(vdd, word):
+    """ngspice commands that set the write's data sources."""
+    return "".join(f"alter vwd{i} dc = {vdd if (word >> i) & 1 else 0}\n" for i in range(16))
+
+
+class TransistorRun:
+    """The transistor run, started before the lock point is known. ngspice runs in pipe mode: the
+    deck has no control block, the bench sends `run` with a stop at T_PAUSE_NS (before the write
+    at T_WRITE_NS), and once give() has the flip it sends the write's data and `resume`; a run
+    that reaches the stop first waits for its input. So the run's first 9 ns overlap the lock
+    point's last run."""
+
+    def __init__(self, folder, env, fin, vdd, est, log):
+        self.folder, self.env, self.fin, self.vdd, self.log = folder, env, fin, vdd, log
+        self.plan = step_plan(fin, est)
+        self.run_dir = folder / "transistor"
+        self.run_dir.mkdir(exist_ok=True)
+        for name in ("loop_header.spice", "loop_cells.spice", "lq_cosim.vvp"):
+            shutil.copy(folder / name, self.run_dir / name)
+        self.flip = None
+        self.given = threading.Event()
+        per = 1.0 / fin
+        plan = self.plan
+        log(f"tr_devices = {devices(folder, ['loop_cells.spice'], 'lq_core')}\n"
+            f"tr_sim_ns = {plan['t_stop'] * 1e9:.1f}\ntr_steps_min = {int(plan['t_stop'] / 2.5e-12)}\n"
+            f"tr_step_ps = {plan['sign'] * plan['d_t'] * 1e12:+.3f}\ntr_step_at_ns = {plan['t_step'] * 1e9:.3f}")
+        self.deck = loop_deck("Lerka-Quad transistor run: whole transistor core, the logic in d_cosim, "
+                              "started at the flip, then a frequency step", fin, None,
+                              plan["t_stop"] * 1e9, ref=ref_step(per, plan["t_step"], plan["per2"],
+                                                                 plan["t_stop"]), pause=True)
+
+    def give(self, flip):
+        """The lock point is known (flip), or it failed (None: the run is stopped)."""
+        self.flip = flip
+        if flip is not None:
+            self.log(f"tr_start_c = {flip['lo'][0]}\ntr_start_f = {flip['lo'][1]}")
+        self.given.set()
+
+    def run(self):
+        t0 = time.time()
+        name = "loop.sp"
+        (self.run_dir / name).write_text(self.deck)
+        with NGSPICE_SLOTS[0], open(self.run_dir / (name + ".log"), "w") as out:
+            proc = subprocess.Popen(["ngspice", "-p", name], cwd=self.run_dir, env=self.env, text=True,
+                                    stdin=subprocess.PIPE, stdout=out, stderr=subprocess.STDOUT)
+            proc.stdin.write(f"set wr_singlescale\nset wr_vecnames\nstop when time > {T_PAUSE_NS}n\nrun\n")
+            proc.stdin.flush()
+            # bounded: the lock point takes minutes; an hour means something hangs
+            if not self.given.wait(timeout=3600) or self.flip is None:
+                proc.stdin.write("quit\n")
+                proc.stdin.close()
+                proc.wait(timeout=600)
+                raise BenchError("transistor run stopped: no lock point")
+            c, f = self.flip["lo"]
+            t_check = self.plan["t_stop"] * 1e9 - 0.05
+            proc.stdin.write("delete all\n" + write_command(self.vdd, override_word(c, f)) + "resume\n"
+                             f"meas tran t_end_check find v(ck_pad) at={t_check:.3f}n\n"
+                             f"wrdata loop.txt {LOOP_VECTORS}\nquit\n")
+            proc.stdin.close()
+            code = proc.wait()
+        log = (self.run_dir / (name + ".log")).read_text()
+        if code != 0:
+            raise BenchError(f"ngspice exit code {code} on the transistor run")
+        check_paused_log(log, 1, "transistor run")
+        flip = self.flip
+        r = analyse_transistor(self.run_dir / "loop.txt", self.fin, self.vdd, self.plan,
+                               flip["flip_err_ps"], override=flip["lo"], csv_dir=self.run_dir)
+        r["tr_step_fine_steps"] = self.plan["d_t"] * 1e12 / abs(flip["slope_in_place"])
+        r["minutes"] = (time.time() - t0) / 60
+        return r
+
+
+# ---------------------------------------------------------------- analysis
+
+def read_bus(w, reads, vdd):
+    cbits = [measure.levels_to_bits(measure.sample(w["time"], w[f"c{i}"], reads), vdd) for i in range(8)]
+    fbits = [measure.levels_to_bits(measure.sample(w["time"], w[f"f{i}"], reads), vdd) for i in range(6)]
+    cbus = measure.bus_value(cbits)
+    coarse = np.array([bin(int(v) & 0x7F).count("1") for v in cbus])
+    return coarse, measure.bus_value(fbits), cbus
 
 
 def analyse(path, fin, vdd):
@@ -264,11 +799,7 @@ def analyse(path, fin, vdd):
     if len(reads) < 10:
         raise BenchError("fewer than 10 ck_div cycles simulated")
     lock = measure.levels_to_bits(measure.sample(t, w["lock"], reads), 1.0)
-    cbits = [measure.levels_to_bits(measure.sample(t, w[f"c{i}"], reads), vdd) for i in range(8)]
-    fbits = [measure.levels_to_bits(measure.sample(t, w[f"f{i}"], reads), vdd) for i in range(6)]
-    cbus = measure.bus_value(cbits)
-    coarse = np.array([bin(int(v) & 0x7F).count("1") for v in cbus])
-    fine = measure.bus_value(fbits)
+    coarse, fine, _ = read_bus(w, reads, vdd)
     pos = coarse * K_FINE + fine
     flag, start = measure.locked(reads, lock, pos, need=4)
     result = {"locked": flag, "reads": len(reads), "final_c": int(coarse[-1]), "final_f": int(fine[-1])}
@@ -280,65 +811,210 @@ def analyse(path, fin, vdd):
         result["quarter_err_ps"] = measure.worst_abs(errs) * 1e12
         result["quarter_mean_ps"] = float(np.mean(errs)) * 1e12
         result["lock_ns"] = t_from * 1e9
+        result["lock_flag_ns"] = (reads[start] - 0.2e-9) * 1e9
     return result
 
 
-def report(r):
-    print(f"locked = {r['locked']}")
+def analyse_transistor(path, fin, vdd, plan, zero_ps, override, csv_dir=None):
+    """The transistor run: divider count, corrections and their sign in lock and after the
+    frequency step, the quarter error in lock before the step."""
+    names = (["ck_pad", "out0", "out90", "ck_div", "lock", "xcore.m4", "xcore.ck_pd"]
+             + [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)])
+    w = measure.load_wrdata(path, names)
+    t = w["time"]
+    per = 1.0 / fin
+    div_r = measure.crossings(t, w["ck_div"], vdd / 2, "rise")
+    div_f = measure.crossings(t, w["ck_div"], vdd / 2, "fall")
+    reads = div_r + 0.2e-9
+    reads = reads[(reads > 2e-9) & (reads < t[-1])]
+    coarse, fine, cbus = read_bus(w, reads, vdd)
+    at_ovr = np.flatnonzero((cbus != 0xFF) & (coarse == override[0]) & (fine == override[1])
+                            & (reads > plan["t_load"] - 1e-9))
+    if len(at_ovr) == 0:
+        raise BenchError(f"the bus never showed the override C{override[0]} f{override[1]}")
+    i_load = int(at_ovr[0])
+    t_load = reads[i_load] - 0.2e-9
+    pos = coarse * 64 + fine          # steps inside a coarse code; a hand-over reads as a jump
+    pd_r = measure.crossings(t, w["xcore.ck_pd"], vdd / 2, "rise")
+    m4_r = measure.crossings(t, w["xcore.m4"], vdd / 2, "rise")
+    t_err, err = measure.cycle_errors(m4_r, pd_r, per)
+    ref_r = measure.crossings(t, w["ck_pad"], vdd / 2, "rise")
+    lock = measure.levels_to_bits(measure.sample(t, w["lock"], reads), 1.0)
+    if csv_dir is not None:
+        with open(Path(csv_dir) / "tr_error.csv", "w") as out:
+            out.write("time_ns,m4_minus_ck_pd_ps\n")
+            for a, b in zip(t_err, err):
+                out.write(f"{a * 1e9:.5f},{b * 1e12:.4f}\n")
+        with open(Path(csv_dir) / "tr_code.csv", "w") as out:
+            out.write("time_ns,coarse,fine,lock\n")
+            for a, c, f, lk in zip(reads - 0.2e-9, coarse, fine, lock):
+                out.write(f"{a * 1e9:.5f},{c},{f},{lk}\n")
+    t_step = plan["t_step"]
+    # divider count over the ck_div periods from the load to the step
+    span = div_r[(div_r >= t_load - 1e-12) & (div_r <= t_step)]
+    counts = measure.divider_counts(ref_r, span)
+    ref_cycles = int(np.count_nonzero((ref_r >= span[0]) & (ref_r < span[-1])))
+    # code steps after the load: direction and sign against the detector's input error
+    after = np.arange(i_load + 1, len(reads))
+    changed = after[pos[after] != pos[after - 1]]
+    dirs = np.sign(pos[changed] - pos[changed - 1]).astype(int)
+    # a hand-over moves C by one and f the other way: its direction is the coarse code's
+    hand = coarse[changed] != coarse[changed - 1]
+    dirs[hand] = np.sign(coarse[changed][hand] - coarse[changed - 1][hand]).astype(int)
+    step_t = reads[changed] - 0.2e-9
+    signs = measure.correction_signs(step_t, dirs, t_err, err, div_f, zero=zero_ps * 1e-12)
+    before = step_t < t_step
+    r = {"tr_div_count": int(counts.min()) if counts.min() == counts.max() else -1,
+         "tr_div_count_min": int(counts.min()), "tr_div_count_max": int(counts.max()),
+         "tr_ref_cycles_in_lock": ref_cycles, "tr_load_ns": t_load * 1e9,
+         "tr_corrections": int(np.count_nonzero(signs[before] == 1)),
+         "tr_wrong_sign": int(np.count_nonzero(signs == -1)),
+         "tr_step_corrections": int(np.count_nonzero(signs[~before] == 1)),
+         "tr_step_dirs": "".join("+" if d > 0 else "-" for d in dirs[~before])}
+    step_dirs_ok = len(dirs[~before]) > 0 and np.all(dirs[~before][:2] == plan["sign"])
+    r["tr_step_first_dirs_ok"] = int(bool(step_dirs_ok))
+    # quarter error, in lock before the step
+    lk = np.flatnonzero(lock == 1)
+    lk = lk[(reads[lk] > t_load) & (reads[lk] < t_step)]
+    if len(lk):
+        t_lock = reads[lk[0]]
+        t0 = measure.crossings(t, w["out0"], vdd / 2, "rise")
+        t90 = measure.crossings(t, w["out90"], vdd / 2, "rise")
+        t0 = t0[t0 < t_step - per]
+        errs = measure.quarter_errors(t0, t90, per, t_lock)
+        r["quarter_err_ps"] = measure.worst_abs(errs) * 1e12
+        r["quarter_mean_ps"] = float(np.mean(errs)) * 1e12
+        r["tr_lock_ns"] = (t_lock - 0.2e-9) * 1e9
+    r["ok"] = int(r["tr_div_count"] == 8 and ref_cycles >= 10 and r["tr_corrections"] >= 1
+                  and r["tr_wrong_sign"] == 0 and r["tr_step_corrections"] >= 2 and step_dirs_ok
+                  and "quarter_err_ps" in r)
+    return r
+
+
+# ---------------------------------------------------------------- reports
+
+def report(r, prefix=""):
+    print(f"{prefix}locked = {r['locked']}")
     if "quarter_err_ps" in r:
-        print(f"quarter_err_ps = {r['quarter_err_ps']:.3f}")
-        print(f"quarter_mean_ps = {r['quarter_mean_ps']:.3f}")
-        print(f"lock_settled_ns = {r['lock_ns']:.2f}")
-    print(f"final_coarse = {r['final_c']}\nfinal_fine = {r['final_f']}")
+        print(f"{prefix}quarter_err_ps = {r['quarter_err_ps']:.3f}")
+        print(f"{prefix}quarter_mean_ps = {r['quarter_mean_ps']:.3f}")
+        print(f"{prefix}lock_settled_ns = {r['lock_ns']:.2f}")
+        print(f"{prefix}lock_ns = {r['lock_flag_ns']:.2f}")
+    print(f"{prefix}final_coarse = {r['final_c']}\n{prefix}final_fine = {r['final_f']}")
+
+
+def prepare(kind, corner_name):
+    if not VVP.exists():
+        raise SystemExit(f"bench: {VVP} is missing; run make cosim-vvp first")
+    folder, corner, env = setup(corner_name, kind)
+    link = folder / "lq_cosim.vvp"
+    link.unlink(missing_ok=True)
+    shutil.copy(VVP, link)
+    vdd = float(re.search(r"\.param vdd=(\S+)", (folder / "loop_header.spice").read_text())[1])
+    return folder, corner, env, vdd
+
+
+def cpu_minutes():
+    """CPU time of the bench's finished child processes (the ngspice runs), minutes."""
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (use.ru_utime + use.ru_stime) / 60
+
+
+def log_line(text):
+    print(text, flush=True)
+
+
+def run_loop(a):
+    started = time.time()
+    folder, corner, env, vdd = prepare("loop", a.corner)
+    est = lock_estimate(folder, env, a.fin, vdd, log_line)
+    tr = TransistorRun(folder, env, a.fin, vdd, est, log_line)
+    with ThreadPoolExecutor(2) as pool:
+        tr_job = pool.submit(tr.run)
+        try:
+            flip = lock_flip(folder, env, a.fin, vdd, est, log_line)
+        except Exception:
+            tr.give(None)
+            raise
+        tr.give(flip)
+        t_flip = time.time()
+        st = settle_run(folder, env, a.fin, vdd, flip, log_line)
+        trr = tr_job.result()
+    print(f"lock_point_minutes = {(t_flip - started) / 60:.2f}")
+    print(f"settle_locked = {st['locked']}")
+    if st["locked"]:
+        print(f"settle_lock_ns = {st['lock_flag_ns']:.2f}\nsettle_quarter_err_ps = {st['quarter_err_ps']:.3f}")
+    print(f"settle_final_c = {st['final_c']}\nsettle_final_f = {st['final_f']}")
+    print(f"settle_minutes = {st['minutes']:.2f}")
+    for k in ("tr_div_count", "tr_div_count_min", "tr_div_count_max", "tr_ref_cycles_in_lock",
+              "tr_corrections", "tr_wrong_sign", "tr_step_corrections", "tr_step_first_dirs_ok"):
+        print(f"{k} = {trr[k]}")
+    print(f"tr_step_dirs = {trr['tr_step_dirs'] or 'none'}")
+    print(f"tr_step_fine_steps = {trr['tr_step_fine_steps']:.2f}\ntr_load_ns = {trr['tr_load_ns']:.2f}")
+    if "tr_lock_ns" in trr:
+        print(f"tr_lock_ns = {trr['tr_lock_ns']:.2f}")
+    tr_ok = int(bool(trr["ok"]) and trr["tr_step_fine_steps"] >= STEP_FINE)
+    print(f"tr_ok = {tr_ok}\ntr_minutes = {trr['minutes']:.2f}")
+    print(f"locked = {int(bool(st['locked']) and bool(tr_ok))}")
+    if "quarter_err_ps" in trr:
+        print(f"quarter_err_ps = {trr['quarter_err_ps']:.3f}\nquarter_mean_ps = {trr['quarter_mean_ps']:.3f}")
+    print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {cpu_minutes():.2f}")
+
+
+def run_full(a):
+    started = time.time()
+    folder, corner, env, vdd = prepare("loop-full", a.corner)
+    flip = find_flip(folder, env, a.fin, vdd, log_line)
+    c, f = code_at(flip["hi"][0], flip["hi"][1] + FULL_OFFSET, flip["kc_below"], flip["kc_above"])
+    # load, a step every 2 cycles to the flip, lock (3 alternating decisions), 4 settled decisions
+    stop_ns = a.stop_ns or max(70.0, step_plan(a.fin, flip)["t_load"] * 1e9
+                               + 16 * (FULL_OFFSET + 1) / a.fin * 1e9 + 12 + 16 + 4)
+    print(f"full_devices = {devices(folder, ['loop_cells.spice'], 'lq_core')}\n"
+          f"full_steps_min = {int(stop_ns / 2.5e-3)}\noverride_c = {c}\noverride_f = {f}\n"
+          f"start_steps_above_flip = {FULL_OFFSET}", flush=True)
+    t0 = time.time()
+    run_ngspice(folder, "loop.sp", loop_deck("Lerka-Quad closed loop: transistor core with the logic in "
+                                             "d_cosim, one override write", a.fin,
+                                             override_word(c, f), stop_ns), env)
+    report(analyse(folder / "loop.txt", a.fin, vdd))
+    print(f"loop_sim_ns = {stop_ns:.1f}\nloop_minutes = {(time.time() - t0) / 60:.2f}")
+    print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {cpu_minutes():.2f}")
 
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--loop", action="store_true")
+    ap.add_argument("--loop", action="store_true", help="the signoff bench: settling and transistor runs")
+    ap.add_argument("--full", action="store_true", help="the whole transistor loop")
     ap.add_argument("--model", action="store_true", help="the model bench (for now its segment-range part only)")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--fin", type=float, default=4e9)
-    ap.add_argument("--stop-ns", type=float, default=70.0)
-    ap.add_argument("--analyse", metavar="FOLDER", help="read a finished run (loop.sp.log, loop.txt) again")
+    ap.add_argument("--stop-ns", type=float, default=None, help="--full: simulated ns (default: as needed, 70 or more)")
+    ap.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (2 or 3 with --loop)")
+    ap.add_argument("--analyse", metavar="FOLDER", help="read a finished whole loop (loop.sp.log, loop.txt) again")
     a = ap.parse_args()
+    if not 1 <= a.jobs <= 3 or (a.loop and a.jobs < 2):
+        # the transistor run holds one slot while it waits for the lock point's last run
+        raise SystemExit("bench: --jobs must be 1, 2 or 3 (2 or 3 with --loop)")
+    NGSPICE_SLOTS[0] = threading.Semaphore(a.jobs)
     if a.analyse:
         folder = Path(a.analyse)
         measure.check_ngspice_log((folder / "loop.sp.log").read_text())
         vdd = float(re.search(r"\.param vdd=(\S+)", (folder / "loop_header.spice").read_text())[1])
         report(analyse(folder / "loop.txt", a.fin, vdd))
         return
-    started = time.time()
     if a.model:
+        started = time.time()
         folder, corner, env = setup(a.corner, "model")
         for name, value in segment_range(folder, env).items():
             print(f"{name} = {value:.4f}")
         print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
         return
-    if not a.loop:
-        raise SystemExit("bench: give --loop or --model")
-    if not VVP.exists():
-        raise SystemExit(f"bench: {VVP} is missing; run make cosim-vvp first")
-    folder, corner, env = setup(a.corner)
-    link = folder / "lq_cosim.vvp"
-    link.unlink(missing_ok=True)
-    shutil.copy(VVP, link)
-    vdd = float(re.search(r"\.param vdd=(\S+)", (folder / "loop_header.spice").read_text())[1])
-    c, f, d, slope = lock_point(folder, env, a.fin)
-    print(f"seg_lock_c = {c}\nseg_lock_f = {f}\nseg_lock_delay_ps = {d:.3f}")
-    # the lock point in place: the four segments' error against one period at (c, f), removed
-    # with the segment bench's own fine slope at c
-    err = core_phase_error(folder, env, a.fin, c, f)
-    f_lock = int(round(f - err / (4.0 * slope)))
-    print(f"core_line_err_ps = {err:.3f}\nfine_slope_ps = {slope:.4f}\nlock_f_in_place = {f_lock}")
-    if not 0 <= f_lock <= 63:
-        raise BenchError(f"the in-place lock point f = {f_lock} lies outside coarse {c}")
-    ovr_f = f_lock + OFFSET_STEPS if f_lock + OFFSET_STEPS <= 63 else f_lock - OFFSET_STEPS
-    print(f"override_c = {c}\noverride_f = {ovr_f}")
-    t_loop = time.time()
-    run_ngspice(folder, "loop.sp", loop_deck(a.fin, c, ovr_f, a.stop_ns), env)
-    report(analyse(folder / "loop.txt", a.fin, vdd))
-    print(f"loop_sim_ns = {a.stop_ns}\nloop_minutes = {(time.time() - t_loop) / 60:.2f}")
-    print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+    if a.full:
+        run_full(a)
+    elif a.loop:
+        run_loop(a)
+    else:
+        raise SystemExit("bench: give --loop, --full or --model")
 
 
 if __name__ == "__main__":

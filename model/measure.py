@@ -264,3 +264,105 @@ def check_ngspice_log(text):
     rows = [int(n) for n in _LOG_ROWS.findall(text)]
     if not rows or max(rows) < 2 or 0 in rows:
         raise MeasureError(f"ngspice transient did not finish (data rows {rows})")
+
+
+def cycle_errors(m4_rises, pd_rises, period):
+    """Detector input error of each ck_pd rise: t(m4) - t(ck_pd), with the m4 rise nearest to it.
+
+    A ck_pd rise with no m4 rise within half a period is left out; fewer than one pair raises.
+    Returns (times of the ck_pd rises kept, errors).
+    """
+    m4 = _edges(m4_rises, "m4")
+    pd = _edges(pd_rises, "ck_pd")
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError(f"period {period!r} is not a positive time")
+    if len(m4) == 0 or len(pd) == 0:
+        raise MeasureError("no m4 or ck_pd rises")
+    j = np.clip(np.searchsorted(m4, pd), 1, len(m4) - 1) if len(m4) > 1 else np.zeros(len(pd), int)
+    if len(m4) > 1:
+        near = np.where(np.abs(m4[j - 1] - pd) < np.abs(m4[j] - pd), j - 1, j)
+    else:
+        near = j
+    err = m4[near] - pd
+    keep = np.abs(err) < period / 2
+    if not np.any(keep):
+        raise MeasureError("no m4 rise within half a period of any ck_pd rise")
+    return pd[keep], err[keep]
+
+
+def divider_counts(ref_rises, div_rises):
+    """Reference rises in each ck_div period [div_k, div_{k+1}); a divide-by-8 gives 8 each."""
+    ref = _edges(ref_rises, "reference")
+    div = _edges(div_rises, "ck_div")
+    if len(div) < 2:
+        raise MeasureError(f"{len(div)} ck_div rises, need at least 2 for a count")
+    if len(ref) == 0 or ref[0] > div[0] or ref[-1] < div[-1]:
+        raise MeasureError("the reference rises do not span the ck_div periods")
+    return np.diff(np.searchsorted(ref, div, side="left"))
+
+
+def flip_codes(positions, decisions):
+    """The two adjacent codes where the detector's decision flips, (lo, hi), hi = lo + 1.
+
+    decisions are 1 (line too short: m4 high at the ck_pd rise) or 0, one for each position;
+    positions must be distinct whole numbers. Sorted by position, the decisions must read 1 ... 1
+    0 ... 0 with the change between two adjacent positions; otherwise this raises (no flip in the
+    codes tried, the flip between codes not both tried, or a decision against the order).
+    """
+    pos = np.asarray(positions)
+    dec = np.asarray(decisions)
+    if pos.ndim != 1 or pos.shape != dec.shape or len(pos) < 2:
+        raise MeasureError("flip_codes needs two or more positions with one decision each")
+    if np.any(pos != np.round(pos)) or len(set(pos.tolist())) != len(pos):
+        raise MeasureError("positions must be distinct whole numbers")
+    if np.any((dec != 0) & (dec != 1)):
+        raise MeasureError("a decision is not 0 or 1")
+    order = np.argsort(pos)
+    pos, dec = pos[order].astype(int), dec[order].astype(int)
+    ones = np.flatnonzero(dec == 1)
+    zeros = np.flatnonzero(dec == 0)
+    if len(ones) == 0:
+        raise MeasureError(f"every code tried ({pos[0]}..{pos[-1]}) reads too long: the flip lies below")
+    if len(zeros) == 0:
+        raise MeasureError(f"every code tried ({pos[0]}..{pos[-1]}) reads too short: the flip lies above")
+    if ones[-1] > zeros[0]:
+        raise MeasureError(f"decisions out of order: {dict(zip(pos.tolist(), dec.tolist()))}")
+    lo, hi = pos[ones[-1]], pos[zeros[0]]
+    if hi != lo + 1:
+        raise MeasureError(f"the flip lies between {lo} and {hi}, codes not adjacent")
+    return int(lo), int(hi)
+
+
+def correction_signs(step_times, step_dirs, err_times, errors, decision_times, zero=0.0):
+    """Whether each code step corrects the detector's input error: +1 right sign, -1 wrong.
+
+    A step at step_times[k] (direction +1 slower, -1 faster) was decided by the detector's sample
+    at the last ck_pd rise before the last decision instant (ck_div fall, when the decision is
+    recaptured) before the step. The error there, less the detector's own zero (its flip point in
+    place), must be negative for a step up (m4 early: the line is short) and positive for a step
+    down. A step with no error sample before its decision raises.
+    """
+    st = _edges(step_times, "steps") if len(step_times) else np.zeros(0)
+    dirs = np.asarray(step_dirs)
+    et = _edges(err_times, "error samples")
+    err = np.asarray(errors, dtype=float)
+    dt = _edges(decision_times, "decision instants")
+    if dirs.shape != st.shape or err.shape != et.shape:
+        raise MeasureError("steps and directions, or error times and errors, differ in length")
+    if np.any((dirs != 1) & (dirs != -1)):
+        raise MeasureError("a step direction is not +1 or -1")
+    if not np.all(np.isfinite(err)):
+        raise MeasureError("nan or inf among the errors")
+    signs = []
+    for t, d in zip(st, dirs):
+        k = np.searchsorted(dt, t) - 1
+        if k < 0:
+            raise MeasureError(f"step at {t:.6g} s has no decision instant before it")
+        i = np.searchsorted(et, dt[k]) - 1
+        if i < 0:
+            raise MeasureError(f"step at {t:.6g} s has no error sample before its decision")
+        e = err[i] - zero
+        if e == 0:
+            raise MeasureError(f"step at {t:.6g} s: its error sample sits exactly on the zero")
+        signs.append(1 if (d > 0) == (e < 0) else -1)
+    return np.array(signs, dtype=int)

@@ -393,3 +393,145 @@ def test_log_uic_start_without_rows_raises():
     aborted = (CASES / "measure_log_uic.txt").read_text() + "Error: Timestep too small at 2.1e-08\n"
     with pytest.raises(m.MeasureError):
         m.check_ngspice_log(aborted)
+
+
+# ---------------------------------------------------------------- cycle_errors
+
+def test_cycle_errors_known_sign_and_size():
+    pd = 1000 * PS + np.arange(8) * T
+    m4 = pd - 2.0 * PS                       # m4 rises 2 ps before ck_pd: line short
+    t, e = m.cycle_errors(m4, pd, T)
+    assert np.allclose(t, pd)
+    assert np.allclose(e, -2.0 * PS)
+    t, e = m.cycle_errors(pd + 3.0 * PS, pd, T)
+    assert np.allclose(e, 3.0 * PS)
+
+
+def test_cycle_errors_from_waveforms_and_swapped_inputs():
+    pd = rises(T_AXIS, square(T_AXIS, 200 * PS, T / 2))
+    m4 = rises(T_AXIS, square(T_AXIS, 204.5 * PS, T / 2))
+    e = m.cycle_errors(m4, pd, T)[1]
+    assert np.allclose(e, 4.5 * PS, atol=0.05 * PS)
+    assert np.allclose(m.cycle_errors(pd, m4, T)[1], -4.5 * PS, atol=0.05 * PS)
+
+
+def test_cycle_errors_pairs_the_nearest_edge_and_drops_lone_ones():
+    pd = np.array([1000, 1250, 1500]) * PS
+    m4 = np.array([760, 1010, 1240]) * PS    # ck_pd at 1500 has no m4 within T/2 but 1240
+    t, e = m.cycle_errors(m4, pd, T)
+    assert np.allclose(e / PS, [10, -10])
+    assert np.allclose(t / PS, [1000, 1250])
+
+
+@pytest.mark.parametrize("m4, pd, per", [
+    ([], [1e-9], T), ([1e-9], [], T), ([1e-9, 0.9e-9], [1e-9], T), ([1e-9], [1e-9], 0.0),
+    ([1e-9], [1e-9], float("nan")), ([1e-9], [5e-9], T)])
+def test_cycle_errors_bad_input_raises(m4, pd, per):
+    with pytest.raises(m.MeasureError):
+        m.cycle_errors(m4, pd, per)
+
+
+# ---------------------------------------------------------------- divider_counts
+
+def test_divider_counts_eight_and_a_factor_of_two_seen():
+    ref = rises(T_AXIS, square(T_AXIS, 100 * PS, T / 2))
+    div8 = rises(T_AXIS, square(T_AXIS, 230 * PS, 4 * T, period=8 * T))
+    assert list(m.divider_counts(ref, div8)) == [8]
+    div4 = rises(T_AXIS, square(T_AXIS, 230 * PS, 2 * T, period=4 * T))
+    assert set(m.divider_counts(ref, div4)) == {4}
+    assert list(m.divider_counts(ref[::2], div8)) == [4]
+
+
+def test_divider_counts_a_missed_edge_shows():
+    ref = 100 * PS + np.arange(40) * T
+    div = 130 * PS + np.array([0, 8, 16, 25]) * T
+    assert list(m.divider_counts(ref, div)) == [8, 8, 9]
+
+
+@pytest.mark.parametrize("ref, div", [
+    ([], [1e-9, 3e-9]), ([0.5e-9, 1e-9], [1e-9]), ([1.5e-9, 4e-9], [1e-9, 3e-9]),
+    ([0.5e-9, 2e-9], [1e-9, 3e-9]), ([0.5e-9, 0.4e-9, 4e-9], [1e-9, 3e-9])])
+def test_divider_counts_bad_input_raises(ref, div):
+    with pytest.raises(m.MeasureError):
+        m.divider_counts(ref, div)
+
+
+# ---------------------------------------------------------------- flip_codes
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flip_codes_both_orders(order):
+    pos = np.array([20, 21, 22, 23, 24, 25])[::order]
+    dec = np.array([1, 1, 1, 0, 0, 0])[::order]
+    assert m.flip_codes(pos, dec) == (22, 23)
+
+
+def test_flip_codes_swapped_sign_is_not_a_flip():
+    # decisions against the order (long codes reading short) raise, never pass
+    with pytest.raises(m.MeasureError):
+        m.flip_codes([20, 21, 22, 23], [0, 0, 1, 1])
+
+
+@pytest.mark.parametrize("pos, dec", [
+    ([20, 21, 22], [1, 1, 1]), ([20, 21, 22], [0, 0, 0]), ([20, 22, 24], [1, 1, 0]),
+    ([20, 21, 22, 23], [1, 0, 1, 0]), ([20, 20, 21], [1, 1, 0]), ([20.5, 21], [1, 0]),
+    ([20, 21], [1, 2]), ([20], [1]), ([20, 21, 22], [1, 0])])
+def test_flip_codes_missing_or_garbled_raises(pos, dec):
+    with pytest.raises(m.MeasureError):
+        m.flip_codes(pos, dec)
+
+
+# ---------------------------------------------------------------- correction_signs
+
+DIV = 8 * T
+
+
+def decisions_and_errors(err_ps):
+    """ck_div falls at 1 ns + k DIV; one error sample 30 ps before each fall."""
+    falls = 1000 * PS + np.arange(len(err_ps)) * DIV
+    return falls, falls - 30 * PS, np.asarray(err_ps) * PS
+
+
+def test_correction_signs_known_answer():
+    falls, et, err = decisions_and_errors([-2.0, 1.5, -0.8, 0.9])
+    steps = falls[:4] + DIV / 2               # each step at the ck_div rise after its fall
+    signs = m.correction_signs(steps, [1, -1, 1, -1], et, err, falls)
+    assert list(signs) == [1, 1, 1, 1]
+    signs = m.correction_signs(steps, [-1, 1, -1, 1], et, err, falls)
+    assert list(signs) == [-1, -1, -1, -1]
+
+
+def test_correction_signs_use_the_decision_before_the_step_not_after():
+    falls, et, err = decisions_and_errors([-2.0, 3.0])
+    # a step between the two falls was decided at the first: up is right, down wrong
+    step = [falls[0] + DIV / 2]
+    assert list(m.correction_signs(step, [1], et, err, falls)) == [1]
+    assert list(m.correction_signs(step, [-1], et, err, falls)) == [-1]
+
+
+def test_correction_signs_against_the_detectors_zero():
+    falls, et, err = decisions_and_errors([-1.0, -3.0])
+    steps = falls + DIV / 2
+    # with the detector's zero at -2 ps, -1 ps is late (down is right), -3 ps early (up)
+    assert list(m.correction_signs(steps, [-1, 1], et, err, falls, zero=-2 * PS)) == [1, 1]
+    assert list(m.correction_signs(steps, [-1, 1], et, err, falls)) == [-1, 1]
+
+
+@pytest.mark.parametrize("case", ["no_decision_before", "no_error_before", "bad_dir",
+                                  "length", "nan", "on_zero"])
+def test_correction_signs_bad_input_raises(case):
+    falls, et, err = decisions_and_errors([-2.0, 1.5])
+    steps, dirs = falls + DIV / 2, [1, -1]
+    if case == "no_decision_before":
+        steps = falls - DIV / 2
+    elif case == "no_error_before":
+        et = et + DIV
+    elif case == "bad_dir":
+        dirs = [1, 0]
+    elif case == "length":
+        dirs = [1]
+    elif case == "nan":
+        err = np.array([np.nan, 1.0]) * PS
+    elif case == "on_zero":
+        err = np.array([0.0, 1.5]) * PS
+    with pytest.raises(m.MeasureError):
+        m.correction_signs(steps, dirs, et, err, falls)

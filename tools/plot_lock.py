@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Plot the closed transistor loop's lock transient at each corner (doc/lock_transient.png).
 
-    python3 tools/plot_lock.py [build/loop-tt build/loop-ss build/loop-ff]
+    python3 tools/plot_lock.py [build/loop-full-tt build/loop-full-ss build/loop-full-ff]
 
-Reads each run folder's loop.txt (written by model/bench.py --loop) and plots the code position
+Reads each run folder's loop.txt (the whole transistor loop, model/bench.py --full, or a loop
+bench's settle/ or transistor/ folder) and plots the code position
 (coarse x K + fine, read just after every ck_div rise) and the lock flag against time. This file
 generated doc/lock_transient.png; the runs it read are named in the figure's title lines.
 """
@@ -21,7 +22,7 @@ VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 
 
 def trace(folder):
-    corner = folder.name.split("-")[-1]
+    corner = next(p for p in reversed(folder.parts) if p.split("-")[-1] in VDD).split("-")[-1]
     vdd = VDD[corner]
     names = ["ck_div", "lock"] + [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
     w = measure.load_wrdata(folder / "loop.txt", names)
@@ -40,7 +41,7 @@ def main():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    folders = [Path(a) for a in sys.argv[1:]] or [ROOT / "build" / f"loop-{c}" for c in ("tt", "ss", "ff")]
+    folders = [Path(a) for a in sys.argv[1:]] or [ROOT / "build" / f"loop-full-{c}" for c in ("tt", "ss", "ff")]
     fig, axes = plt.subplots(1, len(folders), figsize=(9, 2.8), sharey=False)
     for ax, folder in zip(np.atleast_1d(axes), folders):
         corner, t, pos, lock = trace(folder)
@@ -53,9 +54,9 @@ def main():
         ax.set_xlabel("time (ns)")
         ax.grid(alpha=0.3)
     np.atleast_1d(axes)[0].set_ylabel("code position")
-    fig.suptitle("closed transistor loop: TDC measurement, search, override, tracking (model/bench.py --loop)", fontsize=9)
+    fig.suptitle("closed transistor loop: one override write, tracking, lock and hold (model/bench.py --full)", fontsize=9)
     fig.tight_layout()
-    out = ROOT / "docs" / "lock_transient.png"
+    out = ROOT / "doc" / "lock_transient.png"
     fig.savefig(out, dpi=90)
     print(f"# wrote {out}")
 
