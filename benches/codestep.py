@@ -1,0 +1,575 @@
+#!/usr/bin/env python3
+"""Code-step bench: least output pulse through the code changes at 4.4 GHz."""
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+FIN = 4.4e9
+MAX_STEP = "2.5p"
+RESET_END = 0.32e-9        # rst_n high from here (uic starts ck_div high for a moment)
+SETTLE = 0.3e-9            # latches closed and nodes settled this long after a ck_div rise
+SWEEP_CODES = [(c, f) for c in range(5) for f in (0, 63)]
+SWEEP_PERIODS = 2          # periods at each code of the delay sweep; the last one is timed
+LOCK_FINE = (16, 47)       # the lock code's fine part, so that the 16-step stays inside its coarse code
+MEAS = (0xFF, 63)          # the measurement code (c bus, f bus)
+STORED_C = [f"xs1.cq{i}" for i in range(8)]
+STORED_F = [f"xs1.fq{i}" for i in range(6)]
+BUS = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)] + ["oe", "tdc_en"]
+FAILED_MEAS = re.compile(r"^\s*(\w+)\s*=\s*failed|^\s*\.?meas\w*\s.*\bfailed\b", re.I | re.M)
+
+
+class BenchError(Exception):
+    """A run that gives no figure."""
+
+
+# ---------------------------------------------------------------- pulses (tested)
+
+def edge_list(t, v, level):
+    """Crossings of level as (times, rising), in time order; rising and falling alternate."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    times = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(len(rises), bool), np.zeros(len(falls), bool)))
+    order = np.argsort(times, kind="stable")
+    times, rising = times[order], rising[order]
+    if len(times) > 1 and (np.any(rising[1:] == rising[:-1]) or np.any(np.diff(times) <= 0)):
+        raise MeasureError("crossings do not alternate")
+    return times, rising
+
+
+def low_stretches(t, v, level):
+    """Intervals (start, end) where v is below level, including one open at either end of the run."""
+    times, rising = edge_list(t, v, level)
+    starts = list(times[~rising])
+    ends = list(times[rising])
+    if v[0] < level:
+        starts.insert(0, t[0])
+    if v[-1] < level:
+        ends.append(t[-1])
+    if len(starts) != len(ends):
+        raise MeasureError("low stretches do not pair up")
+    return list(zip(starts, ends))
+
+
+def pulses(t, v, level, holds=(), period=None):
+    """Complete pulses of v at level as an array of rows (start, end, high).
+
+    A pulse runs from one crossing to the next, so the part before the first crossing and after
+    the last one (the incomplete first and last pulse) is never a pulse. A pulse that overlaps a
+    hold (an interval where oe is low) and is longer than period is the output held by oe and is
+    left out; so is nothing else.
+    """
+    times, rising = edge_list(t, v, level)
+    if len(times) < 2:
+        raise MeasureError(f"{len(times)} crossings of {level:.3g} V, no complete pulse")
+    rows = np.column_stack((times[:-1], times[1:], rising[:-1].astype(float)))
+    if len(holds):
+        if not (period and period > 0):
+            raise MeasureError("holds need the period")
+        keep = np.ones(len(rows), bool)
+        for start, end in holds:
+            overlap = (rows[:, 0] < end) & (rows[:, 1] > start)
+            keep &= ~(overlap & (rows[:, 1] - rows[:, 0] > period))
+        rows = rows[keep]
+    return rows
+
+
+def least_pulse(by_output):
+    """The shortest pulse over the outputs: (width, output, start, high); the first on a tie."""
+    best = None
+    for name, rows in by_output.items():
+        rows = np.asarray(rows, dtype=float)
+        if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) == 0:
+            raise MeasureError(f"{name}: no pulses")
+        widths = rows[:, 1] - rows[:, 0]
+        if not np.all(np.isfinite(widths)) or np.any(widths <= 0):
+            raise MeasureError(f"{name}: a pulse of no length")
+        k = int(np.argmin(widths))
+        if best is None or widths[k] < best[0]:
+            best = (float(widths[k]), name, float(rows[k, 0]), bool(rows[k, 2]))
+    if best is None:
+        raise MeasureError("no outputs")
+    return best
+
+
+def check_log(text):
+    """Raise MeasureError unless an ngspice log shows a finished transient with no failed measure."""
+    measure.check_ngspice_log(text)
+    failed = [m[0].strip() for m in FAILED_MEAS.finditer(text)]
+    if failed:
+        raise MeasureError("measure failed: " + " | ".join(failed[:3]))
+
+
+# ---------------------------------------------------------------- the sequence
+
+def logic_constants(root=ROOT):
+    """K (fine steps per coarse step) and the SEARCH sizes, read from the logic's sources."""
+    logic = (root / "rtl" / "lq_logic.sv").read_text()
+    k = re.search(r"parameter\s+logic\s*\[6:0\]\s*K\s*=\s*7'd(\d+)", logic)
+    seq = (root / "rtl" / "lq_seq.sv").read_text()
+    first = re.findall(r"ssize_n\s*=\s*4'd(\d+)", seq)
+    if not k or not first:
+        raise BenchError("K or the first SEARCH size not found in rtl/")
+    size, sizes = max(int(s) for s in first), []
+    while size >= 1:
+        sizes.append(size)
+        size //= 2
+    return int(k[1]), sorted(set(sizes) | {16})
+
+
+def thermometer(coarse):
+    return (1 << coarse) - 1
+
+
+def row(name, kind, code, oe, tdc_en=0):
+    return {"name": name, "kind": kind, "c": code[0], "f": code[1], "oe": oe, "tdc_en": tdc_en}
+
+
+def lock_rows(lock, sizes):
+    """Run at the lock code: the oe rise, fine steps up and down, then a loss of lock as the logic
+    makes it (oe falls, two cycles, the measurement code, two cycles, tdc_en)."""
+    code = (thermometer(lock[0]), lock[1])
+    rows = [row("start", "start", code, 0), row("oe_rise_lock", "oe_rise", code, 1)]
+    for size in sizes:
+        rows.append(row(f"fine{size}_up", f"fine{size}_up", (code[0], code[1] + size), 1))
+        rows.append(row(f"fine{size}_down", f"fine{size}_down", code, 1))
+    rows += [row("lost_oe_fall", "oe_fall", code, 0),
+             row("lost_wait1", "lost_wait", code, 0),
+             row("lost_meas", "lost_meas", MEAS, 0),
+             row("lost_wait2", "lost_wait", MEAS, 0),
+             row("lost_tdc_en", "lost_tdc_en", MEAS, 0, 1)]
+    return rows
+
+
+def handover_rows(k):
+    """Run through the hand-overs: C f63 -> C+1 f(64-K) and back, C = 0..6, each pair followed by
+    the coarse step C f63 -> C+1 f63 that reaches the next pair."""
+    low = 64 - k
+    top = (thermometer(0), 63)
+    rows = [row("start", "start", top, 0), row("oe_rise_c0", "oe_rise", top, 1)]
+    for c in range(7):
+        rows.append(row(f"handover_up_c{c}", "handover_up", (thermometer(c + 1), low), 1))
+        rows.append(row(f"handover_back_c{c}", "handover_back", (thermometer(c), 63), 1))
+        if c < 6:
+            rows.append(row(f"coarse_up_c{c}", "coarse_up", (thermometer(c + 1), 63), 1))
+    return rows
+
+
+def hex_rows(rows, depth=128):
+    words = [(r["tdc_en"] << 15) | (r["oe"] << 14) | (r["f"] << 8) | r["c"] for r in rows]
+    if len(words) > depth:
+        raise BenchError(f"{len(words)} rows, the sequencer holds {depth}")
+    words += [words[-1]] * (depth - len(words))
+    return "".join(f"{w:04x}\n" for w in words)
+
+
+# ---------------------------------------------------------------- decks
+
+def output_path(bus, sequencer):
+    """Input buffer, slave segment and both output buffers with the core's loads."""
+    return f"""Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+* reference: 15 ps edges behind 50 ohm (bench parts)
+Vck src 0 pulse(0 {{vdd}} {{0.1*per}} 15p 15p {{0.5*per-15p}} {{per}})
+Rsrc src ck_pad {{50*rmul}}
+XIN ck_pad ck_m ck_pd ck_s ck_o ck_x vdd vss lq_inbuf
+XS1 ck_s s1 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 {bus} rst_n vdd vss lq_seg
+XTDS ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 vdd vss lq_tdcdummy
+XO0 ck_o oe out0 vdd vss lq_obuf
+XO90 s1 oe out90 vdd vss lq_obuf
+Cl0 out0 0 10f
+Cl90 out90 0 10f
+* the core's loads on the slave output and the replica clocks
+XL5 s1 vdd vss lq_segin
+XL7 ck_o vdd vss lq_stdin
+XL8 ck_m vdd vss lq_segin
+XL9 ck_s vdd vss lq_segin
+XL10 ck_pd vdd vss lq_segin
+XL11 ck_o vdd vss lq_segin
+* first master segment's input on ck_m, the detector's clock input and XL6 on ck_pd
+XM1 ck_m vdd vss lq_segin
+XPD ck_pd vdd vss lq_stdin
+XL6 ck_pd vdd vss lq_stdin
+Cs1 s1 0 {{cwire}}
+Cckm ck_m 0 {{cwire}}
+Cckpd ck_pd 0 {{cwire}}
+Ccks ck_s 0 {{cwire}}
+Ccko ck_o 0 {{cwire}}
+Cckx ck_x 0 {{cwire}}
+{sequencer}"""
+
+
+LOADS = """* ---- bench-side loads of the blocks left out
+.subckt cs_gate in vdd vss nfin=1
+Np y in vdd vdd pmos_rvt l=20n nfin={nfin}
+Nn y in vss vss nmos_rvt l=20n nfin={nfin}
+Cy y 0 {cwire}
+.ends
+"""
+
+
+def sweep_deck():
+    """The output path with ld high and c7 set, so the slave's latches follow the bus, which
+    steps through SWEEP_CODES every SWEEP_PERIODS periods."""
+    per = 1 / FIN
+    hold = SWEEP_PERIODS * per
+    sources = []
+    for i in range(8):
+        sources.append((f"c{i}", [1 if i == 7 else (thermometer(c) >> i) & 1 for c, _ in SWEEP_CODES]))
+    for i in range(6):
+        sources.append((f"f{i}", [(f >> i) & 1 for _, f in SWEEP_CODES]))
+    lines = []
+    for name, bits in sources:
+        points = [f"0 {{{bits[0]}*vdd}}"]
+        for j in range(1, len(bits)):
+            at = j * hold
+            points.append(f"{at:.6e} {{{bits[j - 1]}*vdd}} {at + 10e-12:.6e} {{{bits[j]}*vdd}}")
+        lines.append(f"V{name} {name} 0 pwl({' '.join(points)})")
+    stop = len(SWEEP_CODES) * hold
+    bus = " ".join(f"c{i}" for i in range(8)) + " " + " ".join(f"f{i}" for i in range(6)) + " ld"
+    sequencer = "\n".join(lines) + "\nVld ld 0 {vdd}\nVoe oe 0 {vdd}\nVrst rst_n 0 pwl(0 0 20p 0 30p {vdd})\n"
+    return f"""* codestep sweep: slave segment delay at a few codes, 4.4 GHz
+.include header.spice
+.include cells.spice
+.param per={per:.6e}
+{output_path(bus, sequencer)}
+.options method=trap
+.tran 1p {stop:.6e} 0 {MAX_STEP} uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata sweep.txt v(ck_s) v(s1)
+.endc
+.end
+"""
+
+
+def main_deck(stop, name):
+    per = 1 / FIN
+    bus = " ".join(f"c{i}" for i in range(8)) + " " + " ".join(f"f{i}" for i in range(6)) + " ld"
+    sequencer = f"""Vrst rst_n 0 pwl(0 0 300p 0 320p {{vdd}})
+XDIV ck_x rst_n ck_div ld strobe vdd vss lq_div8
+* the divider's other loads: four more window gates on ld (3 fins), the detector's recapture
+* inverter on ck_div, the TDC's 4-fin sampling gate on ck_x and strobe, the reference detector's
+* standard input on ck_x
+XLD1 ld vdd vss cs_gate nfin=3
+XLD2 ld vdd vss cs_gate nfin=3
+XLD3 ld vdd vss cs_gate nfin=3
+XLD4 ld vdd vss cs_gate nfin=3
+XCD ck_div vdd vss cs_gate nfin=1
+XCX1 ck_x vdd vss cs_gate nfin=4
+XCX2 ck_x vdd vss lq_stdin
+XST strobe vdd vss cs_gate nfin=4
+Cstr strobe 0 {{cwire}}
+Cten tdc_en 0 {{cwire}}
+* ---- the sequencer (bench part) moves the bus on each ck_div rise, as the logic does
+.model adcb adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+abr [ck_div rst_n] [dck drst] adcb
+aseq [drst dck] [dten doe df5 df4 df3 df2 df1 df0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] cs_seq
+.model cs_seq d_cosim simulation="ivlng" sim_args=["./codestep_seq.vvp"] delay=1p
+* the bus drivers (bench parts), 20 ps edges as in the loop deck
+.model dacb dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p
+abus [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe]
++ [c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe] dacb
+"""
+    probes = " ".join(f"v({n})" for n in ["out0", "out90", "ck_div", "ck_s", "s1"] + BUS + STORED_C + STORED_F)
+    return f"""* codestep: output path through the code sequence, 4.4 GHz
+.include header.spice
+.include cells.spice
+.param per={per:.6e}
+{LOADS}
+{output_path(bus, sequencer)}
+.options method=trap
+.tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP} uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran t_end_check find v(ck_pad) at={stop - 20e-12:.6e}
+wrdata {name}.txt {probes}
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- runs
+
+def setup(corner_name):
+    """Folder, header and cells for this corner, under signoff or by hand."""
+    dummies = (ROOT / "cells" / "lq_core.sp").read_text().split(".ends lq_core", 1)
+    if len(dummies) != 2:
+        raise BenchError("cells/lq_core.sp: no '.ends lq_core' before the load dummies")
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        corner = os.environ.get("SIGNOFF_CORNER", corner_name)
+        env = dict(os.environ)
+    else:
+        folder = ROOT / "build" / "h-codestep" / corner_name
+        header = ngrun.header(ngrun.corner(corner_name))
+        cells = ngrun.cells_text(core=False)
+        corner = corner_name
+        env = os.environ | {"SPICE_USERINIT_DIR": str(ngrun.spiceinit(ROOT / "build" / "spiceinit"))}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(cells + "\n" + dummies[1])
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)", header, re.M | re.I)
+    if vdd:
+        return folder, corner, env, float(vdd[1])
+    if os.environ.get("SIGNOFF_VDD"):
+        return folder, corner, env, float(os.environ["SIGNOFF_VDD"])
+    raise BenchError("the header sets no vdd")
+
+
+def run_ngspice(folder, name, text, env):
+    print(f"# {name}: ngspice started", file=sys.stderr, flush=True)
+    begun = time.time()
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exit code {done.returncode} on {name}.sp")
+    check_log(log)
+    print(f"# {name}: done in {(time.time() - begun) / 60:.2f} min", file=sys.stderr, flush=True)
+    return log
+
+
+def build_sequencer(folder):
+    if not shutil.which("iverilog"):
+        raise BenchError("iverilog not found")
+    out = folder / "codestep_seq.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out),
+                           str(ROOT / "benches" / "codestep_seq.sv")], capture_output=True, text=True)
+    if done.returncode != 0 or not out.exists():
+        raise BenchError("iverilog failed on benches/codestep_seq.sv: " + done.stderr.strip()[:300])
+
+
+def run_sequence(folder, env, name, rows):
+    """Run one sequence in its own subfolder (the sequencer reads its table from the cwd)."""
+    sub = folder / name
+    sub.mkdir(exist_ok=True)
+    for part in ("header.spice", "cells.spice", "codestep_seq.vvp"):
+        shutil.copy(folder / part, sub / part)
+    (sub / "codestep_seq.hex").write_text(hex_rows(rows))
+    first = 1.3e-9            # the divider's first ck_div rise comes within about 1 ns of reset
+    stop = first + (len(rows) - 1) * 8 / FIN + 8 / FIN + 2 * SETTLE
+    run_ngspice(sub, name, main_deck(stop, name), env)
+    return sub / f"{name}.txt"
+
+
+# ---------------------------------------------------------------- analysis
+
+def slave_delays(t, ck_s, s1, level, t_from, t_to):
+    """Mean rise-to-rise and fall-to-fall delay of the slave for input edges in [t_from, t_to)."""
+    delays = []
+    for edge in ("rise", "fall"):
+        ins = measure.crossings(t, ck_s, level, edge)
+        outs = measure.crossings(t, s1, level, edge)
+        ins = ins[(ins >= t_from) & (ins < t_to)]
+        for t_in in ins:
+            later = outs[outs > t_in]
+            if len(later) == 0:
+                raise MeasureError(f"no slave output {edge} after {t_in:.4g} s")
+            delays.append(later[0] - t_in)
+    if not delays:
+        raise MeasureError(f"no slave input edge in [{t_from:.4g}, {t_to:.4g}) s")
+    return float(np.mean(delays))
+
+
+def pick_lock_code(path, vdd):
+    """The code nearest a quarter period, with its fine part in LOCK_FINE (the sweep's linear
+    fit within each coarse code)."""
+    w = measure.load_wrdata(path, ["ck_s", "s1"])
+    t, hold = w["time"], SWEEP_PERIODS / FIN
+    delay = {}
+    for j, code in enumerate(SWEEP_CODES):
+        end = (j + 1) * hold - 0.5 / FIN
+        delay[code] = slave_delays(t, w["ck_s"], w["s1"], vdd / 2, end - 1 / FIN, end)
+    quarter = 0.25 / FIN
+    best = None
+    for c in sorted({c for c, _ in SWEEP_CODES}):
+        d0, d63 = delay[(c, 0)], delay[(c, 63)]
+        if d63 <= d0:
+            raise MeasureError(f"C{c}: delay at f63 not above f0")
+        f = int(round((quarter - d0) / (d63 - d0) * 63))
+        f = min(max(f, LOCK_FINE[0]), LOCK_FINE[1])
+        error = abs(d0 + (d63 - d0) * f / 63 - quarter)
+        if best is None or error < best[0]:
+            best = (error, c, f)
+    return (best[1], best[2]), delay
+
+
+def analyse(path, rows, vdd):
+    """Per change: the bus check, landed, least pulse; and every kept pulse."""
+    names = ["out0", "out90", "ck_div", "ck_s", "s1"] + BUS + STORED_C + STORED_F
+    w = measure.load_wrdata(path, names)
+    t, level, period = w["time"], vdd / 2, 1 / FIN
+    rises = measure.crossings(t, w["ck_div"], level, "rise")
+    rises = rises[rises > RESET_END]
+    if len(rises) < len(rows):
+        raise MeasureError(f"{len(rises)} ck_div rises for {len(rows) - 1} changes and the last load")
+    # row k takes the bus at the k-th rise after reset; row 0 is the reset value
+    at = np.concatenate(([RESET_END], rises[:len(rows)]))
+    reads = np.concatenate(([rises[0] - 0.1e-9], at[1:len(rows)] + 0.2e-9))
+    bits = {n: measure.levels_to_bits(measure.sample(t, w[n], reads), vdd) for n in BUS}
+    for k, r in enumerate(rows):
+        c = int(sum(bits[f"c{i}"][k] << i for i in range(8)))
+        f = int(sum(bits[f"f{i}"][k] << i for i in range(6)))
+        if (c, f, int(bits["oe"][k]), int(bits["tdc_en"][k])) != (r["c"], r["f"], r["oe"], r["tdc_en"]):
+            raise MeasureError(f"bus after change {k} ({r['name']}) reads c {c:#04x} f {f} oe "
+                               f"{bits['oe'][k]} tdc_en {bits['tdc_en'][k]}, not the sequence's")
+    # the stored code once the change's load phase is over: just after the next rise
+    done = at[1:] + SETTLE
+    if done[-1] > t[-1]:
+        raise MeasureError("the run ends before the last change's load phase")
+    stored = {n: measure.sample(t, w[n], done) for n in STORED_C + STORED_F}
+    changes = []
+    for k, r in enumerate(rows):
+        want = [(r["c"] >> i) & 1 for i in range(8)] + [(r["f"] >> i) & 1 for i in range(6)]
+        got = [stored[n][k] for n in STORED_C + STORED_F]
+        middle = sum(1 for v in got if 0.3 * vdd < v < 0.7 * vdd)
+        wrong = sum(1 for v, b in zip(got, want) if (v > level) != bool(b))
+        stored_c = sum(1 << i for i, v in enumerate(got[:8]) if v > level)
+        stored_f = sum(1 << i for i, v in enumerate(got[8:]) if v > level)
+        changes.append({**r, "t": at[k], "landed": int(wrong == 0 and middle == 0),
+                        "wrong_bits": wrong + middle, "stored": (stored_c, stored_f),
+                        "min_ps": None, "min_out": None, "min_at": None})
+    # pulses from the first change on; earlier ones are the start from all-zero nodes and the
+    # output buffers' unreset enable latches taking oe, and are only counted
+    holds = low_stretches(t, w["oe"], level)
+    kept, start_pulses = {}, 0
+    for out in ("out0", "out90"):
+        every = pulses(t, w[out], level, holds, period)
+        early = every[:, 0] < at[1]
+        start_pulses += int(early.sum())
+        kept[out] = every[~early]
+        if len(kept[out]) < 4:
+            raise MeasureError(f"{out}: {len(kept[out])} pulses")
+        index = np.searchsorted(at[:len(rows)], kept[out][:, 0], side="right") - 1
+        for k in range(1, len(rows)):
+            chosen = kept[out][index == k]
+            if len(chosen) == 0:
+                continue
+            j = int(np.argmin(chosen[:, 1] - chosen[:, 0]))
+            width = float(chosen[j, 1] - chosen[j, 0])
+            if changes[k]["min_ps"] is None or width * 1e12 < changes[k]["min_ps"]:
+                changes[k].update(min_ps=width * 1e12, min_out=out, min_at=float(chosen[j, 0]))
+    # the slave's delay at the run's first code (before the first change lands)
+    first_delay = slave_delays(t, w["ck_s"], w["s1"], level, at[1] - 0.8e-9, at[1])
+    changes[0]["start_pulses"] = start_pulses
+    return changes, kept, at[:len(rows)], first_delay
+
+
+# ---------------------------------------------------------------- report
+
+def report(folder, runs, lock, sweep, started):
+    every = [(name, ch) for name, (changes, kept, rises, _) in runs.items() for ch in changes]
+    width, out, start, high = least_pulse({f"{name}.{o}": kept[o]
+                                           for name, (_, kept, _, _) in runs.items() for o in kept})
+    run_name, out_name = out.split(".")
+    changes, _, rises, _ = runs[run_name]
+    k = int(np.searchsorted(rises, start, side="right") - 1)
+    number = [i for i, (name, ch) in enumerate(every) if name == run_name and ch is changes[k]][0]
+    print(f"min_pulse_ps = {width * 1e12:.3f}")
+    print(f"min_pulse_out = {90 if out_name == 'out90' else 0}")
+    print(f"min_pulse_high = {int(high)}")
+    print(f"min_pulse_at_ns = {start * 1e9:.3f}")
+    print(f"min_pulse_change = {number}")
+    print(f"# least pulse: {out_name} {'high' if high else 'low'} time in run {run_name}, change "
+          f"{k} ({changes[k]['name']})", file=sys.stderr)
+    # least pulse of each kind of change, and where
+    kinds = {}
+    for run_name, ch in every:
+        if ch["min_ps"] is not None and (ch["kind"] not in kinds or ch["min_ps"] < kinds[ch["kind"]]["min_ps"]):
+            kinds[ch["kind"]] = ch
+    for kind, ch in kinds.items():
+        print(f"min_pulse_{kind}_ps = {ch['min_ps']:.3f}")
+        print(f"min_pulse_{kind}_at_ns = {ch['min_at'] * 1e9:.3f}")
+    for run_name, ch in every:
+        if ch["kind"] != "start":
+            print(f"landed_{ch['name']} = {ch['landed']}")
+    print(f"start_pulses = {sum(ch.get('start_pulses', 0) for _, ch in every)}")
+    print(f"lock_coarse = {lock[0]}\nlock_fine = {lock[1]}")
+    print(f"lock_delay_ps = {runs['lock'][3] * 1e12:.3f}")
+    print(f"quarter_ps = {0.25e12 / FIN:.3f}")
+    for (c, f), d in sweep.items():
+        print(f"seg_delay_c{c}_f{f}_ps = {d * 1e12:.3f}")
+    table = ["number,run,change,kind,at_ns,c,f,oe,tdc_en,landed,stored_c,stored_f,min_ps,min_out"]
+    for number, (run_name, ch) in enumerate(every):
+        shown = "" if ch["min_ps"] is None else f"{ch['min_ps']:.3f}"
+        table.append(f"{number},{run_name},{ch['name']},{ch['kind']},{ch['t'] * 1e9:.3f},{ch['c']:#04x},{ch['f']},"
+                     f"{ch['oe']},{ch['tdc_en']},{ch['landed']},{ch['stored'][0]:#04x},{ch['stored'][1]},"
+                     f"{shown},{ch['min_out'] or ''}")
+    (folder / "changes.csv").write_text("\n".join(table) + "\n")
+    for line in table:
+        print("# " + line.replace(",", " "), file=sys.stderr)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description="least output pulse through the code changes, 4.4 GHz")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--analyse", action="store_true", help="read the corner's finished runs again")
+    a = ap.parse_args()
+    started = time.time()
+    folder, corner, env, vdd = setup(a.corner)
+    k, sizes = logic_constants()
+    print(f"# corner {corner}, K = {k}, fine steps {sizes}, run folder {folder}", file=sys.stderr)
+    if a.analyse:
+        for name in ("sweep", "lock/lock", "handover/handover"):
+            check_log((folder / f"{name}.log").read_text())
+        lock, sweep = pick_lock_code(folder / "sweep.txt", vdd)
+        lock_seq, hand_seq = lock_rows(lock, sizes), handover_rows(k)
+        runs = {"lock": analyse(folder / "lock" / "lock.txt", lock_seq, vdd),
+                "handover": analyse(folder / "handover" / "handover.txt", hand_seq, vdd)}
+        report(folder, runs, lock, sweep, started)
+        return
+    build_sequencer(folder)
+
+    def lock_run():
+        run_ngspice(folder, "sweep", sweep_deck(), env)
+        lock, sweep = pick_lock_code(folder / "sweep.txt", vdd)
+        print(f"# lock code C{lock[0]} f{lock[1]}", file=sys.stderr)
+        rows = lock_rows(lock, sizes)
+        return lock, sweep, rows, run_sequence(folder, env, "lock", rows)
+
+    def handover_run():
+        rows = handover_rows(k)
+        return rows, run_sequence(folder, env, "handover", rows)
+
+    # two ngspice processes at once: the sweep and the lock-code run, beside the hand-overs
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first, second = pool.submit(lock_run), pool.submit(handover_run)
+        lock, sweep, lock_seq, lock_path = first.result()
+        hand_seq, hand_path = second.result()
+    runs = {"lock": analyse(lock_path, lock_seq, vdd), "handover": analyse(hand_path, hand_seq, vdd)}
+    report(folder, runs, lock, sweep, started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        raise SystemExit(f"codestep bench failed: {error}")
