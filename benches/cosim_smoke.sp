@@ -7,9 +7,10 @@ cosim_smoke: lq_logic in d_cosim (Icarus through ivlng), digital stimuli only
 * (run folder build/bench/cosim_smoke-tt/, hence the relative .vvp path below).
 *
 * Stimuli: ck_div 500 MHz, hclk 100 MHz, rst_n released at 10 ns, TDC word 0x0000FF00 (taps 1..8
-* low, n 9 -> x = 9/4 - 1 = 1.25 -> C1, f 22), bb_q high (slower) to 120 ns then low.
+* low, n 9 -> x = (9 GAIN - K0) / 64 = (189 - 154) / 64 = 0.547 -> C0, f = 32 + round(44 x 0.047)
+* = 34 with the logic's reset constants), bb_q high (slower) to 120 ns then low.
 * Register writes: addr 1 <- 212 = {C 3, f 20} (hclk rise at 65 ns), addr 0 <- 1 (go, 85 ns).
-* Expected: c/f = 255/63 after reset; tdc_en high for one 2 ns cycle; 1/22 after the first load;
+* Expected: c/f = 255/63 after reset; tdc_en high for one 2 ns cycle; 0/34 after the first load;
 * 7/20 at the override; +1 every 2 ck_div cycles while bb_q is high (5 in 20 ns), -1 every 2
 * cycles while it is low; one measurement only; cal_fail low. smoke_failures counts the known answers missed.
 
@@ -83,10 +84,10 @@ end
 if abs(tdc_en_width_ns - (2)) gt 0.01
   let smoke_failures = smoke_failures + 1
 end
-if abs(c_meas - (1)) gt 0.01
+if abs(c_meas - (0)) gt 0.01
   let smoke_failures = smoke_failures + 1
 end
-if abs(f_meas - (22)) gt 0.01
+if abs(f_meas - (34)) gt 0.01
   let smoke_failures = smoke_failures + 1
 end
 if abs(c_override - (7)) gt 0.01
