@@ -1,13 +1,19 @@
 # Lerka-Quad: every flow is a make target.
 #
-#   make                 build the co-simulated logic and run the closed transistor loop at tt
+#   make                 build the co-simulated logic and run the loop bench at tt
 #   make test            unit tests (Python, RTL), then `signoff run` on each configuration
-#   make loop CORNER=ss  the closed loop (model/bench.py --loop) at one corner
+#   make loop CORNER=ss  the loop bench's two runs at one corner (model/bench.py --loop: settling
+#                        with behavioural segments and divider, then transistors alone)
+#   make loop-full CORNER=ss     the whole transistor loop from one override write (about an hour)
 #   make bench-seg CORNER=tt     segment delay against coarse and fine code (+ tuning PNG)
 #   make bench-latch CORNER=ss   latch path against the 46.8 ps window (review R2)
 #   make bench-random CORNER=tt  segment from random latch states (review R3)
 #   make bench-core-segs         five segments in place at one code (review R1), tt
+#   make bench-outpath CORNER=ss duty of out0 and out90 through the output path, 4.4 GHz
+#   make codestep CORNER=tt      least output pulse through the code changes, 4.4 GHz (min_pulse)
 #   make bench-BLOCK CORNER=tt   one block bench: inbuf bbpd div8 obuf refdet
+#   make crossings [BLOCKS="bbpd div8"] [CROSSINGS="slow_cold"]  each block's shortest bench at
+#                        the crossings (outside CI; doc/crossings.md)
 #   make devices         device count per block (doc/devices.md's table)
 #
 # Designers' runs write under build/ (never committed).
@@ -20,8 +26,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/Makefile.inc
 
-.PHONY: all test unit signoff loop bench-seg bench-latch bench-random bench-core-segs devices \
-        bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet
+.PHONY: all test unit signoff loop loop-full bench-seg bench-latch bench-random bench-core-segs devices \
+        bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep crossings
 
 all: cosim-vvp loop
 
@@ -41,6 +47,9 @@ signoff: cosim-vvp
 loop: cosim-vvp
 	$(PYTHON) model/bench.py --loop --corner $(CORNER)
 
+loop-full: cosim-vvp
+	$(PYTHON) model/bench.py --full --corner $(CORNER)
+
 bench-seg:
 	$(PYTHON) benches/seg_sweep.py --corner $(CORNER) --plot
 
@@ -53,8 +62,18 @@ bench-random:
 bench-core-segs:
 	$(PYTHON) benches/ngrun.py benches/core_segs.sp --corner tt
 
+bench-outpath:
+	$(PYTHON) benches/ngrun.py benches/outpath_duty.sp --corner $(CORNER)
+
 bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet:
 	$(PYTHON) benches/ngrun.py benches/$(subst -,_,$@).sp --corner $(CORNER)
 
+codestep:
+	$(PYTHON) benches/codestep.py --corner $(CORNER)
+
 devices:
 	$(PYTHON) tools/devcount.py
+
+# block benches at the crossings; every block at every crossing also writes doc/crossings.md
+crossings:
+	PYTHON=$(PYTHON) tclsh benches/crossings.tcl --blocks "$(BLOCKS)" --crossings "$(CROSSINGS)"
