@@ -127,6 +127,20 @@ def run_ngspice(folder, deck_name, text, env):
     return log
 
 
+def run_behavioural(folder, deck_name, text, env):
+    """run_ngspice for a deck with the behavioural line. Its clipped B-sources can stall the time
+    step (at ss a held run stopped at 64 ps with "timestep too small" and ran through at a 2 ps
+    maximum step), so such a run is repeated once at 2 ps; any other failure stands."""
+    try:
+        return run_ngspice(folder, deck_name, text, env)
+    except (BenchError, measure.MeasureError) as error:
+        log = (folder / (deck_name + ".log")).read_text()
+        if "timestep too small" not in log.lower() or f".tran {MAX_STEP} " not in text:
+            raise
+        print(f"# {deck_name}: time step too small at {MAX_STEP}, repeated at 2p ({error})", flush=True)
+        return run_ngspice(folder, deck_name, text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1), env)
+
+
 def devices(folder, cells_files, top):
     subs = devcount.parse("\n".join((folder / name).read_text() for name in cells_files))
     return devcount.count(subs, top)
@@ -456,16 +470,16 @@ def rise_time(t, v, vdd, after):
     return float(np.mean(d))
 
 
-def held_run(folder, env, fin, vdd, code_a, code_b, name="core_held", **deck):
+def held_run(folder, env, fin, vdd, code_a, code_b, name="core_held", runner=None, **deck):
     """The whole core at two held codes for 6 ns: the fourth segment's rise against ck_pd at
     each, ck_pd against ck_m, the divider's phases and the m4 edge. code_a is held from reset,
     code_b from 3.35 ns, inside ck_div's second high phase whether the divider's first rise
     comes 3 or 4 ck falls after reset (0.97 to 1.25 ns here), so it loads in that cycle's ld."""
     per = 1.0 / fin
     t_b = 3.35e-9
-    run_ngspice(folder, name + ".sp",
-                held_deck("core at two held codes: in-place line error, divider phases", fin,
-                          [(0.0,) + code_a, (t_b,) + code_b], 6.0, name + ".txt", **deck), env)
+    (runner or run_ngspice)(folder, name + ".sp",
+                            held_deck("core at two held codes: in-place line error, divider phases", fin,
+                                      [(0.0,) + code_a, (t_b,) + code_b], 6.0, name + ".txt", **deck), env)
     e = held_edges(folder / (name + ".txt"), vdd)
     div_r, div_f = e["ck_div_r"], e["ck_div_f"]
     if len(div_r) < 3 or len(div_f) < 1:
@@ -650,7 +664,7 @@ def settle_calibrate(run_dir, env, fin, vdd, flip, log):
     shift = settle_shift(fin, flip)
     for attempt in range(2):
         r = held_run(run_dir, env, fin, vdd, flip["lo"], flip["hi"], name=f"settle_held_{attempt}",
-                     core="lq_core_settle", cells=("loop_cells.spice", "settle_cells.spice"),
+                     runner=run_behavioural, core="lq_core_settle", cells=("loop_cells.spice", "settle_cells.spice"),
                      params=settle_params(flip, shift))
         miss = (r["err_ps"] + r["err_b_ps"]) / 2 - flip["flip_err_ps"]
         log(f"settle_cal_miss_ps_{attempt} = {miss:.3f}")
@@ -684,7 +698,7 @@ def settle_run(folder, env, fin, vdd, flip, log):
         f"settle_line_shift_ps = {shift:.3f}\nsettle_start_c = {c}\nsettle_start_f = {f}\n"
         f"settle_start_steps = {SETTLE_OFFSET}")
     t0 = time.time()
-    run_ngspice(run_dir, "loop.sp", deck, env)
+    run_behavioural(run_dir, "loop.sp", deck, env)
     r = analyse(run_dir / "loop.txt", fin, vdd)
     r["minutes"] = (time.time() - t0) / 60
     return r
