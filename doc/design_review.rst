@@ -1,41 +1,213 @@
-Second review of the plan: cases kept
-=====================================
+Design review table
+===================
 
-Cases raised by reading the plan and the specification (nothing was simulated by the review).
-Each entry says what the case is, what the project does about it, and where it stands. The
-project's own review table of the first round is ``doc/review.md``.
+Every case raised against the plan and the first cut, with what the design does about it and the
+test or run that shows where it stands. Three readings fed it: the review of the plan (R1 to
+R12), a second reading of the plan (cases S1 to S3), the review of the first cut (L1 to L9) and
+the review of the revised plan (P1 to P5). Severity is **high** where the case fails a binding
+row, **medium** where it eats a budget or the run time that CI depends on, and **low** where it
+concerns the records. Results are from schematic runs on the ASAP7 models unless a row says
+model. "Next stage" marks a part that is not built yet and stands in ``signoff/pending``.
 
-1. One decode fit for every corner
-----------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
 
-A chip leaves reset with one stored pair of decode constants (gain, offset K0, fine steps per
-coarse step K); it cannot know its corner, and a register write on a slow ``hclk`` would eat most
-of the 60 ns lock budget. Fitting them per corner in the bench would hide a shared fit's error.
-
-Handled in part: the constants are reset values of the logic (``rtl/lq_logic.sv``: GAIN 21,
-K0 154, K 44, in Q.6 where fractional), taken once from the transistor segment at the typical
-corner, and the same values are used at every corner. Because the taps and the coarse step are
-both made of the same NAND stages, the count scales with the corner as the coarse step does, so
-one fit is expected to hold; whether it does is shown only when the model's lock rows run at
-every corner with these values unchanged (``bench-model`` in ``signoff/pending``).
-
-2. Taps only where T can fall let a slow part measure 2T
---------------------------------------------------------
-
-If the first tap lies past the end of the first run, the decoder finds the next run and sets the
-code for two periods.
-
-Handled in the design: the 32 taps start two gate stages into the first segment and run every
-two stages to the end of the fourth, so at every corner many taps lie inside the first run (at
-the slowest corner and 4.4 GHz the first run ends near tap 7 to 8 of 32). The decoding test with
-mismatched tap times at ss and 4.4 GHz is not built yet (``bench-tdc`` in ``signoff/pending``).
-
-3. The mismatch bench must include the master line and detector
-----------------------------------------------------------------
-
-The quarter error after lock depends on the code that each part's own mismatched master and
-detector choose; an output-path deck at a given code misses that term.
-
-Not built yet: the rule is written into the mismatch bench's entry in ``signoff/pending``
-(``bench-mismatch``: per seed, the mismatched master and detector find the two adjacent codes
-where the decision flips, the output path is measured at both, and the worse error is reported).
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, and where it stands
+   * - R1
+     - Unequal segment output loads put seg2 and the slave 9 to 18 ps late (quarter error 7 to
+       14 ps).
+     - high
+     - Identical output stage and loads on all five segments; replica stages with a segment
+       output's whole load (``cells/lq_core.sp``).
+     - ``make bench-core-segs`` (tt): spread 2.23 ps at C1 f38 (2.71 ps on the first cut), still over the 0.5 ps budget and listed in ``signoff/pending`` (``budget-seg-spread``); replica skew 0.22 ps. Quarter error of the settled loop with
+       no mismatch in ``loop_quarter``; over mismatch in ``quarter_3g6``, ``quarter_4g4`` (next
+       stage).
+   * - R2
+     - Shared code registers too slow for the window (about 75 ps at ss against 46.8 ps): a
+       hand-over lands mid-edge.
+     - high
+     - Each segment has its own latch, opened by its own output; latch path shortened (see L2).
+     - ``make bench-latch CORNER=ss``: at ss, C1 f31 to C2 f32, the last node that the next edge sees lands 38.5 ps after the window opens (128 ps on the first cut), within 46.8 ps. ``min_pulse`` from the ``codestep`` bench.
+   * - R3
+     - Registers without reset, clocked by the segment they program, can hold a word that stops
+       the segment.
+     - high
+     - Latches preset to the measurement code on ``rst_n``; the prefix decode turns any word
+       into one turn point and element 8 always turns.
+     - ``make bench-random`` (8 seeded words): 8 of 8 seeded words pass at tt, ss and ff on the revised segment.
+   * - R4
+     - One change per two cycles and a decision one cycle later than planned: the search ends
+       off and TRACK never alternates.
+     - high
+     - Bus on the ``ck_div`` rise, load in the low phase, one update a cycle; a step only on a
+       decision taken after the last step landed.
+     - ``tests/rtl/tb_loop.sv`` (``make unit``): passed (190 checks, 0 failed).
+   * - R5
+     - ``floor(n/4 - K0)`` leaves up to 42 fine steps for SEARCH to walk: lock takes 84 to
+       178 ns.
+     - high
+     - Fine code preset from the count's fraction.
+     - ``tests/rtl/tb_decode.sv``: passed. Lock rows ``lock_3g6``, ``lock_4g0``, ``lock_4g4`` in
+       the model: next stage.
+   * - R6
+     - Relock after a reference stop waited on ``hclk`` (62 to 86 ns) and the first decisions
+       on an empty line were not blanked.
+     - high
+     - Transistor missing-edge detector ``lq_refdet``; its flag drops ``lock`` and blanks 3
+       ``ck_div`` cycles after the return.
+     - ``make bench-refdet``: set 2.48 / 4.99 / 1.12 ns stopped low (tt / ss / ff), no false
+       set at 3.6 GHz, ss. Blanking in ``tb_loop.sv``: passed. ``refstop_hold``,
+       ``refstop_relock`` in the model: next stage.
+   * - R7
+     - An override start fought the coarse window: whole-step jumps and a full re-acquisition
+       in the transistor loop.
+     - medium
+     - The override write sets the window centre; ``cal_fail`` outside the fitted codes; one
+       write loads the codes and releases into TRACK.
+     - ``tb_loop.sv`` case G: passed, with section K on the one write (codes and go together, TRACK 3 to 4 rises later, no load without the go bit). The loop benches start from one write at every corner, tracking 17 ns after reset.
+   * - R8
+     - A ``sign()`` detector in the model pulls any line back to T, so harmonic lock can never
+       show.
+     - high
+     - Edge-time model with the detector and TDC sampling the waveform.
+     - Model unit tests and ``no_harmonic_lock``: next stage.
+   * - R9
+     - The planned logic fault (tracker not blanked) could not fail its row, since ``ck_div``
+       is stopped.
+     - medium
+     - Fault: re-acquisition started from the ``hclk`` domain, moving the bus during a stop.
+     - The ``[[fault]]`` entry: next stage.
+   * - R10
+     - Simulation cost over CI's budget (loop 40 min a corner, mismatch on the full core about
+       1000 CPU-minutes).
+     - medium
+     - 8 coarse elements, taps only where T can fall, device budgets; the loop's two runs;
+       block decks for mismatch, code steps and ripple; a run-cost table.
+     - ``doc/devices.md``: segment 298 and core 1962 devices (budgets 300, 2000); CI took 219.8 CPU-minutes and 41 minutes on 8 cores, over the 200 CPU-minute limit (``budget-ci-cpu``).
+   * - R11
+     - The quarter-error budget dropped terms: 5.55 ps with all of them against 5 ps.
+     - high
+     - Variances summed at every corner; dither +-1 LSB; systematic within 0.5 ps.
+     - ``quarter_3g6``, ``quarter_4g4`` over the mismatch run: next stage.
+   * - R12
+     - ``tdc_en`` and ``oe`` crossed at a corner-dependent phase; a re-measurement reloaded the
+       slave while ``oe`` was high.
+     - high
+     - Both act on ``ck`` edges that ``lq_div8`` marks; on loss of lock ``oe`` falls and 2
+       cycles pass before a code moves.
+     - ``make bench-div8``, ``make bench-obuf`` (least high time 124.2 ps while ``oe``
+       toggles); the ``codestep`` bench's loss-of-lock case: ``oe`` rising 108.7 to 110.5 ps and a loss of lock while enabled 112.8 to 113.3 ps, least pulse at tt, ss and ff (by-hand runs of ``benches/codestep.py``).
+   * - S1
+     - One decode fit for every corner: the part cannot know its corner, and fitting per corner
+       in the bench would hide a shared fit's error.
+     - high
+     - The constants are the logic's reset values, the same at every corner. On transistors the
+       first code lands 10 to 11 (tt), 8 to 9 (ss) and 20 to 21 (ff) fine steps from lock,
+       beyond SEARCH's 15 at ff (see L3).
+     - The model's lock rows at every corner with the RTL's constants unchanged: next stage.
+   * - S2
+     - With taps only where T can fall, a slow part whose first tap lies past the first run
+       would measure 2T.
+     - high
+     - 32 taps from two gate stages into the first segment, every two stages to the end of the
+       fourth, so many taps lie in the first run at every corner.
+     - TDC bench with mismatched tap times at ss, 4.4 GHz: next stage (``bench-tdc``).
+   * - S3
+     - A mismatch bench on the output path alone misses the code that each part's own master
+       and detector choose.
+     - high
+     - Per seed, the mismatched master and detector set the two codes where the decision
+       flips, and the output path is taken at both.
+     - ``mismatch`` bench: next stage.
+   * - L1
+     - A coarse increase switched break-before-make: ``out`` high for 93.8 ps at tt, 4.4 GHz,
+       through C1 f63 to C2 f20, and 95.9 ps through C1 f31 to C2 f32.
+     - high
+     - Make-before-break on elements 2, 4 and 6, which switch while live: pass = p | p_late, turn = !(p & p_late), so on an increase the turn falls three gates after the pass rises and on a decrease it rises one gate before the pass falls.
+     - ``codestep`` bench (``min_pulse``), every corner: 107.4 / 105.9 / 106.8 ps (tt / ss / ff) in CI, against 89.6 / 83.5 / 81.7 ps for the first cut in the same bench; hand-overs alone 109.3 / 105.9 / 106.9 ps.
+   * - L2
+     - The latch path took 128 ps at ss against the 46.8 ps window, so codes landed while the
+       next edge was in the segment.
+     - high
+     - An slvt window gate drives the latches' p-side gates directly through one inverter for ``en``; slvt latches and decode.
+     - ``make bench-latch CORNER=ss`` and the ``codestep`` bench: at ss the last node the next edge sees lands 38.5 ps after the window opens (C1 f31 to C2 f32). Through C1 f63 to C2 f20 at ss the window is 21.4 ps and node a settles 3.6 ps late (``out`` high 95.6 ps), at codes where the loop cannot hold lock at 4.4 GHz; listed (``crossing-seg-latch-ss``).
+   * - L3
+     - The first code misses lock by up to 20.5 fine steps at ff against SEARCH's reach of 15;
+       lock 62 ns at ff, 4 GHz in an RTL run with a fitted line.
+     - high
+     - K0 fitted in place and a longer SEARCH, or K corrected on chip.
+     - Model lock rows at every corner: next stage.
+   * - L4
+     - The TDC taps jump 3.5 coarse steps at each segment boundary; a count past a gap decodes
+       up to 20 fine steps off.
+     - high
+     - Decode through a table of tap positions, and a wider SEARCH.
+     - TDC bench and model lock rows: next stage.
+   * - L5
+     - An input that no code can serve never sets ``cal_fail``: the loop runs into the fast end,
+       loses lock and measures again forever.
+     - medium
+     - ``cal_fail`` when the target lies outside the line's reach, or when a re-measurement
+       repeats the loss.
+     - The logic bench's calibration-failure case: next stage.
+   * - L6
+     - The +-2 coarse window round the measured code reaches the 2T point at ss, 4.4 GHz.
+     - high
+     - A window no wider than the preset's error needs, or a check against the count.
+     - Harmonic starts in the model, one preset near 2T inside the window: next stage.
+   * - L7
+     - The loop bench took 50 to 55 minutes a corner: on a 2-core machine CI would run past its
+       120 minutes.
+     - medium
+     - The specification's two runs: a settling run with behavioural segments and divider
+       fitted at the corner, and a run on transistors alone started in lock with a frequency
+       step; the whole transistor loop stays ``make loop-full``.
+     - ``loop`` bench minutes in ``doc/devices.md``: 46.1 / 45.8 / 50.9 CPU-minutes and 31.9 / 31.4 / 35.1 minutes a corner in CI (was 50 to 55 minutes of wall time); CI in all 219.8 CPU-minutes, over the 200 limit and listed (``budget-ci-cpu``).
+   * - L8
+     - Segment rise and fall delays differed by 5.1 ps at ss, f63: 2.2 % of the period from the
+       slave alone.
+     - medium
+     - R_1 with three p fins, a 4 p / 2 n output stage and 118 nm r1 fine units; the output buffer trimmed for duty.
+     - ``make bench-seg`` at every corner, ``benches/outpath_duty.sp``: rise/fall difference at C0 to C3 1.71 / 1.83 / 3.05 ps (tt / ss / ff), missed at ff and listed (``budget-seg-rise-fall``); output-path duty error 0.12 / 0.30 / 0.49 % against 1 %.
+   * - L9
+     - Review records were split over two files without severity.
+     - low
+     - This table is the one record, in ``doc/``.
+     - This file.
+   * - P1
+     - Fault reruns and the model fit were missing from the CPU budget: CI would reach 310
+       CPU-minutes.
+     - medium
+     - Faults aimed at short benches, the model fit in one transient, every fault's reruns in
+       the CPU table.
+     - ``doc/devices.md`` run-cost table from the CI run: 219.8 CPU-minutes in all with the fault's three reruns (30.4); over the limit, listed (``budget-ci-cpu``).
+   * - P2
+     - The whole loop cannot show hold within 40 ns: about 50 ns, 27 to 34 minutes a corner.
+     - medium
+     - The two-run split in CI; the whole loop a recorded make target.
+     - ``loop`` bench (``loop_lock``, ``loop_lock_tt``) and ``make loop-full``: ``loop_lock`` and ``loop_lock_tt`` met in CI from the two runs (settling run lock flag at 48.98 / 45.00 / 49.21 ns); the whole loop by ``make loop-full`` locked at every corner (flag at 48.98 / 49.00 / 49.21 ns, 73 ns runs, 58.7 to 64.5 minutes a corner).
+   * - P3
+     - A fine unit one fin short loses 2/63 of the range and fails no row.
+     - medium
+     - Fault: bit 5's units left on a tied control line (31/63 of the range).
+     - The ``[[fault]]`` entry on ``fine_covers_coarse``: next stage.
+   * - P4
+     - A latch opened on ``ld`` alone lands in the slave's quiet quarter at tt and ss and chops
+       only master segments, which ``min_pulse`` does not read.
+     - medium
+     - Fault: the window gate loses its output term (``ld & in``), landing while the slave's
+       rising edge crosses it.
+     - The ``[[fault]]`` entry ``latch_window_no_out`` on ``min_pulse``: caught in CI: ``min_pulse`` 97.1 ps at tt and 90.3 ps at ss; not at ff (100.6 ps), listed (``fault-latch-window-ff``).
+   * - P5
+     - Agreement judged on settling time is coarser than 20 %: one decision is 25 to 33 % of a
+       3-step response.
+     - medium
+     - Compare the detector's input error over time (slew over the first corrections, delay to
+       the first) on a step of 6 fine steps or more.
+     - The transistor run writes the detector's input error every reference cycle;
+       ``model_agreement``: next stage.

@@ -24,57 +24,64 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; today the verdict is `SIGNOFF OPEN`
-(`make test` on a clean clone of commit aa3a143: 6 of 25 rows met, every other row pending).
-The loop's figures are from that run (70 ns at each corner); the closed-loop lock transient is
-`doc/lock_transient.png` (by-hand 60 ns runs of the same netlists, `tools/plot_lock.py`).
+(`.ci/run` on a clean clone of commit 3223758: exit 0, 41 minutes on 8 cores, 219.8 CPU-minutes; 7 of 25 rows met, every other row pending; the planted fault caught). The datasheet (`doc/datasheet.md`) has every figure with its run.
 
-| row | what | limit | value | corner | run |
-|---|---|---|---|---|---|
-| `lock_3g6` | lock from reset, 3.6 GHz (model) | <= 60 ns | pending | all | model not built |
-| `lock_4g0` | lock from reset, 4.0 GHz (model) | <= 60 ns | pending | all | model not built |
-| `lock_4g4` | lock from reset, 4.4 GHz (model) | <= 60 ns | pending | all | model not built |
-| `no_harmonic_lock` | starts up to 2T that settle elsewhere than T (model) | 0 runs | pending | all | model not built |
-| `refstop_hold` | code steps during a 50 ns reference stop (model) | 0 | pending | all | model not built |
-| `refstop_relock` | lock back after the stop (model) | <= 60 ns | pending | all | model not built |
-| `range_fast_end` | segment's least delay, C0 f0 | <= 56.8 ps | 32.9 / 45.0 / 24.5 ps | tt / ss / ff | signoff bench `model` (`model/bench.py --model`, 3 GHz input), schematic |
-| `range_slow_end` | segment's greatest delay, C7 f63 | >= 69.4 ps | 166.9 / 225.8 / 128.1 ps | tt / ss / ff | signoff bench `model`, schematic |
-| `fine_covers_coarse` | fine range over one coarse step, least over C | >= 1.0 | 1.49 / 1.29 / 1.82 | tt / ss / ff | signoff bench `model`, schematic |
-| `loop_lock_tt` | closed transistor loop locks and holds (tt) | >= 1 | 1 | tt | signoff bench `loop` (`model/bench.py --loop`, 70 ns), schematic |
-| `loop_lock` | closed transistor loop locks and holds | >= 1 | 1 / 1 / 1 | tt / ss / ff | signoff bench `loop`, schematic |
-| `loop_quarter` | quarter error of the settled loop, worst | <= 5 ps | 0.54 / 0.60 / 0.87 ps | tt / ss / ff | signoff bench `loop`, schematic, no mismatch |
-| `model_agreement` | model against transistors, phase step | <= 20 % | pending | all | model not built |
-| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | pending | all | mismatch bench not built |
-| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | pending | all | mismatch bench not built |
-| `duty_low` | least duty over mismatch | >= 47 % | pending | all | mismatch bench not built |
-| `duty_high` | greatest duty over mismatch | <= 53 % | pending | all | mismatch bench not built |
-| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | pending | all | code-step bench not built |
-| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz | <= 3 ps pp | pending | all | ripple bench not built |
-| `power` | power at 4 GHz, 10 fF loads | <= 2 mW | pending | tt | power bench not built |
-| `logic_bench` | failed checks of the logic's bench around the model | 0 | pending | tt | not built (unit benches tests/rtl: 180 passed, 0 failed, make test) |
-| `logic_reset` | outputs unknown after reset (Icarus) | 0 | pending | tt | no signoff bench yet (tests/rtl/tb_reset.sv: 0, make test) |
-| `flow_setup` | setup slack, slow and fast, 5 % derate | >= 0 ns | pending | tt | flow not built |
-| `flow_hold` | hold slack, slow and fast, 5 % derate | >= 0 ns | pending | tt | flow not built |
-| `flow_drc` | routing violations | 0 | pending | tt | flow not built |
-| `random_jitter` | added random jitter, 10 kHz to 100 MHz (stretch, estimate) | <= 0.4 ps rms | pending | all | noise estimate not built |
+| row | what | limit | value (tt / ss / ff) | run |
+|---|---|---|---|---|
+| `lock_3g6` | lock from reset, 3.6 GHz (model) | <= 60 ns | pending | model not built |
+| `lock_4g0` | lock from reset, 4.0 GHz (model) | <= 60 ns | pending | model not built |
+| `lock_4g4` | lock from reset, 4.4 GHz (model) | <= 60 ns | pending | model not built |
+| `no_harmonic_lock` | starts up to 2T that settle elsewhere than T (model) | 0 runs | pending | model not built |
+| `refstop_hold` | code steps during a 50 ns reference stop (model) | 0 | pending | model not built |
+| `refstop_relock` | lock back after the stop (model) | <= 60 ns | pending | model not built |
+| `range_fast_end` | segment's least delay, C0 f0 | <= 56.8 ps | 32.83 / 44.77 / 24.55 ps | signoff bench `model`, schematic, 3 GHz input |
+| `range_slow_end` | segment's greatest delay, C7 f63 | >= 69.4 ps | 166.16 / 224.98 / 127.50 ps | signoff bench `model`, schematic |
+| `fine_covers_coarse` | fine range over one coarse step, least over C | >= 1.0 | 1.50 / 1.31 / 1.84 | signoff bench `model`, schematic |
+| `loop_lock_tt` | closed loop locks and holds (tt) | >= 1 | 1 (tt) | signoff bench `loop`: settling run (behavioural segments and divider) and transistor run |
+| `loop_lock` | closed loop locks and holds | >= 1 | 1 / 1 / 1 | signoff bench `loop`, both runs |
+| `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 0.80 / 1.09 / 0.97 ps | signoff bench `loop`, transistor run, no mismatch |
+| `model_agreement` | model against transistors, frequency step | <= 20 % | pending | transistor run's step response written; model not built |
+| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | pending | mismatch bench not built |
+| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | pending | mismatch bench not built |
+| `duty_low` | least duty over mismatch | >= 47 % | pending | mismatch bench not built |
+| `duty_high` | greatest duty over mismatch | <= 53 % | pending | mismatch bench not built |
+| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 107.4 / 105.9 / 106.8 ps | signoff bench `codestep`, schematic |
+| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz | <= 3 ps pp | pending | ripple bench not built |
+| `power` | power at 4 GHz, 10 fF loads | <= 2 mW | pending (tt) | power bench not built |
+| `logic_bench` | failed checks of the logic's bench around the model | 0 | pending (tt) | not built (unit benches tests/rtl run in `make test`) |
+| `logic_reset` | outputs unknown after reset (Icarus) | 0 | pending (tt) | no signoff bench yet (tests/rtl/tb_reset.sv: 0, `make test`) |
+| `flow_setup` | setup slack, slow and fast, 5 % derate | >= 0 ns | pending (tt) | flow not built |
+| `flow_hold` | hold slack, slow and fast, 5 % derate | >= 0 ns | pending (tt) | flow not built |
+| `flow_drc` | routing violations | 0 | pending (tt) | flow not built |
+| `random_jitter` | added random jitter, 10 kHz to 100 MHz (stretch, estimate) | <= 0.4 ps rms | pending | noise estimate not built |
+
+The whole transistor loop, outside CI (`make loop-full`, one run a corner): locked at tt, ss and ff, lock flag at 49.0 / 49.0 / 49.2 ns, worst quarter error 0.80 / 1.09 / 0.97 ps, about an hour a corner.
+The crossings of the corners' ranges (`make crossings`, `doc/crossings.md`): 31 of 32 block
+runs met; `seg_latch.sp` at ss with low passives leaves a hand-over away from lock at 95.6 ps.
 
 ## Set-up on a fresh machine
 
 The project needs the machine's EDA image: ngspice 45 with OSDI, Icarus Verilog 13, Yosys, the
 ASAP7 kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off tool (`signoff help`).
-Python needs numpy and pytest (`.ci/run` installs them).
+Python needs numpy and pytest (`.ci/run` installs them); the plots need matplotlib, and
+`make crossings` needs tclsh.
 
-    make        # builds the co-simulated logic and runs the closed transistor loop at tt
+    make        # builds the co-simulated logic and runs the loop bench at tt (about 35 minutes)
     make test   # unit tests (Python, RTL), then signoff run on each configuration in signoff/
 
 `make test` is the test command that `.ci/run` calls; it ends with `signoff run`, whose last
 line is `SIGNOFF PASS`, `OPEN` (every failure is pending), `FAIL` or `ERROR`. Only `SIGNOFF
 PASS` is signed off. Block benches: `make bench-seg CORNER=ss`, `make bench-latch`,
-`make bench-random`, `make bench-core-segs`, `make bench-refdet` and the rest in the Makefile.
+`make bench-random`, `make bench-core-segs`, `make bench-outpath`, `make codestep`,
+`make bench-refdet` and the rest in the Makefile. Outside CI: `make loop-full CORNER=ss` (the
+whole transistor loop, about an hour) and `make crossings`.
 
 ## Layout of the repository
 
 `cells/` analog blocks (one a file) and `lq_core.sp`, which wires them; `rtl/` the logic and its
-co-simulation wrapper; `model/` the loop bench and the measurements; `benches/` plain ngspice
-decks and their runners; `signoff/` the configuration, the locked limits and `pending`;
-`tests/` unit tests (`tests/cases/` own inputs); `doc/` datasheet, design notes, review table,
-device and run-cost tables, plots; `doc/design_review.rst` the second review's cases.
+co-simulation wrapper; `model/` the loop bench, the measurements and the behavioural segment and
+divider of the settling run (`model/behavioural/`, bench parts, never cells); `benches/` plain
+ngspice decks and their runners; `signoff/` the configuration, the locked limits and `pending`;
+`tests/` unit tests (`tests/cases/` own inputs, `tests/faults/` planted test bugs); `doc/`
+datasheet, design notes, the review table `design_review.rst`, device and run-cost tables,
+crossings, plots.

@@ -1,10 +1,11 @@
-# Lerka-Quad datasheet (first cut)
+# Lerka-Quad datasheet
 
-Digital DLL on the ASAP7 predictive models giving a 4 GHz serial-link transmitter its
-quarter-cycle clock. Pre-layout: every figure below is from a schematic (transistor) run on the
-kit's BSIM-CMG models with 0.15 fF on each local net, unless it says model; nothing is drawn
-on ASAP7. No mismatch run exists yet, so no figure covers mismatch. No figure here is random
-jitter: no noise estimate has been made.
+Lerka-Quad is a digital DLL on the ASAP7 predictive models that gives a 4 GHz serial-link
+transmitter its quarter-cycle clock: `out90` trails `out0` by T/4, both through identical output
+buffers. It is pre-layout. Every figure below is from a schematic (transistor) run on the kit's
+BSIM-CMG models with 0.15 fF on each local net, unless it says behavioural or model, and names
+the run that made it. Nothing is drawn on ASAP7. No mismatch run exists yet, so no figure covers
+mismatch, and no figure here is random jitter.
 
 ## Operating conditions
 
@@ -16,55 +17,163 @@ jitter: no noise estimate has been made.
 | output load (each of out0, out90) | | 10 fF | |
 
 Corners simulated: tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20 %), ff (0.735 V, -40 C,
-passives -20 %).
+passives -20 %). The crossings of these ranges are in `doc/crossings.md`.
 
-## Closed loop on transistors (`model/bench.py --loop`, 4 GHz)
+## Closed loop (signoff bench `loop`, 4 GHz)
 
-From `signoff run` (`make test`) on a clean clone of commit aa3a143, schematic, no mismatch:
+The bench makes the specification's two runs at each corner, with the logic co-simulated in
+d_cosim and the reference behind 50 ohm with 15 ps edges.
+
+1. The lock point comes from the detector's own decision in place. A held-code run of the whole
+   transistor core at the segment bench's code and 24 steps below gives the timing zero, then a
+   run with the bus stepped once a ck_div cycle finds the two adjacent codes where `bb_q` flips.
+2. The settling run has behavioural segments and a behavioural divider (`model/behavioural/`,
+   B-source ramps and comparators, delays from the transistor segment's table at the corner,
+   shifted until the behavioural line's detector error at the two flip codes equals the
+   transistor line's), every other block as transistors. One register write loads codes 6 fine
+   steps above the flip and releases into TRACK. The run goes through lock and hold.
+3. The transistor run has the whole core (1962 devices) on transistors, started at the flip.
+   It shows the divider's count and corrections of the right sign in lock, then a reference
+   frequency step worth 7 fine steps and 13 ns of its correction. The detector's input error
+   every reference cycle and the code every ck_div cycle are written to `tr_error.csv` and
+   `tr_code.csv` in the run folder.
+
+From `.ci/run` on a clean clone of commit 3223758 (`signoff run`, bench `loop`), three corners at
+once beside the other benches on 8 cores:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| locked (flag up and held, code within +-1 step for >= 4 settled decisions) | 1 | 1 | 1 |
-| worst quarter error after lock, dither included (ps) | 0.54 | 0.60 | 0.87 |
-| mean quarter error (ps) | -0.26 | -0.25 | -0.59 |
-| settled from (lock flag read, ns) | 45.2 | 45.2 | 49.4 |
-| settled code (C, f) | 1, 22/23 | 0, 25/26 | 2, 26/27 |
-| override start (C, f) | 1, 26 | 0, 29 | 2, 31 |
-| in-place line error at the segment bench's code (ps) | 21.4 | 22.3 | 19.7 |
-| ngspice time of the 70 ns loop / whole bench (min) | 42.3 / 50.4 | 42.7 / 50.1 | 46.3 / 55.1 |
+| locked (both runs show what they must) | 1 | 1 | 1 |
+| detector's flip in place, lower code | C1 f22 | C0 f25 | C2 f26 |
+| m4 - ck_pd at the flip (ps) | -2.45 | -3.04 | -2.92 |
+| in-place line error at the segment bench's code (ps) | 22.5 | 21.6 | 20.9 |
+| settling run: behavioural line's shift on the segment bench (ps) | 4.45 | 5.16 | 3.76 |
+| settling run: start, settled code | C1 f29, C1 f23 | C0 f32, C0 f28 | C2 f33, C2 f27 |
+| settling run: lock flag (ns after reset) | 48.98 | 45.00 | 49.21 |
+| settling run: worst quarter error after lock (ps, behavioural line) | 0.64 | 0.94 | 0.74 |
+| transistor run: ck_pad periods per ck_div period | 8 | 8 | 8 |
+| transistor run: reference cycles from the load to the step | 56 | 56 | 56 |
+| transistor run: corrections before the step, of them of the wrong sign | 3, 0 | 3, 0 | 3, 0 |
+| transistor run: lock flag (ns after reset) | 28.98 | 29.00 | 29.21 |
+| transistor run: worst quarter error in lock, dither included (ps) | 0.80 | 1.09 | 0.97 |
+| transistor run: mean quarter error (ps) | -0.47 | -0.62 | -0.64 |
+| frequency step: period change (ps), in fine steps of the line | +12.9, 7.1 | +14.9, 8.4 | +11.9, 6.5 |
+| corrections in 13 ns after the step (all upward, as the step needs) | 3 | 3 | 3 |
+| lock point / settling / transistor run, wall (min) | 12.4 / 9.5 / 24.3 | 12.3 / 9.6 / 24.0 | 13.7 / 10.8 / 26.6 |
+| whole bench, wall / CPU (min) | 31.9 / 46.1 | 31.4 / 45.8 | 35.1 / 50.9 |
 
-TDC acquisition on transistors in the same runs (fixed decode constants from tt): first code
-C1 f33 (tt), C0 f34 (ss), C2 f47 (ff); the first search step went the right way at every
-corner.
+The settling run's figures come from a line of behavioural segments and are not transistor
+figures; `quarter_err_ps` is the transistor run's.
 
-The loop bench starts from reset with the reference running through 50 ohm (15 ps edges); the
-logic measures the line with the TDC and searches (the time-quantized acquisition, on
-transistors), then two register writes on hclk (200 MHz) load override codes three fine steps
-above the in-place lock point and release into tracking. The in-place lock point comes from the
-segment bench and one run of the whole core at a held code (the four master segments' error
-against one period, `core_line_err_ps`).
+The one register write releases into TRACK 17 ns after reset: the write lands at the third hclk
+rise (200 MHz), behind the hclk reset synchroniser, and go crosses one stage behind the codes.
 
-## Delay-line segment (`benches/seg_sweep.py`, rise/fall mean)
+## Whole transistor loop (`make loop-full`, 4 GHz)
+
+The whole core and the logic from one override write 5 fine steps above the flip's upper code,
+through lock and hold, in one run (outside CI).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| locked (flag up and held, code within +-1 step for 4 or more settled decisions) | 1 | 1 | 1 |
+| worst quarter error after lock, dither included (ps) | 0.80 | 1.09 | 0.97 |
+| mean quarter error (ps) | -0.43 | -0.57 | -0.60 |
+| lock flag set (ns after reset) | 48.98 | 49.00 | 49.21 |
+| detector's flip in place (lower code, error at the flip) | C1 f22, -2.45 ps | C0 f25, -3.04 ps | C2 f26, -2.92 ps |
+| start (one write) and settled code | C1 f28, C1 f23 | C0 f31, C0 f26 | C2 f32, C2 f27 |
+| simulated time of the loop run (ns) | 73 | 73 | 73 |
+| loop run / whole bench, wall (min) | 40.4 / 60.9 | 40.6 / 58.7 | 43.0 / 64.5 |
+| whole bench, CPU (min) | 51.9 | 49.7 | 55.8 |
+
+From `make loop-full CORNER=tt|ss|ff` on the frozen cells (segment 298 devices, core 1962), three
+corners at once beside other runs. The lock transients are in `doc/lock_transient.png`
+(`tools/plot_lock.py`).
+
+## Code steps (signoff bench `codestep`, 4.4 GHz)
+
+`benches/codestep.py` drives lq_inbuf, the slave segment, both output buffers and lq_div8 on
+transistors (about 524 devices), with the code bus, `oe` and `tdc_en` moving on the divider's own
+ck_div rise from a sequencer in d_cosim. A short sweep first finds the lock code at 4.4 GHz.
+One run steps the fine code by 1, 2, 4, 8 and 16 both ways, raises and drops `oe` and goes
+through a loss of lock as the logic does it; the other runs every coarse hand-over C f63 to
+C+1 f20 and back for C = 0 to 6 (K = 44).
+
+From `.ci/run` on a clean clone of commit 3223758 (`signoff run`, bench `codestep`):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock code at 4.4 GHz (slave delay, ps) | C1 f16 (57.8) | C0 f21 (57.9) | C2 f20 (57.5) |
+| least high or low time, every change (ps) | 107.4 | 105.9 | 106.8 |
+| where | out90 high, fine step of 16 down | out90 high, hand-over C1 f20 to C0 f63 | out90 high, fine step of 16 down |
+| least pulse through the coarse hand-overs (ps) | 109.3 | 105.9 | 106.9 |
+| least pulse through fine steps of 1 to 8 (ps) | 110.7 | 110.9 | 109.8 |
+| least pulse at `oe` rising / through the loss of lock (ps) | 109.7 / 113.3 | 110.5 / 112.8 | 108.7 / 113.3 |
+| wall / CPU (min) | 7.2 / 8.4 | 7.0 / 8.2 | 5.4 / 9.8 |
+
+The fine step of 16 is not a SEARCH size of today's logic (8, 4, 2, 1) and the logic searches
+with `oe` low; it is run with `oe` high so that a longer SEARCH stays covered.
+
+At 4.4 GHz the higher coarse codes give a segment longer than half a period, where no latch
+window opens: those changes never land (`landed_*` = 0 in the bench's output) and cannot chop an
+edge. The last landed code is C3 f63 at tt, C1 f63 at ss and C5 f63 at ff.
+
+The first cut chopped `out90` to 89.6 / 83.5 / 81.7 ps (tt / ss / ff) in the same bench through
+coarse increases. With a latch window that lacks its output term (the planted fault
+`latch_window_no_out`) the bench gives 97.1 / 90.3 / 100.6 ps: caught at tt and ss.
+
+## Delay-line segment (`make bench-seg`, `benches/seg_sweep.py`)
+
+Mean of rise and fall delay. ss runs at 3 GHz, because its longest delay is near a 4 GHz period.
 
 | figure | tt (4 GHz) | ss (3 GHz) | ff (4 GHz) | specification |
 |---|---|---|---|---|
-| shortest delay, C0 f0 (ps) | 32.9 | 45.0 | 24.5 | <= 56.8 at every corner |
-| longest delay, C7 f63 (ps) | 166.8 | 225.8 | 128.1 | >= 69.4 at every corner |
-| coarse step (ps) | 15.5 to 16.0 | 21.5 to 22.0 | 11.6 to 11.7 | |
-| fine range, least over C (ps) | 23.1 | 27.9 | 21.2 | |
-| fine range over coarse step, least | 1.47 | 1.29 | 1.82 | >= 1.0 (design 1.3 to 1.6) |
-| largest fine step at C3 (ps) | 0.45 | 0.56 | 0.40 | design <= 0.6 |
-| fine code monotonic at C3 (both edges) | yes | yes | yes | |
-| largest rise/fall delay difference (ps) | 1.5 | 5.1 | 1.7 | |
+| shortest delay, C0 f0 (ps) | 32.83 | 44.77 | 24.55 | <= 56.8 |
+| longest delay, C7 f63 (ps) | 165.95 | 224.98 | 127.52 | >= 69.4 |
+| coarse step (ps) | 14.89 to 15.97 | 20.58 to 22.11 | 11.16 to 11.74 | |
+| fine range, least over C (ps) | 23.30 | 28.53 | 21.28 | |
+| fine range over coarse step, least | 1.484 | 1.314 | 1.819 | >= 1.0 (design 1.3 to 1.6) |
+| largest fine step (ps) | 0.429 | 0.543 | 0.398 | design <= 0.6 |
+| fine code monotonic (both edges) | yes | yes | yes | |
+| rise/fall difference, C0 to C3 (ps) | 1.71 | 1.83 | 3.05 | budget 2 |
+| rise/fall difference, all codes (ps) | 2.86 | 1.83 | 3.11 | |
 
-The signoff bench `model` prints the first three rows' figures at each corner (3 GHz input,
-`model/bench.py --model`). Tuning curves: `doc/seg_tuning_tt.png`, `_ss.png`, `_ff.png`.
+The signoff bench `model` prints the first three rows at each corner. Tuning curves:
+`doc/seg_tuning_tt.png`, `doc/seg_tuning_ss.png`, `doc/seg_tuning_ff.png`. The segment has 298
+devices (budget 300).
 
-Latch path (`benches/seg_latch.sp`, 4.4 GHz, C1 f31 -> C2 f32): every switched node lands; last
-node 61.5 ps after the window opens at tt, 128 ps at ss (where the old code's window is 36 ps).
-The architecture's budget of 46.8 ps is missed (see `doc/design-notes.md`, entry 8).
-Random starts (`benches/seg_random.py`, 8 seeded words, latches held): the output passes edges
-from every start at tt, ss and ff.
+Latch path and pulses through one step (`make bench-latch`, `benches/seg_latch.sp`, 4.4 GHz,
+bus from ideal sources, `ld` held high):
+
+| corner | step | window (ps) | last node the next edge sees (ps) | least high / low (ps) |
+|---|---|---|---|---|
+| tt | C1 f63 to C2 f20 | 42.4 | 30.6 | 113.0 / 111.6 |
+| tt | C1 f31 to C2 f32 | 54.2 | 30.2 | 113.9 / 112.5 |
+| tt | C2 f20 to C1 f63 | 42.5 | 41.7 | 112.9 / 113.0 |
+| tt | C2 f32 to C1 f31 | 37.9 | 42.1 | 100.1 / 110.9 |
+| ss | C1 f31 to C2 f32 | 35.3 | 38.5 | 115.6 / 110.6 |
+| ss | C1 f63 to C2 f20 | 21.4 | 39.8 | 95.6 / 111.5 |
+| ss | C2 f20 to C1 f63 | 18.1 | fine bits land a period late | 115.0 / 89.2 |
+| ss | C2 f32 to C1 f31 | 12.6 | no window, nothing lands | |
+
+A plain decrease shortens one pulse by the step itself: through C2 f32 to C1 f31 at tt the step
+is -16.3 ps, and the pulse is 2.7 ps longer than the step alone allows. At ss the C1 and C2 codes
+make the segment 80 to 100 ps long at 4.4 GHz, so the window is short; there the loop locks near
+C0 f21 and cannot hold those codes with `oe` high. At ss and 3.6 GHz, where they lie near lock,
+all four steps are clean (windows 38 to 61 ps, least pulse 126.6 ps).
+
+Random starts (`make bench-random`, 8 seeded latch words): the output passes edges from every
+start at tt, ss and ff.
+
+## Output path (`make bench-outpath`, `benches/outpath_duty.sp`, 4.4 GHz)
+
+The whole core at a lock-like code (tt C1 f22, ss C0 f28, ff C2 f27), no mismatch.
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| out0 duty (%) | 49.92 | 50.10 | 49.87 | |
+| out90 duty (%) | 50.12 | 50.30 | 49.51 | |
+| worst duty error (%) | 0.12 | 0.30 | 0.49 | 1 |
+| slave rise / fall delay (ps) | 60.13 / 60.02 | 61.18 / 61.20 | 60.39 / 59.26 | |
 
 ## Blocks (`benches/bench_*.sp`, tt / ss / ff)
 
@@ -73,19 +182,19 @@ from every start at tt, ss and ff.
 | lq_inbuf | duty of every output (4.4 GHz) | 50.04 % | 50.06 % | 50.06 % |
 | lq_inbuf | replica skew, no mismatch | 0.000 ps | 0.000 ps | 0.000 ps |
 | lq_bbpd | offset (mean of the two flip points) | +0.19 ps | +0.82 ps | -0.37 ps |
-| lq_bbpd | history band | 0.46 ps | 0.64 ps | 0.36 ps |
+| lq_bbpd | hysteresis band | 0.46 ps | 0.64 ps | 0.36 ps |
 | lq_div8 | divide ratio, ck_div duty | 8, 50.1 to 50.3 % | 8 | 8 |
-| lq_obuf | rise / fall 10-90 % into 10 fF | 11.8 / 10.9 ps | 17.8 / 15.9 ps | 8.1 / 7.8 ps |
-| lq_obuf | least high time while oe toggles | 124.2 ps (all corners) | | |
+| lq_obuf | rise / fall 10-90 % into 10 fF | 11.7 / 11.5 ps | 17.8 / 16.8 ps | 8.1 / 8.2 ps |
+| lq_obuf | least high time while oe toggles | 125.2 ps (all corners) | | |
 | lq_refdet | set time, stopped low / high | 2.48 / 2.42 ns | 4.99 / 4.84 ns | 1.12 / 1.09 ns |
 | lq_refdet | clear time after the first edge | 71 / 63 ps | 106 / 93 ps | 49 / 43 ps |
 
-Five segments in place in the core (`benches/core_segs.sp`, tt, C1 f38): 66.39, 68.50, 68.51,
-67.89 ps (master), 65.80 ps (slave): spread 2.71 ps (3.54 ps before the replica clocks got a
-segment output's load); replica skew 0.34 ps.
+Five segments in place in the core (`make bench-core-segs`, tt, C1 f38): 66.78, 68.66, 68.61,
+68.32 ps (master), 66.43 ps (slave). The spread is 2.23 ps against a budget of 0.5 ps, and the
+replica skew is 0.22 ps.
 
 ## Not yet measured
 
-Model rows (lock time, harmonic starts, reference stop), mismatch (quarter error, duty),
-code-step pulses, supply-ripple jitter, power, random jitter, the logic's flow and slack: see
-`signoff/pending`.
+Model rows (lock time from reset, harmonic starts, reference stop, agreement with the
+transistors), mismatch (quarter error, duty), supply-ripple jitter, power, random jitter, and
+the logic's bench, flow and slack: see `signoff/pending`.

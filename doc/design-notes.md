@@ -130,3 +130,115 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
    reset edge. Fix: `rst_n` starts unknown, then goes low.
 22. **A bench hung under a planted slip.** An unbounded wait for a quiet cycle. Fix: every wait is
     bounded by a count and fails when exhausted.
+
+## Code steps (cells/lq_seg.sp, benches/seg_latch.sp, benches/codestep.py)
+
+23. **A coarse increase chopped `out` (review L1).** `seg_latch.sp` at tt, 4.4 GHz: `out` high
+    for 93.8 ps through C1 f63 -> C2 f20 and 95.9 ps through C1 f31 -> C2 f32. Cause: element
+    j's turn input fell one inverter before its pass input rose, so for a moment the element
+    neither turned nor passed. Fix: elements 2, 4 and 6, which see the input high inside the
+    window and so switch while live, take their controls from a make-before-break cell
+    (`lqs_mbb`: pass = p | p_late, turn = !(p & p_late), two rvt delay inverters). On an
+    increase the turn falls three gates after the pass rises; on a decrease the turn rises one
+    gate before the pass falls. The odd elements are idle inside the window and keep the plain
+    decode. Now at least 111.6 ps at tt through every case of `seg_latch.sp`.
+24. **Latch path 128 ps at ss (review L2).** The window gate and two inverters opened `en` 29 ps
+    after the output's rise; the one-fin rvt latch gate then closed while the coarse bit's
+    storage node was still moving, and the keeper needed about 60 ps to finish it. Fix: an slvt
+    window gate that drives the latches' p-side gates directly, one six-fin slvt inverter for
+    `en`, slvt latches and decode. The path to the nodes that the next edge sees is now 30.6 ps
+    at tt and 38.5 ps at ss (C1 f31 -> C2 f32); `en` opens 16 ps after the output's rise at tt
+    (21 ps at ss).
+25. **Segment 6 ps slow at C5 and C6 after the fast latches (tt, 4 GHz).** `seg_sweep.py` gave
+    coarse steps from 8.6 to 21.9 ps. Cause: after the preset, the fast latch of bit 7 closed the
+    c7 window before the fine latches had loaded the first code, so fine bits stayed at the
+    preset, and at those codes the delay is near T/2, so no in & out window follows to correct
+    them. Fix: the c7 term passes two slow rvt inverters.
+26. **Rise and fall delays drifted apart across corners (review L8).** The PMOS units on r1 gain
+    about 15 % on the NMOS units on a from ff to ss, and r1's rise is itself corner-sensitive.
+    Fix: R_1 with three p fins, an output stage of 4 p / 2 n fins and 118 nm r1 units. Worst
+    difference at C0 to C3: 1.71 / 1.83 / 3.05 ps (tt / ss / ff), against 5.1 ps at ss before;
+    the 2 ps budget is still missed at ff. Moving the fall half of the bank to NMOS units on
+    `out` met 1.96 ps at every corner but slowed the output edges to 20 ps, which `lq_obuf`
+    turned into 47.9 % duty on out90 at tt, so it was dropped.
+27. **out0 duty 49.3 % in the core.** Cause: the output buffer's NAND and output stages. Fix:
+    8 p fins in the NAND and 23 n fins in the output stage; `benches/outpath_duty.sp` now gives
+    a worst error of 0.12 / 0.30 / 0.49 % (tt / ss / ff, 4.4 GHz).
+28. **Two instances of one name inside lq_seg.** The fine latches and the new control cells both
+    used XM2 and XM4, and ngspice accepted the netlist silently. Fix: the new cells are XB*.
+29. **Device count took blank lines for devices.** `tools/devcount.py` tested `line[:1] in "Nn"`,
+    which is true for an empty line. Fix: it tests the line's first letter.
+30. **Hand-over chopped at ss, 4.4 GHz, at codes where no lock lies.** `seg_latch.sp` at ss (and
+    at the crossing ss_passives_low): through C1 f63 -> C2 f20 `out` stays high for 95.6 ps; the
+    fine lines on node a settle 3.6 ps after the edge reaches them in a 21.4 ps window, and
+    C2 f20 -> C1 f63 lands its fine bits one period late (low time 89.2 ps). The segment there is
+    80 to 100 ps long against a half period of 113.6 ps, so the window is short. At ss the loop
+    locks at 4.4 GHz near C0 f27 and cannot hold C1 or C2 with `oe` high; at 3.6 GHz, where C1
+    and C2 lie near lock at ss, all four cases are clean (windows 38 to 61 ps). Open: see the
+    code-step bench's figures in the datasheet.
+
+## Loop bench in two runs (model/bench.py --loop)
+
+31. **The whole transistor loop took 50 to 55 minutes a corner (review L7).** On a 2-core machine
+    CI would have run past its 120 minutes. Fix: the specification's two runs. A settling run has
+    behavioural segments and divider (`model/behavioural/`), every other block on transistors,
+    from 6 fine steps off through lock and hold; a run of the whole transistor core starts at the
+    detector's flip and takes a frequency step. The whole loop stays `make loop-full`.
+32. **The settling run stuck between codes.** The behavioural line kept the measurement code's
+    output for 1.6 ns after the first load, and its first decision went the wrong way. Cause: the
+    behavioural latch stored c7, which closes the measurement code's wide window, before the held
+    code had reached the bus. Fix: c7 follows only once the held code has converged.
+33. **A paused ngspice run never resumed.** The transistor run waits at 9 ns for the override
+    word, which is known only once the flip is found. `source` of a command file at a `stop`
+    replaced the circuit, and `stop when time > t` fired again after `resume`. Fix: ngspice in
+    pipe mode, with `delete all` before `resume`.
+34. **The timing estimate missed the flip at ff.** The segment under rework gave an in-place slope
+    of 2.4 ps a step against 1.69 ps from the bench, so a bench-slope extrapolation over 36 steps
+    put every tried code on one side. Fix: the held run measures two codes 24 steps apart, and
+    retries re-centre on the measured zero.
+35. **The detector flips below the timing zero in place.** It flips at m4 - ck_pd of -2.4 (tt),
+    -3.0 (ss) and -2.9 ps (ff), one to two codes below the timing's zero (its bench offset is
+    +0.2 to +0.8 ps with 15 ps edges). Fix: the lock point is taken from `bb_q` itself, the first
+    window being the estimate and three codes below.
+36. **A register write during reset was lost.** A write while the hclk reset synchroniser is
+    still low does nothing. Fix: the benches write at the third hclk rise (10.41 ns); the loop
+    then tracks 17 ns after reset, not about 10 ns (listed as `budget-override-release`).
+37. **The settling run dithered over three codes and never set the lock flag (tt, frozen cells).**
+    The behavioural line's delays came from the segment bench shifted by a guess, and its m4 -
+    ck_pd at the flip came out 2.3 ps later than the transistor line's (0.9 ps on the earlier
+    cells, where it locked). A code then sat inside the detector's hysteresis, so the decision
+    there depended on the previous one (f22, f23, f24, f23, ...), and the lock qualifier, which
+    needs alternations at step 1, never fired. Fix: the behavioural line is held at the two flip
+    codes (6 ns, about 1 CPU-minute) and shifted until its mean error there equals the
+    transistor line's: the miss went from 0.77 to -0.08 ps at tt, and the settling run locked at
+    48.98 ns.
+38. **A behavioural held run stopped at 64 ps (ss).** "Timestep too small" at a 2.5 ps maximum
+    step, from the clipped B-source expressions at start-up; the same deck ran through at 2 ps.
+    Fix: a behavioural run that stalls so is repeated once at a 2 ps step; any other failure
+    stands.
+39. **The co-simulation smoke test expected C1 f22 after a count of 9.** The known answer dated
+    from a decode of n/4 - 1; with the logic's reset constants (GAIN 21, K0 154, K 44) the same
+    count gives C0 f34, which the logic loads. Fix: the known answer follows the constants.
+
+## Code-step bench (benches/codestep.py)
+
+40. **A 44 ps pulse on out90 at 0.03 ns.** The run starts from all-zero nodes, and the output
+    buffer's enable latches are not reset. Fix: pulses count from the first code change on, and
+    earlier ones are counted apart (`start_pulses`).
+41. **The bench read each row of the sequence one ck_div rise late.** ck_div rises for a moment
+    at the all-zero start. Fix: rises before the reset's release are ignored.
+42. **The first cut chopped out90 in this bench** to 89.6 / 83.5 / 81.7 ps (tt / ss / ff)
+    through coarse increases (entry 23); the revised segment gives 107.4 / 105.9 / 106.8 ps.
+    With every change on the divider's own ld the chop at tt was 89.6 ps, against 93.8 ps with
+    ld held high in `seg_latch.sp`.
+
+## CI
+
+43. **CI over its CPU budget.** `.ci/run` on a clean clone took 219.8 CPU-minutes (41 minutes on
+    8 cores) against the limit of 200. Cause: the loop bench's transistor run spends 17 of its
+    44 ns before the override write releases into TRACK (about 11 CPU-minutes a corner), the
+    lock point takes two whole-core runs, and the code-step bench runs every hand-over to C6 at
+    4.4 GHz although the line stops landing codes after C3 (tt), C1 (ss) or C5 (ff), three times
+    more under its fault. Not fixed yet: the candidates are a shorter pre-release stretch (the
+    logic released into TRACK sooner after reset), the held and stepped lock-point runs in one
+    transient, and ending the code-step run where the stored code stops following the bus.

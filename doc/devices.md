@@ -2,44 +2,61 @@
 
 Device counts are transistor instances (OSDI BSIM-CMG) after flattening, from
 `python3 tools/devcount.py` (`make devices`); an instance with `m=` counts once, as ngspice
-evaluates it once. Budgets from the architecture: segment <= 300, core <= 2000.
+evaluates it once. Budgets: segment <= 300, core <= 2000.
 
 | block | devices |
 |---|---|
 | lq_inbuf | 16 |
-| lq_seg | 266 |
+| lq_seg | 298 |
 | lq_tdc | 200 |
 | lq_bbpd | 40 |
 | lq_div8 | 90 |
 | lq_obuf | 30 |
 | lq_refdet | 16 |
-| lq_core | 1802 |
+| lq_core | 1962 |
 
-The segment's 266: 96 in the eight NAND elements, 4 in the input and output inverters, 98 in
-the fourteen code latches, 36 in the prefix decode, 12 in the window gate and its two
-inverters, 10 fine units and 10 fine-line drivers (each `m=` instance once).
-The core's 1802 include the dummies that equalise loads (`lq_segin`, `lq_stdin`, the slave's
-eight off-state TDC samplers).
+The core's 1962 include the dummies that equalise loads (`lq_segin`, `lq_stdin`, the slave's
+eight off-state TDC samplers). The settling run's core, with behavioural segments and divider,
+has 404 devices; the code-step deck about 524.
 
-Cost, measured here (8-core machine, one thread an ngspice run; ~9 us per device per Newton
-iteration, about 26 to 39 us per device per time point with these circuits):
+## Cost of CI
 
-| bench | devices | runs x simulated ns | max step | wall time measured |
-|---|---|---|---|---|
-| `benches/seg_tune.sp` (one segment, one code) | ~290 | 1 x 1.5 | 0.5 ps | 7 to 15 s |
-| `benches/seg_sweep.py` (34 codes) | ~290 | 34 x 1.5 | 0.5 ps | tt 7.2 min, ff 6.8 min (2 at once); ss 21 min (1 at once) |
-| `benches/seg_latch.sp` | ~290 | 1 x 1.6 | 0.5 ps | 23 s |
-| `benches/seg_random.py` (8 seeds) | ~290 | 8 x short | 0.5 ps | tt 50 s, ss 100 s, ff 113 s |
-| `benches/core_segs.sp` | ~1800 | 1 x ~4 | 1 ps | 293 s |
-| `benches/bench_inbuf.sp` | 16 | 1 | | 10 s |
-| `benches/bench_bbpd.sp` (34 transients, bisection) | 40 | 34 | | 4.5 to 5.5 min a corner |
-| `benches/bench_div8.sp` | 90 | 2 frequencies + 8 starts | | 192 to 226 s |
-| `benches/bench_obuf.sp` | 30 | oe phase sweep and bisection | | 276 to 358 s |
-| `benches/bench_refdet.sp` | 16 | 1 x ~120 | | 28 to 42 s |
-| `benches/cosim_smoke.sp` (logic only) | 0 | 1 x 160 | | 0.75 s |
-| `model/bench.py --loop` (lock point, then the loop) | 1802 | ~16 segment runs + 1 x 5 core + 1 x 70 loop | 2.5 ps (loop) | loop 42.3 / 42.7 / 46.3 min, whole bench 50.4 / 50.1 / 55.1 min (tt / ss / ff, three at once, signoff run of commit aa3a143); the whole `.ci/run` took 57 min |
+One thread an ngspice run. signoff runs the benches of the three corners side by side, so each
+corner's figures below were taken on a loaded 8-core machine.
 
-The closed loop is the cost that matters: about 32 to 40 s of wall time per simulated ns with
-the core's ~1800 devices and the co-simulated logic (ngspice lowers `trtol` to 1 when XSPICE
-devices are present; a 1 ps maximum step cost 60 s per ns, 2 ps 41 s per ns, measured over the
-first 1 to 3 ns). KLU instead of Sparse saved 5 %; device evaluation dominates.
+Measured in `.ci/run` on a clean clone of commit 3223758 (8 cores, 41.0 minutes of wall time,
+219.8 CPU-minutes of user and system time in all). The CPU minutes of each bench are the
+ngspice runs' own, as the benches print them (`bench_cpu_minutes`); the model bench prints no
+CPU figure, so its share is the remainder.
+
+| bench | corners or runs | wall (min) | CPU (min) |
+|---|---|---|---|
+| `loop` (lock point, settling run, transistor run) | tt / ss / ff | 31.9 / 31.4 / 35.1 | 46.1 / 45.8 / 50.9 |
+| `codestep` | tt / ss / ff | 7.2 / 7.0 / 5.4 | 8.4 / 8.2 / 9.8 |
+| fault `latch_window_no_out` (reruns `codestep`) | tt / ss / ff | 5.7 in all | 10.2 / 9.7 / 10.4 |
+| `model` (segment range, 16 segment runs) and the unit tests | tt / ss / ff | 6.0 / 6.2 / 6.1 | about 20 in all |
+| **all of CI** | | **41.0** | **219.8** |
+
+The limit is 200 CPU-minutes (aim 150), so that CI lands within 120 minutes on a 2-core machine
+too: this run is 19.8 CPU-minutes over it, and the overrun stands in `signoff/pending`
+(`budget-ci-cpu`). The loop bench is 65 % of the total; its transistor run (44 ns of the
+1962-device core) is about 28 CPU-minutes a corner, of which the 17 ns before the override
+write releases into TRACK are about 11.
+
+The whole transistor core with the logic co-simulated costs 32 to 41 s of one core per simulated
+ns at a 2.5 ps maximum step (device evaluation dominates; KLU saved 5 %, `xtrtol=7` nothing, and
+a 4 ps step moved line edges by 5 ps). The behavioural settling run costs 6 to 10 s per ns, the
+code-step deck 8 to 9 s per ns.
+
+## Cost of the runs outside CI
+
+| run | what | wall / CPU (min) |
+|---|---|---|
+| `make loop-full CORNER=tt\|ss\|ff` | whole transistor loop, 73 ns, with its lock-point runs | 60.9 / 51.9, 58.7 / 49.7, 64.5 / 55.8 |
+| `make crossings` | 32 block runs at four crossings, two at once | 25.7 / 51.3 |
+| `make bench-seg CORNER=tt\|ss\|ff` | 34 codes of the segment, three at once | 4.7 / 12.8, 5.1 / 14.8, 4.2 / 10.2 |
+| `make bench-random CORNER=tt\|ss\|ff` | 8 seeded latch words | 3.1 / 1.7, 2.6 / 1.4, 2.6 / 1.4 |
+| `make bench-core-segs` | five segments in place, tt | 5.0 / 3.5 |
+| `make bench-outpath CORNER=tt\|ss\|ff` | output-path duty, whole core | 6.5 / 4.1, 6.3 / 3.7, 6.9 / 4.2 |
+| `make bench-latch` | one code step of one segment | about 0.5 |
+| `make bench-bbpd`, `bench-div8`, `bench-obuf`, `bench-refdet` | block benches | 3 to 6 each, refdet 0.3 |
