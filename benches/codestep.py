@@ -316,18 +316,7 @@ def setup(corner_name):
     dummies = (ROOT / "cells" / "lq_core.sp").read_text().split(".ends lq_core", 1)
     if len(dummies) != 2:
         raise BenchError("cells/lq_core.sp: no '.ends lq_core' before the load dummies")
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        corner = os.environ.get("SIGNOFF_CORNER", corner_name)
-        env = dict(os.environ)
-    else:
-        folder = ROOT / "build" / "h-codestep" / corner_name
-        header = ngrun.header(ngrun.corner(corner_name))
-        cells = ngrun.cells_text(core=False)
-        corner = corner_name
-        env = os.environ | {"SPICE_USERINIT_DIR": str(ngrun.spiceinit(ROOT / "build" / "spiceinit"))}
+    folder, header, cells, corner, env = ngrun.bench_environment(corner_name, ROOT / "build" / "h-codestep" / corner_name)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(cells + "\n" + dummies[1])

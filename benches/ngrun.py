@@ -86,6 +86,18 @@ def cells_text(core=True):
                    for name in names if (ROOT / "cells" / f"{name}.sp").exists())
 
 
+def bench_environment(corner_name, folder):
+    """(folder, header, cells, corner, env) of a command bench: signoff's run folder, header and
+    netlist under signoff, else the corner's header from the limits file, every leaf cell and the
+    project's start-up file, in the given folder."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                os.environ.get("SIGNOFF_CORNER", corner_name), dict(os.environ))
+    env = os.environ | {"SPICE_USERINIT_DIR": str(spiceinit(ROOT / "build" / "spiceinit"))}
+    return folder, header(corner(corner_name)), cells_text(core=False), corner_name, env
+
+
 def check_log(text):
     """Raise SystemExit on any line that voids a run."""
     bad = [line.strip() for line in text.splitlines() if ERROR.search(line)]

@@ -36,7 +36,6 @@ Lock point, from the detector's own decision in place:
 flip's upper code, through lock and hold.
 """
 import argparse
-import os
 import re
 import resource
 import shutil
@@ -78,19 +77,7 @@ class BenchError(Exception):
 
 def setup(corner_name, kind="loop"):
     """Folder, header text and cells text for this corner, under signoff or by hand."""
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        corner = os.environ.get("SIGNOFF_CORNER", corner_name)
-        env = dict(os.environ)
-    else:
-        c = ngrun.corner(corner_name)
-        folder = ROOT / "build" / f"{kind}-{corner_name}"
-        header = ngrun.header(c)
-        cells = ngrun.cells_text(core=False)
-        corner = corner_name
-        env = os.environ | {"SPICE_USERINIT_DIR": str(ngrun.spiceinit(ROOT / "build" / "spiceinit"))}
+    folder, header, cells, corner, env = ngrun.bench_environment(corner_name, ROOT / "build" / f"{kind}-{corner_name}")
     folder.mkdir(parents=True, exist_ok=True)
     core = (ROOT / "cells" / "lq_core.sp").read_text()
     (folder / "loop_header.spice").write_text(header)
@@ -383,19 +370,23 @@ wrdata loop.txt """ + LOOP_VECTORS + """
 """
 
 
-def loop_deck(title, fin, word, t_stop_ns, core="lq_core", cells=("loop_cells.spice",), ref=None,
-              params="", pause=False):
-    ref = ref or ref_pulse()
+def deck_head(title, fin, cells, params, ref):
+    """Title, corner header, cells, supplies, the reference and reset: the start of every core deck."""
     return f"""* {title}
 .include loop_header.spice
 {"".join(f".include {name}" + chr(10) for name in cells)}.param per={1.0 / fin}
 {params}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-* reference: ideal edges (15 ps) behind 50 ohm (bench parts)
 {ref}
 Vrst rst_n 0 pwl(0 0 300p 0 320p {{vdd}})
-{core_pins(core)}
+"""
+
+
+def loop_deck(title, fin, word, t_stop_ns, core="lq_core", cells=("loop_cells.spice",), ref=None,
+              params="", pause=False):
+    ref = "* reference: ideal edges (15 ps) behind 50 ohm (bench parts)\n" + (ref or ref_pulse())
+    return deck_head(title, fin, cells, params, ref) + f"""{core_pins(core)}
 * each output drives 10 fF
 Cl0 out0 0 10f
 Cl90 out90 0 10f
@@ -409,15 +400,7 @@ Cl90 out90 0 10f
 def held_deck(title, fin, schedule, t_stop_ns, out_name, core="lq_core", cells=("loop_cells.spice",),
               params=""):
     """The core with the bus from bench sources (no logic): tdc_en low, oe high."""
-    return f"""* {title}
-.include loop_header.spice
-{"".join(f".include {name}" + chr(10) for name in cells)}.param per={1.0 / fin}
-{params}
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-{ref_pulse()}
-Vrst rst_n 0 pwl(0 0 300p 0 320p {{vdd}})
-Vten tdc_en 0 0
+    return deck_head(title, fin, cells, params, ref_pulse()) + f"""Vten tdc_en 0 0
 Voe oe 0 {{vdd}}
 {bus_pwl(schedule)}
 {core_pins(core)}
