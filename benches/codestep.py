@@ -249,7 +249,7 @@ def sweep_deck():
 .include cells.spice
 .param per={per:.6e}
 {output_path(bus, sequencer)}
-.options method=trap
+.options method=trap klu
 .tran 1p {stop:.6e} 0 {MAX_STEP} uic
 .control
 set wr_singlescale
@@ -296,7 +296,7 @@ abus [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe]
 .param per={per:.6e}
 {LOADS}
 {output_path(bus, sequencer)}
-.options method=trap
+.options method=trap klu
 .tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP} uic
 .control
 set wr_singlescale

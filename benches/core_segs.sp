@@ -47,7 +47,7 @@ Xcore ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out9
 Cl0 out0 0 10f
 Cl90 out90 0 10f
 .tran 1p 3n 0 1p uic
-.options method=trap
+.options method=trap klu
 .control
 run
 meas tran vsup find v(vdd) at=1n

@@ -50,7 +50,7 @@ Cl90 out90 0 {10f*cmul}
 * bench constant for the control block (no circuit reads it)
 Vper kper 0 {per}
 .tran 1p 3.4n 0 1p uic
-.options method=trap
+.options method=trap klu
 .control
 run
 let vh = v(vdd)[length(v(vdd))-1]/2

@@ -89,7 +89,7 @@ Co3 o3 0 {cwire}
 Vtbus kbus 0 {tbus}
 Vper kper 0 {per}
 .tran 0.5p {9*per} uic
-.options method=trap
+.options method=trap klu
 .control
 run
 let vh = v(vdd)[length(v(vdd))-1]/2

@@ -50,7 +50,7 @@ Co1 o1 0 {cwire}
 Co2 o2 0 {cwire}
 Co3 o3 0 {cwire}
 .tran 0.5p {3.3*per} uic
-.options method=trap
+.options method=trap klu
 * no .meas lines: with one, batch mode runs the analysis a second time after the control block
 .control
 set wr_singlescale

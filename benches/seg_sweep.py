@@ -22,7 +22,7 @@ build/bench/seg_sweep-<corner>.csv (C, f, d_rise, d_fall in ps) and prints, as "
     duty_err_ps_max    = max over all points of |d_rise - d_fall|
     duty_err_ps_c0_3   = the same over the points at C = 0..3 (where the loop settles)
 
-seg_tune.sp times the first input and output edges after 4.2 periods, so a delay above about
+seg_tune.sp times the first input and output edges after 1.2 periods, so a delay above about
 0.88 T pairs with the previous input edge and reads as d - T. At ss d(7, 63) is about 225 ps
 (0.9 T at 4 GHz), so ss runs at 3 GHz; tt and ff run at 4 GHz. A delay outside (0, T) fails.
 With --plot, also writes doc/seg_tuning_<corner>.png (needs matplotlib).

@@ -50,13 +50,14 @@ Nl3n o3 out vss vss nmos_rvt l=20n nfin=1
 Co1 o1 0 {cwire}
 Co2 o2 0 {cwire}
 Co3 o3 0 {cwire}
-.tran 0.5p {6*per} uic
-.options method=trap
-* the code loads in the first windows; edges are timed in the fifth period
-.meas tran tin_r when v(in)={vdd/2} rise=1 td={4.2*per}
-.meas tran tout_r when v(out)={vdd/2} rise=1 td={4.2*per}
-.meas tran tin_f when v(in)={vdd/2} fall=1 td={4.7*per}
-.meas tran tout_f when v(out)={vdd/2} fall=1 td={4.7*per}
+.tran 0.5p {3*per} uic
+.options method=trap klu
+* the code loads in the first window; edges are timed in the second period (the third and the
+* fifth give the same delays within 0.002 ps: ss at 3 GHz, ff at 4 GHz, slow and fast codes)
+.meas tran tin_r when v(in)={vdd/2} rise=1 td={1.2*per}
+.meas tran tout_r when v(out)={vdd/2} rise=1 td={1.2*per}
+.meas tran tin_f when v(in)={vdd/2} fall=1 td={1.7*per}
+.meas tran tout_f when v(out)={vdd/2} fall=1 td={1.7*per}
 .meas tran d_rise param='(tout_r-tin_r)*1e12'
 .meas tran d_fall param='(tout_f-tin_f)*1e12'
 .end

@@ -10,15 +10,18 @@ $SIGNOFF_NETLIST; by hand it makes both from the locked limits file and cells/ i
 build/loop-<corner>/ (--loop) or build/loop-full-<corner>/ (--full).
 
 Lock point, from the detector's own decision in place:
-1. The segment's transistor bench (benches/seg_tune.sp) gives the code (C, f) nearest T/4 and
-   its delay table d(C, f) at the corner.
+1. The segment's transistor bench (benches/seg_tune.sp) at f 0 and 63 of C = 0, 1, .. until
+   T/4 lies inside C, then at two interpolated fine codes, gives the code (C, f) nearest T/4 and
+   the delay table d(C, f) at the corner.
 2. The whole transistor core with the bus held at that code and 24 steps below (bench sources,
    no logic) gives the fourth segment's rise against ck_pd at both, so the code where the timing
    in place crosses zero, the line's slope in place and the divider's phases.
-3. One run of the whole core steps the bus once a ck_div cycle through that code and three
-   below; bb_q read two rises after each code gives the two adjacent codes where the
-   detector flips (lock_flip_c, lock_flip_f = the lower one, which reads "too short"), and the
-   detector's input error at each gives the line's slope in place.
+3. The whole core with the bus stepped once a ck_div cycle through that code and three below;
+   bb_q read two rises after each code gives the two adjacent codes where the detector flips
+   (lock_flip_c, lock_flip_f = the lower one, which reads "too short"), and the detector's
+   input error at each gives the line's slope in place. With --loop these are the transistor
+   run's first 9 ns (below); when the flip lies outside those codes, up to two stepped runs of
+   their own follow, round the zero of the errors measured so far.
 
 --loop, the specification's two runs (each figure names its run):
 - settling run: behavioural segments (model/behavioural/lqb_seg.sp, delay from the segment's
@@ -26,12 +29,16 @@ Lock point, from the detector's own decision in place:
   a behavioural divider at the measured phases; every other block of the core as transistors;
   the logic in d_cosim; one register write starts it 6 fine steps above the flip's upper code;
   it must set the lock flag and hold 4 settled decisions within +-1 step.
-- transistor run: the whole transistor core and the logic, started at the flip's lower code by
-  one register write; at least ten reference cycles in lock (divider count 8, corrections of the
-  right sign), then a frequency step of the reference worth 6 or more fine steps in place and
-  13 ns of its correction. The detector's input error of every reference cycle and the bus code
-  of every ck_div cycle go to tr_error.csv and tr_code.csv. quarter_err_ps is this run's, in
-  lock before the step. It starts while step 3 runs and waits at 9 ns for the write's data.
+- transistor run: the whole transistor core and the logic. Until the override write can land
+  (10.4 ns, behind the logic's reset synchronisers) bench sources drive the bus through step 3's
+  codes; the run pauses after their last decision, the bench finds the flip, holds the bus at
+  its lower code and writes that code with go; the logic loads it at the third ck_div rise
+  after the write, and 1 ns later the bus is the logic's own (oe high and tdc_en low from the
+  bench until then, as in steps 2 and 3). At least ten reference cycles in lock (divider count
+  8, corrections of the right sign), then a frequency step of the reference worth 6 or more fine
+  steps in place and 13 ns of its correction. The detector's input error of every reference
+  cycle and the logic's code of every ck_div cycle go to tr_error.csv and tr_code.csv.
+  quarter_err_ps is this run's, in lock before the step (oe rises with the lock flag).
 --full: the whole transistor core and the logic from one register write 5 fine steps above the
 flip's upper code, through lock and hold.
 """
@@ -66,7 +73,7 @@ STEP_FINE = 6        # the least frequency step, in fine steps of the line in pl
 AFTER_STEP_NS = 13.0
 MAX_STEP = "2.5p"    # a 4 ps step moved line edges by 5 ps
 T_WRITE_NS = 10.41   # the one register write: third hclk rise (200 MHz) after reset
-T_PAUSE_NS = 9.0     # the transistor run waits here for the write's data
+T_PAUSE_LATEST_NS = 10.1   # the transistor run's pause, where the write's data are set, comes before this
 STEP_PLAN = 7.5      # the frequency step in fine steps of the held run's slope in place
 NGSPICE_SLOTS = [threading.Semaphore(3)]   # ngspice runs at once (--jobs)
 
@@ -167,8 +174,9 @@ def segment_range(folder, env, fin=3e9):
 
 
 def lock_point(folder, env, fin):
-    """The code (C, f) whose bench delay (mean of rise and fall) is nearest T/4, the fine slope
-    at C (ps a step, from f 0 and 63) and every (C, f) -> (rise, fall) measured on the way."""
+    """The code (C, f) whose bench delay (mean of rise and fall) lies nearest T/4 among the codes
+    measured (C from 0 up at f 0 and 63, then two interpolated fine codes), the fine slope at C
+    (ps a step, from f 0 and 63) and every (C, f) -> (rise, fall) measured on the way."""
     target = 0.25e12 / fin
     table = {}
 
@@ -188,18 +196,21 @@ def lock_point(folder, env, fin):
             raise BenchError(f"T/4 = {target:.1f} ps lies below coarse {c} fine 0 ({mean(c, 0):.1f} ps)")
     else:
         raise BenchError(f"T/4 = {target:.1f} ps lies above the slowest code")
-    lo, hi = 0, 63
-    while hi - lo > 1:
-        # two points a round, splitting [lo, hi] in three
-        a = lo + max(1, (hi - lo) // 3)
-        b = max(a + 1, hi - max(1, (hi - lo) // 3)) if hi - lo > 2 else a
-        points = sorted({a, b} - {lo, hi})
-        run([(c, p) for p in points])
-        for p in points:
-            if mean(c, p) < target:
-                lo = max(lo, p)
-            else:
-                hi = min(hi, p)
+    # two rounds of interpolation between the nearest codes either side of T/4 (the fine bank is
+    # near linear, so the second lands within a step; the held run in place re-centres anyway)
+    def bracket():
+        fs = [f for cc, f in table if cc == c]
+        return (max((f for f in fs if mean(c, f) < target), default=0),
+                min((f for f in fs if mean(c, f) >= target), default=63))
+
+    for _ in range(2):
+        below, above = bracket()
+        if above - below <= 1:
+            break
+        guess = below + (target - mean(c, below)) / (mean(c, above) - mean(c, below)) * (above - below)
+        guess = min(above - 1, max(below + 1, int(round(guess))))
+        run([(c, guess)])
+    lo, hi = bracket()
     slope = (mean(c, 63) - mean(c, 0)) / 63.0
     f = lo if abs(mean(c, lo) - target) <= abs(mean(c, hi) - target) else hi
     return c, f, slope, table
@@ -272,22 +283,56 @@ def settle_core(core_text):
     return "\n".join(out) + "\n"
 
 
-def bus_pwl(schedule, vdd_name="vdd"):
-    """Bench sources for the code bus: schedule [(t_s, C, f)], the first at t = 0; each change
-    takes 20 ps."""
+BUS_BITS = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
+
+
+def bus_level(bit, c, f):
+    """Level (0 or 1) of bus bit `bit` (0..7 the coarse thermometer c0..c7, 8..13 f0..f5) at (C, f)."""
+    return ((1 << c) - 1 >> bit) & 1 if bit < 8 else (f >> (bit - 8)) & 1
+
+
+def bus_pwl(schedule, vdd_name="vdd", prefix=""):
+    """Bench sources for the code bus (nodes prefix + c0 .. f5): schedule [(t_s, C, f)], the
+    first at t = 0; each change takes 20 ps."""
     lines = []
-    for bit in range(14):
-        def level(c, f):
-            return ((1 << c) - 1 >> bit) & 1 if bit < 8 else (f >> (bit - 8)) & 1
-        pts = [f"0 {{{level(schedule[0][1], schedule[0][2]) * 1.0}*{vdd_name}}}"]
-        prev = level(schedule[0][1], schedule[0][2])
+    for bit, name in enumerate(BUS_BITS):
+        pts = [f"0 {{{bus_level(bit, schedule[0][1], schedule[0][2]) * 1.0}*{vdd_name}}}"]
+        prev = bus_level(bit, schedule[0][1], schedule[0][2])
         for t, c, f in schedule[1:]:
-            now = level(c, f)
+            now = bus_level(bit, c, f)
             if now != prev:
                 pts.append(f"{t * 1e9:.4f}n {{{prev * 1.0}*{vdd_name}}} {t * 1e9 + 0.02:.4f}n {{{now * 1.0}*{vdd_name}}}")
                 prev = now
-        name = f"c{bit}" if bit < 8 else f"f{bit - 8}"
-        lines.append(f"V{name} {name} 0 pwl({' '.join(pts)})")
+        lines.append(f"V{prefix}{name} {prefix}{name} 0 pwl({' '.join(pts)})")
+    return "\n".join(lines)
+
+
+def bus_hand_over(schedule, t_hold, t_sel):
+    """The transistor run's bus before the logic takes it, muxed on the digital side of the bus
+    drivers (bench parts). Until t_hold the stepped codes (schedule, sources s*), then the held
+    code (sources h*, set at the run's pause to the flip found from the stepped codes), from t_sel
+    the logic's own outputs (d*, after it has loaded the same code). Until t_sel oe is high and
+    tdc_en low, as in the held and stepped runs. The mux's outputs m* feed the bus drivers."""
+    lines = [bus_pwl(schedule, prefix="s")]
+    lines += [f"Vh{name} h{name} 0 dc 0" for name in BUS_BITS]
+    lines += ["Vsten sten 0 0", "Vsoe soe 0 {vdd}",
+              f"Vsela sela 0 pwl(0 0 {t_hold * 1e9:.4f}n 0 {t_hold * 1e9 + 0.02:.4f}n {{vdd}})",
+              f"Vselb selb 0 pwl(0 0 {t_sel * 1e9:.4f}n 0 {t_sel * 1e9 + 0.02:.4f}n {{vdd}})"]
+    analog = [f"s{name}" for name in BUS_BITS] + [f"h{name}" for name in BUS_BITS] + ["sten", "soe", "sela", "selb"]
+    lines.append(f"abench [{' '.join(analog)}]\n+ [{' '.join('d' + n for n in analog)}] adcb")
+    lines += [".model dand d_and(rise_delay=1p fall_delay=1p)",
+              ".model dor d_or(rise_delay=1p fall_delay=1p)"]
+    logic = {name: "d" + name for name in BUS_BITS}
+    logic.update({"tdc_en": "dten", "oe": "doe"})
+    for name in BUS_BITS:
+        lines += [f"ams{name} [ds{name} ~dsela] ms{name} dand",
+                  f"amh{name} [dh{name} dsela ~dselb] mh{name} dand",
+                  f"aml{name} [{logic[name]} dselb] ml{name} dand",
+                  f"am{name} [ms{name} mh{name} ml{name}] m{name} dor"]
+    for name, bench in (("tdc_en", "dsten"), ("oe", "dsoe")):
+        lines += [f"ams{name} [{bench} ~dselb] ms{name} dand",
+                  f"aml{name} [{logic[name]} dselb] ml{name} dand",
+                  f"am{name} [ms{name} ml{name}] m{name} dor"]
     return "\n".join(lines)
 
 
@@ -309,11 +354,21 @@ def ref_step(per, t_step, per2, t_stop):
     return f"Vck src 0 pwl(\n{body} )\nRsrc src ck_pad {{50*rmul}}"
 
 
-def logic_block(word, pause=False):
+def logic_block(word, pause=False, hand_over=False):
     """The logic in d_cosim, its bridges, and one register write of `word` to register 1 at
     the hclk rise of T_WRITE_NS (hclk 200 MHz, rising at 0.41 ns + k 5 ns; reset released at
-    0.31 ns, so this is the first rise after the hclk reset synchroniser)."""
+    0.31 ns, so this is the first rise after the hclk reset synchroniser). With hand_over the
+    bus drivers take the outputs of bus_hand_over()'s mux, and the logic's own outputs are
+    watched on nodes l*."""
     qs = " ".join(f"q{i}" for i in range(1, 33))
+    outs = " ".join(BUS_BITS + ["tdc_en", "oe"])
+    ins = "dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe"
+    watch = ""
+    if hand_over:
+        # the bus drivers take the mux's outputs; the logic's own outputs are watched on l*
+        ins = " ".join("m" + name for name in BUS_BITS + ["tdc_en", "oe"])
+        watch = (f"\nawatch [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe]\n"
+                 f"+ [{' '.join('l' + name for name in BUS_BITS + ['tdc_en', 'oe'])}] dacb")
     if pause:
         # the write's data: sources set at the run's pause, then bridged
         wbits = " ".join(f"dwd{15 - i}" for i in range(16))
@@ -345,8 +400,8 @@ adut [ {" ".join(f"dq{i}" for i in range(32, 0, -1))}
 .model lq_logic d_cosim simulation="ivlng" sim_args=["./lq_cosim.vvp"] delay=1p
 * ---- the logic's outputs into the core: the bus drivers (bench parts), 20 ps edges
 .model dacb dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p
-abus [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe]
-+ [c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe] dacb
+abus [{ins}]
++ [{outs}] dacb{watch}
 .model dobs dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 aobs [dlock dcal] [lock cal] dobs"""
 
@@ -384,14 +439,20 @@ Vrst rst_n 0 pwl(0 0 300p 0 320p {{vdd}})
 
 
 def loop_deck(title, fin, word, t_stop_ns, core="lq_core", cells=("loop_cells.spice",), ref=None,
-              params="", pause=False):
+              params="", pause=False, hand_over=None):
+    """A core deck with the logic in d_cosim. hand_over (pause runs only): the bench's bus of
+    bus_hand_over() before the logic takes it."""
     ref = "* reference: ideal edges (15 ps) behind 50 ohm (bench parts)\n" + (ref or ref_pulse())
+    bench_bus = ""
+    if hand_over:
+        bench_bus = ("* ---- the bus from bench sources, then from the logic (bench parts)\n"
+                     + bus_hand_over(*hand_over) + "\n")
     return deck_head(title, fin, cells, params, ref) + f"""{core_pins(core)}
 * each output drives 10 fF
 Cl0 out0 0 10f
 Cl90 out90 0 10f
-{logic_block(word, pause)}
-.options method=trap
+{bench_bus}{logic_block(word, pause, bool(hand_over))}
+.options method=trap klu
 .tran {MAX_STEP} {t_stop_ns:.3f}n uic
 {"" if pause else CONTROL.format(start="run", t_check=t_stop_ns - 0.05)}.end
 """
@@ -406,7 +467,7 @@ Voe oe 0 {{vdd}}
 {core_pins(core)}
 Cl0 out0 0 10f
 Cl90 out90 0 10f
-.options method=trap
+.options method=trap klu
 .tran {MAX_STEP} {t_stop_ns:.3f}n uic
 .control
 set wr_singlescale
@@ -489,24 +550,37 @@ def held_run(folder, env, fin, vdd, code_a, code_b, name="core_held", runner=Non
             "m4_rise_ps": rise_time(e["time"], e["w"]["xcore.m4"], vdd, 1.5e-9) * 1e12}
 
 
-def stepped_run(folder, env, fin, vdd, r1, codes, tag):
-    """The whole core with the bus stepped by bench sources: codes[0] from reset, codes[j] from
-    ck_div rise j + 150 ps (rise 1 at r1). Per code: bb_q read at rise j + 2 (the logic's own
-    timing: the detector samples in cycle j + 1, recaptures at its ck_div fall) and the
-    detector's input error over the ck_pd rises in which the line holds that code."""
-    per = 1.0 / fin
-    div = 8 * per
+def stepped_schedule(fin, r1, codes):
+    """The bus of a stepped run: codes[0] from reset, codes[j] from ck_div rise j + 150 ps (rise 1
+    at r1); and the time of the last decision's read, rise len(codes) + 1 + 100 ps."""
+    div = 8.0 / fin
     rises = [r1 + k * div for k in range(len(codes) + 2)]    # rises[k] is rise k + 1
     schedule = [(0.0,) + codes[0]] + [(rises[j - 1] + 150e-12,) + codes[j] for j in range(1, len(codes))]
-    t_stop = rises[len(codes)] + 0.2e-9
+    return schedule, rises[len(codes)] + 0.1e-9
+
+
+def stepped_run(folder, env, fin, vdd, r1, codes, tag):
+    """The whole core with the bus stepped by bench sources (stepped_schedule), analysed by
+    stepped_decisions."""
+    schedule, t_read = stepped_schedule(fin, r1, codes)
     name = f"core_step_{tag}"
     run_ngspice(folder, name + ".sp",
                 held_deck(f"core with the bus stepped once a ck_div cycle ({tag})", fin, schedule,
-                          t_stop * 1e9, name + ".txt"), env)
-    e = held_edges(folder / (name + ".txt"), vdd)
+                          (t_read + 0.1e-9) * 1e9, name + ".txt"), env)
+    return stepped_decisions(folder / (name + ".txt"), fin, vdd, r1, codes, name)
+
+
+def stepped_decisions(path, fin, vdd, r1, codes, name):
+    """Per code of a stepped run: bb_q read at rise j + 2 (the logic's own timing: the detector
+    samples in cycle j + 1, recaptures at its ck_div fall) and the detector's input error over
+    the ck_pd rises in which the line holds that code."""
+    per = 1.0 / fin
+    e = held_edges(path, vdd)
     real_r = e["ck_div_r"]
     if len(real_r) < len(codes) + 1 or abs(real_r[0] - r1) > 20e-12:
         raise BenchError(f"{name}: ck_div rises moved from the held run's ({real_r[:2]} against {r1})")
+    if e["time"][-1] < real_r[len(codes)] + 0.105e-9:
+        raise BenchError(f"{name}: the data end before the last decision's read")
     tpd, err = measure.cycle_errors(e["m4_r"], e["ck_pd_r"], per)
     out = []
     for j, code in enumerate(codes):
@@ -563,23 +637,26 @@ def lock_estimate(folder, env, fin, vdd, log):
             "slope_held": slope_held, "kc_below": kc_below, "kc_above": kc_above}
 
 
-def lock_flip(folder, env, fin, vdd, est, log):
-    """Step 3: one run of the whole core through the estimate and three codes below it (the
-    detector flipped 1 to 2 steps below the timing's zero in place, at m4 - ck_pd of -1.8 to
-    -2.9 ps);
-    while the flip is not among the codes tried, up to twice more round the zero of the errors
-    measured so far. Returns est with the flip added."""
+def lock_flip(folder, env, fin, vdd, est, log, first=None):
+    """Step 3: one run of the whole core through the estimate and three codes below it
+    (first_positions; the detector flipped 1 to 2 steps below the timing's zero in place, at
+    m4 - ck_pd of -2.4 to -3.0 ps), a stepped run of its own or, given first(), the transistor
+    run's first 9 ns; while the flip is not among the codes tried, up to twice more round the
+    zero of the errors measured so far, in stepped runs of their own. Returns est with the flip
+    added."""
     c, held = est["c"], est["held"]
     tried = {}
     points = [(est["f_seg"], held["err_ps"]), (est["f_seg"] - HELD_SPAN, held["err_b_ps"])]
 
-    def try_codes(positions, tag):
+    def try_codes(positions, tag, got=None):
         codes = [code_at(c, p, est["kc_below"], est["kc_above"]) for p in positions]
-        for p, (code, bb, err) in zip(positions, stepped_run(folder, env, fin, vdd, held["div_rise"], codes, tag)):
+        if got is None:
+            got = stepped_run(folder, env, fin, vdd, held["div_rise"], codes, tag)
+        for p, (code, bb, err) in zip(positions, got):
             tried[p] = (code, bb, err)
             points.append((p, err))
 
-    try_codes(list(range(est["f_est"] - 3, est["f_est"] + 1)), "0")
+    try_codes(first_positions(est), "0", first() if first else None)
     for attempt in range(3):
         pos = sorted(tried)
         try:
@@ -668,8 +745,9 @@ def settle_deck(fin, flip, word, t_stop_ns, shift):
 
 def settle_run(folder, env, fin, vdd, flip, log):
     c, f = code_at(flip["hi"][0], flip["hi"][1] + SETTLE_OFFSET, flip["kc_below"], flip["kc_above"])
-    # load, a step every 2 cycles to the flip, lock (3 alternating decisions), 4 settled decisions
-    t_stop = step_plan(fin, flip)["t_load"] * 1e9 + 16 * (SETTLE_OFFSET + 1) / fin * 1e9 + 12 + 16 + 4
+    # load, a step every 2 cycles to the flip, lock (3 alternating decisions), 4 settled
+    # decisions (8 reads), 1 ns to spare
+    t_stop = step_plan(fin, flip)["t_load"] * 1e9 + 16 * (SETTLE_OFFSET + 1) / fin * 1e9 + 12 + 16 + 1
     run_dir = folder / "settle"
     run_dir.mkdir(exist_ok=True)
     for name in ("loop_header.spice", "loop_cells.spice", "settle_cells.spice", "lq_cosim.vvp"):
@@ -687,20 +765,35 @@ def settle_run(folder, env, fin, vdd, flip, log):
     return r
 
 
+def first_positions(est):
+    """Fine positions (from coarse est["c"]'s f 0) of the first stepped codes: the estimate and
+    three below it (the detector flipped 1 to 2 steps below the timing's zero in place)."""
+    return list(range(est["f_est"] - 3, est["f_est"] + 1))
+
+
 def step_plan(fin, est):
-    """Times of the transistor run: the load (third ck_div rise after the first that follows the
-    write), the frequency step (7 rises later: lock needs 3 alternating decisions, 6 rises) and
-    the end; the step's size (STEP_PLAN fine steps of the line's slope in place over the held
-    run's two codes) and sign (up unless the estimate lies near the top fine codes)."""
+    """Times of the transistor run: its first stepped codes (first_positions, from reset and at
+    ck_div rises 1 to 3), its pause after their last decision, where the write's data and the
+    held code are set, the held code from rise 5 + 150 ps, the load (third ck_div rise after the
+    first that follows the write), the logic taking the bus 1 ns after the load, the frequency
+    step (7 rises after the load: lock needs 3 alternating decisions, 6 rises, and oe rises with
+    lock) and the end; the step's size (STEP_PLAN fine steps of the line's slope in place over
+    the held run's two codes) and sign (up unless the estimate lies near the top fine codes)."""
     per = 1.0 / fin
     r1, div = est["held"]["phases"]["tdiv"], 8 * per
+    codes = [code_at(est["c"], q, est["kc_below"], est["kc_above"]) for q in first_positions(est)]
+    schedule, t_read = stepped_schedule(fin, est["held"]["div_rise"], codes)
+    t_pause = t_read + 30e-12
+    if t_pause > T_PAUSE_LATEST_NS * 1e-9:
+        raise BenchError(f"the stepped codes' last read ({t_read * 1e9:.2f} ns) comes too close to the write")
     k = int(np.ceil((T_WRITE_NS * 1e-9 + 20e-12 - r1) / div))
     t_load = r1 + (k + 3) * div
     t_step = t_load + 7 * div + 0.3e-9
     d_t = STEP_PLAN * abs(est["slope_held"]) * 1e-12
     sign = 1 if est["f_est"] + STEP_PLAN + 2 <= 63 else -1
-    return {"t_load": t_load, "t_step": t_step, "t_stop": t_step + AFTER_STEP_NS * 1e-9,
-            "per2": per + sign * d_t, "sign": sign, "d_t": d_t}
+    return {"codes": codes, "schedule": schedule, "t_pause": t_pause, "t_hold": t_read + 50e-12,
+            "t_load": t_load, "t_sel": t_load + 1e-9, "t_step": t_step,
+            "t_stop": t_step + AFTER_STEP_NS * 1e-9, "per2": per + sign * d_t, "sign": sign, "d_t": d_t}
 
 
 def write_command(vdd, word):
@@ -708,31 +801,59 @@ def write_command(vdd, word):
     return "".join(f"alter vwd{i} dc = {vdd if (word >> i) & 1 else 0}\n" for i in range(16))
 
 
+def hold_command(vdd, code):
+    """ngspice commands that set the held code's sources to (C, f)."""
+    return "".join(f"alter vh{name} dc = {vdd * bus_level(bit, *code)}\n" for bit, name in enumerate(BUS_BITS))
+
+
+HELD_VECTORS = " ".join(f"v({name})" for name in HELD_NAMES)
+TR_VECTORS = LOOP_VECTORS + " " + " ".join(f"v(l{name})" for name in BUS_BITS)
+
+
 class TransistorRun:
-    """The transistor run, started before the lock point is known. ngspice runs in pipe mode: the
-    deck has no control block, the bench sends `run` with a stop at T_PAUSE_NS (before the write
-    at T_WRITE_NS), and once give() has the flip it sends the write's data and `resume`; a run
-    that reaches the stop first waits for its input. So the run's first 9 ns overlap the lock
-    point's last run."""
+    """The transistor run, started before the lock point is known, whose first 9 ns are the lock
+    point's first stepped run. ngspice runs in pipe mode: the deck has no control block. The bus
+    comes from bench sources (bus_hand_over): the first stepped codes, then a held code. The
+    bench sends `run` with a stop after the stepped codes' last decision and has the waveforms
+    written (pre.txt); first_decisions() reads them. Once give() has the flip, the bench sets the
+    held code and the write's data to the flip's lower code and sends `resume`: the logic loads
+    that code, and 1 ns later the bus is the logic's own. A run that reaches the stop before its
+    input waits."""
 
     def __init__(self, folder, env, fin, vdd, est, log):
         self.folder, self.env, self.fin, self.vdd, self.log = folder, env, fin, vdd, log
+        self.est = est
         self.plan = step_plan(fin, est)
         self.run_dir = folder / "transistor"
         self.run_dir.mkdir(exist_ok=True)
+        (self.run_dir / "pre.txt").unlink(missing_ok=True)
         for name in ("loop_header.spice", "loop_cells.spice", "lq_cosim.vvp"):
             shutil.copy(folder / name, self.run_dir / name)
         self.flip = None
         self.given = threading.Event()
+        self.paused = threading.Event()
+        self.pause_error = None
         per = 1.0 / fin
         plan = self.plan
         log(f"tr_devices = {devices(folder, ['loop_cells.spice'], 'lq_core')}\n"
             f"tr_sim_ns = {plan['t_stop'] * 1e9:.1f}\ntr_steps_min = {int(plan['t_stop'] / 2.5e-12)}\n"
-            f"tr_step_ps = {plan['sign'] * plan['d_t'] * 1e12:+.3f}\ntr_step_at_ns = {plan['t_step'] * 1e9:.3f}")
-        self.deck = loop_deck("Lerka-Quad transistor run: whole transistor core, the logic in d_cosim, "
-                              "started at the flip, then a frequency step", fin, None,
+            f"tr_step_ps = {plan['sign'] * plan['d_t'] * 1e12:+.3f}\ntr_step_at_ns = {plan['t_step'] * 1e9:.3f}\n"
+            f"tr_pause_ns = {plan['t_pause'] * 1e9:.3f}")
+        self.deck = loop_deck("Lerka-Quad transistor run: whole transistor core, the logic in d_cosim; "
+                              "stepped codes from the bench, then the flip's code, loaded by the logic "
+                              "in lock, then a frequency step", fin, None,
                               plan["t_stop"] * 1e9, ref=ref_step(per, plan["t_step"], plan["per2"],
-                                                                 plan["t_stop"]), pause=True)
+                                                                 plan["t_stop"]), pause=True,
+                              hand_over=(plan["schedule"], plan["t_hold"], plan["t_sel"]))
+
+    def first_decisions(self):
+        """The first stepped codes' decisions and errors, from the run's own waveforms up to its
+        pause (waits for them)."""
+        self.paused.wait()
+        if self.pause_error is not None:
+            raise BenchError(f"transistor run: no waveforms at its pause ({self.pause_error})")
+        return stepped_decisions(self.run_dir / "pre.txt", self.fin, self.vdd, self.est["held"]["div_rise"],
+                                 self.plan["codes"], "transistor run's stepped codes")
 
     def give(self, flip):
         """The lock point is known (flip), or it failed (None: the run is stopped)."""
@@ -741,45 +862,65 @@ class TransistorRun:
             self.log(f"tr_start_c = {flip['lo'][0]}\ntr_start_f = {flip['lo'][1]}")
         self.given.set()
 
+    def wait_pause(self, proc):
+        """Wait until ngspice has written pre.txt at the pause (it moves the finished file there)."""
+        pre = self.run_dir / "pre.txt"
+        while not pre.exists():
+            if proc.poll() is not None:
+                raise BenchError(f"ngspice ended (exit code {proc.returncode}) before the pause")
+            time.sleep(1.0)
+
     def run(self):
         t0 = time.time()
         name = "loop.sp"
         (self.run_dir / name).write_text(self.deck)
+        plan = self.plan
         with NGSPICE_SLOTS[0], open(self.run_dir / (name + ".log"), "w") as out:
             proc = subprocess.Popen(["ngspice", "-p", name], cwd=self.run_dir, env=self.env, text=True,
                                     stdin=subprocess.PIPE, stdout=out, stderr=subprocess.STDOUT)
-            proc.stdin.write(f"set wr_singlescale\nset wr_vecnames\nstop when time > {T_PAUSE_NS}n\nrun\n")
+            proc.stdin.write(f"set wr_singlescale\nset wr_vecnames\nstop when time > {plan['t_pause'] * 1e9:.4f}n\n"
+                             f"run\nwrdata pre.tmp {HELD_VECTORS}\nshell mv pre.tmp pre.txt\n")
             proc.stdin.flush()
-            # bounded: the lock point takes minutes; an hour means something hangs
+            try:
+                self.wait_pause(proc)
+            except BenchError as error:
+                self.pause_error = str(error)
+                proc.kill()
+                raise
+            finally:
+                self.paused.set()
+            # bounded: the lock point's retries take minutes; an hour means something hangs
             if not self.given.wait(timeout=3600) or self.flip is None:
                 proc.stdin.write("quit\n")
                 proc.stdin.close()
                 proc.wait(timeout=600)
                 raise BenchError("transistor run stopped: no lock point")
-            c, f = self.flip["lo"]
-            t_check = self.plan["t_stop"] * 1e9 - 0.05
-            proc.stdin.write("delete all\n" + write_command(self.vdd, override_word(c, f)) + "resume\n"
+            code = self.flip["lo"]
+            t_check = plan["t_stop"] * 1e9 - 0.05
+            proc.stdin.write("delete all\n" + write_command(self.vdd, override_word(*code))
+                             + hold_command(self.vdd, code) + "resume\n"
                              f"meas tran t_end_check find v(ck_pad) at={t_check:.3f}n\n"
-                             f"wrdata loop.txt {LOOP_VECTORS}\nquit\n")
+                             f"wrdata loop.txt {TR_VECTORS}\nquit\n")
             proc.stdin.close()
-            code = proc.wait()
+            rc = proc.wait()
         log = (self.run_dir / (name + ".log")).read_text()
-        if code != 0:
-            raise BenchError(f"ngspice exit code {code} on the transistor run")
+        if rc != 0:
+            raise BenchError(f"ngspice exit code {rc} on the transistor run")
         check_paused_log(log, 1, "transistor run")
         flip = self.flip
-        r = analyse_transistor(self.run_dir / "loop.txt", self.fin, self.vdd, self.plan,
-                               flip["flip_err_ps"], override=flip["lo"], csv_dir=self.run_dir)
-        r["tr_step_fine_steps"] = self.plan["d_t"] * 1e12 / abs(flip["slope_in_place"])
+        r = analyse_transistor(self.run_dir / "loop.txt", self.fin, self.vdd, plan,
+                               flip["flip_err_ps"], override=code, csv_dir=self.run_dir)
+        r["tr_step_fine_steps"] = plan["d_t"] * 1e12 / abs(flip["slope_in_place"])
         r["minutes"] = (time.time() - t0) / 60
         return r
 
 
 # ---------------------------------------------------------------- analysis
 
-def read_bus(w, reads, vdd):
-    cbits = [measure.levels_to_bits(measure.sample(w["time"], w[f"c{i}"], reads), vdd) for i in range(8)]
-    fbits = [measure.levels_to_bits(measure.sample(w["time"], w[f"f{i}"], reads), vdd) for i in range(6)]
+def read_bus(w, reads, vdd, prefix=""):
+    """(coarse count, fine code, coarse bus word) of the bus (nodes prefix + c0 .. f5) at reads."""
+    cbits = [measure.levels_to_bits(measure.sample(w["time"], w[f"{prefix}c{i}"], reads), vdd) for i in range(8)]
+    fbits = [measure.levels_to_bits(measure.sample(w["time"], w[f"{prefix}f{i}"], reads), vdd) for i in range(6)]
     cbus = measure.bus_value(cbits)
     coarse = np.array([bin(int(v) & 0x7F).count("1") for v in cbus])
     return coarse, measure.bus_value(fbits), cbus
@@ -814,9 +955,10 @@ def analyse(path, fin, vdd):
 
 def analyse_transistor(path, fin, vdd, plan, zero_ps, override, csv_dir=None):
     """The transistor run: divider count, corrections and their sign in lock and after the
-    frequency step, the quarter error in lock before the step."""
+    frequency step, the quarter error in lock before the step. The codes are the logic's own
+    outputs (l*), which drive the bus from 1 ns after the load."""
     names = (["ck_pad", "out0", "out90", "ck_div", "lock", "xcore.m4", "xcore.ck_pd"]
-             + [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)])
+             + [f"l{name}" for name in BUS_BITS])
     w = measure.load_wrdata(path, names)
     t = w["time"]
     per = 1.0 / fin
@@ -824,13 +966,16 @@ def analyse_transistor(path, fin, vdd, plan, zero_ps, override, csv_dir=None):
     div_f = measure.crossings(t, w["ck_div"], vdd / 2, "fall")
     reads = div_r + 0.2e-9
     reads = reads[(reads > 2e-9) & (reads < t[-1])]
-    coarse, fine, cbus = read_bus(w, reads, vdd)
+    coarse, fine, cbus = read_bus(w, reads, vdd, prefix="l")
     at_ovr = np.flatnonzero((cbus != 0xFF) & (coarse == override[0]) & (fine == override[1])
                             & (reads > plan["t_load"] - 1e-9))
     if len(at_ovr) == 0:
         raise BenchError(f"the bus never showed the override C{override[0]} f{override[1]}")
     i_load = int(at_ovr[0])
     t_load = reads[i_load] - 0.2e-9
+    if abs(t_load - plan["t_load"]) > 50e-12:
+        raise BenchError(f"the logic loaded the override at {t_load * 1e9:.3f} ns, not at "
+                         f"{plan['t_load'] * 1e9:.3f} ns, where the bench hands it the bus")
     pos = coarse * 64 + fine          # steps inside a coarse code; a hand-over reads as a jump
     pd_r = measure.crossings(t, w["xcore.ck_pd"], vdd / 2, "rise")
     m4_r = measure.crossings(t, w["xcore.m4"], vdd / 2, "rise")
@@ -929,7 +1074,7 @@ def run_loop(a):
     with ThreadPoolExecutor(2) as pool:
         tr_job = pool.submit(tr.run)
         try:
-            flip = lock_flip(folder, env, a.fin, vdd, est, log_line)
+            flip = lock_flip(folder, env, a.fin, vdd, est, log_line, first=tr.first_decisions)
         except Exception:
             tr.give(None)
             raise

@@ -153,9 +153,9 @@ def write_transistor_run(path, sign=1.0, stop_ns=38.0, count=8):
     bus_f = np.repeat(bus_f, 50)[:len(t)]
     meas = np.repeat(np.array([code_at(x) is None for x in t[::50]]), 50)[:len(t)]
     for i in range(8):
-        cols[f"c{i}"] = np.where(meas, VDD, VDD * (i == 0))
+        cols[f"lc{i}"] = np.where(meas, VDD, VDD * (i == 0))
     for i in range(6):
-        cols[f"f{i}"] = VDD * ((bus_f >> i) & 1).astype(float)
+        cols[f"lf{i}"] = VDD * ((bus_f >> i) & 1).astype(float)
     names = list(cols)
     data = np.column_stack([t] + [cols[n] for n in names])
     np.savetxt(path, data, fmt="%.6e", header="time " + " ".join(f"v({n})" for n in names), comments="")
@@ -193,8 +193,15 @@ def test_transistor_run_swapped_error_sign_fails(tmp_path):
 def test_transistor_run_wrong_divider_count_fails(tmp_path):
     path = tmp_path / "loop.txt"
     write_transistor_run(path, count=9)
-    r = bench.analyse_transistor(path, FIN, VDD, PLAN, 0.0, (1, 23))
+    r = bench.analyse_transistor(path, FIN, VDD, dict(PLAN, t_load=1 * NS + 5 * 9 * T), 0.0, (1, 23))
     assert r["tr_div_count"] == 9 and r["ok"] == 0
+
+
+def test_transistor_run_load_off_the_plan_fails(transistor_run):
+    # the bench hands the logic the bus 1 ns after the planned load: a load two ck_div cycles
+    # later would have met the bench's held code with another
+    with pytest.raises(bench.BenchError, match="loaded the override"):
+        bench.analyse_transistor(transistor_run, FIN, VDD, dict(PLAN, t_load=9 * NS), 0.0, (1, 23))
 
 
 def test_transistor_run_without_the_override_fails(transistor_run):
@@ -245,3 +252,120 @@ def test_zero_code_uses_the_two_points_nearest_zero_in_either_order():
         assert zero == pytest.approx(35 - 2.6 / (26.3 / 11))
     with pytest.raises(bench.BenchError):
         bench.zero_code([(20, 1.0), (20, 2.0)])
+
+
+# ---------------------------------------------------------------- the stepped codes
+
+R1 = 1.1 * NS        # first ck_div rise
+
+
+def write_stepped(path, errs_ps, bbs, stop_ns=None, r1=R1, drop=None):
+    """A stepped run's waveforms: ck_div rise k (k = 1, 2, ..) at r1 + (k - 1) 2 ns; code j
+    (j >= 1 from rise j) is in the line from 5 periods after that rise, so the detector's input
+    error is errs_ps[j] there; its decision bbs[j] stands on bb_q from rise j + 2 + 50 ps to the
+    next rise + 50 ps."""
+    n = len(errs_ps)
+    stop = (stop_ns * NS) if stop_ns else r1 + n * DIV + 0.2 * NS
+    t = np.arange(0, stop, 1 * PS)
+    rises = r1 + np.arange(n + 2) * DIV
+    pd_r = 0.3 * NS + np.arange(int(stop / T) + 1) * T
+    in_line = np.searchsorted(rises + 5 * T, pd_r, side="right")    # code index in the line
+    err = np.asarray(errs_ps)[np.clip(in_line, 0, n - 1)] * PS
+    bb = np.zeros_like(t)
+    for j, b in enumerate(bbs):
+        bb[(t >= rises[j + 1] + 50 * PS) & (t < rises[j + 2] + 50 * PS)] = VDD * b
+    cols = {"ck_pad": square(t, 25 * PS, T / 2, T), "xcore.ck_x": square(t, 40 * PS, T / 2, T),
+            "xcore.ck_m": square(t, 0.3 * NS + 0.2 * PS, T / 2, T),
+            "xcore.ck_pd": train(t, pd_r, T / 2), "xcore.m4": train(t, pd_r + err, T / 2),
+            "ck_div": square(t, r1, DIV / 2, DIV),
+            "ld": VDD - square(t, r1 + 4 * T, DIV / 2, DIV), "xcore.strobe": square(t, r1 + T, T, DIV),
+            "bb_q": bb}
+    if drop:
+        del cols[drop]
+    names = list(cols)
+    data = np.column_stack([t] + [cols[k] for k in names])
+    np.savetxt(path, data, fmt="%.7e", header="time " + " ".join(f"v({k})" for k in names), comments="")
+
+
+CODES = [(1, 21), (1, 22), (1, 23), (1, 24)]
+
+
+def test_stepped_decisions_known_answer_either_sign(tmp_path):
+    path = tmp_path / "pre.txt"
+    for errs, bbs in (([-5.1, -3.3, -1.5, 0.4], [1, 1, 0, 0]), ([6.2, 2.0, -2.2, -7.5], [0, 0, 1, 1])):
+        write_stepped(path, errs, bbs)
+        got = bench.stepped_decisions(path, FIN, VDD, R1, CODES, "test")
+        assert [g[0] for g in got] == CODES
+        assert [g[1] for g in got] == bbs
+        assert [g[2] for g in got] == pytest.approx(errs, abs=0.02)
+
+
+def test_stepped_decisions_ending_before_the_last_read_fails(tmp_path):
+    path = tmp_path / "pre.txt"
+    write_stepped(path, [-5.1, -3.3, -1.5, 0.4], [1, 1, 0, 0], stop_ns=(R1 + 4 * DIV + 0.05 * NS) / NS)
+    with pytest.raises(bench.BenchError, match="data end|ck_div rises"):
+        bench.stepped_decisions(path, FIN, VDD, R1, CODES, "test")
+
+
+def test_stepped_decisions_with_the_divider_moved_fails(tmp_path):
+    path = tmp_path / "pre.txt"
+    write_stepped(path, [-5.1, -3.3, -1.5, 0.4], [1, 1, 0, 0], r1=R1 + 60 * PS)
+    with pytest.raises(bench.BenchError, match="moved"):
+        bench.stepped_decisions(path, FIN, VDD, R1, CODES, "test")
+
+
+def test_stepped_decisions_without_bb_q_fails(tmp_path):
+    path = tmp_path / "pre.txt"
+    write_stepped(path, [-5.1, -3.3, -1.5, 0.4], [1, 1, 0, 0], drop="bb_q")
+    with pytest.raises(measure.MeasureError):
+        bench.stepped_decisions(path, FIN, VDD, R1, CODES, "test")
+
+
+def test_stepped_schedule_moves_the_bus_150_ps_after_each_rise():
+    schedule, t_read = bench.stepped_schedule(FIN, R1, CODES)
+    assert schedule[0] == (0.0, 1, 21)
+    assert [s[0] for s in schedule[1:]] == pytest.approx([R1 + 150 * PS, R1 + DIV + 150 * PS, R1 + 2 * DIV + 150 * PS])
+    assert [s[1:] for s in schedule] == CODES
+    assert t_read == pytest.approx(R1 + 4 * DIV + 100 * PS)
+
+
+# ---------------------------------------------------------------- the transistor run's bus
+
+def test_hold_command_sets_the_flip_code():
+    text = bench.hold_command(VDD, (2, 37))     # c bus 0000011, f 100101
+    levels = {line.split()[1]: float(line.split()[-1]) for line in text.splitlines()}
+    assert levels == {"vhc0": VDD, "vhc1": VDD, **{f"vhc{i}": 0.0 for i in range(2, 8)},
+                      "vhf0": VDD, "vhf1": 0.0, "vhf2": VDD, "vhf3": 0.0, "vhf4": 0.0, "vhf5": VDD}
+
+
+def test_bus_hand_over_takes_stepped_held_then_logic():
+    text = bench.bus_hand_over([(0.0, 1, 21), (1.25 * NS, 1, 22)], 9.25 * NS, 18.1 * NS)
+    lines = text.splitlines()
+    for name in bench.BUS_BITS:
+        logic = "d" + name
+        assert f"ams{name} [ds{name} ~dsela] ms{name} dand" in lines
+        assert f"amh{name} [dh{name} dsela ~dselb] mh{name} dand" in lines
+        assert f"aml{name} [{logic} dselb] ml{name} dand" in lines
+        assert f"am{name} [ms{name} mh{name} ml{name}] m{name} dor" in lines
+    assert "aml_oe" not in text and "amloe [doe dselb] mloe dand" in lines
+    assert "amstdc_en [dsten ~dselb] mstdc_en dand" in lines
+    assert "Vsela sela 0 pwl(0 0 9.2500n 0 9.2700n {vdd})" in lines
+    assert "Vselb selb 0 pwl(0 0 18.1000n 0 18.1200n {vdd})" in lines
+    # f0 is 1 at C1 f21 and 0 at C1 f22: one fall 1.25 ns in
+    assert "Vsf0 sf0 0 pwl(0 {1.0*vdd} 1.2500n {1.0*vdd} 1.2700n {0.0*vdd})" in lines
+    # the transistor deck's bus drivers take the mux, and the logic is watched on l*
+    deck = bench.loop_deck("t", FIN, None, 40.0, pause=True,
+                           hand_over=([(0.0, 1, 21)], 9.25 * NS, 18.1 * NS))
+    assert "abus [mc0 mc1 mc2 mc3 mc4 mc5 mc6 mc7 mf0 mf1 mf2 mf3 mf4 mf5 mtdc_en moe]" in deck
+    assert "+ [lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lf0 lf1 lf2 lf3 lf4 lf5 ltdc_en loe] dacb" in deck
+
+
+def test_step_plan_refuses_stepped_codes_that_run_into_the_write():
+    est = {"c": 1, "f_est": 24, "kc_below": 44, "kc_above": 44, "slope_held": 1.7,
+           "held": {"phases": {"tdiv": R1}, "div_rise": R1}}
+    plan = bench.step_plan(FIN, est)
+    assert plan["t_pause"] < bench.T_WRITE_NS * NS and plan["t_hold"] > plan["t_pause"]
+    assert plan["t_sel"] == pytest.approx(plan["t_load"] + 1 * NS)
+    late = dict(est, held={"phases": {"tdiv": 2.0 * NS}, "div_rise": 2.0 * NS})
+    with pytest.raises(bench.BenchError, match="too close to the write"):
+        bench.step_plan(FIN, late)
