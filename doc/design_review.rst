@@ -88,7 +88,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - medium
      - 8 coarse elements, taps only where T can fall, device budgets; the loop's two runs;
        block decks for mismatch, code steps and ripple; a run-cost table.
-     - ``doc/devices.md``: segment 298 and core 1962 devices (budgets 300, 2000); CI took 219.8 CPU-minutes and 41 minutes on 8 cores, over the 200 CPU-minute limit (``budget-ci-cpu``).
+     - ``doc/devices.md``: segment 298 and core 1962 devices (budgets 300, 2000); CI on a clean clone of commit a50a358 took 161.6 CPU-minutes and 31.6 minutes on 8 cores (limit 200, aim 150).
    * - R11
      - The quarter-error budget dropped terms: 5.55 ps with all of them against 5 ps.
      - high
@@ -167,7 +167,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - The specification's two runs: a settling run with behavioural segments and divider
        fitted at the corner, and a run on transistors alone started in lock with a frequency
        step; the whole transistor loop stays ``make loop-full``.
-     - ``loop`` bench minutes in ``doc/devices.md``: 46.1 / 45.8 / 50.9 CPU-minutes and 31.9 / 31.4 / 35.1 minutes a corner in CI (was 50 to 55 minutes of wall time); CI in all 219.8 CPU-minutes, over the 200 limit and listed (``budget-ci-cpu``).
+     - ``loop`` bench minutes in ``doc/devices.md``: 32.8 / 32.3 / 35.0 CPU-minutes and 25.1 / 24.3 / 26.6 minutes a corner in CI of commit a50a358 (was 50 to 55 minutes of wall time; 46.1 to 50.9 CPU-minutes before the lock point's stepped codes moved into the transistor run); CI in all 161.6 CPU-minutes against the limit of 200.
    * - L8
      - Segment rise and fall delays differed by 5.1 ps at ss, f63: 2.2 % of the period from the
        slave alone.
@@ -185,12 +185,12 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - medium
      - Faults aimed at short benches, the model fit in one transient, every fault's reruns in
        the CPU table.
-     - ``doc/devices.md`` run-cost table from the CI run: 219.8 CPU-minutes in all with the fault's three reruns (30.4); over the limit, listed (``budget-ci-cpu``).
+     - ``doc/devices.md`` run-cost table from the CI run of commit a50a358: 161.6 CPU-minutes in all with the fault's three reruns (25.0); the model fit is not built yet.
    * - P2
      - The whole loop cannot show hold within 40 ns: about 50 ns, 27 to 34 minutes a corner.
      - medium
      - The two-run split in CI; the whole loop a recorded make target.
-     - ``loop`` bench (``loop_lock``, ``loop_lock_tt``) and ``make loop-full``: ``loop_lock`` and ``loop_lock_tt`` met in CI from the two runs (settling run lock flag at 48.98 / 45.00 / 49.21 ns); the whole loop by ``make loop-full`` locked at every corner (flag at 48.98 / 49.00 / 49.21 ns, 73 ns runs, 58.7 to 64.5 minutes a corner).
+     - ``loop`` bench (``loop_lock``, ``loop_lock_tt``) and ``make loop-full``: ``loop_lock`` and ``loop_lock_tt`` met in CI from the two runs (settling run lock flag at 48.98 / 49.00 / 49.21 ns); the whole loop by ``make loop-full`` locked at every corner (flag at 48.98 / 49.00 / 49.21 ns, 73 ns runs, 58.7 to 64.5 minutes a corner).
    * - P3
      - A fine unit one fin short loses 2/63 of the range and fails no row.
      - medium

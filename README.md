@@ -24,7 +24,8 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; today the verdict is `SIGNOFF OPEN`
-(`.ci/run` on a clean clone of commit 3223758: exit 0, 41 minutes on 8 cores, 219.8 CPU-minutes; 7 of 25 rows met, every other row pending; the planted fault caught). The datasheet (`doc/datasheet.md`) has every figure with its run.
+(`.ci/run` on a clean clone of commit a50a358: exit 0, 32 minutes on 8 cores, 161.6 CPU-minutes
+against a limit of 200; 7 of 25 rows met, every other row pending; the planted fault caught). The datasheet (`doc/datasheet.md`) has every figure with its run.
 
 | row | what | limit | value (tt / ss / ff) | run |
 |---|---|---|---|---|

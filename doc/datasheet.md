@@ -25,42 +25,50 @@ The bench makes the specification's two runs at each corner, with the logic co-s
 d_cosim and the reference behind 50 ohm with 15 ps edges.
 
 1. The lock point comes from the detector's own decision in place. A held-code run of the whole
-   transistor core at the segment bench's code and 24 steps below gives the timing zero, then a
-   run with the bus stepped once a ck_div cycle finds the two adjacent codes where `bb_q` flips.
+   transistor core at the segment bench's code and 24 steps below gives the timing zero; then
+   the bus, stepped once a ck_div cycle through that code and three below, finds the two
+   adjacent codes where `bb_q` flips. The stepped codes are the transistor run's first 9 ns
+   (bench sources drive the bus through a digital mux in front of the bus drivers until the
+   logic has loaded the flip's code); a flip outside them would take stepped runs of their own.
 2. The settling run has behavioural segments and a behavioural divider (`model/behavioural/`,
    B-source ramps and comparators, delays from the transistor segment's table at the corner,
    shifted until the behavioural line's detector error at the two flip codes equals the
    transistor line's), every other block as transistors. One register write loads codes 6 fine
    steps above the flip and releases into TRACK. The run goes through lock and hold.
-3. The transistor run has the whole core (1962 devices) on transistors, started at the flip.
+3. The transistor run has the whole core (1962 devices) on transistors, started at the flip
+   (the logic loads the flip's lower code from the one write, and takes the bus 1 ns later).
    It shows the divider's count and corrections of the right sign in lock, then a reference
    frequency step worth 7 fine steps and 13 ns of its correction. The detector's input error
    every reference cycle and the code every ck_div cycle are written to `tr_error.csv` and
    `tr_code.csv` in the run folder.
 
-From `.ci/run` on a clean clone of commit 3223758 (`signoff run`, bench `loop`), three corners at
+From `.ci/run` on a clean clone of commit a50a358 (`signoff run`, bench `loop`), three corners at
 once beside the other benches on 8 cores:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | locked (both runs show what they must) | 1 | 1 | 1 |
 | detector's flip in place, lower code | C1 f22 | C0 f25 | C2 f26 |
-| m4 - ck_pd at the flip (ps) | -2.45 | -3.04 | -2.92 |
-| in-place line error at the segment bench's code (ps) | 22.5 | 21.6 | 20.9 |
-| settling run: behavioural line's shift on the segment bench (ps) | 4.45 | 5.16 | 3.76 |
-| settling run: start, settled code | C1 f29, C1 f23 | C0 f32, C0 f28 | C2 f33, C2 f27 |
-| settling run: lock flag (ns after reset) | 48.98 | 45.00 | 49.21 |
-| settling run: worst quarter error after lock (ps, behavioural line) | 0.64 | 0.94 | 0.74 |
+| m4 - ck_pd at the flip (ps) | -2.44 | -3.04 | -3.02 |
+| in-place line error at the segment bench's code (ps) | 22.5 | 21.6 | 20.8 |
+| settling run: behavioural line's shift on the segment bench (ps) | 4.63 | 5.38 | 4.00 |
+| settling run: start, settled code | C1 f29, C1 f23 | C0 f32, C0 f26 | C2 f33, C2 f27 |
+| settling run: lock flag (ns after reset) | 48.98 | 49.00 | 49.21 |
+| settling run: worst quarter error after lock (ps, behavioural line) | 0.65 | 0.47 | 0.86 |
 | transistor run: ck_pad periods per ck_div period | 8 | 8 | 8 |
 | transistor run: reference cycles from the load to the step | 56 | 56 | 56 |
 | transistor run: corrections before the step, of them of the wrong sign | 3, 0 | 3, 0 | 3, 0 |
 | transistor run: lock flag (ns after reset) | 28.98 | 29.00 | 29.21 |
 | transistor run: worst quarter error in lock, dither included (ps) | 0.80 | 1.09 | 0.97 |
 | transistor run: mean quarter error (ps) | -0.47 | -0.62 | -0.64 |
-| frequency step: period change (ps), in fine steps of the line | +12.9, 7.1 | +14.9, 8.4 | +11.9, 6.5 |
+| frequency step: period change (ps), in fine steps of the line | +12.9, 7.1 | +14.9, 8.4 | +11.9, 6.3 |
 | corrections in 13 ns after the step (all upward, as the step needs) | 3 | 3 | 3 |
-| lock point / settling / transistor run, wall (min) | 12.4 / 9.5 / 24.3 | 12.3 / 9.6 / 24.0 | 13.7 / 10.8 / 26.6 |
-| whole bench, wall / CPU (min) | 31.9 / 46.1 | 31.4 / 45.8 | 35.1 / 50.9 |
+| lock point / settling / transistor run, wall (min) | 9.2 / 7.9 / 20.2 | 8.7 / 8.2 / 20.0 | 9.6 / 8.2 / 21.5 |
+| whole bench, wall / CPU (min) | 25.1 / 32.8 | 24.3 / 32.3 | 26.6 / 35.0 |
+
+The lock point's wall time runs up to the transistor run's pause, whose first 9 ns are its
+stepped codes. The settling run's calibration moved: at ss it settled at C0 f26 with the flag at
+49.00 ns (C0 f28 and 45.00 ns in the run of commit 3223758, whose other figures match these).
 
 The settling run's figures come from a line of behavioural segments and are not transistor
 figures; `quarter_err_ps` is the transistor run's.
@@ -98,7 +106,8 @@ One run steps the fine code by 1, 2, 4, 8 and 16 both ways, raises and drops `oe
 through a loss of lock as the logic does it; the other runs every coarse hand-over C f63 to
 C+1 f20 and back for C = 0 to 6 (K = 44).
 
-From `.ci/run` on a clean clone of commit 3223758 (`signoff run`, bench `codestep`):
+From `.ci/run` on a clean clone of commit a50a358 (`signoff run`, bench `codestep`; the same
+figures as the run of commit 3223758):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -108,7 +117,7 @@ From `.ci/run` on a clean clone of commit 3223758 (`signoff run`, bench `codeste
 | least pulse through the coarse hand-overs (ps) | 109.3 | 105.9 | 106.9 |
 | least pulse through fine steps of 1 to 8 (ps) | 110.7 | 110.9 | 109.8 |
 | least pulse at `oe` rising / through the loss of lock (ps) | 109.7 / 113.3 | 110.5 / 112.8 | 108.7 / 113.3 |
-| wall / CPU (min) | 7.2 / 8.4 | 7.0 / 8.2 | 5.4 / 9.8 |
+| wall / CPU (min) | 5.9 / 8.3 | 6.1 / 8.5 | 5.3 / 9.5 |
 
 The fine step of 16 is not a SEARCH size of today's logic (8, 4, 2, 1) and the logic searches
 with `oe` low; it is run with `oe` high so that a longer SEARCH stays covered.

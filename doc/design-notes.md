@@ -234,11 +234,30 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
 
 ## CI
 
-43. **CI over its CPU budget.** `.ci/run` on a clean clone took 219.8 CPU-minutes (41 minutes on
-    8 cores) against the limit of 200. Cause: the loop bench's transistor run spends 17 of its
-    44 ns before the override write releases into TRACK (about 11 CPU-minutes a corner), the
-    lock point takes two whole-core runs, and the code-step bench runs every hand-over to C6 at
-    4.4 GHz although the line stops landing codes after C3 (tt), C1 (ss) or C5 (ff), three times
-    more under its fault. Not fixed yet: the candidates are a shorter pre-release stretch (the
-    logic released into TRACK sooner after reset), the held and stepped lock-point runs in one
-    transient, and ending the code-step run where the stored code stops following the bus.
+43. **CI over its CPU budget.** `.ci/run` on a clean clone of commit 3223758 took 219.8
+    CPU-minutes (41 minutes on 8 cores) against the limit of 200. Cause: evaluating the BSIM-CMG
+    devices is 92 % of a core run's time (ngspice `rusage`: 4.1 Newton iterations a time point at
+    the 2.5 ps step), so CPU follows simulated ns times devices. Besides the transistor run (44 ns
+    of the 1962-device core), the lock point took two whole-core runs (held codes, 6 ns; stepped
+    codes, 9.3 ns) and 10 to 13 segment runs of six periods each, and the model bench 16 more.
+    Fix (commit a50a358; by hand at tt the loop bench went from 46.1 to 35.0 CPU-minutes and the
+    model bench to 2.8):
+    - the stepped codes are the transistor run's first 9 ns, which before the override write
+      can land (10.4 ns) did nothing of use: bench sources drive the bus through a digital mux
+      in front of the bus drivers, the run pauses after the last decision, the bench finds the
+      flip, holds the bus at its lower code and writes that code; the logic loads it and takes
+      the bus 1 ns later. At tt the four codes gave the same decisions and errors within
+      0.01 ps as the stepped run of their own;
+    - the segment search interpolates between the codes either side of T/4 (4 to 8 runs);
+    - `seg_tune.sp` times the second period and runs three (the third and the fifth gave the
+      same delays within 0.002 ps, ss at 3 GHz and ff at 4 GHz, fast and slow codes);
+    - KLU in every deck: the same waveforms within 2 fs, 7 % less CPU on the core;
+    - the settling run stops 3 ns sooner (8 reads after the flag and 1 ns to spare).
+    Tried and dropped: a frequency step 3 ck_div rises after the load (8 ns less): oe rises with
+    the lock flag 6 rises after the load, so no quarter error could be read before the step. A
+    mux of B-sources on the bus: with KLU that run stopped at 26 ps ("timestep too small") and
+    ran through without KLU, so the mux went to XSPICE gates on the digital side. Not made: the
+    override's codes sampled without synchronisers at the go pulse (one ck_div cycle, 2 ns a
+    run, sooner), since the architecture has two-flop synchronisers on every crossing.
+    Result: `.ci/run` on a clean clone of commit a50a358 took 161.6 CPU-minutes and 31.6 minutes
+    on 8 cores (loop 32.8 / 32.3 / 35.0 a corner), with the same figures as before.

@@ -24,29 +24,31 @@ has 404 devices; the code-step deck about 524.
 One thread an ngspice run. signoff runs the benches of the three corners side by side, so each
 corner's figures below were taken on a loaded 8-core machine.
 
-Measured in `.ci/run` on a clean clone of commit 3223758 (8 cores, 41.0 minutes of wall time,
-219.8 CPU-minutes of user and system time in all). The CPU minutes of each bench are the
+Measured in `.ci/run` on a clean clone of commit a50a358 (8 cores, 31.6 minutes of wall time,
+161.6 CPU-minutes of user and system time in all). The CPU minutes of each bench are the
 ngspice runs' own, as the benches print them (`bench_cpu_minutes`); the model bench prints no
 CPU figure, so its share is the remainder.
 
 | bench | corners or runs | wall (min) | CPU (min) |
 |---|---|---|---|
-| `loop` (lock point, settling run, transistor run) | tt / ss / ff | 31.9 / 31.4 / 35.1 | 46.1 / 45.8 / 50.9 |
-| `codestep` | tt / ss / ff | 7.2 / 7.0 / 5.4 | 8.4 / 8.2 / 9.8 |
-| fault `latch_window_no_out` (reruns `codestep`) | tt / ss / ff | 5.7 in all | 10.2 / 9.7 / 10.4 |
-| `model` (segment range, 16 segment runs) and the unit tests | tt / ss / ff | 6.0 / 6.2 / 6.1 | about 20 in all |
-| **all of CI** | | **41.0** | **219.8** |
+| `loop` (lock point, settling run, transistor run) | tt / ss / ff | 25.1 / 24.3 / 26.6 | 32.8 / 32.3 / 35.0 |
+| `codestep` | tt / ss / ff | 5.9 / 6.1 / 5.3 | 8.3 / 8.5 / 9.5 |
+| fault `latch_window_no_out` (reruns `codestep`) | tt / ss / ff | 4.8 in all | 8.0 / 8.1 / 8.9 |
+| `model` (segment range, 16 segment runs) and the unit tests | tt / ss / ff | 2.8 / 2.7 / 2.7 | about 10 in all |
+| **all of CI** | | **31.6** | **161.6** |
 
-The limit is 200 CPU-minutes (aim 150), so that CI lands within 120 minutes on a 2-core machine
-too: this run is 19.8 CPU-minutes over it, and the overrun stands in `signoff/pending`
-(`budget-ci-cpu`). The loop bench is 65 % of the total; its transistor run (44 ns of the
-1962-device core) is about 28 CPU-minutes a corner, of which the 17 ns before the override
-write releases into TRACK are about 11.
+The limit is 200 CPU-minutes, so that CI lands within 120 minutes on a 2-core machine too; the
+aim of 150 is missed by 11.6. The loop bench is 62 % of the total; its transistor run (44 ns of
+the 1962-device core) is about 21 CPU-minutes a corner, of which the 17 ns before the override
+write releases into TRACK are about 8, and its first 9 ns are the lock point's stepped codes.
+The run before these changes (commit 3223758) took 219.8 CPU-minutes and 41.0 minutes: loop
+46.1 / 45.8 / 50.9, codestep 8.4 / 8.2 / 9.8, the fault's reruns 10.2 / 9.7 / 10.4.
 
 The whole transistor core with the logic co-simulated costs 32 to 41 s of one core per simulated
-ns at a 2.5 ps maximum step (device evaluation dominates; KLU saved 5 %, `xtrtol=7` nothing, and
-a 4 ps step moved line edges by 5 ps). The behavioural settling run costs 6 to 10 s per ns, the
-code-step deck 8 to 9 s per ns.
+ns at a 2.5 ps maximum step. Evaluating the devices takes 92 % of it (ngspice `rusage`, 4.1
+Newton iterations a time point); KLU, now in every deck, saves 7 % on the core and gives the same
+waveforms within 2 fs; `xtrtol=7` saved nothing, and a 4 ps step moved line edges by 5 ps. The
+behavioural settling run costs 6 to 8 s per ns, the code-step deck 7 to 8 s per ns.
 
 ## Cost of the runs outside CI
 
