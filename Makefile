@@ -1,7 +1,9 @@
 # Lerka-Quad: every flow is a make target.
 #
-#   make                 build the co-simulated logic and run the loop bench at tt
+#   make                 the model bench at tt: fit on transistors (about 3 minutes), the model's
+#                        lock, harmonic, reference-stop and calibration runs, a lock plot
 #   make test            unit tests (Python, RTL), then `signoff run` on each configuration
+#   make model CORNER=ss the model bench at one corner (model/bench.py --model)
 #   make loop CORNER=ss  the loop bench's two runs at one corner (model/bench.py --loop: settling
 #                        with behavioural segments and divider, then transistors alone)
 #   make loop-full CORNER=ss     the whole transistor loop from one override write (about an hour)
@@ -26,10 +28,18 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/Makefile.inc
 
-.PHONY: all test unit signoff loop loop-full bench-seg bench-latch bench-random bench-core-segs devices \
+.PHONY: all model plot-model test unit signoff loop loop-full bench-seg bench-latch bench-random bench-core-segs devices \
         bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep crossings
 
-all: cosim-vvp loop
+all: model
+
+model:
+	$(PYTHON) model/bench.py --model --corner $(CORNER)
+	$(PYTHON) tools/plot_model_lock.py build/model-$(CORNER)
+
+# the committed model lock plot (doc/lock_model_tt.png) from a finished `make model` at tt
+plot-model:
+	$(PYTHON) tools/plot_model_lock.py build/model-tt doc/lock_model_tt.png
 
 # unit tests of the measurements, then the logic's benches, then signoff whole
 test: unit signoff

@@ -3,14 +3,20 @@ bench_div8: lq_div8 divide ratio, ck_div duty, strobe position, reset, starts fr
 * at every corner). rst_n: an ideal level behind 50 ohm, low for the first 0.6 ns with ck running.
 * Loads: ck_div 0.5 fF (the logic's bridge) + one standard input + an nfin=3 inverter standing for
 * lq_bbpd's ck_div input (a 1-fin inverter and four 1-fin gates: 6 fins of gate) + wire; ld five
-* NAND inputs of nfin=1 (a 1-fin inverter, m=5) + 5 wires; strobe one standard input + wire.
+* NAND inputs of nfin=1 (a 1-fin inverter, m=5) + 5 wires; strobe the TDC's own sampling gate
+* (lqt_gate of cells/lq_tdc.sp, en high, on ck) + wire, its p and pb each loaded with 32 one-fin
+* gates (the samplers' transmission gates) + 4 wires.
 * Per frequency (suffix _4g4, _3g6), on ck_div's 2nd and 3rd cycles after reset:
 *   ratio (ck rises counted between two ck_div rises), duty_pct of ck_div,
 *   strobe_falls (ck falls inside the strobe window, per cycle), strobe_index (which ck fall
 *   after the ck_div rise the strobe marks; 2 is the middle of the high phase), strobe_pos (its
 *   place in the high phase, 0.5 = middle), strobe_setup_ps / strobe_hold_ps (strobe rise to that
 *   ck fall, ck fall to strobe fall), ld_lead_ps (ld fall before ck_div rise), ld_overlap_ps (ld
-*   rise before ck_div fall), rst_ck_div / rst_ld (levels as fractions of vdd during reset),
+*   rise before ck_div fall), strobe_open_ps (strobe rise to the ck rise before the marked fall,
+*   so the gate p opens with ck), strobe_clear_ps (strobe down to 10 % of vdd, to the ck rise
+*   after the marked fall), p_pulses (p rises per ck_div cycle), p_close_ps (marked ck fall to
+*   p fall), p_reopen (the most p reaches from a quarter period before to a quarter period
+*   after the ck rise that follows the marked fall, as a fraction of vdd), rst_ck_div / rst_ld (levels as fractions of vdd during reset),
 *   first_rise_falls (ck falls from reset release to the first ck_div rise), div_delay_ps (from
 *   the ck fall that moves ck_div to the ck_div rise, both at 50 %).
 * Starts at 4.4 GHz from each of the 8 states outside the count (Q0..Q3 0100 0010 1010 0101 1001
@@ -18,7 +24,9 @@ bench_div8: lq_div8 divide ratio, ck_div duty, strobe position, reset, starts fr
 * each count 8 ck rises with 4 high: bad_starts counts the starts that fail (0 = none). With the
 * plain ring (Q0' = NOT Q3, a deliberate test bug in a copy) all 8 fail: the check can fail.
 * Self-check: the counting code first runs on ideal reference waves with known answers (a
-* divide-by-6 with 50 % duty; a window holding exactly one fall); a miss fails the run.
+* divide-by-6 with 50 % duty; a window holding exactly one fall; the peak of that window over
+* a span that holds it, and over one that does not); a miss fails the run. A figure whose
+* measure finds no crossing prints an error line, which fails the run.
 .param freq=4.4e9 rstt=0.6n
 .param q0=0 q1=0 q2=0 q3=0 rstv=0
 .param tper={1/freq}
@@ -40,13 +48,15 @@ Nld4 ld2 ck_div vdd vdd pmos_rvt l=20n nfin=3
 Nll1 ll ld vss vss nmos_rvt l=20n nfin=1 m=5
 Nll2 ll ld vdd vdd pmos_rvt l=20n nfin=1 m=5
 Cld ld 0 {5*cwire}
-Nls1 ls strobe vss vss nmos_rvt l=20n nfin=2
-Nls2 ls strobe vdd vdd pmos_rvt l=20n nfin=2
+Xsg ck strobe vdd p pb vdd vss lqt_gate
+Nlp1 vss p vss vss nmos_rvt l=20n nfin=1 m=32
+Nlp2 vdd pb vdd vdd pmos_rvt l=20n nfin=1 m=32
 Cst strobe 0 {cwire}
+Clp p 0 {cwire*4}
+Clpb pb 0 {cwire*4}
 Cl1 ld1 0 {cwire}
 Cl2 ld2 0 {cwire}
 Cll ll 0 {cwire}
-Cls ls 0 {cwire}
 * ideal reference waves for the self-check (bench parts only): a divide-by-6 of ck, and a window
 * from a ck rise to the next
 Vrd rd 0 pulse(0 {vdd} {50p+7.5p+3*tper} 5p 5p {3*tper-5p} {6*tper})
@@ -89,6 +99,15 @@ let nbad = 0
 let ok = 0
 let fr = vector(2)
 let figs = vector(28)
+let gate = vector(10)
+let tcr = 0
+let tcn = 0
+let tsl = 0
+let tpf = 0
+let tpl = 0
+let pk = 0
+let chk_peak_in = 0
+let chk_peak_out = 0
 let bad_starts = 0
 let chk_ratio6 = 0
 let chk_duty6 = 0
@@ -129,7 +148,15 @@ while i lt 2
     meas tran tw1 when v(rw)=$&hv rise=1 > /dev/null
     meas tran tw2 when v(rw)=$&hv fall=1 > /dev/null
     let chk_window_falls = floor(mean(ckf*(tm gt tw1)*(tm lt tw2))*(n-1) + 0.5)
-    if chk_ratio6 ne 6 or abs(chk_duty6 - 50) gt 0.05 or chk_window_falls ne 1
+    let x = tw1 - tp/2
+    let t0 = tw2 + tp/2
+    meas tran chk_peak_in max v(rw) from=$&x to=$&t0 > /dev/null
+    let x = tw2 + 20e-12
+    let t0 = tw2 + 2*tp
+    meas tran chk_peak_out max v(rw) from=$&x to=$&t0 > /dev/null
+    let chk_peak_in = chk_peak_in/vdd0
+    let chk_peak_out = chk_peak_out/vdd0
+    if chk_ratio6 ne 6 or abs(chk_duty6 - 50) gt 0.05 or chk_window_falls ne 1 or chk_peak_in lt 0.99 or chk_peak_out gt 0.01
       echo "error: bench self-check failed"
     end
   end
@@ -165,6 +192,42 @@ while i lt 2
   let figs[13*i+7] = (tfs - t1)/(tf1 - t1)
   let figs[13*i+8] = (tfs - tw1)*1e12
   let figs[13*i+9] = (tw2 - tfs)*1e12
+  * the gate against the marked fall: the strobe must be up before the ck rise that opens p, and
+  * down before the ck rise after the marked fall; p must pulse once a ck_div cycle. Sentinels
+  * catch a measure that finds no crossing (a failed meas keeps the old value).
+  let tcr = -1
+  let x = tfs - tp
+  meas tran tcr when v(ck)=$&hv rise=1 td=$&x > /dev/null
+  let tcn = -1
+  meas tran tcn when v(ck)=$&hv rise=1 td=$&tfs > /dev/null
+  let tsl = -1
+  let x = 0.1*vdd0
+  meas tran tsl when v(strobe)=$&x fall=1 td=$&tw1 > /dev/null
+  let tpf = -1
+  meas tran tpf when v(p)=$&hv fall=1 td=$&tfs > /dev/null
+  let tpl = -1
+  meas tran tpl when v(p)=$&x fall=1 td=$&tfs > /dev/null
+  if tcr lt 0 or tcn lt 0 or tsl lt 0 or tpf lt 0 or tpl lt 0
+    echo "error: a gate measure found no crossing"
+  end
+  * the peak from a quarter period before the next ck rise (p is long down by then)
+  let pk = -1
+  let t0 = tcn - tp/4
+  if t0 lt tpl
+    let t0 = tpl
+  end
+  let x = tcn + tp/4
+  meas tran pk max v(p) from=$&t0 to=$&x > /dev/null
+  if pk lt 0
+    echo "error: no peak of p after its close"
+  end
+  let dgp = v(p) gt hv
+  let ddp = dgp[1,n-1] - dgp[0,n-2]
+  let gate[5*i+0] = (tcr - tw1)*1e12
+  let gate[5*i+1] = (tcn - tsl)*1e12
+  let gate[5*i+2] = floor(mean((ddp gt 0)*(tm gt t1)*(tm lt t2))*(n-1) + 0.5)
+  let gate[5*i+3] = (tpf - tfs)*1e12
+  let gate[5*i+4] = pk/vdd0
   * ld against ck_div
   let t0 = t2 - tp
   meas tran tl1 when v(ld)=$&hv fall=1 td=$&tf1 > /dev/null
@@ -248,14 +311,26 @@ let rst_ck_div_3g6 = figs[13]
 let rst_ld_3g6 = figs[14]
 let first_rise_falls_3g6 = figs[15]
 let div_delay_ps_4g4 = figs[26]
+let strobe_open_ps_4g4 = gate[0]
+let strobe_clear_ps_4g4 = gate[1]
+let p_pulses_4g4 = gate[2]
+let p_close_ps_4g4 = gate[3]
+let p_reopen_4g4 = gate[4]
+let strobe_open_ps_3g6 = gate[5]
+let strobe_clear_ps_3g6 = gate[6]
+let p_pulses_3g6 = gate[7]
+let p_close_ps_3g6 = gate[8]
+let p_reopen_3g6 = gate[9]
 let div_delay_ps_3g6 = figs[27]
-print chk_ratio6 chk_duty6 chk_window_falls
+print chk_ratio6 chk_duty6 chk_window_falls chk_peak_in chk_peak_out
 print div_delay_ps_4g4 div_delay_ps_3g6
 print ratio_4g4 duty_pct_4g4 strobe_falls_4g4 strobe_index_4g4 strobe_pos_4g4
 print strobe_setup_ps_4g4 strobe_hold_ps_4g4 ld_lead_ps_4g4 ld_overlap_ps_4g4
+print strobe_open_ps_4g4 strobe_clear_ps_4g4 p_pulses_4g4 p_close_ps_4g4 p_reopen_4g4
 print rst_ck_div_4g4 rst_ld_4g4 first_rise_falls_4g4
 print ratio_3g6 duty_pct_3g6 strobe_falls_3g6 strobe_index_3g6 strobe_pos_3g6
 print strobe_setup_ps_3g6 strobe_hold_ps_3g6 ld_lead_ps_3g6 ld_overlap_ps_3g6
+print strobe_open_ps_3g6 strobe_clear_ps_3g6 p_pulses_3g6 p_close_ps_3g6 p_reopen_3g6
 print rst_ck_div_3g6 rst_ld_3g6 first_rise_falls_3g6
 print bad_starts
 .endc

@@ -123,7 +123,7 @@ def logic_constants(root=ROOT):
     logic = (root / "rtl" / "lq_logic.sv").read_text()
     k = re.search(r"parameter\s+logic\s*\[6:0\]\s*K\s*=\s*7'd(\d+)", logic)
     seq = (root / "rtl" / "lq_seq.sv").read_text()
-    first = re.findall(r"ssize_n\s*=\s*4'd(\d+)", seq)
+    first = re.findall(r"ssize_n\s*=\s*\d+'d(\d+)", seq)
     if not k or not first:
         raise BenchError("K or the first SEARCH size not found in rtl/")
     size, sizes = max(int(s) for s in first), []

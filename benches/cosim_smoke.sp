@@ -6,11 +6,12 @@ cosim_smoke: lq_logic in d_cosim (Icarus through ivlng), digital stimuli only
 *   python3 benches/ngrun.py benches/cosim_smoke.sp --corner tt
 * (run folder build/bench/cosim_smoke-tt/, hence the relative .vvp path below).
 *
-* Stimuli: ck_div 500 MHz, hclk 100 MHz, rst_n released at 10 ns, TDC word 0x0000FF00 (taps 1..8
-* low, n 9 -> x = (9 GAIN - K0) / 64 = (189 - 154) / 64 = 0.547 -> C0, f = 32 + round(44 x 0.047)
-* = 34 with the logic's reset constants), bb_q high (slower) to 120 ns then low.
+* Stimuli: ck_div 500 MHz, hclk 100 MHz, rst_n released at 10 ns, TDC word 0x0000FF0F (taps 1..4
+* high, 5..8 low, 9..16 high: the first low run ends at tap 9, n 9, which the logic's tap table
+* and K0 decode to C0 f19: x = (TAPPOS of taps 8 and 9 - 2 K0 + 1) / 2 = (138 + 196 - 308 + 1) / 2 = 13
+* in Q.6, f = 32 + round(44 (13 - 32) / 64) = 19), bb_q high (slower) to 120 ns then low.
 * Register writes: addr 1 <- 212 = {C 3, f 20} (hclk rise at 65 ns), addr 0 <- 1 (go, 85 ns).
-* Expected: c/f = 255/63 after reset; tdc_en high for one 2 ns cycle; 0/34 after the first load;
+* Expected: c/f = 255/63 after reset; tdc_en high for one 2 ns cycle; 0/19 after the first load;
 * 7/20 at the override; +1 every 2 ck_div cycles while bb_q is high (5 in 20 ns), -1 every 2
 * cycles while it is low; one measurement only; cal_fail low. smoke_failures counts the known answers missed.
 
@@ -33,9 +34,9 @@ adhi  hi d_hi
 .model d_hi d_pullup
 
 * ---------------- the logic ----------------
-* input pins, din[56] first: tdc_q[31:0] = 0x0000FF00, wdata[15:0], addr[2:0], we, ref_lost,
+* input pins, din[56] first: tdc_q[31:0] = 0x0000FF0F, wdata[15:0], addr[2:0], we, ref_lost,
 * bb_q, rst_n, hclk, ck_div
-adut [ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo
+adut [ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo lo lo lo hi hi hi hi
 +      lo lo lo lo lo lo lo lo w2 w2 lo w2 lo w2 lo w0
 +      lo lo a0 we lo bb rst hck ck ]
 +    [ rd15 rd14 rd13 rd12 rd11 rd10 rd9 rd8 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
@@ -87,7 +88,7 @@ end
 if abs(c_meas - (0)) gt 0.01
   let smoke_failures = smoke_failures + 1
 end
-if abs(f_meas - (34)) gt 0.01
+if abs(f_meas - (19)) gt 0.01
   let smoke_failures = smoke_failures + 1
 end
 if abs(c_override - (7)) gt 0.01

@@ -13,10 +13,11 @@
 * running the masters then hold the next state. Released while ck is low the count may step at
 * once to 1000 (ck_div stays low); the first ck_div rise comes 3 or 4 ck falls after release.
 * ld = X3 = NOT ck_div, taken one inverter before ck_div: it falls before ck_div rises.
-* strobe: high while the masters (transparent while ck is high, so they change on ck rises)
-* hold the state 0011, i.e. from the ck rise after the first ck fall of ck_div's high phase to
-* the next ck rise: it spans exactly one ck fall, the second after ck_div rises, in the middle
-* of ck_div's high phase. Adjacent ring bits never change together, so the decode has no glitch.
+* strobe: high while the slaves (which change on ck falls) hold the state 0111, from the first
+* to the second ck fall after ck_div rises. The TDC's gate ck & strobe is then high in the one
+* ck-high phase between them and closes at the second fall, in the middle of ck_div's high
+* phase; the strobe falls a slave delay after that fall, while ck is low, so the gate cannot
+* reopen at the next ck rise. Q0 and Q1 never change on the same fall, so the decode has no glitch.
 * Clock: ck -> standard input (p1) -> A (p2 = ck) -> B (p3 = NOT ck); every latch gate uses p2
 * and p3 only, both from sized inverters, so the two phases overlap by one inverter delay (B).
 * Measured (bench_div8; 4.4 and 3.6 GHz at tt, ss, ff): divide ratio 8, ck_div duty 50.12 to
@@ -118,11 +119,11 @@ Nyc ya x2 vss vss nmos_rvt l=20n nfin=2
 Nyd y0 ld vdd vdd pmos_rvt l=20n nfin=1
 Nye y0 s1 yp vdd pmos_rvt l=20n nfin=2
 Nyf yp x2 vdd vdd pmos_rvt l=20n nfin=2
-* ---- strobe = NOR(mb1, m2): the masters hold X1' = 1 and X2' = 0 (state 0011) for one period
-Nsa strobe mb1 vss vss nmos_rvt l=20n nfin=1
-Nsb strobe m2 vss vss nmos_rvt l=20n nfin=1
-Nsc sp mb1 vdd vdd pmos_rvt l=20n nfin=2
-Nsd strobe m2 sp vdd pmos_rvt l=20n nfin=2
+* ---- strobe = NOR(s0, x1) = NOT Q0 AND Q1: the slaves hold 0111 for one ck period
+Nsa strobe s0 vss vss nmos_rvt l=20n nfin=1
+Nsb strobe x1 vss vss nmos_rvt l=20n nfin=2
+Nsc sp x1 vdd vdd pmos_rvt l=20n nfin=2
+Nsd strobe s0 sp vdd pmos_rvt l=20n nfin=2
 * ---- ck_div = NOT ld: 4 fins drive the logic's input, lq_bbpd's and lq_tdc's recapture clocks
 Nvn ck_div ld vss vss nmos_rvt l=20n nfin=4
 Nvp ck_div ld vdd vdd pmos_rvt l=20n nfin=4

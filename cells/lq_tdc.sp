@@ -2,14 +2,16 @@
 * segment, two gate stages apart, from two stages into the first segment to the last: so the
 * taps start well below the shortest half period at every corner, and a long run of taps
 * always lies inside the first run, which a slow part would otherwise miss and read 2T.
-* Each sampler is a static latch: a one-fin transmission gate from the tap to node x, an
-* inverter and a weak keeper (node q). It is transparent while p = ck & strobe & en and closes on the
-* marked ck FALLING edge: from the line's input the taps then read high for delays below the
-* input's high time, low up to one period, high again; the logic takes T as the far end of the
-* first low run, whatever the duty. q = x (true polarity, no inversion), held until the next
-* marked edge; the logic reads it at the next ck_div rise. While en is low (tracking) the gates
-* are off and each tap sees only a transmission gate's off diffusion, which the slave's dummy
-* samplers in cells/lq_core.sp copy.
+* Each sampler is a static latch: a one-fin transmission gate from the tap to node x, an inverter
+* and a weak keeper (node q). It is transparent while p = ck & strobe & en and closes on the
+* marked ck FALLING edge. lq_div8's strobe rises while ck is low and falls after the marked fall,
+* before the next ck rise, so p opens once a ck_div cycle. The gate is a subcircuit of its own so
+* that the divider's bench loads strobe with it. From the line's input the taps read high for
+* delays below the input's high time, low up to one period, high again; the logic takes T as the
+* far end of the first low run, whatever the duty. q = x (true polarity, no inversion), held until
+* the next marked edge; the logic reads it at the next ck_div rise. While en is low (tracking) the
+* gates are off and each tap sees only a transmission gate's off diffusion, which the slave's
+* dummy samplers in cells/lq_core.sp copy.
 *
 * Devices: 32 x 6 + gate 6 + driver 2 = 200.
 
@@ -26,8 +28,8 @@ Cqb qb 0 {cwire}
 .ends
 
 
-.subckt lq_tdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 ck strobe en q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 vdd vss
-* sampling gate pb = !(ck & strobe & en): four fins, it drives 32 PMOS gates (about 1.5 fF)
+.subckt lqt_gate ck strobe en p pb vdd vss
+* pb = !(ck & strobe & en): four fins, it drives 32 PMOS gates (about 1.5 fF)
 Npa pb ck vdd vdd pmos_rvt l=20n nfin=4
 Npb pb strobe vdd vdd pmos_rvt l=20n nfin=4
 Npc pb en vdd vdd pmos_rvt l=20n nfin=4
@@ -39,6 +41,11 @@ Nip p pb vdd vdd pmos_rvt l=20n nfin=4
 Nin p pb vss vss nmos_rvt l=20n nfin=4
 Cx1 x1 0 {cwire}
 Cx2 x2 0 {cwire}
+.ends
+
+
+.subckt lq_tdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 ck strobe en q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 vdd vss
+Xgate ck strobe en p pb vdd vss lqt_gate
 Cp p 0 {cwire*4}
 Cpb pb 0 {cwire*4}
 XS1 t1 p pb q1 vdd vss lqt_samp

@@ -43,6 +43,7 @@ Lock point, from the detector's own decision in place:
 flip's upper code, through lock and hold.
 """
 import argparse
+import json
 import re
 import resource
 import shutil
@@ -70,7 +71,7 @@ K_FINE = 44          # fine steps per coarse step, the logic's reset value (hand
 SETTLE_OFFSET = 6    # the settling run starts this many fine steps above the flip's upper code
 FULL_OFFSET = 5      # the whole transistor loop starts this many above it (6 above the lower)
 STEP_FINE = 6        # the least frequency step, in fine steps of the line in place
-AFTER_STEP_NS = 13.0
+AFTER_STEP_NS = 15.0
 MAX_STEP = "2.5p"    # a 4 ps step moved line edges by 5 ps
 T_WRITE_NS = 10.41   # the one register write: third hclk rise (200 MHz) after reset
 T_PAUSE_LATEST_NS = 10.1   # the transistor run's pause, where the write's data are set, comes before this
@@ -683,7 +684,8 @@ def lock_flip(folder, env, fin, vdd, est, log, first=None):
     lo_code, hi_code = tried[lo][0], tried[hi][0]
     log(f"lock_flip_c = {lo_code[0]}\nlock_flip_f = {lo_code[1]}\nlock_flip_err_ps = {flip_err:.3f}\n"
         f"line_slope_in_place_ps = {slope_in_place:.4f}")
-    return dict(est, lo=lo_code, hi=hi_code, flip_err_ps=flip_err, slope_in_place=slope_in_place)
+    return dict(est, lo=lo_code, hi=hi_code, flip_err_ps=flip_err, slope_in_place=slope_in_place,
+                lo_err_ps=tried[lo][2])
 
 
 def find_flip(folder, env, fin, vdd, log):
@@ -1066,6 +1068,102 @@ def log_line(text):
     print(text, flush=True)
 
 
+TYPICAL_FIT = ROOT / "model" / "fit_tt.json"
+
+
+def agreement_fit(flip, fin):
+    """The model's fit from this bench's own measurements at the corner: the segment table of
+    the lock point, its fine part scaled so that the table's slope round the flip's lower code
+    equals the line's slope in place (the stepped codes), the
+    line's in-place excess set at the flip's lower code, the detector's flip in place, the
+    skew and the divider's phases of the held run. The TDC's, the reference detector's and the
+    input buffer's keys, which act in neither the override start nor the step, are the typical
+    fit's (model/fit_tt.json)."""
+    fit = json.loads(TYPICAL_FIT.read_text())
+    table = flip["table"]
+    c, lo_f = flip["lo"]
+    # the table's own slope between its codes either side of the flip
+    fs = sorted(f for cc, f in table if cc == c)
+    below = max([f for f in fs if f <= lo_f], default=fs[0])
+    above = min([f for f in fs if f > lo_f], default=fs[-1])
+    if above == below:
+        below, above = fs[0], fs[-1]
+    bench_slope = (sum(table[(c, above)]) - sum(table[(c, below)])) / 2 / (above - below)
+    scale = flip["slope_in_place"] / (4 * bench_slope)
+    seg = []
+    for (cc, f), (rise, fall) in sorted(table.items()):
+        r0, f0 = table[(cc, 0)] if (cc, 0) in table else (rise, fall)
+        seg.append([cc, f, r0 + (rise - r0) * scale, f0 + (fall - f0) * scale])
+    for cc in range(max(cc for cc, _ in table) + 1, 8):
+        # coarse codes the lock point never measured: the last measured one's step repeated
+        top = max(k for k, _ in table)
+        step = [(table[(top, f)][0] - table[(top - 1, f)][0]) if (top - 1, f) in table else 12.5 for f in (0, 63)]
+        for n, f in enumerate((0, 63)):
+            rise, fall = table[(top, f)]
+            seg.append([cc, f, rise + (cc - top) * step[n], fall + (cc - top) * step[n]])
+    fit["seg"] = seg
+    lo_c, lo_f = flip["lo"]
+    lo_rise = float(np.interp(lo_f, [f for cc, f, _, _ in seg if cc == lo_c], [r for cc, _, r, _ in seg if cc == lo_c]))
+    lo_err = flip["lo_err_ps"]
+    held = flip["held"]
+    per_ps = 1e12 / fin
+    fit["line_extra_ps"] = per_ps + held["skew_ps"] + lo_err - 4 * lo_rise
+    fit["skew_ps"] = held["skew_ps"]
+    fit["pd_offset_ps"] = flip["flip_err_ps"]
+    fit["pd_offset_source"] = "in place"
+    ph = held["phases"]
+    pad_fall = 0.1 / fin + 0.5 / fin + 7.5e-12      # the reference source's falls, 15 ps edges
+    k = np.floor((ph["tdiv"] - pad_fall) * fin)
+    fit["ckdiv_delay_ps"] = (ph["tdiv"] - (pad_fall + k / fin)) * 1e12
+    fit["ld_lead_ps"] = (ph["tdiv"] - ph["tldf"]) * 1e12
+    fit["generator"] = "the loop bench's own measurements (model/bench.py --loop); TDC, reference detector and input buffer typical"
+    return fit, scale
+
+
+def read_csv_columns(path, columns):
+    lines = Path(path).read_text().splitlines()
+    head = lines[0].split(",")
+    idx = [head.index(c) for c in columns]
+    rows = [line.split(",") for line in lines[1:] if line.strip()]
+    return [np.array([float(r[i]) for r in rows]) for i in idx]
+
+
+def model_agreement(folder, fin, flip, plan, tr_dir, log):
+    """step_err_pct: the model, fitted here, from the same override and the same frequency step
+    as the transistor run, against the transistor run's detector error and codes."""
+    import agreement
+    import scenarios
+    fit, scale = agreement_fit(flip, fin)
+    (folder / "agreement_fit.json").write_text(json.dumps(fit, indent=1) + "\n")
+    log(f"agreement_fine_scale = {scale:.4f}\nagreement_line_extra_ps = {fit['line_extra_ps']:.3f}")
+    te, e = read_csv_columns(tr_dir / "tr_error.csv", ["time_ns", "m4_minus_ck_pd_ps"])
+    tc, cc, ff = read_csv_columns(tr_dir / "tr_code.csv", ["time_ns", "coarse", "fine"])
+    t_step = plan["t_step"] * 1e9
+    t_load_tr = plan["t_load"] * 1e9
+    start = flip["lo"]
+    shift = 0.0
+    for _ in range(2):
+        resp = scenarios.step_response(fit, start, fin, t_step + shift, plan["per2"] * 1e12,
+                                       plan["t_stop"] * 1e9 + shift, build_dir=folder / "model_step")
+        loads = [t for t, c, f in zip(resp.code_time_ns, resp.code_c, resp.code_f)
+                 if (c, f) == tuple(start) and t > 10.0]
+        if not loads:
+            raise BenchError(f"the model never loaded the override C{start[0]} f{start[1]}")
+        delta = loads[0] - t_load_tr
+        if abs(delta - shift) < 0.1:
+            break
+        shift = delta
+    log(f"agreement_model_load_ns = {loads[0]:.3f}\nagreement_step_shift_ns = {shift:.3f}")
+    transistor = (te, e, tc, cc * 64 + ff)
+    model = (resp.err_time_ns, resp.err_ps, resp.code_time_ns, resp.position)
+    worst, delay_pct, slew_pct, (d_tr, s_tr, d_m, s_m) = agreement.step_error_pct(
+        transistor, (np.asarray(model[0]) - shift, model[1], np.asarray(model[2]) - shift, model[3]), t_step,
+        8e9 / fin)
+    log(f"agreement_delay_ns = {d_tr:.3f} (transistors), {d_m:.3f} (model)\n"
+        f"agreement_slew_ps_per_ns = {s_tr:.4f} (transistors), {s_m:.4f} (model)")
+    return worst, delay_pct, slew_pct
+
+
 def run_loop(a):
     started = time.time()
     folder, corner, env, vdd = prepare("loop", a.corner)
@@ -1100,6 +1198,34 @@ def run_loop(a):
     print(f"locked = {int(bool(st['locked']) and bool(tr_ok))}")
     if "quarter_err_ps" in trr:
         print(f"quarter_err_ps = {trr['quarter_err_ps']:.3f}\nquarter_mean_ps = {trr['quarter_mean_ps']:.3f}")
+    worst, delay_pct, slew_pct = model_agreement(folder, a.fin, flip, tr.plan, tr.run_dir, log_line)
+    print(f"step_delay_err_pct = {delay_pct:.2f}\nstep_slew_err_pct = {slew_pct:.2f}\nstep_err_pct = {worst:.2f}")
+    print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {cpu_minutes():.2f}")
+
+
+MODEL_FIGURES = ["lock_ns_3g6", "lock_ns_4g0", "lock_ns_4g4", "harmonic_locks", "harmonic_unlocked",
+                 "harmonic_runs", "refstop_code_moves", "refstop_relock_ns", "calfail_ok"]
+
+
+def run_model(a):
+    """The model bench: the fit at the corner (model/fit.py), the segment's range rows from its
+    table, then the model's runs from reset with the logic's constants (model/scenarios.py)."""
+    import fit as fitting
+    import scenarios
+    started = time.time()
+    folder, corner, env = setup(a.corner, "model")
+    result = fitting.fit(folder / "fit", env, a.corner, log=log_line)
+    fit_json = fitting.fit_file(result, f"generated by model/bench.py --model (fit step) at {corner}")
+    (folder / "fit.json").write_text(json.dumps(fit_json, indent=1) + "\n")
+    for name in ("seg_min_ps", "seg_max_ps", "fine_over_coarse"):
+        print(f"{name} = {result[name]:.4f}")
+    for name in ("line_extra_ps", "skew_ps", "pd_offset_ps", "tdc_close_ps"):
+        print(f"fit_{name} = {result[name]:.3f}")
+    print(f"fit_cpu_minutes = {result['details']['cpu_minutes']['all']:.2f}", flush=True)
+    figures = scenarios.run_all(fit_json, folder / "scenarios")
+    for name in MODEL_FIGURES:
+        value = figures[name]
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {cpu_minutes():.2f}")
 
 
@@ -1145,11 +1271,7 @@ def main():
         report(analyse(folder / "loop.txt", a.fin, vdd))
         return
     if a.model:
-        started = time.time()
-        folder, corner, env = setup(a.corner, "model")
-        for name, value in segment_range(folder, env).items():
-            print(f"{name} = {value:.4f}")
-        print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+        run_model(a)
         return
     if a.full:
         run_full(a)

@@ -10,6 +10,9 @@
 #               smoke_failures is not 0
 #   rtl-yosys   yosys read_slang + generic synth of lq_logic; fails on a latch; prints the
 #               cell count
+#   logic-bench model/logic_bench.py (signoff bench logic): the reset test and the logic's cases
+#               around the model at the typical fit; fails unless failures and unknown_outputs
+#               are both 0
 #
 # Paths are taken from this file's own place, so the rules work from any including Makefile.
 
@@ -24,11 +27,9 @@ RTL_TB_DIR    := $(RTL_ROOT)/tests/rtl
 RTL_BUILD     := $(RTL_ROOT)/build/rtl
 COSIM_BUILD   := $(RTL_ROOT)/build/cosim
 COSIM_VVP     := $(COSIM_BUILD)/lq_cosim.vvp
-# parameter overrides of the co-simulated logic, e.g. COSIM_PARAMS = -Plq_cosim.K=38
-COSIM_PARAMS  ?=
 RTL_UNIT_TBS  := tb_decode tb_loop
 
-.PHONY: rtl-sim rtl-reset cosim-vvp cosim-smoke rtl-yosys
+.PHONY: rtl-sim rtl-reset cosim-vvp cosim-smoke rtl-yosys logic-bench
 
 $(RTL_BUILD)/tb_decode.vvp: $(RTL_ROOT)/rtl/lq_tdc_decode.sv $(RTL_TB_DIR)/tb_decode.sv
 	@mkdir -p $(@D)
@@ -60,7 +61,7 @@ rtl-reset: $(RTL_BUILD)/tb_reset.vvp
 
 $(COSIM_VVP): $(RTL_SRC) $(RTL_ROOT)/rtl/cosim/lq_cosim.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) $(RTL_IVFLAGS) $(COSIM_PARAMS) -s lq_cosim -o $@ $^
+	$(IVERILOG) $(RTL_IVFLAGS) -s lq_cosim -o $@ $^
 
 cosim-vvp: $(COSIM_VVP)
 
@@ -77,3 +78,10 @@ rtl-yosys:
 	rc=$$?; grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/yosys.log | tail -1 | \
 	  awk '{print "lq_logic generic cells = " $$1}'; \
 	[ $$rc -eq 0 ] || { tail -20 $(RTL_BUILD)/yosys.log; exit 1; }
+
+logic-bench:
+	@mkdir -p $(RTL_ROOT)/build/logic
+	@cd $(RTL_ROOT) && $(PYTHON) model/logic_bench.py --build build/logic \
+	  > build/logic/logic_bench.out; rc=$$?; cat build/logic/logic_bench.out; \
+	grep -Eq '^failures = 0$$' build/logic/logic_bench.out || rc=1; \
+	grep -Eq '^unknown_outputs = 0$$' build/logic/logic_bench.out || rc=1; exit $$rc

@@ -8,7 +8,7 @@
 //        codes; go (bit 15, self-clearing) toggles
 //        go_t in the same write
 //   2    K0[11:0]   offset, Q.6 coarse steps       same
-//   3    GAIN[7:0]  coarse steps per tap, Q.6      same
+//   3    reserved (ignored)                      0
 //   4    K[6:0]     fine steps per coarse step     same
 //   5    FMID[5:0]  fine preset at mid-step        same
 //   6    {NMAX[5:0], NMIN[5:0]}  valid counts      same
@@ -20,7 +20,6 @@
 `timescale 1ps / 1ps
 module lq_regs #(
     parameter logic [11:0] K0_RST   = 12'd64,
-    parameter logic [7:0]  GAIN_RST = 8'd16,
     parameter logic [6:0]  K_RST    = 7'd40,
     parameter logic [5:0]  FMID_RST = 6'd32,
     parameter logic [5:0]  NMIN_RST = 6'd4,
@@ -38,7 +37,6 @@ module lq_regs #(
     output logic [2:0]  ov_c,
     output logic [5:0]  ov_f,
     output logic [11:0] k0,
-    output logic [7:0]  gain,
     output logic [6:0]  k,
     output logic [5:0]  fmid,
     output logic [5:0]  nmin,
@@ -53,7 +51,6 @@ module lq_regs #(
             ov_c <= 3'd0;
             ov_f <= 6'd0;
             k0   <= K0_RST;
-            gain <= GAIN_RST;
             k    <= K_RST;
             fmid <= FMID_RST;
             nmin <= NMIN_RST;
@@ -69,11 +66,10 @@ module lq_regs #(
                     if (wdata[15]) go_t <= !go_t;
                 end
                 3'd2: k0   <= wdata[11:0];
-                3'd3: gain <= wdata[7:0];
                 3'd4: k    <= wdata[6:0];
                 3'd5: fmid <= wdata[5:0];
                 3'd6: {nmax, nmin} <= wdata[11:0];
-                default: ;  // 7: status is read-only
+                default: ;  // 3 reserved, 7 status: read-only
             endcase
         end
     end
@@ -83,7 +79,7 @@ module lq_regs #(
             3'd0:    rdata = {14'd0, page, 1'b0};
             3'd1:    rdata = {7'd0, ov_c, ov_f};
             3'd2:    rdata = {4'd0, k0};
-            3'd3:    rdata = {8'd0, gain};
+            3'd3:    rdata = 16'd0;
             3'd4:    rdata = {9'd0, k};
             3'd5:    rdata = {10'd0, fmid};
             3'd6:    rdata = {4'd0, nmax, nmin};

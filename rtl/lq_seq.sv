@@ -9,16 +9,19 @@
 // States (status code in brackets):
 //   WAIT   [0] hold the bus, count wcnt down, then MEAS
 //   MEAS   [1] tdc_en high for this one cycle; at the next rise the decoder captures tdc_q
-//   READ   [2] 2 cycles: the decoder counts the captured word, then forms x = n*GAIN - K0
-//   DEC    [3] valid count: load (C, f), centre the window, SEARCH at step 8, clear cal_fail;
-//              invalid count: set cal_fail, WAIT 4 cycles (bus held at the measurement code),
-//              measure again
-//   SEARCH [4] fine steps of 8, 4, 2, 1 in the decision's direction, one per used decision
+//   READ   [2] 2 cycles: the decoder counts the captured word, then looks up its bracket
+//              in the tap table
+//   DEC    [3] valid count: load (C, f), centre the window, SEARCH at step 16, clear cal_fail
+//              (unless a loss repeated); invalid count: set cal_fail, WAIT 4 cycles (bus held
+//              at the measurement code), measure again
+//   SEARCH [4] fine steps of 16, 8, 4, 2, 1 in the decision's direction, one per used decision
 //   TRACK  [5] +-1 per used decision; lock from lq_lock; six outward decisions at a code end:
 //              lost -> LOST
 //   LOST   [6] oe and lock fell at the rise that entered LOST; the code is held for 2 cycles,
 //              then the bus takes the measurement code and WAIT gives the line 2 cycles to
-//              settle before tdc_en
+//              settle before tdc_en. A second loss with no lock since the first (the re-measure
+//              found the same unreachable target, as for an input no code serves) sets
+//              cal_fail, which then holds through the retries until lock or an override.
 //   HOLD   [7] override outside [CFIT_MIN, CFIT_MAX]: code held, cal_fail high, oe low, no
 //              steps, until the next override or reset
 // After reset: WAIT 2 cycles (the segments were preset to the measurement code by rst_n).
@@ -55,7 +58,7 @@ module lq_seq #(
     output logic [5:0] load_f,
     output logic       step,       // track: one step this rise
     output logic       up,
-    output logic [3:0] size,
+    output logic [4:0] size,
     output logic       in_track,   // TRACK, and no override this rise
     output logic       dec_used,   // a settled, unblanked decision is used at this rise
     output logic [2:0] state
@@ -65,8 +68,10 @@ module lq_seq #(
 
     logic [2:0] state_n;
     logic [1:0] wcnt, wcnt_n;
-    logic [3:0] ssize, ssize_n;   // search step size
+    logic [4:0] ssize, ssize_n;   // search step size
     logic       tdc_en_n, cal_fail_n;
+    logic       lost_once, lost_once_n;   // a loss since the last lock, override or reset
+    logic       fail_loss, fail_loss_n;   // the loss repeated: cal_fail held
     logic       ov_ok;
 
     assign ov_ok    = (ov_c >= CFIT_MIN) && (ov_c <= CFIT_MAX);
@@ -74,7 +79,7 @@ module lq_seq #(
     assign in_track = !go && (state == TRACK);
     assign up       = bb_q;
     assign step     = dec_used;
-    assign size     = (state == SEARCH) ? ssize : 4'd1;
+    assign size     = (state == SEARCH) ? ssize : 5'd1;
     assign cap      = !go && (state == MEAS);
 
     always_comb begin
@@ -87,11 +92,15 @@ module lq_seq #(
         ssize_n    = ssize;
         tdc_en_n   = 1'b0;
         cal_fail_n = cal_fail;
+        lost_once_n = lost_once;
+        fail_loss_n = fail_loss;
         if (go) begin
             load       = 1'b1;
             load_c     = ov_c;
             load_f     = ov_f;
             cal_fail_n = !ov_ok;
+            lost_once_n = 1'b0;
+            fail_loss_n = 1'b0;
             state_n    = ov_ok ? TRACK : HOLD;
         end else begin
             case (state)
@@ -113,8 +122,8 @@ module lq_seq #(
                 DEC:
                     if (dec_valid) begin
                         load       = 1'b1;
-                        cal_fail_n = 1'b0;
-                        ssize_n    = 4'd8;
+                        cal_fail_n = fail_loss;
+                        ssize_n    = 5'd16;
                         state_n    = SEARCH;
                     end else begin
                         cal_fail_n = 1'b1;
@@ -124,12 +133,21 @@ module lq_seq #(
                 SEARCH:
                     if (dec_used) begin
                         ssize_n = ssize >> 1;
-                        if (ssize == 4'd1) state_n = TRACK;
+                        if (ssize == 5'd1) state_n = TRACK;
                     end
                 TRACK:
                     if (lost) begin
-                        wcnt_n  = 2'd1;
-                        state_n = LOST;
+                        wcnt_n      = 2'd1;
+                        state_n     = LOST;
+                        lost_once_n = 1'b1;
+                        if (lost_once) begin
+                            cal_fail_n  = 1'b1;
+                            fail_loss_n = 1'b1;
+                        end
+                    end else if (lock_d) begin
+                        lost_once_n = 1'b0;
+                        fail_loss_n = 1'b0;
+                        cal_fail_n  = 1'b0;
                     end
                 LOST:
                     if (wcnt == 2'd0) begin
@@ -147,7 +165,9 @@ module lq_seq #(
         if (!rst_n) begin
             state    <= WAIT;
             wcnt     <= 2'd1;
-            ssize    <= 4'd8;
+            ssize    <= 5'd16;
+            lost_once <= 1'b0;
+            fail_loss <= 1'b0;
             tdc_en   <= 1'b0;
             cal_fail <= 1'b0;
             oe       <= 1'b0;
@@ -155,6 +175,8 @@ module lq_seq #(
             state    <= state_n;
             wcnt     <= wcnt_n;
             ssize    <= ssize_n;
+            lost_once <= lost_once_n;
+            fail_loss <= fail_loss_n;
             tdc_en   <= tdc_en_n;
             cal_fail <= cal_fail_n;
             oe       <= lock_d;

@@ -2,12 +2,13 @@
 //
 // The bus (c thermometer, f binary) is registered and changes only on a ck_div rise. Coarse code
 // C in 0..7 gives c = (1 << C) - 1 (more ones = slower); the measurement code is c = 8'hFF,
-// f = 6'h3F, and it is the reset value. A step moves f by +-size (8, 4, 2, 1; up = slower). A step
-// past a fine end hands over to the next coarse code with K fine steps per coarse step:
+// f = 6'h3F, and it is the reset value. A step moves f by +-size (16, 8, 4, 2, 1; up = slower).
+// A step past a fine end hands over to the next coarse code with K fine steps per coarse step:
 // f + size > 63 -> C + 1, f + size - K; f - size < 0 -> C - 1, f - size + K (f = 64 - K going up
-// from 63 by 1, f = K - 1 going down from 0 by 1). The coarse code stays within +-2 of the
-// window centre and within 0..7; a step that would leave that range is cut at the code end
-// (f = 63 or 0), so a step outward from a code end is not taken.
+// from 63 by 1, f = K - 1 going down from 0 by 1). The coarse code stays within +-1 of the
+// window centre and within 0..7, because a window of +-2 reached the 2T point at ss, 4.4 GHz; a
+// step that would leave that range is cut at the code end (f = 63 or 0), so a step outward
+// from a code end is not taken.
 //
 // fresh is high for the one cycle after the bus was written: a decision read at that rise
 // judges the code before the change and must not be used.
@@ -21,7 +22,7 @@ module lq_track (
     input  logic [5:0] load_f,
     input  logic       step,      // one step this rise
     input  logic       up,        // direction: 1 = slower (f up)
-    input  logic [3:0] size,      // fine steps in this step
+    input  logic [4:0] size,      // fine steps in this step
     input  logic [6:0] k,         // fine steps per coarse step
     output logic [7:0] c_bus,
     output logic [5:0] f_bus,
@@ -29,28 +30,28 @@ module lq_track (
     output logic [2:0] centre,    // coarse window centre
     output logic       mcode,     // the bus holds the measurement code
     output logic       fresh,     // the bus was written at the last rise
-    output logic       at_hi,     // at the slow end of the window: C = min(7, centre+2), f = 63
-    output logic       at_lo      // at the fast end of the window: C = max(0, centre-2), f = 0
+    output logic       at_hi,     // at the slow end of the window: C = min(7, centre+1), f = 63
+    output logic       at_lo      // at the fast end of the window: C = max(0, centre-1), f = 0
 );
     logic [2:0] c_hi, c_lo;
     logic [2:0] c_n, centre_n;
     logic [5:0] f_n;
     logic       mcode_n;
     logic [7:0] c_bus_n;
-    logic signed [8:0] fs;        // f +- size: -8 .. 71
+    logic signed [8:0] fs;        // f +- size: -16 .. 79
     logic signed [8:0] fh_up;     // fs - K, after a hand-over up
     logic signed [8:0] fh_dn;     // fs + K, after a hand-over down
     logic [5:0] f_step, f_hup, f_hdn;
 
-    assign fs     = up ? $signed({3'b000, f_bus}) + $signed({5'b00000, size})
-                       : $signed({3'b000, f_bus}) - $signed({5'b00000, size});
+    assign fs     = up ? $signed({3'b000, f_bus}) + $signed({4'b0000, size})
+                       : $signed({3'b000, f_bus}) - $signed({4'b0000, size});
     assign fh_up  = fs - $signed({2'b00, k});
     assign fh_dn  = fs + $signed({2'b00, k});
     assign f_step = fs[5:0];
     assign f_hup  = (fh_up < 0) ? 6'd0 : (fh_up > 9'sd63) ? 6'd63 : fh_up[5:0];
     assign f_hdn  = (fh_dn < 0) ? 6'd0 : (fh_dn > 9'sd63) ? 6'd63 : fh_dn[5:0];
-    assign c_hi   = (centre >= 3'd5) ? 3'd7 : centre + 3'd2;
-    assign c_lo   = (centre <= 3'd2) ? 3'd0 : centre - 3'd2;
+    assign c_hi   = (centre == 3'd7) ? 3'd7 : centre + 3'd1;
+    assign c_lo   = (centre == 3'd0) ? 3'd0 : centre - 3'd1;
     assign at_hi  = !mcode && (c_code == c_hi) && (f_bus == 6'd63);
     assign at_lo  = !mcode && (c_code == c_lo) && (f_bus == 6'd0);
 

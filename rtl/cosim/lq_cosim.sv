@@ -12,19 +12,10 @@
 // numbers pins port after port and, inside a port, from its highest bit, so the two ports
 // together give exactly the single-vector pin order above. Keep this port order.
 //
-// The timescale sets ivlng's tick: 1 ps.
+// The logic runs with its own reset constants, the product's. The timescale sets ivlng's tick:
+// 1 ps.
 `timescale 1ps / 1ps
-module lq_cosim #(
-    parameter logic [7:0]  GAIN     = 8'd21,
-    parameter logic [11:0] K0       = 12'd154,
-    parameter logic [6:0]  K        = 7'd44,
-    parameter logic [5:0]  FMID     = 6'd32,
-    parameter logic [5:0]  NMIN     = 6'd4,
-    parameter logic [5:0]  NMAX     = 6'd31,
-    parameter logic [2:0]  CFIT_MIN = 3'd0,
-    parameter logic [2:0]  CFIT_MAX = 3'd5,
-    parameter logic [31:0] TAP_INV  = 32'h0
-) (
+module lq_cosim (
     input  logic [56:25] din_hi,   // din[56:25]: tdc_q[31:0]
     input  logic [24:0]  din_lo,   // din[24:0]
     output logic [33:18] dout_hi,  // dout[33:18]: rdata
@@ -36,10 +27,7 @@ module lq_cosim #(
     assign din                = {din_hi, din_lo};
     assign {dout_hi, dout_lo} = dout;
 
-    lq_logic #(
-        .GAIN(GAIN), .K0(K0), .K(K), .FMID(FMID), .NMIN(NMIN), .NMAX(NMAX),
-        .CFIT_MIN(CFIT_MIN), .CFIT_MAX(CFIT_MAX), .TAP_INV(TAP_INV)
-    ) u_logic (
+    lq_logic u_logic (
         .ck_div(din[0]), .hclk(din[1]), .rst_n(din[2]), .bb_q(din[3]), .ref_lost(din[4]),
         .we(din[5]), .addr(din[8:6]), .wdata(din[24:9]), .tdc_q(din[56:25]),
         .c(dout[7:0]), .f(dout[13:8]), .tdc_en(dout[14]), .oe(dout[15]), .lock(dout[16]),

@@ -10,8 +10,11 @@
 // TDC: while tdc_en is high, the fall of ck_div latches the 32 taps. Tap i (1..32) sits at
 // i*TAP*d/d_meas from the line input (TAP apart at the measurement code), sampled at a reference
 // falling edge: it reads high when (delay mod T) < duty*T, else low. The word is XORed with
-// `inv` to model the taps' polarity. With TAP = TC the logic's default fit (GAIN = 1/4, K0 = 1,
-// K = 40, FMID = 32) matches this line when D0 = 0.7*TC.
+// `inv` to model the taps' polarity. With TAP = TC the decode's table TAPPOS[i] = 16 i (Q.4),
+// K0 = 1, K = 40 and FMID = 32 match this line when D0 = 0.7*TC.
+//
+// `extra` lengthens (or shortens) the four segments as the detector sees them but not the taps,
+// as an in-place line error would: a large one gives a count whose target no code reaches.
 `timescale 1ps/1ps
 module lq_standin #(
     parameter real D0  = 11.2,
@@ -31,6 +34,7 @@ module lq_standin #(
     logic [31:0] inv      = 32'h0;  // tap polarity applied to the word
     int          force_pd = -1;     // -1: real decision; 0 or 1: forced decision
     int          strobes  = 0;      // TDC latches so far
+    real         extra    = 0.0;    // ps added to the four segments at the detector
     real         d_line;            // segment delay the line holds now
 
     function automatic real seg_delay(input logic [7:0] cc, input logic [5:0] ff);
@@ -55,7 +59,7 @@ module lq_standin #(
     end
 
     always @(negedge ck_div) begin
-        bb_q <= (force_pd >= 0) ? force_pd[0] : (4.0 * d_line < t_ps);
+        bb_q <= (force_pd >= 0) ? force_pd[0] : (4.0 * d_line + extra < t_ps);
         if (tdc_en) begin
             tdc_q   <= taps(d_line) ^ inv;
             strobes += 1;

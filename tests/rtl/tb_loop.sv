@@ -1,9 +1,11 @@
 // Unit bench of lq_logic closed around a behavioural stand-in of the line, PD and TDC
-// (lq_standin.sv): acquisition (MEASURE, SEARCH 8/4/2/1, TRACK, lock) at 3.6, 4.0 and 4.4 GHz
-// and duty 40/60 %, tap polarity, hand-over up and down (also with K from the register), loss
-// of lock at a code end (locked, and from an override at the window's top), override inside and
-// outside the fitted window, the one-write override and its latency, lost-reference blanking (a 50 ns stop and a short pulse),
-// calibration failure and retry, register access and status.
+// (lq_standin.sv): acquisition (MEASURE, SEARCH 16/8/4/2/1, TRACK, lock) at 3.6, 4.0 and
+// 4.4 GHz and duty 40/60 %, tap polarity, hand-over up and down (also with K from the register),
+// loss of lock at a code end of the +-1 coarse window (locked, and from an override at the
+// window's top), override inside and outside the fitted window, the one-write override and its
+// latency, lost-reference blanking (a 50 ns stop and a short pulse), calibration failure and
+// retry, a first code 24 fine steps off (SEARCH's reach), a target no code in the window serves
+// (cal_fail at the repeated loss), register access and status.
 // ck_div runs at 500 MHz, hclk at 103 MHz (unrelated phase). Every wait is bounded by a count
 // of rises. Self-checking; closing line "N passed, M failed"; exits non-zero on a failure.
 `timescale 1ps/1ps
@@ -22,9 +24,17 @@ module tb_loop;
     bit          ck_run = 1'b1;
     int          passed = 0, failed = 0;
 
-    // the stand-in line's own fit (GAIN 1/4, K0 1, K 40, fitted codes 1..6), not the product's
-    // reset values, which come from the transistor segment
-    lq_logic #(.GAIN(8'd16), .K0(12'd64), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6)) u_dut (
+    // the stand-in line's own fit (taps n/4 coarse steps, K0 1, K 40, fitted codes 1..6), not the
+    // product's reset values, which come from the transistor segment
+    function automatic logic [319:0] standin_taps();
+        logic [319:0] t;
+        for (int i = 1; i <= 32; i++) t[10*(i-1) +: 10] = 10'(16 * i);
+        return t;
+    endfunction
+
+    localparam logic [319:0] TAPS = standin_taps();
+
+    lq_logic #(.TAPPOS(TAPS), .K0(12'd64), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6)) u_dut (
         .ck_div(ck_div), .hclk(hclk), .rst_n(rst_n), .bb_q(bb_q), .tdc_q(tdc_q),
         .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c), .f(f),
         .tdc_en(tdc_en), .oe(oe), .lock(lock), .cal_fail(cal_fail), .rdata(rdata)
@@ -33,13 +43,29 @@ module tb_loop;
                        .tdc_q(tdc_q));
 
     // a second loop whose TDC taps alternate in polarity, undone by TAP_INV
-    lq_logic #(.GAIN(8'd16), .K0(12'd64), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6), .TAP_INV(ALT)) u_dut1 (
+    lq_logic #(.TAPPOS(TAPS), .K0(12'd64), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6),
+               .TAP_INV(ALT)) u_dut1 (
         .ck_div(ck_div), .hclk(hclk), .rst_n(rst_n), .bb_q(bb_q1), .tdc_q(tdc_q1),
         .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c1), .f(f1),
         .tdc_en(tdc_en1), .oe(oe1), .lock(lock1), .cal_fail(cal_fail1), .rdata(rdata1)
     );
     lq_standin u_line1 (.ck_div(ck_div), .c(c1), .f(f1), .tdc_en(tdc_en1), .bb_q(bb_q1),
                         .tdc_q(tdc_q1));
+
+    // a third loop whose K0 puts the first code 24 fine steps above the target
+    logic        bb_q2, tdc_en2, oe2, lock2, cal_fail2;
+    logic [31:0] tdc_q2;
+    logic [7:0]  c2;
+    logic [5:0]  f2;
+    logic [15:0] rdata2;
+
+    lq_logic #(.TAPPOS(TAPS), .K0(12'd24), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6)) u_dut2 (
+        .ck_div(ck_div), .hclk(hclk), .rst_n(rst_n), .bb_q(bb_q2), .tdc_q(tdc_q2),
+        .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c2), .f(f2),
+        .tdc_en(tdc_en2), .oe(oe2), .lock(lock2), .cal_fail(cal_fail2), .rdata(rdata2)
+    );
+    lq_standin u_line2 (.ck_div(ck_div), .c(c2), .f(f2), .tdc_en(tdc_en2), .bb_q(bb_q2),
+                        .tdc_q(tdc_q2));
 
     always #1000 if (ck_run) ck_div = ~ck_div;
     always #4850 hclk = ~hclk;
@@ -117,6 +143,8 @@ module tb_loop;
         u_line.duty  = duty;
         u_line1.t_ps = t_ps;
         u_line1.duty = duty;
+        u_line2.t_ps = t_ps;
+        u_line2.duty = duty;
     endtask
 
     int r_rel;   // record index of the first rise after reset release
@@ -126,6 +154,7 @@ module tb_loop;
         u_line.force_pd  = -1;
         u_line1.force_pd = -1;
         u_line1.inv      = ALT;
+        u_line2.force_pd = -1;
         @(negedge ck_div);
         rst_n = 1'b0;
         rises(3);
@@ -221,8 +250,8 @@ module tb_loop;
         do_reset();
         e0 = ten_cnt;
         e1 = consec;
-        wait_code(3, 12, 30, i_ld);
-        check(i_ld > 0, "A: measured preset C3/f12 loaded (n 16 -> x 3.0)");
+        wait_code(2, 47, 30, i_ld);
+        check(i_ld > 0, "A: measured preset C2/f47 loaded (n 16 -> x 2.875)");
         n_ten = 0;
         for (int i = r_rel; i < i_ld; i++) begin
             check(hc[i] == 8'hFF && hf[i] == 6'h3F, $sformatf("A: measurement code before load, rise %0d", i - r_rel));
@@ -236,22 +265,24 @@ module tb_loop;
         wait_lock(40, i_lk);
         check(i_lk > 0, "A: lock set");
         changes(i_ld, i_lk);
-        // stand-in: 4d at C3/f12 = 256 > 250 -> down 8 -> f4 (249.6 < 250) -> up 4 -> f8
-        // (249.6) -> up 2 -> f10 (252.8) -> down 1 -> f9 (251.2): TRACK -> f8 -> f9 ... lock
-        check(cs.size() >= 5 && cs[0] == "C3/f12" && cs[1] == "C3/f4" && cs[2] == "C3/f8" &&
-              cs[3] == "C3/f10" && cs[4] == "C3/f9",
-              $sformatf("A: search sequence %s", seq()));
+        // stand-in: 4d at C2/f47 = 248 < 250 -> up 16 -> f63 (273.6) -> down 8 -> f55 (260.8)
+        // -> down 4 -> f51 (254.4) -> down 2 -> f49 (251.2) -> down 1 -> f48 (249.6): TRACK
+        // -> f49 -> f48 ... lock
+        check(cs.size() >= 6 && cs[0] == "C2/f47" && cs[1] == "C2/f63" && cs[2] == "C2/f55" &&
+              cs[3] == "C2/f51" && cs[4] == "C2/f49" && cs[5] == "C2/f48",
+              $sformatf("A: search sequence 16, 8, 4, 2, 1: %s", seq()));
+        check(at.size() >= 2 && hf[at[1]] - hf[at[0]] == 16, "A: SEARCH's first step is 16");
         bad = 0;
         for (int j = 1; j < at.size(); j++) if (at[j] - at[j-1] != 2) bad++;
         check(bad == 0, "A: each search and track step exactly 2 rises after the previous one");
-        check(i_lk - r_rel <= 26, $sformatf("A: lock %0d rises after reset release (<= 26)", i_lk - r_rel));
+        check(i_lk - r_rel <= 28, $sformatf("A: lock %0d rises after reset release (<= 28)", i_lk - r_rel));
         $display("A: lock %0d ck_div rises after reset release", i_lk - r_rel);
         check(hoe[i_lk] && !hoe[i_lk-1], "A: oe rises at the lock rise");
         rises(60);
         bad = 0;
         for (int i = i_lk; i < nr; i++)
-            if (!hlock[i] || !hoe[i] || cc(hc[i]) != 3 || (hf[i] != 8 && hf[i] != 9)) bad++;
-        check(bad == 0, "A: lock and oe held, code dithers C3/f8..f9 for 60 rises");
+            if (!hlock[i] || !hoe[i] || cc(hc[i]) != 2 || (hf[i] != 48 && hf[i] != 49)) bad++;
+        check(bad == 0, "A: lock and oe held, code dithers C2/f48..f49 for 60 rises");
         check(ten_cnt - e0 == 1, "A: tdc_en high for exactly one cycle");
         check(consec == e1, "A: no bus change at two successive rises");
         check(!cal_fail, "A: cal_fail low");
@@ -323,7 +354,7 @@ module tb_loop;
         wait_lock(40, i_lk);
         rises(4);
         check(lock && oe, "E: locked before the reference moves");
-        set_ref(100.0, 0.5);     // far below the window C1..C5 around centre C3
+        set_ref(100.0, 0.5);     // far below the window C1..C3 around centre C2
         wait_code(1, 0, 400, e2);
         check(e2 > 0, "E: walked down to the window's fast end C1/f0");
         bad = 0;
@@ -339,26 +370,27 @@ module tb_loop;
               $sformatf("E: code held 2 cycles, then the measurement code (%s, %s)",
                         code(hc[e2+8], hf[e2+8]), code(hc[e2+9], hf[e2+9])));
         check(!hten[e2+10] && hten[e2+11], "E: tdc_en 2 cycles after the measurement code");
-        // T = 100 ps: n 7 -> x 0.75 -> C0/f42; target C0/f34.5
+        // T = 100 ps: n 7 -> x 0.625 -> C0/f37; target C0/f34.5
         wait_lock(60, i_lk);
         check(i_lk > 0 && cc(c) == 0 && (f == 34 || f == 35),
               $sformatf("E: re-measured and locked at %s", code(c, f)));
         check(!cal_fail, "E: cal_fail low");
 
         // ================= F: loss at the window's slow end after an override =================
-        set_ref(420.0, 0.5);     // target C5/f34.5, beyond the window C0..C4 of centre C2
+        set_ref(420.0, 0.5);     // target C5/f34.5, beyond the window C1..C3 of centre C2
         override(2, 60);
         wait_code(2, 60, 30, i_ld);
-        wait_code(4, 63, 400, e2);
-        check(e2 > 0, "F: walked up to the window's slow end C4/f63");
+        wait_code(3, 63, 400, e2);
+        check(e2 > 0, "F: walked up to the window's slow end C3/f63");
         bad = 0;
-        for (int i = i_ld; i <= e2; i++) if (cc(hc[i]) > 4 || hc[i] == 8'hFF) bad++;
-        check(bad == 0, "F: coarse code held within centre + 2");
+        for (int i = i_ld; i <= e2; i++) if (cc(hc[i]) > 3 || hc[i] == 8'hFF) bad++;
+        check(bad == 0, "F: coarse code held within centre + 1");
         rises(12);
         check(hc[e2+9] == 8'hFF && hten[e2+11], "F: lost after 6 outward decisions, measured again");
         wait_lock(60, i_lk);
         check(i_lk > 0 && cc(c) == 5 && (f == 34 || f == 35),
-              $sformatf("F: re-measured (n 27 -> C5/f42) and locked at %s", code(c, f)));
+              $sformatf("F: re-measured (n 27 -> C5/f37) and locked at %s", code(c, f)));
+        check(!cal_fail, "F: one loss alone leaves cal_fail low");
 
         // ================= G: override inside and outside the fitted window =================
         set_ref(250.0, 0.5);
@@ -463,7 +495,7 @@ module tb_loop;
         for (int i = r_rel; i < nr; i++) if (hc[i] != 8'hFF || hf[i] != 6'h3F || hoe[i] || hlock[i]) bad++;
         check(bad == 0, "I: bus stays at the measurement code, oe and lock low");
         set_ref(250.0, 0.5);
-        wait_code(3, 12, 20, i_ld);
+        wait_code(2, 47, 20, i_ld);
         check(i_ld > 0 && !hcal[i_ld] && hcal[i_ld-1], "I: valid count on retry loads and clears cal_fail");
         wait_lock(40, i_lk);
         check(i_lk > 0, "I: locks after the retry");
@@ -479,13 +511,13 @@ module tb_loop;
                   $sformatf("I: T %.0f ps duty %.1f (run to the end, n 32 > NMAX, n 3 < NMIN)"
                             , t, du));
         end
-        // NMAX raised through register 6 while retrying: T = 500 ps gives n 32 -> C7/f12
+        // NMAX raised through register 6 while retrying: T = 500 ps gives n 32 -> C6/f47
         set_ref(500.0, 0.5);
         do_reset();
         rises(10);
         reg_write(3'd6, 16'((32 << 6) | 4));
-        wait_code(7, 12, 40, i_ld);
-        check(i_ld > 0 && !cal_fail, "I: NMAX 32 from register 6: n 32 loads C7/f12, cal_fail clears");
+        wait_code(6, 47, 40, i_ld);
+        check(i_ld > 0 && !cal_fail, "I: NMAX 32 from register 6: n 32 loads C6/f47, cal_fail clears");
 
         // ================= J: registers and status =================
         set_ref(250.0, 0.5);
@@ -493,25 +525,26 @@ module tb_loop;
         reg_read(3'd0, rd); check(rd == 16'd0, $sformatf("J: reg 0 reads 0 (%0d)", rd));
         reg_read(3'd1, rd); check(rd == 16'd0, $sformatf("J: reg 1 reset 0 (%0d)", rd));
         reg_read(3'd2, rd); check(rd == 16'd64, $sformatf("J: reg 2 K0 reset 64 (%0d)", rd));
-        reg_read(3'd3, rd); check(rd == 16'd16, $sformatf("J: reg 3 GAIN reset 16 (%0d)", rd));
+        reg_read(3'd3, rd); check(rd == 16'd0, $sformatf("J: reg 3 reserved, reads 0 (%0d)", rd));
         reg_read(3'd4, rd); check(rd == 16'd40, $sformatf("J: reg 4 K reset 40 (%0d)", rd));
         reg_read(3'd5, rd); check(rd == 16'd32, $sformatf("J: reg 5 FMID reset 32 (%0d)", rd));
         reg_read(3'd6, rd); check(rd == 16'((31 << 6) | 4), $sformatf("J: reg 6 NMAX/NMIN reset (%0d)", rd));
         wait_lock(40, i_lk);
         rises(4);
         reg_read(3'd7, rd);
-        check(rd[15] && !rd[14] && !rd[13] && rd[12:10] == 3'd5 && rd[8:6] == 3'd3 &&
-              (rd[5:0] == 6'd8 || rd[5:0] == 6'd9), $sformatf("J: status page 0 locked, TRACK, C3/f8..9 (%h)", rd));
+        check(rd[15] && !rd[14] && !rd[13] && rd[12:10] == 3'd5 && rd[8:6] == 3'd2 &&
+              (rd[5:0] == 6'd48 || rd[5:0] == 6'd49), $sformatf("J: status page 0 locked, TRACK, C2/f48..49 (%h)", rd));
         reg_write(3'd0, 16'd2);
         reg_read(3'd0, rd); check(rd == 16'd2, "J: reg 0 keeps the page bit, go reads 0");
         reg_read(3'd7, rd);
-        check(rd == {1'b1, 3'd3, 6'd12, 6'd16}, $sformatf("J: status page 1: valid, C3, f12, n16 (%h)", rd));
+        check(rd == {1'b1, 3'd2, 6'd47, 6'd16}, $sformatf("J: status page 1: valid, C2, f47, n16 (%h)", rd));
         reg_write(3'd0, 16'd0);
         for (int a = 1; a <= 6; a++) begin
             logic [15:0] v;
             v = 16'(a * 7 + 3);
             reg_write(a[2:0], v);
             reg_read(a[2:0], rd);
+            if (a == 3) v = 16'd0;
             check(rd == v, $sformatf("J: reg %0d write/read %0d (%0d)", a, v, rd));
         end
         reg_write(3'd7, 16'hFFFF);
@@ -527,7 +560,7 @@ module tb_loop;
         reg_write(3'd1, 16'((2 << 6) | 40));       // codes without go: no load
         rises(12);
         bad = 0;
-        for (int i = e0; i < nr; i++) if (cc(hc[i]) != 3 || hcal[i]) bad++;
+        for (int i = e0; i < nr; i++) if (cc(hc[i]) != 2 || hf[i] < 48 || hf[i] > 49 || hcal[i]) bad++;
         check(bad == 0, "K: codes written without bit 15 are not loaded");
         reg_read(3'd1, rd);
         check(rd == 16'((2 << 6) | 40), $sformatf("K: register 1 reads the codes (%h)", rd));
@@ -546,7 +579,7 @@ module tb_loop;
               $sformatf("K: one write loads C2/f44 at the 3rd or 4th rise after the write (%0d)",
                         i_ld - e1 + 1));
         bad = 0;
-        for (int i = e1; i < i_ld; i++) if (cc(hc[i]) != 3) bad++;
+        for (int i = e1; i < i_ld; i++) if (cc(hc[i]) != 2 || hf[i] < 48 || hf[i] > 49) bad++;
         check(bad == 0, "K: no other code before the load");
         rises(6);
         check(!cal_fail && hchg[i_ld+2] && !hchg[i_ld+1], "K: tracking (first step 2 rises after the load)");
@@ -569,6 +602,60 @@ module tb_loop;
         wait_lock(60, i_lk);
         // C2/f48 is C3/f8 with the stand-in's 40 fine steps a coarse step
         check(i_lk > 0 && cc(c) == 2 && (f == 48 || f == 49), $sformatf("K: locked at %s after the one write", code(c, f)));
+
+        // ================= L: first code 24 fine steps off =================
+        // u_dut2's K0 is 0.625 coarse steps low: n 16 -> x 3.5 -> C3/f32 against a target of
+        // C3/f8.2; 16, 8, 4, 2, 1 reaches 31, so it locks as soon as u_dut (1 step off)
+        set_ref(250.0, 0.5);
+        do_reset();
+        cs = {};
+        idx = -1;
+        idx2 = -1;
+        for (int i = 0; i < 60 && (idx < 0 || idx2 < 0); i++) begin
+            rises(1);
+            if (c2 != 8'hFF && (cs.size() == 0 || code(c2, f2) != cs[cs.size()-1]))
+                cs.push_back(code(c2, f2));
+            if (lock2 && idx < 0) idx = i;
+            if (lock && idx2 < 0) idx2 = i;
+        end
+        check(cs.size() >= 6 && cs[0] == "C3/f32" && cs[1] == "C3/f16" && cs[2] == "C3/f8" &&
+              cs[3] == "C3/f12" && cs[4] == "C3/f10" && cs[5] == "C3/f9",
+              $sformatf("L: search from 24 steps off: %s", seq()));
+        check(idx >= 0 && idx == idx2,
+              $sformatf("L: locks at the same rise as the loop 1 step off (%0d, %0d)", idx, idx2));
+        check(cc(c2) == 3 && (f2 == 8 || f2 == 9), $sformatf("L: locked at %s", code(c2, f2)));
+
+        // ================= M: a target no code in the window serves =================
+        // the line reads 150 ps short at the detector: every code up to the window's top C3/f63
+        // is too short, so TRACK loses lock there, measures again, finds the same count and
+        // loses it again; the repeated loss sets cal_fail, which holds through the retries
+        set_ref(250.0, 0.5);
+        do_reset();
+        e0 = nr - 1;
+        u_line.extra = -150.0;
+        at = {};
+        for (int i = 0; i < 400 && at.size() < 4; i++) begin
+            rises(1);
+            if (tdc_en) at.push_back(nr - 1);
+        end
+        check(at.size() == 4, $sformatf("M: measured again after each loss (%0d measurements)", at.size()));
+        if (at.size() == 4) begin
+            bad = 0;
+            for (int i = e0; i <= at[1]; i++) if (hcal[i]) bad++;
+            check(bad == 0, "M: cal_fail low through the first loss and its re-measure");
+            check(hcal[at[2]], "M: cal_fail high by the measurement after the second loss");
+            bad = 0;
+            for (int i = at[2]; i < nr; i++) if (!hcal[i]) bad++;
+            check(bad == 0, "M: cal_fail held through the next valid count, its load and search");
+            bad = 0;
+            for (int i = e0; i < nr; i++)
+                if (hoe[i] || hlock[i] || (hc[i] != 8'hFF && cc(hc[i]) > 3)) bad++;
+            check(bad == 0, "M: oe and lock low, coarse code never above the window's top C3");
+        end
+        u_line.extra = 0.0;
+        wait_lock(200, i_lk);
+        check(i_lk > 0 && !hcal[i_lk] && hcal[i_lk-1], "M: the line served again: cal_fail falls at lock");
+        check(cc(c) == 2 && (f == 48 || f == 49), $sformatf("M: locked at %s", code(c, f)));
 
         // ================= global monitors =================
         check(off_edge == 0, $sformatf("bus, tdc_en and oe change only at ck_div rises (%0d off)", off_edge));

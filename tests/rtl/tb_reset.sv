@@ -10,7 +10,7 @@ module tb_reset;
     logic        ck_div = 1'b0, hclk = 1'b0, bb_q = 1'b0, ref_lost = 1'b0;
     logic        rst_n;                 // unknown at power-up, then asserted
     logic        we = 1'b0;
-    logic [31:0] tdc_q = 32'h0000_FF00;   // a valid word: taps 1..8 low, n 9
+    logic [31:0] tdc_q = 32'h0000_FF0F;   // a valid word: taps 5..8 low, n 9
     logic [2:0]  addr = 3'd0;
     logic [15:0] wdata = 16'd0;
     logic [7:0]  c;

@@ -1,0 +1,291 @@
+"""Fit measurements"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+NS = 1e-9
+VDD = 0.7
+RAMP = 4 * PS
+T = np.arange(0, 4 * NS, 0.5 * PS)
+
+
+def wave(toggles, start=0.0, t=T):
+    """Level 0 or VDD from start, flipping at each toggle (vdd/2 crossing mid-ramp)."""
+    v = np.full(len(t), start)
+    level = start
+    for at in sorted(toggles):
+        new = VDD - level
+        ramp = np.clip((t - (at - RAMP / 2)) / RAMP, 0, 1)
+        v = np.where(t >= at - RAMP / 2, level + (new - level) * ramp, v)
+        level = new
+    return v
+
+
+def clock(first_rise, high, period, stop=4 * NS):
+    edges = []
+    r = first_rise
+    while r < stop:
+        edges += [r, r + high]
+        r += period
+    return [e for e in edges if e < stop]
+
+
+# ---------------------------------------------------------------- segment slots
+
+def test_slot_delays_known_rise_and_fall():
+    per = 1 / 3e9
+    vin = wave(clock(100 * PS, per / 2, per))
+    rises = [r + 40 * PS for r in clock(100 * PS, per / 2, per)[0::2]]
+    falls = [f + 55 * PS for f in clock(100 * PS, per / 2, per)[1::2]]
+    vout = wave(sorted(rises + falls))
+    rise, fall = fit.slot_delays(T, vin, vout, VDD / 2, 0.0, 2 * per, per)
+    assert rise == pytest.approx(40 * PS, abs=0.01 * PS)
+    assert fall == pytest.approx(55 * PS, abs=0.01 * PS)
+
+
+def test_slot_delays_takes_the_last_edge_whose_output_lands_in_the_slot():
+    # a 250 ps delay: the second period's fall lands past the slot, so the first period's is timed
+    per = 1 / 3e9
+    ins = clock(100 * PS, per / 2, per)
+    vin = wave(ins)
+    outs = [e + (240 * PS if k % 2 == 0 else 250 * PS) + (3 * PS if e > per else 0) for k, e in enumerate(ins)]
+    vout = wave(outs)
+    rise, fall = fit.slot_delays(T, vin, vout, VDD / 2, 0.0, 2 * per + 0.1 * per, per)
+    assert rise == pytest.approx(243 * PS, abs=0.01 * PS)
+    assert fall == pytest.approx(250 * PS, abs=0.01 * PS)
+
+
+def test_slot_delays_with_no_output_raises():
+    per = 1 / 3e9
+    vin = wave(clock(100 * PS, per / 2, per))
+    with pytest.raises(MeasureError):
+        fit.slot_delays(T, vin, np.zeros(len(T)), VDD / 2, 0.0, 2 * per, per)
+
+
+# ---------------------------------------------------------------- taps
+
+def test_chain_delays_follow_each_tap_past_a_period():
+    # three taps 100, 220 and 330 ps after the reference rise, period 250 ps: the third tap's
+    # first rise after the reference belongs to an earlier edge and must be skipped
+    per = 250 * PS
+    ref = 600 * PS
+    taps = []
+    for d in (100, 220, 330):
+        taps.append(wave(clock(ref + d * PS - 3 * per, per / 2, per)))
+    got = fit.chain_delays(T, ref, taps, VDD / 2, "rise", per)
+    assert got == pytest.approx([100 * PS, 220 * PS, 330 * PS], abs=0.01 * PS)
+
+
+def test_chain_delays_fall_edges_are_their_own():
+    per = 250 * PS
+    ref = 600 * PS
+    taps = [wave(clock(ref + 50 * PS - 2 * per, 110 * PS, per))]
+    rise = fit.chain_delays(T, ref, taps, VDD / 2, "rise", per)
+    fall = fit.chain_delays(T, ref + 125 * PS, taps, VDD / 2, "fall", per)
+    assert rise[0] == pytest.approx(50 * PS, abs=0.01 * PS)
+    assert fall[0] == pytest.approx(35 * PS, abs=0.01 * PS)
+
+
+def test_chain_delays_gap_past_half_a_period_raises():
+    per = 250 * PS
+    taps = [wave(clock(700 * PS, per / 2, per)), wave(clock(700 * PS + 140 * PS, per / 2, per))]
+    with pytest.raises(MeasureError):
+        fit.chain_delays(T, 600 * PS, taps, VDD / 2, "rise", per)
+
+
+# ---------------------------------------------------------------- TDC close and divider
+
+def tdc_waves():
+    # ck_pad falls at 150 + k 250 ps, ck_x 40 ps later; strobe spans the ck_x fall at 1440 ps,
+    # so the marked ck_pad fall is 1400 ps; the gate falls at 1530 ps
+    per = 250 * PS
+    pad = wave(clock(25 * PS, per / 2, per))
+    ck_x = wave(clock(65 * PS, per / 2, per))
+    strobe = wave([1320 * PS, 1570 * PS])
+    gate = wave([1340 * PS, 1530 * PS])
+    return pad, ck_x, strobe, gate
+
+
+def test_marked_close_known_answer():
+    pad, ck_x, strobe, gate = tdc_waves()
+    close, marked = fit.marked_close(T, pad, ck_x, strobe, gate, VDD / 2)
+    assert marked == pytest.approx(1400 * PS, abs=0.01 * PS)
+    assert close - marked == pytest.approx(130 * PS, abs=0.01 * PS)
+
+
+def test_marked_close_with_strobe_over_two_falls_raises():
+    pad, ck_x, _, gate = tdc_waves()
+    strobe = wave([1320 * PS, 1720 * PS])
+    with pytest.raises(MeasureError):
+        fit.marked_close(T, pad, ck_x, strobe, gate, VDD / 2)
+
+
+def test_divider_phases_known_answer():
+    per = 250 * PS
+    pad = wave(clock(25 * PS, per / 2, per))
+    ck_x = wave(clock(65 * PS, per / 2, per))
+    # ck_x falls at 190 + k 250 ps; ck_div rises 50 ps after the fall at 940 and 2940 ps
+    ck_div = wave([990 * PS, 1990 * PS, 2990 * PS, 3990 * PS])
+    ld = wave([978 * PS, 1980 * PS, 2978 * PS, 3980 * PS], start=VDD)
+    delay, lead = fit.divider_phases(T, pad, ck_x, ck_div, ld, VDD / 2, 0.4 * NS)
+    assert delay == pytest.approx(90 * PS, abs=0.01 * PS)       # pad fall 900, ck_div 990
+    assert lead == pytest.approx(12 * PS, abs=0.01 * PS)
+
+
+def test_divider_phases_without_rise_raises():
+    per = 250 * PS
+    pad = wave(clock(25 * PS, per / 2, per))
+    with pytest.raises(MeasureError):
+        fit.divider_phases(T, pad, pad, np.zeros(len(T)), np.zeros(len(T)), VDD / 2, 0.4 * NS)
+
+
+# ---------------------------------------------------------------- detector flip
+
+def test_flip_point_known_answer_both_orders():
+    down = [1, 0.5, 0, -0.5, -1, -1.5, -2, -2.5, -3]
+    up = down[::-1][1:]
+    dec = [0 if x > -2.2 else 1 for x in down] + [1 if x < -1.7 else 0 for x in up]
+    after0, after1, mean = fit.flip_point(down + up, dec)
+    assert after0 == pytest.approx(-2.25)
+    assert after1 == pytest.approx(-1.75)
+    assert mean == pytest.approx(-2.0)
+
+
+def test_flip_point_swapped_sign_raises():
+    down = [1, 0.5, 0, -0.5, -1]
+    up = down[::-1][1:]
+    dec = [1 if x > -0.2 else 0 for x in down] + [0 if x < -0.2 else 1 for x in up]
+    with pytest.raises(MeasureError):
+        fit.flip_point(down + up, dec)
+
+
+def test_flip_point_no_flip_in_sweep_raises():
+    down = [1, 0.5, 0, -0.5, -1]
+    up = down[::-1][1:]
+    with pytest.raises(MeasureError):
+        fit.flip_point(down + up, [0] * 9)
+
+
+def test_pd_figures_from_case_file():
+    offsets = list(fit.PD_SWEEP) + list(fit.PD_SWEEP[::-1][1:])
+    got = fit.pd_figures(CASES / "fit_pd_good.txt", VDD, offsets, 4e9)
+    assert got["pd_flip_after0_ps"] == pytest.approx(-2.25, abs=0.01)
+    assert got["pd_flip_after1_ps"] == pytest.approx(-1.75, abs=0.01)
+    assert got["pd_offset_ps"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_pd_figures_missing_file_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        fit.pd_figures(tmp_path / "pd.txt", VDD, list(fit.PD_SWEEP), 4e9)
+
+
+# ---------------------------------------------------------------- reference detector
+
+STOPS = (1.0 * NS, 3.0 * NS, 4.06 * NS, 6.1 * NS)
+
+
+def test_refdet_figures_known_answer():
+    got = fit.refdet_figures(CASES / "fit_refdet_good.txt", VDD, STOPS)
+    assert got["refdet_set_low_ns"] == pytest.approx(1.5, abs=1e-4)
+    assert got["refdet_set_high_ns"] == pytest.approx(1.2, abs=1e-4)
+    assert got["refdet_clear_low_ps"] == pytest.approx(60, abs=0.01)
+    assert got["refdet_clear_high_ps"] == pytest.approx(80, abs=0.01)
+    assert got["refdet_clear_ps"] == pytest.approx(80, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["fit_refdet_garbled.txt", "fit_refdet_no_column.txt", "fit_refdet_absent.txt"])
+def test_refdet_figures_broken_input_raises(name):
+    with pytest.raises(MeasureError):
+        fit.refdet_figures(CASES / name, VDD, STOPS)
+
+
+# ---------------------------------------------------------------- table and codes
+
+def table(scale=1.0):
+    return {(c, f): (scale * (30 + 15 * c + 0.37 * f), scale * (31 + 15 * c + 0.37 * f))
+            for c in range(8) for f in fit.FINE_POINTS}
+
+
+def test_range_rows_known_answer():
+    rows = fit.range_rows(table())
+    assert rows["seg_min_ps"] == pytest.approx(30.5)
+    assert rows["seg_max_ps"] == pytest.approx(30.5 + 105 + 0.37 * 63)
+    assert rows["fine_over_coarse"] == pytest.approx(0.37 * 63 / 15)
+
+
+def test_held_code_fills_a_period():
+    c, f = fit.held_code(table(), 4e9)
+    target = (250 - fit.EXTRA_GUESS + fit.FLIP_GUESS) / 4
+    assert c == 1
+    assert abs(fit.rise_at(table(), c, f) - target) <= 0.37 / 2 + 1e-9
+    # a line twice as slow puts the code lower
+    assert fit.held_code(table(1.5), 4e9) < (c, f)
+
+
+def test_held_code_out_of_reach_raises():
+    with pytest.raises(MeasureError):
+        fit.held_code(table(3.0), 4e9)
+
+
+def test_code_bus_sets_c7_and_rejects_bad_codes():
+    assert fit.code_bus(0, 0) == (0x80, 0)
+    assert fit.code_bus(3, 42) == (0x87, 42)
+    with pytest.raises(MeasureError):
+        fit.code_bus(8, 0)
+
+
+def test_fit_file_has_exactly_the_schema_keys():
+    result = {k: 1.0 for k in fit.KEYS}
+    result.update(seg_min_ps=1, details={})
+    out = fit.fit_file(result, "generated")
+    assert list(out) == fit.KEYS
+    assert out["generator"] == "generated"
+
+
+def test_low_run_end():
+    assert fit.low_run_end([1, 1, 0, 0, 1, 0]) == 5
+    assert fit.low_run_end([0, 0, 1]) == 3
+    assert fit.low_run_end([1, 1, 1]) is None
+    assert fit.low_run_end([1, 0, 0]) is None
+
+
+def test_sampling_instant_known_answer():
+    # word 1 0 1: the first low run ends at tap 3. Tap 3 is high from 1000 to 1040 ps only, so
+    # the instants that end the run there span 1000..1040 ps, middle 1020 ps. Tap 1 falls at
+    # 1030 ps: at 1020 ps it is still high, so no bit differs.
+    taps = [wave([1030 * PS], start=VDD), wave([]), wave([1000 * PS, 1040 * PS])]
+    at, misses = fit.sampling_instant(T, taps, VDD / 2, [1, 0, 1], 960 * PS, 1080 * PS)
+    assert at == pytest.approx(1020 * PS, abs=0.5 * PS)
+    assert misses == 0
+    # the word 0 0 1 (tap 1 read low) ends its first low run at tap 3 too, so the instants are the
+    # same 1000..1040 ps; at their middle tap 1 is high and differs from the word
+    at, misses = fit.sampling_instant(T, taps, VDD / 2, [0, 0, 1], 960 * PS, 1080 * PS)
+    assert at == pytest.approx(1020 * PS, abs=0.5 * PS)
+    assert misses == 1
+
+
+def test_sampling_instant_at_the_span_end_raises():
+    taps = [wave([], start=VDD), wave([]), wave([1000 * PS])]
+    with pytest.raises(MeasureError):
+        fit.sampling_instant(T, taps, VDD / 2, [1, 0, 1], 980 * PS, 1030 * PS)
+
+
+def test_sampling_instant_word_without_run_raises():
+    taps = [wave([], start=VDD), wave([], start=VDD)]
+    with pytest.raises(MeasureError):
+        fit.sampling_instant(T, taps, VDD / 2, [1, 1], 980 * PS, 1030 * PS)
+
+
+def test_sampling_instant_never_matching_raises():
+    taps = [wave([], start=VDD), wave([]), wave([])]
+    with pytest.raises(MeasureError):
+        fit.sampling_instant(T, taps, VDD / 2, [1, 0, 1], 980 * PS, 1030 * PS)

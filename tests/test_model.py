@@ -1,0 +1,237 @@
+"""Lerka-Quad behavioural model"""
+import copy
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import lq_model as M  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+RAW = json.loads((CASES / "model_fit_tt.json").read_text())
+
+
+def fit_with(**changes):
+    raw = copy.deepcopy(RAW)
+    raw.update(changes)
+    return M.load_fit(raw)
+
+
+def drive(model, t_end, bus, tdc_en=0, tracker=None):
+    """Run the model alone, the bus held or moved by tracker(model, rise_index, bus) at each
+    ck_div rise; returns the bus at each rise."""
+    seen = []
+    while True:
+        events = model.advance(bus, tdc_en, t_limit=t_end)
+        if not events or events[-1][1:] != ("ck_div", 1):
+            return seen
+        if tracker:
+            bus = tracker(model, len(seen), bus)
+        seen.append(bus)
+
+
+# ---------------------------------------------------------------- the fit
+
+def test_fit_reads_and_fills_defaults():
+    fit = M.load_fit(CASES / "model_fit_tt.json")
+    assert fit["inbuf_delay_ps"] == 20.0
+    assert fit["slave_extra_ps"] == pytest.approx(22.5 / 4)
+    assert len(fit["seg"][3]) == 4
+
+
+@pytest.mark.parametrize("key", ["seg", "taps_rise_ps", "pd_offset_ps", "refdet_clear_ps", "generator"])
+def test_fit_missing_key_fails(key):
+    raw = copy.deepcopy(RAW)
+    del raw[key]
+    with pytest.raises(M.FitError):
+        M.load_fit(raw)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("pd_offset_ps", "-2.4"), ("skew_ps", None), ("ckdiv_delay_ps", float("nan")),
+    ("taps_fall_ps", RAW["taps_fall_ps"][:31]), ("taps_rise_ps", RAW["taps_rise_ps"][::-1]),
+    ("seg", [r for r in RAW["seg"] if r[0] != 5 or r[1] == 0]), ("seg", RAW["seg"] + [[8, 0, 1.0, 1.0]]),
+    ("seg_meas", [166.1]), ("pd_offset_source", "guessed"), ("held_code", [1, True]),
+])
+def test_fit_garbled_key_fails(key, value):
+    with pytest.raises(M.FitError):
+        fit_with(**{key: value})
+
+
+def test_fit_file_not_json_fails(tmp_path):
+    bad = tmp_path / "fit.json"
+    bad.write_text('{"corner": "tt", ')
+    with pytest.raises(M.FitError):
+        M.load_fit(bad)
+    with pytest.raises(M.FitError):
+        M.load_fit(tmp_path / "none.json")
+
+
+# ---------------------------------------------------------------- delays and codes
+
+def test_segment_delay_known_answers():
+    fit = M.load_fit(RAW)
+    assert M.segment_delay(fit, 0x01, 21, True) == pytest.approx(56.59)
+    assert M.segment_delay(fit, 0x00, 63, False) == pytest.approx(55.35)
+    assert M.segment_delay(fit, 0x00, 63, True) == pytest.approx(56.91)
+    # interpolated in f within C0: 32.71 + (41.20 - 32.71) * 10 / 21
+    assert M.segment_delay(fit, 0x00, 10, True) == pytest.approx(36.7529, abs=1e-3)
+    assert M.segment_delay(fit, 0xFF, 63, True) == pytest.approx(166.1)
+    assert M.segment_delay(fit, 0x7F, 63, True) == pytest.approx(167.18)
+    # a word turns at its first cleared bit: 0xFD is C1
+    assert M.decode_word(0xFD, 5) == (1, 5, 1)
+    assert M.line_delay(fit, 0x01, 21) == pytest.approx(4 * 56.59 + 22.5)
+
+
+def test_reference_pieces():
+    edges = M.reference_edges([["run", 4e9, 1.0], ["stop", 1, 2.0], ["stop", 0, 1.0], ["pulse", 20, 80]])
+    assert edges[:2] == [(0.0, 1), (125.0, 0)]
+    assert len([e for e in edges if e[0] < 1000]) == 8
+    assert edges[8:] == [(1000.0, 1), (3000.0, 0), (4000.0, 1), (4020.0, 0)]
+    with pytest.raises(ValueError):
+        M.reference_edges([["at", 2.0], ["at", 1.0]])
+
+
+def test_line_in_place_at_a_held_code():
+    fit = M.load_fit(RAW)
+    word = M.bus_word(1, 22)
+    model = M.LerkaQuad(fit, M.reference_edges([["run", 4e9, 40]]), 2000, [word] * 5)
+    drive(model, 40000, word)
+    rises = [t for t, lv in model.ck_m if lv]
+    m4 = model.m4_rises()
+    assert m4[-1] - rises[-1 - 1] == pytest.approx(M.line_delay(fit, *word), abs=1e-6)
+    quarter = model.quarter_errors()[-1][1]
+    slave = M.segment_delay(fit, 1, 22, model.slave.outputs[-1][1] == 1) + 22.5 / 4
+    assert quarter == pytest.approx(slave - 62.5, abs=1e-6)
+
+
+# ---------------------------------------------------------------- the detector
+
+def pd_decisions(fit, code=(1, 22)):
+    word = M.bus_word(*code)
+    model = M.LerkaQuad(fit, M.reference_edges([["run", 4e9, 30]]), 2000, [word] * 5)
+    drive(model, 30000, word)
+    return [d for t, d in model.pd_samples if t > 10000]
+
+
+def test_detector_either_side_of_its_offset():
+    base = M.load_fit(RAW)
+    error = M.line_delay(base, *M.bus_word(1, 22)) - 250.0       # m4 rise minus ck_pd rise
+    assert set(pd_decisions(fit_with(pd_offset_ps=error + 0.3))) == {1}
+    assert set(pd_decisions(fit_with(pd_offset_ps=error - 0.3))) == {0}
+    # the skew of ck_pd moves the flip the other way
+    assert set(pd_decisions(fit_with(pd_offset_ps=error + 0.3, skew_ps=-0.6))) == {0}
+    assert set(pd_decisions(fit_with(pd_offset_ps=error - 0.3, skew_ps=0.6))) == {1}
+
+
+# ---------------------------------------------------------------- the TDC
+
+def test_tdc_word_for_a_known_line():
+    # eight taps a segment, 20 ps into it and 15 ps apart; the segments are 171.725 ps in place
+    taps = [round(s * (166.1 + 22.5 / 4) + 20 + 15 * j, 1) for s in range(4) for j in range(8)]
+    fit = fit_with(taps_rise_ps=taps, taps_fall_ps=[t + 1 for t in taps], tdc_close_ps=30.0)
+    model = M.LerkaQuad(fit, M.reference_edges([["run", 4e9, 30]]), 2000)
+    drive(model, 30000, M.MEAS_WORD, tdc_en=1)
+    assert len(model.tdc_words) >= 2
+    # ck_m falls 20 ps after ck_pad and the samplers close 10 ps after that, so tap d reads ck_m
+    # at 135 - d after a ck_m rise: high when that lies in the first half of the 250 ps period
+    word = format(model.tdc_words[-1][1], "032b")[::-1]
+    assert word == "11111111" + "00000" + "11111" + "000000" + "1111111" + "0"
+    assert word == "".join("1" if (135 - d) % 250 < 125 else "0" for d in taps)
+
+
+def test_tdc_reads_a_slower_line_further():
+    fit = M.load_fit(RAW)
+    model = M.LerkaQuad(fit, M.reference_edges([["run", 3.6e9, 30]]), 2000)
+    drive(model, 30000, M.MEAS_WORD, tdc_en=1)
+    slow = format(model.tdc_words[-1][1], "032b")[::-1]
+    model = M.LerkaQuad(fit, M.reference_edges([["run", 4.4e9, 30]]), 2000)
+    drive(model, 30000, M.MEAS_WORD, tdc_en=1)
+    fast = format(model.tdc_words[-1][1], "032b")[::-1]
+    assert slow.index("1", slow.index("0")) > fast.index("1", fast.index("0"))
+
+
+# ---------------------------------------------------------------- two periods and the emptied line
+
+def bang_bang(model, rise, bus):
+    """Plain tracker without the TDC: a fine step toward the detector's last decision every
+    second ck_div rise, hand-over with 44 fine steps a coarse step."""
+    if rise % 2:
+        return bus
+    coarse, fine, _ = M.decode_word(*bus)
+    fine += 1 if model.pd_last else -1
+    if fine > 63 and coarse < 7:
+        coarse, fine = coarse + 1, fine - 44
+    if fine < 0 and coarse > 0:
+        coarse, fine = coarse - 1, fine + 44
+    return M.bus_word(coarse, min(max(fine, 0), 63))
+
+
+def two_period_code(fit, fin):
+    return min(((c, f) for c in range(8) for f in range(64)),
+               key=lambda cf: abs(M.line_delay(fit, *M.bus_word(*cf)) - 2e12 / fin))
+
+
+def test_line_at_two_periods_holds_without_the_tdc():
+    fit = M.load_fit(RAW)
+    word = M.bus_word(*two_period_code(fit, 4e9))
+    model = M.LerkaQuad(fit, M.reference_edges([["run", 4e9, 300]]), 2000, [word] * 5)
+    drive(model, 300000, word, tracker=bang_bang)
+    assert model.line_now() / 250.0 == pytest.approx(2.0, abs=0.05)
+    # the same tracker from one period stays at one period
+    word = M.bus_word(1, 22)
+    model = M.LerkaQuad(fit, M.reference_edges([["run", 4e9, 300]]), 2000, [word] * 5)
+    drive(model, 300000, word, tracker=bang_bang)
+    assert model.line_now() / 250.0 == pytest.approx(1.0, abs=0.05)
+
+
+def first_decision_after(model, t):
+    return next(d for ts, d in model.pd_samples if ts > t)
+
+
+@pytest.mark.parametrize("level, code, steady", [(0, (1, 10), 1), (1, (1, 34), 0)])
+def test_decisions_on_an_emptied_line_are_wrong(level, code, steady):
+    fit = M.load_fit(RAW)
+    word = M.bus_word(*code)
+    pieces = [["run", 4e9, 30], ["stop", level, 50], ["run", 4e9, 110]]
+    model = M.LerkaQuad(fit, M.reference_edges(pieces), 2000, [word] * 5)
+    drive(model, 110000, word)
+    t_back = 80000                # the reference returns at 80 ns either way
+    before = [d for t, d in model.pd_samples if 10000 < t < 30000]
+    after = [d for t, d in model.pd_samples if t > 90000]
+    assert set(before) == {steady} and set(after) == {steady}
+    assert first_decision_after(model, t_back) == 1 - steady
+    assert [lv for t, lv in model.ref_lost_changes] == [1, 0]
+
+
+# ---------------------------------------------------------------- with the logic (Icarus)
+
+@pytest.fixture(scope="module")
+def closed_runs(tmp_path_factory):
+    closure = pytest.importorskip("closure")
+    fit = M.load_fit(RAW)
+    code = two_period_code(fit, 4e9)
+    runs = [closure.scenario("two_periods", [["run", 4e9, 150]], 150,
+                             start_words=[M.bus_word(*code)] * 5),
+            closure.scenario("stop_low", [["run", 4e9, 60], ["stop", 0, 50], ["run", 4e9, 170]], 170)]
+    build = ROOT / "build" / "model-h1" / "pytest"
+    return {r["name"]: r for r in closure.run_scenarios(RAW, runs, build)}
+
+
+def test_line_at_two_periods_locks_at_one_with_the_tdc(closed_runs):
+    rec = closed_runs["two_periods"]
+    assert rec["line_end_ps"] / rec["period_end_ps"] == pytest.approx(1.0, abs=0.05)
+    assert rec["rows"][-1][5] == 1
+
+
+def test_logic_blanks_the_emptied_line(closed_runs):
+    rec = closed_runs["stop_low"]
+    t_back = 110000
+    rows_after = [r for r in rec["rows"] if r[0] > t_back]
+    before = [r for r in rec["rows"] if r[0] < 60000]
+    assert before[-1][5] == 1
+    assert not [t for t, *_ in rec["bus_changes"] if 60000 < t <= rows_after[2][0] + 1]
+    assert rows_after[-1][5] == 1
