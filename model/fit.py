@@ -124,27 +124,31 @@ def low_run_end(bits):
 
 
 def sampling_instant(t, taps, level, word, start, stop, step=0.25e-12):
-    """(instant, misses): the middle of the run of instants in [start, stop] at which the taps'
-    levels end their first low run where the word does (the only part of the word the logic
-    reads), and the bits in which taps and word differ at that instant. The samplers' apertures
-    differ between rising and falling taps, so no one instant matches every bit of a word."""
+    """(instant, misses): where the samplers took the taps that end a low run. Every low tap
+    followed by a high one in the word marks the front of a falling edge on the line, as the far
+    end of the first low run does (the only part of the word the logic reads); the instant is the
+    middle of the longest run of instants in [start, stop] at which the taps show the most of
+    those pairs as the word does. The samplers' apertures differ between rising and falling
+    taps, so the other bits are not fitted: misses counts the bits of the whole word that differ
+    from the taps at the instant."""
     grid = np.arange(start, stop + step / 2, step)
     if len(taps) != len(word) or len(grid) < 2:
         raise MeasureError("one word bit per tap, and a search span, are needed")
-    end = low_run_end(list(word))
-    if end is None:
+    word = [bool(b) for b in word]
+    if low_run_end(word) is None:
         raise MeasureError("the word taken has no low run ending inside the taps")
+    fronts = [k for k in range(len(word) - 1) if not word[k] and word[k + 1]]
     levels = np.array([measure.sample(t, v, grid) > level for v in taps])
-    ends = np.array([low_run_end(list(col)) or 0 for col in levels.T])
-    at = np.flatnonzero(ends == end)
-    if len(at) == 0:
-        raise MeasureError("the taps never end their first low run where the word does")
+    shown = np.sum([(~levels[k]) & levels[k + 1] for k in fronts], axis=0)
+    at = np.flatnonzero(shown == shown.max())
     runs = np.split(at, np.flatnonzero(np.diff(at) > 1) + 1)
     run = max(runs, key=len)
+    if shown.max() == 0:
+        raise MeasureError("the taps never show the word's low-to-high pairs")
     if run[0] == 0 or run[-1] == len(grid) - 1:
         raise MeasureError("the matching instants reach the end of the search span")
     mid = int(run[len(run) // 2])
-    misses = int(np.sum(levels[:, mid] != np.asarray(word, dtype=bool)))
+    misses = int(np.sum(levels[:, mid] != np.asarray(word)))
     return float(grid[run].mean()), misses
 
 
@@ -585,9 +589,10 @@ def core_figures(path, vdd, held, table, fin):
     # the word the logic would read (diagnostic: a reopened gate can leave a bit mid-rail)
     kept = [float(measure.sample(t, w[f"q{i}"], [CORE_CHANGE - 20e-12])[0]) for i in range(1, TAPS + 1)]
     seen = [int(measure.sample(t, v, [close])[0] > level) for v in taps]
-    # the samplers take the taps some tens of ps before p falls through half the supply (29 ps
-    # at tt): the span starts 80 ps before it
-    effective, misses = sampling_instant(t, taps, level, q, close - 80e-12, close + 10e-12)
+    # the samplers take the taps some tens of ps before p falls through half the supply, and a
+    # pair at a segment boundary matches over a wide span (89 ps at ss): the span starts 150 ps
+    # before the gate's fall
+    effective, misses = sampling_instant(t, taps, level, q, close - 150e-12, close + 20e-12)
     # divider phases over both ck_div rises after reset
     ckdiv, lead = divider_phases(t, w["ck_pad"], w["xcore.ck_x"], w["ck_div"], w["ld"], level, 0.4e-9)
     # held code: ck_m rises once every latch has loaded, m4 rises a line later

@@ -111,20 +111,23 @@ def harmonic_scenarios(fit):
                  f"a 20 ps runt after the release, latch words at C{code[0]} f{code[1]} (2T), then 4.0 GHz"))
     for name, fin0, fin1 in (("4.0_4.4", 4.0e9, 4.4e9), ("4.0_3.6", 4.0e9, 3.6e9),
                              ("3.6_4.4", 3.6e9, 4.4e9), ("4.4_3.6", 4.4e9, 3.6e9)):
-        runs.append((scenario(f"h_step_{name}", [["run", fin0, 70], ["run", fin1, 250]], 250),
+        # 400 ns: at ff the step from 4.4 to 3.6 GHz walks the window's far end before the
+        # loss re-measures (locked again at 229 ns); every start must end decided
+        runs.append((scenario(f"h_step_{name}", [["run", fin0, 70], ["run", fin1, 400]], 400),
                      f"lock at {fin0 / 1e9:.1f} GHz, the input stepped to {fin1 / 1e9:.1f} GHz at 70 ns"))
     runs.append((scenario("h_ramp_4.4_3.6", [["run", 4.0e9, 60], ["ramp", 4.0e9, 4.4e9, 90],
-                                             ["ramp", 4.4e9, 3.6e9, 150], ["run", 3.6e9, 250]], 250),
+                                             ["ramp", 4.4e9, 3.6e9, 150], ["run", 3.6e9, 400]], 400),
                  "lock at 4.0 GHz, ramp to 4.4 GHz in 30 ns, to 3.6 GHz in 60 ns, then held"))
 
-    # L6: the longest line inside the coarse window nearest two periods at 4.4 GHz
+    # L6: the line nearest two periods at 4.4 GHz among the codes within +-2 coarse codes of the
+    # lock's, a span wider than the tracker's window (+-1), so the case is the harder one
     fin = 4.4e9
     c_lock = lock_code(fit, fin)[0]
     inside = [(c, f) for c in range(max(0, c_lock - 2), min(7, c_lock + 2) + 1) for f in range(64)]
     code = code_for_line(fit, 2e12 / fin, inside)
     line = lq_model.line_delay(fit, *lq_model.bus_word(*code))
     runs.append((scenario("h_2T_window_4.4", [["run", fin, 150]], 150, start_words=words(code)),
-                 f"latch words at C{code[0]} f{code[1]}, the code nearest 2T inside +-2 of the lock's "
+                 f"latch words at C{code[0]} f{code[1]}, the code nearest 2T within +-2 (the window is +-1) of the lock's "
                  f"C{c_lock} (line {line / (1e12 / fin):.2f} T), 4.4 GHz"))
     return runs
 

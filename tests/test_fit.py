@@ -273,6 +273,17 @@ def test_sampling_instant_known_answer():
     assert misses == 1
 
 
+def test_sampling_instant_two_fronts_known_answer():
+    # word 0 1 0 1 1: low-to-high pairs at taps 1-2 (tap 2 high 1000..1060 ps) and 3-4 (tap 4
+    # high 1020..1080 ps): both shown from 1020 to 1060 ps, middle 1040 ps. The high-to-low pair
+    # at taps 4-5 is not fitted: tap 5 falls at 1010 ps, so at 1040 ps it differs from the word.
+    taps = [wave([]), wave([1000 * PS, 1060 * PS]), wave([]), wave([1020 * PS, 1080 * PS]),
+            wave([1010 * PS], start=VDD)]
+    at, misses = fit.sampling_instant(T, taps, VDD / 2, [0, 1, 0, 1, 1], 940 * PS, 1140 * PS)
+    assert at == pytest.approx(1040 * PS, abs=0.5 * PS)
+    assert misses == 1
+
+
 def test_sampling_instant_at_the_span_end_raises():
     taps = [wave([], start=VDD), wave([]), wave([1000 * PS])]
     with pytest.raises(MeasureError):
