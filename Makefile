@@ -3,8 +3,8 @@
 #   make                 the model bench at tt: fit on transistors (about 3 minutes), the model's
 #                        lock, harmonic, reference-stop and calibration runs, a lock plot
 #   make test            unit tests (Python, RTL), then `signoff run` on each configuration
-#   make model CORNER=ss the model bench at one corner (model/bench.py --model)
-#   make loop CORNER=ss  the loop bench's two runs at one corner (model/bench.py --loop: settling
+#   make model CORNER=ss the model bench at one corner (python3 -m model.bench --model)
+#   make loop CORNER=ss  the loop bench's two runs at one corner (python3 -m model.bench --loop: settling
 #                        with behavioural segments and divider, then transistors alone)
 #   make loop-full CORNER=ss     the whole transistor loop from one override write (about an hour)
 #   make bench-seg CORNER=tt     segment delay against coarse and fine code (+ tuning PNG)
@@ -34,12 +34,12 @@ include rtl/Makefile.inc
 all: model
 
 model:
-	$(PYTHON) model/bench.py --model --corner $(CORNER)
-	$(PYTHON) tools/plot_model_lock.py build/model-$(CORNER)
+	$(PYTHON) -m model.bench --model --corner $(CORNER)
+	$(PYTHON) -m tools.plot_model_lock build/model-$(CORNER)
 
 # the committed model lock plot (doc/lock_model_tt.png) from a finished `make model` at tt
 plot-model:
-	$(PYTHON) tools/plot_model_lock.py build/model-tt doc/lock_model_tt.png
+	$(PYTHON) -m tools.plot_model_lock build/model-tt doc/lock_model_tt.png
 
 # unit tests of the measurements, then the logic's benches, then signoff whole
 test: unit signoff
@@ -55,34 +55,34 @@ signoff: cosim-vvp
 	done
 
 loop: cosim-vvp
-	$(PYTHON) model/bench.py --loop --corner $(CORNER)
+	$(PYTHON) -m model.bench --loop --corner $(CORNER)
 
 loop-full: cosim-vvp
-	$(PYTHON) model/bench.py --full --corner $(CORNER)
+	$(PYTHON) -m model.bench --full --corner $(CORNER)
 
 bench-seg:
-	$(PYTHON) benches/seg_sweep.py --corner $(CORNER) --plot
+	$(PYTHON) -m benches.seg_sweep --corner $(CORNER) --plot
 
 bench-latch:
-	$(PYTHON) benches/ngrun.py benches/seg_latch.sp --corner $(CORNER)
+	$(PYTHON) -m benches.ngrun benches/seg_latch.sp --corner $(CORNER)
 
 bench-random:
-	$(PYTHON) benches/seg_random.py --corner $(CORNER)
+	$(PYTHON) -m benches.seg_random --corner $(CORNER)
 
 bench-core-segs:
-	$(PYTHON) benches/ngrun.py benches/core_segs.sp --corner tt
+	$(PYTHON) -m benches.ngrun benches/core_segs.sp --corner tt
 
 bench-outpath:
-	$(PYTHON) benches/ngrun.py benches/outpath_duty.sp --corner $(CORNER)
+	$(PYTHON) -m benches.ngrun benches/outpath_duty.sp --corner $(CORNER)
 
 bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet:
-	$(PYTHON) benches/ngrun.py benches/$(subst -,_,$@).sp --corner $(CORNER)
+	$(PYTHON) -m benches.ngrun benches/$(subst -,_,$@).sp --corner $(CORNER)
 
 codestep:
-	$(PYTHON) benches/codestep.py --corner $(CORNER)
+	$(PYTHON) -m benches.codestep --corner $(CORNER)
 
 devices:
-	$(PYTHON) tools/devcount.py
+	$(PYTHON) -m tools.devcount
 
 # block benches at the crossings; every block at every crossing also writes doc/crossings.md
 crossings:

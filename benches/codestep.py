@@ -13,12 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import ngrun
+from model import measure
+from model.measure import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches"))
-import measure  # noqa: E402
-import ngrun  # noqa: E402
-from measure import MeasureError  # noqa: E402
 
 FIN = 4.4e9
 MAX_STEP = "2.5p"

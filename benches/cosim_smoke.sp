@@ -3,7 +3,7 @@ cosim_smoke: lq_logic in d_cosim (Icarus through ivlng), digital stimuli only
 * decoded from a fixed TDC word, an override written through the register port reaching the bus,
 * and fine steps following bb_q in both directions. No transistors; the sources and bridges are
 * bench parts. Build first: make cosim-vvp (writes build/cosim/lq_cosim.vvp). Run with
-*   python3 benches/ngrun.py benches/cosim_smoke.sp --corner tt
+*   python3 -m benches.ngrun benches/cosim_smoke.sp --corner tt
 * (run folder build/bench/cosim_smoke-tt/, hence the relative .vvp path below).
 *
 * Stimuli: ck_div 500 MHz, hclk 100 MHz, rst_n released at 10 ns, TDC word 0x0000FF0F (taps 1..4

@@ -117,13 +117,13 @@ foreach block $blocks {
 
 # ---------------------------------------------------------------- the crossings, from ngrun.py
 
-if {[catch {exec $python benches/ngrun.py --list-crossings} listing]} {
-    usage "ngrun.py --list-crossings failed: $listing"
+if {[catch {exec $python -m benches.ngrun --list-crossings} listing]} {
+    usage "benches.ngrun --list-crossings failed: $listing"
 }
 set known {}
 foreach line [split $listing \n] {
     if {[llength $line] != 7} {
-        usage "unparsed line from ngrun.py --list-crossings: $line"
+        usage "unparsed line from benches.ngrun --list-crossings: $line"
     }
     lassign $line name process vdd temp rmul cmul cwire
     lappend known $name
@@ -203,7 +203,7 @@ proc startNext {} {
     }
     set run [lindex $queue 0]
     set queue [lrange $queue 1 end]
-    set command [list $python benches/ngrun.py [dict get $run deck] --crossing [dict get $run crossing]]
+    set command [list $python -m benches.ngrun [dict get $run deck] --crossing [dict get $run crossing]]
     if {[dict get $run tag] ne ""} {
         lappend command --tag [dict get $run tag]
     }

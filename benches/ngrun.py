@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Run one plain ngspice deck of benches/ at one corner of the locked limits file, for design work.
 
-    python3 benches/ngrun.py benches/seg_tune.sp --corner tt [--param NAME=VALUE ...]
-    python3 benches/ngrun.py benches/bench_bbpd.sp --crossing slow_cold
-    python3 benches/ngrun.py --list-crossings
+    python3 -m benches.ngrun benches/seg_tune.sp --corner tt [--param NAME=VALUE ...]
+    python3 -m benches.ngrun benches/bench_bbpd.sp --crossing slow_cold
+    python3 -m benches.ngrun --list-crossings
 
 The corner (process, supply, temperature, rmul, cmul, cwire, sigvt) is read from
 signoff/lerka_quad.limits.toml, the kit's models and OSDI file from $PDK_ROOT, and the deck

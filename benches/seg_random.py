@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """lq_seg started from random latch words passes edges within two input periods (R3).
 
-    python3 benches/seg_random.py --corner tt|ss|ff [--jobs N]
+    python3 -m benches.seg_random --corner tt|ss|ff [--jobs N]
 
 For each fixed seed 1..8 a random.Random(seed) draws the fourteen stored bits (c0..c7, f0..f5);
 benches/seg_random.sp runs with `.ic` on every latch storage node (xdut.cq*, xdut.fq* at the bit,
@@ -23,14 +23,10 @@ the script. The counting functions are tested in tests/test_seg_sweep.py.
 import argparse
 import random
 import re
-import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import ngrun  # noqa: E402
-import measure  # noqa: E402
+from benches import ngrun
+from model import measure
 
 ROOT = ngrun.ROOT
 DECK = ROOT / "benches" / "seg_random.sp"

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Delay of one lq_seg against coarse and fine code at one corner (benches/seg_tune.sp).
 
-    python3 benches/seg_sweep.py --corner tt|ss|ff [--plot] [--jobs N] [--fin HZ]
+    python3 -m benches.seg_sweep --corner tt|ss|ff [--plot] [--jobs N] [--fin HZ]
 
 Runs seg_tune.sp for C = 0..7 at f = 0 and 63, and for f = 0..60 step 4, 15, 16, 31, 32, 47,
 48 and 63 at C = 3, each in its own folder build/bench/seg_sweep-<corner>/c<C>_f<ff>/ with the
@@ -31,12 +31,10 @@ import argparse
 import csv
 import math
 import re
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ngrun  # noqa: E402
+from benches import ngrun
 
 ROOT = ngrun.ROOT
 SEG_TUNE = ROOT / "benches" / "seg_tune.sp"

@@ -1,14 +1,12 @@
 """Lerka-Quad closed loop: the RTL top lq_logic under cocotb on Icarus, driven by the model"""
 import json
 import os
-import sys
 import time
 from pathlib import Path
 
+from model import lq_model
+
 ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT / "model") not in sys.path:
-    sys.path.insert(0, str(ROOT / "model"))
-import lq_model  # noqa: E402
 
 HCLK_PS = 5000           # 200 MHz
 RESET_NS = 4.0           # rst_n low from the scenario's start
@@ -208,7 +206,7 @@ def run_scenarios(fit, scenarios, build_dir, parameters=None, rtl_dir=None, verb
     runner.build(sources=sources, hdl_toplevel="lq_logic", build_dir=build_dir / "sim",
                  parameters=parameters or {}, always=True, timescale=("1ps", "1ps"),
                  log_file=build_dir / "build.log")
-    runner.test(test_module="closure", hdl_toplevel="lq_logic", build_dir=build_dir / "sim",
+    runner.test(test_module="model.closure", hdl_toplevel="lq_logic", build_dir=build_dir / "sim",
                 test_dir=build_dir, extra_env={JOB_ENV: str(job_path)},
                 results_xml=str(build_dir / "results.xml"), log_file=log, seed=1)
     if not results_path.exists():

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: lq_logic closed around the model at the typical fit
 
-    python3 model/logic_bench.py [--build build/logic]
+    python3 -m model.logic_bench [--build build/logic]
 
 Runs the Icarus reset test (tests/rtl/tb_reset.sv) and the logic's cases around the model
 (model/closure.py) in one Icarus process, prints each check as it is judged, then
@@ -17,11 +17,10 @@ import sys
 import time
 from pathlib import Path
 
+from model import closure
+from model.closure import scenario
+
 ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT / "model") not in sys.path:
-    sys.path.insert(0, str(ROOT / "model"))
-import closure  # noqa: E402
-from closure import scenario  # noqa: E402
 
 FITS = (ROOT / "model" / "fit_tt.json", ROOT / "tests" / "cases" / "model_fit_tt.json")
 JOB_ENV = "LQ_LOGIC_BENCH_JOB"
@@ -169,7 +168,7 @@ def run_cases(fit_raw, scenarios, build):
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="lq_logic", build_dir=build / "sim", always=True,
                  timescale=("1ps", "1ps"), log_file=build / "build.log")
-    runner.test(test_module="logic_bench", hdl_toplevel="lq_logic", build_dir=build / "sim",
+    runner.test(test_module="model.logic_bench", hdl_toplevel="lq_logic", build_dir=build / "sim",
                 test_dir=build, extra_env={JOB_ENV: str(job_path)},
                 results_xml=str(build / "results.xml"), log_file=build / "sim.log", seed=1)
     if not results_path.exists():

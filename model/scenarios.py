@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Lerka-Quad model runs and figures at one corner's fit
 
-    python3 model/scenarios.py --fit FIT.json [--build build/model-h1/tt]
+    python3 -m model.scenarios --fit FIT.json [--build build/model-h1/tt]
 """
 import argparse
 import json
@@ -11,11 +11,10 @@ import time
 from collections import namedtuple
 from pathlib import Path
 
+from model import closure, lq_model
+from model.closure import scenario
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import closure  # noqa: E402
-import lq_model  # noqa: E402
-from closure import scenario  # noqa: E402
 
 QUARTER_PS = 5.0
 HOLD_NS = 30.0           # lock must hold this long before the run ends
@@ -164,7 +163,7 @@ def step_response(fit, start_code, fin, t_step_ns, per2_ps, t_stop_ns, build_dir
     every ck_div rise, with times in ns from the run's start; position = C * 44 + f. The reset
     is released at t_release_ns and the reference's first rise comes a tenth of a period after
     the start, as in the transistor bench."""
-    import measure
+    from model import measure
     c, f = start_code
     per = 1e3 / fin * 1e9
     # periods that start before t_step keep the old period, as in the transistor bench

@@ -6,11 +6,11 @@
 #   rtl-reset   reset test (tests/rtl/tb_reset.sv): prints "unknown_outputs = N", fails if N > 0
 #   cosim-vvp   build/cosim/lq_cosim.vvp, the co-simulation wrapper for ngspice's d_cosim
 #               (.model ... d_cosim simulation="ivlng" sim_args=["<path>/lq_cosim.vvp"])
-#   cosim-smoke benches/cosim_smoke.sp through benches/ngrun.py (needs cosim-vvp); fails when
+#   cosim-smoke benches/cosim_smoke.sp through benches.ngrun (needs cosim-vvp); fails when
 #               smoke_failures is not 0
 #   rtl-yosys   yosys read_slang + generic synth of lq_logic; fails on a latch; prints the
 #               cell count
-#   logic-bench model/logic_bench.py (signoff bench logic): the reset test and the logic's cases
+#   logic-bench model.logic_bench (signoff bench logic): the reset test and the logic's cases
 #               around the model at the typical fit; fails unless failures and unknown_outputs
 #               are both 0
 #
@@ -66,7 +66,7 @@ $(COSIM_VVP): $(RTL_SRC) $(RTL_ROOT)/rtl/cosim/lq_cosim.sv
 cosim-vvp: $(COSIM_VVP)
 
 cosim-smoke: $(COSIM_VVP)
-	@cd $(RTL_ROOT) && $(PYTHON) benches/ngrun.py benches/cosim_smoke.sp --corner tt \
+	@cd $(RTL_ROOT) && $(PYTHON) -m benches.ngrun benches/cosim_smoke.sp --corner tt \
 	  > $(COSIM_BUILD)/cosim_smoke.out; rc=$$?; cat $(COSIM_BUILD)/cosim_smoke.out; \
 	grep -Eq '^smoke_failures = 0(\.0*)?(e[+-]?0+)?$$' $(COSIM_BUILD)/cosim_smoke.out || rc=1; \
 	exit $$rc
@@ -81,7 +81,7 @@ rtl-yosys:
 
 logic-bench:
 	@mkdir -p $(RTL_ROOT)/build/logic
-	@cd $(RTL_ROOT) && $(PYTHON) model/logic_bench.py --build build/logic \
+	@cd $(RTL_ROOT) && $(PYTHON) -m model.logic_bench --build build/logic \
 	  > build/logic/logic_bench.out; rc=$$?; cat build/logic/logic_bench.out; \
 	grep -Eq '^failures = 0$$' build/logic/logic_bench.out || rc=1; \
 	grep -Eq '^unknown_outputs = 0$$' build/logic/logic_bench.out || rc=1; exit $$rc

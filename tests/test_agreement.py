@@ -1,13 +1,8 @@
 """Unit tests of model/agreement.py: the model's step response against the transistor run's."""
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import agreement  # noqa: E402
+from model import agreement
 
 T_STEP = 30.0
 CYCLE = 2.0

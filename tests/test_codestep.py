@@ -1,14 +1,13 @@
 """Unit tests of benches/codestep.py's pulse measurement, log check and run analysis."""
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches import codestep as cs
+from model.measure import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import codestep as cs  # noqa: E402
-from measure import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PS = 1e-12

@@ -1,14 +1,13 @@
 """Fit measurements"""
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from model import fit
+from model.measure import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import fit  # noqa: E402
-from measure import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PS = 1e-12

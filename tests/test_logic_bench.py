@@ -1,13 +1,12 @@
 """Unit tests of model/logic_bench.py's judging of closed-loop records and its reset-log reader."""
 import json
-import sys
 from pathlib import Path
 
 import pytest
 
+from model import logic_bench as lb
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import logic_bench as lb  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 

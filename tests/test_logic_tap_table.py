@@ -6,15 +6,15 @@ from pathlib import Path
 
 import pytest
 
+from tools import tap_table as tt
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-import tap_table as tt  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
 
 def run(*args):
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "tap_table.py"), *args],
+    return subprocess.run([sys.executable, "-m", "tools.tap_table", *args], cwd=ROOT,
                           capture_output=True, text=True, timeout=120)
 
 

@@ -3,16 +3,14 @@
 Synthetic runs are written here as ngspice wrdata files (one time column, named vectors) with
 known answers: the lock flag, the code bus and the two outputs.
 """
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from model import bench, measure
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import bench  # noqa: E402
-import measure  # noqa: E402
 
 PS = 1e-12
 NS = 1e-9

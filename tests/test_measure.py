@@ -4,15 +4,14 @@ Inputs are built here with numpy or read from tests/cases/measure_* (made by
 tests/cases/measure_make_cases.py; the logs and the inverter file by its --ngspice run).
 """
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from model import measure as m
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import measure as m  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PS = 1e-12

@@ -1,14 +1,13 @@
 """Lerka-Quad behavioural model"""
 import copy
 import json
-import sys
 from pathlib import Path
 
 import pytest
 
+from model import lq_model as M
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import lq_model as M  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 RAW = json.loads((CASES / "model_fit_tt.json").read_text())
@@ -211,7 +210,7 @@ def test_decisions_on_an_emptied_line_are_wrong(level, code, steady):
 
 @pytest.fixture(scope="module")
 def closed_runs(tmp_path_factory):
-    closure = pytest.importorskip("closure")
+    closure = pytest.importorskip("model.closure")
     fit = M.load_fit(RAW)
     code = two_period_code(fit, 4e9)
     runs = [closure.scenario("two_periods", [["run", 4e9, 150]], 150,

@@ -5,14 +5,9 @@ The known table: d_rise(C, f) = 30 + 15 C + 0.4 f, d_fall = d_rise + 1 (ps), so
 d(0, 0) = 30.5, d(7, 63) = 160.7, every coarse step 15, every fine range 25.2, fine over
 coarse 1.68, fine LSB 0.4 ps per code, duty error 1 ps.
 """
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import seg_sweep as s  # noqa: E402
+from benches import seg_sweep as s
 
 
 def known(rise=lambda c, f: 30 + 15 * c + 0.4 * f, skew=1.0):
@@ -251,7 +246,7 @@ def test_compose_puts_params_before_the_last_end():
 
 import numpy as np  # noqa: E402
 
-import seg_random as r  # noqa: E402
+from benches import seg_random as r  # noqa: E402
 
 PER = 1 / 4.4e9
 VDD = 0.7

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Count transistors per block of cells/ (flattened through subcircuits) and print a table.
 
-    python3 tools/devcount.py            # markdown table, blocks of lq_core and lq_core itself
+    python3 -m tools.devcount            # markdown table, blocks of lq_core and lq_core itself
 
 A device is an OSDI instance line (starts with N); X lines are followed into their .subckt;
 m= multipliers are not expanded (one instance is one device to ngspice, and costs as one).

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Plot the closed transistor loop's lock transient at each corner (doc/lock_transient.png).
 
-    python3 tools/plot_lock.py [build/loop-full-tt build/loop-full-ss build/loop-full-ff]
+    python3 -m tools.plot_lock [build/loop-full-tt build/loop-full-ss build/loop-full-ff]
 
-Reads each run folder's loop.txt (the whole transistor loop, model/bench.py --full, or a loop
-bench's settle/ or transistor/ folder) and plots the code position
+Reads each run folder's loop.txt (the whole transistor loop, python3 -m model.bench --full, or
+a loop bench's settle/ or transistor/ folder) and plots the code position
 (coarse x K + fine, read just after every ck_div rise) and the lock flag against time. This file
 generated doc/lock_transient.png; the runs it read are named in the figure's title lines.
 """
@@ -13,9 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
+from model import measure
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import measure  # noqa: E402
 
 K = 44
 VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}

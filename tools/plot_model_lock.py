@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Plot the model's lock from reset at 3.6, 4.0 and 4.4 GHz.
 
-    python3 tools/plot_model_lock.py build/model-tt [OUT.png]
+    python3 -m tools.plot_model_lock build/model-tt [OUT.png]
 
 Reads the model bench's run records (FOLDER/scenarios/closure_results.json, written by
-model/bench.py --model) and plots the code position (coarse x 44 + fine, read just after every
-ck_div rise) and the quarter error (slave delay against T/4) against time from the reset's
-release. This file generated doc/lock_model_tt.png from the run named in its title.
+python3 -m model.bench --model) and plots the code position (coarse x 44 + fine, read just
+after every ck_div rise) and the quarter error (slave delay against T/4) against time from the
+reset's release. This file generated doc/lock_model_tt.png from the run named in its title.
 """
 import json
 import sys

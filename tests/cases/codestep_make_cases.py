@@ -1,23 +1,22 @@
 #!/usr/bin/env python3
 """Generates the ngspice logs among the codestep_* test inputs beside this script.
 
-    python3 tests/cases/codestep_make_cases.py
+    python3 -m tests.cases.codestep_make_cases
 
 Two small decks run in a scratch folder with `ngspice -b`: one whose transient finishes but whose
 measure falls outside the run (codestep_log_meas_failed.txt), and one that instantiates a
 subcircuit nobody defined (codestep_log_error.txt). codestep_log_good.txt is the log of the
-lock-code run of `python3 benches/codestep.py --corner tt`, copied by hand, and
+lock-code run of `python3 -m benches.codestep --corner tt`, copied by hand, and
 codestep_wave_garbled.txt is written here: a wrdata header of the bench's columns and one row
 with a number cut in two.
 """
 import subprocess
-import sys
 import tempfile
 from pathlib import Path
 
+from benches import codestep
+
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent.parent / "benches"))
-import codestep  # noqa: E402
 
 DECKS = {
     "codestep_log_meas_failed.txt": """* measure past the end of the run

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Generates the logic_* test inputs beside this script.
 
-    python3 tests/cases/logic_make_cases.py
+    python3 -m tests.cases.logic_make_cases
 
 logic_reset_good.txt is the log of tests/rtl/tb_reset.sv at the current RTL, copied by hand; the
 other reset logs are cut or garbled from it here. The records are small hand-made runs in the

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Generates the measure_* test inputs beside this script (model/measure.py's unit tests).
 
-    python3 tests/cases/measure_make_cases.py            # synthetic wrdata files only
-    python3 tests/cases/measure_make_cases.py --ngspice  # also rerun the small ngspice decks
+    python3 -m tests.cases.measure_make_cases            # synthetic wrdata files only
+    python3 -m tests.cases.measure_make_cases --ngspice  # also rerun the small ngspice decks
 
 Synthetic files (numpy, exact piecewise-linear edges): a good 4 GHz out0/out90 run whose out90
 rises 62.5 + 3 ps after out0, and broken copies (missing column, garbled number, truncated row,

@@ -1,0 +1,1 @@
+"""Runners of the plain ngspice benches and the figures read from them."""

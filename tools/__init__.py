@@ -1,0 +1,1 @@
+"""Tap table, device count and plots of the benches' runs."""

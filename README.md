@@ -77,6 +77,11 @@ PASS` is signed off. Block benches: `make bench-seg CORNER=ss`, `make bench-latc
 `make bench-refdet` and the rest in the Makefile. Outside CI: `make loop-full CORNER=ss` (the
 whole transistor loop, about an hour) and `make crossings`.
 
+You run a Python script from the repository's root as a module of the `model`, `benches` or
+`tools` package, for example `python3 -m benches.ngrun benches/seg_tune.sp --corner ss` or
+`python3 -m model.bench --model --corner tt`. Plain `pytest` from the root runs the unit tests,
+because `pytest.ini` puts the root on its path.
+
 ## Layout of the repository
 
 `cells/` analog blocks (one a file) and `lq_core.sp`, which wires them; `rtl/` the logic and its

@@ -100,7 +100,7 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     50.35 % with equal fins (one more p fin in stage 3: 50.04 to 50.06 %); output buffer rise
     19.5 ps at ss (final stage 32p/24n fins).
 
-## Closed loop (model/bench.py --loop)
+## Closed loop (python3 -m model.bench --loop)
 
 18. **First closed-loop runs never turned their decision.** With the override three steps off
     the segment bench's lock point, tt and ff stepped down and ss up for 36 ns without a single
@@ -177,7 +177,7 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     and C2 lie near lock at ss, all four cases are clean (windows 38 to 61 ps). Open: see the
     code-step bench's figures in the datasheet.
 
-## Loop bench in two runs (model/bench.py --loop)
+## Loop bench in two runs (python3 -m model.bench --loop)
 
 31. **The whole transistor loop took 50 to 55 minutes a corner (review L7).** On a 2-core machine
     CI would have run past its 120 minutes. Fix: the specification's two runs. A settling run has

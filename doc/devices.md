@@ -1,7 +1,7 @@
 # Devices per block and the cost of every bench
 
 Device counts are transistor instances (OSDI BSIM-CMG) after flattening, from
-`python3 tools/devcount.py` (`make devices`); an instance with `m=` counts once, as ngspice
+`python3 -m tools.devcount` (`make devices`); an instance with `m=` counts once, as ngspice
 evaluates it once. Budgets: segment <= 300, core <= 2000.
 
 | block | devices |
