@@ -52,8 +52,9 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        178 ns.
      - high
      - Fine code preset from the count's fraction.
-     - ``tests/rtl/tb_decode.sv``: passed. Lock rows ``lock_3g6``, ``lock_4g0``, ``lock_4g4`` in
-       the model: next stage.
+     - ``tests/rtl/tb_decode.sv``: passed. Model bench (``model``, the RTL's constants
+       unchanged): lock from reset in 52.0 / 47.0 / 42.8 ns at 3.6 / 4.0 / 4.4 GHz at tt, ss and
+       ff (limit 60); first code -26 to +8 fine steps from the settled code (@CI@).
    * - R6
      - Relock after a reference stop waited on ``hclk`` (62 to 86 ns) and the first decisions
        on an empty line were not blanked.
@@ -61,8 +62,10 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - Transistor missing-edge detector ``lq_refdet``; its flag drops ``lock`` and blanks 3
        ``ck_div`` cycles after the return.
      - ``make bench-refdet``: set 2.48 / 4.99 / 1.12 ns stopped low (tt / ss / ff), no false
-       set at 3.6 GHz, ss. Blanking in ``tb_loop.sv``: passed. ``refstop_hold``,
-       ``refstop_relock`` in the model: next stage.
+       set at 3.6 GHz, ss. Blanking in ``tb_loop.sv``: passed. Model bench, 50 ns stops low
+       and high: no code step during a stop and lock back 14.9 to 15.0 ns after the return at
+       every corner (``refstop_hold``, ``refstop_relock``; @CI@); the logic bench's two stop
+       cases pass.
    * - R7
      - An override start fought the coarse window: whole-step jumps and a full re-acquisition
        in the transistor loop.
@@ -75,13 +78,16 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        show.
      - high
      - Edge-time model with the detector and TDC sampling the waveform.
-     - Model unit tests and ``no_harmonic_lock``: next stage.
+     - ``tests/test_model.py``: a line preset at 2T holds at 2T without the TDC and locks at
+       T with it; decisions on an emptied line. ``no_harmonic_lock``: 0 of 15 starts settle
+       anywhere but one period at tt, ss and ff, every start ending locked (@CI@).
    * - R9
      - The planned logic fault (tracker not blanked) could not fail its row, since ``ck_div``
        is stopped.
      - medium
      - Fault: re-acquisition started from the ``hclk`` domain, moving the bus during a stop.
-     - The ``[[fault]]`` entry: next stage.
+     - The ``[[fault]]`` entry ``hclk_reacq`` (``tests/faults/hclk_reacq.patch``) on
+       ``logic_bench``: failures 4 with the patch, 0 without (``model/logic_bench.py``; @CI@).
    * - R10
      - Simulation cost over CI's budget (loop 40 min a corner, mismatch on the full core about
        1000 CPU-minutes).
@@ -109,7 +115,10 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - The constants are the logic's reset values, the same at every corner. On transistors the
        first code lands 10 to 11 (tt), 8 to 9 (ss) and 20 to 21 (ff) fine steps from lock,
        beyond SEARCH's 15 at ff (see L3).
-     - The model's lock rows at every corner with the RTL's constants unchanged: next stage.
+     - The model bench at tt, ss and ff with the RTL's constants unchanged: lock within 52.1 ns
+       at every corner and frequency (@CI@). The table of tap positions and K0 come from the
+       typical fit (``model/fit_tt.json``); the datasheet gives the first-code error per corner
+       and frequency.
    * - S2
      - With taps only where T can fall, a slow part whose first tap lies past the first run
        would measure 2T.
@@ -140,26 +149,38 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - The first code misses lock by up to 20.5 fine steps at ff against SEARCH's reach of 15;
        lock 62 ns at ff, 4 GHz in an RTL run with a fitted line.
      - high
-     - K0 fitted in place and a longer SEARCH, or K corrected on chip.
-     - Model lock rows at every corner: next stage.
+     - K0 fitted on the line in place (``tools/tap_table.py``), SEARCH 16, 8, 4, 2, 1
+       (reach 31).
+     - Model bench: first code -2 / -4 / +2 (tt), -26 / -10 / +4 (ss), -2 / -7 / +8 (ff) fine
+       steps from the settled code at 3.6 / 4.0 / 4.4 GHz; lock in 52.0 / 47.0 / 42.8 ns at
+       every corner (@CI@).
    * - L4
      - The TDC taps jump 3.5 coarse steps at each segment boundary; a count past a gap decodes
        up to 20 fine steps off.
      - high
-     - Decode through a table of tap positions, and a wider SEARCH.
-     - TDC bench and model lock rows: next stage.
+     - Decode through a table of tap positions (``TAPPOS``, Q.4 coarse steps, generated from
+       the typical fit), and SEARCH from 16.
+     - Model lock rows met at every corner (see L3); ``tests/rtl/tb_decode.sv`` on the table:
+       passed. The TDC bench of its own: next stage (``bench-tdc``).
    * - L5
      - An input that no code can serve never sets ``cal_fail``: the loop runs into the fast end,
        loses lock and measures again forever.
      - medium
      - ``cal_fail`` when the target lies outside the line's reach, or when a re-measurement
        repeats the loss.
-     - The logic bench's calibration-failure case: next stage.
+     - Logic bench (``logic``, tt, typical fit): no edge in the taps and an input no code
+       serves set ``cal_fail`` with ``oe`` low (85 checks, 0 failed). Model bench at tt, ss
+       and ff: two inputs above the line's reach set ``cal_fail`` with ``oe`` never high
+       (``calfail_ok`` 1; @CI@).
    * - L6
      - The +-2 coarse window round the measured code reaches the 2T point at ss, 4.4 GHz.
      - high
-     - A window no wider than the preset's error needs, or a check against the count.
-     - Harmonic starts in the model, one preset near 2T inside the window: next stage.
+     - The window is +-1 coarse code round the loaded one; a count whose low run ends more
+       than 2.5 times as far out as it starts is invalid.
+     - Model bench: a preset at the code nearest 2T within +-2 of the lock's (wider than the
+       window) locks at T at every corner; 0 harmonic locks in 15 starts (@CI@). An override
+       is trusted: at ss the codes from C2 f45 up are 2T inside the override's range C0 to
+       C3 (``doc/design-notes.md``, 47).
    * - L7
      - The loop bench took 50 to 55 minutes a corner: on a 2-core machine CI would run past its
        120 minutes.
@@ -185,7 +206,8 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - medium
      - Faults aimed at short benches, the model fit in one transient, every fault's reruns in
        the CPU table.
-     - ``doc/devices.md`` run-cost table from the CI run of commit a50a358: 161.6 CPU-minutes in all with the fault's three reruns (25.0); the model fit is not built yet.
+     - ``doc/devices.md`` run-cost table from the CI run of @CI@, fault reruns and the model
+       fit included.
    * - P2
      - The whole loop cannot show hold within 40 ns: about 50 ns, 27 to 34 minutes a corner.
      - medium
@@ -195,7 +217,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - A fine unit one fin short loses 2/63 of the range and fails no row.
      - medium
      - Fault: bit 5's units left on a tied control line (31/63 of the range).
-     - The ``[[fault]]`` entry on ``fine_covers_coarse``: next stage.
+     - The ``[[fault]]`` entry ``fine_bit5_tied`` on ``fine_covers_coarse`` (@CI@).
    * - P4
      - A latch opened on ``ld`` alone lands in the slave's quiet quarter at tt and ss and chops
        only master segments, which ``min_pulse`` does not read.
@@ -209,5 +231,6 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - medium
      - Compare the detector's input error over time (slew over the first corrections, delay to
        the first) on a step of 6 fine steps or more.
-     - The transistor run writes the detector's input error every reference cycle;
-       ``model_agreement``: next stage.
+     - The ``loop`` bench fits the model to its own runs and runs the same frequency step:
+       ``step_err_pct`` (worse of the slew over the first three corrections and the delay to
+       the first), @AGREE@.

@@ -1221,6 +1221,11 @@ def run_model(a):
     for name in MODEL_FIGURES:
         value = figures[name]
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    # the first code's distance from the settled code, fine steps (a run that did not lock has
+    # none, and its lock row fails)
+    for name in ("3g6", "4g0", "4g4"):
+        if f"first_code_err_{name}" in figures:
+            print(f"first_code_err_{name} = {figures[f'first_code_err_{name}']}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {cpu_minutes():.2f}")
 
 

@@ -52,6 +52,29 @@ def lock_time_ps(rec, t_from=None):
     return t_lock, ""
 
 
+def code_position(c, f, k=K_FINE):
+    """Fine steps from C0 f0 of a bus word (c thermometer, (1 << C) - 1); None for the
+    measurement code (c = 0xFF) or a word that is not a thermometer code."""
+    if c == 0xFF:
+        return None
+    coarse = int(c).bit_length()
+    if c != (1 << coarse) - 1:
+        return None
+    return coarse * k + f
+
+
+def first_code_error(rec, t_lock):
+    """(first, settled, error): the first code the count loads, the median code after lock, and
+    the first less the settled, in fine steps (positive: the first code was slower)."""
+    rows = rec["rows"]
+    first = next((code_position(r[1], r[2]) for r in rows if code_position(r[1], r[2]) is not None), None)
+    after = sorted(code_position(r[1], r[2]) for r in rows if r[0] >= t_lock and code_position(r[1], r[2]) is not None)
+    if first is None or not after:
+        raise SystemExit("first_code_error: no code loaded, or none after lock")
+    settled = after[len(after) // 2]
+    return first, settled, first - settled
+
+
 def periods_of_line(rec):
     return rec["line_end_ps"] / rec["period_end_ps"]
 
@@ -197,6 +220,9 @@ def run_all(fit_path, build_dir):
             figures[f"lock_ns_{name}"] = NOT_LOCKED_NS
         else:
             figures[f"lock_ns_{name}"] = (t - rec["t_release_ps"]) / 1e3
+            first, settled, err = first_code_error(rec, t)
+            figures[f"first_code_err_{name}"] = err
+            say(f"lock_{name}: first code at {first} fine steps from C0 f0, settled at {settled}")
         first = next((r for r in rec["rows"] if r[1] != 0xFF), None)
         say(f"lock_{name}: first code c 0x{first[1]:02x} f {first[2]}" if first else f"lock_{name}: no code")
 

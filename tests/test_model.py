@@ -234,3 +234,20 @@ def test_logic_blanks_the_emptied_line(closed_runs):
     assert before[-1][5] == 1
     assert not [t for t, *_ in rec["bus_changes"] if 60000 < t <= rows_after[2][0] + 1]
     assert rows_after[-1][5] == 1
+
+
+def test_code_position_and_first_code_error():
+    from model import scenarios
+    assert scenarios.code_position(0x00, 17) == 17
+    assert scenarios.code_position(0x03, 5) == 2 * 44 + 5
+    assert scenarios.code_position(0xFF, 63) is None
+    assert scenarios.code_position(0x05, 0) is None       # not a thermometer word
+    # the measurement code first, then a first code 10 steps slower than where it settles
+    rec = {"rows": [(0, 0xFF, 63), (10, 0x01, 40), (20, 0x01, 34), (30, 0x01, 30), (40, 0x01, 31),
+                    (50, 0x01, 30)]}
+    assert scenarios.first_code_error(rec, 30) == (84, 74, 10)
+    # a first code faster than the settled one gives a negative error
+    rec = {"rows": [(10, 0x00, 40), (20, 0x01, 5), (30, 0x01, 6), (40, 0x01, 6)]}
+    assert scenarios.first_code_error(rec, 30) == (40, 50, -10)
+    with pytest.raises(SystemExit):
+        scenarios.first_code_error({"rows": [(0, 0xFF, 63)]}, 0)

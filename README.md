@@ -64,11 +64,15 @@ runs met; `seg_latch.sp` at ss with low passives leaves a hand-over away from lo
 
 The project needs the machine's EDA image: ngspice 45 with OSDI, Icarus Verilog 13, Yosys, the
 ASAP7 kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off tool (`signoff help`).
-Python needs numpy and pytest (`.ci/run` installs them); the plots need matplotlib, and
-`make crossings` needs tclsh.
+Python needs numpy, pytest and cocotb 2 (`.ci/run` installs them); the plots need matplotlib,
+and `make crossings` needs tclsh:
 
-    make        # builds the co-simulated logic and runs the loop bench at tt (about 35 minutes)
+    python3 -m pip install "numpy>=1.24" "pytest>=7" "cocotb>=2.1,<3" matplotlib
+    make        # the model bench at tt: the fit on transistors, then the model closed around
+                # the RTL from reset (lock times, harmonic starts, reference stops, calibration
+                # failure) and build/model-tt/lock_model.png; about 4 minutes on 2 cores
     make test   # unit tests (Python, RTL), then signoff run on each configuration in signoff/
+    make loop   # the loop bench's transistor runs at tt (about 25 minutes)
 
 `make test` is the test command that `.ci/run` calls; it ends with `signoff run`, whose last
 line is `SIGNOFF PASS`, `OPEN` (every failure is pending), `FAIL` or `ERROR`. Only `SIGNOFF

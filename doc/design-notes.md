@@ -261,3 +261,51 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     run, sooner), since the architecture has two-flop synchronisers on every crossing.
     Result: `.ci/run` on a clean clone of commit a50a358 took 161.6 CPU-minutes and 31.6 minutes
     on 8 cores (loop 32.8 / 32.3 / 35.0 a corner), with the same figures as before.
+
+## Model, decode constants and the TDC (model/, rtl/lq_tdc_decode.sv, cells/lq_div8.sp)
+
+44. **The TDC's sampling gate reopened after its close.** Seen in the model bench's fit step (the
+    core run at the measurement code, `model/fit.py`): p = ck & strobe & en rose again for about
+    30 ps at the ck rise after the marked fall, and 7 / 14 / 5 word bits (tt / ss / ff) changed
+    after the close. Cause: the strobe was decoded from the divider's masters, which change on
+    ck rises, so it fell together with the ck rise that follows the marked fall and the gate
+    caught the overlap. Fix: the strobe is decoded from the slaves (state 0111, from the first
+    to the second ck fall after ck_div rises); the gate opens in the one ck-high phase between
+    them, closes at the marked fall and the strobe falls a slave delay later while ck is low.
+    `benches/bench_div8.sp` now loads the strobe with the TDC's own gate (`lqt_gate`) and prints
+    p_pulses 1 and p_reopen at most 0.0008 of the supply at tt, ss and ff, 4.4 and 3.6 GHz
+    (`make bench-div8` at each corner, this revision), with divide ratio 8, one strobe fall a
+    cycle at index 2 and no bad starts as before.
+45. **No one sampling instant fits the TDC's word.** After the fix above the fit step failed
+    ("the best match lies at the end of the search span"): the samplers' apertures differ
+    between taps that rise and taps that fall, by about 37 ps at tt (the word's low-to-high
+    pairs are shown by the taps from 14 to 28 ps after the marked ck_pad fall, its high-to-low
+    pairs from -24 to -8 ps), so every instant misses 3 or more of the 32 bits. Fix: the close
+    instant is fitted on the word's low-to-high pairs only, the front that ends the first low
+    run, which is all the logic reads; `tdc_close_ps` 21.1 / 2.4 / 4.6 ps (tt / ss / ff, model
+    bench's fit step, this revision). At ss the pairs lie at segment boundaries, whose gap
+    leaves an 89 ps span of instants that fit, so the ss figure is loose by that much.
+46. **A count of 2T through a gap in the taps.** In the model's calibration-failure runs (inputs
+    no code serves, 5.4 to 10 GHz) the logic locked the line to two periods: above about 7 GHz
+    at tt and 5.9 GHz at ss the high run after T falls into a segment boundary's gap (one tap
+    or none), the bubble filter joins the first two low runs and the count reads 2T. Fix
+    (`rtl/lq_tdc_decode.sv`): a count whose low run ends more than 2.5 times as far out as it
+    starts is invalid; one period at a duty of 40 to 60 % stays below 2.5. The runs now set
+    cal_fail with oe low at every corner (`calfail_ok` 1).
+47. **An override at C5 locked at 2T.** The logic bench's override inside the window, written at
+    C5 with CFIT_MAX 6, tracked to the two-period code at tt, 4.0 GHz (C5 f22 is 2T there).
+    Cause: the fitted one-period range was the line's, not the band's. Fix: CFIT_MIN..CFIT_MAX
+    = 0..3, the one-period codes of the band over the corners (ff at 3.6 GHz needs C3 f42). Left
+    open: at ss the two-period codes start at C2 f45 (4.4 GHz), inside that range, so an
+    override there can still settle at 2T; the override is a test entry and is trusted (the
+    datasheet says so); acquisition from reset never uses it.
+48. **First codes beyond SEARCH's reach at ff.** With K0 and the tap pitch fitted on the tt
+    segment bench and a SEARCH of 8, 4, 2, 1 (reach 15), the TDC's first code lay 20 to 21 fine
+    steps from lock at ff, 4 GHz, and an earlier model run of the RTL with a line fitted to those
+    codes locked in 62 ns there (limit 60). Cause: the taps
+    jump 3.5 to 4 coarse steps at each segment boundary (59 ps at tt, 48 ps at ff), which a
+    count times a pitch ignores, and K0 was fitted off the line in place. Fix: the count is
+    decoded through a table of tap positions at the measurement code (`tools/tap_table.py`
+    from the typical fit, the generated block of `rtl/lq_logic.sv`), K0 is fitted on the line
+    in place, and SEARCH starts at 16 (16, 8, 4, 2, 1 reaches 31). Model bench: lock in 52.0 /
+    47.0 / 42.8 ns at 3.6 / 4.0 / 4.4 GHz at every corner.
