@@ -1070,7 +1070,9 @@ TYPICAL_FIT = ROOT / "model" / "fit_tt.json"
 def agreement_fit(flip, fin):
     """The model's fit from this bench's own measurements at the corner: the segment table of
     the lock point, its fine part scaled so that the table's slope round the flip's lower code
-    equals the line's slope in place (the stepped codes), the
+    equals the line's mean slope in place over the held run's 24 fine steps (the model's
+    segment is linear between its table points; the four stepped codes round the flip carry the
+    fine bank's own step-to-step spread, 1.74 to 2.04 ps a step at ff), the
     line's in-place excess set at the flip's lower code, the detector's flip in place, the
     skew and the divider's phases of the held run. The TDC's, the reference detector's and the
     input buffer's keys, which act in neither the override start nor the step, are the typical
@@ -1085,7 +1087,7 @@ def agreement_fit(flip, fin):
     if above == below:
         below, above = fs[0], fs[-1]
     bench_slope = (sum(table[(c, above)]) - sum(table[(c, below)])) / 2 / (above - below)
-    scale = flip["slope_in_place"] / (4 * bench_slope)
+    scale = flip["slope_held"] / (4 * bench_slope)
     seg = []
     for (cc, f), (rise, fall) in sorted(table.items()):
         r0, f0 = table[(cc, 0)] if (cc, 0) in table else (rise, fall)

@@ -309,3 +309,13 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     from the typical fit, the generated block of `rtl/lq_logic.sv`), K0 is fitted on the line
     in place, and SEARCH starts at 16 (16, 8, 4, 2, 1 reaches 31). Model bench: lock in 52.0 /
     47.0 / 42.8 ns at 3.6 / 4.0 / 4.4 GHz at every corner.
+49. **The model's step response ran 24.6 % fast at ff.** Loop bench by hand at this revision:
+    `step_err_pct` 6.2 / 8.4 / 24.6 % (tt / ss / ff, limit 20), all from the slew over the first
+    three corrections (the delay to the first correction agreed within 0.7 %). Cause: the
+    model's fine slope was scaled to the line's slope in place fitted over the four stepped codes
+    round the flip, whose steps spread with the fine bank's own unevenness (1.82, 2.04 and
+    1.74 ps a step at ff, C2 f26 to f29), so the scale was 1.34 where the corrections after the
+    step (f27 to f31) moved the line by about 1.1 times the table's slope. Fix: the scale is
+    set by the held run's mean slope in place over 24 fine steps, which the model's linear
+    segment can follow; the same runs analysed again give 0.98 / 2.61 / 4.93 %. The CI run
+    below is the first whole run with it.
