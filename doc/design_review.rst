@@ -54,7 +54,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - Fine code preset from the count's fraction.
      - ``tests/rtl/tb_decode.sv``: passed. Model bench (``model``, the RTL's constants
        unchanged): lock from reset in 52.0 / 47.0 / 42.8 ns at 3.6 / 4.0 / 4.4 GHz at tt, ss and
-       ff (limit 60); first code -26 to +8 fine steps from the settled code (@CI@).
+       ff (limit 60); first code -26 to +8 fine steps from the settled code (CI of commit 6f90186).
    * - R6
      - Relock after a reference stop waited on ``hclk`` (62 to 86 ns) and the first decisions
        on an empty line were not blanked.
@@ -64,7 +64,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - ``make bench-refdet``: set 2.48 / 4.99 / 1.12 ns stopped low (tt / ss / ff), no false
        set at 3.6 GHz, ss. Blanking in ``tb_loop.sv``: passed. Model bench, 50 ns stops low
        and high: no code step during a stop and lock back 14.9 to 15.0 ns after the return at
-       every corner (``refstop_hold``, ``refstop_relock``; @CI@); the logic bench's two stop
+       every corner (``refstop_hold``, ``refstop_relock``; CI of commit 6f90186); the logic bench's two stop
        cases pass.
    * - R7
      - An override start fought the coarse window: whole-step jumps and a full re-acquisition
@@ -80,21 +80,21 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - Edge-time model with the detector and TDC sampling the waveform.
      - ``tests/test_model.py``: a line preset at 2T holds at 2T without the TDC and locks at
        T with it; decisions on an emptied line. ``no_harmonic_lock``: 0 of 15 starts settle
-       anywhere but one period at tt, ss and ff, every start ending locked (@CI@).
+       anywhere but one period at tt, ss and ff, every start ending locked (CI of commit 6f90186).
    * - R9
      - The planned logic fault (tracker not blanked) could not fail its row, since ``ck_div``
        is stopped.
      - medium
      - Fault: re-acquisition started from the ``hclk`` domain, moving the bus during a stop.
      - The ``[[fault]]`` entry ``hclk_reacq`` (``tests/faults/hclk_reacq.patch``) on
-       ``logic_bench``: failures 4 with the patch, 0 without (``model/logic_bench.py``; @CI@).
+       ``logic_bench``: failures 4 with the patch, 0 without (``model/logic_bench.py``; CI of commit 6f90186).
    * - R10
      - Simulation cost over CI's budget (loop 40 min a corner, mismatch on the full core about
        1000 CPU-minutes).
      - medium
      - 8 coarse elements, taps only where T can fall, device budgets; the loop's two runs;
        block decks for mismatch, code steps and ripple; a run-cost table.
-     - ``doc/devices.md``: segment 298 and core 1962 devices (budgets 300, 2000); CI on a clean clone of commit a50a358 took 161.6 CPU-minutes and 31.6 minutes on 8 cores (limit 200, aim 150).
+     - ``doc/devices.md``: segment 298 and core 1962 devices (budgets 300, 2000); CI on a clean clone of commit a50a358 took 161.6 CPU-minutes and 31.6 minutes on 8 cores (limit 200, aim 150); on the slower machine of commit 6f90186, with the model fit and two more faults, 282.7 CPU-minutes and 63.2 minutes, over the limit and listed (``budget-ci-cpu``).
    * - R11
      - The quarter-error budget dropped terms: 5.55 ps with all of them against 5 ps.
      - high
@@ -116,7 +116,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        first code lands 10 to 11 (tt), 8 to 9 (ss) and 20 to 21 (ff) fine steps from lock,
        beyond SEARCH's 15 at ff (see L3).
      - The model bench at tt, ss and ff with the RTL's constants unchanged: lock within 52.1 ns
-       at every corner and frequency (@CI@). The table of tap positions and K0 come from the
+       at every corner and frequency (CI of commit 6f90186). The table of tap positions and K0 come from the
        typical fit (``model/fit_tt.json``); the datasheet gives the first-code error per corner
        and frequency.
    * - S2
@@ -153,7 +153,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        (reach 31).
      - Model bench: first code -2 / -4 / +2 (tt), -26 / -10 / +4 (ss), -2 / -7 / +8 (ff) fine
        steps from the settled code at 3.6 / 4.0 / 4.4 GHz; lock in 52.0 / 47.0 / 42.8 ns at
-       every corner (@CI@).
+       every corner (CI of commit 6f90186).
    * - L4
      - The TDC taps jump 3.5 coarse steps at each segment boundary; a count past a gap decodes
        up to 20 fine steps off.
@@ -171,14 +171,14 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - Logic bench (``logic``, tt, typical fit): no edge in the taps and an input no code
        serves set ``cal_fail`` with ``oe`` low (85 checks, 0 failed). Model bench at tt, ss
        and ff: two inputs above the line's reach set ``cal_fail`` with ``oe`` never high
-       (``calfail_ok`` 1; @CI@).
+       (``calfail_ok`` 1; CI of commit 6f90186).
    * - L6
      - The +-2 coarse window round the measured code reaches the 2T point at ss, 4.4 GHz.
      - high
      - The window is +-1 coarse code round the loaded one; a count whose low run ends more
        than 2.5 times as far out as it starts is invalid.
      - Model bench: a preset at the code nearest 2T within +-2 of the lock's (wider than the
-       window) locks at T at every corner; 0 harmonic locks in 15 starts (@CI@). An override
+       window) locks at T at every corner; 0 harmonic locks in 15 starts (CI of commit 6f90186). An override
        is trusted: at ss the codes from C2 f45 up are 2T inside the override's range C0 to
        C3 (``doc/design-notes.md``, 47).
    * - L7
@@ -188,7 +188,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - The specification's two runs: a settling run with behavioural segments and divider
        fitted at the corner, and a run on transistors alone started in lock with a frequency
        step; the whole transistor loop stays ``make loop-full``.
-     - ``loop`` bench minutes in ``doc/devices.md``: 32.8 / 32.3 / 35.0 CPU-minutes and 25.1 / 24.3 / 26.6 minutes a corner in CI of commit a50a358 (was 50 to 55 minutes of wall time; 46.1 to 50.9 CPU-minutes before the lock point's stepped codes moved into the transistor run); CI in all 161.6 CPU-minutes against the limit of 200.
+     - ``loop`` bench minutes in ``doc/devices.md``: 32.8 / 32.3 / 35.0 CPU-minutes and 25.1 / 24.3 / 26.6 minutes a corner in CI of commit a50a358 (was 50 to 55 minutes of wall time; 46.1 to 50.9 CPU-minutes before the lock point's stepped codes moved into the transistor run); CI in all 161.6 CPU-minutes against the limit of 200. In CI of commit 6f90186, on a machine where the same work costs 1.6 times the CPU-minutes: 52.9 / 50.7 / 57.3 CPU-minutes and 41.5 / 38.7 / 44.6 minutes a corner.
    * - L8
      - Segment rise and fall delays differed by 5.1 ps at ss, f63: 2.2 % of the period from the
        slave alone.
@@ -206,8 +206,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - medium
      - Faults aimed at short benches, the model fit in one transient, every fault's reruns in
        the CPU table.
-     - ``doc/devices.md`` run-cost table from the CI run of @CI@, fault reruns and the model
-       fit included.
+     - ``doc/devices.md`` run-cost table from the CI run of commit 6f90186, the three faults' reruns (79.0) and the model fit included: 282.7 CPU-minutes in all, over the limit of 200 on this machine, listed (``budget-ci-cpu``).
    * - P2
      - The whole loop cannot show hold within 40 ns: about 50 ns, 27 to 34 minutes a corner.
      - medium
@@ -217,7 +216,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - A fine unit one fin short loses 2/63 of the range and fails no row.
      - medium
      - Fault: bit 5's units left on a tied control line (31/63 of the range).
-     - The ``[[fault]]`` entry ``fine_bit5_tied`` on ``fine_covers_coarse`` (@CI@).
+     - The ``[[fault]]`` entry ``fine_bit5_tied`` on ``fine_covers_coarse``: caught at every corner in CI of commit 6f90186 (0.756 / 0.666 / 0.909 with the fault, 1.47 / 1.29 / 1.76 without).
    * - P4
      - A latch opened on ``ld`` alone lands in the slave's quiet quarter at tt and ss and chops
        only master segments, which ``min_pulse`` does not read.
@@ -233,4 +232,4 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        the first) on a step of 6 fine steps or more.
      - The ``loop`` bench fits the model to its own runs and runs the same frequency step:
        ``step_err_pct`` (worse of the slew over the first three corrections and the delay to
-       the first), @AGREE@.
+       the first), 0.98 / 2.61 / 4.93 % at tt / ss / ff in CI of commit 6f90186 (limit 20; the delay to the first correction within 0.7 %); the first run by hand gave 24.6 % at ff with the slope fitted over four codes (``doc/design-notes.md``, 49).

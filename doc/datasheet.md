@@ -38,11 +38,11 @@ d_cosim and the reference behind 50 ohm with 15 ps edges.
 3. The transistor run has the whole core (1962 devices) on transistors, started at the flip
    (the logic loads the flip's lower code from the one write, and takes the bus 1 ns later).
    It shows the divider's count and corrections of the right sign in lock, then a reference
-   frequency step worth 7 fine steps and 13 ns of its correction. The detector's input error
+   frequency step worth 7 fine steps and 15 ns of its correction. The detector's input error
    every reference cycle and the code every ck_div cycle are written to `tr_error.csv` and
    `tr_code.csv` in the run folder.
 
-From `.ci/run` on a clean clone of commit a50a358 (`signoff run`, bench `loop`), three corners at
+From `.ci/run` on a clean clone of commit 6f90186 (`signoff run`, bench `loop`), three corners at
 once beside the other benches on 8 cores:
 
 | figure | tt | ss | ff |
@@ -51,10 +51,10 @@ once beside the other benches on 8 cores:
 | detector's flip in place, lower code | C1 f22 | C0 f25 | C2 f26 |
 | m4 - ck_pd at the flip (ps) | -2.44 | -3.04 | -3.02 |
 | in-place line error at the segment bench's code (ps) | 22.5 | 21.6 | 20.8 |
-| settling run: behavioural line's shift on the segment bench (ps) | 4.63 | 5.38 | 4.00 |
+| settling run: behavioural line's shift on the segment bench (ps) | 4.62 | 5.38 | 4.01 |
 | settling run: start, settled code | C1 f29, C1 f23 | C0 f32, C0 f26 | C2 f33, C2 f27 |
 | settling run: lock flag (ns after reset) | 48.98 | 49.00 | 49.21 |
-| settling run: worst quarter error after lock (ps, behavioural line) | 0.65 | 0.47 | 0.86 |
+| settling run: worst quarter error after lock (ps, behavioural line) | 0.60 | 0.46 | 0.82 |
 | transistor run: ck_pad periods per ck_div period | 8 | 8 | 8 |
 | transistor run: reference cycles from the load to the step | 56 | 56 | 56 |
 | transistor run: corrections before the step, of them of the wrong sign | 3, 0 | 3, 0 | 3, 0 |
@@ -62,13 +62,27 @@ once beside the other benches on 8 cores:
 | transistor run: worst quarter error in lock, dither included (ps) | 0.80 | 1.09 | 0.97 |
 | transistor run: mean quarter error (ps) | -0.47 | -0.62 | -0.64 |
 | frequency step: period change (ps), in fine steps of the line | +12.9, 7.1 | +14.9, 8.4 | +11.9, 6.3 |
-| corrections in 13 ns after the step (all upward, as the step needs) | 3 | 3 | 3 |
-| lock point / settling / transistor run, wall (min) | 9.2 / 7.9 / 20.2 | 8.7 / 8.2 / 20.0 | 9.6 / 8.2 / 21.5 |
-| whole bench, wall / CPU (min) | 25.1 / 32.8 | 24.3 / 32.3 | 26.6 / 35.0 |
+| corrections in 15 ns after the step (all upward, as the step needs) | 4 | 4 | 4 |
+| model agreement on the step: `step_err_pct` (%, model against transistors) | 0.98 | 2.61 | 4.93 |
+| of it: delay to the first correction, transistors / model (ns) | 1.771 / 1.784 | 1.782 / 1.782 | 1.778 / 1.777 |
+| of it: slew over the first three corrections, transistors / model (ps/ns) | 0.591 / 0.597 | 0.639 / 0.656 | 0.536 / 0.562 |
+| model's fine slope against the segment table (in-place scale) | 1.111 | 1.065 | 1.130 |
+| lock point / settling / transistor run, wall (min) | 13.8 / 13.2 / 34.2 | 13.2 / 13.6 / 31.7 | 14.9 / 14.3 / 36.6 |
+| whole bench, wall / CPU (min) | 41.5 / 52.9 | 38.7 / 50.7 | 44.6 / 57.3 |
 
 The lock point's wall time runs up to the transistor run's pause, whose first 9 ns are its
-stepped codes. The settling run's calibration moved: at ss it settled at C0 f26 with the flag at
-49.00 ns (C0 f28 and 45.00 ns in the run of commit 3223758, whose other figures match these).
+stepped codes. The figures match those of commit a50a358's CI but for the settling run's
+behavioural quarter error (0.65 / 0.47 / 0.86 ps there) and the cost: this machine takes 1.6
+times the CPU-minutes for the same work (`doc/devices.md`).
+
+Model agreement (`model_agreement`, `model/agreement.py`): the bench fits the model to its own
+runs (the segment table of the lock point with its fine part scaled to the held run's mean slope
+in place over 24 fine steps, the line's in-place excess at the flip's lower code, the detector's
+flip in place, the skew and the divider's phases; the TDC's and the reference detector's keys,
+which act in neither the start nor the step, from `model/fit_tt.json`), runs it from the same
+override write with the same frequency step, and compares the detector's input error averaged
+over each ck_div cycle: the worse of the slew over the first three corrections after the step
+and the delay to the first correction.
 
 The settling run's figures come from a line of behavioural segments and are not transistor
 figures; `quarter_err_ps` is the transistor run's.
@@ -94,7 +108,9 @@ through lock and hold, in one run (outside CI).
 | whole bench, CPU (min) | 51.9 | 49.7 | 55.8 |
 
 From `make loop-full CORNER=tt|ss|ff` on the frozen cells (segment 298 devices, core 1962), three
-corners at once beside other runs. The lock transients are in `doc/lock_transient.png`
+corners at once beside other runs, at an earlier revision: the divider's strobe was then decoded
+from its masters (design note 44); the TDC is off while the loop tracks, and these runs were not
+repeated. The lock transients are in `doc/lock_transient.png`
 (`tools/plot_lock.py`).
 
 ## Code steps (signoff bench `codestep`, 4.4 GHz)
@@ -106,8 +122,8 @@ One run steps the fine code by 1, 2, 4, 8 and 16 both ways, raises and drops `oe
 through a loss of lock as the logic does it; the other runs every coarse hand-over C f63 to
 C+1 f20 and back for C = 0 to 6 (K = 44).
 
-From `.ci/run` on a clean clone of commit a50a358 (`signoff run`, bench `codestep`; the same
-figures as the run of commit 3223758):
+From `.ci/run` on a clean clone of commit 6f90186 (`signoff run`, bench `codestep`; the same
+figures as the runs of commits a50a358 and 3223758):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -117,7 +133,7 @@ figures as the run of commit 3223758):
 | least pulse through the coarse hand-overs (ps) | 109.3 | 105.9 | 106.9 |
 | least pulse through fine steps of 1 to 8 (ps) | 110.7 | 110.9 | 109.8 |
 | least pulse at `oe` rising / through the loss of lock (ps) | 109.7 / 113.3 | 110.5 / 112.8 | 108.7 / 113.3 |
-| wall / CPU (min) | 5.9 / 8.3 | 6.1 / 8.5 | 5.3 / 9.5 |
+| wall / CPU (min) | 9.6 / 13.3 | 9.3 / 12.9 | 8.2 / 14.4 |
 
 The fine step of 16 is SEARCH's first step; the logic searches with `oe` low, and the bench
 runs every step with `oe` high, the harder case.
@@ -128,7 +144,8 @@ edge. The last landed code is C3 f63 at tt, C1 f63 at ss and C5 f63 at ff.
 
 The first cut chopped `out90` to 89.6 / 83.5 / 81.7 ps (tt / ss / ff) in the same bench through
 coarse increases. With a latch window that lacks its output term (the planted fault
-`latch_window_no_out`) the bench gives 97.1 / 90.3 / 100.6 ps: caught at tt and ss.
+`latch_window_no_out`) the bench gives 97.1 / 90.3 / 100.6 ps: caught at tt and ss (CI of commit
+6f90186, as before).
 
 ## Model (signoff bench `model`)
 
@@ -142,7 +159,31 @@ alone and the missing-edge detector. The runs start from reset with the RTL's co
 unchanged. Figures are model figures, except the segment rows, which are from the transistor
 segment table of the same bench.
 
-@MODEL_TABLE@
+From `.ci/run` on a clean clone of commit 6f90186 (`signoff run`, bench `model`; the same figures
+as the runs by hand at this revision):
+
+| figure | tt | ss | ff | specification |
+|---|---|---|---|---|
+| lock from reset, 3.6 GHz (ns, model) | 52.04 | 52.07 | 52.03 | <= 60 |
+| lock from reset, 4.0 GHz (ns, model) | 46.95 | 46.97 | 46.93 | <= 60 |
+| lock from reset, 4.4 GHz (ns, model) | 42.78 | 42.80 | 42.76 | <= 60 |
+| harmonic starts that settle elsewhere than one period (of 15, model) | 0 | 0 | 0 | 0 |
+| harmonic starts not locked at the run's end (model) | 0 | 0 | 0 | |
+| code steps during a 50 ns reference stop, low and high (model) | 0 | 0 | 0 | 0 |
+| lock back after the stop, worse of low and high (ns, model) | 14.95 | 14.97 | 14.93 | <= 60 |
+| calibration failure: `cal_fail` set, `oe` never high, both inputs (model) | 1 | 1 | 1 | |
+| inputs used for it (GHz) | 7.30, 7.90 | 5.43, 5.87 | 9.25, 10.01 | |
+| segment's least delay, C0 f0 (ps, transistor table) | 32.89 | 44.70 | 24.76 | <= 56.8 |
+| segment's greatest delay, C7 f63 (ps, transistor table) | 166.57 | 224.55 | 128.45 | >= 69.4 |
+| fine range over one coarse step, least (transistor table) | 1.47 | 1.29 | 1.76 | >= 1.0 |
+| fit: line's in-place excess over four bench segments (ps) | 17.19 | 23.33 | 18.36 | |
+| fit: ck_pd against ck_m (ps) | -0.23 | -0.33 | -0.14 | |
+| fit: detector offset, detector bench (ps) | -1.18 | -1.08 | -2.20 | |
+| fit: TDC close after the marked ck_pad fall (ps) | 21.08 | 2.36 | 4.56 | |
+| bench wall / CPU (min) | 5.56 / 5.84 | 5.46 / 5.67 | 5.71 / 6.02 | architecture: <= 8 |
+
+The segment table is taken at 3 GHz (ss: its longest delay is near a 4 GHz period), with codes
+stepped through the latch, so its figures differ from `make bench-seg`'s by up to 0.9 ps.
 
 The detector offset in the fit is the detector bench's (the core's detector in place flips 1.3
 to 2.0 ps lower, from the loop bench); listed in `signoff/pending` (`model-pd-offset-in-place`).
@@ -153,7 +194,16 @@ The TDC's close is fitted on the word's low-to-high pairs, the front that ends t
 First-code error, the first code the count loads less the code the loop settles at, in fine
 steps (positive: slower), model bench:
 
-@FIRST_TABLE@
+| corner | 3.6 GHz | 4.0 GHz | 4.4 GHz |
+|---|---|---|---|
+| tt | -2 | -4 | +2 |
+| ss | -26 | -10 | +4 |
+| ff | -2 | -7 | +8 |
+
+From the same CI run (`first_code_err_*`). The ss figures are the largest: at ss the band's
+period falls between taps 8 and 9, across a segment boundary's gap, so the count cannot tell
+3.6 from 4.4 GHz and the first code is C0 f17 at all three; -26 leaves 5 fine steps of SEARCH's
+reach, the least margin of the table.
 
 SEARCH's steps 16, 8, 4, 2, 1 reach 31 fine steps, so every first code above is within reach;
 lock time does not depend on the error inside that reach, since SEARCH always takes its five
@@ -182,7 +232,17 @@ no edge in the taps; an input no code serves (`cal_fail` set, `oe` low); loss of
 re-acquisition; override inside and outside the window; reference stops low and high; reset
 mid-run. `unknown_outputs` is from the Icarus reset test (`tests/rtl/tb_reset.sv`).
 
-@LOGIC_TABLE@
+From the same CI run (`signoff run`, bench `logic`; `python3 -m model.logic_bench` by hand gives
+the same):
+
+| figure | value | specification |
+|---|---|---|
+| failed checks (`failures`) | 0 of 85 | 0 |
+| unknown outputs after reset (`unknown_outputs`) | 0 | 0 |
+| wall / CPU (min) | 0.13 / 0.08 | |
+
+With the planted fault `hclk_reacq` (re-acquisition started from `hclk` on a lost reference)
+4 checks fail: the bus moves during both stops.
 
 ## Delay-line segment (`make bench-seg`, `benches/seg_sweep.py`)
 
@@ -240,6 +300,10 @@ The whole core at a lock-like code (tt C1 f22, ss C0 f28, ff C2 f27), no mismatc
 
 ## Blocks (`benches/bench_*.sp`, tt / ss / ff)
 
+The two `lq_div8 + TDC gate` rows are from `make bench-div8` at each corner at this revision (the
+strobe decoded from the divider's slaves, loaded with the TDC's own gate); the other rows are
+from the block benches of the earlier revisions.
+
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
 | lq_inbuf | duty of every output (4.4 GHz) | 50.04 % | 50.06 % | 50.06 % |
@@ -247,6 +311,8 @@ The whole core at a lock-like code (tt C1 f22, ss C0 f28, ff C2 f27), no mismatc
 | lq_bbpd | offset (mean of the two flip points) | +0.19 ps | +0.82 ps | -0.37 ps |
 | lq_bbpd | hysteresis band | 0.46 ps | 0.64 ps | 0.36 ps |
 | lq_div8 | divide ratio, ck_div duty | 8, 50.1 to 50.3 % | 8 | 8 |
+| lq_div8 + TDC gate | gate pulses a ck_div cycle, most it reaches after its close (of vdd) | 1, 0.0006 | 1, 0.0008 | 1, 0.0005 |
+| lq_div8 + TDC gate | marked ck fall to gate close (4.4 GHz) | 26.3 ps | | |
 | lq_obuf | rise / fall 10-90 % into 10 fF | 11.7 / 11.5 ps | 17.8 / 16.8 ps | 8.1 / 8.2 ps |
 | lq_obuf | least high time while oe toggles | 125.2 ps (all corners) | | |
 | lq_refdet | set time, stopped low / high | 2.48 / 2.42 ns | 4.99 / 4.84 ns | 1.12 / 1.09 ns |
@@ -258,6 +324,5 @@ replica skew is 0.22 ps.
 
 ## Not yet measured
 
-Model rows (lock time from reset, harmonic starts, reference stop, agreement with the
-transistors), mismatch (quarter error, duty), supply-ripple jitter, power, random jitter, and
-the logic's bench, flow and slack: see `signoff/pending`.
+Mismatch (quarter error, duty), supply-ripple jitter, power, random jitter, the TDC's own bench
+and the logic's flow and slack: see `signoff/pending`.

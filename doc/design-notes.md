@@ -319,3 +319,16 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     set by the held run's mean slope in place over 24 fine steps, which the model's linear
     segment can follow; the same runs analysed again give 0.98 / 2.61 / 4.93 %. The CI run
     below is the first whole run with it.
+
+## CI cost on the machine of commit 6f90186
+
+50. **CI over its CPU budget on this machine.** `.ci/run` on a clean clone of commit 6f90186
+    took 282.7 CPU-minutes (limit 200) and 63.2 minutes on 8 cores. Cause: the same benches
+    cost 1.6 times the CPU-minutes on this machine (Intel Xeon at 2.0 GHz): the code-step bench
+    of commit a50a358, run here by hand at tt, took 13.2 CPU-minutes against 8.3 in that
+    commit's CI, where the whole CI took 161.6; on top, the model bench's fit and the fine
+    bank's fault, which reruns it at every corner, add 35. Not fixed in this revision; it
+    stands in `signoff/pending` (`budget-ci-cpu`) with the cuts measured so far in
+    `doc/devices.md`: the wait for the override's release in both loop runs (about 9
+    CPU-minutes a corner), the lock point's held run (about 5 a corner), and the code-step
+    bench, which its fault reruns.
