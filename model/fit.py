@@ -298,25 +298,24 @@ def seg_schedule(codes, fin):
     return schedule, slots
 
 
+def deck_head(title, per):
+    """The first lines of every fit deck: title, the corner's header and cells, the period."""
+    return (f"* fit: {title}\n.include fit_header.spice\n.include fit_cells.spice\n"
+            f".param per={per:.6e}\n")
+
+
+def deck_tail(stop, out, vectors, before=""):
+    """The last lines of every fit deck: KLU, the transient from uic, and the waves written."""
+    return (f".options method=trap klu\n.tran {MAX_STEP} {stop:.6e} uic\n.control\n"
+            f"set wr_singlescale\nset wr_vecnames\nrun\n{before}wrdata {out} {vectors}\n.endc\n.end\n")
+
+
 def seg_deck(codes, fin):
     schedule, slots = seg_schedule(codes, fin)
-    return f"""* fit: one segment through {len(codes)} codes, seg_tune's conditions
-.include fit_header.spice
-.include fit_cells.spice
-.param per={1 / fin:.6e}
-{seg_body()}
+    return deck_head(f"one segment through {len(codes)} codes, seg_tune's conditions", 1 / fin) + f"""{seg_body()}
 * ---- the code bus (bench sources), c7 set so the latches follow it
 {bus_sources(schedule)}
-.options method=trap klu
-.tran {MAX_STEP} {slots[-1][1]:.6e} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata seg.txt v(in) v(out)
-.endc
-.end
-""", slots
+""" + deck_tail(slots[-1][1], "seg.txt", "v(in) v(out)"), slots
 
 
 def core_deck(held, fin):
@@ -324,11 +323,7 @@ def core_deck(held, fin):
     qs = " ".join(f"q{i}" for i in range(1, TAPS + 1))
     taps = " ".join(f"v(xcore.tp{i})" for i in range(1, TAPS + 1))
     schedule = [(0.0,) + MEAS_CODE, (CORE_CHANGE, (1 << held[0]) - 1, held[1])]
-    return f"""* fit: the core at the measurement code, then at a held code
-.include fit_header.spice
-.include fit_cells.spice
-.param per={1 / fin:.6e}
-Vdd vdd 0 {{vdd}}
+    return deck_head("the core at the measurement code, then at a held code", 1 / fin) + f"""Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 * reference: 15 ps edges behind 50 ohm (bench parts)
 Vck src 0 pulse(0 {{vdd}} {{0.1*per}} 15p 15p {{0.5*per-15p}} {{per}})
@@ -341,18 +336,10 @@ Xcore ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out9
 + {qs} vdd vss lq_core
 Cl0 out0 0 10f
 Cl90 out90 0 10f
-.options method=trap klu
-.tran {MAX_STEP} {CORE_STOP:.6e} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-meas tran t_end_check find v(ck_pad) at={CORE_STOP - 50e-12:.6e}
-wrdata core.txt v(ck_pad) v(xcore.ck_x) v(xcore.ck_m) v(xcore.ck_pd) v(xcore.m4) v(ck_div) v(ld)
-+ v(xcore.strobe) v(xcore.xtdc.p) {taps} {" ".join(f"v(q{i})" for i in range(1, TAPS + 1))}
-.endc
-.end
-"""
+""" + deck_tail(CORE_STOP, "core.txt",
+                "v(ck_pad) v(xcore.ck_x) v(xcore.ck_m) v(xcore.ck_pd) v(xcore.m4) v(ck_div) v(ld)\n"
+                f"+ v(xcore.strobe) v(xcore.xtdc.p) {taps} {' '.join(f'v(q{i})' for i in range(1, TAPS + 1))}",
+                before=f"meas tran t_end_check find v(ck_pad) at={CORE_STOP - 50e-12:.6e}\n")
 
 
 def pd_schedule(fin, delay_ps):
@@ -378,11 +365,7 @@ def pd_deck(held, fin, delay_ps):
     input buffer's ck_pd on ck; each buffer output loaded as in the core."""
     wave, offsets, stop = pd_schedule(fin, delay_ps)
     c, f = held
-    return f"""* fit: the detector between a segment and an input buffer, clock edges swept
-.include fit_header.spice
-.include fit_cells.spice
-.param per={1 / fin:.6e}
-Vdd vdd 0 {{vdd}}
+    return deck_head("the detector between a segment and an input buffer, clock edges swept", 1 / fin) + f"""Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 * two references: 15 ps edges behind 50 ohm each (bench parts)
 Vcka srca 0 pulse(0 {{vdd}} {{0.1*per}} 15p 15p {{0.5*per-15p}} {{per}})
@@ -427,16 +410,7 @@ Cpa pa 0 {{cwire}}
 Cpb pb 0 {{cwire}}
 Cdiv ck_div 0 {{cwire}}
 Cq bb_q 0 {{0.5f*cmul+cwire}}
-.options method=trap klu
-.tran {MAX_STEP} {stop:.6e} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata pd.txt v(ck_m) v(ck_pd) v(m4) v(xpd.sb)
-.endc
-.end
-""", offsets
+""" + deck_tail(stop, "pd.txt", "v(ck_m) v(ck_pd) v(m4) v(xpd.sb)"), offsets
 
 
 def refdet_deck(fin):
@@ -447,11 +421,7 @@ def refdet_deck(fin):
     tc = tb + 3 * per
     td = tc + REFDET_STOP
     stop = td + 2 * per
-    return f"""* fit: reference detector behind the input buffer, ck_pad stopped low then high
-.include fit_header.spice
-.include fit_cells.spice
-.param per={per:.6e}
-Vdd vdd 0 {{vdd}}
+    return deck_head("reference detector behind the input buffer, ck_pad stopped low then high", per) + f"""Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 * reference: a 15 ps-edge pulse gated by ideal levels behind 50 ohm (bench parts); the gates
 * switch while the pulse is flat
@@ -474,16 +444,7 @@ Cq ref_lost 0 {{0.5f*cmul+cwire}}
 Cpad ck_pad 0 {{cwire}}
 Cckx ck_x 0 {{cwire}}
 .option rshunt=1e12
-.options method=trap klu
-.tran {MAX_STEP} {stop:.6e} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata refdet.txt v(ck_pad) v(ref_lost)
-.endc
-.end
-""", (ta, tb, tc, td)
+""" + deck_tail(stop, "refdet.txt", "v(ck_pad) v(ref_lost)"), (ta, tb, tc, td)
 
 
 # ---------------------------------------------------------------- runs

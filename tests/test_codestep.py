@@ -6,6 +6,7 @@ import pytest
 
 from benches import codestep as cs
 from model.measure import MeasureError
+from tests import synth
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,14 +20,7 @@ RAMP = 4 * PS
 
 def wave(t, toggles, start=0.0):
     """Level 0/vdd from start, flipping at each time in toggles (vdd/2 crossing mid-ramp)."""
-    v = np.full(len(t), start)
-    level = start
-    for at in sorted(toggles):
-        new = VDD - level
-        ramp = np.clip((t - (at - RAMP / 2)) / RAMP, 0, 1)
-        v = np.where(t >= at - RAMP / 2, level + (new - level) * ramp, v)
-        level = new
-    return v
+    return synth.wave(t, toggles, start, VDD, RAMP)
 
 
 def axis(toggle_lists, stop):

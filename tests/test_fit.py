@@ -6,6 +6,7 @@ import pytest
 
 from model import fit
 from model.measure import MeasureError
+from tests import synth
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,14 +20,7 @@ T = np.arange(0, 4 * NS, 0.5 * PS)
 
 def wave(toggles, start=0.0, t=T):
     """Level 0 or VDD from start, flipping at each toggle (vdd/2 crossing mid-ramp)."""
-    v = np.full(len(t), start)
-    level = start
-    for at in sorted(toggles):
-        new = VDD - level
-        ramp = np.clip((t - (at - RAMP / 2)) / RAMP, 0, 1)
-        v = np.where(t >= at - RAMP / 2, level + (new - level) * ramp, v)
-        level = new
-    return v
+    return synth.wave(t, toggles, start, VDD, RAMP)
 
 
 def clock(first_rise, high, period, stop=4 * NS):

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tests import synth
+
 HERE = Path(__file__).resolve().parent
 VDD = 0.7
 EDGE = 4e-12
@@ -12,14 +14,7 @@ PER = 250e-12
 
 def wave(t, toggles, start=0.0):
     """Level 0 or VDD from start, flipping at each toggle (vdd/2 crossing mid-ramp)."""
-    v = np.full(len(t), start)
-    level = start
-    for at in sorted(toggles):
-        new = VDD - level
-        ramp = np.clip((t - (at - EDGE / 2)) / EDGE, 0, 1)
-        v = np.where(t >= at - EDGE / 2, level + (new - level) * ramp, v)
-        level = new
-    return v
+    return synth.wave(t, toggles, start, VDD, EDGE)
 
 
 def grid(stop, toggles):
