@@ -75,7 +75,7 @@ and `make crossings` needs tclsh:
                 # the RTL from reset (lock times, harmonic starts, reference stops, calibration
                 # failure) and build/model-tt/lock_model.png; 4 to 6 minutes here
     make test   # unit tests (Python, RTL), then signoff run on each configuration in signoff/
-    make loop   # the loop bench's transistor runs at tt (about 25 minutes)
+    make loop   # the loop bench's runs at tt (about 40 minutes here)
 
 `make test` is the test command that `.ci/run` calls; it ends with `signoff run`, whose last
 line is `SIGNOFF PASS`, `OPEN` (every failure is pending), `FAIL` or `ERROR`. Only `SIGNOFF
