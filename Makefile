@@ -26,6 +26,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# `make` alone runs `all` (rtl/Makefile.inc, included below, defines targets of its own first)
+.DEFAULT_GOAL := all
+
 include rtl/Makefile.inc
 
 .PHONY: all model plot-model test unit signoff loop loop-full bench-seg bench-latch bench-random bench-core-segs devices \
