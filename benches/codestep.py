@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -511,8 +510,7 @@ def report(folder, runs, lock, sweep, started):
     (folder / "changes.csv").write_text("\n".join(table) + "\n")
     for line in table:
         print("# " + line.replace(",", " "), file=sys.stderr)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print(f"bench_cpu_minutes = {measure.child_cpu_minutes():.2f}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
 
 

@@ -45,7 +45,6 @@ flip's upper code, through lock and hold.
 import argparse
 import json
 import re
-import resource
 import shutil
 import subprocess
 import threading
@@ -55,7 +54,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import ngrun, seg_sweep
+from benches import ngrun
 from model import measure
 from tools import devcount
 
@@ -157,19 +156,6 @@ def seg_delays(folder, env, ccode, fcode, fin, tag):
     return vals["d_rise"], vals["d_fall"]
 
 
-def segment_range(folder, env, fin=3e9):
-    """The segment's range from its transistor bench at this corner: (C, f) = (0..7, 0 and 63),
-    at 3 GHz so that the slowest code (226 ps at ss) stays inside one period of seg_tune's timing.
-    Returns seg_min_ps = d(0, 0), seg_max_ps = d(7, 63) and fine_over_coarse = least over C of
-    (d(C, 63) - d(C, 0)) / (d(C + 1, 0) - d(C, 0)), each d the mean of rise and fall."""
-    points = [(c, f) for c in range(8) for f in (0, 63)]
-    with ThreadPoolExecutor(2) as pool:
-        done = list(pool.map(lambda p: seg_delays(folder, env, p[0], p[1], fin, f"r{p[0]}f{p[1]}"), points))
-    table = dict(zip(points, done))
-    return {"seg_min_ps": seg_sweep.mean(table, 0, 0), "seg_max_ps": seg_sweep.mean(table, 7, 63),
-            "fine_over_coarse": seg_sweep.fine_over_coarse(table)}
-
-
 def lock_point(folder, env, fin):
     """The code (C, f) whose bench delay (mean of rise and fall) lies nearest T/4 among the codes
     measured (C from 0 up at f 0 and 63, then two interpolated fine codes), the fine slope at C
@@ -230,14 +216,6 @@ def delay_table(table, shift_ps):
     rise = [(x, (points[x][0] + shift_ps) * 1e-3) for x in xs]
     fall = [(x, (points[x][1] + shift_ps) * 1e-3) for x in xs]
     return rise, fall
-
-
-def interp_table(table, c, f, k):
-    """Delay (ps, k = 0 rise, 1 fall) at (c, f), linear between the measured fine codes at c."""
-    fs = sorted(ff for cc, ff in table if cc == c)
-    if not fs or f < fs[0] or f > fs[-1]:
-        raise BenchError(f"no segment delay measured round C{c} f{f}")
-    return float(np.interp(f, fs, [table[(c, ff)][k] for ff in fs]))
 
 
 # ---------------------------------------------------------------- decks
@@ -696,7 +674,7 @@ def settle_shift(fin, flip):
     4 d(f*) = T + (ck_pd - ck_m) + (m4 - ck_pd at the flip)."""
     c, f_lo = flip["lo"]
     want = (1e12 / fin + flip["held"]["skew_ps"] + flip["flip_err_ps"]) / 4
-    return want - interp_table(flip["table"], c, min(63.0, f_lo + 0.5), 0)
+    return want - measure.table_delay(flip["table"], c, min(63.0, f_lo + 0.5), 0)
 
 
 def settle_params(flip, shift):
@@ -1054,12 +1032,6 @@ def prepare(kind, corner_name):
     return folder, corner, env, vdd
 
 
-def cpu_minutes():
-    """CPU time of the bench's finished child processes (the ngspice runs), minutes."""
-    use = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (use.ru_utime + use.ru_stime) / 60
-
-
 def log_line(text):
     print(text, flush=True)
 
@@ -1088,20 +1060,19 @@ def agreement_fit(flip, fin):
         below, above = fs[0], fs[-1]
     bench_slope = (sum(table[(c, above)]) - sum(table[(c, below)])) / 2 / (above - below)
     scale = flip["slope_held"] / (4 * bench_slope)
-    seg = []
-    for (cc, f), (rise, fall) in sorted(table.items()):
+    scaled = {}
+    for (cc, f), (rise, fall) in table.items():
         r0, f0 = table[(cc, 0)] if (cc, 0) in table else (rise, fall)
-        seg.append([cc, f, r0 + (rise - r0) * scale, f0 + (fall - f0) * scale])
-    for cc in range(max(cc for cc, _ in table) + 1, 8):
-        # coarse codes the lock point never measured: the last measured one's step repeated
-        top = max(k for k, _ in table)
-        step = [(table[(top, f)][0] - table[(top - 1, f)][0]) if (top - 1, f) in table else 12.5 for f in (0, 63)]
+        scaled[(cc, f)] = (r0 + (rise - r0) * scale, f0 + (fall - f0) * scale)
+    # coarse codes the lock point never measured: the last measured one's step repeated
+    top = max(k for k, _ in table)
+    step = [(table[(top, f)][0] - table[(top - 1, f)][0]) if (top - 1, f) in table else 12.5 for f in (0, 63)]
+    for cc in range(top + 1, 8):
         for n, f in enumerate((0, 63)):
             rise, fall = table[(top, f)]
-            seg.append([cc, f, rise + (cc - top) * step[n], fall + (cc - top) * step[n]])
-    fit["seg"] = seg
-    lo_c, lo_f = flip["lo"]
-    lo_rise = float(np.interp(lo_f, [f for cc, f, _, _ in seg if cc == lo_c], [r for cc, _, r, _ in seg if cc == lo_c]))
+            scaled[(cc, f)] = (rise + (cc - top) * step[n], fall + (cc - top) * step[n])
+    fit["seg"] = [[cc, f, rise, fall] for (cc, f), (rise, fall) in sorted(scaled.items())]
+    lo_rise = measure.table_delay(scaled, c, lo_f, 0)
     lo_err = flip["lo_err_ps"]
     held = flip["held"]
     per_ps = 1e12 / fin
@@ -1197,7 +1168,7 @@ def run_loop(a):
         print(f"quarter_err_ps = {trr['quarter_err_ps']:.3f}\nquarter_mean_ps = {trr['quarter_mean_ps']:.3f}")
     worst, delay_pct, slew_pct = model_agreement(folder, a.fin, flip, tr.plan, tr.run_dir, log_line)
     print(f"step_delay_err_pct = {delay_pct:.2f}\nstep_slew_err_pct = {slew_pct:.2f}\nstep_err_pct = {worst:.2f}")
-    print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {cpu_minutes():.2f}")
+    print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {measure.child_cpu_minutes():.2f}")
 
 
 MODEL_FIGURES = ["lock_ns_3g6", "lock_ns_4g0", "lock_ns_4g4", "harmonic_locks", "harmonic_unlocked",
@@ -1228,7 +1199,7 @@ def run_model(a):
     for name in ("3g6", "4g0", "4g4"):
         if f"first_code_err_{name}" in figures:
             print(f"first_code_err_{name} = {figures[f'first_code_err_{name}']}")
-    print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {cpu_minutes():.2f}")
+    print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {measure.child_cpu_minutes():.2f}")
 
 
 def run_full(a):
@@ -1248,14 +1219,14 @@ def run_full(a):
                                              override_word(c, f), stop_ns), env)
     report(analyse(folder / "loop.txt", a.fin, vdd))
     print(f"loop_sim_ns = {stop_ns:.1f}\nloop_minutes = {(time.time() - t0) / 60:.2f}")
-    print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {cpu_minutes():.2f}")
+    print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {measure.child_cpu_minutes():.2f}")
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--loop", action="store_true", help="the signoff bench: settling and transistor runs")
     ap.add_argument("--full", action="store_true", help="the whole transistor loop")
-    ap.add_argument("--model", action="store_true", help="the model bench (for now its segment-range part only)")
+    ap.add_argument("--model", action="store_true", help="the model bench: fit at the corner, then the model's runs")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--fin", type=float, default=4e9)
     ap.add_argument("--stop-ns", type=float, default=None, help="--full: simulated ns (default: as needed, 70 or more)")

@@ -3,7 +3,6 @@
 import argparse
 import json
 import re
-import resource
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -137,11 +136,11 @@ def sampling_instant(t, taps, level, word, start, stop, step=0.25e-12):
     fronts = [k for k in range(len(word) - 1) if not word[k] and word[k + 1]]
     levels = np.array([measure.sample(t, v, grid) > level for v in taps])
     shown = np.sum([(~levels[k]) & levels[k + 1] for k in fronts], axis=0)
+    if shown.max() == 0:
+        raise MeasureError("the taps never show the word's low-to-high pairs")
     at = np.flatnonzero(shown == shown.max())
     runs = np.split(at, np.flatnonzero(np.diff(at) > 1) + 1)
     run = max(runs, key=len)
-    if shown.max() == 0:
-        raise MeasureError("the taps never show the word's low-to-high pairs")
     if run[0] == 0 or run[-1] == len(grid) - 1:
         raise MeasureError("the matching instants reach the end of the search span")
     mid = int(run[len(run) // 2])
@@ -230,10 +229,7 @@ def range_rows(table):
 
 def rise_at(table, c, f):
     """Rise delay at (C, f), linear between the table's fine points at C, ps."""
-    fs = sorted(ff for cc, ff in table if cc == c)
-    if not fs or not fs[0] <= f <= fs[-1]:
-        raise MeasureError(f"no delay measured round C{c} f{f}")
-    return float(np.interp(f, fs, [table[(c, ff)][0] for ff in fs]))
+    return measure.table_delay(table, c, f, 0)
 
 
 def held_code(table, fin):
@@ -449,11 +445,6 @@ Cckx ck_x 0 {{cwire}}
 
 # ---------------------------------------------------------------- runs
 
-def cpu_minutes():
-    use = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (use.ru_utime + use.ru_stime) / 60
-
-
 REUSE = [False]   # --analyse: read the finished runs again
 
 
@@ -629,7 +620,7 @@ def fit(folder, env, corner_name, log=print):
     corner, own_env, vdd = prepare(folder, corner_name)
     env = env or own_env
     cpu = {}
-    started = cpu_minutes()
+    started = measure.child_cpu_minutes()
 
     # run the segment table, with the reference detector beside it
     rd_text, stops = refdet_deck(REFDET_FIN)
@@ -637,19 +628,19 @@ def fit(folder, env, corner_name, log=print):
         rd_job = pool.submit(run_ngspice, folder, "refdet", rd_text, env)
         table, meas = seg_table(folder, env, vdd, log)
         rd_job.result()
-    cpu["segment table and refdet"] = cpu_minutes() - started
+    cpu["segment table and refdet"] = measure.child_cpu_minutes() - started
     rd = refdet_figures(folder / "refdet.txt", vdd, stops)
     held = held_code(table, CORE_FIN)
     log(f"# held code C{held[0]} f{held[1]}")
 
     # run the core, with the detector sweep beside it
     pd_text, offsets = pd_deck(held, CORE_FIN, rise_at(table, *held))
-    before = cpu_minutes()
+    before = measure.child_cpu_minutes()
     with ThreadPoolExecutor(1) as pool:
         pd_job = pool.submit(run_ngspice, folder, "pd", pd_text, env)
         run_ngspice(folder, "core", core_deck(held, CORE_FIN), env)
         pd_job.result()
-    cpu["core run and detector sweep"] = cpu_minutes() - before
+    cpu["core run and detector sweep"] = measure.child_cpu_minutes() - before
     core = core_figures(folder / "core.txt", vdd, held, table, CORE_FIN)
     pd = pd_figures(folder / "pd.txt", vdd, offsets, CORE_FIN)
 
@@ -676,7 +667,7 @@ def fit(folder, env, corner_name, log=print):
         "refdet_clear_ps": rd["refdet_clear_ps"],
     }
     result.update(range_rows(table))
-    cpu["all"] = cpu_minutes() - started
+    cpu["all"] = measure.child_cpu_minutes() - started
     result["details"] = {"core": core, "pd": pd, "refdet": rd, "cpu_minutes": cpu}
     return result
 
@@ -765,7 +756,7 @@ def main():
         seg_tune_check(folder, None or ngrun.bench_environment(a.corner, folder)[4], table, out["seg_meas"],
                        [(0, 0), (1, 21), (3, 42), (7, 63)], print)
     print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
-    print(f"fit_cpu_minutes = {cpu_minutes():.2f}")
+    print(f"fit_cpu_minutes = {measure.child_cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ import sys
 import time
 from pathlib import Path
 
-from model import closure
+from model import closure, measure
 from model.closure import scenario
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -474,10 +474,8 @@ def main():
     judge_reset_mid(j, results["reset_mid"])
 
     # report
-    import resource
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
     say(f"{j.count} checks, {j.failures} failed; {(time.time() - started) / 60:.2f} min, "
-        f"{(time.process_time() - cpu + child.ru_utime + child.ru_stime) / 60:.2f} CPU-min")
+        f"{(time.process_time() - cpu) / 60 + measure.child_cpu_minutes():.2f} CPU-min")
     print(f"failures = {j.failures}")
     print(f"unknown_outputs = {unknown}")
     return 0

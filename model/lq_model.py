@@ -365,7 +365,6 @@ class LerkaQuad:
 
     # ---- one event
     def _event(self, t, kind, value, out):
-        fit = self.fit
         if kind == REF:
             self._reference_edge(t, value, out)
         elif kind == RELEASE:

@@ -12,6 +12,7 @@ input it can't measure; none returns 0 or a pass in its place.
                  |p_j - median(p_r..p_{N-1})| <= 1 for every read j >= r
 """
 import re
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -366,3 +367,18 @@ def correction_signs(step_times, step_dirs, err_times, errors, decision_times, z
             raise MeasureError(f"step at {t:.6g} s: its error sample sits exactly on the zero")
         signs.append(1 if (d > 0) == (e < 0) else -1)
     return np.array(signs, dtype=int)
+
+
+def child_cpu_minutes():
+    """User and system CPU time of this process's finished children (ngspice, Icarus), minutes."""
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (use.ru_utime + use.ru_stime) / 60
+
+
+def table_delay(table, c, f, k):
+    """Segment delay (ps; k = 0 rise, 1 fall) at (c, f) of a table {(C, f): (rise, fall)},
+    linear between the measured fine codes at c."""
+    fs = sorted(ff for cc, ff in table if cc == c)
+    if not fs or not fs[0] <= f <= fs[-1]:
+        raise MeasureError(f"no segment delay measured round C{c} f{f}")
+    return float(np.interp(f, fs, [table[(c, ff)][k] for ff in fs]))

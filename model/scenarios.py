@@ -11,7 +11,7 @@ import time
 from collections import namedtuple
 from pathlib import Path
 
-from model import closure, lq_model
+from model import closure, lq_model, measure
 from model.closure import scenario
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,9 +66,10 @@ def code_position(c, f, k=K_FINE):
 def first_code_error(rec, t_lock):
     """(first, settled, error): the first code the count loads, the median code after lock, and
     the first less the settled, in fine steps (positive: the first code was slower)."""
-    rows = rec["rows"]
-    first = next((code_position(r[1], r[2]) for r in rows if code_position(r[1], r[2]) is not None), None)
-    after = sorted(code_position(r[1], r[2]) for r in rows if r[0] >= t_lock and code_position(r[1], r[2]) is not None)
+    coded = [(r[0], code_position(r[1], r[2])) for r in rec["rows"]]
+    coded = [(t, p) for t, p in coded if p is not None]
+    after = sorted(p for t, p in coded if t >= t_lock)
+    first = coded[0][1] if coded else None
     if first is None or not after:
         raise SystemExit("first_code_error: no code loaded, or none after lock")
     settled = after[len(after) // 2]
@@ -301,9 +302,7 @@ def main():
     figures = run_all(raw, build)
     for name, value in figures.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
-    import resource
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"scenarios_cpu_minutes = {(time.process_time() - cpu + child.ru_utime + child.ru_stime) / 60:.2f}")
+    print(f"scenarios_cpu_minutes = {(time.process_time() - cpu) / 60 + measure.child_cpu_minutes():.2f}")
     print(f"scenarios_minutes = {(time.time() - started) / 60:.2f}")
 
 
