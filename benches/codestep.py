@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import ngrun
+from benches import ngrun, slots
 from model import measure
 from model.measure import MeasureError
 
@@ -330,8 +330,9 @@ def run_ngspice(folder, name, text, env):
     print(f"# {name}: ngspice started", file=sys.stderr, flush=True)
     begun = time.time()
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True)
+    with slots.Slot():
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                              capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:

@@ -22,6 +22,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from benches import slots
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lerka_quad.limits.toml"
 CELLS = ["lq_inbuf", "lq_seg", "lq_tdc", "lq_bbpd", "lq_div8", "lq_obuf", "lq_refdet"]
@@ -119,7 +121,8 @@ def run_deck(folder, deck_text, entry, name="deck.sp"):
     (folder / "cells.spice").write_text(cells_text())
     (folder / name).write_text(deck_text)
     env = os.environ | {"SPICE_USERINIT_DIR": str(spiceinit(ROOT / "build" / "spiceinit")), "ROOT": str(ROOT)}
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True)
+    with slots.Slot():
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0:

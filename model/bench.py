@@ -54,7 +54,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import ngrun
+from benches import ngrun, slots
 from model import measure
 from tools import devcount
 
@@ -107,7 +107,7 @@ def check_paused_log(log, pauses, what):
 
 def run_ngspice(folder, deck_name, text, env):
     (folder / deck_name).write_text(text)
-    with NGSPICE_SLOTS[0]:
+    with NGSPICE_SLOTS[0], slots.Slot():
         done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / (deck_name + ".log")).write_text(log)
@@ -851,7 +851,9 @@ class TransistorRun:
         name = "loop.sp"
         (self.run_dir / name).write_text(self.deck)
         plan = self.plan
+        slot = slots.Slot()
         with NGSPICE_SLOTS[0], open(self.run_dir / (name + ".log"), "w") as out:
+            slot.acquire()
             proc = subprocess.Popen(["ngspice", "-p", name], cwd=self.run_dir, env=self.env, text=True,
                                     stdin=subprocess.PIPE, stdout=out, stderr=subprocess.STDOUT)
             proc.stdin.write(f"set wr_singlescale\nset wr_vecnames\nstop when time > {plan['t_pause'] * 1e9:.4f}n\n"
@@ -862,15 +864,19 @@ class TransistorRun:
             except BenchError as error:
                 self.pause_error = str(error)
                 proc.kill()
+                slot.release()
                 raise
             finally:
                 self.paused.set()
+            # free the slot while paused: the lock point's own stepped runs may need it
+            slot.release()
             # bounded: the lock point's retries take minutes; an hour means something hangs
             if not self.given.wait(timeout=3600) or self.flip is None:
                 proc.stdin.write("quit\n")
                 proc.stdin.close()
                 proc.wait(timeout=600)
                 raise BenchError("transistor run stopped: no lock point")
+            slot.acquire()
             code = self.flip["lo"]
             t_check = plan["t_stop"] * 1e9 - 0.05
             proc.stdin.write("delete all\n" + write_command(self.vdd, override_word(*code))
@@ -879,6 +885,7 @@ class TransistorRun:
                              f"wrdata loop.txt {TR_VECTORS}\nquit\n")
             proc.stdin.close()
             rc = proc.wait()
+            slot.release()
         log = (self.run_dir / (name + ".log")).read_text()
         if rc != 0:
             raise BenchError(f"ngspice exit code {rc} on the transistor run")

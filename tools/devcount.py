@@ -6,8 +6,6 @@
 A device is an OSDI instance line (starts with N); X lines are followed into their .subckt;
 m= multipliers are not expanded (one instance is one device to ngspice, and costs as one).
 """
-import re
-import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
