@@ -226,15 +226,28 @@ def core_pins(name="lq_core"):
             f"+ {qs} vdd vss {name}")
 
 
+LOAD_DUMMIES = ("lq_segin", "lq_stdin", "lq_tdcdummy")
+
+
 def settle_core(core_text):
     """lq_core with the five segments and the divider behavioural (model/behavioural/), every
-    other block and load dummy as in cells/lq_core.sp. Each behavioural part's input keeps the
-    transistor part's input load (a segment's: lq_segin; the divider's: lq_stdin)."""
+    other block as in cells/lq_core.sp. Each behavioural part's input keeps the transistor
+    part's input load (a segment's: lq_segin; the divider's: lq_stdin) where a transistor block
+    drives it. A load dummy whose every net a behavioural part drives is left out: those outputs
+    are ideal sources, which a load cannot move."""
     m = re.search(r"^\.subckt lq_core .*?^\.ends lq_core", core_text, re.M | re.S)
     if not m:
         raise BenchError("cells/lq_core.sp: no .subckt lq_core ... .ends lq_core")
+    lines = m[0].splitlines()
+    driven = set()
+    for line in lines:
+        words = line.split()
+        if words and words[-1].lower() == "lq_seg":
+            driven.update(words[2:11])
+        elif words and words[-1].lower() == "lq_div8":
+            driven.update(words[3:6])
     out, segs, div = [], 0, 0
-    for line in m[0].splitlines():
+    for line in lines:
         words = line.split()
         if words and words[0].lower() == ".subckt":
             out.append(line.replace(" lq_core ", " lq_core_settle ", 1))
@@ -242,7 +255,8 @@ def settle_core(core_text):
             out.append(".ends lq_core_settle")
         elif words and words[-1].lower() == "lq_seg":
             out.append(" ".join(words[:-1] + ["lqb_seg"]))
-            out.append(f"XBL{words[0]} {words[1]} vdd vss lq_segin")
+            if words[1] not in driven:
+                out.append(f"XBL{words[0]} {words[1]} vdd vss lq_segin")
             segs += 1
         elif words and words[-1].lower() == "lq_div8":
             ck, rst, ckdiv, ld, strobe = words[1:6]
@@ -251,6 +265,8 @@ def settle_core(core_text):
                        "per8={per8} tedge={tedge}")
             out.append(f"XBL{words[0]} {ck} vdd vss lq_stdin")
             div += 1
+        elif words and words[-1].lower() in LOAD_DUMMIES and set(words[1:-3]) <= driven:
+            continue
         else:
             out.append(line)
     if segs != 5 or div != 1:
@@ -696,18 +712,15 @@ def settle_calibrate(run_dir, env, fin, vdd, flip, log):
     upper one from the held run's second load): its mean m4 - ck_pd there must equal the
     transistor line's at the flip, so the shift is moved by a quarter of the difference. The
     guess from the segment bench alone missed by 0.9 to 2.3 ps at the detector, which put a code
-    inside the detector's hysteresis and left the settling run dithering over three codes."""
+    inside the detector's hysteresis and left the settling run dithering over three codes. One
+    correction serves: at tt a second held run found 0.07 ps left of a first miss of 0.78 ps."""
     shift = settle_shift(fin, flip)
-    for attempt in range(2):
-        r = held_run(run_dir, env, fin, vdd, flip["lo"], flip["hi"], name=f"settle_held_{attempt}",
-                     runner=run_behavioural, core="lq_core_settle", cells=("loop_cells.spice", "settle_cells.spice"),
-                     params=settle_params(flip, shift))
-        miss = (r["err_ps"] + r["err_b_ps"]) / 2 - flip["flip_err_ps"]
-        log(f"settle_cal_miss_ps_{attempt} = {miss:.3f}")
-        shift -= miss / 4
-        if abs(miss) < 0.2:
-            break
-    return shift
+    r = held_run(run_dir, env, fin, vdd, flip["lo"], flip["hi"], name="settle_held",
+                 runner=run_behavioural, core="lq_core_settle", cells=("loop_cells.spice", "settle_cells.spice"),
+                 params=settle_params(flip, shift))
+    miss = (r["err_ps"] + r["err_b_ps"]) / 2 - flip["flip_err_ps"]
+    log(f"settle_cal_miss_ps = {miss:.3f}")
+    return shift - miss / 4
 
 
 def settle_deck(fin, flip, word, t_stop_ns, shift):

@@ -217,10 +217,29 @@ def test_settle_core_swaps_segments_and_divider_keeps_the_rest():
     assert sum(line.endswith(" lqb_seg") for line in lines) == 5
     assert not any(line.split() and line.split()[-1] in ("lq_seg", "lq_div8") for line in lines)
     assert sum(" lqb_div8 " in line for line in lines) == 1
-    # each behavioural part keeps its input load; every transistor block stays
-    assert sum(line.startswith("XBL") and line.endswith("lq_segin") for line in lines) == 5
-    for block in ("lq_inbuf", "lq_tdc", "lq_bbpd", "lq_obuf", "lq_refdet", "lq_tdcdummy"):
+    # a behavioural segment keeps its input load where a transistor block drives it (ck_m,
+    # ck_s); every transistor block stays
+    assert sorted(line.split()[1] for line in lines if line.startswith("XBL") and line.endswith("lq_segin")) \
+        == ["ck_m", "ck_s"]
+    for block in ("lq_inbuf", "lq_tdc", "lq_bbpd", "lq_obuf", "lq_refdet"):
         assert any(line.split() and line.split()[-1] == block for line in lines)
+    # loads on the behavioural outputs go: the slave's tap dummy and the replica loads on m1..m4, s1
+    names = {line.split()[0] for line in lines if line.split()}
+    assert not names & {"XTDS", "XL1", "XL2", "XL3", "XL4", "XL5"}
+    assert {"XL6", "XL7", "XL8", "XL9", "XL10", "XL11"} <= names
+
+
+def test_settle_core_keeps_a_load_that_a_transistor_block_drives():
+    core = (".subckt lq_core a b vdd vss\nXM1 a m1 t1 t2 t3 t4 t5 t6 t7 t8 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 "
+            "ld rst vdd vss lq_seg\nXDIV a rst ckd ld str vdd vss lq_div8\nXLA m1 vdd vss lq_stdin\n"
+            "XLB a vdd vss lq_stdin\nXLC m1 ckd vdd vss lq_mixed\n.ends lq_core\n")
+    with pytest.raises(bench.BenchError):
+        bench.settle_core(core)
+    core = core.replace("XM1", "XM1").replace("lq_seg\n", "lq_seg\n" + "".join(
+        f"XM{k} a m{k} t1 t2 t3 t4 t5 t6 t7 t8 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst vdd vss lq_seg\n"
+        for k in range(2, 6)), 1)
+    names = [line.split()[0] for line in bench.settle_core(core).splitlines() if line.split()]
+    assert "XLA" not in names and "XLB" in names and "XLC" in names
 
 
 def test_settle_core_without_the_core_fails():
