@@ -22,6 +22,11 @@ FIN = 4.4e9
 MAX_STEP = "2.5p"
 RESET_END = 0.32e-9        # rst_n high from here (uic starts ck_div high for a moment)
 SETTLE = 0.3e-9            # latches closed and nodes settled this long after a ck_div rise
+FIRST_RISE = 1.3e-9        # the divider's first ck_div rise comes within about 1 ns of reset
+DIV_PERIOD = 8 / FIN
+PAUSE_MARGIN = 10e-12
+RAIL = 0.1                 # a stored bit within this fraction of vdd of a rail is firm
+POLL_S = 0.2
 SWEEP_CODES = [(c, f) for c in range(5) for f in (0, 63)]
 SWEEP_PERIODS = 2          # periods at each code of the delay sweep; the last one is timed
 LOCK_FINE = (16, 47)       # the lock code's fine part, so that the 16-step stays inside its coarse code
@@ -29,7 +34,13 @@ MEAS = (0xFF, 63)          # the measurement code (c bus, f bus)
 STORED_C = [f"xs1.cq{i}" for i in range(8)]
 STORED_F = [f"xs1.fq{i}" for i in range(6)]
 BUS = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)] + ["oe", "tdc_en"]
+SEQUENCE_PROBES = " ".join(f"v({n})" for n in ["out0", "out90", "ck_div", "ck_s", "s1"] + BUS + STORED_C + STORED_F)
+PAUSE_PROBES = " ".join(f"v({n})" for n in ["ck_div"] + STORED_C + STORED_F)
 FAILED_MEAS = re.compile(r"^\s*(\w+)\s*=\s*failed|^\s*\.?meas\w*\s.*\bfailed\b", re.I | re.M)
+PAUSE_REQUESTED = re.compile(r"^\s*doAnalyses: pause requested\s*$")
+PAUSE_INTERRUPTED = re.compile(r"^\s*(run )?simulation interrupted\s*$")
+PAUSE_CONDITION = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when time >")
+END_CHECK = re.compile(r"^\s*t_end_check\s*=\s*[-+0-9.eE]+\s*$", re.M)
 
 
 class BenchError(Exception):
@@ -106,12 +117,94 @@ def least_pulse(by_output):
     return best
 
 
-def check_log(text):
-    """Raise MeasureError unless an ngspice log shows a finished transient with no failed measure."""
-    measure.check_ngspice_log(text)
-    failed = [m[0].strip() for m in FAILED_MEAS.finditer(text)]
+def check_log(text, pauses=0, finished=True):
+    """Raise MeasureError unless an ngspice log shows a good transient with no failed measure.
+
+    A run paused on purpose prints its three pause lines exactly `pauses` times each, and they are
+    taken out before the check. A run that ended at its last pause (finished False) never prints
+    its data rows, so its t_end_check measure must show a value in their place.
+    """
+    if not isinstance(text, str) or not text.strip():
+        raise MeasureError("empty ngspice log")
+    lines = text.splitlines()
+    for pattern in (PAUSE_REQUESTED, PAUSE_INTERRUPTED, PAUSE_CONDITION):
+        count = sum(1 for line in lines if pattern.search(line))
+        if count != pauses:
+            raise MeasureError(f"'{pattern.pattern}' {count} times in the log, expected {pauses}")
+    kept = "\n".join(line for line in lines if not (PAUSE_REQUESTED.search(line) or PAUSE_INTERRUPTED.search(line)))
+    failed = [m[0].strip() for m in FAILED_MEAS.finditer(kept)]
     if failed:
         raise MeasureError("measure failed: " + " | ".join(failed[:3]))
+    if finished:
+        measure.check_ngspice_log(kept)
+        return
+    # check as measure.check_ngspice_log does, less its data rows
+    bad = [line.strip() for line in kept.splitlines() if measure._LOG_BAD.search(line)]
+    if bad:
+        raise MeasureError("ngspice failed: " + " | ".join(bad[:3]))
+    if not measure._LOG_TRAN.search(kept):
+        raise MeasureError("ngspice log shows no transient analysis")
+    if measure._LOG_ROWS.search(kept):
+        raise MeasureError("the log of a run ended at its pause shows a finished transient")
+    if not END_CHECK.search(kept):
+        raise MeasureError("a run ended at its pause shows no t_end_check value")
+
+
+# ---------------------------------------------------------------- the early stop (tested)
+
+def code_bits(c, f):
+    return tuple((c >> i) & 1 for i in range(8)) + tuple((f >> i) & 1 for i in range(6))
+
+
+def stop_after(rows, stored, vdd):
+    """The row after whose load phase the sequence stops, or None to run on.
+
+    stored[k] holds the 14 levels of the stored code (c0..c7, f0..f5) after row k's load phase,
+    for the rows read so far. A row counts when its bus differs from the stored code, so the change
+    did not land. The second counted row stops the sequence when the stored code, firm at a rail
+    in every bit, has not moved since the first one: the latch window then repeats every ck_div
+    cycle and no later change can land. A moved or unsettled stored code starts the count again.
+    Row 0 is the reset value and never counts.
+    """
+    if len(stored) > len(rows):
+        raise MeasureError(f"{len(stored)} stored codes for {len(rows)} rows")
+    held = None
+    for k in range(1, len(stored)):
+        levels = [float(v) for v in stored[k]]
+        if len(levels) != len(STORED_C) + len(STORED_F):
+            raise MeasureError(f"row {k}: {len(levels)} stored levels")
+        if not all(v <= RAIL * vdd or v >= (1 - RAIL) * vdd for v in levels):
+            held = None
+            continue
+        code = tuple(int(v > vdd / 2) for v in levels)
+        if held is not None and code != held:
+            held = None
+        if code == code_bits(rows[k]["c"], rows[k]["f"]):
+            continue
+        if held is not None:
+            return k
+        held = code
+    return None
+
+
+def stored_reads(w, count, vdd):
+    """The ck_div rises after reset and the stored code's levels after each row's load phase (the
+    row's own rise plus SETTLE), for at most count rows inside the waveforms w."""
+    t = w["time"]
+    rises = measure.crossings(t, w["ck_div"], vdd / 2, "rise")
+    rises = rises[rises > RESET_END]
+    reads = rises[:count] + SETTLE
+    reads = reads[reads <= t[-1]]
+    levels = [measure.sample(t, w[n], reads) for n in STORED_C + STORED_F]
+    return rises, [[float(column[k]) for column in levels] for k in range(len(reads))]
+
+
+def simulated_rows(path, rows, vdd):
+    """How many rows a finished run simulated: up to the row stop_after ended it at, or all."""
+    w = measure.load_wrdata(path, ["ck_div"] + STORED_C + STORED_F)
+    _, stored = stored_reads(w, len(rows), vdd)
+    k = stop_after(rows, stored, vdd)
+    return len(rows) if k is None else k + 1
 
 
 # ---------------------------------------------------------------- the sequence
@@ -259,10 +352,11 @@ wrdata sweep.txt v(ck_s) v(s1)
 """
 
 
-def main_deck(stop, name):
+def main_deck(stop):
+    """The sequence's deck for ngspice's pipe mode: no control block, the bench sends the commands."""
     per = 1 / FIN
     bus = " ".join(f"c{i}" for i in range(8)) + " " + " ".join(f"f{i}" for i in range(6)) + " ld"
-    sequencer = f"""Vrst rst_n 0 pwl(0 0 300p 0 320p {{vdd}})
+    sequencer = """Vrst rst_n 0 pwl(0 0 300p 0 320p {vdd})
 XDIV ck_x rst_n ck_div ld strobe vdd vss lq_div8
 * the divider's other loads: four more window gates on ld (3 fins), the detector's recapture
 * inverter on ck_div, the TDC's 4-fin sampling gate on ck_x and strobe, the reference detector's
@@ -275,19 +369,18 @@ XCD ck_div vdd vss cs_gate nfin=1
 XCX1 ck_x vdd vss cs_gate nfin=4
 XCX2 ck_x vdd vss lq_stdin
 XST strobe vdd vss cs_gate nfin=4
-Cstr strobe 0 {{cwire}}
-Cten tdc_en 0 {{cwire}}
+Cstr strobe 0 {cwire}
+Cten tdc_en 0 {cwire}
 * ---- the sequencer (bench part) moves the bus on each ck_div rise, as the logic does
-.model adcb adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+.model adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 abr [ck_div rst_n] [dck drst] adcb
 aseq [drst dck] [dten doe df5 df4 df3 df2 df1 df0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] cs_seq
 .model cs_seq d_cosim simulation="ivlng" sim_args=["./codestep_seq.vvp"] delay=1p
 * the bus drivers (bench parts), 20 ps edges as in the loop deck
-.model dacb dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p
+.model dacb dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 abus [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe]
 + [c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe] dacb
 """
-    probes = " ".join(f"v({n})" for n in ["out0", "out90", "ck_div", "ck_s", "s1"] + BUS + STORED_C + STORED_F)
     return f"""* codestep: output path through the code sequence, 4.4 GHz
 .include header.spice
 .include cells.spice
@@ -296,13 +389,6 @@ abus [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe]
 {output_path(bus, sequencer)}
 .options method=trap klu
 .tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-meas tran t_end_check find v(ck_pad) at={stop - 20e-12:.6e}
-wrdata {name}.txt {probes}
-.endc
 .end
 """
 
@@ -352,17 +438,106 @@ def build_sequencer(folder):
         raise BenchError("iverilog failed on benches/codestep_seq.sv: " + done.stderr.strip()[:300])
 
 
-def run_sequence(folder, env, name, rows):
-    """Run one sequence in its own subfolder (the sequencer reads its table from the cwd)."""
+def send(proc, text):
+    try:
+        proc.stdin.write(text)
+        proc.stdin.flush()
+    except BrokenPipeError:
+        raise BenchError("ngspice closed its input") from None
+
+
+def wait_pause(proc, path):
+    """The waveforms ngspice writes at a pause (it moves the finished file to path)."""
+    while not path.exists():
+        if proc.poll() is not None:
+            raise BenchError(f"ngspice ended (exit code {proc.returncode}) before its pause")
+        time.sleep(POLL_S)
+    w = measure.load_wrdata(path, ["ck_div"] + STORED_C + STORED_F)
+    path.unlink()
+    return w
+
+
+def pause_time(rises, k, t_end):
+    """When row k's stored code can be read, given the ck_div rises after reset in the waveforms
+    so far (which end at t_end): its rise plus SETTLE, with the rise expected one divider period
+    after the last one seen (FIRST_RISE for the first)."""
+    if len(rises) > k:
+        return rises[k] + SETTLE + PAUSE_MARGIN
+    expected = rises[-1] + (k + 1 - len(rises)) * DIV_PERIOD if len(rises) else FIRST_RISE + k * DIV_PERIOD
+    if t_end > expected + DIV_PERIOD:
+        raise BenchError(f"no ck_div rise for row {k} by {t_end * 1e9:.3f} ns")
+    return max(expected, t_end) + SETTLE + PAUSE_MARGIN
+
+
+def steer(proc, sub, rows, stop, vdd):
+    """Pause after the load phase of every row but the last, read the stored code and end the run
+    where stop_after says. Returns the pauses, the run's end and the rows simulated."""
+    rises, stored, pauses, t_end = [], [], 0, 0.0
+    while len(stored) < len(rows) - 1:
+        at = pause_time(rises, len(stored), t_end)
+        if at >= stop:
+            break
+
+        # run to the pause and read the stored code
+        pause = f"stop when time > {at * 1e9:.4f}n\n"
+        send(proc, (f"delete all\n{pause}resume\n" if pauses else f"{pause}run\n")
+             + f"wrdata pause.tmp {PAUSE_PROBES}\nshell mv pause.tmp pause.txt\n")
+        pauses += 1
+        w = wait_pause(proc, sub / "pause.txt")
+        t_end = float(w["time"][-1])
+        if t_end < at:
+            raise BenchError(f"the run ended at {t_end * 1e9:.3f} ns, before its pause at {at * 1e9:.3f} ns")
+        rises, stored = stored_reads(w, len(rows) - 1, vdd)
+        last = stop_after(rows, stored, vdd)
+        if last is not None:
+            return pauses, t_end, last + 1
+
+    send(proc, "delete all\nresume\n" if pauses else "run\n")
+    return pauses, stop, len(rows)
+
+
+def run_sequence(folder, env, name, rows, vdd):
+    """Run one sequence in its own subfolder (the sequencer reads its table from the cwd) in
+    ngspice's pipe mode, ended early once the stored code can no longer change. Returns the
+    waveforms' path and the rows simulated."""
     sub = folder / name
     sub.mkdir(exist_ok=True)
     for part in ("header.spice", "cells.spice", "codestep_seq.vvp"):
         shutil.copy(folder / part, sub / part)
     (sub / "codestep_seq.hex").write_text(hex_rows(rows))
-    first = 1.3e-9            # the divider's first ck_div rise comes within about 1 ns of reset
-    stop = first + (len(rows) - 1) * 8 / FIN + 8 / FIN + 2 * SETTLE
-    run_ngspice(sub, name, main_deck(stop, name), env)
-    return sub / f"{name}.txt"
+    for stale in (f"{name}.txt", f"{name}.tmp", "pause.txt", "pause.tmp"):
+        (sub / stale).unlink(missing_ok=True)
+    stop = FIRST_RISE + len(rows) * DIV_PERIOD + 2 * SETTLE
+    (sub / f"{name}.sp").write_text(main_deck(stop))
+    print(f"# {name}: ngspice started", file=sys.stderr, flush=True)
+    begun = time.time()
+
+    slot = slots.Slot()
+    slot.acquire()
+    try:
+        with open(sub / f"{name}.log", "w") as log:
+            proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=sub, env=env, text=True,
+                                    stdin=subprocess.PIPE, stdout=log, stderr=subprocess.STDOUT)
+            try:
+                send(proc, "set wr_singlescale\nset wr_vecnames\nset noaskquit\n")
+                pauses, end, simulated = steer(proc, sub, rows, stop, vdd)
+                send(proc, f"meas tran t_end_check find v(ck_pad) at={end - 20e-12:.6e}\n"
+                           f"wrdata {name}.tmp {SEQUENCE_PROBES}\nshell mv {name}.tmp {name}.txt\nquit\n")
+                proc.stdin.close()
+                code = proc.wait()
+            finally:
+                if proc.poll() is None:
+                    proc.kill()
+                    proc.wait()
+    finally:
+        slot.release()
+
+    if code != 0:
+        raise BenchError(f"ngspice exit code {code} on {name}.sp")
+    check_log((sub / f"{name}.log").read_text(), pauses, finished=simulated == len(rows))
+    print(f"# {name}: {simulated} of {len(rows)} rows, {pauses} pauses, done in "
+          f"{(time.time() - begun) / 60:.2f} min", file=sys.stderr, flush=True)
+    return sub / f"{name}.txt", simulated
 
 
 # ---------------------------------------------------------------- analysis
@@ -470,14 +645,38 @@ def analyse(path, rows, vdd):
 
 # ---------------------------------------------------------------- report
 
-def report(folder, runs, lock, sweep, started):
-    every = [(name, ch) for name, (changes, kept, rises, _) in runs.items() for ch in changes]
+def every_row(runs, skipped):
+    """Both sequences' rows in order as (run, change, simulated): the analysed changes, then the
+    rows after the run's early end."""
+    every = []
+    for name, (changes, _, _, _) in runs.items():
+        every += [(name, ch, True) for ch in changes]
+        every += [(name, r, False) for r in skipped.get(name, [])]
+    return every
+
+
+def change_table(every):
+    table = ["number,run,change,kind,at_ns,c,f,oe,tdc_en,landed,stored_c,stored_f,min_ps,min_out,note"]
+    for number, (run_name, ch, simulated) in enumerate(every):
+        head = f"{number},{run_name},{ch['name']},{ch['kind']}"
+        bus = f"{ch['c']:#04x},{ch['f']},{ch['oe']},{ch['tdc_en']}"
+        if not simulated:
+            table.append(f"{head},,{bus},,,,,,not simulated (stored code held)")
+            continue
+        shown = "" if ch["min_ps"] is None else f"{ch['min_ps']:.3f}"
+        table.append(f"{head},{ch['t'] * 1e9:.3f},{bus},{ch['landed']},{ch['stored'][0]:#04x},{ch['stored'][1]},"
+                     f"{shown},{ch['min_out'] or ''},")
+    return table
+
+
+def report(folder, runs, skipped, lock, sweep, started):
+    every = every_row(runs, skipped)
     width, out, start, high = least_pulse({f"{name}.{o}": kept[o]
                                            for name, (_, kept, _, _) in runs.items() for o in kept})
     run_name, out_name = out.split(".")
     changes, _, rises, _ = runs[run_name]
     k = int(np.searchsorted(rises, start, side="right") - 1)
-    number = [i for i, (name, ch) in enumerate(every) if name == run_name and ch is changes[k]][0]
+    number = [i for i, (name, ch, _) in enumerate(every) if name == run_name and ch is changes[k]][0]
     print(f"min_pulse_ps = {width * 1e12:.3f}")
     print(f"min_pulse_out = {90 if out_name == 'out90' else 0}")
     print(f"min_pulse_high = {int(high)}")
@@ -485,29 +684,29 @@ def report(folder, runs, lock, sweep, started):
     print(f"min_pulse_change = {number}")
     print(f"# least pulse: {out_name} {'high' if high else 'low'} time in run {run_name}, change "
           f"{k} ({changes[k]['name']})", file=sys.stderr)
+
     # least pulse of each kind of change, and where
+    simulated = [(name, ch) for name, ch, done in every if done]
     kinds = {}
-    for run_name, ch in every:
+    for run_name, ch in simulated:
         if ch["min_ps"] is not None and (ch["kind"] not in kinds or ch["min_ps"] < kinds[ch["kind"]]["min_ps"]):
             kinds[ch["kind"]] = ch
     for kind, ch in kinds.items():
         print(f"min_pulse_{kind}_ps = {ch['min_ps']:.3f}")
         print(f"min_pulse_{kind}_at_ns = {ch['min_at'] * 1e9:.3f}")
-    for run_name, ch in every:
+    for run_name, ch in simulated:
         if ch["kind"] != "start":
             print(f"landed_{ch['name']} = {ch['landed']}")
-    print(f"start_pulses = {sum(ch.get('start_pulses', 0) for _, ch in every)}")
+    for name in runs:
+        print(f"{name}_rows_not_simulated = {len(skipped.get(name, []))}")
+    print(f"start_pulses = {sum(ch.get('start_pulses', 0) for _, ch in simulated)}")
     print(f"lock_coarse = {lock[0]}\nlock_fine = {lock[1]}")
     print(f"lock_delay_ps = {runs['lock'][3] * 1e12:.3f}")
     print(f"quarter_ps = {0.25e12 / FIN:.3f}")
     for (c, f), d in sweep.items():
         print(f"seg_delay_c{c}_f{f}_ps = {d * 1e12:.3f}")
-    table = ["number,run,change,kind,at_ns,c,f,oe,tdc_en,landed,stored_c,stored_f,min_ps,min_out"]
-    for number, (run_name, ch) in enumerate(every):
-        shown = "" if ch["min_ps"] is None else f"{ch['min_ps']:.3f}"
-        table.append(f"{number},{run_name},{ch['name']},{ch['kind']},{ch['t'] * 1e9:.3f},{ch['c']:#04x},{ch['f']},"
-                     f"{ch['oe']},{ch['tdc_en']},{ch['landed']},{ch['stored'][0]:#04x},{ch['stored'][1]},"
-                     f"{shown},{ch['min_out'] or ''}")
+
+    table = change_table(every)
     (folder / "changes.csv").write_text("\n".join(table) + "\n")
     for line in table:
         print("# " + line.replace(",", " "), file=sys.stderr)
@@ -525,34 +724,45 @@ def main():
     k, sizes = logic_constants()
     print(f"# corner {corner}, K = {k}, fine steps {sizes}, run folder {folder}", file=sys.stderr)
     if a.analyse:
-        for name in ("sweep", "lock/lock", "handover/handover"):
-            check_log((folder / f"{name}.log").read_text())
+        check_log((folder / "sweep.log").read_text())
         lock, sweep = pick_lock_code(folder / "sweep.txt", vdd)
-        lock_seq, hand_seq = lock_rows(lock, sizes), handover_rows(k)
-        runs = {"lock": analyse(folder / "lock" / "lock.txt", lock_seq, vdd),
-                "handover": analyse(folder / "handover" / "handover.txt", hand_seq, vdd)}
-        report(folder, runs, lock, sweep, started)
-        return
-    build_sequencer(folder)
+        sequences = {}
+        for name, rows in (("lock", lock_rows(lock, sizes)), ("handover", handover_rows(k))):
+            path = folder / name / f"{name}.txt"
+            count = simulated_rows(path, rows, vdd)
+            log = (folder / name / f"{name}.log").read_text()
+            pauses = sum(1 for line in log.splitlines() if PAUSE_CONDITION.search(line))
+            check_log(log, pauses, finished=count == len(rows))
+            sequences[name] = rows, path, count
+    else:
+        build_sequencer(folder)
 
-    def lock_run():
-        run_ngspice(folder, "sweep", sweep_deck(), env)
-        lock, sweep = pick_lock_code(folder / "sweep.txt", vdd)
-        print(f"# lock code C{lock[0]} f{lock[1]}", file=sys.stderr)
-        rows = lock_rows(lock, sizes)
-        return lock, sweep, rows, run_sequence(folder, env, "lock", rows)
+        def lock_run():
+            run_ngspice(folder, "sweep", sweep_deck(), env)
+            lock, sweep = pick_lock_code(folder / "sweep.txt", vdd)
+            print(f"# lock code C{lock[0]} f{lock[1]}", file=sys.stderr)
+            rows = lock_rows(lock, sizes)
+            return lock, sweep, rows, run_sequence(folder, env, "lock", rows, vdd)
 
-    def handover_run():
-        rows = handover_rows(k)
-        return rows, run_sequence(folder, env, "handover", rows)
+        def handover_run():
+            rows = handover_rows(k)
+            return rows, run_sequence(folder, env, "handover", rows, vdd)
 
-    # two ngspice processes at once: the sweep and the lock-code run, beside the hand-overs
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        first, second = pool.submit(lock_run), pool.submit(handover_run)
-        lock, sweep, lock_seq, lock_path = first.result()
-        hand_seq, hand_path = second.result()
-    runs = {"lock": analyse(lock_path, lock_seq, vdd), "handover": analyse(hand_path, hand_seq, vdd)}
-    report(folder, runs, lock, sweep, started)
+        # two ngspice processes at once: the sweep and the lock-code run, beside the hand-overs
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            first, second = pool.submit(lock_run), pool.submit(handover_run)
+            lock, sweep, lock_seq, (lock_path, lock_count) = first.result()
+            hand_seq, (hand_path, hand_count) = second.result()
+        sequences = {"lock": (lock_seq, lock_path, lock_count), "handover": (hand_seq, hand_path, hand_count)}
+
+        # check that the finished waveforms end the run where its pauses did
+        for name, (rows, path, count) in sequences.items():
+            if simulated_rows(path, rows, vdd) != count:
+                raise BenchError(f"{name}: the waveforms do not end the run after row {count - 1}, as its pauses did")
+
+    runs = {name: analyse(path, rows[:count], vdd) for name, (rows, path, count) in sequences.items()}
+    skipped = {name: rows[count:] for name, (rows, _, count) in sequences.items()}
+    report(folder, runs, skipped, lock, sweep, started)
 
 
 if __name__ == "__main__":

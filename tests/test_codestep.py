@@ -1,10 +1,11 @@
-"""Unit tests of benches/codestep.py's pulse measurement, log check and run analysis."""
+"""Unit tests of benches/codestep.py's pulse measurement, log check, early stop and run analysis."""
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import codestep as cs
+from model import measure
 from model.measure import MeasureError
 from tests import synth
 
@@ -131,6 +132,124 @@ def test_empty_log_fails():
         cs.check_log("")
 
 
+def test_paused_log_passes_with_its_pauses_only():
+    text = (CASES / "codestep_log_paused.txt").read_text()
+    cs.check_log(text, pauses=2)
+    for pauses in (0, 1, 3):
+        with pytest.raises(MeasureError, match="expected"):
+            cs.check_log(text, pauses=pauses)
+    with pytest.raises(MeasureError, match="finished transient"):
+        cs.check_log(text, pauses=2, finished=False)
+
+
+def test_log_ended_at_its_pause_needs_the_end_check():
+    text = (CASES / "codestep_log_ended_at_pause.txt").read_text()
+    cs.check_log(text, pauses=2, finished=False)
+    with pytest.raises(MeasureError, match="data rows"):
+        cs.check_log(text, pauses=2)
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith("t_end_check"))
+    with pytest.raises(MeasureError, match="t_end_check"):
+        cs.check_log(cut, pauses=2, finished=False)
+
+
+def test_log_ended_at_its_pause_with_an_error_or_a_failed_measure_fails():
+    text = (CASES / "codestep_log_ended_at_pause.txt").read_text()
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        cs.check_log(text + "Error: no such vector nosuch\n", pauses=2, finished=False)
+    with pytest.raises(MeasureError, match="measure failed"):
+        cs.check_log(text + " meas tran t_end_check find v(a) at=9n failed!\n", pauses=2, finished=False)
+    with pytest.raises(MeasureError):
+        cs.check_log("", finished=False)
+
+
+# ---------------------------------------------------------------- the early stop
+
+LOW, HIGH = 0.004 * VDD, 0.996 * VDD
+C3, C4 = (0b111, 63), (0b1111, 63)
+SEQUENCE = [cs.row("start", "start", C3, 0), cs.row("oe_rise", "oe_rise", C3, 1),
+            cs.row("up1", "coarse_up", C4, 1), cs.row("back", "handover_back", C3, 1),
+            cs.row("up2", "coarse_up", C4, 1), cs.row("up3", "coarse_up", C4, 1)]
+
+
+def levels(code):
+    return [HIGH if bit else LOW for bit in cs.code_bits(*code)]
+
+
+def test_stop_after_the_second_change_that_does_not_land():
+    assert cs.stop_after(SEQUENCE, [levels(C3)] * 6, VDD) == 4
+    assert cs.stop_after(SEQUENCE, [levels(C3)] * 5, VDD) == 4
+
+
+def test_no_stop_on_one_change_that_does_not_land():
+    assert cs.stop_after(SEQUENCE, [levels(C3)] * 4, VDD) is None
+    rows = SEQUENCE[:3] + [cs.row("back", "handover_back", C3, 1)] * 3
+    assert cs.stop_after(rows, [levels(C3)] * 6, VDD) is None
+
+
+def test_no_stop_on_rows_whose_bus_is_the_stored_code():
+    rows = [cs.row("start", "start", C3, 0)] + [cs.row("hold", "lost_wait", C3, 1)] * 5
+    assert cs.stop_after(rows, [levels(C3)] * 6, VDD) is None
+    landed = [levels((r["c"], r["f"])) for r in SEQUENCE]
+    assert cs.stop_after(SEQUENCE, landed, VDD) is None
+
+
+def test_no_stop_when_the_stored_code_moved_between_the_failed_rows():
+    other = (0b111, 62)
+    moved = [levels(C3)] * 4 + [levels(other)] * 2
+    assert cs.stop_after(SEQUENCE, moved[:5], VDD) is None
+    assert cs.stop_after(SEQUENCE, moved, VDD) == 5
+    alternating = [levels(C3)] * 3 + [levels(other), levels(C3), levels(other)]
+    assert cs.stop_after(SEQUENCE, alternating, VDD) is None
+
+
+def test_a_stored_level_between_the_rails_is_not_unchanged():
+    for middle in (0.5 * VDD, 0.3 * VDD, 0.8 * VDD, float("nan")):
+        garbled = levels(C3)
+        garbled[9] = middle
+        assert cs.stop_after(SEQUENCE, [levels(C3)] * 4 + [garbled, levels(C3)], VDD) is None
+        assert cs.stop_after(SEQUENCE, [levels(C3)] * 2 + [garbled] + [levels(C3)] * 3, VDD) == 5
+
+
+def test_the_reset_row_never_counts():
+    rows = [cs.row("start", "start", C4, 0)] + SEQUENCE[1:2] + [cs.row("back", "handover_back", C3, 1)] * 2 + SEQUENCE[4:5]
+    assert cs.stop_after(rows, [levels(C3)] * 5, VDD) is None
+    rows = [cs.row("start", "start", C4, 0), cs.row("up", "coarse_up", C4, 1)] + SEQUENCE[2:]
+    assert cs.stop_after(rows, [levels(C3)] * 6, VDD) == 2
+
+
+def test_stop_after_refuses_a_short_or_long_read():
+    with pytest.raises(MeasureError):
+        cs.stop_after(SEQUENCE, [levels(C3)] * 2 + [levels(C3)[:13]], VDD)
+    with pytest.raises(MeasureError):
+        cs.stop_after(SEQUENCE[:2], [levels(C3)] * 3, VDD)
+
+
+def test_stop_in_the_hand_overs_where_the_stored_code_stays_at_c3():
+    rows = cs.handover_rows(44)
+    stored = [levels((r["c"], r["f"])) for r in rows[:11]] + [levels(C3)] * 11
+    assert [r["name"] for r in rows[11:14]] == ["handover_up_c3", "handover_back_c3", "coarse_up_c3"]
+    assert cs.stop_after(rows, stored, VDD) == 13
+    assert cs.stop_after(rows, stored[:13], VDD) is None
+
+
+def test_pause_time_from_the_rises_seen():
+    rises = [1.1 * NS, 1.1 * NS + cs.DIV_PERIOD]
+    after = cs.SETTLE + cs.PAUSE_MARGIN
+    assert cs.pause_time(rises, 1, 2.0 * NS) == pytest.approx(rises[1] + after)
+    assert cs.pause_time(rises, 2, 3.3 * NS) == pytest.approx(rises[1] + cs.DIV_PERIOD + after)
+    assert cs.pause_time(rises, 3, 3.3 * NS) == pytest.approx(rises[1] + 2 * cs.DIV_PERIOD + after)
+    assert cs.pause_time([], 0, 0.0) == pytest.approx(cs.FIRST_RISE + after)
+    late = rises[1] + cs.DIV_PERIOD + 0.5 * NS
+    assert cs.pause_time(rises, 2, late) == pytest.approx(late + after)
+
+
+def test_pause_time_refuses_a_divider_that_stopped():
+    with pytest.raises(cs.BenchError, match="no ck_div rise for row 2"):
+        cs.pause_time([1.1 * NS, 1.1 * NS + cs.DIV_PERIOD], 2, 1.1 * NS + 3.1 * cs.DIV_PERIOD)
+    with pytest.raises(cs.BenchError, match="no ck_div rise for row 0"):
+        cs.pause_time([], 0, cs.FIRST_RISE + 1.1 * cs.DIV_PERIOD)
+
+
 # ---------------------------------------------------------------- a whole run
 
 ROWS = [cs.row("start", "start", (1, 16), 0),
@@ -220,6 +339,60 @@ def test_run_missing_column_fails(tmp_path):
     (tmp_path / "cut.txt").write_text("\n".join(cut) + "\n")
     with pytest.raises(MeasureError):
         cs.analyse(tmp_path / "cut.txt", ROWS, VDD)
+
+
+def test_run_of_changes_that_all_land_is_simulated_whole(tmp_path):
+    synthetic_run(tmp_path / "run.txt")
+    assert cs.simulated_rows(tmp_path / "run.txt", ROWS, VDD) == 3
+
+
+HELD = ROWS + [cs.row("fine1_hold", "fine1_up", (1, 17), 1), cs.row("fine2_up", "fine2_up", (1, 18), 1)]
+
+
+def test_run_ended_after_the_second_change_that_does_not_land(tmp_path):
+    synthetic_run(tmp_path / "run.txt", lands=False)
+    w = measure.load_wrdata(tmp_path / "run.txt", ["ck_div"] + cs.STORED_C + cs.STORED_F)
+    rises, stored = cs.stored_reads(w, 5, VDD)
+    assert len(rises) == 4 and len(stored) == 4
+    assert rises[1] == pytest.approx(DIV[1], abs=0.01 * PS)
+    assert [cs.code_bits(1, 16) == tuple(int(v > VDD / 2) for v in levels) for levels in stored] == [True] * 4
+    assert cs.stop_after(HELD, stored, VDD) == 3
+    assert cs.simulated_rows(tmp_path / "run.txt", HELD, VDD) == 4
+    changes, kept, at, _ = cs.analyse(tmp_path / "run.txt", HELD[:4], VDD)
+    assert [c["landed"] for c in changes] == [1, 1, 0, 0]
+    assert at[3] == pytest.approx(DIV[2], abs=0.01 * PS)
+
+
+def test_simulated_rows_of_a_missing_or_garbled_run_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        cs.simulated_rows(tmp_path / "none.txt", HELD, VDD)
+    with pytest.raises(MeasureError):
+        cs.simulated_rows(CASES / "codestep_wave_garbled.txt", HELD, VDD)
+
+
+def test_report_lists_the_rows_not_simulated(tmp_path, capsys):
+    synthetic_run(tmp_path / "run.txt", chop_at=DIV[1] + 1.3 * NS, lands=False)
+    runs = {"lock": cs.analyse(tmp_path / "run.txt", ROWS, VDD),
+            "handover": cs.analyse(tmp_path / "run.txt", HELD[:4], VDD)}
+    skipped = {"lock": [], "handover": HELD[4:]}
+    cs.report(tmp_path, runs, skipped, (1, 16), {(1, 16): 57 * PS}, 0.0)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["lock_rows_not_simulated"] == "0"
+    assert printed["handover_rows_not_simulated"] == "1"
+    assert float(printed["min_pulse_ps"]) == pytest.approx(91.0, abs=0.01)
+    assert printed["min_pulse_change"] == "2"
+    assert "landed_fine2_up" not in printed and printed["landed_fine1_hold"] == "0"
+    table = (tmp_path / "changes.csv").read_text().splitlines()
+    header = table[0].split(",")
+    assert len(table) == 1 + 3 + 5
+    last = dict(zip(header, table[-1].split(",")))
+    assert (last["number"], last["run"], last["change"], last["f"]) == ("7", "handover", "fine2_up", "18")
+    assert last["landed"] == last["at_ns"] == last["stored_c"] == last["min_ps"] == ""
+    assert last["note"].startswith("not simulated")
+    simulated = [dict(zip(header, line.split(","))) for line in table[1:-1]]
+    assert all(len(line.split(",")) == len(header) for line in table)
+    assert [r["landed"] for r in simulated] == ["1", "1", "0", "1", "1", "0", "0"]
+    assert all(r["note"] == "" for r in simulated)
 
 
 # ---------------------------------------------------------------- the sequence

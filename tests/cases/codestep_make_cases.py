@@ -5,7 +5,9 @@
 
 Two small decks run in a scratch folder with `ngspice -b`: one whose transient finishes but whose
 measure falls outside the run (codestep_log_meas_failed.txt), and one that instantiates a
-subcircuit nobody defined (codestep_log_error.txt). codestep_log_good.txt is the log of the
+subcircuit nobody defined (codestep_log_error.txt). One more runs twice in pipe mode, as the
+bench's sequences do, with two pauses: resumed to its end (codestep_log_paused.txt) and ended
+at its second pause (codestep_log_ended_at_pause.txt). codestep_log_good.txt is the log of the
 lock-code run of `python3 -m benches.codestep --corner tt`, copied by hand, and
 codestep_wave_garbled.txt is written here: a wrdata header of the bench's columns and one row
 with a number cut in two.
@@ -42,6 +44,37 @@ run
 }
 
 
+PIPE_DECK = """* paused run
+V1 a 0 pulse(0 0.7 100p 10p 10p 100p 227p)
+R1 a b 1k
+C1 b 0 10f
+.options method=trap klu
+.tran 1p 4n 0 2.5p uic
+.end
+"""
+
+PAUSES = """set wr_singlescale
+set wr_vecnames
+set noaskquit
+stop when time > 1n
+run
+wrdata pause.tmp v(b)
+shell mv pause.tmp pause.txt
+delete all
+stop when time > 2n
+resume
+wrdata pause.tmp v(b)
+shell mv pause.tmp pause.txt
+"""
+
+PIPED = {
+    "codestep_log_paused.txt": PAUSES + "delete all\nresume\nmeas tran t_end_check find v(a) at=3.98n\n"
+                               "wrdata run.txt v(a) v(b)\nquit\n",
+    "codestep_log_ended_at_pause.txt": PAUSES + "meas tran t_end_check find v(a) at=1.98n\n"
+                                       "wrdata run.txt v(a) v(b)\nquit\n",
+}
+
+
 def main():
     with tempfile.TemporaryDirectory() as scratch:
         for name, deck in DECKS.items():
@@ -49,6 +82,12 @@ def main():
             path.write_text(deck)
             done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=scratch, capture_output=True, text=True)
             (HERE / name).write_text(done.stdout + done.stderr)
+            print(f"wrote {name} (ngspice exit code {done.returncode})")
+        (Path(scratch) / "paused.sp").write_text(PIPE_DECK)
+        for name, commands in PIPED.items():
+            done = subprocess.run(["ngspice", "-p", "paused.sp"], cwd=scratch, input=commands,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            (HERE / name).write_text(done.stdout)
             print(f"wrote {name} (ngspice exit code {done.returncode})")
     names = ["out0", "out90", "ck_div", "ck_s", "s1"] + codestep.BUS + codestep.STORED_C + codestep.STORED_F
     header = "time " + " ".join(f"v({n})" for n in names)
