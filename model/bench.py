@@ -32,8 +32,8 @@ Lock point, from the detector's own decision in place:
 - transistor run: the whole transistor core and the logic. Until the override write can land
   (10.4 ns, behind the logic's reset synchronisers) bench sources drive the bus through step 3's
   codes; the run pauses after their last decision, the bench finds the flip, holds the bus at
-  its lower code and writes that code with go; the logic loads it at the second ck_div rise
-  after the first that follows the write, and 1 ns later the bus is the logic's own (oe high and tdc_en low from the
+  its lower code and writes that code with go; the logic loads it at the third ck_div rise
+  after the write, and 1 ns later the bus is the logic's own (oe high and tdc_en low from the
   bench until then, as in steps 2 and 3). At least ten reference cycles in lock (divider count
   8, corrections of the right sign), then a frequency step of the reference worth 6 or more fine
   steps in place and 13 ns of its correction. The detector's input error of every reference
@@ -763,7 +763,7 @@ def first_positions(est):
 def step_plan(fin, est):
     """Times of the transistor run: its first stepped codes (first_positions, from reset and at
     ck_div rises 1 to 3), its pause after their last decision, where the write's data and the
-    held code are set, the held code from rise 5 + 150 ps, the load (second ck_div rise after the
+    held code are set, the held code from rise 5 + 150 ps, the load (third ck_div rise after the
     first that follows the write), the logic taking the bus 1 ns after the load, the frequency
     step (7 rises after the load: lock needs 3 alternating decisions, 6 rises, and oe rises with
     lock) and the end; the step's size (STEP_PLAN fine steps of the line's slope in place over
@@ -776,7 +776,7 @@ def step_plan(fin, est):
     if t_pause > T_PAUSE_LATEST_NS * 1e-9:
         raise BenchError(f"the stepped codes' last read ({t_read * 1e9:.2f} ns) comes too close to the write")
     k = int(np.ceil((T_WRITE_NS * 1e-9 + 20e-12 - r1) / div))
-    t_load = r1 + (k + 2) * div
+    t_load = r1 + (k + 3) * div
     t_step = t_load + 7 * div + 0.3e-9
     d_t = STEP_PLAN * abs(est["slope_held"]) * 1e-12
     sign = 1 if est["f_est"] + STEP_PLAN + 2 <= 63 else -1

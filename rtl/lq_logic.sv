@@ -10,14 +10,14 @@
 // Crossings, all through two-flop synchronisers:
 //  - go (hclk -> ck_div): lq_regs toggles go_t on each go write; the toggle is synchronised and
 //    its edge is a one-cycle pulse in the ck_div domain.
-//  - configuration (hclk -> ck_div): quasi-static values, each bit synchronised on its own.
-//    They are meant to be written while the loop does not use them (a count decoded while K0,
-//    K, FMID, NMIN or NMAX change can use a mix of old and new bits).
-//  - override codes (hclk -> ck_div): one write of register 1 with bit 15 set sets the codes
-//    and toggles go together. The codes are not synchronised: the load takes them straight
-//    from the register, one ck_div rise after the go pulse, by when they have held still for
-//    at least two ck_div periods (go_t passes two flops, then the edge detector). The load
-//    lands at the second ck_div rise after the first one that sees the write.
+//  - configuration and override codes (hclk -> ck_div): quasi-static values, each bit
+//    synchronised on its own. They are meant to be written while the loop does not use them (a
+//    count decoded while K0, K, FMID, NMIN or NMAX change can use a mix of old and new
+//    bits). One write of register 1 with bit 15 set loads the override codes and toggles go
+//    together. The go toggle passes one flop more than the codes (three, then the edge
+//    detector), so a code bit that resolved late in its first flop has reached the second
+//    before the pulse uses it. The load lands at the third ck_div rise after the first one
+//    that sees the write.
 //  - status (ck_div -> hclk): quasi-static, each bit synchronised on its own.
 //  - ref_lost (asynchronous, from the transistor missing-edge detector): drops the lock output
 //    at once (combinational gating) and asynchronously sets a three-flop ck_div flag, released
@@ -109,29 +109,26 @@ module lq_logic #(
         else          {st_h, st_m} <= {st_m, st_ck};
 
     // ---------------- hclk -> ck_div ----------------
-    localparam int CFGW = 12 + 7 + 6 + 6 + 6;   // 37
-    localparam logic [CFGW-1:0] CFG_RST = {K0, K, FMID, NMIN, NMAX};
+    localparam int CFGW = 3 + 6 + 12 + 7 + 6 + 6 + 6;   // 46
+    localparam logic [CFGW-1:0] CFG_RST = {3'd0, 6'd0, K0, K, FMID, NMIN, NMAX};
     logic [CFGW-1:0] cfg_h, cfg_m, cfg_s;
     logic [2:0]  ov_c;
     logic [5:0]  ov_f;
     logic [11:0] k0;
     logic [6:0]  k;
     logic [5:0]  fmid, nmin, nmax;
-    logic        go_m, go_s, go_p, go;
+    logic        go_m, go_d, go_s, go_p, go;
 
-    assign cfg_h = {h_k0, h_k, h_fmid, h_nmin, h_nmax};
-    assign {k0, k, fmid, nmin, nmax} = cfg_s;
-
-    // held still since the write, so read without synchronisers (see the crossings above)
-    assign {ov_c, ov_f} = {h_ov_c, h_ov_f};
+    assign cfg_h = {h_ov_c, h_ov_f, h_k0, h_k, h_fmid, h_nmin, h_nmax};
+    assign {ov_c, ov_f, k0, k, fmid, nmin, nmax} = cfg_s;
 
     always_ff @(posedge ck_div or negedge rst_ck_n)
         if (!rst_ck_n) begin
             {cfg_s, cfg_m}     <= {CFG_RST, CFG_RST};
-            {go_p, go_s, go_m} <= 3'b000;
+            {go_p, go_s, go_d, go_m} <= 4'b0000;
         end else begin
             {cfg_s, cfg_m}     <= {cfg_m, cfg_h};
-            {go_p, go_s, go_m} <= {go_s, go_m, go_t};
+            {go_p, go_s, go_d, go_m} <= {go_s, go_d, go_m, go_t};
         end
 
     assign go = go_s ^ go_p;

@@ -179,20 +179,8 @@ module tb_loop;
     endtask
 
     // one write: the codes and go (bit 15) together
-    int ov_mark = 0;                  // rises before the last override write
-
     task automatic override(input int oc, input int of);
-        ov_mark = nr;
         reg_write(3'd1, 16'h8000 | 16'((oc << 6) | of));
-    endtask
-
-    // the override's load: the first rise since the write that shows (oc, of), waiting if needed
-    // (the load can land while the write is still finishing)
-    task automatic wait_load(input int oc, input int of, input int max, output int idx);
-        idx = -1;
-        for (int i = ov_mark; i < nr && idx < 0; i++)
-            if (hc[i] != 8'hFF && cc(hc[i]) == oc && hf[i] == of) idx = i;
-        if (idx < 0) wait_code(oc, of, max, idx);
     endtask
 
     // wait (bounded) until the bus shows code (oc, of); return the record index of that rise
@@ -325,7 +313,7 @@ module tb_loop;
         do_reset();
         wait_lock(40, i_lk);
         override(2, 60);
-        wait_load(2, 60, 30, i_ld);
+        wait_code(2, 60, 30, i_ld);
         check(i_ld > 0, "C: override C2/f60 on the bus");
         wait_lock(80, i_lk);
         changes(i_ld, nr - 1);
@@ -338,7 +326,7 @@ module tb_loop;
         // K = 36 from the register: C2/f63 -> C3/f28
         reg_write(3'd4, 16'd36);
         override(2, 61);
-        wait_load(2, 61, 30, i_ld);
+        wait_code(2, 61, 30, i_ld);
         rises(12);
         changes(i_ld, nr - 1);
         check(cs.size() >= 4 && cs[2] == "C2/f63" && cs[3] == "C3/f28",
@@ -352,7 +340,7 @@ module tb_loop;
         do_reset();
         wait_lock(40, i_lk);
         override(3, 3);
-        wait_load(3, 3, 30, i_ld);
+        wait_code(3, 3, 30, i_ld);
         check(i_ld > 0, "D: override C3/f3 on the bus");
         wait_lock(80, i_lk);
         changes(i_ld, nr - 1);
@@ -391,7 +379,7 @@ module tb_loop;
         // ================= F: loss at the window's slow end after an override =================
         set_ref(420.0, 0.5);     // target C5/f34.5, beyond the window C1..C3 of centre C2
         override(2, 60);
-        wait_load(2, 60, 30, i_ld);
+        wait_code(2, 60, 30, i_ld);
         wait_code(3, 63, 400, e2);
         check(e2 > 0, "F: walked up to the window's slow end C3/f63");
         bad = 0;
@@ -410,24 +398,24 @@ module tb_loop;
         wait_lock(40, i_lk);
         e0 = ten_cnt;
         override(1, 10);          // CFIT_MIN
-        wait_load(1, 10, 30, i_ld);
+        wait_code(1, 10, 30, i_ld);
         rises(6);
         check(i_ld > 0 && !cal_fail, "G: override C1 (CFIT_MIN) accepted");
         check(!hchg[i_ld+1] && hchg[i_ld+2] && cc(hc[i_ld+2]) == 1 && hf[i_ld+2] == 11,
               "G: first step 2 rises after the load, by the decision read then (up)");
         override(6, 50);          // CFIT_MAX
-        wait_load(6, 50, 30, i_ld);
+        wait_code(6, 50, 30, i_ld);
         rises(6);
         check(i_ld > 0 && !cal_fail && hchg[i_ld+2] && hf[i_ld+2] == 49,
               "G: override C6 (CFIT_MAX) accepted, tracks down");
         override(0, 20);          // below CFIT_MIN
-        wait_load(0, 20, 30, i_ld);
+        wait_code(0, 20, 30, i_ld);
         rises(40);
         bad = 0;
         for (int i = i_ld + 1; i < nr; i++) if (hchg[i] || hoe[i] || hlock[i]) bad++;
         check(i_ld > 0 && cal_fail && bad == 0, "G: override C0 -> cal_fail, code held, oe and lock low");
         override(7, 5);           // above CFIT_MAX
-        wait_load(7, 5, 30, i_ld);
+        wait_code(7, 5, 30, i_ld);
         rises(40);
         bad = 0;
         for (int i = i_ld + 1; i < nr; i++) if (hchg[i] || hoe[i] || hlock[i]) bad++;
@@ -436,7 +424,7 @@ module tb_loop;
         reg_read(3'd7, rd);
         check(rd[14] && rd[12:10] == 3'd7 && !rd[15], $sformatf("G: status shows cal_fail, HOLD (%h)", rd));
         override(3, 12);
-        wait_load(3, 12, 30, i_ld);
+        wait_code(3, 12, 30, i_ld);
         rises(2);
         check(i_ld > 0 && !cal_fail, "G: override C3 clears cal_fail");
         wait_lock(30, i_lk);
@@ -576,8 +564,8 @@ module tb_loop;
         check(bad == 0, "K: codes written without bit 15 are not loaded");
         reg_read(3'd1, rd);
         check(rd == 16'((2 << 6) | 40), $sformatf("K: register 1 reads the codes (%h)", rd));
-        // the write lands at an hclk rise; the load comes at the second ck_div rise after the
-        // first rise that sees it, so 2 or 3 rises after the hclk edge
+        // the write lands at an hclk rise; the load comes at the third ck_div rise after the
+        // first rise that sees it, so 3 or 4 rises after the hclk edge
         @(negedge hclk);
         addr  = 3'd1;
         wdata = 16'h8000 | 16'((2 << 6) | 44);
@@ -587,8 +575,8 @@ module tb_loop;
         @(negedge hclk);
         we    = 1'b0;
         wait_code(2, 44, 10, i_ld);
-        check(i_ld > 0 && (i_ld - e1 == 1 || i_ld - e1 == 2),
-              $sformatf("K: one write loads C2/f44 at the 2nd or 3rd rise after the write (%0d)",
+        check(i_ld > 0 && (i_ld - e1 == 2 || i_ld - e1 == 3),
+              $sformatf("K: one write loads C2/f44 at the 3rd or 4th rise after the write (%0d)",
                         i_ld - e1 + 1));
         bad = 0;
         for (int i = e1; i < i_ld; i++) if (cc(hc[i]) != 2 || hf[i] < 48 || hf[i] > 49) bad++;
@@ -601,16 +589,15 @@ module tb_loop;
         check(rd[12:10] == 3'd5, $sformatf("K: state TRACK after the one write (%h)", rd));
         // the two-write form (codes, then go in register 0) still works
         reg_write(3'd1, 16'((3 << 6) | 20));
-        ov_mark = nr;
         reg_write(3'd0, 16'd1);
-        wait_load(3, 20, 10, i_ld);
+        wait_code(3, 20, 10, i_ld);
         check(i_ld > 0, "K: codes then go in register 0 load C3/f20");
         // from reset, the first write after the hclk reset synchroniser
         do_reset();
         repeat (2) @(posedge hclk);                // the hclk reset synchroniser
         e0 = nr;
         override(2, 50);
-        wait_load(2, 50, 12, i_ld);
+        wait_code(2, 50, 12, i_ld);
         check(i_ld > 0 && !cal_fail, $sformatf("K: one write right after reset tracks from C2/f50 (%0d rises)", i_ld - e0));
         wait_lock(60, i_lk);
         // C2/f48 is C3/f8 with the stand-in's 40 fine steps a coarse step
