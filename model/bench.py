@@ -712,15 +712,19 @@ def settle_calibrate(run_dir, env, fin, vdd, flip, log):
     upper one from the held run's second load): its mean m4 - ck_pd there must equal the
     transistor line's at the flip, so the shift is moved by a quarter of the difference. The
     guess from the segment bench alone missed by 0.9 to 2.3 ps at the detector, which put a code
-    inside the detector's hysteresis and left the settling run dithering over three codes. One
-    correction serves: at tt a second held run found 0.07 ps left of a first miss of 0.78 ps."""
+    inside the detector's hysteresis and left the settling run dithering over three codes. The
+    second run stays: at ss its correction of 0.03 ps a segment moved the settled codes by one."""
     shift = settle_shift(fin, flip)
-    r = held_run(run_dir, env, fin, vdd, flip["lo"], flip["hi"], name="settle_held",
-                 runner=run_behavioural, core="lq_core_settle", cells=("loop_cells.spice", "settle_cells.spice"),
-                 params=settle_params(flip, shift))
-    miss = (r["err_ps"] + r["err_b_ps"]) / 2 - flip["flip_err_ps"]
-    log(f"settle_cal_miss_ps = {miss:.3f}")
-    return shift - miss / 4
+    for attempt in range(2):
+        r = held_run(run_dir, env, fin, vdd, flip["lo"], flip["hi"], name=f"settle_held_{attempt}",
+                     runner=run_behavioural, core="lq_core_settle", cells=("loop_cells.spice", "settle_cells.spice"),
+                     params=settle_params(flip, shift))
+        miss = (r["err_ps"] + r["err_b_ps"]) / 2 - flip["flip_err_ps"]
+        log(f"settle_cal_miss_ps_{attempt} = {miss:.3f}")
+        shift -= miss / 4
+        if abs(miss) < 0.2:
+            break
+    return shift
 
 
 def settle_deck(fin, flip, word, t_stop_ns, shift):
