@@ -117,10 +117,17 @@ def run_ngspice(folder, deck_name, text, env):
     return log
 
 
+SUPPLY = "Vdd vdd 0 {vdd}\n"
+SUPPLY_RAMP = "Vdd vdd 0 pwl(0 0 20p {vdd})\n"
+
+
 def run_behavioural(folder, deck_name, text, env):
     """run_ngspice for a deck with the behavioural line. Its clipped B-sources can stall the time
     step (at ss a held run stopped at 64 ps with "timestep too small" and ran through at a 2 ps
-    maximum step), so such a run is repeated once at 2 ps; any other failure stands."""
+    maximum step), so such a run is repeated at 2 ps. At ff (-40 C) the calibration's held run
+    failed at its initial time point at 2.5, 2 and 1.5 ps, with or without KLU, gear or a longer
+    iteration limit, and ran with the supply ramped up over its first 20 ps (not over 50 ps); so
+    a run that still fails at the start is repeated once more that way. Any other failure stands."""
     try:
         return run_ngspice(folder, deck_name, text, env)
     except (BenchError, measure.MeasureError) as error:
@@ -128,7 +135,16 @@ def run_behavioural(folder, deck_name, text, env):
         if "timestep too small" not in log.lower() or f".tran {MAX_STEP} " not in text:
             raise
         print(f"# {deck_name}: time step too small at {MAX_STEP}, repeated at 2p ({error})", flush=True)
-        return run_ngspice(folder, deck_name, text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1), env)
+    text = text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1)
+    try:
+        return run_ngspice(folder, deck_name, text, env)
+    except (BenchError, measure.MeasureError) as error:
+        log = (folder / (deck_name + ".log")).read_text()
+        if "initial timepoint" not in log.lower() or text.count(SUPPLY) != 1:
+            raise
+        print(f"# {deck_name}: no initial time point at 2p, repeated with the supply ramped over 20 ps "
+              f"({error})", flush=True)
+    return run_ngspice(folder, deck_name, text.replace(SUPPLY, SUPPLY_RAMP, 1), env)
 
 
 def devices(folder, cells_files, top):

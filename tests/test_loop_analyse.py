@@ -386,3 +386,51 @@ def test_step_plan_refuses_stepped_codes_that_run_into_the_write():
     late = dict(est, held={"phases": {"tdiv": 2.0 * NS}, "div_rise": 2.0 * NS})
     with pytest.raises(bench.BenchError, match="too close to the write"):
         bench.step_plan(FIN, late)
+
+
+# ---------------------------------------------------------------- the behavioural runs' retries
+
+def _fake_runs(monkeypatch, tmp_path, logs):
+    """run_ngspice that fails with the given logs in turn (None passes) and records each deck."""
+    decks = []
+
+    def fake(folder, deck_name, text, env):
+        log = logs[len(decks)]
+        decks.append(text)
+        (folder / (deck_name + ".log")).write_text(log or "")
+        if log is not None:
+            raise bench.BenchError("ngspice exit code 1")
+        return "ok"
+    monkeypatch.setattr(bench, "run_ngspice", fake)
+    return decks
+
+
+DECK = "* t\nVdd vdd 0 {vdd}\n.tran 2.5p 6n uic\n.end\n"
+SMALL = "doAnalyses: TRAN:  Timestep too small; trouble with node \"m4\"\n"
+START = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"ck_pad\"\n"
+
+
+def test_behavioural_run_retries_at_2p_then_with_a_supply_ramp(monkeypatch, tmp_path):
+    decks = _fake_runs(monkeypatch, tmp_path, [START, START, None])
+    assert bench.run_behavioural(tmp_path, "d.sp", DECK, None) == "ok"
+    assert ".tran 2.5p " in decks[0] and ".tran 2p " in decks[1] and ".tran 2p " in decks[2]
+    assert bench.SUPPLY in decks[1] and bench.SUPPLY_RAMP in decks[2] and bench.SUPPLY not in decks[2]
+
+
+def test_behavioural_run_stops_after_2p_when_it_passes(monkeypatch, tmp_path):
+    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, None])
+    assert bench.run_behavioural(tmp_path, "d.sp", DECK, None) == "ok" and len(decks) == 2
+
+
+def test_behavioural_run_keeps_other_failures(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch, tmp_path, ["Error: no such vector\n"])
+    with pytest.raises(bench.BenchError):
+        bench.run_behavioural(tmp_path, "d.sp", DECK, None)
+    decks = _fake_runs(monkeypatch, tmp_path, [START, SMALL])
+    with pytest.raises(bench.BenchError):
+        bench.run_behavioural(tmp_path, "d.sp", DECK, None)
+    assert len(decks) == 2
+    decks = _fake_runs(monkeypatch, tmp_path, [START, START, START])
+    with pytest.raises(bench.BenchError):
+        bench.run_behavioural(tmp_path, "d.sp", DECK, None)
+    assert len(decks) == 3

@@ -33,8 +33,9 @@ d_cosim and the reference behind 50 ohm with 15 ps edges.
 2. The settling run has behavioural segments and a behavioural divider (`model/behavioural/`,
    B-source ramps and comparators, delays from the transistor segment's table at the corner,
    shifted until the behavioural line's detector error at the two flip codes equals the
-   transistor line's), every other block as transistors. One register write loads codes 6 fine
-   steps above the flip and releases into TRACK. The run goes through lock and hold.
+   transistor line's), every other block as transistors. The load dummies that only behavioural
+   outputs drive (ideal sources) are left out. One register write loads codes 6 fine steps above
+   the flip and releases into TRACK. The run goes through lock and hold.
 3. The transistor run has the whole core (1962 devices) on transistors, started at the flip
    (the logic loads the flip's lower code from the one write, and takes the bus 1 ns later).
    It shows the divider's count and corrections of the right sign in lock, then a reference
@@ -140,7 +141,11 @@ runs every step with `oe` high, the harder case.
 
 At 4.4 GHz the higher coarse codes give a segment longer than half a period, where no latch
 window opens: those changes never land (`landed_*` = 0 in the bench's output) and cannot chop an
-edge. The last landed code is C3 f63 at tt, C1 f63 at ss and C5 f63 at ff.
+edge. The last landed code is C3 f63 at tt, C1 f63 at ss and C5 f63 at ff. Each sequence runs in
+ngspice's pipe mode and ends once two changes have failed to land on a stored code that has not
+moved and has every bit at a rail: the latch window then repeats every ck_div cycle, so no later
+change can land. The rows after are listed in the run folder's `changes.csv` as not simulated and counted
+(`lock_rows_not_simulated`, `handover_rows_not_simulated`).
 
 The first cut chopped `out90` to 89.6 / 83.5 / 81.7 ps (tt / ss / ff) in the same bench through
 coarse increases. With a latch window that lacks its output term (the planted fault

@@ -332,3 +332,38 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     `doc/devices.md`: the wait for the override's release in both loop runs (about 9
     CPU-minutes a corner), the lock point's held run (about 5 a corner), and the code-step
     bench, which its fault reruns.
+51. **CPU time grows with the runs beside it.** The same 4.5 ns deck of the output path took
+    21.8 s of CPU with two ngspice runs on the 8-core machine, 24.0 s (mean) with four and
+    30.2 s with eight. CI ran every bench of the three corners at once, up to about twenty
+    ngspice runs on 8 cores, so part of its 282.7 CPU-minutes was contention: the code-step
+    bench at tt took 13.3 CPU-minutes there and 8.95 by hand with two or three runs beside it.
+    Fix: every ngspice run takes one of the machine's slots, a third of its cores and at least
+    two (`benches/slots.py`, lock files shared by every bench, corner and fault copy); the
+    transistor run frees its slot while it waits for the lock point. The bench time-outs in
+    `signoff/lerka_quad.toml` allow for the waits.
+52. **The code-step bench simulated changes that could no longer land.** At 4.4 GHz the
+    hand-overs above C3 (tt) and above C1 (ss) never land, and the stored code then stays put
+    for the rest of the run (20 of the hand-over run's 40 ns at tt). The latch window depends
+    only on ld, the slave's input and its output, which repeat every ck_div cycle at a fixed
+    stored code. Fix: each sequence runs in ngspice's pipe mode and pauses after every row's
+    load phase; it ends once two changes have failed to land on an unmoved stored code with
+    every bit at a rail, and the rows after are listed as not simulated. By hand (beside other
+    runs): tt 10.3 to 8.7 CPU-minutes, 8 rows not simulated; ss 11.1 to 6.8, 14 rows; the least
+    pulse unchanged (107.38 / 105.87 ps). A pause restarts the time step, which moved two pulse
+    widths at tt by 0.03 ps. Every row lands under the fault `latch_window_no_out` and at ff,
+    so those runs cost as before (fault at tt: 97.05 ps, every row simulated).
+53. **The settling run simulated loads on ideal sources.** Its core kept the slave's tap dummy
+    and the replica loads on m1 to m4 and s1, which the behavioural segments drive as ideal
+    sources (42 devices of 404). Fix: `settle_core()` leaves out a load dummy whose every net a
+    behavioural part drives. The calibration's held run at ss gave the same m4 - ck_pd with and
+    without them (-2.390 and -0.595 ps at the two flip codes). Tried and dropped: one
+    calibration run instead of two. At ss its shift differed from two runs' by 0.03 ps a
+    segment and the settling run then dithered over C0 f27 and f28 instead of f26 and f27: the
+    detector in the behavioural deck flips near 0 ps of m4 - ck_pd, not at the transistor
+    line's -3.0 ps, so the settled codes at ss lie one to two above the transistor line's flip
+    (C0 f25, f26) and a tenth of a picosecond moves them by one.
+54. **The override's release tried one ck_div cycle sooner.** The codes were taken straight
+    from the register at the load and go passed two flops (the load 15 ns after reset, both loop
+    runs 2 ns shorter, about 1.3 CPU-minutes a corner). The loop bench at tt locked as before
+    (quarter error 0.80 ps, `step_err_pct` 0.70 %). Reverted: the architecture puts two-flop
+    synchronisers on every crossing, and the override's codes would have crossed without them.
