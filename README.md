@@ -23,11 +23,14 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
-line of `SIGNOFF PASS` from `signoff run` is signed off; today the verdict is `SIGNOFF OPEN`
+line of `SIGNOFF PASS` from `signoff run` is signed off. The last green CI gave `SIGNOFF OPEN`
 (`.ci/run` on a clean clone of commit 6f90186: exit 0, 63 minutes on 8 cores; 16 of 25 rows met,
-every other row pending; the three planted faults caught). That run took 282.7 CPU-minutes
-against CI's limit of 200, on a machine where the same benches cost 1.6 times the CPU-minutes of
-the earlier runs; the overrun is listed in `signoff/pending` and costed in `doc/devices.md`. The
+every other row pending; the three planted faults caught). The latest `.ci/run`, on a clean clone
+of commit f386d52, ended in `SIGNOFF FAIL`: the loop bench at ff stopped at the first time point
+of its settling run's calibration (design note 55, mended in commit c6bb225 and run by hand at
+ff, not yet in a whole CI run); every other row as before and the three faults caught. It took
+243.0 CPU-minutes and 91 minutes on 8 cores against CI's limit of 200 CPU-minutes; the overrun is
+listed in `signoff/pending` and costed in `doc/devices.md`. The
 datasheet (`doc/datasheet.md`) has every figure with its run.
 
 | row | what | limit | value (tt / ss / ff) | run |
@@ -83,6 +86,9 @@ PASS` is signed off. Block benches: `make bench-seg CORNER=ss`, `make bench-latc
 `make bench-random`, `make bench-core-segs`, `make bench-outpath`, `make codestep`,
 `make bench-refdet` and the rest in the Makefile. Outside CI: `make loop-full CORNER=ss` (the
 whole transistor loop, about an hour) and `make crossings`.
+
+Every ngspice run waits for one of the machine's slots (a third of its cores, at least two; lock
+files in the system's temporary folder), so benches started side by side share the machine.
 
 You run a Python script from the repository's root as a module of the `model`, `benches` or
 `tools` package, for example `python3 -m benches.ngrun benches/seg_tune.sp --corner ss` or

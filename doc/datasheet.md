@@ -44,7 +44,10 @@ d_cosim and the reference behind 50 ohm with 15 ps edges.
    `tr_code.csv` in the run folder.
 
 From `.ci/run` on a clean clone of commit 6f90186 (`signoff run`, bench `loop`), three corners at
-once beside the other benches on 8 cores:
+once beside the other benches on 8 cores. The CI run of commit f386d52 gave the same tt and ss
+figures to the printed digit (its wall and CPU below); its ff run stopped at the settling run's
+calibration (design note 55), and the ff column stands from commit 6f90186 and from the run by
+hand after the mend (below the table):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -68,13 +71,16 @@ once beside the other benches on 8 cores:
 | of it: delay to the first correction, transistors / model (ns) | 1.771 / 1.784 | 1.782 / 1.782 | 1.778 / 1.777 |
 | of it: slew over the first three corrections, transistors / model (ps/ns) | 0.591 / 0.597 | 0.639 / 0.656 | 0.536 / 0.562 |
 | model's fine slope against the segment table (in-place scale) | 1.111 | 1.065 | 1.130 |
-| lock point / settling / transistor run, wall (min) | 13.8 / 13.2 / 34.2 | 13.2 / 13.6 / 31.7 | 14.9 / 14.3 / 36.6 |
-| whole bench, wall / CPU (min) | 41.5 / 52.9 | 38.7 / 50.7 | 44.6 / 57.3 |
+| lock point / settling / transistor run, wall (min), commit f386d52 | 37.9 / 11.8 / 33.8 | 8.7 / 10.5 / 27.6 | failed |
+| whole bench, wall / CPU (min), commit f386d52 | 65.4 / 51.9 | 31.0 / 42.7 | failed |
 
 The lock point's wall time runs up to the transistor run's pause, whose first 9 ns are its
-stepped codes. The figures match those of commit a50a358's CI but for the settling run's
-behavioural quarter error (0.65 / 0.47 / 0.86 ps there) and the cost: this machine takes 1.6
-times the CPU-minutes for the same work (`doc/devices.md`).
+stepped codes, and in commit f386d52's CI it includes the waits for the machine's ngspice slots
+(tt waited behind the other benches). The figures match those of commit a50a358's CI but for the
+settling run's behavioural quarter error (0.65 / 0.47 / 0.86 ps there); the cost is in
+`doc/devices.md`.
+
+FF_BY_HAND
 
 Model agreement (`model_agreement`, `model/agreement.py`): the bench fits the model to its own
 runs (the segment table of the lock point with its fine part scaled to the held run's mean slope
@@ -123,8 +129,9 @@ One run steps the fine code by 1, 2, 4, 8 and 16 both ways, raises and drops `oe
 through a loss of lock as the logic does it; the other runs every coarse hand-over C f63 to
 C+1 f20 and back for C = 0 to 6 (K = 44).
 
-From `.ci/run` on a clean clone of commit 6f90186 (`signoff run`, bench `codestep`; the same
-figures as the runs of commits a50a358 and 3223758):
+From `.ci/run` on a clean clone of commit f386d52 (`signoff run`, bench `codestep`; the same
+figures as the runs of commits 6f90186, a50a358 and 3223758 but for the pulse at `oe` rising at
+tt, 109.7 ps there, which the early end's pauses move by 0.03 ps):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -133,8 +140,9 @@ figures as the runs of commits a50a358 and 3223758):
 | where | out90 high, fine step of 16 down | out90 high, hand-over C1 f20 to C0 f63 | out90 high, fine step of 16 down |
 | least pulse through the coarse hand-overs (ps) | 109.3 | 105.9 | 106.9 |
 | least pulse through fine steps of 1 to 8 (ps) | 110.7 | 110.9 | 109.8 |
-| least pulse at `oe` rising / through the loss of lock (ps) | 109.7 / 113.3 | 110.5 / 112.8 | 108.7 / 113.3 |
-| wall / CPU (min) | 9.6 / 13.3 | 9.3 / 12.9 | 8.2 / 14.4 |
+| least pulse at `oe` rising / through the loss of lock (ps) | 109.6 / 113.3 | 110.5 / 112.8 | 108.7 / 113.3 |
+| hand-over rows not simulated (no change could land, of 22) | 8 | 14 | 2 |
+| wall / CPU (min) | 4.5 / 7.5 | 13.4 / 8.1 | 29.7 / 12.7 |
 
 The fine step of 16 is SEARCH's first step; the logic searches with `oe` low, and the bench
 runs every step with `oe` high, the harder case.
@@ -149,8 +157,8 @@ change can land. The rows after are listed in the run folder's `changes.csv` as 
 
 The first cut chopped `out90` to 89.6 / 83.5 / 81.7 ps (tt / ss / ff) in the same bench through
 coarse increases. With a latch window that lacks its output term (the planted fault
-`latch_window_no_out`) the bench gives 97.1 / 90.3 / 100.6 ps: caught at tt and ss (CI of commit
-6f90186, as before).
+`latch_window_no_out`) the bench gives 97.1 / 90.3 / 100.6 ps, every row simulated: caught at tt
+and ss (CI of commit f386d52, as in that of 6f90186).
 
 ## Model (signoff bench `model`)
 
@@ -164,7 +172,7 @@ alone and the missing-edge detector. The runs start from reset with the RTL's co
 unchanged. Figures are model figures, except the segment rows, which are from the transistor
 segment table of the same bench.
 
-From `.ci/run` on a clean clone of commit 6f90186 (`signoff run`, bench `model`; the same figures
+From `.ci/run` on a clean clone of commit 6f90186 and again of commit f386d52 (`signoff run`, bench `model`; the same figures
 as the runs by hand at this revision):
 
 | figure | tt | ss | ff | specification |

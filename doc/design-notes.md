@@ -367,3 +367,17 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     runs 2 ns shorter, about 1.3 CPU-minutes a corner). The loop bench at tt locked as before
     (quarter error 0.80 ps, `step_err_pct` 0.70 %). Reverted: the architecture puts two-flop
     synchronisers on every crossing, and the override's codes would have crossed without them.
+55. **The settling run's calibration found no initial time point at ff.** In `.ci/run` on a
+    clean clone of commit f386d52 the loop bench failed at ff: the behavioural core held at the
+    flip codes (C2 f26, f27) stopped at its first time point ("timestep too small; initial
+    timepoint: trouble with node ck_pad") at 2.5 ps and again at 2 ps. The same deck failed at
+    1.5 ps, with the gear method, without KLU, with a shunt conductance, with an iteration limit
+    of 100, without `uic` (no operating point either: the edge ramps charge for ever while an
+    input is high) and with the load dummies of entry 53 put back; it ran at 25 C and with the
+    ss corner's header, and at -40 C with the supply ramped over 20 ps (not over 50 ps). The
+    same step passed at ff in the CI of commit 6f90186 on another machine with the same codes
+    and shift, so the start is marginal and the floating point of the machine decides it.
+    Fix: `run_behavioural` repeats a run that finds no initial time point at 2 ps once more
+    with the supply ramped over its first 20 ps, which lies a nanosecond before anything is
+    measured. The start of the behavioural deck stays fragile; a start that does not depend on
+    the machine would need the B-sources' initial state set, not tried here.

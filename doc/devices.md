@@ -21,52 +21,56 @@ has 404 devices; the code-step deck about 524.
 
 ## Cost of CI
 
-One thread an ngspice run. signoff runs the benches of the three corners side by side, so each
-corner's figures below were taken on a loaded 8-core machine.
+One thread an ngspice run, and at most a third of the machine's cores in ngspice runs at once
+(`benches/slots.py`, at least two): runs beside each other compete for the cache and memory, so
+the same deck took 21.8 s of CPU with two runs on the 8-core machine, 24.0 s with four and 30.2 s
+with eight (design note 51). signoff starts the benches of the three corners side by side and
+they wait for slots, so a bench's wall time includes its waits.
 
-Measured in `.ci/run` on a clean clone of commit 6f90186 (8 cores, Intel Xeon at 2.0 GHz,
-63.2 minutes of wall time, 282.7 CPU-minutes of user and system time in all). The CPU minutes
-of each bench are the bench's own, as it prints them (`bench_cpu_minutes`, its ngspice and
-Icarus children included).
+Measured in `.ci/run` on a clean clone of commit f386d52 (8 cores, Intel Xeon at 2.0 GHz, 91.2
+minutes of wall time, 243.0 CPU-minutes of user and system time in all). The CPU minutes of each
+bench are the bench's own, as it prints them (`bench_cpu_minutes`, its ngspice and Icarus
+children included). That run failed at ff in the loop bench: the settling run's calibration
+found no initial time point (design note 55, mended in commit c6bb225); its transistor run had
+already run, so the bench spent about the CPU of a whole run (the remainder of the total).
+During the faults' reruns a by-hand loop run at ff shared the machine's slots.
 
 | bench | corners or runs | wall (min) | CPU (min) |
 |---|---|---|---|
-| `loop` (lock point, settling run, transistor run, model agreement) | tt / ss / ff | 41.5 / 38.7 / 44.6 | 52.9 / 50.7 / 57.3 |
-| `codestep` | tt / ss / ff | 9.6 / 9.3 / 8.2 | 13.3 / 12.9 / 14.4 |
-| `model` (fit on transistors, then the model's 22 runs) | tt / ss / ff | 5.6 / 5.5 / 5.7 | 5.8 / 5.7 / 6.0 |
+| `loop` (lock point, settling run, transistor run, model agreement) | tt / ss / ff | 65.4 / 31.0 / failed | 51.9 / 42.7 / about 42 |
+| `codestep` | tt / ss / ff | 4.5 / 13.4 / 29.7 | 7.5 / 8.1 / 12.7 |
+| `model` (fit on transistors, then the model's 22 runs) | tt / ss / ff | 38.6 / 33.8 / 26.7 | 5.7 / 5.0 / 4.5 |
 | `logic` (85 checks and the reset test) | once | 0.1 | 0.1 |
-| fault `latch_window_no_out` (reruns `codestep`) | tt / ss / ff | 18.0 for the three faults | 13.6 / 13.4 / 17.1 |
-| fault `fine_bit5_tied` (reruns `model`) | tt / ss / ff | (with the above) | 5.8 / 5.7 / 6.1 |
+| fault `latch_window_no_out` (reruns `codestep`) | tt / ss / ff | 25.5 for the three faults | 14.8 / 14.1 / 14.7 |
+| fault `fine_bit5_tied` (reruns `model`) | tt / ss / ff | (with the above) | 5.5 / 6.3 / 5.4 |
 | fault `hclk_reacq` (reruns `logic`) | once | (with the above) | 0.1 |
-| unit tests (pytest 331, RTL 211, reset test) and the installs | once | 0.6 | 1.8 (the remainder) |
-| **all of CI** | | **63.2** | **282.7** |
+| unit tests (pytest, RTL 211, reset test) and the installs | once | about 1 | about 2 |
+| **all of CI** | | **91.2** | **243.0** |
 
 **Over the limit.** The limit is 200 CPU-minutes, so that CI lands within 120 minutes on a
-2-core machine too; this run took 282.7, which on 2 cores would be about 141 minutes. It stands
-in `signoff/pending` (`budget-ci-cpu`). Most of the rise from the 161.6 CPU-minutes of commit
-a50a358 is the machine: the code-step bench of commit a50a358, run by hand here at tt, took
-13.2 CPU-minutes against 8.3 in that commit's CI, and the loop bench's transistor run 32 to 37
-minutes a corner against about 21, so the same work costs 1.6 times the CPU-minutes here. The
-rest is new work: the model bench's fit (5.7 to 6.0 a corner, up from 2.7 for the segment range
-alone) and the fine bank's fault, which reruns it at every corner (17.6). The loop bench is
-57 % of the total, the code-step bench and its fault 30 %, the model bench and its fault 12 %.
+2-core machine too; 243.0 would be about 122 minutes there. It stands in `signoff/pending`
+(`budget-ci-cpu`). From commit 6f90186 (282.7) the cuts were the slots (the code-step bench at
+tt took 13.3 CPU-minutes in that CI and 7.5 in this one), the code-step bench's early end
+(8 and 14 hand-over rows not simulated at tt and ss, 2 at ff; design note 52) and the settling
+run's 42 load devices on ideal sources (note 53). What remains is the transistor run: 46 ns of
+the 1962-device core, 24 to 34 CPU-minutes a corner, set by the hclk reset synchroniser and the
+go crossing (the write lands at 10.4 ns, the load at 17 ns), the lock flag's three alternating
+decisions (12 ns) and the 15 ns after the frequency step; and the faults, whose reruns are as
+dear as the benches (the code-step fault lands every change, so nothing ends early there). A
+load one ck_div cycle sooner was tried and reverted (note 54).
 
-Where the next cuts lie, measured here: the transistor run spends 8 of its 46.3 ns between the
-lock point's stepped codes (9.1 ns) and the override write's release into TRACK (17 ns), and the
-settling run spends 17 of its 49 ns before that release (`budget-override-release`), about 9
-CPU-minutes a corner in all; the lock point's held run of the whole core (6 ns) is about 5 a
-corner; the code-step bench and its fault rerun the same two runs, so every minute cut there
-counts twice, and the hand-overs above C3 (tt) and C1 (ss) never land at 4.4 GHz.
+The whole transistor core with the logic co-simulated costs 32 to 42 s of one core here per
+simulated ns at a 2.5 ps maximum step. Evaluating the devices takes 92 % of it (ngspice
+`rusage`, 4.1 Newton iterations a time point, most time points at the step limit); KLU, in every
+deck, saves 7 % on the core and gives the same waveforms within 2 fs; `xtrtol=7` and `.save`
+saved nothing, and the trapezoidal error of the fourth segment's edge against ck_pd is 0.7 ps
+from 1.25 to 2.5 ps steps and 1.7 ps more at 4 ps (held run at tt: m4 - ck_pd 21.80, 22.50 and
+24.22 ps), so the step stays at 2.5 ps.
 
-The whole transistor core with the logic co-simulated costs 41 to 47 s of one core here per
-simulated ns at a 2.5 ps maximum step (32 to 41 s on the machine of the earlier runs).
-Evaluating the devices takes 92 % of it (ngspice `rusage`, 4.1 Newton iterations a time point);
-KLU, in every deck, saves 7 % on the core and gives the same waveforms within 2 fs; `xtrtol=7`
-saved nothing, and a 4 ps step moved line edges by 5 ps.
-
-Earlier CI runs, on the faster machine: commit a50a358, 161.6 CPU-minutes and 31.6 minutes
-(loop 32.8 / 32.3 / 35.0, codestep 8.3 / 8.5 / 9.5, the latch fault's reruns 8.0 / 8.1 / 8.9,
-the model bench's segment range and the unit tests about 10); commit 3223758, 219.8 and 41.0.
+Earlier CI runs: commit 6f90186, 282.7 CPU-minutes and 63.2 minutes (no slots, up to about
+twenty ngspice runs at once); commit a50a358, 161.6 and 31.6 minutes on a faster machine (loop
+32.8 / 32.3 / 35.0, codestep 8.3 / 8.5 / 9.5, the latch fault's reruns 8.0 / 8.1 / 8.9, the model
+bench's segment range and the unit tests about 10); commit 3223758, 219.8 and 41.0.
 
 ## Cost of the runs outside CI
 
