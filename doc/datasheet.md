@@ -80,7 +80,11 @@ stepped codes, and in commit f386d52's CI it includes the waits for the machine'
 settling run's behavioural quarter error (0.65 / 0.47 / 0.86 ps there); the cost is in
 `doc/devices.md`.
 
-FF_BY_HAND
+The loop bench at ff by hand on commit c6bb225 (`python3 -m model.bench --loop --corner ff`, after the
+mend of design note 55, beside no other bench): its calibration ran with the supply ramp, the
+settling run at 2.5 ps without it; locked 1, flip C2 f26 at -3.02 ps, settling run from C2 f33
+to C2 f27 with its flag at 49.21 ns, transistor run's flag at 29.21 ns and worst quarter error
+0.97 ps, `step_err_pct` 4.93 %, the figures of the ff column; 55.4 CPU-minutes, 50.0 minutes.
 
 Model agreement (`model_agreement`, `model/agreement.py`): the bench fits the model to its own
 runs (the segment table of the lock point with its fine part scaled to the held run's mean slope
