@@ -135,18 +135,8 @@ def check_log(text, pauses=0, finished=True):
     failed = [m[0].strip() for m in FAILED_MEAS.finditer(kept)]
     if failed:
         raise MeasureError("measure failed: " + " | ".join(failed[:3]))
-    if finished:
-        measure.check_ngspice_log(kept)
-        return
-    # check as measure.check_ngspice_log does, less its data rows
-    bad = [line.strip() for line in kept.splitlines() if measure._LOG_BAD.search(line)]
-    if bad:
-        raise MeasureError("ngspice failed: " + " | ".join(bad[:3]))
-    if not measure._LOG_TRAN.search(kept):
-        raise MeasureError("ngspice log shows no transient analysis")
-    if measure._LOG_ROWS.search(kept):
-        raise MeasureError("the log of a run ended at its pause shows a finished transient")
-    if not END_CHECK.search(kept):
+    measure.check_ngspice_log(kept, finished)
+    if not finished and not END_CHECK.search(kept):
         raise MeasureError("a run ended at its pause shows no t_end_check value")
 
 

@@ -245,8 +245,9 @@ _LOG_TRAN = re.compile(r"^\s*(Initial Transient Solution|Measurements for Transi
                        r"|now using transient initial conditions)", re.M)
 
 
-def check_ngspice_log(text):
-    """Raise MeasureError unless an ngspice log shows a transient run that finished.
+def check_ngspice_log(text, finished=True):
+    """Raise MeasureError unless an ngspice log shows a transient run that finished (or, with
+    finished False, a transient stopped in pipe mode before it wrote any data rows).
 
     ASAP7 runs abort with exit code 0, so the log decides. A log fails on an error or fatal line,
     an aborted run, a time step too small, a doAnalyses message, "no simulations run", a netlist
@@ -263,6 +264,10 @@ def check_ngspice_log(text):
     if not _LOG_TRAN.search(text):
         raise MeasureError("ngspice log shows no transient analysis")
     rows = [int(n) for n in _LOG_ROWS.findall(text)]
+    if not finished:
+        if rows:
+            raise MeasureError("the log of a run ended at its pause shows a finished transient")
+        return
     if not rows or max(rows) < 2 or 0 in rows:
         raise MeasureError(f"ngspice transient did not finish (data rows {rows})")
 
