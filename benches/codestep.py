@@ -502,9 +502,7 @@ def run_sequence(folder, env, name, rows, vdd):
     print(f"# {name}: ngspice started", file=sys.stderr, flush=True)
     begun = time.time()
 
-    slot = slots.Slot()
-    slot.acquire()
-    try:
+    with slots.Slot():
         with open(sub / f"{name}.log", "w") as log:
             proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=sub, env=env, text=True,
                                     stdin=subprocess.PIPE, stdout=log, stderr=subprocess.STDOUT)
@@ -519,8 +517,6 @@ def run_sequence(folder, env, name, rows, vdd):
                 if proc.poll() is None:
                     proc.kill()
                     proc.wait()
-    finally:
-        slot.release()
 
     if code != 0:
         raise BenchError(f"ngspice exit code {code} on {name}.sp")
