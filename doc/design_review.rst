@@ -94,7 +94,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - medium
      - 8 coarse elements, taps only where T can fall, device budgets; the loop's two runs;
        block decks for mismatch, code steps and ripple; a run-cost table.
-     - ``doc/devices.md``: segment 298 and core 1962 devices (budgets 300, 2000); CI on a clean clone of commit a50a358 took 161.6 CPU-minutes and 31.6 minutes on 8 cores (limit 200, aim 150); on the slower machine of commit 6f90186, with the model fit and two more faults, 282.7 CPU-minutes and 63.2 minutes, over the limit and listed (``budget-ci-cpu``). CI of commit f386d52, with ngspice runs capped at a third of the cores, the code-step bench's early end and the settling run's loads on ideal sources left out: 243.0 CPU-minutes and 91.2 minutes, still over and listed; that run failed at ff in the loop bench (design note 55).
+     - ``doc/devices.md``: segment 298 and core 1962 devices (budgets 300, 2000); CI on a clean clone of commit a50a358 took 161.6 CPU-minutes and 31.6 minutes on 8 cores (limit 200, aim 150); on the slower machine of commit 6f90186, with the model fit and two more faults, 282.7 CPU-minutes and 63.2 minutes, over the limit and listed (``budget-ci-cpu``). CI of commit f386d52, with ngspice runs capped at a third of the cores, the code-step bench's early end and the settling run's loads on ideal sources left out: 243.0 CPU-minutes and 91.2 minutes, still over and listed; that run failed at ff in the loop bench (design note 55). CI of commit 2bb1a7a on 2 cores: exit 0, 211.6 CPU-minutes and 107.9 minutes, over by 6 % and listed (design note 56).
    * - R11
      - The quarter-error budget dropped terms: 5.55 ps with all of them against 5 ps.
      - high
@@ -188,7 +188,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - The specification's two runs: a settling run with behavioural segments and divider
        fitted at the corner, and a run on transistors alone started in lock with a frequency
        step; the whole transistor loop stays ``make loop-full``.
-     - ``loop`` bench minutes in ``doc/devices.md``: 32.8 / 32.3 / 35.0 CPU-minutes and 25.1 / 24.3 / 26.6 minutes a corner in CI of commit a50a358 (was 50 to 55 minutes of wall time; 46.1 to 50.9 CPU-minutes before the lock point's stepped codes moved into the transistor run); CI in all 161.6 CPU-minutes against the limit of 200. In CI of commit 6f90186, on a machine where the same work costs 1.6 times the CPU-minutes: 52.9 / 50.7 / 57.3 CPU-minutes and 41.5 / 38.7 / 44.6 minutes a corner. In CI of commit f386d52: 51.9 / 42.7 CPU-minutes at tt / ss, the ff run stopped at the settling run's start (design note 55).
+     - ``loop`` bench minutes in ``doc/devices.md``: 32.8 / 32.3 / 35.0 CPU-minutes and 25.1 / 24.3 / 26.6 minutes a corner in CI of commit a50a358 (was 50 to 55 minutes of wall time; 46.1 to 50.9 CPU-minutes before the lock point's stepped codes moved into the transistor run); CI in all 161.6 CPU-minutes against the limit of 200. In CI of commit 6f90186, on a machine where the same work costs 1.6 times the CPU-minutes: 52.9 / 50.7 / 57.3 CPU-minutes and 41.5 / 38.7 / 44.6 minutes a corner. In CI of commit f386d52: 51.9 / 42.7 CPU-minutes at tt / ss, the ff run stopped at the settling run's start (design note 55). In CI of commit 2bb1a7a on 2 cores: 35.5 / 37.2 / 48.3 CPU-minutes, the whole of CI 107.9 minutes, within the 120.
    * - L8
      - Segment rise and fall delays differed by 5.1 ps at ss, f63: 2.2 % of the period from the
        slave alone.
@@ -206,7 +206,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - medium
      - Faults aimed at short benches, the model fit in one transient, every fault's reruns in
        the CPU table.
-     - ``doc/devices.md`` run-cost table from the CI run of commit 6f90186, the three faults' reruns (79.0) and the model fit included: 282.7 CPU-minutes in all, over the limit of 200 on this machine, listed (``budget-ci-cpu``). CI of commit f386d52: 243.0 CPU-minutes, the faults' reruns 60.9 (design notes 51 to 55).
+     - ``doc/devices.md`` run-cost table from the CI run of commit 6f90186, the three faults' reruns (79.0) and the model fit included: 282.7 CPU-minutes in all, over the limit of 200 on this machine, listed (``budget-ci-cpu``). CI of commit f386d52: 243.0 CPU-minutes, the faults' reruns 60.9 (design notes 51 to 55). CI of commit 2bb1a7a on 2 cores: 211.6 CPU-minutes, the faults' reruns 51.8.
    * - P2
      - The whole loop cannot show hold within 40 ns: about 50 ns, 27 to 34 minutes a corner.
      - medium

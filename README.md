@@ -23,15 +23,13 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
-line of `SIGNOFF PASS` from `signoff run` is signed off. The last green CI gave `SIGNOFF OPEN`
-(`.ci/run` on a clean clone of commit 6f90186: exit 0, 63 minutes on 8 cores; 16 of 25 rows met,
-every other row pending; the three planted faults caught). The latest `.ci/run`, on a clean clone
-of commit f386d52, ended in `SIGNOFF FAIL`: the loop bench at ff stopped at the first time point
-of its settling run's calibration (design note 55, mended in commit c6bb225 and run by hand at
-ff, not yet in a whole CI run); every other row as before and the three faults caught. It took
-243.0 CPU-minutes and 91 minutes on 8 cores against CI's limit of 200 CPU-minutes; the overrun is
-listed in `signoff/pending` and costed in `doc/devices.md`. The
-datasheet (`doc/datasheet.md`) has every figure with its run.
+line of `SIGNOFF PASS` from `signoff run` is signed off. The last CI gave `SIGNOFF OPEN`
+(`.ci/run` on a clean clone of commit 2bb1a7a, confined to 2 of the machine's cores with
+`taskset`, empty HOME: exit 0, 108 minutes; 16 of 25 rows met, every other row pending; the
+three planted faults caught). Every figure equals that of the CI run of commit 6f90186 to the
+printed digit (and of commit f386d52, whose loop bench at ff stopped early). It took 211.6
+CPU-minutes against CI's limit of 200; the overrun is listed in `signoff/pending` and costed in
+`doc/devices.md`. The datasheet (`doc/datasheet.md`) has every figure with its run.
 
 | row | what | limit | value (tt / ss / ff) | run |
 |---|---|---|---|---|

@@ -43,11 +43,10 @@ d_cosim and the reference behind 50 ohm with 15 ps edges.
    every reference cycle and the code every ck_div cycle are written to `tr_error.csv` and
    `tr_code.csv` in the run folder.
 
-From `.ci/run` on a clean clone of commit 6f90186 (`signoff run`, bench `loop`), three corners at
-once beside the other benches on 8 cores. The CI run of commit f386d52 gave the same tt and ss
-figures to the printed digit (its wall and CPU below); its ff run stopped at the settling run's
-calibration (design note 55), and the ff column stands from commit 6f90186 and from the run by
-hand after the mend (below the table):
+From `.ci/run` on a clean clone of commit 2bb1a7a on 2 cores (`signoff run`, bench `loop`). The
+CI run of commit 6f90186 on 8 cores gave every figure the same to the printed digit, and so did
+that of commit f386d52 at tt and ss (its ff run stopped at the settling run's calibration, design
+note 55, mended before commit 2bb1a7a):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -71,12 +70,13 @@ hand after the mend (below the table):
 | of it: delay to the first correction, transistors / model (ns) | 1.771 / 1.784 | 1.782 / 1.782 | 1.778 / 1.777 |
 | of it: slew over the first three corrections, transistors / model (ps/ns) | 0.591 / 0.597 | 0.639 / 0.656 | 0.536 / 0.562 |
 | model's fine slope against the segment table (in-place scale) | 1.111 | 1.065 | 1.130 |
-| lock point / settling / transistor run, wall (min), commit f386d52 | 37.9 / 11.8 / 33.8 | 8.7 / 10.5 / 27.6 | failed |
-| whole bench, wall / CPU (min), commit f386d52 | 65.4 / 51.9 | 31.0 / 42.7 | failed |
+| lock point / settling / transistor run, wall (min), commit 2bb1a7a | 9.5 / 7.6 / 23.4 | 8.2 / 6.8 / 42.2 | 11.0 / 10.4 / 31.9 |
+| whole bench, wall / CPU (min), commit 2bb1a7a | 27.8 / 35.5 | 45.9 / 37.2 | 36.6 / 48.3 |
 
 The lock point's wall time runs up to the transistor run's pause, whose first 9 ns are its
-stepped codes, and in commit f386d52's CI it includes the waits for the machine's ngspice slots
-(tt waited behind the other benches). The figures match those of commit a50a358's CI but for the
+stepped codes; in CI the wall times include the waits for the machine's ngspice slots (at ss the
+transistor run waited behind the other corners' runs). At ff the settling run's calibration
+needed the supply ramp of design note 55. The figures match those of commit a50a358's CI but for the
 settling run's behavioural quarter error (0.65 / 0.47 / 0.86 ps there); the cost is in
 `doc/devices.md`.
 
@@ -133,9 +133,10 @@ One run steps the fine code by 1, 2, 4, 8 and 16 both ways, raises and drops `oe
 through a loss of lock as the logic does it; the other runs every coarse hand-over C f63 to
 C+1 f20 and back for C = 0 to 6 (K = 44).
 
-From `.ci/run` on a clean clone of commit f386d52 (`signoff run`, bench `codestep`; the same
-figures as the runs of commits 6f90186, a50a358 and 3223758 but for the pulse at `oe` rising at
-tt, 109.7 ps there, which the early end's pauses move by 0.03 ps):
+From `.ci/run` on a clean clone of commit 2bb1a7a on 2 cores (`signoff run`, bench `codestep`;
+the same figures as the CI run of commit f386d52, and as those of commits 6f90186, a50a358 and
+3223758 but for the pulse at `oe` rising at tt, 109.7 ps there, which the early end's pauses
+move by 0.03 ps):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -146,7 +147,7 @@ tt, 109.7 ps there, which the early end's pauses move by 0.03 ps):
 | least pulse through fine steps of 1 to 8 (ps) | 110.7 | 110.9 | 109.8 |
 | least pulse at `oe` rising / through the loss of lock (ps) | 109.6 / 113.3 | 110.5 / 112.8 | 108.7 / 113.3 |
 | hand-over rows not simulated (no change could land, of 22) | 8 | 14 | 2 |
-| wall / CPU (min) | 4.5 / 7.5 | 13.4 / 8.1 | 29.7 / 12.7 |
+| wall / CPU (min), commit 2bb1a7a on 2 cores | 19.6 / 9.8 | 7.2 / 6.9 | 8.5 / 10.2 |
 
 The fine step of 16 is SEARCH's first step; the logic searches with `oe` low, and the bench
 runs every step with `oe` high, the harder case.
@@ -162,7 +163,7 @@ change can land. The rows after are listed in the run folder's `changes.csv` as 
 The first cut chopped `out90` to 89.6 / 83.5 / 81.7 ps (tt / ss / ff) in the same bench through
 coarse increases. With a latch window that lacks its output term (the planted fault
 `latch_window_no_out`) the bench gives 97.1 / 90.3 / 100.6 ps, every row simulated: caught at tt
-and ss (CI of commit f386d52, as in that of 6f90186).
+and ss (CI of commit 2bb1a7a, as in those of f386d52 and 6f90186).
 
 ## Model (signoff bench `model`)
 
@@ -176,8 +177,8 @@ alone and the missing-edge detector. The runs start from reset with the RTL's co
 unchanged. Figures are model figures, except the segment rows, which are from the transistor
 segment table of the same bench.
 
-From `.ci/run` on a clean clone of commit 6f90186 and again of commit f386d52 (`signoff run`, bench `model`; the same figures
-as the runs by hand at this revision):
+From `.ci/run` on clean clones of commits 6f90186, f386d52 and 2bb1a7a (the last on 2 cores;
+`signoff run`, bench `model`; the same figures in each, and as the runs by hand at this revision):
 
 | figure | tt | ss | ff | specification |
 |---|---|---|---|---|
@@ -197,7 +198,7 @@ as the runs by hand at this revision):
 | fit: ck_pd against ck_m (ps) | -0.23 | -0.33 | -0.14 | |
 | fit: detector offset, detector bench (ps) | -1.18 | -1.08 | -2.20 | |
 | fit: TDC close after the marked ck_pad fall (ps) | 21.08 | 2.36 | 4.56 | |
-| bench wall / CPU (min) | 5.56 / 5.84 | 5.46 / 5.67 | 5.71 / 6.02 | architecture: <= 8 |
+| bench wall / CPU (min), commit 2bb1a7a on 2 cores | 3.43 / 3.39 | 3.36 / 3.32 | 2.76 / 3.52 | architecture: <= 8 |
 
 The segment table is taken at 3 GHz (ss: its longest delay is near a 4 GHz period), with codes
 stepped through the latch, so its figures differ from `make bench-seg`'s by up to 0.9 ps.

@@ -381,3 +381,20 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     with the supply ramped over its first 20 ps, which lies a nanosecond before anything is
     measured. The start of the behavioural deck stays fragile; a start that does not depend on
     the machine would need the B-sources' initial state set, not tried here.
+56. **CI over its CPU budget on two cores too.** `.ci/run` on a clean clone of commit 2bb1a7a,
+    confined to two of the machine's cores (`taskset -c 0,1`), passed (exit 0, SIGNOFF OPEN,
+    every figure as before) in 107.9 minutes at 211.6 CPU-minutes, against the limit of 200.
+    The same benches had cost 243.0 CPU-minutes on all eight cores: the loop bench at tt took
+    35.5 CPU-minutes on two cores and 51.9 on eight with three ngspice runs and the model
+    benches beside it, the model bench 3.4 against 5.7. Cause of the gap: the machine's virtual
+    cores share the processor's caches and memory, so every busy core slows the others; the
+    8-core figures overstate what a 2-core machine spends. Cause of the overrun that remains:
+    the transistor run (46 ns of the 1962-device core, 23 to 32 CPU-minutes a corner, 87 in
+    all) and the fault reruns (51.8, the code-step fault 36.1 of it). Measured against the
+    cuts left: ending the transistor run once the third correction after the step has landed
+    and a whole ck_div cycle has followed saves 1.8 of its 46.3 ns (the third correction lands
+    10.2 ns after the step at every corner); a settling run started 4 steps off instead of 6
+    saves about 8 ns of a 74 ns behavioural run of 362 devices (about 5 s of CPU a ns, estimated
+    from the devices and steps). Neither closes the
+    gap, so neither was made. Not fixed; `budget-ci-cpu` stays in `signoff/pending` with this
+    run's figures.

@@ -27,37 +27,47 @@ the same deck took 21.8 s of CPU with two runs on the 8-core machine, 24.0 s wit
 with eight (design note 51). signoff starts the benches of the three corners side by side and
 they wait for slots, so a bench's wall time includes its waits.
 
-Measured in `.ci/run` on a clean clone of commit f386d52 (8 cores, Intel Xeon at 2.0 GHz, 91.2
-minutes of wall time, 243.0 CPU-minutes of user and system time in all). The CPU minutes of each
-bench are the bench's own, as it prints them (`bench_cpu_minutes`, its ngspice and Icarus
-children included). That run failed at ff in the loop bench: the settling run's calibration
-found no initial time point (design note 55, mended in commit c6bb225); its transistor run had
-already run, so the bench spent about the CPU of a whole run (the remainder of the total).
-During the faults' reruns a by-hand loop run at ff shared the machine's slots.
+Measured in `.ci/run` on a clean clone of commit 2bb1a7a, confined to two cores of the 8-core
+machine (`taskset -c 0,1`, so that the slots and every process see a 2-core machine; Intel Xeon
+at 2.0 GHz, empty HOME; on the other cores nothing but reading and editing of files):
+107.9 minutes of wall time and 211.6 CPU-minutes of user and system time in all, exit 0. The CPU
+minutes of each bench are the bench's own, as it prints them (`bench_cpu_minutes`, its ngspice
+and Icarus children included); the wall time includes the waits for slots and for the other
+benches.
 
 | bench | corners or runs | wall (min) | CPU (min) |
 |---|---|---|---|
-| `loop` (lock point, settling run, transistor run, model agreement) | tt / ss / ff | 65.4 / 31.0 / failed | 51.9 / 42.7 / about 42 |
-| `codestep` | tt / ss / ff | 4.5 / 13.4 / 29.7 | 7.5 / 8.1 / 12.7 |
-| `model` (fit on transistors, then the model's 22 runs) | tt / ss / ff | 38.6 / 33.8 / 26.7 | 5.7 / 5.0 / 4.5 |
+| `loop` (lock point, settling run, transistor run, model agreement) | tt / ss / ff | 27.8 / 45.9 / 36.6 | 35.5 / 37.2 / 48.3 |
+| `codestep` | tt / ss / ff | 19.6 / 7.2 / 8.5 | 9.8 / 6.9 / 10.2 |
+| `model` (fit on transistors, then the model's 22 runs) | tt / ss / ff | 3.4 / 3.4 / 2.8 | 3.4 / 3.3 / 3.5 |
 | `logic` (85 checks and the reset test) | once | 0.1 | 0.1 |
-| fault `latch_window_no_out` (reruns `codestep`) | tt / ss / ff | 25.5 for the three faults | 14.8 / 14.1 / 14.7 |
-| fault `fine_bit5_tied` (reruns `model`) | tt / ss / ff | (with the above) | 5.5 / 6.3 / 5.4 |
+| fault `latch_window_no_out` (reruns `codestep`) | tt / ss / ff | 27.3 for the three faults | 12.8 / 11.7 / 11.6 |
+| fault `fine_bit5_tied` (reruns `model`) | tt / ss / ff | (with the above) | 6.0 / 4.7 / 5.0 |
 | fault `hclk_reacq` (reruns `logic`) | once | (with the above) | 0.1 |
-| unit tests (pytest, RTL 211, reset test) and the installs | once | about 1 | about 2 |
-| **all of CI** | | **91.2** | **243.0** |
+| unit tests (pytest, RTL 211, reset test), installs and signoff | once | about 1 | about 2 |
+| **all of CI** | | **107.9** | **211.6** |
 
 **Over the limit.** The limit is 200 CPU-minutes, so that CI lands within 120 minutes on a
-2-core machine too; 243.0 would be about 122 minutes there. It stands in `signoff/pending`
-(`budget-ci-cpu`). From commit 6f90186 (282.7) the cuts were the slots (the code-step bench at
-tt took 13.3 CPU-minutes in that CI and 7.5 in this one), the code-step bench's early end
-(8 and 14 hand-over rows not simulated at tt and ss, 2 at ff; design note 52) and the settling
-run's 42 load devices on ideal sources (note 53). What remains is the transistor run: 46 ns of
-the 1962-device core, 24 to 34 CPU-minutes a corner, set by the hclk reset synchroniser and the
-go crossing (the write lands at 10.4 ns, the load at 17 ns), the lock flag's three alternating
-decisions (12 ns) and the 15 ns after the frequency step; and the faults, whose reruns are as
-dear as the benches (the code-step fault lands every change, so nothing ends early there). A
-load one ck_div cycle sooner was tried and reverted (note 54).
+2-core machine; this run landed in 108 minutes there, at 211.6 CPU-minutes, and the overrun
+stands in `signoff/pending` (`budget-ci-cpu`). Three rounds of cuts are recorded: commit 6f90186
+(282.7 CPU-minutes on all 8 cores, no slots), commit f386d52 (243.0 on 8 cores with the slots,
+the code-step bench's early end and the settling run's load devices on ideal sources, design
+notes 51 to 53) and this run. What remains is the transistor run, 46 ns of the 1962-device core,
+23 to 32 CPU-minutes a corner, set by the hclk reset synchroniser and the go crossing (the write
+lands at 10.4 ns, the load at 17 ns), the lock flag's three alternating decisions (12 ns) and
+the corrections after the frequency step (the third lands 10.2 ns after it, and the comparison
+needs a whole ck_div cycle after that, so 13 of the 15 ns are needed); and the faults, 52
+CPU-minutes, whose reruns cost as much as the benches or more (the code-step fault lands every
+change, so nothing ends early there; the fine bank's fault costs 4.7 to 6.0 against the model
+bench's 3.3 to 3.5, which was not looked into).
+A load one ck_div cycle sooner was tried and reverted (note 54).
+
+**CPU-minutes depend on what runs beside.** The same commit's benches cost far more CPU on all
+eight cores than on two: the loop bench at tt took 35.5 CPU-minutes here and 51.9 in the CI run
+of commit f386d52 on 8 cores with three ngspice runs and the model benches' Icarus runs beside
+it, the model bench 3.4 against 5.7, the code-step fault 12.8 against 14.8 (design note 56). The
+machine's virtual cores share the processor's caches and memory, so a bench on a busy machine
+spends more CPU-minutes on the same work. The 2-core figure is the one that the limit is about.
 
 The whole transistor core with the logic co-simulated costs 32 to 42 s of one core here per
 simulated ns at a 2.5 ps maximum step. Evaluating the devices takes 92 % of it (ngspice
@@ -67,10 +77,13 @@ saved nothing, and the trapezoidal error of the fourth segment's edge against ck
 from 1.25 to 2.5 ps steps and 1.7 ps more at 4 ps (held run at tt: m4 - ck_pd 21.80, 22.50 and
 24.22 ps), so the step stays at 2.5 ps.
 
-Earlier CI runs: commit 6f90186, 282.7 CPU-minutes and 63.2 minutes (no slots, up to about
-twenty ngspice runs at once); commit a50a358, 161.6 and 31.6 minutes on a faster machine (loop
-32.8 / 32.3 / 35.0, codestep 8.3 / 8.5 / 9.5, the latch fault's reruns 8.0 / 8.1 / 8.9, the model
-bench's segment range and the unit tests about 10); commit 3223758, 219.8 and 41.0.
+Earlier CI runs: commit f386d52, 243.0 CPU-minutes and 91.2 minutes on 8 cores with three
+slots (loop 51.9 / 42.7 at tt / ss, failed at ff; codestep 7.5 / 8.1 / 12.7; model 5.7 / 5.0 /
+4.5; the latch fault's reruns 14.8 / 14.1 / 14.7, the fine bank's 5.5 / 6.3 / 5.4); commit
+6f90186, 282.7 CPU-minutes and 63.2 minutes (no slots, up to about twenty ngspice runs at once);
+commit a50a358, 161.6 and 31.6 minutes on a faster machine (loop 32.8 / 32.3 / 35.0, codestep
+8.3 / 8.5 / 9.5, the latch fault's reruns 8.0 / 8.1 / 8.9, the model bench's segment range and
+the unit tests about 10); commit 3223758, 219.8 and 41.0.
 
 ## Cost of the runs outside CI
 
