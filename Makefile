@@ -13,6 +13,7 @@
 #   make bench-core-segs         five segments in place at one code (review R1), tt
 #   make bench-outpath CORNER=ss duty of out0 and out90 through the output path, 4.4 GHz
 #   make codestep CORNER=tt      least output pulse through the code changes, 4.4 GHz (min_pulse)
+#   make ripple CORNER=tt        jitter for 7 mV pp supply ripple at 50 MHz, codes held, 3.6 GHz
 #   make bench-BLOCK CORNER=tt   one block bench: inbuf bbpd div8 obuf refdet
 #   make crossings [BLOCKS="bbpd div8"] [CROSSINGS="slow_cold"]  each block's shortest bench at
 #                        the crossings (outside CI; doc/crossings.md)
@@ -32,7 +33,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include rtl/Makefile.inc
 
 .PHONY: all model plot-model test unit signoff loop loop-full bench-seg bench-latch bench-random bench-core-segs devices \
-        bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep crossings
+        bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple crossings
 
 all: model
 
@@ -83,6 +84,9 @@ bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet:
 
 codestep:
 	$(PYTHON) -m benches.codestep --corner $(CORNER)
+
+ripple:
+	$(PYTHON) -m benches.ripple --corner $(CORNER)
 
 devices:
 	$(PYTHON) -m tools.devcount

@@ -262,9 +262,9 @@ def hex_rows(rows, depth=128):
 
 # ---------------------------------------------------------------- decks
 
-def output_path(bus, sequencer):
+def output_path(bus, sequencer, supply="Vdd vdd 0 {vdd}"):
     """Input buffer, slave segment and both output buffers with the core's loads."""
-    return f"""Vdd vdd 0 {{vdd}}
+    return f"""{supply}
 Vss vss 0 0
 * reference: 15 ps edges behind 50 ohm (bench parts)
 Vck src 0 pulse(0 {{vdd}} {{0.1*per}} 15p 15p {{0.5*per-15p}} {{per}})
@@ -305,16 +305,16 @@ Cy y 0 {cwire}
 """
 
 
-def sweep_deck():
-    """The output path with ld high and c7 set, so the slave's latches follow the bus, which
-    steps through SWEEP_CODES every SWEEP_PERIODS periods."""
-    per = 1 / FIN
+def sweep_deck(fin=FIN, codes=SWEEP_CODES):
+    """The output path at fin with ld high and c7 set, so the slave's latches follow the bus,
+    which steps through codes every SWEEP_PERIODS periods."""
+    per = 1 / fin
     hold = SWEEP_PERIODS * per
     sources = []
     for i in range(8):
-        sources.append((f"c{i}", [1 if i == 7 else (thermometer(c) >> i) & 1 for c, _ in SWEEP_CODES]))
+        sources.append((f"c{i}", [1 if i == 7 else (thermometer(c) >> i) & 1 for c, _ in codes]))
     for i in range(6):
-        sources.append((f"f{i}", [(f >> i) & 1 for _, f in SWEEP_CODES]))
+        sources.append((f"f{i}", [(f >> i) & 1 for _, f in codes]))
     lines = []
     for name, bits in sources:
         points = [f"0 {{{bits[0]}*vdd}}"]
@@ -322,10 +322,10 @@ def sweep_deck():
             at = j * hold
             points.append(f"{at:.6e} {{{bits[j - 1]}*vdd}} {at + 10e-12:.6e} {{{bits[j]}*vdd}}")
         lines.append(f"V{name} {name} 0 pwl({' '.join(points)})")
-    stop = len(SWEEP_CODES) * hold
+    stop = len(codes) * hold
     bus = " ".join(f"c{i}" for i in range(8)) + " " + " ".join(f"f{i}" for i in range(6)) + " ld"
     sequencer = "\n".join(lines) + "\nVld ld 0 {vdd}\nVoe oe 0 {vdd}\nVrst rst_n 0 pwl(0 0 20p 0 30p {vdd})\n"
-    return f"""* codestep sweep: slave segment delay at a few codes, 4.4 GHz
+    return f"""* sweep: slave segment delay at a few codes, {fin / 1e9:.1f} GHz
 .include header.spice
 .include cells.spice
 .param per={per:.6e}
@@ -385,12 +385,14 @@ abus [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe]
 
 # ---------------------------------------------------------------- runs
 
-def setup(corner_name):
-    """Folder, header and cells for this corner, under signoff or by hand."""
+def setup(corner_name, folder=None):
+    """Folder, header and cells for this corner, under signoff or by hand (in folder, by default
+    the code-step bench's own)."""
     dummies = (ROOT / "cells" / "lq_core.sp").read_text().split(".ends lq_core", 1)
     if len(dummies) != 2:
         raise BenchError("cells/lq_core.sp: no '.ends lq_core' before the load dummies")
-    folder, header, cells, corner, env = ngrun.bench_environment(corner_name, ROOT / "build" / "h-codestep" / corner_name)
+    folder, header, cells, corner, env = ngrun.bench_environment(
+        corner_name, folder or ROOT / "build" / "h-codestep" / corner_name)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(cells + "\n" + dummies[1])
@@ -545,23 +547,23 @@ def slave_delays(t, ck_s, s1, level, t_from, t_to):
     return float(np.mean(delays))
 
 
-def pick_lock_code(path, vdd):
-    """The code nearest a quarter period, with its fine part in LOCK_FINE (the sweep's linear
-    fit within each coarse code)."""
+def pick_lock_code(path, vdd, fin=FIN, fine=LOCK_FINE, codes=SWEEP_CODES):
+    """The code nearest a quarter period of the sweep through codes at fin, with its fine part in
+    fine (the sweep's linear fit within each coarse code)."""
     w = measure.load_wrdata(path, ["ck_s", "s1"])
-    t, hold = w["time"], SWEEP_PERIODS / FIN
+    t, hold = w["time"], SWEEP_PERIODS / fin
     delay = {}
-    for j, code in enumerate(SWEEP_CODES):
-        end = (j + 1) * hold - 0.5 / FIN
-        delay[code] = slave_delays(t, w["ck_s"], w["s1"], vdd / 2, end - 1 / FIN, end)
-    quarter = 0.25 / FIN
+    for j, code in enumerate(codes):
+        end = (j + 1) * hold - 0.5 / fin
+        delay[code] = slave_delays(t, w["ck_s"], w["s1"], vdd / 2, end - 1 / fin, end)
+    quarter = 0.25 / fin
     best = None
-    for c in sorted({c for c, _ in SWEEP_CODES}):
+    for c in sorted({c for c, _ in codes}):
         d0, d63 = delay[(c, 0)], delay[(c, 63)]
         if d63 <= d0:
             raise MeasureError(f"C{c}: delay at f63 not above f0")
         f = int(round((quarter - d0) / (d63 - d0) * 63))
-        f = min(max(f, LOCK_FINE[0]), LOCK_FINE[1])
+        f = min(max(f, fine[0]), fine[1])
         error = abs(d0 + (d63 - d0) * f / 63 - quarter)
         if best is None or error < best[0]:
             best = (error, c, f)

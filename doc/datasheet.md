@@ -340,7 +340,39 @@ Five segments in place in the core (`make bench-core-segs`, tt, C1 f38): 66.78, 
 68.32 ps (master), 66.43 ps (slave). The spread is 2.23 ps against a budget of 0.5 ps, and the
 replica skew is 0.22 ps.
 
+## Supply ripple (signoff bench `ripple`, 3.6 GHz)
+
+`benches/ripple.py` drives the output path on transistors (input buffer with its in-place loads,
+the slave segment, both output buffers into 10 fF, about 426 devices) from a 3.6 GHz input, the
+longest path, with the code held at the corner's lock code, which a short delay sweep of C0 to
+C3 picks. A 7 mV peak-to-peak sine at 50 MHz rides on vdd. Over one whole ripple period (72
+input edges) the bench times out0's and out90's rises against ck_pad's and the quarter between
+them, and reports the worst peak-to-peak. Two short runs at vdd +3.5 mV and -3.5 mV give the
+quasi-static answer, each path's delay change, which the transient must match within 0.02 ps
+plus 1 % or the bench fails.
+
+By hand (`python3 -m benches.ripple --corner X`, schematic, on commit c1d24d1 with the bench
+added, one corner at a time, a whole-core run of another bench on the machine beside it):
+
+| figure | tt | ss | ff | specification |
+|---|---|---|---|---|
+| lock code at 3.6 GHz (sweep), quarter there (ps) | C1 f49, 73.53 | C0 f49, 73.65 | C3 f20, 71.62 | |
+| `jitter_pp_ps`, the worst of the three (ps pp) | 1.613 | 2.016 | 1.267 | <= 3 |
+| out0 against ck_pad (ps pp) | 0.709 | 1.021 | 0.450 | |
+| out90 against ck_pad (ps pp) | 1.613 | 2.016 | 1.267 | |
+| quarter, out90 - out0 (ps pp) | 0.904 | 0.995 | 0.817 | |
+| quasi-static answer, out90 (ps pp) | 1.613 | 2.018 | 1.267 | |
+| out90 delay against vdd (ps/mV) | -0.2305 | -0.2882 | -0.1811 | |
+| peak-to-peak from the 2.5 ps step alone, no ripple (`--floor`, ps) | 0.001 | 0.002 | below 0.001 | |
+| bench CPU (min) | 3.50 | 2.68 | 2.74 | budget 3 |
+
+The sweep's linear fit picks codes whose quarter is 2 to 4 ps above 69.4 ps, so out90's path is
+a little longer than at lock and the figure errs high. At ss a run at a 1.25 ps step gave 2.034
+ps (out0 1.043). The out90 term against the architecture's estimate of about 1.9 ps at ss:
+2.02 ps. The tt figure of 3.50 CPU-minutes is over the bench's budget of 3 with another run
+beside it (design note 57).
+
 ## Not yet measured
 
-Mismatch (quarter error, duty), supply-ripple jitter, power, random jitter, the TDC's own bench
+Mismatch (quarter error, duty), power, random jitter, the TDC's own bench
 and the logic's flow and slack: see `signoff/pending`.

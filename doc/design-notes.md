@@ -398,3 +398,16 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     from the devices and steps). Neither closes the
     gap, so neither was made. Not fixed; `budget-ci-cpu` stays in `signoff/pending` with this
     run's figures.
+57. **The supply-ripple bench's first cut over its CPU budget.** At tt it took 3.89 CPU-minutes
+    against 3 a corner. Cause: 20 ns of ripple at a 2.5 ps step are about 8,000 time points of
+    the 426-device output path by themselves (3.6 Newton iterations and 12 to 18 ms a time point
+    here), and the first cut simulated 15,600 in all with the code-step bench's sweep of ten
+    codes, a 2 ns start before the ripple and four periods in each static run. Fix: the sweep
+    covers C0 to C3 only, and the bench fails if a quarter period at 3.6 GHz lies outside the
+    swept delays (C3 f63 is 84.1 ps at ff, where the lock code is C3 f20); ld falls at 0.3 ns and
+    the ripple starts at 0.6 ns, because the path settles within one period after ld falls (at
+    tt out90 read 130.011 ps from the first whole period after ld fell, to 0.0002 ps); each
+    static run times two periods and fails unless their delays agree within 0.05 ps. The bench
+    now simulates 12,700 time points: 2.68 and 2.74 CPU-minutes at ss and ff, and 3.50 at tt
+    (3.72 under `signoff sim`) with a whole-core run beside it on the machine, so tt stays over
+    the budget while the machine is shared.
