@@ -14,6 +14,8 @@
 #   make bench-outpath CORNER=ss duty of out0 and out90 through the output path, 4.4 GHz
 #   make codestep CORNER=tt      least output pulse through the code changes, 4.4 GHz (min_pulse)
 #   make ripple CORNER=tt        jitter for 7 mV pp supply ripple at 50 MHz, codes held, 3.6 GHz
+#   make power                   power of the core and the logic, 4 GHz, locked, tt (power)
+#   make power-blocks            the same with the core's power by block (about 16 CPU-minutes)
 #   make bench-BLOCK CORNER=tt   one block bench: inbuf bbpd div8 obuf refdet
 #   make crossings [BLOCKS="bbpd div8"] [CROSSINGS="slow_cold"]  each block's shortest bench at
 #                        the crossings (outside CI; doc/crossings.md)
@@ -33,7 +35,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include rtl/Makefile.inc
 
 .PHONY: all model plot-model test unit signoff loop loop-full bench-seg bench-latch bench-random bench-core-segs devices \
-        bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple crossings
+        bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple power power-blocks crossings
 
 all: model
 
@@ -87,6 +89,12 @@ codestep:
 
 ripple:
 	$(PYTHON) -m benches.ripple --corner $(CORNER)
+
+power:
+	$(PYTHON) -m benches.power --corner $(CORNER)
+
+power-blocks:
+	$(PYTHON) -m benches.power --blocks --corner tt
 
 devices:
 	$(PYTHON) -m tools.devcount

@@ -185,9 +185,12 @@ except ImportError:
     pass
 
 
-def run_scenarios(fit, scenarios, build_dir, parameters=None, rtl_dir=None, verbose=False):
+def run_scenarios(fit, scenarios, build_dir, parameters=None, rtl_dir=None, verbose=False,
+                  extra_sources=(), build_args=(), plusargs=(), runner=None):
     """Build lq_logic (rtl/*.sv, default parameters unless given) in build_dir and run every
-    scenario in one Icarus process; returns one record a scenario (LoopEnv.run)."""
+    scenario in one Icarus process; returns one record a scenario (LoopEnv.run). Bench-side
+    sources (a second root module), build arguments, plusargs and another Icarus runner can be
+    given."""
     from cocotb_tools.runner import get_runner
     raw = fit if isinstance(fit, dict) else json.loads(Path(fit).read_text())
     lq_model.check_fit(raw)
@@ -201,13 +204,14 @@ def run_scenarios(fit, scenarios, build_dir, parameters=None, rtl_dir=None, verb
     job_path = build_dir / "closure_job.json"
     job_path.write_text(json.dumps({"fit": raw, "scenarios": scenarios, "results": str(results_path)}))
 
-    runner = get_runner("icarus")
+    runner = runner or get_runner("icarus")
     log = build_dir / "closure.log"
-    runner.build(sources=sources, hdl_toplevel="lq_logic", build_dir=build_dir / "sim",
+    runner.build(sources=sources + [Path(p) for p in extra_sources], hdl_toplevel="lq_logic",
+                 build_dir=build_dir / "sim", build_args=list(build_args),
                  parameters=parameters or {}, always=True, timescale=("1ps", "1ps"),
                  log_file=build_dir / "build.log")
     runner.test(test_module="model.closure", hdl_toplevel="lq_logic", build_dir=build_dir / "sim",
-                test_dir=build_dir, extra_env={JOB_ENV: str(job_path)},
+                test_dir=build_dir, extra_env={JOB_ENV: str(job_path)}, plusargs=list(plusargs),
                 results_xml=str(build_dir / "results.xml"), log_file=log, seed=1)
     if not results_path.exists():
         tail = log.read_text().splitlines()[-20:] if log.exists() else []

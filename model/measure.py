@@ -23,10 +23,13 @@ class MeasureError(Exception):
 
 
 def _name(raw):
-    """`V(Out0)`, `v(out0)` and `out0` all name the vector `out0`."""
+    """`V(Out0)`, `v(out0)` and `out0` all name the vector `out0`; `i(Vdd)` and `vdd#branch`
+    both name `vdd#branch`, a source's current."""
     name = raw.strip().lower()
     if name.startswith("v(") and name.endswith(")"):
         name = name[2:-1].strip()
+    elif name.startswith("i(") and name.endswith(")"):
+        name = name[2:-1].strip() + "#branch"
     return name
 
 

@@ -52,7 +52,7 @@ CPU-minutes against CI's limit of 200; the overrun is listed in `signoff/pending
 | `duty_high` | greatest duty over mismatch | <= 53 % | pending | mismatch bench not built |
 | `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 107.4 / 105.9 / 106.8 ps | signoff bench `codestep`, schematic |
 | `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 1.61 / 2.02 / 1.27 ps pp | bench `ripple` by hand, schematic (output path) |
-| `power` | power at 4 GHz, 10 fF loads | <= 2 mW | pending (tt) | power bench not built |
+| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.367 mW (tt) | bench `power` by hand: core on transistors 0.202 mW, logic 0.165 mW from OpenSTA on the synthesised netlist |
 | `logic_bench` | failed checks of the logic's bench around the model | 0 | 0 of 85 (tt) | signoff bench `logic` (cocotb on Icarus, typical fit) |
 | `logic_reset` | outputs unknown after reset (Icarus) | 0 | 0 (tt) | signoff bench `logic` (tests/rtl/tb_reset.sv) |
 | `flow_setup` | setup slack, slow and fast, 5 % derate | >= 0 ns | pending (tt) | flow not built |

@@ -372,7 +372,36 @@ ps (out0 1.043). The out90 term against the architecture's estimate of about 1.9
 2.02 ps. The tt figure of 3.50 CPU-minutes is over the bench's budget of 3 with another run
 beside it (design note 57).
 
+## Power (signoff bench `power`, tt, 4 GHz)
+
+`benches/power.py` holds the whole transistor core at a lock-like code (C1 f30, from a short delay
+sweep of the slave at 4 GHz), `tdc_en` low as in lock, `oe` high, each output into 10 fF, and
+averages the supply current over one whole ck_div cycle after every segment holds the code. The
+logic's power comes from OpenSTA on `lq_logic` synthesised with Yosys to the kit's TT RVT cells
+(4000 cells, 318 flip-flops), at ck_div 500 MHz and hclk 200 MHz, with the switching activity of
+the logic bench's tracking run at 4 GHz around the model (a VCD of 50 ck_div cycles after lock,
+0.51 code changes a cycle, typical fit); each logic output drives an assumed 5 fF and no clock
+tree is built. By hand (`python3 -m benches.power --corner tt` on commit 29a951b with the bench
+added, schematic; the block split from `--blocks`, each block on its own 0 V ammeter):
+
+| part | mW |
+|---|---|
+| **all** (`power_mw`, limit 2) | **0.367** |
+| analog core (one supply / sum of the ammeters) | 0.2022 / 0.2021 |
+| five segments (0.0178 to 0.0188 each) | 0.0903 |
+| two output buffers | 0.0700 |
+| input buffer | 0.0202 |
+| divider | 0.0089 |
+| load dummies (`lq_segin`, `lq_stdin`) | 0.0074 |
+| detector / missing-edge detector | 0.0031 / 0.0022 |
+| TDC (gated) and the slave's TDC dummies | below 0.0001 |
+| logic: internal / switching / leakage (OpenSTA) | 0.1226 / 0.0415 / 0.0006 |
+
+The bench took 4.05 CPU-minutes; the block split takes about 16 (design note 60). No second code
+was simulated; the fine code moves only switched capacitance, so a code or two off lock should
+change little, which was not measured.
+
 ## Not yet measured
 
-Mismatch (quarter error, duty), power, random jitter, the TDC's own bench
+Mismatch (quarter error, duty), random jitter, the TDC's own bench
 and the logic's flow and slack: see `signoff/pending`.

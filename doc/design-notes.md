@@ -411,3 +411,23 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     now simulates 12,700 time points: 2.68 and 2.74 CPU-minutes at ss and ff, and 3.50 at tt
     (3.72 under `signoff sim`) with a whole-core run beside it on the machine, so tt stays over
     the budget while the machine is shared.
+58. **The power bench's ammeters stopped the core 141 ps into the run.** Each of the core's 24
+    instances draws from its own 0 V source, so that the power comes by block. At ngspice's
+    default `abstol` of 1 pA the run at tt ended with "timestep too small ... trouble with node
+    vam_xl11#branch": a load dummy draws microamperes, and Newton's test on its branch current
+    asked for picoamperes. Fix: `abstol=1e-9` in the power deck alone, with which the first
+    0.6 ns ran. The ammeters still cost time: 0.6 ns of the core took 130 CPU-seconds with the
+    24 ammeters, 89 s with one ammeter a block type (10) and 19 s with none, so the bench
+    spends about 215 CPU-seconds a simulated ns against the core's usual 32 to 42.
+59. **The power bench's window ran past the end of its run.** The first cut stopped at 5.4 ns
+    for two ck_div cycles from a first rise near 1.3 ns. With `uic` the divider's output starts
+    high until about 1 ns, so the latches load the held code only in the ld phase after that
+    fall, and the first rise with every segment holding it came at 2.015 ns. Fix: one whole
+    cycle from a first rise before 2.3 ns, and the run stops at 4.4 ns.
+60. **The power bench at 16 CPU-minutes.** With the 24 ammeters the core cost about 215
+    CPU-seconds a simulated ns (entry 58), and the bench 16.4 CPU-minutes at tt, far over the
+    5 or so that a bench at one corner should take. Fix: the signoff bench runs the core on one
+    supply and reports its total; the power by block is `make power-blocks` (`--blocks`),
+    outside CI. The two agree: 0.2022 mW on one supply, 0.2021 mW from the ammeters' sum, and
+    the bench took 4.05 CPU-minutes at tt.
+
