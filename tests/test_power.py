@@ -307,16 +307,18 @@ def test_power_report_of_an_opensta_run():
     assert {"sequential", "combinational", "clock"} <= set(report)
 
 
-def test_power_report_reads_a_made_up_table_in_watts():
-    text = """Group                  Internal  Switching    Leakage      Total
+MADE_UP_TABLE = """Group                  Internal  Switching    Leakage      Total
                           Power      Power      Power      Power (Watts)
 ----------------------------------------------------------------
 Sequential             2.000000e-05 1.000000e-05 1.000000e-07 3.010000e-05  30.1%
 Combinational          6.000000e-05 1.000000e-05 0.000000e+00 7.000000e-05  69.9%
 ----------------------------------------------------------------
 Total                  8.000000e-05 2.000000e-05 1.000000e-07 1.001000e-04 100.0%
-                          79.9%      20.0%       0.1%
 """
+
+
+def test_power_report_reads_a_made_up_table_in_watts():
+    text = MADE_UP_TABLE + "                          79.9%      20.0%       0.1%\n"
     report = pw.parse_power_report(text)
     assert report["total"] == pytest.approx((8e-5, 2e-5, 1e-7, 1.001e-4))
     assert report["sequential"][3] == pytest.approx(3.01e-5)
@@ -333,14 +335,7 @@ Total                  8.000000e-05 2.000000e-05 1.000000e-07 1.001000e-04 100.0
     ("Group                  Internal", "Groups                 Internal"),
 ])
 def test_power_report_refuses_a_garbled_table(change):
-    text = """Group                  Internal  Switching    Leakage      Total
-                          Power      Power      Power      Power (Watts)
-----------------------------------------------------------------
-Sequential             2.000000e-05 1.000000e-05 1.000000e-07 3.010000e-05  30.1%
-Combinational          6.000000e-05 1.000000e-05 0.000000e+00 7.000000e-05  69.9%
-----------------------------------------------------------------
-Total                  8.000000e-05 2.000000e-05 1.000000e-07 1.001000e-04 100.0%
-"""
+    text = MADE_UP_TABLE
     assert change[0] in text
     with pytest.raises(MeasureError):
         pw.parse_power_report(text.replace(change[0], change[1]))
