@@ -64,6 +64,11 @@ def crossing(name):
             "temp": entry["temp"], "params": dict(entry["params"])}
 
 
+def corner_or_crossing(name):
+    """The corner entry of the limits file named name, or the crossing of that name."""
+    return crossing(name) if name in CROSSINGS else corner(name)
+
+
 def header(c, seed=1):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm",
@@ -90,14 +95,14 @@ def cells_text(core=True):
 
 def bench_environment(corner_name, folder):
     """(folder, header, cells, corner, env) of a command bench: signoff's run folder, header and
-    netlist under signoff, else the corner's header from the limits file, every leaf cell and the
-    project's start-up file, in the given folder."""
+    netlist under signoff, else the header of the limits file's corner or of a crossing of that
+    name, every leaf cell and the project's start-up file, in the given folder."""
     if os.environ.get("SIGNOFF_DIR"):
         return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                 Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
                 os.environ.get("SIGNOFF_CORNER", corner_name), dict(os.environ))
     env = os.environ | {"SPICE_USERINIT_DIR": str(spiceinit(ROOT / "build" / "spiceinit"))}
-    return folder, header(corner(corner_name)), cells_text(core=False), corner_name, env
+    return folder, header(corner_or_crossing(corner_name)), cells_text(core=False), corner_name, env
 
 
 def check_log(text):

@@ -501,7 +501,7 @@ def main():
         print(f"# {text}", file=sys.stderr, flush=True)
 
     folder, corner, env, vdd = codestep.setup(a.corner, ROOT / "build" / ("h-power-blocks" if a.blocks else "h-power") / a.corner)
-    process = os.environ.get("SIGNOFF_PROCESS") or ngrun.corner(a.corner)["process"]
+    process = os.environ.get("SIGNOFF_PROCESS") or ngrun.corner_or_crossing(a.corner)["process"]
     log(f"corner {corner} ({process}, {vdd} V), run folder {folder}")
 
     # the analog core and the logic side by side: only the analog side runs ngspice

@@ -372,6 +372,21 @@ ps (out0 1.043). The out90 term against the architecture's estimate of about 1.9
 2.02 ps. The tt figure of 3.50 CPU-minutes is over the bench's budget of 3 with another run
 beside it (design note 57).
 
+At the crossings (`python3 -m benches.ripple --corner CROSSING`, by hand on commit e1b328b,
+schematic, beside the CI run of commit 33c7f84 on the same machine):
+
+| crossing | lock code, quarter (ps) | `jitter_pp_ps` (out90) | out0 | quarter | quasi-static | CPU (min) |
+|---|---|---|---|---|---|---|
+| slow_cold (ss, 0.665 V, -40 C) | C1 f22, 72.41 | 2.441 | 1.068 | 1.373 | 2.442 | 4.22 |
+| fast_hot_low (ff, 0.665 V, 125 C) | C2 f8, 71.32 | 1.687 | 0.652 | 1.035 | 1.687 | 3.93 |
+| ss_passives_low (ss, passives -20 %) | C0 f49, 73.65 | 2.016 | 1.021 | 0.995 | 2.018 | 3.32 |
+| ff_passives_high | not run | | | | | |
+
+Every crossing run met the row. ss_passives_low gives the ss corner's figures to the digit: the
+deck's only passives are the source resistor ahead of ck_pad, from which every delay is timed,
+and wire capacitors, which do not scale. The run at ff_passives_high was stopped before its
+figures, to give the CI run its slots back.
+
 ## Power (signoff bench `power`, tt, 4 GHz)
 
 `benches/power.py` holds the whole transistor core at a lock-like code (C1 f30, from a short delay
