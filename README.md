@@ -24,10 +24,10 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. The last CI gave `SIGNOFF OPEN`
-(`.ci/run` on a clean clone of commit 2bb1a7a, confined to 2 of the machine's cores with
-`taskset`, empty HOME: exit 0, 108 minutes; 16 of 25 rows met, every other row pending; the
-three planted faults caught). Every figure equals that of the CI run of commit 6f90186 to the
-printed digit (and of commit f386d52, whose loop bench at ff stopped early). It took 211.6
+(`.ci/run` on a clean clone of commit 33c7f84 on 8 cores, empty HOME: exit 0, 98.6 minutes,
+244.4 CPU-minutes with by-hand runs beside it for part of the time; 18 of 25 rows met, every
+other row pending; the three planted faults caught). The CI of commit 2bb1a7a, before the ripple
+and power benches, confined to 2 cores, gave the same figures in 107.9 minutes and 211.6
 CPU-minutes against CI's limit of 200; the overrun is listed in `signoff/pending` and costed in
 `doc/devices.md`. The datasheet (`doc/datasheet.md`) has every figure with its run.
 
@@ -51,8 +51,8 @@ CPU-minutes against CI's limit of 200; the overrun is listed in `signoff/pending
 | `duty_low` | least duty over mismatch | >= 47 % | pending | mismatch bench not built |
 | `duty_high` | greatest duty over mismatch | <= 53 % | pending | mismatch bench not built |
 | `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 107.4 / 105.9 / 106.8 ps | signoff bench `codestep`, schematic |
-| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 1.61 / 2.02 / 1.27 ps pp | bench `ripple` by hand, schematic (output path) |
-| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.367 mW (tt) | bench `power` by hand: core on transistors 0.202 mW, logic 0.165 mW from OpenSTA on the synthesised netlist |
+| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 1.61 / 2.02 / 1.27 ps pp | signoff bench `ripple`: output path on transistors, quasi-static check from vdd +-3.5 mV |
+| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.367 mW (tt) | signoff bench `power`: core on transistors 0.202 mW, logic 0.165 mW from OpenSTA on the synthesised netlist |
 | `logic_bench` | failed checks of the logic's bench around the model | 0 | 0 of 85 (tt) | signoff bench `logic` (cocotb on Icarus, typical fit) |
 | `logic_reset` | outputs unknown after reset (Icarus) | 0 | 0 (tt) | signoff bench `logic` (tests/rtl/tb_reset.sv) |
 | `flow_setup` | setup slack, slow and fast, 5 % derate | >= 0 ns | pending (tt) | flow not built |

@@ -351,8 +351,8 @@ them, and reports the worst peak-to-peak. Two short runs at vdd +3.5 mV and -3.5
 quasi-static answer, each path's delay change, which the transient must match within 0.02 ps
 plus 1 % or the bench fails.
 
-By hand (`python3 -m benches.ripple --corner X`, schematic, on commit c1d24d1 with the bench
-added, one corner at a time, a whole-core run of another bench on the machine beside it):
+From `.ci/run` on a clean clone of commit 33c7f84 (`signoff run`, bench `ripple`, schematic; the
+same figures as the runs by hand before it, whose CPU is in the last line):
 
 | figure | tt | ss | ff | specification |
 |---|---|---|---|---|
@@ -364,13 +364,13 @@ added, one corner at a time, a whole-core run of another bench on the machine be
 | quasi-static answer, out90 (ps pp) | 1.613 | 2.018 | 1.267 | |
 | out90 delay against vdd (ps/mV) | -0.2305 | -0.2882 | -0.1811 | |
 | peak-to-peak from the 2.5 ps step alone, no ripple (`--floor`, ps) | 0.001 | 0.002 | below 0.001 | |
-| bench CPU (min) | 3.50 | 2.68 | 2.74 | budget 3 |
+| bench CPU (min), CI of commit 33c7f84 on 8 cores / by hand | 2.75 / 3.50 | 2.84 / 2.68 | 2.51 / 2.74 | budget 3 |
 
 The sweep's linear fit picks codes whose quarter is 2 to 4 ps above 69.4 ps, so out90's path is
 a little longer than at lock and the figure errs high. At ss a run at a 1.25 ps step gave 2.034
 ps (out0 1.043). The out90 term against the architecture's estimate of about 1.9 ps at ss:
-2.02 ps. The tt figure of 3.50 CPU-minutes is over the bench's budget of 3 with another run
-beside it (design note 57).
+2.02 ps. By hand at tt the bench took 3.50 CPU-minutes, over its budget of 3, with another run
+beside it (design note 57); in CI it stayed within it.
 
 At the crossings (`python3 -m benches.ripple --corner CROSSING`, by hand on commit e1b328b,
 schematic, beside the CI run of commit 33c7f84 on the same machine):
@@ -396,8 +396,9 @@ logic's power comes from OpenSTA on `lq_logic` synthesised with Yosys to the kit
 (4000 cells, 318 flip-flops), at ck_div 500 MHz and hclk 200 MHz, with the switching activity of
 the logic bench's tracking run at 4 GHz around the model (a VCD of 50 ck_div cycles after lock,
 0.51 code changes a cycle, typical fit); each logic output drives an assumed 5 fF and no clock
-tree is built. By hand (`python3 -m benches.power --corner tt` on commit 29a951b with the bench
-added, schematic; the block split from `--blocks`, each block on its own 0 V ammeter):
+tree is built. From `.ci/run` on a clean clone of commit 33c7f84 (`signoff run`, bench `power`,
+tt alone, schematic; the same figures by hand), the block split by hand from `--blocks`, each
+block on its own 0 V ammeter:
 
 | part | mW |
 |---|---|
@@ -412,7 +413,8 @@ added, schematic; the block split from `--blocks`, each block on its own 0 V amm
 | TDC (gated) and the slave's TDC dummies | below 0.0001 |
 | logic: internal / switching / leakage (OpenSTA) | 0.1226 / 0.0415 / 0.0006 |
 
-The bench took 4.05 CPU-minutes; the block split takes about 16 (design note 60). No second code
+The bench took 3.21 CPU-minutes in that CI run (4.05 by hand); the block split takes about 16
+(design note 60). No second code
 was simulated; the fine code moves only switched capacitance, so a code or two off lock should
 change little, which was not measured.
 

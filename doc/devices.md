@@ -77,6 +77,14 @@ saved nothing, and the trapezoidal error of the fourth segment's edge against ck
 from 1.25 to 2.5 ps steps and 1.7 ps more at 4 ps (held run at tt: m4 - ck_pd 21.80, 22.50 and
 24.22 ps), so the step stays at 2.5 ps.
 
+Later CI run: commit 33c7f84, with the ripple and power benches, on all 8 cores (three slots,
+empty HOME), exit 0 in 98.6 minutes at 244.4 CPU-minutes, by-hand ripple and power runs at the
+crossings sharing the machine's slots for part of it. Its bench CPU-minutes (tt / ss / ff): loop
+42.8 / 43.2 / 46.6, codestep 11.0 / 6.8 / 12.0, model 5.9 / 5.2 / 5.8, ripple 2.8 / 2.8 / 2.5,
+power 3.2 (tt alone), the latch fault's reruns 11.6 / 11.3 / 12.7, the fine bank's 4.7 / 5.1 /
+5.7. The two new benches took 11.3 CPU-minutes here; on two cores they were not run in a whole
+CI, and with them CI stays over the limit there too (211.6 before them).
+
 Earlier CI runs: commit f386d52, 243.0 CPU-minutes and 91.2 minutes on 8 cores with three
 slots (loop 51.9 / 42.7 at tt / ss, failed at ff; codestep 7.5 / 8.1 / 12.7; model 5.7 / 5.0 /
 4.5; the latch fault's reruns 14.8 / 14.1 / 14.7, the fine bank's 5.5 / 6.3 / 5.4); commit
