@@ -38,7 +38,8 @@ OPTIONS_METERED = ".options method=trap klu abstol=1e-9"
 OPTIONS_PLAIN = ".options method=trap klu"
 SPREAD_NOTE = 0.02         # a larger difference between the cycles is reported
 SEGMENTS = ["xm1", "xm2", "xm3", "xm4", "xs1"]
-STORED = [f"{s}.{bit}" for s in SEGMENTS for bit in [f"cq{i}" for i in range(8)] + [f"fq{i}" for i in range(6)]]
+STORED_BITS = [f"cq{i}" for i in range(8)] + [f"fq{i}" for i in range(6)]
+STORED = [f"{s}.{bit}" for s in SEGMENTS for bit in STORED_BITS]
 
 # the logic
 DUMP_FROM_PS = 80_000      # activity window from here (lock at 4 GHz comes near 50 ns in the model)
@@ -328,9 +329,8 @@ def stored_codes(w, at, vdd):
     """(coarse word, fine) of every segment's latch at the instant at."""
     codes = {}
     for seg in SEGMENTS:
-        bits = [int(measure.levels_to_bits(measure.sample(w["time"], w[f"{seg}.{b}"], [at]), vdd)[0])
-                for b in [f"cq{i}" for i in range(8)] + [f"fq{i}" for i in range(6)]]
-        codes[seg] = (sum(b << i for i, b in enumerate(bits[:8])), sum(b << i for i, b in enumerate(bits[8:])))
+        bits = [measure.levels_to_bits(measure.sample(w["time"], w[f"{seg}.{b}"], [at]), vdd) for b in STORED_BITS]
+        codes[seg] = (int(measure.bus_value(bits[:8])[0]), int(measure.bus_value(bits[8:])[0]))
     return codes
 
 
