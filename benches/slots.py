@@ -2,10 +2,11 @@
 
 Every ngspice process of the benches and the model fit holds one slot while it computes. The
 slots are lock files in one folder of the machine, so runs of different benches, corners and
-project copies (signoff's fault runs) share them. The count is a third of the cores, at least
-two. Runs compete for the shared cache and memory: on the 8-core CI machine a 4.5 ns deck of the
-output path took 21.8 s of CPU with two ngspice runs on the machine, 24.0 s with four and 30.2 s
-with eight, so a full machine spends about 40 % more CPU-minutes on the same work.
+project copies (signoff's fault runs) share them. There is one slot a core, at least two, so an
+8-core machine runs its corners side by side. Runs compete for the shared cache and memory: on
+the 8-core CI machine a 4.5 ns deck of the output path took 21.8 s of CPU with two ngspice runs
+on the machine, 24.0 s with four and 30.2 s with eight. The CPU budget is set on 2 cores, where
+two slots cost nothing extra; on 8 cores the same work costs more CPU and less wall time.
 """
 import fcntl
 import os
@@ -23,7 +24,7 @@ def count(cores=None):
         cores = len(os.sched_getaffinity(0))
     if cores < 1:
         raise ValueError(f"{cores} cores")
-    return max(2, -(-cores // 3))
+    return max(2, cores)
 
 
 class Slot:

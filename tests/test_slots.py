@@ -7,12 +7,12 @@ import pytest
 from benches import slots
 
 
-def test_count_is_a_third_of_the_cores_at_least_two():
+def test_count_is_one_a_core_at_least_two():
     assert slots.count(1) == 2
     assert slots.count(2) == 2
-    assert slots.count(8) == 3
-    assert slots.count(9) == 3
-    assert slots.count(16) == 6
+    assert slots.count(3) == 3
+    assert slots.count(8) == 8
+    assert slots.count(16) == 16
 
 
 def test_count_refuses_no_cores():

@@ -85,8 +85,8 @@ PASS` is signed off. Block benches: `make bench-seg CORNER=ss`, `make bench-latc
 `make bench-refdet` and the rest in the Makefile. Outside CI: `make loop-full CORNER=ss` (the
 whole transistor loop, about an hour) and `make crossings`.
 
-Every ngspice run waits for one of the machine's slots (a third of its cores, at least two; lock
-files in the system's temporary folder), so benches started side by side share the machine.
+Every ngspice run waits for one of the machine's slots (one a core, at least two; lock files in
+the system's temporary folder), so benches started side by side share the machine.
 
 You run a Python script from the repository's root as a module of the `model`, `benches` or
 `tools` package, for example `python3 -m benches.ngrun benches/seg_tune.sp --corner ss` or
