@@ -1,23 +1,29 @@
 #!/usr/bin/env python3
 """Supply-ripple bench: jitter of out0 and out90 for 7 mV pp at 50 MHz on vdd, codes held.
 
-The maximum time step is 2.5 ps, not T/200 (1.39 ps at 3.6 GHz), to keep the bench near 3
-CPU-minutes a corner. The step does not matter against the 3 ps limit: a run without ripple
-(--floor, schematic) gave a peak-to-peak of 0.001, 0.002 and below 0.001 ps at tt, ss and ff
-from the step alone. The step moves the sensitivities a little more: at ss a whole run at
-1.25 ps (--max-step 1.25p) gave 2.034 ps against 2.016 ps at 2.5 ps (out0 1.043 against 1.021).
+The output path and the divider (lq_div8, driven from ck_x as in the core) share the rippled
+supply. The divider's ld drives the slave's latch window and four window-gate loads, so the
+latch opens once a ck_div cycle with the code held. Both edges of out0 and out90 are timed
+against ck_pad's, and the quarter between them.
 
-The transient's peak-to-peak must agree with the quasi-static answer, the change of each path's
-mean delay between two runs at vdd +3.5 mV and -3.5 mV, within TOLERANCE_PS plus TOLERANCE_REL
-of the static figure. The ripple is slow against every delay (a 20 ns period against paths of
-at most 150 ps), so the two differ only by the sampling of the sine's crests by 72 input edges a
-period (at most 0.1 %), the lag of a path behind the supply (below 0.01 %) and the step's floor.
-They agreed within 0.001 ps at all three corners.
+The maximum time step is 2.5 ps, not T/200 (1.39 ps at 3.6 GHz), to keep the bench within its
+CPU budget. Before the divider was added, a run without ripple (--floor) gave a peak-to-peak of
+at most 0.002 ps from the step alone, and at ss a whole run at 1.25 ps gave 2.034 ps against
+2.016 ps at 2.5 ps.
+
+ld's level moves the slave's delay a little, so each path's delay repeats a pattern of eight
+input periods. The quasi-static answer therefore keeps the pattern: the static run holds vdd at
++3.5 mV and then at -3.5 mV for nine periods each, and each transient edge is predicted from
+the static delays of its own divider phase, interpolated to the supply at its input edge. The
+peak-to-peak of the prediction must match the transient's within TOLERANCE_PS plus
+TOLERANCE_REL of it. The ripple is slow against every path (20 ns against at most 0.2 ns), so
+the two differ only by the lag of a path behind the supply and the step's floor.
 """
 import argparse
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from typing import NamedTuple
 
 import numpy as np
 
@@ -33,9 +39,14 @@ MAX_STEP = "2.5p"
 RIPPLE_HZ = 50e6
 RIPPLE_PP = 7e-3
 WINDOW = 1 / RIPPLE_HZ     # one whole ripple period of input edges
-LOAD_END = 0.3e-9          # ld falls here; the preset latches take the bus once rst_n rises at 0.1 ns
-RIPPLE_START = 0.6e-9      # the path has settled; the ripple and every measurement start here
-STATIC_PERIODS = 2
+DIVIDE = 8
+# the divider's first ld fall comes 3 or 4 ck falls after rst_n rises at 0.1 ns (about 1.1 ns),
+# and the path is settled one period after it
+RIPPLE_START = 1.2e-9
+STATIC_PERIODS = DIVIDE + 1  # one divider phase repeats, which shows that the run has settled
+STEP_RAMP = 50e-12
+DIVIDER_TOL = 1e-12
+HELD_AFTER = 50e-12
 LOCK_FINE = (0, 63)
 SWEEP_CODES = [(c, f) for c in range(4) for f in (0, 63)]
 TOLERANCE_PS = 0.02
@@ -43,23 +54,38 @@ TOLERANCE_REL = 0.01
 SETTLED_PS = 0.05
 SUPPLY_MEAN_TOL = 50e-6
 SUPPLY_PP_TOL = 0.02
+EDGES = ("rise", "fall")
 PATHS = ("out0", "out90", "quarter")
+SERIES = tuple(f"{path}_{edge}" for path in PATHS for edge in EDGES)
 BUS = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
 STORED = codestep.STORED_C + codestep.STORED_F
-PROBES = ["ck_pad", "out0", "out90", "vdd"] + STORED
+PROBES = ["ck_pad", "out0", "out90", "vdd", "ld"] + STORED
 
 
 class BenchError(Exception):
     """A run that gives no figure, or figures that disagree."""
 
 
+class Window(NamedTuple):
+    """The timed edges of one window: {series: delays}, and for each edge kind {edge: array}
+    the input edges' divider phases and the supply at the input edges."""
+    delays: dict
+    phases: dict
+    supply: dict
+
+
+def edge_of(series):
+    return series.rsplit("_", 1)[1]
+
+
 # ---------------------------------------------------------------- measurements (tested)
 
-def edge_delays(inputs, outputs, period):
-    """Delay from each input rise to the output rise that follows it within one period.
+def edge_delays(inputs, outputs, period, edge="rise"):
+    """Delay from each input edge to the output edge of the same kind that follows it within
+    one period.
 
-    Consecutive input rises must take consecutive output rises: a missing or an extra output
-    rise between them raises.
+    Consecutive input edges must take consecutive output edges: a missing or an extra output
+    edge between them raises.
     """
     ins = np.asarray(inputs, dtype=float)
     outs = np.asarray(outputs, dtype=float)
@@ -67,32 +93,75 @@ def edge_delays(inputs, outputs, period):
         raise MeasureError(f"period {period!r} is not a positive time")
     for what, times in (("input", ins), ("output", outs)):
         if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
-            raise MeasureError(f"{what} rises must be a 1-D array of increasing times")
+            raise MeasureError(f"{what} {edge}s must be a 1-D array of increasing times")
     if len(ins) < 2:
-        raise MeasureError(f"{len(ins)} input rises, need at least 2")
+        raise MeasureError(f"{len(ins)} input {edge}s, need at least 2")
     j = np.searchsorted(outs, ins, side="right")
     if np.any(j >= len(outs)):
         k = int(np.argmax(j >= len(outs)))
-        raise MeasureError(f"input rise at {ins[k]:.6g} s has no output rise after it")
+        raise MeasureError(f"input {edge} at {ins[k]:.6g} s has no output {edge} after it")
     delays = outs[j] - ins
     if np.any(delays >= period):
         k = int(np.argmax(delays >= period))
-        raise MeasureError(f"input rise at {ins[k]:.6g} s has no output rise within one period")
+        raise MeasureError(f"input {edge} at {ins[k]:.6g} s has no output {edge} within one period")
     if np.any(np.diff(j) != 1):
         k = int(np.argmax(np.diff(j) != 1))
-        raise MeasureError(f"{int(j[k + 1] - j[k]) - 1} extra output rises after the input rise at {ins[k]:.6g} s")
+        raise MeasureError(f"{int(j[k + 1] - j[k]) - 1} extra output {edge}s after the input {edge} at {ins[k]:.6g} s")
     return delays
 
 
+def latch_windows(t, ld, level, t_from, t_to, period):
+    """The ld falls from the last one before t_from to the last one before t_to. The divider
+    must close a latch window every DIVIDE periods: consecutive falls DIVIDE periods apart
+    within DIVIDER_TOL, with exactly one ld rise between them."""
+    falls = measure.crossings(t, ld, level, "fall")
+    rises = measure.crossings(t, ld, level, "rise")
+    before = falls[falls < t_from]
+    if len(before) == 0:
+        raise MeasureError(f"no ld fall before {t_from * 1e9:.3f} ns: the divider has not started")
+    falls = falls[(falls >= before[-1]) & (falls < t_to)]
+    if t_to - falls[-1] > DIVIDE * period + DIVIDER_TOL:
+        raise MeasureError(f"no ld fall after {falls[-1] * 1e9:.3f} ns before {t_to * 1e9:.3f} ns: the divider stopped")
+    gaps = np.diff(falls)
+    bad = np.abs(gaps - DIVIDE * period) > DIVIDER_TOL
+    if np.any(bad):
+        k = int(np.argmax(bad))
+        raise MeasureError(f"ld falls at {falls[k] * 1e9:.3f} and {falls[k + 1] * 1e9:.3f} ns are "
+                           f"{gaps[k] / period:.3f} periods apart, not {DIVIDE}")
+    for a, b in zip(falls[:-1], falls[1:]):
+        opened = int(np.count_nonzero((rises > a) & (rises < b)))
+        if opened != 1:
+            raise MeasureError(f"{opened} ld rises between the falls at {a * 1e9:.3f} and {b * 1e9:.3f} ns")
+    return falls
+
+
+def divider_phases(times, falls, period):
+    """Each instant's divider phase: the whole periods since the last ld fall before it, 0 to
+    DIVIDE - 1."""
+    times = np.asarray(times, dtype=float)
+    j = np.searchsorted(falls, times, side="right") - 1
+    if np.any(j < 0):
+        raise MeasureError(f"an edge at {times[int(np.argmax(j < 0))] * 1e9:.3f} ns comes before every ld fall")
+    phases = np.floor((times - np.asarray(falls)[j]) / period).astype(int)
+    if np.any(phases >= DIVIDE):
+        k = int(np.argmax(phases >= DIVIDE))
+        raise MeasureError(f"the edge at {times[k] * 1e9:.3f} ns lies {phases[k]} periods after an ld fall")
+    return phases
+
+
 def path_delays(w, level, t_from, t_to, period):
-    """Delays of out0 and out90 from each ck_pad rise in [t_from, t_to), and the quarter
-    (out90 minus out0) of each, as {path: array}."""
+    """Delays of out0 and out90 from each ck_pad edge in [t_from, t_to), and the quarter (out90
+    minus out0) of each, as {series: array}, with the input edges as {edge: array}."""
     t = w["time"]
-    ins = measure.crossings(t, w["ck_pad"], level, "rise")
-    ins = ins[(ins >= t_from) & (ins < t_to)]
-    d0 = edge_delays(ins, measure.crossings(t, w["out0"], level, "rise"), period)
-    d90 = edge_delays(ins, measure.crossings(t, w["out90"], level, "rise"), period)
-    return {"out0": d0, "out90": d90, "quarter": d90 - d0}
+    delays, inputs = {}, {}
+    for edge in EDGES:
+        ins = measure.crossings(t, w["ck_pad"], level, edge)
+        ins = ins[(ins >= t_from) & (ins < t_to)]
+        d0 = edge_delays(ins, measure.crossings(t, w["out0"], level, edge), period, edge)
+        d90 = edge_delays(ins, measure.crossings(t, w["out90"], level, edge), period, edge)
+        delays.update({f"out0_{edge}": d0, f"out90_{edge}": d90, f"quarter_{edge}": d90 - d0})
+        inputs[edge] = ins
+    return delays, inputs
 
 
 def peak_to_peak(values):
@@ -117,40 +186,90 @@ def worst(figures):
     return best
 
 
+def phase_means(values, phases, name):
+    """Mean of values at each divider phase; every phase must be present."""
+    values, phases = np.asarray(values, dtype=float), np.asarray(phases)
+    if values.shape != phases.shape or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: values and phases differ in length, or nan")
+    missing = [k for k in range(DIVIDE) if not np.any(phases == k)]
+    if missing:
+        raise MeasureError(f"{name}: no edge at divider phases {missing}")
+    return np.array([values[phases == k].mean() for k in range(DIVIDE)])
+
+
+def phase_spread(values, phases):
+    """The largest peak-to-peak among edges of the same divider phase, and how many phases repeat."""
+    values, phases = np.asarray(values, dtype=float), np.asarray(phases)
+    spreads = [np.ptp(values[phases == k]) for k in range(DIVIDE) if np.count_nonzero(phases == k) > 1]
+    return (float(max(spreads)) if spreads else 0.0), len(spreads)
+
+
+def check_settled(window, name):
+    """Delays of the same divider phase in a run at a steady supply must lie within SETTLED_PS
+    of each other, in every series."""
+    for series, values in window.delays.items():
+        spread, repeated = phase_spread(values, window.phases[edge_of(series)])
+        if repeated == 0:
+            raise MeasureError(f"{name}: no divider phase repeats in {series}, so settling is not shown")
+        if spread * 1e12 > SETTLED_PS:
+            raise MeasureError(f"{name}: {series} delays of one divider phase spread {spread * 1e12:.3f} ps "
+                               f"at a steady supply, more than {SETTLED_PS} ps (the path has not settled)")
+
+
 def static_changes(plus, minus):
-    """Change of each path's mean delay from the run below to the run above (plus minus minus),
-    signed: negative where a higher supply shortens the path."""
-    if set(plus) != set(PATHS) or set(minus) != set(PATHS):
-        raise MeasureError(f"static runs need the paths {PATHS}")
+    """Change of each series' delay from the window below to the window above (plus minus
+    minus), averaged over the divider phases, signed: negative where a higher supply shortens
+    the path."""
+    for run, window in (("plus", plus), ("minus", minus)):
+        if set(window.delays) != set(SERIES):
+            raise MeasureError(f"the {run} window needs the series {SERIES}")
     change = {}
-    for path in PATHS:
-        for run, delays in (("plus", plus[path]), ("minus", minus[path])):
-            if len(delays) < 2 or not np.all(np.isfinite(delays)):
-                raise MeasureError(f"{path}: the {run} run has fewer than 2 delays, or nan")
-        change[path] = float(np.mean(plus[path]) - np.mean(minus[path]))
+    for series in SERIES:
+        edge = edge_of(series)
+        high = phase_means(plus.delays[series], plus.phases[edge], f"plus {series}")
+        low = phase_means(minus.delays[series], minus.phases[edge], f"minus {series}")
+        change[series] = float(np.mean(high - low))
     return change
 
 
-def check_settled(delays, name):
-    """Every path's delays in a run at a steady supply must lie within SETTLED_PS of each other."""
-    for path, values in delays.items():
-        spread = peak_to_peak(values) * 1e12
-        if spread > SETTLED_PS:
-            raise MeasureError(f"{name}: {path} delays spread {spread:.3f} ps at a steady supply, "
-                               f"more than {SETTLED_PS} ps (the path has not settled)")
+def quasi_static(transient, plus, minus, v_plus, v_minus):
+    """Each transient edge's delay predicted from the static windows: its divider phase's
+    delays at v_plus and v_minus, interpolated to the supply at its input edge. {series: array}"""
+    if not v_plus > v_minus:
+        raise MeasureError(f"static supplies {v_plus!r} and {v_minus!r} are not above and below")
+    predicted = {}
+    for series in transient.delays:
+        edge = edge_of(series)
+        high = phase_means(plus.delays[series], plus.phases[edge], f"plus {series}")
+        low = phase_means(minus.delays[series], minus.phases[edge], f"minus {series}")
+        k = transient.phases[edge]
+        share = (np.asarray(transient.supply[edge]) - v_minus) / (v_plus - v_minus)
+        predicted[series] = low[k] + (high[k] - low[k]) * share
+    return predicted
+
+
+def divider_pattern(plus, minus):
+    """Peak-to-peak over the divider phases of each series' delay, the mean of both windows."""
+    pattern = {}
+    for series in SERIES:
+        edge = edge_of(series)
+        both = (phase_means(plus.delays[series], plus.phases[edge], series)
+                + phase_means(minus.delays[series], minus.phases[edge], series)) / 2
+        pattern[series] = float(np.ptp(both))
+    return pattern
 
 
 def disagreements(transient, static, absolute=TOLERANCE_PS, relative=TOLERANCE_REL):
-    """Paths whose transient peak-to-peak differs from the static one by more than absolute plus
-    relative times the static one, as {path: (difference, allowed)}; all in ps."""
+    """Series whose transient peak-to-peak differs from the static one by more than absolute
+    plus relative times the static one, as {series: (difference, allowed)}; all in ps."""
     if set(transient) != set(static):
-        raise MeasureError("the transient and static figures name different paths")
+        raise MeasureError("the transient and static figures name different series")
     failed = {}
-    for path, pp in transient.items():
-        allowed = absolute + relative * abs(static[path])
-        difference = pp - abs(static[path])
+    for series, pp in transient.items():
+        allowed = absolute + relative * abs(static[series])
+        difference = pp - abs(static[series])
         if not np.isfinite(difference) or abs(difference) > allowed:
-            failed[path] = (difference, allowed)
+            failed[series] = (difference, allowed)
     return failed
 
 
@@ -196,45 +315,67 @@ def check_held(w, code, vdd, at_times):
 
 # ---------------------------------------------------------------- runs
 
-def window_end(name):
-    """End of the window of input rises that a run measures."""
-    return RIPPLE_START + (STATIC_PERIODS * PERIOD if name.startswith("static") else WINDOW)
-
-
 def run_plan(floor):
-    """Each run's supply shift and ripple amplitude (half the peak-to-peak), volts."""
+    """Each run's windows as (name, start, end, supply shift, ripple amplitude), volts."""
     if floor:
-        return {"floor": (0.0, 0.0)}
-    return {"ripple": (0.0, RIPPLE_PP / 2), "static_plus": (RIPPLE_PP / 2, 0.0),
-            "static_minus": (-RIPPLE_PP / 2, 0.0)}
+        return {"floor": [("floor", RIPPLE_START, RIPPLE_START + WINDOW, 0.0, 0.0)]}
+    plus_end = RIPPLE_START + STATIC_PERIODS * PERIOD
+    minus_start = plus_end + 2 * PERIOD
+    return {"ripple": [("ripple", RIPPLE_START, RIPPLE_START + WINDOW, 0.0, RIPPLE_PP / 2)],
+            "static": [("static_plus", RIPPLE_START, plus_end, RIPPLE_PP / 2, 0.0),
+                       ("static_minus", minus_start, minus_start + STATIC_PERIODS * PERIOD, -RIPPLE_PP / 2, 0.0)]}
 
 
-def ripple_deck(name, code, shift, amplitude, max_step=MAX_STEP):
-    """The output path at 3.6 GHz with the code held, vdd + shift and a sine of amplitude on the
-    supply from RIPPLE_START, run one period past the run's window."""
+def supply_source(windows):
+    """The vdd source of a run: a sine from RIPPLE_START for a ripple window, else each
+    window's shift, stepped in STEP_RAMP one period after the window before ends."""
+    if len(windows) == 1:
+        _, start, _, shift, amplitude = windows[0]
+        return f"Vdd vdd 0 sin({{vdd{shift:+.6g}}} {amplitude:.6g} {RIPPLE_HZ:.6g} {start:.6e} 0 0)"
+    if any(amplitude for *_, amplitude in windows):
+        raise BenchError("a run of several windows must hold a steady supply in each")
+    points = [f"0 {{vdd{windows[0][3]:+.6g}}}"]
+    for before, after in zip(windows[:-1], windows[1:]):
+        at = before[2] + PERIOD
+        points.append(f"{at:.6e} {{vdd{before[3]:+.6g}}} {at + STEP_RAMP:.6e} {{vdd{after[3]:+.6g}}}")
+    return f"Vdd vdd 0 pwl({' '.join(points)})"
+
+
+def ripple_deck(name, code, windows, max_step=MAX_STEP):
+    """The output path and the divider at 3.6 GHz with the code held, on the run's supply, run
+    one period past its last window."""
     bits = codestep.code_bits(codestep.thermometer(code[0]), code[1])
     held = "\n".join(f"V{n} {n} {'vdd' if b else '0'} 0" for n, b in zip(BUS, bits))
-    supply = f"Vdd vdd 0 sin({{vdd{shift:+.6g}}} {amplitude:.6g} {RIPPLE_HZ:.6g} {RIPPLE_START:.6e} 0 0)"
     extra = f"""* code held at C{code[0]} f{code[1]}: set bits on the supply, cleared bits on ground (bench parts)
 {held}
-* preset while rst_n is low, then the code loads while ld is high
+* preset while rst_n is low; the divider then starts and its ld opens the latch window
 Vrst vdd rst_n pwl(0 {{vdd}} 90p {{vdd}} 100p 0)
-Vld ld 0 pwl(0 {{vdd}} {LOAD_END:.6e} {{vdd}} {LOAD_END + 20e-12:.6e} 0)
 Voe oe vdd 0
-* ck_x's loads in place: the divider's and the reference detector's inputs, the TDC's gate
-XCX0 ck_x vdd vss lq_stdin
+XDIV ck_x rst_n ck_div ld strobe vdd vss lq_div8
+* the divider's loads in the core: the four master segments' window gates on ld, the detector's
+* recapture inverter and transmission gates on ck_div, the TDC's sampling gate on strobe
+XLD1 ld vdd vss cs_gate nfin=3
+XLD2 ld vdd vss cs_gate nfin=3
+XLD3 ld vdd vss cs_gate nfin=3
+XLD4 ld vdd vss cs_gate nfin=3
+XCD ck_div vdd vss cs_gate nfin=2
+XST strobe vdd vss cs_gate nfin=4
+Cstr strobe 0 {{cwire}}
+* ck_x's other loads: the TDC's gate and the reference detector's input
 XCX1 ck_x vdd vss cs_gate nfin=4
 XCX2 ck_x vdd vss lq_stdin
 """
     bus = " ".join(BUS) + " ld"
-    stop = window_end(name) + PERIOD
+    stop = windows[-1][2] + PERIOD
     probes = " ".join(f"v({n})" for n in PROBES)
-    return f"""* ripple bench, {name} run: output path at C{code[0]} f{code[1]}, vdd {shift * 1e3:+.1f} mV, {2 * amplitude * 1e3:.1f} mV pp at 50 MHz
+    levels = ", then ".join(f"{shift * 1e3:+.1f} mV" + (f" and {2 * amplitude * 1e3:.1f} mV pp at 50 MHz" if amplitude else "")
+                            for _, _, _, shift, amplitude in windows)
+    return f"""* ripple bench, {name} run: output path and divider at C{code[0]} f{code[1]}, vdd {levels}
 .include header.spice
 .include cells.spice
 .param per={PERIOD:.6e}
 {codestep.LOADS}
-{codestep.output_path(bus, extra, supply)}
+{codestep.output_path(bus, extra, supply_source(windows))}
 .options method=trap klu
 .tran 1p {stop:.6e} 0 {max_step} uic
 .control
@@ -247,51 +388,74 @@ wrdata {name}.txt {probes}
 """
 
 
-def analyse(path, name, code, vdd, shift, amplitude):
-    """Check the run's supply and held code, then its path delays over its window."""
+def analyse(path, windows, code, vdd):
+    """Check each window's supply, the divider's latch windows and the held code, then time
+    its edges: {window name: Window}."""
     w = measure.load_wrdata(path, PROBES)
-    t_to = window_end(name)
-    check_supply(w["time"], w["vdd"], RIPPLE_START, t_to, vdd + shift, 2 * amplitude)
-    check_held(w, code, vdd, np.array([RIPPLE_START, t_to]))
-    return path_delays(w, vdd / 2, RIPPLE_START, t_to, PERIOD)
+    t, level = w["time"], vdd / 2
+    timed = {}
+    for name, t_from, t_to, shift, amplitude in windows:
+        check_supply(t, w["vdd"], t_from, t_to, vdd + shift, 2 * amplitude)
+        falls = latch_windows(t, w["ld"], level, t_from, t_to, PERIOD)
+        closed = falls[falls >= t_from] + HELD_AFTER
+        check_held(w, code, vdd, np.concatenate(([t_from], closed[closed < t_to], [t_to])))
+        delays, inputs = path_delays(w, level, t_from, t_to, PERIOD)
+        phases = {edge: divider_phases(ins, falls, PERIOD) for edge, ins in inputs.items()}
+        supply = {edge: measure.sample(t, w["vdd"], ins) for edge, ins in inputs.items()}
+        timed[name] = Window(delays, phases, supply)
+    return timed
 
 
 # ---------------------------------------------------------------- report
 
-def report(delays, lock, sweep, started):
+def report(timed, lock, sweep, vdd, started):
     """Print the figures; raise BenchError afterwards if transient and static disagree."""
     print(f"lock_coarse = {lock[0]}\nlock_fine = {lock[1]}")
     for (c, f), d in sweep.items():
         print(f"seg_delay_c{c}_f{f}_ps = {d * 1e12:.3f}")
-    measured = "floor" if "floor" in delays else "ripple"
-    prefix = "floor_pp" if measured == "floor" else "jitter_pp"
-    pp = {path: peak_to_peak(delays[measured][path]) * 1e12 for path in PATHS}
-    name, value = worst(pp)
-    print(f"{prefix}_ps = {value:.3f}")
-    for path in PATHS:
-        print(f"{prefix}_{path}_ps = {pp[path]:.3f}")
-    print(f"edges = {len(delays[measured]['out0'])}")
-    print(f"delay_out0_ps = {np.mean(delays[measured]['out0']) * 1e12:.3f}")
-    print(f"delay_out90_ps = {np.mean(delays[measured]['out90']) * 1e12:.3f}")
-    print(f"quarter_ps = {np.mean(delays[measured]['quarter']) * 1e12:.3f}")
-    print(f"# worst path: {name}", file=sys.stderr)
+    measured = "floor" if "floor" in timed else "ripple"
+    window = timed[measured]
+    for edge in EDGES:
+        print(f"edges_{edge} = {len(window.phases[edge])}")
+    for series in SERIES:
+        print(f"delay_{series}_ps = {np.mean(window.delays[series]) * 1e12:.3f}")
     failed = {}
-    if measured == "ripple":
-        for name in ("static_plus", "static_minus"):
-            check_settled(delays[name], name)
-        change = {path: d * 1e12 for path, d in static_changes(delays["static_plus"], delays["static_minus"]).items()}
-        static = {path: abs(d) for path, d in change.items()}
+    if measured == "floor":
+        # the step alone: the spread of each divider phase over the run's cycles
+        floor = {series: phase_spread(window.delays[series], window.phases[edge_of(series)])[0] * 1e12
+                 for series in SERIES}
+        print(f"floor_pp_ps = {worst(floor)[1]:.3f}")
+        for series in SERIES:
+            print(f"floor_pp_{series}_ps = {floor[series]:.3f}")
+            print(f"floor_tie_pp_{series}_ps = {peak_to_peak(window.delays[series]) * 1e12:.3f}")
+    else:
+        pp = {series: peak_to_peak(window.delays[series]) * 1e12 for series in SERIES}
+        name, value = worst(pp)
+        print(f"jitter_pp_ps = {value:.3f}")
+        for series in SERIES:
+            print(f"jitter_pp_{series}_ps = {pp[series]:.3f}")
+        print(f"# worst series: {name}", file=sys.stderr)
+
+        # quasi-static answer from the static windows of the same deck
+        plus, minus = timed["static_plus"], timed["static_minus"]
+        for label in ("static_plus", "static_minus"):
+            check_settled(timed[label], label)
+        predicted = quasi_static(window, plus, minus, vdd + RIPPLE_PP / 2, vdd - RIPPLE_PP / 2)
+        static = {series: peak_to_peak(predicted[series]) * 1e12 for series in SERIES}
+        change = {series: d * 1e12 for series, d in static_changes(plus, minus).items()}
+        pattern = {series: d * 1e12 for series, d in divider_pattern(plus, minus).items()}
         print(f"ripple_static_pp_ps = {worst(static)[1]:.3f}")
-        for path in PATHS:
-            print(f"ripple_static_pp_{path}_ps = {static[path]:.3f}")
-            print(f"sensitivity_{path}_ps_per_mv = {change[path] / (RIPPLE_PP * 1e3):.4f}")
-            print(f"ripple_minus_static_{path}_ps = {pp[path] - static[path]:.3f}")
+        for series in SERIES:
+            print(f"ripple_static_pp_{series}_ps = {static[series]:.3f}")
+            print(f"ripple_minus_static_{series}_ps = {pp[series] - static[series]:.3f}")
+            print(f"sensitivity_{series}_ps_per_mv = {change[series] / (RIPPLE_PP * 1e3):.4f}")
+            print(f"divider_pattern_pp_{series}_ps = {pattern[series]:.3f}")
         failed = disagreements(pp, static)
     print(f"bench_cpu_minutes = {measure.child_cpu_minutes():.2f}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
     if failed:
         raise BenchError("transient and static peak-to-peak disagree: " + ", ".join(
-            f"{path} {d:+.3f} ps (allowed {a:.3f})" for path, (d, a) in failed.items()))
+            f"{series} {d:+.3f} ps (allowed {a:.3f})" for series, (d, a) in failed.items()))
 
 
 def main():
@@ -317,11 +481,10 @@ def main():
     check_span(sweep, FIN)
     print(f"# lock code C{lock[0]} f{lock[1]}", file=sys.stderr)
 
-    # run the held path, two ngspice processes at once, the longest first
+    # run the held path and the divider, two ngspice processes at once, the longest first
     if not a.analyse:
         def run(name):
-            shift, amplitude = plan[name]
-            codestep.run_ngspice(folder, name, ripple_deck(name, lock, shift, amplitude, a.max_step), env)
+            codestep.run_ngspice(folder, name, ripple_deck(name, lock, plan[name], a.max_step), env)
 
         with ThreadPoolExecutor(max_workers=2) as pool:
             for job in [pool.submit(run, name) for name in plan]:
@@ -330,8 +493,10 @@ def main():
         for name in plan:
             codestep.check_log((folder / f"{name}.log").read_text())
 
-    delays = {name: analyse(folder / f"{name}.txt", name, lock, vdd, *plan[name]) for name in plan}
-    report(delays, lock, sweep, started)
+    timed = {}
+    for name, windows in plan.items():
+        timed.update(analyse(folder / f"{name}.txt", windows, lock, vdd))
+    report(timed, lock, sweep, vdd, started)
 
 
 if __name__ == "__main__":
