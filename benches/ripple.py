@@ -45,7 +45,8 @@ DIVIDE = 8
 RIPPLE_START = 1.2e-9
 STATIC_PERIODS = DIVIDE + 1  # one divider phase repeats, which shows that the run has settled
 STEP_RAMP = 50e-12
-DIVIDER_TOL = 1e-12
+# ld's falls move with the ripple by about a picosecond, a count that slips by a whole period
+DIVIDER_TOL = 0.1
 HELD_AFTER = 50e-12
 LOCK_FINE = (0, 63)
 SWEEP_CODES = [(c, f) for c in range(4) for f in (0, 63)]
@@ -113,17 +114,17 @@ def edge_delays(inputs, outputs, period, edge="rise"):
 def latch_windows(t, ld, level, t_from, t_to, period):
     """The ld falls from the last one before t_from to the last one before t_to. The divider
     must close a latch window every DIVIDE periods: consecutive falls DIVIDE periods apart
-    within DIVIDER_TOL, with exactly one ld rise between them."""
+    within DIVIDER_TOL of a period, with exactly one ld rise between them."""
     falls = measure.crossings(t, ld, level, "fall")
     rises = measure.crossings(t, ld, level, "rise")
     before = falls[falls < t_from]
     if len(before) == 0:
         raise MeasureError(f"no ld fall before {t_from * 1e9:.3f} ns: the divider has not started")
     falls = falls[(falls >= before[-1]) & (falls < t_to)]
-    if t_to - falls[-1] > DIVIDE * period + DIVIDER_TOL:
+    if t_to - falls[-1] > (DIVIDE + DIVIDER_TOL) * period:
         raise MeasureError(f"no ld fall after {falls[-1] * 1e9:.3f} ns before {t_to * 1e9:.3f} ns: the divider stopped")
     gaps = np.diff(falls)
-    bad = np.abs(gaps - DIVIDE * period) > DIVIDER_TOL
+    bad = np.abs(gaps / period - DIVIDE) > DIVIDER_TOL
     if np.any(bad):
         k = int(np.argmax(bad))
         raise MeasureError(f"ld falls at {falls[k] * 1e9:.3f} and {falls[k + 1] * 1e9:.3f} ns are "

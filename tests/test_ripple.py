@@ -182,6 +182,9 @@ def test_latch_windows_known_answer():
     t, ld = ld_wave(falls, 34 * T)
     got = ripple.latch_windows(t, ld, VDD / 2, 5 * T, 30 * T, T)
     assert np.allclose(got / T, [3.8, 11.8, 19.8, 27.8], atol=1e-3)
+    # the divider's own delay follows the ripple: falls a picosecond or two off the grid still count
+    t, ld = ld_wave(falls + np.array([0, 1.1, -1.5, 0.4]) * PS, 34 * T)
+    assert len(ripple.latch_windows(t, ld, VDD / 2, 5 * T, 30 * T, T)) == 4
 
 
 def test_latch_windows_refuse_a_late_start_a_stop_a_skip_or_a_glitch():
