@@ -7,9 +7,9 @@ latch opens once a ck_div cycle with the code held. Both edges of out0 and out90
 against ck_pad's, and the quarter between them.
 
 The maximum time step is 2.5 ps, not T/200 (1.39 ps at 3.6 GHz), to keep the bench within its
-CPU budget. Before the divider was added, a run without ripple (--floor) gave a peak-to-peak of
-at most 0.002 ps from the step alone, and at ss a whole run at 1.25 ps gave 2.034 ps against
-2.016 ps at 2.5 ps.
+CPU budget. A run without ripple (--floor) at tt gave at most 0.001 ps between edges of the
+same divider phase, the step alone. Before the divider was added, at ss a whole run at 1.25 ps
+gave 2.034 ps against 2.016 ps at 2.5 ps.
 
 ld's level moves the slave's delay a little, so each path's delay repeats a pattern of eight
 input periods. The quasi-static answer therefore keeps the pattern: the static run holds vdd at
