@@ -45,7 +45,7 @@ DIVIDE = 8
 RIPPLE_START = 1.2e-9
 STATIC_PERIODS = DIVIDE + 1  # one divider phase repeats, which shows that the run has settled
 STEP_RAMP = 50e-12
-# ld's falls move with the ripple by about a picosecond, a count that slips by a whole period
+# ld's falls follow the ripple by about a picosecond; a slipped count moves them a whole period
 DIVIDER_TOL = 0.1
 HELD_AFTER = 50e-12
 LOCK_FINE = (0, 63)
