@@ -2,6 +2,7 @@
 """Power bench: the analog core and the synthesised logic at 4 GHz, locked."""
 import argparse
 import gzip
+import json
 import os
 import re
 import shutil
@@ -26,8 +27,11 @@ DIV_PERIOD = 8 / FIN
 RESET_END = 0.1e-9         # rst_n high from here, as in outpath_duty.sp
 FIRST_RISE = 2.3e-9        # uic starts ck_div high until about 1 ns, so the latches load the code
                            # in the ld phase after that fall and the first rise holding it is near 2 ns
-CYCLES = 1                 # whole ck_div cycles averaged (about 215 CPU-seconds a simulated ns)
-STOP = FIRST_RISE + CYCLES * DIV_PERIOD + 0.1e-9
+# The first ck_div cycles after the uic start still draw the start's charge, so the mean is taken
+# over later cycles only. A cycle of the core on one supply costs about 33 CPU-seconds at tt.
+FLUSH = 3                  # whole ck_div cycles left out from the first rise holding the code
+CYCLES = 2                 # whole ck_div cycles averaged after them
+STOP = FIRST_RISE + (FLUSH + CYCLES) * DIV_PERIOD + 0.1e-9
 READ_AFTER = 0.1e-9        # the stored codes are read this long after a window edge
 SUM_TOLERANCE = 1e-3       # blocks against the supply, relative
 # The ammeters of the small load dummies carry microamperes, and at the default abstol of 1 pA
@@ -56,6 +60,12 @@ LIBERTY = {
     "SIMPLE": "asap7sc7p5t_SIMPLE_RVT_{p}_nldm_211120.lib.gz",
     "SEQ": "asap7sc7p5t_SEQ_RVT_{p}_nldm_220123.lib",
 }
+# The kit ships the cells' Verilog at TT only. The models carry each cell's function with zero
+# delay and no corner in it, so they serve the netlist of every corner.
+CELL_MODELS = ["asap7sc7p5t_AO_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_201020.v",
+               "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_SIMPLE_RVT_TT_201020.v",
+               "asap7sc7p5t_SEQ_RVT_TT_220101.v"]
+RUN_ORIGINS = ("vcd", "clock")   # activity from the run; clock pins take the SDC clock, which read_vcd checks
 STA_FATAL = re.compile(r"^\s*(Error\b|Warning(?: \d+)?: .*(differs from SDC clock period|has no vcd transitions|"
                        r"VCD max time is zero|unknown variable))", re.M)
 STA_ANNOTATED = re.compile(r"^\s*Annotated (\d+) pin activities\.\s*$", re.M)
@@ -274,6 +284,61 @@ def check_sta_log(text):
     return int(annotated[0])
 
 
+def parse_default_activity(text, total):
+    """The bench's own section of the OpenSTA log: the leaf pins counted by activity origin and
+    the power of every cell with a pin whose activity OpenSTA set itself (neither the VCD's nor a
+    clock's). Returns ({origin: pins}, cells, power in W); total is the report's total power.
+
+    The section must come once, close, list a count for every origin, and hold exactly the
+    announced cells, each with four powers that add up."""
+    if not isinstance(text, str):
+        raise MeasureError("no OpenSTA log")
+    heads = list(re.finditer(r"^default_activity_cells (\d+)\s*$", text, re.M))
+    if len(heads) != 1:
+        raise MeasureError(f"{len(heads)} 'default_activity_cells' lines in the OpenSTA log")
+    cells = int(heads[0][1])
+    ends = [m.start() for m in re.finditer(r"^default_activity_done\s*$", text, re.M)]
+    if len(ends) != 1 or ends[0] < heads[0].end():
+        raise MeasureError("the default activity section of the OpenSTA log is not closed")
+    origins = {}
+    for m in re.finditer(r"^activity_origin (.*)$", text, re.M):
+        fields = m[1].split()
+        if len(fields) != 2 or not fields[1].isdigit() or fields[0] in origins:
+            raise MeasureError(f"activity origin line not read: '{m[0].strip()}'")
+        origins[fields[0]] = int(fields[1])
+    if not origins:
+        raise MeasureError("the OpenSTA log counts no pin by activity origin")
+    off_run = sum(n for origin, n in origins.items() if origin not in RUN_ORIGINS)
+    if (off_run == 0) != (cells == 0):
+        raise MeasureError(f"{off_run} pins at OpenSTA's own activity, but {cells} cells listed")
+
+    body = text[heads[0].end():ends[0]].strip()
+    if cells == 0:
+        if body:
+            raise MeasureError("a power table where no cell was listed")
+        return origins, 0, 0.0
+    try:
+        rows = json.loads(body)
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"the default activity cells' power is not read: {error}") from None
+    if not isinstance(rows, list) or len(rows) != cells:
+        raise MeasureError(f"{len(rows) if isinstance(rows, list) else 'no'} rows for {cells} cells")
+    power = 0.0
+    for row in rows:
+        try:
+            values = [float(row[k]) for k in ("internal", "switching", "leakage", "total")]
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"a cell's power row is not read: {row!r}") from None
+        if not all(np.isfinite(values)) or min(values) < 0:
+            raise MeasureError(f"a cell's power row is not a set of powers: {row!r}")
+        if not np.isclose(sum(values[:3]), values[3], rtol=1e-4, atol=1e-15):
+            raise MeasureError(f"{row.get('name')}: {values[:3]} do not add up to {values[3]}")
+        power += values[3]
+    if not (np.isfinite(total) and total > 0) or power > total * (1 + 1e-4):
+        raise MeasureError(f"the listed cells draw {power:.6g} W of a total of {total!r} W")
+    return origins, cells, power
+
+
 # ---------------------------------------------------------------- the analog core
 
 def bus_sources(code):
@@ -335,8 +400,9 @@ def stored_codes(w, at, vdd):
 
 
 def analyse_core(path, blocks, code, vdd, metered=True):
-    """Supply power, power by instance and per cycle over CYCLES whole ck_div cycles from the
-    first rise at which every segment holds the code."""
+    """Supply power and power by instance over CYCLES whole ck_div cycles after FLUSH cycles from
+    the first rise at which every segment holds the code; the supply power of each of those
+    FLUSH + CYCLES cycles; the window's edges."""
     names = ["ck_div", "i(vdd)"] + [f"i(vam_{name})" for name in (blocks if metered else [])] + STORED
     w = measure.load_wrdata(path, names)
     t = w["time"]
@@ -355,14 +421,16 @@ def analyse_core(path, blocks, code, vdd, metered=True):
             break
     if start is None:
         raise MeasureError(f"no ck_div rise with every segment holding C{code[0]} f{code[1]}")
-    edges = cycle_edges(rises, start, CYCLES)
-    check_periods(edges, DIV_PERIOD)
-    late = stored_codes(w, edges[-1] - READ_AFTER, vdd)
-    if any(v != want for v in late.values()):
-        raise MeasureError(f"a segment left the code during the window: {late}")
+    every = cycle_edges(rises, start, FLUSH + CYCLES)
+    check_periods(every, DIV_PERIOD)
+    edges = every[FLUSH:]
+    for at in (edges[0] + READ_AFTER, edges[-1] - READ_AFTER):
+        held = stored_codes(w, at, vdd)
+        if any(v != want for v in held.values()):
+            raise MeasureError(f"a segment left the code by {at * 1e9:.3f} ns: {held}")
 
     total = -vdd * cycle_mean(t, w["i(vdd)"], edges)
-    cycles = [-vdd * m for m in cycle_means(t, w["i(vdd)"], edges)]
+    cycles = [-vdd * m for m in cycle_means(t, w["i(vdd)"], every)]
     parts = {name: vdd * cycle_mean(t, w[f"i(vam_{name})"], edges) for name in (blocks if metered else [])}
     if not metered and total <= 0:
         raise MeasureError(f"the core delivers {total * 1e3:.4f} mW to its supply: a current of the wrong sign")
@@ -418,6 +486,16 @@ def liberty_files(process, folder):
     return files
 
 
+def cell_models():
+    """The kit's Verilog models of its RVT cells, for the netlist's own run in Icarus."""
+    base = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "verilog" / "stdcell"
+    files = [base / name for name in CELL_MODELS]
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"{path}: no such cell model")
+    return files
+
+
 def tool(command, folder, name, env_extra):
     if not shutil.which(command[0]):
         raise BenchError(f"{command[0]} not found")
@@ -430,24 +508,9 @@ def tool(command, folder, name, env_extra):
     return text
 
 
-def activity(folder, log):
-    """The VCD of the logic's tracking run at 4 GHz around the model; checks lock before the
-    window. Returns the VCD's path and the code changes per ck_div cycle in the window."""
-    fit_path = next((p for p in FITS if p.exists()), None)
-    if fit_path is None:
-        raise BenchError("no fit: " + ", ".join(str(p) for p in FITS))
-    vcd = folder / "tracking.vcd"
-    vcd.unlink(missing_ok=True)
-    scn = closure.scenario("tracking_4g0", [["run", FIN, RUN_NS]], RUN_NS)
-    record = closure.run_scenarios(fit_path, [scn], folder / "cocotb",
-                                   extra_sources=[ROOT / "benches" / "power_dump.sv"],
-                                   build_args=["-s", "lq_power_dump"],
-                                   plusargs=[f"+power_vcd={vcd}", f"+power_from_ps={DUMP_FROM_PS}"],
-                                   runner=VcdIcarus())[0]
-    if not vcd.is_file() or vcd.stat().st_size == 0:
-        raise BenchError("the tracking run wrote no VCD")
-
-    # lock and oe held over the window
+def locked_window(record):
+    """(lock rise in ps, ck_div cycles in the window, code changes in it) of a tracking run; raise
+    unless lock and oe are held from LOCK_BEFORE_PS before the window to the end."""
     rows = record["rows"]
     low = [r[0] for r in rows if not (r[5] and r[4])]
     rise = max(low) if low else None
@@ -456,9 +519,47 @@ def activity(folder, log):
                          f"window at {DUMP_FROM_PS / 1e3:.0f} ns (lock and oe last low at {rise} ps)")
     window = [r for r in rows if r[0] >= DUMP_FROM_PS]
     changes = sum(1 for a, b in zip(window, window[1:]) if a[1:3] != b[1:3])
-    log(f"tracking run: lock from {rise / 1e3:.1f} ns, {len(window)} ck_div cycles in the window, "
-        f"{changes} code changes, fit {fit_path.relative_to(ROOT)}")
-    return vcd, changes / max(len(window) - 1, 1)
+    return rise, len(window), changes
+
+
+def check_same_run(gates, rtl):
+    """Raise unless the netlist's tracking run gives the RTL's outputs at every ck_div rise and
+    the RTL's bus changes, entry by entry."""
+    for key in ("rows", "bus_changes"):
+        if not gates.get(key) or not rtl.get(key):
+            raise BenchError(f"a tracking run without {key}")
+        if gates[key] != rtl[key]:
+            apart = next(k for k, (a, b) in enumerate(zip(gates[key] + [None], rtl[key] + [None])) if a != b)
+            raise BenchError(f"the synthesised netlist leaves the RTL's tracking run at {key} entry {apart}")
+
+
+def activity(folder, netlist, log):
+    """The VCD of the synthesised netlist's own tracking run at 4 GHz around the model, on the
+    kit's cell models; the RTL runs the same scenario, and the netlist must follow it cycle by
+    cycle. Returns the VCD's path and the code changes per ck_div cycle in the window."""
+    fit_path = next((p for p in FITS if p.exists()), None)
+    if fit_path is None:
+        raise BenchError("no fit: " + ", ".join(str(p) for p in FITS))
+    scn = closure.scenario("tracking_4g0", [["run", FIN, RUN_NS]], RUN_NS)
+
+    # run the RTL, then the netlist with the window's VCD
+    rtl = closure.run_scenarios(fit_path, [scn], folder / "cocotb-rtl")[0]
+    vcd = folder / "tracking.vcd"
+    vcd.unlink(missing_ok=True)
+    gates = closure.run_scenarios(fit_path, [scn], folder / "cocotb-gates", rtl_dir=netlist.parent,
+                                  extra_sources=cell_models() + [ROOT / "benches" / "power_dump.sv"],
+                                  build_args=["-s", "lq_power_dump"],
+                                  plusargs=[f"+power_vcd={vcd}", f"+power_from_ps={DUMP_FROM_PS}"],
+                                  runner=VcdIcarus())[0]
+    if not vcd.is_file() or vcd.stat().st_size == 0:
+        raise BenchError("the tracking run wrote no VCD")
+
+    # check the netlist against the RTL, then lock over the window
+    check_same_run(gates, rtl)
+    rise, cycles, changes = locked_window(gates)
+    log(f"tracking run of the netlist, as the RTL's: lock from {rise / 1e3:.1f} ns, {cycles} ck_div cycles "
+        f"in the window, {changes} code changes, fit {fit_path.relative_to(ROOT)}")
+    return vcd, changes / max(cycles - 1, 1)
 
 
 def logic(folder, process, log):
@@ -466,23 +567,27 @@ def logic(folder, process, log):
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     libs = liberty_files(process, folder)
-    netlist = folder / "lq_logic_cells.v"
+    # The netlist is the only lq_*.sv of its folder, which the closure's build reads as its logic.
+    netlist = folder / "netlist" / "lq_logic_cells.sv"
+    netlist.parent.mkdir(exist_ok=True)
+    netlist.unlink(missing_ok=True)
     common = {"POWER_LIBERTY": " ".join(str(p) for p in libs.values())}
     tool(["yosys", "-c", str(ROOT / "benches" / "power_synth.tcl")], folder, "yosys", common | {
         "POWER_ROOT": str(ROOT), "POWER_DFF_LIBERTY": str(libs["SEQ"]),
         "POWER_DONT_USE": " ".join(DONT_USE), "POWER_TIEHI": f"TIEHIx1_ASAP7_75t_{VT} H",
         "POWER_TIELO": f"TIELOx1_ASAP7_75t_{VT} L", "POWER_BUFFER": f"BUFx2_ASAP7_75t_{VT} Y:A",
         "POWER_NETLIST": str(netlist)})
-    cells = re.findall(r"^\s+(\d+)\s+(?:[\d.]+\s+)?cells\s*$", (folder / "lq_logic_cells.v.stat").read_text(), re.M)
+    cells = re.findall(r"^\s+(\d+)\s+(?:[\d.]+\s+)?cells\s*$", netlist.with_name(netlist.name + ".stat").read_text(), re.M)
     log(f"lq_logic on the kit's {process.upper()} RVT cells: {cells[-1] if cells else '?'} cells")
-    vcd, changes = activity(folder, log)
+    vcd, changes = activity(folder, netlist, log)
     text = tool(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "benches" / "power_sta.tcl")], folder, "sta",
                 common | {"POWER_NETLIST": str(netlist), "POWER_VCD": str(vcd), "POWER_SCOPE": "lq_logic",
                           "POWER_CK_DIV_NS": f"{DIV_PERIOD * 1e9:.6g}", "POWER_HCLK_NS": f"{closure.HCLK_PS / 1e3:.6g}",
                           "POWER_LOAD_FF": f"{BUS_LOAD_FF:g}", "POWER_SLEW_NS": f"{INPUT_SLEW_NS:g}"})
     annotated = check_sta_log(text)
     report = parse_power_report(text)
-    return report, annotated, changes, cells[-1] if cells else None
+    origins, default_cells, default_power = parse_default_activity(text, report["total"][3])
+    return report, annotated, origins, default_cells, default_power, changes, cells[-1] if cells else None
 
 
 # ---------------------------------------------------------------- main
@@ -509,18 +614,22 @@ def main():
         first = pool.submit(analog, folder, env, vdd, log, a.analyse, a.blocks)
         second = pool.submit(logic, folder / "logic", process, log)
         code, sweep, blocks, total, parts, cycles, edges = first.result()
-        report, annotated, changes, cells = second.result()
+        report, annotated, origins, default_cells, default_power, changes, cells = second.result()
 
-    log(f"window {edges[0] * 1e9:.3f} to {edges[-1] * 1e9:.3f} ns, {CYCLES} ck_div cycles")
+    log(f"window {edges[0] * 1e9:.3f} to {edges[-1] * 1e9:.3f} ns: ck_div cycles {FLUSH + 1} to "
+        f"{FLUSH + CYCLES} from the first rise holding the code")
     if a.blocks:
         gap = check_sum(total, parts)
         groups = block_groups(blocks)
         for name, cell in blocks.items():
             log(f"{name:6s} {cell:12s} {parts[name] * 1e3:9.4f} mW")
-    spread = (max(cycles) - min(cycles)) / total
-    if len(cycles) > 1 and spread > SPREAD_NOTE:
+    window = cycles[FLUSH:]
+    spread = (max(window) - min(window)) / total
+    if len(window) > 1 and spread > SPREAD_NOTE:
         log(f"the cycles differ by {100 * spread:.2f} % of the mean: not yet steady")
     logic_total = report["total"][3]
+
+    log("logic pins by activity origin: " + ", ".join(f"{o} {n}" for o, n in origins.items()))
 
     print(f"power_mw = {(total + logic_total) * 1e3:.4f}")
     print(f"power_analog_mw = {total * 1e3:.4f}")
@@ -535,6 +644,9 @@ def main():
     print(f"power_logic_switching_mw = {report['total'][1] * 1e3:.4f}")
     print(f"power_logic_leakage_mw = {report['total'][2] * 1e3:.4f}")
     print(f"logic_annotated_pins = {annotated}")
+    print(f"logic_default_activity_pins = {sum(n for o, n in origins.items() if o not in RUN_ORIGINS)}")
+    print(f"logic_default_activity_cells = {default_cells}")
+    print(f"logic_default_activity_pct = {100 * default_power / logic_total:.4f}")
     print(f"logic_code_changes_per_cycle = {changes:.4f}")
     print(f"lock_coarse = {code[0]}\nlock_fine = {code[1]}")
     for (c, f), d in sweep.items():

@@ -27,4 +27,29 @@ set_input_transition $::env(POWER_SLEW_NS) [all_inputs]
 # activity from the tracking run, then the power
 read_vcd -scope $::env(POWER_SCOPE) $::env(POWER_VCD)
 report_power -digits 6
+
+# count the pins by activity origin
+set origins [dict create vcd 0 clock 0]
+set default_cells [dict create]
+foreach pin [get_pins -hierarchical *] {
+    if {[get_property $pin direction] eq "internal"} {
+        continue
+    }
+    set origin [lindex [get_property $pin activity] 2]
+    dict incr origins $origin
+    if {$origin ni {vcd clock}} {
+        set cell [get_cells -of_objects $pin]
+        dict set default_cells [get_full_name $cell] $cell
+    }
+}
+dict for {origin count} $origins {
+    puts "activity_origin $origin $count"
+}
+
+# list the power of cells at OpenSTA's own activity
+puts "default_activity_cells [dict size $default_cells]"
+if {[dict size $default_cells] > 0} {
+    report_power -instances [dict values $default_cells] -digits 6 -format json
+}
+puts "default_activity_done"
 puts "power_report_done"

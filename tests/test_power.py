@@ -218,21 +218,37 @@ CODE = (1, 30)
 BLOCKS = {"xa": "lq_seg", "xb": "lq_obuf"}
 
 
-def write_core_run(path, supply_sign=-1, header_style="i", stored_code=CODE, stop=6 * NS):
-    """A wrdata file as the core deck writes it: ck_div rising at 1, 3, 5 ns, block xa drawing
-    the pulse train, block xb a steady 2e-4 A, the supply the sum (negative, as ngspice gives a
-    source's current), every segment latch holding stored_code."""
+WINDOW_START = (1 + 2 * pw.FLUSH) * NS     # the made-up run's first rise after the flush
+RUN_STOP = (2 + 2 * (pw.FLUSH + pw.CYCLES)) * NS
+START_EXTRA = 5e-4                         # the start's own current in xa over the flush, A
+
+
+def write_core_run(path, supply_sign=-1, header_style="i", stored_code=CODE, stop=RUN_STOP,
+                   start_extra=START_EXTRA, code_until=None):
+    """A wrdata file as the core deck writes it: ck_div rising at 1, 3, 5 ns and on, block xa
+    drawing the pulse train and start_extra more up to WINDOW_START, block xb a steady 2e-4 A,
+    the supply the sum (negative, as ngspice gives a source's current), every segment latch
+    holding stored_code (from code_until on, its fine part plus one)."""
     ramp = 10 * PS
     toggles = [k * NS for k in range(1, int(stop / NS) + 1) if k * NS + ramp < stop]
-    t, ia = pulse_train(stop, extra=[x + d for x in toggles for d in (-ramp / 2, ramp / 2)])
+    corners = [x + d for x in toggles for d in (-ramp / 2, ramp / 2)] + [WINDOW_START - 1e-3 * PS, WINDOW_START]
+    if code_until is not None:
+        corners += [code_until - ramp / 2, code_until + ramp / 2]
+    t, ia = pulse_train(stop, extra=corners)
+    ia = ia + np.where(t < WINDOW_START, start_extra, 0.0)
     ib = np.full(len(t), 2e-4)
     columns = {"v(ck_div)": synth.wave(t, toggles, 0.0, VDD, ramp), "i(vdd)": supply_sign * (ia + ib),
                "i(vam_xa)": ia, "i(vam_xb)": ib}
     word = (codestep.thermometer(stored_code[0]), stored_code[1])
+    later = (word[0], (word[1] + 1) % 64)
     for name in pw.STORED:
         bit = name.split(".")[1]
-        value = (word[0 if bit.startswith("cq") else 1] >> int(bit[2:])) & 1
-        columns[f"v({name})"] = np.full(len(t), value * VDD)
+        k, shift = (0 if bit.startswith("cq") else 1), int(bit[2:])
+        before, after = (word[k] >> shift) & 1, (later[k] >> shift) & 1
+        if code_until is None or before == after:
+            columns[f"v({name})"] = np.full(len(t), before * VDD)
+        else:
+            columns[f"v({name})"] = synth.wave(t, [code_until], before * VDD, VDD, ramp)
     if header_style == "branch":
         columns = {(f"{k[2:-1]}#branch" if k.startswith("i(") else k): v for k, v in columns.items()}
     rows = np.column_stack([t] + list(columns.values()))
@@ -250,10 +266,33 @@ def test_analyse_core_known_powers(tmp_path, style):
     assert parts["xa"] == pytest.approx(want_a, rel=1e-4)
     assert parts["xb"] == pytest.approx(want_b, rel=1e-4)
     assert total == pytest.approx(want_a + want_b, rel=1e-4)
-    assert cycles == pytest.approx([want_a + want_b] * pw.CYCLES, rel=1e-4)
+    start = VDD * START_EXTRA
+    assert cycles == pytest.approx([want_a + want_b + start] * pw.FLUSH + [want_a + want_b] * pw.CYCLES, rel=1e-4)
     assert len(edges) == pw.CYCLES + 1
-    assert edges[0] == pytest.approx(1 * NS, abs=1 * PS)
+    assert edges[0] == pytest.approx(WINDOW_START, abs=1 * PS)
+    assert edges[-1] == pytest.approx(WINDOW_START + 2 * pw.CYCLES * NS, abs=1 * PS)
     assert pw.check_sum(total, parts) == pytest.approx(0, abs=1e-6)
+
+
+def test_analyse_core_leaves_out_the_flush_cycles(tmp_path):
+    """Three cycles of the start's extra current are flushed: the mean is the steady one, far
+    from the mean over the first cycles, which would carry VDD * START_EXTRA more."""
+    path = tmp_path / "core.txt"
+    write_core_run(path, start_extra=0.0)
+    steady = pw.analyse_core(path, BLOCKS, CODE, VDD, metered=False)[0]
+    write_core_run(path)
+    total, _, cycles, _ = pw.analyse_core(path, BLOCKS, CODE, VDD, metered=False)
+    assert total == pytest.approx(steady, rel=1e-6)
+    assert np.mean(cycles[:pw.CYCLES]) == pytest.approx(steady + VDD * START_EXTRA, rel=1e-4)
+    assert np.mean(cycles[:pw.CYCLES]) > 1.5 * steady
+
+
+@pytest.mark.parametrize("until", [WINDOW_START - 0.5 * NS, RUN_STOP - 1.5 * NS])
+def test_analyse_core_refuses_latches_that_leave_the_code_before_the_window_ends(tmp_path, until):
+    path = tmp_path / "core.txt"
+    write_core_run(path, code_until=until)
+    with pytest.raises(MeasureError, match="left the code"):
+        pw.analyse_core(path, BLOCKS, CODE, VDD)
 
 
 def test_analyse_core_supply_of_the_wrong_sign_fails_the_sum(tmp_path):
@@ -274,7 +313,7 @@ def test_analyse_core_refuses_latches_that_do_not_hold_the_code(tmp_path):
 
 def test_analyse_core_refuses_a_run_too_short_for_the_cycles(tmp_path):
     path = tmp_path / "core.txt"
-    write_core_run(path, stop=(1 + 2 * pw.CYCLES - 0.5) * NS)
+    write_core_run(path, stop=(1 + 2 * (pw.FLUSH + pw.CYCLES) - 0.5) * NS)
     with pytest.raises(MeasureError):
         pw.analyse_core(path, BLOCKS, CODE, VDD)
 
@@ -375,3 +414,114 @@ def test_liberty_files_of_a_kit_that_is_not_here(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     with pytest.raises(pw.BenchError):
         pw.liberty_files("tt", tmp_path)
+
+
+# ---------------------------------------------------------------- pins at OpenSTA's own activity
+
+def default_section(origins, rows, announced=None):
+    """The power bench's section of an OpenSTA log: origin counts, then the listed cells' powers."""
+    lines = [f"activity_origin {o} {n}" for o, n in origins.items()]
+    lines.append(f"default_activity_cells {len(rows) if announced is None else announced}")
+    if rows:
+        entries = [f'{{\n  "name": "{name}",\n  "internal": {a:.6e},\n  "switching": {b:.6e},\n'
+                   f'  "leakage": {c:.6e},\n  "total": {a + b + c:.6e}\n}}' for name, a, b, c in rows]
+        lines.append("[\n" + "\n,\n".join(entries) + "\n]")
+    lines.append("default_activity_done")
+    return "\n".join(lines) + "\n"
+
+
+DEFAULT_ORIGINS = {"vcd": 10, "clock": 2, "propagated": 3, "input": 1}
+DEFAULT_ROWS = [("_12_", 6e-6, 3e-6, 1e-6), ("_40_", 2e-5, 1e-5, 0.0)]
+
+
+def test_default_activity_known_answer():
+    text = STA_LOG.format(report=MADE_UP_TABLE + default_section(DEFAULT_ORIGINS, DEFAULT_ROWS))
+    origins, cells, power = pw.parse_default_activity(text, 1.001e-4)
+    assert origins == DEFAULT_ORIGINS
+    assert cells == 2
+    assert power == pytest.approx(4e-5, rel=1e-6)
+    assert pw.check_sta_log(text) == 57
+
+
+def test_default_activity_of_every_pin_from_the_run():
+    origins, cells, power = pw.parse_default_activity(default_section({"vcd": 14163, "clock": 322}, []), 2e-4)
+    assert (origins, cells, power) == ({"vcd": 14163, "clock": 322}, 0, 0.0)
+
+
+def test_default_activity_of_an_opensta_run():
+    """tests/cases/power_sta_gates.txt: OpenSTA's log of the power bench's logic at tt with the
+    netlist's own VCD, its liberty warnings (1212) left out."""
+    text = (CASES / "power_sta_gates.txt").read_text()
+    report = pw.parse_power_report(text)
+    origins, cells, power = pw.parse_default_activity(text, report["total"][3])
+    assert pw.check_sta_log(text) == 14576
+    assert origins == {"vcd": 14163, "clock": 322} and cells == 0 and power == 0.0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    default_section(DEFAULT_ORIGINS, DEFAULT_ROWS).replace("default_activity_done\n", ""),
+    default_section(DEFAULT_ORIGINS, DEFAULT_ROWS) * 2,
+    default_section(DEFAULT_ORIGINS, DEFAULT_ROWS, announced=3),
+    default_section(DEFAULT_ORIGINS, DEFAULT_ROWS[:1], announced=2),
+    default_section(DEFAULT_ORIGINS, []),
+    default_section({"vcd": 10, "clock": 2}, DEFAULT_ROWS),
+    default_section({}, DEFAULT_ROWS),
+    default_section(DEFAULT_ORIGINS, DEFAULT_ROWS).replace("activity_origin input 1", "activity_origin input one"),
+    default_section(DEFAULT_ORIGINS, DEFAULT_ROWS).replace('"total": 1.000000e-05', '"total": 2.000000e-05'),
+    default_section(DEFAULT_ORIGINS, DEFAULT_ROWS).replace('"leakage": 1.000000e-06', '"leakage": -1.000000e-06'),
+    default_section(DEFAULT_ORIGINS, DEFAULT_ROWS).replace('"switching": 3.000000e-06,', ''),
+    default_section(DEFAULT_ORIGINS, DEFAULT_ROWS).replace("\n,\n", "\n"),
+    default_section(DEFAULT_ORIGINS, [("_12_", 6e-5, 3e-5, 1e-5), ("_40_", 2e-5, 1e-5, 0.0)]),
+])
+def test_default_activity_refuses_a_missing_or_garbled_section(text):
+    with pytest.raises(MeasureError):
+        pw.parse_default_activity(text, 1.001e-4)
+
+
+# ---------------------------------------------------------------- the tracking run
+
+def tracking_rows(lock_at_ps, end_ps=180_000, drop_at_ps=None):
+    """Rows as the closure writes them, [t, c, f, tdc_en, oe, lock, cal_fail] one a ck_div cycle
+    of 2 ns, with oe and lock high from lock_at_ps (low again from drop_at_ps) and the fine code
+    alternating 30, 31 every other cycle."""
+    rows = []
+    for k, t in enumerate(range(2_000, end_ps + 1, 2_000)):
+        on = int(t >= lock_at_ps and (drop_at_ps is None or t < drop_at_ps))
+        rows.append([t, 3, 30 + (k // 2) % 2, 0, on, on, 0])
+    return rows
+
+
+def test_locked_window_known_answer():
+    rise, cycles, changes = pw.locked_window({"rows": tracking_rows(50_000)})
+    assert rise == 48_000
+    assert cycles == 51
+    assert changes == 25
+
+
+@pytest.mark.parametrize("rows", [tracking_rows(80_000), tracking_rows(50_000, drop_at_ps=180_000),
+                                  tracking_rows(200_000)])
+def test_locked_window_refuses_a_run_not_locked_over_the_window(rows):
+    with pytest.raises(pw.BenchError):
+        pw.locked_window({"rows": rows})
+
+
+def test_same_run_of_the_netlist_and_the_rtl():
+    rows = tracking_rows(50_000)
+    changes = [[t, 3, r[2]] for t, r in zip(range(1_000, 180_000, 2_000), rows)]
+    rtl = {"rows": rows, "bus_changes": changes}
+    pw.check_same_run({"rows": [list(r) for r in rows], "bus_changes": [list(c) for c in changes]}, rtl)
+    late = [list(r) for r in rows]
+    late[60][2] += 1
+    with pytest.raises(pw.BenchError, match="rows entry 60"):
+        pw.check_same_run({"rows": late, "bus_changes": changes}, rtl)
+    with pytest.raises(pw.BenchError, match="bus_changes entry 89"):
+        pw.check_same_run({"rows": rows, "bus_changes": changes[:-1]}, rtl)
+    with pytest.raises(pw.BenchError, match="without rows"):
+        pw.check_same_run({"rows": [], "bus_changes": changes}, rtl)
+
+
+def test_cell_models_of_a_kit_that_is_not_here(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    with pytest.raises(pw.BenchError):
+        pw.cell_models()
