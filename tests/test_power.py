@@ -335,7 +335,8 @@ def test_analyse_core_refuses_a_missing_or_garbled_file(tmp_path):
 # ---------------------------------------------------------------- OpenSTA
 
 def test_power_report_of_an_opensta_run():
-    """tests/cases/power_sta_report.txt: OpenSTA's report_power of the power bench's logic at tt."""
+    """tests/cases/power_sta_report.txt: OpenSTA's report_power of the power bench's logic at tt
+    with the RTL run's VCD, which annotated the 91 port bits alone."""
     report = pw.parse_power_report((CASES / "power_sta_report.txt").read_text())
     total = report["total"]
     assert total == pytest.approx((1.226393e-04, 4.145967e-05, 5.621364e-07, 1.646611e-04))
