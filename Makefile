@@ -15,7 +15,7 @@
 #   make codestep CORNER=tt      least output pulse through the code changes, 4.4 GHz (min_pulse)
 #   make ripple CORNER=tt        jitter for 7 mV pp supply ripple at 50 MHz, codes held, 3.6 GHz
 #   make power                   power of the core and the logic, 4 GHz, locked, tt (power)
-#   make power-blocks            the same with the core's power by block (about 16 CPU-minutes)
+#   make power-blocks            the same with the core's power by block (about 21 CPU-minutes)
 #   make bench-BLOCK CORNER=tt   one block bench: inbuf bbpd div8 obuf refdet
 #   make crossings [BLOCKS="bbpd div8"] [CROSSINGS="slow_cold"]  each block's shortest bench at
 #                        the crossings (outside CI; doc/crossings.md)

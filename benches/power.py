@@ -597,7 +597,7 @@ def main():
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--analyse", action="store_true", help="read the corner's finished ngspice runs again")
     ap.add_argument("--blocks", action="store_true",
-                    help="power by block: every block of the core on its own ammeter (about 16 CPU-minutes)")
+                    help="power by block: every block of the core on its own ammeter (about 21 CPU-minutes)")
     a = ap.parse_args()
     started = time.time()
     own_cpu = time.process_time()
