@@ -7,7 +7,6 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -197,7 +196,7 @@ def simulated_rows(path, rows, vdd):
     return len(rows) if k is None else k + 1
 
 
-# ---------------------------------------------------------------- the sequence
+# ---------------------------------------------------------------- the sequence (tested)
 
 def logic_constants(root=ROOT):
     """K (fine steps per coarse step) and the SEARCH sizes, read from the logic's sources."""
@@ -214,42 +213,218 @@ def logic_constants(root=ROOT):
     return int(k[1]), sorted(set(sizes) | {16})
 
 
+def fine_middle(root=ROOT):
+    """FMID, the decoder's fine code at the middle of a coarse step, read from the logic."""
+    logic = (root / "rtl" / "lq_logic.sv").read_text()
+    fmid = re.search(r"parameter\s+logic\s*\[5:0\]\s*FMID\s*=\s*6'd(\d+)", logic)
+    if not fmid:
+        raise BenchError("FMID not found in rtl/lq_logic.sv")
+    return int(fmid[1])
+
+
 def thermometer(coarse):
     return (1 << coarse) - 1
 
 
-def row(name, kind, code, oe, tdc_en=0):
-    return {"name": name, "kind": kind, "c": code[0], "f": code[1], "oe": oe, "tdc_en": tdc_en}
+def row(name, kind, code, oe, tdc_en=0, move=None):
+    return {"name": name, "kind": kind, "c": code[0], "f": code[1], "oe": oe, "tdc_en": tdc_en,
+            "move": move}
 
 
-def lock_rows(lock, sizes):
-    """Run at the lock code: the oe rise, fine steps up and down, then a loss of lock as the logic
-    makes it (oe falls, two cycles, the measurement code, two cycles, tdc_en)."""
-    code = (thermometer(lock[0]), lock[1])
-    rows = [row("start", "start", code, 0), row("oe_rise_lock", "oe_rise", code, 1)]
+def track_step(code, centre, up, size, k):
+    """The code (C, f) after one tracker step from code, as rtl/lq_track.sv makes it: f +- size,
+    a hand-over past a fine end (f + size > 63 -> C + 1, f + size - K; f - size < 0 -> C - 1,
+    f - size + K, clamped to 0..63), and a step cut at the code end where the coarse code would
+    leave centre +- 1 or 0..7."""
+    c, f = code
+    c_hi, c_lo = min(7, centre + 1), max(0, centre - 1)
+    fs = f + size if up else f - size
+    if fs > 63:
+        return (c + 1, min(max(fs - k, 0), 63)) if c < c_hi else (c, 63)
+    if fs < 0:
+        return (c - 1, min(max(fs + k, 0), 63)) if c > c_lo else (c, 0)
+    return c, fs
+
+
+def lock_positions(delay, k, fin=FIN):
+    """Code positions (K C + f, fine steps from C0 f0, the tracker's own coordinate) where the
+    swept segment delay, linear in f within each coarse code, is a quarter period at fin."""
+    quarter = 0.25 / fin
+    points = []
+    for c in sorted({c for c, _ in delay}):
+        if (c, 0) not in delay or (c, 63) not in delay:
+            raise MeasureError(f"C{c}: the sweep lacks f0 or f63")
+        d0, d63 = delay[(c, 0)], delay[(c, 63)]
+        if d63 <= d0:
+            raise MeasureError(f"C{c}: delay at f63 not above f0")
+        f = (quarter - d0) / (d63 - d0) * 63
+        if 0 <= f <= 63:
+            points.append(k * c + f)
+    if not points:
+        raise MeasureError("no swept coarse code holds a quarter period")
+    return points
+
+
+def loadable_codes(points, reach, k, fmid):
+    """Codes (C, f) that a count can load: every code position p within SEARCH's reach of a lock
+    position (a count farther off could not be corrected by SEARCH), put where the decoder puts
+    it, at C = floor((p - fmid + K/2) / K) (fine codes fmid - K/2 to fmid + K/2 - 1), C0 and C7
+    taking what lies beyond the line's ends."""
+    low = int(np.floor(min(points) - reach))
+    high = int(np.ceil(max(points) + reach))
+    first = fmid - k // 2
+    codes = set()
+    for p in range(low, high + 1):
+        c = min(7, max(0, (p - first) // k))
+        codes.add((c, min(63, max(0, p - k * c))))
+    return sorted(codes)
+
+
+def loadable_coarse(points, reach, k, fmid):
+    return sorted({c for c, _ in loadable_codes(points, reach, k, fmid)})
+
+
+def handover_boundaries(loadable):
+    """Boundaries b (between C = b and b + 1) inside the tracker's coarse window, centre +- 1,
+    of some loadable centre."""
+    return sorted({b for c in loadable for b in (c - 1, c) if 0 <= b <= 6})
+
+
+class Walk:
+    """The bus rows and the tracker's state (code, window centre) as the logic moves them."""
+
+    def __init__(self, code, k, sizes):
+        self.k, self.sizes = k, sizes
+        self.code, self.centre = code, code[0]
+        self.rows = [row("start", "start", self.bus(), 0, move=("load",) + code)]
+        self.reaches = 0
+
+    def bus(self):
+        return (thermometer(self.code[0]), self.code[1])
+
+    def add(self, name, kind, oe, move, tdc_en=0, bus=None):
+        self.rows.append(row(name, kind, bus or self.bus(), oe, tdc_en, move))
+
+    def step(self, name, kind, up, size):
+        self.code = track_step(self.code, self.centre, up, size, self.k)
+        self.add(name, kind, 1, ("step", int(up), size))
+
+    def load(self, name, kind, code, oe):
+        self.code, self.centre = code, code[0]
+        self.add(name, kind, oe, ("load",) + code)
+
+    def hold(self, name, kind, oe, tdc_en=0, bus=None):
+        self.add(name, kind, oe, ("hold",), tdc_en, bus)
+
+    def path(self, start, target):
+        """The fewest tracker steps (up, size) from start to target inside the window, or None."""
+        if start == target:
+            return []
+        seen, frontier = {start: None}, [start]
+        while frontier:
+            following = []
+            for code in frontier:
+                for size in self.sizes:
+                    for up in (True, False):
+                        after = track_step(code, self.centre, up, size, self.k)
+                        if after in seen:
+                            continue
+                        seen[after] = (code, up, size)
+                        if after == target:
+                            steps = []
+                            while seen[after] is not None:
+                                after, up, size = seen[after]
+                                steps.append((up, size))
+                            return steps[::-1]
+                        following.append(after)
+            frontier = following
+        return None
+
+    def reach(self, target):
+        for up, size in self.path(self.code, target):
+            self.reaches += 1
+            self.step(f"reach{self.reaches}_{size}_{'up' if up else 'down'}", "reach", up, size)
+
+    def lose_lock(self):
+        """A loss of lock as the logic makes it: oe falls, two cycles, the measurement code, two
+        cycles, tdc_en."""
+        self.hold("lost_oe_fall", "oe_fall", 0)
+        self.hold("lost_wait1", "lost_wait", 0)
+        self.add("lost_meas", "lost_meas", 0, ("meas",), bus=MEAS)
+        self.hold("lost_wait2", "lost_wait", 0, bus=MEAS)
+        self.hold("lost_tdc_en", "lost_tdc_en", 0, 1, bus=MEAS)
+
+
+def pair_starts(b, k):
+    """The two orders of a boundary's hand-overs: (first start, first up, second start)."""
+    top, bottom = (b, 63), (b + 1, 0)
+    return [(top, True, bottom), (bottom, False, top)]
+
+
+def sequence_rows(lock, boundaries, k, sizes, loadable=()):
+    """The bench's rows, every one a change the logic makes: from the lock code, the oe rise and
+    every fine size up and back; then both hand-overs at each boundary, reached by the tracker's
+    own steps inside its window; then a loss of lock while enabled. A boundary outside the lock
+    code's window is reached after the loss of lock, from the loadable code (loadable, (C, f)
+    pairs) nearest it, with oe raised again.
+
+    The logic searches with oe low; the bench runs every step with oe high, the harder case.
+    """
+    walk = Walk(lock, k, sizes)
+    walk.hold("oe_rise_lock", "oe_rise", 1)
     for size in sizes:
-        rows.append(row(f"fine{size}_up", f"fine{size}_up", (code[0], code[1] + size), 1))
-        rows.append(row(f"fine{size}_down", f"fine{size}_down", code, 1))
-    rows += [row("lost_oe_fall", "oe_fall", code, 0),
-             row("lost_wait1", "lost_wait", code, 0),
-             row("lost_meas", "lost_meas", MEAS, 0),
-             row("lost_wait2", "lost_wait", MEAS, 0),
-             row("lost_tdc_en", "lost_tdc_en", MEAS, 0, 1)]
-    return rows
+        walk.step(f"fine{size}_up", f"fine{size}_up", True, size)
+        walk.step(f"fine{size}_down", f"fine{size}_down", False, size)
+    if walk.code != lock:
+        raise BenchError(f"the fine steps left the lock code for C{walk.code[0]} f{walk.code[1]}")
 
+    left, lost = list(boundaries), False
+    while left:
+        # the nearest boundary inside the window, in either order of its hand-overs
+        inside = [b for b in left if walk.centre - 1 <= b <= walk.centre]
+        options = []
+        for b in inside:
+            for first, up, second in pair_starts(b, k):
+                steps = walk.path(walk.code, first)
+                if steps is not None:
+                    options.append((len(steps), b, first, up, second))
+        if not options:
+            if lost:
+                raise BenchError(f"no loadable code reaches the boundaries {left}")
+            walk.lose_lock()
+            lost = True
 
-def handover_rows(k):
-    """Run through the hand-overs: C f63 -> C+1 f(64-K) and back, C = 0..6, each pair followed by
-    the coarse step C f63 -> C+1 f63 that reaches the next pair."""
-    low = 64 - k
-    top = (thermometer(0), 63)
-    rows = [row("start", "start", top, 0), row("oe_rise_c0", "oe_rise", top, 1)]
-    for c in range(7):
-        rows.append(row(f"handover_up_c{c}", "handover_up", (thermometer(c + 1), low), 1))
-        rows.append(row(f"handover_back_c{c}", "handover_back", (thermometer(c), 63), 1))
-        if c < 6:
-            rows.append(row(f"coarse_up_c{c}", "coarse_up", (thermometer(c + 1), 63), 1))
-    return rows
+            # the loadable code nearest a boundary left, by the tracker's steps
+            best = None
+            for code in loadable:
+                walk.centre = code[0]
+                for b in left:
+                    if not code[0] - 1 <= b <= code[0]:
+                        continue
+                    for first, _, _ in pair_starts(b, k):
+                        steps = walk.path(code, first)
+                        if steps is not None and (best is None or len(steps) < best[0]):
+                            best = (len(steps), code)
+            if best is None:
+                raise BenchError(f"no loadable code has the boundaries {left} inside its window")
+            code = best[1]
+            walk.load(f"load_c{code[0]}_f{code[1]}", "load", code, 0)
+            walk.hold(f"oe_rise_c{code[0]}_f{code[1]}", "oe_rise", 1)
+            continue
+        _, b, first, up, second = min(options)
+        left.remove(b)
+        for start, direction in ((first, up), (second, not up)):
+            walk.reach(start)
+            name = f"handover_{'up' if direction else 'down'}_c{b}"
+            walk.step(name, f"handover_{'up' if direction else 'down'}", direction, 1)
+            want = (b + 1, 64 - k) if direction else (b, k - 1)
+            if walk.code != want:
+                raise BenchError(f"{name}: the tracker's step gives C{walk.code[0]} f{walk.code[1]}, not "
+                                 f"C{want[0]} f{want[1]}")
+
+    if not lost:
+        walk.lose_lock()
+    return walk.rows
 
 
 def hex_rows(rows, depth=128):
@@ -634,8 +809,8 @@ def analyse(path, rows, vdd):
 # ---------------------------------------------------------------- report
 
 def every_row(runs, skipped):
-    """Both sequences' rows in order as (run, change, simulated): the analysed changes, then the
-    rows after the run's early end."""
+    """Every run's rows in order as (run, change, simulated): the analysed changes, then the rows
+    after the run's early end."""
     every = []
     for name, (changes, _, _, _) in runs.items():
         every += [(name, ch, True) for ch in changes]
@@ -657,7 +832,7 @@ def change_table(every):
     return table
 
 
-def report(folder, runs, skipped, lock, sweep, started):
+def report(folder, runs, skipped, lock, sweep, started, layout=None):
     every = every_row(runs, skipped)
     width, out, start, high = least_pulse({f"{name}.{o}": kept[o]
                                            for name, (_, kept, _, _) in runs.items() for o in kept})
@@ -689,7 +864,12 @@ def report(folder, runs, skipped, lock, sweep, started):
         print(f"{name}_rows_not_simulated = {len(skipped.get(name, []))}")
     print(f"start_pulses = {sum(ch.get('start_pulses', 0) for _, ch in simulated)}")
     print(f"lock_coarse = {lock[0]}\nlock_fine = {lock[1]}")
-    print(f"lock_delay_ps = {runs['lock'][3] * 1e12:.3f}")
+    print(f"lock_delay_ps = {next(iter(runs.values()))[3] * 1e12:.3f}")
+    if layout:
+        points, loadable, boundaries = layout
+        print(f"lock_position_low = {min(points):.2f}\nlock_position_high = {max(points):.2f}")
+        print(f"loadable_coarse_low = {min(loadable)}\nloadable_coarse_high = {max(loadable)}")
+        print(f"handover_boundaries = {len(boundaries)}")
     print(f"quarter_ps = {0.25e12 / FIN:.3f}")
     for (c, f), d in sweep.items():
         print(f"seg_delay_c{c}_f{f}_ps = {d * 1e12:.3f}")
@@ -702,6 +882,22 @@ def report(folder, runs, skipped, lock, sweep, started):
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
 
 
+def plan(sweep, k, sizes, lock):
+    """Lock positions, loadable coarse codes, hand-over boundaries and the rows at this corner."""
+    points = lock_positions(sweep, k)
+    codes = loadable_codes(points, sum(sizes), k, fine_middle())
+    loadable = sorted({c for c, _ in codes})
+    boundaries = handover_boundaries(loadable)
+    return points, loadable, boundaries, sequence_rows(lock, boundaries, k, sizes, codes)
+
+
+def print_plan(points, loadable, boundaries, reach):
+    print("# lock positions (fine steps from C0 f0): " + " ".join(f"{p:.1f}" for p in points), file=sys.stderr)
+    print(f"# coarse codes a count can load (within {reach} fine steps of a lock position): "
+          + " ".join(f"C{c}" for c in loadable), file=sys.stderr)
+    print("# hand-over boundaries: " + " ".join(f"C{b}|C{b + 1}" for b in boundaries), file=sys.stderr)
+
+
 def main():
     ap = argparse.ArgumentParser(description="least output pulse through the code changes, 4.4 GHz")
     ap.add_argument("--corner", default="tt")
@@ -711,46 +907,33 @@ def main():
     folder, corner, env, vdd = setup(a.corner)
     k, sizes = logic_constants()
     print(f"# corner {corner}, K = {k}, fine steps {sizes}, run folder {folder}", file=sys.stderr)
+    name = "sequence"
     if a.analyse:
         check_log((folder / "sweep.log").read_text())
-        lock, sweep = pick_lock_code(folder / "sweep.txt", vdd)
-        sequences = {}
-        for name, rows in (("lock", lock_rows(lock, sizes)), ("handover", handover_rows(k))):
-            path = folder / name / f"{name}.txt"
-            count = simulated_rows(path, rows, vdd)
-            log = (folder / name / f"{name}.log").read_text()
-            pauses = sum(1 for line in log.splitlines() if PAUSE_CONDITION.search(line))
-            check_log(log, pauses, finished=count == len(rows))
-            sequences[name] = rows, path, count
     else:
         build_sequencer(folder)
+        run_ngspice(folder, "sweep", sweep_deck(), env)
+    lock, sweep = pick_lock_code(folder / "sweep.txt", vdd)
+    print(f"# lock code C{lock[0]} f{lock[1]}", file=sys.stderr)
+    points, loadable, boundaries, rows = plan(sweep, k, sizes, lock)
+    print_plan(points, loadable, boundaries, sum(sizes))
 
-        def lock_run():
-            run_ngspice(folder, "sweep", sweep_deck(), env)
-            lock, sweep = pick_lock_code(folder / "sweep.txt", vdd)
-            print(f"# lock code C{lock[0]} f{lock[1]}", file=sys.stderr)
-            rows = lock_rows(lock, sizes)
-            return lock, sweep, rows, run_sequence(folder, env, "lock", rows, vdd)
-
-        def handover_run():
-            rows = handover_rows(k)
-            return rows, run_sequence(folder, env, "handover", rows, vdd)
-
-        # two ngspice processes at once: the sweep and the lock-code run, beside the hand-overs
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            first, second = pool.submit(lock_run), pool.submit(handover_run)
-            lock, sweep, lock_seq, (lock_path, lock_count) = first.result()
-            hand_seq, (hand_path, hand_count) = second.result()
-        sequences = {"lock": (lock_seq, lock_path, lock_count), "handover": (hand_seq, hand_path, hand_count)}
+    path = folder / name / f"{name}.txt"
+    if a.analyse:
+        count = simulated_rows(path, rows, vdd)
+        log = (folder / name / f"{name}.log").read_text()
+        pauses = sum(1 for line in log.splitlines() if PAUSE_CONDITION.search(line))
+        check_log(log, pauses, finished=count == len(rows))
+    else:
+        path, count = run_sequence(folder, env, name, rows, vdd)
 
         # check that the finished waveforms end the run where its pauses did
-        for name, (rows, path, count) in sequences.items():
-            if simulated_rows(path, rows, vdd) != count:
-                raise BenchError(f"{name}: the waveforms do not end the run after row {count - 1}, as its pauses did")
+        if simulated_rows(path, rows, vdd) != count:
+            raise BenchError(f"{name}: the waveforms do not end the run after row {count - 1}, as its pauses did")
 
-    runs = {name: analyse(path, rows[:count], vdd) for name, (rows, path, count) in sequences.items()}
-    skipped = {name: rows[count:] for name, (rows, _, count) in sequences.items()}
-    report(folder, runs, skipped, lock, sweep, started)
+    runs = {name: analyse(path, rows[:count], vdd)}
+    skipped = {name: rows[count:]}
+    report(folder, runs, skipped, lock, sweep, started, (points, loadable, boundaries))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 """Unit tests of benches/codestep.py's pulse measurement, log check, early stop and run analysis."""
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -165,6 +166,16 @@ def test_log_ended_at_its_pause_with_an_error_or_a_failed_measure_fails():
 # ---------------------------------------------------------------- the early stop
 
 LOW, HIGH = 0.004 * VDD, 0.996 * VDD
+
+# lock code, boundaries and loadable codes as at tt, ss and ff (lock positions 59.4; 19; 97 and 106)
+PLANS = [((1, 16), [0, 1], cs.loadable_codes([59.4], 31, 44, 32)),
+         ((0, 21), [0], cs.loadable_codes([19.0], 31, 44, 32)),
+         ((2, 20), [0, 1, 2], cs.loadable_codes([97.0, 106.0], 31, 44, 32))]
+
+
+def plan_rows(i):
+    lock, boundaries, loadable = PLANS[i]
+    return cs.sequence_rows(lock, boundaries, 44, [1, 2, 4, 8, 16], loadable)
 C3, C4 = (0b111, 63), (0b1111, 63)
 SEQUENCE = [cs.row("start", "start", C3, 0), cs.row("oe_rise", "oe_rise", C3, 1),
             cs.row("up1", "coarse_up", C4, 1), cs.row("back", "handover_back", C3, 1),
@@ -224,12 +235,15 @@ def test_stop_after_refuses_a_short_or_long_read():
         cs.stop_after(SEQUENCE[:2], [levels(C3)] * 3, VDD)
 
 
-def test_stop_in_the_hand_overs_where_the_stored_code_stays_at_c3():
-    rows = cs.handover_rows(44)
-    stored = [levels((r["c"], r["f"])) for r in rows[:11]] + [levels(C3)] * 11
-    assert [r["name"] for r in rows[11:14]] == ["handover_up_c3", "handover_back_c3", "coarse_up_c3"]
-    assert cs.stop_after(rows, stored, VDD) == 13
-    assert cs.stop_after(rows, stored[:13], VDD) is None
+def test_stop_in_the_hand_overs_where_the_stored_code_stays_at_c2():
+    rows = plan_rows(2)
+    names = [r["name"] for r in rows]
+    k = names.index("handover_up_c2")
+    held = (0b11, 63)
+    stored = [levels((r["c"], r["f"])) for r in rows[:k]] + [levels(held)] * (len(rows) - k)
+    assert (rows[k - 1]["c"], rows[k - 1]["f"]) == held
+    assert cs.stop_after(rows, stored, VDD) == k + 1
+    assert cs.stop_after(rows, stored[:k + 1], VDD) is None
 
 
 def test_pause_time_from_the_rises_seen():
@@ -397,18 +411,213 @@ def test_report_lists_the_rows_not_simulated(tmp_path, capsys):
 
 # ---------------------------------------------------------------- the sequence
 
-def test_sequence_from_the_logic():
+SIZES = [1, 2, 4, 8, 16]
+
+
+def stated_step(c, f, up, size, k):
+    """The hand-over rule as the tracker's header states it, with no coarse window."""
+    if up and f + size > 63:
+        return c + 1, f + size - k
+    if not up and f - size < 0:
+        return c - 1, f - size + k
+    return c, f + size if up else f - size
+
+
+def code_of(r):
+    return int(r["c"]).bit_length(), r["f"]
+
+
+def test_logic_constants_from_the_rtl():
     k, sizes = cs.logic_constants()
     assert k == 44
-    assert sizes == [1, 2, 4, 8, 16]
-    rows = cs.handover_rows(k)
-    ups = [r for r in rows if r["kind"] == "handover_up"]
-    backs = [r for r in rows if r["kind"] == "handover_back"]
-    assert len(ups) == len(backs) == 7
-    assert (ups[1]["c"], ups[1]["f"]) == (0b11, 20)
-    assert (backs[1]["c"], backs[1]["f"]) == (0b1, 63)
-    lost = [r["name"] for r in cs.lock_rows((1, 16), sizes)][-5:]
-    assert lost == ["lost_oe_fall", "lost_wait1", "lost_meas", "lost_wait2", "lost_tdc_en"]
+    assert sizes == SIZES
+    assert cs.fine_middle() == 32
+
+
+@pytest.mark.parametrize("k", [35, 44, 49])
+def test_track_step_follows_the_stated_rule(k):
+    for c in range(1, 7):
+        for f in range(64):
+            for size in SIZES:
+                for up in (True, False):
+                    assert cs.track_step((c, f), c, up, size, k) == stated_step(c, f, up, size, k)
+
+
+def test_track_step_is_cut_at_the_window_and_the_line_ends():
+    assert cs.track_step((3, 63), 2, True, 1, 44) == (3, 63)
+    assert cs.track_step((1, 0), 2, False, 1, 44) == (1, 0)
+    assert cs.track_step((2, 63), 2, True, 1, 44) == (3, 20)
+    assert cs.track_step((7, 60), 7, True, 8, 44) == (7, 63)
+    assert cs.track_step((0, 3), 0, False, 4, 44) == (0, 0)
+
+
+def test_lock_positions_known_answer():
+    # C1 runs 50 to 70 ps, C2 60 to 80 ps: a quarter of 4.4 GHz (56.82 ps) at f21.5 and none at C2
+    delay = {(1, 0): 50 * PS, (1, 63): 70 * PS, (2, 0): 60 * PS, (2, 63): 80 * PS}
+    points = cs.lock_positions(delay, 44)
+    assert points == [pytest.approx(44 + (0.25e12 / cs.FIN - 50) / 20 * 63, abs=0.01)]
+    delay[(2, 0)] = 52 * PS
+    assert len(cs.lock_positions(delay, 44)) == 2
+
+
+def test_lock_positions_refuse_a_bad_sweep():
+    with pytest.raises(MeasureError, match="f63"):
+        cs.lock_positions({(1, 0): 50 * PS}, 44)
+    with pytest.raises(MeasureError, match="not above"):
+        cs.lock_positions({(1, 0): 60 * PS, (1, 63): 50 * PS}, 44)
+    with pytest.raises(MeasureError, match="quarter"):
+        cs.lock_positions({(1, 0): 20 * PS, (1, 63): 30 * PS}, 44)
+
+
+def test_loadable_codes_and_boundaries():
+    # tt-like: one lock position at 57
+    assert cs.loadable_coarse([57.0], 31, 44, 32) == [0, 1]
+    assert cs.handover_boundaries([0, 1]) == [0, 1]
+    # ff-like: lock at C1 f53 and C2 f18
+    assert cs.loadable_coarse([97.0, 106.0], 31, 44, 32) == [1, 2]
+    assert cs.handover_boundaries([1, 2]) == [0, 1, 2]
+    # ss-like, and the decoder's clamp at both ends of the line
+    assert cs.loadable_coarse([19.0], 31, 44, 32) == [0]
+    assert cs.handover_boundaries([0]) == [0]
+    assert cs.loadable_coarse([7 * 44 + 10.0], 31, 44, 32) == [6, 7]
+    assert cs.loadable_coarse([8 * 44 + 60.0], 31, 44, 32) == [7]
+    assert cs.loadable_coarse([-20.0], 31, 44, 32) == [0]
+    assert cs.handover_boundaries([7]) == [6]
+    # a position one step past a decoded range's end moves to the next code
+    assert cs.loadable_coarse([54.0], 0, 44, 32) == [1]
+    assert cs.loadable_coarse([53.0], 0, 44, 32) == [0]
+    assert cs.loadable_coarse([53.0], 1, 44, 32) == [0, 1]
+
+
+def test_loadable_codes_known_answer():
+    codes = cs.loadable_codes([59.4], 31, 44, 32)
+    assert codes[0] == (0, 28) and codes[-1] == (1, 47) and len(codes) == 64
+    assert cs.loadable_codes([5.0], 0, 44, 32) == [(0, 5)]
+    assert (7, 63) in cs.loadable_codes([7 * 44 + 70.0], 0, 44, 32)
+
+
+@pytest.mark.parametrize("lock, boundaries, loadable", PLANS)
+def test_sequence_follows_the_tracker(lock, boundaries, loadable):
+    k = 44
+    rows = cs.sequence_rows(lock, boundaries, k, SIZES, loadable)
+    assert (rows[0]["c"], rows[0]["f"], rows[0]["oe"]) == (cs.thermometer(lock[0]), lock[1], 0)
+    assert rows[1]["kind"] == "oe_rise" and rows[1]["oe"] == 1
+    assert len({r["name"] for r in rows}) == len(rows)
+    assert len(rows) <= 48
+
+    # every step follows the stated rule from the row before, with oe high
+    for before, after in zip(rows, rows[1:]):
+        if after["move"][0] == "step":
+            _, up, size = after["move"]
+            assert code_of(after) == stated_step(*code_of(before), bool(up), size, k), after["name"]
+            assert after["oe"] == 1
+
+    # both hand-overs at each boundary, from the fine end, and no other coarse change by one step
+    for b in boundaries:
+        up = [i for i, r in enumerate(rows) if r["name"] == f"handover_up_c{b}"]
+        down = [i for i, r in enumerate(rows) if r["name"] == f"handover_down_c{b}"]
+        assert len(up) == len(down) == 1
+        assert (code_of(rows[up[0] - 1]), code_of(rows[up[0]])) == ((b, 63), (b + 1, 64 - k))
+        assert (code_of(rows[down[0] - 1]), code_of(rows[down[0]])) == ((b + 1, 0), (b, k - 1))
+    assert sum(r["kind"].startswith("handover") for r in rows) == 2 * len(boundaries)
+
+    # each fine size up from the lock code and back
+    for size in SIZES:
+        ups = [r for r in rows if r["kind"] == f"fine{size}_up"]
+        downs = [r for r in rows if r["kind"] == f"fine{size}_down"]
+        assert [code_of(r) for r in ups] == [(lock[0], lock[1] + size)]
+        assert [code_of(r) for r in downs] == [lock]
+
+    # one loss of lock while enabled; a load only after it, at a loadable code, oe rising after it
+    names = [r["name"] for r in rows]
+    at = names.index("lost_oe_fall")
+    assert names[at:at + 5] == ["lost_oe_fall", "lost_wait1", "lost_meas", "lost_wait2", "lost_tdc_en"]
+    assert rows[at - 1]["oe"] == 1 and all(r["oe"] == 0 for r in rows[at:at + 5])
+    assert (rows[at + 2]["c"], rows[at + 2]["f"]) == cs.MEAS and rows[at + 4]["tdc_en"] == 1
+    loads = [i for i, r in enumerate(rows) if r["move"][0] == "load"]
+    assert loads[0] == 0 and all(i == at + 5 for i in loads[1:])
+    for i in loads[1:]:
+        assert code_of(rows[i]) in loadable and rows[i]["oe"] == 0 and rows[i + 1]["kind"] == "oe_rise"
+
+
+def test_sequence_reaches_the_boundaries_by_steps():
+    rows = plan_rows(0)
+    names = [r["name"] for r in rows]
+    assert names[12:14] == ["reach1_16_down", "handover_down_c0"]
+    assert names.index("handover_up_c0") < names.index("handover_up_c1") < names.index("lost_oe_fall")
+
+
+def test_sequence_outside_the_lock_window_follows_a_loss_of_lock():
+    rows = plan_rows(2)
+    names = [r["name"] for r in rows]
+    assert names.index("lost_tdc_en") < names.index("handover_down_c0")
+    assert names.index("lost_oe_fall") > max(names.index("handover_up_c1"), names.index("handover_up_c2"))
+    with pytest.raises(cs.BenchError, match="loadable"):
+        cs.sequence_rows((2, 20), [0, 1, 2], 44, SIZES, [(2, 30)])
+
+
+TRACK_TB = """`timescale 1ps / 1ps
+module tb;
+    logic clk = 0, rst_n = 0;
+    logic [17:0] moves [0:127];
+    logic load, set_meas, step, up;
+    logic [4:0] size;
+    logic [2:0] load_c, c_code, centre;
+    logic [5:0] load_f, f_bus;
+    logic [7:0] c_bus;
+    logic mcode, fresh, at_hi, at_lo;
+    integer count, i;
+
+    lq_track dut (.clk(clk), .rst_n(rst_n), .set_meas(set_meas), .load(load), .load_c(load_c),
+                  .load_f(load_f), .step(step), .up(up), .size(size), .k(7'dK), .c_bus(c_bus),
+                  .f_bus(f_bus), .c_code(c_code), .centre(centre), .mcode(mcode), .fresh(fresh),
+                  .at_hi(at_hi), .at_lo(at_lo));
+
+    initial begin
+        $readmemh("moves.hex", moves);
+        if (!$value$plusargs("count=%d", count)) $fatal(1, "no count");
+        {load_f, load_c, size, up, step, set_meas, load} = 18'd0;
+        #5 rst_n = 1;
+        for (i = 0; i < count; i++) begin
+            {load_f, load_c, size, up, step, set_meas, load} = moves[i];
+            #5 clk = 1;
+            #1 $display("row %0d %02x %0d", i, c_bus, f_bus);
+            #4 clk = 0;
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def move_word(move):
+    if move[0] == "load":
+        return 1 | (move[1] << 9) | (move[2] << 12)
+    if move[0] == "meas":
+        return 2
+    if move[0] == "step":
+        return 4 | (move[1] << 3) | (move[2] << 4)
+    assert move == ("hold",)
+    return 0
+
+
+@pytest.mark.parametrize("lock, boundaries, loadable", PLANS)
+def test_sequence_against_lq_track_in_icarus(tmp_path, lock, boundaries, loadable):
+    """The RTL's own tracker, driven by the sequence's loads and steps, puts the same bus."""
+    k = 44
+    rows = cs.sequence_rows(lock, boundaries, k, SIZES, loadable)
+    (tmp_path / "tb.sv").write_text(TRACK_TB.replace("7'dK", f"7'd{k}"))
+    (tmp_path / "moves.hex").write_text("".join(f"{move_word(r['move']):05x}\n" for r in rows))
+    built = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.sv", str(ROOT / "rtl" / "lq_track.sv")],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    done = subprocess.run(["vvp", "-n", "tb.vvp", f"+count={len(rows)}"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    seen = [line.split()[2:] for line in done.stdout.splitlines() if line.startswith("row ")]
+    assert len(seen) == len(rows)
+    for r, (c, f) in zip(rows, seen):
+        assert (int(c, 16), int(f)) == (r["c"], r["f"]), r["name"]
 
 
 def test_hex_rows_hold_the_last_row():
