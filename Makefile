@@ -9,6 +9,8 @@
 #   make loop-full CORNER=ss     the whole transistor loop from one override write (about an hour)
 #   make bench-seg CORNER=tt     segment delay against coarse and fine code (+ tuning PNG)
 #   make bench-latch CORNER=ss   latch path against the 46.8 ps window (review R2)
+#   make bench-step      segment pulses through the ss hand-overs landing inside its edge (the
+#                        latch fault's own test, ss)
 #   make bench-random CORNER=tt  segment from random latch states (review R3)
 #   make bench-core-segs         five segments in place at one code (review R1), tt
 #   make bench-outpath CORNER=ss duty of out0 and out90 through the output path, 4.4 GHz
@@ -34,7 +36,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/Makefile.inc
 
-.PHONY: all model plot-model test unit signoff loop loop-full bench-seg bench-latch bench-random bench-core-segs devices \
+.PHONY: all model plot-model test unit signoff loop loop-full bench-seg bench-latch bench-step bench-random bench-core-segs devices \
         bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple power power-blocks crossings
 
 all: model
@@ -71,6 +73,9 @@ bench-seg:
 
 bench-latch:
 	$(PYTHON) -m benches.ngrun benches/seg_latch.sp --corner $(CORNER)
+
+bench-step:
+	$(PYTHON) -m benches.seg_step
 
 bench-random:
 	$(PYTHON) -m benches.seg_random --corner $(CORNER)
