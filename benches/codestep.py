@@ -280,10 +280,6 @@ def loadable_codes(points, reach, k, fmid):
     return sorted(codes)
 
 
-def loadable_coarse(points, reach, k, fmid):
-    return sorted({c for c, _ in loadable_codes(points, reach, k, fmid)})
-
-
 def handover_boundaries(loadable):
     """Boundaries b (between C = b and b + 1) inside the tracker's coarse window, centre +- 1,
     of some loadable centre."""
@@ -316,8 +312,10 @@ class Walk:
     def hold(self, name, kind, oe, tdc_en=0, bus=None):
         self.add(name, kind, oe, ("hold",), tdc_en, bus)
 
-    def path(self, start, target):
-        """The fewest tracker steps (up, size) from start to target inside the window, or None."""
+    def path(self, start, target, centre=None):
+        """The fewest tracker steps (up, size) from start to target inside the window of centre
+        (by default the walk's own), or None."""
+        centre = self.centre if centre is None else centre
         if start == target:
             return []
         seen, frontier = {start: None}, [start]
@@ -326,7 +324,7 @@ class Walk:
             for code in frontier:
                 for size in self.sizes:
                     for up in (True, False):
-                        after = track_step(code, self.centre, up, size, self.k)
+                        after = track_step(code, centre, up, size, self.k)
                         if after in seen:
                             continue
                         seen[after] = (code, up, size)
@@ -341,7 +339,10 @@ class Walk:
         return None
 
     def reach(self, target):
-        for up, size in self.path(self.code, target):
+        steps = self.path(self.code, target)
+        if steps is None:
+            raise BenchError(f"no tracker steps from C{self.code[0]} f{self.code[1]} to C{target[0]} f{target[1]}")
+        for up, size in steps:
             self.reaches += 1
             self.step(f"reach{self.reaches}_{size}_{'up' if up else 'down'}", "reach", up, size)
 
@@ -362,13 +363,15 @@ def pair_starts(b, k):
 
 
 def sequence_rows(lock, boundaries, k, sizes, loadable=()):
-    """The bench's rows, every one a change the logic makes: from the lock code, the oe rise and
-    every fine size up and back; then both hand-overs at each boundary, reached by the tracker's
-    own steps inside its window; then a loss of lock while enabled. A boundary outside the lock
-    code's window is reached after the loss of lock, from the loadable code (loadable, (C, f)
-    pairs) nearest it, with oe raised again.
+    """The bench's rows, each a load, a step of the tracker or a hold: from the lock code, the oe
+    rise and every fine size up and back; then both hand-overs at each boundary, reached by the
+    tracker's own steps inside its window; then a loss of lock while enabled. A boundary outside
+    the lock code's window is reached after the loss of lock, from the loadable code (loadable,
+    (C, f) pairs) nearest it, with oe raised again.
 
-    The logic searches with oe low; the bench runs every step with oe high, the harder case.
+    The logic searches with oe low and raises oe only with lock; the bench runs every step with
+    oe high, the harder case. The order of the step sizes on the way to a boundary is the
+    bench's own, each step being one the tracker makes from that code.
     """
     walk = Walk(lock, k, sizes)
     walk.hold("oe_rise_lock", "oe_rise", 1)
@@ -397,12 +400,11 @@ def sequence_rows(lock, boundaries, k, sizes, loadable=()):
             # the loadable code nearest a boundary left, by the tracker's steps
             best = None
             for code in loadable:
-                walk.centre = code[0]
                 for b in left:
                     if not code[0] - 1 <= b <= code[0]:
                         continue
                     for first, _, _ in pair_starts(b, k):
-                        steps = walk.path(code, first)
+                        steps = walk.path(code, first, code[0])
                         if steps is not None and (best is None or len(steps) < best[0]):
                             best = (len(steps), code)
             if best is None:

@@ -469,24 +469,28 @@ def test_lock_positions_refuse_a_bad_sweep():
         cs.lock_positions({(1, 0): 20 * PS, (1, 63): 30 * PS}, 44)
 
 
+def loadable_coarse(points, reach, k, fmid):
+    return sorted({c for c, _ in cs.loadable_codes(points, reach, k, fmid)})
+
+
 def test_loadable_codes_and_boundaries():
     # tt-like: one lock position at 57
-    assert cs.loadable_coarse([57.0], 31, 44, 32) == [0, 1]
+    assert loadable_coarse([57.0], 31, 44, 32) == [0, 1]
     assert cs.handover_boundaries([0, 1]) == [0, 1]
     # ff-like: lock at C1 f53 and C2 f18
-    assert cs.loadable_coarse([97.0, 106.0], 31, 44, 32) == [1, 2]
+    assert loadable_coarse([97.0, 106.0], 31, 44, 32) == [1, 2]
     assert cs.handover_boundaries([1, 2]) == [0, 1, 2]
     # ss-like, and the decoder's clamp at both ends of the line
-    assert cs.loadable_coarse([19.0], 31, 44, 32) == [0]
+    assert loadable_coarse([19.0], 31, 44, 32) == [0]
     assert cs.handover_boundaries([0]) == [0]
-    assert cs.loadable_coarse([7 * 44 + 10.0], 31, 44, 32) == [6, 7]
-    assert cs.loadable_coarse([8 * 44 + 60.0], 31, 44, 32) == [7]
-    assert cs.loadable_coarse([-20.0], 31, 44, 32) == [0]
+    assert loadable_coarse([7 * 44 + 10.0], 31, 44, 32) == [6, 7]
+    assert loadable_coarse([8 * 44 + 60.0], 31, 44, 32) == [7]
+    assert loadable_coarse([-20.0], 31, 44, 32) == [0]
     assert cs.handover_boundaries([7]) == [6]
     # a position one step past a decoded range's end moves to the next code
-    assert cs.loadable_coarse([54.0], 0, 44, 32) == [1]
-    assert cs.loadable_coarse([53.0], 0, 44, 32) == [0]
-    assert cs.loadable_coarse([53.0], 1, 44, 32) == [0, 1]
+    assert loadable_coarse([54.0], 0, 44, 32) == [1]
+    assert loadable_coarse([53.0], 0, 44, 32) == [0]
+    assert loadable_coarse([53.0], 1, 44, 32) == [0, 1]
 
 
 def test_loadable_codes_known_answer():
