@@ -73,7 +73,7 @@ def run_case(case, corner):
     landed = [line.split("=")[1].strip() for line in log.splitlines() if line.startswith("landed =")]
     if landed != ["1"]:
         raise MeasureError(f"{name}: the new code did not land (landed {landed})")
-    w = measure.load_wrdata(folder / "seg_step.txt", ["in", "out", "vdd"])
+    w = measure.load_wrdata(folder / "seg_step.txt", ["out", "vdd"])
     per = 1 / FIN
     return least_pulses(w["time"], w["out"], float(w["vdd"][-1]), 3.25 * per + after)
 
