@@ -544,6 +544,26 @@ def test_sequence_follows_the_tracker(lock, boundaries, loadable):
         assert code_of(rows[i]) in loadable and rows[i]["oe"] == 0 and rows[i + 1]["kind"] == "oe_rise"
 
 
+# the sweep's delays (ps) of the code-step bench's runs at tt, ss and ff
+SWEEPS = {
+    "tt": [35.042, 58.139, 51.118, 74.485, 66.993, 90.315, 83.450, 106.817, 99.262, 122.676],
+    "ss": [47.608, 75.040, 69.734, 97.481, 91.480, 119.348, 114.174, 141.779, 135.815, 163.628],
+    "ff": [26.254, 47.392, 38.251, 59.567, 50.140, 71.468, 62.471, 83.840, 74.267, 95.650],
+}
+
+
+@pytest.mark.parametrize("corner, lock, positions, loadable, boundaries, count", [
+    ("tt", (1, 16), [59.40, 59.37], [0, 1], [0, 1], 31),
+    ("ss", (0, 21), [21.15], [0], [0], 25),
+    ("ff", (2, 20), [98.88, 107.73], [1, 2], [0, 1, 2], 40),
+])
+def test_plan_from_the_benchs_sweeps(corner, lock, positions, loadable, boundaries, count):
+    sweep = {code: d * PS for code, d in zip(cs.SWEEP_CODES, SWEEPS[corner])}
+    points, coarse, found, rows = cs.plan(sweep, 44, SIZES, lock)
+    assert points == [pytest.approx(p, abs=0.01) for p in positions]
+    assert (coarse, found, len(rows)) == (loadable, boundaries, count)
+
+
 def test_sequence_reaches_the_boundaries_by_steps():
     rows = plan_rows(0)
     names = [r["name"] for r in rows]
