@@ -7,6 +7,9 @@
 #   make loop CORNER=ss  the loop bench's two runs at one corner (python3 -m model.bench --loop: settling
 #                        with behavioural segments and divider, then transistors alone)
 #   make loop-full CORNER=ss     the whole transistor loop from one override write (about an hour)
+#   make loop-vvp        the loop bench's Icarus builds: the logic started in lock for d_cosim,
+#                        and the first code from one TDC word
+#   make ckdiv-load      the logic's load on ck_div from lq_logic on the kit's cells (yosys)
 #   make bench-seg CORNER=tt     segment delay against coarse and fine code (+ tuning PNG)
 #   make bench-latch CORNER=ss   latch path against the 46.8 ps window (review R2)
 #   make bench-random CORNER=tt  segment from random latch states (review R3)
@@ -34,7 +37,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/Makefile.inc
 
-.PHONY: all model plot-model test unit signoff loop loop-full bench-seg bench-latch bench-random bench-core-segs devices \
+.PHONY: all model plot-model test unit signoff loop loop-full loop-vvp ckdiv-load bench-seg bench-latch bench-random bench-core-segs devices \
         bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple power power-blocks crossings
 
 all: model
@@ -54,14 +57,28 @@ unit: cosim-vvp
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rtl-sim rtl-reset
 
-signoff: cosim-vvp
+signoff: cosim-vvp loop-vvp
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c; \
 	done
 
-loop: cosim-vvp
+loop: cosim-vvp loop-vvp
 	$(PYTHON) -m model.bench --loop --corner $(CORNER)
+
+# the logic preset in lock (model/lq_cosim_track.sv) and the first code of a TDC word
+$(COSIM_BUILD)/lq_cosim_track.vvp: $(RTL_SRC) model/lq_cosim_track.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(RTL_IVFLAGS) -s lq_cosim_track -o $@ $^
+
+$(COSIM_BUILD)/lq_tdc_first.vvp: $(RTL_SRC) model/lq_tdc_first.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(RTL_IVFLAGS) -s lq_tdc_first -o $@ $^
+
+loop-vvp: $(COSIM_BUILD)/lq_cosim_track.vvp $(COSIM_BUILD)/lq_tdc_first.vvp
+
+ckdiv-load:
+	yosys -q -c benches/ckdiv_load.tcl
 
 loop-full: cosim-vvp
 	$(PYTHON) -m model.bench --full --corner $(CORNER)

@@ -7,7 +7,8 @@
 
 Under signoff it runs in $SIGNOFF_DIR with the corner's $SIGNOFF_HEADER and the cells of
 $SIGNOFF_NETLIST; by hand it makes both from the locked limits file and cells/ in
-build/loop-<corner>/ (--loop) or build/loop-full-<corner>/ (--full).
+build/loop-<corner>/ (--loop) or build/loop-full-<corner>/ (--full). Every core deck loads ck_div
+with the logic's clock input (CKDIV_LOAD).
 
 Lock point, from the detector's own decision in place:
 1. The segment's transistor bench (benches/seg_tune.sp) at f 0 and 63 of C = 0, 1, .. until
@@ -15,30 +16,33 @@ Lock point, from the detector's own decision in place:
    the delay table d(C, f) at the corner.
 2. The whole transistor core with the bus held at that code and 24 steps below (bench sources,
    no logic) gives the fourth segment's rise against ck_pd at both, so the code where the timing
-   in place crosses zero, the line's slope in place and the divider's phases.
-3. The whole core with the bus stepped once a ck_div cycle through that code and three below;
-   bb_q read two rises after each code gives the two adjacent codes where the detector flips
-   (lock_flip_c, lock_flip_f = the lower one, which reads "too short"), and the detector's
-   input error at each gives the line's slope in place. With --loop these are the transistor
-   run's first 9 ns (below); when the flip lies outside those codes, up to two stepped runs of
-   their own follow, round the zero of the errors measured so far.
+   in place crosses zero, the line's slope in place and the divider's phases. With --loop the
+   run first holds the measurement code with tdc_en high for one ck_div cycle, and the TDC's word
+   is decoded by the logic itself in Icarus (model/lq_tdc_first.sv) into the first code.
+3. --full only: the whole core with the bus stepped once a ck_div cycle through that code and
+   three below; bb_q read two rises after each code gives the two adjacent codes where the
+   detector flips, and the detector's input error at each (up to two more stepped runs round
+   the zero of the errors measured so far when the flip lies outside those codes).
 
 --loop, the specification's two runs (each figure names its run):
 - settling run: behavioural segments (model/behavioural/lqb_seg.sp, delay from the segment's
-  table moved by the in-place error so that the line flips where the transistor line does) and
-  a behavioural divider at the measured phases; every other block of the core as transistors;
-  the logic in d_cosim; one register write starts it 6 fine steps above the flip's upper code;
-  it must set the lock flag and hold 4 settled decisions within +-1 step.
-- transistor run: the whole transistor core and the logic. Until the override write can land
-  (10.4 ns, behind the logic's reset synchronisers) bench sources drive the bus through step 3's
-  codes; the run pauses after their last decision, the bench finds the flip, holds the bus at
-  its lower code and writes that code with go; the logic loads it at the third ck_div rise
-  after the write, and 1 ns later the bus is the logic's own (oe high and tdc_en low from the
-  bench until then, as in steps 2 and 3). At least ten reference cycles in lock (divider count
-  8, corrections of the right sign), then a frequency step of the reference worth 6 or more fine
-  steps in place and 13 ns of its correction. The detector's input error of every reference
-  cycle and the logic's code of every ck_div cycle go to tr_error.csv and tr_code.csv.
-  quarter_err_ps is this run's, in lock before the step (oe rises with the lock flag).
+  table moved so that the behavioural line's m4 - ck_pd at step 2's codes crosses zero where the
+  transistor line's does) and a behavioural divider at the measured phases; every other block of
+  the core, the detector included, as transistors; the logic in d_cosim; one register write
+  starts it SETTLE_OFFSET fine steps above the zero; it must set the lock flag and hold 4
+  settled decisions within +-1 step.
+- transistor run: the whole transistor core and the logic started in lock at the settling run's
+  lower settled code (model/lq_cosim_track.sv presets the registers at time 0; the latches take
+  the bus word in the first ld after the core's reset, since the preset measurement code opens
+  their window for all of ld). No reset of the logic, no write, no stepped search: the flip and
+  the detector's input error at both its codes come from the run's own dither. Corrections count
+  from the third ck_div rise. The dither moves on rises 2, 4 and 6, the reference's period
+  steps by 6 or more fine steps in place after rise 7, and the run ends one cycle after the
+  third correction (track_plan). The detector's input error of every reference cycle and the
+  logic's code of every ck_div cycle go to tr_error.csv and tr_code.csv. quarter_err_ps is this
+  run's, on both edges of out0 and out90 from the third rise to the step.
+- model_agreement: the model fitted from these runs' measurements, started in lock at the same
+  code, with the same step.
 --full: the whole transistor core and the logic from one register write 5 fine steps above the
 flip's upper code, through lock and hold.
 """
@@ -61,15 +65,19 @@ from tools import devcount
 ROOT = Path(__file__).resolve().parent.parent
 
 VVP = ROOT / "build" / "cosim" / "lq_cosim.vvp"
+TRACK_VVP = ROOT / "build" / "cosim" / "lq_cosim_track.vvp"      # make loop-vvp
+TDC_FIRST_VVP = ROOT / "build" / "cosim" / "lq_tdc_first.vvp"    # make loop-vvp
+# the logic's clock input: the input of one BUFx24 in front of its 206 flops (95.4 fF), from
+# benches/ckdiv_load.tcl (make ckdiv-load) on the kit's TT RVT libraries
+CKDIV_LOAD = "2.3503f"
+TDC_CHANGE = 1.86e-9   # held run with the TDC: the measurement code until after its first sample
 BEHAVIOURAL = ROOT / "model" / "behavioural"
 K_FINE = 44          # fine steps per coarse step, the logic's reset value (hand-over)
-SETTLE_OFFSET = 6    # the settling run starts this many fine steps above the flip's upper code
+SETTLE_OFFSET = 6    # the settling run starts this many fine steps above the timing's zero
 FULL_OFFSET = 5      # the whole transistor loop starts this many above it (6 above the lower)
 STEP_FINE = 6        # the least frequency step, in fine steps of the line in place
-AFTER_STEP_NS = 15.0
 MAX_STEP = "2.5p"    # a 4 ps step moved line edges by 5 ps
 T_WRITE_NS = 10.41   # the one register write: third hclk rise (200 MHz) after reset
-T_PAUSE_LATEST_NS = 10.1   # the transistor run's pause, where the write's data are set, comes before this
 STEP_PLAN = 7.5      # the frequency step in fine steps of the held run's slope in place
 NGSPICE_SLOTS = [threading.Semaphore(3)]   # ngspice runs at once (--jobs)
 
@@ -91,20 +99,6 @@ def setup(corner_name, kind="loop"):
     return folder, corner, env
 
 
-PAUSE_LINES = ("doAnalyses: pause requested", "run simulation interrupted")
-
-
-def check_paused_log(log, pauses, what):
-    """A run's log must show a finished transient; a run paused on purpose must print each pause
-    line exactly `pauses` times, and those lines are taken out before the check."""
-    lines = log.splitlines()
-    for pause_line in PAUSE_LINES:
-        n = sum(1 for line in lines if line.strip() == pause_line)
-        if n != pauses:
-            raise BenchError(f"{what}: '{pause_line}' {n} times, expected {pauses}")
-    measure.check_ngspice_log("\n".join(line for line in lines if line.strip() not in PAUSE_LINES))
-
-
 def run_ngspice(folder, deck_name, text, env):
     (folder / deck_name).write_text(text)
     with NGSPICE_SLOTS[0], slots.Slot():
@@ -113,7 +107,7 @@ def run_ngspice(folder, deck_name, text, env):
     (folder / (deck_name + ".log")).write_text(log)
     if done.returncode != 0:
         raise BenchError(f"ngspice exit code {done.returncode} on {deck_name}")
-    check_paused_log(log, 0, deck_name)
+    measure.check_ngspice_log(log)
     return log
 
 
@@ -314,35 +308,6 @@ def bus_pwl(schedule, vdd_name="vdd", prefix=""):
     return "\n".join(lines)
 
 
-def bus_hand_over(schedule, t_hold, t_sel):
-    """The transistor run's bus before the logic takes it, muxed on the digital side of the bus
-    drivers (bench parts). Until t_hold the stepped codes (schedule, sources s*), then the held
-    code (sources h*, set at the run's pause to the flip found from the stepped codes), from t_sel
-    the logic's own outputs (d*, after it has loaded the same code). Until t_sel oe is high and
-    tdc_en low, as in the held and stepped runs. The mux's outputs m* feed the bus drivers."""
-    lines = [bus_pwl(schedule, prefix="s")]
-    lines += [f"Vh{name} h{name} 0 dc 0" for name in BUS_BITS]
-    lines += ["Vsten sten 0 0", "Vsoe soe 0 {vdd}",
-              f"Vsela sela 0 pwl(0 0 {t_hold * 1e9:.4f}n 0 {t_hold * 1e9 + 0.02:.4f}n {{vdd}})",
-              f"Vselb selb 0 pwl(0 0 {t_sel * 1e9:.4f}n 0 {t_sel * 1e9 + 0.02:.4f}n {{vdd}})"]
-    analog = [f"s{name}" for name in BUS_BITS] + [f"h{name}" for name in BUS_BITS] + ["sten", "soe", "sela", "selb"]
-    lines.append(f"abench [{' '.join(analog)}]\n+ [{' '.join('d' + n for n in analog)}] adcb")
-    lines += [".model dand d_and(rise_delay=1p fall_delay=1p)",
-              ".model dor d_or(rise_delay=1p fall_delay=1p)"]
-    logic = {name: "d" + name for name in BUS_BITS}
-    logic.update({"tdc_en": "dten", "oe": "doe"})
-    for name in BUS_BITS:
-        lines += [f"ams{name} [ds{name} ~dsela] ms{name} dand",
-                  f"amh{name} [dh{name} dsela ~dselb] mh{name} dand",
-                  f"aml{name} [{logic[name]} dselb] ml{name} dand",
-                  f"am{name} [ms{name} mh{name} ml{name}] m{name} dor"]
-    for name, bench in (("tdc_en", "dsten"), ("oe", "dsoe")):
-        lines += [f"ams{name} [{bench} ~dselb] ms{name} dand",
-                  f"aml{name} [{logic[name]} dselb] ml{name} dand",
-                  f"am{name} [ms{name} ml{name}] m{name} dor"]
-    return "\n".join(lines)
-
-
 def ref_pulse():
     return ("Vck src 0 pulse(0 {vdd} {0.1*per} 15p 15p {0.5*per-15p} {per})\n"
             "Rsrc src ck_pad {50*rmul}")
@@ -361,30 +326,14 @@ def ref_step(per, t_step, per2, t_stop):
     return f"Vck src 0 pwl(\n{body} )\nRsrc src ck_pad {{50*rmul}}"
 
 
-def logic_block(word, pause=False, hand_over=False):
+def logic_block(word):
     """The logic in d_cosim, its bridges, and one register write of `word` to register 1 at
     the hclk rise of T_WRITE_NS (hclk 200 MHz, rising at 0.41 ns + k 5 ns; reset released at
-    0.31 ns, so this is the first rise after the hclk reset synchroniser). With hand_over the
-    bus drivers take the outputs of bus_hand_over()'s mux, and the logic's own outputs are
-    watched on nodes l*."""
+    0.31 ns, so this is the first rise after the hclk reset synchroniser)."""
     qs = " ".join(f"q{i}" for i in range(1, 33))
     outs = " ".join(BUS_BITS + ["tdc_en", "oe"])
     ins = "dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe"
-    watch = ""
-    if hand_over:
-        # the bus drivers take the mux's outputs; the logic's own outputs are watched on l*
-        ins = " ".join("m" + name for name in BUS_BITS + ["tdc_en", "oe"])
-        watch = (f"\nawatch [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe]\n"
-                 f"+ [{' '.join('l' + name for name in BUS_BITS + ['tdc_en', 'oe'])}] dacb")
-    if pause:
-        # the write's data: sources set at the run's pause, then bridged
-        wbits = " ".join(f"dwd{15 - i}" for i in range(16))
-        wsrc = "\n".join(f"Vwd{i} awd{i} 0 dc 0" for i in range(16)) + (
-            "\nawd [" + " ".join(f"awd{i}" for i in range(16)) + "] ["
-            + " ".join(f"dwd{i}" for i in range(16)) + "] adcb\n")
-    else:
-        wbits = " ".join("hi" if (word >> (15 - i)) & 1 else "lo" for i in range(16))
-        wsrc = ""
+    wbits = " ".join("hi" if (word >> (15 - i)) & 1 else "lo" for i in range(16))
     dqs = " ".join(f"dq{i}" for i in range(1, 33))
     t0 = T_WRITE_NS - 2.5
     return f"""Vhck ahck 0 pulse(0 {{vdd}} 0.4n 20p 20p 2.48n 5n)
@@ -397,7 +346,7 @@ alo lo d_lo
 .model d_lo d_pulldown
 ahi hi d_hi
 .model d_hi d_pullup
-{wsrc}* input pins, din[56] first: tdc_q[31:0] (tap 32 first), wdata[15:0], addr[2:0], we, ref_lost,
+* input pins, din[56] first: tdc_q[31:0] (tap 32 first), wdata[15:0], addr[2:0], we, ref_lost,
 * bb_q, rst_n, hclk, ck_div. One write to register 1: bit 15 (go) and the codes.
 adut [ {" ".join(f"dq{i}" for i in range(32, 0, -1))}
 + {wbits}
@@ -408,7 +357,7 @@ adut [ {" ".join(f"dq{i}" for i in range(32, 0, -1))}
 * ---- the logic's outputs into the core: the bus drivers (bench parts), 20 ps edges
 .model dacb dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p
 abus [{ins}]
-+ [{outs}] dacb{watch}
++ [{outs}] dacb
 .model dobs dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 aobs [dlock dcal] [lock cal] dobs"""
 
@@ -442,33 +391,36 @@ Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 {ref}
 Vrst rst_n 0 pwl(0 0 300p 0 320p {{vdd}})
+* the logic's load on ck_div
+Cckdiv ck_div 0 {CKDIV_LOAD}
 """
 
 
 def loop_deck(title, fin, word, t_stop_ns, core="lq_core", cells=("loop_cells.spice",), ref=None,
-              params="", pause=False, hand_over=None):
-    """A core deck with the logic in d_cosim. hand_over (pause runs only): the bench's bus of
-    bus_hand_over() before the logic takes it."""
+              params=""):
+    """A core deck with the logic in d_cosim."""
     ref = "* reference: ideal edges (15 ps) behind 50 ohm (bench parts)\n" + (ref or ref_pulse())
-    bench_bus = ""
-    if hand_over:
-        bench_bus = ("* ---- the bus from bench sources, then from the logic (bench parts)\n"
-                     + bus_hand_over(*hand_over) + "\n")
     return deck_head(title, fin, cells, params, ref) + f"""{core_pins(core)}
 * each output drives 10 fF
 Cl0 out0 0 10f
 Cl90 out90 0 10f
-{bench_bus}{logic_block(word, pause, bool(hand_over))}
+{logic_block(word)}
 .options method=trap klu
 .tran {MAX_STEP} {t_stop_ns:.3f}n uic
-{"" if pause else CONTROL.format(start="run", t_check=t_stop_ns - 0.05)}.end
+{CONTROL.format(start="run", t_check=t_stop_ns - 0.05)}.end
 """
 
 
 def held_deck(title, fin, schedule, t_stop_ns, out_name, core="lq_core", cells=("loop_cells.spice",),
-              params=""):
-    """The core with the bus from bench sources (no logic): tdc_en low, oe high."""
-    return deck_head(title, fin, cells, params, ref_pulse()) + f"""Vten tdc_en 0 0
+              params="", tdc=False):
+    """The core with the bus from bench sources (no logic): tdc_en low, oe high. With tdc, tdc_en
+    is high until TDC_CHANGE and the TDC's gate and outputs are written too."""
+    ten = "Vten tdc_en 0 0"
+    extra = ""
+    if tdc:
+        ten = f"Vten tdc_en 0 pwl(0 {{vdd}} {TDC_CHANGE * 1e9:.4f}n {{vdd}} {TDC_CHANGE * 1e9 + 0.02:.4f}n 0)"
+        extra = " v(xcore.xtdc.p) " + " ".join(f"v(q{i})" for i in range(1, 33))
+    return deck_head(title, fin, cells, params, ref_pulse()) + f"""{ten}
 Voe oe 0 {{vdd}}
 {bus_pwl(schedule)}
 {core_pins(core)}
@@ -481,7 +433,7 @@ set wr_singlescale
 set wr_vecnames
 run
 meas tran t_end_check find v(ck_pad) at={t_stop_ns - 0.05:.3f}n
-wrdata {out_name} v(ck_pad) v(xcore.ck_x) v(xcore.ck_m) v(xcore.ck_pd) v(xcore.m4) v(ck_div) v(ld) v(xcore.strobe) v(bb_q)
+wrdata {out_name} v(ck_pad) v(xcore.ck_x) v(xcore.ck_m) v(xcore.ck_pd) v(xcore.m4) v(ck_div) v(ld) v(xcore.strobe) v(bb_q){extra}
 .endc
 .end
 """
@@ -493,8 +445,11 @@ HELD_NAMES = ["ck_pad", "xcore.ck_x", "xcore.ck_m", "xcore.ck_pd", "xcore.m4", "
 
 # ---------------------------------------------------------------- lock point in place
 
-def held_edges(path, vdd):
-    w = measure.load_wrdata(path, HELD_NAMES)
+TDC_NAMES = ["xcore.xtdc.p"] + [f"q{i}" for i in range(1, 33)]
+
+
+def held_edges(path, vdd, tdc=False):
+    w = measure.load_wrdata(path, HELD_NAMES + (TDC_NAMES if tdc else []))
     t = w["time"]
     e = {"time": t, "w": w}
     for name in HELD_NAMES:
@@ -521,26 +476,38 @@ def rise_time(t, v, vdd, after):
     return float(np.mean(d))
 
 
-def held_run(folder, env, fin, vdd, code_a, code_b, name="core_held", runner=None, **deck):
-    """The whole core at two held codes for 6 ns: the fourth segment's rise against ck_pd at
-    each, ck_pd against ck_m, the divider's phases and the m4 edge. code_a is held from reset,
-    code_b from 3.35 ns, inside ck_div's second high phase whether the divider's first rise
-    comes 3 or 4 ck falls after reset (0.97 to 1.25 ns here), so it loads in that cycle's ld."""
+def held_run(folder, env, fin, vdd, code_a, code_b, name="core_held", runner=None, tdc=False, **deck):
+    """The whole core at two held codes: the fourth segment's rise against ck_pd at each, ck_pd
+    against ck_m, the divider's phases and the m4 edge. For 6 ns, code_a is held from reset and
+    code_b from 3.35 ns, inside ck_div's second high phase whether the divider's first rise comes
+    3 or 4 ck falls after reset (0.97 to 1.25 ns here), so it loads in that cycle's ld. With tdc
+    the run is one ck_div cycle longer: the bus holds the measurement code with tdc_en high until
+    TDC_CHANGE (after the TDC's first sample, inside ck_div's first high phase), then code_a, and
+    code_b one cycle later; the TDC's word is returned too."""
     per = 1.0 / fin
-    t_b = 3.35e-9
+    div = 8 * per
+    late = div if tdc else 0.0
+    t_b = 3.35e-9 + late
+    schedule = [(0.0,) + code_a, (t_b,) + code_b]
+    if tdc:
+        schedule = [(0.0, 8, 63), (TDC_CHANGE,) + code_a, (t_b,) + code_b]
     (runner or run_ngspice)(folder, name + ".sp",
-                            held_deck("core at two held codes: in-place line error, divider phases", fin,
-                                      [(0.0,) + code_a, (t_b,) + code_b], 6.0, name + ".txt", **deck), env)
-    e = held_edges(folder / (name + ".txt"), vdd)
+                            held_deck("core at two held codes: in-place line error, divider phases"
+                                      + (", the TDC's word at the measurement code" if tdc else ""), fin,
+                                      schedule, 6.0 + late * 1e9, name + ".txt", tdc=tdc, **deck), env)
+    e = held_edges(folder / (name + ".txt"), vdd, tdc)
     div_r, div_f = e["ck_div_r"], e["ck_div_f"]
-    if len(div_r) < 3 or len(div_f) < 1:
-        raise BenchError(f"{name}: ck_div rose fewer than 3 times")
-    if not div_r[1] + 20e-12 < t_b < div_r[1] + 4 * per - 20e-12:
+    k = 1 if tdc else 0
+    if len(div_r) < 3 + k or len(div_f) < 1:
+        raise BenchError(f"{name}: ck_div rose fewer than {3 + k} times")
+    if not div_r[1 + k] + 20e-12 < t_b < div_r[1 + k] + 4 * per - 20e-12:
         raise BenchError(f"{name}: the second code came outside ck_div's high phase "
-                         f"({t_b * 1e9:.2f} ns, rise at {div_r[1] * 1e9:.2f} ns)")
+                         f"({t_b * 1e9:.2f} ns, rise at {div_r[1 + k] * 1e9:.2f} ns)")
+    if tdc and not div_r[0] + 20e-12 < TDC_CHANGE < div_r[0] + 4 * per - 20e-12:
+        raise BenchError(f"{name}: the first code came outside ck_div's first high phase")
     tpd, err = measure.cycle_errors(e["m4_r"], e["ck_pd_r"], per)
-    at_a = (tpd > div_r[0] + 2 * per) & (tpd < div_r[1] + 4.5 * per)
-    at_b = tpd > div_r[1] + 6 * per
+    at_a = (tpd > div_r[k] + 2 * per) & (tpd < div_r[1 + k] + 4.5 * per)
+    at_b = tpd > div_r[1 + k] + 6 * per
     if np.count_nonzero(at_a) < 3 or np.count_nonzero(at_b) < 3:
         raise BenchError(f"{name}: fewer than 3 settled cycles at a code")
     skew = measure.cycle_errors(e["ck_m_r"], e["ck_pd_r"], per)[1]
@@ -552,9 +519,67 @@ def held_run(folder, env, fin, vdd, code_a, code_b, name="core_held", runner=Non
     strf = e["strobe_f"][e["strobe_f"] > strr][0]
     phases = {"tdiv": r1, "tdivf": f1, "tldf": ldf, "tldr": ldr, "tstr": strr, "tstrf": strf,
               "per8": 8 * per, "tedge": 15e-12}
-    return {"err_ps": float(np.mean(err[at_a])) * 1e12, "err_b_ps": float(np.mean(err[at_b])) * 1e12,
-            "skew_ps": -float(np.mean(skew)) * 1e12, "phases": phases, "div_rise": r1,
-            "m4_rise_ps": rise_time(e["time"], e["w"]["xcore.m4"], vdd, 1.5e-9) * 1e12}
+    out = {"err_ps": float(np.mean(err[at_a])) * 1e12, "err_b_ps": float(np.mean(err[at_b])) * 1e12,
+           "skew_ps": -float(np.mean(skew)) * 1e12, "phases": phases, "div_rise": r1,
+           "m4_rise_ps": rise_time(e["time"], e["w"]["xcore.m4"], vdd, 1.5e-9 + late) * 1e12}
+    if tdc:
+        out["tdc_word"] = tdc_word(e["w"], vdd)
+    return out
+
+
+def tdc_word(w, vdd):
+    """The TDC's 32-bit word (bit i = q(i+1)) just after its samplers close in the strobe, the
+    close found as in the fit (model.fit.marked_close); the run must still be at the measurement
+    code then."""
+    from model import fit as fitting
+    t, level = w["time"], vdd / 2
+    close, _ = fitting.marked_close(t, w["ck_pad"], w["xcore.ck_x"], w["xcore.strobe"], w["xcore.xtdc.p"], level)
+    if not close < TDC_CHANGE - 50e-12:
+        raise BenchError(f"the TDC closed at {close * 1e9:.3f} ns, too near the code change")
+    read = close + 20e-12
+    bits = [int(measure.levels_to_bits(measure.sample(t, w[f"q{i}"], [read]), vdd)[0]) for i in range(1, 33)]
+    return sum(b << i for i, b in enumerate(bits))
+
+
+TDC_FIRST_LINE = re.compile(r"^(tdc_word|tdc_n|tdc_valid|tdc_first_c|tdc_first_f|tdc_cal_fail) = (\S+)$", re.M)
+
+
+def parse_tdc_first(text):
+    """The figures of one lq_tdc_first run: {"word", "n", "valid", "c", "f"} (c and f None when
+    the count was invalid and cal_fail rose)."""
+    got = {m[1]: m[2] for m in TDC_FIRST_LINE.finditer(text)}
+    for name in ("tdc_word", "tdc_n", "tdc_valid"):
+        if name not in got:
+            raise BenchError(f"lq_tdc_first: no {name} line")
+    try:
+        r = {"word": int(got["tdc_word"], 16), "n": int(got["tdc_n"]), "valid": int(got["tdc_valid"])}
+        if "tdc_first_c" in got and "tdc_first_f" in got:
+            r["c"], r["f"] = int(got["tdc_first_c"]), int(got["tdc_first_f"])
+        elif got.get("tdc_cal_fail") == "1":
+            r["c"] = r["f"] = None
+        else:
+            raise BenchError("lq_tdc_first: neither a first code nor cal_fail")
+    except ValueError as error:
+        raise BenchError(f"lq_tdc_first: unreadable figure ({error})")
+    if r["valid"] != (r["c"] is not None):
+        raise BenchError("lq_tdc_first: the count's validity and the load disagree")
+    return r
+
+
+def tdc_first(word, vvp=TDC_FIRST_VVP):
+    """The first code lq_logic (rtl/, in Icarus) loads from the TDC word."""
+    if not Path(vvp).exists():
+        raise BenchError(f"{vvp} is missing; run make loop-vvp first")
+    if not 0 <= int(word) < 1 << 32:
+        raise BenchError(f"TDC word {word!r} is not 32 bits")
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+word={int(word):08x}"], capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    if done.returncode != 0 or "FATAL" in text:
+        raise BenchError(f"lq_tdc_first failed (exit code {done.returncode}): {text.strip()[-300:]}")
+    r = parse_tdc_first(text)
+    if r["word"] != int(word):
+        raise BenchError(f"lq_tdc_first read the word {r['word']:08x}, not {int(word):08x}")
+    return r
 
 
 def stepped_schedule(fin, r1, codes):
@@ -625,45 +650,43 @@ def zero_code(points):
     return p1 - e1 / slope, slope
 
 
-def lock_estimate(folder, env, fin, vdd, log):
+def lock_estimate(folder, env, fin, vdd, log, tdc=False):
     """Steps 1 and 2 of the lock point: the segment bench's code and table, the held core run at
-    that code and HELD_SPAN steps below, and the code where the timing in place crosses zero."""
+    that code and HELD_SPAN steps below (with tdc, after the TDC's word at the measurement code),
+    and the code where the timing in place crosses zero."""
     c, f_seg, slope, table = lock_point(folder, env, fin)
     log(f"seg_lock_c = {c}\nseg_lock_f = {f_seg}\nseg_fine_slope_ps = {slope:.4f}")
     kc_below = kc_above = int(round(12.5 / slope))
     if c >= 1 and (c - 1, 0) in table:
         kc_below = int(round((sum(table[(c, 0)]) - sum(table[(c - 1, 0)])) / 2
                              / ((sum(table[(c - 1, 63)]) - sum(table[(c - 1, 0)])) / 2 / 63)))
-    held = held_run(folder, env, fin, vdd, (c, f_seg), code_at(c, f_seg - HELD_SPAN, kc_below, kc_above))
+    held = held_run(folder, env, fin, vdd, (c, f_seg), code_at(c, f_seg - HELD_SPAN, kc_below, kc_above), tdc=tdc)
     log(f"core_line_err_ps = {held['err_ps']:.3f}\ncore_line_err_below_ps = {held['err_b_ps']:.3f}\n"
         f"core_ckpd_skew_ps = {held['skew_ps']:.3f}")
     zero, slope_held = zero_code([(f_seg, held["err_ps"]), (f_seg - HELD_SPAN, held["err_b_ps"])])
     f_est = int(round(zero))
     log(f"lock_f_estimate = {f_est}\nline_slope_held_ps = {slope_held:.4f}")
     return {"c": c, "f_seg": f_seg, "slope": slope, "table": table, "held": held, "f_est": f_est,
-            "slope_held": slope_held, "kc_below": kc_below, "kc_above": kc_above}
+            "zero": zero, "slope_held": slope_held, "kc_below": kc_below, "kc_above": kc_above}
 
 
-def lock_flip(folder, env, fin, vdd, est, log, first=None):
-    """Step 3: one run of the whole core through the estimate and three codes below it
+def lock_flip(folder, env, fin, vdd, est, log):
+    """Step 3: one stepped run of the whole core through the estimate and three codes below it
     (first_positions; the detector flipped 1 to 2 steps below the timing's zero in place, at
-    m4 - ck_pd of -2.4 to -3.0 ps), a stepped run of its own or, given first(), the transistor
-    run's first 9 ns; while the flip is not among the codes tried, up to twice more round the
-    zero of the errors measured so far, in stepped runs of their own. Returns est with the flip
-    added."""
+    m4 - ck_pd of -2.4 to -3.0 ps); while the flip is not among the codes tried, up to twice more
+    round the zero of the errors measured so far. Returns est with the flip added."""
     c, held = est["c"], est["held"]
     tried = {}
     points = [(est["f_seg"], held["err_ps"]), (est["f_seg"] - HELD_SPAN, held["err_b_ps"])]
 
-    def try_codes(positions, tag, got=None):
+    def try_codes(positions, tag):
         codes = [code_at(c, p, est["kc_below"], est["kc_above"]) for p in positions]
-        if got is None:
-            got = stepped_run(folder, env, fin, vdd, held["div_rise"], codes, tag)
+        got = stepped_run(folder, env, fin, vdd, held["div_rise"], codes, tag)
         for p, (code, bb, err) in zip(positions, got):
             tried[p] = (code, bb, err)
             points.append((p, err))
 
-    try_codes(first_positions(est), "0", first() if first else None)
+    try_codes(first_positions(est), "0")
     for attempt in range(3):
         pos = sorted(tried)
         try:
@@ -700,15 +723,6 @@ def find_flip(folder, env, fin, vdd, log):
 
 # ---------------------------------------------------------------- the two runs
 
-def settle_shift(fin, flip):
-    """First guess of the behavioural line's shift (ps a segment) against the segment bench: the
-    behavioural m4 must stand where the transistor line's did at the flip,
-    4 d(f*) = T + (ck_pd - ck_m) + (m4 - ck_pd at the flip)."""
-    c, f_lo = flip["lo"]
-    want = (1e12 / fin + flip["held"]["skew_ps"] + flip["flip_err_ps"]) / 4
-    return want - measure.table_delay(flip["table"], c, min(63.0, f_lo + 0.5), 0)
-
-
 def settle_params(flip, shift):
     """The behavioural parts' parameters: delay tables, edge and the divider's phases."""
     held = flip["held"]
@@ -723,26 +737,6 @@ def settle_params(flip, shift):
             + "".join(f".param {k}={v:.6e}\n" for k, v in ph.items()))
 
 
-def settle_calibrate(run_dir, env, fin, vdd, flip, log):
-    """The behavioural line held at the two flip codes (the flip's lower code from reset, its
-    upper one from the held run's second load): its mean m4 - ck_pd there must equal the
-    transistor line's at the flip, so the shift is moved by a quarter of the difference. The
-    guess from the segment bench alone missed by 0.9 to 2.3 ps at the detector, which put a code
-    inside the detector's hysteresis and left the settling run dithering over three codes. The
-    second run stays: at ss its correction of 0.03 ps a segment moved the settled codes by one."""
-    shift = settle_shift(fin, flip)
-    for attempt in range(2):
-        r = held_run(run_dir, env, fin, vdd, flip["lo"], flip["hi"], name=f"settle_held_{attempt}",
-                     runner=run_behavioural, core="lq_core_settle", cells=("loop_cells.spice", "settle_cells.spice"),
-                     params=settle_params(flip, shift))
-        miss = (r["err_ps"] + r["err_b_ps"]) / 2 - flip["flip_err_ps"]
-        log(f"settle_cal_miss_ps_{attempt} = {miss:.3f}")
-        shift -= miss / 4
-        if abs(miss) < 0.2:
-            break
-    return shift
-
-
 def settle_deck(fin, flip, word, t_stop_ns, shift):
     """The settling run: behavioural segments and divider fitted at the corner."""
     params = settle_params(flip, shift)
@@ -752,183 +746,10 @@ def settle_deck(fin, flip, word, t_stop_ns, shift):
     return deck
 
 
-def settle_run(folder, env, fin, vdd, flip, log):
-    c, f = code_at(flip["hi"][0], flip["hi"][1] + SETTLE_OFFSET, flip["kc_below"], flip["kc_above"])
-    # load, a step every 2 cycles to the flip, lock (3 alternating decisions), 4 settled
-    # decisions (8 reads), 1 ns to spare
-    t_stop = step_plan(fin, flip)["t_load"] * 1e9 + 16 * (SETTLE_OFFSET + 1) / fin * 1e9 + 12 + 16 + 1
-    run_dir = folder / "settle"
-    run_dir.mkdir(exist_ok=True)
-    for name in ("loop_header.spice", "loop_cells.spice", "settle_cells.spice", "lq_cosim.vvp"):
-        shutil.copy(folder / name, run_dir / name)
-    shift = settle_calibrate(run_dir, env, fin, vdd, flip, log)
-    deck = settle_deck(fin, flip, override_word(c, f), t_stop, shift)
-    n_dev = devices(folder, ["loop_cells.spice", "settle_cells.spice"], "lq_core_settle")
-    log(f"settle_devices = {n_dev}\nsettle_steps_min = {int(t_stop / 2.5e-3)}\n"
-        f"settle_line_shift_ps = {shift:.3f}\nsettle_start_c = {c}\nsettle_start_f = {f}\n"
-        f"settle_start_steps = {SETTLE_OFFSET}")
-    t0 = time.time()
-    run_behavioural(run_dir, "loop.sp", deck, env)
-    r = analyse(run_dir / "loop.txt", fin, vdd)
-    r["minutes"] = (time.time() - t0) / 60
-    return r
-
-
 def first_positions(est):
     """Fine positions (from coarse est["c"]'s f 0) of the first stepped codes: the estimate and
     three below it (the detector flipped 1 to 2 steps below the timing's zero in place)."""
     return list(range(est["f_est"] - 3, est["f_est"] + 1))
-
-
-def step_plan(fin, est):
-    """Times of the transistor run: its first stepped codes (first_positions, from reset and at
-    ck_div rises 1 to 3), its pause after their last decision, where the write's data and the
-    held code are set, the held code from rise 5 + 150 ps, the load (third ck_div rise after the
-    first that follows the write), the logic taking the bus 1 ns after the load, the frequency
-    step (7 rises after the load: lock needs 3 alternating decisions, 6 rises, and oe rises with
-    lock) and the end; the step's size (STEP_PLAN fine steps of the line's slope in place over
-    the held run's two codes) and sign (up unless the estimate lies near the top fine codes)."""
-    per = 1.0 / fin
-    r1, div = est["held"]["phases"]["tdiv"], 8 * per
-    codes = [code_at(est["c"], q, est["kc_below"], est["kc_above"]) for q in first_positions(est)]
-    schedule, t_read = stepped_schedule(fin, est["held"]["div_rise"], codes)
-    t_pause = t_read + 30e-12
-    if t_pause > T_PAUSE_LATEST_NS * 1e-9:
-        raise BenchError(f"the stepped codes' last read ({t_read * 1e9:.2f} ns) comes too close to the write")
-    k = int(np.ceil((T_WRITE_NS * 1e-9 + 20e-12 - r1) / div))
-    t_load = r1 + (k + 3) * div
-    t_step = t_load + 7 * div + 0.3e-9
-    d_t = STEP_PLAN * abs(est["slope_held"]) * 1e-12
-    sign = 1 if est["f_est"] + STEP_PLAN + 2 <= 63 else -1
-    return {"codes": codes, "schedule": schedule, "t_pause": t_pause, "t_hold": t_read + 50e-12,
-            "t_load": t_load, "t_sel": t_load + 1e-9, "t_step": t_step,
-            "t_stop": t_step + AFTER_STEP_NS * 1e-9, "per2": per + sign * d_t, "sign": sign, "d_t": d_t}
-
-
-def write_command(vdd, word):
-    """ngspice commands that set the write's data sources."""
-    return "".join(f"alter vwd{i} dc = {vdd if (word >> i) & 1 else 0}\n" for i in range(16))
-
-
-def hold_command(vdd, code):
-    """ngspice commands that set the held code's sources to (C, f)."""
-    return "".join(f"alter vh{name} dc = {vdd * bus_level(bit, *code)}\n" for bit, name in enumerate(BUS_BITS))
-
-
-HELD_VECTORS = " ".join(f"v({name})" for name in HELD_NAMES)
-TR_VECTORS = LOOP_VECTORS + " " + " ".join(f"v(l{name})" for name in BUS_BITS)
-
-
-class TransistorRun:
-    """The transistor run, started before the lock point is known, whose first 9 ns are the lock
-    point's first stepped run. ngspice runs in pipe mode: the deck has no control block. The bus
-    comes from bench sources (bus_hand_over): the first stepped codes, then a held code. The
-    bench sends `run` with a stop after the stepped codes' last decision and has the waveforms
-    written (pre.txt); first_decisions() reads them. Once give() has the flip, the bench sets the
-    held code and the write's data to the flip's lower code and sends `resume`: the logic loads
-    that code, and 1 ns later the bus is the logic's own. A run that reaches the stop before its
-    input waits."""
-
-    def __init__(self, folder, env, fin, vdd, est, log):
-        self.folder, self.env, self.fin, self.vdd, self.log = folder, env, fin, vdd, log
-        self.est = est
-        self.plan = step_plan(fin, est)
-        self.run_dir = folder / "transistor"
-        self.run_dir.mkdir(exist_ok=True)
-        (self.run_dir / "pre.txt").unlink(missing_ok=True)
-        for name in ("loop_header.spice", "loop_cells.spice", "lq_cosim.vvp"):
-            shutil.copy(folder / name, self.run_dir / name)
-        self.flip = None
-        self.given = threading.Event()
-        self.paused = threading.Event()
-        self.pause_error = None
-        per = 1.0 / fin
-        plan = self.plan
-        log(f"tr_devices = {devices(folder, ['loop_cells.spice'], 'lq_core')}\n"
-            f"tr_sim_ns = {plan['t_stop'] * 1e9:.1f}\ntr_steps_min = {int(plan['t_stop'] / 2.5e-12)}\n"
-            f"tr_step_ps = {plan['sign'] * plan['d_t'] * 1e12:+.3f}\ntr_step_at_ns = {plan['t_step'] * 1e9:.3f}\n"
-            f"tr_pause_ns = {plan['t_pause'] * 1e9:.3f}")
-        self.deck = loop_deck("Lerka-Quad transistor run: whole transistor core, the logic in d_cosim; "
-                              "stepped codes from the bench, then the flip's code, loaded by the logic "
-                              "in lock, then a frequency step", fin, None,
-                              plan["t_stop"] * 1e9, ref=ref_step(per, plan["t_step"], plan["per2"],
-                                                                 plan["t_stop"]), pause=True,
-                              hand_over=(plan["schedule"], plan["t_hold"], plan["t_sel"]))
-
-    def first_decisions(self):
-        """The first stepped codes' decisions and errors, from the run's own waveforms up to its
-        pause (waits for them)."""
-        self.paused.wait()
-        if self.pause_error is not None:
-            raise BenchError(f"transistor run: no waveforms at its pause ({self.pause_error})")
-        return stepped_decisions(self.run_dir / "pre.txt", self.fin, self.vdd, self.est["held"]["div_rise"],
-                                 self.plan["codes"], "transistor run's stepped codes")
-
-    def give(self, flip):
-        """The lock point is known (flip), or it failed (None: the run is stopped)."""
-        self.flip = flip
-        if flip is not None:
-            self.log(f"tr_start_c = {flip['lo'][0]}\ntr_start_f = {flip['lo'][1]}")
-        self.given.set()
-
-    def wait_pause(self, proc):
-        """Wait until ngspice has written pre.txt at the pause (it moves the finished file there)."""
-        pre = self.run_dir / "pre.txt"
-        while not pre.exists():
-            if proc.poll() is not None:
-                raise BenchError(f"ngspice ended (exit code {proc.returncode}) before the pause")
-            time.sleep(1.0)
-
-    def run(self):
-        t0 = time.time()
-        name = "loop.sp"
-        (self.run_dir / name).write_text(self.deck)
-        plan = self.plan
-        slot = slots.Slot()
-        with NGSPICE_SLOTS[0], open(self.run_dir / (name + ".log"), "w") as out:
-            slot.acquire()
-            proc = subprocess.Popen(["ngspice", "-p", name], cwd=self.run_dir, env=self.env, text=True,
-                                    stdin=subprocess.PIPE, stdout=out, stderr=subprocess.STDOUT)
-            proc.stdin.write(f"set wr_singlescale\nset wr_vecnames\nstop when time > {plan['t_pause'] * 1e9:.4f}n\n"
-                             f"run\nwrdata pre.tmp {HELD_VECTORS}\nshell mv pre.tmp pre.txt\n")
-            proc.stdin.flush()
-            try:
-                self.wait_pause(proc)
-            except BenchError as error:
-                self.pause_error = str(error)
-                proc.kill()
-                slot.release()
-                raise
-            finally:
-                self.paused.set()
-            # free the slot while paused: the lock point's own stepped runs may need it
-            slot.release()
-            # bounded: the lock point's retries take minutes; an hour means something hangs
-            if not self.given.wait(timeout=3600) or self.flip is None:
-                proc.stdin.write("quit\n")
-                proc.stdin.close()
-                proc.wait(timeout=600)
-                raise BenchError("transistor run stopped: no lock point")
-            slot.acquire()
-            code = self.flip["lo"]
-            t_check = plan["t_stop"] * 1e9 - 0.05
-            proc.stdin.write("delete all\n" + write_command(self.vdd, override_word(*code))
-                             + hold_command(self.vdd, code) + "resume\n"
-                             f"meas tran t_end_check find v(ck_pad) at={t_check:.3f}n\n"
-                             f"wrdata loop.txt {TR_VECTORS}\nquit\n")
-            proc.stdin.close()
-            rc = proc.wait()
-            slot.release()
-        log = (self.run_dir / (name + ".log")).read_text()
-        if rc != 0:
-            raise BenchError(f"ngspice exit code {rc} on the transistor run")
-        check_paused_log(log, 1, "transistor run")
-        flip = self.flip
-        r = analyse_transistor(self.run_dir / "loop.txt", self.fin, self.vdd, plan,
-                               flip["flip_err_ps"], override=code, csv_dir=self.run_dir)
-        r["tr_step_fine_steps"] = plan["d_t"] * 1e12 / abs(flip["slope_in_place"])
-        r["minutes"] = (time.time() - t0) / 60
-        return r
 
 
 # ---------------------------------------------------------------- analysis
@@ -958,6 +779,8 @@ def analyse(path, fin, vdd):
     flag, start = measure.locked(reads, lock, pos, need=4)
     result = {"locked": flag, "reads": len(reads), "final_c": int(coarse[-1]), "final_f": int(fine[-1])}
     if flag:
+        result["settled"] = sorted({(int(p), int(c), int(f)) for p, c, f in
+                                    zip(pos[start:], coarse[start:], fine[start:])})
         t_from = reads[start]
         t0 = measure.crossings(t, w["out0"], vdd / 2, "rise")
         t90 = measure.crossings(t, w["out90"], vdd / 2, "rise")
@@ -969,35 +792,208 @@ def analyse(path, fin, vdd):
     return result
 
 
-def analyse_transistor(path, fin, vdd, plan, zero_ps, override, csv_dir=None):
-    """The transistor run: divider count, corrections and their sign in lock and after the
-    frequency step, the quarter error in lock before the step. The codes are the logic's own
-    outputs (l*), which drive the bus from 1 ns after the load."""
-    names = (["ck_pad", "out0", "out90", "ck_div", "lock", "xcore.m4", "xcore.ck_pd"]
-             + [f"l{name}" for name in BUS_BITS])
+# ---------------------------------------------------------------- the loop bench, started in lock
+
+STEP_RISE = 7             # the frequency step comes STEP_DELAY after this ck_div rise (rises from 1)
+STEP_DELAY = 0.1e-9
+STEP_CORRECTIONS = 3      # the run ends one cycle after the third correction after the step
+FIRST_COUNTED_RISE = 3    # corrections count from this rise, once the preset pipeline has flushed
+LANDING = 1e-9            # a code reaches the line in the low phase after its rise
+
+
+def override_load_time(fin, r1):
+    """The ck_div rise at which the logic loads one override write at T_WRITE_NS: the third after
+    the first rise that follows the write."""
+    div = 8.0 / fin
+    k = int(np.ceil((T_WRITE_NS * 1e-9 + 20e-12 - r1) / div))
+    return r1 + (k + 3) * div
+
+
+def settle_calibrate(run_dir, env, fin, vdd, est, log):
+    """The behavioural line's shift (ps a segment) from the transistor held run alone: the
+    behavioural line held at the same two codes must give the same m4 - ck_pd where the transistor
+    line's crosses zero (a straight line through each run's two codes), so the shift moves by a
+    quarter of the difference. The settling core's detector is on transistors and finds its own
+    flip."""
+    c, held = est["c"], est["held"]
+    p_a, p_b = est["f_seg"], est["f_seg"] - HELD_SPAN
+    code_a, code_b = (c, p_a), code_at(c, p_b, est["kc_below"], est["kc_above"])
+    zero = est["zero"]
+    # first guess from the segment bench: 4 d(zero) = T + (ck_pd - ck_m)
+    shift = (1e12 / fin + held["skew_ps"]) / 4 - measure.table_delay(est["table"], c, min(63.0, max(0.0, zero)), 0)
+    for attempt in range(2):
+        r = held_run(run_dir, env, fin, vdd, code_a, code_b, name=f"settle_held_{attempt}",
+                     runner=run_behavioural, core="lq_core_settle", cells=("loop_cells.spice", "settle_cells.spice"),
+                     params=settle_params(est, shift))
+        slope = (r["err_ps"] - r["err_b_ps"]) / (p_a - p_b)
+        miss = r["err_ps"] + slope * (zero - p_a)
+        log(f"settle_cal_miss_ps_{attempt} = {miss:.3f}")
+        shift -= miss / 4
+        if abs(miss) < 0.2:
+            break
+    return shift
+
+
+def settle_start_code(settled):
+    """The transistor run's start from the settling run's settled codes [(position, C, f)]: the
+    lower of two dither codes, the middle of three."""
+    if not settled or len(settled) > 3:
+        raise BenchError(f"the settling run settled on {len(settled or [])} codes")
+    _, c, f = sorted(settled)[len(settled) // 2 if len(settled) == 3 else 0]
+    return c, f
+
+
+def settle_run(folder, env, fin, vdd, est, log):
+    """The settling run, calibrated on the held run: one register write SETTLE_OFFSET fine steps
+    above the timing's zero in place (the detector flips 1 to 2 steps below it), through lock
+    and hold."""
+    c, f = code_at(est["c"], est["f_est"] + SETTLE_OFFSET, est["kc_below"], est["kc_above"])
+    # load, a step every 2 cycles to the flip (1 to 2 below the zero), lock (3 alternating
+    # decisions), 4 settled decisions (8 reads), 1 ns to spare
+    t_load = override_load_time(fin, est["held"]["div_rise"])
+    t_stop = t_load * 1e9 + 16 * (SETTLE_OFFSET + 2) / fin * 1e9 + 12 + 16 + 1
+    run_dir = folder / "settle"
+    run_dir.mkdir(exist_ok=True)
+    for name in ("loop_header.spice", "loop_cells.spice", "settle_cells.spice", "lq_cosim.vvp"):
+        shutil.copy(folder / name, run_dir / name)
+    shift = settle_calibrate(run_dir, env, fin, vdd, est, log)
+    deck = settle_deck(fin, est, override_word(c, f), t_stop, shift)
+    n_dev = devices(folder, ["loop_cells.spice", "settle_cells.spice"], "lq_core_settle")
+    log(f"settle_devices = {n_dev}\nsettle_steps_min = {int(t_stop / 2.5e-3)}\n"
+        f"settle_line_shift_ps = {shift:.3f}\nsettle_start_c = {c}\nsettle_start_f = {f}\n"
+        f"settle_start_steps = {SETTLE_OFFSET}")
+    t0 = time.time()
+    run_behavioural(run_dir, "loop.sp", deck, env)
+    r = analyse(run_dir / "loop.txt", fin, vdd)
+    r["minutes"] = (time.time() - t0) / 60
+    return r
+
+
+def track_plan(fin, est):
+    """Times of the transistor run started in lock: ck_div rises from the held run's first (the
+    divider is reset alike), the frequency step STEP_DELAY after rise STEP_RISE, and the end one
+    cycle after the third correction the step asks for. Every used decision moves the code and
+    the next rise's decision is not used (lq_track's fresh), and fresh is preset, so the moves
+    fall on even rises: the dither on 2, 4 and 6, the corrections on 8, 10 and 12. The step is
+    STEP_PLAN fine steps of the held run's slope in place, up unless the zero lies near the top
+    fine codes."""
+    per = 1.0 / fin
+    div = 8 * per
+    r1 = est["held"]["div_rise"]
+
+    def rise(k):
+        return r1 + (k - 1) * div
+
+    third = STEP_RISE + 1 + 2 * (STEP_CORRECTIONS - 1)
+    d_t = STEP_PLAN * abs(est["slope_held"]) * 1e-12
+    sign = 1 if est["f_est"] + STEP_PLAN + 2 <= 63 else -1
+    per2 = per + sign * d_t
+    # the rises after the step come 8 per2 apart, and the agreement needs the detector's error
+    # over a whole nominal cycle after the third correction has landed, up to a ck_pd rise past it
+    slow_div, slow_per = max(div, 8 * per2), max(per, per2)
+    t_third = rise(STEP_RISE) + (third - STEP_RISE) * slow_div
+    return {"r1": r1, "div": div, "t_count": rise(FIRST_COUNTED_RISE) - 0.1e-9,
+            "t_dither": rise(2) - 0.1e-9, "t_step": rise(STEP_RISE) + STEP_DELAY,
+            "t_stop": t_third + LANDING + div + slow_per + 0.05e-9, "per2": per2, "sign": sign,
+            "d_t": d_t}
+
+
+def track_logic_block():
+    """The logic in d_cosim started in lock (model/lq_cosim_track.sv): logic_block's bridges and
+    bus drivers with no register write."""
+    text = logic_block(0)
+    text = re.sub(r"^Vwe awe 0 pwl\(.*\)$", "Vwe awe 0 0", text, count=1, flags=re.M)
+    text = text.replace('sim_args=["./lq_cosim.vvp"]', 'sim_args=["./lq_cosim_track.vvp"]')
+    if "Vwe awe 0 0" not in text or "lq_cosim_track.vvp" not in text:
+        raise BenchError("the logic block of the started run could not be made")
+    return text
+
+
+def track_deck(fin, plan):
+    per = 1.0 / fin
+    ref = "* reference: ideal edges (15 ps) behind 50 ohm (bench parts)\n" + ref_step(
+        per, plan["t_step"], plan["per2"], plan["t_stop"])
+    t_stop_ns = plan["t_stop"] * 1e9
+    return deck_head("Lerka-Quad transistor run: whole transistor core, the logic in d_cosim started "
+                     "in lock at the settled code, then a frequency step", fin, ("loop_cells.spice",), "",
+                     ref) + f"""{core_pins()}
+* each output drives 10 fF
+Cl0 out0 0 10f
+Cl90 out90 0 10f
+{track_logic_block()}
+.options method=trap klu
+.tran {MAX_STEP} {t_stop_ns:.3f}n uic
+{CONTROL.format(start="run", t_check=t_stop_ns - 0.05)}.end
+"""
+
+
+PRESET_LINE = re.compile(r"^lq_cosim_track: preset in TRACK and lock at C(\d) f(\d+)$", re.M)
+
+
+def track_run(folder, env, fin, vdd, est, start, log):
+    """The transistor run started in lock at `start`, analysed by analyse_started."""
+    plan = track_plan(fin, est)
+    run_dir = folder / "transistor"
+    run_dir.mkdir(exist_ok=True)
+    for name in ("loop_header.spice", "loop_cells.spice"):
+        shutil.copy(folder / name, run_dir / name)
+    shutil.copy(TRACK_VVP, run_dir / "lq_cosim_track.vvp")
+    (run_dir / "lq_start.txt").write_text(f"{start[0]} {start[1]}\n")
+    log(f"tr_devices = {devices(folder, ['loop_cells.spice'], 'lq_core')}\n"
+        f"tr_sim_ns = {plan['t_stop'] * 1e9:.2f}\ntr_steps_min = {int(plan['t_stop'] / 2.5e-12)}\n"
+        f"tr_start_c = {start[0]}\ntr_start_f = {start[1]}\n"
+        f"tr_step_ps = {plan['sign'] * plan['d_t'] * 1e12:+.3f}\ntr_step_at_ns = {plan['t_step'] * 1e9:.3f}")
+    t0 = time.time()
+    text = run_ngspice(run_dir, "loop.sp", track_deck(fin, plan), env)
+    preset = PRESET_LINE.findall(text)
+    if preset != [(str(start[0]), str(start[1]))]:
+        raise BenchError(f"transistor run: the logic's preset line reads {preset}, not C{start[0]} f{start[1]} once")
+    r = analyse_started(run_dir / "loop.txt", fin, vdd, plan, csv_dir=run_dir)
+    r["minutes"] = (time.time() - t0) / 60
+    r["plan"], r["run_dir"] = plan, run_dir
+    return r
+
+
+def hold_errors(holds, t_err, err, per):
+    """Mean m4 - ck_pd (ps) of each code over its holds (start, end, position), from 6 periods
+    after the change that set it (the code has reached the line) to 4.5 periods after the change
+    that ends it (the next code reaches it later)."""
+    got = {}
+    for start, end, p in holds:
+        sel = (t_err > start + 6 * per) & (t_err < end + 4.5 * per)
+        if np.count_nonzero(sel) < 3:
+            raise BenchError(f"fewer than 3 ck_pd rises while the line holds code {p}")
+        got.setdefault(p, []).extend(err[sel].tolist())
+    return {p: float(np.mean(v)) * 1e12 for p, v in got.items()}
+
+
+def analyse_started(path, fin, vdd, plan, csv_dir=None):
+    """The transistor run started in lock: the flip from its own dither, the divider's count,
+    corrections and their sign from FIRST_COUNTED_RISE on, the dither's alternations and the
+    quarter error on both edges of both outputs before the step, the corrections after it."""
+    names = (["ck_pad", "out0", "out90", "ck_div", "lock", "oe", "xcore.m4", "xcore.ck_pd"]
+             + list(BUS_BITS))
     w = measure.load_wrdata(path, names)
     t = w["time"]
     per = 1.0 / fin
+    t_step = plan["t_step"]
     div_r = measure.crossings(t, w["ck_div"], vdd / 2, "rise")
+    div_r = div_r[div_r > 0.4e-9]
     div_f = measure.crossings(t, w["ck_div"], vdd / 2, "fall")
+    if len(div_r) == 0 or abs(div_r[0] - plan["r1"]) > 20e-12:
+        raise BenchError(f"the first ck_div rise moved from the held run's ({div_r[:1]} against {plan['r1']})")
     reads = div_r + 0.2e-9
-    reads = reads[(reads > 2e-9) & (reads < t[-1])]
-    coarse, fine, cbus = read_bus(w, reads, vdd, prefix="l")
-    at_ovr = np.flatnonzero((cbus != 0xFF) & (coarse == override[0]) & (fine == override[1])
-                            & (reads > plan["t_load"] - 1e-9))
-    if len(at_ovr) == 0:
-        raise BenchError(f"the bus never showed the override C{override[0]} f{override[1]}")
-    i_load = int(at_ovr[0])
-    t_load = reads[i_load] - 0.2e-9
-    if abs(t_load - plan["t_load"]) > 50e-12:
-        raise BenchError(f"the logic loaded the override at {t_load * 1e9:.3f} ns, not at "
-                         f"{plan['t_load'] * 1e9:.3f} ns, where the bench hands it the bus")
-    pos = coarse * 64 + fine          # steps inside a coarse code; a hand-over reads as a jump
+    reads = reads[reads < t[-1]]
+    changes_t = reads - 0.2e-9
+    coarse, fine, cbus = read_bus(w, reads, vdd)
+    if np.any(cbus == 0xFF):
+        raise BenchError("the bus showed the measurement code")
+    pos = coarse * K_FINE + fine
+    lock = measure.levels_to_bits(measure.sample(t, w["lock"], reads), 1.0)
+    oe = measure.levels_to_bits(measure.sample(t, w["oe"], reads), vdd)
     pd_r = measure.crossings(t, w["xcore.ck_pd"], vdd / 2, "rise")
     m4_r = measure.crossings(t, w["xcore.m4"], vdd / 2, "rise")
     t_err, err = measure.cycle_errors(m4_r, pd_r, per)
-    ref_r = measure.crossings(t, w["ck_pad"], vdd / 2, "rise")
-    lock = measure.levels_to_bits(measure.sample(t, w["lock"], reads), 1.0)
     if csv_dir is not None:
         with open(Path(csv_dir) / "tr_error.csv", "w") as out:
             out.write("time_ns,m4_minus_ck_pd_ps\n")
@@ -1005,48 +1001,90 @@ def analyse_transistor(path, fin, vdd, plan, zero_ps, override, csv_dir=None):
                 out.write(f"{a * 1e9:.5f},{b * 1e12:.4f}\n")
         with open(Path(csv_dir) / "tr_code.csv", "w") as out:
             out.write("time_ns,coarse,fine,lock\n")
-            for a, c, f, lk in zip(reads - 0.2e-9, coarse, fine, lock):
+            for a, c, f, lk in zip(changes_t, coarse, fine, lock):
                 out.write(f"{a * 1e9:.5f},{c},{f},{lk}\n")
-    t_step = plan["t_step"]
-    # divider count over the ck_div periods from the load to the step
-    span = div_r[(div_r >= t_load - 1e-12) & (div_r <= t_step)]
-    counts = measure.divider_counts(ref_r, span)
-    ref_cycles = int(np.count_nonzero((ref_r >= span[0]) & (ref_r < span[-1])))
-    # code steps after the load: direction and sign against the detector's input error
-    after = np.arange(i_load + 1, len(reads))
-    changed = after[pos[after] != pos[after - 1]]
-    dirs = np.sign(pos[changed] - pos[changed - 1]).astype(int)
-    # a hand-over moves C by one and f the other way: its direction is the coarse code's
-    hand = coarse[changed] != coarse[changed - 1]
-    dirs[hand] = np.sign(coarse[changed][hand] - coarse[changed - 1][hand]).astype(int)
-    step_t = reads[changed] - 0.2e-9
-    signs = measure.correction_signs(step_t, dirs, t_err, err, div_f, zero=zero_ps * 1e-12)
+
+    # the flip from the dither: holds set from rise 2 on and ended by a decision before the step
+    lo, hi, holds = measure.dither_flip(changes_t, pos, plan["t_dither"], t_step)
+    errs = hold_errors(holds, t_err, err, per)
+    flip_err = (errs[lo] + errs[hi]) / 2
+
+    # code changes from the first counted rise: direction and sign against the flip
+    moved = np.flatnonzero(np.diff(pos) != 0) + 1
+    moved = moved[changes_t[moved] >= plan["t_count"]]
+    dirs = np.sign(pos[moved] - pos[moved - 1]).astype(int)
+    step_t = changes_t[moved]
+    signs = measure.correction_signs(step_t, dirs, t_err, err, div_f, zero=flip_err * 1e-12)
     before = step_t < t_step
+    after_dirs = dirs[~before]
+    # dither alternations before the step: moves that reverse the move before them
+    all_moves = np.flatnonzero(np.diff(pos) != 0) + 1
+    all_dirs = np.sign(pos[all_moves] - pos[all_moves - 1])
+    in_window = (changes_t[all_moves] >= plan["t_count"]) & (changes_t[all_moves] < t_step)
+    reversals = int(np.count_nonzero(in_window[1:] & (all_dirs[1:] != all_dirs[:-1])))
+
+    # divider count from the first rise to the step
+    ref_r = measure.crossings(t, w["ck_pad"], vdd / 2, "rise")
+    span = div_r[div_r <= t_step]
+    counts = measure.divider_counts(ref_r, span)
+    # quarter error on both edges of both outputs, from the first counted rise to the step
+    edges = {kind: (measure.crossings(t, w["out0"], vdd / 2, kind), measure.crossings(t, w["out90"], vdd / 2, kind))
+             for kind in ("rise", "fall")}
+    worst, by_edge, means = measure.quarter_errors_both(edges, per, plan["t_count"], t_step)
+    c_lo, c_hi = divmod(lo, K_FINE), divmod(hi, K_FINE)
     r = {"tr_div_count": int(counts.min()) if counts.min() == counts.max() else -1,
          "tr_div_count_min": int(counts.min()), "tr_div_count_max": int(counts.max()),
-         "tr_ref_cycles_in_lock": ref_cycles, "tr_load_ns": t_load * 1e9,
+         "tr_lock_all": int(bool(np.all(lock == 1) and np.all(oe == 1))),
          "tr_corrections": int(np.count_nonzero(signs[before] == 1)),
          "tr_wrong_sign": int(np.count_nonzero(signs == -1)),
          "tr_step_corrections": int(np.count_nonzero(signs[~before] == 1)),
-         "tr_step_dirs": "".join("+" if d > 0 else "-" for d in dirs[~before])}
-    step_dirs_ok = len(dirs[~before]) > 0 and np.all(dirs[~before][:2] == plan["sign"])
-    r["tr_step_first_dirs_ok"] = int(bool(step_dirs_ok))
-    # quarter error, in lock before the step
-    lk = np.flatnonzero(lock == 1)
-    lk = lk[(reads[lk] > t_load) & (reads[lk] < t_step)]
-    if len(lk):
-        t_lock = reads[lk[0]]
-        t0 = measure.crossings(t, w["out0"], vdd / 2, "rise")
-        t90 = measure.crossings(t, w["out90"], vdd / 2, "rise")
-        t0 = t0[t0 < t_step - per]
-        errs = measure.quarter_errors(t0, t90, per, t_lock)
-        r["quarter_err_ps"] = measure.worst_abs(errs) * 1e12
-        r["quarter_mean_ps"] = float(np.mean(errs)) * 1e12
-        r["tr_lock_ns"] = (t_lock - 0.2e-9) * 1e9
-    r["ok"] = int(r["tr_div_count"] == 8 and ref_cycles >= 10 and r["tr_corrections"] >= 1
-                  and r["tr_wrong_sign"] == 0 and r["tr_step_corrections"] >= 2 and step_dirs_ok
-                  and "quarter_err_ps" in r)
+         "tr_step_dirs": "".join("+" if d > 0 else "-" for d in after_dirs),
+         "tr_dither_alternations": reversals,
+         "quarter_err_ps": worst * 1e12, "quarter_rise_ps": by_edge["rise"] * 1e12,
+         "quarter_fall_ps": by_edge["fall"] * 1e12,
+         "quarter_mean_ps": (means["rise"] + means["fall"]) / 2 * 1e12,
+         "flip_lo": c_lo, "flip_hi": c_hi, "flip_lo_pos": lo, "flip_err_ps": flip_err,
+         "lo_err_ps": errs[lo], "hi_err_ps": errs[hi], "dither_slope_ps": errs[hi] - errs[lo],
+         "tr_first_rise_ns": float(div_r[0]) * 1e9}
+    step_dirs_ok = len(after_dirs) >= STEP_CORRECTIONS and bool(np.all(after_dirs[:2] == plan["sign"]))
+    r["tr_step_first_dirs_ok"] = int(step_dirs_ok)
+    r["ok"] = int(r["tr_div_count"] == 8 and r["tr_lock_all"] == 1 and r["tr_corrections"] >= 1
+                  and r["tr_wrong_sign"] == 0 and r["tr_step_corrections"] >= STEP_CORRECTIONS
+                  and step_dirs_ok and reversals >= 2)
     return r
+
+
+def model_agreement(folder, fin, flip, plan, tr_dir, start, log):
+    """step_err_pct: the model, fitted here, started in lock at the transistor run's start code
+    with the same frequency step, against the transistor run's detector error and codes. The
+    model's ck_div rises are brought onto the transistor run's by the difference of the first."""
+    from model import agreement, scenarios
+    fit, scale = agreement_fit(flip, fin)
+    (folder / "agreement_fit.json").write_text(json.dumps(fit, indent=1) + "\n")
+    log(f"agreement_fine_scale = {scale:.4f}\nagreement_line_extra_ps = {fit['line_extra_ps']:.3f}")
+    te, e = read_csv_columns(tr_dir / "tr_error.csv", ["time_ns", "m4_minus_ck_pd_ps"])
+    tc, cc, ff = read_csv_columns(tr_dir / "tr_code.csv", ["time_ns", "coarse", "fine"])
+    t_step = plan["t_step"] * 1e9
+    shift = 0.0
+    for _ in range(2):
+        # the model runs 2 ns longer: its last detector errors lie up to two periods before its end
+        resp = scenarios.step_response(fit, start, fin, t_step + shift, plan["per2"] * 1e12,
+                                       plan["t_stop"] * 1e9 + shift + 2.0, build_dir=folder / "model_step",
+                                       preset=True)
+        if not resp.code_time_ns:
+            raise BenchError("the model gave no ck_div rise")
+        delta = resp.code_time_ns[0] - tc[0]
+        if abs(delta - shift) < 0.01:
+            break
+        shift = delta
+    log(f"agreement_model_first_rise_ns = {resp.code_time_ns[0]:.3f}\nagreement_step_shift_ns = {shift:.3f}")
+    transistor = (te, e, tc, cc * K_FINE + ff)
+    model = (np.asarray(resp.err_time_ns) - shift, resp.err_ps, np.asarray(resp.code_time_ns) - shift,
+             resp.position)
+    worst, delay_pct, slew_pct, (d_tr, s_tr, d_m, s_m) = agreement.step_error_pct(transistor, model, t_step, 8e9 / fin)
+    log(f"agreement_delay_ns = {d_tr:.3f} (transistors), {d_m:.3f} (model)\n"
+        f"agreement_slew_ps_per_ns = {s_tr:.4f} (transistors), {s_m:.4f} (model)")
+    return worst, delay_pct, slew_pct
 
 
 # ---------------------------------------------------------------- reports
@@ -1064,6 +1102,11 @@ def report(r, prefix=""):
 def prepare(kind, corner_name):
     if not VVP.exists():
         raise SystemExit(f"bench: {VVP} is missing; run make cosim-vvp first")
+    if kind == "loop":
+        done = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", "-s", "loop-vvp"],
+                              capture_output=True, text=True)
+        if done.returncode != 0 or not TRACK_VVP.exists() or not TDC_FIRST_VVP.exists():
+            raise SystemExit(f"bench: make loop-vvp failed: {(done.stdout + done.stderr).strip()[-500:]}")
     folder, corner, env = setup(corner_name, kind)
     link = folder / "lq_cosim.vvp"
     link.unlink(missing_ok=True)
@@ -1137,77 +1180,70 @@ def read_csv_columns(path, columns):
     return [np.array([float(r[i]) for r in rows]) for i in idx]
 
 
-def model_agreement(folder, fin, flip, plan, tr_dir, log):
-    """step_err_pct: the model, fitted here, from the same override and the same frequency step
-    as the transistor run, against the transistor run's detector error and codes."""
-    from model import agreement, scenarios
-    fit, scale = agreement_fit(flip, fin)
-    (folder / "agreement_fit.json").write_text(json.dumps(fit, indent=1) + "\n")
-    log(f"agreement_fine_scale = {scale:.4f}\nagreement_line_extra_ps = {fit['line_extra_ps']:.3f}")
-    te, e = read_csv_columns(tr_dir / "tr_error.csv", ["time_ns", "m4_minus_ck_pd_ps"])
-    tc, cc, ff = read_csv_columns(tr_dir / "tr_code.csv", ["time_ns", "coarse", "fine"])
-    t_step = plan["t_step"] * 1e9
-    t_load_tr = plan["t_load"] * 1e9
-    start = flip["lo"]
-    shift = 0.0
-    for _ in range(2):
-        resp = scenarios.step_response(fit, start, fin, t_step + shift, plan["per2"] * 1e12,
-                                       plan["t_stop"] * 1e9 + shift, build_dir=folder / "model_step")
-        loads = [t for t, c, f in zip(resp.code_time_ns, resp.code_c, resp.code_f)
-                 if (c, f) == tuple(start) and t > 10.0]
-        if not loads:
-            raise BenchError(f"the model never loaded the override C{start[0]} f{start[1]}")
-        delta = loads[0] - t_load_tr
-        if abs(delta - shift) < 0.1:
-            break
-        shift = delta
-    log(f"agreement_model_load_ns = {loads[0]:.3f}\nagreement_step_shift_ns = {shift:.3f}")
-    transistor = (te, e, tc, cc * 64 + ff)
-    model = (resp.err_time_ns, resp.err_ps, resp.code_time_ns, resp.position)
-    worst, delay_pct, slew_pct, (d_tr, s_tr, d_m, s_m) = agreement.step_error_pct(
-        transistor, (np.asarray(model[0]) - shift, model[1], np.asarray(model[2]) - shift, model[3]), t_step,
-        8e9 / fin)
-    log(f"agreement_delay_ns = {d_tr:.3f} (transistors), {d_m:.3f} (model)\n"
-        f"agreement_slew_ps_per_ns = {s_tr:.4f} (transistors), {s_m:.4f} (model)")
-    return worst, delay_pct, slew_pct
-
-
 def run_loop(a):
+    """The signoff bench: lock point (segment bench, held core run with the TDC's word), settling
+    run, transistor run started in lock at the settled code, the model's agreement."""
     started = time.time()
     folder, corner, env, vdd = prepare("loop", a.corner)
-    est = lock_estimate(folder, env, a.fin, vdd, log_line)
-    tr = TransistorRun(folder, env, a.fin, vdd, est, log_line)
-    with ThreadPoolExecutor(2) as pool:
-        tr_job = pool.submit(tr.run)
-        try:
-            flip = lock_flip(folder, env, a.fin, vdd, est, log_line, first=tr.first_decisions)
-        except Exception:
-            tr.give(None)
-            raise
-        tr.give(flip)
-        t_flip = time.time()
-        st = settle_run(folder, env, a.fin, vdd, flip, log_line)
-        trr = tr_job.result()
-    print(f"lock_point_minutes = {(t_flip - started) / 60:.2f}")
+    cpu = [measure.child_cpu_minutes()]
+
+    # lock point and the TDC's first code
+    est = lock_estimate(folder, env, a.fin, vdd, log_line, tdc=True)
+    first = tdc_first(est["held"]["tdc_word"])
+    log_line(f"tdc_word = {first['word']:08x}\ntdc_n = {first['n']}\ntdc_valid = {first['valid']}")
+    cpu.append(measure.child_cpu_minutes())
+    log_line(f"cpu_minutes_lock_point = {cpu[1] - cpu[0]:.2f}")
+
+    # settling run
+    st = settle_run(folder, env, a.fin, vdd, est, log_line)
+    cpu.append(measure.child_cpu_minutes())
+    log_line(f"cpu_minutes_settle = {cpu[2] - cpu[1]:.2f}")
     print(f"settle_locked = {st['locked']}")
     if st["locked"]:
-        print(f"settle_lock_ns = {st['lock_flag_ns']:.2f}\nsettle_quarter_err_ps = {st['quarter_err_ps']:.3f}")
-    print(f"settle_final_c = {st['final_c']}\nsettle_final_f = {st['final_f']}")
-    print(f"settle_minutes = {st['minutes']:.2f}")
-    for k in ("tr_div_count", "tr_div_count_min", "tr_div_count_max", "tr_ref_cycles_in_lock",
-              "tr_corrections", "tr_wrong_sign", "tr_step_corrections", "tr_step_first_dirs_ok"):
+        print(f"settle_lock_ns = {st['lock_flag_ns']:.2f}\nsettle_quarter_err_ps = {st['quarter_err_ps']:.3f}\n"
+              f"settle_codes = {' '.join(f'C{c}f{f}' for _, c, f in st['settled'])}")
+    print(f"settle_final_c = {st['final_c']}\nsettle_final_f = {st['final_f']}\nsettle_minutes = {st['minutes']:.2f}",
+          flush=True)
+    if not st["locked"]:
+        raise BenchError("the settling run did not lock: no start code for the transistor run")
+    start = settle_start_code(st["settled"])
+
+    # transistor run
+    trr = track_run(folder, env, a.fin, vdd, est, start, log_line)
+    cpu.append(measure.child_cpu_minutes())
+    log_line(f"cpu_minutes_transistor = {cpu[3] - cpu[2]:.2f}")
+    plan = trr["plan"]
+    for k in ("tr_div_count", "tr_div_count_min", "tr_div_count_max", "tr_lock_all", "tr_corrections",
+              "tr_wrong_sign", "tr_dither_alternations", "tr_step_corrections", "tr_step_first_dirs_ok"):
         print(f"{k} = {trr[k]}")
     print(f"tr_step_dirs = {trr['tr_step_dirs'] or 'none'}")
-    print(f"tr_step_fine_steps = {trr['tr_step_fine_steps']:.2f}\ntr_load_ns = {trr['tr_load_ns']:.2f}")
-    if "tr_lock_ns" in trr:
-        print(f"tr_lock_ns = {trr['tr_lock_ns']:.2f}")
-    tr_ok = int(bool(trr["ok"]) and trr["tr_step_fine_steps"] >= STEP_FINE)
-    print(f"tr_ok = {tr_ok}\ntr_minutes = {trr['minutes']:.2f}")
+    step_fine = plan["d_t"] * 1e12 / abs(est["slope_held"])
+    print(f"tr_step_fine_steps = {step_fine:.2f}\n"
+          f"tr_step_fine_steps_dither = {plan['d_t'] * 1e12 / abs(trr['dither_slope_ps']):.2f}")
+    lo, hi = trr["flip_lo"], trr["flip_hi"]
+    print(f"lock_flip_c = {lo[0]}\nlock_flip_f = {lo[1]}\nlock_flip_hi_c = {hi[0]}\nlock_flip_hi_f = {hi[1]}\n"
+          f"lock_flip_err_ps = {trr['flip_err_ps']:.3f}\nline_slope_dither_ps = {trr['dither_slope_ps']:.4f}")
+    settle_lo = min(st["settled"])[0]
+    print(f"settle_flip_err_steps = {settle_lo - trr['flip_lo_pos']}")
+    tr_ok = int(bool(trr["ok"]) and step_fine >= STEP_FINE)
+    print(f"tr_ok = {tr_ok}\ntr_minutes = {trr['minutes']:.2f}\ntr_sim_ns = {plan['t_stop'] * 1e9:.2f}")
     print(f"locked = {int(bool(st['locked']) and bool(tr_ok))}")
-    if "quarter_err_ps" in trr:
-        print(f"quarter_err_ps = {trr['quarter_err_ps']:.3f}\nquarter_mean_ps = {trr['quarter_mean_ps']:.3f}")
-    worst, delay_pct, slew_pct = model_agreement(folder, a.fin, flip, tr.plan, tr.run_dir, log_line)
+    print(f"quarter_err_ps = {trr['quarter_err_ps']:.3f}\nquarter_rise_ps = {trr['quarter_rise_ps']:.3f}\n"
+          f"quarter_fall_ps = {trr['quarter_fall_ps']:.3f}\nquarter_mean_ps = {trr['quarter_mean_ps']:.3f}")
+
+    # the TDC's first code against the transistor run's flip (positive: the first code is slower)
+    if first["c"] is None:
+        print("tdc_first_c = none\ntdc_first_f = none\ntdc_first_err_steps = none (cal_fail)")
+    else:
+        print(f"tdc_first_c = {first['c']}\ntdc_first_f = {first['f']}\n"
+              f"tdc_first_err_steps = {first['c'] * K_FINE + first['f'] - trr['flip_lo_pos']}")
+
+    # the model's agreement
+    flip = dict(est, lo=lo, hi=hi, flip_err_ps=trr["flip_err_ps"], lo_err_ps=trr["lo_err_ps"])
+    worst, delay_pct, slew_pct = model_agreement(folder, a.fin, flip, plan, trr["run_dir"], start, log_line)
+    cpu.append(measure.child_cpu_minutes())
     print(f"step_delay_err_pct = {delay_pct:.2f}\nstep_slew_err_pct = {slew_pct:.2f}\nstep_err_pct = {worst:.2f}")
+    print(f"cpu_minutes_agreement = {cpu[4] - cpu[3]:.2f}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {measure.child_cpu_minutes():.2f}")
 
 
@@ -1248,7 +1284,7 @@ def run_full(a):
     flip = find_flip(folder, env, a.fin, vdd, log_line)
     c, f = code_at(flip["hi"][0], flip["hi"][1] + FULL_OFFSET, flip["kc_below"], flip["kc_above"])
     # load, a step every 2 cycles to the flip, lock (3 alternating decisions), 4 settled decisions
-    stop_ns = a.stop_ns or max(70.0, step_plan(a.fin, flip)["t_load"] * 1e9
+    stop_ns = a.stop_ns or max(70.0, override_load_time(a.fin, flip["held"]["div_rise"]) * 1e9
                                + 16 * (FULL_OFFSET + 1) / a.fin * 1e9 + 12 + 16 + 4)
     print(f"full_devices = {devices(folder, ['loop_cells.spice'], 'lq_core')}\n"
           f"full_steps_min = {int(stop_ns / 2.5e-3)}\noverride_c = {c}\noverride_f = {f}\n"
@@ -1270,12 +1306,11 @@ def main():
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--fin", type=float, default=4e9)
     ap.add_argument("--stop-ns", type=float, default=None, help="--full: simulated ns (default: as needed, 70 or more)")
-    ap.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (2 or 3 with --loop)")
+    ap.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     ap.add_argument("--analyse", metavar="FOLDER", help="read a finished whole loop (loop.sp.log, loop.txt) again")
     a = ap.parse_args()
-    if not 1 <= a.jobs <= 3 or (a.loop and a.jobs < 2):
-        # the transistor run holds one slot while it waits for the lock point's last run
-        raise SystemExit("bench: --jobs must be 1, 2 or 3 (2 or 3 with --loop)")
+    if not 1 <= a.jobs <= 3:
+        raise SystemExit("bench: --jobs must be 1, 2 or 3")
     NGSPICE_SLOTS[0] = threading.Semaphore(a.jobs)
     if a.analyse:
         folder = Path(a.analyse)

@@ -18,13 +18,30 @@ class ClosureError(Exception):
     pass
 
 
-def scenario(name, ref, t_end_ns, start_words=None, writes=(), t_release_ns=RESET_NS):
+def scenario(name, ref, t_end_ns, start_words=None, writes=(), t_release_ns=RESET_NS, track=None):
     """One run from reset: the reference pieces (lq_model.reference_edges), the run's length,
     the latch words at power-up (five (c, f), m1..m4 then the slave; None: the preset) and the
-    register writes [(t_ns, addr, data)], every time from the run's start."""
+    register writes [(t_ns, addr, data)], every time from the run's start. With track (C, f) the
+    logic starts in lock at that code instead (track_preset); the model's divider still starts
+    at t_release_ns."""
     return {"name": name, "ref": [list(p) for p in ref], "t_end_ns": float(t_end_ns),
             "start_words": [list(w) for w in start_words] if start_words else None,
-            "writes": [list(w) for w in writes], "t_release_ns": float(t_release_ns)}
+            "writes": [list(w) for w in writes], "t_release_ns": float(t_release_ns),
+            "track": list(track) if track else None}
+
+
+def track_preset(c, f):
+    """The registers that put lq_logic, just out of reset, in TRACK and lock at (C, f): the
+    state model/lq_cosim_track.sv sets at time 0 for the loop bench's transistor run (every other
+    register at its reset value there too). fresh is set, so the first decision is not used."""
+    if not (0 <= int(c) <= 7 and 0 <= int(f) <= 63):
+        raise ClosureError(f"C{c} f{f} is not a code")
+    return [("rck_m", 1), ("rst_ck_n", 1), ("rh_m", 1), ("rst_h_n", 1),
+            ("blank", 0), ("rl_2", 0), ("rl_1", 0),
+            ("u_seq.state", 5), ("u_seq.wcnt", 1), ("u_seq.ssize", 0), ("u_seq.oe", 1),
+            ("u_track.c_code", c), ("u_track.centre", c), ("u_track.c_bus", (1 << c) - 1),
+            ("u_track.f_bus", f), ("u_track.mcode", 0), ("u_track.fresh", 1),
+            ("u_lock.last_up", 0), ("u_lock.run", 3), ("u_lock.endcnt", 0), ("u_lock.lock", 1)]
 
 
 def _unsigned(handle, name):
@@ -115,6 +132,17 @@ class LoopEnv:
         self._start_hclk()
         now = get_sim_time("ps")
         t0 = (int(now) // 1000 + 2) * 1000
+        if scn.get("track"):
+            # out of reset 1 ns before the start, then the tracking state on top of it
+            await Timer(t0 - 1000 - now, unit="ps")
+            dut.rst_n.value = 1
+            await Timer(1, unit="ps")
+            for path, value in track_preset(*scn["track"]):
+                handle = dut
+                for part in path.split("."):
+                    handle = getattr(handle, part)
+                handle.value = value
+            now = get_sim_time("ps")
         await Timer(t0 - now, unit="ps")
         cocotb.start_soon(self._writes(t0))
         bus_changes = []

@@ -390,3 +390,53 @@ def table_delay(table, c, f, k):
     if not fs or not fs[0] <= f <= fs[-1]:
         raise MeasureError(f"no segment delay measured round C{c} f{f}")
     return float(np.interp(f, fs, [table[(c, ff)][k] for ff in fs]))
+
+
+def quarter_errors_both(edges, period, t_from, t_end=None):
+    """Worst quarter error over the rising and the falling edges of out0 and out90.
+
+    edges = {"rise": (out0 rises, out90 rises), "fall": (out0 falls, out90 falls)}; each edge
+    kind goes through quarter_errors. Returns (worst magnitude, {kind: signed error of greatest
+    magnitude}, {kind: mean}); a missing edge kind raises.
+    """
+    if not isinstance(edges, dict) or set(edges) != {"rise", "fall"}:
+        raise MeasureError("quarter errors need both the rise and the fall edges")
+    worst, means = {}, {}
+    for kind in ("rise", "fall"):
+        t0, t90 = edges[kind]
+        errs = quarter_errors(t0, t90, period, t_from, t_end)
+        worst[kind] = float(errs[np.argmax(np.abs(errs))])
+        means[kind] = float(np.mean(errs))
+    return max(abs(v) for v in worst.values()), worst, means
+
+
+def dither_flip(code_times, positions, t_from, t_to):
+    """The detector's flip read from the loop's own dither: (lo, hi, holds).
+
+    positions are the code at each ck_div rise code_times. A hold is the stretch between two code
+    changes; each hold that starts at or after t_from and whose closing change lies at or before
+    t_to is judged by that change (up: the code read too short, 1; down: too long, 0). The holds
+    must cover exactly two adjacent codes, each with one decision throughout, the lower read 1 and
+    the upper 0 (flip_codes). holds lists (start, end, position) of the holds used.
+    """
+    t = _edges(code_times, "code times")
+    pos = np.asarray(positions)
+    if pos.shape != t.shape or len(t) < 3:
+        raise MeasureError("code times and positions need one equal length of 3 or more")
+    if not np.all(np.isfinite(pos.astype(float))) or np.any(pos != np.round(pos)):
+        raise MeasureError("a code position is not a whole number")
+    moves = np.flatnonzero(np.diff(pos) != 0) + 1
+    holds, decided = [], {}
+    for a, b in zip(moves[:-1], moves[1:]):
+        if t[a] < t_from or t[b] > t_to:
+            continue
+        p = int(pos[a])
+        up = int(pos[b] > p)
+        if decided.setdefault(p, up) != up:
+            raise MeasureError(f"code {p} read both ways inside the dither")
+        holds.append((float(t[a]), float(t[b]), p))
+    if len(decided) != 2:
+        raise MeasureError(f"the dither holds {len(decided)} codes ({sorted(decided)}), not two")
+    codes = sorted(decided)
+    lo, hi = flip_codes(codes, [decided[p] for p in codes])
+    return lo, hi, holds

@@ -180,20 +180,25 @@ StepResponse = namedtuple("StepResponse", "err_time_ns err_ps code_time_ns code_
 
 
 def step_response(fit, start_code, fin, t_step_ns, per2_ps, t_stop_ns, build_dir=None,
-                  t_write_ns=10.0, t_release_ns=0.31):
+                  t_write_ns=10.0, t_release_ns=0.31, preset=False):
     """One override write of start_code (the logic loads it and tracks), then the reference's
     period changes to per2_ps from the first period that starts after t_step_ns. Returns the
     detector's input error (m4 rise minus ck_pd rise, ps) at every ck_pd rise and the code at
     every ck_div rise, with times in ns from the run's start; position = C * 44 + f. The reset
     is released at t_release_ns and the reference's first rise comes a tenth of a period after
-    the start, as in the transistor bench."""
+    the start, as in the transistor bench. With preset the logic starts in lock at start_code
+    (closure.track_preset) and the latches hold it from the start, with no write."""
     from model import measure
     c, f = start_code
     per = 1e3 / fin * 1e9
     # periods that start before t_step keep the old period, as in the transistor bench
     ref = [["at", 0.1 * per / 1e3], ["run", fin, t_step_ns + per / 1e3], ["run", 1e12 / per2_ps, t_stop_ns]]
-    scn = scenario("step", ref, t_stop_ns, writes=[(t_write_ns, 1, 0x8000 | (c << 6) | f)],
-                   t_release_ns=t_release_ns)
+    if preset:
+        scn = scenario("step", ref, t_stop_ns, start_words=[((1 << c) - 1, f)] * 5,
+                       t_release_ns=t_release_ns, track=(c, f))
+    else:
+        scn = scenario("step", ref, t_stop_ns, writes=[(t_write_ns, 1, 0x8000 | (c << 6) | f)],
+                       t_release_ns=t_release_ns)
     rec = closure.run_scenarios(fit, [scn], build_dir or ROOT / "build" / "model-h1" / "step")[0]
     pd_t, err = measure.cycle_errors(rec["m4_rises"], rec["pd_rises"], per)
     rows = rec["rows"]

@@ -105,108 +105,6 @@ def test_run_without_an_output_column_fails(tmp_path):
         bench.analyse(path, FIN, VDD)
 
 
-# ---------------------------------------------------------------- the transistor run
-
-def train(t, rise_times, high, edge=10 * PS, level=VDD):
-    """Trapezoid pulses with vdd/2 rises at rise_times, each `high` long."""
-    v = np.zeros_like(t)
-    for r in rise_times:
-        a = np.clip((t - r + edge / 2) / edge, 0, 1) - np.clip((t - r - high + edge / 2) / edge, 0, 1)
-        v += level * a
-    return v
-
-
-def write_transistor_run(path, sign=1.0, stop_ns=38.0, count=8):
-    """ck_div rises at 1 ns + k 2 ns (k = 0..); the override C1/f23 loads at the sixth rise
-    (11 ns), dithers 23/24 with the lock flag from 23 ns, the reference slows at 25.3 ns and the
-    code walks up 25..27. The detector's input error follows the code in effect (1.5 ps a step,
-    zero between f23 and f24 before the step, f30.5 after); sign -1 swaps it."""
-    t = np.arange(0, stop_ns * NS, 2 * PS)
-    ref_r = 25 * PS + np.arange(int(stop_ns * NS / T) + 1) * T
-    div_r = 1 * NS + np.arange(int(stop_ns / 2)) * (count * T)
-    codes = {6: 23, 8: 24, 10: 23, 12: 24, 14: 25, 16: 26, 18: 27, 20: 28}
-    def code_at(time):                       # bus value just after the last rise before `time`
-        k = np.searchsorted(div_r, time - 50 * PS) - 1
-        f = None
-        for kk, ff in codes.items():
-            if kk - 1 <= k:
-                f = ff
-        return f
-    def code_in_line(time):                  # the line takes a code 1.5 ns after its rise
-        return code_at(time - 1.5 * NS)
-    pd_r = ref_r + 20 * PS
-    errs = []
-    for tp in pd_r:
-        f = code_in_line(tp)
-        target = 23.5 if tp < 25.3 * NS else 30.5
-        errs.append(sign * 1.5 * PS * ((f if f is not None else 23.5) - target))
-    cols = {"ck_pad": train(t, ref_r, T / 2), "ck_div": train(t, div_r, count * T / 2),
-            "xcore.ck_pd": train(t, pd_r, T / 2), "xcore.m4": train(t, pd_r + np.array(errs), T / 2)}
-    lock_on = t >= 23 * NS + 50 * PS
-    cols["lock"] = np.where(lock_on, 1.0, 0.0)
-    out0 = ref_r[ref_r > 23.5 * NS] + 60 * PS
-    cols["out0"] = train(t, out0, T / 2)
-    cols["out90"] = train(t, out0 + T / 4 + 1.2 * PS, T / 2)
-    bus_f = np.array([code_at(x) if code_at(x) is not None else 63 for x in t[::50]])
-    bus_f = np.repeat(bus_f, 50)[:len(t)]
-    meas = np.repeat(np.array([code_at(x) is None for x in t[::50]]), 50)[:len(t)]
-    for i in range(8):
-        cols[f"lc{i}"] = np.where(meas, VDD, VDD * (i == 0))
-    for i in range(6):
-        cols[f"lf{i}"] = VDD * ((bus_f >> i) & 1).astype(float)
-    names = list(cols)
-    data = np.column_stack([t] + [cols[n] for n in names])
-    np.savetxt(path, data, fmt="%.6e", header="time " + " ".join(f"v({n})" for n in names), comments="")
-
-
-PLAN = {"t_load": 11 * NS, "t_step": 25.3 * NS, "sign": 1}
-
-
-@pytest.fixture(scope="module")
-def transistor_run(tmp_path_factory):
-    path = tmp_path_factory.mktemp("tr") / "loop.txt"
-    write_transistor_run(path)
-    return path
-
-
-def test_transistor_run_known_answer(transistor_run, tmp_path):
-    r = bench.analyse_transistor(transistor_run, FIN, VDD, PLAN, 0.0, (1, 23), csv_dir=tmp_path)
-    assert r["tr_div_count"] == 8
-    assert r["tr_ref_cycles_in_lock"] >= 40
-    assert r["tr_corrections"] == 3 and r["tr_wrong_sign"] == 0
-    assert r["tr_step_corrections"] == 3 and r["tr_step_dirs"] == "+++"
-    assert r["quarter_err_ps"] == pytest.approx(1.2, abs=0.05)
-    assert r["ok"] == 1
-    assert (tmp_path / "tr_error.csv").read_text().startswith("time_ns,m4_minus_ck_pd_ps\n")
-    assert len((tmp_path / "tr_code.csv").read_text().splitlines()) > 15
-
-
-def test_transistor_run_swapped_error_sign_fails(tmp_path):
-    path = tmp_path / "loop.txt"
-    write_transistor_run(path, sign=-1.0)
-    r = bench.analyse_transistor(path, FIN, VDD, PLAN, 0.0, (1, 23))
-    assert r["tr_wrong_sign"] == 6 and r["tr_corrections"] == 0 and r["ok"] == 0
-
-
-def test_transistor_run_wrong_divider_count_fails(tmp_path):
-    path = tmp_path / "loop.txt"
-    write_transistor_run(path, count=9)
-    r = bench.analyse_transistor(path, FIN, VDD, dict(PLAN, t_load=1 * NS + 5 * 9 * T), 0.0, (1, 23))
-    assert r["tr_div_count"] == 9 and r["ok"] == 0
-
-
-def test_transistor_run_load_off_the_plan_fails(transistor_run):
-    # the bench hands the logic the bus 1 ns after the planned load: a load two ck_div cycles
-    # later would have met the bench's held code with another
-    with pytest.raises(bench.BenchError, match="loaded the override"):
-        bench.analyse_transistor(transistor_run, FIN, VDD, dict(PLAN, t_load=9 * NS), 0.0, (1, 23))
-
-
-def test_transistor_run_without_the_override_fails(transistor_run):
-    with pytest.raises(bench.BenchError):
-        bench.analyse_transistor(transistor_run, FIN, VDD, PLAN, 0.0, (2, 23))
-
-
 # ---------------------------------------------------------------- the settling run's core
 
 def test_settle_core_swaps_segments_and_divider_keeps_the_rest():
@@ -272,6 +170,15 @@ def test_zero_code_uses_the_two_points_nearest_zero_in_either_order():
 
 
 # ---------------------------------------------------------------- the stepped codes
+
+def train(t, rise_times, high, edge=10 * PS, level=VDD):
+    """Trapezoid pulses with vdd/2 rises at rise_times, each `high` long."""
+    v = np.zeros_like(t)
+    for r in rise_times:
+        a = np.clip((t - r + edge / 2) / edge, 0, 1) - np.clip((t - r - high + edge / 2) / edge, 0, 1)
+        v += level * a
+    return v
+
 
 R1 = 1.1 * NS        # first ck_div rise
 
@@ -347,46 +254,6 @@ def test_stepped_schedule_moves_the_bus_150_ps_after_each_rise():
 
 
 # ---------------------------------------------------------------- the transistor run's bus
-
-def test_hold_command_sets_the_flip_code():
-    text = bench.hold_command(VDD, (2, 37))     # c bus 0000011, f 100101
-    levels = {line.split()[1]: float(line.split()[-1]) for line in text.splitlines()}
-    assert levels == {"vhc0": VDD, "vhc1": VDD, **{f"vhc{i}": 0.0 for i in range(2, 8)},
-                      "vhf0": VDD, "vhf1": 0.0, "vhf2": VDD, "vhf3": 0.0, "vhf4": 0.0, "vhf5": VDD}
-
-
-def test_bus_hand_over_takes_stepped_held_then_logic():
-    text = bench.bus_hand_over([(0.0, 1, 21), (1.25 * NS, 1, 22)], 9.25 * NS, 18.1 * NS)
-    lines = text.splitlines()
-    for name in bench.BUS_BITS:
-        logic = "d" + name
-        assert f"ams{name} [ds{name} ~dsela] ms{name} dand" in lines
-        assert f"amh{name} [dh{name} dsela ~dselb] mh{name} dand" in lines
-        assert f"aml{name} [{logic} dselb] ml{name} dand" in lines
-        assert f"am{name} [ms{name} mh{name} ml{name}] m{name} dor" in lines
-    assert "aml_oe" not in text and "amloe [doe dselb] mloe dand" in lines
-    assert "amstdc_en [dsten ~dselb] mstdc_en dand" in lines
-    assert "Vsela sela 0 pwl(0 0 9.2500n 0 9.2700n {vdd})" in lines
-    assert "Vselb selb 0 pwl(0 0 18.1000n 0 18.1200n {vdd})" in lines
-    # f0 is 1 at C1 f21 and 0 at C1 f22: one fall 1.25 ns in
-    assert "Vsf0 sf0 0 pwl(0 {1.0*vdd} 1.2500n {1.0*vdd} 1.2700n {0.0*vdd})" in lines
-    # the transistor deck's bus drivers take the mux, and the logic is watched on l*
-    deck = bench.loop_deck("t", FIN, None, 40.0, pause=True,
-                           hand_over=([(0.0, 1, 21)], 9.25 * NS, 18.1 * NS))
-    assert "abus [mc0 mc1 mc2 mc3 mc4 mc5 mc6 mc7 mf0 mf1 mf2 mf3 mf4 mf5 mtdc_en moe]" in deck
-    assert "+ [lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lf0 lf1 lf2 lf3 lf4 lf5 ltdc_en loe] dacb" in deck
-
-
-def test_step_plan_refuses_stepped_codes_that_run_into_the_write():
-    est = {"c": 1, "f_est": 24, "kc_below": 44, "kc_above": 44, "slope_held": 1.7,
-           "held": {"phases": {"tdiv": R1}, "div_rise": R1}}
-    plan = bench.step_plan(FIN, est)
-    assert plan["t_pause"] < bench.T_WRITE_NS * NS and plan["t_hold"] > plan["t_pause"]
-    assert plan["t_sel"] == pytest.approx(plan["t_load"] + 1 * NS)
-    late = dict(est, held={"phases": {"tdiv": 2.0 * NS}, "div_rise": 2.0 * NS})
-    with pytest.raises(bench.BenchError, match="too close to the write"):
-        bench.step_plan(FIN, late)
-
 
 # ---------------------------------------------------------------- the behavioural runs' retries
 
