@@ -1,11 +1,4 @@
-# Logic's load on ck_div, from lq_logic on the kit's cells
-#
-# Run from the repository's root: yosys -c benches/ckdiv_load.tcl (make ckdiv-load). It
-# synthesises lq_logic as benches/power_synth.tcl does (RVT, TT libraries), lists every cell pin
-# on ck_div and sums their Liberty input capacitances. Yosys builds no clock tree, so every flop
-# hangs on the port. A designer puts a clock buffer in front of them: the script picks the kit's
-# strongest buffer (the greatest x of BUFx*), prints the effort it sees from the flops' sum, and
-# the loop bench's deck takes that buffer's input.
+# Logic's load on ck_div
 
 set root [pwd]
 set out $root/build/ckdiv_load
@@ -47,7 +40,7 @@ foreach lib $libs {
     lappend liberty_args -liberty $lib
 }
 
-# synthesise as the power bench does, without its input buffers
+# synthesise as benches/power_synth.tcl does, without its input buffers
 yosys read_slang {*}[lsort [glob $root/rtl/lq_*.sv]]
 foreach lib $libs {
     yosys read_liberty -lib $lib
@@ -125,6 +118,8 @@ puts [format "ckdiv_pin_count = %d" [llength $pins]]
 puts [format "ckdiv_pins_sum_ff = %.4f" $sum]
 
 # pick the clock buffer: the strongest BUFx* of the kit
+# Yosys builds no clock tree, so every flop hangs on ck_div; the deck takes the input of one
+# buffer in front of them instead, and the effort it sees from the flops' sum is printed.
 set best ""
 set best_size 0
 foreach key [array names cap] {

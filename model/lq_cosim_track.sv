@@ -1,10 +1,4 @@
-// lq_cosim_track: lq_logic started in lock (loop bench)
-//
-// The same pins as rtl/cosim/lq_cosim.sv, in the same two-port order. The logic's rst_n is held
-// high here, because the deck's reset pulse (which the core's divider and reference detector
-// need) would clear the state preset below. ref_lost is passed only once the deck's rst_n (din[2])
-// is high: from uic the reference detector's output pulses for a few ps at the start, and that
-// pulse would set the blanking flag and drop lock, which under reset the logic never sees.
+// lq_logic started in lock for d_cosim
 `timescale 1ps / 1ps
 module lq_cosim_track (
     input  logic [56:25] din_hi,   // din[56:25]: tdc_q[31:0]
@@ -16,9 +10,15 @@ module lq_cosim_track (
     logic [33:0] dout;
     logic        held_high = 1'b1;
 
+    // Keep the pins and their two-port order of rtl/cosim/lq_cosim.sv.
+
     assign din                = {din_hi, din_lo};
     assign {dout_hi, dout_lo} = dout;
 
+    // Hold the logic's rst_n high, because the deck's reset pulse (which the core's divider and
+    // reference detector need) would clear the preset state. Pass ref_lost only once the deck's
+    // rst_n (din[2]) is high: from uic the reference detector's output pulses for about 3 ps at
+    // the start, which would set the blanking flag and drop lock.
     lq_logic u_logic (
         .ck_div(din[0]), .hclk(din[1]), .rst_n(held_high), .bb_q(din[3]), .ref_lost(din[4] && din[2]),
         .we(din[5]), .addr(din[8:6]), .wdata(din[24:9]), .tdc_q(din[56:25]),

@@ -1,8 +1,4 @@
-// lq_tdc_first: the first code lq_logic loads from one TDC word (loop bench)
-//
-// The logic runs from reset with its own constants and tdc_q held at the word given as
-// +word=HEX (bit i is tap i+1). It prints the count, its validity and the code that DEC loads,
-// or cal_fail when the count is invalid, then stops.
+// First code of one TDC word
 `timescale 1ps / 1ps
 module lq_tdc_first;
     logic        ck_div = 1'b0, hclk = 1'b0, rst_n = 1'b0;
@@ -22,6 +18,7 @@ module lq_tdc_first;
     always #1000 ck_div = !ck_div;
     always #2500 hclk = !hclk;
 
+    // run from reset with tdc_q held at +word=HEX (bit i is tap i+1)
     initial begin
         if (!$value$plusargs("word=%h", word) || $isunknown(word))
             $fatal(1, "lq_tdc_first: give the TDC word as +word=HEX");
