@@ -777,7 +777,8 @@ def analyse(path, fin, vdd):
     coarse, fine, _ = read_bus(w, reads, vdd)
     pos = coarse * K_FINE + fine
     flag, start = measure.locked(reads, lock, pos, need=4)
-    result = {"locked": flag, "reads": len(reads), "final_c": int(coarse[-1]), "final_f": int(fine[-1])}
+    result = {"locked": flag, "reads": len(reads), "final_c": int(coarse[-1]), "final_f": int(fine[-1]),
+              "tail": [(int(c), int(f)) for c, f in zip(coarse[-12:], fine[-12:])]}
     if flag:
         result["settled"] = sorted({(int(p), int(c), int(f)) for p, c, f in
                                     zip(pos[start:], coarse[start:], fine[start:])})
@@ -814,7 +815,7 @@ def settle_calibrate(run_dir, env, fin, vdd, est, log):
     behavioural line held at the same two codes must give the same m4 - ck_pd where the transistor
     line's crosses zero (a straight line through each run's two codes), so the shift moves by a
     quarter of the difference. The settling core's detector is on transistors and finds its own
-    flip."""
+    flip. Returns the shift and the behavioural line's slope in place (ps a fine step)."""
     c, held = est["c"], est["held"]
     p_a, p_b = est["f_seg"], est["f_seg"] - HELD_SPAN
     code_a, code_b = (c, p_a), code_at(c, p_b, est["kc_below"], est["kc_above"])
@@ -831,7 +832,7 @@ def settle_calibrate(run_dir, env, fin, vdd, est, log):
         shift -= miss / 4
         if abs(miss) < 0.2:
             break
-    return shift
+    return shift, slope
 
 
 def settle_start_code(settled):
@@ -856,15 +857,23 @@ def settle_run(folder, env, fin, vdd, est, log):
     run_dir.mkdir(exist_ok=True)
     for name in ("loop_header.spice", "loop_cells.spice", "settle_cells.spice", "lq_cosim.vvp"):
         shutil.copy(folder / name, run_dir / name)
-    shift = settle_calibrate(run_dir, env, fin, vdd, est, log)
-    deck = settle_deck(fin, est, override_word(c, f), t_stop, shift)
+    shift, slope = settle_calibrate(run_dir, env, fin, vdd, est, log)
     n_dev = devices(folder, ["loop_cells.spice", "settle_cells.spice"], "lq_core_settle")
     log(f"settle_devices = {n_dev}\nsettle_steps_min = {int(t_stop / 2.5e-3)}\n"
-        f"settle_line_shift_ps = {shift:.3f}\nsettle_start_c = {c}\nsettle_start_f = {f}\n"
-        f"settle_start_steps = {SETTLE_OFFSET}")
+        f"settle_start_c = {c}\nsettle_start_f = {f}\nsettle_start_steps = {SETTLE_OFFSET}")
     t0 = time.time()
-    run_behavioural(run_dir, "loop.sp", deck, env)
-    r = analyse(run_dir / "loop.txt", fin, vdd)
+    for attempt in range(2):
+        log(f"settle_line_shift_ps = {shift:.3f}")
+        run_behavioural(run_dir, "loop.sp", settle_deck(fin, est, override_word(c, f), t_stop, shift), env)
+        r = analyse(run_dir / "loop.txt", fin, vdd)
+        if r["locked"]:
+            break
+        # A code whose m4 - ck_pd sits on the detector's flip reads both ways (at ff, C2 f28 read
+        # up after f27 and down after f29, and the run dithered over three codes without lock),
+        # so the line is moved by half a fine step once and the run repeated.
+        log(f"# settling run not locked, last codes {' '.join(f'C{cc}f{ff}' for cc, ff in r['tail'])}; "
+            "repeated with the line half a step longer")
+        shift += slope / 2 / 4
     r["minutes"] = (time.time() - t0) / 60
     return r
 
