@@ -2,9 +2,10 @@ Design review table
 ===================
 
 Every case raised against the plan and the first cut, with what the design does about it and the
-test or run that shows where it stands. Three readings fed it: the review of the plan (R1 to
-R12), a second reading of the plan (cases S1 to S3), the review of the first cut (L1 to L9) and
-the review of the revised plan (P1 to P5). Severity is **high** where the case fails a binding
+test or run that shows where it stands. These readings fed it: the review of the plan (R1 to
+R12), a second reading of the plan (cases S1 to S3), the review of the first cut (L1 to L9), the
+review of the revised plan (P1 to P5), the review of the benches after the third landing (M1 to
+M9) and the review of the plan revised after it (Q1 to Q5). Severity is **high** where the case fails a binding
 row, **medium** where it eats a budget or the run time that CI depends on, and **low** where it
 concerns the records. Results are from schematic runs on the ASAP7 models unless a row says
 model. "Next stage" marks a part that is not built yet and stands in ``signoff/pending``.
@@ -233,3 +234,118 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - The ``loop`` bench fits the model to its own runs and runs the same frequency step:
        ``step_err_pct`` (worse of the slew over the first three corrections and the delay to
        the first), 0.98 / 2.61 / 4.93 % at tt / ss / ff in CI of commit 6f90186 (limit 20; the delay to the first correction within 0.7 %); the first run by hand gave 24.6 % at ff with the slope fitted over four codes (``doc/design-notes.md``, 49).
+   * - M1
+     - CI could not take the benches still to come: 98.6 minutes on 8 cores and 107.9 minutes
+       (211.6 CPU-minutes) on 2 cores before the ripple and power benches.
+     - medium
+     - Transistor run started in tracking (M2), the latch fault on a one-segment deck (Q1), the
+       code-step bench in one run, ngspice slots on every core (``benches/slots.py``), budgets
+       per bench.
+     - ``.ci/run`` on a clean clone confined to 2 cores, ``doc/devices.md``: see the 2-core table there.
+   * - M2
+     - The transistor run spent most of its 46.6 ns outside lock and showed at most one dither
+       move, on rising edges only.
+     - medium
+     - A bench-only wrapper (``model/lq_cosim_track.sv``) presets the logic at time 0 in TRACK,
+       locked, at the settling run's code; no register write and no stepped flip search; the
+       flip is read from the run's own dither; quarter error on both edges of both outputs.
+     - ``loop`` bench: 26.8 to 27.0 ns of transistor time, two dither alternations before the
+       step at every corner, ``quarter_err_ps`` 0.799 / 1.091 / 1.365 ps (tt / ss / ff), 8.6 to 9.1
+       CPU-minutes a corner for the transistor run.
+   * - M3
+     - The code-step bench tested a down hand-over (C+1 f20 to C f63) that the tracker never
+       makes and skipped the one it makes (C+1 f0 to C f43).
+     - high
+     - Changes generated from ``lq_track``'s step rules: fine steps of 1 to 16 at the lock code,
+       both hand-overs at every boundary inside the coarse window of a code the count can load
+       at 4.4 GHz, ``oe`` rising and a loss of lock; an Icarus test replays the sequence through
+       ``lq_track``.
+     - ``codestep`` bench, ``min_pulse`` 107.38 / 106.99 / 106.82 ps (tt / ss / ff); every hand-over tried
+       landed.
+   * - M4
+     - No transistor run showed the TDC's count.
+     - medium
+     - The loop bench's held run holds the measurement code with ``tdc_en`` high for one ck_div
+       cycle; the word is decoded by the logic itself in Icarus (``model/lq_tdc_first.sv``).
+     - ``loop`` bench, ``tdc_first_err_steps`` -13 / -8 / -30 (tt / ss / ff), against the model's -4 /
+       -10 / -7 at 4 GHz: at ff one step of SEARCH's reach is left; listed (``tdc-first-code``,
+       design note 67).
+   * - M5
+     - The ripple bench held ``ld`` with a source in place of the divider and timed rising edges
+       only.
+     - medium
+     - The real ``lq_div8`` on the rippled supply drives the segments' ``ld``; both edges of
+       ``out0``, ``out90`` and the quarter are timed; the quasi-static answer comes from the same
+       deck.
+     - ``ripple`` bench, ``supply_jitter`` 1.957 / 2.350 / 1.481 ps pp (tt / ss / ff), 0.21 to 0.34 ps more
+       than before, from ``ld``'s pattern on the slave (design note 72).
+   * - M6
+     - Coarse hand-overs chop ``out`` at ss: C1 f63 to C2 f20 gives 95.6 ps at 4.4 GHz.
+     - high
+     - Not mended yet. These codes are not held at ss between 3.6 and 4.4 GHz; the ss lock
+       position lies 1.9 fine steps below the point where a count could load C1 (design note
+       71).
+     - ``benches/seg_latch.sp`` at ss; listed (``crossing-seg-latch-ss``); next stage.
+   * - M7
+     - At ss the count cannot tell 3.6 from 4.4 GHz: the period falls into the tap gap at the
+       first segment boundary.
+     - high
+     - Not mended yet: an even tap pitch across the boundaries and a refitted tap table are the
+       next work on the TDC.
+     - Model bench ``first_code_err_*``; the loop bench's transistor count (M4); listed
+       (``tdc-first-code``); next stage.
+   * - M8
+     - The whole-loop table could not be traced to its run.
+     - low
+     - The datasheet's whole-loop table names the revision that made it (commit 3223758, before
+       the records of commit 4f9046e) and is rerun at the release.
+     - ``make loop-full`` at every corner at the release; listed (``release-loop-full``).
+   * - M9
+     - The loop deck's ck_div drove only a bridge; power was averaged over the first cycle after
+       a ``uic`` start; 91 of the logic's pins took activity from the VCD.
+     - low
+     - ck_div loaded by the input of one kit BUFx24 (2.35 fF, ``benches/ckdiv_load.tcl``) in
+       every loop deck; power over ck_div cycles 4 and 5; the synthesised netlist itself
+       simulated for the VCD.
+     - ``loop`` and ``power`` benches: every one of the logic's 14576 pins annotated,
+       ``logic_default_activity_pct`` 0; ``power`` 0.423 mW (logic 0.221).
+   * - Q1
+     - The whole specification did not fit 200 CPU-minutes on 2 cores; the latch fault's reruns
+       of the code-step bench cost 36.
+     - medium
+     - The latch fault is a command fault (``benches/seg_step.py``, one segment at ss, about 0.5
+       CPU-minutes); budgets per bench from 2-core measurements.
+     - The fault's own test: 110.6 ps clean, 98.5 and 98.1 ps with the patch; ``.ci/run`` on 2
+       cores (M1).
+   * - Q2
+     - A start at time 0 still needs the flip, and a stepped flip search of its own would add 4.8
+       to 6.3 CPU-minutes a corner.
+     - medium
+     - The settling run is calibrated from the held transistor run alone and the transistor run
+       starts at its settled code; the flip is read from the transistor run's dither.
+     - ``loop`` bench: the settled code was one step above the transistor flip at every corner
+       (``settle_flip_err_steps`` 1); at ff the settling run needed its one repeat (design note
+       65).
+   * - Q3
+     - A start 6 steps off makes the agreement trivial, and a model one cycle late would still
+       agree when both runs correct on the same rise.
+     - medium
+     - Start in lock, two dither alternations, then the frequency step of 7.5 fine steps
+       mid-run; corrections counted from the third ck_div rise; stop one cycle after the third
+       correction after the step.
+     - ``loop`` bench, ``step_err_pct`` 6.38 / 6.33 / 13.88 % (tt / ss / ff); model and transistors take
+       the same codes at the same rises (design note 66).
+   * - Q4
+     - Skipping changes that cannot land does not bring the code-step bench to 6 CPU-minutes a
+       corner.
+     - medium
+     - Budget 8 a corner; the tracker's +-1 coarse window bounds the hand-overs; every run
+       decides landing from its own waveform.
+     - ``codestep`` bench, 4.48 / 3.50 / 5.69 (partial 2-core CI run of commit da3854f) CPU-minutes (tt / ss / ff) on 2 cores.
+   * - Q5
+     - Flip codes taken from four bench segments leave out the line's in-place excess, so the
+       mismatch rows would fail at ss with no mismatch.
+     - high
+     - The mismatch bench measures the nominal in-place flip on the core once a corner and adds
+       each block's change per seed.
+     - Next stage: the mismatch bench is not built (``bench-mismatch``).

@@ -42,17 +42,17 @@ CPU-minutes against CI's limit of 200; the overrun is listed in `signoff/pending
 | `range_fast_end` | segment's least delay, C0 f0 | <= 56.8 ps | 32.89 / 44.70 / 24.76 ps | signoff bench `model`: segment table on transistors, 3 GHz input |
 | `range_slow_end` | segment's greatest delay, C7 f63 | >= 69.4 ps | 166.57 / 224.55 / 128.45 ps | signoff bench `model`, schematic |
 | `fine_covers_coarse` | fine range over one coarse step, least over C | >= 1.0 | 1.47 / 1.29 / 1.76 | signoff bench `model`, schematic |
-| `loop_lock_tt` | closed loop locks and holds (tt) | >= 1 | 1 (tt) | signoff bench `loop`: settling run (behavioural segments and divider) and transistor run |
+| `loop_lock_tt` | closed loop locks and holds (tt) | >= 1 | 1 (tt) | signoff bench `loop`: settling run (behavioural segments and divider) and transistor run started in lock |
 | `loop_lock` | closed loop locks and holds | >= 1 | 1 / 1 / 1 | signoff bench `loop`, both runs |
-| `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 0.80 / 1.09 / 0.97 ps | signoff bench `loop`, transistor run, no mismatch |
-| `model_agreement` | model against transistors, frequency step | <= 20 % | 0.98 / 2.61 / 4.93 % | signoff bench `loop`: the model fitted to the bench's own runs, same start and step as the transistor run |
+| `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 0.80 / 1.09 / 1.37 ps | signoff bench `loop`, transistor run, both edges of both outputs, no mismatch |
+| `model_agreement` | model against transistors, frequency step | <= 20 % | 6.38 / 6.33 / 13.88 % | signoff bench `loop`: the model fitted to the bench's own runs, started in lock at the same code, same step mid-run |
 | `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | pending | mismatch bench not built |
 | `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | pending | mismatch bench not built |
 | `duty_low` | least duty over mismatch | >= 47 % | pending | mismatch bench not built |
 | `duty_high` | greatest duty over mismatch | <= 53 % | pending | mismatch bench not built |
-| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 107.4 / 105.9 / 106.8 ps | signoff bench `codestep`, schematic |
-| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 1.61 / 2.02 / 1.27 ps pp | signoff bench `ripple`: output path on transistors, quasi-static check from vdd +-3.5 mV |
-| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.367 mW (tt) | signoff bench `power`: core on transistors 0.202 mW, logic 0.165 mW from OpenSTA on the synthesised netlist |
+| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 107.4 / 107.0 / 106.8 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
+| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 1.96 / 2.35 / 1.48 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
+| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.423 mW (tt) | signoff bench `power`: core on transistors 0.202 mW, logic 0.221 mW from OpenSTA on the synthesised netlist with its own activity |
 | `logic_bench` | failed checks of the logic's bench around the model | 0 | 0 of 85 (tt) | signoff bench `logic` (cocotb on Icarus, typical fit) |
 | `logic_reset` | outputs unknown after reset (Icarus) | 0 | 0 (tt) | signoff bench `logic` (tests/rtl/tb_reset.sv) |
 | `flow_setup` | setup slack, slow and fast, 5 % derate | >= 0 ns | pending (tt) | flow not built |
@@ -60,7 +60,7 @@ CPU-minutes against CI's limit of 200; the overrun is listed in `signoff/pending
 | `flow_drc` | routing violations | 0 | pending (tt) | flow not built |
 | `random_jitter` | added random jitter, 10 kHz to 100 MHz (stretch, estimate) | <= 0.4 ps rms | pending | noise estimate not built |
 
-The whole transistor loop, outside CI (`make loop-full`, one run a corner, runs of an earlier revision, before the divider's strobe was decoded from its slaves): locked at tt, ss and ff, lock flag at 49.0 / 49.0 / 49.2 ns, worst quarter error 0.80 / 1.09 / 0.97 ps, about an hour a corner. The model's lock from reset at tt: `doc/lock_model_tt.png`.
+The whole transistor loop, outside CI (`make loop-full`, one run a corner, on the cells of commit 3223758, an earlier revision that is rerun at the release): locked at tt, ss and ff, lock flag at 49.0 / 49.0 / 49.2 ns, worst quarter error on rising edges 0.80 / 1.09 / 0.97 ps, about an hour a corner. The model's lock from reset at tt: `doc/lock_model_tt.png`.
 The crossings of the corners' ranges (`make crossings`, `doc/crossings.md`): 31 of 32 block
 runs met; `seg_latch.sp` at ss with low passives leaves a hand-over away from lock at 95.6 ps.
 
@@ -76,12 +76,12 @@ and `make crossings` needs tclsh:
                 # the RTL from reset (lock times, harmonic starts, reference stops, calibration
                 # failure) and build/model-tt/lock_model.png; 4 to 6 minutes here
     make test   # unit tests (Python, RTL), then signoff run on each configuration in signoff/
-    make loop   # the loop bench's runs at tt (about 40 minutes here)
+    make loop   # the loop bench's runs at tt (about 20 minutes here)
 
 `make test` is the test command that `.ci/run` calls; it ends with `signoff run`, whose last
 line is `SIGNOFF PASS`, `OPEN` (every failure is pending), `FAIL` or `ERROR`. Only `SIGNOFF
 PASS` is signed off. Block benches: `make bench-seg CORNER=ss`, `make bench-latch`,
-`make bench-random`, `make bench-core-segs`, `make bench-outpath`, `make codestep`,
+`make bench-random`, `make bench-core-segs`, `make bench-outpath`, `make codestep`, `make bench-step`,
 `make bench-refdet` and the rest in the Makefile. Outside CI: `make loop-full CORNER=ss` (the
 whole transistor loop, about an hour) and `make crossings`.
 

@@ -22,84 +22,87 @@ passives -20 %). The crossings of these ranges are in `doc/crossings.md`.
 ## Closed loop (signoff bench `loop`, 4 GHz)
 
 The bench makes the specification's two runs at each corner, with the logic co-simulated in
-d_cosim and the reference behind 50 ohm with 15 ps edges.
+d_cosim and the reference behind 50 ohm with 15 ps edges. Every core deck loads ck_div with the
+input of one kit BUFx24 (2.35 fF), the first stage of the clock tree in front of the logic's 206
+flops (`benches/ckdiv_load.tcl`).
 
-1. The lock point comes from the detector's own decision in place. A held-code run of the whole
-   transistor core at the segment bench's code and 24 steps below gives the timing zero; then
-   the bus, stepped once a ck_div cycle through that code and three below, finds the two
-   adjacent codes where `bb_q` flips. The stepped codes are the transistor run's first 9 ns
-   (bench sources drive the bus through a digital mux in front of the bus drivers until the
-   logic has loaded the flip's code); a flip outside them would take stepped runs of their own.
+1. The segment bench's code nearest T/4 and a held-code run of the whole transistor core at that
+   code and 24 steps below give the timing's zero in place and the line's slope there. The held
+   run first holds the measurement code with `tdc_en` high for one ck_div cycle: the TDC samples
+   the master's taps on transistors, and the logic itself decodes the word in Icarus
+   (`model/lq_tdc_first.sv`) into the first code a count would load.
 2. The settling run has behavioural segments and a behavioural divider (`model/behavioural/`,
    B-source ramps and comparators, delays from the transistor segment's table at the corner,
-   shifted until the behavioural line's detector error at the two flip codes equals the
-   transistor line's), every other block as transistors. The load dummies that only behavioural
-   outputs drive (ideal sources) are left out. One register write loads codes 6 fine steps above
-   the flip and releases into TRACK. The run goes through lock and hold.
-3. The transistor run has the whole core (1962 devices) on transistors, started at the flip
-   (the logic loads the flip's lower code from the one write, and takes the bus 1 ns later).
-   It shows the divider's count and corrections of the right sign in lock, then a reference
-   frequency step worth 7 fine steps and 15 ns of its correction. The detector's input error
-   every reference cycle and the code every ck_div cycle are written to `tr_error.csv` and
-   `tr_code.csv` in the run folder.
+   shifted until the behavioural line's detector error at the held run's two codes equals the
+   transistor line's), every other block as transistors, so the transistor detector in it finds
+   its own flip. One register write loads codes 6 fine steps above the timing's zero and
+   releases into TRACK. The run goes through lock and hold. A settling run that does not lock is
+   repeated once with the behavioural line half a fine step longer (design note 65).
+3. The transistor run has the whole core (1962 devices) on transistors and starts in lock at the
+   settling run's lower settled code: a bench-only wrapper (`model/lq_cosim_track.sv`) presets
+   the logic at time 0 in TRACK with lock and `oe` set and the coarse window centred there, with
+   no reset and no register write. The core's own reset pulse still runs, because the divider
+   needs it; it presets the latches to the measurement code, whose window takes the logic's
+   word in the first ld phase. Corrections count from the third ck_div rise. The flip is read
+   from the run's own dither. After two dither alternations a reference frequency step worth
+   7.5 fine steps (by the held run's slope) is corrected, and the run ends one ck_div cycle
+   after the third correction. The detector's input error every reference cycle and the code
+   every ck_div cycle are written to `tr_error.csv` and `tr_code.csv` in the run folder.
 
-From `.ci/run` on a clean clone of commit 2bb1a7a on 2 cores (`signoff run`, bench `loop`). The
-CI run of commit 6f90186 on 8 cores gave every figure the same to the printed digit, and so did
-that of commit f386d52 at tt and ss (its ff run stopped at the settling run's calibration, design
-note 55, mended before commit 2bb1a7a):
+From `python3 -m model.bench --loop --corner tt|ss|ff`, one corner at a time on the 8-core
+machine beside other runs, at the revision of commit da3854f (schematic, except where a line
+says behavioural or model):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | locked (both runs show what they must) | 1 | 1 | 1 |
-| detector's flip in place, lower code | C1 f22 | C0 f25 | C2 f26 |
-| m4 - ck_pd at the flip (ps) | -2.44 | -3.04 | -3.02 |
+| detector's flip in place (lower / upper code, from the dither) | C1 f22 / f23 | C0 f25 / f26 | C2 f26 / f27 |
+| m4 - ck_pd at the flip (ps) | -2.49 | -3.11 | -3.06 |
 | in-place line error at the segment bench's code (ps) | 22.5 | 21.6 | 20.8 |
-| settling run: behavioural line's shift on the segment bench (ps) | 4.62 | 5.38 | 4.01 |
-| settling run: start, settled code | C1 f29, C1 f23 | C0 f32, C0 f26 | C2 f33, C2 f27 |
-| settling run: lock flag (ns after reset) | 48.98 | 49.00 | 49.21 |
-| settling run: worst quarter error after lock (ps, behavioural line) | 0.60 | 0.46 | 0.82 |
+| TDC word at the measurement code (tap 32 first), count n | 0380fc0f, 11 | 1f1f0707, 9 | f007e03f, 14 |
+| first code decoded by the logic, its distance from the flip (fine steps) | C0 f53, -13 | C0 f17, -8 | C1 f40, -30 |
+| settling run: behavioural line's shift on the segment bench (ps) | 4.70 | 5.44 | 3.87, then 4.05 |
+| settling run: start, settled codes (behavioural line) | C1 f30; f23 / f24 | C0 f33; f26 / f27 | C2 f35; f27 / f28 |
+| settling run: lock flag (ns after reset) | 52.99 | 53.02 | 57.22 |
+| settling run: worst quarter error after lock (ps, behavioural line) | 0.70 | 0.52 | 0.90 |
+| transistor run: start code | C1 f23 | C0 f26 | C2 f27 |
 | transistor run: ck_pad periods per ck_div period | 8 | 8 | 8 |
-| transistor run: reference cycles from the load to the step | 56 | 56 | 56 |
-| transistor run: corrections before the step, of them of the wrong sign | 3, 0 | 3, 0 | 3, 0 |
-| transistor run: lock flag (ns after reset) | 28.98 | 29.00 | 29.21 |
-| transistor run: worst quarter error in lock, dither included (ps) | 0.80 | 1.09 | 0.97 |
-| transistor run: mean quarter error (ps) | -0.47 | -0.62 | -0.64 |
-| frequency step: period change (ps), in fine steps of the line | +12.9, 7.1 | +14.9, 8.4 | +11.9, 6.3 |
-| corrections in 15 ns after the step (all upward, as the step needs) | 4 | 4 | 4 |
-| model agreement on the step: `step_err_pct` (%, model against transistors) | 0.98 | 2.61 | 4.93 |
-| of it: delay to the first correction, transistors / model (ns) | 1.771 / 1.784 | 1.782 / 1.782 | 1.778 / 1.777 |
-| of it: slew over the first three corrections, transistors / model (ps/ns) | 0.591 / 0.597 | 0.639 / 0.656 | 0.536 / 0.562 |
+| transistor run: corrections before the step, wrong sign, dither alternations | 2, 0, 2 | 2, 0, 2 | 2, 0, 2 |
+| transistor run: worst quarter error, rising / falling edges (ps) | -0.80 / -0.25 | -1.09 / +0.73 | -0.97 / -1.37 |
+| transistor run: worst quarter error, dither included (`quarter_err_ps`) | 0.80 | 1.09 | 1.37 |
+| transistor run: mean quarter error (ps) | -0.24 | -0.17 | -0.85 |
+| frequency step: period change (ps), fine steps by the held / dither slope | +12.87, 7.50 / 7.11 | +14.90, 7.50 / 6.32 | +11.90, 7.50 / 6.65 |
+| corrections after the step (all upward, as the step needs) | 3 | 3 | 3 |
+| simulated time of the transistor run (ns) | 26.82 | 26.93 | 27.01 |
+| model agreement on the step: `step_err_pct` (%, model against transistors) | 6.38 | 6.33 | 13.88 |
+| of it: delay to the first correction, transistors / model (ns) | 1.980 / 1.980 | 1.993 / 1.993 | 1.975 / 1.970 |
+| of it: slew over the first three corrections, transistors / model (ps/ns) | 0.638 / 0.597 | 0.692 / 0.649 | 0.653 / 0.562 |
 | model's fine slope against the segment table (in-place scale) | 1.111 | 1.065 | 1.130 |
-| lock point / settling / transistor run, wall (min), commit 2bb1a7a | 9.5 / 7.6 / 23.4 | 8.2 / 6.8 / 42.2 | 11.0 / 10.4 / 31.9 |
-| whole bench, wall / CPU (min), commit 2bb1a7a | 27.8 / 35.5 | 45.9 / 37.2 | 36.6 / 48.3 |
+| CPU (min): lock point / settling / transistor run | 3.45 / 6.27 / 9.08 | 2.92 / 5.58 / 8.63 | 3.33 / 10.34 / 9.08 |
+| whole bench, wall / CPU (min) | 18.6 / 18.8 | 17.1 / 17.2 | 22.6 / 22.8 |
 
-The lock point's wall time runs up to the transistor run's pause, whose first 9 ns are its
-stepped codes; in CI the wall times include the waits for the machine's ngspice slots (at ss the
-transistor run waited behind the other corners' runs). At ff the settling run's calibration
-needed the supply ramp of design note 55. The figures match those of commit a50a358's CI but for the
-settling run's behavioural quarter error (0.65 / 0.47 / 0.86 ps there); the cost is in
-`doc/devices.md`.
+Figures above: bench run by hand at one corner each, commit da3854f (schematic).
 
-The loop bench at ff by hand on commit c6bb225 (`python3 -m model.bench --loop --corner ff`, after the
-mend of design note 55, beside no other bench): its calibration ran with the supply ramp, the
-settling run at 2.5 ps without it; locked 1, flip C2 f26 at -3.02 ps, settling run from C2 f33
-to C2 f27 with its flag at 49.21 ns, transistor run's flag at 29.21 ns and worst quarter error
-0.97 ps, `step_err_pct` 4.93 %, the figures of the ff column; 55.4 CPU-minutes, 50.0 minutes.
+The first code is the one a count at 4 GHz would load; SEARCH's steps of 16, 8, 4, 2 and 1
+reach 31 fine steps, so at ff one step of reach is left. The model bench's TDC gives -4, -10
+and -7 at 4 GHz (design note 67); the TDC's pitch across segment boundaries is the next work on
+it, listed in `signoff/pending` (`tdc-first-code`).
 
 Model agreement (`model_agreement`, `model/agreement.py`): the bench fits the model to its own
 runs (the segment table of the lock point with its fine part scaled to the held run's mean slope
 in place over 24 fine steps, the line's in-place excess at the flip's lower code, the detector's
-flip in place, the skew and the divider's phases; the TDC's and the reference detector's keys,
-which act in neither the start nor the step, from `model/fit_tt.json`), runs it from the same
-override write with the same frequency step, and compares the detector's input error averaged
-over each ck_div cycle: the worse of the slew over the first three corrections after the step
-and the delay to the first correction.
+flip in place from the dither, the skew and the divider's phases; the TDC's and the reference
+detector's keys, which act in neither the start nor the step, from `model/fit_tt.json`), starts
+it in lock at the same code in the same way, runs the same frequency step, and compares the
+detector's input error averaged over each ck_div cycle: the worse of the slew over the first
+three corrections after the step and the delay to the first correction. Model and transistors
+step through the same codes at the same ck_div rises; the slew differs by 6 to 14 %, most at ff
+(design note 66).
 
 The settling run's figures come from a line of behavioural segments and are not transistor
-figures; `quarter_err_ps` is the transistor run's.
-
-The one register write releases into TRACK 17 ns after reset: the write lands at the third hclk
-rise (200 MHz), behind the hclk reset synchroniser, and go crosses one stage behind the codes.
+figures; `quarter_err_ps` is the transistor run's. The settling run's lock flag comes 4 to 8 ns
+later than in the earlier bench (48.98 / 49.00 / 49.21 ns), whose start sat 6 steps above the
+flip found by a stepped transistor search.
 
 ## Whole transistor loop (`make loop-full`, 4 GHz)
 
@@ -118,52 +121,59 @@ through lock and hold, in one run (outside CI).
 | loop run / whole bench, wall (min) | 40.4 / 60.9 | 40.6 / 58.7 | 43.0 / 64.5 |
 | whole bench, CPU (min) | 51.9 | 49.7 | 55.8 |
 
-From `make loop-full CORNER=tt|ss|ff` on the frozen cells (segment 298 devices, core 1962), three
-corners at once beside other runs, at an earlier revision: the divider's strobe was then decoded
-from its masters (design note 44); the TDC is off while the loop tracks, and these runs were not
-repeated. The lock transients are in `doc/lock_transient.png`
+From `make loop-full CORNER=tt|ss|ff` on the cells of commit 3223758 (segment 298 devices, core
+1962), three corners at once beside other runs, recorded in commit 4f9046e. That revision decoded
+the divider's strobe from its masters (design note 44), had no load on ck_div and started the
+loop bench's runs differently. Its flag times and worst quarter errors equal the loop bench's
+two-run figures of that revision to the hundredth, which was not looked into. The table is an earlier revision's and is rerun at the release (`release-loop-full` in
+`signoff/pending`). The lock transients are in `doc/lock_transient.png`
 (`tools/plot_lock.py`).
 
 ## Code steps (signoff bench `codestep`, 4.4 GHz)
 
 `benches/codestep.py` drives lq_inbuf, the slave segment, both output buffers and lq_div8 on
 transistors (about 524 devices), with the code bus, `oe` and `tdc_en` moving on the divider's own
-ck_div rise from a sequencer in d_cosim. A short sweep first finds the lock code at 4.4 GHz.
-One run steps the fine code by 1, 2, 4, 8 and 16 both ways, raises and drops `oe` and goes
-through a loss of lock as the logic does it; the other runs every coarse hand-over C f63 to
-C+1 f20 and back for C = 0 to 6 (K = 44).
+ck_div rise from a sequencer in d_cosim. A short sweep first finds the lock position at 4.4 GHz.
+The changes come from `lq_track`'s own step rules (K and the SEARCH sizes read from `rtl/`), in
+one run: `oe` rising at the lock code, fine steps of 1, 2, 4, 8 and 16 up and back, and at every
+boundary inside the +-1 coarse window of a code that a count can load the up hand-over C f63 to
+C+1 f20 and the down hand-over C+1 f0 to C f43 (K = 44), reached through the tracker's own steps;
+a boundary outside the lock code's window is reached after a loss of lock, by loading the
+nearest loadable code and raising `oe` again. Last comes a loss of lock as the logic makes it.
+A count can load any position within SEARCH's reach (31 fine steps) of the lock position, at
+the decoder's coarse code with a fine code of 10 to 53. A test in Icarus replays the sequence
+through `lq_track` itself. Each run decides from its own waveform whether a change landed.
 
-From `.ci/run` on a clean clone of commit 2bb1a7a on 2 cores (`signoff run`, bench `codestep`;
-the same figures as the CI run of commit f386d52, and as those of commits 6f90186, a50a358 and
-3223758 but for the pulse at `oe` rising at tt, 109.7 ps there, which the early end's pauses
-move by 0.03 ps):
+From `python3 -m benches.codestep --corner tt|ss|ff`, one corner at a time on the 8-core machine
+beside other runs (schematic):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock code at 4.4 GHz (slave delay, ps) | C1 f16 (57.8) | C0 f21 (57.9) | C2 f20 (57.5) |
-| least high or low time, every change (ps) | 107.4 | 105.9 | 106.8 |
-| where | out90 high, fine step of 16 down | out90 high, hand-over C1 f20 to C0 f63 | out90 high, fine step of 16 down |
-| least pulse through the coarse hand-overs (ps) | 109.3 | 105.9 | 106.9 |
-| least pulse through fine steps of 1 to 8 (ps) | 110.7 | 110.9 | 109.8 |
-| least pulse at `oe` rising / through the loss of lock (ps) | 109.6 / 113.3 | 110.5 / 112.8 | 108.7 / 113.3 |
-| hand-over rows not simulated (no change could land, of 22) | 8 | 14 | 2 |
-| wall / CPU (min), commit 2bb1a7a on 2 cores | 19.6 / 9.8 | 7.2 / 6.9 | 8.5 / 10.2 |
+| lock position at 4.4 GHz (fine steps from C0 f0) | 59.4 | 21.2 | 98.9, 107.7 |
+| coarse codes a count can load | C0, C1 | C0 | C1, C2 |
+| changes in the run | 31 | 25 | 40 |
+| least high or low time, every change (ps, `min_pulse_ps`) | 107.38 | 106.99 | 106.82 |
+| where | out90 high, fine step of 16 down | out90 high, C1 f16 to f0 | out90 high, fine step of 16 down |
+| hand-over C0\|C1, up / down (ps) | 109.66 / 111.77 | 110.54 / 109.16 | 108.67 / 111.07 |
+| hand-over C1\|C2, up / down (ps) | 110.32 / 112.18 | | 108.52 / 111.76 |
+| hand-over C2\|C3, up / down (ps) | | | 109.09 / 110.84 |
+| bench CPU / wall (min) | 4.21 / 4.36 | 3.91 / 4.02 | 6.25 / 6.45 |
 
-The fine step of 16 is SEARCH's first step; the logic searches with `oe` low, and the bench
-runs every step with `oe` high, the harder case.
+Figures above: bench run by hand at one corner each, commit da3854f (schematic).
 
-At 4.4 GHz the higher coarse codes give a segment longer than half a period, where no latch
-window opens: those changes never land (`landed_*` = 0 in the bench's output) and cannot chop an
-edge. The last landed code is C3 f63 at tt, C1 f63 at ss and C5 f63 at ff. Each sequence runs in
-ngspice's pipe mode and ends once two changes have failed to land on a stored code that has not
-moved and has every bit at a rail: the latch window then repeats every ck_div cycle, so no later
-change can land. The rows after are listed in the run folder's `changes.csv` as not simulated and counted
-(`lock_rows_not_simulated`, `handover_rows_not_simulated`).
+Every hand-over tried landed. The fine step of 16 is SEARCH's first step; the logic searches
+with `oe` low, and the bench runs every step with `oe` high, the harder case. At ss the lock
+position lies 1.9 fine steps below the point where a count could load C1, which would bring in
+the C1|C2 hand-over, where `benches/seg_latch.sp` chops `out` to 95.6 ps (review M6, listed as
+`crossing-seg-latch-ss`). The earlier bench stepped a down hand-over C+1 f20 to C f63 that the
+tracker never makes (review M3).
 
-The first cut chopped `out90` to 89.6 / 83.5 / 81.7 ps (tt / ss / ff) in the same bench through
-coarse increases. With a latch window that lacks its output term (the planted fault
-`latch_window_no_out`) the bench gives 97.1 / 90.3 / 100.6 ps, every row simulated: caught at tt
-and ss (CI of commit 2bb1a7a, as in those of f386d52 and 6f90186).
+The planted fault `latch_window_no_out` (a latch window without its output term) is caught by
+its own test, `benches/seg_step.py` (`make bench-step`): one segment at ss through both C0|C1
+hand-overs, with the bus moving 40 ps (up) and 55 ps (down) after the input's rise, while the
+rising edge is inside the segment, as a code landing through a window opened mid-edge would.
+Clean it gives 110.6 ps; with the fault 98.5 and 98.1 ps, and it fails. Through the code-step
+bench's own changes the fault gives 103.4 ps at tt and 99.3 ps at ss (design note 69).
 
 ## Model (signoff bench `model`)
 
@@ -343,37 +353,45 @@ replica skew is 0.22 ps.
 ## Supply ripple (signoff bench `ripple`, 3.6 GHz)
 
 `benches/ripple.py` drives the output path on transistors (input buffer with its in-place loads,
-the slave segment, both output buffers into 10 fF, about 426 devices) from a 3.6 GHz input, the
-longest path, with the code held at the corner's lock code, which a short delay sweep of C0 to
-C3 picks. A 7 mV peak-to-peak sine at 50 MHz rides on vdd. Over one whole ripple period (72
-input edges) the bench times out0's and out90's rises against ck_pad's and the quarter between
-them, and reports the worst peak-to-peak. Two short runs at vdd +3.5 mV and -3.5 mV give the
-quasi-static answer, each path's delay change, which the transient must match within 0.02 ps
-plus 1 % or the bench fails.
+the slave segment, both output buffers into 10 fF) and the real `lq_div8`, driven from the input
+buffer's `ck_x` as in the core, from a 3.6 GHz input, the longest path, with the code held at the
+corner's lock code, which a short delay sweep of C0 to C3 picks. The divider, on the rippled
+supply, drives the slave's `ld` (with four window-gate loads standing for the master segments'),
+so a latch window opens every ck_div cycle with the code held; the bench fails unless `ld` falls
+every 8 periods and the stored code holds. A 7 mV peak-to-peak sine at 50 MHz rides on vdd. Over
+one whole ripple period the bench times the rising and falling edges of `out0` and `out90`
+against `ck_pad`'s and the quarter between them, each edge against its own grid, and reports
+the worst peak-to-peak of the six series. One static run of the same deck, vdd held at +3.5 mV
+for 9 periods and then at -3.5 mV for 9, gives the quasi-static answer, edge by edge at each
+divider phase, which the transient must match within 0.02 ps plus 1 % or the bench fails.
 
-From `.ci/run` on a clean clone of commit 33c7f84 (`signoff run`, bench `ripple`, schematic; the
-same figures as the runs by hand before it, whose CPU is in the last line):
+From `python3 -m benches.ripple --corner tt|ss|ff`, one corner at a time on the 8-core machine
+(schematic):
 
 | figure | tt | ss | ff | specification |
 |---|---|---|---|---|
-| lock code at 3.6 GHz (sweep), quarter there (ps) | C1 f49, 73.53 | C0 f49, 73.65 | C3 f20, 71.62 | |
-| `jitter_pp_ps`, the worst of the three (ps pp) | 1.613 | 2.016 | 1.267 | <= 3 |
-| out0 against ck_pad (ps pp) | 0.709 | 1.021 | 0.450 | |
-| out90 against ck_pad (ps pp) | 1.613 | 2.016 | 1.267 | |
-| quarter, out90 - out0 (ps pp) | 0.904 | 0.995 | 0.817 | |
-| quasi-static answer, out90 (ps pp) | 1.613 | 2.018 | 1.267 | |
-| out90 delay against vdd (ps/mV) | -0.2305 | -0.2882 | -0.1811 | |
-| peak-to-peak from the 2.5 ps step alone, no ripple (`--floor`, ps) | 0.001 | 0.002 | below 0.001 | |
-| bench CPU (min), CI of commit 33c7f84 on 8 cores / by hand | 2.75 / 3.50 | 2.84 / 2.68 | 2.51 / 2.74 | budget 3 |
+| lock code at 3.6 GHz (sweep) | C1 f49 | C0 f49 | C3 f20 | |
+| `jitter_pp_ps`, the worst of six series (ps pp, out90 rise at every corner) | 1.957 | 2.350 | 1.481 | <= 3 |
+| quasi-static answer beside it (ps pp) | 1.962 | 2.356 | 1.484 | |
+| out90 fall (ps pp) | 1.658 | 2.010 | 1.371 | |
+| out0 rise / fall (ps pp) | 0.711 / 0.721 | 1.024 / 1.052 | 0.451 / 0.427 | |
+| quarter rise / fall (ps pp) | 1.267 / 0.953 | 1.357 / 0.983 | 1.044 / 0.951 | |
+| transient less static, every series (ps) | -0.010 to 0 | -0.011 to 0 | -0.006 to 0 | |
+| out90 rise against vdd (ps/mV) | -0.2343 | -0.2879 | -0.1789 | |
+| `ld`'s pattern on out90's rise over the 8 divider phases, no ripple (ps) | 0.359 | 0.384 | 0.259 | |
+| bench CPU / wall (min) | 1.72 / 1.33 | 1.79 / 1.41 | 2.02 / 1.61 | budget 3.5 |
 
-The sweep's linear fit picks codes whose quarter is 2 to 4 ps above 69.4 ps, so out90's path is
-a little longer than at lock and the figure errs high. At ss a run at a 1.25 ps step gave 2.034
-ps (out0 1.043). The out90 term against the architecture's estimate of about 1.9 ps at ss:
-2.02 ps. By hand at tt the bench took 3.50 CPU-minutes, over its budget of 3, with another run
-beside it (design note 57); in CI it stayed within it.
+Figures above: bench run by hand at one corner each, commit da3854f (schematic).
 
-At the crossings (`python3 -m benches.ripple --corner CROSSING`, by hand on commit e1b328b,
-schematic, beside the CI run of commit 33c7f84 on the same machine):
+The figure is 0.21 to 0.34 ps above the earlier bench's (1.613 / 2.016 / 1.267 ps), which held
+`ld` low with a source. The supply sensitivity is unchanged; the new term is `ld`'s own pattern:
+`out90`'s rise is about 0.36 ps earlier while `ld` is high, once every ck_div cycle, and `out0`
+has none, so the quarter takes it too (design note 72). At tt `--floor` gives 0.001 ps within a
+divider phase, the 2.5 ps step alone. At ss the margin is 0.65 ps.
+
+At the crossings, with the earlier deck whose `ld` came from a source (`python3 -m benches.ripple
+--corner CROSSING`, by hand on commit e1b328b, schematic, beside the CI run of commit 33c7f84 on
+the same machine); the bench on the real divider has not been run at the crossings:
 
 | crossing | lock code, quarter (ps) | `jitter_pp_ps` (out90) | out0 | quarter | quasi-static | CPU (min) |
 |---|---|---|---|---|---|---|
@@ -391,32 +409,37 @@ figures, to give the CI run its slots back.
 
 `benches/power.py` holds the whole transistor core at a lock-like code (C1 f30, from a short delay
 sweep of the slave at 4 GHz), `tdc_en` low as in lock, `oe` high, each output into 10 fF, and
-averages the supply current over one whole ck_div cycle after every segment holds the code. The
-logic's power comes from OpenSTA on `lq_logic` synthesised with Yosys to the kit's TT RVT cells
-(4000 cells, 318 flip-flops), at ck_div 500 MHz and hclk 200 MHz, with the switching activity of
-the logic bench's tracking run at 4 GHz around the model (a VCD of 50 ck_div cycles after lock,
-0.51 code changes a cycle, typical fit); each logic output drives an assumed 5 fF and no clock
-tree is built. From `.ci/run` on a clean clone of commit 33c7f84 (`signoff run`, bench `power`,
-tt alone, schematic; the same figures by hand), the block split by hand from `--blocks`, each
-block on its own 0 V ammeter:
+averages the supply current over ck_div cycles 4 and 5 after the first rise at which every
+segment holds the code (cycles 1 to 3 flush the `uic` start; the code is checked at both ends of
+the window). The logic's power comes from OpenSTA on `lq_logic` synthesised with Yosys to the
+kit's TT RVT cells (4000 cells, 318 flip-flops), at ck_div 500 MHz and hclk 200 MHz. Its
+activity comes from the synthesised netlist itself, run on the kit's cell Verilog models in
+Icarus through the logic bench's tracking scenario at 4 GHz around the model (typical fit); the
+bench fails unless that run matches the RTL's on every ck_div cycle and bus change, and writes
+the VCD of 50 ck_div cycles after lock. Every one of the logic's 14576 pins is annotated from it
+(`logic_default_activity_pct` 0). Each logic output drives an assumed 5 fF, and no clock tree
+is built; the cell models have no delays, so glitch power is not counted.
+
+From `python3 -m benches.power --corner tt` (schematic core, logic from OpenSTA), the block split
+from `--blocks`, each block on its own 0 V ammeter:
 
 | part | mW |
 |---|---|
-| **all** (`power_mw`, limit 2) | **0.367** |
-| analog core (one supply / sum of the ammeters) | 0.2022 / 0.2021 |
-| five segments (0.0178 to 0.0188 each) | 0.0903 |
+| **all** (`power_mw`, limit 2) | **0.423** |
+| analog core, ck_div cycles 4 and 5 (one supply) | 0.2017 |
+| five segments | 0.0902 |
 | two output buffers | 0.0700 |
 | input buffer | 0.0202 |
-| divider | 0.0089 |
-| load dummies (`lq_segin`, `lq_stdin`) | 0.0074 |
-| detector / missing-edge detector | 0.0031 / 0.0022 |
-| TDC (gated) and the slave's TDC dummies | below 0.0001 |
-| logic: internal / switching / leakage (OpenSTA) | 0.1226 / 0.0415 / 0.0006 |
+| the rest: divider, detectors, load dummies, TDC (gated) | 0.0213 |
+| logic (`power_logic_mw`): sequential / combinational / clock | 0.2214: 0.1681 / 0.0241 / 0.0292 |
 
-The bench took 3.21 CPU-minutes in that CI run (4.05 by hand); the block split takes about 16
-(design note 60). No second code
-was simulated; the fine code moves only switched capacitance, so a code or two off lock should
-change little, which was not measured.
+Figures above: bench run by hand at one corner each, commit da3854f (schematic).
+
+The logic's figure rose from 0.165 mW, when 82 % of it sat at OpenSTA's own default activity
+because only 91 ports matched the RTL's VCD (design note 74). The bench took 3.72 CPU-minutes
+pinned to 2 cores on a quiet machine and 5.06 under `signoff sim` on a busy one (budget 5); the
+block split takes about 21. No second code was simulated; the fine code moves only switched
+capacitance, so a code or two off lock should change little, which was not measured.
 
 ## Not yet measured
 

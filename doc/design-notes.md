@@ -431,3 +431,102 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     outside CI. The two agree: 0.2022 mW on one supply, 0.2021 mW from the ammeters' sum, and
     the bench took 4.05 CPU-minutes at tt.
 
+
+## Transistor run started in lock (python3 -m model.bench --loop)
+
+61. **A pulse on ref_lost dropped the preset lock.** The loop bench's wrapper
+    (`model/lq_cosim_track.sv`) presets the logic in TRACK, locked, with `oe` high. From the
+    `uic` start the reference detector's output pulsed for about 0.3 to 3.6 ps, which set the
+    blanking flag, and lock fell at the first ck_div rise. Fix: the wrapper passes `ref_lost`
+    to the logic only once the deck's `rst_n` is high.
+62. **$fatal in the co-simulated logic did not stop ngspice.** A wrapper that could not read its
+    start code called `$fatal`, yet ngspice ran on with the logic's outputs at zero and exit code
+    0. Fix: the bench requires the wrapper's preset line exactly once in the log and fails on any
+    `FATAL` line.
+63. **The transistor run stopped before its last whole cycle.** The first plan ended the run at
+    26.04 ns, counting 2 ns cycles after the frequency step, but after the step the ck_div cycle
+    is 8 periods of the new input (2.1 ns), so the third correction came at 23.49 ns and the
+    agreement had no whole cycle after it. Fix: the plan spaces the cycles after the step by 8
+    new periods and adds one period. The runs take 26.8 to 27.0 ns.
+64. **The model divider ran one period late.** In the agreement the model, preset in lock in
+    the same way (`closure.track_preset`), had its first ck_div rise one ck period after the
+    transistor core's (1.235 against 0.989 ns at tt). Fix: the model's times are shifted by the
+    difference of the first rises, and the model runs 2 ns longer, because its last detector
+    errors lie up to two periods before its end.
+65. **The settling run at ff dithered over three codes.** Calibrated from the held transistor
+    run alone (no stepped whole-core run), the behavioural line put C2 f28 on the in-place
+    detector's flip (-1.62 ps): the detector read "up" after f27 and "down" after f29, the code
+    wandered over f27 to f29 and the lock flag never rose. Placing the codes from the detector
+    bench's flip (-1.97 ps) did not help either. Fix: a settling run that does not lock is
+    repeated once with the behavioural line half a fine step longer; at ff it then locked on
+    C2 f27 / f28. The repeat costs one more settling run (about 5.9 CPU-minutes at ff). It is a
+    property of the bench's behavioural line, which sits on a code boundary of the transistor
+    detector; the transistor run at ff dithered over two codes (C2 f26 / f27).
+66. **Model agreement moved from 1 to 5 % to 6 to 14 %.** With the start in lock, model and
+    transistors step through the same codes at the same ck_div rises (tt: C1 f22, f23, f22,
+    f23, then f24, f25 after the step; the delay to the first correction agrees within 0.3 %),
+    but the detector error's slew over the first three corrections is 0.638 against 0.597 ps/ns
+    at tt and 0.653 against 0.562 at ff. The model's fine slope is the held run's mean over 24
+    steps (1.72 ps a step at tt), while the dither's own step at the flip is 1.81 ps (5.5 %
+    more), and the step now lands in the dither, so its first correction is also a dither move.
+    These are the likely causes; they were not separated by runs. The row holds (limit 20 %).
+67. **The TDC's first code on transistors lies further from lock than the model's.** The held
+    run's first ck_div cycle at the measurement code, with `tdc_en` high, gives words that the
+    logic decodes to C0 f53, C0 f17 and C1 f40 at tt, ss and ff (4 GHz): -13, -8 and -30 fine
+    steps from the transistor flip, where the model bench gives -4, -10 and -7. At ff, -30
+    leaves one step of SEARCH's reach of 31. The cause is not found; the word at ff
+    (`f007e03f`, n = 14) reads about two taps shorter than the model's taps predict. The TDC's
+    pitch across segment boundaries and its first-code error are the next work on the TDC, and
+    the gap stands in `signoff/pending` (`tdc-first-code`).
+68. **The logic's clock load on ck_div.** Synthesised to the kit's TT RVT cells
+    (`benches/ckdiv_load.tcl`), the logic hangs all 206 flops (DFFASRHQNx1, 0.463 fF each on
+    CLK) on ck_div, 95.4 fF with no clock tree. The loop decks load ck_div with the input of one
+    kit BUFx24 in front of them, 2.35 fF, the first stage of the clock tree that the flow will
+    build, which drives the 95 fF at an effort of 40.6.
+
+## Code steps from the tracker's rules (benches/codestep.py, benches/seg_step.py)
+
+69. **The latch fault was not caught through the tracker's own changes at tt.** With the
+    window gate missing its output term, the code-step bench's new changes gave 103.4 ps at tt
+    and 99.3 ps at ss; the 97.1 ps at tt of the earlier bench came from changes the tracker
+    never makes. The faulty window opens at the input's rise, and the latch path (about 29 ps
+    from the enable to element 2's pass input at tt) switches the coarse element after the edge
+    has turned there, so the edge sees only part of a coarse step; this reading of the printed
+    times was not traced node by node. Fix: the fault is now a command fault, whose own test
+    (`benches/seg_step.py`) runs one segment at ss through both C0|C1 hand-overs with the bus
+    moving while the rising edge is inside the segment: 110.6 ps clean, 98.5 and 98.1 ps with
+    the fault.
+70. **`benches/seg_latch.sp` cannot time a C0 to C1 change.** Its `tfw1` measure fails at C0.
+    Fix: `benches/seg_step.sp`, which writes only `out` and whether the code landed.
+71. **At ss the lock code lies near a loadable C1.** The ss lock position (21.2 fine steps into
+    C0) is 1.9 steps below the point where a count could load C1, which would bring the C1|C2
+    hand-over, where `seg_latch.sp` chops `out` to 95.6 ps at ss (review M6), into the
+    tracker's reach. With the latch fault the ss lock moved to 25.8 and the bench took C1|C2
+    (109.2 and 108.5 ps there).
+
+## Supply ripple on the real divider (benches/ripple.py)
+
+72. **`ld` moves the slave's delay once a ck_div cycle.** With the real `lq_div8` on the rippled
+    supply, `out90`'s rising edge is about 0.36 ps earlier while `ld` is high (tt: 129.659
+    against 130.011 ps while `ld` is low), with no ripple at all, and the quarter moves with it;
+    `out0` shows no pattern (0.002 ps). Over the divider's 8 phases the pattern is 0.36 / 0.38 /
+    0.26 ps on `out90`'s rise (tt / ss / ff), so the jitter figure rose by 0.21 to 0.34 ps
+    (1.957 / 2.350 / 1.481 ps against 1.613 / 2.016 / 1.267). The earlier bench held `ld` low
+    and sat in the slow state. The likely cause is the slave's window gate, whose inputs sit on
+    the segment's in and out nets; it was not isolated by a run. Not mended: the row holds, with
+    0.65 ps of margin at ss.
+73. **The divider check failed the first ss run.** `ld` fell 8.004 periods apart against a
+    tolerance of 1 ps, because the divider's own delay follows the ripple by about 1 ps. Fix: a
+    tolerance of a tenth of a period, which still catches a count slipped by one period.
+
+## Power (benches/power.py)
+
+74. **Only 91 of the logic's pins took activity from the VCD.** Flattening renames the
+    synthesised nets, so only the ports matched the RTL's VCD, and OpenSTA estimated the rest:
+    82 % of the logic's power sat at its own default activity, which under-counted the flops'
+    data activity (0.60e9 toggles a second on D against 3.83e9 in the run). Fix: the
+    synthesised netlist itself runs the tracking scenario on the kit's cell Verilog models in
+    Icarus, checked against the RTL cycle by cycle, and writes the VCD; every pin is annotated
+    and the logic's power rose from 0.165 to 0.221 mW.
+75. **A 5 ps time step stops the core.** Tried to cut the power bench's cost, it aborted at
+    1.05 ns with "timestep too small" on `ck_pad`; the core keeps 2.5 ps.
