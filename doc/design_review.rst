@@ -241,7 +241,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - Transistor run started in tracking (M2), the latch fault on a one-segment deck (Q1), the
        code-step bench in one run, ngspice slots on every core (``benches/slots.py``), budgets
        per bench.
-     - ``.ci/run`` on a clean clone confined to 2 cores, ``doc/devices.md``: see the 2-core table there.
+     - ``.ci/run`` on a clean clone confined to 2 cores, ``doc/devices.md``: commit 29a9c07, 126.4 CPU-minutes and 97.6 minutes, exit 0; the loop bench at ff (32.70), the code-step bench at ff (8.14) and the power bench (5.63) over their own budgets with the other six cores busy (``budget-bench-cpu``).
    * - M2
      - The transistor run spent most of its 46.6 ns outside lock and showed at most one dither
        move, on rising edges only.
@@ -341,7 +341,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - medium
      - Budget 8 a corner; the tracker's +-1 coarse window bounds the hand-overs; every run
        decides landing from its own waveform.
-     - ``codestep`` bench, 4.48 / 3.50 / 5.69 (partial 2-core CI run of commit da3854f) CPU-minutes (tt / ss / ff) on 2 cores.
+     - ``codestep`` bench, 5.92 / 5.13 / 8.14 in the 2-core CI run of commit 29a9c07 (other cores busy), 4.48 / 3.50 / 5.69 in a 2-core run of da3854f cut off by a restart CPU-minutes (tt / ss / ff) on 2 cores.
    * - Q5
      - Flip codes taken from four bench segments leave out the line's in-place excess, so the
        mismatch rows would fail at ss with no mismatch.

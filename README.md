@@ -24,12 +24,11 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. The last CI gave `SIGNOFF OPEN`
-(`.ci/run` on a clean clone of commit 33c7f84 on 8 cores, empty HOME: exit 0, 98.6 minutes,
-244.4 CPU-minutes with by-hand runs beside it for part of the time; 18 of 25 rows met, every
-other row pending; the three planted faults caught). The CI of commit 2bb1a7a, before the ripple
-and power benches, confined to 2 cores, gave the same figures in 107.9 minutes and 211.6
-CPU-minutes against CI's limit of 200; the overrun is listed in `signoff/pending` and costed in
-`doc/devices.md`. The datasheet (`doc/datasheet.md`) has every figure with its run.
+(`.ci/run` on a clean clone of commit 29a9c07 confined to 2 cores, empty HOME, own TMPDIR:
+exit 0, 97.6 minutes, 126.4 CPU-minutes against CI's limit of 200; 18 of 25 rows met, every
+other row pending; the three planted faults caught). Three benches ran over their own CPU
+budgets there while other work kept the machine's other cores busy; that stands in
+`signoff/pending` and `doc/devices.md`. The datasheet (`doc/datasheet.md`) has every figure with its run.
 
 | row | what | limit | value (tt / ss / ff) | run |
 |---|---|---|---|---|

@@ -81,7 +81,7 @@ says behavioural or model):
 | CPU (min): lock point / settling / transistor run | 3.45 / 6.27 / 9.08 | 2.92 / 5.58 / 8.63 | 3.33 / 10.34 / 9.08 |
 | whole bench, wall / CPU (min) | 18.6 / 18.8 | 17.1 / 17.2 | 22.6 / 22.8 |
 
-Figures above: bench run by hand at one corner each, commit da3854f (schematic).
+Figures above: schematic, from `.ci/run` on a clean clone of commit 29a9c07 on 2 cores (`doc/devices.md`); runs by hand of commit da3854f gave the same figures.
 
 The first code is the one a count at 4 GHz would load; SEARCH's steps of 16, 8, 4, 2 and 1
 reach 31 fine steps, so at ff one step of reach is left. The model bench's TDC gives -4, -10
@@ -159,7 +159,7 @@ beside other runs (schematic):
 | hand-over C2\|C3, up / down (ps) | | | 109.09 / 110.84 |
 | bench CPU / wall (min) | 4.21 / 4.36 | 3.91 / 4.02 | 6.25 / 6.45 |
 
-Figures above: bench run by hand at one corner each, commit da3854f (schematic).
+Figures above: schematic, from `.ci/run` on a clean clone of commit 29a9c07 on 2 cores (`doc/devices.md`); runs by hand of commit da3854f gave the same figures.
 
 Every hand-over tried landed. The fine step of 16 is SEARCH's first step; the logic searches
 with `oe` low, and the bench runs every step with `oe` high, the harder case. At ss the lock
@@ -381,7 +381,7 @@ From `python3 -m benches.ripple --corner tt|ss|ff`, one corner at a time on the 
 | `ld`'s pattern on out90's rise over the 8 divider phases, no ripple (ps) | 0.359 | 0.384 | 0.259 | |
 | bench CPU / wall (min) | 1.72 / 1.33 | 1.79 / 1.41 | 2.02 / 1.61 | budget 3.5 |
 
-Figures above: bench run by hand at one corner each, commit da3854f (schematic).
+Figures above: schematic, from `.ci/run` on a clean clone of commit 29a9c07 on 2 cores (`doc/devices.md`); runs by hand of commit da3854f gave the same figures.
 
 The figure is 0.21 to 0.34 ps above the earlier bench's (1.613 / 2.016 / 1.267 ps), which held
 `ld` low with a source. The supply sensitivity is unchanged; the new term is `ld`'s own pattern:
@@ -433,7 +433,7 @@ from `--blocks`, each block on its own 0 V ammeter:
 | the rest: divider, detectors, load dummies, TDC (gated) | 0.0213 |
 | logic (`power_logic_mw`): sequential / combinational / clock | 0.2214: 0.1681 / 0.0241 / 0.0292 |
 
-Figures above: bench run by hand at one corner each, commit da3854f (schematic).
+Figures above: schematic, from `.ci/run` on a clean clone of commit 29a9c07 on 2 cores (`doc/devices.md`); runs by hand of commit da3854f gave the same figures.
 
 The logic's figure rose from 0.165 mW, when 82 % of it sat at OpenSTA's own default activity
 because only 91 ports matched the RTL's VCD (design note 74). The bench took 3.72 CPU-minutes

@@ -21,53 +21,56 @@ has 404 devices; the code-step deck about 524.
 
 ## Cost of CI
 
-One thread an ngspice run, and at most a third of the machine's cores in ngspice runs at once
-(`benches/slots.py`, at least two): runs beside each other compete for the cache and memory, so
+One thread an ngspice run and one slot a core (`benches/slots.py`, at least two), so an 8-core
+machine runs the corners side by side. Runs beside each other compete for the cache and memory:
 the same deck took 21.8 s of CPU with two runs on the 8-core machine, 24.0 s with four and 30.2 s
 with eight (design note 51). signoff starts the benches of the three corners side by side and
 they wait for slots, so a bench's wall time includes its waits.
 
-Measured in `.ci/run` on a clean clone of commit 2bb1a7a, confined to two cores of the 8-core
-machine (`taskset -c 0,1`, so that the slots and every process see a 2-core machine; Intel Xeon
-at 2.0 GHz, empty HOME; on the other cores nothing but reading and editing of files):
-107.9 minutes of wall time and 211.6 CPU-minutes of user and system time in all, exit 0. The CPU
-minutes of each bench are the bench's own, as it prints them (`bench_cpu_minutes`, its ngspice
-and Icarus children included); the wall time includes the waits for slots and for the other
-benches.
+Measured in `.ci/run` on a clean clone of commit 29a9c07, confined to two cores of the 8-core
+machine (`taskset -c 0,1`, so the slots and every process see a 2-core machine; own TMPDIR, empty
+HOME): 97.6 minutes of wall time and 126.4 CPU-minutes of user and system time in all, exit 0,
+`SIGNOFF OPEN` with the three faults caught. The other six cores ran other ngspice work through
+most of the run (four block and bench runs at a time), which raises a bench's CPU-minutes (see
+below). The CPU-minutes of each bench are the bench's own, as it prints them
+(`bench_cpu_minutes`, its ngspice and Icarus children included); the wall time of a bench runs
+from signoff's start of its command to the end of its log, waits for slots included.
 
-| bench | corners or runs | wall (min) | CPU (min) |
-|---|---|---|---|
-| `loop` (lock point, settling run, transistor run, model agreement) | tt / ss / ff | 27.8 / 45.9 / 36.6 | 35.5 / 37.2 / 48.3 |
-| `codestep` | tt / ss / ff | 19.6 / 7.2 / 8.5 | 9.8 / 6.9 / 10.2 |
-| `model` (fit on transistors, then the model's 22 runs) | tt / ss / ff | 3.4 / 3.4 / 2.8 | 3.4 / 3.3 / 3.5 |
-| `logic` (85 checks and the reset test) | once | 0.1 | 0.1 |
-| fault `latch_window_no_out` (reruns `codestep`) | tt / ss / ff | 27.3 for the three faults | 12.8 / 11.7 / 11.6 |
-| fault `fine_bit5_tied` (reruns `model`) | tt / ss / ff | (with the above) | 6.0 / 4.7 / 5.0 |
-| fault `hclk_reacq` (reruns `logic`) | once | (with the above) | 0.1 |
-| unit tests (pytest, RTL 211, reset test), installs and signoff | once | about 1 | about 2 |
-| **all of CI** | | **107.9** | **211.6** |
+| bench | corners or runs | wall (min) | CPU (min) | budget a corner |
+|---|---|---|---|---|
+| `loop` (lock point, settling run, transistor run started in lock, model agreement) | tt / ss / ff | 23.5 / 37.9 / 55.3 | 20.69 / 20.82 / 32.70 | 25 |
+| `model` (fit on transistors, then the model's runs) | tt / ss / ff | 2.9 / 1.6 / 3.0 | 2.71 / 2.31 / 2.90 | 4 |
+| `codestep` (one run a corner, changes from the tracker's rules) | tt / ss / ff | 12.7 / 5.6 / 11.4 | 5.92 / 5.13 / 8.14 | 8 |
+| `ripple` (real divider, both edges) | tt / ss / ff | 2.6 / 2.8 / 3.6 | 2.54 / 2.72 / 3.12 | 3.5 |
+| `power` | tt | 5.5 | 5.63 | 5 |
+| `logic` (85 checks and the reset test) | once | 0.1 | under 0.5 | |
+| fault `latch_window_no_out` (`benches/seg_step.py`, one segment at ss) | once | 10.6 for the three faults | 0.57 | 2 |
+| fault `fine_bit5_tied` (reruns `model`) | tt / ss / ff | (with the above) | 2.97 / 2.70 / 2.96 | 5 |
+| fault `hclk_reacq` (reruns `logic`) | once | (with the above) | under 0.5 | |
+| unit tests (pytest 517, RTL 211, reset test), installs and signoff | once | about 1 | about 2 | 3 |
+| **all of CI** | | **97.6** | **126.4** | 200 |
 
-**Over the limit.** The limit is 200 CPU-minutes, so that CI lands within 120 minutes on a
-2-core machine; this run landed in 108 minutes there, at 211.6 CPU-minutes, and the overrun
-stands in `signoff/pending` (`budget-ci-cpu`). Three rounds of cuts are recorded: commit 6f90186
-(282.7 CPU-minutes on all 8 cores, no slots), commit f386d52 (243.0 on 8 cores with the slots,
-the code-step bench's early end and the settling run's load devices on ideal sources, design
-notes 51 to 53) and this run. What remains is the transistor run, 46 ns of the 1962-device core,
-23 to 32 CPU-minutes a corner, set by the hclk reset synchroniser and the go crossing (the write
-lands at 10.4 ns, the load at 17 ns), the lock flag's three alternating decisions (12 ns) and
-the corrections after the frequency step (the third lands 10.2 ns after it, and the comparison
-needs a whole ck_div cycle after that, so 13 of the 15 ns are needed); and the faults, 52
-CPU-minutes, whose reruns cost as much as the benches or more (the code-step fault lands every
-change, so nothing ends early there; the fine bank's fault costs 4.7 to 6.0 against the model
-bench's 3.3 to 3.5, which was not looked into).
-A load one ck_div cycle sooner was tried and reverted (note 54).
+The whole of CI is within the 150 CPU-minutes set for the benches that exist now. Three benches
+are over their own budget in this run: the loop bench at ff (32.70 against 25), the code-step
+bench at ff (8.14 against 8) and the power bench (5.63 against 5). Runs of the same benches at commit da3854f (the
+benches as here) took less: by hand, 22.76 (loop, ff, its three parts 3.33 / 10.34 / 9.08
+against 5.05 / 16.00 / 11.64 here), 6.25 (code-step, ff) and 3.72 (power, pinned to two cores
+on a quiet machine); a 2-core CI run of da3854f, cut off by a restart of the machine, gave the
+loop bench 18.63 / 17.98 at tt / ss and the code-step bench 4.48 / 3.50 / 5.69. The loop bench at ff runs its settling
+run twice (design note 65), each about 5 CPU-minutes by hand. The overrun is listed in `signoff/pending`
+(`budget-bench-cpu`) until a run on an otherwise quiet machine measures it.
 
-**CPU-minutes depend on what runs beside.** The same commit's benches cost far more CPU on all
-eight cores than on two: the loop bench at tt took 35.5 CPU-minutes here and 51.9 in the CI run
-of commit f386d52 on 8 cores with three ngspice runs and the model benches' Icarus runs beside
-it, the model bench 3.4 against 5.7, the code-step fault 12.8 against 14.8 (design note 56). The
-machine's virtual cores share the processor's caches and memory, so a bench on a busy machine
-spends more CPU-minutes on the same work. The 2-core figure is the one that the limit is about.
+The cuts that brought CI here from 211.6 CPU-minutes (commit 2bb1a7a, the loop bench 35.5 /
+37.2 / 48.3, the code-step bench 26.9 and its latch fault 36.1 in all): the transistor run
+started in lock (27 ns of the core against 46.6 from reset), the code-step bench in one run a
+corner, and the latch fault as a command fault on one segment (design notes 61 to 75).
+
+**CPU-minutes depend on what runs beside.** The same commit's benches cost far more CPU when the
+machine's other cores are busy: the loop bench at tt took 35.5 CPU-minutes on two quiet cores
+and 51.9 in the CI run of commit f386d52 on 8 cores with three ngspice runs beside it (design
+note 56). The machine's virtual cores share the processor's caches and memory, so a bench on a
+busy machine spends more CPU-minutes on the same work. The 2-core figure is the one the limit is
+about.
 
 The whole transistor core with the logic co-simulated costs 32 to 42 s of one core here per
 simulated ns at a 2.5 ps maximum step. Evaluating the devices takes 92 % of it (ngspice
@@ -77,21 +80,10 @@ saved nothing, and the trapezoidal error of the fourth segment's edge against ck
 from 1.25 to 2.5 ps steps and 1.7 ps more at 4 ps (held run at tt: m4 - ck_pd 21.80, 22.50 and
 24.22 ps), so the step stays at 2.5 ps.
 
-Later CI run: commit 33c7f84, with the ripple and power benches, on all 8 cores (three slots,
-empty HOME), exit 0 in 98.6 minutes at 244.4 CPU-minutes, by-hand ripple and power runs at the
-crossings sharing the machine's slots for part of it. Its bench CPU-minutes (tt / ss / ff): loop
-42.8 / 43.2 / 46.6, codestep 11.0 / 6.8 / 12.0, model 5.9 / 5.2 / 5.8, ripple 2.8 / 2.8 / 2.5,
-power 3.2 (tt alone), the latch fault's reruns 11.6 / 11.3 / 12.7, the fine bank's 4.7 / 5.1 /
-5.7. The two new benches took 11.3 CPU-minutes here; on two cores they were not run in a whole
-CI, and with them CI stays over the limit there too (211.6 before them).
-
-Earlier CI runs: commit f386d52, 243.0 CPU-minutes and 91.2 minutes on 8 cores with three
-slots (loop 51.9 / 42.7 at tt / ss, failed at ff; codestep 7.5 / 8.1 / 12.7; model 5.7 / 5.0 /
-4.5; the latch fault's reruns 14.8 / 14.1 / 14.7, the fine bank's 5.5 / 6.3 / 5.4); commit
-6f90186, 282.7 CPU-minutes and 63.2 minutes (no slots, up to about twenty ngspice runs at once);
-commit a50a358, 161.6 and 31.6 minutes on a faster machine (loop 32.8 / 32.3 / 35.0, codestep
-8.3 / 8.5 / 9.5, the latch fault's reruns 8.0 / 8.1 / 8.9, the model bench's segment range and
-the unit tests about 10); commit 3223758, 219.8 and 41.0.
+Earlier CI runs: commit 2bb1a7a on 2 cores, 211.6 CPU-minutes and 107.9 minutes; commit
+33c7f84 on 8 cores, 244.4 CPU-minutes and 98.6 minutes (three slots); commit f386d52, 243.0 and
+91.2 on 8 cores; commit 6f90186, 282.7 and 63.2 (no slots); commit a50a358, 161.6 and 31.6 on a
+faster machine; commit 3223758, 219.8 and 41.0.
 
 ## Cost of the runs outside CI
 
