@@ -71,3 +71,50 @@ You can rerun the whole table with `make crossings`, or part of it with `make cr
 | lq_obuf | 8548160cb5b91739625be4eef7dd8bc791b5db4a |
 | lq_refdet | 17221836500ca5f74c100b757ff35fb9e6aaf0cb |
 | lq_core | 8d41313aa7ba52c0d2ee7818bc6d92f8c5b79c46 |
+
+## Command benches at the crossings
+
+The supply-ripple bench (`benches/ripple.py`, row `supply_jitter`) and the power bench
+(`benches/power.py`, row `power`) are command benches, so `make crossings` does not run them.
+Each was run once by hand at every crossing, one run at a time, with `--corner CROSSING`,
+which `benches/ngrun.py` resolves to the crossing's header. The runs were made on branch
+wt-crossings at commit 29a9c07, whose cells and benches are those of the page above, beside
+other ngspice runs on the 8-core machine (taskset on 6 cores). Every figure is from a schematic
+run with no mismatch. The CPU time is the bench process's user and system time from
+`/usr/bin/time -v`.
+
+The ripple bench holds the corner's lock code at 3.6 GHz, puts 7 mV pp at 50 MHz on vdd and
+reports the worst peak-to-peak of the six timed series, against 3 ps:
+
+| crossing | lock code | `jitter_pp_ps` (out90 rise) | out90 fall | out0 rise | quarter rise | quasi-static | result | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | C1 f22 | 2.767 | 2.450 | 1.071 | 1.728 | 2.775 | met | 2.23 |
+| fast_hot_low | C2 f8 | 1.964 | 1.854 | 0.654 | 1.330 | 1.969 | met | 2.23 |
+| ss_passives_low | C0 f49 | 2.350 | 2.011 | 1.024 | 1.357 | 2.356 | met | 2.15 |
+| ff_passives_high | C3 f20 | 1.481 | 1.373 | 0.452 | 1.044 | 1.485 | met | 2.27 |
+
+Every crossing meets the row. slow_cold is the worst case of the whole range, with 0.23 ps of
+margin: the slow devices at the low supply are the most supply-sensitive when cold (out90's rise
+moves by -0.347 ps/mV against -0.288 at ss), and `ld`'s pattern on out90 is 0.396 ps. The ripple
+deck's only passives are the source resistor ahead of `ck_pad`, from which every delay is timed,
+and the wire capacitors, which do not scale, so ss_passives_low repeats the ss corner's figures
+and ff_passives_high the ff corner's.
+
+The power bench holds the whole core at a lock-like code at 4 GHz and adds the logic's power
+from OpenSTA. Its row is judged at tt, so these runs are a record. At a crossing the logic is
+synthesised to and timed on the kit's libraries of the crossing's process as they are (SS: 0.63 V,
+100 C; FF: 0.77 V, 0 C), not at the crossing's supply and temperature, and its activity comes
+from the typical fit (`model/fit_tt.json`), as at every corner:
+
+| crossing | lock-like code | `power_mw` | analog core | logic | CPU (min) |
+|---|---|---|---|---|---|
+| slow_cold | C1 f2 | 0.3410 | 0.1604 | 0.1806 | 5.34 |
+| fast_hot_low | C1 f28 | 0.4955 | 0.2109 | 0.2846 | 5.55 |
+| ss_passives_low | C0 f34 | 0.3408 | 0.1602 | 0.1806 | 5.71 |
+| ff_passives_high | C3 f0 | 0.5497 | 0.2651 | 0.2846 | 6.77 |
+
+Every crossing lies far below the limit of 2 mW. The highest is ff_passives_high, the fast
+devices at the high supply with 20 % heavier output loads. slow_cold and ss_passives_low differ by 0.2 uW in the analog core, although their
+output loads are 12 fF and 8 fF and their temperatures -40 C and 125 C. What cancels there was
+not separated by a run. The CPU times above come from a machine shared with other ngspice runs.
+The budget's figure (3.72 CPU-minutes at tt) was measured on 2 quiet cores.

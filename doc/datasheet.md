@@ -389,21 +389,11 @@ The figure is 0.21 to 0.34 ps above the earlier bench's (1.613 / 2.016 / 1.267 p
 has none, so the quarter takes it too (design note 72). At tt `--floor` gives 0.001 ps within a
 divider phase, the 2.5 ps step alone. At ss the margin is 0.65 ps.
 
-At the crossings, with the earlier deck whose `ld` came from a source (`python3 -m benches.ripple
---corner CROSSING`, by hand on commit e1b328b, schematic, beside the CI run of commit 33c7f84 on
-the same machine); the bench on the real divider has not been run at the crossings:
-
-| crossing | lock code, quarter (ps) | `jitter_pp_ps` (out90) | out0 | quarter | quasi-static | CPU (min) |
-|---|---|---|---|---|---|---|
-| slow_cold (ss, 0.665 V, -40 C) | C1 f22, 72.41 | 2.441 | 1.068 | 1.373 | 2.442 | 4.22 |
-| fast_hot_low (ff, 0.665 V, 125 C) | C2 f8, 71.32 | 1.687 | 0.652 | 1.035 | 1.687 | 3.93 |
-| ss_passives_low (ss, passives -20 %) | C0 f49, 73.65 | 2.016 | 1.021 | 0.995 | 2.018 | 3.32 |
-| ff_passives_high | not run | | | | | |
-
-Every crossing run met the row. ss_passives_low gives the ss corner's figures to the digit: the
-deck's only passives are the source resistor ahead of ck_pad, from which every delay is timed,
-and wire capacitors, which do not scale. The run at ff_passives_high was stopped before its
-figures, to give the CI run its slots back.
+At the crossings (`python3 -m benches.ripple --corner CROSSING`, run by hand on branch
+wt-crossings at commit 29a9c07, schematic), every crossing meets the row: 2.767 ps at
+slow_cold, the worst of the whole range with 0.23 ps of margin, 1.964 ps at fast_hot_low, and
+the ss and ff corners' figures at ss_passives_low and ff_passives_high. The table is in
+`doc/crossings.md`.
 
 ## Power (signoff bench `power`, tt, 4 GHz)
 
@@ -434,6 +424,12 @@ from `--blocks`, each block on its own 0 V ammeter:
 | logic (`power_logic_mw`): sequential / combinational / clock | 0.2214: 0.1681 / 0.0241 / 0.0292 |
 
 Figures above: bench run by hand at one corner each, commit da3854f (schematic).
+
+At the crossings (`python3 -m benches.power --corner CROSSING`, run by hand on branch
+wt-crossings at commit 29a9c07, schematic core, logic on the kit's SS or FF libraries as they
+are) the total is 0.341 mW (slow_cold), 0.496 mW (fast_hot_low), 0.341 mW (ss_passives_low) and
+0.550 mW (ff_passives_high). The row is judged at tt, so these are a record. The table is in
+`doc/crossings.md`.
 
 The logic's figure rose from 0.165 mW, when 82 % of it sat at OpenSTA's own default activity
 because only 91 ports matched the RTL's VCD (design note 74). The bench took 3.72 CPU-minutes
