@@ -213,8 +213,13 @@ From `.ci/run` on clean clones of commits 6f90186, f386d52 and 2bb1a7a (the last
 The segment table is taken at 3 GHz (ss: its longest delay is near a 4 GHz period), with codes
 stepped through the latch, so its figures differ from `make bench-seg`'s by up to 0.9 ps.
 
-The detector offset in the fit is the detector bench's (the core's detector in place flips 1.3
-to 2.0 ps lower, from the loop bench); listed in `signoff/pending` (`model-pd-offset-in-place`).
+The detector offset in the fit is the detector bench's. A copy of the core whose `ck_pd` is
+stepped by 0.3 ps every ck_div cycle (run by hand on branch wt-crossings, schematic, design note
+160) puts the flip in place, as the loop reads it from the mean error, at -1.80 / -1.99 /
+-2.38 ps, 0.6 / 0.9 / 0.2 ps below the fit's. The decision the logic reads comes from the cycle
+before a ck_div fall, where `ld` has been low through the line, and that cycle's error lies
+0.84 / 1.00 / 0.80 ps above the ck_div cycle's mean. The gap is listed in `signoff/pending`
+(`model-pd-offset-in-place`).
 The TDC's close is fitted on the word's low-to-high pairs, the front that ends the first low run
 (design note 45); at ss those pairs lie at segment boundaries and the close is loose by up to
 89 ps, which sets the ss first codes.

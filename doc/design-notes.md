@@ -530,3 +530,54 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     and the logic's power rose from 0.165 to 0.221 mW.
 75. **A 5 ps time step stops the core.** Tried to cut the power bench's cost, it aborted at
     1.05 ns with "timestep too small" on `ck_pad`; the core keeps 2.5 ps.
+
+## The detector's flip in place (model/fit.py, pd deck)
+
+160. **The fit's detector offset is not the flip in place.** The fit's deck (the detector
+    between one segment and two input buffers, `ld` held high) gives -1.18 / -1.08 / -2.20 ps at
+    tt / ss / ff, the loop bench's dither -2.49 / -3.11 / -3.06 ps. Run by hand at tt (C1 f21),
+    the deck's own flip hardly moved with the real divider running through the sweep (-1.21 ps)
+    or with the whole master line ahead of the detector (-1.17 ps). A copy of `lq_core` whose
+    `ck_pd` comes from a second input buffer, with its edges stepped by 0.3 ps every ck_div cycle
+    at the loop's lower flip code (19 ns, 8.4 to 9.3 CPU-minutes a run beside other runs), found
+    two causes. First, `ld` moves the whole line: `m4 - ck_pd` is 1.59 ps later while `ld` has
+    been low through the line than while it has been high (tt: segments 1 to 3 together 1.18 ps,
+    segment 4 0.15 ps, `ck_m` the remaining 0.26 ps), and the logic reads the decision of the
+    last ck_pd rise before a ck_div fall, where `ld` has been low throughout. That cycle's error
+    lies 0.84 / 1.00 / 0.80 ps above the mean over its ck_div cycle, which is what the loop bench
+    averages and what the model's line carries. Second, the detector itself flips later in those
+    cycles than with `ld` high: at about -1.08 / -0.8 / -1.6 ps of `m4 - ck_pd` (at ss and ff
+    it reads both ways over -1.03 to -0.56 and -1.84 to -1.53 ps). The captured decisions flip
+    between mean errors of -1.67 and -1.92 ps (tt), -1.85 and -2.12 ps (ss) and -2.33 and
+    -2.44 ps (ff): the flip in place is -1.80 / -1.99 / -2.38 ps within 0.15 ps. The loop bench's
+    figure is the mean of its two dither codes' errors, one fine step (1.8 to 2.4 ps) apart, so
+    it places the flip only within about 1 ps and agrees with these. The pattern comes from the
+    segment's window gate (note 72), a cell property, and is not changed here.
+161. **First attempt: the divider after the sweep, one segment's pattern four times over.** The
+    deck held the divider in reset (`ld` high) through its sweep, then ran it for 20 periods and
+    took four times the captured cycle's excess over the mean. At tt this gave 1.06 ps against
+    the line's 0.84, so -2.25 ps against -1.80: the deck's one segment carries `ck_m`'s share
+    and the fourth segment's small one, not a middle segment's. Dropped.
+162. **Second attempt: the last two segments in the deck.** With the third segment ahead of the
+    fourth, the line's excess was taken as the deck's plus twice the third segment's own. The
+    first run at tt found no flip: two segments in place run 8 ps longer than the table's, which
+    put the sweep above the flip, and the sweep was recentred by 4.0 ps a segment. Then tt gave
+    -2.07 ps (flip -1.11, line 0.96 ps) with every model row met, but the fit took 4.50
+    CPU-minutes on the busy machine (the detector deck alone 2.07 against 0.76 for the first
+    deck under the same load, budget 4 for the whole bench). At ss the detector read both ways
+    over -0.82 to -1.32 ps and the fit's single-flip check failed, and the line's excess came out
+    1.31 ps against 1.00. At ff the measured errors were not monotonic, because with the 2.5 ps
+    step the `ck_pd` and `m4` crossings scatter by about 0.3 ps round the nominal shift, and
+    the deck, at the fit's held code C1 f58, flipped at about -2.6 ps against -1.6 ps in place
+    at C2 f26. Reverted: the deck stays the detector bench's, and `model-pd-offset-in-place`
+    stays pending with these figures.
+163. **At ff the fit's held code sets the detector's flip.** The detector's own deck, unchanged,
+    run by hand at ff at the fit's held code C1 f58 gives -2.20 ps (after a 0 -1.94, after a 1
+    -2.46), at the loop's flip code C2 f26 -1.59 ps (-1.34, -1.85), the flip of the split core's
+    `ld`-low cycles there (about -1.6 ps). The two codes give nearly the same delay, but `held_code`
+    takes the lowest code that reaches the target, so at ff the deck's segment runs with most of
+    its fine bank on, and `m4`'s edge differs. At tt (C1 f21 against C1 f22) the deck gives -1.18
+    against -1.08 ps. So the deck at the loop's code, less the line's capture excess (0.84 /
+    1.00 / 0.80 ps, not yet measured by the fit), would land within about 0.3 ps of the flip in
+    place. Both parts are left for the fit's next revision: the code is chosen in `held_code`,
+    which the core deck shares, and the excess needs the whole line over a ck_div cycle.
