@@ -214,8 +214,10 @@ The segment table is taken at 3 GHz (ss: its longest delay is near a 4 GHz perio
 stepped through the latch, so its figures differ from `make bench-seg`'s by up to 0.9 ps.
 
 The detector offset in the fit is the detector bench's. A copy of the core whose `ck_pd` is
-stepped by 0.3 ps every ck_div cycle (run by hand on branch wt-crossings, schematic, design note
-160) puts the flip in place, as the loop reads it from the mean error, at -1.80 / -1.99 /
+stepped by 0.3 ps every ck_div cycle at the loop's lower flip code (`python3 -m
+benches.pd_inplace --corner tt --code 1,22 --delay -3.4 --centre -2.49`, at ss `--code 0,25
+--delay -4.0 --centre -1.65`, at ff `--code 2,26 --delay -4.3 --centre -3.06`, run by hand on
+branch wt-crossings, schematic, design note 160) puts the flip in place, as the loop reads it from the mean error, at -1.80 / -1.99 /
 -2.38 ps, 0.6 / 0.9 / 0.2 ps below the fit's. The decision the logic reads comes from the cycle
 before a ck_div fall, where `ld` has been low through the line, and that cycle's error lies
 0.84 / 1.00 / 0.80 ps above the ck_div cycle's mean. The gap is listed in `signoff/pending`

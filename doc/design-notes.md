@@ -539,8 +539,10 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     the deck's own flip hardly moved with the real divider running through the sweep (-1.21 ps)
     or with the whole master line ahead of the detector (-1.17 ps). A copy of `lq_core` whose
     `ck_pd` comes from a second input buffer, with its edges stepped by 0.3 ps every ck_div cycle
-    at the loop's lower flip code (19 ns, 8.4 to 9.3 CPU-minutes a run beside other runs), found
-    two causes. First, `ld` moves the whole line: `m4 - ck_pd` is 1.59 ps later while `ld` has
+    at the loop's lower flip code (`benches/pd_inplace.py`, 19 ns, 8.4 to 9.3 CPU-minutes a run
+    beside other runs), found two causes. The ss run needed a second, higher set of steps, and
+    the committed script's own rerun at tt gave the same figures in 8.45 CPU-minutes. First,
+    `ld` moves the whole line: `m4 - ck_pd` is 1.59 ps later while `ld` has
     been low through the line than while it has been high (tt: segments 1 to 3 together 1.18 ps,
     segment 4 0.15 ps, `ck_m` the remaining 0.26 ps), and the logic reads the decision of the
     last ck_pd rise before a ck_div fall, where `ld` has been low throughout. That cycle's error
