@@ -213,8 +213,15 @@ From `.ci/run` on clean clones of commits 6f90186, f386d52 and 2bb1a7a (the last
 The segment table is taken at 3 GHz (ss: its longest delay is near a 4 GHz period), with codes
 stepped through the latch, so its figures differ from `make bench-seg`'s by up to 0.9 ps.
 
-The detector offset in the fit is the detector bench's (the core's detector in place flips 1.3
-to 2.0 ps lower, from the loop bench); listed in `signoff/pending` (`model-pd-offset-in-place`).
+The detector offset in the fit is the detector bench's. A copy of the core whose `ck_pd` is
+stepped by 0.3 ps every ck_div cycle at the loop's lower flip code (`python3 -m
+benches.pd_inplace --corner tt --code 1,22 --delay -3.4 --centre -2.49`, at ss `--code 0,25
+--delay -4.0 --centre -1.65`, at ff `--code 2,26 --delay -4.3 --centre -3.06`, run by hand
+at commit 29a9c07, schematic, design note 76) puts the flip in place, as the loop reads it from the mean error, at -1.80 / -1.99 /
+-2.38 ps, 0.6 / 0.9 / 0.2 ps below the fit's. The decision the logic reads comes from the cycle
+before a ck_div fall, where `ld` has been low through the line, and that cycle's error lies
+0.84 / 1.00 / 0.80 ps above the ck_div cycle's mean. The gap is listed in `signoff/pending`
+(`model-pd-offset-in-place`).
 The TDC's close is fitted on the word's low-to-high pairs, the front that ends the first low run
 (design note 45); at ss those pairs lie at segment boundaries and the close is loose by up to
 89 ps, which sets the ss first codes.
@@ -389,21 +396,11 @@ The figure is 0.21 to 0.34 ps above the earlier bench's (1.613 / 2.016 / 1.267 p
 has none, so the quarter takes it too (design note 72). At tt `--floor` gives 0.001 ps within a
 divider phase, the 2.5 ps step alone. At ss the margin is 0.65 ps.
 
-At the crossings, with the earlier deck whose `ld` came from a source (`python3 -m benches.ripple
---corner CROSSING`, by hand on commit e1b328b, schematic, beside the CI run of commit 33c7f84 on
-the same machine); the bench on the real divider has not been run at the crossings:
-
-| crossing | lock code, quarter (ps) | `jitter_pp_ps` (out90) | out0 | quarter | quasi-static | CPU (min) |
-|---|---|---|---|---|---|---|
-| slow_cold (ss, 0.665 V, -40 C) | C1 f22, 72.41 | 2.441 | 1.068 | 1.373 | 2.442 | 4.22 |
-| fast_hot_low (ff, 0.665 V, 125 C) | C2 f8, 71.32 | 1.687 | 0.652 | 1.035 | 1.687 | 3.93 |
-| ss_passives_low (ss, passives -20 %) | C0 f49, 73.65 | 2.016 | 1.021 | 0.995 | 2.018 | 3.32 |
-| ff_passives_high | not run | | | | | |
-
-Every crossing run met the row. ss_passives_low gives the ss corner's figures to the digit: the
-deck's only passives are the source resistor ahead of ck_pad, from which every delay is timed,
-and wire capacitors, which do not scale. The run at ff_passives_high was stopped before its
-figures, to give the CI run its slots back.
+At the crossings (`python3 -m benches.ripple --corner CROSSING`, run by hand at
+commit 29a9c07, schematic), every crossing meets the row: 2.767 ps at
+slow_cold, the worst of the whole range with 0.23 ps of margin, 1.964 ps at fast_hot_low, and
+the ss and ff corners' figures at ss_passives_low and ff_passives_high. The table is in
+`doc/crossings.md`.
 
 ## Power (signoff bench `power`, tt, 4 GHz)
 
@@ -434,6 +431,12 @@ from `--blocks`, each block on its own 0 V ammeter:
 | logic (`power_logic_mw`): sequential / combinational / clock | 0.2214: 0.1681 / 0.0241 / 0.0292 |
 
 Figures above: schematic, from `.ci/run` on a clean clone of commit 29a9c07 on 2 cores (`doc/devices.md`); runs by hand of commit da3854f gave the same figures.
+
+At the crossings (`python3 -m benches.power --corner CROSSING`, run by hand at
+commit 29a9c07, schematic core, logic on the kit's SS or FF libraries as they
+are) the total is 0.341 mW (slow_cold), 0.496 mW (fast_hot_low), 0.341 mW (ss_passives_low) and
+0.550 mW (ff_passives_high). The row is judged at tt, so these are a record. The table is in
+`doc/crossings.md`.
 
 The logic's figure rose from 0.165 mW, when 82 % of it sat at OpenSTA's own default activity
 because only 91 ports matched the RTL's VCD (design note 74). The bench took 3.72 CPU-minutes
