@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Code-step bench: least output pulse through the code changes at 4.4 GHz."""
 import argparse
+import math
 import os
 import re
 import shutil
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import ngrun, slots
+from benches import kitcells, ngrun, slots
 from model import measure
 from model.measure import MeasureError
 
@@ -519,6 +520,23 @@ wrdata sweep.txt v(ck_s) v(s1)
 """
 
 
+# one segment's latch input, closed, measured at tt (fF): a coarse bit and f4, f5 (two-fin
+# gates), f0 to f3 (one fin)
+LATCH_PIN_FF = {**{f"c{i}": 0.047 for i in range(8)}, **{f"f{i}": 0.024 for i in range(4)},
+                "f4": 0.047, "f5": 0.047}
+
+
+def bus_drivers():
+    """The kit buffers onto the bus, oe and tdc_en, each with its wire and the bus bits with the
+    four master segments' latch inputs."""
+    nets = [(f"b{name}", name, f"{{5*cwire+{4 * pin:.3f}e-15*cmul}}") for name, pin in LATCH_PIN_FF.items()]
+    nets += [("boe", "oe", "{2*cwire}"), ("btdc_en", "tdc_en", "{cwire}")]
+    try:
+        return kitcells.bus_drivers(nets)
+    except kitcells.KitError as error:
+        raise BenchError(f"bus drivers: {error}")
+
+
 def main_deck(stop):
     """The sequence's deck for ngspice's pipe mode: no control block, the bench sends the commands."""
     per = 1 / FIN
@@ -537,17 +555,18 @@ XCX1 ck_x vdd vss cs_gate nfin=4
 XCX2 ck_x vdd vss lq_stdin
 XST strobe vdd vss cs_gate nfin=4
 Cstr strobe 0 {cwire}
-Cten tdc_en 0 {cwire}
 * ---- the sequencer (bench part) moves the bus on each ck_div rise, as the logic does
 .model adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 abr [ck_div rst_n] [dck drst] adcb
 aseq [drst dck] [dten doe df5 df4 df3 df2 df1 df0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] cs_seq
 .model cs_seq d_cosim simulation="ivlng" sim_args=["./codestep_seq.vvp"] delay=1p
-* the bus drivers (bench parts), 20 ps edges as in the loop deck
-.model dacb dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
+* ---- bridges with 5 ps edges (bench parts), each into one kit BUFx2 as the logic's own output
+* driver, as in the loop deck; a bus bit's wire runs to five segments, and the four master
+* segments' closed latch inputs hang on it too
+.model dacb dac_bridge out_low=0 out_high={vdd} t_rise=5p t_fall=5p
 abus [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe]
-+ [c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe] dacb
-"""
++ [bc0 bc1 bc2 bc3 bc4 bc5 bc6 bc7 bf0 bf1 bf2 bf3 bf4 bf5 btdc_en boe] dacb
+""" + bus_drivers()
     return f"""* codestep: output path through the code sequence, 4.4 GHz
 .include header.spice
 .include cells.spice
@@ -647,8 +666,9 @@ def steer(proc, sub, rows, stop, vdd):
         if at >= stop:
             break
 
-        # run to the pause and read the stored code
-        pause = f"stop when time > {at * 1e9:.4f}n\n"
+        # run to the pause and read the stored code; the stop time is rounded up, as a time
+        # rounded down let the run stop just before the pause it was asked for
+        pause = f"stop when time > {math.ceil(at * 1e13) / 1e4:.4f}n\n"
         send(proc, (f"delete all\n{pause}resume\n" if pauses else f"{pause}run\n")
              + f"wrdata pause.tmp {PAUSE_PROBES}\nshell mv pause.tmp pause.txt\n")
         pauses += 1

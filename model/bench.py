@@ -58,7 +58,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import ngrun, slots
+from benches import kitcells, ngrun, slots
 from model import measure
 from tools import devcount
 
@@ -287,6 +287,19 @@ def settle_core(core_text):
 BUS_BITS = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
 
 
+# the wire each logic output drives: the code bus to five segments' latches, oe to both output
+# buffers, tdc_en to the TDC's gate
+BUS_WIRES = {**{name: "{5*cwire}" for name in BUS_BITS}, "oe": "{2*cwire}", "tdc_en": "{cwire}"}
+
+
+def bus_drivers(outs):
+    """The kit buffers from bridge nodes b<name> onto the core's nets <name>, each on its wire."""
+    try:
+        return kitcells.bus_drivers([(f"b{name}", name, BUS_WIRES[name]) for name in outs])
+    except kitcells.KitError as error:
+        raise BenchError(f"bus drivers: {error}")
+
+
 def bus_level(bit, c, f):
     """Level (0 or 1) of bus bit `bit` (0..7 the coarse thermometer c0..c7, 8..13 f0..f5) at (C, f)."""
     return ((1 << c) - 1 >> bit) & 1 if bit < 8 else (f >> (bit - 8)) & 1
@@ -331,7 +344,9 @@ def logic_block(word):
     the hclk rise of T_WRITE_NS (hclk 200 MHz, rising at 0.41 ns + k 5 ns; reset released at
     0.31 ns, so this is the first rise after the hclk reset synchroniser)."""
     qs = " ".join(f"q{i}" for i in range(1, 33))
-    outs = " ".join(BUS_BITS + ["tdc_en", "oe"])
+    outs = BUS_BITS + ["tdc_en", "oe"]
+    bridged = " ".join(f"b{name}" for name in outs)
+    drivers = bus_drivers(outs)
     ins = "dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe"
     wbits = " ".join("hi" if (word >> (15 - i)) & 1 else "lo" for i in range(16))
     dqs = " ".join(f"dq{i}" for i in range(1, 33))
@@ -354,11 +369,12 @@ adut [ {" ".join(f"dq{i}" for i in range(32, 0, -1))}
 + [ rd15 rd14 rd13 rd12 rd11 rd10 rd9 rd8 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
 + dcal dlock doe dten df5 df4 df3 df2 df1 df0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ] lq_logic
 .model lq_logic d_cosim simulation="ivlng" sim_args=["./lq_cosim.vvp"] delay=1p
-* ---- the logic's outputs into the core: the bus drivers (bench parts), 20 ps edges
-.model dacb dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p
+* ---- the logic's outputs into the core: bridges with 5 ps edges (bench parts), each into one
+* kit BUFx2 as the logic's own output driver, on the wire to its loads
+.model dacb dac_bridge out_low=0 out_high={{vdd}} t_rise=5p t_fall=5p
 abus [{ins}]
-+ [{outs}] dacb
-.model dobs dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
++ [{bridged}] dacb
+{drivers}.model dobs dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 aobs [dlock dcal] [lock cal] dobs"""
 
 
