@@ -195,7 +195,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        slave alone.
      - medium
      - R_1 with three p fins, a 4 p / 2 n output stage and 118 nm r1 fine units; the output buffer trimmed for duty.
-     - ``make bench-seg`` at every corner, ``benches/outpath_duty.sp``: rise/fall difference at C0 to C3 1.71 / 1.83 / 3.05 ps (tt / ss / ff), missed at ff and listed (``budget-seg-rise-fall``); output-path duty error 0.12 / 0.30 / 0.49 % against 1 %.
+     - ``make bench-seg`` at every corner, ``benches/outpath_duty.sp``: rise/fall difference at C0 to C3 1.71 / 1.83 / 3.05 ps (tt / ss / ff), missed at ff and listed (``budget-seg-rise-fall``); output-path duty error 0.12 / 0.30 / 0.49 % against 1 %. Longer r1 units (124 nm) gave 2.76 ps at ff and -2.03 ps at ss: no unit size holds both (design note 144).
    * - L9
      - Review records were split over two files without severity.
      - low
@@ -282,10 +282,16 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
    * - M6
      - Coarse hand-overs chop ``out`` at ss: C1 f63 to C2 f20 gives 95.6 ps at 4.4 GHz.
      - high
-     - Not mended yet. These codes are not held at ss between 3.6 and 4.4 GHz; the ss lock
-       position lies 1.9 fine steps below the point where a count could load C1 (design note
-       71).
-     - ``benches/seg_latch.sp`` at ss; listed (``crossing-seg-latch-ss``); next stage.
+     - Mechanism found, not mended (design notes 140 and 141). Element 2 switches live in the
+       window after the output's rise. At this code the window lasts 20.8 ps, element 2's pass
+       rises 37.6 ps after the output and only 5 ps before the input's fall reaches it, so the
+       falling edge still turns at element 2 while the fine lines have already landed, and sees
+       C1 f20. An even element needs a window of about 41 ps at ss. Within reach of the tracker
+       at ss lies only C0|C1 (element 1), which is clean; the ss lock position lies 1.9 fine
+       steps below the point where a count could load C1 (design note 71).
+     - ``benches/seg_latch.sp`` at ss and a sweep of the hand-overs C0|C1 to C3|C4 at 3.6, 4.0
+       and 4.4 GHz (design note 140); code-step bench at ss; listed
+       (``crossing-seg-latch-ss``).
    * - M7
      - At ss the count cannot tell 3.6 from 4.4 GHz: the period falls into the tap gap at the
        first segment boundary.

@@ -530,3 +530,63 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     and the logic's power rose from 0.165 to 0.221 mW.
 75. **A 5 ps time step stops the core.** Tried to cut the power bench's cost, it aborted at
     1.05 ns with "timestep too small" on `ck_pad`; the core keeps 2.5 ps.
+
+## Coarse hand-over at ss and the bus drivers (benches/seg_latch.sp, benches/codestep.py)
+
+140. **An even element switched late splits a hand-over between two edges.** `seg_latch.sp` at
+    ss, C1 f63 to C2 f20 at 4.4 GHz, with the segment's nodes written out (run by hand on
+    branch wt-handover, schematic). At that code the segment's delay is 93.5 ps (0.41 T), so
+    the window from the output's rise to the input's fall lasts only 20.8 ps. Timed from the
+    output's rise, `enb` falls at 13.4 ps, `en` rises at 20.5 ps, `cq1` at 22.5 ps, `s2` falls
+    at 31.6 ps and element 2's pass input rises at 37.6 ps. The input's fall reaches `fw1` at
+    42.7 ps, only 5 ps later. The new path behind element 2 (`fw2` down, `tn3` up, `r3` down)
+    needs about 25 ps with `fw1` high to reach the input-high state, so `fw2` only dips and `r3`
+    stays high. The turn input is still on (it falls at 70.3 ps, make-before-break), so the
+    falling edge turns at element 2 as under C1. The fine lines had already landed (the r1
+    units' `fg5` at 33.8 ps), so the falling edge saw C1 f20, 43 fine steps short, and `out`
+    was high for 95.6 ps. The next rising edge saw C2 f20. Element 2 is live in this window
+    because its forward input is high while the input is high; the odd elements (1, 3, 5) are
+    idle there and switch before the falling edge reaches them. Run at ss over the boundaries
+    C0|C1 to C3|C4 at 3.6, 4.0 and 4.4 GHz, an element-2 change was clean with a window of
+    44.7 ps and more (pulse within 2.4 ps of the half period less the step), and short by
+    6.1 to 19.6 ps with windows of 37.4 ps and less. Element 1 and 3 changes were clean with
+    windows down to 16 ps. Below about 10 ps no code landed. So at ss an even element needs a
+    window of about 41 ps (its pass 38 ps after the output's rise, 25 ps to settle, less the
+    22 ps the falling edge takes to reach it), which at 4.4 GHz holds only for codes of 72 ps
+    or less. Not mended (note 141). With the loop closed the tracker walks only codes whose
+    delay lies between the old and the new quarter (at most 69.4 ps), where the window is at
+    least 44 ps at 4.4 GHz. At ss the quarters 56.8 to 69.4 ps lie in C0 and at the bottom of
+    C1 (65.6 ps at f0), so the only hand-over within reach is C0|C1 (element 1), which is clean.
+141. **Two attempts at a faster window did not mend the ss hand-over.** First, the window's
+    output term taken from r1 through a one-fin slvt inverter, in place of `out` (two devices,
+    300 in all): the inverter into the window gate's six fins was slower than the output
+    stage, `en` opened 25.9 ps after `out`'s rise against 20.9 ps, and `out` was high for
+    98.9 ps. Second, the output term moved to the top of the window gate's n stack, so that the
+    stack's lower nodes are discharged before `out` rises: no gain (93.0 ps), and the segment's
+    high and low times moved by 2 ps, because the gate's input capacitance on `out` changed.
+    The window there (20.8 ps) is shorter than the enable's own delay, so no speed-up of the
+    latch path alone can mend it. A mend would have to land the code for the falling edge as a
+    whole or not at all, for example with the even elements and the fine lines loading in the
+    window after the output's fall when the boundary is even, which the segment's 298 devices
+    leave no room for. Both changes were taken out.
+142. **A pause of the code-step run stopped before its own time.** With the bus behind kit
+    buffers the ss run ended "at 8.731 ns, before its pause at 8.731 ns": the pause time was
+    written to ngspice rounded to 0.1 ps, and rounded down it let the run stop a few
+    femtoseconds early. Fix: the pause time is rounded up.
+143. **The kit's extracted buffer has no operating point.** A BUFx2 from
+    `asap7sc7p5t_28_R.sp` (transistors as OSDI instances, its parasitic networks scaled by
+    rmul and cmul) gave NaN on every internal node at the operating point, and ran from `uic`
+    (17.6 ps into 1.5 fF at tt). Every deck that carries the kit's buffers starts from `uic`,
+    as the loop and code-step decks already did.
+144. **Rebalancing the fine bank cannot hold the rise/fall difference within 2 ps at every
+    corner.** Rise minus fall delay at C0 to C3 (`seg_tune.sp`, run by hand on branch
+    wt-handover, schematic): at f0 within 0.2 ps at tt and ff and -1.1 to -1.2 ps at ss; at f63
+    +1.3 to +1.7 ps at tt, +2.7 to +3.05 ps at ff and -1.3 to -1.7 ps at ss. The r1 units' range
+    over the a units' range is 0.87 at ff, 0.93 at tt and 1.01 at ss, since the PMOS units gain
+    on the NMOS ones towards ss. Tried once: r1 units of 124 nm in place of 118 nm gave 2.76 ps
+    at ff, C2 f63 (from 3.05) and -2.03 ps at ss, C1 f63 (from -1.69), so a longer r1 unit
+    moves ss out as fast as it brings ff in. Solved for one r1 scale at ff, C2 f63 and ss,
+    C1 f63, it needs more than 1.052 at ff and less than 1.011 at ss. NMOS units on both edges
+    would track, but inside the segment only `out` falls on the input's fall at every code (r2
+    is out of the path at C0), and units there would slow the edge into the next segment.
+    Taken out; the row stays listed.
