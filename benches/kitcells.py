@@ -1,10 +1,11 @@
-"""Kit standard cells for the benches' decks, from the kit's extracted SPICE netlist.
+"""Kit standard cells for the benches' decks, from the kit's schematic netlist.
 
-The kit's cells come as Calibre extraction: each cell's transistors (M lines) with its parasitic
-networks in PM_<cell>%<net> subcircuits. ngspice runs BSIM-CMG through OSDI, so a transistor must
-be an N instance, and the netlist's W and $-annotations are not instance parameters there. The
-parasitic R and C follow the corner's passives ({rmul}, {cmul}) like every ideal R and C of the
-project.
+The schematic (CDL) netlist gives each cell's transistors with merged fins, as the project's own
+cells are drawn; the extracted one adds parasitic networks of about 40 nodes a cell, which made
+the loop deck's settling run more than twice as slow. ngspice runs BSIM-CMG through OSDI, so a
+transistor must be an N instance, and W is not an instance parameter there. A netlist that does
+carry parasitics (PM_<cell>%<net> subcircuits) is read too, its R and C following the corner's
+passives ({rmul}, {cmul}) like every ideal R and C of the project.
 """
 import os
 import re
@@ -20,7 +21,7 @@ class KitError(Exception):
 
 def kit_netlist(vt="R"):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(pdk) / "asap7" / "netlist" / f"asap7sc7p5t_28_{vt}.sp"
+    return Path(pdk) / "asap7" / "netlist" / f"asap7sc7p5t_28_{vt}.cdl"
 
 
 def value(text):

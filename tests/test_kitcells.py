@@ -22,6 +22,14 @@ def test_cell_converts_transistors_and_parasitics():
     assert "$" not in text and "%" not in text and "W=" not in text
 
 
+def test_cell_reads_the_schematic_form():
+    ports, text = kitcells.cell("BUFx1_T", CASES / "kit_cells.cdl")
+    assert ports == ["A", "VDD", "VSS", "Y"]
+    assert text.splitlines() == [".subckt BUFx1_T A VDD VSS Y",
+                                 "NMM3 Y AN VSS VSS nmos_rvt l=2e-08 nfin=6",
+                                 "NMM1 AN A VDD VDD pmos_rvt l=2e-08 nfin=2", ".ends"]
+
+
 def test_cell_puts_its_network_first_and_leaves_other_cells_out():
     _, text = kitcells.cell("BUFx1_T", KIT)
     heads = [line for line in text.splitlines() if line.startswith(".subckt")]

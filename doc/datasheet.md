@@ -26,6 +26,18 @@ d_cosim and the reference behind 50 ohm with 15 ps edges. Every core deck loads 
 input of one kit BUFx24 (2.35 fF), the first stage of the clock tree in front of the logic's 206
 flops (`benches/ckdiv_load.tcl`).
 
+The logic's outputs reach the core as a synthesised logic would drive them. The d_cosim bridges
+give 5 ps edges into one kit BUFx2 for each of c[8], f[6], `oe` and `tdc_en` (the schematic cell
+of `asap7sc7p5t_28_R.cdl`, read by `benches/kitcells.py`), and each buffer drives its wire: five
+local nets on a bus bit (one at each segment), two on `oe`, one on `tdc_en`. One segment's latch
+input takes 0.047 fF with its latch closed (0.024 fF on f0 to f3) and 0.78 to 1.43 fF while its
+window is open (a lone segment at tt with its latches held open, run by hand on branch
+wt-handover). The windows open one after the other, the first master segment's and the
+slave's together, so a buffer supplies at most about 2.9 fF at once. A BUFx2
+drives 1.5 fF in 11.0 / 11.6 ps (rise / fall) at tt and 14.6 / 15.7 ps at ss. The table below
+predates the drivers (the bus came straight from bridges with 20 ps edges); the run with them is
+given after it.
+
 1. The segment bench's code nearest T/4 and a held-code run of the whole transistor core at that
    code and 24 steps below give the timing's zero in place and the line's slope there. The held
    run first holds the measurement code with `tdc_en` high for one ck_div cycle: the TDC samples
@@ -161,11 +173,31 @@ beside other runs (schematic):
 
 Figures above: bench run by hand at one corner each, commit da3854f (schematic).
 
+With the bus behind the kit's buffers (as in the loop deck: 5 ps bridge edges, one BUFx2 a
+bit, each bus bit on five local nets plus the four master segments' closed latch inputs), the
+bench was run at ss only (`signoff sim signoff/lerka_quad.toml codestep --corner ss`, run by
+hand on branch wt-handover, schematic, with five other ngspice runs on the 8-core machine):
+
+| figure | ss |
+|---|---|
+| lock position at 4.4 GHz (fine steps from C0 f0), coarse codes a count can load | 21.15, C0 |
+| changes in the run, every one landed | 25 |
+| least high or low time, every change (ps, `min_pulse_ps`) | 106.89 |
+| where | out90 high, C1 f16 to f0 |
+| hand-over C0\|C1, up / down (ps) | 110.54 / 108.98 |
+| bench CPU / wall (min) | 5.61 / 5.75 |
+
+Run side by side, 8 ns of the same sequence deck took 41.8 s of CPU with the drivers and 37.4 s
+without them, so the drivers cost about 12 %; the rest of the rise from 3.91 minutes is the
+busier machine. tt and ff were not rerun with the drivers.
+
 Every hand-over tried landed. The fine step of 16 is SEARCH's first step; the logic searches
 with `oe` low, and the bench runs every step with `oe` high, the harder case. At ss the lock
 position lies 1.9 fine steps below the point where a count could load C1, which would bring in
 the C1|C2 hand-over, where `benches/seg_latch.sp` chops `out` to 95.6 ps (review M6, listed as
-`crossing-seg-latch-ss`). The earlier bench stepped a down hand-over C+1 f20 to C f63 that the
+`crossing-seg-latch-ss`). There element 2 switches while the input is high and needs about 41 ps
+of window at ss, and the window at that code is 20.8 ps (design note 140). The hand-overs of the
+odd elements (C0|C1, C2|C3) stay clean at ss with windows down to 16 ps. The earlier bench stepped a down hand-over C+1 f20 to C f63 that the
 tracker never makes (review M3).
 
 The planted fault `latch_window_no_out` (a latch window without its output term) is caught by
@@ -311,6 +343,21 @@ is -16.3 ps, and the pulse is 2.7 ps longer than the step alone allows. At ss th
 make the segment 80 to 100 ps long at 4.4 GHz, so the window is short; there the loop locks near
 C0 f21 and cannot hold those codes with `oe` high. At ss and 3.6 GHz, where they lie near lock,
 all four steps are clean (windows 38 to 61 ps, least pulse 126.6 ps).
+
+The tracker's own hand-overs at ss, up (C f63 to C+1 f20) and down (C+1 f0 to C f43), through
+the same deck with the segment's nodes written out (run by hand on branch wt-handover). Each cell
+gives the window, the least high or low time and, in parentheses, how far it falls short of half
+a period less the step; "no load" means no window opened and the old code stayed.
+
+| boundary (element switched) | 4.4 GHz up / down | 4.0 GHz up / down | 3.6 GHz up / down |
+|---|---|---|---|
+| C0\|C1 (1) | 40.9: 111.4 (-2.2) / 48.0: 109.9 (-2.4) | 52.1: 122.6 (-2.4) / 59.4: 122.9 (-0.8) | 65.9: 136.7 (-2.2) / 73.2: 136.7 (-0.9) |
+| C1\|C2 (2) | 19.8: 94.8 (-18.8) / 26.1: 98.0 (-13.5) | 31.0: 105.4 (-19.6) / 37.4: 116.8 (-6.1) | 44.7: 137.2 (-1.7) / 51.3: 136.1 (-0.8) |
+| C2\|C3 (3) | no load / no load | no load / 16.0: 122.7 (-2.3) | 22.8: 136.8 (-2.1) / 29.8: 135.5 (-1.8) |
+
+Element 2, which switches while its forward input is high, needs a window of about 41 ps at ss;
+elements 1 and 3 switch clean with 16 ps (design note 140). At ss only the C0|C1 hand-over lies
+within the tracker's reach.
 
 Random starts (`make bench-random`, 8 seeded latch words): the output passes edges from every
 start at tt, ss and ff.

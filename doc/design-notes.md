@@ -573,11 +573,14 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     buffers the ss run ended "at 8.731 ns, before its pause at 8.731 ns": the pause time was
     written to ngspice rounded to 0.1 ps, and rounded down it let the run stop a few
     femtoseconds early. Fix: the pause time is rounded up.
-143. **The kit's extracted buffer has no operating point.** A BUFx2 from
-    `asap7sc7p5t_28_R.sp` (transistors as OSDI instances, its parasitic networks scaled by
-    rmul and cmul) gave NaN on every internal node at the operating point, and ran from `uic`
-    (17.6 ps into 1.5 fF at tt). Every deck that carries the kit's buffers starts from `uic`,
-    as the loop and code-step decks already did.
+143. **The kit's extracted buffers made the loop deck too slow.** The first bus drivers were
+    BUFx2 cells from the kit's extracted netlist (`asap7sc7p5t_28_R.sp`, with parasitic networks
+    of about 40 nodes a cell, scaled by rmul and cmul). The settling run at tt had taken 14
+    CPU-minutes without ending, against 6.3 before, and the code-step sequence 8.9 CPU-minutes,
+    against about 3.5. A lone BUFx2 of that netlist also had no operating point (NaN on every
+    internal node) and ran only from `uic`. Fix: the drivers come from the kit's schematic
+    netlist (`asap7sc7p5t_28_R.cdl`, four transistors), which has an operating point and gives
+    11.0 / 11.6 ps (rise / fall) into 1.5 fF at tt, 14.6 / 15.7 ps at ss.
 144. **Rebalancing the fine bank cannot hold the rise/fall difference within 2 ps at every
     corner.** Rise minus fall delay at C0 to C3 (`seg_tune.sp`, run by hand on branch
     wt-handover, schematic): at f0 within 0.2 ps at tt and ff and -1.1 to -1.2 ps at ss; at f63

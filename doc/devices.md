@@ -17,7 +17,8 @@ evaluates it once. Budgets: segment <= 300, core <= 2000.
 
 The core's 1962 include the dummies that equalise loads (`lq_segin`, `lq_stdin`, the slave's
 eight off-state TDC samplers). The settling run's core, with behavioural segments and divider,
-has 404 devices; the code-step deck about 524.
+has 404 devices; the code-step deck about 588. The loop and code-step decks add 64 bench devices
+outside the core: the logic's 16 output drivers, one kit BUFx2 (four transistors) each.
 
 ## Cost of CI
 
