@@ -95,6 +95,27 @@ says behavioural or model):
 
 Figures above: bench run by hand at one corner each, commit da3854f (schematic).
 
+With the bus drivers, the bench was run at tt only (`signoff sim signoff/lerka_quad.toml loop
+--corner tt`, run by hand on branch wt-handover, schematic, with four to seven other ngspice
+runs on the 8-core machine):
+
+| figure | tt |
+|---|---|
+| locked (both runs show what they must) | 1 |
+| settling run: start, settled codes (behavioural line), lock flag (ns) | C1 f30; f23 / f24; 52.99 |
+| transistor run: worst quarter error, rising / falling edges (ps) | -0.80 / -0.26 |
+| transistor run: worst quarter error, dither included (`quarter_err_ps`) | 0.80 |
+| transistor run: mean quarter error (ps) | -0.24 |
+| model agreement on the step (`step_err_pct`, %) | 6.38 |
+| CPU (min): lock point / settling / transistor run | 4.18 / 9.73 / 11.18 |
+| whole bench, wall / CPU (min) | 26.65 / 25.11 |
+
+The figures equal those without the drivers to the hundredth. The CPU minutes rose with the
+machine's load: the lock point, whose decks carry no drivers, took 21 % more than before. Run
+side by side, 15 ns of the settling deck took 86.6 s of CPU with the drivers and 84.5 s without
+them (2.5 %). The bench was not rerun on 2 cores, against its budget of 25 CPU-minutes there,
+and not at ss or ff.
+
 The first code is the one a count at 4 GHz would load; SEARCH's steps of 16, 8, 4, 2 and 1
 reach 31 fine steps, so at ff one step of reach is left. The model bench's TDC gives -4, -10
 and -7 at 4 GHz (design note 67); the TDC's pitch across segment boundaries is the next work on
