@@ -521,7 +521,7 @@ wrdata sweep.txt v(ck_s) v(s1)
 
 
 # one segment's latch input, closed, measured at tt (fF): a coarse bit and f4, f5 (two-fin
-# gates), f0 to f3 (one fin)
+# transmission gates), f0 to f3 (one fin)
 LATCH_PIN_FF = {**{f"c{i}": 0.047 for i in range(8)}, **{f"f{i}": 0.024 for i in range(4)},
                 "f4": 0.047, "f5": 0.047}
 

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from benches import kitcells
+from benches import codestep, kitcells
+from model import bench
 
 CASES = Path(__file__).parent / "cases"
 KIT = CASES / "kit_cells.sp"
@@ -64,3 +65,13 @@ def test_bus_drivers_give_one_buffer_and_wire_a_net():
 def test_missing_or_garbled_input_fails(call):
     with pytest.raises(kitcells.KitError):
         call()
+
+
+def test_loop_and_codestep_decks_drive_every_logic_output_through_a_buffer():
+    outs = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)] + ["tdc_en", "oe"]
+    for text in (bench.logic_block(0x8000), codestep.main_deck(1e-9)):
+        lines = text.splitlines()
+        for net in outs:
+            assert sum(line.startswith(f"XBUF_{net} ") and line.split()[1] == f"b{net}"
+                       and line.split()[4] == net for line in lines) == 1
+        assert "t_rise=5p t_fall=5p" in text
