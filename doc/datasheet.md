@@ -223,7 +223,8 @@ position lies 1.9 fine steps below the point where a count could load C1, which 
 the C1|C2 hand-over, where `benches/seg_latch.sp` chops `out` to 95.6 ps (review M6, listed as
 `crossing-seg-latch-ss`). There element 2 switches while the input is high and needs about 41 ps
 of window at ss, and the window at that code is 20.8 ps (design note 140). The hand-overs of the
-odd elements (C0|C1, C2|C3) stay clean at ss with windows down to 16 ps. The earlier bench stepped a down hand-over C+1 f20 to C f63 that the
+odd elements stay clean at ss: C0|C1 at every window tried (40.9 ps and more), C2|C3 with windows
+down to 16 ps. The earlier bench stepped a down hand-over C+1 f20 to C f63 that the
 tracker never makes (review M3).
 
 The planted fault `latch_window_no_out` (a latch window without its output term) is caught by
@@ -382,7 +383,7 @@ a period less the step; "no load" means no window opened and the old code stayed
 | C2\|C3 (3) | no load / no load | no load / 16.0: 122.7 (-2.3) | 22.8: 136.8 (-2.1) / 29.8: 135.5 (-1.8) |
 
 Element 2, which switches while its forward input is high, needs a window of about 41 ps at ss;
-elements 1 and 3 switch clean with 16 ps (design note 140). At ss only the C0|C1 hand-over lies
+element 3 switches clean with 16 ps (design note 140). At ss only the C0|C1 hand-over lies
 within the tracker's reach.
 
 Random starts (`make bench-random`, 8 seeded latch words): the output passes edges from every

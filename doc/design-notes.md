@@ -545,12 +545,13 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     falling edge turns at element 2 as under C1. The fine lines had already landed (the r1
     units' `fg5` at 33.8 ps), so the falling edge saw C1 f20, 43 fine steps short, and `out`
     was high for 95.6 ps. The next rising edge saw C2 f20. Element 2 is live in this window
-    because its forward input is high while the input is high; the odd elements (1, 3, 5) are
+    because its forward input is high while the input is high; the odd elements (1, 3, 5, 7) are
     idle there and switch before the falling edge reaches them. Run at ss over the boundaries
     C0|C1 to C3|C4 at 3.6, 4.0 and 4.4 GHz, an element-2 change was clean with a window of
     44.7 ps and more (pulse within 2.4 ps of the half period less the step), and short by
-    6.1 to 19.6 ps with windows of 37.4 ps and less. Element 1 and 3 changes were clean with
-    windows down to 16 ps. Below about 10 ps no code landed. So at ss an even element needs a
+    6.1 to 19.6 ps with windows of 37.4 ps and less. Element 1 changes were clean at every
+    window tried (40.9 ps and more), element 3 changes with windows down to 16 ps. Below about
+    10 ps no code landed. So at ss an even element needs a
     window of about 41 ps (its pass 38 ps after the output's rise, 25 ps to settle, less the
     22 ps the falling edge takes to reach it), which at 4.4 GHz holds only for codes of 72 ps
     or less. Not mended (note 141). With the loop closed the tracker walks only codes whose
@@ -583,7 +584,7 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     11.0 / 11.6 ps (rise / fall) into 1.5 fF at tt, 14.6 / 15.7 ps at ss.
 144. **Rebalancing the fine bank cannot hold the rise/fall difference within 2 ps at every
     corner.** Rise minus fall delay at C0 to C3 (`seg_tune.sp`, run by hand on branch
-    wt-handover, schematic): at f0 within 0.2 ps at tt and ff and -1.1 to -1.2 ps at ss; at f63
+    wt-handover, schematic): at f0 within 0.3 ps at tt and ff and -0.7 to -1.2 ps at ss; at f63
     +1.3 to +1.7 ps at tt, +2.7 to +3.05 ps at ff and -1.3 to -1.7 ps at ss. The r1 units' range
     over the a units' range is 0.87 at ff, 0.93 at tt and 1.01 at ss, since the PMOS units gain
     on the NMOS ones towards ss. Tried once: r1 units of 124 nm in place of 118 nm gave 2.76 ps
