@@ -196,26 +196,26 @@ Figures above: bench run by hand at one corner each, commit da3854f (schematic).
 
 With the bus behind the kit's buffers (as in the loop deck: 5 ps bridge edges, one BUFx2 a
 bit, each bus bit on five local nets plus the four master segments' closed latch inputs), the
-bench was run at ss and ff (`signoff sim signoff/lerka_quad.toml codestep --corner ss|ff`, one
-after the other, run by hand on branch wt-handover, schematic, with four to six other ngspice
-runs on the 8-core machine):
+bench was run at every corner (`signoff sim signoff/lerka_quad.toml codestep --corner
+tt|ss|ff`, one after the other, run by hand on branch wt-handover, schematic, with four to six
+other ngspice runs on the 8-core machine):
 
-| figure | ss | ff |
-|---|---|---|
-| lock position at 4.4 GHz (fine steps from C0 f0) | 21.15 | 98.88, 107.73 |
-| coarse codes a count can load | C0 | C1, C2 |
-| changes in the run, every one landed | 25 | 40 |
-| least high or low time, every change (ps, `min_pulse_ps`) | 106.89 | 106.79 |
-| where | out90 high, C1 f16 to f0 | out90 high, fine step of 16 down |
-| hand-over C0\|C1, up / down (ps) | 110.54 / 108.98 | 108.68 / 111.08 |
-| hand-over C1\|C2, up / down (ps) | | 108.50 / 111.75 |
-| hand-over C2\|C3, up / down (ps) | | 109.09 / 110.85 |
-| bench CPU / wall (min) | 5.61 / 5.75 | 7.55 / 7.80 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock position at 4.4 GHz (fine steps from C0 f0) | 59.4 | 21.15 | 98.88, 107.73 |
+| coarse codes a count can load | C0, C1 | C0 | C1, C2 |
+| changes in the run, every one landed | 31 | 25 | 40 |
+| least high or low time, every change (ps, `min_pulse_ps`) | 107.37 | 106.89 | 106.79 |
+| where | out90 high, fine step of 16 down | out90 high, C1 f16 to f0 | out90 high, fine step of 16 down |
+| hand-over C0\|C1, up / down (ps) | 109.67 / 111.77 | 110.54 / 108.98 | 108.68 / 111.08 |
+| hand-over C1\|C2, up / down (ps) | 110.32 / 112.16 | | 108.50 / 111.75 |
+| hand-over C2\|C3, up / down (ps) | | | 109.09 / 110.85 |
+| bench CPU / wall (min) | 5.56 / 5.72 | 5.61 / 5.75 | 7.55 / 7.80 |
 
 Run side by side, 8 ns of the same sequence deck took 41.8 s of CPU with the drivers and 37.4 s
 without them, so the drivers cost about 12 %; the rest of the rise from 3.91 minutes is the
-busier machine (at ff 6.25 minutes before). tt was not rerun with the drivers, and neither
-corner on 2 cores, where the budget is 8 CPU-minutes a corner.
+busier machine (4.21 and 6.25 minutes before at tt and ff). No corner was rerun on 2 cores,
+where the budget is 8 CPU-minutes a corner.
 
 Every hand-over tried landed. The fine step of 16 is SEARCH's first step; the logic searches
 with `oe` low, and the bench runs every step with `oe` high, the harder case. At ss the lock
