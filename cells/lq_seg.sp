@@ -1,5 +1,5 @@
 * lq_seg: delay-line segment of Lerka-Quad
-* Devices: 298.
+* Devices: 300.
 
 .subckt lqs_nand2 a b y vdd vss np=2
 * delay element: two fins; FO1 + 0.15 fF measured 6.2 ps at tt, a coarse step (two gates) of
@@ -39,6 +39,18 @@ Nkp x xb vdd vdd pmos_rvt l=80n nfin=1
 Nkn x xb vss vss nmos_rvt l=80n nfin=1
 * preset to the measurement code while rst_n is low
 Nrp x rst_n vdd vdd pmos_rvt l=20n nfin=1
+Cxb xb 0 {cwire}
+.ends
+
+.subckt lqs_latch0 d en enb x xb rst vdd vss nt=2 ni=1
+* fine-code latch: lqs_latch preset to 0, the measurement code's fine bits
+Ntn d en x vss nmos_slvt l=20n nfin={nt}
+Ntp d enb x vdd pmos_slvt l=20n nfin={nt}
+Nip xb x vdd vdd pmos_slvt l=20n nfin={ni}
+Nin xb x vss vss nmos_slvt l=20n nfin={ni}
+Nkp x xb vdd vdd pmos_rvt l=80n nfin=1
+Nkn x xb vss vss nmos_rvt l=80n nfin=1
+Nrn x rst vss vss nmos_rvt l=20n nfin=1
 Cxb xb 0 {cwire}
 .ends
 
@@ -239,12 +251,17 @@ Ccq7 cq7 0 {cwire}
 * one more inverter (high when set); each inverter has about a fin for each unit fin it drives
 * (with one fin on the a units the fall lost 0.2 ps from code 15 to 16). The r1 lines have the
 * later deadline: the input's next edge reaches r1 a segment delay after a.
-XM0 f0 en enb fq0 fqb0 rst_n vdd vss lqs_latch nt=1 ni=1
-XM1 f1 en enb fq1 fqb1 rst_n vdd vss lqs_latch nt=1 ni=1
-XM2 f2 en enb fq2 fqb2 rst_n vdd vss lqs_latch nt=1 ni=1
-XM3 f3 en enb fq3 fqb3 rst_n vdd vss lqs_latch nt=1 ni=2
-XM4 f4 en enb fq4 fqb4 rst_n vdd vss lqs_latch nt=2 ni=3
-XM5 f5 en enb fq5 fqb5 rst_n vdd vss lqs_latch nt=2 ni=6
+* The fine latches preset to 0: at the measurement code the fine banks are cleared, so a
+* boundary between segments is as short as the TDC's tap pitch allows.
+Nrsp rst rst_n vdd vdd pmos_rvt l=20n nfin=1
+Nrsn rst rst_n vss vss nmos_rvt l=20n nfin=1
+Crst rst 0 {cwire}
+XM0 f0 en enb fq0 fqb0 rst vdd vss lqs_latch0 nt=1 ni=1
+XM1 f1 en enb fq1 fqb1 rst vdd vss lqs_latch0 nt=1 ni=1
+XM2 f2 en enb fq2 fqb2 rst vdd vss lqs_latch0 nt=1 ni=1
+XM3 f3 en enb fq3 fqb3 rst vdd vss lqs_latch0 nt=1 ni=2
+XM4 f4 en enb fq4 fqb4 rst vdd vss lqs_latch0 nt=2 ni=3
+XM5 f5 en enb fq5 fqb5 rst vdd vss lqs_latch0 nt=2 ni=6
 XG1 fqb1 fg1 vdd vss lqs_invn n=1
 XG2 fqb2 fg2 vdd vss lqs_invn n=1
 XG3 fqb3 fg3 vdd vss lqs_invn n=2

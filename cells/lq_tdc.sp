@@ -1,46 +1,63 @@
-* lq_tdc: flash TDC of Lerka-Quad. Thirty-two samplers on the master line's taps, eight a
-* segment, two gate stages apart, from two stages into the first segment to the last: so the
-* taps start well below the shortest half period at every corner, and a long run of taps
-* always lies inside the first run, which a slow part would otherwise miss and read 2T.
-* Each sampler is a static latch: a one-fin transmission gate from the tap to node x, an inverter
-* and a weak keeper (node q). It is transparent while p = ck & strobe & en and closes on the
-* marked ck FALLING edge. lq_div8's strobe rises while ck is low and falls after the marked fall,
-* before the next ck rise, so p opens once a ck_div cycle. The gate is a subcircuit of its own so
-* that the divider's bench loads strobe with it. From the line's input the taps read high for
-* delays below the input's high time, low up to one period, high again; the logic takes T as the
-* far end of the first low run, whatever the duty. q = x (true polarity, no inversion), held until
-* the next marked edge; the logic reads it at the next ck_div rise. While en is low (tracking) the
-* gates are off and each tap sees only a transmission gate's off diffusion, which the slave's
-* dummy samplers in cells/lq_core.sp copy.
+* lq_tdc: flash TDC of Lerka-Quad. Thirty-two samplers on the master line's taps: the eight taps
+* and the output of segments 1 to 3 and the first five taps of segment 4 (cells/lq_core.sp), two
+* gate stages apart at the measurement code (fine banks cleared), from two stages into the first
+* segment on. So the taps start well below the shortest half period at every corner, a long run
+* of taps always lies inside the first run, which a slow part would otherwise miss and read 2T,
+* and the last taps lie beyond the longest period at ff.
+* Each sampler is a clocked inverter onto node x and an output inverter (q = t while open). The
+* tap drives two gates only, so an open sampler loads its tap as a shut one does: the first cut's
+* transmission-gate samplers hung node x on the tap while open and slowed the very edge they
+* measured by about a quarter a stage, so the word read 10 % of T short. A sampler is open while
+* ck & strobe & en and closes on the marked ck FALLING edge. lq_div8's strobe rises while ck is
+* low and falls after the marked fall, before the next ck rise, so the samplers open once a
+* ck_div cycle. x is dynamic while shut, and the logic reads q at the next ck_div rise. While en
+* is low (tracking) only the clocked NMOS is on: x is held low whenever its tap is high, so
+* neither x nor q moves and no x floats for long. The gate is a subcircuit of its own so that the
+* divider's bench loads strobe with it. From the line's input the taps read high for delays below
+* the input's high time, low up to one period, high again; the logic takes T as the far end of
+* the first low run, whatever the duty. The off-state copies in cells/lq_core.sp (lqt_dummy) load
+* every other segment node that carries a tap as a sampler does while en is low.
 *
-* Devices: 32 x 6 + gate 6 + driver 2 = 200.
+* Devices: 32 x 6 + gate 14 = 206.
 
 .subckt lqt_samp t p pb q vdd vss
-* transmission gate, one fin each: the least load on the tap
-Ntn t p q vss nmos_rvt l=20n nfin=1
-Ntp t pb q vdd pmos_rvt l=20n nfin=1
-* inverter and keeper: one fin; the keeper's 60 nm gates let the tap overwrite it
-Nip qb q vdd vdd pmos_rvt l=20n nfin=1
-Nin qb q vss vss nmos_rvt l=20n nfin=1
-Nkp q qb vdd vdd pmos_rvt l=60n nfin=1
-Nkn q qb vss vss nmos_rvt l=60n nfin=1
-Cqb qb 0 {cwire}
+* clocked inverter, one fin each, tap devices at the rails
+Nta x1 t vdd vdd pmos_rvt l=20n nfin=1
+Ntb x pb x1 vdd pmos_rvt l=20n nfin=1
+Ntc x p x2 vss nmos_rvt l=20n nfin=1
+Ntd x2 t vss vss nmos_rvt l=20n nfin=1
+* output inverter: one fin
+Nop q x vdd vdd pmos_rvt l=20n nfin=1
+Non q x vss vss nmos_rvt l=20n nfin=1
+Cx x 0 {cwire}
+Cx1 x1 0 {cwire}
+Cx2 x2 0 {cwire}
 .ends
 
 
 .subckt lqt_gate ck strobe en p pb vdd vss
-* pb = !(ck & strobe & en): four fins, it drives 32 PMOS gates (about 1.5 fF)
+* pb = !(ck & strobe & en), the clocked PMOS gates: four fins, it drives 32 gates (about 1.5 fF)
 Npa pb ck vdd vdd pmos_rvt l=20n nfin=4
 Npb pb strobe vdd vdd pmos_rvt l=20n nfin=4
 Npc pb en vdd vdd pmos_rvt l=20n nfin=4
 Nna pb ck x1 vss nmos_rvt l=20n nfin=4
 Nnb x1 strobe x2 vss nmos_rvt l=20n nfin=4
 Nnc x2 en vss vss nmos_rvt l=20n nfin=4
-* p drives 32 NMOS gates: four fins
-Nip p pb vdd vdd pmos_rvt l=20n nfin=4
-Nin p pb vss vss nmos_rvt l=20n nfin=4
+* p = ck & strobe | !en = !(en & !(ck & strobe)), the clocked NMOS gates: two NANDs, so p falls
+* two gates after the marked ck fall, as pb rises one gate after it
+Nsa s ck vdd vdd pmos_rvt l=20n nfin=2
+Nsb s strobe vdd vdd pmos_rvt l=20n nfin=2
+Nsc s ck y1 vss nmos_rvt l=20n nfin=2
+Nsd y1 strobe vss vss nmos_rvt l=20n nfin=2
+Npe p en vdd vdd pmos_rvt l=20n nfin=4
+Npf p s vdd vdd pmos_rvt l=20n nfin=4
+Nne p en y2 vss nmos_rvt l=20n nfin=4
+Nnf y2 s vss vss nmos_rvt l=20n nfin=4
 Cx1 x1 0 {cwire}
 Cx2 x2 0 {cwire}
+Cs s 0 {cwire}
+Cy1 y1 0 {cwire}
+Cy2 y2 0 {cwire}
 .ends
 
 
