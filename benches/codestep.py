@@ -29,7 +29,7 @@ POLL_S = 0.2
 SWEEP_CODES = [(c, f) for c in range(5) for f in (0, 63)]
 SWEEP_PERIODS = 2          # periods at each code of the delay sweep; the last one is timed
 LOCK_FINE = (16, 47)       # the lock code's fine part, so that the 16-step stays inside its coarse code
-MEAS = (0xFF, 63)          # the measurement code (c bus, f bus)
+MEAS = (0xFF, 0)           # the measurement code (c bus, f bus)
 STORED_C = [f"xs1.cq{i}" for i in range(8)]
 STORED_F = [f"xs1.fq{i}" for i in range(6)]
 BUS = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)] + ["oe", "tdc_en"]
@@ -449,6 +449,12 @@ Rsrc src ck_pad {{50*rmul}}
 XIN ck_pad ck_m ck_pd ck_s ck_o ck_x vdd vss lq_inbuf
 XS1 ck_s s1 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 {bus} rst_n vdd vss lq_seg
 XTDS ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 vdd vss lq_tdcdummy
+* the TDC samplers' off-state copies on the slave output and the replica clocks
+XTU5 s1 vdd vss lqt_dummy
+XTU6 ck_m vdd vss lqt_dummy
+XTU7 ck_s vdd vss lqt_dummy
+XTU8 ck_pd vdd vss lqt_dummy
+XTU9 ck_o vdd vss lqt_dummy
 XO0 ck_o oe out0 vdd vss lq_obuf
 XO90 s1 oe out90 vdd vss lq_obuf
 Cl0 out0 0 10f

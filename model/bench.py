@@ -70,6 +70,7 @@ TDC_FIRST_VVP = ROOT / "build" / "cosim" / "lq_tdc_first.vvp"    # make loop-vvp
 # the logic's clock input: the input of one BUFx24 in front of its 206 flops (95.4 fF), from
 # benches/ckdiv_load.tcl (make ckdiv-load) on the kit's TT RVT libraries
 CKDIV_LOAD = "2.3503f"
+MEAS_CODE = (8, 0)      # the measurement code as (C, f): C8 sets all eight coarse bits
 TDC_CHANGE = 1.86e-9   # held run with the TDC: the measurement code until after its first sample
 BEHAVIOURAL = ROOT / "model" / "behavioural"
 K_FINE = 44          # fine steps per coarse step, the logic's reset value (hand-over)
@@ -236,7 +237,7 @@ def core_pins(name="lq_core"):
             f"+ {qs} vdd vss {name}")
 
 
-LOAD_DUMMIES = ("lq_segin", "lq_stdin", "lq_tdcdummy")
+LOAD_DUMMIES = ("lq_segin", "lq_stdin", "lq_tdcdummy", "lqt_dummy")
 
 
 def settle_core(core_text):
@@ -490,7 +491,7 @@ def held_run(folder, env, fin, vdd, code_a, code_b, name="core_held", runner=Non
     t_b = 3.35e-9 + late
     schedule = [(0.0,) + code_a, (t_b,) + code_b]
     if tdc:
-        schedule = [(0.0, 8, 63), (TDC_CHANGE,) + code_a, (t_b,) + code_b]
+        schedule = [(0.0,) + MEAS_CODE, (TDC_CHANGE,) + code_a, (t_b,) + code_b]
     (runner or run_ngspice)(folder, name + ".sp",
                             held_deck("core at two held codes: in-place line error, divider phases"
                                       + (", the TDC's word at the measurement code" if tdc else ""), fin,

@@ -21,7 +21,7 @@ CORE_FIN = 4e9
 REFDET_FIN = 3.6e9
 MAX_STEP = "2.5p"          # the loop bench's step, so the fit and the loop decks integrate alike
 FINE_POINTS = (0, 21, 42, 63)
-MEAS_CODE = (0xFF, 63)
+MEAS_CODE = (0xFF, 0)
 SEG_PERIODS = 2
 SETTLE = 60e-12            # a timed input edge comes at least this long after the bus change
 MARGIN = 15e-12            # and its output edge this long before the next one
@@ -32,6 +32,9 @@ FLIP_GUESS = -2.5          # detector flip assumed when picking the held code, p
 PD_SWEEP = np.round(np.arange(1.0, -6.01, -0.5), 2)   # m4 - ck_pd offsets of the sweep, ps
 REFDET_STOP = 8e-9
 TAPS = 32
+# the core's node under each TDC tap: segments 1 to 3 give their eight taps and their output
+TAP_NODES = [f"tp{i}" for i in range(1, 9)] + ["m1"] + [f"tp{i}" for i in range(10, 18)] + ["m2"] \
+    + [f"tp{i}" for i in range(19, 27)] + ["m3"] + [f"tp{i}" for i in range(28, 33)]
 
 
 class FitError(Exception):
@@ -81,6 +84,21 @@ def chain_delays(t, ref_edge, taps, level, edge, period):
     return delays
 
 
+def free_chain_delays(t, ref_edges, taps, level, edge, period, open_spans):
+    """chain_delays of the first of ref_edges whose passage, from the edge to its last tap,
+    meets none of open_spans [(start, end), s], the spans in which the samplers are open and
+    load their taps."""
+    for ref in ref_edges:
+        try:
+            delays = chain_delays(t, ref, taps, level, edge, period)
+        except MeasureError:
+            continue
+        end = ref + delays[-1]
+        if all(end < a or ref > b for a, b in open_spans):
+            return delays
+    raise MeasureError(f"no line input {edge} passes the taps while the samplers are shut")
+
+
 def marked_close(t, ck_pad, ck_x, strobe, gate, level):
     """(close, marked ck_pad fall): the first ck_x fall while strobe is high marks the ck_pad fall
     just before it; the samplers close where the gate p falls after that ck_pad fall."""
@@ -120,21 +138,46 @@ def low_run_end(bits):
 
 
 def sampling_instant(t, taps, level, word, start, stop, step=0.25e-12):
-    """(instant, misses): where the samplers took the taps that end a low run. Every low tap
-    followed by a high one in the word marks the front of a falling edge on the line, as the far
-    end of the first low run does (the only part of the word the logic reads); the instant is the
-    middle of the longest run of instants in [start, stop] at which the taps show the most of
-    those pairs as the word does. The samplers' apertures differ between rising and falling
-    taps, so the other bits are not fitted: misses counts the bits of the whole word that differ
-    from the taps at the instant."""
+    """(instant, misses): where the samplers took the taps that end a low run, from the tap
+    waveforms (see matching_instant)."""
     grid = np.arange(start, stop + step / 2, step)
     if len(taps) != len(word) or len(grid) < 2:
+        raise MeasureError("one word bit per tap, and a search span, are needed")
+    levels = np.array([measure.sample(t, v, grid) > level for v in taps])
+    return matching_instant(levels, grid, word)
+
+
+def line_levels(rises, falls, rise_delays, fall_delays, grid):
+    """Tap levels (taps x grid, bool) of a line whose taps trail the line input's edges (rises,
+    falls, s) by fixed delays (s a tap): each tap shows the level of the last edge that has
+    reached it. Before any edge has reached a tap it shows the level opposite to that edge's."""
+    edges = sorted([(float(e), True) for e in rises] + [(float(e), False) for e in falls])
+    if len(edges) < 2 or len(rise_delays) != len(fall_delays):
+        raise MeasureError("two line input edges, and a fall delay for each rise delay, are needed")
+    levels = np.zeros((len(rise_delays), len(grid)), dtype=bool)
+    for i, (dr, df) in enumerate(zip(rise_delays, fall_delays)):
+        arrive = np.array([e + (dr if up else df) for e, up in edges])
+        kind = np.array([up for _, up in edges])
+        order = np.argsort(arrive, kind="stable")
+        arrive, kind = arrive[order], kind[order]
+        last = np.searchsorted(arrive, grid, side="right") - 1
+        levels[i] = np.where(last >= 0, kind[np.maximum(last, 0)], not kind[0])
+    return levels
+
+
+def matching_instant(levels, grid, word):
+    """(instant, misses): every low tap followed by a high one in the word marks the front of a
+    falling edge on the line, as the far end of the first low run does (the only part of the word
+    the logic reads); the instant is the middle of the longest run of grid instants at which the
+    levels show the most of those pairs as the word does. The samplers' apertures differ between
+    rising and falling taps, so the other bits are not fitted: misses counts the bits of the
+    whole word that differ from the levels at the instant."""
+    if levels.shape != (len(word), len(grid)) or len(grid) < 2:
         raise MeasureError("one word bit per tap, and a search span, are needed")
     word = [bool(b) for b in word]
     if low_run_end(word) is None:
         raise MeasureError("the word taken has no low run ending inside the taps")
     fronts = [k for k in range(len(word) - 1) if not word[k] and word[k + 1]]
-    levels = np.array([measure.sample(t, v, grid) > level for v in taps])
     shown = np.sum([(~levels[k]) & levels[k + 1] for k in fronts], axis=0)
     if shown.max() == 0:
         raise MeasureError("the taps never show the word's low-to-high pairs")
@@ -232,6 +275,14 @@ def rise_at(table, c, f):
     return measure.table_delay(table, c, f, 0)
 
 
+def sampler_load_guess(table, c):
+    """What the TDC samplers' loads add to one segment at coarse code c, ps, guessed: 1.5 ps at tt
+    (C0 f0 32.9 ps) for each tapped node in the edge's path (fw1, fw3, .. up to element c, r2,
+    r4, .. down from element c + 1, and the output), scaled by the corner's C0 f0 delay."""
+    nodes = 2 * ((c + 1) // 2) + 1
+    return 1.5 * nodes * rise_at(table, 0, 0) / 32.9
+
+
 def held_code(table, fin):
     """The lowest code whose bench rise delay, four times over, plus the in-place error and the
     detector's flip guessed, fills one period: the loop's lock code, near enough."""
@@ -317,7 +368,7 @@ def seg_deck(codes, fin):
 def core_deck(held, fin):
     """The whole core: the measurement code from reset with tdc_en high, then the held code."""
     qs = " ".join(f"q{i}" for i in range(1, TAPS + 1))
-    taps = " ".join(f"v(xcore.tp{i})" for i in range(1, TAPS + 1))
+    taps = " ".join(f"v(xcore.{node})" for node in TAP_NODES)
     schedule = [(0.0,) + MEAS_CODE, (CORE_CHANGE, (1 << held[0]) - 1, held[1])]
     return deck_head("the core at the measurement code, then at a held code", 1 / fin) + f"""Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -377,6 +428,9 @@ XINA pa ck_m ka2 ka3 ka4 ka5 vdd vss lq_inbuf
 XINB pb kb1 ck_pd kb3 kb4 kb5 vdd vss lq_inbuf
 XM4 ck_m m4 t1 t2 t3 t4 t5 t6 t7 t8 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss lq_seg
 XTD t1 t2 t3 t4 t5 t6 t7 t8 vdd vss lq_tdcdummy
+XTDO m4 vdd vss lqt_dummy
+XTDM ck_m vdd vss lqt_dummy
+XTDP ck_pd vdd vss lqt_dummy
 XPD m4 ck_pd ck_div bb_q vdd vss lq_bbpd
 XL4 m4 vdd vss lq_segin
 * buffer outputs' core loads: ck_m and ck_pd as in lq_core, the rest one segment input each
@@ -512,18 +566,20 @@ def seg_table(folder, env, vdd, log):
 
 def core_figures(path, vdd, held, table, fin):
     names = (["ck_pad", "xcore.ck_x", "xcore.ck_m", "xcore.ck_pd", "xcore.m4", "ck_div", "ld",
-              "xcore.strobe", "xcore.xtdc.p"] + [f"xcore.tp{i}" for i in range(1, TAPS + 1)]
+              "xcore.strobe", "xcore.xtdc.p"] + [f"xcore.{node}" for node in TAP_NODES]
              + [f"q{i}" for i in range(1, TAPS + 1)])
     w = measure.load_wrdata(path, names)
     t, level, per = w["time"], vdd / 2, 1 / fin
-    taps = [w[f"xcore.tp{i}"] for i in range(1, TAPS + 1)]
-    # taps at the measurement code, from the first ck_m edges after 0.5 ns
+    taps = [w[f"xcore.{node}"] for node in TAP_NODES]
+    # taps at the measurement code, from the first ck_m edges after 0.4 ns that pass every tap
+    # while the samplers are shut
     m_r = measure.crossings(t, w["xcore.ck_m"], level, "rise")
     m_f = measure.crossings(t, w["xcore.ck_m"], level, "fall")
-    r0 = m_r[m_r > 0.5e-9][0]
-    f0 = m_f[m_f > r0][0]
-    rise = chain_delays(t, r0, taps, level, "rise", per)
-    fall = chain_delays(t, f0, taps, level, "fall", per)
+    g_r = measure.crossings(t, w["xcore.xtdc.p"], level, "rise")
+    g_f = measure.crossings(t, w["xcore.xtdc.p"], level, "fall")
+    shut = [(a, min([b for b in g_f if b > a], default=t[-1])) for a in g_r]
+    rise = free_chain_delays(t, m_r[m_r > 0.4e-9], taps, level, "rise", per, shut)
+    fall = free_chain_delays(t, m_f[m_f > 0.4e-9], taps, level, "fall", per, shut)
     # TDC close against the marked ck_pad fall, and the word it took
     close, marked = marked_close(t, w["ck_pad"], w["xcore.ck_x"], w["xcore.strobe"], w["xcore.xtdc.p"], level)
     if not close < CORE_CHANGE - 50e-12:
@@ -539,10 +595,17 @@ def core_figures(path, vdd, held, table, fin):
     # the word the logic would read (diagnostic: a reopened gate can leave a bit mid-rail)
     kept = [float(measure.sample(t, w[f"q{i}"], [CORE_CHANGE - 20e-12])[0]) for i in range(1, TAPS + 1)]
     seen = [int(measure.sample(t, v, [close])[0] > level) for v in taps]
-    # the samplers take the taps some tens of ps before p falls through half the supply, and a
-    # pair at a segment boundary matches over a wide span (89 ps at ss): the span starts 150 ps
-    # before the gate's fall
-    effective, misses = sampling_instant(t, taps, level, q, close - 150e-12, close + 20e-12)
+    # the samplers take the taps some tens of ps before p falls through half the supply: the
+    # span starts 150 ps before the gate's fall
+    span = (close - 150e-12, close + 20e-12)
+    seized, seized_misses = sampling_instant(t, taps, level, q, *span)
+    # The open samplers load their taps and slow the edge that ends the first low run by about a
+    # quarter while p is high, so the word reads short of the taps timed on a free edge. The
+    # model times its TDC on free taps, so its close is fitted on them: the instant at which a
+    # line with the free taps' delays shows the word.
+    grid = np.arange(span[0], span[1] + 0.125e-12, 0.25e-12)
+    free = line_levels(m_r, m_f, rise, fall, grid)
+    effective, misses = matching_instant(free, grid, q)
     # divider phases over both ck_div rises after reset
     ckdiv, lead = divider_phases(t, w["ck_pad"], w["xcore.ck_x"], w["ck_div"], w["ld"], level, 0.4e-9)
     # held code: ck_m rises once every latch has loaded, m4 rises a line later
@@ -567,7 +630,8 @@ def core_figures(path, vdd, held, table, fin):
     line_ps = float(np.mean(lines)) * 1e12
     return {"taps_rise_ps": [d * 1e12 for d in rise], "taps_fall_ps": [d * 1e12 for d in fall],
             "tdc_close_ps": (effective - marked) * 1e12, "tdc_gate_fall_ps": (close - marked) * 1e12,
-            "tdc_close_misses": misses, "ckdiv_delay_ps": ckdiv * 1e12,
+            "tdc_close_misses": misses, "tdc_seized_ps": (seized - marked) * 1e12,
+            "tdc_seized_misses": seized_misses, "ckdiv_delay_ps": ckdiv * 1e12,
             "ld_lead_ps": lead * 1e12, "line_ps": line_ps,
             "line_extra_ps": line_ps - 4 * rise_at(table, *held),
             "skew_ps": float(np.mean(skew)) * 1e12, "inbuf_delay_ps": float(np.mean(inbuf)) * 1e12,
@@ -593,6 +657,18 @@ def pd_figures(path, vdd, offsets, fin):
     after0, after1, mean = flip_point(err * 1e12, dec)
     return {"pd_offset_ps": mean, "pd_flip_after0_ps": after0, "pd_flip_after1_ps": after1,
             "pd_errors_ps": [float(e) * 1e12 for e in err], "pd_decisions": [int(d) for d in dec]}
+
+
+def sweep_shift(path, vdd, offsets, fin):
+    """Mean of the detector sweep's measured m4 - ck_pd errors less the offsets it aimed at, ps."""
+    w = measure.load_wrdata(path, ["ck_pd", "m4"])
+    t, level, per = w["time"], vdd / 2, 1 / fin
+    _, err = measure.cycle_errors(measure.crossings(t, w["m4"], level, "rise"),
+                                  measure.crossings(t, w["ck_pd"], level, "rise"), per)
+    err = err[2:2 + len(offsets)] * 1e12
+    if len(err) < len(offsets):
+        raise MeasureError(f"{len(err)} detector cycles, the sweep has {len(offsets)}")
+    return float(np.mean(err - np.asarray(offsets)))
 
 
 def refdet_figures(path, vdd, stops):
@@ -634,16 +710,26 @@ def fit(folder, env, corner_name, log=print):
     held = held_code(table, CORE_FIN)
     log(f"# held code C{held[0]} f{held[1]}")
 
-    # run the core, with the detector sweep beside it
-    pd_text, offsets = pd_deck(held, CORE_FIN, rise_at(table, *held))
+    # run the core, with the detector sweep beside it, centred on the bench delay and the taps'
+    # sampler loads in the segment's path
+    centre = rise_at(table, *held) + sampler_load_guess(table, held[0])
+    pd_text, offsets = pd_deck(held, CORE_FIN, centre)
     before = measure.child_cpu_minutes()
     with ThreadPoolExecutor(1) as pool:
         pd_job = pool.submit(run_ngspice, folder, "pd", pd_text, env)
         run_ngspice(folder, "core", core_deck(held, CORE_FIN), env)
         pd_job.result()
-    cpu["core run and detector sweep"] = measure.child_cpu_minutes() - before
     core = core_figures(folder / "core.txt", vdd, held, table, CORE_FIN)
-    pd = pd_figures(folder / "pd.txt", vdd, offsets, CORE_FIN)
+    try:
+        pd = pd_figures(folder / "pd.txt", vdd, offsets, CORE_FIN)
+    except MeasureError as error:
+        # sweep again once, moved by what the first sweep's errors missed their offsets by
+        shift = sweep_shift(folder / "pd.txt", vdd, offsets, CORE_FIN)
+        log(f"# detector sweep missed its flip ({error}); again, moved by {shift:+.2f} ps")
+        pd_text, offsets = pd_deck(held, CORE_FIN, centre + shift)
+        run_ngspice(folder, "pd", pd_text, env)
+        pd = pd_figures(folder / "pd.txt", vdd, offsets, CORE_FIN)
+    cpu["core run and detector sweep"] = measure.child_cpu_minutes() - before
 
     result = {
         "generator": "generated by model/fit.py; do not edit",
@@ -717,6 +803,8 @@ def main():
     ap = argparse.ArgumentParser(description="the model's fit at one corner")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--write-typical", action="store_true", help="also write model/fit_tt.json (tt only)")
+    ap.add_argument("--write-corner", action="store_true",
+                    help="also write model/fit_CORNER.json (the decode table's other corners)")
     ap.add_argument("--check", action="store_true", help="also run seg_tune.sp at a few codes")
     ap.add_argument("--analyse", action="store_true", help="read the corner's finished runs again")
     a = ap.parse_args()
@@ -727,12 +815,15 @@ def main():
     started = time.time()
     result = fit(folder, None, a.corner)
     details = result["details"]
-    command = "python3 -m model.fit --corner " + a.corner + (" --write-typical" if a.write_typical else "")
+    command = ("python3 -m model.fit --corner " + a.corner + (" --write-typical" if a.write_typical else "")
+               + (" --write-corner" if a.write_corner else ""))
     out = fit_file(result, f"generated by `{command}` (model/fit.py); do not edit")
     (folder / "fit.json").write_text(dump(out))
     (folder / "fit_details.json").write_text(dump(details))
     if a.write_typical:
         (ROOT / "model" / "fit_tt.json").write_text(dump(out))
+    if a.write_corner:
+        (ROOT / "model" / f"fit_{a.corner}.json").write_text(dump(out))
     for k in KEYS[2:]:
         v = out[k]
         if isinstance(v, float):
@@ -746,6 +837,8 @@ def main():
     # effective instant fitted on the end of the first low run
     print(f"tdc_word_misses = {sum(a != b for a, b in zip(core['tdc_word'], core['tdc_seen']))}")
     print(f"tdc_close_misses = {core['tdc_close_misses']}")
+    print(f"tdc_seized_ps = {core['tdc_seized_ps']:.3f}")
+    print(f"tdc_seized_misses = {core['tdc_seized_misses']}")
     print(f"tdc_gate_reopens = {core['tdc_gate_reopens']}")
     print(f"tdc_word_changed_after_close = {sum(a != (b > out['vdd'] / 2) for a, b in zip(core['tdc_word'], core['tdc_kept']))}")
     print(f"tdc_bits_mid_rail = {sum(0.3 * out['vdd'] < b < 0.7 * out['vdd'] for b in core['tdc_kept'])}")

@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 FITS = (ROOT / "model" / "fit_tt.json", ROOT / "tests" / "cases" / "model_fit_tt.json")
 JOB_ENV = "LQ_LOGIC_BENCH_JOB"
-MEAS = (0xFF, 0x3F)
+MEAS = (0xFF, 0x00)
 LOCK_NS = 60.0           # lock and relock limit
 QUARTER_PS = 5.0
 BLANK_RISES = 3          # decisions blanked after a lost reference

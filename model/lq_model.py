@@ -5,9 +5,12 @@ import json
 import math
 from pathlib import Path
 
-MEAS_WORD = (0xFF, 0x3F)
+MEAS_WORD = (0xFF, 0x00)
 SEGMENTS = 4
 TAPS = 32
+# the master segment (0..3) of each TDC tap: eight taps and the output of segments 1 to 3, then
+# the first five taps of segment 4 (cells/lq_core.sp)
+TAP_SEGMENT = [0] * 9 + [1] * 9 + [2] * 9 + [3] * 5
 
 # keys of the fit file and their kinds
 FIT_NUMBERS = ("vdd", "seg_fin_hz", "line_extra_ps", "skew_ps", "pd_offset_ps", "tdc_close_ps",
@@ -129,7 +132,7 @@ def segment_delay(fit, c, f, rising):
     """Bench delay of one segment holding word (c, f), ps: interpolated in f within its C."""
     coarse, fine, k = decode_word(c, f)
     edge = 1 if rising else 2
-    if k and coarse == 7 and fine == 63:
+    if k and coarse == 7 and fine == MEAS_WORD[1]:
         return fit["seg_meas"][0 if rising else 1]
     points = fit["seg"][coarse]
     fs = [p[0] for p in points]
@@ -345,7 +348,7 @@ class LerkaQuad:
     # ---- the TDC's taps at its closing instant
     def tap_level(self, i, t):
         """Tap i (1..32) at time t: the level its segment's input had a tap delay earlier."""
-        s = (i - 1) // 8
+        s = TAP_SEGMENT[i - 1]
         seg = self.masters[s]
         best, level = -math.inf, None
         for t_in, lv, scale in reversed(seg.inputs[-8:]):

@@ -6,13 +6,17 @@
 // with n the 1-based index of the first high tap after that run, T lies between tap n-1 and
 // tap n.
 //
-// The taps are one coarse step apart inside a segment but 3.5 to 4 steps apart across a segment
-// boundary, so T comes from a table of tap positions, not from n times a pitch. TAPPOS holds each
-// tap's delay at the measurement code in coarse steps, Q.4 (tap 0, the line input, is 0). A
-// delay in Q.4 coarse steps is a quarter of it in Q.6, so the bracket of the count in the code
-// coordinate x (Q.6 coarse steps of one segment) is
-//   x_lo = TAPPOS[n-1] - K0,  x_hi = TAPPOS[n] - K0,  x = (x_lo + x_hi) / 2 (rounded up)
-// and the code position of any x, in fine steps from C0 f0, is P(x) = FMID + round(K (x - 1/2)),
+// The taps are one coarse step apart inside a segment and about 1.2 steps apart on either side of
+// a segment's output tap, and segment 4 has five taps, so T comes from a table of tap positions,
+// not from n times a pitch. TAPPOS holds each tap's delay at the measurement code in coarse
+// steps, Q.4 (tap 0, the line input, is 0). A delay in Q.4 coarse steps is a quarter of it in
+// Q.6, so the bracket of the count in the code coordinate x (Q.6 coarse steps of one segment) is
+//   x_lo = TAPPOS[n-1] - K0 + XOFF[n],  x_hi = TAPPOS[n] - K0 + XOFF[n],
+//   x = (x_lo + x_hi) / 2 (rounded up).
+// XOFF moves each count's bracket by its own amount. The line's excess in place over the taps is
+// about the same in ps at every corner, so it is more coarse steps where the steps are short, and
+// the count itself tells the corner, since the band spans 20 % of T and the corners' steps 80 %.
+// The code position of any x, in fine steps from C0 f0, is P(x) = FMID + round(K (x - 1/2)),
 // so C = floor(x), f = FMID + round(K (frac(x) - 1/2)). A target just outside C0..C7 is moved to
 // the nearest end of the line (C0 or C7, f clamped).
 //
@@ -25,16 +29,17 @@
 // P(x_lo) > 7 K + 63: even the shortest is longer than C7 f63), or when the run ends more than
 // 2.5 times as far out as it starts (2 TAPPOS[n-1] > 5 TAPPOS[s], s its first low tap). The
 // last test rejects a word whose high run after T held one tap or none, as above about 7 GHz
-// at tt and 5.9 GHz at ss, where that run falls into a segment boundary's gap: the bubble
-// filter then joins the first two low runs and the count reads 2T (a ratio near 4, seen as
-// 2.95 through the taps at ss). One run at a duty cycle of 40 to 60 % stays below 2.5.
+// at tt and 5.9 GHz at ss on the first cut's taps, where that run fell into a segment boundary's
+// gap: the bubble filter then joins the first two low runs and the count reads 2T (a ratio near
+// 4, seen as 2.95 through the taps at ss). One run at a duty cycle of 40 to 60 % stays below 2.5.
 //
 // round() is floor(v + 1/2). The bubble filter replaces each interior bit (taps 2 to 31) by the
 // majority of itself and its two neighbours; the two end taps pass unfiltered.
 `timescale 1ps / 1ps
 module lq_tdc_decode #(
     parameter logic [31:0]     TAP_INV = 32'h0,  // XORed onto tdc_q to undo the taps' polarity
-    parameter logic [319:0] TAPPOS = '0  // tap delays, Q.4 coarse steps, tap 1 in [9:0]
+    parameter logic [319:0] TAPPOS = '0,  // tap delays, Q.4 coarse steps, tap 1 in [9:0]
+    parameter logic [255:0] XOFF   = '0   // per count n, signed Q.6 coarse steps, n = 1 in [7:0]
 ) (
     input  logic        clk,
     input  logic        rst_n,   // synchronised to clk
@@ -64,6 +69,11 @@ module lq_tdc_decode #(
         return (i == 6'd0 || i > 6'd32) ? 10'd0 : TAPPOS[10 * (i - 1) +: 10];
     endfunction
 
+    // the count's own offset, sign-extended
+    function automatic logic signed [13:0] off_at(input logic [5:0] i);
+        return (i == 6'd0 || i > 6'd32) ? 14'sd0 : 14'(signed'(XOFF[8 * (i - 1) +: 8]));
+    endfunction
+
     // code position P(x) in fine steps from C0 f0
     function automatic logic signed [13:0] fine_pos(input logic signed [13:0] x,
                                                     input logic [6:0] kk, input logic [5:0] fm);
@@ -72,8 +82,8 @@ module lq_tdc_decode #(
         return 14'($signed({8'd0, fm}) + ((kx + 22'sd32) >>> 6));
     endfunction
 
-    assign xlo_c = $signed({4'd0, tap_at(n - 6'd1)}) - $signed({2'd0, k0});
-    assign xhi_c = $signed({4'd0, tap_at(n)}) - $signed({2'd0, k0});
+    assign xlo_c = $signed({4'd0, tap_at(n - 6'd1)}) - $signed({2'd0, k0}) + off_at(n);
+    assign xhi_c = $signed({4'd0, tap_at(n)}) - $signed({2'd0, k0}) + off_at(n);
 
     // capture, count, bracket
     always_ff @(posedge clk or negedge rst_n) begin

@@ -2,7 +2,7 @@
 //
 // The bus (c thermometer, f binary) is registered and changes only on a ck_div rise. Coarse code
 // C in 0..7 gives c = (1 << C) - 1 (more ones = slower); the measurement code is c = 8'hFF,
-// f = 6'h3F, and it is the reset value. A step moves f by +-size (16, 8, 4, 2, 1; up = slower).
+// f = 6'h00, and it is the reset value. A step moves f by +-size (16, 8, 4, 2, 1; up = slower).
 // A step past a fine end hands over to the next coarse code with K fine steps per coarse step:
 // f + size > 63 -> C + 1, f + size - K; f - size < 0 -> C - 1, f - size + K (f = 64 - K going up
 // from 63 by 1, f = K - 1 going down from 0 by 1). The coarse code stays within +-1 of the
@@ -67,7 +67,7 @@ module lq_track (
             mcode_n  = 1'b0;
         end else if (set_meas) begin
             mcode_n  = 1'b1;
-            f_n      = 6'h3F;
+            f_n      = 6'h00;
         end else if (step && !mcode) begin
             if (fs > 9'sd63) begin
                 if (c_code < c_hi) begin
@@ -91,7 +91,7 @@ module lq_track (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             c_bus  <= 8'hFF;
-            f_bus  <= 6'h3F;
+            f_bus  <= 6'h00;
             c_code <= 3'd0;
             centre <= 3'd0;
             mcode  <= 1'b1;

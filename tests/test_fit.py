@@ -293,3 +293,96 @@ def test_sampling_instant_never_matching_raises():
     taps = [wave([], start=VDD), wave([]), wave([])]
     with pytest.raises(MeasureError):
         fit.sampling_instant(T, taps, VDD / 2, [1, 0, 1], 980 * PS, 1030 * PS)
+
+
+def test_line_levels_known_answer():
+    # line input rises at 100 and 350 ps and falls at 225 ps; tap 1 trails a rise by 50 ps and a
+    # fall by 40 ps, tap 2 a rise by 200 ps and a fall by 180 ps
+    grid = np.array([120, 160, 270, 300, 420, 450]) * PS
+    levels = fit.line_levels([100 * PS, 350 * PS], [225 * PS], [50 * PS, 200 * PS], [40 * PS, 180 * PS], grid)
+    assert levels[0].tolist() == [False, True, False, False, True, True]
+    # tap 2: the rise at 100 ps arrives at 300 ps, the fall at 225 ps only at 405 ps; before the
+    # first arrival it shows the level opposite to that edge's (low)
+    assert levels[1].tolist() == [False, False, False, True, False, False]
+
+
+def test_line_levels_takes_the_later_arrival_when_fall_delays_are_shorter():
+    # a rise at 100 ps and a fall at 110 ps: with a fall delay 20 ps shorter the fall overtakes
+    # the rise at the tap, which then ends high (the rise arrived last)
+    grid = np.array([195, 205]) * PS
+    levels = fit.line_levels([100 * PS], [110 * PS], [100 * PS], [80 * PS], grid)
+    assert levels[0].tolist() == [False, True]
+    # the other way round (fall delay longer) it ends low
+    levels = fit.line_levels([100 * PS], [110 * PS], [80 * PS], [100 * PS], grid)
+    assert levels[0].tolist() == [True, True]
+    levels = fit.line_levels([100 * PS], [110 * PS], [80 * PS], [100 * PS], np.array([215 * PS]))
+    assert levels[0].tolist() == [False]
+
+
+def test_line_levels_bad_input_raises():
+    with pytest.raises(MeasureError):
+        fit.line_levels([100 * PS], [], [10 * PS], [10 * PS], np.array([0.0]))
+    with pytest.raises(MeasureError):
+        fit.line_levels([100 * PS], [200 * PS], [10 * PS, 20 * PS], [10 * PS], np.array([0.0]))
+
+
+def test_matching_instant_on_a_free_line_known_answer():
+    # 250 ps period, ck_m rises at 0, 250, ... and falls at 125, 375, ...; taps 20 ps apart from
+    # 20 ps, equal rise and fall delays. The word 1 1 1 0 0 0 0 0 0 1 1 1 ends its first low run
+    # at tap 10 (200 ps): the fall at 875 ps lies between taps 9 (180) and 10 (200) from 1055 to
+    # 1075 ps, middle 1065 ps; the high-to-low pair at taps 3-4 is not fitted
+    delays = [20 * PS * (i + 1) for i in range(12)]
+    rises = [k * 250 * PS for k in range(6)]
+    falls = [r + 125 * PS for r in rises]
+    grid = np.arange(900, 1100.1, 0.25) * PS
+    levels = fit.line_levels(rises, falls, delays, delays, grid)
+    word = [1 if 0 <= (1065 - 20 * (i + 1)) % 250 < 125 else 0 for i in range(12)]
+    assert word == [1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 1]
+    at, misses = fit.matching_instant(levels, grid, word)
+    assert at == pytest.approx(1065 * PS, abs=0.5 * PS)
+    assert misses == 0
+
+
+def test_matching_instant_shape_mismatch_raises():
+    grid = np.arange(0, 10.1, 1.0) * PS
+    with pytest.raises(MeasureError):
+        fit.matching_instant(np.zeros((3, len(grid)), dtype=bool), grid, [1, 0])
+
+
+def test_free_chain_delays_skips_an_edge_that_meets_an_open_sampler():
+    # two taps 100 and 200 ps after ck_m rises at 600 and 850 ps; the samplers are open from
+    # 780 to 820 ps, inside the first edge's passage (600 to 800 ps), so the second is timed
+    per = 250 * PS
+    taps = [wave(clock(600 * PS + d * PS - 2 * per, per / 2, per)) for d in (100, 200)]
+    got = fit.free_chain_delays(T, [600 * PS, 850 * PS], taps, VDD / 2, "rise", per,
+                                [(780 * PS, 820 * PS)])
+    assert got == pytest.approx([100 * PS, 200 * PS], abs=0.01 * PS)
+    with pytest.raises(MeasureError):
+        fit.free_chain_delays(T, [600 * PS], taps, VDD / 2, "rise", per, [(780 * PS, 820 * PS)])
+    with pytest.raises(MeasureError):
+        fit.free_chain_delays(T, [600 * PS, 850 * PS], taps, VDD / 2, "rise", per,
+                              [(780 * PS, 820 * PS), (1000 * PS, 1010 * PS)])
+
+
+def test_sampler_load_guess_counts_the_tapped_nodes_in_the_path():
+    table = {(c, f): (32.9 + 16 * c + 0.4 * f, 32.9 + 16 * c + 0.4 * f) for c in range(8) for f in (0, 63)}
+    # C0: the output only; C1 and C2: fw1, r2 and the output; C3: fw1, fw3, r4, r2, the output
+    assert [fit.sampler_load_guess(table, c) for c in (0, 1, 2, 3)] == pytest.approx([1.5, 4.5, 4.5, 7.5])
+    slow = {k: (2 * v[0], 2 * v[1]) for k, v in table.items()}
+    assert fit.sampler_load_guess(slow, 1) == pytest.approx(9.0)
+
+
+def test_sweep_shift_known_answer(tmp_path):
+    # m4 rises 1.5 ps later against ck_pd than each offset of the sweep aimed at
+    per = 250 * PS
+    offsets = [1.0, 0.5, 0.0, -0.5]
+    pd_r = [100 * PS + k * per for k in range(8)]
+    m4_r = [r + (offsets[k - 2] + 1.5) * PS if 2 <= k < 6 else r for k, r in enumerate(pd_r)]
+    path = tmp_path / "pd.txt"
+    t = np.arange(0, 2.2 * NS, 0.5 * PS)
+    cols = [t, synth.wave(t, [x for r in pd_r for x in (r, r + per / 2)], 0.0, VDD, RAMP),
+            synth.wave(t, [x for r in m4_r for x in (r, r + per / 2)], 0.0, VDD, RAMP)]
+    path.write_text("time ck_pd m4\n" + "\n".join(" ".join(f"{c[i]:.6e}" for c in cols) for i in range(len(t))))
+    assert fit.sweep_shift(path, VDD, offsets, 1 / per) == pytest.approx(1.5, abs=0.05)
+    with pytest.raises(MeasureError):
+        fit.sweep_shift(path, VDD, offsets + [0.0] * 10, 1 / per)

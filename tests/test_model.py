@@ -78,7 +78,11 @@ def test_segment_delay_known_answers():
     assert M.segment_delay(fit, 0x00, 63, True) == pytest.approx(56.91)
     # interpolated in f within C0: 32.71 + (41.20 - 32.71) * 10 / 21
     assert M.segment_delay(fit, 0x00, 10, True) == pytest.approx(36.7529, abs=1e-3)
-    assert M.segment_delay(fit, 0xFF, 63, True) == pytest.approx(166.1)
+    # the measurement code (c bit 7 set, f 0) reads seg_meas; c bit 7 with another f does not
+    assert M.segment_delay(fit, 0xFF, 0, True) == pytest.approx(166.1)
+    assert M.segment_delay(fit, 0xFF, 0, False) == pytest.approx(164.9)
+    assert M.segment_delay(fit, 0xFF, 63, True) == pytest.approx(167.18)
+    assert M.segment_delay(fit, 0x7F, 0, True) == pytest.approx(142.21)
     assert M.segment_delay(fit, 0x7F, 63, True) == pytest.approx(167.18)
     # a word turns at its first cleared bit: 0xFD is C1
     assert M.decode_word(0xFD, 5) == (1, 5, 1)

@@ -12,7 +12,7 @@ generated block of rtl/lq_logic.sv, whose comment names the source.
 The far end of the TDC's first low run is set by the falling edge that left ck_m one period
 before the samplers closed, so the table uses the taps' fall delays (taps_fall_ps), less the
 samplers' close time after ck_m's fall (tdc_close_ps less the input buffer's delay). The coarse step is the mean tap pitch inside a segment
-(the four forward taps of each segment). K0 is fitted on the line in place: the target code of a
+(the four forward taps of each segment; the taps' segments are model.lq_model.TAP_SEGMENT). K0 is fitted on the line in place: the target code of a
 period T is where four in-place segments equal T + skew + detector offset, and K0 centres the
 decode's error over the band.
 """
@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.lq_model import FIT_EXTRA_DEFAULTS
+from model.lq_model import FIT_EXTRA_DEFAULTS, TAP_SEGMENT
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "rtl" / "lq_logic.sv"
@@ -124,18 +124,36 @@ def target_x(line, delay, k, fmid):
     return c + 0.5 + (f - fmid) / k
 
 
+def coarse_step(taps_ps, layout=TAP_SEGMENT):
+    """Mean pitch of the four forward taps (fw1, fw3, fw5, fw7) of each segment, which begin
+    its run of taps in `layout` (the segment of each tap)."""
+    if len(taps_ps) != len(layout):
+        raise SystemExit(f"tap_table: {len(taps_ps)} tap times for {len(layout)} taps")
+    starts = [layout.index(s) for s in sorted(set(layout))]
+    if any(layout[s:s + 4] != [layout[s]] * 4 for s in starts):
+        raise SystemExit("tap_table: a segment has fewer than four taps")
+    return float(np.mean(np.concatenate([np.diff(taps_ps[s:s + 4]) for s in starts])))
+
+
 def table(taps_ps, coarse_ps, close_ps):
     return [int(round(16 * (t - close_ps) / coarse_ps)) for t in taps_ps]
 
 
-def decode_x(tappos, k0_q6, period_ps, taps_ps, close_ps):
-    """The logic's bracket midpoint for a period (None when no tap lies beyond it)."""
+def count_of(period_ps, taps_ps, close_ps):
+    """The count n (1..32) the logic takes for a period: the first tap beyond it (None: none)."""
     beyond = [i for i, t in enumerate(taps_ps) if t - close_ps > period_ps]
-    if not beyond:
+    return beyond[0] + 1 if beyond else None
+
+
+def decode_x(tappos, k0_q6, period_ps, taps_ps, close_ps, xoff=None):
+    """The logic's bracket midpoint for a period (None when no tap lies beyond it); xoff, the
+    per-count offsets (Q.6, count 1 first), moves the bracket."""
+    n = count_of(period_ps, taps_ps, close_ps)
+    if n is None:
         return None
-    n = beyond[0] + 1
     lo = tappos[n - 2] if n > 1 else 0
-    return ((lo - k0_q6) + (tappos[n - 1] - k0_q6) + 1) // 2 / 64
+    off = xoff[n - 1] if xoff is not None else 0
+    return ((lo - k0_q6 + off) + (tappos[n - 1] - k0_q6 + off) + 1) // 2 / 64
 
 
 def fit_k0(tappos, taps_ps, close_ps, line, offset_ps, k, fmid):
@@ -152,16 +170,67 @@ def fit_k0(tappos, taps_ps, close_ps, line, offset_ps, k, fmid):
     return k0, errors
 
 
-def block(tappos, k0, source):
+def fit_offsets(tappos, corners, k, fmid):
+    """(K0, xoff, errors): K0 and the per-count offsets (Q.6, count 1 first) that centre the
+    first-code error over the band of every corner given, each count on the periods that give
+    it. corners are (name, taps, close, line, offset); errors per corner (name, periods, fine
+    steps). A count no period gives takes its nearest given neighbour's offset."""
+    periods = 1e12 / np.linspace(BAND_HZ[1], BAND_HZ[0], 161)
     rows = []
+    for name, taps, close, line, offset in corners:
+        for t in periods:
+            want = target_x(line, (t + offset) / 4, k, fmid)
+            n = count_of(t, taps, close)
+            if want is None or n is None:
+                raise SystemExit(f"tap_table: {name}: period {t:.1f} ps has no code or no count")
+            rows.append((name, t, n, decode_x(tappos, 0, t, taps, close) - want))
+    every = np.array([d for *_, d in rows])
+    k0 = int(round(64 * (every.max() + every.min()) / 2))
+    given = {}
+    for n in sorted({r[2] for r in rows}):
+        d = np.array([r[3] for r in rows if r[2] == n])
+        given[n] = int(round(k0 - 64 * (d.max() + d.min()) / 2))
+    xoff = [given[min(given, key=lambda g: (abs(g - n), g))] for n in range(1, len(tappos) + 1)]
+    if min(xoff) < -128 or max(xoff) > 127:
+        raise SystemExit(f"tap_table: a count's offset lies outside 8 bits: {xoff}")
+    errors = []
+    for name, *_ in corners:
+        mine = [(t, k * (d - (k0 - xoff[n - 1]) / 64)) for c, t, n, d in rows if c == name]
+        errors.append((name, np.array([m[0] for m in mine]), np.array([m[1] for m in mine])))
+    return k0, xoff, errors
+
+
+def read_corner(path):
+    """(name, taps, close, line, offset) of a fit file: the taps' fall delays, the samplers'
+    close after ck_m's fall, the line in place and the detector's offset with the skew."""
+    try:
+        fit = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as err:
+        raise SystemExit(f"tap_table: cannot read {path}: {err}")
+    taps = numbers(fit, "taps_fall_ps", 32)
+    inbuf = number(fit, "inbuf_delay_ps") if "inbuf_delay_ps" in fit else INBUF_DEFAULT_PS
+    close = number(fit, "tdc_close_ps") - inbuf
+    line = Line([tuple(p) for p in numbers(fit, "seg")], number(fit, "line_extra_ps"))
+    offset = number(fit, "skew_ps") + number(fit, "pd_offset_ps")
+    return required(fit, "corner"), taps, close, line, offset
+
+
+def block(tappos, k0, source, xoff=None):
+    xoff = xoff if xoff is not None else [0] * len(tappos)
+    rows, offs = [], []
     for top in range(32, 0, -8):
         values = ", ".join(f"10'd{tappos[i - 1]}" for i in range(top, top - 8, -1))
         rows.append(f"        {values}{',' if top > 8 else ''}  // taps {top} to {top - 7}")
+        values = ", ".join(f"8'h{xoff[i - 1] & 0xFF:02x}" for i in range(top, top - 8, -1))
+        offs.append(f"        {values}{',' if top > 8 else ''}  // counts {top} to {top - 7}")
     return "\n".join([
         f"    {BEGIN} from {source}",
         f"    parameter logic [11:0] K0       = 12'd{k0},  // offset, Q.6 coarse steps",
         "    parameter logic [319:0] TAPPOS = {     // tap delays, Q.4 coarse steps",
         *rows,
+        "    },",
+        "    parameter logic [255:0] XOFF = {       // offset per count, signed Q.6 coarse steps",
+        *offs,
         "    },",
         f"    {END}",
     ])
@@ -181,25 +250,19 @@ def write_block(text):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--fit", type=Path, help="fit file (schema of model/fit.py)")
+    parser.add_argument("--corner-fit", type=Path, action="append", default=[],
+                        help="another corner's fit file: the table's scale and K0 serve it too")
     parser.add_argument("--write", action="store_true", help="rewrite the block in rtl/lq_logic.sv")
     args = parser.parse_args()
     k = logic_constant("K", 7)
     fmid = logic_constant("FMID", 6)
+    if args.corner_fit and not args.fit:
+        raise SystemExit("tap_table: --corner-fit needs --fit")
 
     # taps, coarse step, line and offsets
     if args.fit:
-        try:
-            fit = json.loads(args.fit.read_text())
-        except (OSError, json.JSONDecodeError) as err:
-            raise SystemExit(f"tap_table: cannot read {args.fit}: {err}")
-        taps = numbers(fit, "taps_fall_ps", 32)
-        forward = np.concatenate([np.diff(taps[s:s + 4]) for s in range(0, 32, 8)])
-        coarse = float(np.mean(forward))
-        inbuf = number(fit, "inbuf_delay_ps") if "inbuf_delay_ps" in fit else INBUF_DEFAULT_PS
-        close = number(fit, "tdc_close_ps") - inbuf
-        line = Line([tuple(p) for p in numbers(fit, "seg")], number(fit, "line_extra_ps"))
-        offset = number(fit, "skew_ps") + number(fit, "pd_offset_ps")
-        corner = required(fit, "corner")
+        corner, taps, close, line, offset = read_corner(args.fit)
+        coarse = coarse_step(taps)
         source = f"{args.fit.as_posix()} ({corner})"
         print(f"reading {args.fit}: corner {corner}, coarse step {coarse:.2f} ps, "
               f"samplers close {close:.1f} ps after ck_m's fall")
@@ -213,20 +276,35 @@ def main():
         source = "the first cut's tt tap times (provisional)"
         print("no fit file: the first cut's tt tap times, segments 166.1 ps + 22.5/4 in place")
 
+    # table and K0: from this fit alone, or scaled to serve every corner given
     tappos = table(taps, coarse, close)
     if max(tappos) > 1023 or min(tappos) < 1 or any(np.diff(tappos) <= 0):
         raise SystemExit(f"tap_table: table not increasing within 1..1023: {tappos}")
-    k0, errors = fit_k0(tappos, taps, close, line, offset, k, fmid)
+    if args.corner_fit:
+        corners = [(corner, taps, close, line, offset)] + [read_corner(f) for f in args.corner_fit]
+        k0, xoff, rows = fit_offsets(tappos, corners, k, fmid)
+        source += ", offsets per count for " + ", ".join(f"{f.as_posix()} ({c[0]})"
+                                                         for f, c in zip(args.corner_fit, corners[1:]))
+    else:
+        k0, errors = fit_k0(tappos, taps, close, line, offset, k, fmid)
+        xoff = [0] * len(tappos)
+        rows = [(corner, np.array([t for t, _ in errors]), np.array([e for _, e in errors]))]
 
     print(f"K {k}, FMID {fmid} (from {LOGIC.name})")
     print("TAPPOS (Q.4 coarse steps), taps 1..32:")
     for s in range(0, 32, 8):
         print("  " + " ".join(f"{v:4d}" for v in tappos[s:s + 8]))
     print(f"K0 = {k0} (Q.6, {k0 / 64:.3f} coarse steps)")
-    worst = max(errors, key=lambda e: abs(e[1]))
-    print(f"first-code error over 3.6 to 4.4 GHz at {corner}: worst {worst[1]:+.1f} fine steps "
-          f"at {1e3 / worst[0]:.2f} GHz, rms {np.sqrt(np.mean([e * e for _, e in errors])):.1f}")
-    text = block(tappos, k0, source)
+    print("XOFF (Q.6 coarse steps), counts 1..32:")
+    for s in range(0, 32, 8):
+        print("  " + " ".join(f"{v:4d}" for v in xoff[s:s + 8]))
+    for name, periods, errors in rows:
+        worst = int(np.argmax(np.abs(errors)))
+        at = [float(errors[np.argmin(np.abs(periods - 1e12 / f))]) for f in (3.6e9, 4.0e9, 4.4e9)]
+        print(f"first-code error over 3.6 to 4.4 GHz at {name}: worst {errors[worst]:+.1f} fine steps "
+              f"at {1e3 / periods[worst]:.2f} GHz, rms {np.sqrt(np.mean(errors ** 2)):.1f}; "
+              f"3.6 / 4.0 / 4.4 GHz {at[0]:+.1f} / {at[1]:+.1f} / {at[2]:+.1f}")
+    text = block(tappos, k0, source, xoff)
     if args.write:
         write_block(text)
         print(f"wrote the generated block of {LOGIC}")

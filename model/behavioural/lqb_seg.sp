@@ -31,7 +31,7 @@ Br rs 0 V = min(max((v(rst_n) - 0.4*v(vdd)) / (0.2*v(vdd)), 0), 1)
 * held code (2 ps time constant while the window is open), preset to the measurement code. The
 * stored c7 follows only once h has reached the bus: it closes the measurement code's wide
 * window, and a window closed early left h between two codes
-Bh 0 h I = 0.5*(v(w)*v(rs)*(v(p) - v(h)) + (1 - v(rs))*(7 + 63/64 - v(h)))
+Bh 0 h I = 0.5*(v(w)*v(rs)*(v(p) - v(h)) + (1 - v(rs))*(7 - v(h)))
 Bh7 0 h7 I = 0.05*(v(w)*v(rs)*(v(p7) - v(h7))*max(0, 1 - 20*abs(v(p) - v(h))) + (1 - v(rs))*(1 - v(h7)))
 Ch h 0 1p
 Ch7 h7 0 1p

@@ -17,7 +17,7 @@ import json
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-MEAS = (0xFF, 0x3F)
+MEAS = (0xFF, 0x00)
 CK = 2000
 
 
@@ -30,7 +30,7 @@ def lock_record(first_step, leave_window=False):
     rows = []
     t = 1000
     for i in range(4):
-        rows.append(row(t, (None, 63), tdc_en=int(i == 1)))
+        rows.append(row(t, (None, MEAS[1]), tdc_en=int(i == 1)))
         t += CK
     path = [(1, 14), (1, 14 + first_step)]
     if leave_window:

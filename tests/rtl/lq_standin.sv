@@ -45,7 +45,7 @@ module lq_standin #(
         logic [31:0] w;
         real         tau, ph;
         for (int i = 1; i <= 32; i++) begin
-            tau = i * TAP * d / seg_delay(8'hFF, 6'h3F);
+            tau = i * TAP * d / seg_delay(8'hFF, 6'h00);
             ph  = tau - t_ps * $floor(tau / t_ps);
             w[i-1] = (ph < duty * t_ps);
         end
@@ -53,7 +53,7 @@ module lq_standin #(
     endfunction
 
     initial begin
-        d_line = seg_delay(8'hFF, 6'h3F);
+        d_line = seg_delay(8'hFF, 6'h00);
         bb_q   = 1'b0;
         tdc_q  = 32'h0;
     end

@@ -2,7 +2,7 @@
 // 40/50/60 %, first-run selection in both orders, range limits, rounding and clamping, tap
 // polarity, and a table with segment boundaries (a gap of 3.75 coarse steps every 8 taps):
 // counts across a boundary, targets moved to either end of the line, targets out of reach, a
-// low run too long for where it starts.
+// low run too long for where it starts; per-count offsets of both signs.
 // Self-checking; closing line "N passed, M failed"; exits non-zero on a failure.
 `timescale 1ps/1ps
 module tb_decode;
@@ -11,10 +11,11 @@ module tb_decode;
     logic [11:0] k0   = 12'd64;
     logic [6:0]  k    = 7'd40;
     logic [5:0]  fmid = 6'd32, nmin = 6'd4, nmax = 6'd31;
-    logic [5:0]  n, n2, n3, n4, n5;
+    logic [5:0]  n, n2, n3, n4, n5, n6;
     logic        found, valid, found2, valid2, found3, valid3, found4, valid4, found5, valid5;
-    logic [2:0]  c_dec, c_dec2, c_dec3, c_dec4, c_dec5;
-    logic [5:0]  f_dec, f_dec2, f_dec3, f_dec4, f_dec5;
+    logic        found6, valid6;
+    logic [2:0]  c_dec, c_dec2, c_dec3, c_dec4, c_dec5, c_dec6;
+    logic [5:0]  f_dec, f_dec2, f_dec3, f_dec4, f_dec5, f_dec6;
     int          passed = 0, failed = 0;
 
     localparam logic [31:0] ALT = 32'hAAAA_AAAA;  // every second tap inverted
@@ -37,6 +38,8 @@ module tb_decode;
     localparam logic [319:0] LINE64 = table_line(64);
     localparam logic [319:0] LINE32 = table_line(32);
     localparam logic [319:0] SEG    = table_seg();
+    // count 16 one coarse step later (+64, Q.6), count 17 half a step earlier (-32), others 0
+    localparam logic [255:0] XOFF16 = (256'(8'sd64) << (8 * 15)) | (256'(8'hE0) << (8 * 16));
 
     lq_tdc_decode #(.TAPPOS(LINE)) u0 (
         .clk(clk), .rst_n(rst_n), .cap(cap), .tdc_q(q), .k0(k0), .k(k),
@@ -62,6 +65,12 @@ module tb_decode;
         .clk(clk), .rst_n(rst_n), .cap(cap), .tdc_q(q), .k0(k0), .k(k),
         .fmid(fmid), .nmin(nmin), .nmax(nmax), .n(n5), .found(found5), .valid(valid5),
         .c_dec(c_dec5), .f_dec(f_dec5)
+    );
+
+    lq_tdc_decode #(.TAPPOS(LINE), .XOFF(XOFF16)) u5 (
+        .clk(clk), .rst_n(rst_n), .cap(cap), .tdc_q(q), .k0(k0), .k(k),
+        .fmid(fmid), .nmin(nmin), .nmax(nmax), .n(n6), .found(found6), .valid(valid6),
+        .c_dec(c_dec6), .f_dec(f_dec6)
     );
 
     always #1000 clk = ~clk;
@@ -126,7 +135,7 @@ module tb_decode;
                         name, found2, valid2, n2));
     endtask
 
-    // one of the other tables: 2 = SEG, 3 = LINE64, 4 = LINE32
+    // one of the other tables: 2 = SEG, 3 = LINE64, 4 = LINE32, 5 = LINE with XOFF16
     task automatic expect_table(input int u, input logic [31:0] w, input bit evalid, input int en,
                                 input int ec, input int ef, input string name);
         logic [5:0] gn, gf;
@@ -136,6 +145,7 @@ module tb_decode;
         case (u)
             2: begin gn = n3; gv = valid3; gc = c_dec3; gf = f_dec3; gfound = found3; end
             3: begin gn = n4; gv = valid4; gc = c_dec4; gf = f_dec4; gfound = found4; end
+            5: begin gn = n6; gv = valid6; gc = c_dec6; gf = f_dec6; gfound = found6; end
             default: begin gn = n5; gv = valid5; gc = c_dec5; gf = f_dec5; gfound = found5; end
         endcase
         check(gfound && gn == en && gv == evalid && (!evalid || (gc == ec && gf == ef)),
@@ -211,6 +221,12 @@ module tb_decode;
         expect_table(3, word(5, 9), 1'b1, 9, 7, 52, "LINE64: n 9 -> middle 8.0, moved to C7 f52");
         expect_table(3, word(5, 10), 1'b0, 10, 0, 0, "LINE64: n 10 -> bracket beyond C7 f63");
         expect_table(4, word(8, 16), 1'b1, 16, 7, 12, "LINE32: n 16 -> C 7");
+
+        // ---- per-count offsets (LINE table, XOFF16, K0 1, K 40, FMID 32) ----
+        // n 16: x = 3.0 + 1.0 = 4.0 -> C4 f12; n 17: x = 3.25 - 0.5 = 2.75 -> C2 f42; n 18: no offset
+        expect_table(5, word(8, 16), 1'b1, 16, 4, 12, "XOFF: n 16 one coarse step later: C4 f12");
+        expect_table(5, word(8, 17), 1'b1, 17, 2, 42, "XOFF: n 17 half a step earlier: C2 f42");
+        expect_table(5, word(9, 18), 1'b1, 18, 3, 32, "XOFF: n 18 without offset: C3 f32");
 
         // ---- segment boundaries (SEG table, K0 168, K 44) ----
         // taps 8 and 9 are 3.75 coarse steps apart; a straight line through the taps would put

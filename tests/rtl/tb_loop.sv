@@ -34,7 +34,7 @@ module tb_loop;
 
     localparam logic [319:0] TAPS = standin_taps();
 
-    lq_logic #(.TAPPOS(TAPS), .K0(12'd64), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6)) u_dut (
+    lq_logic #(.TAPPOS(TAPS), .XOFF(256'h0), .K0(12'd64), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6)) u_dut (
         .ck_div(ck_div), .hclk(hclk), .rst_n(rst_n), .bb_q(bb_q), .tdc_q(tdc_q),
         .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c), .f(f),
         .tdc_en(tdc_en), .oe(oe), .lock(lock), .cal_fail(cal_fail), .rdata(rdata)
@@ -43,7 +43,7 @@ module tb_loop;
                        .tdc_q(tdc_q));
 
     // a second loop whose TDC taps alternate in polarity, undone by TAP_INV
-    lq_logic #(.TAPPOS(TAPS), .K0(12'd64), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6),
+    lq_logic #(.TAPPOS(TAPS), .XOFF(256'h0), .K0(12'd64), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6),
                .TAP_INV(ALT)) u_dut1 (
         .ck_div(ck_div), .hclk(hclk), .rst_n(rst_n), .bb_q(bb_q1), .tdc_q(tdc_q1),
         .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c1), .f(f1),
@@ -59,7 +59,7 @@ module tb_loop;
     logic [5:0]  f2;
     logic [15:0] rdata2;
 
-    lq_logic #(.TAPPOS(TAPS), .K0(12'd24), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6)) u_dut2 (
+    lq_logic #(.TAPPOS(TAPS), .XOFF(256'h0), .K0(12'd24), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6)) u_dut2 (
         .ck_div(ck_div), .hclk(hclk), .rst_n(rst_n), .bb_q(bb_q2), .tdc_q(tdc_q2),
         .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c2), .f(f2),
         .tdc_en(tdc_en2), .oe(oe2), .lock(lock2), .cal_fail(cal_fail2), .rdata(rdata2)
@@ -254,7 +254,7 @@ module tb_loop;
         check(i_ld > 0, "A: measured preset C2/f47 loaded (n 16 -> x 2.875)");
         n_ten = 0;
         for (int i = r_rel; i < i_ld; i++) begin
-            check(hc[i] == 8'hFF && hf[i] == 6'h3F, $sformatf("A: measurement code before load, rise %0d", i - r_rel));
+            check(hc[i] == 8'hFF && hf[i] == 6'h00, $sformatf("A: measurement code before load, rise %0d", i - r_rel));
             if (hten[i]) begin
                 n_ten++;
                 check(i - r_rel <= 5, $sformatf("A: tdc_en %0d rises after reset release (<= 5)", i - r_rel));
@@ -366,7 +366,7 @@ module tb_loop;
         for (int i = e2; i <= e2 + 6; i++) if (!hlock[i] || !hoe[i]) bad++;
         check(bad == 0, "E: lock and oe held through the first five outward decisions");
         check(!hlock[e2+7] && !hoe[e2+7], "E: lock and oe fall at the sixth outward decision");
-        check(hc[e2+8] == hc[e2] && hf[e2+8] == hf[e2] && hc[e2+9] == 8'hFF && hf[e2+9] == 6'h3F,
+        check(hc[e2+8] == hc[e2] && hf[e2+8] == hf[e2] && hc[e2+9] == 8'hFF && hf[e2+9] == 6'h00,
               $sformatf("E: code held 2 cycles, then the measurement code (%s, %s)",
                         code(hc[e2+8], hf[e2+8]), code(hc[e2+9], hf[e2+9])));
         check(!hten[e2+10] && hten[e2+11], "E: tdc_en 2 cycles after the measurement code");
@@ -492,7 +492,7 @@ module tb_loop;
         check(bad == 0, "I: a retry every 8 rises (MEASURE 1, count 2, decode 1, wait 4)");
         check(cal_fail && hcal[at[0] + 4] && !hcal[at[0] + 3], "I: cal_fail set at the first decode");
         bad = 0;
-        for (int i = r_rel; i < nr; i++) if (hc[i] != 8'hFF || hf[i] != 6'h3F || hoe[i] || hlock[i]) bad++;
+        for (int i = r_rel; i < nr; i++) if (hc[i] != 8'hFF || hf[i] != 6'h00 || hoe[i] || hlock[i]) bad++;
         check(bad == 0, "I: bus stays at the measurement code, oe and lock low");
         set_ref(250.0, 0.5);
         wait_code(2, 47, 20, i_ld);
