@@ -39,7 +39,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/Makefile.inc
 
-.PHONY: all model plot-model test unit signoff loop loop-full loop-vvp ckdiv-load bench-seg bench-latch bench-step bench-random bench-core-segs devices \
+.PHONY: all model tap-table plot-model test unit signoff loop loop-full loop-vvp ckdiv-load bench-seg bench-latch bench-step bench-random bench-core-segs devices \
         bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple power power-blocks crossings
 
 all: model
@@ -47,6 +47,13 @@ all: model
 model:
 	$(PYTHON) -m model.bench --model --corner $(CORNER)
 	$(PYTHON) -m tools.plot_model_lock build/model-$(CORNER)
+
+# the committed fits of the three corners and the decode's tap table, K0 and offsets per count
+tap-table:
+	$(PYTHON) -m model.fit --corner tt --write-typical
+	$(PYTHON) -m model.fit --corner ss --write-corner
+	$(PYTHON) -m model.fit --corner ff --write-corner
+	$(PYTHON) -m tools.tap_table --fit model/fit_tt.json --corner-fit model/fit_ss.json --corner-fit model/fit_ff.json --write
 
 # the committed model lock plot (doc/lock_model_tt.png) from a finished `make model` at tt
 plot-model:

@@ -38,7 +38,7 @@ flops (`benches/ckdiv_load.tcl`).
    its own flip. One register write loads codes 6 fine steps above the timing's zero and
    releases into TRACK. The run goes through lock and hold. A settling run that does not lock is
    repeated once with the behavioural line half a fine step longer (design note 65).
-3. The transistor run has the whole core (1962 devices) on transistors and starts in lock at the
+3. The transistor run has the whole core (1996 devices) on transistors and starts in lock at the
    settling run's lower settled code: a bench-only wrapper (`model/lq_cosim_track.sv`) presets
    the logic at time 0 in TRACK with lock and `oe` set and the coarse window centred there, with
    no reset and no register write. The core's own reset pulse still runs, because the divider
@@ -187,12 +187,13 @@ alone and the missing-edge detector. The runs start from reset with the RTL's co
 unchanged. Figures are model figures, except the segment rows, which are from the transistor
 segment table of the same bench.
 
-From `.ci/run` on clean clones of commits 6f90186, f386d52 and 2bb1a7a (the last on 2 cores;
-`signoff run`, bench `model`; the same figures in each, and as the runs by hand at this revision):
+From the model bench run by hand on branch wt-tdc at commit 2ca340b, one corner at a time on
+cores 2 to 7 beside other runs (`signoff sim signoff/lerka_quad.toml model --corner tt|ss|ff`,
+schematic):
 
 | figure | tt | ss | ff | specification |
 |---|---|---|---|---|
-| lock from reset, 3.6 GHz (ns, model) | 52.04 | 52.07 | 52.03 | <= 60 |
+| lock from reset, 3.6 GHz (ns, model) | 52.05 | 52.07 | 52.03 | <= 60 |
 | lock from reset, 4.0 GHz (ns, model) | 46.95 | 46.97 | 46.93 | <= 60 |
 | lock from reset, 4.4 GHz (ns, model) | 42.78 | 42.80 | 42.76 | <= 60 |
 | harmonic starts that settle elsewhere than one period (of 15, model) | 0 | 0 | 0 | 0 |
@@ -200,38 +201,65 @@ From `.ci/run` on clean clones of commits 6f90186, f386d52 and 2bb1a7a (the last
 | code steps during a 50 ns reference stop, low and high (model) | 0 | 0 | 0 | 0 |
 | lock back after the stop, worse of low and high (ns, model) | 14.95 | 14.97 | 14.93 | <= 60 |
 | calibration failure: `cal_fail` set, `oe` never high, both inputs (model) | 1 | 1 | 1 | |
-| inputs used for it (GHz) | 7.30, 7.90 | 5.43, 5.87 | 9.25, 10.01 | |
-| segment's least delay, C0 f0 (ps, transistor table) | 32.89 | 44.70 | 24.76 | <= 56.8 |
+| inputs used for it (GHz) | 6.92, 7.49 | 5.31, 5.75 | 8.68, 9.39 | |
+| segment's least delay, C0 f0 (ps, transistor table) | 32.90 | 44.70 | 24.76 | <= 56.8 |
 | segment's greatest delay, C7 f63 (ps, transistor table) | 166.57 | 224.55 | 128.45 | >= 69.4 |
 | fine range over one coarse step, least (transistor table) | 1.47 | 1.29 | 1.76 | >= 1.0 |
-| fit: line's in-place excess over four bench segments (ps) | 17.19 | 23.33 | 18.36 | |
-| fit: ck_pd against ck_m (ps) | -0.23 | -0.33 | -0.14 | |
-| fit: detector offset, detector bench (ps) | -1.18 | -1.08 | -2.20 | |
-| fit: TDC close after the marked ck_pad fall (ps) | 21.08 | 2.36 | 4.56 | |
-| bench wall / CPU (min), commit 2bb1a7a on 2 cores | 3.43 / 3.39 | 3.36 / 3.32 | 2.76 / 3.52 | architecture: <= 8 |
+| fit: line's in-place excess over four bench segments (ps) | 25.48 | 27.55 | 26.14 | |
+| fit: ck_pd against ck_m (ps) | -0.20 | -0.29 | -0.12 | |
+| fit: detector offset, detector bench (ps) | -1.00 | -0.96 | -2.25 | |
+| fit: TDC close after the marked ck_pad fall, on the free taps (ps) | 11.51 | 8.05 | 15.62 | |
+| bench wall / CPU (min), on the loaded 8-core machine | 3.78 / 3.22 | 7.24 / 3.56 | 7.89 / 3.38 | architecture: <= 8 |
 
 The segment table is taken at 3 GHz (ss: its longest delay is near a 4 GHz period), with codes
-stepped through the latch, so its figures differ from `make bench-seg`'s by up to 0.9 ps.
+stepped through the latch, so its figures differ from `make bench-seg`'s by up to 0.9 ps. The
+segment bench's taps carry no sampler loads, so the line's excess in place includes them: the
+TDC's clocked-inverter samplers lengthen every tapped stage (design note 122).
 
 The detector offset in the fit is the detector bench's (the core's detector in place flips 1.3
 to 2.0 ps lower, from the loop bench); listed in `signoff/pending` (`model-pd-offset-in-place`).
 The TDC's close is fitted on the word's low-to-high pairs, the front that ends the first low run
-(design note 45); at ss those pairs lie at segment boundaries and the close is loose by up to
-89 ps, which sets the ss first codes.
+(design note 45), through a line with the taps' free delays, as the model times its TDC
+(design note 121).
 
 First-code error, the first code the count loads less the code the loop settles at, in fine
 steps (positive: slower), model bench:
 
 | corner | 3.6 GHz | 4.0 GHz | 4.4 GHz |
 |---|---|---|---|
-| tt | -2 | -4 | +2 |
-| ss | -26 | -10 | +4 |
-| ff | -2 | -7 | +8 |
+| tt | -2 | 0 | +6 |
+| ss | -6 | -1 | +1 |
+| ff | 0 | +1 | +8 |
 
-From the same CI run (`first_code_err_*`). The ss figures are the largest: at ss the band's
-period falls between taps 8 and 9, across a segment boundary's gap, so the count cannot tell
-3.6 from 4.4 GHz and the first code is C0 f17 at all three; -26 leaves 5 fine steps of SEARCH's
-reach, the least margin of the table.
+From the same runs (`first_code_err_*`). The first codes are C1 f36, C1 f19 and C0 f52 at tt,
+C0 f35, C0 f24 and C0 f13 at ss, C2 f38, C2 f20 and C1 f44 at ff. The error over the whole band,
+from the generator's own decode of the three fits (`tools/tap_table.py`), lies within -6.5 to
++7.8 fine steps: half a tap of quantisation, about a quarter coarse step a tap on the segment.
+
+### TDC
+
+The TDC samples 32 taps at the measurement code (every coarse bit set, the fine bits cleared):
+the eight taps and the output of segments 1 to 3 and the first five taps of segment 4. Tap delays
+after ck_m's fall, ps, from the model bench's fit at each corner (the same runs; the falling
+edge of ck_m that passes every tap while the samplers are shut, the core in place):
+
+| tap | tt | ss | ff |
+|---|---|---|---|
+| 1 (segment 1, fw1) | 19.2 | 26.5 | 14.3 |
+| 8 (segment 1, r2) | 136.7 | 186.6 | 102.8 |
+| 9 (segment 1 output) | 156.7 | 213.7 | 118.1 |
+| 10 (segment 2, fw1) | 177.2 | 241.7 | 133.4 |
+| 27 (segment 3 output) | 472.3 | 644.5 | 356.9 |
+| 32 (segment 4, r8) | 559.2 | 763.1 | 422.4 |
+| pitch of the forward taps inside a segment (mean) | 17.4 | 23.5 | 13.2 |
+| pitch before / after an output tap (mean of segments 1 to 3) | 19.9 / 20.5 | 27.2 / 28.3 | 15.4 / 15.3 |
+
+The decode reads the count through `TAPPOS` (the tt taps in tt coarse steps, Q.4), K0 and an
+offset per count (`XOFF`), all generated by `make tap-table` from `model/fit_tt.json`,
+`model/fit_ss.json` and `model/fit_ff.json`: the line's excess in place and the samplers' close
+stay alike in ps from corner to corner, which is a different number of coarse steps at each, and
+the count itself tells the corner (ss gives counts 10 to 12 over the band, tt 13 to 16, ff 17 and
+more).
 
 SEARCH's steps 16, 8, 4, 2, 1 reach 31 fine steps, so every first code above is within reach;
 lock time does not depend on the error inside that reach, since SEARCH always takes its five
@@ -245,8 +273,9 @@ and never raise `oe` (`calfail_ok` 1 when both do). Lock transient from reset at
 `doc/lock_model_tt.png` (`tools/plot_model_lock.py`, from `make model`).
 
 Logic constants (reset values of the registers, one set for every corner): SEARCH 16, 8, 4, 2,
-1; tap-position table `TAPPOS` (Q.4 coarse steps) and K0 = 153 (Q.6), generated by
-`tools/tap_table.py` from `model/fit_tt.json`; K = 44; the window +-1 coarse code; a count
+1; tap-position table `TAPPOS` (Q.4 coarse steps), K0 = 161 (Q.6) and the offsets per count
+`XOFF`, generated by `tools/tap_table.py` (`make tap-table`) from the fits of the three corners;
+K = 44; the window +-1 coarse code; a count
 invalid when its low run ends more than 2.5 times as far out as it starts; override codes
 accepted for C0 to C3 (`CFIT_MIN`, `CFIT_MAX`), others set `cal_fail` and hold. Register 3 is
 reserved. An override is trusted: at ss the codes from C2 f45 up give a two-period line inside
@@ -289,7 +318,7 @@ Mean of rise and fall delay. ss runs at 3 GHz, because its longest delay is near
 | rise/fall difference, all codes (ps) | 2.86 | 1.83 | 3.11 | |
 
 The signoff bench `model` prints the first three rows at each corner. Tuning curves:
-`doc/seg_tuning_tt.png`, `doc/seg_tuning_ss.png`, `doc/seg_tuning_ff.png`. The segment has 298
+`doc/seg_tuning_tt.png`, `doc/seg_tuning_ss.png`, `doc/seg_tuning_ff.png`. The segment has 300
 devices (budget 300).
 
 Latch path and pulses through one step (`make bench-latch`, `benches/seg_latch.sp`, 4.4 GHz,

@@ -530,3 +530,60 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     and the logic's power rose from 0.165 to 0.221 mW.
 75. **A 5 ps time step stops the core.** Tried to cut the power bench's cost, it aborted at
     1.05 ns with "timestep too small" on `ck_pad`; the core keeps 2.5 ps.
+
+## TDC across the segment boundaries (cells/lq_tdc.sp, cells/lq_core.sp, tools/tap_table.py)
+
+120. **The band's period fell into a tap gap at ss.** The taps were two gate stages apart inside
+     a segment, but from r2 to the next segment's fw1 the edge passed R1, the output stage, the
+     next input stage and F1, with both fine banks at f63 on r1 and a: 3.5 to 4 coarse steps.
+     At ss the whole band fell between taps 8 and 9 and the first code was C0 f17 from 3.6 to
+     4.4 GHz (review M7). Three segments in a chain at C7 (fall edge, every node, run by hand
+     on branch wt-tdc) showed where the gap comes from: at f63 r1 alone took 27.7 ps at ss and
+     19.0 ps at ff against 10 to 12 ps for a tapped pair's stage, at f0 every stage of the
+     boundary was within 1.4 ps of the stages inside. Fix: the measurement code clears the
+     fine bits (the fine latches preset to 0 through one inverter of rst_n in `lq_seg`,
+     `lq_track` puts f = 0 on the bus), and each segment's output is a tap. The TDC keeps 32
+     samplers: the eight taps and the output of segments 1 to 3 and segment 4's first five,
+     since segment 4's last taps lie beyond the longest period at every corner; the unsampled
+     taps, the slave's nine nodes and the four timed replica clocks carry off-state copies.
+     The pitch on either side of an output tap is now 19.9 and 20.5 ps against 17.4 ps inside
+     at tt (1.18 coarse steps at most), 27.2 / 28.3 against 23.5 at ss, 15.4 / 15.3 against 13.2
+     at ff (model bench's fit at each corner, branch wt-tdc, commit 2ca340b).
+121. **The samplers slowed the edge they measured (cause of note 67).** Each transmission-gate
+     sampler hung its node x, an inverter and a keeper on its tap while the gate was open, for
+     the half period before the marked fall. The edge that ends the first low run passes its
+     last taps in that half period, so they were 20 to 50 % slower for it (at ss pitches of
+     33 ps against 22.5 ps), and the word read about 10 % of T short. The fit timed the taps on
+     an edge that passed while the gates were shut and fitted the close on the real waveforms,
+     so the model read the same word one to two taps longer than the transistors (ff: -7 fine
+     steps against -30 at 4 GHz). Because the shift is T/2 times the slowing, about 25 ps at
+     every corner, it is a different number of coarse steps at each corner, which one table
+     cannot take up. Fix: the sampler is a clocked inverter (the tap drives two one-fin gates,
+     open or shut) and an output inverter, six devices as before; while `tdc_en` is low the
+     clocked NMOS stays on, so x is pulled low whenever its tap is high and never floats for
+     long. The gate grew from 8 to 14 devices (core 1996, limit 2000). With the new samplers
+     every edge shows the same pitch, open or shut (tt fit), and the close fitted on the word
+     through the real waveforms and through a free line differ by 1.4 / 1.6 / 1.5 ps (tt / ss /
+     ff) against 24.0 / 7.6 / 29.6 ps before. The fit now times the taps on the first edge
+     whose passage meets no open sampler (at ss the first edge after 0.5 ns crossed the window
+     in segment 4) and fits the close on the free taps, as the model uses them.
+122. **Gate-loaded taps lengthen the line in place.** The clocked inverter's two gates load a tap
+     more than the old gate's off diffusion: the in-place pitch rose from 16.5 to 17.4 ps at tt
+     and the line's excess over four bench segments from 18.0 to 25.5 ps (tt; 27.5 ss, 26.1 ff).
+     The fit's detector sweep, centred on the bench segment's delay, then missed its flip at tt
+     (the deck's segment ran 5.45 ps late, all decisions 0). Fix: the sweep is centred on the
+     bench delay plus a guess of the samplers' share (1.5 ps a tapped node in the path at tt,
+     scaled by C0 f0), and is run once more, moved by the measured miss, if it still finds no
+     flip. C0 has no tapped node but the output in its path, so the change does not move the
+     shortest delay.
+123. **One K0 cannot serve every corner.** With the taps even, the decode's error over the band
+     (tools/tap_table.py on the fits of the three corners) was -3 to +7 fine steps at tt, -11
+     to -4 at ss and +11 to +23 at ff with K0 fitted at tt. The line's excess in place is
+     about 26 ps at every corner and the close differs by up to 10 ps between corners, so the
+     offset the table must take up is a different number of coarse steps at each corner. A
+     common scale on the table and K0 (minimax over the band) still left +-11. Fix: an offset
+     per count (`XOFF`, signed Q.6, generated beside `TAPPOS` and K0 from `model/fit_tt.json`,
+     `model/fit_ss.json` and `model/fit_ff.json` by `make tap-table`). Each count is given by one
+     corner's periods only (ss 10 to 12, tt 13 to 16, ff 17 and up), so the band's worst error
+     over the three fits drops to -6.5 / +7.8 / +5.8 fine steps (tt / ss / ff), the taps' own
+     quantisation of half a pitch.

@@ -7,16 +7,17 @@ evaluates it once. Budgets: segment <= 300, core <= 2000.
 | block | devices |
 |---|---|
 | lq_inbuf | 16 |
-| lq_seg | 298 |
-| lq_tdc | 200 |
+| lq_seg | 300 |
+| lq_tdc | 206 |
 | lq_bbpd | 40 |
 | lq_div8 | 90 |
 | lq_obuf | 30 |
 | lq_refdet | 16 |
-| lq_core | 1962 |
+| lq_core | 1996 |
 
-The core's 1962 include the dummies that equalise loads (`lq_segin`, `lq_stdin`, the slave's
-eight off-state TDC samplers). The settling run's core, with behavioural segments and divider,
+The core's 1996 include the dummies that equalise loads (`lq_segin`, `lq_stdin`, and the 17
+off-state TDC samplers on the taps that the TDC leaves out, the slave's nine nodes and the four
+timed replica clocks). The settling run's core, with behavioural segments and divider,
 has 404 devices; the code-step deck about 524.
 
 ## Cost of CI
