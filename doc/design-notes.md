@@ -587,3 +587,14 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      corner's periods only (ss 10 to 12, tt 13 to 16, ff 17 and up), so the band's worst error
      over the three fits drops to -6.5 / +7.8 / +5.8 fine steps (tt / ss / ff), the taps' own
      quantisation of half a pitch.
+124. **The settling core stopped at the first reference edge.** With the clocked-inverter
+     samplers the loop bench's behavioural held run (`settle_held_0.sp`) failed at ff, 34 ps in,
+     with "time step too small" on `ck_pad`, also at 2 ps and with the supply ramped. Swapping
+     parts in the deck by hand put the cause on the samplers, whose gates sat straight on the
+     behavioural segment's ideal tap and output sources (10 ohm between them still failed).
+     Fix: `lqb_seg`'s nine outputs leave through 100 ohm; the deck then runs, and the loop
+     bench's calibration of the behavioural line on the transistor held run takes up the RC.
+     Left open: at a 2.5 ps step some settling decks still stop (ff `settle_held_0.sp` at
+     161 ps, ss `loop.sp`) and the bench's own repeat at 2 ps runs them, which costs CPU time;
+     with 1 kohm the ff deck ran its first 0.6 ns at 2.5 ps, but 1 kohm slows the behavioural
+     outputs' edges by a few ps and was not tried in a whole bench.
