@@ -116,13 +116,21 @@ SUPPLY = "Vdd vdd 0 {vdd}\n"
 SUPPLY_RAMP = "Vdd vdd 0 pwl(0 0 20p {vdd})\n"
 
 
+SHUNT_FROM = ".options method=trap klu\n"
+SHUNT_TO = ".options method=trap klu rshunt=1e9\n"
+
+
 def run_behavioural(folder, deck_name, text, env):
     """run_ngspice for a deck with the behavioural line. Its clipped B-sources can stall the time
     step (at ss a held run stopped at 64 ps with "timestep too small" and ran through at a 2 ps
     maximum step), so such a run is repeated at 2 ps. At ff (-40 C) the calibration's held run
     failed at its initial time point at 2.5, 2 and 1.5 ps, with or without KLU, gear or a longer
     iteration limit, and ran with the supply ramped up over its first 20 ps (not over 50 ps); so
-    a run that still fails at the start is repeated once more that way. Any other failure stands."""
+    a run that still fails at the start is repeated once more that way. With the TDC's clocked-
+    inverter samplers on the behavioural taps a tt held run stopped at 432 ps at 2 ps and ran
+    through with 1 Gohm from every node to ground (rshunt, a leak of 0.7 nA that moves no edge),
+    so a run that stops later than its start is repeated once more that way. Any other failure
+    stands."""
     try:
         return run_ngspice(folder, deck_name, text, env)
     except (BenchError, measure.MeasureError) as error:
@@ -134,12 +142,16 @@ def run_behavioural(folder, deck_name, text, env):
     try:
         return run_ngspice(folder, deck_name, text, env)
     except (BenchError, measure.MeasureError) as error:
-        log = (folder / (deck_name + ".log")).read_text()
-        if "initial timepoint" not in log.lower() or text.count(SUPPLY) != 1:
+        log = (folder / (deck_name + ".log")).read_text().lower()
+        if "initial timepoint" in log and text.count(SUPPLY) == 1:
+            print(f"# {deck_name}: no initial time point at 2p, repeated with the supply ramped over 20 ps "
+                  f"({error})", flush=True)
+            return run_ngspice(folder, deck_name, text.replace(SUPPLY, SUPPLY_RAMP, 1), env)
+        if "timestep too small" not in log or text.count(SHUNT_FROM) != 1:
             raise
-        print(f"# {deck_name}: no initial time point at 2p, repeated with the supply ramped over 20 ps "
-              f"({error})", flush=True)
-    return run_ngspice(folder, deck_name, text.replace(SUPPLY, SUPPLY_RAMP, 1), env)
+        print(f"# {deck_name}: time step too small at 2p, repeated with 1 Gohm from every node ({error})",
+              flush=True)
+    return run_ngspice(folder, deck_name, text.replace(SHUNT_FROM, SHUNT_TO, 1), env)
 
 
 def devices(folder, cells_files, top):

@@ -301,3 +301,18 @@ def test_behavioural_run_keeps_other_failures(monkeypatch, tmp_path):
     with pytest.raises(bench.BenchError):
         bench.run_behavioural(tmp_path, "d.sp", DECK, None)
     assert len(decks) == 3
+
+
+def test_behavioural_run_stopping_late_at_2p_is_repeated_with_a_shunt(monkeypatch, tmp_path):
+    deck = "* t\nVdd vdd 0 {vdd}\n.options method=trap klu\n.tran 2.5p 6n uic\n.end\n"
+    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, SMALL, None])
+    assert bench.run_behavioural(tmp_path, "d.sp", deck, None) == "ok" and len(decks) == 3
+    assert bench.SHUNT_FROM in decks[1] and bench.SHUNT_TO in decks[2] and ".tran 2p " in decks[2]
+    # a run that stops at its start at 2p still gets the supply ramp, not the shunt
+    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, START, None])
+    assert bench.run_behavioural(tmp_path, "d.sp", deck, None) == "ok"
+    assert bench.SUPPLY_RAMP in decks[2] and bench.SHUNT_TO not in decks[2]
+    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, SMALL, SMALL])
+    with pytest.raises(bench.BenchError):
+        bench.run_behavioural(tmp_path, "d.sp", deck, None)
+    assert len(decks) == 3
