@@ -597,4 +597,6 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      Left open: at a 2.5 ps step some settling decks still stop (ff `settle_held_0.sp` at
      161 ps, ss `loop.sp`) and the bench's own repeat at 2 ps runs them, which costs CPU time;
      with 1 kohm the ff deck ran its first 0.6 ns at 2.5 ps, but 1 kohm slows the behavioural
-     outputs' edges by a few ps and was not tried in a whole bench.
+     outputs' edges by a few ps and was not tried in a whole bench. The tt held deck stopped at
+     432 ps at 2 ps as well and ran through with `rshunt=1e9` (1 Gohm from every node, 0.7 nA
+     at most), so the bench repeats a run that stops late at 2 ps once more that way.
