@@ -257,7 +257,9 @@ def settle_core(core_text):
     other block as in cells/lq_core.sp. Each behavioural part's input keeps the transistor
     part's input load (a segment's: lq_segin; the divider's: lq_stdin) where a transistor block
     drives it. A load dummy whose every net a behavioural part drives is left out: those outputs
-    are ideal sources, which a load cannot move."""
+    are ideal sources, which a load cannot move. So are the TDC's samplers, whose gates on those
+    sources stopped ngspice's time step (design note 124); the TDC's gate stays, and its word
+    reads all low."""
     m = re.search(r"^\.subckt lq_core .*?^\.ends lq_core", core_text, re.M | re.S)
     if not m:
         raise BenchError("cells/lq_core.sp: no .subckt lq_core ... .ends lq_core")
@@ -290,6 +292,12 @@ def settle_core(core_text):
             div += 1
         elif words and words[-1].lower() in LOAD_DUMMIES and set(words[1:-3]) <= driven:
             continue
+        elif words and words[-1].lower() == "lq_tdc" and set(words[1:33]) <= driven:
+            # the samplers only load behavioural taps: the gate stays on ck_x and strobe, and
+            # the word reads all low (no count), which the override clears
+            ck, strobe, en = words[33:36]
+            out.append(f"{words[0]}G {ck} {strobe} {en} {words[0]}_p {words[0]}_pb vdd vss lqt_gate")
+            out += [f"V{words[0]}Q{i} {q} vss 0" for i, q in enumerate(words[36:68], 1)]
         else:
             out.append(line)
     if segs != 5 or div != 1:

@@ -119,8 +119,15 @@ def test_settle_core_swaps_segments_and_divider_keeps_the_rest():
     # ck_s); every transistor block stays
     assert sorted(line.split()[1] for line in lines if line.startswith("XBL") and line.endswith("lq_segin")) \
         == ["ck_m", "ck_s"]
-    for block in ("lq_inbuf", "lq_tdc", "lq_bbpd", "lq_obuf", "lq_refdet"):
+    for block in ("lq_inbuf", "lq_bbpd", "lq_obuf", "lq_refdet"):
         assert any(line.split() and line.split()[-1] == block for line in lines)
+    # the TDC's samplers load behavioural taps only: its gate stays on ck_x, strobe and tdc_en,
+    # and the 32 word bits are held low
+    assert not any(line.split() and line.split()[-1] == "lq_tdc" for line in lines)
+    gate = [line.split() for line in lines if line.split() and line.split()[-1] == "lqt_gate"]
+    assert len(gate) == 1 and gate[0][1:4] == ["ck_x", "strobe", "tdc_en"]
+    held = sorted(line.split()[1] for line in lines if line.startswith("VXTDCQ"))
+    assert held == sorted(f"q{i}" for i in range(1, 33))
     # loads on the behavioural outputs go: the slave's tap dummy and the replica loads on m1..m4, s1
     names = {line.split()[0] for line in lines if line.split()}
     assert not names & {"XTDS", "XL1", "XL2", "XL3", "XL4", "XL5"}

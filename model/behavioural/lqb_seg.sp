@@ -43,26 +43,14 @@ Chf hf 0 1p
 Bdr dr 0 V = lqb_drise(v(hr))
 Bdf df 0 V = lqb_dfall(v(hf))
 * outputs: rise at rr = delay, fall at rf = delay; 0 to 100 % in lqb_edge ns
-Bout outs 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr))/lqb_edge + 0.5, 0), 1)
+Bout out 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr))/lqb_edge + 0.5, 0), 1)
 + + (1 - v(s))*min(max((v(df) - v(rf))/lqb_edge + 0.5, 0), 1))
-Bt1 t1s 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*1/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*1/9 - v(rf))/lqb_edge + 0.5, 0), 1))
-Bt2 t2s 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*2/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*2/9 - v(rf))/lqb_edge + 0.5, 0), 1))
-Bt3 t3s 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*3/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*3/9 - v(rf))/lqb_edge + 0.5, 0), 1))
-Bt4 t4s 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*4/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*4/9 - v(rf))/lqb_edge + 0.5, 0), 1))
-Bt5 t5s 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*5/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*5/9 - v(rf))/lqb_edge + 0.5, 0), 1))
-Bt6 t6s 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*6/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*6/9 - v(rf))/lqb_edge + 0.5, 0), 1))
-Bt7 t7s 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*7/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*7/9 - v(rf))/lqb_edge + 0.5, 0), 1))
-Bt8 t8s 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*8/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*8/9 - v(rf))/lqb_edge + 0.5, 0), 1))
-* The outputs leave through 100 ohm: ideal sources straight onto the TDC samplers' gates stopped
-* ngspice at the first reference edge (time step too small, 10 ohm too); the loop bench's
-* calibration of the behavioural line on the transistor held run takes up the few 0.1 ps of RC.
-Rout outs out {100*rmul}
-Rt1 t1s t1 {100*rmul}
-Rt2 t2s t2 {100*rmul}
-Rt3 t3s t3 {100*rmul}
-Rt4 t4s t4 {100*rmul}
-Rt5 t5s t5 {100*rmul}
-Rt6 t6s t6 {100*rmul}
-Rt7 t7s t7 {100*rmul}
-Rt8 t8s t8 {100*rmul}
+Bt1 t1 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*1/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*1/9 - v(rf))/lqb_edge + 0.5, 0), 1))
+Bt2 t2 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*2/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*2/9 - v(rf))/lqb_edge + 0.5, 0), 1))
+Bt3 t3 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*3/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*3/9 - v(rf))/lqb_edge + 0.5, 0), 1))
+Bt4 t4 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*4/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*4/9 - v(rf))/lqb_edge + 0.5, 0), 1))
+Bt5 t5 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*5/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*5/9 - v(rf))/lqb_edge + 0.5, 0), 1))
+Bt6 t6 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*6/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*6/9 - v(rf))/lqb_edge + 0.5, 0), 1))
+Bt7 t7 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*7/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*7/9 - v(rf))/lqb_edge + 0.5, 0), 1))
+Bt8 t8 0 V = v(vdd)*(v(s)*min(max((v(rr) - v(dr)*8/9)/lqb_edge + 0.5, 0), 1) + (1 - v(s))*min(max((v(df)*8/9 - v(rf))/lqb_edge + 0.5, 0), 1))
 .ends lqb_seg
