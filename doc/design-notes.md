@@ -587,16 +587,16 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      corner's periods only (ss 10 to 12, tt 13 to 16, ff 17 and up), so the band's worst error
      over the three fits drops to -6.5 / +7.8 / +5.8 fine steps (tt / ss / ff), the taps' own
      quantisation of half a pitch.
-124. **The settling core stopped at the first reference edge.** With the clocked-inverter
-     samplers the loop bench's behavioural held run (`settle_held_0.sp`) failed at ff, 34 ps in,
-     with "time step too small" on `ck_pad`, also at 2 ps and with the supply ramped. Swapping
-     parts in the deck by hand put the cause on the samplers, whose gates sat straight on the
-     behavioural segment's ideal tap and output sources (10 ohm between them still failed).
-     Fix: `lqb_seg`'s nine outputs leave through 100 ohm; the deck then runs, and the loop
-     bench's calibration of the behavioural line on the transistor held run takes up the RC.
-     Left open: at a 2.5 ps step some settling decks still stop (ff `settle_held_0.sp` at
-     161 ps, ss `loop.sp`) and the bench's own repeat at 2 ps runs them, which costs CPU time;
-     with 1 kohm the ff deck ran its first 0.6 ns at 2.5 ps, but 1 kohm slows the behavioural
-     outputs' edges by a few ps and was not tried in a whole bench. The tt held deck stopped at
-     432 ps at 2 ps as well and ran through with `rshunt=1e9` (1 Gohm from every node, 0.7 nA
-     at most), so the bench repeats a run that stops late at 2 ps once more that way.
+124. **The settling core stopped with the new samplers.** With the clocked-inverter samplers the
+     loop bench's behavioural held run (`settle_held_0.sp`) failed at ff, 34 ps in, with "time
+     step too small" on `ck_pad`, also at 2 ps and with the supply ramped. Swapping parts in the
+     deck by hand put the cause on the samplers, whose gates sat straight on the behavioural
+     segment's ideal tap and output sources. Tried: 10 and 100 ohm between those sources and
+     their nodes (100 ohm ran that deck, but settling runs still stopped at 2.5 and 2 ps at ss,
+     ff and tt, the ff one 54 ns in), 1 kohm (ran the ff deck's first 0.6 ns, stopped the tt
+     held deck at 431 ps), and 1 Gohm from every node (`rshunt=1e9`: ran the tt held deck at
+     2 ps, stopped the ff settling run 50 ps in). Fix: the settling core leaves the samplers out,
+     as it already left out the other loads whose every net a behavioural part drives; the TDC's
+     gate stays on `ck_x`, `strobe` and `tdc_en`, and the word reads all low, so a count before
+     the override write sets `cal_fail`, which the override clears. The behavioural segment is
+     as before. The bench still repeats a run that stops late at 2 ps once with the shunt.
