@@ -126,32 +126,24 @@ def run_behavioural(folder, deck_name, text, env):
     maximum step), so such a run is repeated at 2 ps. At ff (-40 C) the calibration's held run
     failed at its initial time point at 2.5, 2 and 1.5 ps, with or without KLU, gear or a longer
     iteration limit, and ran with the supply ramped up over its first 20 ps (not over 50 ps); so
-    a run that still fails at the start is repeated once more that way. With the TDC's clocked-
-    inverter samplers on the behavioural taps a tt held run stopped at 432 ps at 2 ps and ran
-    through with 1 Gohm from every node to ground (rshunt, a leak of 0.7 nA that moves no edge),
-    so a run that stops later than its start is repeated once more that way. Any other failure
-    stands."""
-    try:
-        return run_ngspice(folder, deck_name, text, env)
-    except (BenchError, measure.MeasureError) as error:
-        log = (folder / (deck_name + ".log")).read_text()
-        if "timestep too small" not in log.lower() or f".tran {MAX_STEP} " not in text:
-            raise
-        print(f"# {deck_name}: time step too small at {MAX_STEP}, repeated at 2p ({error})", flush=True)
-    text = text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1)
-    try:
-        return run_ngspice(folder, deck_name, text, env)
-    except (BenchError, measure.MeasureError) as error:
-        log = (folder / (deck_name + ".log")).read_text().lower()
-        if "initial timepoint" in log and text.count(SUPPLY) == 1:
-            print(f"# {deck_name}: no initial time point at 2p, repeated with the supply ramped over 20 ps "
-                  f"({error})", flush=True)
-            return run_ngspice(folder, deck_name, text.replace(SUPPLY, SUPPLY_RAMP, 1), env)
-        if "timestep too small" not in log or text.count(SHUNT_FROM) != 1:
-            raise
-        print(f"# {deck_name}: time step too small at 2p, repeated with 1 Gohm from every node ({error})",
-              flush=True)
-    return run_ngspice(folder, deck_name, text.replace(SHUNT_FROM, SHUNT_TO, 1), env)
+    a run that still fails is repeated once more that way. A tt held run once stopped at 432 ps
+    at 2 ps and ran through with 1 Gohm from every node to ground as well (rshunt, a leak of
+    0.7 nA that moves no edge), so the last repeat adds that. Any other failure stands."""
+    attempts = [(text, "")]
+    if f".tran {MAX_STEP} " in text:
+        attempts.append((text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1), "at 2p"))
+        if text.count(SUPPLY) == 1:
+            attempts.append((attempts[-1][0].replace(SUPPLY, SUPPLY_RAMP, 1), "at 2p with the supply ramped over 20 ps"))
+        if text.count(SHUNT_FROM) == 1:
+            attempts.append((attempts[-1][0].replace(SHUNT_FROM, SHUNT_TO, 1), attempts[-1][1] + " and 1 Gohm from every node"))
+    for k, (deck, _) in enumerate(attempts):
+        try:
+            return run_ngspice(folder, deck_name, deck, env)
+        except (BenchError, measure.MeasureError) as error:
+            log = (folder / (deck_name + ".log")).read_text().lower()
+            if "timestep too small" not in log or k == len(attempts) - 1:
+                raise
+            print(f"# {deck_name}: time step too small, repeated {attempts[k + 1][1]} ({error})", flush=True)
 
 
 def devices(folder, cells_files, top):

@@ -300,26 +300,23 @@ def test_behavioural_run_keeps_other_failures(monkeypatch, tmp_path):
     _fake_runs(monkeypatch, tmp_path, ["Error: no such vector\n"])
     with pytest.raises(bench.BenchError):
         bench.run_behavioural(tmp_path, "d.sp", DECK, None)
-    decks = _fake_runs(monkeypatch, tmp_path, [START, SMALL])
+    decks = _fake_runs(monkeypatch, tmp_path, [START, SMALL, "Error: no such vector\n"])
     with pytest.raises(bench.BenchError):
         bench.run_behavioural(tmp_path, "d.sp", DECK, None)
-    assert len(decks) == 2
+    assert len(decks) == 3
     decks = _fake_runs(monkeypatch, tmp_path, [START, START, START])
     with pytest.raises(bench.BenchError):
         bench.run_behavioural(tmp_path, "d.sp", DECK, None)
     assert len(decks) == 3
 
 
-def test_behavioural_run_stopping_late_at_2p_is_repeated_with_a_shunt(monkeypatch, tmp_path):
+def test_behavioural_run_last_repeat_adds_a_shunt(monkeypatch, tmp_path):
     deck = "* t\nVdd vdd 0 {vdd}\n.options method=trap klu\n.tran 2.5p 6n uic\n.end\n"
-    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, SMALL, None])
-    assert bench.run_behavioural(tmp_path, "d.sp", deck, None) == "ok" and len(decks) == 3
-    assert bench.SHUNT_FROM in decks[1] and bench.SHUNT_TO in decks[2] and ".tran 2p " in decks[2]
-    # a run that stops at its start at 2p still gets the supply ramp, not the shunt
-    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, START, None])
-    assert bench.run_behavioural(tmp_path, "d.sp", deck, None) == "ok"
-    assert bench.SUPPLY_RAMP in decks[2] and bench.SHUNT_TO not in decks[2]
-    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, SMALL, SMALL])
+    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, SMALL, START, None])
+    assert bench.run_behavioural(tmp_path, "d.sp", deck, None) == "ok" and len(decks) == 4
+    assert bench.SHUNT_TO not in decks[2] and bench.SUPPLY_RAMP in decks[2]
+    assert bench.SHUNT_TO in decks[3] and bench.SUPPLY_RAMP in decks[3] and ".tran 2p " in decks[3]
+    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, SMALL, SMALL, SMALL])
     with pytest.raises(bench.BenchError):
         bench.run_behavioural(tmp_path, "d.sp", deck, None)
-    assert len(decks) == 3
+    assert len(decks) == 4
