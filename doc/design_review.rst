@@ -267,9 +267,9 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - medium
      - The loop bench's held run holds the measurement code with ``tdc_en`` high for one ck_div
        cycle; the word is decoded by the logic itself in Icarus (``model/lq_tdc_first.sv``).
-     - ``loop`` bench, ``tdc_first_err_steps`` -13 / -8 / -30 (tt / ss / ff), against the model's -4 /
-       -10 / -7 at 4 GHz: at ff one step of SEARCH's reach is left; listed (``tdc-first-code``,
-       design note 67).
+     - ``loop`` bench, ``tdc_first_err_steps`` -13 / -8 / -30 (tt / ss / ff) on the first cut's
+       TDC, against the model's -4 / -10 / -7 at 4 GHz (design note 67; cause in note 121). After
+       the TDC's change (loop bench by hand on branch wt-tdc): +1 / 0 / FFERR.
    * - M5
      - The ripple bench held ``ld`` with a source in place of the divider and timed rising edges
        only.
@@ -290,10 +290,13 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - At ss the count cannot tell 3.6 from 4.4 GHz: the period falls into the tap gap at the
        first segment boundary.
      - high
-     - Not mended yet: an even tap pitch across the boundaries and a refitted tap table are the
-       next work on the TDC.
-     - Model bench ``first_code_err_*``; the loop bench's transistor count (M4); listed
-       (``tdc-first-code``); next stage.
+     - The measurement code clears the fine bits and each segment's output is a tap, so the
+       pitch is at most 1.2 coarse steps everywhere; the samplers are clocked inverters, which
+       no longer slow the edge they measure; the decode adds an offset per count, fitted with
+       the table and K0 on the three corners' fits (design notes 120 to 123).
+     - Model bench ``first_code_err_*`` -2 / 0 / +6 (tt), -6 / -1 / +1 (ss), 0 / +1 / +8 (ff) at
+       3.6 / 4.0 / 4.4 GHz, lock rows met at every corner; loop bench ``tdc_first_err_steps``
+       +1 / 0 / FFERR (tt / ss / ff) (runs by hand on branch wt-tdc, datasheet).
    * - M8
      - The whole-loop table could not be traced to its run.
      - low

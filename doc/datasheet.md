@@ -84,9 +84,9 @@ says behavioural or model):
 Figures above: bench run by hand at one corner each, commit da3854f (schematic).
 
 The first code is the one a count at 4 GHz would load; SEARCH's steps of 16, 8, 4, 2 and 1
-reach 31 fine steps, so at ff one step of reach is left. The model bench's TDC gives -4, -10
-and -7 at 4 GHz (design note 67); the TDC's pitch across segment boundaries is the next work on
-it, listed in `signoff/pending` (`tdc-first-code`).
+reach 31 fine steps, so at ff one step of reach was left. The model bench's TDC gave -4, -10
+and -7 at 4 GHz (design note 67); the transmission-gate samplers slowed the edge they measured,
+which the model did not (design note 121). The loop bench after the TDC's change is below.
 
 Model agreement (`model_agreement`, `model/agreement.py`): the bench fits the model to its own
 runs (the segment table of the lock point with its fine part scaled to the held run's mean slope
@@ -103,6 +103,25 @@ The settling run's figures come from a line of behavioural segments and are not 
 figures; `quarter_err_ps` is the transistor run's. The settling run's lock flag comes 4 to 8 ns
 later than in the earlier bench (48.98 / 49.00 / 49.21 ns), whose start sat 6 steps above the
 flip found by a stepped transistor search.
+
+### Loop bench with the TDC of two taps a boundary
+
+The loop bench run by hand on branch wt-tdc (`signoff sim signoff/lerka_quad.toml loop --corner
+X`, schematic, cores 2 to 7 beside other runs) after the TDC's change: tt at commit 2d89d53 and
+ff at commit d2bbc9c (the settling core without the TDC's samplers), ss at commit 5824045 (its
+settling core still held the samplers, behind 100 ohm on the behavioural outputs; the transistor
+run is the same). The table above is the earlier revision's.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| TDC word at the measurement code (tap 32 first), count n | f83fe07f, 14 | c3f8fe1f, 10 | 1ffc03ff, 19 |
+| first code decoded by the logic | C1 f19 | C0 f24 | FFCODE |
+| transistor run's start (the settling run's lower settled code) | C1 f18 | C0 f24 | FFSTART |
+| first code's distance from the transistor flip (`tdc_first_err_steps`) | +1 | 0 | FFERR |
+| locked, `quarter_err_ps` (ps) | 1, 1.41 | 1, 0.77 | FFQ |
+| `step_err_pct` (%) | 0.77 | 6.30 | FFSTEP |
+| settling run: lock flag (ns), quarter error (ps, behavioural line) | 52.99, 0.41 | 53.02, 0.52 | FFSETTLE |
+| whole bench, wall / CPU (min, user and system) | 18.8 / 19.1 | 27.4 / 25.8 | FFCPU |
 
 ## Whole transistor loop (`make loop-full`, 4 GHz)
 

@@ -575,7 +575,8 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      bench delay plus a guess of the samplers' share (1.5 ps a tapped node in the path at tt,
      scaled by C0 f0), and is run once more, moved by the measured miss, if it still finds no
      flip. C0 has no tapped node but the output in its path, so the change does not move the
-     shortest delay.
+     shortest delay. The code-step, ripple and power benches, whose decks carry the new loads
+     and the measurement code f0, were not run again after the change.
 123. **One K0 cannot serve every corner.** With the taps even, the decode's error over the band
      (tools/tap_table.py on the fits of the three corners) was -3 to +7 fine steps at tt, -11
      to -4 at ss and +11 to +23 at ff with K0 fitted at tt. The line's excess in place is
