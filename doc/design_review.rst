@@ -269,7 +269,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        cycle; the word is decoded by the logic itself in Icarus (``model/lq_tdc_first.sv``).
      - ``loop`` bench, ``tdc_first_err_steps`` -13 / -8 / -30 (tt / ss / ff) on the first cut's
        TDC, against the model's -4 / -10 / -7 at 4 GHz (design note 67; cause in note 121). After
-       the TDC's change (loop bench by hand on branch wt-tdc): +1 / 0 / FFERR.
+       the TDC's change (loop bench by hand on branch wt-tdc): +1 / 0 / -2.
    * - M5
      - The ripple bench held ``ld`` with a source in place of the divider and timed rising edges
        only.
@@ -296,7 +296,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        the table and K0 on the three corners' fits (design notes 120 to 123).
      - Model bench ``first_code_err_*`` -2 / 0 / +6 (tt), -6 / -1 / +1 (ss), 0 / +1 / +8 (ff) at
        3.6 / 4.0 / 4.4 GHz, lock rows met at every corner; loop bench ``tdc_first_err_steps``
-       +1 / 0 / FFERR (tt / ss / ff) (runs by hand on branch wt-tdc, datasheet).
+       +1 / 0 / -2 (tt / ss / ff) (runs by hand on branch wt-tdc, datasheet).
    * - M8
      - The whole-loop table could not be traced to its run.
      - low

@@ -115,13 +115,13 @@ run is the same). The table above is the earlier revision's.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | TDC word at the measurement code (tap 32 first), count n | f83fe07f, 14 | c3f8fe1f, 10 | 1ffc03ff, 19 |
-| first code decoded by the logic | C1 f19 | C0 f24 | FFCODE |
-| transistor run's start (the settling run's lower settled code) | C1 f18 | C0 f24 | FFSTART |
-| first code's distance from the transistor flip (`tdc_first_err_steps`) | +1 | 0 | FFERR |
-| locked, `quarter_err_ps` (ps) | 1, 1.41 | 1, 0.77 | FFQ |
-| `step_err_pct` (%) | 0.77 | 6.30 | FFSTEP |
-| settling run: lock flag (ns), quarter error (ps, behavioural line) | 52.99, 0.41 | 53.02, 0.52 | FFSETTLE |
-| whole bench, wall / CPU (min, user and system) | 18.8 / 19.1 | 27.4 / 25.8 | FFCPU |
+| first code decoded by the logic | C1 f19 | C0 f24 | C2 f20 |
+| transistor run's start (the settling run's lower settled code) | C1 f18 | C0 f24 | C2 f23 |
+| first code's distance from the transistor flip (`tdc_first_err_steps`) | +1 | 0 | -2 |
+| locked, `quarter_err_ps` (ps) | 1, 1.41 | 1, 0.77 | 1, 0.91 |
+| `step_err_pct` (%) | 0.77 | 6.30 | 12.26 |
+| settling run: lock flag (ns), quarter error (ps, behavioural line) | 52.99, 0.41 | 53.02, 0.52 | 57.22, 0.74 |
+| whole bench, wall / CPU (min, user and system) | 18.8 / 19.1 | 27.4 / 25.8 | 21.4 / 21.7 |
 
 ## Whole transistor loop (`make loop-full`, 4 GHz)
 
