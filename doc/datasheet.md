@@ -104,7 +104,7 @@ figures; `quarter_err_ps` is the transistor run's. The settling run's lock flag 
 later than in the earlier bench (48.98 / 49.00 / 49.21 ns), whose start sat 6 steps above the
 flip found by a stepped transistor search.
 
-### Loop bench with the TDC of two taps a boundary
+### Loop bench after the TDC's change
 
 The loop bench run by hand on branch wt-tdc (`signoff sim signoff/lerka_quad.toml loop --corner
 X`, schematic, cores 2 to 7 beside other runs) after the TDC's change: tt at commit 2d89d53 and
