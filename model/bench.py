@@ -70,6 +70,7 @@ TDC_FIRST_VVP = ROOT / "build" / "cosim" / "lq_tdc_first.vvp"    # make loop-vvp
 # the logic's clock input: the input of one BUFx24 in front of its 206 flops (95.4 fF), from
 # benches/ckdiv_load.tcl (make ckdiv-load) on the kit's TT RVT libraries
 CKDIV_LOAD = "2.3503f"
+MEAS_CODE = (8, 0)      # the measurement code as (C, f): C8 sets all eight coarse bits
 TDC_CHANGE = 1.86e-9   # held run with the TDC: the measurement code until after its first sample
 BEHAVIOURAL = ROOT / "model" / "behavioural"
 K_FINE = 44          # fine steps per coarse step, the logic's reset value (hand-over)
@@ -115,30 +116,34 @@ SUPPLY = "Vdd vdd 0 {vdd}\n"
 SUPPLY_RAMP = "Vdd vdd 0 pwl(0 0 20p {vdd})\n"
 
 
+SHUNT_FROM = ".options method=trap klu\n"
+SHUNT_TO = ".options method=trap klu rshunt=1e9\n"
+
+
 def run_behavioural(folder, deck_name, text, env):
     """run_ngspice for a deck with the behavioural line. Its clipped B-sources can stall the time
     step (at ss a held run stopped at 64 ps with "timestep too small" and ran through at a 2 ps
     maximum step), so such a run is repeated at 2 ps. At ff (-40 C) the calibration's held run
     failed at its initial time point at 2.5, 2 and 1.5 ps, with or without KLU, gear or a longer
     iteration limit, and ran with the supply ramped up over its first 20 ps (not over 50 ps); so
-    a run that still fails at the start is repeated once more that way. Any other failure stands."""
-    try:
-        return run_ngspice(folder, deck_name, text, env)
-    except (BenchError, measure.MeasureError) as error:
-        log = (folder / (deck_name + ".log")).read_text()
-        if "timestep too small" not in log.lower() or f".tran {MAX_STEP} " not in text:
-            raise
-        print(f"# {deck_name}: time step too small at {MAX_STEP}, repeated at 2p ({error})", flush=True)
-    text = text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1)
-    try:
-        return run_ngspice(folder, deck_name, text, env)
-    except (BenchError, measure.MeasureError) as error:
-        log = (folder / (deck_name + ".log")).read_text()
-        if "initial timepoint" not in log.lower() or text.count(SUPPLY) != 1:
-            raise
-        print(f"# {deck_name}: no initial time point at 2p, repeated with the supply ramped over 20 ps "
-              f"({error})", flush=True)
-    return run_ngspice(folder, deck_name, text.replace(SUPPLY, SUPPLY_RAMP, 1), env)
+    a run that still fails is repeated once more that way. A tt held run once stopped at 432 ps
+    at 2 ps and ran through with 1 Gohm from every node to ground as well (rshunt, a leak of
+    0.7 nA that moves no edge), so the last repeat adds that. Any other failure stands."""
+    attempts = [(text, "")]
+    if f".tran {MAX_STEP} " in text:
+        attempts.append((text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1), "at 2p"))
+        if text.count(SUPPLY) == 1:
+            attempts.append((attempts[-1][0].replace(SUPPLY, SUPPLY_RAMP, 1), "at 2p with the supply ramped over 20 ps"))
+        if text.count(SHUNT_FROM) == 1:
+            attempts.append((attempts[-1][0].replace(SHUNT_FROM, SHUNT_TO, 1), attempts[-1][1] + " and 1 Gohm from every node"))
+    for k, (deck, _) in enumerate(attempts):
+        try:
+            return run_ngspice(folder, deck_name, deck, env)
+        except (BenchError, measure.MeasureError) as error:
+            log = (folder / (deck_name + ".log")).read_text().lower()
+            if "timestep too small" not in log or k == len(attempts) - 1:
+                raise
+            print(f"# {deck_name}: time step too small, repeated {attempts[k + 1][1]} ({error})", flush=True)
 
 
 def devices(folder, cells_files, top):
@@ -236,7 +241,7 @@ def core_pins(name="lq_core"):
             f"+ {qs} vdd vss {name}")
 
 
-LOAD_DUMMIES = ("lq_segin", "lq_stdin", "lq_tdcdummy")
+LOAD_DUMMIES = ("lq_segin", "lq_stdin", "lq_tdcdummy", "lqt_dummy")
 
 
 def settle_core(core_text):
@@ -244,7 +249,9 @@ def settle_core(core_text):
     other block as in cells/lq_core.sp. Each behavioural part's input keeps the transistor
     part's input load (a segment's: lq_segin; the divider's: lq_stdin) where a transistor block
     drives it. A load dummy whose every net a behavioural part drives is left out: those outputs
-    are ideal sources, which a load cannot move."""
+    are ideal sources, which a load cannot move. So are the TDC's samplers, whose gates on those
+    sources stopped ngspice's time step (design note 89); the TDC's gate stays, and its word
+    reads all low."""
     m = re.search(r"^\.subckt lq_core .*?^\.ends lq_core", core_text, re.M | re.S)
     if not m:
         raise BenchError("cells/lq_core.sp: no .subckt lq_core ... .ends lq_core")
@@ -277,6 +284,12 @@ def settle_core(core_text):
             div += 1
         elif words and words[-1].lower() in LOAD_DUMMIES and set(words[1:-3]) <= driven:
             continue
+        elif words and words[-1].lower() == "lq_tdc" and set(words[1:33]) <= driven:
+            # the samplers only load behavioural taps: the gate stays on ck_x and strobe, and
+            # the word reads all low (no count), which the override clears
+            ck, strobe, en = words[33:36]
+            out.append(f"{words[0]}G {ck} {strobe} {en} {words[0]}_p {words[0]}_pb vdd vss lqt_gate")
+            out += [f"V{words[0]}Q{i} {q} vss 0" for i, q in enumerate(words[36:68], 1)]
         else:
             out.append(line)
     if segs != 5 or div != 1:
@@ -506,7 +519,7 @@ def held_run(folder, env, fin, vdd, code_a, code_b, name="core_held", runner=Non
     t_b = 3.35e-9 + late
     schedule = [(0.0,) + code_a, (t_b,) + code_b]
     if tdc:
-        schedule = [(0.0, 8, 63), (TDC_CHANGE,) + code_a, (t_b,) + code_b]
+        schedule = [(0.0,) + MEAS_CODE, (TDC_CHANGE,) + code_a, (t_b,) + code_b]
     (runner or run_ngspice)(folder, name + ".sp",
                             held_deck("core at two held codes: in-place line error, divider phases"
                                       + (", the TDC's word at the measurement code" if tdc else ""), fin,
