@@ -506,7 +506,8 @@ def sweep_deck(fin=FIN, codes=SWEEP_CODES):
             at = j * hold
             points.append(f"{at:.6e} {{{bits[j - 1]}*vdd}} {at + 10e-12:.6e} {{{bits[j]}*vdd}}")
         lines.append(f"V{name} {name} 0 pwl({' '.join(points)})")
-    stop = len(codes) * hold
+    # run one period past the last code: at ss the slowest code's output rise came after it
+    stop = len(codes) * hold + per
     bus = " ".join(f"c{i}" for i in range(8)) + " " + " ".join(f"f{i}" for i in range(6)) + " ld"
     sequencer = "\n".join(lines) + "\nVld ld 0 {vdd}\nVoe oe 0 {vdd}\nVrst rst_n 0 pwl(0 0 20p 0 30p {vdd})\n"
     return f"""* sweep: slave segment delay at a few codes, {fin / 1e9:.1f} GHz

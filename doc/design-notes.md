@@ -718,3 +718,9 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      gate stays on `ck_x`, `strobe` and `tdc_en`, and the word reads all low, so a count before
      the override write sets `cal_fail`, which the override clears. The behavioural segment is
      as before. The bench still repeats a run that stops late at 2 ps once with the shunt.
+
+90. **The code-step sweep ended before its slowest code's output.** After the TDC's samplers
+    moved to gate-loaded taps (note 87), the slave at ss, C4 f63, took longer than the sweep's
+    last period, and the sweep found no output rise after 4.381 ns. The sweep now runs one period
+    past its last code. `signoff sim signoff/lerka_quad.toml codestep --corner ss` then gave
+    `min_pulse` 106.90 ps (commit after db1113b, schematic, 4.9 CPU-minutes beside other runs).
