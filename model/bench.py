@@ -289,6 +289,9 @@ def settle_core(core_text):
             # the word reads all low (no count), which the override clears
             ck, strobe, en = words[33:36]
             out.append(f"{words[0]}G {ck} {strobe} {en} {words[0]}_p {words[0]}_pb vdd vss lqt_gate")
+            # keep lq_tdc's wire on the gate's outputs: without it ngspice's step collapsed at
+            # ff as tdc_en rose
+            out += [f"C{words[0]}p {words[0]}_p 0 {{cwire*4}}", f"C{words[0]}pb {words[0]}_pb 0 {{cwire*4}}"]
             out += [f"V{words[0]}Q{i} {q} vss 0" for i, q in enumerate(words[36:68], 1)]
         else:
             out.append(line)

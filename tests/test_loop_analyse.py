@@ -126,6 +126,8 @@ def test_settle_core_swaps_segments_and_divider_keeps_the_rest():
     assert not any(line.split() and line.split()[-1] == "lq_tdc" for line in lines)
     gate = [line.split() for line in lines if line.split() and line.split()[-1] == "lqt_gate"]
     assert len(gate) == 1 and gate[0][1:4] == ["ck_x", "strobe", "tdc_en"]
+    caps = {line.split()[1]: line.split()[3] for line in lines if line.startswith("CXTDC")}
+    assert caps == {gate[0][4]: "{cwire*4}", gate[0][5]: "{cwire*4}"}
     held = sorted(line.split()[1] for line in lines if line.startswith("VXTDCQ"))
     assert held == sorted(f"q{i}" for i in range(1, 33))
     # loads on the behavioural outputs go: the slave's tap dummy and the replica loads on m1..m4, s1

@@ -724,3 +724,11 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     last period, and the sweep found no output rise after 4.381 ns. The sweep now runs one period
     past its last code. `signoff sim signoff/lerka_quad.toml codestep --corner ss` then gave
     `min_pulse` 106.90 ps (commit after db1113b, schematic, 4.9 CPU-minutes beside other runs).
+
+91. **The settling run stopped at ff as `tdc_en` rose.** With the bus drivers and the settling
+    core's TDC gate together (each run alone before), ngspice's step collapsed at 7.24 ns at ff,
+    while the kit buffer raised `tdc_en`, in all three of the bench's repeats (2.5 ps, 2 ps, the
+    supply ramp, the shunt). The settling core's gate had lost `lq_tdc`'s wire on its outputs
+    (`Cp`, `Cpb`, 4 `cwire` each), so `p` and `pb` carried device capacitance alone. With the
+    two capacitors back the same deck ran past the point at 2 ps (31.6 CPU-seconds to 8 ns);
+    leaving the gate out ran too, but would drop its load on `ck_x` and `strobe`.
