@@ -21,6 +21,9 @@
 #   make ripple CORNER=tt        jitter for 7 mV pp supply ripple at 50 MHz, codes held, 3.6 GHz
 #   make power                   power of the core and the logic, 4 GHz, locked, tt (power)
 #   make power-blocks            the same with the core's power by block (about 21 CPU-minutes)
+#   make mismatch CORNER=ss      quarter error and duty over 8 fixed mismatch seeds (quarter_*, duty_*)
+#   make mismatch-check CORNER=tt    the same, then whole-core runs of every seed beside the
+#                        per-block sums (outside CI; about 30 CPU-minutes a corner)
 #   make bench-BLOCK CORNER=tt   one block bench: inbuf bbpd div8 obuf refdet
 #   make crossings [BLOCKS="bbpd div8"] [CROSSINGS="slow_cold"]  each block's shortest bench at
 #                        the crossings (outside CI; doc/crossings.md)
@@ -40,7 +43,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include rtl/Makefile.inc
 
 .PHONY: all model plot-model test unit signoff loop loop-full loop-vvp ckdiv-load bench-seg bench-latch bench-step bench-random bench-core-segs devices \
-        bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple power power-blocks crossings
+        bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple power power-blocks crossings \
+        mismatch mismatch-check
 
 all: model
 
@@ -117,6 +121,12 @@ power:
 
 power-blocks:
 	$(PYTHON) -m benches.power --blocks --corner tt
+
+mismatch:
+	$(PYTHON) -m benches.mismatch --corner $(CORNER)
+
+mismatch-check:
+	$(PYTHON) -m benches.mismatch --check --corner $(CORNER)
 
 devices:
 	$(PYTHON) -m tools.devcount

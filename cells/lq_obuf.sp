@@ -18,14 +18,18 @@
 * the core, see the gate below); with oe toggling at 32 phases, at 32 phases 1.25 ps apart
 * across the capture instant and at 0.01 ps from it, every out pulse was full (least high time
 * 125.2 ps) and none was a runt.
+* Mismatch (design note 102): the timing path (a, b, the gate and the output inverter) is written
+* as one-fin devices in parallel (m = its fins), which the mismatch bench draws one threshold
+* offset each (sigvt per device), so each stage's offset averages over its fins; the circuit is
+* the same. The enable latches carry no edge and keep their single devices.
 * Devices: 30 (6 of them slvt, the rest rvt).
 .subckt lq_obuf in oe out vdd vss
 * standard input: one nfin=2 inverter (the load every replica output and segment sees)
-Nna a in vss vss nmos_rvt l=20n nfin=2
-Npa a in vdd vdd pmos_rvt l=20n nfin=2
+Nna a in vss vss nmos_rvt l=20n nfin=1 m=2
+Npa a in vdd vdd pmos_rvt l=20n nfin=1 m=2
 * b: drives the NAND's b side (19 fins), c and four latch gates: 6 fins, effort about 4
-Nnb b a vss vss nmos_rvt l=20n nfin=6
-Npb b a vdd vdd pmos_rvt l=20n nfin=6
+Nnb b a vss vss nmos_rvt l=20n nfin=1 m=6
+Npb b a vdd vdd pmos_rvt l=20n nfin=1 m=6
 * c: only two latch gates; 1 fin
 Nnc c b vss vss nmos_rvt l=20n nfin=1
 Npc c b vdd vdd pmos_rvt l=20n nfin=1
@@ -61,14 +65,14 @@ Niep en n2 vdd vdd pmos_rvt l=20n nfin=1
 * the p/n split sets the duty error. In the core (benches/outpath_duty.sp, 4.4 GHz) 9 pmos and
 * 24 output nmos gave out0 49.36 % at tt (49.28 ss, 49.46 ff); 8 and 23 give 49.92 % (50.10,
 * 49.87)
-Nngb g b ge vss nmos_rvt l=20n nfin=10
-Nnge ge en vss vss nmos_rvt l=20n nfin=10
-Npgb g b vdd vdd pmos_rvt l=20n nfin=8
+Nngb g b ge vss nmos_rvt l=20n nfin=1 m=10
+Nnge ge en vss vss nmos_rvt l=20n nfin=1 m=10
+Npgb g b vdd vdd pmos_rvt l=20n nfin=1 m=8
 Npge g en vdd vdd pmos_rvt l=20n nfin=1
 * output inverter into 10 fF: 32p fins give a 10-90 % rise of 17.8 ps at ss (30p behind a
 * 6-pmos NAND gave 19.5 ps); 23n fins are part of the duty trim above
-Nno out g vss vss nmos_rvt l=20n nfin=23
-Npo out g vdd vdd pmos_rvt l=20n nfin=32
+Nno out g vss vss nmos_rvt l=20n nfin=1 m=23
+Npo out g vdd vdd pmos_rvt l=20n nfin=1 m=32
 * wire load of every internal net
 Ca a 0 {cwire}
 Cb b 0 {cwire}

@@ -1,0 +1,1878 @@
+#!/usr/bin/env python3
+"""Mismatch bench: quarter error and duty of Lerka-Quad over fixed seeds of threshold mismatch.
+
+    python3 -m benches.mismatch [--corner tt]          the signoff bench (rows quarter_3g6,
+                                                       quarter_4g4, duty_low, duty_high)
+    python3 -m benches.mismatch --check [--corner tt]  the same, then whole-core runs over the same
+                                                       seeds against the per-block sums (outside CI)
+
+Every device of the blocks gets a threshold offset through the BSIM-CMG instance parameter
+delvtrand, drawn with sigma SIGNOFF_SIGVT from a hash of the seed and the device's hierarchical
+path in lq_core (draw()), so a device has the same offset in every deck that holds it. An
+instance with m = n stands for n devices and takes sigma / sqrt(n). The bench writes a
+per-instance copy of each block it needs with the offsets appended (Copier), under its run
+folder (build/ by hand, $SIGNOFF_DIR under signoff). A DC check (doc/design-notes.md, note 100)
+showed that delvtrand = +10 mV on one nmos_rvt and one pmos_rvt gives exactly the current of the
+gate driven 10 mV harder, at every gate voltage: a threshold shift of 10 mV (its sign lowers
+|Vt|; the draws are symmetric).
+
+The codes are those the line in place settles at (review Q5), at 3.6 and 4.4 GHz:
+
+1. Table (output path, nominal): the slave's rise delay at C0..C3, f 0 and 63 (3 GHz), for a
+   first guess of the lock codes A (3.6 GHz) and B (4.4 GHz).
+2. Block decks, one a seed and one nominal (block_deck): the input buffer, the four master
+   segments in a chain, the slave, the detector on m4 and ck_pd and both output buffers, every
+   core load, with the core's names, driven as in place (ck_pad through 50 ohm): code A at
+   3.6 GHz, then code B at 4.4 GHz, ld held high. Each block's change against the nominal deck
+   at the same edge: the four masters' rise delays, the replicas' skews, the slave's and the
+   output buffers' delays, the quarter error and the duty.
+3. Detector decks, one a seed and one nominal (pd_deck): the detector between drivers shaped as
+   in place, the d edge swept across its flip down and up; the flip's change from the nominal.
+4. Core (nominal, whole lq_core, bus from bench sources, real divider), one ngspice run a
+   frequency in pipe mode: the code held through a whole ck_div cycle; the detector's decision in
+   the ld-low phase (the one the logic reads) chooses the next code, until two adjacent codes
+   read 1 and 0. Gives the in-place flip codes lo, hi, the line error in both ld states, the
+   detector's flip in place (bracketed by every edge's error and decision), the quarter error on
+   both edges and the duty at lo and hi in both ld states.
+5. Scan (output path, nominal): the slave through every code the seeds' flips need, two periods a
+   code, at 3.6 and at 4.4 GHz, for the code dependence of the quarter error, the duty and the
+   line (four slaves, scaled by the line's change against the slave's between A and B).
+
+Per seed and frequency: the mismatched line error e(p) = e_core + code dependence + the block
+deck's change crosses the mismatched flip (core flip + detector change) between lo' and
+hi' = lo' + 1; the quarter error at both (core + code dependence + the output path's change), on
+both edges and in both ld states, the worst of them (that is the dither); the duty of out0 and
+out90 likewise. Terms: systematic (the nominal quarter error at the nominal flip), slave,
+masters (minus their mean change over the line's ratio), detector, buffers, replica skews and
+dither, which sum to the figure (linear in the code between scan points).
+"""
+import argparse
+import hashlib
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from statistics import NormalDist
+
+import numpy as np
+
+from benches import ngrun, slots
+from model import measure
+from model.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)   # the fixed seeds, every run
+FREQS = (("3g6", 3.6e9), ("4g4", 4.4e9))
+K_FINE = 44                # fine steps per coarse step, the logic's hand-over (rtl/lq_logic.sv)
+MAX_STEP = "2.5p"
+EDGE = 15e-12              # the reference's edges (bench part), as in every core deck
+TABLE_FIN = 3e9            # the table's clock: the slowest code of C3 fits its half period at ss
+TABLE_CODES = [(c, f) for c in range(4) for f in (0, 63)]
+E_GUESS_PS = {"3g6": -3.4, "4g4": -2.6}   # line error (ld high) where the loop flips, first guess
+LINE_SLOPE_GUESS = 1.1     # a master's fine step in place over the table slave's, first guess
+E_LOW_GUESS_PS = -1.5      # line error with ld low where the detector flips, while none is seen
+LINE_GUESS_PS = 3.0        # the line in place less four slaves, first guess
+PD_NOMINAL = (-5.0, 5.0, 0.5)      # nominal detector sweep: offsets from, to, step (ps)
+BLOCK_NEAR = 2             # the block decks' codes may lie this many fine steps from the flip
+PD_SEED_HALF, PD_SEED_STEP = 1.25, 0.25
+PD_FIN = 4.4e9
+PD_LEAD_PS = 4.3           # the d source's lag that sets the error near the offset at tt
+CORE_MAX_CODES = 5
+SCAN_EDGE = 0.3            # a first flip this near a code also scans the code beyond its pair
+RAIL = 0.1                 # a decision level within this share of vdd of a rail is resolved
+READ_AT = 0.9              # the sampler's output is read this share of a period after its ck rise
+DRAW_SALT = "lerka-quad mismatch"
+BUS = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
+LOG_LOCK = threading.Lock()
+
+
+class NetlistError(Exception):
+    """A netlist the per-instance copy cannot read."""
+
+
+class BenchError(Exception):
+    """A run that gives no figure."""
+
+
+def log(text):
+    with LOG_LOCK:
+        print(text, file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------- netlist (tested)
+
+def logical_lines(text):
+    """The lines of a SPICE text with '+' continuations joined and comments and blanks dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise NetlistError("a continuation line with nothing before it")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def parse_subckts(text):
+    """{name: {"ports": [...], "params": {name: text}, "lines": [logical lines]}} of every
+    .subckt in text, names in lower case; a nested or unclosed .subckt raises."""
+    subs, cur = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            if cur is not None:
+                raise NetlistError(f".subckt {words[1] if len(words) > 1 else ''} inside .subckt {cur}")
+            if len(words) < 2:
+                raise NetlistError("a .subckt without a name")
+            cur = words[1].lower()
+            ports = [w.lower() for w in words[2:] if "=" not in w]
+            params = dict(w.lower().split("=", 1) for w in words[2:] if "=" in w)
+            subs[cur] = {"ports": ports, "params": params, "lines": []}
+        elif key == ".ends":
+            if cur is None:
+                raise NetlistError(".ends without .subckt")
+            cur = None
+        elif cur is not None:
+            subs[cur]["lines"].append(line)
+    if cur is not None:
+        raise NetlistError(f".subckt {cur} is not closed")
+    return subs
+
+
+def draw(seed, path, sigma):
+    """The threshold offset (V) of the device at hierarchical path (lower case, dot-separated)
+    for a seed: sigma times a standard normal number from a hash of the seed and the path, so
+    that it depends on nothing else (not on the deck, nor on the order of its lines)."""
+    if not (isinstance(sigma, (int, float)) and math.isfinite(sigma) and sigma >= 0):
+        raise NetlistError(f"sigma {sigma!r} is not a non-negative number")
+    if not isinstance(path, str) or not path or path != path.strip().lower() or " " in path:
+        raise NetlistError(f"device path {path!r} is not a lower-case name")
+    digest = hashlib.sha256(f"{DRAW_SALT}|{seed}|{path}".encode()).digest()
+    u = (int.from_bytes(digest[:8], "big") + 0.5) / 2.0 ** 64
+    return sigma * NormalDist().inv_cdf(u)
+
+
+def _value(text, env):
+    """A parameter's value: a number, or {name} of a parameter in env."""
+    text = text.strip()
+    m = re.fullmatch(r"\{\s*([a-z_]\w*)\s*\}", text)
+    if m:
+        if m[1] not in env:
+            raise NetlistError(f"parameter {m[1]} has no value here")
+        return _value(env[m[1]], env)
+    try:
+        return float(text)
+    except ValueError:
+        raise NetlistError(f"cannot read the value {text!r}") from None
+
+
+class Copier:
+    """Per-instance copies of subcircuits with a threshold offset on every OSDI device (a line
+    that starts with N): copy(name, path) writes one .subckt for the instance at path (its
+    children copied under path.child) and returns the copy's name. An instance with m = n
+    stands for n devices and takes sigma / sqrt(n). seed None writes delvtrand=0 on every
+    device: the same deck without mismatch."""
+
+    def __init__(self, subckts, seed, sigma, tag):
+        self.subs, self.seed, self.sigma, self.tag = subckts, seed, sigma, tag
+        self.texts, self.names, self.offsets = [], {}, {}
+
+    def copy(self, name, path, params=None):
+        """The copy of .subckt name for the instance at path ("" for a top whose children's
+        paths start at their own names, as inside lq_core)."""
+        name, path = name.lower(), path.lower()
+        if name not in self.subs:
+            raise NetlistError(f"no .subckt {name}")
+        if path in self.names:
+            raise NetlistError(f"path {path} copied twice")
+        sub = self.subs[name]
+        env = dict(sub["params"])
+        env.update(params or {})
+        new = f"{name}__{self.tag}_{len(self.names)}"
+        self.names[path] = new
+        body = []
+        for line in sub["lines"]:
+            words = line.split()
+            first = words[0].lower()
+            if first.startswith("n"):
+                if any(w.lower().startswith("delvtrand=") for w in words):
+                    raise NetlistError(f"{path}.{first} already has a delvtrand")
+                if not path:
+                    raise NetlistError(f"a device ({first}) in a top copied without a path")
+                mult = 1.0
+                for w in words[1:]:
+                    if w.lower().startswith("m="):
+                        mult = _value(w.split("=", 1)[1].lower(), env)
+                if not mult >= 1:
+                    raise NetlistError(f"{path}.{first}: multiplier {mult}")
+                dev = f"{path}.{first}" if path else first
+                off = 0.0 if self.seed is None else draw(self.seed, dev, self.sigma / math.sqrt(mult))
+                self.offsets[dev] = off
+                body.append(f"{line} delvtrand={off:.6e}")
+            elif first.startswith("x"):
+                plain = [w for w in words[1:] if "=" not in w]
+                if not plain:
+                    raise NetlistError(f"{path}.{first}: no subcircuit name")
+                child = plain[-1].lower()
+                if child not in self.subs:
+                    raise NetlistError(f"{path}.{first}: no .subckt {child}")
+                given = [w for w in words[1:] if "=" in w]
+                kids = {}
+                for w in given:
+                    k, v = w.lower().split("=", 1)
+                    m = re.fullmatch(r"\{\s*(\w+)\s*\}", v)
+                    kids[k] = env[m[1]] if m and m[1] in env else v
+                nodes = plain[:-1]
+                if len(nodes) != len(self.subs[child]["ports"]):
+                    raise NetlistError(f"{path}.{first}: {len(nodes)} nodes for {child}'s "
+                                       f"{len(self.subs[child]['ports'])} ports")
+                sub_new = self.copy(child, f"{path}.{first}" if path else first, kids)
+                body.append(" ".join([words[0]] + nodes + [sub_new] + given))
+            else:
+                body.append(line)
+        head = " ".join([".subckt", new] + sub["ports"] + [f"{k}={v}" for k, v in sub["params"].items()])
+        self.texts.append(f"* {name} at {path}, seed {self.seed}\n{head}\n" + "\n".join(body) + f"\n.ends {new}\n")
+        return new
+
+    def text(self):
+        return "\n".join(self.texts)
+
+
+# ---------------------------------------------------------------- codes (tested)
+
+def code_bits(code):
+    """The 14 bus levels (c0..c7, f0..f5) of code (C, f): coarse as a thermometer, c7 clear."""
+    c, f = code
+    if not (0 <= c <= 7 and 0 <= f <= 63) or int(c) != c or int(f) != f:
+        raise MeasureError(f"{code!r} is not a code")
+    return tuple(((1 << c) - 1 >> i) & 1 for i in range(8)) + tuple((f >> i) & 1 for i in range(6))
+
+
+def code_at(pos, base):
+    """The code the tracker holds at fine position pos counted from (base, f 0): within base
+    while 0 <= pos <= 63, else one coarse code on (C+1, pos - K) or (C-1, pos + K) as its
+    hand-overs make them; further raises."""
+    pos = int(pos)
+    if 0 <= pos <= 63:
+        return (base, pos)
+    if 63 < pos <= 63 + K_FINE and base < 7:
+        return (base + 1, pos - K_FINE)
+    if -K_FINE <= pos < 0 and base > 0:
+        return (base - 1, pos + K_FINE)
+    raise MeasureError(f"position {pos} from C{base} lies beyond one hand-over")
+
+
+# ---------------------------------------------------------------- measurements (tested)
+
+def first_after(edges, t, within):
+    """The first of edges after t, which must come within `within` of t."""
+    edges = np.asarray(edges, dtype=float)
+    later = edges[edges > t]
+    if len(later) == 0 or later[0] - t > within:
+        raise MeasureError(f"no edge within {within * 1e12:.1f} ps after {t * 1e9:.4f} ns")
+    return float(later[0])
+
+
+def nearest(edges, t, within):
+    """The edge nearest t, which must lie within `within` of it."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) == 0:
+        raise MeasureError(f"no edge near {t * 1e9:.4f} ns")
+    k = int(np.argmin(np.abs(edges - t)))
+    if abs(edges[k] - t) > within:
+        raise MeasureError(f"no edge within {within * 1e12:.1f} ps of {t * 1e9:.4f} ns")
+    return float(edges[k])
+
+
+def duty_pct(rise, fall, period):
+    """Duty (%) of a pulse that rises at rise and falls at fall, in a period."""
+    if not (np.isfinite(rise) and np.isfinite(fall) and period > 0) or not 0 < fall - rise < period:
+        raise MeasureError(f"no pulse from {rise!r} to {fall!r} within a period of {period!r}")
+    return 100.0 * (fall - rise) / period
+
+
+def threshold(errors, decisions):
+    """The detector's flip from (error, decision) pairs, decision 1 for an error below it: the
+    middle of the span of splits between the errors that misread the fewest pairs (near the
+    flip the decisions may alternate). Returns (flip, the error just below that span, the error
+    just above it, pairs misread); every decision alike, or fewer than two errors, raises."""
+    e = np.asarray(errors, dtype=float)
+    d = np.asarray(decisions)
+    if e.ndim != 1 or e.shape != d.shape or len(e) < 2:
+        raise MeasureError("a flip needs two or more errors with one decision each")
+    if not np.all(np.isfinite(e)) or np.any((d != 0) & (d != 1)):
+        raise MeasureError("an error is not a number or a decision is not 0 or 1")
+    if np.all(d == 1) or np.all(d == 0):
+        raise MeasureError(f"every decision reads {int(d[0])} from {e.min():.3g} to {e.max():.3g}: no flip")
+    xs = np.unique(e)
+    cuts = (xs[:-1] + xs[1:]) / 2
+    wrong = np.array([np.sum((e < c) & (d == 0)) + np.sum((e > c) & (d == 1)) for c in cuts])
+    best = np.flatnonzero(wrong == wrong.min())
+    below, above = float(xs[best[0]]), float(xs[best[-1] + 1])
+    return (below + above) / 2, below, above, int(wrong.min())
+
+
+def crossing_position(positions, values, level):
+    """The position (continuous) where values, increasing with position and linear between
+    points, reach level; outside the points raises."""
+    p = np.asarray(positions, dtype=float)
+    v = np.asarray(values, dtype=float)
+    if p.ndim != 1 or p.shape != v.shape or len(p) < 2 or not np.all(np.isfinite(v)):
+        raise MeasureError("a crossing needs two or more points")
+    order = np.argsort(p)
+    p, v = p[order], v[order]
+    if np.any(np.diff(p) <= 0) or np.any(np.diff(v) <= 0):
+        raise MeasureError("the values do not rise with the position")
+    if not v[0] <= level <= v[-1]:
+        raise MeasureError(f"level {level:.3f} outside {v[0]:.3f} to {v[-1]:.3f}")
+    return float(np.interp(level, v, p))
+
+
+def flip_pair(position):
+    """The two adjacent codes the loop dithers between when its flip lies at a (continuous)
+    position: the one below and the one above."""
+    if not np.isfinite(position):
+        raise MeasureError("no flip position")
+    lo = int(math.floor(position))
+    return lo, lo + 1
+
+
+def worst_abs(named):
+    """(name, value) of the value of greatest magnitude in {name: value}; the first on a tie."""
+    if not named:
+        raise MeasureError("nothing to take the worst of")
+    best = None
+    for name, value in named.items():
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"{name}: {value!r} is not a number")
+        if best is None or abs(value) > abs(best[1]):
+            best = (name, float(value))
+    return best
+
+
+def extreme(named, largest):
+    """(name, value) of the largest (or least) value in {name: value}; the first on a tie."""
+    if not named:
+        raise MeasureError("nothing to take the extreme of")
+    best = None
+    for name, value in named.items():
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"{name}: {value!r} is not a number")
+        if best is None or (value > best[1] if largest else value < best[1]):
+            best = (name, float(value))
+    return best
+
+
+def anchored(core, scan, pos):
+    """A figure at code position pos: the core's value at the nearer of its codes plus the
+    scan's change from that code to pos. core {pos: value} (lo and hi), scan {pos: value}."""
+    if len(core) != 2:
+        raise MeasureError("the core gives two codes")
+    lo, hi = sorted(core)
+    anchor = lo if pos <= lo else hi
+    for p in (anchor, pos):
+        if p not in scan:
+            raise MeasureError(f"position {p} was not scanned")
+    return core[anchor] + scan[pos] - scan[anchor]
+
+
+def quarter_terms(systematic, code_shift, d_masters_sum, d_pd, d_skew_mpd, d_slave, d_buffers,
+                  d_skew_so, dither, figure):
+    """The quarter error's terms (ps) for one seed, edge and ld state, and what the figure has
+    beyond their sum (nothing, but for rounding). systematic: the nominal quarter error at the
+    nominal flip; code_shift: the nominal quarter error's change from the nominal flip to the
+    mismatched one, which the masters' summed change (minus), the detector's flip change and
+    the ck_pd less ck_m skew's change caused together and share in proportion; d_slave,
+    d_buffers (out90's output buffer less out0's) and d_skew_so (ck_s less ck_o) add directly;
+    dither: the figure at the code the loop holds less that at the continuous flip. The
+    replica skew term holds both skews. Returns (terms, residual)."""
+    values = {"systematic": systematic, "code_shift": code_shift, "masters": d_masters_sum,
+              "detector": d_pd, "skew_mpd": d_skew_mpd, "slave": d_slave, "buffers": d_buffers,
+              "skew_so": d_skew_so, "dither": dither, "figure": figure}
+    for name, value in values.items():
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"term {name} is {value!r}")
+    level = d_pd + d_skew_mpd - d_masters_sum
+    share = (lambda x: code_shift * x / level) if abs(level) > 1e-9 else (lambda x: 0.0)
+    terms = {"systematic": systematic, "slave": d_slave, "masters": share(-d_masters_sum),
+             "detector": share(d_pd), "buffers": d_buffers,
+             "replica_skew": d_skew_so + share(d_skew_mpd), "dither": dither}
+    return terms, figure - sum(terms.values())
+
+
+def largest_term(terms):
+    """(name, value) of the term of greatest magnitude other than the systematic one."""
+    return worst_abs({k: v for k, v in terms.items() if k != "systematic"})
+
+
+def duty_spread(named):
+    """(least, greatest) of {name: duty %} as ((name, value), (name, value))."""
+    return extreme(named, False), extreme(named, True)
+
+
+# ---------------------------------------------------------------- sources (tested)
+
+def reference(periods, t0):
+    """A PWL reference of 15 ps edges: one rise a period, high for half of it. periods is the
+    list of each period's length; returns (source text, rise times, fall times). Edge times are
+    the ramps' middles."""
+    if t0 <= 0 or not periods or any(not p > 2 * EDGE for p in periods):
+        raise MeasureError("a reference needs a start after 0 and periods longer than two edges")
+    pts, rises, falls, t = ["0 0"], [], [], t0
+    for per in periods:
+        pts.append(f"{t * 1e12:.4f}p 0 {(t + EDGE) * 1e12:.4f}p {{vdd}} "
+                   f"{(t + per / 2) * 1e12:.4f}p {{vdd}} {(t + per / 2 + EDGE) * 1e12:.4f}p 0")
+        rises.append(t + EDGE / 2)
+        falls.append(t + per / 2 + EDGE / 2)
+        t += per
+    body = "\n".join("+ " + " ".join(pts[i:i + 3]) for i in range(0, len(pts), 3))
+    return f"Vck src 0 pwl(\n{body} )", np.array(rises), np.array(falls)
+
+
+def bus_pwl(schedule, ramp=20e-12):
+    """Bench sources for the code bus c0..c7 f0..f5: schedule [(t, code)], the first at t = 0;
+    each change ramps over `ramp` from its time."""
+    if not schedule or schedule[0][0] != 0:
+        raise MeasureError("a bus schedule starts at t = 0")
+    if any(b[0] <= a[0] + ramp for a, b in zip(schedule[:-1], schedule[1:])):
+        raise MeasureError("bus changes closer than their ramp")
+    levels = [code_bits(code) for _, code in schedule]
+    lines = []
+    for i, name in enumerate(BUS):
+        pts = [f"0 {{{levels[0][i]}*vdd}}"]
+        for k in range(1, len(schedule)):
+            if levels[k][i] != levels[k - 1][i]:
+                at = schedule[k][0]
+                pts.append(f"{at * 1e12:.4f}p {{{levels[k - 1][i]}*vdd}} {(at + ramp) * 1e12:.4f}p {{{levels[k][i]}*vdd}}")
+        if len(pts) == 1:
+            lines.append(f"V{name} {name} 0 {{{levels[0][i]}*vdd}}")
+        else:
+            lines.append(f"V{name} {name} 0 pwl({' '.join(pts)})")
+    return "\n".join(lines)
+
+
+def scan_plan(slots_, per_code):
+    """The output path's code steps (table and scan): one settling period at the first slot,
+    then per_code periods for each slot (fin, code), then one more period. The bus moves to a
+    slot's code in the middle of the input's low phase in the period before the slot, when the
+    slave's latch window (in and out high) is shut, so the code lands as the slot's first rise
+    leaves the slave. Slot k is timed on its first period's next rise (one period a code: that
+    rise only), and with two periods a code on that rise, its fall and the next rise (the low
+    time). Returns (periods, bus schedule [(t from t0, code)], [period index of each slot's
+    timed rise])."""
+    if per_code not in (1, 2) or not slots_:
+        raise MeasureError("one or two periods a code, and at least one code")
+    periods, schedule, timed = [1 / slots_[0][0]], [(0.0, slots_[0][1])], []
+    for k, (fin, code) in enumerate(slots_):
+        if k > 0:
+            schedule.append((sum(periods[:-1]) + 0.75 * periods[-1], code))
+        timed.append(len(periods) + 1)
+        periods += [1 / fin] * per_code
+    periods.append(1 / slots_[-1][0])
+    return periods, schedule, timed
+
+
+# ---------------------------------------------------------------- decks
+
+LOADS = """* ---- bench-side loads of blocks left out (nominal, bench parts)
+.subckt mm_gate in vdd vss nfin=1
+Np y in vdd vdd pmos_rvt l=20n nfin={nfin}
+Nn y in vss vss nmos_rvt l=20n nfin={nfin}
+Cy y 0 {cwire}
+.ends
+"""
+
+
+def deck_text(title, params, body, stop, probes, out):
+    """A whole deck: the corner's header, the cells, the bench's copies, the circuit, a
+    transient from uic and the waves written."""
+    return f"""* {title}
+.include header.spice
+.include cells.spice
+{params}
+{LOADS}
+{body}
+.options method=trap klu
+.tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP} uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran t_end_check find v(ck_pad) at={stop - 2e-12:.6e}
+wrdata {out} {" ".join(f"v({p})" for p in probes)}
+.endc
+.end
+"""
+
+
+OUTPATH_PROBES = ["ck_pad", "ck_s", "s1", "ck_o", "out0", "out90"]
+
+
+def scan_deck(slots_, per_code, title, copier, t0=60e-12):
+    """The output path through the slots' codes, every block the copier's (a seed's, or the
+    nominal copies): the input buffer, the slave, both output buffers into 10 fF and the core's
+    loads, driven as in place; the first master's and the detector's inputs as the same loads.
+    Returns (deck, periods, timed, rises, falls)."""
+    n = {path: copier.copy(cell, path) for path, cell in OUTPUT_BLOCKS}
+    periods, schedule, timed = scan_plan(slots_, per_code)
+    ref, rises, falls = reference(periods, t0)
+    schedule = [(0.0, schedule[0][1])] + [(t0 + t, code) for t, code in schedule[1:]]
+    stop = rises[-1] + 0.6 * periods[-1] + 20e-12
+    bus = " ".join(BUS)
+    body = f"""{copier.text()}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+* reference behind 50 ohm, ld high, oe high (bench parts)
+{ref}
+Rsrc src ck_pad {{50*rmul}}
+Cpad ck_pad 0 {{cwire}}
+Vld ld 0 {{vdd}}
+Vrst rst_n 0 pwl(0 0 20p 0 30p {{vdd}})
+Voe oe 0 {{vdd}}
+{bus_pwl(schedule)}
+XIN ck_pad ck_m ck_pd ck_s ck_o ck_x vdd vss {n['xin']}
+XS1 ck_s s1 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 {bus} ld rst_n vdd vss {n['xs1']}
+XTDS ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 vdd vss {n['xtds']}
+XO0 ck_o oe out0 vdd vss {n['xo0']}
+XO90 s1 oe out90 vdd vss {n['xo90']}
+Cl0 out0 0 10f
+Cl90 out90 0 10f
+XL5 s1 vdd vss {n['xl5']}
+XL6 ck_pd vdd vss {n['xl6']}
+XL7 ck_o vdd vss {n['xl7']}
+XL8 ck_m vdd vss {n['xl8']}
+XL9 ck_s vdd vss {n['xl9']}
+XL10 ck_pd vdd vss {n['xl10']}
+XL11 ck_o vdd vss {n['xl11']}
+* the first master's and the detector's clock inputs; ck_x's blocks (bench parts)
+XM1 ck_m vdd vss lq_segin
+XPD ck_pd vdd vss lq_stdin
+XCX1 ck_x vdd vss lq_stdin
+XCX2 ck_x vdd vss lq_stdin
+XCX3 ck_x vdd vss mm_gate nfin=4
+Cs1 s1 0 {{cwire}}
+Cckm ck_m 0 {{cwire}}
+Cckpd ck_pd 0 {{cwire}}
+Ccks ck_s 0 {{cwire}}
+Ccko ck_o 0 {{cwire}}
+Cckx ck_x 0 {{cwire}}
+"""
+    return deck_text(title, "", body, stop, OUTPATH_PROBES, "scan.txt"), periods, timed, rises, falls
+
+
+# the line deck and the output path's scan: each block with the core's instance name and the
+# seed's copy, the other part's inputs as the same loads
+LINE_BLOCKS = ([("xin", "lq_inbuf")] + [(f"xm{i}", "lq_seg") for i in range(1, 5)] + [("xpd", "lq_bbpd")]
+               + [(f"xl{i}", "lq_stdin") for i in (1, 2, 3, 6, 7)] + [(f"xl{i}", "lq_segin") for i in (4, 8, 9, 10, 11)])
+OUTPUT_BLOCKS = ([("xin", "lq_inbuf"), ("xs1", "lq_seg"), ("xo0", "lq_obuf"), ("xo90", "lq_obuf"),
+                  ("xtds", "lq_tdcdummy")] + [(f"xl{i}", "lq_stdin") for i in (6, 7)]
+                 + [(f"xl{i}", "lq_segin") for i in (5, 8, 9, 10, 11)])
+BLOCKS = sorted(set(LINE_BLOCKS) | set(OUTPUT_BLOCKS))
+LINE_PROBES = ["ck_pad", "ck_m", "ck_pd", "m1", "m2", "m3", "m4"]
+
+
+def line_plan(code_a, code_b):
+    """The line deck's reference and bus: code A at 3.6 GHz from the start (rise 0 timed), B at
+    4.4 GHz (rise 1 timed). The bus moves to B in the first master's latch window behind rise 0
+    (it opens as rise 0 leaves that segment, about a quarter period after ck_m, and shuts as
+    fall 0 enters, half a period after); the other masters' windows open behind rise 0 later, so
+    every master holds B before rise 1. Returns (periods, schedule, t0)."""
+    ta, tb = 1 / 3.6e9, 1 / 4.4e9
+    t0 = 0.3 * ta
+    return [ta, tb, tb], [(0.0, code_a), (t0 + 0.45 * ta, code_b)], t0
+
+
+def block_head(copier, ref, schedule):
+    return f"""{copier.text()}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+* reference behind 50 ohm, ld high, oe high, ck_div low (bench parts)
+{ref}
+Rsrc src ck_pad {{50*rmul}}
+Cpad ck_pad 0 {{cwire}}
+Vld ld 0 {{vdd}}
+Vrst rst_n 0 pwl(0 0 20p 0 30p {{vdd}})
+Voe oe 0 {{vdd}}
+Vdiv ck_div 0 0
+{bus_pwl(schedule)}
+* ck_x's blocks left out: the divider's and the reference detector's inputs, the TDC's gate
+XCX1 ck_x vdd vss lq_stdin
+XCX2 ck_x vdd vss lq_stdin
+XCX3 ck_x vdd vss mm_gate nfin=4
+Cckm ck_m 0 {{cwire}}
+Cckpd ck_pd 0 {{cwire}}
+Ccks ck_s 0 {{cwire}}
+Ccko ck_o 0 {{cwire}}
+Cckx ck_x 0 {{cwire}}
+"""
+
+
+def line_deck(copier, code_a, code_b, title):
+    """The input buffer, the four masters in a chain and the detector on m4 and ck_pd, with the
+    seed's copies and the core's loads, driven as in place; the slave's and the output
+    buffers' inputs as the same loads."""
+    n = {path: copier.copy(cell, path) for path, cell in LINE_BLOCKS}
+    periods, schedule, t0 = line_plan(code_a, code_b)
+    ref, rises, falls = reference(periods, t0)
+    bus = " ".join(BUS)
+    taps = [" ".join(f"tp{8 * k + i}" for i in range(1, 9)) for k in range(4)]
+    body = block_head(copier, ref, schedule) + f"""XIN ck_pad ck_m ck_pd ck_s ck_o ck_x vdd vss {n['xin']}
+XM1 ck_m m1 {taps[0]} {bus} ld rst_n vdd vss {n['xm1']}
+XM2 m1 m2 {taps[1]} {bus} ld rst_n vdd vss {n['xm2']}
+XM3 m2 m3 {taps[2]} {bus} ld rst_n vdd vss {n['xm3']}
+XM4 m3 m4 {taps[3]} {bus} ld rst_n vdd vss {n['xm4']}
+* the masters' taps: the TDC's off samplers, as the slave's dummy copies them (bench parts)
+XT1 {taps[0]} vdd vss lq_tdcdummy
+XT2 {taps[1]} vdd vss lq_tdcdummy
+XT3 {taps[2]} vdd vss lq_tdcdummy
+XT4 {taps[3]} vdd vss lq_tdcdummy
+XPD m4 ck_pd ck_div bb_q vdd vss {n['xpd']}
+XL1 m1 vdd vss {n['xl1']}
+XL2 m2 vdd vss {n['xl2']}
+XL3 m3 vdd vss {n['xl3']}
+XL4 m4 vdd vss {n['xl4']}
+XL6 ck_pd vdd vss {n['xl6']}
+XL7 ck_o vdd vss {n['xl7']}
+XL8 ck_m vdd vss {n['xl8']}
+XL9 ck_s vdd vss {n['xl9']}
+XL10 ck_pd vdd vss {n['xl10']}
+XL11 ck_o vdd vss {n['xl11']}
+* the slave's and out0's buffer's inputs (bench parts)
+XS1 ck_s vdd vss lq_segin
+XO0 ck_o vdd vss lq_stdin
+Cm1 m1 0 {{cwire}}
+Cm2 m2 0 {{cwire}}
+Cm3 m3 0 {{cwire}}
+Cm4 m4 0 {{cwire}}
+Cq bb_q 0 {{0.5f*cmul+cwire}}
+"""
+    # the last timed edge: rise 1's m4, about a period after its ck_m
+    stop = rises[1] + 1.3 * periods[1]
+    return deck_text(title, "", body, stop, LINE_PROBES, "line.txt"), periods, rises, falls
+
+
+def pd_plan(offsets, fin=PD_FIN):
+    """The detector sweep's cycles: two at the first offset, then each offset once; each is
+    the d source's delay (ps) after the clock source's rise."""
+    if len(offsets) < 4:
+        raise MeasureError("a sweep needs four offsets or more")
+    return [offsets[0]] * 2 + list(offsets)
+
+
+def sweep_offsets(centre, half, step):
+    """Offsets from centre + half down to centre - half and back up (ps)."""
+    if not (half > 0 and step > 0):
+        raise MeasureError("a sweep needs a half range and a step")
+    n = int(round(half / step))
+    down = [round(centre + half - k * step, 6) for k in range(2 * n + 1)]
+    return down + down[::-1][1:]
+
+
+def pd_deck(copier, offsets, title, fin=PD_FIN):
+    """The detector (the seed's copy) between nominal drivers shaped as in place: ck from the
+    input buffer's four stages with the core's loads, d from a segment's return gate (three p
+    fins) and output stage (four p fins, two n fins) with the fourth master's loads. The d
+    source's fall (three inversions to m4's rise) trails the clock source's rise (four to
+    ck_pd's) by the cycle's offset plus PD_LEAD_PS; the error itself is measured."""
+    name = copier.copy("lq_bbpd", "xpd")
+    per = 1 / fin
+    shifts = pd_plan(offsets, fin)
+    t0 = 0.4 * per
+    pa, pb = ["0 0"], ["0 {vdd}"]
+    for k, s in enumerate(shifts):
+        r = t0 + k * per
+        pa.append(f"{r * 1e12:.4f}p 0 {(r + EDGE) * 1e12:.4f}p {{vdd}} {(r + per / 2) * 1e12:.4f}p {{vdd}} "
+                  f"{(r + per / 2 + EDGE) * 1e12:.4f}p 0")
+        lead = s + PD_LEAD_PS
+        if abs(lead) < 0.5:
+            lead += 1.0 if lead >= 0 else -1.0   # edges at one instant stall ngspice's step
+        rd = r + lead * 1e-12
+        pb.append(f"{rd * 1e12:.4f}p {{vdd}} {(rd + EDGE) * 1e12:.4f}p 0 {(rd + per / 2) * 1e12:.4f}p 0 "
+                  f"{(rd + per / 2 + EDGE) * 1e12:.4f}p {{vdd}}")
+    stop = t0 + len(shifts) * per + READ_AT * per + 10e-12
+    wave = lambda pts: "\n".join("+ " + " ".join(pts[i:i + 3]) for i in range(0, len(pts), 3))
+    body = f"""{copier.text()}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+* two references behind 50 ohm (bench parts)
+Vcka srca 0 pwl(
+{wave(pa)} )
+Rsa srca pa {{50*rmul}}
+Vckb srcb 0 pwl(
+{wave(pb)} )
+Rsb srcb pb {{50*rmul}}
+* ck_pd: the input buffer's four stages (2, 4, 10 n and 11 p, 3 fins), the other four final
+* stages' gates, and the core's loads on ck_pd
+Nia0p a1 pa vdd vdd pmos_rvt l=20n nfin=2
+Nia0n a1 pa vss vss nmos_rvt l=20n nfin=2
+Nia1p a2 a1 vdd vdd pmos_rvt l=20n nfin=4
+Nia1n a2 a1 vss vss nmos_rvt l=20n nfin=4
+Nia3p a3 a2 vdd vdd pmos_rvt l=20n nfin=11
+Nia3n a3 a2 vss vss nmos_rvt l=20n nfin=10
+Nipdp ck_pd a3 vdd vdd pmos_rvt l=20n nfin=3
+Nipdn ck_pd a3 vss vss nmos_rvt l=20n nfin=3
+XLA3 a3 vdd vss mm_gate nfin=3
+XLA4 a3 vdd vss mm_gate nfin=3
+XLA5 a3 vdd vss mm_gate nfin=3
+XLA6 a3 vdd vss mm_gate nfin=3
+XL6 ck_pd vdd vss lq_stdin
+XL10 ck_pd vdd vss lq_segin
+Ca1 a1 0 {{cwire}}
+Ca2 a2 0 {{cwire}}
+Ca3 a3 0 {{cwire}}
+Cpa ck_pad 0 {{cwire}}
+* m4: a segment's return gate and output stage, the window gate's and the core's loads
+Nib1p b1 pb vdd vdd pmos_rvt l=20n nfin=2
+Nib1n b1 pb vss vss nmos_rvt l=20n nfin=2
+Nr1p r1 b1 vdd vdd pmos_rvt l=20n nfin=3
+Nr1n r1 b1 rx vss nmos_rvt l=20n nfin=2
+Nr1m rx vdd vss vss nmos_rvt l=20n nfin=2
+Nop ck_m4 r1 vdd vdd pmos_rvt l=20n nfin=4
+Non ck_m4 r1 vss vss nmos_rvt l=20n nfin=2
+XW ck_m4 vdd vss mm_gate nfin=3
+XL4 ck_m4 vdd vss lq_segin
+Vdiv ck_div 0 0
+XPD ck_m4 ck_pd ck_div bb_q vdd vss {name}
+Cb1 b1 0 {{cwire}}
+Cr1 r1 0 {{cwire}}
+Crx rx 0 {{cwire}}
+Cm4 ck_m4 0 {{cwire}}
+Cckpd ck_pd 0 {{cwire}}
+Cq bb_q 0 {{0.5f*cmul+cwire}}
+"""
+    # ck_pad is a name deck_text's end check reads
+    body = body.replace("Rsa srca pa", "Rsa srca ck_pad").replace("a1 pa vdd", "a1 ck_pad vdd").replace("a1 pa vss", "a1 ck_pad vss")
+    return deck_text(title, "", body, stop, ["ck_pad", "ck_pd", "ck_m4", "xpd.sb"], "pd.txt"), shifts
+
+
+# ---------------------------------------------------------------- runs
+
+END_CHECK = re.compile(r"^\s*t_end_check\s*=\s*[-+0-9.eE]+", re.M)
+FAILED_MEAS = re.compile(r"^\s*(\w+)\s*=\s*failed", re.I | re.M)
+
+
+def check_log(text, finished=True):
+    """Raise BenchError unless an ngspice log shows a good transient, its end check and no
+    failed measure."""
+    try:
+        measure.check_ngspice_log(text, finished)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    failed = FAILED_MEAS.findall(text)
+    if failed:
+        raise BenchError("measure failed: " + ", ".join(failed[:5]))
+    if not END_CHECK.search(text):
+        raise BenchError("the run shows no t_end_check value (it ended early)")
+
+
+class Runner:
+    """Runs decks in one folder with the corner's header and cells, each ngspice run in one of
+    the machine's slots."""
+
+    def __init__(self, folder, env, header, cells):
+        self.folder, self.env = Path(folder), env
+        self.cpu_runs = {}
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "header.spice").write_text(header)
+        (self.folder / "cells.spice").write_text(cells)
+
+    def sub(self, name):
+        sub = self.folder / name
+        sub.mkdir(parents=True, exist_ok=True)
+        for part in ("header.spice", "cells.spice"):
+            (sub / part).write_text((self.folder / part).read_text())
+        return sub
+
+    def batch(self, name, text):
+        """Run one deck in its own subfolder; returns the subfolder."""
+        sub = self.sub(name)
+        (sub / "deck.sp").write_text(text)
+        begun = time.time()
+        with slots.Slot():
+            with open(sub / "run.log", "w") as out:
+                proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=sub, env=self.env,
+                                        stdout=out, stderr=subprocess.STDOUT)
+                code = self.reap(name, proc)
+        log_text = (sub / "run.log").read_text()
+        if code != 0:
+            raise BenchError(f"{name}: ngspice exit code {code} (see {sub}/run.log)")
+        try:
+            check_log(log_text)
+        except BenchError as error:
+            raise BenchError(f"{name}: {error} (see {sub}/run.log)") from None
+        log(f"# {name}: {time.time() - begun:.0f} s, {self.cpu_runs[name]:.1f} CPU-s")
+        return sub
+
+    def reap(self, name, proc):
+        """Wait for a child ngspice, keep its CPU seconds (user and system) under name and
+        return its exit code."""
+        _, status, use = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        with LOG_LOCK:
+            self.cpu_runs[name] = use.ru_utime + use.ru_stime
+        return proc.returncode
+
+
+# ---------------------------------------------------------------- analyses (tested)
+
+def edges(w, name, level):
+    return {e: measure.crossings(w["time"], w[name], level, e) for e in ("rise", "fall")}
+
+
+def path_edge(ed, node, t_in, edge, period):
+    """The first edge (rise or fall) of node after t_in, within a period."""
+    return first_after(ed[node][edge], t_in, period)
+
+
+def table_delays(w, vdd, periods, timed, rises):
+    """The slave's rise delay (ps) at each table slot: ck_s's rise after the timed pad rise,
+    s1's rise after it."""
+    ed = {n: edges(w, n, vdd / 2) for n in ("ck_pad", "ck_s", "s1")}
+    out = []
+    for i in timed:
+        per = periods[i]
+        pad = nearest(ed["ck_pad"]["rise"], rises[i], 0.25 * per)
+        s = first_after(ed["ck_s"]["rise"], pad, per / 2)
+        out.append((first_after(ed["s1"]["rise"], s, per / 2) - s) * 1e12)
+    return out
+
+
+def output_path_edge(ed, pad, edge, per):
+    """(ck_s, s1, ck_o, out0, out90) times of one pad edge through the output path."""
+    cks = first_after(ed["ck_s"][edge], pad, per / 2)
+    s1 = first_after(ed["s1"][edge], cks, per / 2)
+    cko = first_after(ed["ck_o"][edge], pad, per / 2)
+    o0 = first_after(ed["out0"][edge], cko, per / 2)
+    o90 = first_after(ed["out90"][edge], s1, per / 2)
+    return cks, s1, cko, o0, o90
+
+
+def scan_figures(w, vdd, periods, timed, rises, falls):
+    """Per slot, from its timed period's rise and fall: the input buffer's delays and the ck_s
+    against ck_o skew, the slave's and both output buffers' delays, the quarter error on both
+    edges (ps), and the duty of out0 and out90 from their high time (%)."""
+    ed = {n: edges(w, n, vdd / 2) for n in OUTPATH_PROBES}
+    out = []
+    for i in timed:
+        per = periods[i]
+        fig = {}
+        ends = {}
+        for edge, at in (("rise", rises[i]), ("fall", falls[i])):
+            pad = nearest(ed["ck_pad"][edge], at, 0.25 * per)
+            cks, s1, cko, o0, o90 = output_path_edge(ed, pad, edge, per)
+            fig[f"skew_so_{edge}_ps"] = (cks - cko) * 1e12
+            fig[f"inbuf_s_{edge}_ps"] = (cks - pad) * 1e12
+            fig[f"inbuf_o_{edge}_ps"] = (cko - pad) * 1e12
+            fig[f"slave_{edge}_ps"] = (s1 - cks) * 1e12
+            fig[f"obuf0_{edge}_ps"] = (o0 - cko) * 1e12
+            fig[f"obuf90_{edge}_ps"] = (o90 - s1) * 1e12
+            fig[f"q_{edge}_ps"] = (o90 - o0 - per / 4) * 1e12
+            ends[edge] = (o0, o90)
+        fig["duty_out0_pct"] = duty_pct(ends["rise"][0], ends["fall"][0], per)
+        fig["duty_out90_pct"] = duty_pct(ends["rise"][1], ends["fall"][1], per)
+        out.append(fig)
+    return out
+
+
+def line_figures(w, vdd, periods, rises):
+    """The line deck's figures at code A (rise 0, 3.6 GHz) and B (rise 1, 4.4 GHz): each
+    master's rise delay and the ck_pd against ck_m skew."""
+    ed = {n: edges(w, n, vdd / 2) for n in LINE_PROBES}
+    out = {}
+    for label, i in (("a", 0), ("b", 1)):
+        per = periods[i]
+        r = nearest(ed["ck_pad"]["rise"], rises[i], 0.25 * per)
+        ckm = first_after(ed["ck_m"]["rise"], r, per / 2)
+        line, last = [], ckm
+        for k in range(1, 5):
+            t = first_after(ed[f"m{k}"]["rise"], last, per / 2)
+            line.append((t - last) * 1e12)
+            last = t
+        pd_here = first_after(ed["ck_pd"]["rise"], r, per / 2)
+        out[label] = {"seg_rise_ps": line, "skew_mpd_ps": (pd_here - ckm) * 1e12}
+    return out
+
+
+def decision(level, vdd):
+    """1 or 0 for a level within RAIL of a rail, else None (not resolved)."""
+    if not np.isfinite(level):
+        raise MeasureError("a decision level is not a number")
+    if level >= (1 - RAIL) * vdd:
+        return 1
+    if level <= RAIL * vdd:
+        return 0
+    return None
+
+
+def pd_pairs(w, vdd, shifts, per):
+    """(errors ps, decisions, offsets ps, unresolved) of the detector sweep's cycles after the
+    first two: each cycle's m4 rise less its ck_pd rise, the sampler's output (sb, 1: d was
+    high) READ_AT of a period after that ck_pd rise, and the cycle's swept offset; unresolved reads
+    are left out and counted."""
+    t = w["time"]
+    pd = measure.crossings(t, w["ck_pd"], vdd / 2, "rise")
+    m4 = measure.crossings(t, w["ck_m4"], vdd / 2, "rise")
+    tp, err = measure.cycle_errors(m4, pd, per)
+    if len(tp) < len(shifts):
+        raise MeasureError(f"{len(tp)} detector cycles for a sweep of {len(shifts)}")
+    tp, err, offs = tp[2:len(shifts)], err[2:len(shifts)], np.asarray(shifts[2:], dtype=float)
+    if tp[-1] + READ_AT * per > t[-1]:
+        raise MeasureError("the run ends before the last decision")
+    levels = measure.sample(t, w["xpd.sb"], tp + READ_AT * per)
+    dec = [decision(v, vdd) for v in levels]
+    keep = np.array([d is not None for d in dec])
+    return (err[keep] * 1e12, np.array([d for d in dec if d is not None]), offs[keep],
+            int(np.count_nonzero(~keep)))
+
+
+# ---------------------------------------------------------------- the core (nominal, pipe mode)
+
+CKDIV_LOAD = "2.3503f"     # the logic's clock input, as in the loop decks (model/bench.py)
+STORED = [f"xcore.{seg}.{b}" for seg in ("xm1", "xm4", "xs1")
+          for b in [f"cq{i}" for i in range(7)] + [f"fq{i}" for i in range(6)]]
+CORE_PROBES = (["ck_pad", "xcore.ck_m", "xcore.ck_pd", "xcore.m4", "xcore.ck_s", "xcore.s1",
+                "xcore.ck_o", "out0", "out90", "ck_div", "ld", "xcore.xpd.sb", "bb_q"] + STORED)
+CORE_START_CLEAN = 0.45e-9  # the first code's ld-high edges count from here (reset ends at 0.1 ns)
+PAUSE_FIRST = 0.8e-9
+PAUSE_AFTER_FALL = 3.1      # periods after an ld fall: the first ld-low decisions are in
+POLL_S = 0.2
+
+
+def core_deck(fin, code, vdd, stop, core="lq_core", copies=""):
+    """The whole core (cells/lq_core.sp, nominal; or a seed's copy of it, core and copies) with
+    the bus from DC bench sources that the pipe alters, the reference behind 50 ohm, ck_div
+    loaded as by the logic, oe high, tdc_en low."""
+    bits = code_bits(code)
+    bus = "\n".join(f"V{n} {n} 0 dc {b * vdd:.6g}" for n, b in zip(BUS, bits))
+    qs = " ".join(f"q{i}" for i in range(1, 33))
+    return f"""* mismatch bench: the nominal core at held codes, {fin / 1e9:.1f} GHz
+.include header.spice
+.include cells.spice
+.param per={1 / fin:.6e}
+{copies}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vck src 0 pulse(0 {{vdd}} {{0.1*per}} 15p 15p {{0.5*per-15p}} {{per}})
+Rsrc src ck_pad {{50*rmul}}
+Vrst rst_n 0 pwl(0 0 90p 0 100p {{vdd}})
+Cckdiv ck_div 0 {CKDIV_LOAD}
+Vten tdc_en 0 0
+Voe oe 0 {{vdd}}
+{bus}
+Xcore ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost
++ {qs} vdd vss {core}
+Cl0 out0 0 10f
+Cl90 out90 0 10f
+.options method=trap klu
+.tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP} uic
+.end
+"""
+
+
+def ld_phases(t, ld, vdd, after=0.2e-9):
+    """(falls, rises) of ld after `after`."""
+    falls = measure.crossings(t, ld, vdd / 2, "fall")
+    rises = measure.crossings(t, ld, vdd / 2, "rise")
+    return falls[falls > after], rises[rises > after]
+
+
+def line_edges(w, vdd, per, t_from, t_to):
+    """(ck_pd rise, e ps, sb level READ_AT period later) for each ck_m rise in [t_from, t_to]
+    whose m4 rise, and the ck_pd rise nearest it, lie before t_to + per; e is m4 less ck_pd."""
+    t = w["time"]
+    ckm = measure.crossings(t, w["xcore.ck_m"], vdd / 2, "rise")
+    m4 = measure.crossings(t, w["xcore.m4"], vdd / 2, "rise")
+    pd = measure.crossings(t, w["xcore.ck_pd"], vdd / 2, "rise")
+    out = []
+    for r in ckm[(ckm >= t_from) & (ckm <= t_to)]:
+        later = m4[(m4 > r + 0.5 * per) & (m4 < r + 1.5 * per)]
+        if len(later) != 1:
+            continue
+        near = pd[np.abs(pd - later[0]) < per / 2]
+        if len(near) != 1 or near[0] + READ_AT * per > t[-1]:
+            continue
+        out.append((float(near[0]), (later[0] - near[0]) * 1e12,
+                    float(measure.sample(t, w["xcore.xpd.sb"], [near[0] + READ_AT * per])[0])))
+    return out
+
+
+def flip_bracket(e_low, theta):
+    """(lo, hi): adjacent visited positions whose ld-low line errors lie below and above the
+    detector's flip theta, or None. e_low {position: ps}."""
+    for p in sorted(e_low):
+        if p + 1 in e_low and e_low[p] <= theta <= e_low[p + 1]:
+            return p, p + 1
+    return None
+
+
+def core_next(e_low, theta, slope, decisions):
+    """The next code position of the core's search, or None when two adjacent visited codes
+    bracket the flip. e_low {position: ld-low line error ps} of the codes visited, theta the
+    detector's flip from the edges so far (None while every decision reads alike), slope the
+    line's error a code (ps) when fewer than two codes are known, decisions the resolved
+    decisions so far (all 1: the line is short, go up). The step follows the line's slope to
+    the flip, one to three codes, and never lands on a visited code."""
+    if not e_low:
+        raise MeasureError("no code visited")
+    ps = sorted(e_low)
+    if len(ps) >= 2:
+        slope = (e_low[ps[-1]] - e_low[ps[0]]) / (ps[-1] - ps[0])
+    if not slope > 0:
+        raise MeasureError(f"the line's error does not rise with the code ({dict(sorted(e_low.items()))})")
+    if theta is None:
+        if not decisions or len(set(decisions)) != 1:
+            raise MeasureError("no flip and no one-sided decisions to move by")
+        if decisions[0] == 1:
+            est = ps[-1] + (E_LOW_GUESS_PS - e_low[ps[-1]]) / slope
+            return int(min(ps[-1] + 3, max(ps[-1] + 1, math.floor(est))))
+        est = ps[0] + (E_LOW_GUESS_PS - e_low[ps[0]]) / slope
+        return int(max(ps[0] - 3, min(ps[0] - 1, math.ceil(est))))
+    if flip_bracket(e_low, theta) is not None:
+        return None
+    below = [p for p in ps if e_low[p] <= theta]
+    above = [p for p in ps if e_low[p] > theta]
+    if below and above:
+        lo, hi = max(below), min(above)
+        if lo > hi:
+            raise MeasureError(f"the line's error is not monotonic ({dict(sorted(e_low.items()))})")
+        est = lo + (theta - e_low[lo]) / slope
+        return int(min(hi - 1, max(lo + 1, math.floor(est))))
+    if below:
+        ref = max(below)
+        est = ref + (theta - e_low[ref]) / slope
+        return int(min(ref + 3, max(ref + 1, math.floor(est))))
+    ref = min(above)
+    est = ref + (theta - e_low[ref]) / slope
+    return int(max(ref - 3, min(ref - 1, math.ceil(est))))
+
+
+class CoreRun:
+    """One frequency's nominal core in ngspice's pipe mode: the code held through a ck_div
+    cycle, the decision of its ld-low phase read at a pause before ld rises again, the next
+    code set then (it lands at that ld rise), until two adjacent codes read 1 and 0."""
+
+    def __init__(self, runner, label, fin, vdd, start, base, slope, core="lq_core", copies=""):
+        self.runner, self.label, self.fin, self.vdd = runner, label, fin, vdd
+        self.slope, self.core, self.copies = slope, core, copies
+        self.per = 1 / fin
+        self.base = base
+        self.start = start
+        self.pauses = 0
+        self.cycles = []        # {"pos", "code", "fall"(ld fall), "pause_decision"}
+
+    def send(self, text):
+        try:
+            self.proc.stdin.write(text)
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"{self.label}: ngspice closed its input") from None
+
+    def pause(self, at):
+        """Run to `at` and read the waves so far."""
+        go = "run" if self.pauses == 0 else "resume"
+        pre = "" if self.pauses == 0 else "delete all\n"
+        self.send(f"{pre}stop when time > {at * 1e9:.5f}n\n{go}\n"
+                  f"wrdata pause.tmp {' '.join(f'v({n})' for n in CORE_PROBES)}\n"
+                  "shell mv pause.tmp pause.txt\n")
+        self.pauses += 1
+        path = self.sub / "pause.txt"
+        while not path.exists():
+            if self.proc.poll() is not None:
+                raise BenchError(f"{self.label}: ngspice ended (exit code {self.proc.returncode}) before a pause")
+            time.sleep(POLL_S)
+        w = measure.load_wrdata(path, CORE_PROBES)
+        path.unlink()
+        if w["time"][-1] < at - 1e-12:
+            raise BenchError(f"{self.label}: the run stopped at {w['time'][-1] * 1e9:.3f} ns, before {at * 1e9:.3f} ns")
+        return w
+
+    def set_code(self, code):
+        self.send("".join(f"alter v{n} dc = {b * self.vdd:.6g}\n" for n, b in zip(BUS, code_bits(code))))
+
+    def run(self):
+        stop = PAUSE_FIRST + (CORE_MAX_CODES + 1) * 8 * self.per + 1e-9
+        self.sub = self.runner.sub(f"core_{self.label}")
+        code = code_at(self.start, self.base)
+        (self.sub / "deck.sp").write_text(core_deck(self.fin, code, self.vdd, stop, self.core, self.copies))
+        begun = time.time()
+        with slots.Slot():
+            with open(self.sub / "run.log", "w") as out:
+                self.proc = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.sub, env=self.runner.env,
+                                             text=True, stdin=subprocess.PIPE, stdout=out, stderr=subprocess.STDOUT)
+                try:
+                    self.send("set wr_singlescale\nset wr_vecnames\nset noaskquit\n")
+                    end = self.steer()
+                    self.send(f"delete all\nstop when time > {end * 1e9:.5f}n\nresume\n"
+                              f"meas tran t_end_check find v(ck_pad) at={(end - 2e-12) * 1e9:.5f}n\n"
+                              f"wrdata core.tmp {' '.join(f'v({n})' for n in CORE_PROBES)}\n"
+                              "shell mv core.tmp core.txt\nquit\n")
+                    self.pauses += 1
+                    self.proc.stdin.close()
+                    code_ = self.runner.reap(f"core_{self.label}", self.proc)
+                finally:
+                    if self.proc.poll() is None:
+                        self.proc.kill()
+                        self.proc.wait()
+        if code_ != 0:
+            raise BenchError(f"{self.label}: ngspice exit code {code_}")
+        text = (self.sub / "run.log").read_text()
+        from benches import codestep
+        try:
+            codestep.check_log(text, self.pauses, finished=False)
+        except MeasureError as error:
+            raise BenchError(f"{self.label}: {error} (see {self.sub}/run.log)") from None
+        log(f"# {self.label}: {len(self.cycles)} codes, {self.pauses} pauses, {time.time() - begun:.0f} s, "
+            f"{self.runner.cpu_runs[f'core_{self.label}']:.1f} CPU-s")
+        return self.sub / "core.txt"
+
+    def steer(self):
+        """Pause after each code's first ld-low decisions and choose the next code (core_next);
+        returns the run's end, when the last code's ld-low phase and the logic's decision of
+        it are over."""
+        per, at = self.per, PAUSE_FIRST
+        pos, e_low = self.start, {}
+        while True:
+            w = self.pause(at)
+            falls, _ = ld_phases(w["time"], w["ld"], self.vdd)
+            k = len(self.cycles)
+            if len(falls) <= k:
+                if at > PAUSE_FIRST + (k + 1) * 8 * per + 2e-9:
+                    raise BenchError(f"{self.label}: ld does not fall for code {k + 1} (the divider?)")
+                at += 0.25e-9
+                continue
+            fall = falls[k]
+            if at < fall + PAUSE_AFTER_FALL * per - 1e-12:
+                at = fall + PAUSE_AFTER_FALL * per
+                continue
+            low = line_edges(w, self.vdd, per, fall + 2e-12, fall + 3 * per - 10e-12)
+            if not low:
+                raise BenchError(f"{self.label}: no ld-low line edge at C{code_at(pos, self.base)}")
+            e_low[pos] = float(np.mean([e for _, e, _ in low]))
+            pairs = [(e, d) for _, e, lev in line_edges(w, self.vdd, per, CORE_START_CLEAN, w["time"][-1])
+                     if (d := decision(lev, self.vdd)) is not None]
+            try:
+                theta = threshold([e for e, _ in pairs], [d for _, d in pairs])[0]
+            except MeasureError:
+                theta = None
+            self.cycles.append({"pos": pos, "code": code_at(pos, self.base), "fall": fall})
+            nxt = core_next(e_low, theta, self.slope, [d for _, d in pairs])
+            c, f = code_at(pos, self.base)
+            log(f"# {self.label}: C{c} f{f}, ld-low line error {e_low[pos]:+.2f} ps, flip "
+                + ("not yet seen" if theta is None else f"{theta:+.2f} ps"))
+            if nxt is None:
+                return fall + 4 * per + 0.06e-9
+            if len(self.cycles) >= CORE_MAX_CODES:
+                raise BenchError(f"{self.label}: no flip within {CORE_MAX_CODES} codes: {e_low}")
+            pos = nxt
+            self.set_code(code_at(pos, self.base))
+            at = fall + 8 * per + PAUSE_AFTER_FALL * per
+
+
+def stored_code(w, vdd, at, seg):
+    """The code (C, f) stored in xcore.<seg>'s latches at instant at; a bit between the rails
+    or a coarse word that is no thermometer raises."""
+    t = w["time"]
+    cb = [int(measure.levels_to_bits(measure.sample(t, w[f"xcore.{seg}.cq{i}"], [at]), vdd)[0]) for i in range(7)]
+    fb = [int(measure.levels_to_bits(measure.sample(t, w[f"xcore.{seg}.fq{i}"], [at]), vdd)[0]) for i in range(6)]
+    c = sum(cb)
+    if cb != [1] * c + [0] * (7 - c):
+        raise MeasureError(f"{seg} stores the coarse word {cb}, no thermometer")
+    return c, sum(b << i for i, b in enumerate(fb))
+
+
+def core_figures(w, vdd, per, cycles):
+    """Per code of the core run: the line error e (ps) in the ld-high and ld-low phase, the
+    quarter error on both edges and the duty of out0 and out90 in both phases, the logic's
+    decision (bb_q after the ck_div fall that ends the phase), and every clean edge's (e,
+    decision) for the detector's flip. A code must be stored in the first and fourth masters
+    and the slave at the end of both phases."""
+    t = w["time"]
+    falls, rises = ld_phases(t, w["ld"], vdd)
+    ed = {n: edges(w, n, vdd / 2) for n in ("ck_pad", "xcore.ck_s", "xcore.s1", "xcore.ck_o", "out0", "out90")}
+    ed = {k.replace("xcore.", ""): v for k, v in ed.items()}
+    out, pairs = [], []
+    for k, cyc in enumerate(cycles):
+        if len(falls) <= k:
+            raise MeasureError(f"no ld fall for code {k + 1}")
+        fall = falls[k]
+        nxt = rises[rises > fall]
+        if len(nxt) == 0 or nxt[0] + 0.05e-9 > t[-1]:
+            raise MeasureError(f"the run ends before code {k + 1}'s ld-low phase does")
+        rise_next = nxt[0]
+        landed = CORE_START_CLEAN if k == 0 else rises[rises < fall][-1] + per + 2e-12
+        phases = {"high": (landed, fall - 2e-12), "low": (fall + 2e-12, rise_next - 2e-12)}
+        for at in (fall - 5e-12, rise_next - 5e-12):
+            for seg in ("xm1", "xm4", "xs1"):
+                got = stored_code(w, vdd, at, seg)
+                if got != tuple(cyc["code"]):
+                    raise MeasureError(f"{seg} stores C{got[0]} f{got[1]} at {at * 1e9:.3f} ns, the run holds "
+                                       f"C{cyc['code'][0]} f{cyc['code'][1]}")
+        fig = {"pos": cyc["pos"], "code": tuple(cyc["code"]), "q": {}, "duty": {}, "e": {}}
+        for state, (a, b) in phases.items():
+            lines = line_edges(w, vdd, per, a, b - per - 10e-12)
+            if not lines:
+                raise MeasureError(f"no clean line edge at C{cyc['code']} with ld {state}")
+            fig["e"][state] = float(np.mean([e for _, e, _ in lines]))
+            for edge in ("rise", "fall"):
+                pads = ed["ck_pad"][edge]
+                late = 0.5 * per if edge == "fall" and k > 0 and state == "high" else 0.0
+                pads = pads[(pads >= a + late) & (pads <= b)]
+                qs = []
+                for pad in pads:
+                    try:
+                        cks, s1, cko, o0, o90 = output_path_edge(ed, pad, edge, per)
+                    except MeasureError:
+                        continue
+                    if o90 <= b and o0 <= b:
+                        qs.append((o90 - o0 - per / 4) * 1e12)
+                if not qs:
+                    raise MeasureError(f"no quarter error on the {edge} at C{cyc['code']} with ld {state}")
+                fig["q"][(edge, state)] = float(np.mean(qs))
+            for out_name in ("out0", "out90"):
+                pads = ed["ck_pad"]["rise"]
+                pads = pads[(pads >= a) & (pads <= b)]
+                duties = []
+                for pad in pads:
+                    try:
+                        up = output_path_edge(ed, pad, "rise", per)
+                        pf = first_after(ed["ck_pad"]["fall"], pad, per)
+                        down = output_path_edge(ed, pf, "fall", per)
+                    except MeasureError:
+                        continue
+                    i = 3 if out_name == "out0" else 4
+                    if down[i] <= b:
+                        duties.append(duty_pct(up[i], down[i], per))
+                if not duties:
+                    raise MeasureError(f"no {out_name} pulse at C{cyc['code']} with ld {state}")
+                fig["duty"][(out_name, state)] = float(np.mean(duties))
+        fig["bb"] = int(measure.levels_to_bits(measure.sample(t, w["bb_q"], [rise_next + 0.05e-9]), vdd)[0])
+        out.append(fig)
+    pairs = [(e, d) for _, e, lev in line_edges(w, vdd, per, CORE_START_CLEAN, t[-1])
+             if (d := decision(lev, vdd)) is not None]
+    return out, pairs
+
+
+# ---------------------------------------------------------------- the bench
+
+def guess_position(table, target_ps, fmid):
+    """(coarse, fine) from the table {(C, f): slave rise delay ps} (f 0 and 63, linear in f)
+    that gives a target delay, in the coarse code the decoder would load: the highest one whose
+    lowest preset fine code (fmid - K/2) is no slower than the target (the decoder presets
+    fmid + K (frac - 1/2), so a coarse code serves the delays from its f = fmid - K/2 on)."""
+    coarse = sorted({c for c, _ in table})
+    for c in coarse:
+        if (c, 0) not in table or (c, 63) not in table:
+            raise MeasureError(f"C{c}: the table lacks f0 or f63")
+        if not table[(c, 63)] > table[(c, 0)]:
+            raise MeasureError(f"C{c}: the slave is not slower at f63 than at f0")
+    at = lambda c, f: table[(c, 0)] + f / 63 * (table[(c, 63)] - table[(c, 0)])
+    first = fmid - K_FINE // 2
+    serving = [c for c in coarse if at(c, first) <= target_ps]
+    c = max(serving) if serving else coarse[0]
+    f = int(round(63 * (target_ps - table[(c, 0)]) / (table[(c, 63)] - table[(c, 0)])))
+    if not 0 <= f <= 63:
+        raise MeasureError(f"no code of the table gives {target_ps:.1f} ps "
+                           f"({min(table.values()):.1f} to {max(table.values()):.1f})")
+    return c, f
+
+
+def interp_at(values, pos):
+    """A figure at a continuous position from {integer position: value}, linear between the
+    two integers around it."""
+    lo = int(math.floor(pos))
+    if lo not in values or lo + 1 not in values:
+        raise MeasureError(f"positions {lo} and {lo + 1} are not both known")
+    return values[lo] + (pos - lo) * (values[lo + 1] - values[lo])
+
+
+class Bench:
+    """The bench at one corner (see the module's text)."""
+
+    def __init__(self, corner, folder, env, header, cells, vdd, sigma):
+        self.corner, self.vdd, self.sigma = corner, vdd, sigma
+        core = (ROOT / "cells" / "lq_core.sp").read_text()
+        if ".ends lq_core" not in core:
+            raise BenchError("cells/lq_core.sp: no '.ends lq_core'")
+        self.subs = parse_subckts(cells + "\n" + core)
+        for need in ("lq_inbuf", "lq_seg", "lq_bbpd", "lq_obuf", "lq_core", "lq_segin", "lq_stdin", "lq_tdcdummy"):
+            if need not in self.subs:
+                raise BenchError(f"no .subckt {need} in the cells")
+        self.runner = Runner(folder, env, header, cells + "\n" + core)
+        self.pool = ThreadPoolExecutor(max_workers=max(4, 2 * slots.count()))
+        self.cpu = {}
+
+    def stage(self, name, since):
+        self.cpu[name] = measure.child_cpu_minutes() - since
+        return measure.child_cpu_minutes()
+
+    def copier(self, seed):
+        return Copier(self.subs, seed, self.sigma, "nom" if seed is None else f"s{seed}")
+
+    # ---- runs
+    def table(self):
+        slots_ = [(TABLE_FIN, code) for code in TABLE_CODES]
+        text, periods, timed, rises, _ = scan_deck(slots_, 1, "mismatch bench: the slave's table, nominal",
+                                                   self.copier(None))
+        sub = self.runner.batch("table", text)
+        w = measure.load_wrdata(sub / "scan.txt", OUTPATH_PROBES)
+        return dict(zip(TABLE_CODES, table_delays(w, self.vdd, periods, timed, rises)))
+
+    def line(self, seed, codes):
+        """The seed's line deck at codes (A at 3.6 GHz, B at 4.4 GHz): {"a": ..., "b": ...}."""
+        tag = "nom" if seed is None else f"seed{seed}"
+        text, periods, rises, _ = line_deck(self.copier(seed), codes[0], codes[1],
+                                            f"mismatch bench: the line, seed {seed}, A C{codes[0]} B C{codes[1]}")
+        sub = self.runner.batch(f"line_{tag}_c{codes[0][0]}f{codes[0][1]}_c{codes[1][0]}f{codes[1][1]}", text)
+        return line_figures(measure.load_wrdata(sub / "line.txt", LINE_PROBES), self.vdd, periods, rises)
+
+    def scan(self, seed, positions, bases, name):
+        """The seed's output path through each frequency's positions: {label: {pos: figures}}."""
+        slots_ = [(fin, code_at(p, bases[label])) for label, fin in FREQS for p in positions[label]]
+        text, periods, timed, rises, falls = scan_deck(slots_, 2, f"mismatch bench: the output path, seed {seed}",
+                                                       self.copier(seed))
+        sub = self.runner.batch(name, text)
+        w = measure.load_wrdata(sub / "scan.txt", OUTPATH_PROBES)
+        figs = iter(scan_figures(w, self.vdd, periods, timed, rises, falls))
+        return {label: {p: next(figs) for p in positions[label]} for label, _ in FREQS}
+
+    def pd(self, seed, offsets):
+        text, shifts = pd_deck(self.copier(seed), offsets, f"mismatch bench: detector sweep, seed {seed}")
+        sub = self.runner.batch(f"pd_{'nom' if seed is None else f'seed{seed}'}", text)
+        w = measure.load_wrdata(sub / "pd.txt", ["ck_pd", "ck_m4", "xpd.sb"])
+        e, d, offs, unresolved = pd_pairs(w, self.vdd, shifts, 1 / PD_FIN)
+        flip, lo, hi, wrong = threshold(e, d)
+        return {"flip_ps": flip, "span_ps": (lo, hi), "misread": wrong, "unresolved": unresolved,
+                "error_less_offset_ps": float(np.median(e - offs)), "swept": (min(offsets), max(offsets))}
+
+    def core(self, label, fin, start, base, slope, seed=None):
+        copies, core = "", "lq_core"
+        if seed is not None:
+            cp = Copier(self.subs, seed, self.sigma, f"c{seed}")
+            core, copies = cp.copy("lq_core", ""), cp.text()
+        run = CoreRun(self.runner, label, fin, self.vdd, start, base, slope, core, copies)
+        path = run.run()
+        w = measure.load_wrdata(path, CORE_PROBES)
+        figs, pairs = core_figures(w, self.vdd, 1 / fin, run.cycles)
+        return figs, pairs
+
+    # ---- the measurement at the corner
+    def run(self):
+        from benches import codestep
+        started, t0 = time.time(), measure.child_cpu_minutes()
+        k, _ = codestep.logic_constants()
+        if k != K_FINE:
+            raise BenchError(f"the logic's K is {k}, this bench's {K_FINE}")
+        fmid = codestep.fine_middle()
+        log(f"# corner {self.corner}, sigma {self.sigma * 1e3:.1f} mV, seeds {SEEDS}, folder {self.runner.folder}")
+
+        # 1. the slave's table and the first guess of the codes
+        table = self.table()
+        guess = {label: guess_position(table, (1e12 / fin + E_GUESS_PS[label] - LINE_GUESS_PS) / 4, fmid)
+                 for label, fin in FREQS}
+        log("# table: " + " ".join(f"C{c}f{f} {d:.2f}" for (c, f), d in table.items())
+            + "; guesses " + " ".join(f"{l} C{c} f{f}" for l, (c, f) in guess.items()))
+
+        # 2. the nominal line at the guesses and the nominal detector sweep
+        nom_pd_job = self.pool.submit(self.pd, None, sweep_offsets((PD_NOMINAL[0] + PD_NOMINAL[1]) / 2,
+                                                                   (PD_NOMINAL[1] - PD_NOMINAL[0]) / 2, PD_NOMINAL[2]))
+        line0 = self.line(None, (guess["3g6"], guess["4g4"]))
+        t1 = self.stage("table and first line", t0)
+
+        # 3. the core from the guesses moved by the line's error; the seeds' lines and detectors
+        starts, slopes = {}, {}
+        for (label, fin), x in zip(FREQS, ("a", "b")):
+            c, f = guess[label]
+            slopes[label] = 4 * LINE_SLOPE_GUESS * (table[(c, 63)] - table[(c, 0)]) / 63
+            n = int(round((E_GUESS_PS[label] - line_error(line0[x], fin)) / slopes[label]))
+            starts[label] = (c, min(63, max(0, f + n)))
+        log("# core starts: " + " ".join(f"{l} C{c} f{f}" for l, (c, f) in starts.items()))
+        core_jobs = {label: self.pool.submit(self.core, label, fin, starts[label][1], starts[label][0], slopes[label])
+                     for label, fin in FREQS}
+        nom_pd = nom_pd_job.result()
+        centre = nom_pd["flip_ps"] - nom_pd["error_less_offset_ps"]
+        pd_jobs = {seed: self.pool.submit(self.pd, seed, sweep_offsets(centre, PD_SEED_HALF, PD_SEED_STEP))
+                   for seed in SEEDS}
+        codes = (starts["3g6"], starts["4g4"])
+        line_jobs = {seed: self.pool.submit(self.line, seed, codes) for seed in (None,) + SEEDS}
+        cores = {label: job.result() for label, job in core_jobs.items()}
+
+        # 4. the in-place flip; the lines again where it lies too far from the starts
+        inplace = {}
+        for label, fin in FREQS:
+            figs, pairs = cores[label]
+            by_pos = {g["pos"]: g for g in figs}
+            theta, below, above, wrong = threshold([e for e, _ in pairs], [d for _, d in pairs])
+            bracket = flip_bracket({p: g["e"]["low"] for p, g in by_pos.items()}, theta)
+            if bracket is None:
+                raise BenchError(f"{label}: no two adjacent codes of the core bracket its flip {theta:+.2f} ps")
+            inplace[label] = {"lo": bracket[0], "hi": bracket[1], "base": starts[label][0], "theta": theta,
+                              "theta_bracket": (below, above), "misread": wrong, "figs": by_pos,
+                              "pairs": len(pairs)}
+        lines = {seed: job.result() for seed, job in line_jobs.items()}
+        far = [label for label, _ in FREQS
+               if abs(inplace[label]["lo"] + 0.5 - starts[label][1]) > BLOCK_NEAR + 0.5]
+        if far:
+            codes = tuple(code_at(inplace[l]["lo"], inplace[l]["base"]) if l in far else starts[l]
+                          for l, _ in FREQS)
+            log(f"# the flip at {', '.join(far)} lies more than {BLOCK_NEAR} codes from the lines' codes: lines again")
+            jobs = {seed: self.pool.submit(self.line, seed, codes) for seed in (None,) + SEEDS}
+            lines = {seed: job.result() for seed, job in jobs.items()}
+        nom_line = lines.pop(None)
+        pds = {seed: job.result() for seed, job in pd_jobs.items()}
+        for seed, got in pds.items():
+            if not got["swept"][0] < got["flip_ps"] - got["error_less_offset_ps"] < got["swept"][1]:
+                log(f"# pd_seed{seed}: flip at the sweep's end, swept again wider")
+                pds[seed] = self.pd(seed, sweep_offsets(centre, 2 * PD_SEED_HALF, PD_SEED_STEP))
+        t2 = self.stage("cores, lines and detectors", t1)
+
+        # 5. the nominal output path through every code the seeds' flips may need (first placed
+        # from the core's own step); then each seed's flip pair, and its output path there
+        bases = {label: inplace[label]["base"] for label, _ in FREQS}
+        block_pos = {label: code_pos(code, bases[label]) for (label, _), code in zip(FREQS, codes)}
+        nom_pos = {}
+        for (label, _), x in zip(FREQS, ("a", "b")):
+            ip = inplace[label]
+            e_lo, e_hi = ip["figs"][ip["lo"]]["e"]["low"], ip["figs"][ip["hi"]]["e"]["low"]
+            need = {ip["lo"], ip["hi"], block_pos[label]}
+            for seed in SEEDS:
+                level = ip["theta"] + pds[seed]["flip_ps"] - nom_pd["flip_ps"] - delta_e(lines[seed][x], nom_line[x])
+                need |= scan_codes(ip["lo"] + (level - e_lo) / (e_hi - e_lo))
+            nom_pos[label] = list(range(min(need) - 1, max(need) + 2))
+        r = {"table": table, "guess": guess, "starts": starts, "codes": codes, "block_pos": block_pos,
+             "inplace": inplace, "nom_line": nom_line, "lines": lines, "nom_pd": nom_pd, "pds": pds}
+        for attempt in range(2):
+            for label in nom_pos:
+                for pos in nom_pos[label]:
+                    code_at(pos, bases[label])
+            log("# nominal scan: " + "; ".join(f"{l} f{min(v)}..f{max(v)}" for l, v in nom_pos.items()))
+            r["nom_scan"] = self.scan(None, nom_pos, bases, f"scan_nom{'_wider' if attempt else ''}")
+            pairs = flip_pairs(r)
+            outside = {label: [p for seed in SEEDS for p in pairs[seed][label] if p not in r["nom_scan"][label]]
+                       for label in nom_pos}
+            if not any(outside.values()):
+                break
+            if attempt:
+                raise BenchError(f"flip pairs outside the nominal scan twice: {outside}")
+            for label, ps in outside.items():
+                if ps:
+                    nom_pos[label] = list(range(min(ps + nom_pos[label]) - 1, max(ps + nom_pos[label]) + 2))
+            log(f"# flip pairs outside the nominal scan, {outside}: scanned again wider")
+        jobs = {seed: self.pool.submit(self.scan, seed, pairs[seed], bases, f"scan_seed{seed}") for seed in SEEDS}
+        r["scans"] = {seed: job.result() for seed, job in jobs.items()}
+        self.stage("scans", t2)
+        r["cpu"] = dict(self.cpu)
+        r["cpu_runs"] = dict(self.runner.cpu_runs)
+        r["minutes"] = (time.time() - started) / 60
+        return r
+
+
+def code_pos(code, base):
+    """The fine position of code (C, f) counted from (base, f 0), within one hand-over."""
+    c, f = code
+    if c == base:
+        return f
+    if c == base + 1:
+        return f + K_FINE
+    if c == base - 1:
+        return f - K_FINE
+    raise MeasureError(f"C{c} lies beyond one hand-over from C{base}")
+
+
+def flip_pairs(r):
+    """{seed: {label: [lo, hi]}}: each seed's flip pair by evaluate's own rule, from the runs'
+    results r with the nominal output path scan."""
+    ratio = line_ratio(r)
+    out = {}
+    for (label, _), x in zip(FREQS, ("a", "b")):
+        ip = r["inplace"][label]
+        e = inplace_functions(ip, r["nom_scan"][label], ratio)[0]
+        ps = sorted(e)
+        for seed in SEEDS:
+            level = ip["theta"] + r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"] \
+                - delta_e(r["lines"][seed][x], r["nom_line"][x])
+            out.setdefault(seed, {})[label] = list(flip_pair(crossing_position(ps, [e[p] for p in ps], level)))
+    return out
+
+
+def line_error(fig, fin):
+    """The line's error (ps) against one period in a block deck: the masters' rise delays less
+    the ck_pd against ck_m skew, less the period (m4's rise against the next ck_pd rise)."""
+    return sum(fig["seg_rise_ps"]) - fig["skew_mpd_ps"] - 1e12 / fin
+
+
+def scan_codes(position):
+    """The codes to scan for a flip first placed at position (from the core's own step): its
+    pair, and the code beyond it on the side the position lies within SCAN_EDGE of."""
+    lo = int(math.floor(position))
+    frac = position - lo
+    return set(range(lo - (frac < SCAN_EDGE), lo + 2 + (frac > 1 - SCAN_EDGE)))
+
+
+def delta_e(seed_fig, nom_fig):
+    """The change of the line's error (ps): the masters' rise delays less the ck_pd against
+    ck_m skew, against the nominal deck."""
+    d_line = sum(seed_fig["seg_rise_ps"]) - sum(nom_fig["seg_rise_ps"])
+    return d_line - (seed_fig["skew_mpd_ps"] - nom_fig["skew_mpd_ps"])
+
+
+# ---------------------------------------------------------------- figures (tested)
+
+EDGES = ("rise", "fall")
+STATES = ("high", "low")
+OUTS = ("out0", "out90")
+
+
+def line_ratio(r):
+    """The line's change over four slaves' between the line deck's codes A and B (the slave's
+    from the nominal output path scan at the same codes)."""
+    nl, ns, pos = r["nom_line"], r["nom_scan"], r["block_pos"]
+    d_line = sum(nl["a"]["seg_rise_ps"]) - sum(nl["b"]["seg_rise_ps"])
+    d_slave = ns["3g6"][pos["3g6"]]["slave_rise_ps"] - ns["4g4"][pos["4g4"]]["slave_rise_ps"]
+    if abs(d_slave) < 1.0:
+        raise MeasureError(f"the slave moves {d_slave:.2f} ps between the line deck's codes: no ratio")
+    ratio = d_line / (4 * d_slave)
+    if not 0.5 < ratio < 2:
+        raise MeasureError(f"the line moves {ratio:.2f} times four slaves")
+    return ratio
+
+
+def inplace_functions(ip, scan, ratio):
+    """The nominal in-place figures at every scanned position: the line's ld-low error, the
+    quarter error on each edge and the duty of each output in each ld state, each the core's at
+    the nearer of its flip codes plus the scan's change (anchored)."""
+    figs, lo, hi = ip["figs"], ip["lo"], ip["hi"]
+    e = {p: anchored({lo: figs[lo]["e"]["low"], hi: figs[hi]["e"]["low"]},
+                     {q: 4 * ratio * scan[q]["slave_rise_ps"] for q in scan}, p) for p in scan}
+    quarter = {(edge, state): {p: anchored({c: figs[c]["q"][(edge, state)] for c in (lo, hi)},
+                                           {q: scan[q][f"q_{edge}_ps"] for q in scan}, p) for p in scan}
+               for edge in EDGES for state in STATES}
+    duty = {(out, state): {p: anchored({c: figs[c]["duty"][(out, state)] for c in (lo, hi)},
+                                       {q: scan[q][f"duty_{out}_pct"] for q in scan}, p) for p in scan}
+            for out in OUTS for state in STATES}
+    return e, quarter, duty
+
+
+def line_changes(seed_fig, nom_fig):
+    """The line's changes (seed less nominal) at one code: each master's rise delay, the ck_pd
+    less ck_m skew, and the line's error (e)."""
+    return {"masters": [a - b for a, b in zip(seed_fig["seg_rise_ps"], nom_fig["seg_rise_ps"])],
+            "skew_mpd": seed_fig["skew_mpd_ps"] - nom_fig["skew_mpd_ps"], "e": delta_e(seed_fig, nom_fig)}
+
+
+def output_changes(seed_fig, nom_fig, period_ps):
+    """The output path's changes (seed less nominal) at one code: each block's delay on each
+    edge, the ck_s less ck_o skew, the quarter error and the duty, and the duty's change by
+    block (each block's fall delay change less its rise delay change, over the period)."""
+    ch = {}
+    for edge in EDGES:
+        for key in ("slave", "obuf0", "obuf90", "skew_so", "q", "inbuf_s", "inbuf_o"):
+            ch[f"{key}_{edge}"] = seed_fig[f"{key}_{edge}_ps"] - nom_fig[f"{key}_{edge}_ps"]
+    for out in OUTS:
+        ch[f"duty_{out}"] = seed_fig[f"duty_{out}_pct"] - nom_fig[f"duty_{out}_pct"]
+    share = lambda key: 100.0 * (ch[f"{key}_fall"] - ch[f"{key}_rise"]) / period_ps
+    ch["duty_terms"] = {"out0": {"inbuf": share("inbuf_o"), "obuf": share("obuf0")},
+                        "out90": {"inbuf": share("inbuf_s"), "slave": share("slave"), "obuf": share("obuf90")}}
+    return ch
+
+
+def seed_figures(ip, functions, line_ch, out_ch, d_pd, base):
+    """One seed at one frequency: the continuous flip, the codes the loop dithers between, the
+    worst quarter error over both codes, edges and ld states with its terms, and the duty.
+    out_ch {position: output_changes} at the seed's own codes."""
+    e, quarter, duty = functions
+    ps = sorted(e)
+    theta = ip["theta"]
+    p0 = crossing_position(ps, [e[p] for p in ps], theta)
+    level = theta + d_pd - line_ch["e"]
+    pstar = crossing_position(ps, [e[p] for p in ps], level)
+    lo, hi = flip_pair(pstar)
+    for p in (lo, hi):
+        if p not in e:
+            raise MeasureError(f"code position {p} was not scanned")
+        if p not in out_ch:
+            raise MeasureError(f"the seed's output path was not taken at code position {p}")
+    cands, keys = {}, {}
+    for p in (lo, hi):
+        c, f = code_at(p, base)
+        for edge in EDGES:
+            for state in STATES:
+                name = f"C{c} f{f} {edge} ld {state}"
+                cands[name] = quarter[(edge, state)][p] + out_ch[p][f"q_{edge}"]
+                keys[name] = (p, edge, state)
+    name, fig = worst_abs(cands)
+    p, edge, state = keys[name]
+    ch = out_ch[p]
+    systematic = interp_at(quarter[(edge, state)], p0)
+    shifted = interp_at(quarter[(edge, state)], pstar)
+    terms, residual = quarter_terms(systematic, shifted - systematic, float(np.sum(line_ch["masters"])), d_pd,
+                                    line_ch["skew_mpd"], ch[f"slave_{edge}"], ch[f"obuf90_{edge}"] - ch[f"obuf0_{edge}"],
+                                    ch[f"skew_so_{edge}"], fig - shifted - ch[f"q_{edge}"], fig)
+    duties, duty_at = {}, {}
+    for p_ in (lo, hi):
+        c, f = code_at(p_, base)
+        for out in OUTS:
+            for st in STATES:
+                key = f"{out} C{c} f{f} ld {st}"
+                duties[key] = duty[(out, st)][p_] + out_ch[p_][f"duty_{out}"]
+                duty_at[key] = (p_, out)
+    dmin, dmax = extreme(duties, False), extreme(duties, True)
+    return {"p0": p0, "pstar": pstar, "lo": lo, "hi": hi, "worst": name, "worst_pos": p, "figure": fig,
+            "terms": terms, "residual": residual, "duty_min": dmin, "duty_max": dmax,
+            "duty_terms": {"min": out_ch[duty_at[dmin[0]][0]]["duty_terms"][duty_at[dmin[0]][1]],
+                           "max": out_ch[duty_at[dmax[0]][0]]["duty_terms"][duty_at[dmax[0]][1]]},
+            "changes": ch}
+
+
+def nominal_figures(ip, functions, base):
+    """The nominal (no mismatch) worst quarter error and duty at the core's flip codes."""
+    _, quarter, duty = functions
+    q, d = {}, {}
+    for p in (ip["lo"], ip["hi"]):
+        c, f = code_at(p, base)
+        for edge in EDGES:
+            for state in STATES:
+                q[f"C{c} f{f} {edge} ld {state}"] = quarter[(edge, state)][p]
+        for out in OUTS:
+            for state in STATES:
+                d[f"{out} C{c} f{f} ld {state}"] = duty[(out, state)][p]
+    return worst_abs(q), extreme(d, False), extreme(d, True)
+
+
+def evaluate(r):
+    """Every figure of the bench from its runs' results r (Bench.run)."""
+    ratio = line_ratio(r)
+    ev = {"ratio": ratio, "freq": {}}
+    for (label, fin), x in zip(FREQS, ("a", "b")):
+        ip = r["inplace"][label]
+        nom_scan = r["nom_scan"][label]
+        functions = inplace_functions(ip, nom_scan, ratio)
+        nom = nominal_figures(ip, functions, ip["base"])
+        seeds = {}
+        for seed in SEEDS:
+            line_ch = line_changes(r["lines"][seed][x], r["nom_line"][x])
+            out_ch = {p: output_changes(fig, nom_scan[p], 1e12 / fin) for p, fig in r["scans"][seed][label].items()}
+            d_pd = r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"]
+            seeds[seed] = dict(seed_figures(ip, functions, line_ch, out_ch, d_pd, ip["base"]),
+                               line=line_ch, d_pd=d_pd)
+        worst_seed = max(seeds, key=lambda s: abs(seeds[s]["figure"]))
+        ev["freq"][label] = {"nominal": nom, "seeds": seeds, "worst_seed": worst_seed,
+                             "quarter_err_ps": abs(seeds[worst_seed]["figure"]),
+                             "p0": seeds[worst_seed]["p0"]}
+    duties_min = {f"{label} seed {s}": v["duty_min"][1] for label, f in ev["freq"].items() for s, v in f["seeds"].items()}
+    duties_max = {f"{label} seed {s}": v["duty_max"][1] for label, f in ev["freq"].items() for s, v in f["seeds"].items()}
+    ev["duty_min"] = extreme(duties_min, False)
+    ev["duty_max"] = extreme(duties_max, True)
+    return ev
+
+
+# ---------------------------------------------------------------- report
+
+TERMS = ("systematic", "slave", "masters", "detector", "buffers", "replica_skew", "dither")
+
+
+def figure(name, value, fmt=".3f"):
+    print(f"{name} = {value:{fmt}}")
+
+
+def report(r, ev):
+    """Print the rows' figures, then the nominal in-place figures, each seed's figures and
+    terms, the terms' spread over the seeds and the run's cost."""
+    for label, f in ev["freq"].items():
+        figure(f"quarter_err_ps_{label}", f["quarter_err_ps"])
+    figure("duty_min_pct", ev["duty_min"][1])
+    figure("duty_max_pct", ev["duty_max"][1])
+    for label, f in ev["freq"].items():
+        s = f["seeds"][f["worst_seed"]]
+        big = largest_term(s["terms"])
+        log(f"# {label}: worst quarter error {s['figure']:+.3f} ps, seed {f['worst_seed']}, {s['worst']}; "
+            f"largest term {big[0]} {big[1]:+.3f} ps")
+    log(f"# least duty: {ev['duty_min'][0]}; greatest: {ev['duty_max'][0]}")
+    figure("line_ratio", ev["ratio"], ".4f")
+    for label, f in ev["freq"].items():
+        ip = r["inplace"][label]
+        figs = ip["figs"]
+        lo_c = code_at(ip["lo"], ip["base"])
+        (qn, qv), (dn_lo, dv_lo), (dn_hi, dv_hi) = f["nominal"]
+        figure(f"nominal_quarter_err_ps_{label}", abs(qv))
+        figure(f"nominal_duty_min_pct_{label}", dv_lo)
+        figure(f"nominal_duty_max_pct_{label}", dv_hi)
+        log(f"# {label} nominal: quarter {qv:+.3f} ps at {qn}; duty {dv_lo:.3f} % ({dn_lo}) to {dv_hi:.3f} % ({dn_hi})")
+        figure(f"inplace_flip_coarse_{label}", lo_c[0], "d")
+        figure(f"inplace_flip_fine_{label}", lo_c[1], "d")
+        figure(f"inplace_flip_position_{label}", f["p0"] - ip["lo"] + lo_c[1], ".3f")
+        figure(f"inplace_flip_err_ps_{label}", ip["theta"])
+        figure(f"inplace_flip_below_ps_{label}", ip["theta_bracket"][0])
+        figure(f"inplace_flip_above_ps_{label}", ip["theta_bracket"][1])
+        figure(f"inplace_flip_misread_{label}", ip["misread"], "d")
+        for name, p in (("lo", ip["lo"]), ("hi", ip["hi"])):
+            figure(f"inplace_line_err_ps_{label}_{name}_ldlow", figs[p]["e"]["low"])
+            figure(f"inplace_line_err_ps_{label}_{name}_ldhigh", figs[p]["e"]["high"])
+            figure(f"inplace_logic_decision_{label}_{name}", figs[p]["bb"], "d")
+        figure(f"inplace_codes_visited_{label}", len(figs), "d")
+        code = r["codes"][0 if label == "3g6" else 1]
+        figure(f"line_deck_coarse_{label}", code[0], "d")
+        figure(f"line_deck_fine_{label}", code[1], "d")
+    figure("pd_nominal_flip_ps", r["nom_pd"]["flip_ps"])
+    for label, f in ev["freq"].items():
+        for seed, s in f["seeds"].items():
+            c, fine = code_at(s["lo"], r["inplace"][label]["base"])
+            tag = f"{label}_seed{seed}"
+            figure(f"quarter_err_ps_{tag}", abs(s["figure"]))
+            figure(f"quarter_signed_ps_{tag}", s["figure"])
+            figure(f"flip_lo_coarse_{tag}", c, "d")
+            figure(f"flip_lo_fine_{tag}", fine, "d")
+            figure(f"flip_shift_codes_{tag}", s["pstar"] - s["p0"])
+            for term in TERMS:
+                figure(f"term_{term}_ps_{tag}", s["terms"][term])
+            figure(f"terms_residual_ps_{tag}", s["residual"])
+            ch, lch = s["changes"], s["line"]
+            for k, d in enumerate(lch["masters"], 1):
+                figure(f"change_master{k}_ps_{tag}", d)
+            figure(f"change_detector_ps_{tag}", s["d_pd"])
+            figure(f"change_skew_mpd_ps_{tag}", lch["skew_mpd"])
+            for edge in EDGES:
+                figure(f"change_slave_{edge}_ps_{tag}", ch[f"slave_{edge}"])
+                figure(f"change_skew_so_{edge}_ps_{tag}", ch[f"skew_so_{edge}"])
+                figure(f"change_buffers_{edge}_ps_{tag}", ch[f"obuf90_{edge}"] - ch[f"obuf0_{edge}"])
+            figure(f"duty_min_pct_{tag}", s["duty_min"][1])
+            figure(f"duty_max_pct_{tag}", s["duty_max"][1])
+            for which in ("min", "max"):
+                for block, v in s["duty_terms"][which].items():
+                    figure(f"duty_{which}_change_{block}_pct_{tag}", v)
+            log(f"# {tag}: {s['figure']:+.3f} ps at {s['worst']}, flip {s['pstar'] - s['p0']:+.2f} codes from "
+                f"nominal; " + " ".join(f"{t} {s['terms'][t]:+.3f}" for t in TERMS)
+                + f"; duty {s['duty_min'][1]:.3f} to {s['duty_max'][1]:.3f} %")
+        for term in TERMS[1:]:
+            values = [s["terms"][term] for s in f["seeds"].values()]
+            figure(f"term_spread_ps_{label}_{term}", float(np.std(values, ddof=1)))
+
+
+def cpu_minutes():
+    """User and system CPU of this process and its finished children (ngspice), minutes."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return measure.child_cpu_minutes() + (own.ru_utime + own.ru_stime) / 60
+
+
+def setup(corner_name, tag=""):
+    """(folder, corner, env, header, cells, vdd, sigma) under signoff or by hand."""
+    folder, header, cells, corner, env = ngrun.bench_environment(
+        corner_name, ROOT / "build" / f"mismatch{tag}-{corner_name}")
+    env = dict(env)
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)", header, re.M | re.I)
+    if not vdd:
+        raise BenchError("the corner's header sets no vdd")
+    found = re.search(r"^\.param\s+sigvt\s*=\s*([-+0-9.eE]+)", header, re.M | re.I)
+    sig = os.environ.get("SIGNOFF_SIGVT") or (found[1] if found else None)
+    if sig is None:
+        raise BenchError("no sigma: neither SIGNOFF_SIGVT nor a sigvt parameter in the header")
+    return Path(folder), corner, env, header, cells, float(vdd[1]), float(sig)
+
+
+def whole_core_check(bench, r, ev):
+    """The whole core of every seed (every device's offset, the same draws) at each frequency,
+    its flip searched from the per-block sums' own codes: its flip codes, worst quarter error
+    and duty beside the per-block sums', and the spread of each over the seeds."""
+    jobs = {}
+    for label, fin in FREQS:
+        ip = r["inplace"][label]
+        slope = ip["figs"][ip["hi"]]["e"]["low"] - ip["figs"][ip["lo"]]["e"]["low"]
+        for seed in SEEDS:
+            start = ev["freq"][label]["seeds"][seed]["lo"]
+            jobs[(label, seed)] = bench.pool.submit(bench.core, f"check_{label}_seed{seed}", fin, start,
+                                                    ip["base"], slope, seed)
+    rows = {}
+    for (label, seed), job in jobs.items():
+        figs, pairs = job.result()
+        by_pos = {g["pos"]: g for g in figs}
+        theta = threshold([e for e, _ in pairs], [d for _, d in pairs])[0]
+        bracket = flip_bracket({p: g["e"]["low"] for p, g in by_pos.items()}, theta)
+        if bracket is None:
+            raise BenchError(f"check {label} seed {seed}: no two adjacent codes bracket the flip {theta:+.2f} ps")
+        q = {f"{p} {edge} {st}": by_pos[p]["q"][(edge, st)] for p in bracket for edge in EDGES for st in STATES}
+        d = {f"{p} {out} {st}": by_pos[p]["duty"][(out, st)] for p in bracket for out in OUTS for st in STATES}
+        rows[(label, seed)] = {"lo": bracket[0], "quarter": worst_abs(q)[1], "duty_min": extreme(d, False)[1],
+                               "duty_max": extreme(d, True)[1], "codes": len(figs)}
+    for label, _ in FREQS:
+        blocks, cores = [], []
+        for seed in SEEDS:
+            s, c = ev["freq"][label]["seeds"][seed], rows[(label, seed)]
+            tag = f"{label}_seed{seed}"
+            figure(f"check_flip_lo_blocks_{tag}", s["lo"] - r["inplace"][label]["lo"], "d")
+            figure(f"check_flip_lo_core_{tag}", c["lo"] - r["inplace"][label]["lo"], "d")
+            figure(f"check_quarter_ps_blocks_{tag}", s["figure"])
+            figure(f"check_quarter_ps_core_{tag}", c["quarter"])
+            figure(f"check_duty_min_pct_blocks_{tag}", s["duty_min"][1])
+            figure(f"check_duty_min_pct_core_{tag}", c["duty_min"])
+            figure(f"check_duty_max_pct_blocks_{tag}", s["duty_max"][1])
+            figure(f"check_duty_max_pct_core_{tag}", c["duty_max"])
+            blocks.append(s["figure"])
+            cores.append(c["quarter"])
+        blocks, cores = np.array(blocks), np.array(cores)
+        figure(f"check_quarter_spread_ps_blocks_{label}", float(np.std(blocks, ddof=1)))
+        figure(f"check_quarter_spread_ps_core_{label}", float(np.std(cores, ddof=1)))
+        figure(f"check_quarter_worst_ps_blocks_{label}", float(np.max(np.abs(blocks))))
+        figure(f"check_quarter_worst_ps_core_{label}", float(np.max(np.abs(cores))))
+        figure(f"check_quarter_diff_ps_max_{label}", float(np.max(np.abs(blocks - cores))))
+        figure(f"check_flip_agree_{label}", sum(ev["freq"][label]["seeds"][s]["lo"] == rows[(label, s)]["lo"]
+                                                for s in SEEDS), "d")
+    return rows
+
+
+def cells_key(cells):
+    return hashlib.sha256((cells + (ROOT / "cells" / "lq_core.sp").read_text()).encode()).hexdigest()
+
+
+def main():
+    ap = argparse.ArgumentParser(description="quarter error and duty over fixed mismatch seeds")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--analyse", action="store_true", help="evaluate the corner's saved runs again")
+    ap.add_argument("--check", action="store_true",
+                    help="then whole-core runs of every seed beside the per-block sums (outside CI)")
+    a = ap.parse_args()
+    import pickle
+    started = time.time()
+    folder, corner, env, header, cells, vdd, sigma = setup(a.corner)
+    saved = folder / "results.pkl"
+    bench = Bench(corner, folder, env, header, cells, vdd, sigma)
+    key = cells_key(cells)
+    old = pickle.loads(saved.read_bytes()) if saved.exists() else None
+    if a.analyse or (a.check and old is not None and old.get("cells_key") == key and old.get("seeds") == SEEDS):
+        if old is None:
+            raise BenchError(f"{saved}: no saved runs")
+        r = old
+        log(f"# the runs saved in {saved}")
+    else:
+        r = bench.run()
+        r["cells_key"], r["seeds"] = key, SEEDS
+        saved.write_bytes(pickle.dumps(r))
+    ev = evaluate(r)
+    report(r, ev)
+    for name, minutes in r["cpu"].items():
+        log(f"# cpu minutes, {name}: {minutes:.2f}")
+    if a.check:
+        before = cpu_minutes()
+        whole_core_check(bench, r, ev)
+        figure("check_cpu_minutes", cpu_minutes() - before, ".2f")
+    figure("bench_cpu_minutes", cpu_minutes(), ".2f")
+    figure("bench_minutes", (time.time() - started) / 60, ".2f")
+    figure("seeds", len(SEEDS), "d")
+    figure("sigma_mv", sigma * 1e3, ".2f")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, NetlistError) as error:
+        raise SystemExit(f"mismatch bench failed: {error}")

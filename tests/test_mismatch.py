@@ -1,0 +1,874 @@
+"""Unit tests of benches/mismatch.py: the per-instance copies and the seeded draws, the code
+arithmetic, the edge and duty measurements, the detector's flip, the flip pair, the worst-of
+choices, the core's search, the block and scan analyses on synthetic waves, and the terms that
+sum to the quarter error."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import mismatch as mm
+from model.measure import MeasureError
+from tests import synth
+
+ROOT = Path(__file__).resolve().parent.parent
+PS = 1e-12
+NS = 1e-9
+VDD = 0.7
+RAMP = 4 * PS
+
+
+def wave(t, toggles, start=0.0):
+    return synth.wave(t, toggles, start, VDD, RAMP)
+
+
+def axis(toggle_lists, stop, extra=()):
+    """Time points at every ramp corner, so linear interpolation reproduces the crossings."""
+    points = {0.0, stop} | set(extra)
+    for toggles in toggle_lists:
+        for at in toggles:
+            points |= {at - RAMP / 2, at + RAMP / 2}
+    return np.array(sorted(p for p in points if 0 <= p <= stop))
+
+
+NETLIST = """* a test netlist
+.subckt inv a y vdd vss n=1
+Np y a vdd vdd pmos_rvt l=20n nfin=2 m={n}
+Nn y a vss vss nmos_rvt l=20n
++ nfin=2
+C1 y 0 {cwire}
+.ends
+.subckt top in out vdd vss
+X1 in mid vdd vss inv n=4
+X2 mid out vdd vss inv
+Nk out in vss vss nmos_rvt l=20n nfin=1
+.ends top
+"""
+
+
+# ---------------------------------------------------------------- netlist and draws
+
+def test_parse_subckts_joins_continuations_and_reads_params():
+    subs = mm.parse_subckts(NETLIST)
+    assert set(subs) == {"inv", "top"}
+    assert subs["inv"]["ports"] == ["a", "y", "vdd", "vss"]
+    assert subs["inv"]["params"] == {"n": "1"}
+    assert subs["inv"]["lines"][1] == "Nn y a vss vss nmos_rvt l=20n nfin=2"
+    assert len(subs["top"]["lines"]) == 3
+
+
+@pytest.mark.parametrize("text", [".subckt a x\n.subckt b y\n.ends\n.ends\n", ".subckt a x\nN1 x x x x n\n",
+                                  ".ends\n", "+ continued\n"])
+def test_parse_subckts_refuses_garbled_netlists(text):
+    with pytest.raises(mm.NetlistError):
+        mm.parse_subckts(text)
+
+
+def test_draw_is_reproducible_and_depends_on_seed_and_path_only():
+    a = mm.draw(3, "xm2.xf_4.npa", 0.01)
+    assert a == mm.draw(3, "xm2.xf_4.npa", 0.01)
+    assert a != mm.draw(4, "xm2.xf_4.npa", 0.01)
+    assert a != mm.draw(3, "xm2.xf_4.nna", 0.01)
+    # sigma only scales it
+    assert mm.draw(3, "xm2.xf_4.npa", 0.02) == pytest.approx(2 * a, rel=1e-12)
+    # a known answer (a change to the hash, the salt or the normal quantile changes every seed)
+    assert a == pytest.approx(float.fromhex(KNOWN_DRAW), abs=1e-15)
+
+
+KNOWN_DRAW = "0x1.2a2ad2f586087p-10"   # 1.137 mV: sha256 of the salt, seed and path, normal quantile
+
+
+def test_draws_have_the_sigma_asked_for():
+    values = np.array([mm.draw(7, f"x{k}.n", 0.01) for k in range(4000)])
+    assert abs(values.mean()) < 0.0005
+    assert values.std() == pytest.approx(0.01, rel=0.05)
+
+
+@pytest.mark.parametrize("path,sigma", [("Xm1.n", 0.01), ("", 0.01), ("a b", 0.01), ("x.n", -0.01),
+                                        ("x.n", float("nan"))])
+def test_draw_refuses_bad_paths_and_sigmas(path, sigma):
+    with pytest.raises(mm.NetlistError):
+        mm.draw(1, path, sigma)
+
+
+def test_copier_writes_the_paths_draws_whatever_the_order():
+    subs = mm.parse_subckts(NETLIST)
+    one = mm.Copier(subs, 5, 0.01, "a")
+    one.copy("top", "xa")
+    one.copy("top", "xb")
+    two = mm.Copier(subs, 5, 0.01, "b")
+    two.copy("top", "xb")
+    two.copy("top", "xa")
+    assert one.offsets == two.offsets
+    assert set(one.offsets) == {f"{p}.{d}" for p in ("xa", "xb") for d in ("x1.np", "x1.nn", "x2.np", "x2.nn", "nk")}
+    # m = 4 stands for four devices: sigma / 2
+    assert one.offsets["xa.x1.np"] == pytest.approx(mm.draw(5, "xa.x1.np", 0.005))
+    assert one.offsets["xa.x2.np"] == pytest.approx(mm.draw(5, "xa.x2.np", 0.01))
+    assert one.offsets["xa.nk"] == pytest.approx(mm.draw(5, "xa.nk", 0.01))
+    text = one.text()
+    assert text.count("delvtrand=") == 10
+    assert f"delvtrand={one.offsets['xa.nk']:.6e}" in text
+
+
+def test_copier_without_a_seed_writes_zero_offsets():
+    cp = mm.Copier(mm.parse_subckts(NETLIST), None, 0.01, "nom")
+    cp.copy("top", "xa")
+    assert set(cp.offsets.values()) == {0.0}
+    assert cp.text().count("delvtrand=0.000000e+00") == 5
+
+
+@pytest.mark.parametrize("text,error", [
+    (".subckt top a\nX1 a nothing\n.ends\n", "no .subckt nothing"),
+    (".subckt inv a y\nN1 y a 0 0 n\n.ends\n.subckt top a\nX1 a inv\n.ends\n", "1 nodes"),
+    (".subckt top a\nN1 a a 0 0 n delvtrand=0.1\n.ends\n", "already"),
+    (".subckt top a\nN1 a a 0 0 n m={k}\n.ends\n", "no value"),
+])
+def test_copier_refuses_what_it_cannot_copy(text, error):
+    with pytest.raises(mm.NetlistError, match=error):
+        mm.Copier(mm.parse_subckts(text), 1, 0.01, "t").copy("top", "xt")
+
+
+def test_copier_copies_every_device_of_the_real_cells():
+    cells = "".join((ROOT / "cells" / f"{n}.sp").read_text() for n in ("lq_seg", "lq_inbuf"))
+    cp = mm.Copier(mm.parse_subckts(cells), 1, 0.01, "t")
+    cp.copy("lq_seg", "xm2")
+    assert len(cp.offsets) == 298
+    assert "xm2.xl3.nip" in cp.offsets and "xm2.xf_2.npa" in cp.offsets
+
+
+# ---------------------------------------------------------------- codes
+
+def test_code_bits_and_hand_overs():
+    assert mm.code_bits((2, 5)) == (1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 1, 0, 0, 0)
+    assert mm.code_at(30, 1) == (1, 30)
+    assert mm.code_at(64, 1) == (2, 64 - mm.K_FINE)
+    assert mm.code_at(-1, 1) == (0, mm.K_FINE - 1)
+    for bad in ((1, 64), (8, 0), (-1, 3)):
+        with pytest.raises(MeasureError):
+            mm.code_bits(bad)
+    with pytest.raises(MeasureError):
+        mm.code_at(-1, 0)
+    with pytest.raises(MeasureError):
+        mm.code_at(63 + mm.K_FINE + 1, 1)
+
+
+# ---------------------------------------------------------------- edges and duty
+
+def test_first_after_and_nearest():
+    edges = np.array([1.0, 2.0, 3.0]) * NS
+    assert mm.first_after(edges, 1.5 * NS, 1 * NS) == 2 * NS
+    assert mm.nearest(edges, 2.2 * NS, 0.3 * NS) == 2 * NS
+    with pytest.raises(MeasureError):
+        mm.first_after(edges, 3.0 * NS, 1 * NS)
+    with pytest.raises(MeasureError):
+        mm.first_after(edges, 1.5 * NS, 0.4 * NS)
+    with pytest.raises(MeasureError):
+        mm.nearest(edges, 2.5 * NS, 0.3 * NS)
+
+
+def test_duty_known_answer_and_swapped_edges():
+    assert mm.duty_pct(1.0 * NS, 1.1 * NS, 0.25 * NS) == pytest.approx(40.0)
+    with pytest.raises(MeasureError):
+        mm.duty_pct(1.1 * NS, 1.0 * NS, 0.25 * NS)
+    with pytest.raises(MeasureError):
+        mm.duty_pct(1.0 * NS, 1.3 * NS, 0.25 * NS)
+    with pytest.raises(MeasureError):
+        mm.duty_pct(float("nan"), 1.1 * NS, 0.25 * NS)
+
+
+# ---------------------------------------------------------------- the detector's flip
+
+def test_threshold_known_answer():
+    e = [-3, -2, -1, 0, 1, 2]
+    flip, below, above, wrong = mm.threshold(e, [1, 1, 1, 0, 0, 0])
+    assert (flip, below, above, wrong) == (-0.5, -1, 0, 0)
+    # the flip sits below the errors read 0: a swapped decision sense moves it
+    assert mm.threshold(e, [1, 1, 1, 1, 1, 0])[0] == 1.5
+
+
+def test_threshold_through_alternating_decisions():
+    e = [-2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0]
+    d = [1, 1, 0, 1, 0, 0, 0]
+    flip, below, above, wrong = mm.threshold(e, d)
+    assert wrong == 1
+    assert below == -1.0 and above == 0.5
+    assert flip == pytest.approx(-0.25)
+
+
+@pytest.mark.parametrize("e,d", [([1, 2, 3], [1, 1, 1]), ([1, 2, 3], [0, 0, 0]), ([1], [1]),
+                                 ([1, 2], [1, 2]), ([1, float("nan")], [1, 0]), ([1, 2, 3], [1, 0])])
+def test_threshold_refuses_missing_or_garbled_pairs(e, d):
+    with pytest.raises(MeasureError):
+        mm.threshold(e, d)
+
+
+# ---------------------------------------------------------------- flip pair, crossings, worst of
+
+def test_crossing_position_and_flip_pair():
+    p = [8, 9, 10, 11]
+    e = [-4.0, -2.0, -1.0, 1.0]
+    assert mm.crossing_position(p, e, -1.5) == pytest.approx(9.5)
+    assert mm.crossing_position(p[::-1], e[::-1], 0.0) == pytest.approx(10.5)
+    assert mm.flip_pair(9.5) == (9, 10)
+    assert mm.flip_pair(10.0) == (10, 11)
+    assert mm.flip_pair(-0.3) == (-1, 0)
+    with pytest.raises(MeasureError):
+        mm.crossing_position(p, e, 2.0)
+    with pytest.raises(MeasureError):
+        mm.crossing_position(p, [-4.0, -2.0, -3.0, 1.0], -1.0)
+    with pytest.raises(MeasureError):
+        mm.flip_pair(float("nan"))
+
+
+def test_worst_abs_and_extreme_pick_the_worst_in_either_order():
+    assert mm.worst_abs({"a": 1.0, "b": -3.0, "c": 2.0}) == ("b", -3.0)
+    assert mm.worst_abs({"c": 2.0, "b": -3.0, "a": 1.0}) == ("b", -3.0)
+    assert mm.worst_abs({"a": 2.0, "b": -2.0}) == ("a", 2.0)
+    assert mm.extreme({"a": 49.0, "b": 48.5}, False) == ("b", 48.5)
+    assert mm.extreme({"b": 48.5, "a": 49.0}, False) == ("b", 48.5)
+    assert mm.extreme({"a": 51.0, "b": 52.5}, True) == ("b", 52.5)
+    assert mm.extreme({"b": 52.5, "a": 51.0}, True) == ("b", 52.5)
+    for bad in ({}, {"a": float("nan")}, {"a": None}):
+        with pytest.raises(MeasureError):
+            mm.worst_abs(bad)
+        with pytest.raises(MeasureError):
+            mm.extreme(bad, True)
+
+
+def test_anchored_and_interp():
+    core = {9: 1.0, 10: 2.0}
+    scan = {7: 0.2, 8: 0.5, 9: 0.9, 10: 1.3, 11: 1.8}
+    assert mm.anchored(core, scan, 9) == pytest.approx(1.0)
+    assert mm.anchored(core, scan, 10) == pytest.approx(2.0)
+    assert mm.anchored(core, scan, 7) == pytest.approx(1.0 - 0.7)
+    assert mm.anchored(core, scan, 11) == pytest.approx(2.0 + 0.5)
+    with pytest.raises(MeasureError):
+        mm.anchored(core, scan, 12)
+    assert mm.interp_at({3: 1.0, 4: 3.0}, 3.25) == 1.5
+    with pytest.raises(MeasureError):
+        mm.interp_at({3: 1.0}, 3.25)
+
+
+# ---------------------------------------------------------------- terms
+
+def test_quarter_terms_known_answer_and_signs():
+    # masters 2 ps slower in all: the loop shortens the line, the code shift is -0.5 ps
+    terms, residual = mm.quarter_terms(systematic=-0.4, code_shift=-0.5, d_masters_sum=2.0, d_pd=0.0,
+                                       d_skew_mpd=0.0, d_slave=0.3, d_buffers=-0.2, d_skew_so=0.1,
+                                       dither=0.05, figure=-0.65)
+    assert terms["masters"] == pytest.approx(-0.5)
+    assert terms["detector"] == 0.0
+    assert terms["slave"] == 0.3 and terms["buffers"] == -0.2
+    assert terms["replica_skew"] == pytest.approx(0.1)
+    assert residual == pytest.approx(0.0, abs=1e-12)
+    # the shift shared in proportion: the detector's flip 1 ps later and the masters 1 ps slower
+    # cancel in the level but each keeps its share
+    terms, residual = mm.quarter_terms(systematic=0.0, code_shift=0.6, d_masters_sum=-1.0, d_pd=2.0,
+                                       d_skew_mpd=0.0, d_slave=0.0, d_buffers=0.0, d_skew_so=0.0,
+                                       dither=0.0, figure=0.6)
+    assert terms["masters"] == pytest.approx(0.2)
+    assert terms["detector"] == pytest.approx(0.4)
+    assert residual == pytest.approx(0.0, abs=1e-12)
+
+
+def test_quarter_terms_sum_to_the_figure_and_refuse_garbage():
+    terms, residual = mm.quarter_terms(1.0, 0.7, 1.5, -0.4, 0.2, 0.3, 0.1, -0.2, 0.1, 2.0)
+    assert sum(terms.values()) + residual == pytest.approx(2.0)
+    assert residual == pytest.approx(2.0 - (1.0 + 0.7 + 0.3 + 0.1 - 0.2 + 0.1))
+    with pytest.raises(MeasureError):
+        mm.quarter_terms(1.0, float("nan"), 1.5, -0.4, 0.2, 0.3, 0.1, -0.2, 0.1, 2.0)
+    assert mm.largest_term({"systematic": 5.0, "slave": -1.0, "masters": 0.5}) == ("slave", -1.0)
+
+
+# ---------------------------------------------------------------- sources and plans
+
+def test_reference_edges_and_periods():
+    text, rises, falls = mm.reference([250 * PS, 200 * PS], 50 * PS)
+    assert np.allclose(rises / PS, [57.5, 307.5])
+    assert np.allclose(falls / PS, [182.5, 407.5])
+    assert text.startswith("Vck src 0 pwl(")
+    with pytest.raises(MeasureError):
+        mm.reference([20 * PS], 50 * PS)
+
+
+def test_bus_pwl_moves_only_the_bits_that_change():
+    text = mm.bus_pwl([(0.0, (1, 5)), (100 * PS, (1, 6))])
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert lines["Vc0"] == "Vc0 c0 0 {1*vdd}"
+    assert "pwl" in lines["Vf0"] and "pwl" in lines["Vf1"] and "pwl" not in lines["Vf2"]
+    with pytest.raises(MeasureError):
+        mm.bus_pwl([(5 * PS, (1, 5))])
+    with pytest.raises(MeasureError):
+        mm.bus_pwl([(0.0, (1, 5)), (10 * PS, (1, 6))])
+
+
+def test_scan_plan_times_each_code_after_it_lands():
+    periods, schedule, timed = mm.scan_plan([(3.6e9, (1, 5)), (3.6e9, (1, 6)), (4.4e9, (1, 7))], 2)
+    ta, tb = 1 / 3.6e9, 1 / 4.4e9
+    assert np.allclose(periods, [ta, ta, ta, ta, ta, tb, tb, tb])
+    assert timed == [2, 4, 6]
+    # each change in the low phase of the period before its slot's first period
+    assert schedule[1][0] == pytest.approx(2 * ta + 0.75 * ta)
+    assert schedule[2][0] == pytest.approx(4 * ta + 0.75 * ta)
+    periods, schedule, timed = mm.scan_plan([(3e9, (0, 0)), (3e9, (0, 63))], 1)
+    assert timed == [2, 3] and len(periods) == 4
+    with pytest.raises(MeasureError):
+        mm.scan_plan([], 2)
+
+
+def test_line_plan_and_sweep_offsets():
+    ta = 1 / 3.6e9
+    # the line's inside the first master's window behind rise 0: ck_m rises about 30 ps after the
+    # pad; the window opens a quarter period later and shuts half a period later, and the latch
+    # needs about 30 ps of it
+    periods, schedule, t0 = mm.line_plan((1, 38), (1, 9))
+    assert len(periods) == 3
+    assert periods[0] == pytest.approx(ta) and periods[1] == pytest.approx(1 / 4.4e9)
+    ckm = t0 + mm.EDGE / 2 + 30 * PS
+    assert ckm + ta / 4 + 10 * PS < schedule[1][0] < ckm + ta / 2 - 30 * PS - 10 * PS
+    offs = mm.sweep_offsets(0.5, 1.0, 0.5)
+    assert offs == [1.5, 1.0, 0.5, 0.0, -0.5, 0.0, 0.5, 1.0, 1.5]
+    assert mm.pd_plan(offs)[:3] == [1.5, 1.5, 1.5]
+    with pytest.raises(MeasureError):
+        mm.sweep_offsets(0, 0, 0.5)
+
+
+# ---------------------------------------------------------------- the core's search
+
+def test_core_next_moves_to_the_flip():
+    # one code read, the flip above it: go up by the slope's estimate
+    assert mm.core_next({10: -3.0}, -1.0, 1.0, [1, 0]) == 12
+    # and never more than three codes
+    assert mm.core_next({10: -9.0}, -1.0, 1.0, [1, 0]) == 13
+    # the flip below (at 8.5): down to the nearer code of its pair
+    assert mm.core_next({10: 0.5}, -1.0, 1.0, [1, 0]) == 9
+    # two adjacent codes bracket it: done
+    assert mm.core_next({9: -2.7, 10: -0.9}, -1.5, 1.0, [1, 0]) is None
+    assert mm.flip_bracket({9: -2.7, 10: -0.9}, -1.5) == (9, 10)
+    assert mm.flip_bracket({9: -2.7, 10: -0.9}, -0.5) is None
+    # codes on both sides, not adjacent: in between
+    assert mm.core_next({8: -4.5, 11: 1.0}, -1.5, 1.0, [1, 0]) == 9
+    # no flip seen yet: one-sided decisions move towards the guess
+    assert mm.core_next({10: -4.0}, None, 1.0, [1, 1, 1]) == 10 + math.floor(mm.E_LOW_GUESS_PS + 4.0)
+    assert mm.core_next({10: 2.0}, None, 1.0, [0, 0]) == max(7, 10 + math.ceil(mm.E_LOW_GUESS_PS - 2.0))
+
+
+def test_core_next_refuses_what_it_cannot_follow():
+    with pytest.raises(MeasureError):
+        mm.core_next({}, -1.0, 1.0, [1])
+    with pytest.raises(MeasureError):
+        mm.core_next({9: 1.0, 10: -1.0}, 0.0, 1.0, [1, 0])
+    with pytest.raises(MeasureError):
+        mm.core_next({9: -3.0}, None, 1.0, [1, 0])
+
+
+def test_guess_position_takes_the_coarse_code_the_decoder_loads():
+    table = {(0, 0): 35.0, (0, 63): 60.0, (1, 0): 51.0, (1, 63): 76.0, (2, 0): 67.0, (2, 63): 92.0}
+    # 55.5 ps: C0 f52 and C1 f11 both reach it; C1 serves from f10 (51 + 10/63 * 25 = 54.97)
+    assert mm.guess_position(table, 55.5, 32) == (1, 11)
+    assert mm.guess_position(table, 54.0, 32) == (0, 48)
+    with pytest.raises(MeasureError):
+        mm.guess_position(table, 99.0, 32)
+    with pytest.raises(MeasureError):
+        mm.guess_position({(0, 0): 40.0, (0, 63): 30.0}, 35.0, 32)
+
+
+# ---------------------------------------------------------------- analyses on synthetic waves
+
+TA, TB = 1 / 3.6e9, 1 / 4.4e9
+SEG_A, SEG_B = [66.0, 68.0, 69.0, 67.0], [55.0, 56.0, 57.0, 56.5]
+PATH = {"ckm": 30.0, "ckpd": 29.8, "cks": 30.1, "cko": 29.9}
+SLAVE = {"a": (66.5, 66.0), "b": (55.2, 54.9)}      # rise, fall
+OBUF0, OBUF90 = (31.7, 32.3), (33.0, 33.3)
+
+
+def block_waves(plan, seg_at):
+    """Waves of every block node for a plan (line_plan or output_plan): period i's edges take
+    code A's delays when seg_at(i) is "a", else B's."""
+    periods, _, t0 = plan((1, 38), (1, 9))
+    _, rises, falls = mm.reference(periods, t0)
+    tog = {n: [] for n in mm.LINE_PROBES + ["ck_s", "ck_o", "s1", "out0", "out90"]}
+    for i, (r, f) in enumerate(zip(rises, falls)):
+        seg, (sr, sf) = (SEG_A, SLAVE["a"]) if seg_at(i) == "a" else (SEG_B, SLAVE["b"])
+        for edge_t, k in ((r, 0), (f, 1)):
+            tog["ck_pad"].append(edge_t)
+            ckm = edge_t + PATH["ckm"] * PS
+            tog["ck_m"].append(ckm)
+            tog["ck_pd"].append(edge_t + PATH["ckpd"] * PS)
+            at = ckm
+            for j in range(4):
+                at += seg[j] * PS
+                tog[f"m{j + 1}"].append(at)
+            cks, cko = edge_t + PATH["cks"] * PS, edge_t + PATH["cko"] * PS
+            tog["ck_s"].append(cks)
+            tog["ck_o"].append(cko)
+            s1 = cks + (sr if k == 0 else sf) * PS
+            tog["s1"].append(s1)
+            tog["out0"].append(cko + OBUF0[k] * PS)
+            tog["out90"].append(s1 + OBUF90[k] * PS)
+    stop = rises[-1] + 2 * TB
+    t = axis(tog.values(), stop)
+    return {"time": t, **{n: wave(t, v) for n, v in tog.items()}}, periods, rises, falls
+
+
+def test_line_figures_known_answers():
+    w, periods, rises, falls = block_waves(mm.line_plan, lambda i: "a" if i == 0 else "b")
+    figs = mm.line_figures(w, VDD, periods, rises)
+    a, b = figs["a"], figs["b"]
+    assert np.allclose(a["seg_rise_ps"], SEG_A, atol=1e-6)
+    assert np.allclose(b["seg_rise_ps"], SEG_B, atol=1e-6)
+    assert a["skew_mpd_ps"] == pytest.approx(-0.2, abs=1e-6)
+    assert mm.line_error(a, 3.6e9) == pytest.approx(sum(SEG_A) + 0.2 - TA / PS, abs=1e-6)
+
+
+def test_line_figures_take_each_code_from_its_own_edge():
+    # the line deck times code B on rise 1: a deck whose rise 1 still had A's delays reads A's
+    w, periods, rises, falls = block_waves(mm.line_plan, lambda i: "a" if i <= 1 else "b")
+    assert np.allclose(mm.line_figures(w, VDD, periods, rises)["b"]["seg_rise_ps"], SEG_A, atol=1e-6)
+
+
+def test_line_figures_fail_on_a_missing_edge():
+    w, periods, rises, falls = block_waves(mm.line_plan, lambda i: "a" if i == 0 else "b")
+    w = dict(w)
+    w["m4"] = np.zeros_like(w["m4"])
+    with pytest.raises(MeasureError):
+        mm.line_figures(w, VDD, periods, rises)
+
+
+def output_fig(slave=(66.5, 66.0), obuf0=OBUF0, obuf90=OBUF90, skew=0.2, per=TA):
+    """An output path's figures as scan_figures gives them, from delays (ps)."""
+    fig = {}
+    for k, edge in enumerate(mm.EDGES):
+        fig.update({f"skew_so_{edge}_ps": skew, f"inbuf_s_{edge}_ps": 30.0 + skew, f"inbuf_o_{edge}_ps": 30.0,
+                    f"slave_{edge}_ps": slave[k], f"obuf0_{edge}_ps": obuf0[k], f"obuf90_{edge}_ps": obuf90[k],
+                    f"q_{edge}_ps": skew + slave[k] + obuf90[k] - obuf0[k] - per / 4 / PS})
+    fig["duty_out0_pct"] = 100 * (per / 2 / PS + obuf0[1] - obuf0[0]) / (per / PS)
+    fig["duty_out90_pct"] = 100 * (per / 2 / PS + slave[1] + obuf90[1] - slave[0] - obuf90[0]) / (per / PS)
+    return fig
+
+
+def test_line_and_output_changes_and_duty_shares():
+    nom = {"seg_rise_ps": SEG_A, "skew_mpd_ps": -0.2}
+    seed = {"seg_rise_ps": [x + d for x, d in zip(SEG_A, (1.0, -0.5, 0.0, 2.0))], "skew_mpd_ps": 0.1}
+    ch = mm.line_changes(seed, nom)
+    assert np.allclose(ch["masters"], [1.0, -0.5, 0.0, 2.0])
+    assert ch["skew_mpd"] == pytest.approx(0.3)
+    # the line's error: the masters' 2.5 ps less the skew's 0.3 ps
+    assert ch["e"] == pytest.approx(2.2)
+    out = mm.output_changes(output_fig(slave=(66.5, 66.4)), output_fig(), TA / PS)
+    assert out["slave_fall"] == pytest.approx(0.4) and out["slave_rise"] == 0
+    assert out["q_fall"] == pytest.approx(0.4)
+    assert out["duty_out90"] == pytest.approx(100 * 0.4 / (TA / PS))
+    assert out["duty_terms"]["out90"]["slave"] == pytest.approx(100 * 0.4 / (TA / PS))
+    assert out["duty_terms"]["out0"]["obuf"] == 0
+    # a slower rise lowers the duty
+    out = mm.output_changes(output_fig(obuf0=(32.0, 32.3)), output_fig(), TA / PS)
+    assert out["duty_terms"]["out0"]["obuf"] == pytest.approx(-100 * 0.3 / (TA / PS))
+
+
+def test_line_ratio_known_and_refused():
+    r = {"nom_line": {"a": {"seg_rise_ps": [68.0] * 4}, "b": {"seg_rise_ps": [56.0] * 4}},
+         "nom_scan": {"3g6": {38: {"slave_rise_ps": 66.0}}, "4g4": {9: {"slave_rise_ps": 55.0}}},
+         "block_pos": {"3g6": 38, "4g4": 9}}
+    assert mm.line_ratio(r) == pytest.approx(48.0 / 44.0)
+    r["nom_scan"]["4g4"][9]["slave_rise_ps"] = 65.5
+    with pytest.raises(MeasureError):
+        mm.line_ratio(r)
+
+
+def output_waves(slots_, per_code, slave_of, t0=60 * PS):
+    periods, schedule, timed = mm.scan_plan(slots_, per_code)
+    _, rises, falls = mm.reference(periods, t0)
+    # the code each period's edges see: a slot's code from its first period's next rise on
+    code_of = {}
+    for k, first in enumerate(timed):
+        for i in range(first, len(periods)):
+            code_of[i] = k
+    tog = {n: [] for n in mm.OUTPATH_PROBES}
+    for i, (r, f) in enumerate(zip(rises, falls)):
+        k = code_of.get(i, 0)
+        for edge_t, e in ((r, 0), (f, 1)):
+            tog["ck_pad"].append(edge_t)
+            cks, cko = edge_t + 30.1 * PS, edge_t + 29.9 * PS
+            tog["ck_s"].append(cks)
+            tog["ck_o"].append(cko)
+            s1 = cks + slave_of(k)[e] * PS
+            tog["s1"].append(s1)
+            tog["out0"].append(cko + OBUF0[e] * PS)
+            tog["out90"].append(s1 + OBUF90[e] * PS)
+    t = axis(tog.values(), rises[-1] + periods[-1])
+    return {"time": t, **{n: wave(t, v) for n, v in tog.items()}}, periods, timed, rises, falls
+
+
+def test_table_delays_read_each_slots_slave():
+    slots_ = [(3e9, (0, 0)), (3e9, (0, 63)), (3e9, (1, 0))]
+    delays = [(35.0, 34.0), (60.0, 59.0), (51.0, 50.5)]
+    w, periods, timed, rises, falls = output_waves(slots_, 1, lambda k: delays[k])
+    got = mm.table_delays(w, VDD, periods, timed, rises)
+    assert np.allclose(got, [35.0, 60.0, 51.0], atol=1e-6)
+
+
+def test_scan_figures_known_answers():
+    slots_ = [(3.6e9, (1, 37)), (3.6e9, (1, 38)), (4.4e9, (1, 9))]
+    delays = [(65.0, 64.6), (65.5, 65.0), (55.0, 54.6)]
+    w, periods, timed, rises, falls = output_waves(slots_, 2, lambda k: delays[k])
+    got = mm.scan_figures(w, VDD, periods, timed, rises, falls)
+    for g, (dr, df), per in zip(got, delays, (TA, TA, TB)):
+        assert g["slave_rise_ps"] == pytest.approx(dr, abs=1e-6)
+        assert g["slave_fall_ps"] == pytest.approx(df, abs=1e-6)
+        assert g["q_rise_ps"] == pytest.approx(0.2 + dr + 33.0 - 31.7 - per / 4 / PS, abs=1e-6)
+        assert g["q_fall_ps"] == pytest.approx(0.2 + df + 33.3 - 32.3 - per / 4 / PS, abs=1e-6)
+        # the high time from the rise to the fall, each through its own path
+        assert g["duty_out0_pct"] == pytest.approx(100 * (per / 2 / PS + 32.3 - 31.7) / (per / PS), abs=1e-6)
+        assert g["duty_out90_pct"] == pytest.approx(100 * (per / 2 / PS + df + 33.3 - dr - 33.0) / (per / PS), abs=1e-6)
+        assert g["skew_so_rise_ps"] == pytest.approx(0.2, abs=1e-6)
+        assert g["inbuf_o_fall_ps"] == pytest.approx(29.9, abs=1e-6)
+        assert g["obuf90_fall_ps"] == pytest.approx(33.3, abs=1e-6)
+        assert g["obuf0_rise_ps"] == pytest.approx(31.7, abs=1e-6)
+
+
+def test_pd_pairs_read_each_cycle_and_leave_out_unresolved():
+    per = 1 / mm.PD_FIN
+    offsets = [1.0, 0.5, 0.0, -0.5, -1.0, -0.5, 0.0, 0.5, 1.0]
+    shifts = mm.pd_plan(offsets)
+    tog_pd, tog_m4, levels = [], [], []
+    t0 = 0.4 * per
+    for k, s in enumerate(shifts):
+        pd = t0 + k * per + 30 * PS
+        tog_pd += [pd, pd + per / 2]
+        tog_m4 += [pd + s * PS, pd + s * PS + per / 2]
+        levels.append((pd + 0.3 * per, VDD if s < 0.2 else 0.0))
+    stop = t0 + len(shifts) * per + per
+    t = axis([tog_pd, tog_m4], stop, extra=[lv[0] for lv in levels])
+    sb = np.zeros_like(t)
+    for at, v in levels:
+        sb = np.where(t >= at, v, sb)
+    # one cycle unresolved: mid-rail
+    k_mid = 6
+    mid_at = levels[k_mid][0]
+    sb = np.where((t >= mid_at) & (t < levels[k_mid + 1][0]), VDD / 2, sb)
+    w = {"time": t, "ck_pd": wave(t, tog_pd), "ck_m4": wave(t, tog_m4), "xpd.sb": sb}
+    e, d, offs, unresolved = mm.pd_pairs(w, VDD, shifts, per)
+    assert unresolved == 1
+    assert len(e) == len(offsets) - 1
+    assert np.allclose(e, offs, atol=1e-6)
+    assert list(d) == [0 if o > 0.2 else 1 for o in offs]
+    assert mm.threshold(e, d)[0] == pytest.approx(0.25)
+
+
+def test_check_log_needs_a_whole_run():
+    good = ("Initial Transient Solution\nNo. of Data Rows : 500\nt_end_check = 3.5e-01\n")
+    mm.check_log(good)
+    with pytest.raises(mm.BenchError):
+        mm.check_log(good.replace("t_end_check = 3.5e-01\n", ""))
+    with pytest.raises(mm.BenchError):
+        mm.check_log(good + "doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(mm.BenchError):
+        mm.check_log(good + "d_x = failed\n")
+
+
+# ---------------------------------------------------------------- the core on synthetic waves
+
+CORE_T = TB
+CORE_E = {(1, "high"): -4.2, (1, "low"): -2.7, (2, "high"): -2.2, (2, "low"): -0.9}
+CORE_SLAVE = {(1, "high"): 55.0, (1, "low"): 55.3, (2, "high"): 55.5, (2, "low"): 55.8}
+CODES = {1: (1, 9), 2: (1, 10)}
+
+
+def core_waves(stored_wrong=False):
+    per = CORE_T
+    f1 = 1.0 * NS
+    r2, f2 = f1 + 4 * per, f1 + 8 * per
+    r3 = f2 + 4 * per
+    stop = r3 + 0.2 * NS
+
+    def state(at):
+        return "low" if (f1 <= at < r2) or (f2 <= at < r3) else "high"
+
+    def code(at):
+        return 1 if at < r2 + 0.3 * per else 2
+
+    tog = {n: [] for n in ("ck_pad", "xcore.ck_m", "xcore.ck_pd", "xcore.m4", "xcore.ck_s", "xcore.s1",
+                           "xcore.ck_o", "out0", "out90")}
+    sb_levels = []
+    pad = 0.1 * NS
+    while pad + per < stop:
+        for k, at in enumerate((pad, pad + per / 2)):
+            tog["ck_pad"].append(at)
+            ckm = at + 30.0 * PS
+            tog["xcore.ck_m"].append(ckm)
+            tog["xcore.ck_pd"].append(at + 29.8 * PS)
+            key = (code(ckm), state(ckm))
+            m4 = at + 29.8 * PS + per + CORE_E[key] * PS
+            tog["xcore.m4"].append(m4)
+            if k == 0:
+                sb_levels.append((at + 29.8 * PS + per + 0.3 * per, VDD if CORE_E[key] < -1.5 else 0.0))
+            cks, cko = at + 30.1 * PS, at + 29.9 * PS
+            tog["xcore.ck_s"].append(cks)
+            tog["xcore.ck_o"].append(cko)
+            s1 = cks + (CORE_SLAVE[key] - 0.3 * k) * PS
+            tog["xcore.s1"].append(s1)
+            tog["out0"].append(cko + OBUF0[k] * PS)
+            tog["out90"].append(s1 + OBUF90[k] * PS)
+        pad += per
+    ld = [f1, r2, f2, r3]
+    t = axis(list(tog.values()) + [ld], stop, extra=[a for a, _ in sb_levels] + [r2 + 20 * PS, r3 + 20 * PS])
+    w = {"time": t, **{n: wave(t, v) for n, v in tog.items()}, "ld": wave(t, ld, VDD)}
+    w["ck_div"] = VDD - w["ld"]
+    sb = np.zeros_like(t)
+    for at, v in sb_levels:
+        sb = np.where(t >= at, v, sb)
+    w["xcore.xpd.sb"] = sb
+    w["bb_q"] = np.where(t >= r3 + 20 * PS, 0.0, np.where(t >= r2 + 20 * PS, VDD, 0.0))
+    for seg in ("xm1", "xm4", "xs1"):
+        for i in range(7):
+            w[f"xcore.{seg}.cq{i}"] = np.full_like(t, VDD if i < 1 else 0.0)
+        for i in range(6):
+            one, two = (CODES[1][1] >> i) & 1, (CODES[2][1] >> i) & 1
+            if stored_wrong and seg == "xm4" and i == 0:
+                two = one
+            w[f"xcore.{seg}.fq{i}"] = np.where(t >= r2 + 0.1 * per, two * VDD, one * VDD)
+    cycles = [{"pos": 9, "code": CODES[1], "fall": f1}, {"pos": 10, "code": CODES[2], "fall": f2}]
+    return w, cycles
+
+
+def test_line_edges_and_decisions():
+    w, _ = core_waves()
+    got = mm.line_edges(w, VDD, CORE_T, 1.0 * NS, 1.0 * NS + 2 * CORE_T)
+    assert len(got) == 2
+    for tp, e, lev in got:
+        assert e == pytest.approx(CORE_E[(1, "low")], abs=1e-6)
+        assert mm.decision(lev, VDD) == 1
+    assert mm.decision(0.5 * VDD, VDD) is None
+    assert mm.decision(0.05 * VDD, VDD) == 0
+    with pytest.raises(MeasureError):
+        mm.decision(float("nan"), VDD)
+
+
+def test_core_figures_known_answers():
+    w, cycles = core_waves()
+    figs, pairs = mm.core_figures(w, VDD, CORE_T, cycles)
+    for k, fig in enumerate(figs, 1):
+        for state in mm.STATES:
+            assert fig["e"][state] == pytest.approx(CORE_E[(k, state)], abs=1e-6)
+            assert fig["q"][("rise", state)] == pytest.approx(
+                0.2 + CORE_SLAVE[(k, state)] + 33.0 - 31.7 - CORE_T / 4 / PS, abs=1e-6)
+            assert fig["q"][("fall", state)] == pytest.approx(
+                0.2 + CORE_SLAVE[(k, state)] - 0.3 + 33.3 - 32.3 - CORE_T / 4 / PS, abs=1e-6)
+            assert fig["duty"][("out0", state)] == pytest.approx(100 * (CORE_T / 2 / PS + 0.6) / (CORE_T / PS), abs=1e-6)
+    assert [f["bb"] for f in figs] == [1, 0]
+    flip, below, above, wrong = mm.threshold([e for e, _ in pairs], [d for _, d in pairs])
+    assert (below, above, wrong) == (pytest.approx(-2.2, abs=1e-6), pytest.approx(-0.9, abs=1e-6), 0)
+    assert mm.flip_bracket({f["pos"]: f["e"]["low"] for f in figs}, flip) == (9, 10)
+
+
+def test_core_figures_refuse_a_code_that_did_not_land():
+    w, cycles = core_waves(stored_wrong=True)
+    with pytest.raises(MeasureError, match="xm4 stores"):
+        mm.core_figures(w, VDD, CORE_T, cycles)
+
+
+def test_stored_code_reads_a_thermometer():
+    w, _ = core_waves()
+    assert mm.stored_code(w, VDD, 0.5 * NS, "xm1") == (1, 9)
+    w = dict(w)
+    w["xcore.xm1.cq3"] = np.full_like(w["time"], VDD)
+    with pytest.raises(MeasureError, match="thermometer"):
+        mm.stored_code(w, VDD, 0.5 * NS, "xm1")
+
+
+# ---------------------------------------------------------------- figures from the runs
+
+def synthetic_inplace():
+    """An in-place flip between positions 9 and 10 (theta -1.5 ps, line -2.7 and -0.9 ps with ld
+    low), quarter errors and duties at both, and a scan from 6 to 13 whose slave and quarter
+    rise 0.5 ps a code and whose duty is flat."""
+    figs = {}
+    for p, e in ((9, -2.7), (10, -0.9)):
+        figs[p] = {"e": {"low": e, "high": e - 1.4},
+                   "q": {(edge, st): (-1.0 if edge == "rise" else 0.4) + 0.5 * (p - 9) - (0.3 if st == "high" else 0)
+                         for edge in mm.EDGES for st in mm.STATES},
+                   "duty": {(out, st): 50.0 + (0.2 if out == "out90" else -0.1) for out in mm.OUTS for st in mm.STATES}}
+    ip = {"lo": 9, "hi": 10, "base": 1, "theta": -1.5, "figs": figs}
+    scan = {p: {"slave_rise_ps": 55.0 + 0.45 * (p - 9), "q_rise_ps": 0.5 * (p - 9), "q_fall_ps": 0.5 * (p - 9),
+                "duty_out0_pct": 49.9, "duty_out90_pct": 50.2} for p in range(6, 14)}
+    return ip, scan
+
+
+def zero_line(**over):
+    return {"masters": [0.0] * 4, "skew_mpd": 0.0, "e": 0.0, **over}
+
+
+def zero_output(**over):
+    ch = {}
+    for edge in mm.EDGES:
+        for key in ("slave", "obuf0", "obuf90", "skew_so", "q", "inbuf_s", "inbuf_o"):
+            ch[f"{key}_{edge}"] = 0.0
+    for out in mm.OUTS:
+        ch[f"duty_{out}"] = 0.0
+    ch["duty_terms"] = {"out0": {"inbuf": 0.0, "obuf": 0.0}, "out90": {"inbuf": 0.0, "slave": 0.0, "obuf": 0.0}}
+    ch.update(over)
+    return ch
+
+
+def every(ch):
+    return {p: ch for p in range(6, 14)}
+
+
+def test_inplace_functions_anchor_on_the_core():
+    ip, scan = synthetic_inplace()
+    e, quarter, duty = mm.inplace_functions(ip, scan, 1.0)
+    assert e[9] == pytest.approx(-2.7) and e[10] == pytest.approx(-0.9)
+    assert e[8] == pytest.approx(-2.7 - 4 * 0.45)
+    assert e[12] == pytest.approx(-0.9 + 2 * 4 * 0.45)
+    assert quarter[("rise", "low")][11] == pytest.approx(-0.5 + 0.5)
+    assert duty[("out90", "high")][7] == pytest.approx(50.2)
+
+
+def test_seed_figures_without_mismatch_give_the_nominal():
+    ip, scan = synthetic_inplace()
+    fns = mm.inplace_functions(ip, scan, 1.0)
+    s = mm.seed_figures(ip, fns, zero_line(), every(zero_output()), 0.0, 1)
+    assert (s["lo"], s["hi"]) == (9, 10)
+    assert s["p0"] == pytest.approx(9 + 1.2 / 1.8)
+    # the worst: the rise at code 9 with ld high, -1.3 ps
+    assert s["figure"] == pytest.approx(-1.3)
+    assert s["worst"] == "C1 f9 rise ld high"
+    assert s["terms"]["slave"] == 0 and s["terms"]["masters"] == 0
+    assert sum(s["terms"].values()) + s["residual"] == pytest.approx(s["figure"])
+    assert s["duty_min"] == ("out0 C1 f9 ld high", pytest.approx(49.9))
+    nom = mm.nominal_figures(ip, fns, 1)
+    assert nom[0] == ("C1 f9 rise ld high", pytest.approx(-1.3))
+
+
+def test_seed_figures_follow_a_slow_master_and_a_slow_slave():
+    ip, scan = synthetic_inplace()
+    fns = mm.inplace_functions(ip, scan, 1.0)
+    # masters 3.6 ps slower in all: the line's error rises by 3.6 ps, the flip moves two codes
+    # down (1.8 ps a code with 4 x 0.45 outside the core's pair), and the slave is 0.7 ps slower
+    line, out = zero_line(masters=[0.9] * 4, e=3.6), every(zero_output(slave_rise=0.7, q_rise=0.7))
+    s = mm.seed_figures(ip, fns, line, out, 0.0, 1)
+    assert s["pstar"] == pytest.approx(s["p0"] - 2.0)
+    assert (s["lo"], s["hi"]) == (7, 8)
+    assert s["figure"] == pytest.approx(-1.0 - 0.3 - 1.0 + 0.7)
+    assert s["terms"]["slave"] == pytest.approx(0.7)
+    assert s["terms"]["masters"] == pytest.approx(-1.0)
+    assert sum(s["terms"].values()) + s["residual"] == pytest.approx(s["figure"])
+    assert s["residual"] == pytest.approx(0.0, abs=1e-9)
+    # a detector flipping 3.6 ps later undoes the masters
+    s2 = mm.seed_figures(ip, fns, line, out, 3.6, 1)
+    assert s2["pstar"] == pytest.approx(s2["p0"])
+    assert s2["terms"]["detector"] == pytest.approx(-s2["terms"]["masters"])
+
+
+def test_seed_figures_refuse_a_flip_outside_the_scan():
+    ip, scan = synthetic_inplace()
+    fns = mm.inplace_functions(ip, scan, 1.0)
+    with pytest.raises(MeasureError):
+        mm.seed_figures(ip, fns, zero_line(masters=[4.0] * 4, e=16.0), every(zero_output()), 0.0, 1)
+    # the seed's output path must have been taken at both of its codes
+    with pytest.raises(MeasureError, match="output path"):
+        mm.seed_figures(ip, fns, zero_line(), {9: zero_output()}, 0.0, 1)
+
+
+def test_seed_figures_take_the_output_path_at_each_code():
+    ip, scan = synthetic_inplace()
+    fns = mm.inplace_functions(ip, scan, 1.0)
+    # the slave 1 ps faster on the rise at code 9 only: the rise at 9 with ld high becomes -2.3
+    out = every(zero_output())
+    out[9] = zero_output(slave_rise=-1.0, q_rise=-1.0)
+    s = mm.seed_figures(ip, fns, zero_line(), out, 0.0, 1)
+    assert s["figure"] == pytest.approx(-2.3) and s["worst"] == "C1 f9 rise ld high"
+    out[9], out[10] = zero_output(), zero_output(slave_rise=-1.0, q_rise=-1.0)
+    s = mm.seed_figures(ip, fns, zero_line(), out, 0.0, 1)
+    assert s["figure"] == pytest.approx(-1.8) and s["worst"] == "C1 f10 rise ld high"
+
+
+def test_copier_copies_the_core_with_its_own_instance_names():
+    cells = "".join((ROOT / "cells" / f"{n}.sp").read_text()
+                    for n in ("lq_inbuf", "lq_seg", "lq_tdc", "lq_bbpd", "lq_div8", "lq_obuf", "lq_refdet", "lq_core"))
+    subs = mm.parse_subckts(cells)
+    core = mm.Copier(subs, 2, 0.01, "c")
+    core.copy("lq_core", "")
+    blocks = mm.Copier(subs, 2, 0.01, "b")
+    blocks.copy("lq_seg", "xm3")
+    blocks.copy("lq_obuf", "xo90")
+    # the block decks' instances draw what the same devices draw in the whole core
+    for dev, off in blocks.offsets.items():
+        assert core.offsets[dev] == off
+    assert len(core.offsets) == 1962
+    with pytest.raises(mm.NetlistError):
+        mm.Copier(mm.parse_subckts(".subckt t a\nN1 a a 0 0 n\n.ends\n"), 1, 0.01, "x").copy("t", "")
+
+
+def test_scan_codes_cover_the_pair_and_a_near_neighbour():
+    assert mm.scan_codes(9.5) == {9, 10}
+    assert mm.scan_codes(9.1) == {8, 9, 10}
+    assert mm.scan_codes(9.9) == {9, 10, 11}
+    assert mm.scan_codes(-0.5) == {-1, 0}
+
+
+def test_evaluate_takes_the_worst_seed_and_the_duty_extremes(monkeypatch):
+    monkeypatch.setattr(mm, "SEEDS", (1, 2))
+    ip, scan = synthetic_inplace()
+    ip = {**ip, "theta_bracket": (-2.2, -0.9), "misread": 0}
+    nom_scan = {p: dict(output_fig(), slave_rise_ps=55.0 + 0.45 * (p - 9)) for p in range(6, 14)}
+    nom_line = {"a": {"seg_rise_ps": [68.0] * 4, "skew_mpd_ps": 0.0}, "b": {"seg_rise_ps": [56.0] * 4, "skew_mpd_ps": 0.0}}
+    slow = {p: dict(f, slave_rise_ps=f["slave_rise_ps"] + 1.0, q_rise_ps=f["q_rise_ps"] + 1.0) for p, f in nom_scan.items()}
+    high = {p: dict(f, duty_out90_pct=f["duty_out90_pct"] + 2.0) for p, f in nom_scan.items()}
+    r = {"nom_line": nom_line, "lines": {1: nom_line, 2: nom_line}, "nom_pd": {"flip_ps": 0.0},
+         "pds": {1: {"flip_ps": 0.0}, 2: {"flip_ps": 0.0}}, "block_pos": {"3g6": 12, "4g4": 9},
+         "inplace": {"3g6": ip, "4g4": ip},
+         "nom_scan": {"3g6": nom_scan, "4g4": nom_scan},
+         "scans": {1: {"3g6": slow, "4g4": slow}, 2: {"3g6": high, "4g4": high}}}
+    monkeypatch.setattr(mm, "line_ratio", lambda r: 1.0)
+    ev = mm.evaluate(r)
+    for label in ("3g6", "4g4"):
+        f = ev["freq"][label]
+        # seed 1's slave is 1 ps slower on the rise: the nominal -1.3 ps becomes -0.3 and the fall
+        # at code 10 with ld low (+0.9 ps) is its worst; seed 2 keeps the nominal -1.3 ps
+        assert f["seeds"][1]["figure"] == pytest.approx(0.9)
+        assert f["seeds"][1]["worst"] == "C1 f10 fall ld low"
+        assert f["worst_seed"] == 2 and f["quarter_err_ps"] == pytest.approx(1.3)
+    assert ev["duty_max"][1] == pytest.approx(52.2)
+    assert ev["duty_min"][1] == pytest.approx(49.9)
+
+
+def test_decks_hold_every_block_copy_and_run_past_their_last_edge():
+    cells = "".join((ROOT / "cells" / f"{n}.sp").read_text()
+                    for n in ("lq_inbuf", "lq_seg", "lq_tdc", "lq_bbpd", "lq_div8", "lq_obuf", "lq_refdet", "lq_core"))
+    subs = mm.parse_subckts(cells)
+    cp = mm.Copier(subs, 1, 0.01, "t")
+    text, periods, rises, falls = mm.line_deck(cp, (1, 38), (1, 9), "t")
+    for path, _ in mm.LINE_BLOCKS:
+        assert f"\nX{path[1:].upper()} " in text
+    assert text.count("delvtrand=") == len(cp.offsets)
+    assert float(text.split(".tran ")[1].split()[1]) > rises[1] + periods[1]
+    cp = mm.Copier(subs, 1, 0.01, "u")
+    text, periods, timed, rises, falls = mm.scan_deck([(3.6e9, (1, 38)), (4.4e9, (1, 9))], 2, "t", cp)
+    for path, _ in mm.OUTPUT_BLOCKS:
+        assert f"\nX{path[1:].upper()} " in text
+    assert text.count("delvtrand=") == len(cp.offsets)
+    assert float(text.split(".tran ")[1].split()[1]) > rises[timed[-1] + 1]
+    deck = mm.core_deck(4.4e9, (1, 9), 0.7, 5e-9)
+    assert "Vf0 f0 0 dc 0.7" in deck and "Vf1 f1 0 dc 0" in deck
+    assert ".control" not in deck
+    text, shifts = mm.pd_deck(mm.Copier(subs, 1, 0.01, "p"), mm.sweep_offsets(0, 1, 0.5), "t")
+    assert shifts[:2] == [1.0, 1.0] and "XPD ck_m4 ck_pd" in text
+
+
+def test_flip_pairs_follow_each_seeds_line_and_detector(monkeypatch):
+    monkeypatch.setattr(mm, "SEEDS", (1, 2, 3))
+    monkeypatch.setattr(mm, "line_ratio", lambda r: 1.0)
+    ip, scan = synthetic_inplace()
+    nom = {"a": {"seg_rise_ps": [60.0] * 4, "skew_mpd_ps": 0.0}, "b": {"seg_rise_ps": [60.0] * 4, "skew_mpd_ps": 0.0}}
+    slow = {x: {"seg_rise_ps": [60.9] * 4, "skew_mpd_ps": 0.0} for x in "ab"}
+    r = {"inplace": {"3g6": ip, "4g4": ip}, "nom_scan": {"3g6": scan, "4g4": scan}, "nom_line": nom,
+         "lines": {1: nom, 2: slow, 3: nom}, "nom_pd": {"flip_ps": 0.5},
+         "pds": {1: {"flip_ps": 0.5}, 2: {"flip_ps": 0.5}, 3: {"flip_ps": 4.1}}}
+    pairs = mm.flip_pairs(r)
+    assert pairs[1]["3g6"] == [9, 10]
+    # masters 3.6 ps slower: two codes down; a detector flipping 3.6 ps later: two codes up
+    assert pairs[2]["4g4"] == [7, 8]
+    assert pairs[3]["3g6"] == [11, 12]
