@@ -1491,7 +1491,8 @@ def code_pos(code, base):
 
 def flip_pairs(r):
     """{seed: {label: [lo, hi]}}: each seed's flip pair by evaluate's own rule, from the runs'
-    results r with the nominal output path scan."""
+    results r with the nominal output path scan. A flip beyond the scanned codes is placed by
+    the line's slope at the scan's end, so its pair lies outside the scan."""
     ratio = line_ratio(r)
     out = {}
     for (label, _), x in zip(FREQS, ("a", "b")):
@@ -1501,7 +1502,13 @@ def flip_pairs(r):
         for seed in SEEDS:
             level = ip["theta"] + r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"] \
                 - delta_e(r["lines"][seed][x], r["nom_line"][x])
-            out.setdefault(seed, {})[label] = list(flip_pair(crossing_position(ps, [e[p] for p in ps], level)))
+            if level < e[ps[0]]:
+                at = ps[0] - (e[ps[0]] - level) / (e[ps[1]] - e[ps[0]])
+            elif level > e[ps[-1]]:
+                at = ps[-1] + (level - e[ps[-1]]) / (e[ps[-1]] - e[ps[-2]])
+            else:
+                at = crossing_position(ps, [e[p] for p in ps], level)
+            out.setdefault(seed, {})[label] = list(flip_pair(at))
     return out
 
 

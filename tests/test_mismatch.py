@@ -872,3 +872,15 @@ def test_flip_pairs_follow_each_seeds_line_and_detector(monkeypatch):
     # masters 3.6 ps slower: two codes down; a detector flipping 3.6 ps later: two codes up
     assert pairs[2]["4g4"] == [7, 8]
     assert pairs[3]["3g6"] == [11, 12]
+
+
+def test_flip_pairs_beyond_the_scan_lie_outside_it(monkeypatch):
+    monkeypatch.setattr(mm, "SEEDS", (1,))
+    monkeypatch.setattr(mm, "line_ratio", lambda r: 1.0)
+    ip, scan = synthetic_inplace()
+    nom = {x: {"seg_rise_ps": [60.0] * 4, "skew_mpd_ps": 0.0} for x in "ab"}
+    slow = {x: {"seg_rise_ps": [63.0] * 4, "skew_mpd_ps": 0.0} for x in "ab"}
+    r = {"inplace": {"3g6": ip, "4g4": ip}, "nom_scan": {"3g6": scan, "4g4": scan}, "nom_line": nom,
+         "lines": {1: slow}, "nom_pd": {"flip_ps": 0.0}, "pds": {1: {"flip_ps": 0.0}}}
+    # 12 ps slower: 6.67 codes (1.8 ps a code) down from 9.67, to 3.0, below the scan's 6
+    assert mm.flip_pairs(r)[1]["3g6"] == [3, 4]
