@@ -80,7 +80,7 @@ E_LOW_GUESS_PS = -1.5      # line error with ld low where the detector flips, wh
 LINE_GUESS_PS = 3.0        # the line in place less four slaves, first guess
 PD_NOMINAL = (-5.0, 5.0, 0.5)      # nominal detector sweep: offsets from, to, step (ps)
 BLOCK_NEAR = 2             # the block decks' codes may lie this many fine steps from the flip
-PD_SEED_HALF, PD_SEED_STEP = 1.25, 0.25
+PD_SEED_HALF, PD_SEED_STEP = 1.0, 0.25
 PD_FIN = 4.4e9
 PD_LEAD_PS = 4.3           # the d source's lag that sets the error near the offset at tt
 CORE_MAX_CODES = 5
@@ -945,7 +945,8 @@ CORE_PROBES = (["ck_pad", "xcore.ck_m", "xcore.ck_pd", "xcore.m4", "xcore.ck_s",
                 "xcore.ck_o", "out0", "out90", "ck_div", "ld", "xcore.xpd.sb", "bb_q"] + STORED)
 CORE_START_CLEAN = 0.45e-9  # the first code's ld-high edges count from here (reset ends at 0.1 ns)
 PAUSE_FIRST = 0.8e-9
-PAUSE_AFTER_FALL = 3.1      # periods after an ld fall: the first ld-low decisions are in
+PAUSE_AFTER_FALL = 2.5      # periods after an ld fall: the first ld-low decision is in
+LAST_LOW = 2.9              # periods of the last code's ld-low phase the run keeps
 POLL_S = 0.2
 
 
@@ -1137,9 +1138,9 @@ class CoreRun:
         return self.sub / "core.txt"
 
     def steer(self):
-        """Pause after each code's first ld-low decisions and choose the next code (core_next);
-        returns the run's end, when the last code's ld-low phase and the logic's decision of
-        it are over."""
+        """Pause after each code's first ld-low decision and choose the next code (core_next);
+        returns the run's end, LAST_LOW periods into the last code's ld-low phase (two line
+        edges, quarter errors and pulses of that phase are in)."""
         per, at = self.per, PAUSE_FIRST
         pos, e_low = self.start, {}
         while True:
@@ -1155,7 +1156,7 @@ class CoreRun:
             if at < fall + PAUSE_AFTER_FALL * per - 1e-12:
                 at = fall + PAUSE_AFTER_FALL * per
                 continue
-            low = line_edges(w, self.vdd, per, fall + 2e-12, fall + 3 * per - 10e-12)
+            low = line_edges(w, self.vdd, per, fall + 2e-12, fall + 2 * per)
             if not low:
                 raise BenchError(f"{self.label}: no ld-low line edge at C{code_at(pos, self.base)}")
             e_low[pos] = float(np.mean([e for _, e, _ in low]))
@@ -1171,7 +1172,7 @@ class CoreRun:
             log(f"# {self.label}: C{c} f{f}, ld-low line error {e_low[pos]:+.2f} ps, flip "
                 + ("not yet seen" if theta is None else f"{theta:+.2f} ps"))
             if nxt is None:
-                return fall + 4 * per + 0.06e-9
+                return fall + LAST_LOW * per
             if len(self.cycles) >= CORE_MAX_CODES:
                 raise BenchError(f"{self.label}: no flip within {CORE_MAX_CODES} codes: {e_low}")
             pos = nxt
@@ -1194,9 +1195,10 @@ def stored_code(w, vdd, at, seg):
 def core_figures(w, vdd, per, cycles):
     """Per code of the core run: the line error e (ps) in the ld-high and ld-low phase, the
     quarter error on both edges and the duty of out0 and out90 in both phases, the logic's
-    decision (bb_q after the ck_div fall that ends the phase), and every clean edge's (e,
-    decision) for the detector's flip. A code must be stored in the first and fourth masters
-    and the slave at the end of both phases."""
+    decision (bb_q after the ck_div fall that ends the phase; the run ends inside the last
+    code's ld-low phase, which has none), and every clean edge's (e, decision) for the
+    detector's flip. A code must be stored in the first and fourth masters and the slave at the
+    end of both phases."""
     t = w["time"]
     falls, rises = ld_phases(t, w["ld"], vdd)
     ed = {n: edges(w, n, vdd / 2) for n in ("ck_pad", "xcore.ck_s", "xcore.s1", "xcore.ck_o", "out0", "out90")}
@@ -1207,9 +1209,14 @@ def core_figures(w, vdd, per, cycles):
             raise MeasureError(f"no ld fall for code {k + 1}")
         fall = falls[k]
         nxt = rises[rises > fall]
-        if len(nxt) == 0 or nxt[0] + 0.05e-9 > t[-1]:
+        last = k == len(cycles) - 1
+        if not last and (len(nxt) == 0 or nxt[0] + 0.05e-9 > t[-1]):
             raise MeasureError(f"the run ends before code {k + 1}'s ld-low phase does")
-        rise_next = nxt[0]
+        if last and len(nxt) and nxt[0] < t[-1]:
+            raise MeasureError(f"ld rises again at {nxt[0] * 1e9:.3f} ns, inside the last code's run")
+        if last and t[-1] < fall + (LAST_LOW - 0.1) * per:
+            raise MeasureError("the run ends before the last code's ld-low phase has run its course")
+        rise_next = t[-1] if last else nxt[0]
         landed = CORE_START_CLEAN if k == 0 else rises[rises < fall][-1] + per + 2e-12
         phases = {"high": (landed, fall - 2e-12), "low": (fall + 2e-12, rise_next - 2e-12)}
         for at in (fall - 5e-12, rise_next - 5e-12):
@@ -1256,7 +1263,8 @@ def core_figures(w, vdd, per, cycles):
                 if not duties:
                     raise MeasureError(f"no {out_name} pulse at C{cyc['code']} with ld {state}")
                 fig["duty"][(out_name, state)] = float(np.mean(duties))
-        fig["bb"] = int(measure.levels_to_bits(measure.sample(t, w["bb_q"], [rise_next + 0.05e-9]), vdd)[0])
+        # the logic's decision of the code, recaptured when ld rises again (none for the last)
+        fig["bb"] = None if last else int(measure.levels_to_bits(measure.sample(t, w["bb_q"], [rise_next + 0.05e-9]), vdd)[0])
         out.append(fig)
     pairs = [(e, d) for _, e, lev in line_edges(w, vdd, per, CORE_START_CLEAN, t[-1])
              if (d := decision(lev, vdd)) is not None]
@@ -1448,7 +1456,7 @@ class Bench:
             for seed in SEEDS:
                 level = ip["theta"] + pds[seed]["flip_ps"] - nom_pd["flip_ps"] - delta_e(lines[seed][x], nom_line[x])
                 need |= scan_codes(ip["lo"] + (level - e_lo) / (e_hi - e_lo))
-            nom_pos[label] = list(range(min(need) - 1, max(need) + 2))
+            nom_pos[label] = list(range(min(need), max(need) + 1))
         r = {"table": table, "guess": guess, "starts": starts, "codes": codes, "block_pos": block_pos,
              "inplace": inplace, "nom_line": nom_line, "lines": lines, "nom_pd": nom_pd, "pds": pds}
         for attempt in range(2):
@@ -1725,7 +1733,8 @@ def report(r, ev):
         for name, p in (("lo", ip["lo"]), ("hi", ip["hi"])):
             figure(f"inplace_line_err_ps_{label}_{name}_ldlow", figs[p]["e"]["low"])
             figure(f"inplace_line_err_ps_{label}_{name}_ldhigh", figs[p]["e"]["high"])
-            figure(f"inplace_logic_decision_{label}_{name}", figs[p]["bb"], "d")
+            if figs[p]["bb"] is not None:
+                figure(f"inplace_logic_decision_{label}_{name}", figs[p]["bb"], "d")
         figure(f"inplace_codes_visited_{label}", len(figs), "d")
         code = r["codes"][0 if label == "3g6" else 1]
         figure(f"line_deck_coarse_{label}", code[0], "d")

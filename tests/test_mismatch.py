@@ -581,7 +581,7 @@ def core_waves(stored_wrong=False):
     f1 = 1.0 * NS
     r2, f2 = f1 + 4 * per, f1 + 8 * per
     r3 = f2 + 4 * per
-    stop = r3 + 0.2 * NS
+    stop = f2 + mm.LAST_LOW * per
 
     def state(at):
         return "low" if (f1 <= at < r2) or (f2 <= at < r3) else "high"
@@ -612,15 +612,15 @@ def core_waves(stored_wrong=False):
             tog["out0"].append(cko + OBUF0[k] * PS)
             tog["out90"].append(s1 + OBUF90[k] * PS)
         pad += per
-    ld = [f1, r2, f2, r3]
-    t = axis(list(tog.values()) + [ld], stop, extra=[a for a, _ in sb_levels] + [r2 + 20 * PS, r3 + 20 * PS])
+    ld = [f1, r2, f2]
+    t = axis(list(tog.values()) + [ld], stop, extra=[a for a, _ in sb_levels] + [r2 + 20 * PS])
     w = {"time": t, **{n: wave(t, v) for n, v in tog.items()}, "ld": wave(t, ld, VDD)}
     w["ck_div"] = VDD - w["ld"]
     sb = np.zeros_like(t)
     for at, v in sb_levels:
         sb = np.where(t >= at, v, sb)
     w["xcore.xpd.sb"] = sb
-    w["bb_q"] = np.where(t >= r3 + 20 * PS, 0.0, np.where(t >= r2 + 20 * PS, VDD, 0.0))
+    w["bb_q"] = np.where(t >= r2 + 20 * PS, VDD, 0.0)
     for seg in ("xm1", "xm4", "xs1"):
         for i in range(7):
             w[f"xcore.{seg}.cq{i}"] = np.full_like(t, VDD if i < 1 else 0.0)
@@ -657,7 +657,8 @@ def test_core_figures_known_answers():
             assert fig["q"][("fall", state)] == pytest.approx(
                 0.2 + CORE_SLAVE[(k, state)] - 0.3 + 33.3 - 32.3 - CORE_T / 4 / PS, abs=1e-6)
             assert fig["duty"][("out0", state)] == pytest.approx(100 * (CORE_T / 2 / PS + 0.6) / (CORE_T / PS), abs=1e-6)
-    assert [f["bb"] for f in figs] == [1, 0]
+    # the logic's decision of the first code (the run ends inside the last code's ld-low phase)
+    assert [f["bb"] for f in figs] == [1, None]
     flip, below, above, wrong = mm.threshold([e for e, _ in pairs], [d for _, d in pairs])
     assert (below, above, wrong) == (pytest.approx(-2.2, abs=1e-6), pytest.approx(-0.9, abs=1e-6), 0)
     assert mm.flip_bracket({f["pos"]: f["e"]["low"] for f in figs}, flip) == (9, 10)
@@ -884,3 +885,11 @@ def test_flip_pairs_beyond_the_scan_lie_outside_it(monkeypatch):
          "lines": {1: slow}, "nom_pd": {"flip_ps": 0.0}, "pds": {1: {"flip_ps": 0.0}}}
     # 12 ps slower: 6.67 codes (1.8 ps a code) down from 9.67, to 3.0, below the scan's 6
     assert mm.flip_pairs(r)[1]["3g6"] == [3, 4]
+
+
+def test_core_figures_refuse_a_run_cut_short():
+    w, cycles = core_waves()
+    stop = w["time"][-1] - 0.5 * CORE_T
+    keep = w["time"] <= stop
+    with pytest.raises(MeasureError, match="course"):
+        mm.core_figures({k: v[keep] for k, v in w.items()}, VDD, CORE_T, cycles)
