@@ -946,7 +946,8 @@ CORE_PROBES = (["ck_pad", "xcore.ck_m", "xcore.ck_pd", "xcore.m4", "xcore.ck_s",
 CORE_START_CLEAN = 0.45e-9  # the first code's ld-high edges count from here (reset ends at 0.1 ns)
 PAUSE_FIRST = 0.8e-9
 PAUSE_AFTER_FALL = 2.5      # periods after an ld fall: the first ld-low decision is in
-LAST_LOW = 2.9              # periods of the last code's ld-low phase the run keeps
+LAST_LOW = 3.6              # periods of the last code's ld-low phase the run keeps
+LD_SETTLE = 1.0             # periods after ld moves before a line edge is timed in the new phase
 POLL_S = 0.2
 
 
@@ -1139,8 +1140,11 @@ class CoreRun:
 
     def steer(self):
         """Pause after each code's first ld-low decision and choose the next code (core_next);
-        returns the run's end, LAST_LOW periods into the last code's ld-low phase (two line
-        edges, quarter errors and pulses of that phase are in)."""
+        returns the run's end, LAST_LOW periods into the last code's ld-low phase (a line edge
+        that starts a period after ld falls, quarter errors and pulses of that phase are in).
+        The next code is chosen on the phase's first line edge, which starts as ld falls and
+        reads up to 0.25 ps shorter than the later ones (tt); the bracket is checked again on
+        the later edges (core_figures)."""
         per, at = self.per, PAUSE_FIRST
         pos, e_low = self.start, {}
         while True:
@@ -1193,7 +1197,9 @@ def stored_code(w, vdd, at, seg):
 
 
 def core_figures(w, vdd, per, cycles):
-    """Per code of the core run: the line error e (ps) in the ld-high and ld-low phase, the
+    """Per code of the core run: the line error e (ps) in the ld-high and ld-low phase (from the
+    edges that start a period or more after ld moved: the first after ld falls read 0.25 ps
+    shorter at tt), the
     quarter error on both edges and the duty of out0 and out90 in both phases, the logic's
     decision (bb_q after the ck_div fall that ends the phase; the run ends inside the last
     code's ld-low phase, which has none), and every clean edge's (e, decision) for the
@@ -1218,7 +1224,7 @@ def core_figures(w, vdd, per, cycles):
             raise MeasureError("the run ends before the last code's ld-low phase has run its course")
         rise_next = t[-1] if last else nxt[0]
         landed = CORE_START_CLEAN if k == 0 else rises[rises < fall][-1] + per + 2e-12
-        phases = {"high": (landed, fall - 2e-12), "low": (fall + 2e-12, rise_next - 2e-12)}
+        phases = {"high": (landed, fall - 2e-12), "low": (fall + LD_SETTLE * per, rise_next - 2e-12)}
         for at in (fall - 5e-12, rise_next - 5e-12):
             for seg in ("xm1", "xm4", "xs1"):
                 got = stored_code(w, vdd, at, seg)

@@ -576,7 +576,7 @@ CORE_SLAVE = {(1, "high"): 55.0, (1, "low"): 55.3, (2, "high"): 55.5, (2, "low")
 CODES = {1: (1, 9), 2: (1, 10)}
 
 
-def core_waves(stored_wrong=False):
+def core_waves(stored_wrong=False, first_low_off=0.0):
     per = CORE_T
     f1 = 1.0 * NS
     r2, f2 = f1 + 4 * per, f1 + 8 * per
@@ -600,7 +600,8 @@ def core_waves(stored_wrong=False):
             tog["xcore.ck_m"].append(ckm)
             tog["xcore.ck_pd"].append(at + 29.8 * PS)
             key = (code(ckm), state(ckm))
-            m4 = at + 29.8 * PS + per + CORE_E[key] * PS
+            settling = first_low_off if any(0 <= ckm - f < per for f in (f1, f2)) else 0.0
+            m4 = at + 29.8 * PS + per + (CORE_E[key] + settling) * PS
             tog["xcore.m4"].append(m4)
             if k == 0:
                 sb_levels.append((at + 29.8 * PS + per + 0.3 * per, VDD if CORE_E[key] < -1.5 else 0.0))
@@ -893,3 +894,9 @@ def test_core_figures_refuse_a_run_cut_short():
     keep = w["time"] <= stop
     with pytest.raises(MeasureError, match="course"):
         mm.core_figures({k: v[keep] for k, v in w.items()}, VDD, CORE_T, cycles)
+
+
+def test_core_figures_leave_out_the_edge_that_starts_as_ld_falls():
+    w, cycles = core_waves(first_low_off=-0.25)
+    figs, _ = mm.core_figures(w, VDD, CORE_T, cycles)
+    assert [f["e"]["low"] for f in figs] == [pytest.approx(CORE_E[(k, "low")], abs=1e-6) for k in (1, 2)]
