@@ -80,7 +80,7 @@ E_LOW_GUESS_PS = -1.5      # line error with ld low where the detector flips, wh
 LINE_GUESS_PS = 3.0        # the line in place less four slaves, first guess
 PD_NOMINAL = (-5.0, 5.0, 0.5)      # nominal detector sweep: offsets from, to, step (ps)
 BLOCK_NEAR = 2             # the block decks' codes may lie this many fine steps from the flip
-PD_SEED_HALF, PD_SEED_STEP = 1.0, 0.25
+PD_SEED_HALF, PD_SEED_STEP = 1.25, 0.25   # swept down only, as the nominal
 PD_FIN = 4.4e9
 PD_LEAD_PS = 4.3           # the d source's lag that sets the error near the offset at tt
 CORE_MAX_CODES = 5
@@ -670,13 +670,13 @@ def pd_plan(offsets, fin=PD_FIN):
     return [offsets[0]] * 2 + list(offsets)
 
 
-def sweep_offsets(centre, half, step):
-    """Offsets from centre + half down to centre - half and back up (ps)."""
+def sweep_offsets(centre, half, step, back=True):
+    """Offsets from centre + half down to centre - half, and with back up again (ps)."""
     if not (half > 0 and step > 0):
         raise MeasureError("a sweep needs a half range and a step")
     n = int(round(half / step))
     down = [round(centre + half - k * step, 6) for k in range(2 * n + 1)]
-    return down + down[::-1][1:]
+    return down + down[::-1][1:] if back else down
 
 
 def pd_deck(copier, offsets, title, fin=PD_FIN):
@@ -1399,7 +1399,7 @@ class Bench:
 
         # 2. the nominal line at the guesses and the nominal detector sweep
         nom_pd_job = self.pool.submit(self.pd, None, sweep_offsets((PD_NOMINAL[0] + PD_NOMINAL[1]) / 2,
-                                                                   (PD_NOMINAL[1] - PD_NOMINAL[0]) / 2, PD_NOMINAL[2]))
+                                                                   (PD_NOMINAL[1] - PD_NOMINAL[0]) / 2, PD_NOMINAL[2], False))
         line0 = self.line(None, (guess["3g6"], guess["4g4"]))
         t1 = self.stage("table and first line", t0)
 
@@ -1415,7 +1415,7 @@ class Bench:
                      for label, fin in FREQS}
         nom_pd = nom_pd_job.result()
         centre = nom_pd["flip_ps"] - nom_pd["error_less_offset_ps"]
-        pd_jobs = {seed: self.pool.submit(self.pd, seed, sweep_offsets(centre, PD_SEED_HALF, PD_SEED_STEP))
+        pd_jobs = {seed: self.pool.submit(self.pd, seed, sweep_offsets(centre, PD_SEED_HALF, PD_SEED_STEP, False))
                    for seed in SEEDS}
         codes = (starts["3g6"], starts["4g4"])
         line_jobs = {seed: self.pool.submit(self.line, seed, codes) for seed in (None,) + SEEDS}
@@ -1447,7 +1447,7 @@ class Bench:
         for seed, got in pds.items():
             if not got["swept"][0] < got["flip_ps"] - got["error_less_offset_ps"] < got["swept"][1]:
                 log(f"# pd_seed{seed}: flip at the sweep's end, swept again wider")
-                pds[seed] = self.pd(seed, sweep_offsets(centre, 2 * PD_SEED_HALF, PD_SEED_STEP))
+                pds[seed] = self.pd(seed, sweep_offsets(centre, 2 * PD_SEED_HALF, PD_SEED_STEP, False))
         t2 = self.stage("cores, lines and detectors", t1)
 
         # 5. the nominal output path through every code the seeds' flips may need (first placed
@@ -1465,23 +1465,28 @@ class Bench:
             nom_pos[label] = list(range(min(need), max(need) + 1))
         r = {"table": table, "guess": guess, "starts": starts, "codes": codes, "block_pos": block_pos,
              "inplace": inplace, "nom_line": nom_line, "lines": lines, "nom_pd": nom_pd, "pds": pds}
-        for attempt in range(2):
-            for label in nom_pos:
-                for pos in nom_pos[label]:
-                    code_at(pos, bases[label])
-            log("# nominal scan: " + "; ".join(f"{l} f{min(v)}..f{max(v)}" for l, v in nom_pos.items()))
-            r["nom_scan"] = self.scan(None, nom_pos, bases, f"scan_nom{'_wider' if attempt else ''}")
+        for label in nom_pos:
+            for pos in nom_pos[label]:
+                code_at(pos, bases[label])
+        log("# nominal scan: " + "; ".join(f"{l} f{min(v)}..f{max(v)}" for l, v in nom_pos.items()))
+        r["nom_scan"] = self.scan(None, nom_pos, bases, "scan_nom")
+        pairs = flip_pairs(r)
+        extra = {}
+        for label in nom_pos:
+            ps = [p for seed in SEEDS for p in pairs[seed][label]]
+            have = r["nom_scan"][label]
+            extra[label] = ([p for p in range(min(ps), min(have))] + [p for p in range(max(have) + 1, max(ps) + 1)])
+        if any(extra.values()):
+            # the codes beyond the scan, scanned on their own and added to it
+            log(f"# flip pairs beyond the nominal scan: {extra}: those codes scanned")
+            more = self.scan(None, {l: v or [min(nom_pos[l])] for l, v in extra.items()}, bases, "scan_nom_more")
+            for label, ps in extra.items():
+                r["nom_scan"][label].update({p: more[label][p] for p in ps})
             pairs = flip_pairs(r)
-            outside = {label: [p for seed in SEEDS for p in pairs[seed][label] if p not in r["nom_scan"][label]]
-                       for label in nom_pos}
-            if not any(outside.values()):
-                break
-            if attempt:
-                raise BenchError(f"flip pairs outside the nominal scan twice: {outside}")
-            for label, ps in outside.items():
-                if ps:
-                    nom_pos[label] = list(range(min(ps + nom_pos[label]) - 1, max(ps + nom_pos[label]) + 2))
-            log(f"# flip pairs outside the nominal scan, {outside}: scanned again wider")
+            for label in nom_pos:
+                missing = [p for seed in SEEDS for p in pairs[seed][label] if p not in r["nom_scan"][label]]
+                if missing:
+                    raise BenchError(f"{label}: flip pairs {missing} outside the nominal scan after widening it")
         jobs = {seed: self.pool.submit(self.scan, seed, pairs[seed], bases, f"scan_seed{seed}") for seed in SEEDS}
         r["scans"] = {seed: job.result() for seed, job in jobs.items()}
         self.stage("scans", t2)

@@ -329,6 +329,7 @@ def test_line_plan_and_sweep_offsets():
     assert ckm + ta / 4 + 10 * PS < schedule[1][0] < ckm + ta / 2 - 30 * PS - 10 * PS
     offs = mm.sweep_offsets(0.5, 1.0, 0.5)
     assert offs == [1.5, 1.0, 0.5, 0.0, -0.5, 0.0, 0.5, 1.0, 1.5]
+    assert mm.sweep_offsets(0.5, 1.0, 0.5, False) == [1.5, 1.0, 0.5, 0.0, -0.5]
     assert mm.pd_plan(offs)[:3] == [1.5, 1.5, 1.5]
     with pytest.raises(MeasureError):
         mm.sweep_offsets(0, 0, 0.5)
