@@ -516,7 +516,8 @@ wrdata {out} {" ".join(f"v({p})" for p in probes)}
 """
 
 
-OUTPATH_PROBES = ["ck_pad", "ck_s", "s1", "ck_o", "out0", "out90"]
+OUTPATH_NODES = ["ck_pad", "ck_s", "s1", "ck_o", "out0", "out90"]
+OUTPATH_PROBES = OUTPATH_NODES + [f"xs1.{b}" for b in [f"cq{i}" for i in range(7)] + [f"fq{i}" for i in range(6)]]
 
 
 def scan_deck(slots_, per_code, title, copier, t0=60e-12):
@@ -579,7 +580,9 @@ OUTPUT_BLOCKS = ([("xin", "lq_inbuf"), ("xs1", "lq_seg"), ("xo0", "lq_obuf"), ("
                   ("xtds", "lq_tdcdummy")] + [(f"xl{i}", "lq_stdin") for i in (6, 7)]
                  + [(f"xl{i}", "lq_segin") for i in (5, 8, 9, 10, 11)])
 BLOCKS = sorted(set(LINE_BLOCKS) | set(OUTPUT_BLOCKS))
-LINE_PROBES = ["ck_pad", "ck_m", "ck_pd", "m1", "m2", "m3", "m4"]
+LINE_NODES = ["ck_pad", "ck_m", "ck_pd", "m1", "m2", "m3", "m4"]
+LINE_STORED = [f"xm{j}.{b}" for j in range(1, 5) for b in [f"cq{i}" for i in range(7)] + [f"fq{i}" for i in range(6)]]
+LINE_PROBES = LINE_NODES + LINE_STORED
 
 
 def line_plan(code_a, code_b):
@@ -587,9 +590,13 @@ def line_plan(code_a, code_b):
     4.4 GHz (rise 1 timed). The bus moves to B in the first master's latch window behind rise 0
     (it opens as rise 0 leaves that segment, about a quarter period after ck_m, and shuts as
     fall 0 enters, half a period after); the other masters' windows open behind rise 0 later, so
-    every master holds B before rise 1. Returns (periods, schedule, t0)."""
+    every master holds B before rise 1. Rise 0 comes 0.6 of a period after the start: from the
+    zero start every segment's output pulses high for some 200 ps, and at ff, with rise 0 at 0.3
+    of a period, the fourth master's window was open from that pulse when the bus moved, so it
+    took B before rise 0 reached it (line_figures checks every master's stored code).
+    Returns (periods, schedule, t0)."""
     ta, tb = 1 / 3.6e9, 1 / 4.4e9
-    t0 = 0.3 * ta
+    t0 = 0.6 * ta
     return [ta, tb, tb], [(0.0, code_a), (t0 + 0.45 * ta, code_b)], t0
 
 
@@ -835,16 +842,25 @@ def path_edge(ed, node, t_in, edge, period):
     return first_after(ed[node][edge], t_in, period)
 
 
-def table_delays(w, vdd, periods, timed, rises):
+def check_slave_code(w, vdd, at, code):
+    got = stored_word(w, vdd, at, "xs1")
+    if got != tuple(code):
+        raise MeasureError(f"the slave stores C{got[0]} f{got[1]} at {at * 1e9:.4f} ns, its slot C{code[0]} f{code[1]}")
+
+
+def table_delays(w, vdd, periods, timed, rises, codes):
     """The slave's rise delay (ps) at each table slot: ck_s's rise after the timed pad rise,
-    s1's rise after it."""
+    s1's rise after it; the slave must store the slot's code (codes) through it."""
     ed = {n: edges(w, n, vdd / 2) for n in ("ck_pad", "ck_s", "s1")}
     out = []
-    for i in timed:
+    for i, code in zip(timed, codes):
         per = periods[i]
         pad = nearest(ed["ck_pad"]["rise"], rises[i], 0.25 * per)
         s = first_after(ed["ck_s"]["rise"], pad, per / 2)
-        out.append((first_after(ed["s1"]["rise"], s, per / 2) - s) * 1e12)
+        s1 = first_after(ed["s1"]["rise"], s, per / 2)
+        for at in (s, s1 - 1e-12):
+            check_slave_code(w, vdd, at, code)
+        out.append((s1 - s) * 1e12)
     return out
 
 
@@ -858,19 +874,22 @@ def output_path_edge(ed, pad, edge, per):
     return cks, s1, cko, o0, o90
 
 
-def scan_figures(w, vdd, periods, timed, rises, falls):
+def scan_figures(w, vdd, periods, timed, rises, falls, codes):
     """Per slot, from its timed period's rise and fall: the input buffer's delays and the ck_s
     against ck_o skew, the slave's and both output buffers' delays, the quarter error on both
-    edges (ps), and the duty of out0 and out90 from their high time (%)."""
-    ed = {n: edges(w, n, vdd / 2) for n in OUTPATH_PROBES}
+    edges (ps), and the duty of out0 and out90 from their high time (%). The slave must store
+    the slot's code (codes) while both edges pass it."""
+    ed = {n: edges(w, n, vdd / 2) for n in OUTPATH_NODES}
     out = []
-    for i in timed:
+    for i, code in zip(timed, codes):
         per = periods[i]
         fig = {}
         ends = {}
         for edge, at in (("rise", rises[i]), ("fall", falls[i])):
             pad = nearest(ed["ck_pad"][edge], at, 0.25 * per)
             cks, s1, cko, o0, o90 = output_path_edge(ed, pad, edge, per)
+            for t_ in (cks, s1 - 1e-12):
+                check_slave_code(w, vdd, t_, code)
             fig[f"skew_so_{edge}_ps"] = (cks - cko) * 1e12
             fig[f"inbuf_s_{edge}_ps"] = (cks - pad) * 1e12
             fig[f"inbuf_o_{edge}_ps"] = (cko - pad) * 1e12
@@ -885,18 +904,36 @@ def scan_figures(w, vdd, periods, timed, rises, falls):
     return out
 
 
-def line_figures(w, vdd, periods, rises):
+def stored_word(w, vdd, at, seg):
+    """The code (C, f) stored in <seg>'s latches at instant at (w has <seg>.cq0..6, fq0..5); a
+    bit between the rails or a coarse word that is no thermometer raises."""
+    t = w["time"]
+    cb = [int(measure.levels_to_bits(measure.sample(t, w[f"{seg}.cq{i}"], [at]), vdd)[0]) for i in range(7)]
+    fb = [int(measure.levels_to_bits(measure.sample(t, w[f"{seg}.fq{i}"], [at]), vdd)[0]) for i in range(6)]
+    c = sum(cb)
+    if cb != [1] * c + [0] * (7 - c):
+        raise MeasureError(f"{seg} stores the coarse word {cb}, no thermometer")
+    return c, sum(b << i for i, b in enumerate(fb))
+
+
+def line_figures(w, vdd, periods, rises, codes):
     """The line deck's figures at code A (rise 0, 3.6 GHz) and B (rise 1, 4.4 GHz): each
-    master's rise delay and the ck_pd against ck_m skew."""
-    ed = {n: edges(w, n, vdd / 2) for n in LINE_PROBES}
+    master's rise delay and the ck_pd against ck_m skew. Each master must store the timed
+    rise's code (codes = (A, B)) from the rise's entry to its exit."""
+    ed = {n: edges(w, n, vdd / 2) for n in LINE_NODES}
     out = {}
-    for label, i in (("a", 0), ("b", 1)):
+    for (label, i), code in zip((("a", 0), ("b", 1)), codes):
         per = periods[i]
         r = nearest(ed["ck_pad"]["rise"], rises[i], 0.25 * per)
         ckm = first_after(ed["ck_m"]["rise"], r, per / 2)
         line, last = [], ckm
         for k in range(1, 5):
             t = first_after(ed[f"m{k}"]["rise"], last, per / 2)
+            for at in (last, t - 1e-12):
+                got = stored_word(w, vdd, at, f"xm{k}")
+                if got != tuple(code):
+                    raise MeasureError(f"master {k} stores C{got[0]} f{got[1]} at {at * 1e9:.4f} ns while rise {i} "
+                                       f"passes it, not C{code[0]} f{code[1]}")
             line.append((t - last) * 1e12)
             last = t
         pd_here = first_after(ed["ck_pd"]["rise"], r, per / 2)
@@ -1340,7 +1377,7 @@ class Bench:
                                                    self.copier(None))
         sub = self.runner.batch("table", text)
         w = measure.load_wrdata(sub / "scan.txt", OUTPATH_PROBES)
-        return dict(zip(TABLE_CODES, table_delays(w, self.vdd, periods, timed, rises)))
+        return dict(zip(TABLE_CODES, table_delays(w, self.vdd, periods, timed, rises, TABLE_CODES)))
 
     def line(self, seed, codes):
         """The seed's line deck at codes (A at 3.6 GHz, B at 4.4 GHz): {"a": ..., "b": ...}."""
@@ -1348,7 +1385,7 @@ class Bench:
         text, periods, rises, _ = line_deck(self.copier(seed), codes[0], codes[1],
                                             f"mismatch bench: the line, seed {seed}, A C{codes[0]} B C{codes[1]}")
         sub = self.runner.batch(f"line_{tag}_c{codes[0][0]}f{codes[0][1]}_c{codes[1][0]}f{codes[1][1]}", text)
-        return line_figures(measure.load_wrdata(sub / "line.txt", LINE_PROBES), self.vdd, periods, rises)
+        return line_figures(measure.load_wrdata(sub / "line.txt", LINE_PROBES), self.vdd, periods, rises, codes)
 
     def scan(self, seed, positions, bases, name):
         """The seed's output path through each frequency's positions: {label: {pos: figures}}."""
@@ -1357,7 +1394,7 @@ class Bench:
                                                        self.copier(seed))
         sub = self.runner.batch(name, text)
         w = measure.load_wrdata(sub / "scan.txt", OUTPATH_PROBES)
-        figs = iter(scan_figures(w, self.vdd, periods, timed, rises, falls))
+        figs = iter(scan_figures(w, self.vdd, periods, timed, rises, falls, [code for _, code in slots_]))
         return {label: {p: next(figs) for p in positions[label]} for label, _ in FREQS}
 
     def pd(self, seed, offsets):

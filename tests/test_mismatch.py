@@ -409,13 +409,21 @@ def block_waves(plan, seg_at):
             tog["out0"].append(cko + OBUF0[k] * PS)
             tog["out90"].append(s1 + OBUF90[k] * PS)
     stop = rises[-1] + 2 * TB
-    t = axis(tog.values(), stop)
-    return {"time": t, **{n: wave(t, v) for n, v in tog.items()}}, periods, rises, falls
+    # the masters store A until rise 0 has left the line, then B (before rise 1 enters it)
+    change = (tog["m4"][0] + tog["ck_m"][2]) / 2
+    t = axis(tog.values(), stop, extra=[change])
+    w = {"time": t, **{n: wave(t, v) for n, v in tog.items()}}
+    for j in range(1, 5):
+        for i, (a, b) in enumerate(zip(mm.code_bits((1, 38)), mm.code_bits((1, 9)))):
+            name = f"xm{j}.cq{i}" if i < 7 else (f"xm{j}.fq{i - 8}" if i >= 8 else None)
+            if name:
+                w[name] = np.where(t < change, a * VDD, b * VDD)
+    return w, periods, rises, falls
 
 
 def test_line_figures_known_answers():
     w, periods, rises, falls = block_waves(mm.line_plan, lambda i: "a" if i == 0 else "b")
-    figs = mm.line_figures(w, VDD, periods, rises)
+    figs = mm.line_figures(w, VDD, periods, rises, ((1, 38), (1, 9)))
     a, b = figs["a"], figs["b"]
     assert np.allclose(a["seg_rise_ps"], SEG_A, atol=1e-6)
     assert np.allclose(b["seg_rise_ps"], SEG_B, atol=1e-6)
@@ -426,7 +434,7 @@ def test_line_figures_known_answers():
 def test_line_figures_take_each_code_from_its_own_edge():
     # the line deck times code B on rise 1: a deck whose rise 1 still had A's delays reads A's
     w, periods, rises, falls = block_waves(mm.line_plan, lambda i: "a" if i <= 1 else "b")
-    assert np.allclose(mm.line_figures(w, VDD, periods, rises)["b"]["seg_rise_ps"], SEG_A, atol=1e-6)
+    assert np.allclose(mm.line_figures(w, VDD, periods, rises, ((1, 38), (1, 9)))["b"]["seg_rise_ps"], SEG_A, atol=1e-6)
 
 
 def test_line_figures_fail_on_a_missing_edge():
@@ -434,7 +442,16 @@ def test_line_figures_fail_on_a_missing_edge():
     w = dict(w)
     w["m4"] = np.zeros_like(w["m4"])
     with pytest.raises(MeasureError):
-        mm.line_figures(w, VDD, periods, rises)
+        mm.line_figures(w, VDD, periods, rises, ((1, 38), (1, 9)))
+
+
+def test_line_figures_refuse_a_master_that_took_the_next_code_early():
+    w, periods, rises, falls = block_waves(mm.line_plan, lambda i: "a" if i == 0 else "b")
+    w = dict(w)
+    # the fourth master's fine bit 0 (set at f9, clear at f38) already set as rise 0 passes
+    w["xm4.fq0"] = np.full_like(w["time"], VDD)
+    with pytest.raises(MeasureError, match="master 4 stores C1 f39"):
+        mm.line_figures(w, VDD, periods, rises, ((1, 38), (1, 9)))
 
 
 def output_fig(slave=(66.5, 66.0), obuf0=OBUF0, obuf90=OBUF90, skew=0.2, per=TA):
@@ -498,15 +515,26 @@ def output_waves(slots_, per_code, slave_of, t0=60 * PS):
             tog["s1"].append(s1)
             tog["out0"].append(cko + OBUF0[e] * PS)
             tog["out90"].append(s1 + OBUF90[e] * PS)
-    t = axis(tog.values(), rises[-1] + periods[-1])
-    return {"time": t, **{n: wave(t, v) for n, v in tog.items()}}, periods, timed, rises, falls
+    # the slave stores slot k's code from the rise that lands it (timed - 1) on
+    lands = [0.0] + [rises[timed[k] - 1] + 30.1 * PS + slave_of(k - 1)[0] * PS + 10 * PS for k in range(1, len(timed))]
+    t = axis(tog.values(), rises[-1] + periods[-1], extra=lands[1:])
+    w = {"time": t, **{n: wave(t, v) for n, v in tog.items()}}
+    for i in range(14):
+        if i == 7:
+            continue
+        name = f"xs1.cq{i}" if i < 7 else f"xs1.fq{i - 8}"
+        level = np.zeros_like(t)
+        for at, (_, code) in zip(lands, slots_):
+            level = np.where(t >= at, mm.code_bits(code)[i] * VDD, level)
+        w[name] = level
+    return w, periods, timed, rises, falls
 
 
 def test_table_delays_read_each_slots_slave():
     slots_ = [(3e9, (0, 0)), (3e9, (0, 63)), (3e9, (1, 0))]
     delays = [(35.0, 34.0), (60.0, 59.0), (51.0, 50.5)]
     w, periods, timed, rises, falls = output_waves(slots_, 1, lambda k: delays[k])
-    got = mm.table_delays(w, VDD, periods, timed, rises)
+    got = mm.table_delays(w, VDD, periods, timed, rises, [c for _, c in slots_])
     assert np.allclose(got, [35.0, 60.0, 51.0], atol=1e-6)
 
 
@@ -514,7 +542,7 @@ def test_scan_figures_known_answers():
     slots_ = [(3.6e9, (1, 37)), (3.6e9, (1, 38)), (4.4e9, (1, 9))]
     delays = [(65.0, 64.6), (65.5, 65.0), (55.0, 54.6)]
     w, periods, timed, rises, falls = output_waves(slots_, 2, lambda k: delays[k])
-    got = mm.scan_figures(w, VDD, periods, timed, rises, falls)
+    got = mm.scan_figures(w, VDD, periods, timed, rises, falls, [c for _, c in slots_])
     for g, (dr, df), per in zip(got, delays, (TA, TA, TB)):
         assert g["slave_rise_ps"] == pytest.approx(dr, abs=1e-6)
         assert g["slave_fall_ps"] == pytest.approx(df, abs=1e-6)
@@ -901,3 +929,10 @@ def test_core_figures_leave_out_the_edge_that_starts_as_ld_falls():
     w, cycles = core_waves(first_low_off=-0.25)
     figs, _ = mm.core_figures(w, VDD, CORE_T, cycles)
     assert [f["e"]["low"] for f in figs] == [pytest.approx(CORE_E[(k, "low")], abs=1e-6) for k in (1, 2)]
+
+
+def test_scan_figures_refuse_a_slot_timed_at_another_code():
+    slots_ = [(3.6e9, (1, 37)), (3.6e9, (1, 38)), (4.4e9, (1, 9))]
+    w, periods, timed, rises, falls = output_waves(slots_, 2, lambda k: (65.0, 64.6))
+    with pytest.raises(MeasureError, match="slave stores"):
+        mm.scan_figures(w, VDD, periods, timed, rises, falls, [(1, 37), (1, 39), (1, 9)])
