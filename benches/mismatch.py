@@ -1888,7 +1888,7 @@ def whole_core_check(bench, r, ev):
         figure(f"check_quarter_spread_ps_core_{label}", float(np.std(cores, ddof=1)))
         figure(f"check_quarter_worst_ps_blocks_{label}", float(np.max(np.abs(blocks))))
         figure(f"check_quarter_worst_ps_core_{label}", float(np.max(np.abs(cores))))
-        figure(f"check_quarter_diff_ps_max_{label}", float(np.max(np.abs(blocks - cores))))
+        figure(f"check_quarter_diff_ps_max_{label}", float(np.max(np.abs(np.abs(blocks) - np.abs(cores)))))
         figure(f"check_flip_agree_{label}", sum(ev["freq"][label]["seeds"][s]["lo"] == rows[(label, s)]["lo"]
                                                 for s in SEEDS), "d")
     return rows

@@ -26,8 +26,8 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - Identical output stage and loads on all five segments; replica stages with a segment
        output's whole load (``cells/lq_core.sp``).
      - ``make bench-core-segs`` (tt): spread 2.23 ps at C1 f38 (2.71 ps on the first cut), still over the 0.5 ps budget and listed in ``signoff/pending`` (``budget-seg-spread``); replica skew 0.22 ps. Quarter error of the settled loop with
-       no mismatch in ``loop_quarter``; over mismatch in ``quarter_3g6``, ``quarter_4g4`` (next
-       stage).
+       no mismatch in ``loop_quarter``; over mismatch in ``quarter_3g6``, ``quarter_4g4``
+       (mismatch bench: 3.22 / 4.30 / 1.85 and 2.81 / 4.18 / 2.18 ps at tt / ss / ff).
    * - R2
      - Shared code registers too slow for the window (about 75 ps at ss against 46.8 ps): a
        hand-over lands mid-edge.
@@ -100,7 +100,12 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - The quarter-error budget dropped terms: 5.55 ps with all of them against 5 ps.
      - high
      - Variances summed at every corner; dither +-1 LSB; systematic within 0.5 ps.
-     - ``quarter_3g6``, ``quarter_4g4`` over the mismatch run: next stage.
+     - ``quarter_3g6``, ``quarter_4g4`` over the mismatch bench's 8 seeds (tt / ss / ff): 3.22 / 4.30 /
+       1.85 ps and 2.81 / 4.18 / 2.18 ps, the terms of each seed split in ``doc/datasheet.md``;
+       spreads over the seeds, slave 0.90 to 1.72 ps, masters 0.51 to 0.88, output buffers 0.30
+       to 0.68 (after design notes 102 and 103), replica skews 0.08 to 0.22, detector 0.11 to 0.14,
+       dither 0.19 to 0.30; with no mismatch 0.75 to 1.30 ps at the flip pair (by hand, commit
+       e484cb0).
    * - R12
      - ``tdc_en`` and ``oe`` crossed at a corner-dependent phase; a re-measurement reloaded the
        slave while ``oe`` was high.
@@ -133,7 +138,11 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - high
      - Per seed, the mismatched master and detector set the two codes where the decision
        flips, and the output path is taken at both.
-     - ``mismatch`` bench: next stage.
+     - ``benches/mismatch.py``: per seed the masters' and detector's changes move the core's
+       in-place flip (up to 3.9 codes at ss, 3.4 at tt), and the seed's own output path is taken
+       at its two codes at 3.6 and 4.4 GHz, the worse of both codes, edges and ``ld`` phases kept;
+       taking it at the nominal flip code instead moved the ss figure by 0.16 ps (design note
+       104). By hand, commit e484cb0.
    * - L1
      - A coarse increase switched break-before-make: ``out`` high for 93.8 ps at tt, 4.4 GHz,
        through C1 f63 to C2 f20, and 95.9 ps through C1 f31 to C2 f32.
@@ -195,7 +204,7 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        slave alone.
      - medium
      - R_1 with three p fins, a 4 p / 2 n output stage and 118 nm r1 fine units; the output buffer trimmed for duty.
-     - ``make bench-seg`` at every corner, ``benches/outpath_duty.sp``: rise/fall difference at C0 to C3 1.71 / 1.83 / 3.05 ps (tt / ss / ff), missed at ff and listed (``budget-seg-rise-fall``); output-path duty error 0.12 / 0.30 / 0.49 % against 1 %.
+     - ``make bench-seg`` at every corner, ``benches/outpath_duty.sp``: rise/fall difference at C0 to C3 1.71 / 1.83 / 3.05 ps (tt / ss / ff), missed at ff and listed (``budget-seg-rise-fall``); output-path duty error 0.12 / 0.30 / 0.49 % against 1 %; over mismatch (mismatch bench, commit e484cb0) the duty lies within 48.67 to 52.66 % at every corner (``duty_low``, ``duty_high``).
    * - L9
      - Review records were split over two files without severity.
      - low
@@ -348,4 +357,9 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - high
      - The mismatch bench measures the nominal in-place flip on the core once a corner and adds
        each block's change per seed.
-     - Next stage: the mismatch bench is not built (``bench-mismatch``).
+     - ``benches/mismatch.py``: the whole core at 3.6 and 4.4 GHz, the code moved by the detector's
+       ``ld``-low decisions until two adjacent codes bracket its flip (C1 f38 / C1 f9 at tt, C0
+       f39 / C0 f14 at ss, C3 f14 / C2 f12 at ff, two codes a run); with no mismatch the quarter
+       error at the flip pair is 1.30 / 0.98, 0.88 / 1.30 and 0.75 / 0.90 ps (tt, ss, ff); over the
+       seeds ``quarter_3g6`` 3.22 / 4.30 / 1.85 ps and ``quarter_4g4`` 2.81 / 4.18 / 2.18 ps;
+       7.4 to 8.3 CPU-minutes a corner on the 8-core machine under load (by hand, commit e484cb0).

@@ -29,7 +29,8 @@ line of `SIGNOFF PASS` from `signoff run` is signed off. The last CI gave `SIGNO
 other row pending; the three planted faults caught). The CI of commit 2bb1a7a, before the ripple
 and power benches, confined to 2 cores, gave the same figures in 107.9 minutes and 211.6
 CPU-minutes against CI's limit of 200; the overrun is listed in `signoff/pending` and costed in
-`doc/devices.md`. The datasheet (`doc/datasheet.md`) has every figure with its run.
+`doc/devices.md`. The datasheet (`doc/datasheet.md`) has every figure with its run. The mismatch rows were met at
+every corner by hand (ss with 0.70 ps and 0.34 % to spare) and are not yet in a CI run.
 
 | row | what | limit | value (tt / ss / ff) | run |
 |---|---|---|---|---|
@@ -46,10 +47,10 @@ CPU-minutes against CI's limit of 200; the overrun is listed in `signoff/pending
 | `loop_lock` | closed loop locks and holds | >= 1 | 1 / 1 / 1 | signoff bench `loop`, both runs |
 | `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 0.80 / 1.09 / 1.37 ps | signoff bench `loop`, transistor run, both edges of both outputs, no mismatch |
 | `model_agreement` | model against transistors, frequency step | <= 20 % | 6.38 / 6.33 / 13.88 % | signoff bench `loop`: the model fitted to the bench's own runs, started in lock at the same code, same step mid-run |
-| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | pending | mismatch bench not built |
-| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | pending | mismatch bench not built |
-| `duty_low` | least duty over mismatch | >= 47 % | pending | mismatch bench not built |
-| `duty_high` | greatest duty over mismatch | <= 53 % | pending | mismatch bench not built |
+| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | 3.22 / 4.30 / 1.85 ps | signoff bench `mismatch`, by hand at commit e484cb0 (not yet in a CI run): 8 fixed seeds, flip on the whole core, each block's change, the output path at each seed's two dither codes |
+| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 2.81 / 4.18 / 2.18 ps | signoff bench `mismatch`, by hand at commit e484cb0 |
+| `duty_low` | least duty over mismatch | >= 47 % | 48.67 / 49.28 / 48.80 % | signoff bench `mismatch`, by hand at commit e484cb0, out0 and out90 at 3.6 and 4.4 GHz |
+| `duty_high` | greatest duty over mismatch | <= 53 % | 51.39 / 52.66 / 50.95 % | signoff bench `mismatch`, by hand at commit e484cb0 |
 | `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 107.4 / 107.0 / 106.8 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
 | `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 1.96 / 2.35 / 1.48 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
 | `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.423 mW (tt) | signoff bench `power`: core on transistors 0.202 mW, logic 0.221 mW from OpenSTA on the synthesised netlist with its own activity |
@@ -83,7 +84,8 @@ line is `SIGNOFF PASS`, `OPEN` (every failure is pending), `FAIL` or `ERROR`. On
 PASS` is signed off. Block benches: `make bench-seg CORNER=ss`, `make bench-latch`,
 `make bench-random`, `make bench-core-segs`, `make bench-outpath`, `make codestep`, `make bench-step`,
 `make bench-refdet` and the rest in the Makefile. Outside CI: `make loop-full CORNER=ss` (the
-whole transistor loop, about an hour) and `make crossings`.
+whole transistor loop, about an hour), `make mismatch-check CORNER=tt` (whole-core runs of the
+mismatch seeds beside the bench's per-block sums) and `make crossings`.
 
 Every ngspice run waits for one of the machine's slots (one a core, at least two; lock files in
 the system's temporary folder), so benches started side by side share the machine.

@@ -530,3 +530,91 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     and the logic's power rose from 0.165 to 0.221 mW.
 75. **A 5 ps time step stops the core.** Tried to cut the power bench's cost, it aborted at
     1.05 ns with "timestep too small" on `ck_pad`; the core keeps 2.5 ps.
+
+## Mismatch bench (benches/mismatch.py)
+
+100. **`delvtrand` is a threshold shift on the kit's OSDI model.** Before the bench, a DC check
+     (`benches/delvtrand_dc.sp`, `python3 -m benches.ngrun benches/delvtrand_dc.sp --corner tt`):
+     one nmos_rvt and one pmos_rvt of one fin, L = 20 nm, |Vds| = 0.7 V. With `delvtrand=0.01`
+     the drain current equals the current with the gate driven 10 mV harder to within 4 ppm at
+     |Vgs| = 0.25, 0.35, 0.45, 0.55 and 0.70 V, for both types (`ratio_n_*`, `ratio_p_*` =
+     0.999996 to 1.000000); the current itself rises by a factor 1.42 (nmos) and 1.35 (pmos) at
+     0.25 V, about 65 mV a decade, and 1.029 / 1.031 at 0.70 V. So a positive value lowers |Vt|
+     by its size for both types; the bench's draws are symmetric, so the sign does not matter.
+     The bench draws each device's offset from a SHA-256 of the seed and the device's path in
+     `lq_core` (`xm2.xf_4.npa`), a normal quantile of it times `SIGNOFF_SIGVT`, so a device
+     draws the same in a block deck and in the whole core, whatever the deck's order. An
+     instance with `m = n` stands for n devices in parallel and draws sigma / sqrt(n).
+101. **The line in place flips with `ld` low, 1.4 to 1.8 ps longer than with `ld` high.** The
+     logic reads the detector's decision of the last ck_pd rise before `ld` rises, so with `ld`
+     low. In the core at tt, 4.4 GHz, C1 f9, m4 - ck_pd is -4.16 ps while `ld` is high and
+     -2.71 ps while it is low (the masters' window gates take `ld`); over the corners and both
+     frequencies the shift is 1.44 to 1.77 ps. The detector's flip in place, bracketed by every
+     line edge's error and decision in the core run, is -1.29 ps (4.4 GHz) and -1.79 ps (3.6 GHz)
+     at tt. The detector between drivers shaped as in place (the bench's detector deck) flips at
+     +0.17 ps at tt, and with a whole segment driving d (as `model/fit.py`'s detector deck) at
+     -0.66 ps: so the bench takes the flip from the core and from the detector deck only its
+     change under mismatch, which both drivers gave alike (seeds 2, 3, 4 at tt: -0.31, -0.55,
+     +0.52 ps with the shaped driver, -0.27, -0.52, +0.69 ps with the segment). The loop bench's
+     figure at the flip (-2.49 ps at tt, 4 GHz) and the model's detector bench (-1.18 ps) were
+     not traced against these (`model-pd-offset-in-place` in `signoff/pending`).
+102. **Output buffers' mismatch failed three rows at ss (mending attempt 1).** ss, before: quarter
+     error 5.04 / 5.62 ps (3.6 / 4.4 GHz), duty 48.42 to 53.49 %: `quarter_3g6`, `quarter_4g4` and
+     `duty_high` failed. The worst seed (7) took -2.42 / +2.66 ps from the output buffers (out90's
+     less out0's) and -1.87 / +1.23 ps from the slave; its out90 duty rose 2.66 %: slave +1.14,
+     output buffer +1.30, input buffer +0.21. One device of `lq_obuf` at +10 mV (ss, 4.4 GHz):
+     each of the eight timing devices (stages a and b, the gate's b side, the output inverter)
+     moved its delay 0.28 to 0.45 ps, the en-side device 0.08, the latches under 0.01 ps; root sum
+     0.72 ps on the rise, 0.80 on the fall, 1.18 on the fall less the rise. Under an offset of
+     sigvt a device, a 32-fin device varies as much as a one-fin one. Fix: the timing path as
+     one-fin devices in parallel (`nfin=1 m=` its fins), each drawing its own offset, so a
+     stage's offset averages over its fins; the circuit is the same (delays equal to 1 fs at
+     ss). After, the same bench and seeds: 4.01 / 4.47 ps, duty 49.12 to 52.79 %; the buffers'
+     spread over the seeds fell from 1.52 to 0.69 ps (3.6 GHz) and 1.38 to 0.72 ps (4.4 GHz). The
+     largest term left is the slave (`lq_seg`): seed 8, -3.28 ps of -4.01 at 3.6 GHz.
+103. **Input buffer (mending attempt 2).** One device of `lq_inbuf` at +10 mV (ss): a shared
+     stage moved ck_o's fall less rise by up to 0.33 ps (root sum 0.78 ps, 0.35 % of a 4.4 GHz
+     period), a final stage its replica's skew by 0.20 to 0.29 ps. Fix: the same split. After:
+     4.45 / 4.22 ps, duty 49.28 to 52.68 %. The replica skew's spread fell from 0.32 to 0.21 ps
+     (3.6 GHz) and 0.38 to 0.22 ps (4.4 GHz); the 3.6 GHz figure rose by 0.45 ps, because seed 8's
+     replica skew (+0.70 ps against its slave's -3.28) shrank to +0.42 ps and its slave, on a ck_s
+     edge with a smaller offset, moved to -3.41 ps: the split scales every draw by 1/sqrt(m), so
+     it shrinks offsets that helped too. Kept for the smaller spread.
+104. **The output path's change under mismatch depends on the fine code.** Between block decks
+     at C1 f9 and C1 f10 (tt, 4.4 GHz) the slave's change on the rise moved by up to 0.21 ps (seed
+     4), between f38 and f39 by up to 0.06 ps; the masters' changes between f9 and f38 by up to
+     1.3 ps (seed 6, fourth master): each MOS unit of the fine bank takes its own offset. Fix:
+     the line deck runs at each frequency's own code, and the output path is taken at each
+     seed's own flip pair (a scan deck of the seed's copies at its two codes a frequency, against
+     the nominal scan at the same codes). ss: 4.46 / 4.22 ps became 4.30 / 4.17 ps.
+105. **The four masters cannot step a pure code every period at lock.** Their latch windows (in
+     and out high) tile the period when the line is one period long, so a bus change lands at
+     once in some segment: a per-period scan of the line read the fourth master one code ahead
+     or half-loaded (51.9 ps against 55 to 57). The line deck moves its bus inside the first
+     master's window behind its first rise (every master then loads behind that rise) and times
+     the next rise. The slave alone steps a code in each input low phase, two periods a code:
+     with one, the fall right after a code lands differed from the settled fall by up to
+     0.34 ps at ss (rises within 0.003 ps). So in the loop the first fall after each dither step
+     is that much off; the bench's figures leave that edge out.
+106. **A 12-fin dummy gate into a wire stalled ngspice at ff.** The detector deck's load on its
+     clock driver's third stage, one 12-fin inverter into 0.15 fF, stopped the run at ff
+     ("timestep too small" on ck_pad at 1.59 ns) with or without the detector. Fix: four 3-fin
+     gates, like the input buffer's final stages.
+107. **The line deck's start-up pulse loaded the next code early at ff.** From the zero start
+     every segment's output pulses high for some 200 ps (m4 rose at 19, 87 and 165 ps at ff).
+     With the first rise 0.3 of a period in, the bus moved for code B while the fourth master's
+     input and output were both high from that pulse, so its latch took B before rise 0 reached
+     it: seed 4's fourth master read 12.1 ps fast at C3 f14 (one coarse step) and its 3.6 GHz
+     flip moved 10 codes. Fix: the first rise 0.6 of a period in, and every master's stored code
+     read as each timed rise enters and leaves it (the slave's in the output path scans too);
+     a code other than the slot's fails the run.
+108. **Cost, and what was cut.** A first whole bench took 9.9 CPU-minutes at tt (each seed's
+     deck held the line and the output path, 1730 devices over 0.88 ns, 22 to 28 CPU-s). Cuts:
+     the line (1354 devices, 0.75 ns) and the output path (426 devices) in decks of their own;
+     the output path only at each seed's four codes after one nominal scan of them all; the
+     core's last code run 3.6 periods into its `ld`-low phase instead of to its end, and the next
+     code chosen 2.5 periods in; the detector swept down only, in 0.25 ps steps over 2.5 ps for a
+     seed. By hand at commit e484cb0: 8.02 / 7.41 / 8.30 CPU-minutes (tt / ss / ff), the cores
+     176 to 201 CPU-s of it. On this 8-core machine, beside other sessions' ngspice runs, the same
+     deck's CPU time varied by up to 1.5 times: the ff cores took 106 and 92 s in one run and 153
+     and 129 s in another, a line deck 9.5 to 17 s; so the figures are not a 2-core measurement.

@@ -93,12 +93,37 @@ commit a50a358, 161.6 and 31.6 minutes on a faster machine (loop 32.8 / 32.3 / 3
 8.3 / 8.5 / 9.5, the latch fault's reruns 8.0 / 8.1 / 8.9, the model bench's segment range and
 the unit tests about 10); commit 3223758, 219.8 and 41.0.
 
+## The mismatch bench
+
+Not yet in a CI run. Its decks (`benches/mismatch.py`; device counts as above, every instance
+once): the whole core (1962 devices) twice a corner in ngspice's pipe mode, 2 codes (2 ck_div
+cycles and the divider's start, 3.7 to 4.7 ns) at each frequency in these runs; a line deck (input
+buffer, four masters, detector, loads: 1354 devices, 0.75 ns) for the nominal line and for each
+seed, and one more nominal at the first guess; an output path scan (input buffer, slave, output
+buffers, loads: 426 devices, two periods a code) of every code the seeds need, nominal, and of
+each seed's 4 codes; a detector deck (75 devices, 21 or 11 reference cycles) for the nominal and
+each seed; the slave's table (426 devices, 10 periods at 3 GHz). By hand on the 8-core machine
+beside other sessions' ngspice runs (load 4 to 6), commit e484cb0:
+
+| corner | CPU (min) | wall (min) | of it: table and first line / cores / lines and detectors / scans (CPU-s) |
+|---|---|---|---|
+| tt | 8.02 | 2.89 | 38 / 194 / 136 / 110 |
+| ss | 7.41 | 2.81 | 20 / 176 / 107 / 138 |
+| ff | 8.30 | 2.95 | 27 / 201 / 157 / 110 |
+
+The architecture's budget is 10 CPU-minutes a corner on 2 cores. The same deck's CPU time varied
+by up to 1.5 times between runs on this machine (the ff cores: 106 and 92 s in one run, 153 and
+129 s in another, design note 108); a 2-core measurement waits for a CI run. Under `signoff sim
+signoff/lerka_quad.toml mismatch --corner tt` (CI's command, the same figures to the digit) the
+bench took 7.87 CPU-minutes and 6.57 minutes beside the whole-core check.
+
 ## Cost of the runs outside CI
 
 | run | what | wall / CPU (min) |
 |---|---|---|
 | `make loop-full CORNER=tt\|ss\|ff` | whole transistor loop, 73 ns, with its lock-point runs | 60.9 / 51.9, 58.7 / 49.7, 64.5 / 55.8 |
 | `make crossings` | 32 block runs at four crossings, two at once | 25.7 / 51.3 |
+| `make mismatch-check CORNER=tt` | the 16 whole-core seed runs (the bench's saved tt runs reused), commit e484cb0 | 5.5 / 30.4 |
 | `make bench-seg CORNER=tt\|ss\|ff` | 34 codes of the segment, three at once | 4.7 / 12.8, 5.1 / 14.8, 4.2 / 10.2 |
 | `make bench-random CORNER=tt\|ss\|ff` | 8 seeded latch words | 3.1 / 1.7, 2.6 / 1.4, 2.6 / 1.4 |
 | `make bench-core-segs` | five segments in place, tt | 5.0 / 3.5 |
