@@ -11,8 +11,15 @@ import pytest
 from benches import mismatch as mm
 from model.measure import MeasureError
 from tests import synth
+from tools import devcount as device_count
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def devcount(name):
+    """Devices of one block by tools/devcount.py, the table in doc/devices.md."""
+    text = "\n".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
+    return device_count.count(device_count.parse(text), name)
 PS = 1e-12
 NS = 1e-9
 VDD = 0.7
@@ -133,7 +140,7 @@ def test_copier_copies_every_device_of_the_real_cells():
     cells = "".join((ROOT / "cells" / f"{n}.sp").read_text() for n in ("lq_seg", "lq_inbuf"))
     cp = mm.Copier(mm.parse_subckts(cells), 1, 0.01, "t")
     cp.copy("lq_seg", "xm2")
-    assert len(cp.offsets) == 298
+    assert len(cp.offsets) == devcount("lq_seg")
     assert "xm2.xl3.nip" in cp.offsets and "xm2.xf_2.npa" in cp.offsets
 
 
@@ -828,7 +835,7 @@ def test_copier_copies_the_core_with_its_own_instance_names():
     # the block decks' instances draw what the same devices draw in the whole core
     for dev, off in blocks.offsets.items():
         assert core.offsets[dev] == off
-    assert len(core.offsets) == 1962
+    assert len(core.offsets) == devcount("lq_core")
     with pytest.raises(mm.NetlistError):
         mm.Copier(mm.parse_subckts(".subckt t a\nN1 a a 0 0 n\n.ends\n"), 1, 0.01, "x").copy("t", "")
 
