@@ -128,7 +128,9 @@ def run_behavioural(folder, deck_name, text, env):
     iteration limit, and ran with the supply ramped up over its first 20 ps (not over 50 ps); so
     a run that still fails is repeated once more that way. A tt held run once stopped at 432 ps
     at 2 ps and ran through with 1 Gohm from every node to ground as well (rshunt, a leak of
-    0.7 nA that moves no edge), so the last repeat adds that. Any other failure stands."""
+    0.7 nA that moves no edge), so the next repeat adds that. With the kit-buffer bus and the
+    gate-loaded TDC an ff held run failed at 37 ps through all four and ran with the ramp and the
+    shunt at 1.5 ps (and with gear), so the last repeat takes 1.5 ps. Any other failure stands."""
     attempts = [(text, "")]
     if f".tran {MAX_STEP} " in text:
         attempts.append((text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1), "at 2p"))
@@ -136,6 +138,8 @@ def run_behavioural(folder, deck_name, text, env):
             attempts.append((attempts[-1][0].replace(SUPPLY, SUPPLY_RAMP, 1), "at 2p with the supply ramped over 20 ps"))
         if text.count(SHUNT_FROM) == 1:
             attempts.append((attempts[-1][0].replace(SHUNT_FROM, SHUNT_TO, 1), attempts[-1][1] + " and 1 Gohm from every node"))
+            attempts.append((attempts[-1][0].replace(".tran 2p ", ".tran 1.5p ", 1),
+                             attempts[-1][1].replace("at 2p", "at 1.5p", 1)))
     for k, (deck, _) in enumerate(attempts):
         try:
             return run_ngspice(folder, deck_name, deck, env)

@@ -318,7 +318,10 @@ def test_behavioural_run_last_repeat_adds_a_shunt(monkeypatch, tmp_path):
     assert bench.run_behavioural(tmp_path, "d.sp", deck, None) == "ok" and len(decks) == 4
     assert bench.SHUNT_TO not in decks[2] and bench.SUPPLY_RAMP in decks[2]
     assert bench.SHUNT_TO in decks[3] and bench.SUPPLY_RAMP in decks[3] and ".tran 2p " in decks[3]
-    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, SMALL, SMALL, SMALL])
+    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, SMALL, SMALL, START, None])
+    assert bench.run_behavioural(tmp_path, "d.sp", deck, None) == "ok" and len(decks) == 5
+    assert bench.SHUNT_TO in decks[4] and bench.SUPPLY_RAMP in decks[4] and ".tran 1.5p " in decks[4]
+    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, SMALL, SMALL, SMALL, SMALL])
     with pytest.raises(bench.BenchError):
         bench.run_behavioural(tmp_path, "d.sp", deck, None)
-    assert len(decks) == 4
+    assert len(decks) == 5
