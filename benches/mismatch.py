@@ -547,6 +547,12 @@ XS1 ck_s s1 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 {bus} ld rst_n vdd vss {n['xs1']}
 XTDS ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 vdd vss {n['xtds']}
 XO0 ck_o oe out0 vdd vss {n['xo0']}
 XO90 s1 oe out90 vdd vss {n['xo90']}
+* a TDC sampler's off-state load on the slave output and the replica clocks, as in place
+XTU5 s1 vdd vss lqt_dummy
+XTU6 ck_m vdd vss lqt_dummy
+XTU7 ck_s vdd vss lqt_dummy
+XTU8 ck_pd vdd vss lqt_dummy
+XTU9 ck_o vdd vss lqt_dummy
 Cl0 out0 0 10f
 Cl90 out90 0 10f
 XL5 s1 vdd vss {n['xl5']}
@@ -644,6 +650,15 @@ XT1 {taps[0]} vdd vss lq_tdcdummy
 XT2 {taps[1]} vdd vss lq_tdcdummy
 XT3 {taps[2]} vdd vss lq_tdcdummy
 XT4 {taps[3]} vdd vss lq_tdcdummy
+* the masters' outputs and the replica clocks carry a sampler's load too
+XTM1 m1 vdd vss lqt_dummy
+XTM2 m2 vdd vss lqt_dummy
+XTM3 m3 vdd vss lqt_dummy
+XTU4 m4 vdd vss lqt_dummy
+XTU6 ck_m vdd vss lqt_dummy
+XTU7 ck_s vdd vss lqt_dummy
+XTU8 ck_pd vdd vss lqt_dummy
+XTU9 ck_o vdd vss lqt_dummy
 XPD m4 ck_pd ck_div bb_q vdd vss {n['xpd']}
 XL1 m1 vdd vss {n['xl1']}
 XL2 m2 vdd vss {n['xl2']}
@@ -1356,7 +1371,7 @@ class Bench:
         if ".ends lq_core" not in core:
             raise BenchError("cells/lq_core.sp: no '.ends lq_core'")
         self.subs = parse_subckts(cells + "\n" + core)
-        for need in ("lq_inbuf", "lq_seg", "lq_bbpd", "lq_obuf", "lq_core", "lq_segin", "lq_stdin", "lq_tdcdummy"):
+        for need in ("lq_inbuf", "lq_seg", "lq_bbpd", "lq_obuf", "lq_core", "lq_segin", "lq_stdin", "lq_tdcdummy", "lqt_dummy"):
             if need not in self.subs:
                 raise BenchError(f"no .subckt {need} in the cells")
         self.runner = Runner(folder, env, header, cells + "\n" + core)

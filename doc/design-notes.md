@@ -820,3 +820,16 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      176 to 201 CPU-s of it. On this 8-core machine, beside other sessions' ngspice runs, the same
      deck's CPU time varied by up to 1.5 times: the ff cores took 106 and 92 s in one run and 153
      and 129 s in another, a line deck 9.5 to 17 s; so the figures are not a 2-core measurement.
+
+101. **The mismatch decks lacked the new sampler loads.** After the TDC moved to a sampler on
+    every segment output and an off-state copy on `m4`, the slave output and the four timed
+    replica clocks (note 86), the mismatch bench's line and output-path decks still loaded only
+    the eight taps of each segment. They now carry the same `lqt_dummy` loads as the core.
+    `signoff sim signoff/lerka_quad.toml mismatch` by hand after the change (pinned to two cores
+    beside a CI run): tt 2.95 / 3.79 ps, duty 48.20 to 51.02 %; ss 4.20 / 4.84 ps, duty 49.18 to
+    52.62 %. The 4.4 GHz figures rose against the bench's first runs (2.81 at tt, 4.18 at ss) with
+    the TDC's change, not with this one: the nominal core's quarter error at the flip pair
+    without mismatch is now -2.76 ps at tt (C0 f44, falling edge) and +1.92 ps at ss (C0 f14,
+    falling edge), against 0.98 and 1.30 before. It is the slave's falling edge, so the
+    gate-loaded taps widened the segment's rise/fall difference near the codes held at 4.4 GHz;
+    this was not looked into further and stands in `signoff/pending` (`budget-quarter-systematic`).
