@@ -259,6 +259,10 @@ def code_bits(code):
     return tuple(((1 << c) - 1 >> i) & 1 for i in range(8)) + tuple((f >> i) & 1 for i in range(6))
 
 
+# the measurement code, which the latches preset to: every coarse bit set, c7 too, fine 0
+MEASUREMENT_BITS = (1,) * 8 + (0,) * 6
+
+
 def code_at(pos, base):
     """The code the tracker holds at fine position pos counted from (base, f 0): within base
     while 0 <= pos <= 63, else one coarse code on (C+1, pos - K) or (C-1, pos + K) as its
@@ -447,7 +451,7 @@ def bus_pwl(schedule, ramp=20e-12):
         raise MeasureError("a bus schedule starts at t = 0")
     if any(b[0] <= a[0] + ramp for a, b in zip(schedule[:-1], schedule[1:])):
         raise MeasureError("bus changes closer than their ramp")
-    levels = [code_bits(code) for _, code in schedule]
+    levels = [MEASUREMENT_BITS if code == "measure" else code_bits(code) for _, code in schedule]
     lines = []
     for i, name in enumerate(BUS):
         pts = [f"0 {{{levels[0][i]}*vdd}}"]
@@ -600,10 +604,16 @@ def line_plan(code_a, code_b):
     zero start every segment's output pulses high for some 200 ps, and at ff, with rise 0 at 0.3
     of a period, the fourth master's window was open from that pulse when the bus moved, so it
     took B before rise 0 reached it (line_figures checks every master's stored code).
+    The bus holds the measurement code through the preset and moves to A at PRESET_END, while
+    the preset word's wide window is still open. With A on the bus from the start, the preset
+    fought the window's load, and at ff one seed's master 1 kept f3 clear (C2 f32 for C2 f40).
     Returns (periods, schedule, t0)."""
     ta, tb = 1 / 3.6e9, 1 / 4.4e9
     t0 = 0.6 * ta
-    return [ta, tb, tb], [(0.0, code_a), (t0 + 0.45 * ta, code_b)], t0
+    return [ta, tb, tb], [(0.0, "measure"), (PRESET_END, code_a), (t0 + 0.45 * ta, code_b)], t0
+
+
+PRESET_END = 60e-12
 
 
 def block_head(copier, ref, schedule):

@@ -333,7 +333,12 @@ def test_line_plan_and_sweep_offsets():
     assert len(periods) == 3
     assert periods[0] == pytest.approx(ta) and periods[1] == pytest.approx(1 / 4.4e9)
     ckm = t0 + mm.EDGE / 2 + 30 * PS
-    assert ckm + ta / 4 + 10 * PS < schedule[1][0] < ckm + ta / 2 - 30 * PS - 10 * PS
+    assert schedule[0] == (0.0, "measure") and schedule[1][1] == (1, 38) and schedule[2][1] == (1, 9)
+    assert 40 * PS < schedule[1][0] < t0 - 60 * PS
+    assert ckm + ta / 4 + 10 * PS < schedule[2][0] < ckm + ta / 2 - 30 * PS - 10 * PS
+    bus = mm.bus_pwl(schedule)
+    assert "Vc7 c7 0 pwl(0 {1*vdd} 60.0000p {1*vdd} 80.0000p {0*vdd})" in bus
+    assert "Vf1 f1 0 pwl(0 {0*vdd} 60.0000p {0*vdd} 80.0000p {1*vdd}" in bus
     offs = mm.sweep_offsets(0.5, 1.0, 0.5)
     assert offs == [1.5, 1.0, 0.5, 0.0, -0.5, 0.0, 0.5, 1.0, 1.5]
     assert mm.sweep_offsets(0.5, 1.0, 0.5, False) == [1.5, 1.0, 0.5, 0.0, -0.5]

@@ -833,3 +833,11 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     falling edge), against 0.98 and 1.30 before. It is the slave's falling edge, so the
     gate-loaded taps widened the segment's rise/fall difference near the codes held at 4.4 GHz;
     this was not looked into further and stands in `signoff/pending` (`budget-quarter-systematic`).
+
+102. **One seed's line deck at ff kept a fine bit of the preset.** With the fine latches now
+    preset to 0, the line deck's bus carried the first code from time 0, so the preset and the
+    preset word's open window fought over the latches; at ff, seed 5's first master kept f3
+    clear (C2 f32 for C2 f40) as rise 0 passed it, and the bench stopped. The bus now holds the
+    measurement code through the preset and moves to the first code at 60 ps, while the wide
+    window is still open. `signoff sim signoff/lerka_quad.toml mismatch --corner ff` then gave
+    3.41 / 2.75 ps and 48.48 to 50.58 % (by hand, two cores, beside a CI run).
