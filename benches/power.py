@@ -409,14 +409,18 @@ def analyse_core(path, blocks, code, vdd, metered=True):
     rises = measure.crossings(t, w["ck_div"], vdd / 2, "rise")
     want = (codestep.thermometer(code[0]), code[1])
     start = None
-    for rise in rises[rises > RESET_END]:
+    # the start's own rise can already hold the code (the preset word's wide window loads the
+    # bus at once), but its cycle is short: a start needs a whole cycle after it
+    after = rises[rises > RESET_END]
+    for k, rise in enumerate(after):
         if rise + READ_AFTER > t[-1]:
             break
         try:
             held = all(v == want for v in stored_codes(w, rise + READ_AFTER, vdd).values())
         except MeasureError:
             held = False
-        if held:
+        whole = k + 1 < len(after) and abs((after[k + 1] - rise) / DIV_PERIOD - 1) <= 0.02
+        if held and whole:
             start = rise
             break
     if start is None:

@@ -224,13 +224,15 @@ START_EXTRA = 5e-4                         # the start's own current in xa over 
 
 
 def write_core_run(path, supply_sign=-1, header_style="i", stored_code=CODE, stop=RUN_STOP,
-                   start_extra=START_EXTRA, code_until=None):
+                   start_extra=START_EXTRA, code_until=None, early_rise=False):
     """A wrdata file as the core deck writes it: ck_div rising at 1, 3, 5 ns and on, block xa
     drawing the pulse train and start_extra more up to WINDOW_START, block xb a steady 2e-4 A,
     the supply the sum (negative, as ngspice gives a source's current), every segment latch
     holding stored_code (from code_until on, its fine part plus one)."""
     ramp = 10 * PS
     toggles = [k * NS for k in range(1, int(stop / NS) + 1) if k * NS + ramp < stop]
+    if early_rise:
+        toggles = [0.2 * NS, 0.5 * NS] + toggles
     corners = [x + d for x in toggles for d in (-ramp / 2, ramp / 2)] + [WINDOW_START - 1e-3 * PS, WINDOW_START]
     if code_until is not None:
         corners += [code_until - ramp / 2, code_until + ramp / 2]
@@ -526,3 +528,15 @@ def test_cell_models_of_a_kit_that_is_not_here(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     with pytest.raises(pw.BenchError):
         pw.cell_models()
+
+
+def test_analyse_core_skips_a_start_rise_whose_cycle_is_short(tmp_path):
+    """The uic start's own ck_div rise can hold the code already; its cycle (0.8 ns here) is
+    not a whole one, so the window is the same as without it."""
+    path = tmp_path / "core.txt"
+    write_core_run(path)
+    plain = pw.analyse_core(path, BLOCKS, CODE, VDD)
+    write_core_run(path, early_rise=True)
+    total, _, _, edges = pw.analyse_core(path, BLOCKS, CODE, VDD)
+    assert total == pytest.approx(plain[0], rel=1e-6)
+    assert edges[0] == pytest.approx(WINDOW_START, abs=1 * PS)

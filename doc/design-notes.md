@@ -841,3 +841,9 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     measurement code through the preset and moves to the first code at 60 ps, while the wide
     window is still open. `signoff sim signoff/lerka_quad.toml mismatch --corner ff` then gave
     3.41 / 2.75 ps and 48.48 to 50.58 % (by hand, two cores, beside a CI run).
+
+103. **The power bench took the start's own ck_div rise.** With the fine latches preset to 0
+    (note 86), the preset word's wide window loads the bus at once, so the segments already held
+    the code at the `uic` start's ck_div rise (0.11 ns); the bench took its window from there and
+    stopped on a first cycle of 1.906 ns (CI run of commit 6c6f679, tt). A start rise now needs a
+    whole cycle after it. The same run's core waveform then gives 0.2017 mW, as before.
