@@ -517,6 +517,15 @@ def run_ngspice(folder, name, text, env):
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    # repeat a collapsed step once at 2 ps: the whole core at ff stopped at 1.59 ns on ck_pad
+    if done.returncode != 0 and "timestep too small" in log.lower() and f".tran {MAX_STEP} " in text:
+        print(f"# {name}: time step too small, repeated at 2p", flush=True)
+        text = text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1)
+        (folder / f"{name}.sp").write_text(text)
+        with slots.Slot():
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise FitError(f"ngspice exit code {done.returncode} on {name}.sp")
     measure.check_ngspice_log(log)

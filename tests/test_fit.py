@@ -386,3 +386,25 @@ def test_sweep_shift_known_answer(tmp_path):
     assert fit.sweep_shift(path, VDD, offsets, 1 / per) == pytest.approx(1.5, abs=0.05)
     with pytest.raises(MeasureError):
         fit.sweep_shift(path, VDD, offsets + [0.0] * 10, 1 / per)
+
+
+def test_run_ngspice_repeats_a_collapsed_step_once_at_2p(tmp_path, monkeypatch):
+    import subprocess
+    from types import SimpleNamespace
+    decks = []
+
+    def fake(args, cwd, env, capture_output, text):
+        decks.append((tmp_path / args[-1]).read_text())
+        if len(decks) == 1:
+            return SimpleNamespace(returncode=1, stdout="doAnalyses: TRAN:  Timestep too small; trouble\n", stderr="")
+        return SimpleNamespace(returncode=0, stdout="", stderr="")
+    monkeypatch.setattr(subprocess, "run", fake)
+    monkeypatch.setattr(fit.measure, "check_ngspice_log", lambda log: None)
+    deck = f"* t\n.tran {fit.MAX_STEP} 1n uic\n.end\n"
+    fit.run_ngspice(tmp_path, "d", deck, None)
+    assert len(decks) == 2 and f".tran {fit.MAX_STEP} " in decks[0] and ".tran 2p " in decks[1]
+    decks.clear()
+    monkeypatch.setattr(subprocess, "run", lambda *a, **k: (decks.append(1), SimpleNamespace(returncode=1, stdout="Error: no such vector\n", stderr=""))[1])
+    with pytest.raises(fit.FitError):
+        fit.run_ngspice(tmp_path, "d", deck, None)
+    assert len(decks) == 1

@@ -44,15 +44,15 @@ every corner by hand (ss with 0.70 ps and 0.34 % to spare) and are not yet in a 
 | `fine_covers_coarse` | fine range over one coarse step, least over C | >= 1.0 | 1.47 / 1.29 / 1.76 | signoff bench `model`, schematic |
 | `loop_lock_tt` | closed loop locks and holds (tt) | >= 1 | 1 (tt) | signoff bench `loop`: settling run (behavioural segments and divider) and transistor run started in lock |
 | `loop_lock` | closed loop locks and holds | >= 1 | 1 / 1 / 1 | signoff bench `loop`, both runs |
-| `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 0.80 / 1.09 / 1.37 ps | signoff bench `loop`, transistor run, both edges of both outputs, no mismatch |
-| `model_agreement` | model against transistors, frequency step | <= 20 % | 6.38 / 6.33 / 13.88 % | signoff bench `loop`: the model fitted to the bench's own runs, started in lock at the same code, same step mid-run |
-| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | 3.22 / 4.30 / 1.85 ps | signoff bench `mismatch`, by hand at commit e484cb0 (not yet in a CI run): 8 fixed seeds, flip on the whole core, each block's change, the output path at each seed's two dither codes |
-| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 2.81 / 4.18 / 2.18 ps | signoff bench `mismatch`, by hand at commit e484cb0 |
-| `duty_low` | least duty over mismatch | >= 47 % | 48.67 / 49.28 / 48.80 % | signoff bench `mismatch`, by hand at commit e484cb0, out0 and out90 at 3.6 and 4.4 GHz |
-| `duty_high` | greatest duty over mismatch | <= 53 % | 51.39 / 52.66 / 50.95 % | signoff bench `mismatch`, by hand at commit e484cb0 |
-| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 107.4 / 107.0 / 106.8 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
-| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 1.96 / 2.35 / 1.48 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
-| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.423 mW (tt) | signoff bench `power`: core on transistors 0.202 mW, logic 0.221 mW from OpenSTA on the synthesised netlist with its own activity |
+| `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 1.41 / 0.77 / 0.91 ps | signoff bench `loop`, transistor run, both edges of both outputs, no mismatch |
+| `model_agreement` | model against transistors, frequency step | <= 20 % | 0.77 / 6.30 / 12.27 % | signoff bench `loop`: the model fitted to the bench's own runs, started in lock at the same code, same step mid-run |
+| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | 2.95 / 4.20 / 3.41 ps | signoff bench `mismatch`: 8 fixed seeds, flip on the whole core, each block's change, the output path at each seed's two flip codes |
+| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 3.79 / 4.84 / 2.75 ps | signoff bench `mismatch` |
+| `duty_low` | least duty over mismatch | >= 47 % | 48.20 / 49.18 / 48.48 % | signoff bench `mismatch`, out0 and out90 at 3.6 and 4.4 GHz |
+| `duty_high` | greatest duty over mismatch | <= 53 % | 51.01 / 52.62 / 50.58 % | signoff bench `mismatch` |
+| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 107.8 / 106.9 / 106.1 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
+| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 2.01 / 2.38 / 1.55 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
+| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.418 mW (tt) | signoff bench `power`: core on transistors 0.202 mW, logic 0.216 mW from OpenSTA on the synthesised netlist with its own activity |
 | `logic_bench` | failed checks of the logic's bench around the model | 0 | 0 of 85 (tt) | signoff bench `logic` (cocotb on Icarus, typical fit) |
 | `logic_reset` | outputs unknown after reset (Icarus) | 0 | 0 (tt) | signoff bench `logic` (tests/rtl/tb_reset.sv) |
 | `flow_setup` | setup slack, slow and fast, 5 % derate | >= 0 ns | pending (tt) | flow not built |

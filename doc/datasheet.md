@@ -7,6 +7,29 @@ BSIM-CMG models with 0.15 fF on each local net, unless it says behavioural or mo
 the run that made it. Nothing is drawn on ASAP7. Mismatch is covered by the mismatch bench's 8
 fixed seeds (section Mismatch) and by nothing else; no figure here is random jitter.
 
+## Figures of the last CI run
+
+The table gives every row's figure from `.ci/run` on a clean clone of commit CI_COMMIT (8 cores,
+empty HOME, own TMPDIR, schematic). The sections below give how each bench works, the terms and
+the by-hand runs behind the design changes; where a section's figure differs from this table it
+names the earlier revision that made it.
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| `loop_lock` (settling and transistor runs) | 1 | 1 | 1 | >= 1 |
+| `loop_quarter` (ps) | 1.41 | 0.77 | 0.91 | <= 5 |
+| `model_agreement` (%) | 0.77 | 6.30 | 12.27 | <= 20 |
+| TDC first code on transistors, 4 GHz (`tdc_first_err_steps`) | +1 | 0 | -2 | +-8 (architecture) |
+| TDC first code in the model, 3.6 / 4.0 / 4.4 GHz | -2 / 0 / +6 | -6 / -1 / +1 | 0 / +1 / +8 | +-8 (architecture) |
+| `quarter_3g6` (ps) | 2.95 | 4.20 | 3.41 | <= 5 |
+| `quarter_4g4` (ps) | 3.79 | 4.84 | 2.75 | <= 5 |
+| `duty_low` / `duty_high` (%) | 48.20 / 51.01 | 49.18 / 52.62 | 48.48 / 50.58 | >= 47 / <= 53 |
+| `min_pulse` (ps) | 107.79 | 106.90 | 106.08 | >= 100 |
+| `supply_jitter` (ps pp) | 2.01 | 2.38 | 1.55 | <= 3 |
+| `power` (mW, tt): core / logic | 0.418: 0.202 / 0.216 | | | <= 2 |
+| lock from reset, 3.6 / 4.0 / 4.4 GHz (model, ns) | 52.05 / 46.95 / 42.78 | 52.07 / 46.97 / 42.80 | 52.03 / 46.93 / 42.76 | <= 60 |
+| segment range C0 f0 / C7 f63 (ps), fine over coarse | 32.90 / 166.57, 1.47 | 44.70 / 224.55, 1.29 | 24.76 / 128.45, 1.76 | <= 56.8 / >= 69.4, >= 1.0 |
+
 ## Operating conditions
 
 | | min | typ | max |

@@ -833,6 +833,9 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     falling edge), against 0.98 and 1.30 before. It is the slave's falling edge, so the
     gate-loaded taps widened the segment's rise/fall difference near the codes held at 4.4 GHz;
     this was not looked into further and stands in `signoff/pending` (`budget-quarter-systematic`).
+    The loop bench's `loop_quarter` at tt moved with the same TDC change, from 0.80 to 1.41 ps
+    (ss 1.09 to 0.77, ff 1.37 to 0.91); which edge sets the tt figure was not read out, so the
+    same cause is likely but not shown.
 
 102. **One seed's line deck at ff kept a fine bit of the preset.** With the fine latches now
     preset to 0, the line deck's bus carried the first code from time 0, so the preset and the
@@ -847,3 +850,9 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     the code at the `uic` start's ck_div rise (0.11 ns); the bench took its window from there and
     stopped on a first cycle of 1.906 ns (CI run of commit 6c6f679, tt). A start rise now needs a
     whole cycle after it. The same run's core waveform then gives 0.2017 mW, as before.
+
+104. **The fine-bank fault's copy stopped in the fit's core run at ff.** In the CI run of commit
+    88e32c6 the model bench at ff, on the copy with bit 5 tied, stopped at 1.59 ns ("timestep too
+    small" on `ck_pad`) in the whole core at the measurement code, so the fault gave no figure and
+    was not caught there. The fit now repeats a deck whose step collapsed once at 2 ps, as the
+    loop bench's behavioural runs do.
