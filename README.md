@@ -24,13 +24,11 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. The last CI gave `SIGNOFF OPEN`
-(`.ci/run` on a clean clone of commit 29a9c07 confined to 2 cores, empty HOME, own TMPDIR:
-exit 0, 97.6 minutes, 126.4 CPU-minutes against CI's limit of 200; 18 of 25 rows met, every
-other row pending; the three planted faults caught). Three benches ran over their own CPU
-budgets there while other work kept the machine's other cores busy; that stands in
-`signoff/pending` and `doc/devices.md`. The datasheet (`doc/datasheet.md`) has every figure with its run. The mismatch rows were met at
-every corner by hand (ss with 0.70 ps and 0.34 % to spare) and are not yet in a CI run.
-
+(`.ci/run` on a clean clone of commit c046bdf on 8 cores, empty HOME, own TMPDIR: exit 0,
+23.1 minutes, 116.0 CPU-minutes; 22 of 25 rows met, every other row pending; the three planted faults
+caught). The last run confined to 2 cores was of commit 29a9c07, before the mismatch bench and
+the TDC's change: 97.6 minutes and 126.4 CPU-minutes, with three benches over their own budgets
+while other work kept the other cores busy (`doc/devices.md`, `signoff/pending`). The datasheet (`doc/datasheet.md`) has every figure with its run.
 | row | what | limit | value (tt / ss / ff) | run |
 |---|---|---|---|---|
 | `lock_3g6` | lock from reset, 3.6 GHz (model) | <= 60 ns | 52.04 / 52.07 / 52.03 ns | signoff bench `model`: fit on transistors at the corner, model closed around the RTL |

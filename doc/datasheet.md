@@ -9,7 +9,7 @@ fixed seeds (section Mismatch) and by nothing else; no figure here is random jit
 
 ## Figures of the last CI run
 
-The table gives every row's figure from `.ci/run` on a clean clone of commit CI_COMMIT (8 cores,
+The table gives every row's figure from `.ci/run` on a clean clone of commit c046bdf (8 cores,
 empty HOME, own TMPDIR, schematic). The sections below give how each bench works, the terms and
 the by-hand runs behind the design changes; where a section's figure differs from this table it
 names the earlier revision that made it.

@@ -30,6 +30,13 @@ the same deck took 21.8 s of CPU with two runs on the 8-core machine, 24.0 s wit
 with eight (design note 51). signoff starts the benches of the three corners side by side and
 they wait for slots, so a bench's wall time includes its waits.
 
+The last CI run, of commit c046bdf, ran on all 8 cores (one slot a core, empty HOME, own TMPDIR):
+23.1 minutes of wall time and 116.0 CPU-minutes, exit 0. Its CPU-minutes a bench (tt / ss / ff), which
+on 8 busy cores are higher than on 2 for the same work: loop 16.61 / 15.49 / 17.46, model 2.60 / 2.41 / 2.54,
+codestep 5.43 / 4.49 / 6.40, ripple 2.35 / 2.08 / 2.05, mismatch 7.54 / 6.41 / 7.09, power 4.52,
+the latch fault 0.56, the fine bank's fault 2.45 / 2.30 / 3.27. No run of this revision was
+confined to 2 cores.
+
 Measured in `.ci/run` on a clean clone of commit 29a9c07, confined to two cores of the 8-core
 machine (`taskset -c 0,1`, so the slots and every process see a 2-core machine; own TMPDIR, empty
 HOME): 97.6 minutes of wall time and 126.4 CPU-minutes of user and system time in all, exit 0,
