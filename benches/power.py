@@ -166,7 +166,10 @@ def cycle_edges(rises, t_from, count):
     return later[:count + 1]
 
 
-def check_periods(edges, period, tolerance=0.02):
+PERIOD_TOLERANCE = 0.02    # relative, of a ck_div cycle against 8 input periods
+
+
+def check_periods(edges, period, tolerance=PERIOD_TOLERANCE):
     """Raise unless every cycle between the edges lasts period within tolerance (relative)."""
     lengths = np.diff(np.asarray(edges, dtype=float))
     if len(lengths) == 0 or not np.all(np.isfinite(lengths)):
@@ -419,7 +422,7 @@ def analyse_core(path, blocks, code, vdd, metered=True):
             held = all(v == want for v in stored_codes(w, rise + READ_AFTER, vdd).values())
         except MeasureError:
             held = False
-        whole = k + 1 < len(after) and abs((after[k + 1] - rise) / DIV_PERIOD - 1) <= 0.02
+        whole = k + 1 < len(after) and abs((after[k + 1] - rise) / DIV_PERIOD - 1) <= PERIOD_TOLERANCE
         if held and whole:
             start = rise
             break

@@ -503,29 +503,28 @@ REUSE = [False]   # --analyse: read the finished runs again
 
 
 def run_ngspice(folder, name, text, env):
-    """Run one deck in folder; the log must show a finished transient."""
+    """Run one deck in folder; the log must show a finished transient. A deck whose time step
+    collapsed is repeated once at 2 ps: the whole core at ff stopped at 1.59 ns on ck_pad."""
+    decks = [text]
+    if f".tran {MAX_STEP} " in text:
+        decks.append(text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1))
     if REUSE[0]:
-        if (folder / f"{name}.sp").read_text() != text:
+        if (folder / f"{name}.sp").read_text() not in decks:
             raise FitError(f"{folder / name}.sp differs from the deck it would run now")
         log = (folder / f"{name}.log").read_text()
         measure.check_ngspice_log(log)
         return log
     print(f"# {name}: ngspice started", flush=True)
     begun = time.time()
-    (folder / f"{name}.sp").write_text(text)
-    with slots.Slot():
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    # repeat a collapsed step once at 2 ps: the whole core at ff stopped at 1.59 ns on ck_pad
-    if done.returncode != 0 and "timestep too small" in log.lower() and f".tran {MAX_STEP} " in text:
-        print(f"# {name}: time step too small, repeated at 2p", flush=True)
-        text = text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1)
-        (folder / f"{name}.sp").write_text(text)
+    for k, deck in enumerate(decks):
+        (folder / f"{name}.sp").write_text(deck)
         with slots.Slot():
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / f"{name}.log").write_text(log)
+        if done.returncode == 0 or "timestep too small" not in log.lower() or k == len(decks) - 1:
+            break
+        print(f"# {name}: time step too small, repeated at 2p", flush=True)
     if done.returncode != 0:
         raise FitError(f"ngspice exit code {done.returncode} on {name}.sp")
     measure.check_ngspice_log(log)
