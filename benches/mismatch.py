@@ -535,18 +535,7 @@ def scan_deck(slots_, per_code, title, copier, t0=60e-12):
     schedule = [(0.0, schedule[0][1])] + [(t0 + t, code) for t, code in schedule[1:]]
     stop = rises[-1] + 0.6 * periods[-1] + 20e-12
     bus = " ".join(BUS)
-    body = f"""{copier.text()}
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-* reference behind 50 ohm, ld high, oe high (bench parts)
-{ref}
-Rsrc src ck_pad {{50*rmul}}
-Cpad ck_pad 0 {{cwire}}
-Vld ld 0 {{vdd}}
-Vrst rst_n 0 pwl(0 0 20p 0 30p {{vdd}})
-Voe oe 0 {{vdd}}
-{bus_pwl(schedule)}
-XIN ck_pad ck_m ck_pd ck_s ck_o ck_x vdd vss {n['xin']}
+    body = source_head(copier, ref, schedule, div=False) + f"""XIN ck_pad ck_m ck_pd ck_s ck_o ck_x vdd vss {n['xin']}
 XS1 ck_s s1 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 {bus} ld rst_n vdd vss {n['xs1']}
 XTDS ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 vdd vss {n['xtds']}
 XO0 ck_o oe out0 vdd vss {n['xo0']}
@@ -569,16 +558,8 @@ XL11 ck_o vdd vss {n['xl11']}
 * the first master's and the detector's clock inputs; ck_x's blocks (bench parts)
 XM1 ck_m vdd vss lq_segin
 XPD ck_pd vdd vss lq_stdin
-XCX1 ck_x vdd vss lq_stdin
-XCX2 ck_x vdd vss lq_stdin
-XCX3 ck_x vdd vss mm_gate nfin=4
-Cs1 s1 0 {{cwire}}
-Cckm ck_m 0 {{cwire}}
-Cckpd ck_pd 0 {{cwire}}
-Ccks ck_s 0 {{cwire}}
-Ccko ck_o 0 {{cwire}}
-Cckx ck_x 0 {{cwire}}
-"""
+{CKX_LOADS}Cs1 s1 0 {{cwire}}
+{REPLICA_WIRES}"""
     return deck_text(title, "", body, stop, OUTPATH_PROBES, "scan.txt"), periods, timed, rises, falls
 
 
@@ -616,29 +597,42 @@ def line_plan(code_a, code_b):
 PRESET_END = 60e-12
 
 
-def block_head(copier, ref, schedule):
+CKX_LOADS = """XCX1 ck_x vdd vss lq_stdin
+XCX2 ck_x vdd vss lq_stdin
+XCX3 ck_x vdd vss mm_gate nfin=4
+"""
+
+REPLICA_WIRES = """Cckm ck_m 0 {cwire}
+Cckpd ck_pd 0 {cwire}
+Ccks ck_s 0 {cwire}
+Ccko ck_o 0 {cwire}
+Cckx ck_x 0 {cwire}
+"""
+
+
+def source_head(copier, ref, schedule, div):
+    """The copies, the supplies, the reference behind 50 ohm, ld, reset, oe, ck_div held low
+    where div, and the bus."""
+    held = ", ck_div low" if div else ""
+    vdiv = "Vdiv ck_div 0 0\n" if div else ""
     return f"""{copier.text()}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-* reference behind 50 ohm, ld high, oe high, ck_div low (bench parts)
+* reference behind 50 ohm, ld high, oe high{held} (bench parts)
 {ref}
 Rsrc src ck_pad {{50*rmul}}
 Cpad ck_pad 0 {{cwire}}
 Vld ld 0 {{vdd}}
 Vrst rst_n 0 pwl(0 0 20p 0 30p {{vdd}})
 Voe oe 0 {{vdd}}
-Vdiv ck_div 0 0
-{bus_pwl(schedule)}
-* ck_x's blocks left out: the divider's and the reference detector's inputs, the TDC's gate
-XCX1 ck_x vdd vss lq_stdin
-XCX2 ck_x vdd vss lq_stdin
-XCX3 ck_x vdd vss mm_gate nfin=4
-Cckm ck_m 0 {{cwire}}
-Cckpd ck_pd 0 {{cwire}}
-Ccks ck_s 0 {{cwire}}
-Ccko ck_o 0 {{cwire}}
-Cckx ck_x 0 {{cwire}}
+{vdiv}{bus_pwl(schedule)}
 """
+
+
+def block_head(copier, ref, schedule):
+    return (source_head(copier, ref, schedule, div=True)
+            + "* ck_x's blocks left out: the divider's and the reference detector's inputs, the TDC's gate\n"
+            + CKX_LOADS + REPLICA_WIRES)
 
 
 def line_deck(copier, code_a, code_b, title):

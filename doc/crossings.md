@@ -118,3 +118,23 @@ devices at the high supply with 20 % heavier output loads. slow_cold and ss_pass
 output loads are 12 fF and 8 fF and their temperatures -40 C and 125 C. What cancels there was
 not separated by a run. The CPU times above come from a machine shared with other ngspice runs.
 The budget's figure (3.72 CPU-minutes at tt) was measured on 2 quiet cores.
+
+The mismatch bench (`benches/mismatch.py`, rows `quarter_3g6`, `quarter_4g4`, `duty_low`,
+`duty_high`) was run by hand with `--corner CROSSING` at commit 2a25ea5, with the bench's own 8
+seeds of threshold mismatch (sigma 10 mV), schematic, two runs at once on five cores of the
+8-core machine:
+
+| crossing | quarter 3.6 GHz (ps) | quarter 4.4 GHz (ps) | duty min / max (%) | result | CPU (min) |
+|---|---|---|---|---|---|
+| ss_passives_low | -4.20 (seed 8, C0 f36 rise; slave -3.21) | +4.84 (seed 7, C0 f14 fall; output buffers +1.51) | 49.18 / 52.62 | met, 0.16 ps at 4.4 GHz | 6.18 |
+| slow_cold | not reached | not reached | not reached | failed to run | 5.68 |
+| fast_hot_low | not run | not run | not run | | |
+| ff_passives_high | not run | not run | not run | | |
+
+At ss_passives_low the in-place flips without mismatch were C0 f37 (3.6 GHz) and C0 f13
+(4.4 GHz), the seeds moved them by -2.31 to +3.87 and -1.25 to +3.05 codes, and the quarter error
+without mismatch was 0.84 and 1.92 ps. At slow_cold the whole-core search found the flip pairs
+C1 f10/f11 (3.6 GHz) and C0 f28/f29 (4.4 GHz) and then the bench stopped with "level 0.207 V at
+read 0 is in the forbidden band 0.200 to 0.465 V": a node of one deck sat 7 mV inside the
+band that the bench refuses to read as a logic level. Which deck it was has not been found.
+
