@@ -81,6 +81,7 @@ LINE_GUESS_PS = 3.0        # the line in place less four slaves, first guess
 PD_NOMINAL = (-5.0, 5.0, 0.5)      # nominal detector sweep: offsets from, to, step (ps)
 BLOCK_NEAR = 2             # the block decks' codes may lie this many fine steps from the flip
 PD_SEED_HALF, PD_SEED_STEP = 1.25, 0.25   # swept down only, as the nominal
+PD_SEED_WIDE = 3            # a sweep with no flip in it is run again this many times as wide
 PD_FIN = 4.4e9
 PD_LEAD_PS = 4.3           # the d source's lag that sets the error near the offset at tt
 CORE_MAX_CODES = 5
@@ -705,6 +706,16 @@ def sweep_offsets(centre, half, step, back=True):
     return down + down[::-1][1:] if back else down
 
 
+def wider_sweep(got):
+    """Half width (ps) of a seed's second detector sweep, or None when its flip lies inside the
+    first: twice as wide for a flip at the sweep's end, PD_SEED_WIDE times for none at all."""
+    if got["flip_ps"] is None:
+        return PD_SEED_WIDE * PD_SEED_HALF
+    if not got["swept"][0] < got["flip_ps"] - got["error_less_offset_ps"] < got["swept"][1]:
+        return 2 * PD_SEED_HALF
+    return None
+
+
 def pd_deck(copier, offsets, title, fin=PD_FIN):
     """The detector (the seed's copy) between nominal drivers shaped as in place: ck from the
     input buffer's four stages with the core's loads, d from a segment's return gate (three p
@@ -1252,13 +1263,24 @@ def stored_code(w, vdd, at, seg):
     return c, sum(b << i for i, b in enumerate(fb))
 
 
+def logic_decision(t, w, vdd, ld_rise, k):
+    """bb_q 2 ps before the first ck_div rise after ld_rise. The detector recaptures on the
+    ck_div fall just after ld rises, and its output settles up to about 55 ps later (slow_cold),
+    so a fixed read behind ld_rise can land on the edge."""
+    rises = measure.crossings(t, w["ck_div"], vdd / 2, "rise")
+    later = rises[rises > ld_rise]
+    if len(later) == 0:
+        raise MeasureError(f"no ck_div rise after code {k + 1}'s ld-low phase to read bb_q at")
+    return int(measure.levels_to_bits(measure.sample(t, w["bb_q"], [later[0] - 2e-12]), vdd)[0])
+
+
 def core_figures(w, vdd, per, cycles):
     """Per code of the core run: the line error e (ps) in the ld-high and ld-low phase (from the
     edges that start a period or more after ld moved: the first after ld falls read 0.25 ps
     shorter at tt), the
     quarter error on both edges and the duty of out0 and out90 in both phases, the logic's
-    decision (bb_q after the ck_div fall that ends the phase; the run ends inside the last
-    code's ld-low phase, which has none), and every clean edge's (e, decision) for the
+    decision (bb_q just before the ck_div rise after the phase, where the logic samples it; the
+    run ends inside the last code's ld-low phase, which has none), and every clean edge's (e, decision) for the
     detector's flip. A code must be stored in the first and fourth masters and the slave at the
     end of both phases."""
     t = w["time"]
@@ -1325,8 +1347,8 @@ def core_figures(w, vdd, per, cycles):
                 if not duties:
                     raise MeasureError(f"no {out_name} pulse at C{cyc['code']} with ld {state}")
                 fig["duty"][(out_name, state)] = float(np.mean(duties))
-        # the logic's decision of the code, recaptured when ld rises again (none for the last)
-        fig["bb"] = None if last else int(measure.levels_to_bits(measure.sample(t, w["bb_q"], [rise_next + 0.05e-9]), vdd)[0])
+        # read bb_q where the logic samples it (none for the last code)
+        fig["bb"] = None if last else logic_decision(t, w, vdd, rise_next, k)
         out.append(fig)
     pairs = [(e, d) for _, e, lev in line_edges(w, vdd, per, CORE_START_CLEAN, t[-1])
              if (d := decision(lev, vdd)) is not None]
@@ -1421,9 +1443,13 @@ class Bench:
         sub = self.runner.batch(f"pd_{'nom' if seed is None else f'seed{seed}'}", text)
         w = measure.load_wrdata(sub / "pd.txt", ["ck_pd", "ck_m4", "xpd.sb"])
         e, d, offs, unresolved = pd_pairs(w, self.vdd, shifts, 1 / PD_FIN)
+        base = {"unresolved": unresolved, "error_less_offset_ps": float(np.median(e - offs)),
+                "swept": (min(offsets), max(offsets))}
+        # a seed's flip beyond the sweep reads one decision throughout: the caller sweeps wider
+        if seed is not None and len(d) >= 2 and np.all(d == d[0]):
+            return {**base, "flip_ps": None, "span_ps": None, "misread": None, "alike": int(d[0])}
         flip, lo, hi, wrong = threshold(e, d)
-        return {"flip_ps": flip, "span_ps": (lo, hi), "misread": wrong, "unresolved": unresolved,
-                "error_less_offset_ps": float(np.median(e - offs)), "swept": (min(offsets), max(offsets))}
+        return {**base, "flip_ps": flip, "span_ps": (lo, hi), "misread": wrong}
 
     def core(self, label, fin, start, base, slope, seed=None):
         copies, core = "", "lq_core"
@@ -1501,9 +1527,14 @@ class Bench:
         nom_line = lines.pop(None)
         pds = {seed: job.result() for seed, job in pd_jobs.items()}
         for seed, got in pds.items():
-            if not got["swept"][0] < got["flip_ps"] - got["error_less_offset_ps"] < got["swept"][1]:
-                log(f"# pd_seed{seed}: flip at the sweep's end, swept again wider")
-                pds[seed] = self.pd(seed, sweep_offsets(centre, 2 * PD_SEED_HALF, PD_SEED_STEP, False))
+            half = wider_sweep(got)
+            if half is not None:
+                log(f"# pd_seed{seed}: " + ("no flip in the sweep" if got["flip_ps"] is None else "flip at the sweep's end")
+                    + f", swept again over +-{half:.2f} ps")
+                pds[seed] = self.pd(seed, sweep_offsets(centre, half, PD_SEED_STEP, False))
+            if pds[seed]["flip_ps"] is None:
+                raise BenchError(f"pd_seed{seed}: every decision {pds[seed]['alike']} over the wide sweep "
+                                 f"{pds[seed]['swept'][0]:+.2f} to {pds[seed]['swept'][1]:+.2f} ps: no flip")
         t2 = self.stage("cores, lines and detectors", t1)
 
         # 5. the nominal output path through every code the seeds' flips may need (first placed

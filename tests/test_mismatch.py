@@ -324,6 +324,15 @@ def test_scan_plan_times_each_code_after_it_lands():
         mm.scan_plan([], 2)
 
 
+def test_wider_sweep_for_a_flip_at_the_end_or_outside():
+    inside = {"flip_ps": 0.3, "error_less_offset_ps": 0.5, "swept": (-1.25, 1.25)}
+    assert mm.wider_sweep(inside) is None
+    assert mm.wider_sweep({**inside, "flip_ps": 1.9}) == pytest.approx(2 * mm.PD_SEED_HALF)
+    assert mm.wider_sweep({**inside, "flip_ps": -1.0}) == pytest.approx(2 * mm.PD_SEED_HALF)
+    assert mm.wider_sweep({**inside, "flip_ps": None}) == pytest.approx(mm.PD_SEED_WIDE * mm.PD_SEED_HALF)
+    assert mm.PD_SEED_WIDE * mm.PD_SEED_HALF > 2 * mm.PD_SEED_HALF
+
+
 def test_line_plan_and_sweep_offsets():
     ta = 1 / 3.6e9
     # the line's inside the first master's window behind rise 0: ck_m rises about 30 ps after the
@@ -704,6 +713,30 @@ def test_core_figures_known_answers():
     flip, below, above, wrong = mm.threshold([e for e, _ in pairs], [d for _, d in pairs])
     assert (below, above, wrong) == (pytest.approx(-2.2, abs=1e-6), pytest.approx(-0.9, abs=1e-6), 0)
     assert mm.flip_bracket({f["pos"]: f["e"]["low"] for f in figs}, flip) == (9, 10)
+
+
+def test_core_figures_read_a_slow_decision_where_the_logic_samples_it():
+    # slow_cold: bb_q settles about 52 ps after ld rises, so a read 50 ps behind ld caught the edge
+    w, cycles = core_waves()
+    falls, rises = mm.ld_phases(w["time"], w["ld"], VDD)
+    w["bb_q"] = np.where(w["time"] >= rises[0] + 52 * PS, VDD, 0.0)
+    figs, _ = mm.core_figures(w, VDD, CORE_T, cycles)
+    assert [f["bb"] for f in figs] == [1, None]
+    w["bb_q"] = np.where(w["time"] >= rises[0] + 52 * PS, 0.0, VDD)
+    assert mm.core_figures(w, VDD, CORE_T, cycles)[0][0]["bb"] == 0
+
+
+def test_logic_decision_refuses_a_missing_rise_or_a_level_between_rails():
+    w, _ = core_waves()
+    t = w["time"]
+    up = mm.measure.crossings(t, w["ck_div"], VDD / 2, "rise")
+    assert mm.logic_decision(t, w, VDD, up[0] - 10 * PS, 0) == 0
+    assert mm.logic_decision(t, w, VDD, up[0] + 10 * PS, 0) == 1
+    with pytest.raises(MeasureError, match="no ck_div rise"):
+        mm.logic_decision(t, w, VDD, t[-1] - PS, 1)
+    w["bb_q"] = np.full_like(t, 0.5 * VDD)
+    with pytest.raises(MeasureError, match="forbidden band"):
+        mm.logic_decision(t, w, VDD, up[0] - 10 * PS, 0)
 
 
 def test_core_figures_refuse_a_code_that_did_not_land():

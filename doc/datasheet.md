@@ -325,7 +325,27 @@ the bench's tt runs above; 16 core runs, 30.4 CPU-minutes, 5.5 minutes on the 8-
 Where the flip pair agrees, the sums match the whole core within 0.06 ps and 0.05 %; a flip one
 code off moves the worst quarter error by up to 0.45 ps, and at 4.4 GHz seed 4 changed its sign
 (-2.81 ps at C1 f11 on the rise by the sums, +2.46 ps at C1 f12 and f13 on the fall in the whole
-core). The ss and ff corners were not checked.
+core).
+
+The same check at ss and ff (`make mismatch-check CORNER=ss` and `CORNER=ff`, commit 79d1c35,
+each pinned to two cores of the 8-core machine beside other runs):
+
+| figure | ss 3.6 GHz | ss 4.4 GHz | ff 3.6 GHz | ff 4.4 GHz |
+|---|---|---|---|---|
+| seeds whose flip pair the sums got right (of 8); the others one code off | 8 | 7 (8 off) | 5 (2, 4, 7 off) | 6 (2, 3 off) |
+| worst quarter error, sums / whole core (ps) | 4.20 / 4.20 | 4.84 / 4.83 | 3.41 / 3.49 | 2.75 / 2.76 |
+| spread of the seeds' signed quarter errors (standard deviation), sums / whole core (ps) | 2.58 / 2.09 | 2.20 / 2.34 | 0.54 / 0.71 | 0.53 / 0.66 |
+| largest difference of a seed's worst quarter error magnitude (ps) | 0.11 (seed 5) | 0.47 (seed 8) | 0.57 (seed 4) | 0.69 (seed 2) |
+| the same, seeds whose flip pair agrees (ps) | 0.11 | 0.05 | 0.09 | 0.11 |
+| largest difference of a least or greatest duty (%) | 0.03 | 0.06 | 0.14 | 0.11 |
+| CPU-minutes: bench / whole-core runs | 5.89 / 18.31 | | 6.62 / 22.61 | |
+
+At ss, 3.6 GHz, seed 7 has two edges of nearly equal size and opposite sign: the sums take the
+fall (+3.48 ps) and the whole core the rise (-3.47 ps), which is why the signed spread differs
+there while the magnitudes agree within 0.02 ps. The seeds whose flip the sums place one code
+off move the worst magnitude by up to 0.69 ps (ff, 4.4 GHz), in both directions, and a sum fell
+short of its whole core by up to 0.57 ps (ff, 3.6 GHz, seed 4). The worst quarter error of each
+corner agrees within 0.09 ps.
 
 **Not covered.** In the slave the fall right after a code lands differs from the settled fall by
 up to 0.34 ps at ss (design note 97): the loop's dither makes one such fall at each step, and

@@ -856,3 +856,21 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
     small" on `ck_pad`) in the whole core at the measurement code, so the fault gave no figure and
     was not caught there. The fit now repeats a deck whose step collapsed once at 2 ps, as the
     loop bench's behavioural runs do.
+
+105. **The mismatch bench read the logic's decision on its edge at slow_cold.** The whole-core
+     search read `bb_q` 50 ps after `ld` rose. The detector recaptures its decision on the
+     ck_div fall just after `ld` rises, and at slow_cold `bb_q` moved 52 ps after `ld` (4.4 GHz,
+     C0 f28: `ld` up at 1.815 ns, `bb_q` up at 1.867 ns), so the read found 0.207 V and the bench
+     stopped (run of commit 2a25ea5, recorded in doc/crossings.md). At ss, 4.4 GHz, the edge
+     came 55.7 ps after `ld`, so the read took the stale level without a complaint: the bench
+     printed `inplace_logic_decision_4g4_lo = 0` where the line error (-1.46 ps) against the flip
+     (-0.47 ps) asks for 1 (`make mismatch-check CORNER=ss`, commit 79d1c35). Fix: `bb_q` is read
+     2 ps before the next ck_div rise, where the logic samples it. The figure is printed only,
+     so no row moved; at slow_cold, 3.6 GHz, C1 f9 now reads 1 (-2.65 ps against a flip of
+     -0.27 ps), where the early read had taken the stale 0.
+106. **A seed's detector sweep held no flip at slow_cold.** Each seed's detector is swept over
+     +-1.25 ps around the nominal flip, and a flip at the sweep's end was swept again twice as
+     wide; a sweep in which every decision read alike stopped the bench instead ("every
+     decision reads 0 from -0.445 to 2.01: no flip", slow_cold, after note 105's fix). Fix: such
+     a sweep is run again three times as wide (+-3.75 ps), and the bench stops only if that one
+     holds no flip either.

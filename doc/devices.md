@@ -126,6 +126,7 @@ bench took 7.87 CPU-minutes and 6.57 minutes beside the whole-core check.
 | `make loop-full CORNER=tt\|ss\|ff` | whole transistor loop, 73 ns, with its lock-point runs | 60.9 / 51.9, 58.7 / 49.7, 64.5 / 55.8 |
 | `make crossings` | 32 block runs at four crossings, two at once | 25.7 / 51.3 |
 | `make mismatch-check CORNER=tt` | the 16 whole-core seed runs (the bench's saved tt runs reused), commit e484cb0 | 5.5 / 30.4 |
+| `make mismatch-check CORNER=ss\|ff` | the bench, then its 16 whole-core seed runs, two cores each, commit 79d1c35 | 13.1 / 24.2, 15.8 / 29.2 |
 | `make bench-seg CORNER=tt\|ss\|ff` | 34 codes of the segment, three at once | 4.7 / 12.8, 5.1 / 14.8, 4.2 / 10.2 |
 | `make bench-random CORNER=tt\|ss\|ff` | 8 seeded latch words | 3.1 / 1.7, 2.6 / 1.4, 2.6 / 1.4 |
 | `make bench-core-segs` | five segments in place, tt | 5.0 / 3.5 |
