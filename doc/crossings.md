@@ -120,21 +120,33 @@ not separated by a run. The CPU times above come from a machine shared with othe
 The budget's figure (3.72 CPU-minutes at tt) was measured on 2 quiet cores.
 
 The mismatch bench (`benches/mismatch.py`, rows `quarter_3g6`, `quarter_4g4`, `duty_low`,
-`duty_high`) was run by hand with `--corner CROSSING` at commit 2a25ea5, with the bench's own 8
-seeds of threshold mismatch (sigma 10 mV), schematic, two runs at once on five cores of the
-8-core machine:
+`duty_high`) was run by hand with `--corner CROSSING`, with the bench's own 8 seeds of threshold
+mismatch (sigma 10 mV), schematic: ss_passives_low at commit 2a25ea5 (two runs at once on five
+cores), the other three at commit 593ef6d (each pinned to two cores of the 8-core machine,
+three at once). Each worst figure names its seed, code, edge and largest term:
 
 | crossing | quarter 3.6 GHz (ps) | quarter 4.4 GHz (ps) | duty min / max (%) | result | CPU (min) |
 |---|---|---|---|---|---|
+| slow_cold | +3.71 (seed 7, C1 f11 fall; systematic +1.67, output buffers +1.47) | -3.71 (seed 8, C0 f27 rise; slave -3.12) | 48.37 / 51.49 | met, 1.29 ps | 6.30 |
+| fast_hot_low | -2.94 (seed 4, C1 f32 rise; slave -2.37) | -4.02 (seed 8, C0 f37 rise; slave -2.59) | 48.38 / 51.15 | met, 0.98 ps at 4.4 GHz | 6.03 |
 | ss_passives_low | -4.20 (seed 8, C0 f36 rise; slave -3.21) | +4.84 (seed 7, C0 f14 fall; output buffers +1.51) | 49.18 / 52.62 | met, 0.16 ps at 4.4 GHz | 6.18 |
-| slow_cold | not reached | not reached | not reached | failed to run | 5.68 |
-| fast_hot_low | not run | not run | not run | | |
-| ff_passives_high | not run | not run | not run | | |
+| ff_passives_high | -3.40 (seed 6, C2 f35 fall; systematic -1.44, masters -1.31) | -2.76 (seed 5, C1 f36 fall; systematic -1.20) | 48.49 / 50.58 | met, 1.60 ps | 6.06 |
 
-At ss_passives_low the in-place flips without mismatch were C0 f37 (3.6 GHz) and C0 f13
-(4.4 GHz), the seeds moved them by -2.31 to +3.87 and -1.25 to +3.05 codes, and the quarter error
-without mismatch was 0.84 and 1.92 ps. At slow_cold the whole-core search found the flip pairs
-C1 f10/f11 (3.6 GHz) and C0 f28/f29 (4.4 GHz) and then the bench stopped with "level 0.207 V at
-read 0 is in the forbidden band 0.200 to 0.465 V": a node of one deck sat 7 mV inside the
-band that the bench refuses to read as a logic level. Which deck it was has not been found.
+The in-place flips without mismatch and the seeds' shifts of them (codes), 3.6 / 4.4 GHz:
+
+| crossing | nominal flip | seeds' shift | quarter error without mismatch (ps) |
+|---|---|---|---|
+| slow_cold | C1 f10 / C0 f28 | -3.46 to +2.79 / -3.10 to +4.45 | 1.99 / 1.45 |
+| fast_hot_low | C1 f29 / C0 f38 | -2.06 to +2.90 / -1.72 to +3.41 | 0.86 / 2.43 |
+| ss_passives_low | C0 f37 / C0 f13 | -2.31 to +3.87 / -1.25 to +3.05 | 0.84 / 1.92 |
+| ff_passives_high | C2 f39 / C1 f38 | -4.09 to +3.26 / -3.17 to +2.19 | 1.62 / 1.25 |
+
+The first run at slow_cold (commit 2a25ea5) stopped after the whole-core search with "level
+0.207 V at read 0 is in the forbidden band 0.200 to 0.465 V": the bench read the logic's
+decision 50 ps after `ld` rose, on the edge of `bb_q` (design note 105). The second stopped on
+seed 7's detector sweep, which held no flip (note 106). Both are mended in the bench. Neither
+change can move a figure of a run that did not stop, because the decision is only printed and
+the wider sweep runs only where the bench stopped before. ss_passives_low and ff_passives_high repeat the ss
+and ff corners within 0.01 ps, as the bench's decks hold no passives but the source resistor
+and the wires.
 

@@ -347,6 +347,12 @@ off move the worst magnitude by up to 0.69 ps (ff, 4.4 GHz), in both directions,
 short of its whole core by up to 0.57 ps (ff, 3.6 GHz, seed 4). The worst quarter error of each
 corner agrees within 0.09 ps.
 
+**Crossings.** The bench at the four crossings of the corners' ranges (by hand, `--corner
+CROSSING`, commits 2a25ea5 and 593ef6d, `doc/crossings.md`) meets all four rows. The worst quarter
+errors are 3.71 / 3.71 ps at slow_cold, 2.94 / 4.02 ps at fast_hot_low, 4.20 / 4.84 ps at
+ss_passives_low and 3.40 / 2.76 ps at ff_passives_high (3.6 / 4.4 GHz), and the duty lies within
+48.37 to 52.62 %. The least margin is 0.16 ps, at ss_passives_low, 4.4 GHz, as at ss.
+
 **Not covered.** In the slave the fall right after a code lands differs from the settled fall by
 up to 0.34 ps at ss (design note 97): the loop's dither makes one such fall at each step, and
 the bench leaves it out. The line's changes (masters, skew) are taken at each frequency's code
@@ -419,7 +425,11 @@ the C1|C2 hand-over, where `benches/seg_latch.sp` chops `out` to 95.6 ps (review
 of window at ss, and the window at that code is 20.8 ps (design note 80). The hand-overs of the
 odd elements stay clean at ss: C0|C1 at every window tried (40.9 ps and more), C2|C3 with windows
 down to 16 ps. The earlier bench stepped a down hand-over C+1 f20 to C f63 that the
-tracker never makes (review M3).
+tracker never makes (review M3). In lock the outputs are enabled and the tracker moves one fine step
+at a time, so only a held code at f63 or f0 can hand over. With the mismatch bench's 8 seeds the
+slow process holds C0 f12 to C0 f42 at ss and at most C1 f13 at slow_cold (3.6 GHz, the longest
+period), so the only hand-over within the tracker's reach there is C0|C1, which is clean (design
+note 107). The chop at C1|C2 stays a fault of the cell, listed, that the loop does not reach.
 
 The planted fault `latch_window_no_out` (a latch window without its output term) is caught by
 its own test, `benches/seg_step.py` (`make bench-step`): one segment at ss through both C0|C1

@@ -874,3 +874,19 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      decision reads 0 from -0.445 to 2.01: no flip", slow_cold, after note 105's fix). Fix: such
      a sweep is run again three times as wide (+-3.75 ps), and the bench stops only if that one
      holds no flip either.
+107. **No tracker step at a held code reaches the ss hand-over that chops `out` (M6).** The
+     hand-over C1 f63 -> C2 f20 leaves `out` high for 95.6 ps at ss and ss_passives_low (notes 80
+     and 81, not mended). The outputs are enabled only in TRACK (`oe` follows lock), where the
+     tracker moves the fine code by one step and hands over only from f63 up (to C+1 f20) or
+     from f0 down. The mismatch runs give the codes the loop holds with 8 seeds of 10 mV on every
+     device (schematic, the flip pair of each seed, commits 79d1c35 and 593ef6d): at ss C0 f35 to
+     f42 at 3.6 GHz and C0 f12 to f17 at 4.4 GHz (`make mismatch-check CORNER=ss`), within a
+     code of these at ss_passives_low, and at slow_cold C1 f6 to f13 and C0 f25 to f33
+     (`--corner slow_cold`). 3.6 GHz is the longest period in range, so no held code of the
+     slow process lies above C1 f13, 50 steps below C1 f63; a code there would need a quarter of
+     about 102 ps (the slave's table at ss, C1 f63), a period near 410 ps or 2.4 GHz. The only
+     hand-over the tracker can make at the slow process is C0|C1, which switches element 1:
+     clean at ss in the code-step bench (hand-overs 110.54 ps up and 108.98 ps down) and with
+     every window tried in note 80. So no change the tracker can make at a held code chops an
+     edge at the slow process. The circuit fault itself stays: `seg_latch.sp` at ss still gives
+     95.6 ps, and the row stays listed with this argument.
