@@ -738,7 +738,7 @@ Rsa srca pa {{50*rmul}}
 Vckb srcb 0 pwl(
 {wave(pb)} )
 Rsb srcb pb {{50*rmul}}
-* ck_pd: the input buffer's four stages (2, 4, 10 n and 11 p, 3 fins), the other four final
+* ck_pd: the input buffer's four stages (2, 4, 10 n and 11 p, 2 fins), the other four final
 * stages' gates, and the core's loads on ck_pd
 Nia0p a1 pa vdd vdd pmos_rvt l=20n nfin=2
 Nia0n a1 pa vss vss nmos_rvt l=20n nfin=2
@@ -746,12 +746,12 @@ Nia1p a2 a1 vdd vdd pmos_rvt l=20n nfin=4
 Nia1n a2 a1 vss vss nmos_rvt l=20n nfin=4
 Nia3p a3 a2 vdd vdd pmos_rvt l=20n nfin=11
 Nia3n a3 a2 vss vss nmos_rvt l=20n nfin=10
-Nipdp ck_pd a3 vdd vdd pmos_rvt l=20n nfin=3
-Nipdn ck_pd a3 vss vss nmos_rvt l=20n nfin=3
-XLA3 a3 vdd vss mm_gate nfin=3
-XLA4 a3 vdd vss mm_gate nfin=3
-XLA5 a3 vdd vss mm_gate nfin=3
-XLA6 a3 vdd vss mm_gate nfin=3
+Nipdp ck_pd a3 vdd vdd pmos_rvt l=20n nfin=2
+Nipdn ck_pd a3 vss vss nmos_rvt l=20n nfin=2
+XLA3 a3 vdd vss mm_gate nfin=2
+XLA4 a3 vdd vss mm_gate nfin=2
+XLA5 a3 vdd vss mm_gate nfin=2
+XLA6 a3 vdd vss mm_gate nfin=2
 XL6 ck_pd vdd vss lq_stdin
 XL10 ck_pd vdd vss lq_segin
 Ca1 a1 0 {{cwire}}

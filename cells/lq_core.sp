@@ -48,7 +48,9 @@ XL7 ck_o vdd vss lq_stdin
 * the four timed replica clocks carry a segment output's whole load (one segment input, one
 * window input, one standard input): with only one segment input's worth, ck_m and ck_s rose in
 * 3.7 ps against a segment output's 12 ps and the first master segment and the slave ran 3.5 ps
-* faster than segments 2 to 4 (review R1)
+* faster than segments 2 to 4 (review R1); with these loads they still ran 1.8 to 2.1 ps fast,
+* as the input buffer's final stages gave a sharper edge than a segment's output stage (7.0 ps
+* against 13.0 ps): the final stages now have 2 fins (design note 110)
 XL8 ck_m vdd vss lq_segin
 XL9 ck_s vdd vss lq_segin
 XL10 ck_pd vdd vss lq_segin
