@@ -893,53 +893,37 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
 
 ## Segment spread in place (cells/lq_inbuf.sp, benches/core_segs.sp)
 
-108. **The first master and the slave ran fast on the replica clocks' sharp edges.** All figures
-    are from the schematic (pre-layout, ngspice). Before, at commit 79d1c35 (`make
-    bench-core-segs`, tt, C1 f38): masters 69.06 / 70.85 / 70.82 / 70.54 ps, slave 68.74 ps, spread
-    2.10 ps (budget 0.5 ps, review R1). Cause, measured in a copy of `benches/core_segs.sp` (not
-    kept) with a 0 V source between each driver and its net, the load read as the charge of one
-    edge over vdd, and each segment's rise delay split at its nodes a and r1, tt: the segment
-    inputs rise (fall) 20 to 80 % in 6.97 (5.95) ps on ck_m and ck_s against 13.01 (10.12) ps on
-    m1 and 12.93 (9.82) ps on m2, while ck_m and ck_s carry more load, 1.04 (1.19) fF, than m1 and
-    m2, 0.83 to 0.84 (0.97 to 0.98) fF. So the difference is the input slew, set by the driver (3 +
-    3 fins on the sharp node a3, against a segment's 4 p / 2 n output stage behind the slow r1),
-    not the load. The split puts all of it in the input stage: in to a 16.23 ps for the first
-    master and the slave against 17.99 to 18.12 ps for masters 2 to 4; a to r1 37.70 to 37.75 ps
-    and r1 to out 14.95 to 14.98 ps alike (14.71 / 14.73 ps for m4 and the slave, whose outputs
-    carry dummy loads: m4's 0.3 ps). Two trials in the copy, final stages as parameters: 2 n + 2 p
-    made ck_m rise (fall) in 10.42 (8.46) ps, in to a 18.04 ps, spread 0.39 ps; 2 n + 4 p like a
-    segment's output stage, with stage 3 halved to 5 + 5 for a slower a3, made the rise faster,
-    5.80 ps, in to a 15.43 ps, spread 2.94 ps.
-    Change: every final stage of `lq_inbuf` 2 n + 2 p (was 3 + 3), all five identical; stage 3
-    stays 10 n / 11 p, as the duty stayed put (`make bench-inbuf` at tt: 50.005 %; 10 p fins gave
-    50.18 %, 12 gave 49.85 %). The mismatch bench's detector deck, which copies the buffer's ck_pd
-    path, follows (2-fin final stage and 2-fin gates on a3).
-    After (before in brackets), `make bench-core-segs`, tt: masters 70.93 / 70.85 / 70.83 /
-    70.54 ps (69.06 / 70.85 / 70.82 / 70.54), slave 70.61 ps (68.74), spread 0.385 ps (2.104), the
-    slave 0.18 ps below the masters' mean (1.57); replica skew in place 0.267 ps (0.212), 1.6
-    CPU-minutes. The same deck by `python3 -m benches.ngrun benches/core_segs.sp --corner ss`: spread
-    0.81 ps (2.54; masters 93.77 / 93.30 / 93.29 / 92.95, slave 93.43), the first master now 0.47 ps
-    slow; ff: 0.43 ps (1.74; 55.76 / 55.98 / 56.01 / 55.82, slave 55.58).
-    `make bench-inbuf` (4.4 GHz): duty 50.005 % at tt (50.037), 49.961 % at ss (50.063), 50.072 %
-    at ff (50.061), skews 0.000 ps rise and fall at each (0.000); ck_m rise / fall 3.90 / 3.10 ps
-    at tt (3.04 / 2.54); with `--param xload=3`, ck_x 4.25 ps behind ck_m (3.11), its duty
-    49.76 % (49.92). `benches/outpath_duty.sp`, tt (C1 f22): out0 49.58 % (49.88), out90 50.14 %
-    (50.39), duty error 0.419 % (0.394); the slave's rise and fall 64.12 / 64.24 ps (62.34 / 62.78).
-    `python3 -m benches.mismatch --corner tt`: quarter_3g6 2.927 ps (2.953), quarter_4g4 3.381 ps
-    (3.790), duty 47.945 to 50.893 % (48.201 to 51.009); the nominal quarter error at the flip
-    pair (the systematic term) -0.654 ps at C1 f33, rise (-0.785, same code and edge) and
-    -2.469 ps at C0 f44, fall (-2.764, same); nominal duty at 4.4 GHz 48.51 to 49.61 % (48.82 to
-    49.89); the core's in-place flip -0.01 / -0.85 ps (-1.62 / -1.99) and the detector deck's
-    nominal flip 1.19 ps (0.35), as ck_pd's edge is slower; the replica-skew term's spread over
-    the seeds 0.243 / 0.215 ps (0.159 / 0.153), a 2-fin stage averaging fewer draws. 6.09
-    CPU-minutes (6.15; the two runs side by side on two cores).
-    Kept: the spread meets its budget at tt and both quarter rows fell. What it costs or leaves:
-    the least duty fell 0.26 point (47.945 %, limit 47 %) and out0's nominal duty 0.3 point; the
-    4.4 GHz systematic term is still the slave's falling edge at -2.47 ps (budget 0.5 ps); ss
-    spreads 0.81 ps. The detector's in-place flip moved by 0.9 to 1.6 ps and ck_x lags more, so
-    the model's fits and the tap table, taken with the old buffer, were not rerun here. The
-    mismatch bench at ff (`--corner ff`, 5.97 CPU-minutes), run to see the detector deck's 2-fin
-    gates on a3 through where note 98's 12-fin gate stalled, ran clean: 3.303 / 2.662 ps, duty
-    48.327 to 50.683 % (note 102 recorded 3.41 / 2.75 ps and 48.48 to 50.58 % at an earlier
-    commit; no ff run of the parent here), nominal quarter error -1.477 ps at C2 f39 and
-    -1.533 ps at C1 f37, both falling edges. ss was not run.
+108. **The first master and the slave ran fast on the replica clocks' sharp edges.** Before,
+     at commit 79d1c35 (`make bench-core-segs`, tt, C1 f38, schematic): masters 69.06 / 70.85 /
+     70.82 / 70.54 ps, slave 68.74 ps, spread 2.10 ps (budget 0.5 ps, review R1). Measured in a
+     copy of the deck (0 V sources between each driver and its net, each segment's rise split at
+     its nodes a and r1): ck_m and ck_s rise 20 to 80 % in 6.97 ps against 13.01 ps on m1 and
+     12.93 ps on m2, while they carry more load (1.04 fF against 0.83 fF). So the cause is the
+     input slew of the 3 + 3-fin final stages on the sharp node a3, not the load, and all of it
+     lies in the input stage: in to a 16.23 ps for the first master and the slave against 17.99
+     to 18.12 ps for masters 2 to 4, the rest of the segment alike within 0.3 ps. Of two trials,
+     2 n + 2 p final stages gave a 10.42 ps rise and a spread of 0.39 ps; 2 n + 4 p like a
+     segment's output stage (stage 3 at 5 + 5) rose faster, 5.80 ps, spread 2.94 ps.
+     Change: every final stage of `lq_inbuf` 2 n + 2 p, all five identical; stage 3 stays 10 n /
+     11 p, as the duty stayed put (`make bench-inbuf` at tt: 50.005 %; 10 p fins gave 50.18 %,
+     12 gave 49.85 %). The mismatch bench's detector deck, which copies the ck_pd path, follows.
+     After: `make bench-core-segs`, tt: masters 70.93 / 70.85 / 70.83 / 70.54 ps, slave
+     70.61 ps, spread 0.385 ps, the slave 0.18 ps below the masters' mean (was 1.57 ps), replica
+     skew 0.267 ps (0.212). The same deck at ss spreads 0.81 ps (2.54 before), at ff 0.43 ps
+     (1.74). `make bench-inbuf`: duty 50.005 / 49.961 / 50.072 % at tt / ss / ff, skews 0.000 ps.
+     `python3 -m benches.mismatch --corner tt`, before the refit of the model: quarter_3g6
+     2.927 ps (2.953), quarter_4g4 3.381 ps (3.790), duty 47.945 to 50.893 % (48.201 to 51.009);
+     the systematic term -0.654 ps at C1 f33, rise (-0.785) and -2.469 ps at C0 f44, fall
+     (-2.764); the core's in-place flip -0.01 / -0.85 ps (-1.62 / -1.99), as ck_pd's edge is
+     slower. At ff: 3.303 / 2.662 ps, duty 48.327 to 50.683 %.
+     Kept: the spread meets its budget at tt and both quarter rows fell. The least duty at tt
+     fell 0.26 point (limit 47 %), the 4.4 GHz systematic term is still the slave's falling edge,
+     and ss spreads 0.81 ps. The detector's in-place flip moved, so the model's fits and the tap
+     table were rerun with the change (`make tap-table`, note 109).
+109. **Refit after the input buffer's change.** `make tap-table` (commit after 258c7e3; fits
+     1.3 / 1.2 / 1.8 minutes at tt / ss / ff, run side by side on two cores each) moved K0 from
+     161 to 164 (Q.6 coarse steps), taps 1 to 4 and 17 to 26 by one unit (Q.4), and the offsets
+     per count by 1 to 3 units. The first code's error over 3.6 to 4.4 GHz from the table
+     (tools/tap_table.py): tt -0.7 / +0.6 / +6.2 fine steps at 3.6 / 4.0 / 4.4 GHz (worst -6.8
+     at 4.11 GHz), ss -2.6 / +1.6 / +2.8 (worst -7.7 at 3.75 GHz), ff -2.8 / -4.4 / +5.8 (worst
+     -9.5 at 3.89 GHz, between the three frequencies the rows name).
