@@ -660,9 +660,12 @@ from the block benches of the earlier revisions.
 | lq_refdet | set time, stopped low / high | 2.48 / 2.42 ns | 4.99 / 4.84 ns | 1.12 / 1.09 ns |
 | lq_refdet | clear time after the first edge | 71 / 63 ps | 106 / 93 ps | 49 / 43 ps |
 
-Five segments in place in the core (`make bench-core-segs`, tt, C1 f38): 66.78, 68.66, 68.61,
-68.32 ps (master), 66.43 ps (slave). The spread is 2.23 ps against a budget of 0.5 ps, and the
-replica skew is 0.22 ps.
+Five segments in place in the core (`make bench-core-segs`, tt, C1 f38, schematic, with the
+input buffer's 2-fin final stages of design note 108, run on the branch of that change): 70.93,
+70.85, 70.83, 70.54 ps (masters), 70.61 ps (slave). The spread is 0.385 ps against a budget of
+0.5 ps at tt, and the replica skew is 0.27 ps. The same deck gives 0.81 ps at ss and 0.43 ps at
+ff. With the earlier 3-fin final stages the first master and the slave ran 1.8 to 2.1 ps fast
+(spread 2.10 ps at commit 2a25ea5).
 
 ## Supply ripple (signoff bench `ripple`, 3.6 GHz)
 
