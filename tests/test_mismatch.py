@@ -578,6 +578,45 @@ def test_scan_figures_known_answers():
         assert g["obuf0_rise_ps"] == pytest.approx(31.7, abs=1e-6)
 
 
+def pd_waves(shifts, flip_ps):
+    """Synthetic detector sweep: m4 trails ck_pd by each shift; sb reads 1 below flip_ps."""
+    per = 1 / mm.PD_FIN
+    tog_pd, tog_m4, levels = [], [], []
+    t0 = 0.4 * per
+    for k, s in enumerate(shifts):
+        pd = t0 + k * per + 30 * PS
+        tog_pd += [pd, pd + per / 2]
+        tog_m4 += [pd + s * PS, pd + s * PS + per / 2]
+        levels.append((pd + 0.3 * per, VDD if s < flip_ps else 0.0))
+    t = axis([tog_pd, tog_m4], t0 + len(shifts) * per + per, extra=[lv[0] for lv in levels])
+    sb = np.zeros_like(t)
+    for at, v in levels:
+        sb = np.where(t >= at, v, sb)
+    return {"time": t, "ck_pd": wave(t, tog_pd), "ck_m4": wave(t, tog_m4), "xpd.sb": sb}
+
+
+def test_a_seed_sweep_without_a_flip_asks_for_a_wider_one(monkeypatch, tmp_path):
+    offsets = [1.0, 0.5, 0.0, -0.5, -1.0]
+    shifts = mm.pd_plan(offsets)
+    bench = object.__new__(mm.Bench)
+    bench.vdd = VDD
+    bench.copier = lambda seed: None
+    bench.runner = type("R", (), {"batch": lambda self, name, text: tmp_path})()
+    monkeypatch.setattr(mm, "pd_deck", lambda copier, offs, title, fin=mm.PD_FIN: ("", shifts))
+    # every decision 0: the flip lies below the sweep
+    monkeypatch.setattr(mm.measure, "load_wrdata", lambda path, names: pd_waves(shifts, -9.0))
+    got = bench.pd(3, offsets)
+    assert got["flip_ps"] is None and got["alike"] == 0
+    assert mm.wider_sweep(got) == pytest.approx(mm.PD_SEED_WIDE * mm.PD_SEED_HALF)
+    # the nominal sweep has no wider one to fall back on
+    with pytest.raises(MeasureError, match="no flip"):
+        bench.pd(None, offsets)
+    # a flip inside the sweep is found
+    monkeypatch.setattr(mm.measure, "load_wrdata", lambda path, names: pd_waves(shifts, 0.2))
+    got = bench.pd(3, offsets)
+    assert got["flip_ps"] is not None and got["misread"] == 0
+
+
 def test_pd_pairs_read_each_cycle_and_leave_out_unresolved():
     per = 1 / mm.PD_FIN
     offsets = [1.0, 0.5, 0.0, -0.5, -1.0, -0.5, 0.0, 0.5, 1.0]
