@@ -120,6 +120,20 @@ SHUNT_FROM = ".options method=trap klu\n"
 SHUNT_TO = ".options method=trap klu rshunt=1e9\n"
 
 
+def run_transistor(folder, deck_name, text, env):
+    """run_ngspice for a whole-core deck on transistors; a run whose time step collapsed is
+    repeated once at 2 ps, as the fit's decks are: with the input buffer's 2-fin replica stages
+    the held core at ff stopped at 1.34 ns on ck_pad."""
+    try:
+        return run_ngspice(folder, deck_name, text, env)
+    except (BenchError, measure.MeasureError) as error:
+        log = (folder / (deck_name + ".log")).read_text().lower()
+        if "timestep too small" not in log or f".tran {MAX_STEP} " not in text:
+            raise
+        print(f"# {deck_name}: time step too small, repeated at 2p ({error})", flush=True)
+        return run_ngspice(folder, deck_name, text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1), env)
+
+
 def run_behavioural(folder, deck_name, text, env):
     """run_ngspice for a deck with the behavioural line. Its clipped B-sources can stall the time
     step (at ss a held run stopped at 64 ps with "timestep too small" and ran through at a 2 ps
@@ -632,7 +646,7 @@ def stepped_run(folder, env, fin, vdd, r1, codes, tag):
     stepped_decisions."""
     schedule, t_read = stepped_schedule(fin, r1, codes)
     name = f"core_step_{tag}"
-    run_ngspice(folder, name + ".sp",
+    run_transistor(folder, name + ".sp",
                 held_deck(f"core with the bus stepped once a ck_div cycle ({tag})", fin, schedule,
                           (t_read + 0.1e-9) * 1e9, name + ".txt"), env)
     return stepped_decisions(folder / (name + ".txt"), fin, vdd, r1, codes, name)
@@ -696,7 +710,8 @@ def lock_estimate(folder, env, fin, vdd, log, tdc=False):
     if c >= 1 and (c - 1, 0) in table:
         kc_below = int(round((sum(table[(c, 0)]) - sum(table[(c - 1, 0)])) / 2
                              / ((sum(table[(c - 1, 63)]) - sum(table[(c - 1, 0)])) / 2 / 63)))
-    held = held_run(folder, env, fin, vdd, (c, f_seg), code_at(c, f_seg - HELD_SPAN, kc_below, kc_above), tdc=tdc)
+    held = held_run(folder, env, fin, vdd, (c, f_seg), code_at(c, f_seg - HELD_SPAN, kc_below, kc_above), tdc=tdc,
+                    runner=run_transistor)
     log(f"core_line_err_ps = {held['err_ps']:.3f}\ncore_line_err_below_ps = {held['err_b_ps']:.3f}\n"
         f"core_ckpd_skew_ps = {held['skew_ps']:.3f}")
     zero, slope_held = zero_code([(f_seg, held["err_ps"]), (f_seg - HELD_SPAN, held["err_b_ps"])])
@@ -989,7 +1004,7 @@ def track_run(folder, env, fin, vdd, est, start, log):
         f"tr_start_c = {start[0]}\ntr_start_f = {start[1]}\n"
         f"tr_step_ps = {plan['sign'] * plan['d_t'] * 1e12:+.3f}\ntr_step_at_ns = {plan['t_step'] * 1e9:.3f}")
     t0 = time.time()
-    text = run_ngspice(run_dir, "loop.sp", track_deck(fin, plan), env)
+    text = run_transistor(run_dir, "loop.sp", track_deck(fin, plan), env)
     preset = PRESET_LINE.findall(text)
     if preset != [(str(start[0]), str(start[1]))]:
         raise BenchError(f"transistor run: the logic's preset line reads {preset}, not C{start[0]} f{start[1]} once")
@@ -1059,8 +1074,12 @@ def analyse_started(path, fin, vdd, plan, csv_dir=None):
     moved = moved[changes_t[moved] >= plan["t_count"]]
     dirs = np.sign(pos[moved] - pos[moved - 1]).astype(int)
     step_t = changes_t[moved]
-    signs = measure.correction_signs(step_t, dirs, t_err, err, div_f, zero=flip_err * 1e-12)
     before = step_t < t_step
+    # judge each step against the zero of the samples that decide, not of the hold means: the
+    # decision reads the ld-low cycle, up to 1 ps off the cycle's mean, and at tt a deciding
+    # sample sat 0.02 ps past the hold means' flip
+    zero = measure.decision_zero(step_t[before], dirs[before], t_err, err, div_f)
+    signs = measure.correction_signs(step_t, dirs, t_err, err, div_f, zero=zero)
     after_dirs = dirs[~before]
     # dither alternations before the step: moves that reverse the move before them
     all_moves = np.flatnonzero(np.diff(pos) != 0) + 1
@@ -1090,7 +1109,7 @@ def analyse_started(path, fin, vdd, plan, csv_dir=None):
          "quarter_mean_ps": (means["rise"] + means["fall"]) / 2 * 1e12,
          "flip_lo": c_lo, "flip_hi": c_hi, "flip_lo_pos": lo, "flip_err_ps": flip_err,
          "lo_err_ps": errs[lo], "hi_err_ps": errs[hi], "dither_slope_ps": errs[hi] - errs[lo],
-         "tr_first_rise_ns": float(div_r[0]) * 1e9}
+         "tr_first_rise_ns": float(div_r[0]) * 1e9, "tr_decision_zero_ps": zero * 1e12}
     step_dirs_ok = len(after_dirs) >= STEP_CORRECTIONS and bool(np.all(after_dirs[:2] == plan["sign"]))
     r["tr_step_first_dirs_ok"] = int(step_dirs_ok)
     r["ok"] = int(r["tr_div_count"] == 8 and r["tr_lock_all"] == 1 and r["tr_corrections"] >= 1
@@ -1262,6 +1281,7 @@ def run_loop(a):
               "tr_wrong_sign", "tr_dither_alternations", "tr_step_corrections", "tr_step_first_dirs_ok"):
         print(f"{k} = {trr[k]}")
     print(f"tr_step_dirs = {trr['tr_step_dirs'] or 'none'}")
+    print(f"tr_decision_zero_ps = {trr['tr_decision_zero_ps']:.3f}")
     step_fine = plan["d_t"] * 1e12 / abs(est["slope_held"])
     print(f"tr_step_fine_steps = {step_fine:.2f}\n"
           f"tr_step_fine_steps_dither = {plan['d_t'] * 1e12 / abs(trr['dither_slope_ps']):.2f}")

@@ -363,18 +363,49 @@ def correction_signs(step_times, step_dirs, err_times, errors, decision_times, z
     if not np.all(np.isfinite(err)):
         raise MeasureError("nan or inf among the errors")
     signs = []
-    for t, d in zip(st, dirs):
+    for t, d, sample in zip(st, dirs, _deciding_errors(st, et, err, dt)):
+        e = sample - zero
+        if e == 0:
+            raise MeasureError(f"step at {t:.6g} s: its error sample sits exactly on the zero")
+        signs.append(1 if (d > 0) == (e < 0) else -1)
+    return np.array(signs, dtype=int)
+
+
+def _deciding_errors(st, et, err, dt):
+    """The error sample that decided each step: the last before the last decision instant
+    before the step."""
+    out = []
+    for t in st:
         k = np.searchsorted(dt, t) - 1
         if k < 0:
             raise MeasureError(f"step at {t:.6g} s has no decision instant before it")
         i = np.searchsorted(et, dt[k]) - 1
         if i < 0:
             raise MeasureError(f"step at {t:.6g} s has no error sample before its decision")
-        e = err[i] - zero
-        if e == 0:
-            raise MeasureError(f"step at {t:.6g} s: its error sample sits exactly on the zero")
-        signs.append(1 if (d > 0) == (e < 0) else -1)
-    return np.array(signs, dtype=int)
+        out.append(err[i])
+    return np.array(out, dtype=float)
+
+
+def decision_zero(step_times, step_dirs, err_times, errors, decision_times):
+    """The detector's zero as its deciding samples place it: midway between the largest error
+    that stepped the code up and the smallest that stepped it down (the samples that
+    correction_signs judges). Where these overlap no zero separates them, and the midpoint then
+    makes correction_signs find the wrong signs. Steps of one direction only raise."""
+    st = _edges(step_times, "steps")
+    dirs = np.asarray(step_dirs)
+    et = _edges(err_times, "error samples")
+    err = np.asarray(errors, dtype=float)
+    dt = _edges(decision_times, "decision instants")
+    if dirs.shape != st.shape or err.shape != et.shape:
+        raise MeasureError("steps and directions, or error times and errors, differ in length")
+    if np.any((dirs != 1) & (dirs != -1)):
+        raise MeasureError("a step direction is not +1 or -1")
+    if not np.all(np.isfinite(err)):
+        raise MeasureError("nan or inf among the errors")
+    e = _deciding_errors(st, et, err, dt)
+    if not np.any(dirs > 0) or not np.any(dirs < 0):
+        raise MeasureError("a zero needs steps of both directions")
+    return float((e[dirs > 0].max() + e[dirs < 0].min()) / 2)
 
 
 def child_cpu_minutes():

@@ -515,6 +515,43 @@ def test_correction_signs_against_the_detectors_zero():
     assert list(m.correction_signs(steps, [-1, 1], et, err, falls)) == [-1, 1]
 
 
+def test_decision_zero_lies_between_the_deciding_samples():
+    # ups decided at -1.00 and -1.20 ps, downs at -0.91 and -0.80 ps (the tt dither's pattern)
+    falls, et, err = decisions_and_errors([-1.00, -0.91, -1.20, -0.80])
+    steps = falls + DIV / 2
+    dirs = [1, -1, 1, -1]
+    zero = m.decision_zero(steps, dirs, et, err, falls)
+    assert zero == pytest.approx(-0.955 * PS, abs=1e-6 * PS)
+    assert list(m.correction_signs(steps, dirs, et, err, falls, zero=zero)) == [1, 1, 1, 1]
+    # the hold means' flip at -1.02 ps calls the up at -1.00 ps wrong
+    assert list(m.correction_signs(steps, dirs, et, err, falls, zero=-1.02 * PS)) == [-1, 1, 1, 1]
+
+
+def test_decision_zero_of_overlapping_samples_leaves_wrong_signs():
+    # an up decided above a down: no zero separates them
+    falls, et, err = decisions_and_errors([-0.85, -0.91])
+    steps = falls + DIV / 2
+    zero = m.decision_zero(steps, [1, -1], et, err, falls)
+    assert zero == pytest.approx(-0.88 * PS, abs=1e-6 * PS)
+    assert list(m.correction_signs(steps, [1, -1], et, err, falls, zero=zero)) == [-1, -1]
+
+
+@pytest.mark.parametrize("case", ["one_direction", "no_decision_before", "bad_dir", "nan"])
+def test_decision_zero_bad_input_raises(case):
+    falls, et, err = decisions_and_errors([-2.0, 1.5])
+    steps, dirs = falls + DIV / 2, [1, -1]
+    if case == "one_direction":
+        dirs = [1, 1]
+    elif case == "no_decision_before":
+        steps = falls - DIV / 2
+    elif case == "bad_dir":
+        dirs = [1, 0]
+    elif case == "nan":
+        err = np.array([np.nan, 1.5]) * PS
+    with pytest.raises(m.MeasureError):
+        m.decision_zero(steps, dirs, et, err, falls)
+
+
 @pytest.mark.parametrize("case", ["no_decision_before", "no_error_before", "bad_dir",
                                   "length", "nan", "on_zero"])
 def test_correction_signs_bad_input_raises(case):

@@ -81,7 +81,7 @@ line is `SIGNOFF PASS`, `OPEN` (every failure is pending), `FAIL` or `ERROR`. On
 PASS` is signed off. Block benches: `make bench-seg CORNER=ss`, `make bench-latch`,
 `make bench-random`, `make bench-core-segs`, `make bench-outpath`, `make codestep`, `make bench-step`,
 `make bench-refdet` and the rest in the Makefile. Outside CI: `make loop-full CORNER=ss` (the
-whole transistor loop, about an hour), `make mismatch-check CORNER=tt` (whole-core runs of the
+whole transistor loop, about an hour), `make mismatch-check CORNER=ss` (whole-core runs of the
 mismatch seeds beside the bench's per-block sums) and `make crossings`.
 
 Every ngspice run waits for one of the machine's slots (one a core, at least two; lock files in

@@ -927,3 +927,19 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      (tools/tap_table.py): tt -0.7 / +0.6 / +6.2 fine steps at 3.6 / 4.0 / 4.4 GHz (worst -6.8
      at 4.11 GHz), ss -2.6 / +1.6 / +2.8 (worst -7.7 at 3.75 GHz), ff -2.8 / -4.4 / +5.8 (worst
      -9.5 at 3.89 GHz, between the three frequencies the rows name).
+110. **The input buffer's change failed the loop bench at tt and ff in CI.** `.ci/run` on a clean
+     clone of commit b1e1a34 (2 cores, empty HOME, own TMPDIR; 54.5 minutes, 102 CPU-minutes)
+     ended SIGNOFF FAIL: at tt the transistor run locked and dithered (C1 f17 / f18) but
+     `tr_wrong_sign = 1`, so `loop_lock_tt` read 0; at ff the lock point's held core stopped
+     at 1.34 ns ("timestep too small" on `ck_pad`), so the loop rows had no figure there. Every
+     other row met and the three faults were caught. Causes and fixes:
+     at tt the bench judged each code step against the detector's zero taken from the hold
+     means of the dither's two codes (-1.02 ps), while the detector decides on one sample of
+     the ld-low cycle, which moves by up to 1.7 ps within a ck_div cycle (note 93). The step up
+     from f17 was decided by a sample at -1.009 ps, 0.011 ps past that zero, and counted as a
+     wrong sign although every decision of the run is consistent with one threshold (ups at
+     -1.009 ps, downs at +0.766 ps). The bench now takes the zero from the deciding samples of
+     the dither, midway between the largest error that stepped up and the smallest that stepped
+     down, and still counts a wrong sign wherever those overlap (`measure.decision_zero`, with
+     tests). At ff the held core is now repeated once at 2 ps on a collapsed step, as the fit's
+     decks are (note 104); the failed deck ran through at 2 ps by hand.
