@@ -24,33 +24,31 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. The last CI gave `SIGNOFF OPEN`
-(`.ci/run` on a clean clone of commit c046bdf on 8 cores, empty HOME, own TMPDIR: exit 0,
-23.1 minutes, 116.0 CPU-minutes; 22 of 25 rows met, every other row pending; the three planted faults
-caught). The last run confined to 2 cores was of commit 29a9c07, before the mismatch bench and
-the TDC's change: 97.6 minutes and 126.4 CPU-minutes, with three benches over their own budgets
-while other work kept the other cores busy (`doc/devices.md`, `signoff/pending`). The datasheet (`doc/datasheet.md`) has every figure with its run.
+(`.ci/run` on a clean clone of commit 1983e1f confined to 2 cores with `taskset -c 0,1`, empty
+HOME, own TMPDIR: exit 0, 58.9 minutes, 110.3 CPU-minutes; 22 of 25 rows met, every other row
+pending; the three planted faults caught; every bench within its CPU budget, `doc/devices.md`). The datasheet (`doc/datasheet.md`) has every figure with its run.
 | row | what | limit | value (tt / ss / ff) | run |
 |---|---|---|---|---|
-| `lock_3g6` | lock from reset, 3.6 GHz (model) | <= 60 ns | 52.04 / 52.07 / 52.03 ns | signoff bench `model`: fit on transistors at the corner, model closed around the RTL |
+| `lock_3g6` | lock from reset, 3.6 GHz (model) | <= 60 ns | 52.05 / 52.07 / 52.03 ns | signoff bench `model`: fit on transistors at the corner, model closed around the RTL |
 | `lock_4g0` | lock from reset, 4.0 GHz (model) | <= 60 ns | 46.95 / 46.97 / 46.93 ns | signoff bench `model` |
 | `lock_4g4` | lock from reset, 4.4 GHz (model) | <= 60 ns | 42.78 / 42.80 / 42.76 ns | signoff bench `model` |
 | `no_harmonic_lock` | starts up to 2T that settle elsewhere than T (model) | 0 runs | 0 / 0 / 0 of 15 | signoff bench `model` |
 | `refstop_hold` | code steps during a 50 ns reference stop (model) | 0 | 0 / 0 / 0 | signoff bench `model`, stops low and high |
 | `refstop_relock` | lock back after the stop (model) | <= 60 ns | 14.95 / 14.97 / 14.93 ns | signoff bench `model` |
-| `range_fast_end` | segment's least delay, C0 f0 | <= 56.8 ps | 32.89 / 44.70 / 24.76 ps | signoff bench `model`: segment table on transistors, 3 GHz input |
+| `range_fast_end` | segment's least delay, C0 f0 | <= 56.8 ps | 32.90 / 44.70 / 24.76 ps | signoff bench `model`: segment table on transistors, 3 GHz input |
 | `range_slow_end` | segment's greatest delay, C7 f63 | >= 69.4 ps | 166.57 / 224.55 / 128.45 ps | signoff bench `model`, schematic |
 | `fine_covers_coarse` | fine range over one coarse step, least over C | >= 1.0 | 1.47 / 1.29 / 1.76 | signoff bench `model`, schematic |
 | `loop_lock_tt` | closed loop locks and holds (tt) | >= 1 | 1 (tt) | signoff bench `loop`: settling run (behavioural segments and divider) and transistor run started in lock |
 | `loop_lock` | closed loop locks and holds | >= 1 | 1 / 1 / 1 | signoff bench `loop`, both runs |
-| `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 1.41 / 0.77 / 0.91 ps | signoff bench `loop`, transistor run, both edges of both outputs, no mismatch |
-| `model_agreement` | model against transistors, frequency step | <= 20 % | 0.77 / 6.30 / 12.27 % | signoff bench `loop`: the model fitted to the bench's own runs, started in lock at the same code, same step mid-run |
-| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | 2.95 / 4.20 / 3.41 ps | signoff bench `mismatch`: 8 fixed seeds, flip on the whole core, each block's change, the output path at each seed's two flip codes |
-| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 3.79 / 4.84 / 2.75 ps | signoff bench `mismatch` |
-| `duty_low` | least duty over mismatch | >= 47 % | 48.20 / 49.18 / 48.48 % | signoff bench `mismatch`, out0 and out90 at 3.6 and 4.4 GHz |
-| `duty_high` | greatest duty over mismatch | <= 53 % | 51.01 / 52.62 / 50.58 % | signoff bench `mismatch` |
-| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 107.8 / 106.9 / 106.1 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
-| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 2.01 / 2.38 / 1.55 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
-| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.418 mW (tt) | signoff bench `power`: core on transistors 0.202 mW, logic 0.216 mW from OpenSTA on the synthesised netlist with its own activity |
+| `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 1.45 / 0.91 / 0.74 ps | signoff bench `loop`, transistor run, both edges of both outputs, no mismatch |
+| `model_agreement` | model against transistors, frequency step | <= 20 % | 1.37 / 4.46 / 4.42 % | signoff bench `loop`: the model fitted to the bench's own runs, started in lock at the same code, same step mid-run |
+| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | 2.93 / 4.17 / 3.30 ps | signoff bench `mismatch`: 8 fixed seeds, flip on the whole core, each block's change, the output path at each seed's two flip codes |
+| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 3.38 / 4.46 / 2.66 ps | signoff bench `mismatch` |
+| `duty_low` | least duty over mismatch | >= 47 % | 47.95 / 48.47 / 48.33 % | signoff bench `mismatch`, out0 and out90 at 3.6 and 4.4 GHz |
+| `duty_high` | greatest duty over mismatch | <= 53 % | 50.89 / 52.07 / 50.68 % | signoff bench `mismatch` |
+| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 104.7 / 104.9 / 105.9 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
+| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 2.26 / 2.75 / 1.63 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
+| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.408 mW (tt) | signoff bench `power`: core on transistors 0.199 mW, logic 0.209 mW from OpenSTA on the synthesised netlist with its own activity |
 | `logic_bench` | failed checks of the logic's bench around the model | 0 | 0 of 85 (tt) | signoff bench `logic` (cocotb on Icarus, typical fit) |
 | `logic_reset` | outputs unknown after reset (Icarus) | 0 | 0 (tt) | signoff bench `logic` (tests/rtl/tb_reset.sv) |
 | `flow_setup` | setup slack, slow and fast, 5 % derate | >= 0 ns | pending (tt) | flow not built |
@@ -61,6 +59,8 @@ while other work kept the other cores busy (`doc/devices.md`, `signoff/pending`)
 The whole transistor loop, outside CI (`make loop-full`, one run a corner, on the cells of commit 3223758, an earlier revision that is rerun at the release): locked at tt, ss and ff, lock flag at 49.0 / 49.0 / 49.2 ns, worst quarter error on rising edges 0.80 / 1.09 / 0.97 ps, about an hour a corner. The model's lock from reset at tt: `doc/lock_model_tt.png`.
 The crossings of the corners' ranges (`make crossings`, `doc/crossings.md`): 31 of 32 block
 runs met; `seg_latch.sp` at ss with low passives leaves a hand-over away from lock at 95.6 ps.
+The mismatch bench at the four crossings (by hand, commits 2a25ea5 and 593ef6d) met all four
+of its rows, least margin 0.16 ps (ss_passives_low, 4.4 GHz).
 
 ## Set-up on a fresh machine
 

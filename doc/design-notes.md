@@ -942,4 +942,10 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      the dither, midway between the largest error that stepped up and the smallest that stepped
      down, and still counts a wrong sign wherever those overlap (`measure.decision_zero`, with
      tests). At ff the held core is now repeated once at 2 ps on a collapsed step, as the fit's
-     decks are (note 104); the failed deck ran through at 2 ps by hand.
+     decks are (note 104); the failed deck ran through at 2 ps by hand. After both, by hand at
+     commit 1983e1f (`signoff sim signoff/lerka_quad.toml loop`, two cores each, side by side):
+     tt locked, zero of the deciding samples -0.122 ps, no wrong sign, quarter error 1.452 ps;
+     ff locked, zero -0.574 ps, quarter error 0.740 ps, model agreement 4.42 %, 17.39
+     CPU-minutes. At ff the behavioural settling decks now stop on `ck_pad` within their first
+     55 ps and run only through the last of their repeats (1.5 ps, the supply ramped, 1 Gohm
+     from every node); the 2-fin stages made that start harder, which was not looked into.

@@ -30,45 +30,39 @@ the same deck took 21.8 s of CPU with two runs on the 8-core machine, 24.0 s wit
 with eight (design note 51). signoff starts the benches of the three corners side by side and
 they wait for slots, so a bench's wall time includes its waits.
 
-The last CI run, of commit c046bdf, ran on all 8 cores (one slot a core, empty HOME, own TMPDIR):
-23.1 minutes of wall time and 116.0 CPU-minutes, exit 0. Its CPU-minutes a bench (tt / ss / ff), which
-on 8 busy cores are higher than on 2 for the same work: loop 16.61 / 15.49 / 17.46, model 2.60 / 2.41 / 2.54,
-codestep 5.43 / 4.49 / 6.40, ripple 2.35 / 2.08 / 2.05, mismatch 7.54 / 6.41 / 7.09, power 4.52,
-the latch fault 0.56, the fine bank's fault 2.45 / 2.30 / 3.27. No run of this revision was
-confined to 2 cores.
-
-Measured in `.ci/run` on a clean clone of commit 29a9c07, confined to two cores of the 8-core
-machine (`taskset -c 0,1`, so the slots and every process see a 2-core machine; own TMPDIR, empty
-HOME): 97.6 minutes of wall time and 126.4 CPU-minutes of user and system time in all, exit 0,
-`SIGNOFF OPEN` with the three faults caught. The other six cores ran other ngspice work through
-most of the run (four block and bench runs at a time), which raises a bench's CPU-minutes (see
-below). The CPU-minutes of each bench are the bench's own, as it prints them
-(`bench_cpu_minutes`, its ngspice and Icarus children included); the wall time of a bench runs
-from signoff's start of its command to the end of its log, waits for slots included.
+The last CI run, of commit 1983e1f, was confined to two cores of the 8-core machine
+(`taskset -c 0,1`, so the slots and every process see a 2-core machine; own TMPDIR, empty HOME),
+with the other cores idle: 58.9 minutes of wall time and 110.3 CPU-minutes of user and system
+time in all, exit 0, `SIGNOFF OPEN` with 22 of 25 rows met (the three flow rows are not built)
+and the three faults caught. The CPU-minutes of each bench are the bench's own, as it prints
+them (`bench_cpu_minutes`, its ngspice and Icarus children included); the wall time of a bench
+is its own `bench_minutes`, waits for slots included.
 
 | bench | corners or runs | wall (min) | CPU (min) | budget a corner |
 |---|---|---|---|---|
-| `loop` (lock point, settling run, transistor run started in lock, model agreement) | tt / ss / ff | 23.5 / 37.9 / 55.3 | 20.69 / 20.82 / 32.70 | 25 |
-| `model` (fit on transistors, then the model's runs) | tt / ss / ff | 2.9 / 1.6 / 3.0 | 2.71 / 2.31 / 2.90 | 4 |
-| `codestep` (one run a corner, changes from the tracker's rules) | tt / ss / ff | 12.7 / 5.6 / 11.4 | 5.92 / 5.13 / 8.14 | 8 |
-| `ripple` (real divider, both edges) | tt / ss / ff | 2.6 / 2.8 / 3.6 | 2.54 / 2.72 / 3.12 | 3.5 |
-| `power` | tt | 5.5 | 5.63 | 5 |
-| `logic` (85 checks and the reset test) | once | 0.1 | under 0.5 | |
-| fault `latch_window_no_out` (`benches/seg_step.py`, one segment at ss) | once | 10.6 for the three faults | 0.57 | 2 |
-| fault `fine_bit5_tied` (reruns `model`) | tt / ss / ff | (with the above) | 2.97 / 2.70 / 2.96 | 5 |
-| fault `hclk_reacq` (reruns `logic`) | once | (with the above) | under 0.5 | |
-| unit tests (pytest 517, RTL 211, reset test), installs and signoff | once | about 1 | about 2 | 3 |
-| **all of CI** | | **97.6** | **126.4** | 200 |
+| `loop` (lock point, settling run, transistor run started in lock, model agreement) | tt / ss / ff | 16.2 / 15.8 / 17.7 | 16.12 / 15.77 / 16.40 | 25 |
+| `model` (fit on transistors, then the model's runs) | tt / ss / ff | 1.5 / 3.8 / 3.0 | 2.21 / 2.48 / 3.52 | 4 |
+| `codestep` (one run a corner, changes from the tracker's rules) | tt / ss / ff | 4.5 / 3.8 / 6.7 | 4.42 / 3.68 / 6.44 | 8 |
+| `ripple` (real divider, both edges) | tt / ss / ff | 1.9 / 2.1 / 2.1 | 1.87 / 2.04 / 2.10 | 3.5 |
+| `mismatch` (8 seeds) | tt / ss / ff | 6.6 / 5.7 / 6.3 | 6.52 / 6.94 / 6.22 | 10 |
+| `power` | tt | 3.9 | 4.05 | 5 |
+| `logic` (85 checks and the reset test) | once | 0.1 | under 0.1 | |
+| fault `latch_window_no_out` (`benches/seg_step.py`, one segment at ss) | once | 5.9 for the three faults | 0.51 | 2 |
+| fault `fine_bit5_tied` (reruns `model`) | tt / ss / ff | (with the above) | 2.16 / 2.17 / 3.16 | 5 |
+| fault `hclk_reacq` (reruns `logic`) | once | (with the above) | under 0.1 | |
+| unit tests (pytest, RTL 214, reset test), installs and signoff | once | under 0.5 | about 1.5 (the rest of the total) | 3 |
+| **all of CI** | | **58.9** | **110.3** | 200 |
 
-The whole of CI is within the 150 CPU-minutes set for the benches that exist now. Three benches
-are over their own budget in this run: the loop bench at ff (32.70 against 25), the code-step
-bench at ff (8.14 against 8) and the power bench (5.63 against 5). Runs of the same benches at commit da3854f (the
-benches as here) took less: by hand, 22.76 (loop, ff, its three parts 3.33 / 10.34 / 9.08
-against 5.05 / 16.00 / 11.64 here), 6.25 (code-step, ff) and 3.72 (power, pinned to two cores
-on a quiet machine); a 2-core CI run of da3854f, cut off by a restart of the machine, gave the
-loop bench 18.63 / 17.98 at tt / ss and the code-step bench 4.48 / 3.50 / 5.69. The loop bench at ff runs its settling
-run twice (design note 65), each about 5 CPU-minutes by hand. The overrun is listed in `signoff/pending`
-(`budget-bench-cpu`) until a run on an otherwise quiet machine measures it.
+Every bench and fault is within its own budget, and the whole within the 180 CPU-minutes set
+for the benches that exist now. The loop bench at ff ran its behavioural settling decks through
+their repeats (design note 110), which this figure includes.
+
+The run before it, of commit b1e1a34 under the same conditions, took 54.5 minutes and 102.2
+CPU-minutes and ended `SIGNOFF FAIL` (the loop bench at tt and ff, design note 110). The 8-core
+run of commit c046bdf took 23.1 minutes and 116.0 CPU-minutes: on 8 busy cores the same work
+costs more CPU than on 2 (below). The 2-core run of commit 29a9c07, before the mismatch bench,
+took 97.6 minutes and 126.4 CPU-minutes while the other six cores ran other ngspice work; the
+loop bench at ff then took 32.70 CPU-minutes.
 
 The cuts that brought CI here from 211.6 CPU-minutes (commit 2bb1a7a, the loop bench 35.5 /
 37.2 / 48.3, the code-step bench 26.9 and its latch fault 36.1 in all): the transistor run
@@ -97,7 +91,8 @@ faster machine; commit 3223758, 219.8 and 41.0.
 
 ## The mismatch bench
 
-Not yet in a CI run. Its decks (`benches/mismatch.py`; device counts as above, every instance
+In the 2-core CI run of commit 1983e1f it took 6.52 / 6.94 / 6.22 CPU-minutes at tt / ss / ff
+(table above). Its decks (`benches/mismatch.py`; device counts as above, every instance
 once): the whole core (1962 devices) twice a corner in ngspice's pipe mode, 2 codes (2 ck_div
 cycles and the divider's start, 3.7 to 4.7 ns) at each frequency in these runs; a line deck (input
 buffer, four masters, detector, loads: 1354 devices, 0.75 ns) for the nominal line and for each
