@@ -352,6 +352,18 @@ def correction_signs(step_times, step_dirs, err_times, errors, decision_times, z
     down. A step with no error sample before its decision raises.
     """
     st = _edges(step_times, "steps") if len(step_times) else np.zeros(0)
+    dirs, et, err, dt = _step_inputs(st, step_dirs, err_times, errors, decision_times)
+    signs = []
+    for t, d, sample in zip(st, dirs, _deciding_errors(st, et, err, dt)):
+        e = sample - zero
+        if e == 0:
+            raise MeasureError(f"step at {t:.6g} s: its error sample sits exactly on the zero")
+        signs.append(1 if (d > 0) == (e < 0) else -1)
+    return np.array(signs, dtype=int)
+
+
+def _step_inputs(st, step_dirs, err_times, errors, decision_times):
+    """Directions, error times, errors and decision instants of a step judgement, checked."""
     dirs = np.asarray(step_dirs)
     et = _edges(err_times, "error samples")
     err = np.asarray(errors, dtype=float)
@@ -362,13 +374,7 @@ def correction_signs(step_times, step_dirs, err_times, errors, decision_times, z
         raise MeasureError("a step direction is not +1 or -1")
     if not np.all(np.isfinite(err)):
         raise MeasureError("nan or inf among the errors")
-    signs = []
-    for t, d, sample in zip(st, dirs, _deciding_errors(st, et, err, dt)):
-        e = sample - zero
-        if e == 0:
-            raise MeasureError(f"step at {t:.6g} s: its error sample sits exactly on the zero")
-        signs.append(1 if (d > 0) == (e < 0) else -1)
-    return np.array(signs, dtype=int)
+    return dirs, et, err, dt
 
 
 def _deciding_errors(st, et, err, dt):
@@ -392,16 +398,7 @@ def decision_zero(step_times, step_dirs, err_times, errors, decision_times):
     correction_signs judges). Where these overlap no zero separates them, and the midpoint then
     makes correction_signs find the wrong signs. Steps of one direction only raise."""
     st = _edges(step_times, "steps")
-    dirs = np.asarray(step_dirs)
-    et = _edges(err_times, "error samples")
-    err = np.asarray(errors, dtype=float)
-    dt = _edges(decision_times, "decision instants")
-    if dirs.shape != st.shape or err.shape != et.shape:
-        raise MeasureError("steps and directions, or error times and errors, differ in length")
-    if np.any((dirs != 1) & (dirs != -1)):
-        raise MeasureError("a step direction is not +1 or -1")
-    if not np.all(np.isfinite(err)):
-        raise MeasureError("nan or inf among the errors")
+    dirs, et, err, dt = _step_inputs(st, step_dirs, err_times, errors, decision_times)
     e = _deciding_errors(st, et, err, dt)
     if not np.any(dirs > 0) or not np.any(dirs < 0):
         raise MeasureError("a zero needs steps of both directions")

@@ -579,7 +579,8 @@ def test_scan_figures_known_answers():
 
 
 def pd_waves(shifts, flip_ps):
-    """Synthetic detector sweep: m4 trails ck_pd by each shift; sb reads 1 below flip_ps."""
+    """Synthetic detector sweep: m4 trails ck_pd by each shift; sb reads 1 below flip_ps.
+    Returns the waves and each cycle's read instant."""
     per = 1 / mm.PD_FIN
     tog_pd, tog_m4, levels = [], [], []
     t0 = 0.4 * per
@@ -592,7 +593,7 @@ def pd_waves(shifts, flip_ps):
     sb = np.zeros_like(t)
     for at, v in levels:
         sb = np.where(t >= at, v, sb)
-    return {"time": t, "ck_pd": wave(t, tog_pd), "ck_m4": wave(t, tog_m4), "xpd.sb": sb}
+    return {"time": t, "ck_pd": wave(t, tog_pd), "ck_m4": wave(t, tog_m4), "xpd.sb": sb}, [a for a, _ in levels]
 
 
 def test_a_seed_sweep_without_a_flip_asks_for_a_wider_one(monkeypatch, tmp_path):
@@ -604,7 +605,7 @@ def test_a_seed_sweep_without_a_flip_asks_for_a_wider_one(monkeypatch, tmp_path)
     bench.runner = type("R", (), {"batch": lambda self, name, text: tmp_path})()
     monkeypatch.setattr(mm, "pd_deck", lambda copier, offs, title, fin=mm.PD_FIN: ("", shifts))
     # every decision 0: the flip lies below the sweep
-    monkeypatch.setattr(mm.measure, "load_wrdata", lambda path, names: pd_waves(shifts, -9.0))
+    monkeypatch.setattr(mm.measure, "load_wrdata", lambda path, names: pd_waves(shifts, -9.0)[0])
     got = bench.pd(3, offsets)
     assert got["flip_ps"] is None and got["alike"] == 0
     assert mm.wider_sweep(got) == pytest.approx(mm.PD_SEED_WIDE * mm.PD_SEED_HALF)
@@ -612,7 +613,7 @@ def test_a_seed_sweep_without_a_flip_asks_for_a_wider_one(monkeypatch, tmp_path)
     with pytest.raises(MeasureError, match="no flip"):
         bench.pd(None, offsets)
     # a flip inside the sweep is found
-    monkeypatch.setattr(mm.measure, "load_wrdata", lambda path, names: pd_waves(shifts, 0.2))
+    monkeypatch.setattr(mm.measure, "load_wrdata", lambda path, names: pd_waves(shifts, 0.2)[0])
     got = bench.pd(3, offsets)
     assert got["flip_ps"] is not None and got["misread"] == 0
 
@@ -621,23 +622,11 @@ def test_pd_pairs_read_each_cycle_and_leave_out_unresolved():
     per = 1 / mm.PD_FIN
     offsets = [1.0, 0.5, 0.0, -0.5, -1.0, -0.5, 0.0, 0.5, 1.0]
     shifts = mm.pd_plan(offsets)
-    tog_pd, tog_m4, levels = [], [], []
-    t0 = 0.4 * per
-    for k, s in enumerate(shifts):
-        pd = t0 + k * per + 30 * PS
-        tog_pd += [pd, pd + per / 2]
-        tog_m4 += [pd + s * PS, pd + s * PS + per / 2]
-        levels.append((pd + 0.3 * per, VDD if s < 0.2 else 0.0))
-    stop = t0 + len(shifts) * per + per
-    t = axis([tog_pd, tog_m4], stop, extra=[lv[0] for lv in levels])
-    sb = np.zeros_like(t)
-    for at, v in levels:
-        sb = np.where(t >= at, v, sb)
+    w, reads = pd_waves(shifts, 0.2)
+    t = w["time"]
     # one cycle unresolved: mid-rail
     k_mid = 6
-    mid_at = levels[k_mid][0]
-    sb = np.where((t >= mid_at) & (t < levels[k_mid + 1][0]), VDD / 2, sb)
-    w = {"time": t, "ck_pd": wave(t, tog_pd), "ck_m4": wave(t, tog_m4), "xpd.sb": sb}
+    w["xpd.sb"] = np.where((t >= reads[k_mid]) & (t < reads[k_mid + 1]), VDD / 2, w["xpd.sb"])
     e, d, offs, unresolved = mm.pd_pairs(w, VDD, shifts, per)
     assert unresolved == 1
     assert len(e) == len(offsets) - 1
