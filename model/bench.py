@@ -124,14 +124,23 @@ def run_transistor(folder, deck_name, text, env):
     """run_ngspice for a whole-core deck on transistors; a run whose time step collapsed is
     repeated once at 2 ps, as the fit's decks are: with the input buffer's 2-fin replica stages
     the held core at ff stopped at 1.34 ns on ck_pad."""
-    try:
-        return run_ngspice(folder, deck_name, text, env)
-    except (BenchError, measure.MeasureError) as error:
-        log = (folder / (deck_name + ".log")).read_text().lower()
-        if "timestep too small" not in log or f".tran {MAX_STEP} " not in text:
-            raise
-        print(f"# {deck_name}: time step too small, repeated at 2p ({error})", flush=True)
-        return run_ngspice(folder, deck_name, text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1), env)
+    attempts = [(text, "")]
+    if f".tran {MAX_STEP} " in text:
+        attempts.append((text.replace(f".tran {MAX_STEP} ", ".tran 2p ", 1), "at 2p"))
+    return run_attempts(folder, deck_name, attempts, env)
+
+
+def run_attempts(folder, deck_name, attempts, env):
+    """run_ngspice on each (deck, label) of attempts in turn while the time step collapses;
+    the last attempt's failure, or any other failure, stands."""
+    for k, (deck, _) in enumerate(attempts):
+        try:
+            return run_ngspice(folder, deck_name, deck, env)
+        except (BenchError, measure.MeasureError) as error:
+            log = (folder / (deck_name + ".log")).read_text().lower()
+            if "timestep too small" not in log or k == len(attempts) - 1:
+                raise
+            print(f"# {deck_name}: time step too small, repeated {attempts[k + 1][1]} ({error})", flush=True)
 
 
 def run_behavioural(folder, deck_name, text, env):
@@ -154,14 +163,7 @@ def run_behavioural(folder, deck_name, text, env):
             attempts.append((attempts[-1][0].replace(SHUNT_FROM, SHUNT_TO, 1), attempts[-1][1] + " and 1 Gohm from every node"))
             attempts.append((attempts[-1][0].replace(".tran 2p ", ".tran 1.5p ", 1),
                              attempts[-1][1].replace("at 2p", "at 1.5p", 1)))
-    for k, (deck, _) in enumerate(attempts):
-        try:
-            return run_ngspice(folder, deck_name, deck, env)
-        except (BenchError, measure.MeasureError) as error:
-            log = (folder / (deck_name + ".log")).read_text().lower()
-            if "timestep too small" not in log or k == len(attempts) - 1:
-                raise
-            print(f"# {deck_name}: time step too small, repeated {attempts[k + 1][1]} ({error})", flush=True)
+    return run_attempts(folder, deck_name, attempts, env)
 
 
 def devices(folder, cells_files, top):

@@ -325,3 +325,17 @@ def test_behavioural_run_last_repeat_adds_a_shunt(monkeypatch, tmp_path):
     with pytest.raises(bench.BenchError):
         bench.run_behavioural(tmp_path, "d.sp", deck, None)
     assert len(decks) == 5
+
+
+def test_transistor_run_repeats_once_at_2p_only(monkeypatch, tmp_path):
+    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, None])
+    assert bench.run_transistor(tmp_path, "d.sp", DECK, None) == "ok" and len(decks) == 2
+    assert ".tran 2p " in decks[1] and bench.SUPPLY in decks[1]
+    decks = _fake_runs(monkeypatch, tmp_path, [SMALL, SMALL])
+    with pytest.raises(bench.BenchError):
+        bench.run_transistor(tmp_path, "d.sp", DECK, None)
+    assert len(decks) == 2
+    decks = _fake_runs(monkeypatch, tmp_path, ["Error: no such vector\n"])
+    with pytest.raises(bench.BenchError):
+        bench.run_transistor(tmp_path, "d.sp", DECK, None)
+    assert len(decks) == 1
