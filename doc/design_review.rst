@@ -25,9 +25,9 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - high
      - Identical output stage and loads on all five segments; replica stages with a segment
        output's whole load (``cells/lq_core.sp``).
-     - ``make bench-core-segs`` (tt): spread 2.23 ps at C1 f38 (2.71 ps on the first cut), still over the 0.5 ps budget and listed in ``signoff/pending`` (``budget-seg-spread``); replica skew 0.22 ps. Quarter error of the settled loop with
+     - ``make bench-core-segs`` (tt): spread 0.385 ps at C1 f38 with the input buffer's 2-fin replica stages (design note 108; 2.10 ps before, 2.71 ps on the first cut), within the 0.5 ps budget; 0.81 ps at ss and 0.43 ps at ff; replica skew 0.27 ps. Quarter error of the settled loop with
        no mismatch in ``loop_quarter``; over mismatch in ``quarter_3g6``, ``quarter_4g4``
-       (mismatch bench: 3.22 / 4.30 / 1.85 and 2.81 / 4.18 / 2.18 ps at tt / ss / ff).
+       (2-core CI of commit 1983e1f: 2.93 / 4.17 / 3.30 and 3.38 / 4.46 / 2.66 ps at tt / ss / ff).
    * - R2
      - Shared code registers too slow for the window (about 75 ps at ss against 46.8 ps): a
        hand-over lands mid-edge.
@@ -297,9 +297,12 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        falling edge still turns at element 2 while the fine lines have already landed, and sees
        C1 f20. An even element needs a window of about 41 ps at ss. Within reach of the tracker
        at ss lies only C0|C1 (element 1), which is clean; the ss lock position lies 1.9 fine
-       steps below the point where a count could load C1 (design note 71).
+       steps below the point where a count could load C1 (design note 71). With the mismatch
+       bench's 8 seeds the slow process holds C0 f12 to C0 f42 at ss and at most C1 f13 at
+       slow_cold, so no tracker step at a held code reaches C1|C2 (design note 107).
      - ``benches/seg_latch.sp`` at ss and a sweep of the hand-overs C0|C1 to C3|C4 at 3.6, 4.0
-       and 4.4 GHz (design note 80); code-step bench at ss; listed
+       and 4.4 GHz (design note 80); code-step bench at ss; the mismatch bench's held codes at
+       ss, ss_passives_low and slow_cold (``make mismatch-check CORNER=ss``, ``--corner slow_cold``); listed
        (``crossing-seg-latch-ss``).
    * - M7
      - At ss the count cannot tell 3.6 from 4.4 GHz: the period falls into the tap gap at the
