@@ -8,8 +8,10 @@
 
 Every device of the blocks gets a threshold offset through the BSIM-CMG instance parameter
 delvtrand, drawn with sigma SIGNOFF_SIGVT from a hash of the seed and the device's hierarchical
-path in lq_core (draw()), so a device has the same offset in every deck that holds it. An
-instance with m = n stands for n devices and takes sigma / sqrt(n). The bench writes a
+path in lq_core (draw()), so a device has the same offset in every deck that holds it. A device
+is one transistor as drawn: one instance takes one offset whatever its nfin and m, and instances
+in parallel on the same four nets are one device with one offset, so a netlist rewrite that
+leaves the circuit the same never moves a figure. The bench writes a
 per-instance copy of each block it needs with the offsets appended (Copier), under its run
 folder (build/ by hand, $SIGNOFF_DIR under signoff). A DC check (doc/design-notes.md, note 92)
 showed that delvtrand = +10 mV on one nmos_rvt and one pmos_rvt gives exactly the current of the
@@ -181,9 +183,10 @@ def _value(text, env):
 class Copier:
     """Per-instance copies of subcircuits with a threshold offset on every OSDI device (a line
     that starts with N): copy(name, path) writes one .subckt for the instance at path (its
-    children copied under path.child) and returns the copy's name. An instance with m = n
-    stands for n devices and takes sigma / sqrt(n). seed None writes delvtrand=0 on every
-    device: the same deck without mismatch."""
+    children copied under path.child) and returns the copy's name. One instance takes one
+    offset of sigma whatever its nfin and m; instances on the same four nets (drain and source
+    either way round) share one offset, drawn at the least of their names. seed None writes
+    delvtrand=0 on every device: the same deck without mismatch."""
 
     def __init__(self, subckts, seed, sigma, tag):
         self.subs, self.seed, self.sigma, self.tag = subckts, seed, sigma, tag
@@ -202,6 +205,15 @@ class Copier:
         env.update(params or {})
         new = f"{name}__{self.tag}_{len(self.names)}"
         self.names[path] = new
+        parallel = {}
+        for line in sub["lines"]:
+            words = line.split()
+            if words[0].lower().startswith("n"):
+                nets = [w.lower() for w in words[1:5]]
+                if len(nets) < 4 or any("=" in w for w in nets):
+                    raise NetlistError(f"{path}.{words[0].lower()}: fewer than four nets")
+                key = (frozenset(nets[0::2]), nets[1], nets[3])
+                parallel[key] = min(parallel.get(key, words[0].lower()), words[0].lower())
         body = []
         for line in sub["lines"]:
             words = line.split()
@@ -211,14 +223,13 @@ class Copier:
                     raise NetlistError(f"{path}.{first} already has a delvtrand")
                 if not path:
                     raise NetlistError(f"a device ({first}) in a top copied without a path")
-                mult = 1.0
-                for w in words[1:]:
-                    if w.lower().startswith("m="):
-                        mult = _value(w.split("=", 1)[1].lower(), env)
-                if not mult >= 1:
-                    raise NetlistError(f"{path}.{first}: multiplier {mult}")
-                dev = f"{path}.{first}" if path else first
-                off = 0.0 if self.seed is None else draw(self.seed, dev, self.sigma / math.sqrt(mult))
+                for w in words[5:]:
+                    if w.lower().startswith("m=") and not _value(w.split("=", 1)[1].lower(), env) >= 1:
+                        raise NetlistError(f"{path}.{first}: multiplier {w}")
+                nets = [w.lower() for w in words[1:5]]
+                drawn_at = f"{path}.{parallel[(frozenset(nets[0::2]), nets[1], nets[3])]}"
+                dev = f"{path}.{first}"
+                off = 0.0 if self.seed is None else draw(self.seed, drawn_at, self.sigma)
                 self.offsets[dev] = off
                 body.append(f"{line} delvtrand={off:.6e}")
             elif first.startswith("x"):

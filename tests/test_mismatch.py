@@ -109,13 +109,54 @@ def test_copier_writes_the_paths_draws_whatever_the_order():
     two.copy("top", "xa")
     assert one.offsets == two.offsets
     assert set(one.offsets) == {f"{p}.{d}" for p in ("xa", "xb") for d in ("x1.np", "x1.nn", "x2.np", "x2.nn", "nk")}
-    # m = 4 stands for four devices: sigma / 2
-    assert one.offsets["xa.x1.np"] == pytest.approx(mm.draw(5, "xa.x1.np", 0.005))
+    # one instance is one device whatever its m: the full sigma
+    assert one.offsets["xa.x1.np"] == pytest.approx(mm.draw(5, "xa.x1.np", 0.01))
     assert one.offsets["xa.x2.np"] == pytest.approx(mm.draw(5, "xa.x2.np", 0.01))
     assert one.offsets["xa.nk"] == pytest.approx(mm.draw(5, "xa.nk", 0.01))
     text = one.text()
     assert text.count("delvtrand=") == 10
     assert f"delvtrand={one.offsets['xa.nk']:.6e}" in text
+
+
+PARALLEL = """* one device drawn three ways
+.subckt wide a y vdd vss
+Np y a vdd vdd pmos_rvt l=20n nfin=4
+Nn y a vss vss nmos_rvt l=20n nfin=4
+.ends
+.subckt multi a y vdd vss
+Np y a vdd vdd pmos_rvt l=20n nfin=1 m=4
+Nn y a vss vss nmos_rvt l=20n nfin=2 m=2
+.ends
+.subckt split a y vdd vss
+Nq vdd a y vdd pmos_rvt l=20n nfin=2
+Nn y a vss vss nmos_rvt l=20n nfin=2
+Np y a vdd vdd pmos_rvt l=20n nfin=2
+Nm vss a y vss nmos_rvt l=20n nfin=2
+Nk y y vss vss nmos_rvt l=20n nfin=2
+.ends
+"""
+
+
+def test_copier_draws_one_offset_a_device_as_drawn():
+    subs = mm.parse_subckts(PARALLEL)
+    cp = mm.Copier(subs, 9, 0.01, "w")
+    for name in ("wide", "multi", "split"):
+        cp.copy(name, "xa" if name == "wide" else f"x{name}")
+    off = cp.offsets
+    # nfin and m take nothing off sigma
+    assert off["xa.np"] == pytest.approx(mm.draw(9, "xa.np", 0.01))
+    assert off["xmulti.np"] == pytest.approx(mm.draw(9, "xmulti.np", 0.01))
+    assert off["xmulti.nn"] == pytest.approx(mm.draw(9, "xmulti.nn", 0.01))
+    # parallel instances on the same nets (drain and source swapped too) share one draw, at the
+    # least name; a device on other nets draws its own
+    assert off["xsplit.nq"] == off["xsplit.np"] == pytest.approx(mm.draw(9, "xsplit.np", 0.01))
+    assert off["xsplit.nm"] == off["xsplit.nn"] == pytest.approx(mm.draw(9, "xsplit.nm", 0.01))
+    assert off["xsplit.nk"] == pytest.approx(mm.draw(9, "xsplit.nk", 0.01))
+    assert len({off["xsplit.np"], off["xsplit.nm"], off["xsplit.nk"]}) == 3
+    # the order of the lines does not move a draw
+    again = mm.Copier(mm.parse_subckts(PARALLEL.replace("Nq vdd a y", "Nz vdd a y")), 9, 0.01, "v")
+    again.copy("split", "xsplit")
+    assert again.offsets["xsplit.nz"] == off["xsplit.np"]
 
 
 def test_copier_without_a_seed_writes_zero_offsets():
@@ -130,6 +171,8 @@ def test_copier_without_a_seed_writes_zero_offsets():
     (".subckt inv a y\nN1 y a 0 0 n\n.ends\n.subckt top a\nX1 a inv\n.ends\n", "1 nodes"),
     (".subckt top a\nN1 a a 0 0 n delvtrand=0.1\n.ends\n", "already"),
     (".subckt top a\nN1 a a 0 0 n m={k}\n.ends\n", "no value"),
+    (".subckt top a\nN1 a a 0 0 n m=0.5\n.ends\n", "multiplier"),
+    (".subckt top a\nN1 a a n l=20n\n.ends\n", "four nets"),
 ])
 def test_copier_refuses_what_it_cannot_copy(text, error):
     with pytest.raises(mm.NetlistError, match=error):
