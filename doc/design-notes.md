@@ -949,3 +949,19 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      CPU-minutes. At ff the behavioural settling decks now stop on `ck_pad` within their first
      55 ps and run only through the last of their repeats (1.5 ps, the supply ramped, 1 Gohm
      from every node); the 2-fin stages made that start harder, which was not looked into.
+111. **Mending attempts 1 and 2 (notes 94 and 95) were a netlist rewrite, not a mend.** Both wrote
+     a timing device as one-fin devices in parallel (`nfin=1 m=` its fins) and the bench drew
+     sigma / sqrt(m) for each instance. The circuit stayed the same to 1 fs while three rows moved
+     back under their limits at ss. A device is one transistor as drawn, so the bench now draws
+     one offset of sigvt for each instance whatever its `nfin` and `m`, and instances in parallel
+     on the same four nets (drain and source either way round) share one offset, drawn at the
+     least of their names (`Copier` in `benches/mismatch.py`, with tests). The same 8 seeds at
+     commit 39efefb, by hand, one corner at a time, all three side by side on the 8-core machine
+     (`python3 -m benches.mismatch --corner tt|ss|ff`, schematic):
+     tt 3.607 / 3.946 ps (3.6 / 4.4 GHz), duty 48.150 to 51.334 %; ss 5.411 / 5.852 ps, duty
+     47.566 to 52.884 %; ff 3.781 / 3.153 ps, duty 48.502 to 50.929 %. `quarter_3g6` and
+     `quarter_4g4` fail at ss. The worst seed at ss is seed 7 at both frequencies, on the fall
+     with `ld` low, with the output buffers as its largest term (+2.80 / +2.79 ps). The spread
+     over the seeds at ss, 3.6 GHz is slave 1.64, output buffers 1.86, masters 0.92, replica
+     skews 0.44 and detector 0.19 ps. The bench's CPU was 11.0 to 12.0 minutes a corner with the
+     three corners sharing the machine, which is not the 2-core figure.
