@@ -24,6 +24,8 @@
 #   make mismatch CORNER=ss      quarter error and duty over 8 fixed mismatch seeds (quarter_*, duty_*)
 #   make mismatch-check CORNER=tt    the same, then whole-core runs of every seed beside the
 #                        per-block sums (outside CI; about 30 CPU-minutes a corner)
+#   make handover-mismatch CORNER=ss the tracker's two C0|C1 hand-overs written into the latches
+#                        of the mismatch seeds' five segments in place, real divider (outside CI)
 #   make bench-BLOCK CORNER=tt   one block bench: inbuf bbpd div8 obuf refdet
 #   make crossings [BLOCKS="bbpd div8"] [CROSSINGS="slow_cold"]  each block's shortest bench at
 #                        the crossings (outside CI; doc/crossings.md)
@@ -44,7 +46,7 @@ include rtl/Makefile.inc
 
 .PHONY: all model tap-table plot-model test unit signoff loop loop-full loop-vvp ckdiv-load bench-seg bench-latch bench-step bench-random bench-core-segs devices \
         bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple power power-blocks crossings \
-        mismatch mismatch-check
+        mismatch mismatch-check handover-mismatch
 
 all: model
 
@@ -134,6 +136,9 @@ mismatch:
 
 mismatch-check:
 	$(PYTHON) -m benches.mismatch --check --corner $(CORNER)
+
+handover-mismatch:
+	$(PYTHON) -m benches.handover_mismatch --corner $(CORNER)
 
 devices:
 	$(PYTHON) -m tools.devcount
