@@ -36,6 +36,8 @@ READ_AFTER = 30e-12        # the stored bits are read this long after ld falls
 RAIL = 0.1                 # a stored level within this share of vdd of a rail is firm
 WRITTEN = 0.1              # a stored node this share of vdd off its old rail has been written
 T_START = 30e-12           # the reference's first rise
+PROBES = (["ck_pad", "ck_m", "ck_s", "m1", "m2", "m3", "m4", "s1", "out90", "ck_div", "ld"] + BUS
+          + [f"{seg}.{node}" for seg in SEGMENTS for node in ["en"] + STORED])
 BLOCKS = ([("xin", "lq_inbuf"), ("xdiv", "lq_div8"), ("xpd", "lq_bbpd"), ("xo90", "lq_obuf"),
            ("xtds", "lq_tdcdummy")] + [(seg, "lq_seg") for seg in SEGMENTS]
           + [(f"xl{i}", "lq_stdin") for i in (1, 2, 3, 6, 7)]
@@ -89,8 +91,6 @@ def deck(copier, old, new, stop, vdd):
     bus = " ".join(BUS)
     taps = [" ".join(f"tp{8 * k + i}" for i in range(1, 9)) for k in range(4)]
     drivers = kitcells.bus_drivers([(f"b{name}", name, "{5*cwire}") for name in BUS])
-    probes = (["ck_pad", "ck_m", "ck_s", "m1", "m2", "m3", "m4", "s1", "out90", "ck_div", "ld"] + BUS
-              + [f"{seg}.{node}" for seg in SEGMENTS for node in ["en"] + STORED])
     body = f"""{copier.text()}
 {mismatch.LOADS}
 Vdd vdd 0 {{vdd}}
@@ -177,10 +177,10 @@ set wr_singlescale
 set wr_vecnames
 run
 meas tran t_end_check find v(ck_pad) at={stop - 2e-12:.6e}
-wrdata handover.txt {" ".join(f"v({p})" for p in probes)}
+wrdata handover.txt {" ".join(f"v({p})" for p in PROBES)}
 .endc
 .end
-""", probes
+"""
 
 
 # ---------------------------------------------------------------- analysis (tested)
@@ -336,6 +336,10 @@ def analyse(w, old, new, vdd):
     return {"t_move": t_move, "ld": (ld_rise, ld_fall), "segments": segs, "pulses": through}
 
 
+def read_run(path, old, new, vdd):
+    return analyse(measure.load_wrdata(path, PROBES), old, new, vdd)
+
+
 # ---------------------------------------------------------------- runs and report
 
 def corner_setup(name):
@@ -358,18 +362,18 @@ def run_case(folder, entry, subs, sigma, vdd, seed, case):
     name, old, new = case
     sub = folder / f"{label(seed)}_{name}"
     (sub / "handover.txt").unlink(missing_ok=True)
-    text, probes = deck(Copier(subs, seed, sigma, label(seed)), old, new, stop_time(), vdd)
-    print(f"# {label(seed)} {name}: C{old[0]} f{old[1]} -> C{new[0]} f{new[1]}, ngspice started", file=sys.stderr, flush=True)
+    text = deck(Copier(subs, seed, sigma, label(seed)), old, new, stop_time(), vdd)
+    mismatch.log(f"# {label(seed)} {name}: C{old[0]} f{old[1]} -> C{new[0]} f{new[1]}, ngspice started")
     try:
         log = ngrun.run_deck(sub, text, entry, "deck.sp")
     except SystemExit as error:
         raise BenchError(f"{label(seed)} {name}: {error}") from None
     try:
         mismatch.check_log(log)
-        figures = analyse(measure.load_wrdata(sub / "handover.txt", probes), old, new, vdd)
+        figures = read_run(sub / "handover.txt", old, new, vdd)
     except (mismatch.BenchError, MeasureError) as error:
         raise BenchError(f"{label(seed)} {name}: {error} (see {sub})") from None
-    print(f"# {label(seed)} {name}: done", file=sys.stderr, flush=True)
+    mismatch.log(f"# {label(seed)} {name}: done")
     return figures
 
 

@@ -1,0 +1,261 @@
+"""Unit tests of benches/handover_mismatch.py: the hand-over codes, the deck, each bit's write
+judged against the latch windows, the pulses and the report, on synthetic runs."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import handover_mismatch as hm
+from benches import mismatch
+from model.measure import MeasureError
+from tests import synth
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+NS = 1e-9
+T = 1 / hm.FIN
+VDD = 0.7
+UP = ((0, 63), (1, 20))
+MOVE = 0.72 * NS
+LD_FALL0 = 0.70 * NS
+LD_RISE = LD_FALL0 + 4 * T
+LD_FALL = LD_FALL0 + 8 * T
+STOP = LD_FALL + 0.6 * T
+IN_RISE = 30 * PS
+DELAY = 80 * PS
+EN_OPEN, EN_CLOSE = 10 * PS, 15 * PS     # en after the output rise and after the input fall
+LANDS = 8 * PS                           # a bit's vdd/2 crossing after its window opens
+
+
+def clock(first, high, stop=STOP):
+    toggles = []
+    at = first
+    while at < stop:
+        toggles += [at, at + high]
+        at += T
+    return [x for x in toggles if x < stop]
+
+
+def ramp_wave(t, points):
+    """A piecewise-linear wave through (time, level) points, flat beyond them."""
+    times, levels = zip(*points)
+    return np.interp(t, times, levels)
+
+
+class Run:
+    """A synthetic run of the bench: the divider's ck_div and ld, the bus moving at MOVE, the
+    masters a chain of square waves DELAY apart from ck_m and the slave DELAY after ck_s (= ck_m),
+    each segment's en high from EN_OPEN after its output rises in ld's high phase to EN_CLOSE
+    after its input falls, and each changed bit crossing vdd/2 LANDS after its segment's first
+    window opens. Special writes go in `writes` as {(segment, bit): [(time, level), ...]};
+    chop = (k, width) sets every output's toggle k + 1 width after toggle k."""
+
+    PLACE = {"xm1": 1, "xm2": 2, "xm3": 3, "xm4": 4, "xs1": 1}
+
+    def __init__(self, old=UP[0], new=UP[1], writes=None, chop=None):
+        self.old, self.new, self.writes, self.chop = old, new, writes or {}, chop
+
+    def windows(self, seg="xm1"):
+        first = IN_RISE + self.PLACE[seg] * DELAY
+        opens = [at + EN_OPEN for at in np.arange(first, STOP, T) if LD_RISE <= at <= LD_FALL]
+        return [(o, o - EN_OPEN - DELAY + T / 2 + EN_CLOSE) for o in opens]
+
+    def edges(self, place):
+        toggles = clock(IN_RISE + place * DELAY, T / 2)
+        if self.chop and place:
+            k, width = self.chop
+            toggles[k + 1] = toggles[k] + width
+        return toggles
+
+    def waves(self):
+        toggles = {"ck_div": [MOVE, MOVE + 4 * T], "ld": [LD_FALL0, LD_RISE, LD_FALL]}
+        chain = {place: self.edges(place) for place in range(5)}
+        en = {seg: [x for o, c in self.windows(seg) for x in (o, c)] for seg in hm.SEGMENTS}
+        points = {0.0, STOP} | set(np.arange(0, STOP, 1 * PS))
+        for group in [toggles["ck_div"], toggles["ld"]] + list(chain.values()) + list(en.values()):
+            points |= {x + d for x in group for d in (-2 * PS, 2 * PS)}
+        t = np.array(sorted(p for p in points if 0 <= p <= STOP))
+        w = {"time": t, "ck_div": synth.wave(t, toggles["ck_div"], 0.0, VDD),
+             "ld": synth.wave(t, toggles["ld"], VDD, VDD)}
+        for name, o, n in zip(hm.BUS, mismatch.code_bits(self.old), mismatch.code_bits(self.new)):
+            w[name] = synth.wave(t, [MOVE + 20 * PS] if o != n else [], o * VDD, VDD)
+        for seg, place in self.PLACE.items():
+            w[hm.INPUTS[seg]] = synth.wave(t, chain[place - 1], 0.0, VDD)
+            w[hm.OUTPUTS[seg]] = synth.wave(t, chain[place], 0.0, VDD)
+            w[f"{seg}.en"] = synth.wave(t, en[seg], 0.0, VDD)
+            first = self.windows(seg)[0][0]
+            for name, o, n in zip(hm.STORED, mismatch.code_bits(self.old), mismatch.code_bits(self.new)):
+                if (seg, name) in self.writes:
+                    w[f"{seg}.{name}"] = ramp_wave(t, self.writes[(seg, name)])
+                else:
+                    w[f"{seg}.{name}"] = synth.wave(t, [first + LANDS] if o != n else [], o * VDD, VDD)
+        w["out90"] = w["s1"]
+        w["ck_pad"] = w["ck_m"]
+        return w
+
+
+def pulled_back(windows, old_level, new_level):
+    """A write that starts in the first window, reaches 40 % of the way, goes back to the old
+    rail and lands in the second window."""
+    (o1, c1), (o2, _) = windows[:2]
+    part = old_level + 0.4 * (new_level - old_level)
+    return [(0, old_level), (o1 + 2 * PS, old_level), (o1 + 12 * PS, part), (c1 + 10 * PS, old_level),
+            (o2 + 2 * PS, old_level), (o2 + 14 * PS, new_level), (STOP, new_level)]
+
+
+# ---------------------------------------------------------------- codes and deck
+
+def test_handovers_follow_the_tracker_step_rule():
+    assert hm.handovers(44) == [("up", (0, 63), (1, 20)), ("down", (1, 0), (0, 43))]
+    assert hm.handovers(40) == [("up", (0, 63), (1, 24)), ("down", (1, 0), (0, 39))]
+
+
+def test_segments_carry_the_core_instance_names():
+    core = (ROOT / "cells" / "lq_core.sp").read_text()
+    for seg in hm.SEGMENTS:
+        line = next(x for x in core.splitlines() if x.lower().startswith(seg + " "))
+        words = line.split()
+        assert words[-1] == "lq_seg"
+        assert words[1].lower() == hm.INPUTS[seg] and words[2].lower() == hm.OUTPUTS[seg]
+
+
+def test_deck_draws_every_device_and_moves_the_bus_on_ck_div():
+    from benches import ngrun
+    subs = mismatch.parse_subckts(ngrun.cells_text())
+    text = hm.deck(mismatch.Copier(subs, 3, 0.01, "s3"), (0, 63), (1, 20), hm.stop_time(), VDD)
+    assert text.startswith("* handover_mismatch: C0 f63 -> C1 f20, seed 3\n")
+    assert text.rstrip().endswith(".end")
+    devices = [x for x in text.splitlines() if x.startswith("N") and " delvtrand=" in x]
+    assert len(devices) > 5 * 300
+    offsets = {float(x.split("delvtrand=")[1]) for x in devices}
+    assert len(offsets) > 1000
+    assert "ahb_ff dhigh dck NULL dclear dmove NULL hb_dff" in text
+    # c0 rises and f bits other than 2 and 4 fall with the move; c1..c7 and f2, f4 stay
+    assert "Bbc0 bc0 0 v={1*vdd}+-1*v(pre)+1*v(move)" in text
+    assert "Bbf0 bf0 0 v={0*vdd}+1*v(pre)+-1*v(move)" in text
+    assert "Bbf2 bf2 0 v={0*vdd}+1*v(pre)+0*v(move)" in text
+    nominal = hm.deck(mismatch.Copier(subs, None, 0.01, "n"), (0, 63), (1, 20), hm.stop_time(), VDD)
+    assert {float(x.split("delvtrand=")[1]) for x in nominal.splitlines() if " delvtrand=" in x} == {0.0}
+
+
+def test_stop_covers_ld_high_after_the_latest_first_rise():
+    falls = hm.T_START + T / 2 + T * np.arange(8)
+    fourth = falls[falls > hm.RESET_END][3]
+    assert hm.stop_time() == pytest.approx(fourth + hm.FLOP_DELAY + 8.6 * T)
+
+
+# ---------------------------------------------------------------- writes
+
+def test_clean_run_known_answer():
+    run = Run()
+    r = hm.analyse(run.waves(), *UP, VDD)
+    assert r["t_move"] == pytest.approx(MOVE, abs=0.01 * PS)
+    assert r["ld"] == pytest.approx((LD_RISE, LD_FALL), abs=0.01 * PS)
+    for seg, s in r["segments"].items():
+        assert s["late"] == [] and s["mixed"] == 0 and s["disturbed"] == 0 and s["peak"] == 0
+        want = [(o, min(c, LD_FALL + hm.READ_AFTER)) for o, c in run.windows(seg)]
+        assert np.ravel(s["windows"]) == pytest.approx(np.ravel(want), abs=0.05 * PS)
+        # a landing LANDS after the window opened, which was EN_OPEN after the output rise
+        assert s["slack"] == pytest.approx(T / 2 - DELAY - EN_OPEN - LANDS, abs=0.05 * PS)
+        assert s["width"] == pytest.approx(T / 2 - DELAY, abs=0.05 * PS)
+    for out, (through, before) in r["pulses"].items():
+        assert through == pytest.approx((T / 2, T / 2), abs=0.05 * PS)
+        assert before == pytest.approx((T / 2, T / 2), abs=0.05 * PS)
+
+
+def test_a_pulled_back_bit_is_late_and_leaves_a_mixed_code():
+    run = Run(writes={("xm3", "fq5"): pulled_back(Run().windows("xm3"), VDD, 0.0)})
+    r = hm.analyse(run.waves(), *UP, VDD)
+    s = r["segments"]["xm3"]
+    assert [bit for bit, _ in s["late"]] == ["fq5"]
+    assert "pulled back" in s["late"][0][1]
+    assert s["mixed"] == 1
+    assert s["peak"] == pytest.approx(0.4, abs=0.01)
+    assert all(r["segments"][seg]["late"] == [] for seg in hm.SEGMENTS if seg != "xm3")
+
+
+def test_every_bit_pulled_back_is_late_but_no_mixed_code():
+    windows = Run().windows("xs1")
+    writes = {("xs1", name): pulled_back(windows, o * VDD, n * VDD)
+              for name, o, n in zip(hm.STORED, mismatch.code_bits(UP[0]), mismatch.code_bits(UP[1])) if o != n}
+    s = hm.analyse(Run(writes=writes).waves(), *UP, VDD)["segments"]["xs1"]
+    assert sorted(bit for bit, _ in s["late"]) == sorted(name for seg, name in writes)
+    assert s["mixed"] == 0
+
+
+def test_a_slow_write_that_lands_in_the_next_window_is_late():
+    (o1, c1), (o2, _) = Run().windows("xm1")[:2]
+    slow = [(0, VDD), (o1 + 2 * PS, VDD), (c1, 0.75 * VDD), (o2 + 2 * PS, 0.7 * VDD), (o2 + 10 * PS, 0.2 * VDD),
+            (o2 + 20 * PS, 0.0), (STOP, 0.0)]
+    s = hm.analyse(Run(writes={("xm1", "fq0"): slow}).waves(), *UP, VDD)["segments"]["xm1"]
+    assert [(bit, "later one" in why) for bit, why in s["late"]] == [("fq0", True)]
+
+
+def test_a_bit_that_never_lands_and_a_flipped_bit_are_caught():
+    (o1, _), _ = Run().windows("xm4")[:2]
+    stuck = [(0, 0.0), (STOP, 0.0)]
+    flipped = [(0, 0.0), (o1 + 5 * PS, 0.0), (o1 + 15 * PS, VDD), (STOP, VDD)]
+    s = hm.analyse(Run(writes={("xm4", "cq0"): stuck, ("xm4", "cq3"): flipped}).waves(), *UP, VDD)["segments"]["xm4"]
+    why = dict(s["late"])
+    assert "not landed" in why["cq0"] and "unchanged" in why["cq3"]
+    assert s["disturbed"] == 1
+
+
+def test_the_down_hand_over_known_answer():
+    down = ((1, 0), (0, 43))
+    r = hm.analyse(Run(*down).waves(), *down, VDD)
+    assert all(s["late"] == [] for s in r["segments"].values())
+
+
+def test_a_segment_without_the_old_code_or_a_short_run_fails():
+    w = Run().waves()
+    w["xm2.cq0"] = np.full(len(w["time"]), VDD)
+    with pytest.raises(MeasureError, match="does not hold"):
+        hm.analyse(w, *UP, VDD)
+    w = Run().waves()
+    cut = w["time"] <= LD_FALL
+    with pytest.raises(MeasureError):
+        hm.analyse({k: v[cut] for k, v in w.items()}, *UP, VDD)
+
+
+def test_a_bus_that_does_not_move_fails():
+    w = Run().waves()
+    w["c0"] = np.zeros(len(w["time"]))
+    with pytest.raises(MeasureError, match="the bus reads"):
+        hm.analyse(w, *UP, VDD)
+
+
+def test_a_garbled_waveform_fails():
+    with pytest.raises(MeasureError):
+        hm.read_run(CASES / "handover_wave_garbled.txt", *UP, VDD)
+    with pytest.raises(MeasureError):
+        hm.read_run(CASES / "no_such_handover_wave.txt", *UP, VDD)
+
+
+# ---------------------------------------------------------------- pulses and report
+
+@pytest.mark.parametrize("k, width", [(14, 95 * PS), (15, 97 * PS)])
+def test_a_chopped_output_pulse_is_found(k, width):
+    r = hm.analyse(Run(chop=(k, width)).waves(), *UP, VDD)
+    through, before = r["pulses"]["s1"]
+    short, other = (through[0], through[1]) if k % 2 == 0 else (through[1], through[0])
+    assert short == pytest.approx(width, abs=0.05 * PS)
+    assert before == pytest.approx((T / 2, T / 2), abs=0.05 * PS)
+
+
+def test_report_takes_the_worst_in_both_orders_and_needs_every_run():
+    cases = hm.handovers(44)
+    clean = hm.analyse(Run().waves(), *UP, VDD)
+    chopped = hm.analyse(Run(chop=(14, 96 * PS)).waves(), *UP, VDD)
+    late = hm.analyse(Run(writes={("xm3", "fq5"): pulled_back(Run().windows("xm3"), VDD, 0.0)}).waves(), *UP, VDD)
+    for first, second in ((chopped, clean), (clean, chopped)):
+        results = {(1, "up"): first, (1, "down"): second, (2, "up"): clean, (2, "down"): late}
+        lines, notes, count, least = hm.report(results, cases, [1, 2])
+        assert least == pytest.approx(96.0, abs=0.05)
+        assert count == 1
+        assert "late_bits = 1" in lines and "mixed_codes = 1" in lines
+        assert "seed2_down_xm3_late_bits = 1" in lines
+        assert any("seed2_down xm3.fq5" in n for n in notes)
+    with pytest.raises(hm.BenchError, match="no result"):
+        hm.report({(1, "up"): clean, (1, "down"): clean}, cases, [1, 2])
