@@ -27,9 +27,12 @@ OUTPUTS = {"xm1": "m1", "xm2": "m2", "xm3": "m3", "xm4": "m4", "xs1": "s1"}
 INPUTS = {"xm1": "ck_m", "xm2": "m1", "xm3": "m2", "xm4": "m3", "xs1": "ck_s"}
 STORED = [f"cq{i}" for i in range(8)] + [f"fq{i}" for i in range(6)]
 BUS = mismatch.BUS
-RESET_END = 100e-12        # rst_n high from here: the divider counts, the preset lets go
-OLD_AT = 120e-12           # the bus leaves the measurement code for the old one (preset window open)
-ARM = 0.5e-9               # the bus moves on the first ck_div rise after this
+# rst_n high from here: the preset lets go and the divider counts. Released at 0.1 ns, the
+# divider of four seeds in eight at ss had not settled from the uic start and gave its first
+# ck_div rise after the second ck fall, not the third or fourth.
+RESET_END = 320e-12
+OLD_AT = RESET_END + 20e-12    # the bus leaves the measurement code for the old one (preset window open)
+ARM = RESET_END + 50e-12       # the bus moves on the first ck_div rise after this
 FIRST_FALLS = 4            # the divider's first ck_div rise follows the third or fourth ck fall after reset
 FLOP_DELAY = 150e-12       # a pad fall to the ck_div rise it clocks, at most (73 ps at ss)
 READ_AFTER = 30e-12        # the stored bits are read this long after ld falls
@@ -357,17 +360,23 @@ def label(seed):
     return "nominal" if seed is None else f"seed{seed}"
 
 
-def run_case(folder, entry, subs, sigma, vdd, seed, case):
-    """One seed's hand-over: the deck through benches/ngrun.py, its log and its figures."""
+def run_case(folder, entry, subs, sigma, vdd, seed, case, again=False):
+    """One seed's hand-over: the deck through benches/ngrun.py (or, again, its finished run
+    read anew), its log and its figures."""
     name, old, new = case
     sub = folder / f"{label(seed)}_{name}"
-    (sub / "handover.txt").unlink(missing_ok=True)
-    text = deck(Copier(subs, seed, sigma, label(seed)), old, new, stop_time(), vdd)
-    mismatch.log(f"# {label(seed)} {name}: C{old[0]} f{old[1]} -> C{new[0]} f{new[1]}, ngspice started")
-    try:
-        log = ngrun.run_deck(sub, text, entry, "deck.sp")
-    except SystemExit as error:
-        raise BenchError(f"{label(seed)} {name}: {error}") from None
+    if again:
+        if not (sub / "run.log").is_file():
+            raise BenchError(f"{label(seed)} {name}: no finished run in {sub}")
+        log = (sub / "run.log").read_text()
+    else:
+        (sub / "handover.txt").unlink(missing_ok=True)
+        text = deck(Copier(subs, seed, sigma, label(seed)), old, new, stop_time(), vdd)
+        mismatch.log(f"# {label(seed)} {name}: C{old[0]} f{old[1]} -> C{new[0]} f{new[1]}, ngspice started")
+        try:
+            log = ngrun.run_deck(sub, text, entry, "deck.sp")
+        except SystemExit as error:
+            raise BenchError(f"{label(seed)} {name}: {error}") from None
     try:
         mismatch.check_log(log)
         figures = read_run(sub / "handover.txt", old, new, vdd)
@@ -425,6 +434,7 @@ def main():
     ap.add_argument("--corner", default="ss")
     ap.add_argument("--seeds", default=",".join(str(s) for s in SEEDS), help="comma-separated seeds")
     ap.add_argument("--nominal", action="store_true", help="the same decks without mismatch as well")
+    ap.add_argument("--analyse", action="store_true", help="read the corner's finished runs again")
     a = ap.parse_args()
     seeds = [int(s) for s in a.seeds.split(",") if s.strip()] + ([None] if a.nominal else [])
     if not [s for s in seeds if s is not None]:
@@ -441,7 +451,7 @@ def main():
     # every seed and hand-over side by side; ngrun takes a slot for each run
     jobs = [(seed, case) for seed in seeds for case in cases]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        done = list(pool.map(lambda job: run_case(folder, entry, subs, sigma, vdd, *job), jobs))
+        done = list(pool.map(lambda job: run_case(folder, entry, subs, sigma, vdd, *job, a.analyse), jobs))
     results = {(seed, case[0]): r for (seed, case), r in zip(jobs, done)}
 
     lines, notes, late, least = report(results, cases, seeds)

@@ -19,6 +19,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -80,9 +81,15 @@ def header(c, seed=1):
 def spiceinit(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    path = folder / ".spiceinit"
+    # Replace the file whole, and only when it changes: runs started side by side share it, and
+    # an ngspice that read it while another run rewrote it in place loaded no OSDI models.
+    if not path.is_file() or path.read_text() != text:
+        part = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        part.write_text(text)
+        os.replace(part, path)
     return folder
 
 
