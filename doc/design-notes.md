@@ -965,3 +965,40 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      over the seeds at ss, 3.6 GHz is slave 1.64, output buffers 1.86, masters 0.92, replica
      skews 0.44 and detector 0.19 ps. The bench's CPU was 11.0 to 12.0 minutes a corner with the
      three corners sharing the machine, which is not the 2-core figure.
+112. **The 2-fin replica stages moved the slave's lock code in the code-step bench, and `min_pulse`
+     fell.** `python3 -m benches.codestep --corner tt` gave 107.79 ps at e4351fa (3-fin stages)
+     and 104.66 ps at 39efefb (2-fin stages), schematic, both at out90's high time through the
+     16-step down. The slave's rise delay (`ck_s` to `s1`) grew 1.8 to 2.3 ps and its fall 1.4 ps,
+     because the slower `ck_s` rise stretches the fall of `a`, which carries the NMOS fine units.
+     The bench picks its code from the slave's own delay with the fine code clamped to 16..47, so
+     its lock code moved from C1 f16 to C0 f47. At the top of C0 the fine bank adds 25.2 ps to the
+     rise and 21.9 ps to the fall, so the 16-step down from f63 shortens the high pulse most. From
+     the sweep waveforms, the move of code costs about 2.4 ps and the slower edge 0.7 to 0.9 ps;
+     the step C0 f63 -> f47 was within the tracker's reach before too, and the bench did not run
+     it. Sharper replica stages would undo note 108, so the input buffer is kept. Evening out the
+     slave's rise and fall fine ranges is proposed and not tried. Out0's high time fell 0.63 ps in
+     the same runs (duty 49.89 to 49.61 %), as the output buffer's duty trim was set with the 3-fin
+     edges.
+113. **The ripple figure at ss grew from the `ld` level's effect on the slave.** `python3 -m
+     benches.ripple --corner ss` gave 2.38 ps pp at e4351fa and 2.75 ps pp at 39efefb, both on
+     out90's rise. The supply sensitivity rose 3 % (-0.291 to -0.300 ps/mV), nearly all of it in
+     the 2-fin final stage itself (a3 to `ck_s`: -0.033 to -0.047 ps/mV). The divider's pattern
+     over its 8 phases rose from 0.39 to 0.71 ps, and the bench's peak-to-peak adds it to the
+     supply swing. In the bench's static deck with extra probes at C0 f41, `ck_s` rises 0.20 ps
+     later with `ld` low (0.12 before) and the slave's input stage adds 0.60 ps (0.43). The
+     `ld`-dependent load is the slave's window gate on `in`, whose inner stack node sits at 0 V
+     while `ld` is low; this was inferred from the node timings and not isolated. A window-gate
+     input whose load does not depend on `ld` is proposed.
+114. **The TDC's first code at ff moved because the tap table centred a count across a jump of the
+     target code.** At ff a coarse step is about 36 fine steps against K = 44, so the target code
+     jumps 8.3 fine steps where it switches from C2 f14 to C1 f50. The line in place grew 1.36 ps
+     at ff with the 2-fin stages (`line_extra_ps` 26.14 to 27.50), which moved that switch from
+     just past the count-19 boundary (4.134 against 4.133 GHz) into count 19 (4.119 GHz). `make
+     tap-table` then centred count 19 over 19 fine steps instead of 11, which moved the first code
+     at 4.0 GHz from -0.2 to -4.4 fine steps by the tool's own decode (on transistors -2 to -7,
+     model -3; `tools.tap_table` on the committed fits of e4351fa and 39efefb). A table that keeps
+     each count's target in one coarse code gave 0 / 0 / +8 at 3.6 / 4.0 / 4.4 GHz in the model
+     bench at ff (`python3 -m model.bench --model --corner ff`, working tree only, not committed),
+     against 0 / -3 / +8; its target at 4.4 GHz was the C2 code while the loop settles in the
+     first code's own coarse code (C1), so the target should follow that. That version, tt and ss,
+     and the loop bench were not run, and the table is unchanged.
