@@ -1,13 +1,18 @@
 * lq_seg: delay-line segment of Lerka-Quad
+* The timed path (input stage, elements, output stage) is lvt for matching; the fine bank, the
+* latches' keepers and the make-before-break delays are rvt.
 * Devices: 300.
 
 .subckt lqs_nand2 a b y vdd vss np=2
-* delay element: two fins; FO1 + 0.15 fF measured 6.2 ps at tt, a coarse step (two gates) of
-* about 16 ps in place, below the fine range of the bank
-Npa y a vdd vdd pmos_rvt l=20n nfin={np}
-Npb y b vdd vdd pmos_rvt l=20n nfin={np}
-Nna y a x vss nmos_rvt l=20n nfin=2
-Nnb x b vss vss nmos_rvt l=20n nfin=2
+* delay element: two lvt fins, a coarse step (two gates) of 12.1 to 12.6 ps at tt, 16.3 to
+* 16.9 ps at ss in place. lvt for matching: with rvt the loop settled at C0 at ss, where the
+* input and output stages and element 1 carried the whole quarter on slow edges (slave 1.6 ps
+* rms over the seeds); lvt moves it to C0 f63 to C1 and cut the delay's spread a 10 mV
+* offset gives by about 27 % at ss
+Npa y a vdd vdd pmos_lvt l=20n nfin={np}
+Npb y b vdd vdd pmos_lvt l=20n nfin={np}
+Nna y a x vss nmos_lvt l=20n nfin=2
+Nnb x b vss vss nmos_lvt l=20n nfin=2
 Cx x 0 {cwire}
 .ends
 
@@ -76,8 +81,8 @@ Cn2 n2 0 {cwire}
 * make-before-break control of an even element: pass = p | p_late, turn = !(p & p_late)
 * On an increase pass rises one gate after the decode and turn falls four gates after it, so
 * the new path (forward, next turn, next return) has settled before the old turn lets go; on a
-* decrease turn rises before pass falls. The delay inverters are rvt, like the elements whose
-* settling they must outlast.
+* decrease turn rises before pass falls. The delay inverters are rvt, slower than the lvt
+* elements whose settling they must outlast.
 Nsdp sd p vdd vdd pmos_rvt l=20n nfin=1
 Nsdn sd p vss vss nmos_rvt l=20n nfin=1
 Npdp pd sd vdd vdd pmos_rvt l=20n nfin=1
@@ -89,27 +94,31 @@ Cpd pd 0 {cwire}
 .ends
 
 .subckt lq_seg in out fw1 fw3 fw5 fw7 r8 r6 r4 r2 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss
-* input stage: the standard input (two fins) that every replica clock drives
-NI1p a in vdd vdd pmos_rvt l=20n nfin=2
-NI1n a in vss vss nmos_rvt l=20n nfin=2
+* input stage: the standard input (two fins) that every replica clock drives; lvt like the
+* elements, as it carries the a bank's delay at every code
+NI1p a in vdd vdd pmos_lvt l=20n nfin=2
+NI1n a in vss vss nmos_lvt l=20n nfin=2
 Ca a 0 {cwire}
 * fine bank: MOS capacitor units, gate on the timed node, source and drain on the bit's
 * control line. An NMOS unit on a (control low when set) slows a's fall, the input's rise; a
 * PMOS unit on r1 (control high when set) slows r1's rise, the input's fall. a and r1 share a
 * polarity and both lie outside the taps. A cleared unit still loads its node with its overlap
 * capacitance, so the units are few and long: bit 0 one NMOS unit of half size, bit 1 one PMOS
-* unit, bit k >= 2 2^(k-2) units on each node. r1's units are 118 nm, which sets the two edges'
-* ranges about equal (the PMOS half gains on the NMOS half from ff to ss, by 15 %).
-NFA0 fqb0 a fqb0 vss nmos_rvt l=48n nfin=1 m=1
-NFR1 fg1 r1 fg1 vdd pmos_rvt l=118n nfin=1 m=1
-NFA2 fqb2 a fqb2 vss nmos_rvt l=95n nfin=1 m=1
-NFR2 fg2 r1 fg2 vdd pmos_rvt l=118n nfin=1 m=1
-NFA3 fqb3 a fqb3 vss nmos_rvt l=95n nfin=1 m=2
-NFR3 fg3 r1 fg3 vdd pmos_rvt l=118n nfin=1 m=2
-NFA4 fqb4 a fqb4 vss nmos_rvt l=95n nfin=1 m=4
-NFR4 fg4 r1 fg4 vdd pmos_rvt l=118n nfin=1 m=4
-NFA5 fqb5 a fqb5 vss nmos_rvt l=95n nfin=1 m=8
-NFR5 fg5 r1 fg5 vdd pmos_rvt l=118n nfin=1 m=8
+* unit, bit k >= 2 2^(k-2) units on each node. r1's units are 132 nm, a's 106 nm, which sets
+* the two edges' ranges about equal (the PMOS half gains on the NMOS half from ff to ss, by
+* 15 %) and the range to 1.38 coarse steps at ss with the lvt drivers (118 and 95 nm gave
+* 1.18). The units stay rvt: their share of the delay's spread is small (0.4 ps of 1.2 ps rms
+* at ss, C1 f45).
+NFA0 fqb0 a fqb0 vss nmos_rvt l=53n nfin=1 m=1
+NFR1 fg1 r1 fg1 vdd pmos_rvt l=132n nfin=1 m=1
+NFA2 fqb2 a fqb2 vss nmos_rvt l=106n nfin=1 m=1
+NFR2 fg2 r1 fg2 vdd pmos_rvt l=132n nfin=1 m=1
+NFA3 fqb3 a fqb3 vss nmos_rvt l=106n nfin=1 m=2
+NFR3 fg3 r1 fg3 vdd pmos_rvt l=132n nfin=1 m=2
+NFA4 fqb4 a fqb4 vss nmos_rvt l=106n nfin=1 m=4
+NFR4 fg4 r1 fg4 vdd pmos_rvt l=132n nfin=1 m=4
+NFA5 fqb5 a fqb5 vss nmos_rvt l=106n nfin=1 m=8
+NFR5 fg5 r1 fg5 vdd pmos_rvt l=132n nfin=1 m=8
 * delay elements: forward F = NAND(fwd, pass), turn T = NAND(fwd, turn), return R = NAND(T, R next)
 * R_1 has three p fins: r1's rise (the input's fall) was the slow, corner-dependent part of
 * the fall delay, and the r1 units' share of it (rise and fall drifted 3.5 ps apart from ff
@@ -137,12 +146,12 @@ XT_7 fw6 s7 tn7 vdd vss lqs_nand2
 XR_7 tn7 r8 r7 vdd vss lqs_nand2
 * element 8 always turns: inverters in place of NANDs with one input tied high, the turn and
 * return ones with one n fin (the tied NAND's two-fin stack); the forward one only loads fw7
-NT8p tn8 fw7 vdd vdd pmos_rvt l=20n nfin=2
-NT8n tn8 fw7 vss vss nmos_rvt l=20n nfin=1
-NR8p r8 tn8 vdd vdd pmos_rvt l=20n nfin=2
-NR8n r8 tn8 vss vss nmos_rvt l=20n nfin=1
-NF8p fw8 fw7 vdd vdd pmos_rvt l=20n nfin=2
-NF8n fw8 fw7 vss vss nmos_rvt l=20n nfin=2
+NT8p tn8 fw7 vdd vdd pmos_lvt l=20n nfin=2
+NT8n tn8 fw7 vss vss nmos_lvt l=20n nfin=1
+NR8p r8 tn8 vdd vdd pmos_lvt l=20n nfin=2
+NR8n r8 tn8 vss vss nmos_lvt l=20n nfin=1
+NF8p fw8 fw7 vdd vdd pmos_lvt l=20n nfin=2
+NF8n fw8 fw7 vss vss nmos_lvt l=20n nfin=2
 Cfw1 fw1 0 {cwire}
 Cfw2 fw2 0 {cwire}
 Cfw3 fw3 0 {cwire}
@@ -170,9 +179,9 @@ Cr8 r8 0 {cwire}
 * taps fw1 fw3 fw5 fw7 r8 r6 r4 r2 (ports): true-polarity nodes two gate stages apart
 * output stage: drives the next segment's input, the window gates and a replica load; four p
 * and two n fins set rise and fall delays equal at f0 (with three and three the fall was
-* 2.2 ps slower at tt, with R_1's three p fins)
-NI2p out r1 vdd vdd pmos_rvt l=20n nfin=4
-NI2n out r1 vss vss nmos_rvt l=20n nfin=2
+* 2.2 ps slower at tt, with R_1's three p fins); lvt like the elements
+NI2p out r1 vdd vdd pmos_lvt l=20n nfin=4
+NI2n out r1 vss vss nmos_lvt l=20n nfin=2
 * prefix decode: p_j = c_(j-1) & p_(j-1), s_j = !p_j; element 1 reads latch 0 directly
 * A stored word turns at its first cleared bit and every element after it turns too, so no
 * word can stop the segment's own latch clock.
