@@ -1002,3 +1002,40 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      against 0 / -3 / +8; its target at 4.4 GHz was the C2 code while the loop settles in the
      first code's own coarse code (C1), so the target should follow that. That version, tt and ss,
      and the loop bench were not run, and the table is unchanged.
+115. **The slave's spread comes from four stages on slow nodes, not from the fine units.** One
+     device at +10 mV in one `lq_seg` copy driven from the pad through 50 ohm and an `lq_inbuf`
+     copy (ss, 3.6 GHz, C0 f30, delays 65.9 / 65.2 ps rise / fall, schematic, cells of commit
+     39efefb; a small deck around the mismatch bench's `Copier`, not committed) moved the rise by
+     -0.84 (I2 p), -0.76 (I1 n), -0.63 and -0.19 (R_1's n stack) and -0.38 ps (T_1 p), and the
+     fall by -0.71 (R_1 p), -0.65 (T_1 n), -0.65 (I1 p) and -0.49 ps (I2 n). Each fine unit moved
+     an edge by 0.21 ps or less, every other device by under 0.05 ps. The root sum is 1.39 ps on
+     the rise and 1.28 ps on the fall (1.60 / 1.45 ps at C0 f42). At ss the loop settles at C0,
+     where I1, T_1, R_1 and I2 carry the whole quarter, and two of their nodes (a and r1) carry
+     the fine banks and switch slowly: a device whose gate sits on such a node moves its edge by
+     about its offset over the node's slope, whatever its flavour. slvt in every stage gave the
+     same spread per ps of delay as lvt (0.0156 against 0.0150 ps per ps at C1). The spread
+     falls only as the quarter is shared by more, lighter stages.
+116. **Quarter rows, mending attempt 3: lvt in the segment's timed path (commit 34a9d38, not
+     taken).** The elements, I1, I2 and element 8 went from rvt to lvt, and the fine units were
+     lengthened (a units 95 to 106 nm, the bit-0 unit 48 to 53 nm, r1 units 118 to 132 nm) so
+     that the range stays 1.38 coarse steps at ss; 300 devices. The loop then settles at C1 f32 /
+     C0 f46 at ss (C0 f37 / C0 f13 before). `make bench-seg` at ss / tt / ff: least delay 34.50 /
+     25.92 / 20.08 ps, greatest 175.33 / 132.53 / 105.38 ps, fine over coarse 1.385 / 1.529 /
+     1.852, LSB at most 0.455 ps, monotonic, rise less fall 2.06 / 0.72 / 2.02 ps at C0 to C3
+     (budget 2 ps). `make bench-latch CORNER=ss`: window 42.0 ps (21.4), least high 116.2 ps
+     (95.6 ps: the chop of `crossing-seg-latch-ss` is gone at this code). The mismatch bench at
+     ss on a copy whose line deck timed code B one period later (see note 118): slave spread
+     0.867 / 1.191 ps (1.641 / 1.279), `quarter_4g4` 4.935 ps (5.852), but `quarter_3g6` 5.793
+     ps (5.411), because the nominal quarter error at C1 f29 to f36 rose to +2.11 ps on the fall
+     with `ld` low (-0.60 to +0.05 ps before); that cause was not found. The buffers' spread moved
+     with the codes and edges each seed settles at (1.463 / 1.775 ps). tt and ff were not run
+     through the mismatch bench and the tap table was not refitted, so the change was not taken:
+     every row fitted to the segment (the TDC's table, the model's fits, the code steps) would
+     move with it, and the 3.6 GHz row got worse.
+117. **Quarter rows, mending attempt 4: slvt in the stages on the path at every code (not taken).**
+     On top of note 116, I1, I2 and element 1 (F_1, T_1, R_1) went to slvt with the fine units at
+     120 / 60 / 150 nm. The sensitivity deck of note 115 at ss, C2 f25 (74.8 / 75.7 ps) gave a
+     root sum of 0.91 / 0.87 ps against 1.22 / 1.18 ps for attempt 3, but `make bench-seg
+     CORNER=ff` found the fall 0.053 ps shorter at f16 than at f15 (`fine_monotonic = 0`), fine
+     over coarse 1.748 and 1.414 at ff and tt. Bit 4's weight at ff would need trimming first.
+     The mismatch bench was not run on it.
