@@ -1015,7 +1015,7 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      about its offset over the node's slope, whatever its flavour. slvt in every stage gave the
      same spread per ps of delay as lvt (0.0156 against 0.0150 ps per ps at C1). The spread
      falls only as the quarter is shared by more, lighter stages.
-116. **Quarter rows, mending attempt 3: lvt in the segment's timed path (commit 34a9d38, not
+116. **Quarter rows under one offset a device, attempt 1: lvt in the segment's timed path (commit 34a9d38, not
      taken).** The elements, I1, I2 and element 8 went from rvt to lvt, and the fine units were
      lengthened (a units 95 to 106 nm, the bit-0 unit 48 to 53 nm, r1 units 118 to 132 nm) so
      that the range stays 1.38 coarse steps at ss; 300 devices. The loop then settles at C1 f32 /
@@ -1032,10 +1032,10 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      through the mismatch bench and the tap table was not refitted, so the change was not taken:
      every row fitted to the segment (the TDC's table, the model's fits, the code steps) would
      move with it, and the 3.6 GHz row got worse.
-117. **Quarter rows, mending attempt 4: slvt in the stages on the path at every code (not taken).**
+117. **Quarter rows under one offset a device, attempt 2: slvt in the stages on the path at every code (not taken).**
      On top of note 116, I1, I2 and element 1 (F_1, T_1, R_1) went to slvt with the fine units at
      120 / 60 / 150 nm. The sensitivity deck of note 115 at ss, C2 f25 (74.8 / 75.7 ps) gave a
-     root sum of 0.91 / 0.87 ps against 1.22 / 1.18 ps for attempt 3, but `make bench-seg
+     root sum of 0.91 / 0.87 ps against 1.22 / 1.18 ps for attempt 1, but `make bench-seg
      CORNER=ff` found the fall 0.053 ps shorter at f16 than at f15 (`fine_monotonic = 0`), fine
      over coarse 1.748 and 1.414 at ff and tt. Bit 4's weight at ff would need trimming first.
      The mismatch bench was not run on it.
