@@ -24,6 +24,8 @@
 #   make mismatch CORNER=ss      quarter error and duty over 8 fixed mismatch seeds (quarter_*, duty_*)
 #   make mismatch-check CORNER=tt    the same, then whole-core runs of every seed beside the
 #                        per-block sums (outside CI; about 30 CPU-minutes a corner)
+#   make mismatch-wide CORNER=ss     the same bench on 32 further seeds, 1001 to 1032, into
+#                        build/mismatch-wide-CORNER, figures named wide_* (outside CI)
 #   make bench-BLOCK CORNER=tt   one block bench: inbuf bbpd div8 obuf refdet
 #   make crossings [BLOCKS="bbpd div8"] [CROSSINGS="slow_cold"]  each block's shortest bench at
 #                        the crossings (outside CI; doc/crossings.md)
@@ -44,7 +46,7 @@ include rtl/Makefile.inc
 
 .PHONY: all model tap-table plot-model test unit signoff loop loop-full loop-vvp ckdiv-load bench-seg bench-latch bench-step bench-random bench-core-segs devices \
         bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple power power-blocks crossings \
-        mismatch mismatch-check
+        mismatch mismatch-check mismatch-wide
 
 all: model
 
@@ -134,6 +136,9 @@ mismatch:
 
 mismatch-check:
 	$(PYTHON) -m benches.mismatch --check --corner $(CORNER)
+
+mismatch-wide:
+	$(PYTHON) -m benches.mismatch --seeds 1001-1032 --name wide --corner $(CORNER)
 
 devices:
 	$(PYTHON) -m tools.devcount

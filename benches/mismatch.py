@@ -5,6 +5,9 @@
                                                        quarter_4g4, duty_low, duty_high)
     python3 -m benches.mismatch --check [--corner tt]  the same, then whole-core runs over the same
                                                        seeds against the per-block sums (outside CI)
+    python3 -m benches.mismatch --seeds 1001-1032 --name wide [--corner tt]
+                                                       other seeds (outside CI), into
+                                                       build/mismatch-wide-tt, figures wide_*
 
 Every device of the blocks gets a threshold offset through the BSIM-CMG instance parameter
 delvtrand, drawn with sigma SIGNOFF_SIGVT from a hash of the seed and the device's hierarchical
@@ -47,6 +50,15 @@ both edges and in both ld states, the worst of them (that is the dither); the du
 out90 likewise. Terms: systematic (the nominal quarter error at the nominal flip), slave,
 masters (minus their mean change over the line's ratio), detector, buffers, replica skews and
 dither, which sum to the figure (linear in the code between scan points).
+
+Statistical figures beside the rows: quarter_3sigma_ps_<f> is the systematic term of greatest
+magnitude over both edges and ld states at the nominal flip, plus three times the root sum of
+squares of the spreads (standard deviation over the seeds, ddof 1) of the slave, masters,
+detector, buffers and replica skew terms (dither left out, SIGMA_TERMS). duty_3sigma_min_pct and
+duty_3sigma_max_pct: for each output at each frequency, the nominal duty's least (greatest) at the
+nominal flip pair over both ld states, less (plus) three standard deviations over the seeds of
+that output's duty (each seed's mean over its flip pair and ld states); the least (greatest) of
+the four.
 """
 import argparse
 import hashlib
@@ -435,6 +447,52 @@ def largest_term(terms):
 def duty_spread(named):
     """(least, greatest) of {name: duty %} as ((name, value), (name, value))."""
     return extreme(named, False), extreme(named, True)
+
+
+# The quarter error's sigma holds the terms that device offsets cause. Dither is left out: it is
+# the loop's quantisation between two fine codes, bounded by a fine step and budgeted on its
+# own, and over the seeds it only samples where each flip falls between codes.
+SIGMA_TERMS = ("slave", "masters", "detector", "buffers", "replica_skew")
+
+
+def spread(values, name):
+    """The standard deviation (ddof 1) of values over the seeds; fewer than two values or one
+    that is no number raises."""
+    v = np.asarray(values, dtype=float)
+    if v.ndim != 1 or len(v) < 2:
+        raise MeasureError(f"{name}: a spread needs two seeds or more, got {v.size}")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError(f"{name}: a value is not a number ({list(values)})")
+    return float(np.std(v, ddof=1))
+
+
+def quarter_sigma(terms_by_seed):
+    """(sigma ps, {term: spread ps}): the root sum of squares of the mismatch terms' spreads
+    over the seeds, from {seed: {term: ps}}."""
+    spreads = {t: spread([terms[t] for terms in terms_by_seed.values()], f"term {t}") for t in SIGMA_TERMS}
+    return math.sqrt(sum(v * v for v in spreads.values())), spreads
+
+
+def quarter_three_sigma(systematic, sigma):
+    """The quarter error's statistical figure (ps): the systematic term's magnitude plus three
+    sigma."""
+    if not (np.isfinite(systematic) and np.isfinite(sigma) and sigma >= 0):
+        raise MeasureError(f"systematic {systematic!r} and sigma {sigma!r} give no figure")
+    return abs(systematic) + 3 * sigma
+
+
+def duty_three_sigma(nominal, by_seed):
+    """((name, least), (name, greatest)) over each output at each frequency (name): the nominal
+    duty's least less three spreads of the duty over the seeds, and its greatest plus three.
+    nominal {name: (least %, greatest %)}, by_seed {name: [each seed's duty %]}."""
+    if not nominal or set(nominal) != set(by_seed):
+        raise MeasureError("the nominal duties and the seeds' duties name other outputs")
+    low, high = {}, {}
+    for name, (least, greatest) in nominal.items():
+        sigma = spread(by_seed[name], f"duty of {name}")
+        low[name] = least - 3 * sigma
+        high[name] = greatest + 3 * sigma
+    return extreme(low, False), extreme(high, True)
 
 
 # ---------------------------------------------------------------- sources (tested)
@@ -1402,8 +1460,8 @@ def interp_at(values, pos):
 class Bench:
     """The bench at one corner (see the module's text)."""
 
-    def __init__(self, corner, folder, env, header, cells, vdd, sigma):
-        self.corner, self.vdd, self.sigma = corner, vdd, sigma
+    def __init__(self, corner, folder, env, header, cells, vdd, sigma, seeds=SEEDS):
+        self.corner, self.vdd, self.sigma, self.seeds = corner, vdd, sigma, tuple(seeds)
         core = (ROOT / "cells" / "lq_core.sp").read_text()
         if ".ends lq_core" not in core:
             raise BenchError("cells/lq_core.sp: no '.ends lq_core'")
@@ -1481,7 +1539,8 @@ class Bench:
         if k != K_FINE:
             raise BenchError(f"the logic's K is {k}, this bench's {K_FINE}")
         fmid = codestep.fine_middle()
-        log(f"# corner {self.corner}, sigma {self.sigma * 1e3:.1f} mV, seeds {SEEDS}, folder {self.runner.folder}")
+        seeds = self.seeds
+        log(f"# corner {self.corner}, sigma {self.sigma * 1e3:.1f} mV, seeds {seeds}, folder {self.runner.folder}")
 
         # 1. the slave's table and the first guess of the codes
         table = self.table()
@@ -1509,9 +1568,9 @@ class Bench:
         nom_pd = nom_pd_job.result()
         centre = nom_pd["flip_ps"] - nom_pd["error_less_offset_ps"]
         pd_jobs = {seed: self.pool.submit(self.pd, seed, sweep_offsets(centre, PD_SEED_HALF, PD_SEED_STEP, False))
-                   for seed in SEEDS}
+                   for seed in seeds}
         codes = (starts["3g6"], starts["4g4"])
-        line_jobs = {seed: self.pool.submit(self.line, seed, codes) for seed in (None,) + SEEDS}
+        line_jobs = {seed: self.pool.submit(self.line, seed, codes) for seed in (None,) + seeds}
         cores = {label: job.result() for label, job in core_jobs.items()}
 
         # 4. the in-place flip; the lines again where it lies too far from the starts
@@ -1533,7 +1592,7 @@ class Bench:
             codes = tuple(code_at(inplace[l]["lo"], inplace[l]["base"]) if l in far else starts[l]
                           for l, _ in FREQS)
             log(f"# the flip at {', '.join(far)} lies more than {BLOCK_NEAR} codes from the lines' codes: lines again")
-            jobs = {seed: self.pool.submit(self.line, seed, codes) for seed in (None,) + SEEDS}
+            jobs = {seed: self.pool.submit(self.line, seed, codes) for seed in (None,) + seeds}
             lines = {seed: job.result() for seed, job in jobs.items()}
         nom_line = lines.pop(None)
         pds = {seed: job.result() for seed, job in pd_jobs.items()}
@@ -1557,11 +1616,11 @@ class Bench:
             ip = inplace[label]
             e_lo, e_hi = ip["figs"][ip["lo"]]["e"]["low"], ip["figs"][ip["hi"]]["e"]["low"]
             need = {ip["lo"], ip["hi"], block_pos[label]}
-            for seed in SEEDS:
+            for seed in seeds:
                 level = ip["theta"] + pds[seed]["flip_ps"] - nom_pd["flip_ps"] - delta_e(lines[seed][x], nom_line[x])
                 need |= scan_codes(ip["lo"] + (level - e_lo) / (e_hi - e_lo))
             nom_pos[label] = list(range(min(need), max(need) + 1))
-        r = {"table": table, "guess": guess, "starts": starts, "codes": codes, "block_pos": block_pos,
+        r = {"seeds": seeds, "table": table, "guess": guess, "starts": starts, "codes": codes, "block_pos": block_pos,
              "inplace": inplace, "nom_line": nom_line, "lines": lines, "nom_pd": nom_pd, "pds": pds}
         for label in nom_pos:
             for pos in nom_pos[label]:
@@ -1571,7 +1630,7 @@ class Bench:
         pairs = flip_pairs(r)
         extra = {}
         for label in nom_pos:
-            ps = [p for seed in SEEDS for p in pairs[seed][label]]
+            ps = [p for seed in seeds for p in pairs[seed][label]]
             have = r["nom_scan"][label]
             extra[label] = ([p for p in range(min(ps), min(have))] + [p for p in range(max(have) + 1, max(ps) + 1)])
         if any(extra.values()):
@@ -1582,10 +1641,10 @@ class Bench:
                 r["nom_scan"][label].update({p: more[label][p] for p in ps})
             pairs = flip_pairs(r)
             for label in nom_pos:
-                missing = [p for seed in SEEDS for p in pairs[seed][label] if p not in r["nom_scan"][label]]
+                missing = [p for seed in seeds for p in pairs[seed][label] if p not in r["nom_scan"][label]]
                 if missing:
                     raise BenchError(f"{label}: flip pairs {missing} outside the nominal scan after widening it")
-        jobs = {seed: self.pool.submit(self.scan, seed, pairs[seed], bases, f"scan_seed{seed}") for seed in SEEDS}
+        jobs = {seed: self.pool.submit(self.scan, seed, pairs[seed], bases, f"scan_seed{seed}") for seed in seeds}
         r["scans"] = {seed: job.result() for seed, job in jobs.items()}
         self.stage("scans", t2)
         r["cpu"] = dict(self.cpu)
@@ -1616,7 +1675,7 @@ def flip_pairs(r):
         ip = r["inplace"][label]
         e = inplace_functions(ip, r["nom_scan"][label], ratio)[0]
         ps = sorted(e)
-        for seed in SEEDS:
+        for seed in r["seeds"]:
             level = ip["theta"] + r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"] \
                 - delta_e(r["lines"][seed][x], r["nom_line"][x])
             if level < e[ps[0]]:
@@ -1751,15 +1810,17 @@ def seed_figures(ip, functions, line_ch, out_ch, d_pd, base):
                 duties[key] = duty[(out, st)][p_] + out_ch[p_][f"duty_{out}"]
                 duty_at[key] = (p_, out)
     dmin, dmax = extreme(duties, False), extreme(duties, True)
+    duty_mean = {out: float(np.mean([v for k, v in duties.items() if duty_at[k][1] == out])) for out in OUTS}
     return {"p0": p0, "pstar": pstar, "lo": lo, "hi": hi, "worst": name, "worst_pos": p, "figure": fig,
-            "terms": terms, "residual": residual, "duty_min": dmin, "duty_max": dmax,
+            "terms": terms, "residual": residual, "duty_min": dmin, "duty_max": dmax, "duty_mean": duty_mean,
             "duty_terms": {"min": out_ch[duty_at[dmin[0]][0]]["duty_terms"][duty_at[dmin[0]][1]],
                            "max": out_ch[duty_at[dmax[0]][0]]["duty_terms"][duty_at[dmax[0]][1]]},
             "changes": ch}
 
 
 def nominal_figures(ip, functions, base):
-    """The nominal (no mismatch) worst quarter error and duty at the core's flip codes."""
+    """The nominal (no mismatch) worst quarter error and duty at the core's flip codes, and each
+    output's least and greatest duty there."""
     _, quarter, duty = functions
     q, d = {}, {}
     for p in (ip["lo"], ip["hi"]):
@@ -1770,7 +1831,16 @@ def nominal_figures(ip, functions, base):
         for out in OUTS:
             for state in STATES:
                 d[f"{out} C{c} f{f} ld {state}"] = duty[(out, state)][p]
-    return worst_abs(q), extreme(d, False), extreme(d, True)
+    by_out = {out: (extreme({k: v for k, v in d.items() if k.startswith(out + " ")}, False)[1],
+                    extreme({k: v for k, v in d.items() if k.startswith(out + " ")}, True)[1]) for out in OUTS}
+    return worst_abs(q), extreme(d, False), extreme(d, True), by_out
+
+
+def systematic_worst(quarter, p0):
+    """(name, ps) of the nominal quarter error of greatest magnitude at the nominal flip p0 over
+    both edges and ld states."""
+    return worst_abs({f"{edge} ld {state}": interp_at(quarter[(edge, state)], p0)
+                      for edge in EDGES for state in STATES})
 
 
 def evaluate(r):
@@ -1783,20 +1853,29 @@ def evaluate(r):
         functions = inplace_functions(ip, nom_scan, ratio)
         nom = nominal_figures(ip, functions, ip["base"])
         seeds = {}
-        for seed in SEEDS:
+        for seed in r["seeds"]:
             line_ch = line_changes(r["lines"][seed][x], r["nom_line"][x])
             out_ch = {p: output_changes(fig, nom_scan[p], 1e12 / fin) for p, fig in r["scans"][seed][label].items()}
             d_pd = r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"]
             seeds[seed] = dict(seed_figures(ip, functions, line_ch, out_ch, d_pd, ip["base"]),
                                line=line_ch, d_pd=d_pd)
         worst_seed = max(seeds, key=lambda s: abs(seeds[s]["figure"]))
+        p0 = seeds[worst_seed]["p0"]
+        systematic = systematic_worst(functions[1], p0)
+        sigma, spreads = quarter_sigma({seed: v["terms"] for seed, v in seeds.items()})
         ev["freq"][label] = {"nominal": nom, "seeds": seeds, "worst_seed": worst_seed,
-                             "quarter_err_ps": abs(seeds[worst_seed]["figure"]),
-                             "p0": seeds[worst_seed]["p0"]}
+                             "quarter_err_ps": abs(seeds[worst_seed]["figure"]), "p0": p0,
+                             "systematic": systematic, "sigma_ps": sigma, "spreads": spreads,
+                             "quarter_3sigma_ps": quarter_three_sigma(systematic[1], sigma)}
     duties_min = {f"{label} seed {s}": v["duty_min"][1] for label, f in ev["freq"].items() for s, v in f["seeds"].items()}
     duties_max = {f"{label} seed {s}": v["duty_max"][1] for label, f in ev["freq"].items() for s, v in f["seeds"].items()}
     ev["duty_min"] = extreme(duties_min, False)
     ev["duty_max"] = extreme(duties_max, True)
+    nominal = {f"{label} {out}": f["nominal"][3][out] for label, f in ev["freq"].items() for out in OUTS}
+    by_seed = {f"{label} {out}": [v["duty_mean"][out] for v in f["seeds"].values()]
+               for label, f in ev["freq"].items() for out in OUTS}
+    ev["duty_sigma_pct"] = {name: spread(v, name) for name, v in by_seed.items()}
+    ev["duty_3sigma_min"], ev["duty_3sigma_max"] = duty_three_sigma(nominal, by_seed)
     return ev
 
 
@@ -1805,8 +1884,11 @@ def evaluate(r):
 TERMS = ("systematic", "slave", "masters", "detector", "buffers", "replica_skew", "dither")
 
 
+FIGURE_PREFIX = ""      # a named run's figures start with its name (main)
+
+
 def figure(name, value, fmt=".3f"):
-    print(f"{name} = {value:{fmt}}")
+    print(f"{FIGURE_PREFIX}{name} = {value:{fmt}}")
 
 
 def report(r, ev):
@@ -1816,6 +1898,19 @@ def report(r, ev):
         figure(f"quarter_err_ps_{label}", f["quarter_err_ps"])
     figure("duty_min_pct", ev["duty_min"][1])
     figure("duty_max_pct", ev["duty_max"][1])
+    for label, f in ev["freq"].items():
+        figure(f"quarter_3sigma_ps_{label}", f["quarter_3sigma_ps"])
+    figure("duty_3sigma_min_pct", ev["duty_3sigma_min"][1])
+    figure("duty_3sigma_max_pct", ev["duty_3sigma_max"][1])
+    for label, f in ev["freq"].items():
+        figure(f"quarter_sigma_ps_{label}", f["sigma_ps"])
+    for label, f in ev["freq"].items():
+        figure(f"quarter_systematic_ps_{label}", f["systematic"][1])
+        log(f"# {label}: systematic {f['systematic'][1]:+.3f} ps ({f['systematic'][0]}) + 3 x {f['sigma_ps']:.3f} ps "
+            "from " + " ".join(f"{t} {v:.3f}" for t, v in f["spreads"].items()))
+    for name, v in ev["duty_sigma_pct"].items():
+        figure(f"duty_sigma_pct_{name.replace(' ', '_')}", v)
+    log(f"# duty 3 sigma: least {ev['duty_3sigma_min'][0]}, greatest {ev['duty_3sigma_max'][0]}")
     for label, f in ev["freq"].items():
         s = f["seeds"][f["worst_seed"]]
         big = largest_term(s["terms"])
@@ -1827,7 +1922,7 @@ def report(r, ev):
         ip = r["inplace"][label]
         figs = ip["figs"]
         lo_c = code_at(ip["lo"], ip["base"])
-        (qn, qv), (dn_lo, dv_lo), (dn_hi, dv_hi) = f["nominal"]
+        (qn, qv), (dn_lo, dv_lo), (dn_hi, dv_hi), _ = f["nominal"]
         figure(f"nominal_quarter_err_ps_{label}", abs(qv))
         figure(f"nominal_duty_min_pct_{label}", dv_lo)
         figure(f"nominal_duty_max_pct_{label}", dv_hi)
@@ -1880,7 +1975,7 @@ def report(r, ev):
                 + f"; duty {s['duty_min'][1]:.3f} to {s['duty_max'][1]:.3f} %")
         for term in TERMS[1:]:
             values = [s["terms"][term] for s in f["seeds"].values()]
-            figure(f"term_spread_ps_{label}_{term}", float(np.std(values, ddof=1)))
+            figure(f"term_spread_ps_{label}_{term}", spread(values, term))
 
 
 def cpu_minutes():
@@ -1890,8 +1985,29 @@ def cpu_minutes():
     return measure.child_cpu_minutes() + (own.ru_utime + own.ru_stime) / 60
 
 
+def parse_seeds(text):
+    """A seed list from text such as "1001-1032" or "9-24,30": positive whole numbers, ranges
+    rising, no seed twice."""
+    seeds = []
+    for part in text.split(","):
+        m = re.fullmatch(r"\s*(\d+)\s*(?:-\s*(\d+)\s*)?", part)
+        if not m:
+            raise BenchError(f"seed list {text!r}: cannot read {part!r}")
+        first, last = int(m[1]), int(m[2] or m[1])
+        if first < 1 or last < first:
+            raise BenchError(f"seed list {text!r}: {part!r} is no rising range of positive seeds")
+        seeds += range(first, last + 1)
+    if len(set(seeds)) != len(seeds):
+        raise BenchError(f"seed list {text!r} names a seed twice")
+    if len(seeds) < 2:
+        raise BenchError(f"seed list {text!r}: the spreads need two seeds or more")
+    return tuple(seeds)
+
+
 def setup(corner_name, tag=""):
     """(folder, corner, env, header, cells, vdd, sigma) under signoff or by hand."""
+    if tag and os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("a named run (--name) is made by hand, outside signoff")
     folder, header, cells, corner, env = ngrun.bench_environment(
         corner_name, ROOT / "build" / f"mismatch{tag}-{corner_name}")
     env = dict(env)
@@ -1913,7 +2029,7 @@ def whole_core_check(bench, r, ev):
     for label, fin in FREQS:
         ip = r["inplace"][label]
         slope = ip["figs"][ip["hi"]]["e"]["low"] - ip["figs"][ip["lo"]]["e"]["low"]
-        for seed in SEEDS:
+        for seed in r["seeds"]:
             start = ev["freq"][label]["seeds"][seed]["lo"]
             jobs[(label, seed)] = bench.pool.submit(bench.core, f"check_{label}_seed{seed}", fin, start,
                                                     ip["base"], slope, seed)
@@ -1931,7 +2047,7 @@ def whole_core_check(bench, r, ev):
                                "duty_max": extreme(d, True)[1], "codes": len(figs)}
     for label, _ in FREQS:
         blocks, cores = [], []
-        for seed in SEEDS:
+        for seed in r["seeds"]:
             s, c = ev["freq"][label]["seeds"][seed], rows[(label, seed)]
             tag = f"{label}_seed{seed}"
             figure(f"check_flip_lo_blocks_{tag}", s["lo"] - r["inplace"][label]["lo"], "d")
@@ -1951,7 +2067,7 @@ def whole_core_check(bench, r, ev):
         figure(f"check_quarter_worst_ps_core_{label}", float(np.max(np.abs(cores))))
         figure(f"check_quarter_diff_ps_max_{label}", float(np.max(np.abs(np.abs(blocks) - np.abs(cores)))))
         figure(f"check_flip_agree_{label}", sum(ev["freq"][label]["seeds"][s]["lo"] == rows[(label, s)]["lo"]
-                                                for s in SEEDS), "d")
+                                                for s in r["seeds"]), "d")
     return rows
 
 
@@ -1965,22 +2081,33 @@ def main():
     ap.add_argument("--analyse", action="store_true", help="evaluate the corner's saved runs again")
     ap.add_argument("--check", action="store_true",
                     help="then whole-core runs of every seed beside the per-block sums (outside CI)")
+    ap.add_argument("--seeds", help="other seeds than the fixed ones, such as 1001-1032 (outside CI, with --name)")
+    ap.add_argument("--name", help="a run's name: its folder build/mismatch-NAME-CORNER and its figures' prefix")
     a = ap.parse_args()
+    global FIGURE_PREFIX
+    seeds = SEEDS if a.seeds is None else parse_seeds(a.seeds)
+    if a.name is not None and not re.fullmatch(r"[a-z][a-z0-9]*", a.name):
+        raise BenchError(f"run name {a.name!r}: lower-case letters and digits")
+    if seeds != SEEDS and a.name is None:
+        raise BenchError("a run on other seeds than the fixed ones needs a --name (its folder and figures)")
+    FIGURE_PREFIX = f"{a.name}_" if a.name else ""
     import pickle
     started = time.time()
-    folder, corner, env, header, cells, vdd, sigma = setup(a.corner)
+    folder, corner, env, header, cells, vdd, sigma = setup(a.corner, f"-{a.name}" if a.name else "")
     saved = folder / "results.pkl"
-    bench = Bench(corner, folder, env, header, cells, vdd, sigma)
+    bench = Bench(corner, folder, env, header, cells, vdd, sigma, seeds)
     key = cells_key(cells)
     old = pickle.loads(saved.read_bytes()) if saved.exists() else None
-    if a.analyse or (a.check and old is not None and old.get("cells_key") == key and old.get("seeds") == SEEDS):
+    if old is not None and a.analyse and tuple(old.get("seeds", ())) != seeds:
+        raise BenchError(f"{saved}: saved for seeds {old.get('seeds')}, not {seeds}")
+    if a.analyse or (a.check and old is not None and old.get("cells_key") == key and tuple(old.get("seeds", ())) == seeds):
         if old is None:
             raise BenchError(f"{saved}: no saved runs")
         r = old
         log(f"# the runs saved in {saved}")
     else:
         r = bench.run()
-        r["cells_key"], r["seeds"] = key, SEEDS
+        r["cells_key"] = key
         saved.write_bytes(pickle.dumps(r))
     ev = evaluate(r)
     report(r, ev)
@@ -1992,7 +2119,7 @@ def main():
         figure("check_cpu_minutes", cpu_minutes() - before, ".2f")
     figure("bench_cpu_minutes", cpu_minutes(), ".2f")
     figure("bench_minutes", (time.time() - started) / 60, ".2f")
-    figure("seeds", len(SEEDS), "d")
+    figure("seeds", len(seeds), "d")
     figure("sigma_mv", sigma * 1e3, ".2f")
 
 

@@ -331,6 +331,82 @@ def test_quarter_terms_sum_to_the_figure_and_refuse_garbage():
     assert mm.largest_term({"systematic": 5.0, "slave": -1.0, "masters": 0.5}) == ("slave", -1.0)
 
 
+# ---------------------------------------------------------------- statistical figures
+
+def seed_terms(slave, masters, dither=0.0):
+    return {"systematic": -0.5, "slave": slave, "masters": masters, "detector": 0.0, "buffers": 0.0,
+            "replica_skew": 0.0, "dither": dither}
+
+
+def test_quarter_sigma_and_three_sigma_known_answer():
+    # slave +-1 ps (spread sqrt 2), masters +-0.5 ps (spread sqrt 0.5): sigma sqrt 2.5; dither
+    # is no mismatch term and moves nothing
+    terms = {1: seed_terms(1.0, 0.5, dither=5.0), 2: seed_terms(-1.0, -0.5, dither=-5.0)}
+    sigma, spreads = mm.quarter_sigma(terms)
+    assert spreads["slave"] == pytest.approx(math.sqrt(2))
+    assert spreads["masters"] == pytest.approx(math.sqrt(0.5))
+    assert sigma == pytest.approx(math.sqrt(2.5))
+    assert "dither" not in spreads
+    # the systematic term's magnitude, either sign
+    assert mm.quarter_three_sigma(-0.5, sigma) == pytest.approx(0.5 + 3 * math.sqrt(2.5))
+    assert mm.quarter_three_sigma(0.5, sigma) == pytest.approx(0.5 + 3 * math.sqrt(2.5))
+
+
+def test_quarter_sigma_refuses_one_seed_or_a_garbled_term():
+    with pytest.raises(MeasureError, match="two seeds"):
+        mm.quarter_sigma({1: seed_terms(1.0, 0.5)})
+    with pytest.raises(MeasureError, match="not a number"):
+        mm.quarter_sigma({1: seed_terms(1.0, 0.5), 2: seed_terms(float("nan"), 0.5)})
+    with pytest.raises(MeasureError):
+        mm.quarter_three_sigma(float("nan"), 1.0)
+    with pytest.raises(MeasureError):
+        mm.quarter_three_sigma(0.5, -1.0)
+
+
+def test_systematic_worst_over_edges_and_states_in_either_order():
+    # at p0 = 9.5: rise ld low -2.0, fall ld high +1.5, the others smaller
+    values = {("rise", "high"): 0.2, ("rise", "low"): -2.0, ("fall", "high"): 1.5, ("fall", "low"): 0.1}
+    quarter = {k: {9: v - 0.1, 10: v + 0.1} for k, v in values.items()}
+    assert mm.systematic_worst(quarter, 9.5) == ("rise ld low", pytest.approx(-2.0))
+    swapped = {k: {p: -x for p, x in v.items()} for k, v in quarter.items()}
+    swapped[("fall", "high")] = {9: 2.4, 10: 2.6}
+    assert mm.systematic_worst(swapped, 9.5) == ("fall ld high", pytest.approx(2.5))
+    with pytest.raises(MeasureError):
+        mm.systematic_worst(quarter, 10.5)
+
+
+def test_duty_three_sigma_known_answer_in_either_order():
+    # 3g6 out0 spread 0.1 * sqrt 2, 4g4 out90 spread sqrt 0.5
+    nominal = {"3g6 out0": (49.0, 49.5), "4g4 out90": (48.5, 49.0)}
+    by_seed = {"3g6 out0": [49.0, 49.2], "4g4 out90": [48.0, 49.0]}
+    low, high = mm.duty_three_sigma(nominal, by_seed)
+    assert low == ("4g4 out90", pytest.approx(48.5 - 3 * math.sqrt(0.5)))
+    assert high == ("4g4 out90", pytest.approx(49.0 + 3 * math.sqrt(0.5)))
+    low, high = mm.duty_three_sigma(dict(reversed(list(nominal.items()))), dict(reversed(list(by_seed.items()))))
+    assert low[0] == "4g4 out90" and high[0] == "4g4 out90"
+    # the wider spread on the other output: it now sets both ends
+    by_seed = {"3g6 out0": [48.0, 50.0], "4g4 out90": [48.0, 48.2]}
+    low, high = mm.duty_three_sigma(nominal, by_seed)
+    assert low == ("3g6 out0", pytest.approx(49.0 - 3 * math.sqrt(2)))
+    assert high == ("3g6 out0", pytest.approx(49.5 + 3 * math.sqrt(2)))
+
+
+@pytest.mark.parametrize("by_seed", [{"3g6 out0": [49.0]}, {"3g6 out0": [49.0, float("nan")]},
+                                     {"3g6 out90": [49.0, 49.2]}, {}])
+def test_duty_three_sigma_refuses_garbled_seeds(by_seed):
+    with pytest.raises(MeasureError):
+        mm.duty_three_sigma({"3g6 out0": (49.0, 49.5)}, by_seed)
+
+
+def test_parse_seeds_reads_ranges_and_refuses_garbage():
+    assert mm.parse_seeds("1001-1032") == tuple(range(1001, 1033))
+    assert mm.parse_seeds("9-24") == tuple(range(9, 25))
+    assert mm.parse_seeds("3, 5-6") == (3, 5, 6)
+    for bad in ("", "7", "5-3", "0-4", "1-3,2", "a-b", "1;2"):
+        with pytest.raises(mm.BenchError):
+            mm.parse_seeds(bad)
+
+
 # ---------------------------------------------------------------- sources and plans
 
 def test_reference_edges_and_periods():
@@ -957,14 +1033,13 @@ def test_scan_codes_cover_the_pair_and_a_near_neighbour():
 
 
 def test_evaluate_takes_the_worst_seed_and_the_duty_extremes(monkeypatch):
-    monkeypatch.setattr(mm, "SEEDS", (1, 2))
     ip, scan = synthetic_inplace()
     ip = {**ip, "theta_bracket": (-2.2, -0.9), "misread": 0}
     nom_scan = {p: dict(output_fig(), slave_rise_ps=55.0 + 0.45 * (p - 9)) for p in range(6, 14)}
     nom_line = {"a": {"seg_rise_ps": [68.0] * 4, "skew_mpd_ps": 0.0}, "b": {"seg_rise_ps": [56.0] * 4, "skew_mpd_ps": 0.0}}
     slow = {p: dict(f, slave_rise_ps=f["slave_rise_ps"] + 1.0, q_rise_ps=f["q_rise_ps"] + 1.0) for p, f in nom_scan.items()}
     high = {p: dict(f, duty_out90_pct=f["duty_out90_pct"] + 2.0) for p, f in nom_scan.items()}
-    r = {"nom_line": nom_line, "lines": {1: nom_line, 2: nom_line}, "nom_pd": {"flip_ps": 0.0},
+    r = {"seeds": (1, 2), "nom_line": nom_line, "lines": {1: nom_line, 2: nom_line}, "nom_pd": {"flip_ps": 0.0},
          "pds": {1: {"flip_ps": 0.0}, 2: {"flip_ps": 0.0}}, "block_pos": {"3g6": 12, "4g4": 9},
          "inplace": {"3g6": ip, "4g4": ip},
          "nom_scan": {"3g6": nom_scan, "4g4": nom_scan},
@@ -980,6 +1055,15 @@ def test_evaluate_takes_the_worst_seed_and_the_duty_extremes(monkeypatch):
         assert f["worst_seed"] == 2 and f["quarter_err_ps"] == pytest.approx(1.3)
     assert ev["duty_max"][1] == pytest.approx(52.2)
     assert ev["duty_min"][1] == pytest.approx(49.9)
+    # seed 1's worst is a fall, whose terms are all zero, and seed 2 has none: sigma 0; out90's
+    # duty differs by 2 % between the seeds (spread sqrt 2), out0's not at all
+    for label in ("3g6", "4g4"):
+        f = ev["freq"][label]
+        assert f["sigma_ps"] == pytest.approx(0.0)
+        assert f["quarter_3sigma_ps"] == pytest.approx(abs(f["systematic"][1]))
+    assert ev["duty_3sigma_max"][1] == pytest.approx(50.2 + 3 * math.sqrt(2))
+    assert ev["duty_3sigma_min"][1] == pytest.approx(50.2 - 3 * math.sqrt(2))
+    assert ev["duty_sigma_pct"]["3g6 out0"] == pytest.approx(0.0)
 
 
 def test_decks_hold_every_block_copy_and_run_past_their_last_edge():
@@ -1006,13 +1090,12 @@ def test_decks_hold_every_block_copy_and_run_past_their_last_edge():
 
 
 def test_flip_pairs_follow_each_seeds_line_and_detector(monkeypatch):
-    monkeypatch.setattr(mm, "SEEDS", (1, 2, 3))
     monkeypatch.setattr(mm, "line_ratio", lambda r: 1.0)
     ip, scan = synthetic_inplace()
     nom = {"a": {"seg_rise_ps": [60.0] * 4, "skew_mpd_ps": 0.0}, "b": {"seg_rise_ps": [60.0] * 4, "skew_mpd_ps": 0.0}}
     slow = {x: {"seg_rise_ps": [60.9] * 4, "skew_mpd_ps": 0.0} for x in "ab"}
-    r = {"inplace": {"3g6": ip, "4g4": ip}, "nom_scan": {"3g6": scan, "4g4": scan}, "nom_line": nom,
-         "lines": {1: nom, 2: slow, 3: nom}, "nom_pd": {"flip_ps": 0.5},
+    r = {"seeds": (1, 2, 3), "inplace": {"3g6": ip, "4g4": ip}, "nom_scan": {"3g6": scan, "4g4": scan},
+         "nom_line": nom, "lines": {1: nom, 2: slow, 3: nom}, "nom_pd": {"flip_ps": 0.5},
          "pds": {1: {"flip_ps": 0.5}, 2: {"flip_ps": 0.5}, 3: {"flip_ps": 4.1}}}
     pairs = mm.flip_pairs(r)
     assert pairs[1]["3g6"] == [9, 10]
@@ -1022,13 +1105,12 @@ def test_flip_pairs_follow_each_seeds_line_and_detector(monkeypatch):
 
 
 def test_flip_pairs_beyond_the_scan_lie_outside_it(monkeypatch):
-    monkeypatch.setattr(mm, "SEEDS", (1,))
     monkeypatch.setattr(mm, "line_ratio", lambda r: 1.0)
     ip, scan = synthetic_inplace()
     nom = {x: {"seg_rise_ps": [60.0] * 4, "skew_mpd_ps": 0.0} for x in "ab"}
     slow = {x: {"seg_rise_ps": [63.0] * 4, "skew_mpd_ps": 0.0} for x in "ab"}
-    r = {"inplace": {"3g6": ip, "4g4": ip}, "nom_scan": {"3g6": scan, "4g4": scan}, "nom_line": nom,
-         "lines": {1: slow}, "nom_pd": {"flip_ps": 0.0}, "pds": {1: {"flip_ps": 0.0}}}
+    r = {"seeds": (1,), "inplace": {"3g6": ip, "4g4": ip}, "nom_scan": {"3g6": scan, "4g4": scan},
+         "nom_line": nom, "lines": {1: slow}, "nom_pd": {"flip_ps": 0.0}, "pds": {1: {"flip_ps": 0.0}}}
     # 12 ps slower: 6.67 codes (1.8 ps a code) down from 9.67, to 3.0, below the scan's 6
     assert mm.flip_pairs(r)[1]["3g6"] == [3, 4]
 
