@@ -29,8 +29,12 @@ The codes are those the line in place settles at (review Q5), at 3.6 and 4.4 GHz
    segments in a chain, the slave, the detector on m4 and ck_pd and both output buffers, every
    core load, with the core's names, driven as in place (ck_pad through 50 ohm): code A at
    3.6 GHz, then code B at 4.4 GHz, ld held high. Each block's change against the nominal deck
-   at the same edge: the four masters' rise delays, the replicas' skews, the slave's and the
-   output buffers' delays, the quarter error and the duty.
+   at the same codes and edge: the four masters' rise delays, the replicas' skews, the slave's
+   and the output buffers' delays, the quarter error and the duty. The line decks run first at
+   the core's start codes; a seed whose flip lies more than LINE_REACH codes from its deck's
+   code (first by the core's own step, then by the scan) runs again at a code near its flip,
+   with a nominal deck at the same codes, up to LINE_ROUNDS decks. A deck whose masters do not
+   hold their codes while the timed rises pass runs again with a settling period a code.
 3. Detector decks, one a seed and one nominal (pd_deck): the detector between drivers shaped as
    in place, the d edge swept across its flip down and up; the flip's change from the nominal.
 4. Core (nominal, whole lq_core, bus from bench sources, real divider), one ngspice run a
@@ -83,6 +87,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)   # the fixed seeds, every run
 FREQS = (("3g6", 3.6e9), ("4g4", 4.4e9))
+LABELS = tuple(label for label, _ in FREQS)
 K_FINE = 44                # fine steps per coarse step, the logic's hand-over (rtl/lq_logic.sv)
 MAX_STEP = "2.5p"
 EDGE = 15e-12              # the reference's edges (bench part), as in every core deck
@@ -93,7 +98,9 @@ LINE_SLOPE_GUESS = 1.1     # a master's fine step in place over the table slave'
 E_LOW_GUESS_PS = -1.5      # line error with ld low where the detector flips, while none is seen
 LINE_GUESS_PS = 3.0        # the line in place less four slaves, first guess
 PD_NOMINAL = (-5.0, 5.0, 0.5)      # nominal detector sweep: offsets from, to, step (ps)
-BLOCK_NEAR = 2             # the block decks' codes may lie this many fine steps from the flip
+LINE_REACH = 1.0           # a seed's line deck lies at most this many codes from its flip
+LINE_PICK = 0.8            # a new deck's code lies this near the flip, so a small move keeps it in reach
+LINE_ROUNDS = 3            # line decks a seed may take to come within reach of its flip
 PD_SEED_HALF, PD_SEED_STEP = 1.25, 0.25   # swept down only, as the nominal
 PD_SEED_WIDE = 3            # a sweep with no flip in it is run again this many times as wide
 PD_FIN = 4.4e9
@@ -497,18 +504,20 @@ def duty_three_sigma(nominal, by_seed):
 
 # ---------------------------------------------------------------- sources (tested)
 
-def reference(periods, t0):
-    """A PWL reference of 15 ps edges: one rise a period, high for half of it. periods is the
-    list of each period's length; returns (source text, rise times, fall times). Edge times are
-    the ramps' middles."""
-    if t0 <= 0 or not periods or any(not p > 2 * EDGE for p in periods):
-        raise MeasureError("a reference needs a start after 0 and periods longer than two edges")
+def reference(periods, t0, highs=None):
+    """A PWL reference of 15 ps edges: one rise a period, high for half of it or for highs[i].
+    periods is the list of each period's length; returns (source text, rise times, fall times).
+    Edge times are the ramps' middles."""
+    highs = [per / 2 for per in periods] if highs is None else list(highs)
+    if t0 <= 0 or not periods or len(highs) != len(periods) \
+            or any(not (h > EDGE and p - h > EDGE) for p, h in zip(periods, highs)):
+        raise MeasureError("a reference needs a start after 0 and high and low times longer than an edge")
     pts, rises, falls, t = ["0 0"], [], [], t0
-    for per in periods:
+    for per, high in zip(periods, highs):
         pts.append(f"{t * 1e12:.4f}p 0 {(t + EDGE) * 1e12:.4f}p {{vdd}} "
-                   f"{(t + per / 2) * 1e12:.4f}p {{vdd}} {(t + per / 2 + EDGE) * 1e12:.4f}p 0")
+                   f"{(t + high) * 1e12:.4f}p {{vdd}} {(t + high + EDGE) * 1e12:.4f}p 0")
         rises.append(t + EDGE / 2)
-        falls.append(t + per / 2 + EDGE / 2)
+        falls.append(t + high + EDGE / 2)
         t += per
     body = "\n".join("+ " + " ".join(pts[i:i + 3]) for i in range(0, len(pts), 3))
     return f"Vck src 0 pwl(\n{body} )", np.array(rises), np.array(falls)
@@ -646,24 +655,34 @@ LINE_STORED = [f"xm{j}.{b}" for j in range(1, 5) for b in [f"cq{i}" for i in ran
 LINE_PROBES = LINE_NODES + LINE_STORED
 
 
-def line_plan(code_a, code_b):
-    """The line deck's reference and bus: code A at 3.6 GHz from the start (rise 0 timed), B at
-    4.4 GHz (rise 1 timed). The bus moves to B in the first master's latch window behind rise 0
-    (it opens as rise 0 leaves that segment, about a quarter period after ck_m, and shuts as
-    fall 0 enters, half a period after); the other masters' windows open behind rise 0 later, so
-    every master holds B before rise 1. Rise 0 comes 0.6 of a period after the start: from the
-    zero start every segment's output pulses high for some 200 ps, and at ff, with rise 0 at 0.3
-    of a period, the fourth master's window was open from that pulse when the bus moved, so it
-    took B before rise 0 reached it (line_figures checks every master's stored code).
-    The bus holds the measurement code through the preset and moves to A at PRESET_END, while
-    the preset word's wide window is still open. With A on the bus from the start, the preset
-    fought the window's load, and at ff one seed's master 1 kept f3 clear (C2 f32 for C2 f40).
-    Returns (periods, schedule, t0)."""
+def line_plan(code_a, code_b, settle=0):
+    """The line deck's reference and bus: code A at 3.6 GHz, then code B at 4.4 GHz, each after
+    `settle` whole periods of its own. The bus moves to B in the first master's latch window
+    behind A's timed rise, so every master loads B behind that rise, each in its own window (its
+    output's rise to its input's fall). B shortens the masters ahead of a master while A's fall
+    passes them, so with A's fall half a period after its rise the fourth master's window was
+    15.6 ps at tt and a fine bit did not land (seed 21). A's timed rise therefore stays high for
+    A_HIGH of its period (some 100 ps of window for every master, more than the quarter period
+    the loop gives) and is followed by half a 4.4 GHz period low, so B's timed rise sees the
+    4.4 GHz low time. The first rise comes 0.6 of a 3.6 GHz period after the start: from the zero
+    start every segment's output pulses high for some 200 ps, and with the bus moving during that
+    pulse at ff the fourth master took B before its A rise (line_figures checks every master's
+    stored code). The bus holds the measurement code through the preset and moves to A at
+    PRESET_END, while the preset word's wide window is still open; with A on the bus from the
+    start the preset fought the window's load. Returns (periods, high times, schedule, t0,
+    indices of A's and B's timed rises)."""
+    if settle not in range(LINE_SETTLE_MAX + 1):
+        raise MeasureError(f"settle {settle!r}: 0 to {LINE_SETTLE_MAX} periods")
     ta, tb = 1 / 3.6e9, 1 / 4.4e9
     t0 = 0.6 * ta
-    return [ta, tb, tb], [(0.0, "measure"), (PRESET_END, code_a), (t0 + 0.45 * ta, code_b)], t0
+    periods = [ta] * settle + [A_HIGH * ta + tb / 2] + [tb] * (settle + 2)
+    highs = [ta / 2] * settle + [A_HIGH * ta] + [tb / 2] * (settle + 2)
+    move = t0 + settle * ta + 0.45 * ta
+    return periods, highs, [(0.0, "measure"), (PRESET_END, code_a), (move, code_b)], t0, (settle, 2 * settle + 1)
 
 
+A_HIGH = 0.75              # share of a 3.6 GHz period A's timed rise stays high (line_plan)
+LINE_SETTLE_MAX = 2        # whole periods a code the line deck may take before its timed rise
 PRESET_END = 60e-12
 
 
@@ -705,13 +724,13 @@ def block_head(copier, ref, schedule):
             + CKX_LOADS + REPLICA_WIRES)
 
 
-def line_deck(copier, code_a, code_b, title):
+def line_deck(copier, code_a, code_b, title, settle=0):
     """The input buffer, the four masters in a chain and the detector on m4 and ck_pd, with the
     seed's copies and the core's loads, driven as in place; the slave's and the output
-    buffers' inputs as the same loads."""
+    buffers' inputs as the same loads. Returns (deck, periods, rises, falls, timed rises)."""
     n = {path: copier.copy(cell, path) for path, cell in LINE_BLOCKS}
-    periods, schedule, t0 = line_plan(code_a, code_b)
-    ref, rises, falls = reference(periods, t0)
+    periods, highs, schedule, t0, timed = line_plan(code_a, code_b, settle)
+    ref, rises, falls = reference(periods, t0, highs)
     bus = " ".join(BUS)
     taps = [" ".join(f"tp{8 * k + i}" for i in range(1, 9)) for k in range(4)]
     body = block_head(copier, ref, schedule) + f"""XIN ck_pad ck_m ck_pd ck_s ck_o ck_x vdd vss {n['xin']}
@@ -753,9 +772,9 @@ Cm3 m3 0 {{cwire}}
 Cm4 m4 0 {{cwire}}
 Cq bb_q 0 {{0.5f*cmul+cwire}}
 """
-    # the last timed edge: rise 1's m4, about a period after its ck_m
-    stop = rises[1] + 1.3 * periods[1]
-    return deck_text(title, "", body, stop, LINE_PROBES, "line.txt"), periods, rises, falls
+    # the last timed edge: B's m4, about a period after its ck_m
+    stop = rises[timed[1]] + 1.3 * periods[timed[1]]
+    return deck_text(title, "", body, stop, LINE_PROBES, "line.txt"), periods, rises, falls, timed
 
 
 def pd_plan(offsets, fin=PD_FIN):
@@ -1015,13 +1034,13 @@ def stored_word(w, vdd, at, seg):
     return c, sum(b << i for i, b in enumerate(fb))
 
 
-def line_figures(w, vdd, periods, rises, codes):
-    """The line deck's figures at code A (rise 0, 3.6 GHz) and B (rise 1, 4.4 GHz): each
+def line_figures(w, vdd, periods, rises, codes, timed=(0, 1)):
+    """The line deck's figures at code A (3.6 GHz) and B (4.4 GHz), on the rises timed: each
     master's rise delay and the ck_pd against ck_m skew. Each master must store the timed
     rise's code (codes = (A, B)) from the rise's entry to its exit."""
     ed = {n: edges(w, n, vdd / 2) for n in LINE_NODES}
     out = {}
-    for (label, i), code in zip((("a", 0), ("b", 1)), codes):
+    for (label, i), code in zip((("a", timed[0]), ("b", timed[1])), codes):
         per = periods[i]
         r = nearest(ed["ck_pad"]["rise"], rises[i], 0.25 * per)
         ckm = first_after(ed["ck_m"]["rise"], r, per / 2)
@@ -1471,6 +1490,7 @@ class Bench:
                 raise BenchError(f"no .subckt {need} in the cells")
         self.runner = Runner(folder, env, header, cells + "\n" + core)
         self.pool = ThreadPoolExecutor(max_workers=max(4, 2 * slots.count()))
+        self.steps = ThreadPoolExecutor(max_workers=2)   # steps that wait on the pool's runs
         self.cpu = {}
 
     def stage(self, name, since):
@@ -1489,13 +1509,82 @@ class Bench:
         w = measure.load_wrdata(sub / "scan.txt", OUTPATH_PROBES)
         return dict(zip(TABLE_CODES, table_delays(w, self.vdd, periods, timed, rises, TABLE_CODES)))
 
-    def line(self, seed, codes):
-        """The seed's line deck at codes (A at 3.6 GHz, B at 4.4 GHz): {"a": ..., "b": ...}."""
+    def line(self, seed, codes, settle=0):
+        """The seed's line deck at codes (A at 3.6 GHz, B at 4.4 GHz), settle periods a code before
+        its timed rise: {"a": ..., "b": ...}."""
         tag = "nom" if seed is None else f"seed{seed}"
-        text, periods, rises, _ = line_deck(self.copier(seed), codes[0], codes[1],
-                                            f"mismatch bench: the line, seed {seed}, A C{codes[0]} B C{codes[1]}")
-        sub = self.runner.batch(f"line_{tag}_c{codes[0][0]}f{codes[0][1]}_c{codes[1][0]}f{codes[1][1]}", text)
-        return line_figures(measure.load_wrdata(sub / "line.txt", LINE_PROBES), self.vdd, periods, rises, codes)
+        text, periods, rises, _, timed = line_deck(self.copier(seed), codes[0], codes[1],
+                                                   f"mismatch bench: the line, seed {seed}, A C{codes[0]} B C{codes[1]}",
+                                                   settle)
+        name = f"line_{tag}_c{codes[0][0]}f{codes[0][1]}_c{codes[1][0]}f{codes[1][1]}" + (f"_settle{settle}" if settle else "")
+        sub = self.runner.batch(name, text)
+        return line_figures(measure.load_wrdata(sub / "line.txt", LINE_PROBES), self.vdd, periods, rises, codes, timed)
+
+    def lines(self, wanted, nominal):
+        """The line decks of wanted {seed: codes} (seed None: the nominal) and nominal decks for
+        every code and settling they end at, which each seed's change is taken against. A deck
+        whose masters do not hold their codes while its timed rises pass, or whose nominal deck's
+        do not, is run again with one more settling period a code, up to LINE_SETTLE_MAX; then
+        the bench stops. nominal {(x, code, settle): figures} ("a" at 3.6 GHz, "b" at 4.4 GHz)
+        gains what the nominal decks give; returns {seed: (codes, settle, figures)}."""
+        out, pending = {}, {seed: (codes, 0) for seed, codes in wanted.items()}
+        while pending:
+            jobs = {(None, key): self.pool.submit(self.line, None, *key) for key in nominal_decks(pending.values(), nominal)}
+            jobs.update({(seed, key): self.pool.submit(self.line, seed, *key)
+                         for seed, key in pending.items() if seed is not None})
+            failed = set()
+            for (seed, key), job in jobs.items():
+                (code_a, code_b), settle = key
+                try:
+                    got = job.result()
+                except MeasureError as error:
+                    log(f"# line deck of seed {seed} at {code_name(code_a)}, {code_name(code_b)}, "
+                        f"settling {settle}: {error}")
+                    failed |= {(seed, key)} if seed is not None else {("a", code_a, settle), ("b", code_b, settle)}
+                    continue
+                if seed is None:
+                    nominal.update({("a", code_a, settle): got["a"], ("b", code_b, settle): got["b"]})
+                else:
+                    out[seed] = (*key, got)
+            again = {}
+            for seed, key in pending.items():
+                (code_a, code_b), settle = key
+                if failed & {(seed, key), ("a", code_a, settle), ("b", code_b, settle)}:
+                    if settle >= LINE_SETTLE_MAX:
+                        raise BenchError(f"seed {seed}: the masters do not hold {code_name(code_a)} and "
+                                         f"{code_name(code_b)} with {settle} settling periods a code")
+                    again[seed] = ((code_a, code_b), settle + 1)
+                    out.pop(seed, None)
+                elif seed is None:
+                    out[None] = (*key, {"a": nominal[("a", code_a, settle)], "b": nominal[("b", code_b, settle)]})
+            pending = again
+        return out
+
+    def place_lines(self, r, flips):
+        """Run each seed's line again where its flip (flips {seed: {label: position}}) lies more
+        than LINE_REACH codes from its deck's code, at a code near the flip (place_decks);
+        returns whether any ran. A seed still out of reach after LINE_ROUNDS decks stops the
+        bench."""
+        bases = {label: r["inplace"][label]["base"] for label in LABELS}
+        at = {seed: {label: code_pos(r["line_at"][seed][0][k], bases[label]) for k, label in enumerate(LABELS)}
+              for seed in r["seeds"]}
+        moved = {label: place_decks({s: flips[s][label] for s in r["seeds"]}, {s: at[s][label] for s in r["seeds"]})
+                 for label in LABELS}
+        seeds = sorted({s for m in moved.values() for s in m})
+        if not seeds:
+            return False
+        spent = [s for s in seeds if r["line_decks"][s] >= LINE_ROUNDS]
+        if spent:
+            raise BenchError(f"after {LINE_ROUNDS} line decks the flips of seeds {spent} lie more than "
+                             f"{LINE_REACH} codes from their decks' codes")
+        wanted = {s: tuple(code_at(moved[label].get(s, at[s][label]), bases[label]) for label in LABELS) for s in seeds}
+        log("# line decks again at their flips: " + "; ".join(
+            f"seed {s} " + " ".join(f"{label} {flips[s][label]:.2f} C{c} f{f}" for label, (c, f) in zip(LABELS, wanted[s]))
+            for s in seeds))
+        for seed, (codes, settle, figs) in self.lines(wanted, r["nom_lines"]).items():
+            r["lines"][seed], r["line_at"][seed] = figs, (codes, settle)
+            r["line_decks"][seed] += 1
+        return True
 
     def scan(self, seed, positions, bases, name):
         """The seed's output path through each frequency's positions: {label: {pos: figures}}."""
@@ -1552,10 +1641,12 @@ class Bench:
         # 2. the nominal line at the guesses and the nominal detector sweep
         nom_pd_job = self.pool.submit(self.pd, None, sweep_offsets((PD_NOMINAL[0] + PD_NOMINAL[1]) / 2,
                                                                    (PD_NOMINAL[1] - PD_NOMINAL[0]) / 2, PD_NOMINAL[2], False))
-        line0 = self.line(None, (guess["3g6"], guess["4g4"]))
+        nom_lines = {}
+        _, _, line0 = self.lines({None: (guess["3g6"], guess["4g4"])}, nom_lines)[None]
         t1 = self.stage("table and first line", t0)
 
-        # 3. the core from the guesses moved by the line's error; the seeds' lines and detectors
+        # 3. the core from the guesses moved by the line's error; the seeds' lines at the core's
+        # start codes and their detectors
         starts, slopes = {}, {}
         for (label, fin), x in zip(FREQS, ("a", "b")):
             c, f = guess[label]
@@ -1570,10 +1661,10 @@ class Bench:
         pd_jobs = {seed: self.pool.submit(self.pd, seed, sweep_offsets(centre, PD_SEED_HALF, PD_SEED_STEP, False))
                    for seed in seeds}
         codes = (starts["3g6"], starts["4g4"])
-        line_jobs = {seed: self.pool.submit(self.line, seed, codes) for seed in (None,) + seeds}
+        lines_job = self.steps.submit(self.lines, {seed: codes for seed in (None,) + seeds}, nom_lines)
         cores = {label: job.result() for label, job in core_jobs.items()}
 
-        # 4. the in-place flip; the lines again where it lies too far from the starts
+        # 4. the in-place flip
         inplace = {}
         for label, fin in FREQS:
             figs, pairs = cores[label]
@@ -1585,16 +1676,7 @@ class Bench:
             inplace[label] = {"lo": bracket[0], "hi": bracket[1], "base": starts[label][0], "theta": theta,
                               "theta_bracket": (below, above), "misread": wrong, "figs": by_pos,
                               "pairs": len(pairs)}
-        lines = {seed: job.result() for seed, job in line_jobs.items()}
-        far = [label for label, _ in FREQS
-               if abs(inplace[label]["lo"] + 0.5 - starts[label][1]) > BLOCK_NEAR + 0.5]
-        if far:
-            codes = tuple(code_at(inplace[l]["lo"], inplace[l]["base"]) if l in far else starts[l]
-                          for l, _ in FREQS)
-            log(f"# the flip at {', '.join(far)} lies more than {BLOCK_NEAR} codes from the lines' codes: lines again")
-            jobs = {seed: self.pool.submit(self.line, seed, codes) for seed in (None,) + seeds}
-            lines = {seed: job.result() for seed, job in jobs.items()}
-        nom_line = lines.pop(None)
+        first = lines_job.result()
         pds = {seed: job.result() for seed, job in pd_jobs.items()}
         for seed, got in pds.items():
             half = wider_sweep(got)
@@ -1605,38 +1687,47 @@ class Bench:
             if pds[seed]["flip_ps"] is None:
                 raise BenchError(f"pd_seed{seed}: every decision {pds[seed]['alike']} over the wide sweep "
                                  f"{pds[seed]['swept'][0]:+.2f} to {pds[seed]['swept'][1]:+.2f} ps: no flip")
+        bases = {label: inplace[label]["base"] for label, _ in FREQS}
+        block_pos = {label: code_pos(code, bases[label]) for (label, _), code in zip(FREQS, codes)}
+        r = {"seeds": seeds, "table": table, "guess": guess, "starts": starts, "codes": codes, "block_pos": block_pos,
+             "inplace": inplace, "nom_line": first[None][2], "nom_lines": nom_lines, "nom_pd": nom_pd, "pds": pds,
+             "lines": {seed: first[seed][2] for seed in seeds},
+             "line_at": {seed: first[seed][:2] for seed in seeds}, "line_first": {seed: first[seed][:2] for seed in seeds},
+             "line_decks": {seed: 1 for seed in seeds}}
+
         t2 = self.stage("cores, lines and detectors", t1)
 
         # 5. the nominal output path through every code the seeds' flips may need (first placed
-        # from the core's own step); then each seed's flip pair, and its output path there
-        bases = {label: inplace[label]["base"] for label, _ in FREQS}
-        block_pos = {label: code_pos(code, bases[label]) for (label, _), code in zip(FREQS, codes)}
+        # from the core's own step); then each seed's flip, its line again at a code near its
+        # flip while the flip lies more than LINE_REACH codes from its deck's code, its flip pair
+        # and its output path there
         nom_pos = {}
-        for (label, _), x in zip(FREQS, ("a", "b")):
+        for label, x in zip(LABELS, ("a", "b")):
             ip = inplace[label]
-            e_lo, e_hi = ip["figs"][ip["lo"]]["e"]["low"], ip["figs"][ip["hi"]]["e"]["low"]
             need = {ip["lo"], ip["hi"], block_pos[label]}
             for seed in seeds:
-                level = ip["theta"] + pds[seed]["flip_ps"] - nom_pd["flip_ps"] - delta_e(lines[seed][x], nom_line[x])
-                need |= scan_codes(ip["lo"] + (level - e_lo) / (e_hi - e_lo))
+                need |= scan_codes(linear_flip(ip, seed_level(r, seed, label, x)))
             nom_pos[label] = list(range(min(need), max(need) + 1))
-        r = {"seeds": seeds, "table": table, "guess": guess, "starts": starts, "codes": codes, "block_pos": block_pos,
-             "inplace": inplace, "nom_line": nom_line, "lines": lines, "nom_pd": nom_pd, "pds": pds}
         for label in nom_pos:
             for pos in nom_pos[label]:
                 code_at(pos, bases[label])
         log("# nominal scan: " + "; ".join(f"{l} f{min(v)}..f{max(v)}" for l, v in nom_pos.items()))
         r["nom_scan"] = self.scan(None, nom_pos, bases, "scan_nom")
-        pairs = flip_pairs(r)
-        extra = {}
-        for label in nom_pos:
-            ps = [p for seed in seeds for p in pairs[seed][label]]
-            have = r["nom_scan"][label]
-            extra[label] = ([p for p in range(min(ps), min(have))] + [p for p in range(max(have) + 1, max(ps) + 1)])
-        if any(extra.values()):
+        while True:
+            if self.place_lines(r, flip_positions(r)):
+                continue
+            pairs = flip_pairs(r)
+            extra = {}
+            for label in nom_pos:
+                ps = [p for seed in seeds for p in pairs[seed][label]]
+                have = r["nom_scan"][label]
+                extra[label] = ([p for p in range(min(ps), min(have))] + [p for p in range(max(have) + 1, max(ps) + 1)])
+            if not any(extra.values()):
+                break
             # the codes beyond the scan, scanned on their own and added to it
             log(f"# flip pairs beyond the nominal scan: {extra}: those codes scanned")
-            more = self.scan(None, {l: v or [min(nom_pos[l])] for l, v in extra.items()}, bases, "scan_nom_more")
+            more = self.scan(None, {l: v or [min(r["nom_scan"][l])] for l, v in extra.items()}, bases,
+                             f"scan_nom_more{sum(k.startswith('scan_nom_more') for k in self.runner.cpu_runs)}")
             for label, ps in extra.items():
                 r["nom_scan"][label].update({p: more[label][p] for p in ps})
             pairs = flip_pairs(r)
@@ -1646,11 +1737,15 @@ class Bench:
                     raise BenchError(f"{label}: flip pairs {missing} outside the nominal scan after widening it")
         jobs = {seed: self.pool.submit(self.scan, seed, pairs[seed], bases, f"scan_seed{seed}") for seed in seeds}
         r["scans"] = {seed: job.result() for seed, job in jobs.items()}
-        self.stage("scans", t2)
+        self.stage("scans and lines at the flips", t2)
         r["cpu"] = dict(self.cpu)
         r["cpu_runs"] = dict(self.runner.cpu_runs)
         r["minutes"] = (time.time() - started) / 60
         return r
+
+
+def code_name(code):
+    return f"C{code[0]} f{code[1]}"
 
 
 def code_pos(code, base):
@@ -1665,26 +1760,104 @@ def code_pos(code, base):
     raise MeasureError(f"C{c} lies beyond one hand-over from C{base}")
 
 
-def flip_pairs(r):
-    """{seed: {label: [lo, hi]}}: each seed's flip pair by evaluate's own rule, from the runs'
+def nominal_decks(keys, nominal):
+    """The nominal line decks [(codes, settle)] that give every code of keys [(codes, settle)]
+    not yet in nominal {(x, code, settle): figures}: the codes missing at each frequency paired
+    in order, a shorter list filled with its first code. A nominal deck's figures at B equal
+    to 1 fs whatever its A, and at A within 3 fs whatever its B (tt, A from C1 f29 to f37, B
+    from C0 f42 to f48), so a seed's change at A and at B may come from two nominal decks."""
+    decks = []
+    for settle in sorted({k for _, k in keys}):
+        missing = [sorted({codes[i] for codes, k in keys if k == settle and (x, codes[i], settle) not in nominal})
+                   for i, x in enumerate("ab")]
+        longest = max(len(m) for m in missing)
+        if longest:
+            pad = [m + [m[0] if m else next(codes[i] for codes, k in keys if k == settle)] * (longest - len(m))
+                   for i, m in enumerate(missing)]
+            decks += [((a, b), settle) for a, b in zip(*pad)]
+    return decks
+
+
+def seed_line(r, seed):
+    """(the seed's line figures, {x: the nominal deck's figures at the same code and settling})."""
+    if "line_at" not in r or seed not in r["line_at"]:
+        raise MeasureError(f"seed {seed}: no line deck (runs of an earlier bench?)")
+    (code_a, code_b), settle = r["line_at"][seed]
+    keys = {"a": ("a", code_a, settle), "b": ("b", code_b, settle)}
+    missing = [k for k in keys.values() if k not in r["nom_lines"]]
+    if missing:
+        raise MeasureError(f"seed {seed}: no nominal line deck at {missing}")
+    return r["lines"][seed], {x: r["nom_lines"][k] for x, k in keys.items()}
+
+
+def seed_level(r, seed, label, x):
+    """The ld-low line error (ps) at which the seed's loop flips at one frequency: the core's
+    flip moved by the detector's change, less the line's change (line deck x, "a" or "b")."""
+    line, nominal = seed_line(r, seed)
+    return r["inplace"][label]["theta"] + r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"] \
+        - delta_e(line[x], nominal[x])
+
+
+def linear_flip(ip, level):
+    """The code position (continuous) where the line's ld-low error reaches level, along the
+    core's own step between its flip codes."""
+    e_lo, e_hi = ip["figs"][ip["lo"]]["e"]["low"], ip["figs"][ip["hi"]]["e"]["low"]
+    if not e_hi > e_lo:
+        raise MeasureError(f"the core's line error does not rise from code {ip['lo']} to {ip['hi']}")
+    return ip["lo"] + (level - e_lo) / (e_hi - e_lo)
+
+
+def flip_positions(r):
+    """{seed: {label: position}}: each seed's flip (continuous code position) from the runs'
     results r with the nominal output path scan. A flip beyond the scanned codes is placed by
-    the line's slope at the scan's end, so its pair lies outside the scan."""
+    the line's slope at the scan's end."""
     ratio = line_ratio(r)
     out = {}
-    for (label, _), x in zip(FREQS, ("a", "b")):
+    for label, x in zip(LABELS, ("a", "b")):
         ip = r["inplace"][label]
         e = inplace_functions(ip, r["nom_scan"][label], ratio)[0]
         ps = sorted(e)
         for seed in r["seeds"]:
-            level = ip["theta"] + r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"] \
-                - delta_e(r["lines"][seed][x], r["nom_line"][x])
+            level = seed_level(r, seed, label, x)
             if level < e[ps[0]]:
                 at = ps[0] - (e[ps[0]] - level) / (e[ps[1]] - e[ps[0]])
             elif level > e[ps[-1]]:
                 at = ps[-1] + (level - e[ps[-1]]) / (e[ps[-1]] - e[ps[-2]])
             else:
                 at = crossing_position(ps, [e[p] for p in ps], level)
-            out.setdefault(seed, {})[label] = list(flip_pair(at))
+            out.setdefault(seed, {})[label] = at
+    return out
+
+
+def flip_pairs(r):
+    """{seed: {label: [lo, hi]}}: each seed's flip pair by evaluate's own rule (flip_positions);
+    a flip beyond the scanned codes has its pair outside the scan."""
+    return {seed: {label: list(flip_pair(at)) for label, at in by.items()} for seed, by in flip_positions(r).items()}
+
+
+def place_decks(flips, deck_pos, reach=LINE_REACH, pick=LINE_PICK):
+    """{seed: new deck position} for the seeds whose flip (flips {seed: position}) lies more
+    than reach codes from their deck's position (deck_pos {seed: position}). A new position lies
+    within pick codes of the seed's flip, and seeds share one where they can, so they share a
+    nominal deck: the position that serves the most seeds first, on a tie the one nearest
+    their flips, then the lower."""
+    for seed, p in flips.items():
+        if not np.isfinite(p) or seed not in deck_pos:
+            raise MeasureError(f"seed {seed}: flip {p!r} or no deck to place it against")
+    if not 0.5 <= pick < reach:
+        raise MeasureError(f"pick {pick} must lie from half a code to below the reach {reach}")
+    far = {s: p for s, p in flips.items() if abs(p - deck_pos[s]) > reach}
+    out = {}
+    while far:
+        options = {}
+        for s, p in far.items():
+            for q in range(math.floor(p - pick), math.ceil(p + pick) + 1):
+                if abs(q - p) <= pick:
+                    options.setdefault(q, []).append(s)
+        best = min(options, key=lambda q: (-len(options[q]), sum(abs(q - far[s]) for s in options[q]), q))
+        for s in options[best]:
+            out[s] = best
+            del far[s]
     return out
 
 
@@ -1854,11 +2027,18 @@ def evaluate(r):
         nom = nominal_figures(ip, functions, ip["base"])
         seeds = {}
         for seed in r["seeds"]:
-            line_ch = line_changes(r["lines"][seed][x], r["nom_line"][x])
+            line, nominal = seed_line(r, seed)
+            line_ch = line_changes(line[x], nominal[x])
             out_ch = {p: output_changes(fig, nom_scan[p], 1e12 / fin) for p, fig in r["scans"][seed][label].items()}
             d_pd = r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"]
             seeds[seed] = dict(seed_figures(ip, functions, line_ch, out_ch, d_pd, ip["base"]),
                                line=line_ch, d_pd=d_pd)
+            k = LABELS.index(label)
+            deck = code_pos(r["line_at"][seed][0][k], ip["base"]) - seeds[seed]["pstar"]
+            if abs(deck) > LINE_REACH:
+                raise MeasureError(f"{label} seed {seed}: the line deck's code lies {deck:+.2f} codes from the flip")
+            seeds[seed]["deck_offset"] = deck
+            seeds[seed]["first_offset"] = code_pos(r["line_first"][seed][0][k], ip["base"]) - seeds[seed]["pstar"]
         worst_seed = max(seeds, key=lambda s: abs(seeds[s]["figure"]))
         p0 = seeds[worst_seed]["p0"]
         systematic = systematic_worst(functions[1], p0)
@@ -1944,6 +2124,15 @@ def report(r, ev):
         figure(f"line_deck_coarse_{label}", code[0], "d")
         figure(f"line_deck_fine_{label}", code[1], "d")
     figure("pd_nominal_flip_ps", r["nom_pd"]["flip_ps"])
+    figure("line_decks", len([name for name in r["cpu_runs"] if name.startswith("line_")]), "d")
+    for seed in r["seeds"]:
+        codes, settle = r["line_at"][seed]
+        figure(f"line_deck_settle_seed{seed}", settle, "d")
+        figure(f"line_deck_count_seed{seed}", r["line_decks"][seed], "d")
+        log(f"# seed {seed}: line deck at {code_name(codes[0])}, {code_name(codes[1])}, settling {settle}, "
+            f"deck {r['line_decks'][seed]}; " + " ".join(
+                f"{label} {ev['freq'][label]['seeds'][seed]['first_offset']:+.2f} then "
+                f"{ev['freq'][label]['seeds'][seed]['deck_offset']:+.2f} codes from the flip" for label in LABELS))
     for label, f in ev["freq"].items():
         for seed, s in f["seeds"].items():
             c, fine = code_at(s["lo"], r["inplace"][label]["base"])
@@ -1953,6 +2142,8 @@ def report(r, ev):
             figure(f"flip_lo_coarse_{tag}", c, "d")
             figure(f"flip_lo_fine_{tag}", fine, "d")
             figure(f"flip_shift_codes_{tag}", s["pstar"] - s["p0"])
+            figure(f"line_deck_offset_codes_{tag}", s["deck_offset"])
+            figure(f"line_deck_first_offset_codes_{tag}", s["first_offset"])
             for term in TERMS:
                 figure(f"term_{term}_ps_{tag}", s["terms"][term])
             figure(f"terms_residual_ps_{tag}", s["residual"])

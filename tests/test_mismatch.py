@@ -452,21 +452,63 @@ def test_wider_sweep_for_a_flip_at_the_end_or_outside():
     assert mm.PD_SEED_WIDE * mm.PD_SEED_HALF > 2 * mm.PD_SEED_HALF
 
 
-def test_line_plan_and_sweep_offsets():
-    ta = 1 / 3.6e9
-    # the line's inside the first master's window behind rise 0: ck_m rises about 30 ps after the
-    # pad; the window opens a quarter period later and shuts half a period later, and the latch
-    # needs about 30 ps of it
-    periods, schedule, t0 = mm.line_plan((1, 38), (1, 9))
-    assert len(periods) == 3
-    assert periods[0] == pytest.approx(ta) and periods[1] == pytest.approx(1 / 4.4e9)
-    ckm = t0 + mm.EDGE / 2 + 30 * PS
+def line_windows(plan, seg_a, seg_b, ckm_ps=30.0, ramp=20 * PS):
+    """Each master's latch window behind A's timed rise with the bus at B (s): from the later of
+    its output's rise and the bus's arrival to its input's fall, the masters ahead of it already
+    at B as that fall passes them."""
+    periods, highs, schedule, t0, timed = plan
+    _, rises, falls = mm.reference(periods, t0, highs)
+    bus = schedule[-1][0] + ramp
+    ckm_rise, ckm_fall = rises[timed[0]] + ckm_ps * PS, falls[timed[0]] + ckm_ps * PS
+    return [ckm_fall + sum(seg_b[:k]) * PS - max(ckm_rise + sum(seg_a[:k + 1]) * PS, bus) for k in range(4)]
+
+
+def test_line_plan_gives_every_master_a_wide_window():
+    ta, tb = 1 / 3.6e9, 1 / 4.4e9
+    plan = mm.line_plan((1, 38), (1, 9))
+    periods, highs, schedule, t0, timed = plan
+    assert timed == (0, 1) and len(periods) == len(highs) == 3
+    assert periods[1] == pytest.approx(tb) and highs[1] == pytest.approx(tb / 2)
+    # A's rise stays high for 0.75 of its period, then half a 4.4 GHz period low before B's rise
+    assert highs[0] == pytest.approx(0.75 * ta) and periods[0] - highs[0] == pytest.approx(tb / 2)
     assert schedule[0] == (0.0, "measure") and schedule[1][1] == (1, 38) and schedule[2][1] == (1, 9)
     assert 40 * PS < schedule[1][0] < t0 - 60 * PS
-    assert ckm + ta / 4 + 10 * PS < schedule[2][0] < ckm + ta / 2 - 30 * PS - 10 * PS
+    # segments of a quarter period at A and at B (tt): every window well over B's quarter period,
+    # where a fall half of A's period after the rise left the fourth master some 15 ps
+    wide = line_windows(plan, [69.0] * 4, [56.5] * 4)
+    assert min(wide) > tb / 4 + 30 * PS
+    narrow = line_windows((periods, [ta / 2, tb / 2, tb / 2], schedule, t0, timed), [69.0] * 4, [56.5] * 4)
+    assert narrow[3] < 35 * PS
+    # the bus moves after the start-up pulse and before the first master's window shuts
+    assert t0 + ta / 4 < schedule[2][0] < t0 + 0.75 * ta - 60 * PS
     bus = mm.bus_pwl(schedule)
     assert "Vc7 c7 0 pwl(0 {1*vdd} 60.0000p {1*vdd} 80.0000p {0*vdd})" in bus
     assert "Vf1 f1 0 pwl(0 {0*vdd} 60.0000p {0*vdd} 80.0000p {1*vdd}" in bus
+
+
+def test_line_plan_with_settling_periods():
+    ta, tb = 1 / 3.6e9, 1 / 4.4e9
+    periods, highs, schedule, t0, timed = mm.line_plan((1, 38), (1, 9), settle=1)
+    assert timed == (1, 3)
+    assert periods[0] == pytest.approx(ta) and highs[0] == pytest.approx(ta / 2)
+    assert highs[1] == pytest.approx(0.75 * ta) and periods[2] == pytest.approx(tb)
+    # the bus moves behind A's timed rise, not behind the settling one
+    assert schedule[2][0] == pytest.approx(t0 + ta + 0.45 * ta)
+    assert min(line_windows((periods, highs, schedule, t0, timed), [69.0] * 4, [56.5] * 4)) > tb / 4 + 30 * PS
+    with pytest.raises(MeasureError):
+        mm.line_plan((1, 38), (1, 9), settle=mm.LINE_SETTLE_MAX + 1)
+
+
+def test_reference_with_own_high_times():
+    text, rises, falls = mm.reference([300 * PS, 200 * PS], 50 * PS, [200 * PS, 100 * PS])
+    assert np.allclose((falls - rises) / PS, [200, 100])
+    with pytest.raises(MeasureError):
+        mm.reference([300 * PS], 50 * PS, [295 * PS])
+    with pytest.raises(MeasureError):
+        mm.reference([300 * PS, 200 * PS], 50 * PS, [150 * PS])
+
+
+def test_sweep_offsets():
     offs = mm.sweep_offsets(0.5, 1.0, 0.5)
     assert offs == [1.5, 1.0, 0.5, 0.0, -0.5, 0.0, 0.5, 1.0, 1.5]
     assert mm.sweep_offsets(0.5, 1.0, 0.5, False) == [1.5, 1.0, 0.5, 0.0, -0.5]
@@ -527,8 +569,8 @@ OBUF0, OBUF90 = (31.7, 32.3), (33.0, 33.3)
 def block_waves(plan, seg_at):
     """Waves of every block node for a plan (line_plan or output_plan): period i's edges take
     code A's delays when seg_at(i) is "a", else B's."""
-    periods, _, t0 = plan((1, 38), (1, 9))
-    _, rises, falls = mm.reference(periods, t0)
+    periods, highs, _, t0, _ = plan((1, 38), (1, 9))
+    _, rises, falls = mm.reference(periods, t0, highs)
     tog = {n: [] for n in mm.LINE_PROBES + ["ck_s", "ck_o", "s1", "out0", "out90"]}
     for i, (r, f) in enumerate(zip(rises, falls)):
         seg, (sr, sf) = (SEG_A, SLAVE["a"]) if seg_at(i) == "a" else (SEG_B, SLAVE["b"])
@@ -1032,6 +1074,15 @@ def test_scan_codes_cover_the_pair_and_a_near_neighbour():
     assert mm.scan_codes(-0.5) == {-1, 0}
 
 
+KEY = (((1, 9), (1, 10)), 0)     # the codes and settling of a line deck
+
+
+def nominal_at(key, figs):
+    """The nominal line entries of a deck at key (codes, settle) with figures {"a": .., "b": ..}."""
+    (code_a, code_b), settle = key
+    return {("a", code_a, settle): figs["a"], ("b", code_b, settle): figs["b"]}
+
+
 def test_evaluate_takes_the_worst_seed_and_the_duty_extremes(monkeypatch):
     ip, scan = synthetic_inplace()
     ip = {**ip, "theta_bracket": (-2.2, -0.9), "misread": 0}
@@ -1039,7 +1090,8 @@ def test_evaluate_takes_the_worst_seed_and_the_duty_extremes(monkeypatch):
     nom_line = {"a": {"seg_rise_ps": [68.0] * 4, "skew_mpd_ps": 0.0}, "b": {"seg_rise_ps": [56.0] * 4, "skew_mpd_ps": 0.0}}
     slow = {p: dict(f, slave_rise_ps=f["slave_rise_ps"] + 1.0, q_rise_ps=f["q_rise_ps"] + 1.0) for p, f in nom_scan.items()}
     high = {p: dict(f, duty_out90_pct=f["duty_out90_pct"] + 2.0) for p, f in nom_scan.items()}
-    r = {"seeds": (1, 2), "nom_line": nom_line, "lines": {1: nom_line, 2: nom_line}, "nom_pd": {"flip_ps": 0.0},
+    r = {"seeds": (1, 2), "nom_line": nom_line, "lines": {1: nom_line, 2: nom_line},
+         "nom_lines": nominal_at(KEY, nom_line), "line_at": {1: KEY, 2: KEY}, "line_first": {1: KEY, 2: KEY}, "nom_pd": {"flip_ps": 0.0},
          "pds": {1: {"flip_ps": 0.0}, 2: {"flip_ps": 0.0}}, "block_pos": {"3g6": 12, "4g4": 9},
          "inplace": {"3g6": ip, "4g4": ip},
          "nom_scan": {"3g6": nom_scan, "4g4": nom_scan},
@@ -1064,6 +1116,14 @@ def test_evaluate_takes_the_worst_seed_and_the_duty_extremes(monkeypatch):
     assert ev["duty_3sigma_max"][1] == pytest.approx(50.2 + 3 * math.sqrt(2))
     assert ev["duty_3sigma_min"][1] == pytest.approx(50.2 - 3 * math.sqrt(2))
     assert ev["duty_sigma_pct"]["3g6 out0"] == pytest.approx(0.0)
+    # each seed's deck lies within a code of its flip (9.67): 9 at 3.6 GHz, 10 at 4.4 GHz
+    assert ev["freq"]["3g6"]["seeds"][1]["deck_offset"] == pytest.approx(9 - (9 + 1.2 / 1.8))
+    assert ev["freq"]["4g4"]["seeds"][2]["deck_offset"] == pytest.approx(10 - (9 + 1.2 / 1.8))
+    # a deck further off fails
+    r["line_at"] = {1: (((1, 12), (1, 10)), 0), 2: KEY}
+    r["nom_lines"].update(nominal_at(r["line_at"][1], nom_line))
+    with pytest.raises(MeasureError, match="seed 1"):
+        mm.evaluate(r)
 
 
 def test_decks_hold_every_block_copy_and_run_past_their_last_edge():
@@ -1071,11 +1131,11 @@ def test_decks_hold_every_block_copy_and_run_past_their_last_edge():
                     for n in ("lq_inbuf", "lq_seg", "lq_tdc", "lq_bbpd", "lq_div8", "lq_obuf", "lq_refdet", "lq_core"))
     subs = mm.parse_subckts(cells)
     cp = mm.Copier(subs, 1, 0.01, "t")
-    text, periods, rises, falls = mm.line_deck(cp, (1, 38), (1, 9), "t")
+    text, periods, rises, falls, timed = mm.line_deck(cp, (1, 38), (1, 9), "t")
     for path, _ in mm.LINE_BLOCKS:
         assert f"\nX{path[1:].upper()} " in text
     assert text.count("delvtrand=") == len(cp.offsets)
-    assert float(text.split(".tran ")[1].split()[1]) > rises[1] + periods[1]
+    assert float(text.split(".tran ")[1].split()[1]) > rises[timed[1]] + periods[timed[1]]
     cp = mm.Copier(subs, 1, 0.01, "u")
     text, periods, timed, rises, falls = mm.scan_deck([(3.6e9, (1, 38)), (4.4e9, (1, 9))], 2, "t", cp)
     for path, _ in mm.OUTPUT_BLOCKS:
@@ -1095,7 +1155,8 @@ def test_flip_pairs_follow_each_seeds_line_and_detector(monkeypatch):
     nom = {"a": {"seg_rise_ps": [60.0] * 4, "skew_mpd_ps": 0.0}, "b": {"seg_rise_ps": [60.0] * 4, "skew_mpd_ps": 0.0}}
     slow = {x: {"seg_rise_ps": [60.9] * 4, "skew_mpd_ps": 0.0} for x in "ab"}
     r = {"seeds": (1, 2, 3), "inplace": {"3g6": ip, "4g4": ip}, "nom_scan": {"3g6": scan, "4g4": scan},
-         "nom_line": nom, "lines": {1: nom, 2: slow, 3: nom}, "nom_pd": {"flip_ps": 0.5},
+         "nom_line": nom, "lines": {1: nom, 2: slow, 3: nom}, "nom_lines": nominal_at(KEY, nom),
+         "line_at": {1: KEY, 2: KEY, 3: KEY}, "nom_pd": {"flip_ps": 0.5},
          "pds": {1: {"flip_ps": 0.5}, 2: {"flip_ps": 0.5}, 3: {"flip_ps": 4.1}}}
     pairs = mm.flip_pairs(r)
     assert pairs[1]["3g6"] == [9, 10]
@@ -1110,7 +1171,7 @@ def test_flip_pairs_beyond_the_scan_lie_outside_it(monkeypatch):
     nom = {x: {"seg_rise_ps": [60.0] * 4, "skew_mpd_ps": 0.0} for x in "ab"}
     slow = {x: {"seg_rise_ps": [63.0] * 4, "skew_mpd_ps": 0.0} for x in "ab"}
     r = {"seeds": (1,), "inplace": {"3g6": ip, "4g4": ip}, "nom_scan": {"3g6": scan, "4g4": scan},
-         "nom_line": nom, "lines": {1: slow}, "nom_pd": {"flip_ps": 0.0}, "pds": {1: {"flip_ps": 0.0}}}
+         "nom_line": nom, "lines": {1: slow}, "nom_lines": nominal_at(KEY, nom), "line_at": {1: KEY}, "nom_pd": {"flip_ps": 0.0}, "pds": {1: {"flip_ps": 0.0}}}
     # 12 ps slower: 6.67 codes (1.8 ps a code) down from 9.67, to 3.0, below the scan's 6
     assert mm.flip_pairs(r)[1]["3g6"] == [3, 4]
 
@@ -1134,3 +1195,113 @@ def test_scan_figures_refuse_a_slot_timed_at_another_code():
     w, periods, timed, rises, falls = output_waves(slots_, 2, lambda k: (65.0, 64.6))
     with pytest.raises(MeasureError, match="slave stores"):
         mm.scan_figures(w, VDD, periods, timed, rises, falls, [(1, 37), (1, 39), (1, 9)])
+
+
+def test_flip_pairs_take_each_seeds_change_against_its_own_decks_nominal(monkeypatch):
+    monkeypatch.setattr(mm, "line_ratio", lambda r: 1.0)
+    ip, scan = synthetic_inplace()
+    nom = {x: {"seg_rise_ps": [60.0] * 4, "skew_mpd_ps": 0.0} for x in "ab"}
+    slow = {x: {"seg_rise_ps": [60.9] * 4, "skew_mpd_ps": 0.0} for x in "ab"}
+    other = (((1, 36), (1, 7)), 0)
+    # seed 2's deck at other codes, whose nominal is as slow as the seed: no change, no shift
+    r = {"seeds": (1, 2), "inplace": {"3g6": ip, "4g4": ip}, "nom_scan": {"3g6": scan, "4g4": scan},
+         "nom_line": nom, "lines": {1: slow, 2: slow}, "nom_lines": {**nominal_at(KEY, nom), **nominal_at(other, slow)},
+         "line_at": {1: KEY, 2: other}, "nom_pd": {"flip_ps": 0.0}, "pds": {1: {"flip_ps": 0.0}, 2: {"flip_ps": 0.0}}}
+    at = mm.flip_positions(r)
+    assert at[2]["3g6"] == pytest.approx(9 + 1.2 / 1.8)
+    assert at[1]["3g6"] == pytest.approx(9 + 1.2 / 1.8 - 2.0)
+    assert mm.flip_pairs(r)[1]["4g4"] == [7, 8]
+
+
+def test_place_decks_moves_only_far_seeds_and_shares_codes():
+    deck = {s: 44 for s in range(1, 7)}
+    flips = {1: 44.9, 2: 43.1, 3: 41.4, 4: 42.4, 5: 42.8, 6: 48.2}
+    placed = mm.place_decks(flips, deck)
+    # seeds 1 and 2 lie within a code; 3, 4 and 5 share code 42 (each within 0.8 of it), 6 goes to 48
+    assert placed == {3: 42, 4: 42, 5: 42, 6: 48}
+    assert all(abs(placed[s] - flips[s]) <= mm.LINE_PICK for s in placed)
+    # in the other order the same
+    assert mm.place_decks(dict(reversed(list(flips.items()))), deck) == placed
+    # a flip at 40.9 is too far from 42 (1.1): its own code 41
+    assert mm.place_decks({1: 40.9, 2: 42.4}, {1: 44, 2: 44}) == {1: 41, 2: 42}
+    # a tie in count goes to the code nearer the flips: 41.45 lies nearer 41 than 42
+    assert mm.place_decks({1: 41.45}, {1: 44}) == {1: 41}
+    assert mm.place_decks({1: 41.55}, {1: 44}) == {1: 42}
+    # exactly a code away stays
+    assert mm.place_decks({1: 43.0}, {1: 44}) == {}
+
+
+@pytest.mark.parametrize("flips, deck", [({1: float("nan")}, {1: 44}), ({1: 40.0}, {2: 44})])
+def test_place_decks_refuses_a_garbled_flip(flips, deck):
+    with pytest.raises(MeasureError):
+        mm.place_decks(flips, deck)
+
+
+class LineBench(mm.Bench):
+    """Bench.lines and place_lines around a stand-in for the line decks: fails {(seed, codes,
+    settle)} raise as a master that does not hold its code."""
+
+    def __init__(self, fails=()):
+        from concurrent.futures import ThreadPoolExecutor
+        self.pool, self.fails, self.ran = ThreadPoolExecutor(max_workers=4), set(fails), []
+
+    def line(self, seed, codes, settle=0):
+        self.ran.append((seed, codes, settle))
+        if (seed, codes, settle) in self.fails:
+            raise MeasureError("master 4 stores C0 f32 ... not C0 f44")
+        return {x: {"seed": seed, "code": code, "settle": settle} for x, code in zip("ab", codes)}
+
+
+LINE_CODES = ((1, 32), (0, 44))
+
+
+def test_lines_run_a_failed_deck_again_with_its_nominal_at_the_same_settling():
+    bench, nominal = LineBench({(2, LINE_CODES, 0)}), {}
+    got = bench.lines({None: LINE_CODES, 1: LINE_CODES, 2: LINE_CODES}, nominal)
+    assert got[1][:2] == (LINE_CODES, 0) and got[None][:2] == (LINE_CODES, 0)
+    assert got[2][:2] == (LINE_CODES, 1) and got[2][2]["b"]["settle"] == 1
+    assert set(nominal) == {(x, code, k) for x, code in zip("ab", LINE_CODES) for k in (0, 1)}
+    assert got[None][2]["a"] == {"seed": None, "code": LINE_CODES[0], "settle": 0}
+    # a nominal deck at the seeds' codes already run is not run again
+    bench.ran.clear()
+    bench.lines({3: LINE_CODES}, nominal)
+    assert bench.ran == [(3, LINE_CODES, 0)]
+
+
+def test_lines_run_every_seed_again_when_their_nominal_fails_and_stop_at_the_last_settling():
+    bench, nominal = LineBench({(None, LINE_CODES, 0)}), {}
+    got = bench.lines({1: LINE_CODES, 2: LINE_CODES}, nominal)
+    assert got[1][1] == 1 and got[2][1] == 1
+    assert set(nominal) == {(x, code, 1) for x, code in zip("ab", LINE_CODES)}
+    fails = {(1, LINE_CODES, k) for k in range(mm.LINE_SETTLE_MAX + 1)}
+    with pytest.raises(mm.BenchError, match="seed 1"):
+        LineBench(fails).lines({1: LINE_CODES}, {})
+
+
+def test_place_lines_runs_far_seeds_at_their_flips_and_stops_after_the_last_round():
+    bench = LineBench()
+    ip = {"base": 0}
+    r = {"seeds": (1, 2), "inplace": {"3g6": {"base": 1}, "4g4": ip}, "nom_lines": {},
+         "lines": {1: None, 2: None}, "line_at": {1: (LINE_CODES, 0), 2: (LINE_CODES, 0)}, "line_decks": {1: 1, 2: 1}}
+    # seed 1 lies 2.3 codes below at 3.6 GHz, seed 2 within reach at both
+    assert bench.place_lines(r, {1: {"3g6": 29.7, "4g4": 44.4}, 2: {"3g6": 32.5, "4g4": 43.2}})
+    assert r["line_at"][1] == (((1, 30), (0, 44)), 0) and r["line_at"][2] == (LINE_CODES, 0)
+    assert r["line_decks"] == {1: 2, 2: 1}
+    assert not bench.place_lines(r, {1: {"3g6": 29.9, "4g4": 44.4}, 2: {"3g6": 32.5, "4g4": 43.2}})
+    r["line_decks"][1] = mm.LINE_ROUNDS
+    with pytest.raises(mm.BenchError, match=r"seeds \[1\]"):
+        bench.place_lines(r, {1: {"3g6": 27.0, "4g4": 44.4}, 2: {"3g6": 32.5, "4g4": 43.2}})
+
+
+def test_nominal_decks_give_every_missing_code_in_as_few_decks_as_a_frequency_needs():
+    have = {("a", (1, 32), 0): {}, ("b", (0, 44), 0): {}}
+    keys = [(((1, 29), (0, 42)), 0), (((1, 31), (0, 42)), 0), (((1, 32), (0, 43)), 0), (((1, 32), (0, 44)), 0)]
+    decks = mm.nominal_decks(keys, have)
+    # A needs 29 and 31, B needs 42 and 43: two decks
+    assert decks == [(((1, 29), (0, 42)), 0), (((1, 31), (0, 43)), 0)]
+    # B alone missing: its decks take the A code of a key
+    assert mm.nominal_decks([(((1, 32), (0, 47)), 0), (((1, 32), (0, 48)), 0)], have) == \
+        [(((1, 32), (0, 47)), 0), (((1, 32), (0, 48)), 0)]
+    assert mm.nominal_decks([(((1, 32), (0, 44)), 0)], have) == []
+    # another settling is another deck
+    assert mm.nominal_decks([(((1, 32), (0, 44)), 1)], have) == [(((1, 32), (0, 44)), 1)]
