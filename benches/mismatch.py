@@ -100,7 +100,7 @@ LINE_GUESS_PS = 3.0        # the line in place less four slaves, first guess
 PD_NOMINAL = (-5.0, 5.0, 0.5)      # nominal detector sweep: offsets from, to, step (ps)
 LINE_REACH = 1.0           # a seed's line deck lies at most this many codes from its flip
 LINE_PICK = 0.8            # a new deck's code lies this near the flip, so a small move keeps it in reach
-LINE_ROUNDS = 3            # line decks a seed may take to come within reach of its flip
+LINE_ROUNDS = 4            # line decks a seed may take to come within reach of its flip
 PD_SEED_HALF, PD_SEED_STEP = 1.25, 0.25   # swept down only, as the nominal
 PD_SEED_WIDE = 3            # a sweep with no flip in it is run again this many times as wide
 PD_FIN = 4.4e9
@@ -1568,6 +1568,10 @@ class Bench:
         bases = {label: r["inplace"][label]["base"] for label in LABELS}
         at = {seed: {label: code_pos(r["line_at"][seed][0][k], bases[label]) for k, label in enumerate(LABELS)}
               for seed in r["seeds"]}
+        seen = r.setdefault("line_seen", {})
+        for seed in r["seeds"]:
+            for label in LABELS:
+                seen.setdefault(seed, {}).setdefault(label, {})[at[seed][label]] = flips[seed][label]
         moved = {label: place_decks({s: flips[s][label] for s in r["seeds"]}, {s: at[s][label] for s in r["seeds"]})
                  for label in LABELS}
         seeds = sorted({s for m in moved.values() for s in m})
@@ -1577,6 +1581,14 @@ class Bench:
         if spent:
             raise BenchError(f"after {LINE_ROUNDS} line decks the flips of seeds {spent} lie more than "
                              f"{LINE_REACH} codes from their decks' codes")
+        # a seed already run at another code here moves by what its decks have seen
+        for label in LABELS:
+            for seed in moved[label]:
+                if len(seen[seed][label]) >= 2:
+                    try:
+                        moved[label][seed] = next_deck(seen[seed][label])
+                    except MeasureError as error:
+                        raise BenchError(f"{label} seed {seed}: {error}") from None
         wanted = {s: tuple(code_at(moved[label].get(s, at[s][label]), bases[label]) for label in LABELS) for s in seeds}
         log("# line decks again at their flips: " + "; ".join(
             f"seed {s} " + " ".join(f"{label} {flips[s][label]:.2f} C{c} f{f}" for label, (c, f) in zip(LABELS, wanted[s]))
@@ -1833,6 +1845,32 @@ def flip_pairs(r):
     """{seed: {label: [lo, hi]}}: each seed's flip pair by evaluate's own rule (flip_positions);
     a flip beyond the scanned codes has its pair outside the scan."""
     return {seed: {label: list(flip_pair(at)) for label, at in by.items()} for seed, by in flip_positions(r).items()}
+
+
+def next_deck(seen, pick=LINE_PICK):
+    """The next deck position of a seed whose decks at two or more positions left its flip out
+    of reach: seen {deck position: flip position seen from that deck}. A seed's line change
+    moves with the code (each unit of the fine bank has its own offset, so it jumps where the
+    bank's bits carry), and two decks can each place the flip beyond the other: then the flip
+    lies between them, and the next deck goes between them by the secant of the flip less the
+    deck's position. Else it goes to the flip seen from the deck that came nearest. Decks one
+    code apart that place the flip beyond each other leave no position to try, which raises."""
+    if len(seen) < 2 or not all(np.isfinite(v) for v in seen.values()):
+        raise MeasureError(f"decks seen {seen!r}: two or more flips needed")
+    ds = sorted(seen)
+    for d1, d2 in zip(ds[:-1], ds[1:]):
+        g1, g2 = seen[d1] - d1, seen[d2] - d2
+        if g1 > 0 > g2:
+            if d2 - d1 < 2:
+                raise MeasureError(f"the deck at {d1} places the flip at {seen[d1]:.2f}, the deck at {d2} at "
+                                   f"{seen[d2]:.2f}: no code within reach of its own flip")
+            root = d1 + g1 * (d2 - d1) / (g1 - g2)
+            return int(min(d2 - 1, max(d1 + 1, round(root))))
+    best = min(ds, key=lambda d: abs(seen[d] - d))
+    target = int(round(seen[best]))
+    if abs(target - seen[best]) > pick or target in seen:
+        raise MeasureError(f"decks seen {seen!r}: no new position near the flip")
+    return target
 
 
 def place_decks(flips, deck_pos, reach=LINE_REACH, pick=LINE_PICK):

@@ -1305,3 +1305,29 @@ def test_nominal_decks_give_every_missing_code_in_as_few_decks_as_a_frequency_ne
     assert mm.nominal_decks([(((1, 32), (0, 44)), 0)], have) == []
     # another settling is another deck
     assert mm.nominal_decks([(((1, 32), (0, 44)), 1)], have) == [(((1, 32), (0, 44)), 1)]
+
+
+def test_next_deck_goes_between_decks_that_place_the_flip_beyond_each_other():
+    # seed 9 at tt: the deck at f32 saw the flip at 30.76, the deck at f30 at 32.05
+    assert mm.next_deck({32: 30.76, 30: 32.05}) == 31
+    assert mm.next_deck({30: 32.05, 32: 30.76}) == 31
+    # the secant: far nearer the deck at 36 than the one at 30
+    assert mm.next_deck({30: 31.5, 36: 35.5}) == 34
+    # both on one side: to the flip seen from the nearer deck
+    assert mm.next_deck({32: 29.0, 30: 28.4}) == 28
+    with pytest.raises(MeasureError, match="no code within reach"):
+        mm.next_deck({31: 32.5, 32: 30.5})
+    with pytest.raises(MeasureError):
+        mm.next_deck({32: 30.0})
+    with pytest.raises(MeasureError):
+        mm.next_deck({32: 30.76, 30: float("nan")})
+
+
+def test_place_lines_moves_a_seed_between_its_earlier_decks():
+    bench = LineBench()
+    r = {"seeds": (1,), "inplace": {"3g6": {"base": 1}, "4g4": {"base": 0}}, "nom_lines": {},
+         "lines": {1: None}, "line_at": {1: (LINE_CODES, 0)}, "line_decks": {1: 1}}
+    assert bench.place_lines(r, {1: {"3g6": 30.3, "4g4": 44.0}})
+    assert r["line_at"][1][0] == ((1, 30), (0, 44))
+    assert bench.place_lines(r, {1: {"3g6": 32.05, "4g4": 44.0}})
+    assert r["line_at"][1][0] == ((1, 31), (0, 44)) and r["line_decks"][1] == 3
