@@ -26,6 +26,8 @@
 #                        per-block sums (outside CI; about 30 CPU-minutes a corner)
 #   make handover-mismatch CORNER=ss the tracker's two C0|C1 hand-overs written into the latches
 #                        of the mismatch seeds' five segments in place, real divider (outside CI)
+#   make mismatch-wide CORNER=ss     the mismatch bench on 32 further seeds, 1001 to 1032, into
+#                        build/mismatch-wide-CORNER, figures named wide_* (outside CI)
 #   make bench-BLOCK CORNER=tt   one block bench: inbuf bbpd div8 obuf refdet
 #   make crossings [BLOCKS="bbpd div8"] [CROSSINGS="slow_cold"]  each block's shortest bench at
 #                        the crossings (outside CI; doc/crossings.md)
@@ -46,7 +48,7 @@ include rtl/Makefile.inc
 
 .PHONY: all model tap-table plot-model test unit signoff loop loop-full loop-vvp ckdiv-load bench-seg bench-latch bench-step bench-random bench-core-segs devices \
         bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple power power-blocks crossings \
-        mismatch mismatch-check handover-mismatch
+        mismatch mismatch-check mismatch-wide handover-mismatch
 
 all: model
 
@@ -139,6 +141,9 @@ mismatch-check:
 
 handover-mismatch:
 	$(PYTHON) -m benches.handover_mismatch --corner $(CORNER)
+
+mismatch-wide:
+	$(PYTHON) -m benches.mismatch --seeds 1001-1032 --name wide --corner $(CORNER)
 
 devices:
 	$(PYTHON) -m tools.devcount

@@ -5,6 +5,9 @@
                                                        quarter_4g4, duty_low, duty_high)
     python3 -m benches.mismatch --check [--corner tt]  the same, then whole-core runs over the same
                                                        seeds against the per-block sums (outside CI)
+    python3 -m benches.mismatch --seeds 1001-1032 --name wide [--corner tt]
+                                                       other seeds (outside CI), into
+                                                       build/mismatch-wide-tt, figures wide_*
 
 Every device of the blocks gets a threshold offset through the BSIM-CMG instance parameter
 delvtrand, drawn with sigma SIGNOFF_SIGVT from a hash of the seed and the device's hierarchical
@@ -26,8 +29,12 @@ The codes are those the line in place settles at (review Q5), at 3.6 and 4.4 GHz
    segments in a chain, the slave, the detector on m4 and ck_pd and both output buffers, every
    core load, with the core's names, driven as in place (ck_pad through 50 ohm): code A at
    3.6 GHz, then code B at 4.4 GHz, ld held high. Each block's change against the nominal deck
-   at the same edge: the four masters' rise delays, the replicas' skews, the slave's and the
-   output buffers' delays, the quarter error and the duty.
+   at the same codes and edge: the four masters' rise delays, the replicas' skews, the slave's
+   and the output buffers' delays, the quarter error and the duty. The line decks run first at
+   the core's start codes; a seed whose flip lies more than LINE_REACH codes from its deck's
+   code (first by the core's own step, then by the scan) runs again at a code near its flip,
+   with a nominal deck at the same codes, up to LINE_ROUNDS decks. A deck whose masters do not
+   hold their codes while the timed rises pass runs again with a settling period a code.
 3. Detector decks, one a seed and one nominal (pd_deck): the detector between drivers shaped as
    in place, the d edge swept across its flip down and up; the flip's change from the nominal.
 4. Core (nominal, whole lq_core, bus from bench sources, real divider), one ngspice run a
@@ -47,6 +54,15 @@ both edges and in both ld states, the worst of them (that is the dither); the du
 out90 likewise. Terms: systematic (the nominal quarter error at the nominal flip), slave,
 masters (minus their mean change over the line's ratio), detector, buffers, replica skews and
 dither, which sum to the figure (linear in the code between scan points).
+
+Statistical figures beside the rows: quarter_3sigma_ps_<f> is the systematic term of greatest
+magnitude over both edges and ld states at the nominal flip, plus three times the root sum of
+squares of the spreads (standard deviation over the seeds, ddof 1) of the slave, masters,
+detector, buffers and replica skew terms (dither left out, SIGMA_TERMS). duty_3sigma_min_pct and
+duty_3sigma_max_pct: for each output at each frequency, the nominal duty's least (greatest) at the
+nominal flip pair over both ld states, less (plus) three standard deviations over the seeds of
+that output's duty (each seed's mean over its flip pair and ld states); the least (greatest) of
+the four.
 """
 import argparse
 import hashlib
@@ -71,6 +87,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)   # the fixed seeds, every run
 FREQS = (("3g6", 3.6e9), ("4g4", 4.4e9))
+LABELS = tuple(label for label, _ in FREQS)
 K_FINE = 44                # fine steps per coarse step, the logic's hand-over (rtl/lq_logic.sv)
 MAX_STEP = "2.5p"
 EDGE = 15e-12              # the reference's edges (bench part), as in every core deck
@@ -81,7 +98,9 @@ LINE_SLOPE_GUESS = 1.1     # a master's fine step in place over the table slave'
 E_LOW_GUESS_PS = -1.5      # line error with ld low where the detector flips, while none is seen
 LINE_GUESS_PS = 3.0        # the line in place less four slaves, first guess
 PD_NOMINAL = (-5.0, 5.0, 0.5)      # nominal detector sweep: offsets from, to, step (ps)
-BLOCK_NEAR = 2             # the block decks' codes may lie this many fine steps from the flip
+LINE_REACH = 1.0           # a seed's line deck lies at most this many codes from its flip
+LINE_PICK = 0.8            # a new deck's code lies this near the flip, so a small move keeps it in reach
+LINE_ROUNDS = 4            # line decks a seed may take to come within reach of its flip
 PD_SEED_HALF, PD_SEED_STEP = 1.25, 0.25   # swept down only, as the nominal
 PD_SEED_WIDE = 3            # a sweep with no flip in it is run again this many times as wide
 PD_FIN = 4.4e9
@@ -437,20 +456,68 @@ def duty_spread(named):
     return extreme(named, False), extreme(named, True)
 
 
+# The quarter error's sigma holds the terms that device offsets cause. Dither is left out: it is
+# the loop's quantisation between two fine codes, bounded by a fine step and budgeted on its
+# own, and over the seeds it only samples where each flip falls between codes.
+SIGMA_TERMS = ("slave", "masters", "detector", "buffers", "replica_skew")
+
+
+def spread(values, name):
+    """The standard deviation (ddof 1) of values over the seeds; fewer than two values or one
+    that is no number raises."""
+    v = np.asarray(values, dtype=float)
+    if v.ndim != 1 or len(v) < 2:
+        raise MeasureError(f"{name}: a spread needs two seeds or more, got {v.size}")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError(f"{name}: a value is not a number ({list(values)})")
+    return float(np.std(v, ddof=1))
+
+
+def quarter_sigma(terms_by_seed):
+    """(sigma ps, {term: spread ps}): the root sum of squares of the mismatch terms' spreads
+    over the seeds, from {seed: {term: ps}}."""
+    spreads = {t: spread([terms[t] for terms in terms_by_seed.values()], f"term {t}") for t in SIGMA_TERMS}
+    return math.sqrt(sum(v * v for v in spreads.values())), spreads
+
+
+def quarter_three_sigma(systematic, sigma):
+    """The quarter error's statistical figure (ps): the systematic term's magnitude plus three
+    sigma."""
+    if not (np.isfinite(systematic) and np.isfinite(sigma) and sigma >= 0):
+        raise MeasureError(f"systematic {systematic!r} and sigma {sigma!r} give no figure")
+    return abs(systematic) + 3 * sigma
+
+
+def duty_three_sigma(nominal, by_seed):
+    """((name, least), (name, greatest)) over each output at each frequency (name): the nominal
+    duty's least less three spreads of the duty over the seeds, and its greatest plus three.
+    nominal {name: (least %, greatest %)}, by_seed {name: [each seed's duty %]}."""
+    if not nominal or set(nominal) != set(by_seed):
+        raise MeasureError("the nominal duties and the seeds' duties name other outputs")
+    low, high = {}, {}
+    for name, (least, greatest) in nominal.items():
+        sigma = spread(by_seed[name], f"duty of {name}")
+        low[name] = least - 3 * sigma
+        high[name] = greatest + 3 * sigma
+    return extreme(low, False), extreme(high, True)
+
+
 # ---------------------------------------------------------------- sources (tested)
 
-def reference(periods, t0):
-    """A PWL reference of 15 ps edges: one rise a period, high for half of it. periods is the
-    list of each period's length; returns (source text, rise times, fall times). Edge times are
-    the ramps' middles."""
-    if t0 <= 0 or not periods or any(not p > 2 * EDGE for p in periods):
-        raise MeasureError("a reference needs a start after 0 and periods longer than two edges")
+def reference(periods, t0, highs=None):
+    """A PWL reference of 15 ps edges: one rise a period, high for half of it or for highs[i].
+    periods is the list of each period's length; returns (source text, rise times, fall times).
+    Edge times are the ramps' middles."""
+    highs = [per / 2 for per in periods] if highs is None else list(highs)
+    if t0 <= 0 or not periods or len(highs) != len(periods) \
+            or any(not (h > EDGE and p - h > EDGE) for p, h in zip(periods, highs)):
+        raise MeasureError("a reference needs a start after 0 and high and low times longer than an edge")
     pts, rises, falls, t = ["0 0"], [], [], t0
-    for per in periods:
+    for per, high in zip(periods, highs):
         pts.append(f"{t * 1e12:.4f}p 0 {(t + EDGE) * 1e12:.4f}p {{vdd}} "
-                   f"{(t + per / 2) * 1e12:.4f}p {{vdd}} {(t + per / 2 + EDGE) * 1e12:.4f}p 0")
+                   f"{(t + high) * 1e12:.4f}p {{vdd}} {(t + high + EDGE) * 1e12:.4f}p 0")
         rises.append(t + EDGE / 2)
-        falls.append(t + per / 2 + EDGE / 2)
+        falls.append(t + high + EDGE / 2)
         t += per
     body = "\n".join("+ " + " ".join(pts[i:i + 3]) for i in range(0, len(pts), 3))
     return f"Vck src 0 pwl(\n{body} )", np.array(rises), np.array(falls)
@@ -588,24 +655,34 @@ LINE_STORED = [f"xm{j}.{b}" for j in range(1, 5) for b in [f"cq{i}" for i in ran
 LINE_PROBES = LINE_NODES + LINE_STORED
 
 
-def line_plan(code_a, code_b):
-    """The line deck's reference and bus: code A at 3.6 GHz from the start (rise 0 timed), B at
-    4.4 GHz (rise 1 timed). The bus moves to B in the first master's latch window behind rise 0
-    (it opens as rise 0 leaves that segment, about a quarter period after ck_m, and shuts as
-    fall 0 enters, half a period after); the other masters' windows open behind rise 0 later, so
-    every master holds B before rise 1. Rise 0 comes 0.6 of a period after the start: from the
-    zero start every segment's output pulses high for some 200 ps, and at ff, with rise 0 at 0.3
-    of a period, the fourth master's window was open from that pulse when the bus moved, so it
-    took B before rise 0 reached it (line_figures checks every master's stored code).
-    The bus holds the measurement code through the preset and moves to A at PRESET_END, while
-    the preset word's wide window is still open. With A on the bus from the start, the preset
-    fought the window's load, and at ff one seed's master 1 kept f3 clear (C2 f32 for C2 f40).
-    Returns (periods, schedule, t0)."""
+def line_plan(code_a, code_b, settle=0):
+    """The line deck's reference and bus: code A at 3.6 GHz, then code B at 4.4 GHz, each after
+    `settle` whole periods of its own. The bus moves to B in the first master's latch window
+    behind A's timed rise, so every master loads B behind that rise, each in its own window (its
+    output's rise to its input's fall). B shortens the masters ahead of a master while A's fall
+    passes them, so with A's fall half a period after its rise the fourth master's window was
+    15.6 ps at tt and a fine bit did not land (seed 21). A's timed rise therefore stays high for
+    A_HIGH of its period (some 100 ps of window for every master, more than the quarter period
+    the loop gives) and is followed by half a 4.4 GHz period low, so B's timed rise sees the
+    4.4 GHz low time. The first rise comes 0.6 of a 3.6 GHz period after the start: from the zero
+    start every segment's output pulses high for some 200 ps, and with the bus moving during that
+    pulse at ff the fourth master took B before its A rise (line_figures checks every master's
+    stored code). The bus holds the measurement code through the preset and moves to A at
+    PRESET_END, while the preset word's wide window is still open; with A on the bus from the
+    start the preset fought the window's load. Returns (periods, high times, schedule, t0,
+    indices of A's and B's timed rises)."""
+    if settle not in range(LINE_SETTLE_MAX + 1):
+        raise MeasureError(f"settle {settle!r}: 0 to {LINE_SETTLE_MAX} periods")
     ta, tb = 1 / 3.6e9, 1 / 4.4e9
     t0 = 0.6 * ta
-    return [ta, tb, tb], [(0.0, "measure"), (PRESET_END, code_a), (t0 + 0.45 * ta, code_b)], t0
+    periods = [ta] * settle + [A_HIGH * ta + tb / 2] + [tb] * (settle + 2)
+    highs = [ta / 2] * settle + [A_HIGH * ta] + [tb / 2] * (settle + 2)
+    move = t0 + settle * ta + 0.45 * ta
+    return periods, highs, [(0.0, "measure"), (PRESET_END, code_a), (move, code_b)], t0, (settle, 2 * settle + 1)
 
 
+A_HIGH = 0.75              # share of a 3.6 GHz period A's timed rise stays high (line_plan)
+LINE_SETTLE_MAX = 2        # whole periods a code the line deck may take before its timed rise
 PRESET_END = 60e-12
 
 
@@ -647,13 +724,13 @@ def block_head(copier, ref, schedule):
             + CKX_LOADS + REPLICA_WIRES)
 
 
-def line_deck(copier, code_a, code_b, title):
+def line_deck(copier, code_a, code_b, title, settle=0):
     """The input buffer, the four masters in a chain and the detector on m4 and ck_pd, with the
     seed's copies and the core's loads, driven as in place; the slave's and the output
-    buffers' inputs as the same loads."""
+    buffers' inputs as the same loads. Returns (deck, periods, rises, falls, timed rises)."""
     n = {path: copier.copy(cell, path) for path, cell in LINE_BLOCKS}
-    periods, schedule, t0 = line_plan(code_a, code_b)
-    ref, rises, falls = reference(periods, t0)
+    periods, highs, schedule, t0, timed = line_plan(code_a, code_b, settle)
+    ref, rises, falls = reference(periods, t0, highs)
     bus = " ".join(BUS)
     taps = [" ".join(f"tp{8 * k + i}" for i in range(1, 9)) for k in range(4)]
     body = block_head(copier, ref, schedule) + f"""XIN ck_pad ck_m ck_pd ck_s ck_o ck_x vdd vss {n['xin']}
@@ -695,9 +772,9 @@ Cm3 m3 0 {{cwire}}
 Cm4 m4 0 {{cwire}}
 Cq bb_q 0 {{0.5f*cmul+cwire}}
 """
-    # the last timed edge: rise 1's m4, about a period after its ck_m
-    stop = rises[1] + 1.3 * periods[1]
-    return deck_text(title, "", body, stop, LINE_PROBES, "line.txt"), periods, rises, falls
+    # the last timed edge: B's m4, about a period after its ck_m
+    stop = rises[timed[1]] + 1.3 * periods[timed[1]]
+    return deck_text(title, "", body, stop, LINE_PROBES, "line.txt"), periods, rises, falls, timed
 
 
 def pd_plan(offsets, fin=PD_FIN):
@@ -957,13 +1034,13 @@ def stored_word(w, vdd, at, seg):
     return c, sum(b << i for i, b in enumerate(fb))
 
 
-def line_figures(w, vdd, periods, rises, codes):
-    """The line deck's figures at code A (rise 0, 3.6 GHz) and B (rise 1, 4.4 GHz): each
+def line_figures(w, vdd, periods, rises, codes, timed=(0, 1)):
+    """The line deck's figures at code A (3.6 GHz) and B (4.4 GHz), on the rises timed: each
     master's rise delay and the ck_pd against ck_m skew. Each master must store the timed
     rise's code (codes = (A, B)) from the rise's entry to its exit."""
     ed = {n: edges(w, n, vdd / 2) for n in LINE_NODES}
     out = {}
-    for (label, i), code in zip((("a", 0), ("b", 1)), codes):
+    for (label, i), code in zip((("a", timed[0]), ("b", timed[1])), codes):
         per = periods[i]
         r = nearest(ed["ck_pad"]["rise"], rises[i], 0.25 * per)
         ckm = first_after(ed["ck_m"]["rise"], r, per / 2)
@@ -1402,8 +1479,8 @@ def interp_at(values, pos):
 class Bench:
     """The bench at one corner (see the module's text)."""
 
-    def __init__(self, corner, folder, env, header, cells, vdd, sigma):
-        self.corner, self.vdd, self.sigma = corner, vdd, sigma
+    def __init__(self, corner, folder, env, header, cells, vdd, sigma, seeds=SEEDS):
+        self.corner, self.vdd, self.sigma, self.seeds = corner, vdd, sigma, tuple(seeds)
         core = (ROOT / "cells" / "lq_core.sp").read_text()
         if ".ends lq_core" not in core:
             raise BenchError("cells/lq_core.sp: no '.ends lq_core'")
@@ -1413,6 +1490,7 @@ class Bench:
                 raise BenchError(f"no .subckt {need} in the cells")
         self.runner = Runner(folder, env, header, cells + "\n" + core)
         self.pool = ThreadPoolExecutor(max_workers=max(4, 2 * slots.count()))
+        self.steps = ThreadPoolExecutor(max_workers=2)   # steps that wait on the pool's runs
         self.cpu = {}
 
     def stage(self, name, since):
@@ -1431,13 +1509,94 @@ class Bench:
         w = measure.load_wrdata(sub / "scan.txt", OUTPATH_PROBES)
         return dict(zip(TABLE_CODES, table_delays(w, self.vdd, periods, timed, rises, TABLE_CODES)))
 
-    def line(self, seed, codes):
-        """The seed's line deck at codes (A at 3.6 GHz, B at 4.4 GHz): {"a": ..., "b": ...}."""
+    def line(self, seed, codes, settle=0):
+        """The seed's line deck at codes (A at 3.6 GHz, B at 4.4 GHz), settle periods a code before
+        its timed rise: {"a": ..., "b": ...}."""
         tag = "nom" if seed is None else f"seed{seed}"
-        text, periods, rises, _ = line_deck(self.copier(seed), codes[0], codes[1],
-                                            f"mismatch bench: the line, seed {seed}, A C{codes[0]} B C{codes[1]}")
-        sub = self.runner.batch(f"line_{tag}_c{codes[0][0]}f{codes[0][1]}_c{codes[1][0]}f{codes[1][1]}", text)
-        return line_figures(measure.load_wrdata(sub / "line.txt", LINE_PROBES), self.vdd, periods, rises, codes)
+        text, periods, rises, _, timed = line_deck(self.copier(seed), codes[0], codes[1],
+                                                   f"mismatch bench: the line, seed {seed}, A C{codes[0]} B C{codes[1]}",
+                                                   settle)
+        name = f"line_{tag}_c{codes[0][0]}f{codes[0][1]}_c{codes[1][0]}f{codes[1][1]}" + (f"_settle{settle}" if settle else "")
+        sub = self.runner.batch(name, text)
+        return line_figures(measure.load_wrdata(sub / "line.txt", LINE_PROBES), self.vdd, periods, rises, codes, timed)
+
+    def lines(self, wanted, nominal):
+        """The line decks of wanted {seed: codes} (seed None: the nominal) and nominal decks for
+        every code and settling they end at, which each seed's change is taken against. A deck
+        whose masters do not hold their codes while its timed rises pass, or whose nominal deck's
+        do not, is run again with one more settling period a code, up to LINE_SETTLE_MAX; then
+        the bench stops. nominal {(x, code, settle): figures} ("a" at 3.6 GHz, "b" at 4.4 GHz)
+        gains what the nominal decks give; returns {seed: (codes, settle, figures)}."""
+        out, pending = {}, {seed: (codes, 0) for seed, codes in wanted.items()}
+        while pending:
+            jobs = {(None, key): self.pool.submit(self.line, None, *key) for key in nominal_decks(pending.values(), nominal)}
+            jobs.update({(seed, key): self.pool.submit(self.line, seed, *key)
+                         for seed, key in pending.items() if seed is not None})
+            failed = set()
+            for (seed, key), job in jobs.items():
+                (code_a, code_b), settle = key
+                try:
+                    got = job.result()
+                except MeasureError as error:
+                    log(f"# line deck of seed {seed} at {code_name(code_a)}, {code_name(code_b)}, "
+                        f"settling {settle}: {error}")
+                    failed |= {(seed, key)} if seed is not None else {("a", code_a, settle), ("b", code_b, settle)}
+                    continue
+                if seed is None:
+                    nominal.update({("a", code_a, settle): got["a"], ("b", code_b, settle): got["b"]})
+                else:
+                    out[seed] = (*key, got)
+            again = {}
+            for seed, key in pending.items():
+                (code_a, code_b), settle = key
+                if failed & {(seed, key), ("a", code_a, settle), ("b", code_b, settle)}:
+                    if settle >= LINE_SETTLE_MAX:
+                        raise BenchError(f"seed {seed}: the masters do not hold {code_name(code_a)} and "
+                                         f"{code_name(code_b)} with {settle} settling periods a code")
+                    again[seed] = ((code_a, code_b), settle + 1)
+                    out.pop(seed, None)
+                elif seed is None:
+                    out[None] = (*key, {"a": nominal[("a", code_a, settle)], "b": nominal[("b", code_b, settle)]})
+            pending = again
+        return out
+
+    def place_lines(self, r, flips):
+        """Run each seed's line again where its flip (flips {seed: {label: position}}) lies more
+        than LINE_REACH codes from its deck's code, at a code near the flip (place_decks);
+        returns whether any ran. A seed still out of reach after LINE_ROUNDS decks stops the
+        bench."""
+        bases = {label: r["inplace"][label]["base"] for label in LABELS}
+        at = {seed: {label: code_pos(r["line_at"][seed][0][k], bases[label]) for k, label in enumerate(LABELS)}
+              for seed in r["seeds"]}
+        seen = r.setdefault("line_seen", {})
+        for seed in r["seeds"]:
+            for label in LABELS:
+                seen.setdefault(seed, {}).setdefault(label, {})[at[seed][label]] = flips[seed][label]
+        moved = {label: place_decks({s: flips[s][label] for s in r["seeds"]}, {s: at[s][label] for s in r["seeds"]})
+                 for label in LABELS}
+        seeds = sorted({s for m in moved.values() for s in m})
+        if not seeds:
+            return False
+        spent = [s for s in seeds if r["line_decks"][s] >= LINE_ROUNDS]
+        if spent:
+            raise BenchError(f"after {LINE_ROUNDS} line decks the flips of seeds {spent} lie more than "
+                             f"{LINE_REACH} codes from their decks' codes")
+        # a seed already run at another code here moves by what its decks have seen
+        for label in LABELS:
+            for seed in moved[label]:
+                if len(seen[seed][label]) >= 2:
+                    try:
+                        moved[label][seed] = next_deck(seen[seed][label])
+                    except MeasureError as error:
+                        raise BenchError(f"{label} seed {seed}: {error}") from None
+        wanted = {s: tuple(code_at(moved[label].get(s, at[s][label]), bases[label]) for label in LABELS) for s in seeds}
+        log("# line decks again at their flips: " + "; ".join(
+            f"seed {s} " + " ".join(f"{label} {flips[s][label]:.2f} C{c} f{f}" for label, (c, f) in zip(LABELS, wanted[s]))
+            for s in seeds))
+        for seed, (codes, settle, figs) in self.lines(wanted, r["nom_lines"]).items():
+            r["lines"][seed], r["line_at"][seed] = figs, (codes, settle)
+            r["line_decks"][seed] += 1
+        return True
 
     def scan(self, seed, positions, bases, name):
         """The seed's output path through each frequency's positions: {label: {pos: figures}}."""
@@ -1481,7 +1640,8 @@ class Bench:
         if k != K_FINE:
             raise BenchError(f"the logic's K is {k}, this bench's {K_FINE}")
         fmid = codestep.fine_middle()
-        log(f"# corner {self.corner}, sigma {self.sigma * 1e3:.1f} mV, seeds {SEEDS}, folder {self.runner.folder}")
+        seeds = self.seeds
+        log(f"# corner {self.corner}, sigma {self.sigma * 1e3:.1f} mV, seeds {seeds}, folder {self.runner.folder}")
 
         # 1. the slave's table and the first guess of the codes
         table = self.table()
@@ -1493,10 +1653,12 @@ class Bench:
         # 2. the nominal line at the guesses and the nominal detector sweep
         nom_pd_job = self.pool.submit(self.pd, None, sweep_offsets((PD_NOMINAL[0] + PD_NOMINAL[1]) / 2,
                                                                    (PD_NOMINAL[1] - PD_NOMINAL[0]) / 2, PD_NOMINAL[2], False))
-        line0 = self.line(None, (guess["3g6"], guess["4g4"]))
+        nom_lines = {}
+        _, _, line0 = self.lines({None: (guess["3g6"], guess["4g4"])}, nom_lines)[None]
         t1 = self.stage("table and first line", t0)
 
-        # 3. the core from the guesses moved by the line's error; the seeds' lines and detectors
+        # 3. the core from the guesses moved by the line's error; the seeds' lines at the core's
+        # start codes and their detectors
         starts, slopes = {}, {}
         for (label, fin), x in zip(FREQS, ("a", "b")):
             c, f = guess[label]
@@ -1509,12 +1671,12 @@ class Bench:
         nom_pd = nom_pd_job.result()
         centre = nom_pd["flip_ps"] - nom_pd["error_less_offset_ps"]
         pd_jobs = {seed: self.pool.submit(self.pd, seed, sweep_offsets(centre, PD_SEED_HALF, PD_SEED_STEP, False))
-                   for seed in SEEDS}
+                   for seed in seeds}
         codes = (starts["3g6"], starts["4g4"])
-        line_jobs = {seed: self.pool.submit(self.line, seed, codes) for seed in (None,) + SEEDS}
+        lines_job = self.steps.submit(self.lines, {seed: codes for seed in (None,) + seeds}, nom_lines)
         cores = {label: job.result() for label, job in core_jobs.items()}
 
-        # 4. the in-place flip; the lines again where it lies too far from the starts
+        # 4. the in-place flip
         inplace = {}
         for label, fin in FREQS:
             figs, pairs = cores[label]
@@ -1526,16 +1688,7 @@ class Bench:
             inplace[label] = {"lo": bracket[0], "hi": bracket[1], "base": starts[label][0], "theta": theta,
                               "theta_bracket": (below, above), "misread": wrong, "figs": by_pos,
                               "pairs": len(pairs)}
-        lines = {seed: job.result() for seed, job in line_jobs.items()}
-        far = [label for label, _ in FREQS
-               if abs(inplace[label]["lo"] + 0.5 - starts[label][1]) > BLOCK_NEAR + 0.5]
-        if far:
-            codes = tuple(code_at(inplace[l]["lo"], inplace[l]["base"]) if l in far else starts[l]
-                          for l, _ in FREQS)
-            log(f"# the flip at {', '.join(far)} lies more than {BLOCK_NEAR} codes from the lines' codes: lines again")
-            jobs = {seed: self.pool.submit(self.line, seed, codes) for seed in (None,) + SEEDS}
-            lines = {seed: job.result() for seed, job in jobs.items()}
-        nom_line = lines.pop(None)
+        first = lines_job.result()
         pds = {seed: job.result() for seed, job in pd_jobs.items()}
         for seed, got in pds.items():
             half = wider_sweep(got)
@@ -1546,52 +1699,65 @@ class Bench:
             if pds[seed]["flip_ps"] is None:
                 raise BenchError(f"pd_seed{seed}: every decision {pds[seed]['alike']} over the wide sweep "
                                  f"{pds[seed]['swept'][0]:+.2f} to {pds[seed]['swept'][1]:+.2f} ps: no flip")
+        bases = {label: inplace[label]["base"] for label, _ in FREQS}
+        block_pos = {label: code_pos(code, bases[label]) for (label, _), code in zip(FREQS, codes)}
+        r = {"seeds": seeds, "table": table, "guess": guess, "starts": starts, "codes": codes, "block_pos": block_pos,
+             "inplace": inplace, "nom_line": first[None][2], "nom_lines": nom_lines, "nom_pd": nom_pd, "pds": pds,
+             "lines": {seed: first[seed][2] for seed in seeds},
+             "line_at": {seed: first[seed][:2] for seed in seeds}, "line_first": {seed: first[seed][:2] for seed in seeds},
+             "line_decks": {seed: 1 for seed in seeds}}
+
         t2 = self.stage("cores, lines and detectors", t1)
 
         # 5. the nominal output path through every code the seeds' flips may need (first placed
-        # from the core's own step); then each seed's flip pair, and its output path there
-        bases = {label: inplace[label]["base"] for label, _ in FREQS}
-        block_pos = {label: code_pos(code, bases[label]) for (label, _), code in zip(FREQS, codes)}
+        # from the core's own step); then each seed's flip, its line again at a code near its
+        # flip while the flip lies more than LINE_REACH codes from its deck's code, its flip pair
+        # and its output path there
         nom_pos = {}
-        for (label, _), x in zip(FREQS, ("a", "b")):
+        for label, x in zip(LABELS, ("a", "b")):
             ip = inplace[label]
-            e_lo, e_hi = ip["figs"][ip["lo"]]["e"]["low"], ip["figs"][ip["hi"]]["e"]["low"]
             need = {ip["lo"], ip["hi"], block_pos[label]}
-            for seed in SEEDS:
-                level = ip["theta"] + pds[seed]["flip_ps"] - nom_pd["flip_ps"] - delta_e(lines[seed][x], nom_line[x])
-                need |= scan_codes(ip["lo"] + (level - e_lo) / (e_hi - e_lo))
+            for seed in seeds:
+                need |= scan_codes(linear_flip(ip, seed_level(r, seed, label, x)))
             nom_pos[label] = list(range(min(need), max(need) + 1))
-        r = {"table": table, "guess": guess, "starts": starts, "codes": codes, "block_pos": block_pos,
-             "inplace": inplace, "nom_line": nom_line, "lines": lines, "nom_pd": nom_pd, "pds": pds}
         for label in nom_pos:
             for pos in nom_pos[label]:
                 code_at(pos, bases[label])
         log("# nominal scan: " + "; ".join(f"{l} f{min(v)}..f{max(v)}" for l, v in nom_pos.items()))
         r["nom_scan"] = self.scan(None, nom_pos, bases, "scan_nom")
-        pairs = flip_pairs(r)
-        extra = {}
-        for label in nom_pos:
-            ps = [p for seed in SEEDS for p in pairs[seed][label]]
-            have = r["nom_scan"][label]
-            extra[label] = ([p for p in range(min(ps), min(have))] + [p for p in range(max(have) + 1, max(ps) + 1)])
-        if any(extra.values()):
+        while True:
+            if self.place_lines(r, flip_positions(r)):
+                continue
+            pairs = flip_pairs(r)
+            extra = {}
+            for label in nom_pos:
+                ps = [p for seed in seeds for p in pairs[seed][label]]
+                have = r["nom_scan"][label]
+                extra[label] = ([p for p in range(min(ps), min(have))] + [p for p in range(max(have) + 1, max(ps) + 1)])
+            if not any(extra.values()):
+                break
             # the codes beyond the scan, scanned on their own and added to it
             log(f"# flip pairs beyond the nominal scan: {extra}: those codes scanned")
-            more = self.scan(None, {l: v or [min(nom_pos[l])] for l, v in extra.items()}, bases, "scan_nom_more")
+            more = self.scan(None, {l: v or [min(r["nom_scan"][l])] for l, v in extra.items()}, bases,
+                             f"scan_nom_more{sum(k.startswith('scan_nom_more') for k in self.runner.cpu_runs)}")
             for label, ps in extra.items():
                 r["nom_scan"][label].update({p: more[label][p] for p in ps})
             pairs = flip_pairs(r)
             for label in nom_pos:
-                missing = [p for seed in SEEDS for p in pairs[seed][label] if p not in r["nom_scan"][label]]
+                missing = [p for seed in seeds for p in pairs[seed][label] if p not in r["nom_scan"][label]]
                 if missing:
                     raise BenchError(f"{label}: flip pairs {missing} outside the nominal scan after widening it")
-        jobs = {seed: self.pool.submit(self.scan, seed, pairs[seed], bases, f"scan_seed{seed}") for seed in SEEDS}
+        jobs = {seed: self.pool.submit(self.scan, seed, pairs[seed], bases, f"scan_seed{seed}") for seed in seeds}
         r["scans"] = {seed: job.result() for seed, job in jobs.items()}
-        self.stage("scans", t2)
+        self.stage("scans and lines at the flips", t2)
         r["cpu"] = dict(self.cpu)
         r["cpu_runs"] = dict(self.runner.cpu_runs)
         r["minutes"] = (time.time() - started) / 60
         return r
+
+
+def code_name(code):
+    return f"C{code[0]} f{code[1]}"
 
 
 def code_pos(code, base):
@@ -1606,26 +1772,130 @@ def code_pos(code, base):
     raise MeasureError(f"C{c} lies beyond one hand-over from C{base}")
 
 
-def flip_pairs(r):
-    """{seed: {label: [lo, hi]}}: each seed's flip pair by evaluate's own rule, from the runs'
+def nominal_decks(keys, nominal):
+    """The nominal line decks [(codes, settle)] that give every code of keys [(codes, settle)]
+    not yet in nominal {(x, code, settle): figures}: the codes missing at each frequency paired
+    in order, a shorter list filled with its first code. A nominal deck's figures at B equal
+    to 1 fs whatever its A, and at A within 3 fs whatever its B (tt, A from C1 f29 to f37, B
+    from C0 f42 to f48), so a seed's change at A and at B may come from two nominal decks."""
+    decks = []
+    for settle in sorted({k for _, k in keys}):
+        missing = [sorted({codes[i] for codes, k in keys if k == settle and (x, codes[i], settle) not in nominal})
+                   for i, x in enumerate("ab")]
+        longest = max(len(m) for m in missing)
+        if longest:
+            pad = [m + [m[0] if m else next(codes[i] for codes, k in keys if k == settle)] * (longest - len(m))
+                   for i, m in enumerate(missing)]
+            decks += [((a, b), settle) for a, b in zip(*pad)]
+    return decks
+
+
+def seed_line(r, seed):
+    """(the seed's line figures, {x: the nominal deck's figures at the same code and settling})."""
+    if "line_at" not in r or seed not in r["line_at"]:
+        raise MeasureError(f"seed {seed}: no line deck (runs of an earlier bench?)")
+    (code_a, code_b), settle = r["line_at"][seed]
+    keys = {"a": ("a", code_a, settle), "b": ("b", code_b, settle)}
+    missing = [k for k in keys.values() if k not in r["nom_lines"]]
+    if missing:
+        raise MeasureError(f"seed {seed}: no nominal line deck at {missing}")
+    return r["lines"][seed], {x: r["nom_lines"][k] for x, k in keys.items()}
+
+
+def seed_level(r, seed, label, x):
+    """The ld-low line error (ps) at which the seed's loop flips at one frequency: the core's
+    flip moved by the detector's change, less the line's change (line deck x, "a" or "b")."""
+    line, nominal = seed_line(r, seed)
+    return r["inplace"][label]["theta"] + r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"] \
+        - delta_e(line[x], nominal[x])
+
+
+def linear_flip(ip, level):
+    """The code position (continuous) where the line's ld-low error reaches level, along the
+    core's own step between its flip codes."""
+    e_lo, e_hi = ip["figs"][ip["lo"]]["e"]["low"], ip["figs"][ip["hi"]]["e"]["low"]
+    if not e_hi > e_lo:
+        raise MeasureError(f"the core's line error does not rise from code {ip['lo']} to {ip['hi']}")
+    return ip["lo"] + (level - e_lo) / (e_hi - e_lo)
+
+
+def flip_positions(r):
+    """{seed: {label: position}}: each seed's flip (continuous code position) from the runs'
     results r with the nominal output path scan. A flip beyond the scanned codes is placed by
-    the line's slope at the scan's end, so its pair lies outside the scan."""
+    the line's slope at the scan's end."""
     ratio = line_ratio(r)
     out = {}
-    for (label, _), x in zip(FREQS, ("a", "b")):
+    for label, x in zip(LABELS, ("a", "b")):
         ip = r["inplace"][label]
         e = inplace_functions(ip, r["nom_scan"][label], ratio)[0]
         ps = sorted(e)
-        for seed in SEEDS:
-            level = ip["theta"] + r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"] \
-                - delta_e(r["lines"][seed][x], r["nom_line"][x])
+        for seed in r["seeds"]:
+            level = seed_level(r, seed, label, x)
             if level < e[ps[0]]:
                 at = ps[0] - (e[ps[0]] - level) / (e[ps[1]] - e[ps[0]])
             elif level > e[ps[-1]]:
                 at = ps[-1] + (level - e[ps[-1]]) / (e[ps[-1]] - e[ps[-2]])
             else:
                 at = crossing_position(ps, [e[p] for p in ps], level)
-            out.setdefault(seed, {})[label] = list(flip_pair(at))
+            out.setdefault(seed, {})[label] = at
+    return out
+
+
+def flip_pairs(r):
+    """{seed: {label: [lo, hi]}}: each seed's flip pair by evaluate's own rule (flip_positions);
+    a flip beyond the scanned codes has its pair outside the scan."""
+    return {seed: {label: list(flip_pair(at)) for label, at in by.items()} for seed, by in flip_positions(r).items()}
+
+
+def next_deck(seen, pick=LINE_PICK):
+    """The next deck position of a seed whose decks at two or more positions left its flip out
+    of reach: seen {deck position: flip position seen from that deck}. A seed's line change
+    moves with the code (each unit of the fine bank has its own offset, so it jumps where the
+    bank's bits carry), and two decks can each place the flip beyond the other: then the flip
+    lies between them, and the next deck goes between them by the secant of the flip less the
+    deck's position. Else it goes to the flip seen from the deck that came nearest. Decks one
+    code apart that place the flip beyond each other leave no position to try, which raises."""
+    if len(seen) < 2 or not all(np.isfinite(v) for v in seen.values()):
+        raise MeasureError(f"decks seen {seen!r}: two or more flips needed")
+    ds = sorted(seen)
+    for d1, d2 in zip(ds[:-1], ds[1:]):
+        g1, g2 = seen[d1] - d1, seen[d2] - d2
+        if g1 > 0 > g2:
+            if d2 - d1 < 2:
+                raise MeasureError(f"the deck at {d1} places the flip at {seen[d1]:.2f}, the deck at {d2} at "
+                                   f"{seen[d2]:.2f}: no code within reach of its own flip")
+            root = d1 + g1 * (d2 - d1) / (g1 - g2)
+            return int(min(d2 - 1, max(d1 + 1, round(root))))
+    best = min(ds, key=lambda d: abs(seen[d] - d))
+    target = int(round(seen[best]))
+    if abs(target - seen[best]) > pick or target in seen:
+        raise MeasureError(f"decks seen {seen!r}: no new position near the flip")
+    return target
+
+
+def place_decks(flips, deck_pos, reach=LINE_REACH, pick=LINE_PICK):
+    """{seed: new deck position} for the seeds whose flip (flips {seed: position}) lies more
+    than reach codes from their deck's position (deck_pos {seed: position}). A new position lies
+    within pick codes of the seed's flip, and seeds share one where they can, so they share a
+    nominal deck: the position that serves the most seeds first, on a tie the one nearest
+    their flips, then the lower."""
+    for seed, p in flips.items():
+        if not np.isfinite(p) or seed not in deck_pos:
+            raise MeasureError(f"seed {seed}: flip {p!r} or no deck to place it against")
+    if not 0.5 <= pick < reach:
+        raise MeasureError(f"pick {pick} must lie from half a code to below the reach {reach}")
+    far = {s: p for s, p in flips.items() if abs(p - deck_pos[s]) > reach}
+    out = {}
+    while far:
+        options = {}
+        for s, p in far.items():
+            for q in range(math.floor(p - pick), math.ceil(p + pick) + 1):
+                if abs(q - p) <= pick:
+                    options.setdefault(q, []).append(s)
+        best = min(options, key=lambda q: (-len(options[q]), sum(abs(q - far[s]) for s in options[q]), q))
+        for s in options[best]:
+            out[s] = best
+            del far[s]
     return out
 
 
@@ -1751,15 +2021,17 @@ def seed_figures(ip, functions, line_ch, out_ch, d_pd, base):
                 duties[key] = duty[(out, st)][p_] + out_ch[p_][f"duty_{out}"]
                 duty_at[key] = (p_, out)
     dmin, dmax = extreme(duties, False), extreme(duties, True)
+    duty_mean = {out: float(np.mean([v for k, v in duties.items() if duty_at[k][1] == out])) for out in OUTS}
     return {"p0": p0, "pstar": pstar, "lo": lo, "hi": hi, "worst": name, "worst_pos": p, "figure": fig,
-            "terms": terms, "residual": residual, "duty_min": dmin, "duty_max": dmax,
+            "terms": terms, "residual": residual, "duty_min": dmin, "duty_max": dmax, "duty_mean": duty_mean,
             "duty_terms": {"min": out_ch[duty_at[dmin[0]][0]]["duty_terms"][duty_at[dmin[0]][1]],
                            "max": out_ch[duty_at[dmax[0]][0]]["duty_terms"][duty_at[dmax[0]][1]]},
             "changes": ch}
 
 
 def nominal_figures(ip, functions, base):
-    """The nominal (no mismatch) worst quarter error and duty at the core's flip codes."""
+    """The nominal (no mismatch) worst quarter error and duty at the core's flip codes, and each
+    output's least and greatest duty there."""
     _, quarter, duty = functions
     q, d = {}, {}
     for p in (ip["lo"], ip["hi"]):
@@ -1770,7 +2042,16 @@ def nominal_figures(ip, functions, base):
         for out in OUTS:
             for state in STATES:
                 d[f"{out} C{c} f{f} ld {state}"] = duty[(out, state)][p]
-    return worst_abs(q), extreme(d, False), extreme(d, True)
+    by_out = {out: (extreme({k: v for k, v in d.items() if k.startswith(out + " ")}, False)[1],
+                    extreme({k: v for k, v in d.items() if k.startswith(out + " ")}, True)[1]) for out in OUTS}
+    return worst_abs(q), extreme(d, False), extreme(d, True), by_out
+
+
+def systematic_worst(quarter, p0):
+    """(name, ps) of the nominal quarter error of greatest magnitude at the nominal flip p0 over
+    both edges and ld states."""
+    return worst_abs({f"{edge} ld {state}": interp_at(quarter[(edge, state)], p0)
+                      for edge in EDGES for state in STATES})
 
 
 def evaluate(r):
@@ -1783,20 +2064,36 @@ def evaluate(r):
         functions = inplace_functions(ip, nom_scan, ratio)
         nom = nominal_figures(ip, functions, ip["base"])
         seeds = {}
-        for seed in SEEDS:
-            line_ch = line_changes(r["lines"][seed][x], r["nom_line"][x])
+        for seed in r["seeds"]:
+            line, nominal = seed_line(r, seed)
+            line_ch = line_changes(line[x], nominal[x])
             out_ch = {p: output_changes(fig, nom_scan[p], 1e12 / fin) for p, fig in r["scans"][seed][label].items()}
             d_pd = r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"]
             seeds[seed] = dict(seed_figures(ip, functions, line_ch, out_ch, d_pd, ip["base"]),
                                line=line_ch, d_pd=d_pd)
+            k = LABELS.index(label)
+            deck = code_pos(r["line_at"][seed][0][k], ip["base"]) - seeds[seed]["pstar"]
+            if abs(deck) > LINE_REACH:
+                raise MeasureError(f"{label} seed {seed}: the line deck's code lies {deck:+.2f} codes from the flip")
+            seeds[seed]["deck_offset"] = deck
+            seeds[seed]["first_offset"] = code_pos(r["line_first"][seed][0][k], ip["base"]) - seeds[seed]["pstar"]
         worst_seed = max(seeds, key=lambda s: abs(seeds[s]["figure"]))
+        p0 = seeds[worst_seed]["p0"]
+        systematic = systematic_worst(functions[1], p0)
+        sigma, spreads = quarter_sigma({seed: v["terms"] for seed, v in seeds.items()})
         ev["freq"][label] = {"nominal": nom, "seeds": seeds, "worst_seed": worst_seed,
-                             "quarter_err_ps": abs(seeds[worst_seed]["figure"]),
-                             "p0": seeds[worst_seed]["p0"]}
+                             "quarter_err_ps": abs(seeds[worst_seed]["figure"]), "p0": p0,
+                             "systematic": systematic, "sigma_ps": sigma, "spreads": spreads,
+                             "quarter_3sigma_ps": quarter_three_sigma(systematic[1], sigma)}
     duties_min = {f"{label} seed {s}": v["duty_min"][1] for label, f in ev["freq"].items() for s, v in f["seeds"].items()}
     duties_max = {f"{label} seed {s}": v["duty_max"][1] for label, f in ev["freq"].items() for s, v in f["seeds"].items()}
     ev["duty_min"] = extreme(duties_min, False)
     ev["duty_max"] = extreme(duties_max, True)
+    nominal = {f"{label} {out}": f["nominal"][3][out] for label, f in ev["freq"].items() for out in OUTS}
+    by_seed = {f"{label} {out}": [v["duty_mean"][out] for v in f["seeds"].values()]
+               for label, f in ev["freq"].items() for out in OUTS}
+    ev["duty_sigma_pct"] = {name: spread(v, name) for name, v in by_seed.items()}
+    ev["duty_3sigma_min"], ev["duty_3sigma_max"] = duty_three_sigma(nominal, by_seed)
     return ev
 
 
@@ -1805,8 +2102,11 @@ def evaluate(r):
 TERMS = ("systematic", "slave", "masters", "detector", "buffers", "replica_skew", "dither")
 
 
+FIGURE_PREFIX = ""      # a named run's figures start with its name (main)
+
+
 def figure(name, value, fmt=".3f"):
-    print(f"{name} = {value:{fmt}}")
+    print(f"{FIGURE_PREFIX}{name} = {value:{fmt}}")
 
 
 def report(r, ev):
@@ -1816,6 +2116,19 @@ def report(r, ev):
         figure(f"quarter_err_ps_{label}", f["quarter_err_ps"])
     figure("duty_min_pct", ev["duty_min"][1])
     figure("duty_max_pct", ev["duty_max"][1])
+    for label, f in ev["freq"].items():
+        figure(f"quarter_3sigma_ps_{label}", f["quarter_3sigma_ps"])
+    figure("duty_3sigma_min_pct", ev["duty_3sigma_min"][1])
+    figure("duty_3sigma_max_pct", ev["duty_3sigma_max"][1])
+    for label, f in ev["freq"].items():
+        figure(f"quarter_sigma_ps_{label}", f["sigma_ps"])
+    for label, f in ev["freq"].items():
+        figure(f"quarter_systematic_ps_{label}", f["systematic"][1])
+        log(f"# {label}: systematic {f['systematic'][1]:+.3f} ps ({f['systematic'][0]}) + 3 x {f['sigma_ps']:.3f} ps "
+            "from " + " ".join(f"{t} {v:.3f}" for t, v in f["spreads"].items()))
+    for name, v in ev["duty_sigma_pct"].items():
+        figure(f"duty_sigma_pct_{name.replace(' ', '_')}", v)
+    log(f"# duty 3 sigma: least {ev['duty_3sigma_min'][0]}, greatest {ev['duty_3sigma_max'][0]}")
     for label, f in ev["freq"].items():
         s = f["seeds"][f["worst_seed"]]
         big = largest_term(s["terms"])
@@ -1827,7 +2140,7 @@ def report(r, ev):
         ip = r["inplace"][label]
         figs = ip["figs"]
         lo_c = code_at(ip["lo"], ip["base"])
-        (qn, qv), (dn_lo, dv_lo), (dn_hi, dv_hi) = f["nominal"]
+        (qn, qv), (dn_lo, dv_lo), (dn_hi, dv_hi), _ = f["nominal"]
         figure(f"nominal_quarter_err_ps_{label}", abs(qv))
         figure(f"nominal_duty_min_pct_{label}", dv_lo)
         figure(f"nominal_duty_max_pct_{label}", dv_hi)
@@ -1849,6 +2162,15 @@ def report(r, ev):
         figure(f"line_deck_coarse_{label}", code[0], "d")
         figure(f"line_deck_fine_{label}", code[1], "d")
     figure("pd_nominal_flip_ps", r["nom_pd"]["flip_ps"])
+    figure("line_decks", len([name for name in r["cpu_runs"] if name.startswith("line_")]), "d")
+    for seed in r["seeds"]:
+        codes, settle = r["line_at"][seed]
+        figure(f"line_deck_settle_seed{seed}", settle, "d")
+        figure(f"line_deck_count_seed{seed}", r["line_decks"][seed], "d")
+        log(f"# seed {seed}: line deck at {code_name(codes[0])}, {code_name(codes[1])}, settling {settle}, "
+            f"deck {r['line_decks'][seed]}; " + " ".join(
+                f"{label} {ev['freq'][label]['seeds'][seed]['first_offset']:+.2f} then "
+                f"{ev['freq'][label]['seeds'][seed]['deck_offset']:+.2f} codes from the flip" for label in LABELS))
     for label, f in ev["freq"].items():
         for seed, s in f["seeds"].items():
             c, fine = code_at(s["lo"], r["inplace"][label]["base"])
@@ -1858,6 +2180,8 @@ def report(r, ev):
             figure(f"flip_lo_coarse_{tag}", c, "d")
             figure(f"flip_lo_fine_{tag}", fine, "d")
             figure(f"flip_shift_codes_{tag}", s["pstar"] - s["p0"])
+            figure(f"line_deck_offset_codes_{tag}", s["deck_offset"])
+            figure(f"line_deck_first_offset_codes_{tag}", s["first_offset"])
             for term in TERMS:
                 figure(f"term_{term}_ps_{tag}", s["terms"][term])
             figure(f"terms_residual_ps_{tag}", s["residual"])
@@ -1880,7 +2204,7 @@ def report(r, ev):
                 + f"; duty {s['duty_min'][1]:.3f} to {s['duty_max'][1]:.3f} %")
         for term in TERMS[1:]:
             values = [s["terms"][term] for s in f["seeds"].values()]
-            figure(f"term_spread_ps_{label}_{term}", float(np.std(values, ddof=1)))
+            figure(f"term_spread_ps_{label}_{term}", spread(values, term))
 
 
 def cpu_minutes():
@@ -1890,8 +2214,29 @@ def cpu_minutes():
     return measure.child_cpu_minutes() + (own.ru_utime + own.ru_stime) / 60
 
 
+def parse_seeds(text):
+    """A seed list from text such as "1001-1032" or "9-24,30": positive whole numbers, ranges
+    rising, no seed twice."""
+    seeds = []
+    for part in text.split(","):
+        m = re.fullmatch(r"\s*(\d+)\s*(?:-\s*(\d+)\s*)?", part)
+        if not m:
+            raise BenchError(f"seed list {text!r}: cannot read {part!r}")
+        first, last = int(m[1]), int(m[2] or m[1])
+        if first < 1 or last < first:
+            raise BenchError(f"seed list {text!r}: {part!r} is no rising range of positive seeds")
+        seeds += range(first, last + 1)
+    if len(set(seeds)) != len(seeds):
+        raise BenchError(f"seed list {text!r} names a seed twice")
+    if len(seeds) < 2:
+        raise BenchError(f"seed list {text!r}: the spreads need two seeds or more")
+    return tuple(seeds)
+
+
 def setup(corner_name, tag=""):
     """(folder, corner, env, header, cells, vdd, sigma) under signoff or by hand."""
+    if tag and os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("a named run (--name) is made by hand, outside signoff")
     folder, header, cells, corner, env = ngrun.bench_environment(
         corner_name, ROOT / "build" / f"mismatch{tag}-{corner_name}")
     env = dict(env)
@@ -1913,7 +2258,7 @@ def whole_core_check(bench, r, ev):
     for label, fin in FREQS:
         ip = r["inplace"][label]
         slope = ip["figs"][ip["hi"]]["e"]["low"] - ip["figs"][ip["lo"]]["e"]["low"]
-        for seed in SEEDS:
+        for seed in r["seeds"]:
             start = ev["freq"][label]["seeds"][seed]["lo"]
             jobs[(label, seed)] = bench.pool.submit(bench.core, f"check_{label}_seed{seed}", fin, start,
                                                     ip["base"], slope, seed)
@@ -1931,7 +2276,7 @@ def whole_core_check(bench, r, ev):
                                "duty_max": extreme(d, True)[1], "codes": len(figs)}
     for label, _ in FREQS:
         blocks, cores = [], []
-        for seed in SEEDS:
+        for seed in r["seeds"]:
             s, c = ev["freq"][label]["seeds"][seed], rows[(label, seed)]
             tag = f"{label}_seed{seed}"
             figure(f"check_flip_lo_blocks_{tag}", s["lo"] - r["inplace"][label]["lo"], "d")
@@ -1951,7 +2296,7 @@ def whole_core_check(bench, r, ev):
         figure(f"check_quarter_worst_ps_core_{label}", float(np.max(np.abs(cores))))
         figure(f"check_quarter_diff_ps_max_{label}", float(np.max(np.abs(np.abs(blocks) - np.abs(cores)))))
         figure(f"check_flip_agree_{label}", sum(ev["freq"][label]["seeds"][s]["lo"] == rows[(label, s)]["lo"]
-                                                for s in SEEDS), "d")
+                                                for s in r["seeds"]), "d")
     return rows
 
 
@@ -1965,22 +2310,33 @@ def main():
     ap.add_argument("--analyse", action="store_true", help="evaluate the corner's saved runs again")
     ap.add_argument("--check", action="store_true",
                     help="then whole-core runs of every seed beside the per-block sums (outside CI)")
+    ap.add_argument("--seeds", help="other seeds than the fixed ones, such as 1001-1032 (outside CI, with --name)")
+    ap.add_argument("--name", help="a run's name: its folder build/mismatch-NAME-CORNER and its figures' prefix")
     a = ap.parse_args()
+    global FIGURE_PREFIX
+    seeds = SEEDS if a.seeds is None else parse_seeds(a.seeds)
+    if a.name is not None and not re.fullmatch(r"[a-z][a-z0-9]*", a.name):
+        raise BenchError(f"run name {a.name!r}: lower-case letters and digits")
+    if seeds != SEEDS and a.name is None:
+        raise BenchError("a run on other seeds than the fixed ones needs a --name (its folder and figures)")
+    FIGURE_PREFIX = f"{a.name}_" if a.name else ""
     import pickle
     started = time.time()
-    folder, corner, env, header, cells, vdd, sigma = setup(a.corner)
+    folder, corner, env, header, cells, vdd, sigma = setup(a.corner, f"-{a.name}" if a.name else "")
     saved = folder / "results.pkl"
-    bench = Bench(corner, folder, env, header, cells, vdd, sigma)
+    bench = Bench(corner, folder, env, header, cells, vdd, sigma, seeds)
     key = cells_key(cells)
     old = pickle.loads(saved.read_bytes()) if saved.exists() else None
-    if a.analyse or (a.check and old is not None and old.get("cells_key") == key and old.get("seeds") == SEEDS):
+    if old is not None and a.analyse and tuple(old.get("seeds", ())) != seeds:
+        raise BenchError(f"{saved}: saved for seeds {old.get('seeds')}, not {seeds}")
+    if a.analyse or (a.check and old is not None and old.get("cells_key") == key and tuple(old.get("seeds", ())) == seeds):
         if old is None:
             raise BenchError(f"{saved}: no saved runs")
         r = old
         log(f"# the runs saved in {saved}")
     else:
         r = bench.run()
-        r["cells_key"], r["seeds"] = key, SEEDS
+        r["cells_key"] = key
         saved.write_bytes(pickle.dumps(r))
     ev = evaluate(r)
     report(r, ev)
@@ -1992,7 +2348,7 @@ def main():
         figure("check_cpu_minutes", cpu_minutes() - before, ".2f")
     figure("bench_cpu_minutes", cpu_minutes(), ".2f")
     figure("bench_minutes", (time.time() - started) / 60, ".2f")
-    figure("seeds", len(SEEDS), "d")
+    figure("seeds", len(seeds), "d")
     figure("sigma_mv", sigma * 1e3, ".2f")
 
 
