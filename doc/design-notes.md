@@ -1039,3 +1039,48 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      CORNER=ff` found the fall 0.053 ps shorter at f16 than at f15 (`fine_monotonic = 0`), fine
      over coarse 1.748 and 1.414 at ff and tt. Bit 4's weight at ff would need trimming first.
      The mismatch bench was not run on it.
+118. **The mismatch bench's line deck gave the fourth master too short a window for code B.** The
+     line deck moved the bus from code A (3.6 GHz) to code B (4.4 GHz) behind A's timed rise, with
+     A's fall half a period later. B shortens the masters ahead of each master while that fall
+     passes them, so the fourth master's latch window (its output's rise to its input's fall)
+     shrank to 23.1 ps on seed 9 and 15.6 ps on seed 21 (tt, C1 f32 to C0 f44; line decks by
+     hand at commit 39efefb). On seed 21 fine bits 2 and 3 rose to 0.28 and 0.24 V, the keeper
+     pulled them back, and the bench stopped ("master 4 stores C0 f32 ... not C0 f44"). With the
+     lvt segment of note 116 the same deck stopped on a fixed seed at ss. Fix: A's timed rise
+     stays high for 0.75 of its period, then half a 4.4 GHz period low before B's timed rise, so
+     every master gets 90 to 140 ps to load B (the fourth master 89.9 ps on seed 21); the deck is
+     6 % longer. A deck whose masters still do not hold their codes while the timed rise passes
+     runs again with one or two settling periods a code, and the bench stops after that. No deck
+     needed the retry at tt or ss on seeds 1 to 8, at tt on seeds 9 to 24, or at ss on seeds 1001
+     to 1032. The bench also runs each seed's line deck at a code within one code of that seed's
+     own flip (the first decks lay up to 4.8 codes away); the row figures at tt and ss did not
+     move (commit 6c3e827 by hand), seed 1 at tt, 3.6 GHz went from 1.200 to 1.667 ps.
+119. **A latch write begun in a runt window lands a period late, or leaves a mixed code.** `make
+     handover-mismatch` (the tracker's C0 f63 -> C1 f20 and C1 f0 -> C0 f43 at 4.4 GHz written
+     into the latches of all five segments in place, the real divider, the 8 mismatch seeds;
+     commit 919b9f6, schematic) found late bits at every corner: 116 / 54 / 7 at ss / tt / ff, 3
+     / 3 / 2 mixed codes, least slave output pulse 99.91 ps at ss (out90 103.3 ps). The divider
+     raises `ld` on a ck fall, and in lock the masters' windows tile the period, so `ld` rises
+     inside some master's in & out window: here master 2's, 8 to 35 ps after its output rise and
+     15 to 19 ps before its input fall. That en then opens part-way (46 % of vdd at ss without
+     mismatch, 85 % at tt on seed 4), the slvt transmission gates half conduct, and when the
+     input falls the keepers pull back every bit short of vdd/2; those bits land one period
+     later. Under mismatch the two-fin fine-bit-5 latch can get through alone (ss seed 4 up: fq5
+     lands, cq0, fq0, fq1 and fq3 reach 39 to 60 % and fall back), so master 2 holds C0 f31 for a
+     period, 32 fine steps from both codes. When every bit gets through, the code can land after
+     the input's fall (tt seed 4 up, 35.6 ps late), which chops master 2's low time to 68.2 ps
+     and m4's to 65.2 ps at the detector. Mend built (commits 06a9643 and b65c7c0, not taken
+     yet): a gate `lqs_arm` makes arm = ld & (a | arm), which rises only while the segment's input
+     is low and falls with `ld`, and arm replaces `ld` in the window gate; the six fine-latch
+     presets and their rst inverter were taken out to stay at 300 devices (in reset the fine
+     latches load fine 0 from the bus through the c7 window, once the input has been low with
+     `ld` high). With it `make handover-mismatch CORNER=tt` had no late bit and no mixed code
+     (least out90 or slave pulse 106.89 ps, least landing slack +8.89 ps), and at ss 32 late bits
+     and 1 mixed code remain, all in masters 3 and 4 in windows of 16 to 22 ps, shorter than the
+     enable's own delay, because at ss the C0|C1 hand-over codes run 25 ps over T/4 (not a lock
+     code there). `make bench-latch CORNER=ss`: latch margin 4.0 ps (7.0); codestep at ss 105.47
+     ps; the latch fault's test still fails its copy (98.13 / 98.33 ps) and passes the clean
+     cell (110.42 ps); segment delays at ss +1.0 to +1.4 ps. It was not taken in this revision,
+     because the model's window (`model/lq_model.py`, `model/behavioural/lqb_seg.sp`) still reads
+     `ld` & in & out, the TDC's tap table and the fits would need refitting, and the ss case at
+     non-lock codes is open; both stand in `signoff/pending`.
