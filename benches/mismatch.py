@@ -1568,10 +1568,13 @@ class Bench:
         bases = {label: r["inplace"][label]["base"] for label in LABELS}
         at = {seed: {label: code_pos(r["line_at"][seed][0][k], bases[label]) for k, label in enumerate(LABELS)}
               for seed in r["seeds"]}
+        # keep each deck's own flip where it lies out of reach; a flip within reach may be
+        # placed by two decks (seed_flip)
         seen = r.setdefault("line_seen", {})
         for seed in r["seeds"]:
             for label in LABELS:
-                seen.setdefault(seed, {}).setdefault(label, {})[at[seed][label]] = flips[seed][label]
+                if abs(flips[seed][label] - at[seed][label]) > LINE_REACH:
+                    seen.setdefault(seed, {}).setdefault(label, {})[at[seed][label]] = flips[seed][label]
         moved = {label: place_decks({s: flips[s][label] for s in r["seeds"]}, {s: at[s][label] for s in r["seeds"]})
                  for label in LABELS}
         seeds = sorted({s for m in moved.values() for s in m})
@@ -1595,6 +1598,7 @@ class Bench:
             for s in seeds))
         for seed, (codes, settle, figs) in self.lines(wanted, r["nom_lines"]).items():
             r["lines"][seed], r["line_at"][seed] = figs, (codes, settle)
+            r.setdefault("line_runs", {}).setdefault(seed, []).append((codes, settle, figs))
             r["line_decks"][seed] += 1
         return True
 
@@ -1705,7 +1709,7 @@ class Bench:
              "inplace": inplace, "nom_line": first[None][2], "nom_lines": nom_lines, "nom_pd": nom_pd, "pds": pds,
              "lines": {seed: first[seed][2] for seed in seeds},
              "line_at": {seed: first[seed][:2] for seed in seeds}, "line_first": {seed: first[seed][:2] for seed in seeds},
-             "line_decks": {seed: 1 for seed in seeds}}
+             "line_decks": {seed: 1 for seed in seeds}, "line_runs": {seed: [first[seed]] for seed in seeds}}
 
         t2 = self.stage("cores, lines and detectors", t1)
 
@@ -1819,25 +1823,104 @@ def linear_flip(ip, level):
     return ip["lo"] + (level - e_lo) / (e_hi - e_lo)
 
 
+def position_at(e, level):
+    """The code position (continuous) where the nominal ld-low line error e {position: ps}
+    reaches level, beyond the scanned codes by the slope at the scan's end."""
+    ps = sorted(e)
+    if level < e[ps[0]]:
+        return ps[0] - (e[ps[0]] - level) / (e[ps[1]] - e[ps[0]])
+    if level > e[ps[-1]]:
+        return ps[-1] + (level - e[ps[-1]]) / (e[ps[-1]] - e[ps[-2]])
+    return crossing_position(ps, [e[p] for p in ps], level)
+
+
+def error_at(e, pos):
+    """The nominal ld-low line error at a whole code position, beyond the scanned codes by the
+    slope at the scan's end (position_at's inverse)."""
+    ps = sorted(e)
+    if len(ps) < 2:
+        raise MeasureError("the line error needs two scanned codes or more")
+    if pos in e:
+        return e[pos]
+    if ps[0] < pos < ps[-1]:
+        raise MeasureError(f"code position {pos} lies inside the scan but was not scanned")
+    a, b = (ps[0], ps[1]) if pos < ps[0] else (ps[-2], ps[-1])
+    return e[a] + (pos - a) * (e[b] - e[a]) / (b - a)
+
+
+def bracket_flip(e, levels):
+    """(flip position, d, d + 1) where the decks at two adjacent code positions d and d + 1
+    place the flip beyond each other, else None. levels {deck position: the ld-low line error
+    at which the seed's loop flips, seen from that deck}, e {position: the nominal ld-low line
+    error}. A seed's line change jumps where the fine bank's bits carry, so the deck at d can
+    see the flip above d while the deck at d + 1 sees it below d + 1; the change is then taken
+    as linear in the code between the two decks, and the flip falls between them."""
+    if not all(isinstance(d, (int, np.integer)) and np.isfinite(v) for d, v in levels.items()):
+        raise MeasureError(f"deck levels {levels!r}: whole positions and finite levels needed")
+    found = []
+    for d in sorted(levels):
+        if d + 1 not in levels:
+            continue
+        above = levels[d] - error_at(e, d)
+        below = levels[d + 1] - error_at(e, d + 1)
+        if above > 0 > below:
+            found.append((d + above / (above - below), d, d + 1))
+    if len(found) > 1:
+        raise MeasureError(f"deck levels {levels!r}: the flip is bracketed more than once "
+                           f"({', '.join(f'{d} and {d + 1}' for _, d, _ in found)})")
+    return found[0] if found else None
+
+
+def seed_decks(r, seed, label, x):
+    """{deck position: line_changes} of every line deck the seed ran at one frequency (x "a" or
+    "b"), each against the nominal deck at the same code and settling; a later deck at the same
+    position replaces an earlier one. Runs saved without their earlier decks give the last."""
+    k, base = LABELS.index(label), r["inplace"][label]["base"]
+    runs = r.get("line_runs", {}).get(seed) or [(*r["line_at"][seed], r["lines"][seed])]
+    out = {}
+    for codes, settle, figs in runs:
+        key = (x, codes[k], settle)
+        if key not in r["nom_lines"]:
+            raise MeasureError(f"seed {seed}: no nominal line deck at {key}")
+        out[code_pos(codes[k], base)] = line_changes(figs[x], r["nom_lines"][key])
+    return out
+
+
+def seed_flip(r, seed, label, x, e):
+    """(flip position, line changes there, deck positions used) of one seed at one frequency.
+    The last deck's change places the flip while it lies within LINE_REACH codes of that deck;
+    else two adjacent decks that place it beyond each other give a change linear between them
+    (bracket_flip); else the last deck's flip stands, out of reach."""
+    ip, pd = r["inplace"][label], r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"]
+    line, nominal = seed_line(r, seed)
+    last = line_changes(line[x], nominal[x])
+    deck = code_pos(r["line_at"][seed][0][LABELS.index(label)], ip["base"])
+    at = position_at(e, ip["theta"] + pd - last["e"])
+    if abs(at - deck) <= LINE_REACH:
+        return at, last, (deck,)
+    decks = seed_decks(r, seed, label, x)
+    found = bracket_flip(e, {d: ip["theta"] + pd - ch["e"] for d, ch in decks.items()})
+    if found is None:
+        return at, last, (deck,)
+    at, d1, d2 = found
+    w = at - d1
+    lin = lambda a, b: a + w * (b - a)
+    one, two = decks[d1], decks[d2]
+    mixed = {"masters": [lin(a, b) for a, b in zip(one["masters"], two["masters"])],
+             "skew_mpd": lin(one["skew_mpd"], two["skew_mpd"]), "e": lin(one["e"], two["e"])}
+    return at, mixed, (d1, d2)
+
+
 def flip_positions(r):
     """{seed: {label: position}}: each seed's flip (continuous code position) from the runs'
-    results r with the nominal output path scan. A flip beyond the scanned codes is placed by
-    the line's slope at the scan's end."""
+    results r with the nominal output path scan (seed_flip). A flip beyond the scanned codes is
+    placed by the line's slope at the scan's end."""
     ratio = line_ratio(r)
     out = {}
     for label, x in zip(LABELS, ("a", "b")):
-        ip = r["inplace"][label]
-        e = inplace_functions(ip, r["nom_scan"][label], ratio)[0]
-        ps = sorted(e)
+        e = inplace_functions(r["inplace"][label], r["nom_scan"][label], ratio)[0]
         for seed in r["seeds"]:
-            level = seed_level(r, seed, label, x)
-            if level < e[ps[0]]:
-                at = ps[0] - (e[ps[0]] - level) / (e[ps[1]] - e[ps[0]])
-            elif level > e[ps[-1]]:
-                at = ps[-1] + (level - e[ps[-1]]) / (e[ps[-1]] - e[ps[-2]])
-            else:
-                at = crossing_position(ps, [e[p] for p in ps], level)
-            out.setdefault(seed, {})[label] = at
+            out.setdefault(seed, {})[label] = seed_flip(r, seed, label, x, e)[0]
     return out
 
 
@@ -2065,14 +2148,14 @@ def evaluate(r):
         nom = nominal_figures(ip, functions, ip["base"])
         seeds = {}
         for seed in r["seeds"]:
-            line, nominal = seed_line(r, seed)
-            line_ch = line_changes(line[x], nominal[x])
+            _, line_ch, decks = seed_flip(r, seed, label, x, functions[0])
             out_ch = {p: output_changes(fig, nom_scan[p], 1e12 / fin) for p, fig in r["scans"][seed][label].items()}
             d_pd = r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"]
             seeds[seed] = dict(seed_figures(ip, functions, line_ch, out_ch, d_pd, ip["base"]),
-                               line=line_ch, d_pd=d_pd)
+                               line=line_ch, d_pd=d_pd, decks=decks)
             k = LABELS.index(label)
-            deck = code_pos(r["line_at"][seed][0][k], ip["base"]) - seeds[seed]["pstar"]
+            offsets = [d - seeds[seed]["pstar"] for d in decks]
+            deck = max(offsets, key=abs)
             if abs(deck) > LINE_REACH:
                 raise MeasureError(f"{label} seed {seed}: the line deck's code lies {deck:+.2f} codes from the flip")
             seeds[seed]["deck_offset"] = deck
@@ -2171,6 +2254,13 @@ def report(r, ev):
             f"deck {r['line_decks'][seed]}; " + " ".join(
                 f"{label} {ev['freq'][label]['seeds'][seed]['first_offset']:+.2f} then "
                 f"{ev['freq'][label]['seeds'][seed]['deck_offset']:+.2f} codes from the flip" for label in LABELS))
+        for label in LABELS:
+            s = ev["freq"][label]["seeds"][seed]
+            if len(s["decks"]) == 2:
+                base = r["inplace"][label]["base"]
+                log(f"# seed {seed} {label}: line change linear between the decks at "
+                    f"{code_name(code_at(s['decks'][0], base))} and {code_name(code_at(s['decks'][1], base))}, "
+                    f"flip at {s['pstar']:.2f}")
     for label, f in ev["freq"].items():
         for seed, s in f["seeds"].items():
             c, fine = code_at(s["lo"], r["inplace"][label]["base"])

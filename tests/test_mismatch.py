@@ -1331,3 +1331,88 @@ def test_place_lines_moves_a_seed_between_its_earlier_decks():
     assert r["line_at"][1][0] == ((1, 30), (0, 44))
     assert bench.place_lines(r, {1: {"3g6": 32.05, "4g4": 44.0}})
     assert r["line_at"][1][0] == ((1, 31), (0, 44)) and r["line_decks"][1] == 3
+
+
+# a nominal ld-low line error rising 1.8 ps a code, scanned from 30 to 33
+BRACKET_E = {p: -1.2 + 1.8 * (p - 31) for p in range(30, 34)}
+
+
+def test_error_at_reads_the_scan_and_extends_it_by_its_end_slope():
+    assert mm.error_at(BRACKET_E, 32) == pytest.approx(0.6)
+    assert mm.error_at(BRACKET_E, 35) == pytest.approx(6.0)
+    assert mm.error_at(BRACKET_E, 28) == pytest.approx(-6.6)
+    with pytest.raises(MeasureError, match="not scanned"):
+        mm.error_at({30: -3.0, 32: 0.6}, 31)
+    with pytest.raises(MeasureError):
+        mm.error_at({30: -3.0}, 31)
+
+
+def test_bracket_flip_known_answer_in_either_order():
+    # the deck at 31 sees the flip at 32.11, the deck at 32 at 30.33: 2.0 ps above the line's
+    # error at 31 and 3.0 ps below it at 32, so the flip lies 2 / 5 of a code above 31
+    levels = {31: 0.8, 32: -2.4}
+    assert mm.bracket_flip(BRACKET_E, levels) == (pytest.approx(31.4), 31, 32)
+    assert mm.bracket_flip(BRACKET_E, dict(reversed(list(levels.items())))) == (pytest.approx(31.4), 31, 32)
+    # an earlier deck further off does not move it
+    assert mm.bracket_flip(BRACKET_E, {28: 0.0, **levels}) == (pytest.approx(31.4), 31, 32)
+    # the same bracket beyond the scan, on the extended error
+    assert mm.bracket_flip(BRACKET_E, {34: 4.2 + 2.0, 35: 6.0 - 3.0}) == (pytest.approx(34.4), 34, 35)
+
+
+@pytest.mark.parametrize("levels", [
+    {31: 0.8, 32: 1.0},        # both decks see the flip above 32
+    {31: -2.0, 32: -2.4},      # both see it below 31
+    {31: -2.0, 32: 1.5},       # each sees it away from the other
+    {30: 0.8, 32: -2.4},       # beyond each other, but two codes apart
+    {31: 0.8},
+])
+def test_bracket_flip_leaves_a_pair_that_does_not_bracket(levels):
+    assert mm.bracket_flip(BRACKET_E, levels) is None
+
+
+@pytest.mark.parametrize("e, levels", [
+    (BRACKET_E, {31: float("nan"), 32: -2.4}),
+    (BRACKET_E, {31.5: 0.8, 32: -2.4}),
+    ({31: -1.2}, {31: 0.8, 32: -2.4}),
+    ({30: -3.0, 33: 2.4}, {31: 0.8, 32: -2.4}),
+    (BRACKET_E, {30: -1.5, 31: -2.0, 32: 1.0, 33: 2.0}),    # two brackets
+])
+def test_bracket_flip_refuses_garbled_decks(e, levels):
+    with pytest.raises(MeasureError):
+        mm.bracket_flip(e, levels)
+
+
+def test_evaluate_takes_the_line_change_linear_between_two_bracketing_decks(monkeypatch):
+    monkeypatch.setattr(mm, "line_ratio", lambda r: 1.0)
+    ip, _ = synthetic_inplace()
+    ip = {**ip, "theta_bracket": (-2.2, -0.9), "misread": 0}
+    nom_scan = {p: dict(output_fig(), slave_rise_ps=55.0 + 0.45 * (p - 9)) for p in range(6, 14)}
+    line = lambda rise: {"seg_rise_ps": [rise] * 4, "skew_mpd_ps": 0.0}
+    nom = {"a": line(60.0), "b": line(60.0)}
+    # the deck at C1 f9 is 0.8 ps fast (flip seen at 10.11), the one at C1 f10 1.6 ps slow (flip
+    # seen at 8.78); the line's error is -2.7 and -0.9 ps there, the flip -1.5 ps
+    first, last = (((1, 9), (1, 10)), 0), (((1, 10), (1, 10)), 0)
+    fast, slow = {"a": line(59.8), "b": line(60.0)}, {"a": line(60.4), "b": line(60.0)}
+    # seed 2 has no mismatch in its line, one deck at C1 f9
+    r = {"seeds": (1, 2), "nom_line": nom, "lines": {1: slow, 2: nom}, "line_at": {1: last, 2: first},
+         "line_first": {1: first, 2: first}, "line_runs": {1: [(*first, fast), (*last, slow)], 2: [(*first, nom)]},
+         "nom_lines": {**nominal_at(first, nom), **nominal_at(last, nom)},
+         "nom_pd": {"flip_ps": 0.0}, "pds": {1: {"flip_ps": 0.0}, 2: {"flip_ps": 0.0}},
+         "inplace": {"3g6": ip, "4g4": ip}, "nom_scan": {"3g6": nom_scan, "4g4": nom_scan},
+         "scans": {seed: {"3g6": nom_scan, "4g4": nom_scan} for seed in (1, 2)}}
+    # 2.0 ps above the error at 9 and 2.2 ps below it at 10
+    flip = 9 + 2.0 / 4.2
+    assert mm.flip_positions(r)[1] == {"3g6": pytest.approx(flip), "4g4": pytest.approx(9 + 1.2 / 1.8)}
+    assert mm.flip_positions(r)[2]["3g6"] == pytest.approx(9 + 1.2 / 1.8)
+    ev = mm.evaluate(r)
+    assert ev["freq"]["3g6"]["seeds"][2]["decks"] == (9,)
+    s = ev["freq"]["3g6"]["seeds"][1]
+    assert s["pstar"] == pytest.approx(flip) and s["decks"] == (9, 10)
+    assert s["line"]["masters"] == [pytest.approx(-0.2 + 0.6 * (flip - 9))] * 4
+    assert s["line"]["e"] == pytest.approx(-0.8 + 2.4 * (flip - 9))
+    assert s["deck_offset"] == pytest.approx(10 - flip)
+    assert sum(s["terms"].values()) + s["residual"] == pytest.approx(s["figure"])
+    # with the last deck alone the flip lies 1.22 codes from it: the bench fails
+    del r["line_runs"]
+    with pytest.raises(MeasureError, match="3g6 seed 1"):
+        mm.evaluate(r)
