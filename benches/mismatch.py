@@ -33,8 +33,11 @@ The codes are those the line in place settles at (review Q5), at 3.6 and 4.4 GHz
    and the output buffers' delays, the quarter error and the duty. The line decks run first at
    the core's start codes; a seed whose flip lies more than LINE_REACH codes from its deck's
    code (first by the core's own step, then by the scan) runs again at a code near its flip,
-   with a nominal deck at the same codes, up to LINE_ROUNDS decks. A deck whose masters do not
-   hold their codes while the timed rises pass runs again with a settling period a code.
+   with a nominal deck at the same codes, up to LINE_ROUNDS decks. Two decks at adjacent codes
+   that place the flip beyond each other (the line change jumps at a carry of the fine bank)
+   give a change linear in the code between them, and the flip falls between them. A deck
+   whose masters do not hold their codes while the timed rises pass runs again with a settling
+   period a code.
 3. Detector decks, one a seed and one nominal (pd_deck): the detector between drivers shaped as
    in place, the d edge swept across its flip down and up; the flip's change from the nominal.
 4. Core (nominal, whole lq_core, bus from bench sources, real divider), one ngspice run a
