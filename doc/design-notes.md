@@ -1084,3 +1084,18 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      because the model's window (`model/lq_model.py`, `model/behavioural/lqb_seg.sp`) still reads
      `ld` & in & out, the TDC's tap table and the fits would need refitting, and the ss case at
      non-lock codes is open; both stand in `signoff/pending`.
+120. **A seed's line change jumps at the fine bank's carry.** A master's change under mismatch
+     depends on which fine units are on, and each unit has its own offset, so at the binary carry
+     (f31 to f32) a seed's line change can jump by more than the line moves in one code. Two line
+     decks one code apart then place the flip beyond each other: at tt, seed 9's deck at C1 f31
+     placed its flip at 32.07 and the deck at f32 at 30.76. The bench took one constant change a
+     deck, found no code within reach of the seed's own flip and stopped (`python3 -m
+     benches.mismatch --corner tt --seeds 9-24 --name review`, commit 6c3e827). Fix: where two
+     decks at adjacent codes bracket the flip this way, the line change is taken as linear in the
+     code between them (`bracket_flip`, with tests); the flip then falls between the two codes and
+     the seed is measured. A seed that still cannot be placed stops the bench with its decks
+     named. The same run at commit 492e4fb ended without a stop (23.2 CPU-minutes, 6.2 minutes
+     wall): seed 9 placed at C1 f31.45 (-2.01 / -4.12 ps); worst quarter error 5.66 / 6.27 ps
+     (seed 23, its slave +3.25 / +3.94 ps), systematic plus three sigma 6.52 / 7.70 ps, duty 45.95
+     to 51.60 %. These seeds lie outside CI; the 8-seed runs at tt and ss have no bracket and
+     their figures did not move (`--analyse` on the saved runs).
