@@ -12,24 +12,26 @@
 * of oe taken as L1 closes has the low half period to resolve in L1's own loop (L2 reads a
 * buffer, not L1's nodes) before b opens the NAND.
 * Two identical instances give out0 and out90.
-* Measured (bench_obuf, 4 GHz, 10 fF): 10-90 % rise/fall 11.7/11.5 ps at tt, 17.8/16.8 at ss,
-* 8.1/8.2 at ff; in to out 31.0/32.0 ps (rise/fall) at tt, 40.6/42.8 ss, 24.4/24.8 ff; duty
-* error +0.39 % (tt), +0.91 (ss), +0.15 (ff) with this bench's driver (the duty is trimmed in
-* the core, see the gate below); with oe toggling at 32 phases, at 32 phases 1.25 ps apart
-* across the capture instant and at 0.01 ps from it, every out pulse was full (least high time
-* 125.2 ps) and none was a runt.
-* Mismatch (design note 94): the timing path (a, b, the gate and the output inverter) is written
-* as one-fin devices in parallel (m = its fins), which the mismatch bench draws one threshold
-* offset each (sigvt per device), so each stage's offset averages over its fins; the circuit is
-* the same. The enable latches carry no edge and keep their single devices.
-* Devices: 30 (6 of them slvt, the rest rvt).
+* Measured (bench_obuf, 4 GHz, 10 fF): MEASURED
+* Mismatch: every device takes its own threshold offset, whatever its fins, so the timing path
+* (a, b, the gate and the output inverter) is matched by overdrive: every stage after the
+* standard input is slvt (about 1.45 times rvt's current a fin at ss, with 0.12 V less
+* threshold), so each stage is faster and its current less sensitive to an offset. One buffer
+* at ss, 4.4 GHz, behind lq_inbuf's ck_o, each timing device at +10 mV in turn: root sum 0.68 ps
+* on the out rise and 0.62 ps on the fall (rvt: 0.87 and 0.87). The standard input's own nmos
+* and pmos give 0.57 and 0.44 ps of that, as they switch while their input still ramps and its
+* slope, set by the replica and segment outputs, fixes their share. The enable latches carry
+* no edge (under 0.01 ps a device).
+* Devices: 30 (13 of them slvt, the rest rvt).
 .subckt lq_obuf in oe out vdd vss
 * standard input: one nfin=2 inverter (the load every replica output and segment sees)
-Nna a in vss vss nmos_rvt l=20n nfin=1 m=2
-Npa a in vdd vdd pmos_rvt l=20n nfin=1 m=2
-* b: drives the NAND's b side (19 fins), c and four latch gates: 6 fins, effort about 4
-Nnb b a vss vss nmos_rvt l=20n nfin=1 m=6
-Npb b a vdd vdd pmos_rvt l=20n nfin=1 m=6
+Nna a in vss vss nmos_rvt l=20n nfin=2
+Npa a in vdd vdd pmos_rvt l=20n nfin=2
+* b: drives the NAND's b side (17 fins), c and four latch gates; slvt and 3 fins keep a's load
+* small (4 fins: the standard input's offsets moved the edge 0.59 / 0.47 ps, 2 fins 0.56 /
+* 0.42 but b's own share grew)
+Nnb b a vss vss nmos_slvt l=20n nfin=3
+Npb b a vdd vdd pmos_slvt l=20n nfin=3
 * c: only two latch gates; 1 fin
 Nnc c b vss vss nmos_rvt l=20n nfin=1
 Npc c b vdd vdd pmos_rvt l=20n nfin=1
@@ -57,22 +59,22 @@ Nf2n n2f en vss vss nmos_rvt l=20n nfin=1
 Nf2p n2f en vdd vdd pmos_rvt l=20n nfin=1
 Ng2n n2 b n2f vss nmos_rvt l=20n nfin=1
 Ng2p n2 a n2f vdd pmos_rvt l=20n nfin=1
-* en = NOT n2; 1 fin into the NAND's 11 fins of en gate: slow on purpose, en must come after b
+* en = NOT n2; 1 fin into the NAND's 15 fins of en gate: slow on purpose, en must come after b
 Nien en n2 vss vss nmos_rvt l=20n nfin=1
 Niep en n2 vdd vdd pmos_rvt l=20n nfin=1
 * gate: g = NAND(b, en); b's nmos next to g; en's pmos is 1 fin (en moves only while b is low).
-* 10+10 nmos (stacked) and 8 pmos drive the 55 fins of the output inverter (effort about 3);
-* the p/n split sets the duty error. In the core (benches/outpath_duty.sp, 4.4 GHz) 9 pmos and
-* 24 output nmos gave out0 49.36 % at tt (49.28 ss, 49.46 ff); 8 and 23 give 49.92 % (50.10,
-* 49.87)
-Nngb g b ge vss nmos_rvt l=20n nfin=1 m=10
-Nnge ge en vss vss nmos_rvt l=20n nfin=1 m=10
-Npgb g b vdd vdd pmos_rvt l=20n nfin=1 m=8
+* 10 slvt nmos on b and 7 slvt pmos drive the 49 fins of the output inverter. The en nmos is
+* the stack's foot, held on while the output runs: 14 fins keep ge near vss, so the edge's
+* offset is b's nmos alone (the foot moves the rise 0.02 ps at 10 mV).
+Nngb g b ge vss nmos_slvt l=20n nfin=10
+Nnge ge en vss vss nmos_slvt l=20n nfin=14
+Npgb g b vdd vdd pmos_slvt l=20n nfin=7
 Npge g en vdd vdd pmos_rvt l=20n nfin=1
-* output inverter into 10 fF: 32p fins give a 10-90 % rise of 17.8 ps at ss (30p behind a
-* 6-pmos NAND gave 19.5 ps); 23n fins are part of the duty trim above
-Nno out g vss vss nmos_rvt l=20n nfin=1 m=23
-Npo out g vdd vdd pmos_rvt l=20n nfin=1 m=32
+* output inverter into 10 fF, slvt. The n/p split trims the duty: behind lq_inbuf's ck_o, out's
+* fall less rise delay is +0.16 / -0.70 / +0.47 ps at tt / ss / ff with 23n (20n: +0.89 /
+* +0.37 ps, 24n: -0.05 / -1.02 ps at tt / ss)
+Nno out g vss vss nmos_slvt l=20n nfin=23
+Npo out g vdd vdd pmos_slvt l=20n nfin=26
 * wire load of every internal net
 Ca a 0 {cwire}
 Cb b 0 {cwire}
