@@ -63,17 +63,18 @@ Ng2p n2 a n2f vdd pmos_rvt l=20n nfin=1
 Nien en n2 vss vss nmos_rvt l=20n nfin=1
 Niep en n2 vdd vdd pmos_rvt l=20n nfin=1
 * gate: g = NAND(b, en); b's nmos next to g; en's pmos is 1 fin (en moves only while b is low).
-* 10 slvt nmos on b and 7 slvt pmos drive the 49 fins of the output inverter. The en nmos is
+* 10 slvt nmos on b and 7 slvt pmos drive the 46 fins of the output inverter. The en nmos is
 * the stack's foot, held on while the output runs: 14 fins keep ge near vss, so the edge's
 * offset is b's nmos alone (the foot moves the rise 0.02 ps at 10 mV).
 Nngb g b ge vss nmos_slvt l=20n nfin=10
 Nnge ge en vss vss nmos_slvt l=20n nfin=14
 Npgb g b vdd vdd pmos_slvt l=20n nfin=7
 Npge g en vdd vdd pmos_rvt l=20n nfin=1
-* output inverter into 10 fF, slvt. The n/p split trims the duty: behind lq_inbuf's ck_o, out's
-* fall less rise delay is +0.16 / -0.70 / +0.47 ps at tt / ss / ff with 23n (20n: +0.89 /
-* +0.37 ps, 24n: -0.05 / -1.02 ps at tt / ss)
-Nno out g vss vss nmos_slvt l=20n nfin=23
+* output inverter into 10 fF, slvt. The n/p split trims the duty: in the core (outpath_duty,
+* 4.4 GHz) 23n gave out0 49.84 / 49.23 / 50.17 % at tt / ss / ff, out0 less ck_s -0.12 /
+* -0.51 / +0.02 %; 20n moves out's fall less rise delay by +0.7 / +1.1 ps at tt / ss (behind
+* lq_inbuf's ck_o, one edge)
+Nno out g vss vss nmos_slvt l=20n nfin=20
 Npo out g vdd vdd pmos_slvt l=20n nfin=26
 * wire load of every internal net
 Ca a 0 {cwire}
