@@ -10,9 +10,12 @@
 * (50.35 ss, 50.21 ff), with 10n/11p 50.04 % (50.06, 50.06); with the 2-fin final stages
 * (design note 108) 10n/11p gives 50.01 % (49.96, 50.07), 10 p fins 50.18 % and 12 49.85 % at tt
 * (make bench-inbuf).
-* Mismatch (design note 95): every device is written as one-fin devices in parallel (m = its
-* fins), which the mismatch bench draws one threshold offset each (sigvt per device), so a stage's
-* offset averages over its fins; the circuit is the same (tt delays equal to 1 fs).
+* Mismatch: every device takes one threshold offset whatever its fins; the one-fin form with
+* m = fins below is the same circuit as nfin = fins and averages nothing. With the core's loads
+* at ss, 4.4 GHz, a final stage's nmos at +10 mV moves its output's fall 0.32 ps and its pmos
+* the rise 0.34 ps, so ck_s less ck_o (and ck_pd less ck_m) spreads by a root sum of 0.48 ps on
+* the rise and 0.45 ps on the fall a sigma. The final stages stay 2-fin rvt for their edge
+* (design note 108).
 * Devices: 16.
 .subckt lq_inbuf ck_pad ck_m ck_pd ck_s ck_o ck_x vdd vss
 * stage 1: pad receiver; 2 fins keep the pad load small (3 p fins made the duty 49.3 % at tt,

@@ -12,16 +12,22 @@
 * of oe taken as L1 closes has the low half period to resolve in L1's own loop (L2 reads a
 * buffer, not L1's nodes) before b opens the NAND.
 * Two identical instances give out0 and out90.
-* Measured (bench_obuf, 4 GHz, 10 fF): MEASURED
+* Measured (bench_obuf, 4 GHz, 10 fF): 10-90 % rise/fall 9.8/10.1 ps at tt, 14.4/14.1 at ss,
+* 7.1/7.6 at ff; in to out 23.9/26.1 ps (rise/fall) at tt, 30.5/33.3 ss, 19.5/21.3 ff; duty
+* error +0.87 % (tt), +1.10 (ss), +0.74 (ff) with this bench's driver (the duty is trimmed in
+* the core, see the output inverter); with oe toggling at 32 phases, at 32 phases 1.25 ps apart
+* across the capture instant and at 0.01 ps from it, every out pulse was full (least high time
+* 126.7 ps) and none was a runt.
 * Mismatch: every device takes its own threshold offset, whatever its fins, so the timing path
 * (a, b, the gate and the output inverter) is matched by overdrive: every stage after the
 * standard input is slvt (about 1.45 times rvt's current a fin at ss, with 0.12 V less
 * threshold), so each stage is faster and its current less sensitive to an offset. One buffer
 * at ss, 4.4 GHz, behind lq_inbuf's ck_o, each timing device at +10 mV in turn: root sum 0.68 ps
-* on the out rise and 0.62 ps on the fall (rvt: 0.87 and 0.87). The standard input's own nmos
-* and pmos give 0.57 and 0.44 ps of that, as they switch while their input still ramps and its
-* slope, set by the replica and segment outputs, fixes their share. The enable latches carry
-* no edge (under 0.01 ps a device).
+* on the out rise and 0.61 ps on the fall (all rvt: 0.87 and 0.87); at tt 0.46 and 0.43 (0.60
+* and 0.60). The standard input's own nmos and pmos give 0.57 and 0.45 ps of that at ss: they
+* switch while their input still ramps, so their share is the offset over the input's slope,
+* which the replica and segment outputs set, and it barely moves with a's load. The enable
+* latches carry no edge (under 0.01 ps a device).
 * Devices: 30 (13 of them slvt, the rest rvt).
 .subckt lq_obuf in oe out vdd vss
 * standard input: one nfin=2 inverter (the load every replica output and segment sees)
