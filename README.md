@@ -82,7 +82,9 @@ PASS` is signed off. Block benches: `make bench-seg CORNER=ss`, `make bench-latc
 `make bench-random`, `make bench-core-segs`, `make bench-outpath`, `make codestep`, `make bench-step`,
 `make bench-refdet` and the rest in the Makefile. Outside CI: `make loop-full CORNER=ss` (the
 whole transistor loop, about an hour), `make mismatch-check CORNER=ss` (whole-core runs of the
-mismatch seeds beside the bench's per-block sums) and `make crossings`.
+mismatch seeds beside the bench's per-block sums), `make mismatch-wide CORNER=ss` (the mismatch
+bench on 32 further seeds, 1001 to 1032), `make handover-mismatch CORNER=ss` (the tracker's C0|C1
+hand-overs written into the latches of the mismatch seeds' five segments) and `make crossings`.
 
 Every ngspice run waits for one of the machine's slots (one a core, at least two; lock files in
 the system's temporary folder), so benches started side by side share the machine.
