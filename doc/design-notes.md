@@ -1099,3 +1099,29 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      (seed 23, its slave +3.25 / +3.94 ps), systematic plus three sigma 6.52 / 7.70 ps, duty 45.95
      to 51.60 %. These seeds lie outside CI; the 8-seed runs at tt and ss have no bracket and
      their figures did not move (`--analyse` on the saved runs).
+121. **Quarter rows under one offset a device, attempt 3: overdrive in the output buffer's timing
+     path (taken).** At 39efefb the output buffers' spread at ss was 1.855 / 1.471 ps (3.6 / 4.4
+     GHz). A scratch deck set each timing device of one buffer, behind `lq_inbuf`'s ck_o with the
+     core's loads, to +10 mV in turn: at ss, 4.4 GHz the root sum was 0.87 ps on the out rise and
+     0.87 ps on the fall, the standard input's nmos and pmos 0.62 and 0.54 ps of it, every other
+     stage 0.3 to 0.4 ps. The standard input switches while its own input still ramps, so its
+     share is the offset over the input's slope, and halving its load moved it under 0.06 ps.
+     Fix: every stage after the standard input is slvt (1.45 times rvt's current a fin at ss,
+     0.12 V less threshold): b 3 fins, the gate 10n on b over a 14-fin en foot and 7p, the output
+     20n / 26p, which also trims the duty. The standard input stays a 2-fin rvt inverter, the load
+     every replica and segment input sees (slvt has about 10 % more gate capacitance). Root sum
+     after: 0.68 / 0.61 ps at ss, 0.46 / 0.43 ps at tt, of which the standard input is 0.57 /
+     0.45 ps at ss; b from 2 to 4 fins and the output from 16n/22p to 24n/32p moved it by under
+     0.02 ps. The mismatch bench at commit 71b214d (by hand, bench before the per-seed decks):
+     tt 3.103 / 3.352 ps, duty 48.572 to 51.538 %; ss 4.932 / 5.258 ps, duty 48.307 to 52.702
+     %; ff 3.439 / 2.982 ps, duty 49.099 to 51.434 %; the buffers' spread 0.942 / 0.851 ps at tt,
+     1.375 / 1.058 at ss, 0.651 / 0.674 at ff. `quarter_4g4` still fails at ss: seed 7 gives
+     systematic +1.36, buffers +2.22 and slave +1.22 ps. `make bench-outpath`: out0 / out90
+     50.16 / 50.65 % at tt, 49.70 / 49.74 % at ss, 50.41 / 50.40 % at ff. `bench_obuf`: 10-90 %
+     rise and fall 14.4 / 14.1 ps at ss (limit 20), every pulse full with oe toggling at 32
+     phases. Codestep at ss 105.28 ps, ripple at ss 2.493 ps pp (2.75), power at tt 0.408 mW.
+     What is left in the buffer needs a steeper standard input (every segment input changes) or
+     an input split into two inverters on separate nodes (4 more devices a buffer, with the core
+     at 1996 of 2000). The input buffer's final stages were left alone: one device moves its
+     replica's skew by 0.32 to 0.34 ps at ss, slvt would sharpen the edge that note 108 slowed,
+     and splitting needs about 12 more devices for a term of 0.42 ps against the slave's 1.62.
