@@ -1939,7 +1939,8 @@ def next_deck(seen, pick=LINE_PICK):
     moves with the code (each unit of the fine bank has its own offset, so it jumps where the
     bank's bits carry), and two decks can each place the flip beyond the other: then the flip
     lies between them, and the next deck goes between them by the secant of the flip less the
-    deck's position. Else it goes to the flip seen from the deck that came nearest. Decks one
+    deck's position. Else it goes to the untried code nearest the flip seen from the deck that
+    came nearest (ff seed 1015: the deck at 39 saw 40.79, the one at 41 saw 47.83, so 40). Decks one
     code apart that place the flip beyond each other leave no position to try, which raises."""
     if len(seen) < 2 or not all(np.isfinite(v) for v in seen.values()):
         raise MeasureError(f"decks seen {seen!r}: two or more flips needed")
@@ -1953,10 +1954,11 @@ def next_deck(seen, pick=LINE_PICK):
             root = d1 + g1 * (d2 - d1) / (g1 - g2)
             return int(min(d2 - 1, max(d1 + 1, round(root))))
     best = min(ds, key=lambda d: abs(seen[d] - d))
-    target = int(round(seen[best]))
-    if abs(target - seen[best]) > pick or target in seen:
-        raise MeasureError(f"decks seen {seen!r}: no new position near the flip")
-    return target
+    near = sorted((math.floor(seen[best]), math.ceil(seen[best])), key=lambda p: abs(p - seen[best]))
+    for target in near:
+        if abs(target - seen[best]) <= pick and target not in seen:
+            return int(target)
+    raise MeasureError(f"decks seen {seen!r}: no new position near the flip")
 
 
 def place_decks(flips, deck_pos, reach=LINE_REACH, pick=LINE_PICK):

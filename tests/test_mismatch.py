@@ -1315,6 +1315,11 @@ def test_next_deck_goes_between_decks_that_place_the_flip_beyond_each_other():
     assert mm.next_deck({30: 31.5, 36: 35.5}) == 34
     # both on one side: to the flip seen from the nearer deck
     assert mm.next_deck({32: 29.0, 30: 28.4}) == 28
+    # the nearest code is taken already: the other side of the flip, if it is near enough
+    assert mm.next_deck({39: 40.79, 41: 47.83}) == 40
+    assert mm.next_deck({41: 47.83, 39: 40.79}) == 40
+    with pytest.raises(MeasureError, match="no new position"):
+        mm.next_deck({39: 41.0, 41: 47.83})
     with pytest.raises(MeasureError, match="no code within reach"):
         mm.next_deck({31: 32.5, 32: 30.5})
     with pytest.raises(MeasureError):
