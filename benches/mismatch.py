@@ -103,7 +103,8 @@ LINE_GUESS_PS = 3.0        # the line in place less four slaves, first guess
 PD_NOMINAL = (-5.0, 5.0, 0.5)      # nominal detector sweep: offsets from, to, step (ps)
 LINE_REACH = 1.0           # a seed's line deck lies at most this many codes from its flip
 LINE_PICK = 0.8            # a new deck's code lies this near the flip, so a small move keeps it in reach
-LINE_ROUNDS = 4            # line decks a seed may take to come within reach of its flip
+LINE_ROUNDS = 7            # line decks a seed may take to come within reach of its flip
+BISECT_ABOVE = 3           # a bracket of decks wider than this many codes is halved
 PD_SEED_HALF, PD_SEED_STEP = 1.25, 0.25   # swept down only, as the nominal
 PD_SEED_WIDE = 3            # a sweep with no flip in it is run again this many times as wide
 PD_FIN = 4.4e9
@@ -1938,8 +1939,8 @@ def next_deck(seen, pick=LINE_PICK):
     of reach: seen {deck position: flip position seen from that deck}. A seed's line change
     moves with the code (each unit of the fine bank has its own offset, so it jumps where the
     bank's bits carry), and two decks can each place the flip beyond the other: then the flip
-    lies between them, and the next deck goes between them by the secant of the flip less the
-    deck's position. Else it goes to the untried code nearest the flip seen from the deck that
+    lies between them, and the next deck goes to the middle of a bracket wider than BISECT_ABOVE
+    codes, else between them by the secant of the flip less the deck's position. Else it goes to the untried code nearest the flip seen from the deck that
     came nearest (ff seed 1015: the deck at 39 saw 40.79, the one at 41 saw 47.83, so 40). Decks one
     code apart that place the flip beyond each other leave no position to try, which raises."""
     if len(seen) < 2 or not all(np.isfinite(v) for v in seen.values()):
@@ -1951,6 +1952,10 @@ def next_deck(seen, pick=LINE_PICK):
             if d2 - d1 < 2:
                 raise MeasureError(f"the deck at {d1} places the flip at {seen[d1]:.2f}, the deck at {d2} at "
                                    f"{seen[d2]:.2f}: no code within reach of its own flip")
+            # bisect a wide bracket: a seed's change can jump by several codes inside it (ff
+            # seed 4: +10.3 codes at 39, -2.6 at 45), where the secant creeps in from one side
+            if d2 - d1 > BISECT_ABOVE:
+                return (d1 + d2) // 2
             root = d1 + g1 * (d2 - d1) / (g1 - g2)
             return int(min(d2 - 1, max(d1 + 1, round(root))))
     best = min(ds, key=lambda d: abs(seen[d] - d))

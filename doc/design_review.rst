@@ -5,7 +5,8 @@ Every case raised against the plan and the first cut, with what the design does 
 test or run that shows where it stands. These readings fed it: the review of the plan (R1 to
 R12), a second reading of the plan (cases S1 to S3), the review of the first cut (L1 to L9), the
 review of the revised plan (P1 to P5), the review of the benches after the third landing (M1 to
-M9) and the review of the plan revised after it (Q1 to Q5). Severity is **high** where the case fails a binding
+M9), the review of the plan revised after it (Q1 to Q5) and the review of the mismatch and
+transistor-run landings (N1 to N9). Severity is **high** where the case fails a binding
 row, **medium** where it eats a budget or the run time that CI depends on, and **low** where it
 concerns the records. Results are from schematic runs on the ASAP7 models unless a row says
 model. "Next stage" marks a part that is not built yet and stands in ``signoff/pending``.
@@ -375,3 +376,80 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        error at the flip pair is 1.30 / 0.98, 0.88 / 1.30 and 0.75 / 0.90 ps (tt, ss, ff); over the
        seeds ``quarter_3g6`` 3.22 / 4.30 / 1.85 ps and ``quarter_4g4`` 2.81 / 4.18 / 2.18 ps;
        7.4 to 8.3 CPU-minutes a corner on the 8-core machine under load (by hand, commit e484cb0).
+   * - N1
+     - The quarter error has no margin beyond the fixed seeds: one of 16 further seeds gave 6.57
+       ps at ss, 3.6 GHz, and systematic plus three sigma is about 5.3 ps against 3.4.
+     - high
+     - The bench prints systematic plus three sigma beside the rows (``quarter_3sigma_ps_*``,
+       ``duty_3sigma_*``); ``make mismatch-wide`` runs 32 further seeds (1001 to 1032) outside CI.
+       Matching bought in the output buffer's timing path (slvt, design note 121); two segment
+       attempts measured and not taken (notes 115 to 117). The slave's spread (1.6 ps at ss) is
+       now the largest term.
+     - ``mismatch`` bench and ``make mismatch-wide`` at every corner (datasheet, section
+       Mismatch). ``quarter_4g4`` misses at ss and stands in ``signoff/pending`` with its
+       figure and attempts, as do the three-sigma budget and the wide run's worst.
+   * - N2
+     - The bench stopped on an unseen seed (a 15 ps window for code B), and no bench wrote a
+       latch under mismatch.
+     - high
+     - Code A's rise is held 0.75 of a period so every master gets 90 to 140 ps to load B; a deck
+       that does not hold its codes is rerun with settling periods; a flip bracketed by two decks
+       is taken between them (design notes 118, 120). ``make handover-mismatch`` writes the
+       tracker's C0|C1 hand-overs into the five segments of the 8 seeds with the real divider; it
+       found late bits at every corner from a runt window that ``ld``'s rise opens (note 119).
+     - Seeds 9 to 24 at tt run without a stop (note 120). ``make handover-mismatch`` at commit
+       919b9f6: 116 / 54 / 7 late bits at ss / tt / ff; the armed window (commits 06a9643,
+       b65c7c0, not taken yet) clears tt and leaves 32 at ss, at codes that are not held there.
+       Listed in ``signoff/pending``.
+   * - N3
+     - Three mismatch rows were met by a netlist rewrite (``m`` one-fin devices drawing sigma /
+       sqrt(m)), not by the circuit.
+     - high
+     - One offset of sigvt a device as drawn, whatever its ``nfin`` and ``m``; instances in
+       parallel on the same four nets share one (``Copier``, with tests; design note 111). The
+       datasheet states the rule once.
+     - ``mismatch`` bench at every corner: at 39efefb 3.61 / 3.95, 5.41 / 5.85 and 3.78 / 3.15
+       ps (tt, ss, ff); after the output buffer's change see the datasheet.
+   * - N4
+     - ``min_pulse``, ``supply_jitter`` at ss and the TDC's first code at ff fell with the input
+       buffer's 2-fin replica stages, untraced.
+     - medium
+     - Traced (design notes 112 to 114): the slave's lock code in the code-step bench and its
+       slower rise; the ``ld``-dependent load of the slave's window gate on ``ck_s``; the tap
+       table centring a count across a jump of the target code at ff. No mend taken; the
+       output buffer's change brought the ripple figure at ss back to 2.49 ps pp.
+     - ``codestep`` at tt and ``ripple`` at ss at e4351fa and 39efefb; ``tools.tap_table`` on
+       both fits; a one-coarse-code table in the model bench at ff (working tree only).
+   * - N5
+     - CPU-minutes on 8 busy cores are not the 2-core budget.
+     - medium
+     - Budgets stay the 2-core figures; ``doc/devices.md`` says which figures come from which
+       machine.
+     - The 2-core CI run of each landing (``doc/devices.md``).
+   * - N6
+     - The per-block sum was checked against whole cores before the input buffer changed, and
+       the line decks ran at one code a frequency while a seed's flip lay up to 3.7 codes away.
+     - medium
+     - Each seed's line deck runs within one code of its own flip (a second deck where the
+       first lies farther); ``make mismatch-check`` rerun at ss and ff.
+     - ``mismatch`` bench (``line_deck_offset_codes_*``); ``make mismatch-check`` at ss and ff
+       (datasheet, section Mismatch).
+   * - N7
+     - The transistor run holds a lock that it was given; the whole loop from reset was last run
+       at 3223758.
+     - medium
+     - None for the row (the specification's two-run split). ``make loop-full`` is rerun at the
+       current revision.
+     - Next stage: ``make loop-full`` at tt, ss and ff (``release-loop-full`` in
+       ``signoff/pending``).
+   * - N8
+     - ``model_agreement`` compares the transistors with a model fitted from the same run.
+     - high
+     - Compare with the model as the model bench fits it from block simulations.
+     - Next stage (``model-agreement-own-fit`` in ``signoff/pending``).
+   * - N9
+     - (checked, not a fault) ``measure.decision_zero`` takes its zero from the moves it judges.
+     - low
+     - A logic of the wrong sign makes the deciding samples overlap, which fails; after the
+       step each move must also follow the step's sign. No change.
+     - Unit tests of ``decision_zero``.

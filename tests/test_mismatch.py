@@ -1311,8 +1311,13 @@ def test_next_deck_goes_between_decks_that_place_the_flip_beyond_each_other():
     # seed 9 at tt: the deck at f32 saw the flip at 30.76, the deck at f30 at 32.05
     assert mm.next_deck({32: 30.76, 30: 32.05}) == 31
     assert mm.next_deck({30: 32.05, 32: 30.76}) == 31
-    # the secant: far nearer the deck at 36 than the one at 30
-    assert mm.next_deck({30: 31.5, 36: 35.5}) == 34
+    # the secant in a narrow bracket: nearer the deck at 33 than the one at 30
+    assert mm.next_deck({30: 31.5, 33: 32.5}) == 32
+    assert mm.next_deck({30: 30.3, 33: 32.0}) == 31
+    # a wide bracket is halved (ff seed 4: +10.3 codes at 39, -2.6 at 45)
+    assert mm.next_deck({30: 31.5, 36: 35.5}) == 33
+    assert mm.next_deck({39: 49.29, 49: 42.37}) == 44
+    assert mm.next_deck({49: 42.37, 39: 49.29, 45: 42.40}) == 42
     # both on one side: to the flip seen from the nearer deck
     assert mm.next_deck({32: 29.0, 30: 28.4}) == 28
     # the nearest code is taken already: the other side of the flip, if it is near enough
