@@ -215,13 +215,18 @@ two-run figures of that revision to the hundredth, which was not looked into. Th
 ## Mismatch (signoff bench `mismatch`, 3.6 and 4.4 GHz)
 
 `benches/mismatch.py` gives the quarter error after lock, dither included, and the duty of
-`out0` and `out90` over 8 fixed seeds (1 to 8, listed in the bench) of threshold mismatch: every
-device of every block takes a `delvtrand` offset of sigma `SIGNOFF_SIGVT` (10 mV) drawn from a
-hash of the seed and the device's path in `lq_core`, so a device draws the same wherever it is
-simulated; an instance with `m = n` stands for n devices and draws sigma / sqrt(n). A DC check
-showed that `delvtrand` is a threshold shift of its own size on the kit's OSDI model (design note
-100, `benches/delvtrand_dc.sp`). The bench writes a per-instance copy of each block with the
-offsets appended into its run folder. Schematic, pre-layout; wire loads 0.15 fF.
+`out0` and `out90` over 8 fixed seeds (1 to 8, listed in the bench) of threshold mismatch. Every
+device takes a `delvtrand` offset of sigma `SIGNOFF_SIGVT` (10 mV) drawn from a hash of the seed
+and the device's path in `lq_core`, so a device draws the same wherever it is simulated.
+
+**A device is one transistor as drawn.** One instance takes one offset of sigma whatever its
+`nfin` and `m`, and instances in parallel on the same four nets (drain and source either way
+round) are one device with one offset. A netlist rewrite that leaves the circuit the same
+therefore moves no figure (design note 111).
+
+A DC check showed that `delvtrand` is a threshold shift of its own size on the kit's OSDI model
+(design note 100, `benches/delvtrand_dc.sp`). The bench writes a per-instance copy of each block
+with the offsets appended into its run folder. Schematic, pre-layout; wire loads 0.15 fF.
 
 The codes are those the line in place settles at (review Q5), found on the whole nominal core:
 
@@ -230,93 +235,94 @@ The codes are those the line in place settles at (review Q5), found on the whole
 2. The whole core (`cells/lq_core.sp`, bus from bench sources, the real divider) runs in
    ngspice's pipe mode at 3.6 and at 4.4 GHz: each code is held through a whole ck_div cycle,
    and at a pause inside its `ld`-low phase, whose decision the logic reads, the detector's
-   decisions choose the next code (altered on the bus, it lands at the next `ld` rise) until two
-   adjacent codes bracket the detector's flip. The flip in place is bracketed by every line
-   edge's error (m4 less ck_pd) and decision. At both codes the core gives the line's error with
-   `ld` high and low (the line is 1.4 to 1.8 ps longer with `ld` low, design note 93), and the
-   quarter error on both edges and the duty of both outputs in both `ld` phases.
-3. For each seed and once without mismatch: a line deck (input buffer, the four masters in a
-   chain, the detector on m4 and ck_pd, the core's loads, driven from ck_pad through 50 ohm) at
-   each frequency's code gives each master's change and the ck_pd against ck_m skew's; a
-   detector deck (drivers shaped as in place, the d edge swept across the flip) gives the
-   detector's flip change. The mismatched line then meets the mismatched flip between two
-   adjacent codes, the seed's dither codes.
+   decisions choose the next code until two adjacent codes bracket the detector's flip. At both
+   codes the core gives the line's error with `ld` high and low (design note 93), and the quarter
+   error on both edges and the duty of both outputs in both `ld` phases.
+3. For each seed: a line deck (input buffer, the four masters in a chain, the detector on m4 and
+   ck_pd, the core's loads, driven from ck_pad through 50 ohm) gives each master's change and the
+   ck_pd against ck_m skew's, against a nominal deck at the same codes. Code A's timed rise is held
+   high for 0.75 of a 3.6 GHz period, so every master has 90 ps or more to load code B (design
+   note 118). Each seed's deck runs within one code of that seed's own flip: a deck that lies
+   farther is run again nearer, a bracket of decks wider than 3 codes is halved, and two decks one
+   code apart that place the flip beyond each other give it by the line change taken linear
+   between them (notes 120, 122). A detector deck gives the detector's flip change.
 4. The output path (input buffer, slave, both output buffers into 10 fF, the core's loads) is
-   taken at each seed's two codes at both frequencies, with the seed's mismatch and without
-   (the nominal scan of every code the seeds need), two periods a code; its change is added to
-   the core's figures at the nearer of the core's codes plus the scan's change from there.
+   taken at each seed's two codes at both frequencies, with the seed's mismatch and without.
 
 The figure is the worst absolute quarter error over the seed's two dither codes, both edges of
 both outputs and both `ld` phases, then over the seeds; the duty rows take the least and the
 greatest duty over the same. The terms of each seed's worst case sum to it: systematic (the
 nominal quarter error at the nominal flip), the masters and the detector (sharing the code
-shift that the loop makes in proportion to their changes of the line against the flip), the
-slave, the buffers (out90's less out0's), the replica skews (ck_s less ck_o, and ck_pd less
-ck_m through the code shift) and the dither (the figure at the code held less that at the
-continuous flip).
+shift in proportion to their changes of the line against the flip), the slave, the buffers
+(out90's less out0's), the replica skews and the dither. Beside the rows the bench prints
+`quarter_3sigma_ps_*`: the largest systematic term plus three times the root sum of squares of
+the mismatch terms' spreads over the seeds (slave, masters, detector, buffers, replica skews;
+dither is budgeted on its own), and `duty_3sigma_min_pct` / `duty_3sigma_max_pct`: each output's
+nominal duty extreme less or plus three standard deviations of its duty over the seeds.
 
-From `python3 -m benches.mismatch --corner tt|ss|ff`, one corner at a time by hand on the 8-core
-machine beside other sessions' ngspice runs (load about 4 to 6), at the revision of commit
-e484cb0 (schematic, pre-layout):
+From `python3 -m benches.mismatch --corner tt|ss|ff`, by hand on the 8-core machine with the
+wide runs and the whole-core check beside them, commit 0c10c8c (ff at 519e132, whose bench
+change only adds line decks where 0c10c8c stopped), schematic:
 
-| figure | tt | ss | ff | specification |
+| figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| worst quarter error over the seeds, 3.6 GHz (`quarter_err_ps_3g6`, ps) | 3.22 | 4.30 | 1.85 | <= 5 |
-| worst quarter error over the seeds, 4.4 GHz (`quarter_err_ps_4g4`, ps) | 2.81 | 4.18 | 2.18 | <= 5 |
-| least duty, out0 and out90, both frequencies (`duty_min_pct`, %) | 48.67 | 49.28 | 48.80 | >= 47 |
-| greatest duty (`duty_max_pct`, %) | 51.39 | 52.66 | 50.95 | <= 53 |
-| worst seed at 3.6 GHz: seed, code, edge, `ld` phase | 5, C1 f36, fall, high | 8, C0 f38, rise, high | 7, C3 f15, fall, low | |
-| its terms: systematic / slave / masters / detector / buffers / replica skews / dither (ps) | -1.11 / -1.22 / -0.97 / -0.05 / -0.03 / +0.31 / -0.16 | -0.59 / -3.25 / -0.66 / +0.10 / -0.11 / +0.42 / -0.21 | +0.54 / +0.29 / +0.13 / -0.11 / +0.71 / +0.12 / +0.19 | |
-| worst seed at 4.4 GHz: seed, code, edge, `ld` phase | 4, C1 f11, rise, high | 7, C0 f15, fall, low | 4, C2 f15, rise, high | |
-| its terms, as above (ps) | -0.55 / -1.87 / +0.76 / +0.07 / -0.93 / -0.04 / -0.25 | +1.24 / +1.16 / -0.07 / -0.15 / +1.47 / +0.28 / +0.24 | -0.53 / -1.91 / +0.79 / +0.21 / -0.66 / -0.02 / -0.07 | |
-| least duty: seed, output, frequency; its change by block (input buffer / slave / output buffer, %) | 3, out90, 3.6; -0.14 / -0.82 / +0.07 | 4, out0, 4.4; -0.16 / - / -0.64 | 5, out90, 3.6; -0.02 / -1.27 / -0.09 | |
-| greatest duty: seed, output, frequency; its change by block (%) | 7, out90, 4.4; +0.09 / +0.41 / +0.42 | 7, out90, 4.4; +0.12 / +1.10 / +0.61 | 4, out90, 4.4; -0.09 / +0.87 / +0.15 | |
-| spread over the seeds (standard deviation), 3.6 GHz: slave / masters / detector / buffers / replica skews / dither (ps) | 1.00 / 0.88 / 0.11 / 0.56 / 0.15 / 0.19 | 1.72 / 0.87 / 0.14 / 0.67 / 0.19 / 0.24 | 0.95 / 0.62 / 0.12 / 0.43 / 0.08 / 0.30 | |
-| the same, 4.4 GHz (ps) | 0.96 / 0.54 / 0.13 / 0.44 / 0.13 / 0.26 | 1.28 / 0.67 / 0.12 / 0.68 / 0.22 / 0.24 | 0.90 / 0.51 / 0.14 / 0.30 / 0.11 / 0.19 | |
-| no mismatch: worst quarter error at the flip pair, 3.6 / 4.4 GHz (ps) | 1.30 / 0.98 | 0.88 / 1.30 | 0.75 / 0.90 | |
-| no mismatch: duty, 3.6 GHz / 4.4 GHz (%) | 49.63 to 49.93 / 49.92 to 50.47 | 49.99 to 50.18 / 50.07 to 50.83 | 49.91 to 50.31 / 49.87 to 50.07 | |
-| flip in place, lower code and continuous position, 3.6 GHz | C1 f38, 38.76 | C0 f39, 39.65 | C3 f14, 14.03 | |
-| flip in place, 4.4 GHz | C1 f9, 9.76 | C0 f14, 14.81 | C2 f12, 12.82 | |
-| detector's flip in place (m4 - ck_pd, ps), 3.6 / 4.4 GHz | -1.79 / -1.29 | -2.05 / -0.82 | -1.40 / -1.14 | |
-| line error at the lower code, `ld` low / high (ps), 3.6 GHz | -3.09 / -4.84 | -3.23 / -5.05 | -1.46 / -2.99 | |
-| the same, 4.4 GHz | -2.65 / -4.16 | -2.46 / -4.27 | -2.62 / -4.02 | |
-| the line's step over four slaves' (C at 3.6 against 4.4 GHz) | 1.091 | 1.093 | 1.023 | |
-| codes the core visited, 3.6 / 4.4 GHz | 2 / 2 | 2 / 2 | 2 / 2 | |
-| bench CPU / wall (min) | 8.02 / 2.89 | 7.41 / 2.81 | 8.30 / 2.95 | architecture: <= 10 on 2 cores |
+| `quarter_err_ps_3g6` (ps) | 3.103 | 4.932 | FF_Q3 | <= 5 |
+| `quarter_err_ps_4g4` (ps) | 3.352 | **5.258** | FF_Q4 | <= 5 |
+| `duty_min_pct` / `duty_max_pct` (%) | 48.572 / 51.538 | 48.307 / 52.702 | FF_DUTY | >= 47 / <= 53 |
+| worst seed at 3.6 GHz, code, edge, `ld` | 4, C1 f36, rise, high | 7, C0 f38, fall, low | FF_W3 | |
+| worst seed at 4.4 GHz | 8, C0 f42, rise, high | 7, C0 f13, fall, low | FF_W4 | |
+| its largest term (ps) | slave -2.30 / slave -2.53 | buffers +2.27 / buffers +2.22 | FF_BIG | |
+| systematic plus 3 sigma, 3.6 / 4.4 GHz (ps) | 6.11 / 7.72 | 7.53 / 6.85 | FF_3S | 3 sigma <= 3.4, systematic <= 0.5 (architecture) |
+| sigma of the quarter error, 3.6 / 4.4 GHz (ps) | 1.91 / 1.74 | 2.37 / 1.83 | FF_SIG | |
+| largest systematic term, 3.6 / 4.4 GHz (ps) | -0.38 / -2.49 | -0.42 / +1.36 | FF_SYS | |
+| duty, 3 sigma ends (%) | 46.51 to 52.57 | 46.70 to 53.38 | FF_D3 | |
+| spread over the seeds, 3.6 GHz: slave / masters / buffers / replica skews (ps) | 1.37 / 0.84 / 0.95 / 0.36 | 1.62 / 0.95 / 1.38 / 0.42 | SP_FF3 | |
+| the same, 4.4 GHz (ps) | 1.26 / 0.78 / 0.85 / 0.34 | 1.28 / 0.59 / 1.06 / 0.48 | SP_FF4 | |
+| bench CPU (min, 8-core machine under load) | 17.25 | SS_CPU | FF_CPU | 10 a corner on 2 cores |
 
-Figures above: bench run by hand at one corner each, commit e484cb0 (schematic, pre-layout).
-The worst seed's terms sum to its figure. At ss and 3.6 GHz the largest term is the slave
-segment (`lq_seg`): seed 8, -3.25 of -4.30 ps; the slave's spread over the seeds is the largest
-at every corner and frequency (0.90 to 1.72 ps). At ss and 4.4 GHz it is the output buffers
-(seed 7, +1.47 of +4.18 ps), with the slave next (+1.16). The greatest duty comes from the slave
-and out90's output buffer of seed 7 at ss (+1.10 and +0.61 %).
+`quarter_4g4` misses at ss by 0.26 ps and stands in `signoff/pending`; `quarter_3g6` meets at ss
+by 0.07 ps. At ss the worst seed (7, 4.4 GHz) takes systematic +1.36, output buffers +2.22,
+slave +1.22, replica skews +0.65, detector -0.31 ps. The 3-sigma figures lie far over the
+architecture's budget at every corner: the slave's spread alone (1.6 ps at ss) is 4.9 ps at
+three sigma. No figure here is random jitter.
 
-Each seed (quarter error at 3.6 and 4.4 GHz, its flip's shift from the nominal flip in codes,
-and its least and greatest duty):
+**Wider seed run (`make mismatch-wide`, seeds 1001 to 1032, outside CI).** By hand, commit
+0c10c8c (ff at 519e132), schematic, 32 seeds a corner:
 
-| seed | tt 3.6 | shift | tt 4.4 | shift | tt duty | ss 3.6 | shift | ss 4.4 | shift | ss duty | ff 3.6 | shift | ff 4.4 | shift | ff duty |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | -1.13 | -3.4 | +1.26 | -2.0 | 49.70 to 50.77 | +1.78 | -1.9 | +3.22 | -1.3 | 50.25 to 51.35 | -1.57 | -3.2 | -0.66 | -1.8 | 49.65 to 50.14 |
-| 2 | -1.17 | -0.5 | -1.37 | -0.4 | 49.73 to 50.50 | -1.32 | -0.3 | +1.60 | +0.1 | 49.87 to 51.04 | -1.29 | -1.1 | -0.80 | -0.7 | 49.75 to 50.15 |
-| 3 | -2.83 | -1.0 | +0.87 | -0.5 | 48.67 to 49.59 | -0.64 | -0.9 | +1.81 | -0.5 | 49.39 to 50.11 | +1.30 | +0.0 | +1.30 | +0.7 | 48.81 to 49.66 |
-| 4 | -2.95 | +3.3 | -2.81 | +1.9 | 49.35 to 51.30 | -2.97 | +3.9 | +2.58 | +3.4 | 49.28 to 51.15 | -1.80 | +2.3 | -2.18 | +2.4 | 49.51 to 50.95 |
-| 5 | -3.22 | -2.1 | -0.74 | -1.6 | 48.80 to 49.84 | +0.96 | -0.4 | +1.14 | -0.4 | 49.32 to 50.17 | +1.76 | -0.1 | -1.23 | -0.1 | 48.80 to 49.83 |
-| 6 | -2.55 | -2.7 | -1.15 | -1.2 | 49.17 to 50.10 | -2.58 | -2.4 | -2.14 | -1.4 | 49.69 to 51.16 | -1.41 | -2.4 | -1.71 | -1.9 | 49.69 to 49.96 |
-| 7 | -2.50 | +0.4 | -2.26 | -0.2 | 49.65 to 51.39 | -3.56 | -0.2 | +4.18 | -0.5 | 49.69 to 52.66 | +1.85 | +0.1 | -1.87 | -0.3 | 49.72 to 50.91 |
-| 8 | -2.56 | -2.0 | -1.72 | -0.9 | 49.99 to 50.67 | -4.30 | -1.2 | -3.10 | -0.5 | 50.15 to 52.14 | +0.81 | -0.1 | -0.91 | -0.0 | 49.81 to 50.41 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| worst quarter error, 3.6 / 4.4 GHz (ps) | 4.305 / **6.254** | 4.810 / **5.170** | WFF_Q |
+| worst seed and largest term, 4.4 GHz | 1017, slave -1.90 | 1014, slave +3.09 | WFF_W |
+| least / greatest duty (%) | 47.460 / 51.726 | 47.716 / 52.144 | WFF_D |
+| systematic plus 3 sigma, 3.6 / 4.4 GHz (ps) | 5.45 / 7.24 | 7.46 / 6.87 | WFF_3S |
+| sigma, 3.6 / 4.4 GHz (ps) | 1.69 / 1.59 | 2.35 / 1.84 | WFF_SIG |
+| duty, 3 sigma ends (%) | 46.59 to 52.35 | 46.80 to 53.31 | WFF_D3 |
+| bench CPU (min, 8-core machine under load) | 41.3 | 39.6 | WFF_CPU |
 
-**Mending (design notes 94 and 95).** At ss the first build of this bench, on the cells of
-commit 29a9c07, gave 5.04 / 5.62 ps and a duty of 48.42 to 53.49 %: `quarter_3g6`,
-`quarter_4g4` and `duty_high` failed, and the largest term was the output buffers' (seed 7:
--2.42 / +2.66 ps). With one offset a device, a 32-fin device varies as much as a one-fin one;
-the output buffer's timing path, and then every device of the input buffer, are now written as
-one-fin devices in parallel (`nfin=1 m=` the fins), the same circuit, whose stage offsets
-average over their fins. On that first build, ss: 4.01 / 4.47 ps and 49.12 to 52.79 % after the
-output buffer, 4.45 / 4.22 ps and 49.28 to 52.68 % after the input buffer too; with the output
-path taken at each seed's own codes (this bench, design note 96) 4.30 / 4.18 ps. tt on the
-first build and cells: 3.52 / 3.56 ps, 48.78 to 52.00 %.
+At ff the first wide run stopped on seed 1015, whose decks at C2 f39 and f41 saw its flip at
+40.79 and 47.83 (design note 122); the run above is the second, with the bench's placement
+mended. On seeds 9 to 24 at tt (commit 492e4fb, before the output buffer's change) the worst
+was 5.66 / 6.27 ps (seed 23, its slave +3.25 / +3.94 ps).
 
-**Whole-core check (`make mismatch-check CORNER=tt`, outside CI).** The whole core of each seed,
+**Mending under the rule (design notes 115 to 117, 121).** The output buffer's timing path after
+its standard input is slvt (taken): at ss the buffers' spread fell from 1.86 / 1.47 to 1.38 /
+1.06 ps and the rows from 5.411 / 5.852 to 4.932 / 5.258 ps. Two segment attempts were measured
+and not taken: lvt in the timed path halved the slave's spread at ss, 3.6 GHz (1.64 to 0.87 ps)
+but raised the nominal quarter error at 3.6 GHz to 2.3 ps, so `quarter_3g6` went to 5.79 ps;
+slvt in the stages on the path lost the fine bank's monotonicity at ff. The slave's spread comes
+from four stages on the fine banks' slow nodes (note 115).
+
+**Latch writes under mismatch (`make handover-mismatch`, outside CI).** The tracker's two C0|C1
+hand-overs (C0 f63 -> C1 f20 and C1 f0 -> C0 f43) were written at 4.4 GHz into the latches of
+all five segments, with the real divider, on the 8 seeds (commit 919b9f6, before the output
+buffer's change, schematic). The slave and out90 kept every high and low time at 106.9 ps or more
+at tt and 107.4 ps at ff; at ss the least was 99.91 ps on the slave's output (seed 3, down) and
+103.3 ps on out90. Bits landed a window late at every corner (116, 54 and 7 bits at ss, tt and
+ff), because `ld`'s rise opens a runt window in a master, and in 8 of the 54 runs a master held a
+mixed code for one period (design note 119). A mend (the armed window) is built and not yet
+taken; the case stands in `signoff/pending`.
+
+**Whole-core check (`make mismatch-check CORNER=tt`, outside CI; earlier revision, m = n drawn as n devices).** The whole core of each seed,
 every one of its 1962 devices with the same draws, at 3.6 and 4.4 GHz, its flip searched as the
 nominal core's from the code the per-block sums give, beside the per-block sums (commit e484cb0,
 the bench's tt runs above; 16 core runs, 30.4 CPU-minutes, 5.5 minutes on the 8-core machine):
@@ -355,17 +361,15 @@ off move the worst magnitude by up to 0.69 ps (ff, 4.4 GHz), in both directions,
 short of its whole core by up to 0.57 ps (ff, 3.6 GHz, seed 4). The worst quarter error of each
 corner agrees within 0.09 ps.
 
-**Crossings.** The bench at the four crossings of the corners' ranges (by hand, `--corner
-CROSSING`, commits 2a25ea5 and 593ef6d, `doc/crossings.md`) meets all four rows. The worst quarter
+**Crossings (earlier revision, m = n drawn as n devices).** The bench at the four crossings of the corners' ranges (by hand, `--corner
+CROSSING`, commits 2a25ea5 and 593ef6d, `doc/crossings.md`) met all four rows then; it was not rerun under one offset a device. The worst quarter
 errors are 3.71 / 3.71 ps at slow_cold, 2.94 / 4.02 ps at fast_hot_low, 4.20 / 4.84 ps at
 ss_passives_low and 3.40 / 2.76 ps at ff_passives_high (3.6 / 4.4 GHz), and the duty lies within
 48.37 to 52.62 %. The least margin is 0.16 ps, at ss_passives_low, 4.4 GHz, as at ss.
 
 **Not covered.** In the slave the fall right after a code lands differs from the settled fall by
 up to 0.34 ps at ss (design note 97): the loop's dither makes one such fall at each step, and
-the bench leaves it out. The line's changes (masters, skew) are taken at each frequency's code
-within two codes of the nominal flip, not at each seed's own flip codes (design note 96). The
-core's figures come from one ck_div cycle at each code. The detector's change comes from
+the bench leaves it out. The core's figures come from one ck_div cycle at each code. The detector's change comes from
 drivers shaped as in place, not from the core (design note 93). The CPU figures were measured
 on the 8-core machine beside other sessions' runs, not pinned to 2 cores; the same deck's CPU
 time varied by up to 1.5 times between runs (design note 92).

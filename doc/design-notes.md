@@ -1125,3 +1125,17 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      at 1996 of 2000). The input buffer's final stages were left alone: one device moves its
      replica's skew by 0.32 to 0.34 ps at ss, slvt would sharpen the edge that note 108 slowed,
      and splitting needs about 12 more devices for a term of 0.42 ps against the slave's 1.62.
+122. **The mismatch bench stopped at ff on a seed whose line change jumps by several codes.** With
+     each seed's line deck required within one code of its own flip, `python3 -m benches.mismatch
+     --check --corner ff` (commit 0c10c8c) stopped on fixed seed 4: its deck at C2 f39 saw the
+     3.6 GHz flip at 49.29, the deck at f49 at 42.37, the deck at f45 at 42.40 and the one at f44
+     inside the same range, and after four decks the bench gave up ("after 4 line decks the flips
+     of seeds [4] lie more than 1.0 codes ..."). The seed's line change moves by about ten codes'
+     worth of delay between f39 and f49, through the carries of bits 3 and 4, where each fine
+     unit switches with its own offset; the secant between two bracketing decks crept in from one
+     side. The wide run at ff stopped the same way on seed 1015 (decks at f39 and f41 saw 40.79
+     and 47.83, and the nearest code to the first was taken already). Fix: a bracket of decks
+     wider than 3 codes is halved, the secant serves inside narrower ones, a seed may take 7 decks,
+     and a seed whose nearest code was tried takes the untried code on the flip's other side
+     (`next_deck`, with tests; commits 0d0fa4d and 519e132). The same bench at ff at 519e132 then
+     ran through (figures in the datasheet); the whole-core check at ff was not rerun.
