@@ -266,19 +266,19 @@ change only adds line decks where 0c10c8c stopped), schematic:
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| `quarter_err_ps_3g6` (ps) | 3.103 | 4.932 | FF_Q3 | <= 5 |
-| `quarter_err_ps_4g4` (ps) | 3.352 | **5.258** | FF_Q4 | <= 5 |
-| `duty_min_pct` / `duty_max_pct` (%) | 48.572 / 51.538 | 48.307 / 52.702 | FF_DUTY | >= 47 / <= 53 |
-| worst seed at 3.6 GHz, code, edge, `ld` | 4, C1 f36, rise, high | 7, C0 f38, fall, low | FF_W3 | |
-| worst seed at 4.4 GHz | 8, C0 f42, rise, high | 7, C0 f13, fall, low | FF_W4 | |
-| its largest term (ps) | slave -2.30 / slave -2.53 | buffers +2.27 / buffers +2.22 | FF_BIG | |
-| systematic plus 3 sigma, 3.6 / 4.4 GHz (ps) | 6.11 / 7.72 | 7.53 / 6.85 | FF_3S | 3 sigma <= 3.4, systematic <= 0.5 (architecture) |
-| sigma of the quarter error, 3.6 / 4.4 GHz (ps) | 1.91 / 1.74 | 2.37 / 1.83 | FF_SIG | |
-| largest systematic term, 3.6 / 4.4 GHz (ps) | -0.38 / -2.49 | -0.42 / +1.36 | FF_SYS | |
-| duty, 3 sigma ends (%) | 46.51 to 52.57 | 46.70 to 53.38 | FF_D3 | |
-| spread over the seeds, 3.6 GHz: slave / masters / buffers / replica skews (ps) | 1.37 / 0.84 / 0.95 / 0.36 | 1.62 / 0.95 / 1.38 / 0.42 | SP_FF3 | |
-| the same, 4.4 GHz (ps) | 1.26 / 0.78 / 0.85 / 0.34 | 1.28 / 0.59 / 1.06 / 0.48 | SP_FF4 | |
-| bench CPU (min, 8-core machine under load) | 17.25 | SS_CPU | FF_CPU | 10 a corner on 2 cores |
+| `quarter_err_ps_3g6` (ps) | 3.103 | 4.932 | 3.439 | <= 5 |
+| `quarter_err_ps_4g4` (ps) | 3.352 | **5.258** | 2.982 | <= 5 |
+| `duty_min_pct` / `duty_max_pct` (%) | 48.572 / 51.538 | 48.307 / 52.702 | 49.099 / 51.434 | >= 47 / <= 53 |
+| worst seed at 3.6 GHz, code, edge, `ld` | 4, C1 f36, rise, high | 7, C0 f38, fall, low | 4, C2 f42, rise, high | |
+| worst seed at 4.4 GHz | 8, C0 f42, rise, high | 7, C0 f13, fall, low | 4, C1 f40, rise, high | |
+| its largest term (ps) | slave -2.30 / slave -2.53 | buffers +2.27 / buffers +2.22 | slave -2.60 / slave -1.96 | |
+| systematic plus 3 sigma, 3.6 / 4.4 GHz (ps) | 6.11 / 7.72 | 7.53 / 6.85 | 5.50 / 4.60 | 3 sigma <= 3.4, systematic <= 0.5 (architecture) |
+| sigma of the quarter error, 3.6 / 4.4 GHz (ps) | 1.91 / 1.74 | 2.37 / 1.83 | 1.43 / 1.21 | |
+| largest systematic term, 3.6 / 4.4 GHz (ps) | -0.38 / -2.49 | -0.42 / +1.36 | -1.19 / -0.97 | |
+| duty, 3 sigma ends (%) | 46.51 to 52.57 | 46.70 to 53.38 | 47.71 to 52.39 | |
+| spread over the seeds, 3.6 GHz: slave / masters / buffers / replica skews (ps) | 1.37 / 0.84 / 0.95 / 0.36 | 1.62 / 0.95 / 1.38 / 0.42 | 0.94 / 0.85 / 0.65 / 0.15 | |
+| the same, 4.4 GHz (ps) | 1.26 / 0.78 / 0.85 / 0.34 | 1.28 / 0.59 / 1.06 / 0.48 | 0.82 / 0.57 / 0.67 / 0.17 | |
+| bench CPU (min, 8-core machine under load) | 17.25 | SS_CPU | 16.19 | 10 a corner on 2 cores |
 
 `quarter_4g4` misses at ss by 0.26 ps and stands in `signoff/pending`; `quarter_3g6` meets at ss
 by 0.07 ps. At ss the worst seed (7, 4.4 GHz) takes systematic +1.36, output buffers +2.22,
