@@ -1941,7 +1941,9 @@ def next_deck(seen, pick=LINE_PICK):
     bank's bits carry), and two decks can each place the flip beyond the other: then the flip
     lies between them, and the next deck goes to the middle of a bracket wider than BISECT_ABOVE
     codes, else between them by the secant of the flip less the deck's position. Else it goes to the untried code nearest the flip seen from the deck that
-    came nearest (ff seed 1015: the deck at 39 saw 40.79, the one at 41 saw 47.83, so 40). Decks one
+    came nearest (ff seed 1015: the deck at 39 saw 40.79, the one at 41 saw 47.83, so 40), and
+    where that was tried too and every deck sees the flip on one side, to the flip seen from the
+    outermost deck on that side. Decks one
     code apart that place the flip beyond each other leave no position to try, which raises."""
     if len(seen) < 2 or not all(np.isfinite(v) for v in seen.values()):
         raise MeasureError(f"decks seen {seen!r}: two or more flips needed")
@@ -1963,6 +1965,14 @@ def next_deck(seen, pick=LINE_PICK):
     for target in near:
         if abs(target - seen[best]) <= pick and target not in seen:
             return int(target)
+    # every deck sees the flip on one side of itself: follow it from the outermost deck, as the
+    # loop would walk (ff seed 1015: decks at 39, 40, 41 saw 40.79, 42.54, 47.83)
+    gaps = [seen[d] - d for d in ds]
+    if all(g > 0 for g in gaps) or all(g < 0 for g in gaps):
+        outer = ds[-1] if gaps[0] > 0 else ds[0]
+        target = int(round(seen[outer]))
+        if target not in seen:
+            return target
     raise MeasureError(f"decks seen {seen!r}: no new position near the flip")
 
 

@@ -1323,8 +1323,13 @@ def test_next_deck_goes_between_decks_that_place_the_flip_beyond_each_other():
     # the nearest code is taken already: the other side of the flip, if it is near enough
     assert mm.next_deck({39: 40.79, 41: 47.83}) == 40
     assert mm.next_deck({41: 47.83, 39: 40.79}) == 40
+    # every deck sees the flip above itself: from the outermost deck up, in either order
+    assert mm.next_deck({39: 40.79, 41: 47.83, 40: 42.54}) == 48
+    assert mm.next_deck({40: 42.54, 41: 47.83, 39: 40.79}) == 48
+    # and below: from the lowest down
+    assert mm.next_deck({30: 29.2, 29: 27.46, 28: 22.17}) == 22
     with pytest.raises(MeasureError, match="no new position"):
-        mm.next_deck({39: 41.0, 41: 47.83})
+        mm.next_deck({40: 41.6, 41: 41.7, 42: 42.1})
     with pytest.raises(MeasureError, match="no code within reach"):
         mm.next_deck({31: 32.5, 32: 30.5})
     with pytest.raises(MeasureError):
