@@ -42,10 +42,10 @@ pending; the three planted faults caught; every bench within its CPU budget, `do
 | `loop_lock` | closed loop locks and holds | >= 1 | 1 / 1 / 1 | signoff bench `loop`, both runs |
 | `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 1.45 / 0.91 / 0.74 ps | signoff bench `loop`, transistor run, both edges of both outputs, no mismatch |
 | `model_agreement` | model against transistors, frequency step | <= 20 % | 1.37 / 4.46 / 4.42 % | signoff bench `loop`: the model fitted to the bench's own runs, started in lock at the same code, same step mid-run |
-| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | 2.93 / 4.17 / 3.30 ps | signoff bench `mismatch`: 8 fixed seeds, flip on the whole core, each block's change, the output path at each seed's two flip codes |
-| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 3.38 / 4.46 / 2.66 ps | signoff bench `mismatch` |
-| `duty_low` | least duty over mismatch | >= 47 % | 47.95 / 48.47 / 48.33 % | signoff bench `mismatch`, out0 and out90 at 3.6 and 4.4 GHz |
-| `duty_high` | greatest duty over mismatch | <= 53 % | 50.89 / 52.07 / 50.68 % | signoff bench `mismatch` |
+| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | 3.10 / 4.93 / 3.44 ps | signoff bench `mismatch`: 8 fixed seeds, one offset of sigvt a device as drawn, flip on the whole core, each block's change, line decks at each seed's own flip, the output path at its two flip codes |
+| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 3.35 / **5.26** / 2.98 ps (pending at ss) | signoff bench `mismatch` |
+| `duty_low` | least duty over mismatch | >= 47 % | 48.57 / 48.31 / 49.10 % | signoff bench `mismatch`, out0 and out90 at 3.6 and 4.4 GHz |
+| `duty_high` | greatest duty over mismatch | <= 53 % | 51.54 / 52.70 / 51.43 % | signoff bench `mismatch` |
 | `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 104.7 / 104.9 / 105.9 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
 | `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 2.26 / 2.75 / 1.63 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
 | `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.408 mW (tt) | signoff bench `power`: core on transistors 0.199 mW, logic 0.209 mW from OpenSTA on the synthesised netlist with its own activity |
@@ -59,8 +59,11 @@ pending; the three planted faults caught; every bench within its CPU budget, `do
 The whole transistor loop, outside CI (`make loop-full`, one run a corner, on the cells of commit 3223758, an earlier revision that is rerun at the release): locked at tt, ss and ff, lock flag at 49.0 / 49.0 / 49.2 ns, worst quarter error on rising edges 0.80 / 1.09 / 0.97 ps, about an hour a corner. The model's lock from reset at tt: `doc/lock_model_tt.png`.
 The crossings of the corners' ranges (`make crossings`, `doc/crossings.md`): 31 of 32 block
 runs met; `seg_latch.sp` at ss with low passives leaves a hand-over away from lock at 95.6 ps.
-The mismatch bench at the four crossings (by hand, commits 2a25ea5 and 593ef6d) met all four
-of its rows, least margin 0.16 ps (ss_passives_low, 4.4 GHz).
+The mismatch bench at the four crossings (by hand, commits 2a25ea5 and 593ef6d, when an
+instance with m = n still drew n devices) met all four of its rows; it has not been rerun under
+one offset a device. `make mismatch-wide` (32 further seeds) and `make handover-mismatch` (the
+C0|C1 hand-overs written into the mismatch seeds' latches) are recorded in the datasheet's
+mismatch section, failures too.
 
 ## Set-up on a fresh machine
 

@@ -278,7 +278,7 @@ change only adds line decks where 0c10c8c stopped), schematic:
 | duty, 3 sigma ends (%) | 46.51 to 52.57 | 46.70 to 53.38 | 47.71 to 52.39 | |
 | spread over the seeds, 3.6 GHz: slave / masters / buffers / replica skews (ps) | 1.37 / 0.84 / 0.95 / 0.36 | 1.62 / 0.95 / 1.38 / 0.42 | 0.94 / 0.85 / 0.65 / 0.15 | |
 | the same, 4.4 GHz (ps) | 1.26 / 0.78 / 0.85 / 0.34 | 1.28 / 0.59 / 1.06 / 0.48 | 0.82 / 0.57 / 0.67 / 0.17 | |
-| bench CPU (min, 8-core machine under load) | 17.25 | SS_CPU | 16.19 | 10 a corner on 2 cores |
+| bench CPU (min, 8-core machine under load) | 17.25 | 17.39 | 16.19 | 10 a corner on 2 cores |
 
 `quarter_4g4` misses at ss by 0.26 ps and stands in `signoff/pending`; `quarter_3g6` meets at ss
 by 0.07 ps. At ss the worst seed (7, 4.4 GHz) takes systematic +1.36, output buffers +2.22,
