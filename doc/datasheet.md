@@ -291,18 +291,27 @@ three sigma. No figure here is random jitter.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| worst quarter error, 3.6 / 4.4 GHz (ps) | 4.305 / **6.254** | 4.810 / **5.170** | WFF_Q |
-| worst seed and largest term, 4.4 GHz | 1017, slave -1.90 | 1014, slave +3.09 | WFF_W |
-| least / greatest duty (%) | 47.460 / 51.726 | 47.716 / 52.144 | WFF_D |
-| systematic plus 3 sigma, 3.6 / 4.4 GHz (ps) | 5.45 / 7.24 | 7.46 / 6.87 | WFF_3S |
-| sigma, 3.6 / 4.4 GHz (ps) | 1.69 / 1.59 | 2.35 / 1.84 | WFF_SIG |
-| duty, 3 sigma ends (%) | 46.59 to 52.35 | 46.80 to 53.31 | WFF_D3 |
-| bench CPU (min, 8-core machine under load) | 41.3 | 39.6 | WFF_CPU |
+| worst quarter error, 3.6 / 4.4 GHz (ps) | 4.305 / **6.254** | 4.810 / **5.170** | stopped |
+| worst seed and largest term, 4.4 GHz | 1017, slave -1.90 | 1014, slave +3.09 | stopped |
+| least / greatest duty (%) | 47.460 / 51.726 | 47.716 / 52.144 | stopped |
+| systematic plus 3 sigma, 3.6 / 4.4 GHz (ps) | 5.45 / 7.24 | 7.46 / 6.87 | stopped |
+| sigma, 3.6 / 4.4 GHz (ps) | 1.69 / 1.59 | 2.35 / 1.84 | stopped |
+| duty, 3 sigma ends (%) | 46.59 to 52.35 | 46.80 to 53.31 | stopped |
+| bench CPU (min, 8-core machine under load) | 41.3 | 39.6 | stopped |
 
-At ff the first wide run stopped on seed 1015, whose decks at C2 f39 and f41 saw its flip at
-40.79 and 47.83 (design note 122); the run above is the second, with the bench's placement
-mended. On seeds 9 to 24 at tt (commit 492e4fb, before the output buffer's change) the worst
+At ff the wide run stopped three times on the bench's own line-deck placement, and no ff figure
+exists: on seed 1015 twice (decks at C2 f39, f40 and f41 saw its flip at 40.79, 42.54 and 47.83),
+mended each time (design note 122), then on seed 1011 (the deck at f47 saw the flip at 50.42,
+the one at f48 at 41.23, and the bench did not take the pair as a bracket; design note 123, not
+mended). The 8-seed bench at ff runs through. On seeds 9 to 24 at tt (commit 492e4fb, before the output buffer's change) the worst
 was 5.66 / 6.27 ps (seed 23, its slave +3.25 / +3.94 ps).
+
+**Whole-core check under the rule (`make mismatch-check`).** At ss (commit 0c10c8c, twice)
+the check ran all 16 whole-core runs of the seeds (about 36 CPU-minutes) and then stopped while
+reading one of them ("no clean line edge at C(0, 34) with ld high"), so no comparison of the
+sums with the whole cores exists at this revision; at ff it was not run after the bench's first
+stop there. Both stand in `signoff/pending` (design note 123). The tables below are from the
+earlier rule.
 
 **Mending under the rule (design notes 115 to 117, 121).** The output buffer's timing path after
 its standard input is slvt (taken): at ss the buffers' spread fell from 1.86 / 1.47 to 1.38 /

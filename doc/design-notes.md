@@ -1139,3 +1139,13 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      and a seed whose nearest code was tried takes the untried code on the flip's other side
      (`next_deck`, with tests; commits 0d0fa4d and 519e132). The same bench at ff at 519e132 then
      ran through (figures in the datasheet); the whole-core check at ff was not rerun.
+123. **Two outside-CI runs of the mismatch bench stop, not yet mended.** `make mismatch-wide
+     CORNER=ff`, after the fixes of note 122, stopped on seed 1011: its deck at C2 f47 saw the 3.6
+     GHz flip at 50.42 and the deck at f48 at 41.23, which `bracket_flip` should take as a bracket,
+     but `next_deck` was reached and raised ("no code within reach of its own flip"). The pair's
+     levels are read against the nominal line error extrapolated beyond the scan (it covered f36
+     to f42 then), while the seen positions come from `position_at`; where the two part is not yet
+     found. `make mismatch-check CORNER=ss` (commit 0c10c8c) ran its 16 whole-core runs and then
+     stopped in their reading: "no clean line edge at C(0, 34) with ld high", twice, the second
+     time from the saved bench results. Neither run is part of CI; both stand in
+     `signoff/pending`, and the wide run at ff and the check have no figures at this revision.
