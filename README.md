@@ -40,8 +40,8 @@ pending; the three planted faults caught; every bench within its CPU budget, `do
 | `fine_covers_coarse` | fine range over one coarse step, least over C | >= 1.0 | 1.47 / 1.29 / 1.76 | signoff bench `model`, schematic |
 | `loop_lock_tt` | closed loop locks and holds (tt) | >= 1 | 1 (tt) | signoff bench `loop`: settling run (behavioural segments and divider) and transistor run started in lock |
 | `loop_lock` | closed loop locks and holds | >= 1 | 1 / 1 / 1 | signoff bench `loop`, both runs |
-| `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 1.45 / 0.91 / 0.74 ps | signoff bench `loop`, transistor run, both edges of both outputs, no mismatch |
-| `model_agreement` | model against transistors, frequency step | <= 20 % | 1.37 / 4.46 / 4.42 % | signoff bench `loop`: the model fitted to the bench's own runs, started in lock at the same code, same step mid-run |
+| `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 1.44 / 0.86 / 0.67 ps | signoff bench `loop`, transistor run, both edges of both outputs, no mismatch |
+| `model_agreement` | model against transistors, frequency step | <= 20 % | 1.45 / 4.46 / 3.24 % | signoff bench `loop`: the model fitted to the bench's own runs, started in lock at the same code, same step mid-run |
 | `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | 3.10 / 4.93 / 3.44 ps | signoff bench `mismatch`: 8 fixed seeds, one offset of sigvt a device as drawn, flip on the whole core, each block's change, line decks at each seed's own flip, the output path at its two flip codes |
 | `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 3.35 / **5.26** / 2.98 ps (pending at ss) | signoff bench `mismatch` |
 | `duty_low` | least duty over mismatch | >= 47 % | 48.57 / 48.31 / 49.10 % | signoff bench `mismatch`, out0 and out90 at 3.6 and 4.4 GHz |

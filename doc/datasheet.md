@@ -9,34 +9,33 @@ fixed seeds (section Mismatch) and by nothing else; no figure here is random jit
 
 ## Figures of the last CI run
 
-The table gives every row's figure from `.ci/run` on a clean clone of commit 1983e1f (confined
+The table gives every row's figure from `.ci/run` on a clean clone of commit 644d659 (confined
 to 2 cores, empty HOME, own TMPDIR, schematic). The sections below give how each bench works,
 the terms and the by-hand runs behind the design changes; where a section's figure differs from
-this table it names the earlier revision that made it. The input buffer's 2-fin replica stages
-(design note 108) came in just before this run, so most sections' figures are of the 3-fin
-stages.
+this table it names the earlier revision that made it. The output buffer's slvt timing path
+(design note 121) and the mismatch bench's rule of one offset a device (note 111) came in just
+before this run.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
 | `loop_lock` (settling and transistor runs) | 1 | 1 | 1 | >= 1 |
-| `loop_quarter` (ps) | 1.45 | 0.91 | 0.74 | <= 5 |
-| `model_agreement` (%) | 1.37 | 4.46 | 4.42 | <= 20 |
+| `loop_quarter` (ps) | 1.44 | 0.86 | 0.67 | <= 5 |
+| `model_agreement` (%) | 1.45 | 4.46 | 3.24 | <= 20 |
 | TDC first code on transistors, 4 GHz (`tdc_first_err_steps`) | +2 | +1 | -7 | +-8 (architecture) |
 | TDC first code in the model, 3.6 / 4.0 / 4.4 GHz | 0 / +1 / +6 | -4 / 0 / +1 | 0 / -3 / +8 | +-8 (architecture) |
-| `quarter_3g6` (ps) | 2.93 | 4.17 | 3.30 | <= 5 |
-| `quarter_4g4` (ps) | 3.38 | 4.46 | 2.66 | <= 5 |
-| `duty_low` / `duty_high` (%) | 47.95 / 50.89 | 48.47 / 52.07 | 48.33 / 50.68 | >= 47 / <= 53 |
+| `quarter_3g6` (ps) | 3.10 | 4.93 | MM_FF3 | <= 5 |
+| `quarter_4g4` (ps) | 3.35 | **5.26** (pending) | MM_FF4 | <= 5 |
+| `duty_low` / `duty_high` (%) | 48.57 / 51.54 | 48.31 / 52.70 | MM_FFD | >= 47 / <= 53 |
 | `min_pulse` (ps) | 104.66 | 104.85 | 105.89 | >= 100 |
 | `supply_jitter` (ps pp) | 2.26 | 2.75 | 1.63 | <= 3 |
 | `power` (mW, tt): core / logic | 0.408: 0.199 / 0.209 | | | <= 2 |
 | lock from reset, 3.6 / 4.0 / 4.4 GHz (model, ns) | 52.05 / 46.95 / 42.78 | 52.07 / 46.97 / 42.80 | 52.03 / 46.93 / 42.76 | <= 60 |
 | segment range C0 f0 / C7 f63 (ps), fine over coarse | 32.90 / 166.57, 1.47 | 44.70 / 224.55, 1.29 | 24.76 / 128.45, 1.76 | <= 56.8 / >= 69.4, >= 1.0 |
 
-Against the 8-core CI of commit c046bdf, with the 3-fin stages, the change moved the quarter
-rows by -0.02 to -0.41 ps, the least duty at tt from 48.20 to 47.95 %, `min_pulse` from 107.8 /
-106.9 / 106.1 to 104.7 / 104.9 / 105.9 ps, `supply_jitter` at ss from 2.38 to 2.75 ps pp and the
-TDC's first code at ff from -2 to -7 fine steps. Which block moved `min_pulse` and the ripple
-figure was not traced.
+The input buffer's 2-fin replica stages (commit 1983e1f's CI against c046bdf's) had moved
+`min_pulse` from 107.8 / 106.9 / 106.1 to 104.7 / 104.9 / 105.9 ps, `supply_jitter` at ss from
+2.38 to 2.75 ps pp and the TDC's first code at ff from -2 to -7 fine steps; design notes 112 to
+114 trace each to its block.
 
 ## Operating conditions
 
