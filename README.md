@@ -46,7 +46,7 @@ pending; the three planted faults caught; every bench within its CPU budget, `do
 | `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 3.35 / **5.26** / 2.98 ps (pending at ss) | signoff bench `mismatch` |
 | `duty_low` | least duty over mismatch | >= 47 % | 48.57 / 48.31 / 49.10 % | signoff bench `mismatch`, out0 and out90 at 3.6 and 4.4 GHz |
 | `duty_high` | greatest duty over mismatch | <= 53 % | 51.54 / 52.70 / 51.43 % | signoff bench `mismatch` |
-| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 104.7 / 104.9 / 105.9 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
+| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 105.95 / 105.28 / 105.9 ps (ff from 1983e1f) | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
 | `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 2.26 / 2.75 / 1.63 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
 | `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.408 mW (tt) | signoff bench `power`: core on transistors 0.199 mW, logic 0.209 mW from OpenSTA on the synthesised netlist with its own activity |
 | `logic_bench` | failed checks of the logic's bench around the model | 0 | 0 of 85 (tt) | signoff bench `logic` (cocotb on Icarus, typical fit) |

@@ -23,10 +23,10 @@ before this run.
 | `model_agreement` (%) | 1.45 | 4.46 | 3.24 | <= 20 |
 | TDC first code on transistors, 4 GHz (`tdc_first_err_steps`) | +2 | +1 | -7 | +-8 (architecture) |
 | TDC first code in the model, 3.6 / 4.0 / 4.4 GHz | 0 / +1 / +6 | -4 / 0 / +1 | 0 / -3 / +8 | +-8 (architecture) |
-| `quarter_3g6` (ps) | 3.10 | 4.93 | MM_FF3 | <= 5 |
-| `quarter_4g4` (ps) | 3.35 | **5.26** (pending) | MM_FF4 | <= 5 |
-| `duty_low` / `duty_high` (%) | 48.57 / 51.54 | 48.31 / 52.70 | MM_FFD | >= 47 / <= 53 |
-| `min_pulse` (ps) | 104.66 | 104.85 | 105.89 | >= 100 |
+| `quarter_3g6` (ps) | 3.10 | 4.93 | 3.44 | <= 5 |
+| `quarter_4g4` (ps) | 3.35 | **5.26** (pending) | 2.98 | <= 5 |
+| `duty_low` / `duty_high` (%) | 48.57 / 51.54 | 48.31 / 52.70 | 49.10 / 51.43 | >= 47 / <= 53 |
+| `min_pulse` (ps) | 105.95 | 105.28 | 105.89 (1983e1f; this run had not reached ff) | >= 100 |
 | `supply_jitter` (ps pp) | 2.26 | 2.75 | 1.63 | <= 3 |
 | `power` (mW, tt): core / logic | 0.408: 0.199 / 0.209 | | | <= 2 |
 | lock from reset, 3.6 / 4.0 / 4.4 GHz (model, ns) | 52.05 / 46.95 / 42.78 | 52.07 / 46.97 / 42.80 | 52.03 / 46.93 / 42.76 | <= 60 |
