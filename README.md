@@ -23,10 +23,11 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
-line of `SIGNOFF PASS` from `signoff run` is signed off. The last CI gave `SIGNOFF OPEN`
-(`.ci/run` on a clean clone of commit 1983e1f confined to 2 cores with `taskset -c 0,1`, empty
-HOME, own TMPDIR: exit 0, 58.9 minutes, 110.3 CPU-minutes; 22 of 25 rows met, every other row
-pending; the three planted faults caught; every bench within its CPU budget, `doc/devices.md`). The datasheet (`doc/datasheet.md`) has every figure with its run.
+line of `SIGNOFF PASS` from `signoff run` is signed off. The last complete CI record is of commit 1983e1f (`SIGNOFF OPEN`, 2 cores, 110.3 CPU-minutes).
+A 2-core run of commit 644d659 (`taskset -c 0,1`, empty HOME, own TMPDIR) had finished the loop,
+model and mismatch benches and the code-step bench at tt and ss when these figures were written;
+the rows below come from it where it had reached them, else from 1983e1f, as marked.
+`quarter_4g4` misses at ss and stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) has every figure with its run.
 | row | what | limit | value (tt / ss / ff) | run |
 |---|---|---|---|---|
 | `lock_3g6` | lock from reset, 3.6 GHz (model) | <= 60 ns | 52.05 / 52.07 / 52.03 ns | signoff bench `model`: fit on transistors at the corner, model closed around the RTL |

@@ -30,6 +30,14 @@ the same deck took 21.8 s of CPU with two runs on the 8-core machine, 24.0 s wit
 with eight (design note 51). signoff starts the benches of the three corners side by side and
 they wait for slots, so a bench's wall time includes its waits.
 
+A 2-core run of commit 644d659 (`taskset -c 0,1`, own TMPDIR, empty HOME; the other six cores
+ran outside-CI mismatch runs for its first 22 minutes, then stood idle) had given these bench
+CPU-minutes when this table was last written: loop 24.97 / 22.20 / 24.35, model 4.79 / 4.52 /
+5.46, mismatch 11.11 / 11.26 / 14.08, codestep 6.88 / 6.20 (tt / ss / ff). The model bench and
+the mismatch bench are over their budgets (4 and 10 a corner); the mismatch bench's per-seed
+line decks (design notes 118, 120, 122) cost about half as much again. Listed as
+`budget-bench-cpu` in `signoff/pending`. The table below is of the earlier run.
+
 The last CI run, of commit 1983e1f, was confined to two cores of the 8-core machine
 (`taskset -c 0,1`, so the slots and every process see a 2-core machine; own TMPDIR, empty HOME),
 with the other cores idle: 58.9 minutes of wall time and 110.3 CPU-minutes of user and system
