@@ -25,7 +25,8 @@ Figures from schematic (transistor) runs on the ASAP7 models unless marked; no l
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. The last complete CI record is of commit 1983e1f (`SIGNOFF OPEN`, 2 cores, 110.3 CPU-minutes).
 A 2-core run of commit 644d659 (`taskset -c 0,1`, empty HOME, own TMPDIR) had finished the loop,
-model and mismatch benches and the code-step bench at tt and ss when these figures were written;
+model, mismatch, code-step and ripple benches when these figures were written (power, logic
+and the faults still running);
 the rows below come from it where it had reached them, else from 1983e1f, as marked.
 `quarter_4g4` misses at ss and stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) has every figure with its run.
 | row | what | limit | value (tt / ss / ff) | run |
@@ -47,8 +48,8 @@ the rows below come from it where it had reached them, else from 1983e1f, as mar
 | `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 3.35 / **5.26** / 2.98 ps (pending at ss) | signoff bench `mismatch` |
 | `duty_low` | least duty over mismatch | >= 47 % | 48.57 / 48.31 / 49.10 % | signoff bench `mismatch`, out0 and out90 at 3.6 and 4.4 GHz |
 | `duty_high` | greatest duty over mismatch | <= 53 % | 51.54 / 52.70 / 51.43 % | signoff bench `mismatch` |
-| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 105.95 / 105.28 / 105.9 ps (ff from 1983e1f) | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
-| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 2.26 / 2.75 / 1.63 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
+| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 105.95 / 105.28 / 107.51 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
+| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 2.07 / 2.49 / 1.36 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
 | `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.408 mW (tt) | signoff bench `power`: core on transistors 0.199 mW, logic 0.209 mW from OpenSTA on the synthesised netlist with its own activity |
 | `logic_bench` | failed checks of the logic's bench around the model | 0 | 0 of 85 (tt) | signoff bench `logic` (cocotb on Icarus, typical fit) |
 | `logic_reset` | outputs unknown after reset (Icarus) | 0 | 0 (tt) | signoff bench `logic` (tests/rtl/tb_reset.sv) |

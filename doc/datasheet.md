@@ -26,9 +26,9 @@ before this run.
 | `quarter_3g6` (ps) | 3.10 | 4.93 | 3.44 | <= 5 |
 | `quarter_4g4` (ps) | 3.35 | **5.26** (pending) | 2.98 | <= 5 |
 | `duty_low` / `duty_high` (%) | 48.57 / 51.54 | 48.31 / 52.70 | 49.10 / 51.43 | >= 47 / <= 53 |
-| `min_pulse` (ps) | 105.95 | 105.28 | 105.89 (1983e1f; this run had not reached ff) | >= 100 |
-| `supply_jitter` (ps pp) | 2.26 | 2.75 | 1.63 | <= 3 |
-| `power` (mW, tt): core / logic | 0.408: 0.199 / 0.209 | | | <= 2 |
+| `min_pulse` (ps) | 105.95 | 105.28 | 107.51 | >= 100 |
+| `supply_jitter` (ps pp) | 2.07 | 2.49 | 1.36 | <= 3 |
+| `power` (mW, tt): core / logic | 0.408: 0.199 / 0.209 (1983e1f; 0.408 by hand with the new output buffer) | | | <= 2 |
 | lock from reset, 3.6 / 4.0 / 4.4 GHz (model, ns) | 52.05 / 46.95 / 42.78 | 52.07 / 46.97 / 42.80 | 52.03 / 46.93 / 42.76 | <= 60 |
 | segment range C0 f0 / C7 f63 (ps), fine over coarse | 32.90 / 166.57, 1.47 | 44.70 / 224.55, 1.29 | 24.76 / 128.45, 1.76 | <= 56.8 / >= 69.4, >= 1.0 |
 

@@ -33,8 +33,9 @@ they wait for slots, so a bench's wall time includes its waits.
 A 2-core run of commit 644d659 (`taskset -c 0,1`, own TMPDIR, empty HOME; the other six cores
 ran outside-CI mismatch runs for its first 22 minutes, then stood idle) had given these bench
 CPU-minutes when this table was last written: loop 24.97 / 22.20 / 24.35, model 4.79 / 4.52 /
-5.46, mismatch 11.11 / 11.26 / 14.08, codestep 6.88 / 6.20 (tt / ss / ff). The model bench and
-the mismatch bench are over their budgets (4 and 10 a corner); the mismatch bench's per-seed
+5.46, mismatch 11.11 / 11.26 / 14.08, codestep 6.88 / 6.20 / 10.89, ripple 3.48 / 3.22 / 3.17
+(tt / ss / ff). The model, mismatch and (at ff) code-step benches are over their budgets (4, 10
+and 8 a corner); the mismatch bench's per-seed
 line decks (design notes 118, 120, 122) cost about half as much again. Listed as
 `budget-bench-cpu` in `signoff/pending`. The table below is of the earlier run.
 
