@@ -1168,6 +1168,12 @@ def line_edges(w, vdd, per, t_from, t_to):
     return out
 
 
+def first_high_edges(w, vdd, per, fall):
+    """The clean line edges of the first code's ld-high phase, which ends at ld's first fall
+    (core_figures' window)."""
+    return line_edges(w, vdd, per, CORE_START_CLEAN, fall - 2e-12 - per - 10e-12)
+
+
 def flip_bracket(e_low, theta):
     """(lo, hi): adjacent visited positions whose ld-low line errors lie below and above the
     detector's flip theta, or None. e_low {position: ps}."""
@@ -1230,6 +1236,7 @@ class CoreRun:
         self.base = base
         self.start = start
         self.pauses = 0
+        self.skipped = 0        # ld falls before the first code's counted one (first_high_edges)
         self.cycles = []        # {"pos", "code", "fall"(ld fall), "pause_decision"}
 
     def send(self, text):
@@ -1310,14 +1317,22 @@ class CoreRun:
             w = self.pause(at)
             falls, _ = ld_phases(w["time"], w["ld"], self.vdd)
             k = len(self.cycles)
-            if len(falls) <= k:
-                if at > PAUSE_FIRST + (k + 1) * 8 * per + 2e-9:
+            if len(falls) <= k + self.skipped:
+                if at > PAUSE_FIRST + (k + self.skipped + 1) * 8 * per + 2e-9:
                     raise BenchError(f"{self.label}: ld does not fall for code {k + 1} (the divider?)")
                 at += 0.25e-9
                 continue
-            fall = falls[k]
+            fall = falls[k + self.skipped]
             if at < fall + PAUSE_AFTER_FALL * per - 1e-12:
                 at = fall + PAUSE_AFTER_FALL * per
+                continue
+            if k == 0 and self.skipped == 0 and not first_high_edges(w, self.vdd, per, fall):
+                # the divider's start left the first ld-high phase too short for a line edge
+                # (ss seed 1, ld falls 0.82 ns): the code is held through the next ck_div cycle
+                self.skipped = 1
+                log(f"# {self.label}: the first ld-high phase ends at {fall * 1e9:.3f} ns with no clean "
+                    "line edge; the first code is held a ck_div cycle more")
+                at = fall + 8 * per + PAUSE_AFTER_FALL * per
                 continue
             low = line_edges(w, self.vdd, per, fall + 2e-12, fall + 2 * per)
             if not low:
@@ -1329,14 +1344,14 @@ class CoreRun:
                 theta = threshold([e for e, _ in pairs], [d for _, d in pairs])[0]
             except MeasureError:
                 theta = None
-            self.cycles.append({"pos": pos, "code": code_at(pos, self.base), "fall": fall})
+            self.cycles.append({"pos": pos, "code": code_at(pos, self.base), "fall": fall, "skipped": self.skipped})
             nxt = core_next(e_low, theta, self.slope, [d for _, d in pairs])
             c, f = code_at(pos, self.base)
             log(f"# {self.label}: C{c} f{f}, ld-low line error {e_low[pos]:+.2f} ps, flip "
                 + ("not yet seen" if theta is None else f"{theta:+.2f} ps"))
             if nxt is None:
                 return fall + LAST_LOW * per
-            if len(self.cycles) >= CORE_MAX_CODES:
+            if len(self.cycles) + self.skipped >= CORE_MAX_CODES:     # the deck's stop holds this many
                 raise BenchError(f"{self.label}: no flip within {CORE_MAX_CODES} codes: {e_low}")
             pos = nxt
             self.set_code(code_at(pos, self.base))
@@ -1380,10 +1395,14 @@ def core_figures(w, vdd, per, cycles):
     ed = {n: edges(w, n, vdd / 2) for n in ("ck_pad", "xcore.ck_s", "xcore.s1", "xcore.ck_o", "out0", "out90")}
     ed = {k.replace("xcore.", ""): v for k, v in ed.items()}
     out, pairs = [], []
+    skip = cycles[0].get("skipped", 0) if cycles else 0
     for k, cyc in enumerate(cycles):
-        if len(falls) <= k:
+        if len(falls) <= k + skip:
             raise MeasureError(f"no ld fall for code {k + 1}")
-        fall = falls[k]
+        fall = falls[k + skip]
+        if "fall" in cyc and abs(fall - cyc["fall"]) > 2e-12:
+            raise MeasureError(f"code {k + 1}'s ld fall at {fall * 1e9:.3f} ns, the run counted it at "
+                               f"{cyc['fall'] * 1e9:.3f} ns")
         nxt = rises[rises > fall]
         last = k == len(cycles) - 1
         if not last and (len(nxt) == 0 or nxt[0] + 0.05e-9 > t[-1]):
@@ -1393,7 +1412,7 @@ def core_figures(w, vdd, per, cycles):
         if last and t[-1] < fall + (LAST_LOW - 0.1) * per:
             raise MeasureError("the run ends before the last code's ld-low phase has run its course")
         rise_next = t[-1] if last else nxt[0]
-        landed = CORE_START_CLEAN if k == 0 else rises[rises < fall][-1] + per + 2e-12
+        landed = CORE_START_CLEAN if k + skip == 0 else rises[rises < fall][-1] + per + 2e-12
         phases = {"high": (landed, fall - 2e-12), "low": (fall + LD_SETTLE * per, rise_next - 2e-12)}
         for at in (fall - 5e-12, rise_next - 5e-12):
             for seg in ("xm1", "xm4", "xs1"):
@@ -1564,22 +1583,34 @@ class Bench:
             pending = again
         return out
 
-    def place_lines(self, r, flips):
+    def place_lines(self, r, flips, views=None):
         """Run each seed's line again where its flip (flips {seed: {label: position}}) lies more
         than LINE_REACH codes from its deck's code, at a code near the flip (place_decks);
         returns whether any ran. A seed still out of reach after LINE_ROUNDS decks stops the
-        bench."""
+        bench. views {seed: {label: {deck position: flip position seen from it}}} (flip_views)
+        gives what every deck sees on the current nominal line error: the scan widens between
+        rounds, and a flip seen beyond an earlier scan's end moves with it (design note 124);
+        without views the flips as first seen stand. A flip placed between two decks
+        (bracket_flip) is in reach, whatever the last deck's code."""
         bases = {label: r["inplace"][label]["base"] for label in LABELS}
         at = {seed: {label: code_pos(r["line_at"][seed][0][k], bases[label]) for k, label in enumerate(LABELS)}
               for seed in r["seeds"]}
+        bracketed = {(s, label) for s in r["seeds"] for label in LABELS
+                     if views is not None and views[s][label].get("bracket")}
         # keep each deck's own flip where it lies out of reach; a flip within reach may be
         # placed by two decks (seed_flip)
         seen = r.setdefault("line_seen", {})
         for seed in r["seeds"]:
             for label in LABELS:
+                if (seed, label) in bracketed:
+                    continue
                 if abs(flips[seed][label] - at[seed][label]) > LINE_REACH:
                     seen.setdefault(seed, {}).setdefault(label, {})[at[seed][label]] = flips[seed][label]
-        moved = {label: place_decks({s: flips[s][label] for s in r["seeds"]}, {s: at[s][label] for s in r["seeds"]})
+                if views is not None and label in seen.get(seed, {}):
+                    now = views[seed][label]["decks"]
+                    seen[seed][label] = {d: now[d] for d in seen[seed][label]}
+        moved = {label: place_decks({s: flips[s][label] for s in r["seeds"] if (s, label) not in bracketed},
+                                    {s: at[s][label] for s in r["seeds"] if (s, label) not in bracketed})
                  for label in LABELS}
         seeds = sorted({s for m in moved.values() for s in m})
         if not seeds:
@@ -1734,7 +1765,9 @@ class Bench:
         log("# nominal scan: " + "; ".join(f"{l} f{min(v)}..f{max(v)}" for l, v in nom_pos.items()))
         r["nom_scan"] = self.scan(None, nom_pos, bases, "scan_nom")
         while True:
-            if self.place_lines(r, flip_positions(r)):
+            views = flip_views(r)
+            if self.place_lines(r, {s: {label: v["at"] for label, v in by.items()} for s, by in views.items()},
+                                views):
                 continue
             pairs = flip_pairs(r)
             extra = {}
@@ -1919,12 +1952,23 @@ def flip_positions(r):
     """{seed: {label: position}}: each seed's flip (continuous code position) from the runs'
     results r with the nominal output path scan (seed_flip). A flip beyond the scanned codes is
     placed by the line's slope at the scan's end."""
+    return {seed: {label: v["at"] for label, v in by.items()} for seed, by in flip_views(r).items()}
+
+
+def flip_views(r):
+    """{seed: {label: {"at": flip position, "bracket": whether two decks place it between
+    them, "decks": {deck position: the flip seen from that deck alone}}}}, every position on
+    the current nominal line error (the output path scan as far as it has been run)."""
     ratio = line_ratio(r)
     out = {}
     for label, x in zip(LABELS, ("a", "b")):
-        e = inplace_functions(r["inplace"][label], r["nom_scan"][label], ratio)[0]
+        ip = r["inplace"][label]
+        e = inplace_functions(ip, r["nom_scan"][label], ratio)[0]
         for seed in r["seeds"]:
-            out.setdefault(seed, {})[label] = seed_flip(r, seed, label, x, e)[0]
+            at, _, used = seed_flip(r, seed, label, x, e)
+            pd = r["pds"][seed]["flip_ps"] - r["nom_pd"]["flip_ps"]
+            decks = {d: position_at(e, ip["theta"] + pd - ch["e"]) for d, ch in seed_decks(r, seed, label, x).items()}
+            out.setdefault(seed, {})[label] = {"at": at, "bracket": len(used) == 2, "decks": decks}
     return out
 
 

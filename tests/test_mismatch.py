@@ -1431,3 +1431,57 @@ def test_evaluate_takes_the_line_change_linear_between_two_bracketing_decks(monk
     del r["line_runs"]
     with pytest.raises(MeasureError, match="3g6 seed 1"):
         mm.evaluate(r)
+
+
+def test_core_figures_count_from_the_fall_after_a_first_ld_high_phase_too_short():
+    # the first fall held its code a ck_div cycle more (skipped): the counted code's figures are
+    # those of the code the run holds at the second fall, its ld-high phase the one before it
+    w, cycles = core_waves()
+    falls, _ = mm.ld_phases(w["time"], w["ld"], VDD)
+    held = [{"pos": 10, "code": CODES[2], "fall": falls[1], "skipped": 1}]
+    figs, _ = mm.core_figures(w, VDD, CORE_T, held)
+    assert len(figs) == 1 and figs[0]["code"] == CODES[2]
+    for state in mm.STATES:
+        assert figs[0]["e"][state] == pytest.approx(CORE_E[(2, state)], abs=1e-6)
+    # a cycle whose fall is not the one the run counted is refused
+    with pytest.raises(MeasureError, match="counted"):
+        mm.core_figures(w, VDD, CORE_T, [{**held[0], "fall": falls[0]}])
+    # and one whose skip runs past the last fall
+    with pytest.raises(MeasureError, match="no ld fall"):
+        mm.core_figures(w, VDD, CORE_T, [{**held[0], "skipped": 2}])
+
+
+def test_first_high_edges_see_an_ld_high_phase_too_short_for_a_line_edge():
+    w, _ = core_waves()
+    falls, _ = mm.ld_phases(w["time"], w["ld"], VDD)
+    assert len(mm.first_high_edges(w, VDD, CORE_T, falls[0])) >= 1
+    # ld falling a period and a little after the clean start leaves no ck_m rise in the window
+    assert mm.first_high_edges(w, VDD, CORE_T, mm.CORE_START_CLEAN + CORE_T + 20 * PS) == []
+
+
+def test_place_lines_take_each_decks_flip_on_the_current_line_error_and_leave_a_bracket():
+    # 3.6 GHz seed 1 has run decks at 30 and 33; the earlier scan put the flip from 30 at 34.5,
+    # the widened one at 31.6, so the next deck goes between the two (31 or 32), not past 33
+    bench = LineBench()
+    r = {"seeds": (1, 2), "inplace": {"3g6": {"base": 1}, "4g4": {"base": 0}}, "nom_lines": {},
+         "lines": {1: None, 2: None}, "line_at": {1: (((1, 33), (0, 44)), 0), 2: (LINE_CODES, 0)},
+         "line_decks": {1: 2, 2: 1}, "line_seen": {1: {"3g6": {30: 34.5}}}}
+    views = {1: {"3g6": {"at": 29.4, "bracket": False, "decks": {30: 31.6, 33: 29.4}},
+                 "4g4": {"at": 44.2, "bracket": False, "decks": {44: 44.2}}},
+             2: {label: {"at": v, "bracket": False, "decks": {}} for label, v in (("3g6", 32.5), ("4g4", 43.2))}}
+    flips = {s: {label: v["at"] for label, v in by.items()} for s, by in views.items()}
+    assert bench.place_lines(r, flips, views)
+    assert r["line_seen"][1]["3g6"] == {30: 31.6, 33: 29.4}
+    assert r["line_at"][1][0][0] in ((1, 31), (1, 32))
+    # without views the flip as first seen stands: 34.5 from 30 and 29.4 from 33 bracket 31 to 32
+    r2 = {**r, "line_at": {1: (((1, 33), (0, 44)), 0), 2: (LINE_CODES, 0)}, "line_decks": {1: 2, 2: 1},
+          "line_seen": {1: {"3g6": {30: 34.5}}}}
+    assert bench.place_lines(r2, flips)
+    assert r2["line_seen"][1]["3g6"] == {30: 34.5, 33: 29.4}
+    # a flip that two decks place between them stays, though the last deck lies 3 codes off
+    r3 = {**r, "line_at": {1: (((1, 33), (0, 44)), 0), 2: (LINE_CODES, 0)}, "line_decks": {1: 2, 2: 1},
+          "line_seen": {}}
+    views[1]["3g6"] = {"at": 30.4, "bracket": True, "decks": {30: 31.2, 31: 29.8, 33: 29.4}}
+    flips[1]["3g6"] = 30.4
+    assert not bench.place_lines(r3, flips, views)
+    assert r3["line_at"][1] == (((1, 33), (0, 44)), 0)
