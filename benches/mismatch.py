@@ -1183,6 +1183,27 @@ def flip_bracket(e_low, theta):
     return None
 
 
+def span_bracket(e_low, theta, below, above):
+    """(lo, hi): the adjacent visited positions that bracket the flip theta (flip_bracket), else
+    the adjacent pair whose ld-low errors reach into the flip's span [below, above] (threshold:
+    where the decisions alternate, the flip is known only that well), the one whose errors lie
+    nearest theta; or None. A seed's code can sit on its own flip: ff seed 3 at 4.4 GHz read
+    -1.271 ps at C1 f36 settled (-1.595 on the edge the search stepped on) against a flip of
+    -1.280 within -1.595 to -0.965 ps, so C1 f36 and f37 bracket it as well as f35 and f36 do."""
+    if not below <= theta <= above:
+        raise MeasureError(f"the flip {theta:+.3f} ps lies outside its span {below:+.3f} to {above:+.3f} ps")
+    found = flip_bracket(e_low, theta)
+    if found is not None:
+        return found
+    pairs = [(p, p + 1) for p in sorted(e_low) if p + 1 in e_low]
+    near = [(max(e_low[a] - theta, theta - e_low[b], 0.0), a, b) for a, b in pairs
+            if e_low[a] <= e_low[b] and e_low[a] <= above and e_low[b] >= below]
+    if not near:
+        return None
+    _, a, b = min(near)
+    return a, b
+
+
 def core_next(e_low, theta, slope, decisions):
     """The next code position of the core's search, or None when two adjacent visited codes
     bracket the flip. e_low {position: ld-low line error ps} of the codes visited, theta the
@@ -2404,6 +2425,10 @@ def setup(corner_name, tag=""):
     return Path(folder), corner, env, header, cells, float(vdd[1]), float(sig)
 
 
+def ip_base(r, label):
+    return r["inplace"][label]["base"]
+
+
 def whole_core_check(bench, r, ev):
     """The whole core of every seed (every device's offset, the same draws) at each frequency,
     its flip searched from the per-block sums' own codes: its flip codes, worst quarter error
@@ -2420,10 +2445,15 @@ def whole_core_check(bench, r, ev):
     for (label, seed), job in jobs.items():
         figs, pairs = job.result()
         by_pos = {g["pos"]: g for g in figs}
-        theta = threshold([e for e, _ in pairs], [d for _, d in pairs])[0]
-        bracket = flip_bracket({p: g["e"]["low"] for p, g in by_pos.items()}, theta)
+        theta, below, above, _ = threshold([e for e, _ in pairs], [d for _, d in pairs])
+        e_low = {p: g["e"]["low"] for p, g in by_pos.items()}
+        bracket = span_bracket(e_low, theta, below, above)
         if bracket is None:
             raise BenchError(f"check {label} seed {seed}: no two adjacent codes bracket the flip {theta:+.2f} ps")
+        if flip_bracket(e_low, theta) is None:
+            log(f"# check {label} seed {seed}: the flip {theta:+.3f} ps ({below:+.3f} to {above:+.3f}) lies "
+                f"outside C{code_at(bracket[0], ip_base(r, label))} to the next code's errors "
+                f"({e_low[bracket[0]]:+.3f} to {e_low[bracket[1]]:+.3f} ps), inside its span: that pair taken")
         q = {f"{p} {edge} {st}": by_pos[p]["q"][(edge, st)] for p in bracket for edge in EDGES for st in STATES}
         d = {f"{p} {out} {st}": by_pos[p]["duty"][(out, st)] for p in bracket for out in OUTS for st in STATES}
         rows[(label, seed)] = {"lo": bracket[0], "quarter": worst_abs(q)[1], "duty_min": extreme(d, False)[1],

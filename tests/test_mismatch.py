@@ -1485,3 +1485,20 @@ def test_place_lines_take_each_decks_flip_on_the_current_line_error_and_leave_a_
     flips[1]["3g6"] = 30.4
     assert not bench.place_lines(r3, flips, views)
     assert r3["line_at"][1] == (((1, 33), (0, 44)), 0)
+
+
+def test_span_bracket_takes_a_pair_inside_the_flips_span_where_no_pair_brackets_it():
+    # ff seed 3 at 4.4 GHz: the code sits on its own flip
+    e_low = {36: -1.271, 37: 0.694}
+    assert mm.flip_bracket(e_low, -1.280) is None
+    assert mm.span_bracket(e_low, -1.280, -1.595, -0.965) == (36, 37)
+    # a real bracket is taken as it is
+    assert mm.span_bracket({35: -3.2, 36: -1.271, 37: 0.694}, -1.280, -1.595, -0.965) == (35, 36)
+    # a flip whose span does not reach the visited errors: none
+    assert mm.span_bracket(e_low, -1.9, -2.2, -1.6) is None
+    # of two pairs reaching into the span, the one nearer theta, in either order of the codes
+    wide = {34: -3.0, 35: -1.5, 40: -1.2, 41: 0.2}
+    assert mm.span_bracket(wide, -1.30, -1.6, -0.9) == (40, 41)
+    assert mm.span_bracket(wide, -1.62, -1.7, -1.0) == (34, 35)
+    with pytest.raises(MeasureError):
+        mm.span_bracket(e_low, -1.0, -1.595, -1.2)
