@@ -1787,6 +1787,18 @@ class Bench:
         r["nom_scan"] = self.scan(None, nom_pos, bases, "scan_nom")
         while True:
             views = flip_views(r)
+            # the nominal scan first reaches every flip and what each far seed's decks see, so
+            # a next deck is chosen on scanned line errors, not on the slope at the scan's end
+            wider = scan_wanted(views, {l: r["nom_scan"][l] for l in LABELS}, {l: bases[l] for l in LABELS},
+                                {s: {l: code_pos(r["line_at"][s][0][k], bases[l]) for k, l in enumerate(LABELS)}
+                                 for s in seeds})
+            if any(wider.values()):
+                log(f"# the nominal scan widened to the flips and far decks' views: {wider}")
+                more = self.scan(None, {l: v or [min(r["nom_scan"][l])] for l, v in wider.items()}, bases,
+                                 f"scan_nom_more{sum(k.startswith('scan_nom_more') for k in self.runner.cpu_runs)}")
+                for label, ps in wider.items():
+                    r["nom_scan"][label].update({p: more[label][p] for p in ps})
+                continue
             if self.place_lines(r, {s: {label: v["at"] for label, v in by.items()} for s, by in views.items()},
                                 views):
                 continue
@@ -2071,6 +2083,39 @@ def line_error(fig, fin):
     """The line's error (ps) against one period in a block deck: the masters' rise delays less
     the ck_pd against ck_m skew, less the period (m4's rise against the next ck_pd rise)."""
     return sum(fig["seg_rise_ps"]) - fig["skew_mpd_ps"] - 1e12 / fin
+
+
+def scan_wanted(views, have, bases, deck_pos, reach=LINE_REACH):
+    """{label: positions to add to the nominal scan}: from the scan's end to each seed's flip
+    pair, and for a seed whose flip lies more than reach codes from its last deck (and is not
+    placed between two decks) to the flip each of its decks sees; contiguous with the scan, so
+    every position inside it is scanned, and only positions the tracker can reach from the
+    label's base (code_at). views as flip_views gives, have {label: {position: scan figures}},
+    deck_pos {seed: {label: its last deck's position}}."""
+    out = {}
+    for label in have:
+        if not have[label]:
+            raise MeasureError(f"{label}: no nominal scan to widen")
+        seen = []
+        for seed, by in views.items():
+            v = by[label]
+            seen.append(v["at"])
+            if not v["bracket"] and abs(v["at"] - deck_pos[seed][label]) > reach:
+                seen += list(v["decks"].values())
+        if not all(np.isfinite(q) for q in seen):
+            raise MeasureError(f"{label}: a flip or a deck's view is not a number")
+        need = {q for x in seen for q in (math.floor(x), math.ceil(x))}
+        reachable = set()
+        for q in need:
+            try:
+                code_at(q, bases[label])
+                reachable.add(q)
+            except MeasureError:
+                pass
+        lo, hi = min(have[label]), max(have[label])
+        span = range(min(reachable | {lo}), max(reachable | {hi}) + 1)
+        out[label] = [q for q in span if q not in have[label]]
+    return out
 
 
 def scan_codes(position):

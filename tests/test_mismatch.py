@@ -1502,3 +1502,28 @@ def test_span_bracket_takes_a_pair_inside_the_flips_span_where_no_pair_brackets_
     assert mm.span_bracket(wide, -1.62, -1.7, -1.0) == (34, 35)
     with pytest.raises(MeasureError):
         mm.span_bracket(e_low, -1.0, -1.595, -1.2)
+
+
+def test_scan_wanted_reaches_the_flips_and_far_seeds_views_only():
+    have = {"3g6": {p: {} for p in range(36, 43)}, "4g4": {p: {} for p in range(32, 43)}}
+    bases = {"3g6": 2, "4g4": 1}
+    near = {"at": 40.2, "bracket": False, "decks": {39: 47.0, 40: 40.2}}
+    far = {"at": 50.4, "bracket": False, "decks": {39: 44.3, 48: 41.2, 47: 50.4}}
+    views = {1: {"3g6": near, "4g4": {"at": 38.5, "bracket": False, "decks": {38: 38.5}}},
+             2: {"3g6": far, "4g4": {"at": 31.3, "bracket": False, "decks": {38: 31.3}}}}
+    decks = {1: {"3g6": 40, "4g4": 38}, 2: {"3g6": 47, "4g4": 38}}
+    got = mm.scan_wanted(views, have, bases, decks)
+    # seed 2 is far: its flip at 50.4 and its decks' views to 51; seed 1's deck at 39 seeing 47
+    # is not looked at (its flip lies within reach); at 4.4 GHz seed 2 needs 31
+    assert got == {"3g6": list(range(43, 52)), "4g4": [31]}
+    # a flip placed between two decks is in reach
+    views[2]["3g6"] = {**far, "bracket": True}
+    assert mm.scan_wanted(views, have, bases, decks)["3g6"] == list(range(43, 52))
+    views[2]["3g6"] = {**far, "at": 47.4, "bracket": True}
+    assert mm.scan_wanted(views, have, bases, decks)["3g6"] == list(range(43, 49))
+    # a view beyond one hand-over is left out; nothing new, nothing to scan
+    views[2]["3g6"] = {"at": 41.0, "bracket": False, "decks": {47: 41.0, 60: 130.0}}
+    assert mm.scan_wanted(views, have, bases, decks)["3g6"] == []
+    with pytest.raises(MeasureError):
+        mm.scan_wanted({1: {"3g6": {"at": float("nan"), "bracket": False, "decks": {}},
+                            "4g4": views[1]["4g4"]}}, have, bases, {1: decks[1]})
