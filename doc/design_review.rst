@@ -397,7 +397,8 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        is taken between them (design notes 118, 120). ``make handover-mismatch`` writes the
        tracker's C0|C1 hand-overs into the five segments of the 8 seeds with the real divider; it
        found late bits at every corner from a runt window that ``ld``'s rise opens (note 119).
-     - Seeds 9 to 24 at tt run without a stop (note 120). ``make handover-mismatch`` at commit
+     - Seeds 9 to 24 at tt run without a stop (note 120); ``make mismatch-wide`` runs its 32 seeds
+       at tt, ss and ff without a stop after the mends of notes 122 and 124. ``make handover-mismatch`` at commit
        919b9f6: 116 / 54 / 7 late bits at ss / tt / ff; the armed window (commits 06a9643,
        b65c7c0, not taken yet) clears tt and leaves 32 at ss, at codes that are not held there.
        Listed in ``signoff/pending``.
@@ -433,7 +434,10 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - Each seed's line deck runs within one code of its own flip (a second deck where the
        first lies farther); ``make mismatch-check`` rerun at ss and ff.
      - ``mismatch`` bench (``line_deck_offset_codes_*``); ``make mismatch-check`` at ss and ff
-       (datasheet, section Mismatch).
+       at commit 67de776 on the saved bench runs of the current cells, after the mends of design
+       note 124: the flip pair agrees in 7 / 8 seeds (ss) and 8 / 7 (ff, 3.6 / 4.4 GHz), the
+       worst quarter error of each corner within 0.06 ps (ss) and 0.21 ps (ff) of the whole
+       cores' (datasheet, section Mismatch).
    * - N7
      - The transistor run holds a lock that it was given; the whole loop from reset was last run
        at 3223758.

@@ -286,31 +286,51 @@ architecture's budget at every corner: the slave's spread alone (1.6 ps at ss) i
 three sigma. No figure here is random jitter.
 
 **Wider seed run (`make mismatch-wide`, seeds 1001 to 1032, outside CI).** By hand, commit
-0c10c8c (ff at 519e132), schematic, 32 seeds a corner:
+1070aac, schematic, 32 seeds a corner, every corner run through without a stop (tt and ss gave
+the same figures to the last digit as at commit 0c10c8c, before the placement mends of design
+note 124):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| worst quarter error, 3.6 / 4.4 GHz (ps) | 4.305 / **6.254** | 4.810 / **5.170** | stopped |
-| worst seed and largest term, 4.4 GHz | 1017, slave -1.90 | 1014, slave +3.09 | stopped |
-| least / greatest duty (%) | 47.460 / 51.726 | 47.716 / 52.144 | stopped |
-| systematic plus 3 sigma, 3.6 / 4.4 GHz (ps) | 5.45 / 7.24 | 7.46 / 6.87 | stopped |
-| sigma, 3.6 / 4.4 GHz (ps) | 1.69 / 1.59 | 2.35 / 1.84 | stopped |
-| duty, 3 sigma ends (%) | 46.59 to 52.35 | 46.80 to 53.31 | stopped |
-| bench CPU (min, 8-core machine under load) | 41.3 | 39.6 | stopped |
+| worst quarter error, 3.6 / 4.4 GHz (ps) | 4.305 / **6.254** | 4.810 / **5.170** | 4.054 / 4.510 |
+| worst seed and largest term, 4.4 GHz | 1017, slave -1.90 | 1014, slave +3.09 | 1002, slave -1.99 |
+| least / greatest duty (%) | 47.460 / 51.726 | 47.716 / 52.144 | 48.574 / 51.438 |
+| systematic plus 3 sigma, 3.6 / 4.4 GHz (ps) | 5.45 / 7.24 | 7.46 / 6.87 | 5.50 / 4.73 |
+| sigma, 3.6 / 4.4 GHz (ps) | 1.69 / 1.59 | 2.35 / 1.84 | 1.44 / 1.25 |
+| duty, 3 sigma ends (%) | 46.59 to 52.35 | 46.80 to 53.31 | 48.12 to 52.02 |
+| line decks, all seeds | 61 | 57 | 63 |
+| bench CPU (min, 8-core machine under load) | 31.5 | 31.0 | 33.5 |
 
-At ff the wide run stopped three times on the bench's own line-deck placement, and no ff figure
-exists: on seed 1015 twice (decks at C2 f39, f40 and f41 saw its flip at 40.79, 42.54 and 47.83),
-mended each time (design note 122), then on seed 1011 (the deck at f47 saw the flip at 50.42,
-the one at f48 at 41.23, and the bench did not take the pair as a bracket; design note 123, not
-mended). The 8-seed bench at ff runs through. On seeds 9 to 24 at tt (commit 492e4fb, before the output buffer's change) the worst
-was 5.66 / 6.27 ps (seed 23, its slave +3.25 / +3.94 ps).
+The 32-seed worst lies over 5 ps at 4.4 GHz at tt and ss (bold; the aim of the margin work, not
+a row of the specification), the slave the largest term; it stands in `signoff/pending` as
+`mismatch-wide-worst`. The earlier stops at ff (seeds 1015 and 1011) were the bench's own
+line-deck placement (design notes 122 to 124). On seeds 9 to 24 at tt (commit 492e4fb, before
+the output buffer's change) the worst was 5.66 / 6.27 ps (seed 23, its slave +3.25 / +3.94 ps).
 
-**Whole-core check under the rule (`make mismatch-check`).** At ss (commit 0c10c8c, twice)
-the check ran all 16 whole-core runs of the seeds (about 36 CPU-minutes) and then stopped while
-reading one of them ("no clean line edge at C(0, 34) with ld high"), so no comparison of the
-sums with the whole cores exists at this revision; at ff it was not run after the bench's first
-stop there. Both stand in `signoff/pending` (design note 123). The tables below are from the
-earlier rule.
+**Whole-core check under the rule (`make mismatch-check`, outside CI).** The whole core of each
+of the 8 seeds, every device with its one offset, at 3.6 and 4.4 GHz, its flip searched from
+the code the per-block sums give, beside the sums. By hand at commit 67de776 on the saved bench
+runs of the current cells (ss: the runs of commit 0c10c8c; ff: of commit 519e132; the bench's
+figures at 1070aac are the same to the last digit), schematic, 16 whole-core runs a corner:
+
+| figure | ss 3.6 GHz | ss 4.4 GHz | ff 3.6 GHz | ff 4.4 GHz |
+|---|---|---|---|---|
+| seeds whose flip pair the sums got right (of 8); the others one code off | 7 (4 off) | 8 | 8 | 7 (4 off) |
+| worst quarter error, sums / whole core (ps) | 4.932 / 4.874 | 5.258 / 5.264 | 3.439 / 3.431 | 2.982 / 3.196 |
+| spread of the seeds' signed quarter errors (standard deviation), sums / whole core (ps) | 3.00 / 2.89 | 2.75 / 2.76 | 0.81 / 0.76 | 0.73 / 0.77 |
+| largest difference of a seed's worst quarter error magnitude (ps) | 0.50 (seed 4) | 0.10 (seed 3) | 0.21 (seed 6) | 0.21 (seed 4) |
+| the same, seeds whose flip pair agrees (ps) | 0.07 | 0.10 | 0.21 | 0.19 |
+| largest difference of a least or greatest duty (%) | 0.09 | 0.01 | 0.09 | 0.12 |
+| whole-core runs, CPU-minutes (8-core machine under load) | 37.9 | | 34.0 | |
+
+At ss, 4.4 GHz the whole core of seed 7 gives 5.264 ps, so `quarter_4g4` misses on the whole
+core as on the sums. At ss, 3.6 GHz seed 5's two edges are nearly equal and opposite (+0.73 ps
+by the sums on one edge, -0.72 ps on the whole core on the other), which the signed spread shows
+and the magnitude does not. A flip one code off (ss seed 4 at 3.6 GHz, ff seed 4 at 4.4 GHz)
+moves a seed's worst magnitude by 0.50 and 0.21 ps. At ff, 4.4 GHz seed 3's code sits on its own
+flip and the check takes the pair inside the flip's span (design note 124). The first runs of
+the check at this revision stopped on its own reading (design note 123); the mends are in note
+124. The whole-core check at tt was last run under the earlier rule (table below).
 
 **Mending under the rule (design notes 115 to 117, 121).** The output buffer's timing path after
 its standard input is slvt (taken): at ss the buffers' spread fell from 1.86 / 1.47 to 1.38 /
@@ -349,7 +369,7 @@ code off moves the worst quarter error by up to 0.45 ps, and at 4.4 GHz seed 4 c
 (-2.81 ps at C1 f11 on the rise by the sums, +2.46 ps at C1 f12 and f13 on the fall in the whole
 core).
 
-The same check at ss and ff (`make mismatch-check CORNER=ss` and `CORNER=ff`, commit 79d1c35,
+The same check at ss and ff under the earlier rule (`make mismatch-check CORNER=ss` and `CORNER=ff`, commit 79d1c35,
 each pinned to two cores of the 8-core machine beside other runs):
 
 | figure | ss 3.6 GHz | ss 4.4 GHz | ff 3.6 GHz | ff 4.4 GHz |

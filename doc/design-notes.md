@@ -1149,3 +1149,30 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      stopped in their reading: "no clean line edge at C(0, 34) with ld high", twice, the second
      time from the saved bench results. Neither run is part of CI; both stand in
      `signoff/pending`, and the wide run at ff and the check have no figures at this revision.
+     Both mended in note 124.
+124. **The two stops of note 123, mended in the bench.** (a) The wide run at ff: each seed's
+     flips as seen from its decks were kept as positions, placed on the nominal line error of
+     the scan run so far, which beyond its end (f42 then) was the slope of its last two codes.
+     Seed 1011's decks at C2 f46, f47 and f50 were chosen on such extrapolated flips (51.32,
+     50.42, 42.84); when the scan was widened to f61 every view moved, and `next_deck` mixed an
+     old view (50.42 from f47) with a new one (41.23 from f48) into a bracket that `bracket_flip`,
+     reading the new scan, did not have. Fix (commits 5cf754d, 1070aac): every view is taken
+     again on the current scan each round (`flip_views`), a flip that two decks place between
+     them is in reach whatever the last deck's code, and the nominal scan is widened to every
+     flip and every far seed's deck views before a next deck is chosen (`scan_wanted`), so no
+     deck is placed on an extrapolation. `make mismatch-wide CORNER=ff` then ran all 32 seeds
+     (63 line decks, 33.5 CPU-minutes on the loaded 8-core machine). The 8-seed bench gives the
+     same figures to the last digit at tt, ss and ff by hand; at ff it took 15 line decks
+     where it took 19 (14.4 against 16.2 CPU-minutes, same machine load).
+     (b) The whole-core check at ss: the divider's start put seed 1's first `ld` fall at 0.822
+     ns, so the first code's ld-high phase, counted from 0.45 ns, held no ck_m rise whose m4
+     edge ended before it, and the reading stopped ("no clean line edge at C(0, 34) with ld
+     high"). Fix: where that phase holds no clean line edge, the run holds the first code a
+     ck_div cycle more and counts it from the second fall (`first_high_edges`; seeds 1 and 8 at
+     ss, 3.6 GHz). (c) The same check at ff then stopped on seed 3 at 4.4 GHz: the search
+     stepped on C1 f36's first ld-low edge (-1.595 ps), but over the settled edges C1 f36 reads
+     -1.271 ps against a flip of -1.280 ps whose decisions alternate from -1.595 to -0.965 ps,
+     so no visited pair brackets it strictly. The code sits on its own flip; the check now takes
+     the adjacent pair whose errors reach into the flip's span (`span_bracket`) and says so in
+     its log. The nominal cores of the CI bench keep the strict bracket. Both checks ran through
+     (datasheet, mismatch section).
