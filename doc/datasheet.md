@@ -309,28 +309,30 @@ the output buffer's change) the worst was 5.66 / 6.27 ps (seed 23, its slave +3.
 
 **Whole-core check under the rule (`make mismatch-check`, outside CI).** The whole core of each
 of the 8 seeds, every device with its one offset, at 3.6 and 4.4 GHz, its flip searched from
-the code the per-block sums give, beside the sums. By hand at commit 67de776 on the saved bench
-runs of the current cells (ss: the runs of commit 0c10c8c; ff: of commit 519e132; the bench's
-figures at 1070aac are the same to the last digit), schematic, 16 whole-core runs a corner:
+the code the per-block sums give, beside the sums. By hand on the saved bench runs of the
+current cells (ss: commit 67de776 on the runs of commit 0c10c8c; ff: 67de776 on the runs of
+519e132; tt: 56439d8 on the runs of 1070aac; the bench's figures at 1070aac are the same to the
+last digit at every corner), schematic, 16 whole-core runs a corner:
 
-| figure | ss 3.6 GHz | ss 4.4 GHz | ff 3.6 GHz | ff 4.4 GHz |
-|---|---|---|---|---|
-| seeds whose flip pair the sums got right (of 8); the others one code off | 7 (4 off) | 8 | 8 | 7 (4 off) |
-| worst quarter error, sums / whole core (ps) | 4.932 / 4.874 | 5.258 / 5.264 | 3.439 / 3.431 | 2.982 / 3.196 |
-| spread of the seeds' signed quarter errors (standard deviation), sums / whole core (ps) | 3.00 / 2.89 | 2.75 / 2.76 | 0.81 / 0.76 | 0.73 / 0.77 |
-| largest difference of a seed's worst quarter error magnitude (ps) | 0.50 (seed 4) | 0.10 (seed 3) | 0.21 (seed 6) | 0.21 (seed 4) |
-| the same, seeds whose flip pair agrees (ps) | 0.07 | 0.10 | 0.21 | 0.19 |
-| largest difference of a least or greatest duty (%) | 0.09 | 0.01 | 0.09 | 0.12 |
-| whole-core runs, CPU-minutes (8-core machine under load) | 37.9 | | 34.0 | |
+| figure | tt 3.6 GHz | tt 4.4 GHz | ss 3.6 GHz | ss 4.4 GHz | ff 3.6 GHz | ff 4.4 GHz |
+|---|---|---|---|---|---|---|
+| seeds whose flip pair the sums got right (of 8); the others one code off | 6 (6, 7 off) | 8 | 7 (4 off) | 8 | 8 | 7 (4 off) |
+| worst quarter error, sums / whole core (ps) | 3.103 / 3.091 | 3.352 / 3.364 | 4.932 / 4.874 | 5.258 / 5.264 | 3.439 / 3.431 | 2.982 / 3.196 |
+| spread of the seeds' signed quarter errors (standard deviation), sums / whole core (ps) | 2.02 / 1.69 | 0.65 / 0.67 | 3.00 / 2.89 | 2.75 / 2.76 | 0.81 / 0.76 | 0.73 / 0.77 |
+| largest difference of a seed's worst quarter error magnitude (ps) | 0.51 (seed 6) | 0.11 (seed 3) | 0.50 (seed 4) | 0.10 (seed 3) | 0.21 (seed 6) | 0.21 (seed 4) |
+| the same, seeds whose flip pair agrees (ps) | 0.09 | 0.11 | 0.07 | 0.10 | 0.21 | 0.19 |
+| largest difference of a least or greatest duty (%) | 0.07 | 0.06 | 0.09 | 0.01 | 0.09 | 0.12 |
+| whole-core runs, CPU-minutes (8-core machine under load) | 41.7 | | 37.9 | | 34.0 | |
 
 At ss, 4.4 GHz the whole core of seed 7 gives 5.264 ps, so `quarter_4g4` misses on the whole
 core as on the sums. At ss, 3.6 GHz seed 5's two edges are nearly equal and opposite (+0.73 ps
 by the sums on one edge, -0.72 ps on the whole core on the other), which the signed spread shows
 and the magnitude does not. A flip one code off (ss seed 4 at 3.6 GHz, ff seed 4 at 4.4 GHz)
-moves a seed's worst magnitude by 0.50 and 0.21 ps. At ff, 4.4 GHz seed 3's code sits on its own
+moves a seed's worst magnitude by 0.50 and 0.21 ps, and at tt, 3.6 GHz (seeds 6 and 7) by up to
+0.51 ps. At ff, 4.4 GHz seed 3's code sits on its own
 flip and the check takes the pair inside the flip's span (design note 124). The first runs of
 the check at this revision stopped on its own reading (design note 123); the mends are in note
-124. The whole-core check at tt was last run under the earlier rule (table below).
+124. The tables below are of the earlier rule.
 
 **Mending under the rule (design notes 115 to 117, 121).** The output buffer's timing path after
 its standard input is slvt (taken): at ss the buffers' spread fell from 1.86 / 1.47 to 1.38 /
