@@ -23,11 +23,11 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
-line of `SIGNOFF PASS` from `signoff run` is signed off. The last complete CI record is of commit 1983e1f (`SIGNOFF OPEN`, 2 cores, 110.3 CPU-minutes).
-A 2-core run of commit 644d659 (`taskset -c 0,1`, empty HOME, own TMPDIR) had finished the loop,
-model, mismatch, code-step and ripple benches when these figures were written (power, logic
-and the faults still running);
-the rows below come from it where it had reached them, else from 1983e1f, as marked.
+line of `SIGNOFF PASS` from `signoff run` is signed off. The rows below come from the last
+complete CI record: `.ci/run` on a clean clone of commit 48de952, confined to 2 cores
+(`taskset -c 0,1`, empty HOME, own TMPDIR): exit 0, `SIGNOFF OPEN`, 21 of 25 rows met, the three
+faults caught, 150.2 minutes and 283.9 CPU-minutes, over the CPU and time limits of CI
+(`doc/devices.md`, `budget-bench-cpu` in `signoff/pending`).
 `quarter_4g4` misses at ss and stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) has every figure with its run.
 | row | what | limit | value (tt / ss / ff) | run |
 |---|---|---|---|---|
@@ -63,9 +63,11 @@ The crossings of the corners' ranges (`make crossings`, `doc/crossings.md`): 31 
 runs met; `seg_latch.sp` at ss with low passives leaves a hand-over away from lock at 95.6 ps.
 The mismatch bench at the four crossings (by hand, commits 2a25ea5 and 593ef6d, when an
 instance with m = n still drew n devices) met all four of its rows; it has not been rerun under
-one offset a device. `make mismatch-wide` (32 further seeds) and `make handover-mismatch` (the
-C0|C1 hand-overs written into the mismatch seeds' latches) are recorded in the datasheet's
-mismatch section, failures too.
+one offset a device. `make mismatch-wide` (32 further seeds, run through at every corner at
+commit 1070aac: worst 4.31 / 6.25, 4.81 / 5.17 and 4.05 / 4.51 ps at tt, ss and ff), `make
+mismatch-check` (the whole core of every seed beside the per-block sums, at tt, ss and ff) and
+`make handover-mismatch` (the C0|C1 hand-overs written into the mismatch seeds' latches) are
+recorded in the datasheet's mismatch section, failures too.
 
 ## Set-up on a fresh machine
 

@@ -9,12 +9,12 @@ fixed seeds (section Mismatch) and by nothing else; no figure here is random jit
 
 ## Figures of the last CI run
 
-The table gives every row's figure from `.ci/run` on a clean clone of commit 644d659 (confined
-to 2 cores, empty HOME, own TMPDIR, schematic). The sections below give how each bench works,
-the terms and the by-hand runs behind the design changes; where a section's figure differs from
-this table it names the earlier revision that made it. The output buffer's slvt timing path
-(design note 121) and the mismatch bench's rule of one offset a device (note 111) came in just
-before this run.
+The table gives every row's figure from `.ci/run` on a clean clone of commit 48de952 (confined
+to 2 cores, empty HOME, own TMPDIR, schematic; exit 0, `SIGNOFF OPEN`, the three faults caught).
+Every figure equals that of the earlier 2-core run of commit 644d659, where that run had reached
+it, to the digits printed. The sections below give how each bench works, the terms and the
+by-hand runs behind the design changes; where a section's figure differs from this table it
+names the earlier revision that made it. The run's cost is in `doc/devices.md`.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ before this run.
 | `duty_low` / `duty_high` (%) | 48.57 / 51.54 | 48.31 / 52.70 | 49.10 / 51.43 | >= 47 / <= 53 |
 | `min_pulse` (ps) | 105.95 | 105.28 | 107.51 | >= 100 |
 | `supply_jitter` (ps pp) | 2.07 | 2.49 | 1.36 | <= 3 |
-| `power` (mW, tt): core / logic | 0.408: 0.199 / 0.209 (1983e1f; 0.408 by hand with the new output buffer) | | | <= 2 |
+| `power` (mW, tt): core / logic | 0.408: 0.199 / 0.209 | | | <= 2 |
 | lock from reset, 3.6 / 4.0 / 4.4 GHz (model, ns) | 52.05 / 46.95 / 42.78 | 52.07 / 46.97 / 42.80 | 52.03 / 46.93 / 42.76 | <= 60 |
 | segment range C0 f0 / C7 f63 (ps), fine over coarse | 32.90 / 166.57, 1.47 | 44.70 / 224.55, 1.29 | 24.76 / 128.45, 1.76 | <= 56.8 / >= 69.4, >= 1.0 |
 
@@ -261,7 +261,10 @@ nominal duty extreme less or plus three standard deviations of its duty over the
 
 From `python3 -m benches.mismatch --corner tt|ss|ff`, by hand on the 8-core machine with the
 wide runs and the whole-core check beside them, commit 0c10c8c (ff at 519e132, whose bench
-change only adds line decks where 0c10c8c stopped), schematic:
+change only adds line decks where 0c10c8c stopped), schematic. The same bench at 1070aac (by
+hand) and in the 2-core CI run of 48de952 gave every figure of this table again to the digits
+printed; the CPU row is of the first runs (those of 48de952's CI: 17.32 / 18.67 / 22.70 on 2
+cores, `doc/devices.md`):
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|

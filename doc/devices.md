@@ -30,16 +30,41 @@ the same deck took 21.8 s of CPU with two runs on the 8-core machine, 24.0 s wit
 with eight (design note 51). signoff starts the benches of the three corners side by side and
 they wait for slots, so a bench's wall time includes its waits.
 
-A 2-core run of commit 644d659 (`taskset -c 0,1`, own TMPDIR, empty HOME; the other six cores
-ran outside-CI mismatch runs for its first 22 minutes, then stood idle) had given these bench
-CPU-minutes when this table was last written: loop 24.97 / 22.20 / 24.35, model 4.79 / 4.52 /
-5.46, mismatch 11.11 / 11.26 / 14.08, codestep 6.88 / 6.20 / 10.89, ripple 3.48 / 3.22 / 3.17
-(tt / ss / ff). The model, mismatch and (at ff) code-step benches are over their budgets (4, 10
-and 8 a corner); the mismatch bench's per-seed
-line decks (design notes 118, 120, 122) cost about half as much again. Listed as
-`budget-bench-cpu` in `signoff/pending`. The table below is of the earlier run.
+**The last CI run, of commit 48de952**, on a clean clone confined to two cores of the 8-core
+machine (`taskset -c 0,1`, own TMPDIR, empty HOME, the other six cores idle but for short timing
+probes of one core at a time, about 5 minutes in all): exit 0, `SIGNOFF OPEN` (21 of 25 rows met: `quarter_4g4` at ss and the three flow
+rows, all in `signoff/pending`), the three faults caught, **150.2 minutes of wall time and 283.9
+CPU-minutes** (user 16960 s, system 73 s, `/usr/bin/time`). That is over the 200 CPU-minutes of
+the whole specification, over the 150 aimed at for the benches built so far, and over the 120
+minutes a CI run may take on a 2-core machine. Each bench's CPU-minutes are its own
+`bench_cpu_minutes` (its ngspice and Icarus children included):
 
-The last CI run, of commit 1983e1f, was confined to two cores of the 8-core machine
+| bench | tt | ss | ff | budget a corner | run of 1983e1f (tt / ss / ff) |
+|---|---|---|---|---|---|
+| `loop` | 32.54 | 29.43 | 35.23 | 25 | 16.12 / 15.77 / 16.40 |
+| of it: lock point / settling / transistor run | 7.15 / 11.37 / 14.00 | 6.11 / 10.61 / 12.70 | 7.15 / 10.62 / 17.42 | | |
+| `model` | 5.48 | 5.40 | 6.99 | 4 | 2.21 / 2.48 / 3.52 |
+| `mismatch` | 17.32 | 18.67 | 22.70 | 10 | 6.52 / 6.94 / 6.22 |
+| `codestep` | 15.81 | 12.86 | 21.99 | 8 | 4.42 / 3.68 / 6.44 |
+| `ripple` | 5.73 | 4.73 | 6.67 | 3.5 | 1.87 / 2.04 / 2.10 |
+| `power` | 11.41 | | | 5 | 4.05 |
+| fault `fine_bit5_tied` (the model bench again) | 6.27 | 7.52 | 10.01 | 5 | 2.16 / 2.17 / 3.16 |
+| fault `latch_window_no_out` (`benches/seg_step.py` at ss, patched copy) | 1.85 | | | 2 | 0.51 |
+| all of CI (`/usr/bin/time`) | | | | 200 in all | 110.3 |
+
+**This machine's cores ran at less than half speed, and unevenly.** The same Python loop (30
+million multiply-adds, `taskset -c N`, process time) took 6.8 to 17.0 s of CPU on this VM's cores
+during the session (probes on cores 2 to 7 while the run went on) and
+15.3 / 16.2 s on cores 0 / 1 right after the run; steal time read zero. The unit tests took
+58.5 s here against 40.1 s in the previous session's 2-core run. The bench decks grew little
+since 1983e1f: the transistor run took 31 s of CPU per simulated ns at tt here, inside the 32 to
+42 s the architecture gives, while the settling run (the logic's bus drivers added since,
+commits b2a1600 to 1737f75) and the mismatch bench (per-seed line decks, notes 118 to 124) grew. How
+much of the 2.6-fold rise over 1983e1f is the machine and how much the benches was not
+separated: no bench was timed on this machine at an earlier commit. The cuts stand in
+`signoff/pending` as `budget-bench-cpu`.
+
+The complete CI run before it, of commit 1983e1f, was confined to two cores of the 8-core machine
 (`taskset -c 0,1`, so the slots and every process see a 2-core machine; own TMPDIR, empty HOME),
 with the other cores idle: 58.9 minutes of wall time and 110.3 CPU-minutes of user and system
 time in all, exit 0, `SIGNOFF OPEN` with 22 of 25 rows met (the three flow rows are not built)
