@@ -59,10 +59,15 @@ during the session (probes on cores 2 to 7 while the run went on) and
 58.5 s here against 40.1 s in the previous session's 2-core run. The bench decks grew little
 since 1983e1f: the transistor run took 31 s of CPU per simulated ns at tt here, inside the 32 to
 42 s the architecture gives, while the settling run (the logic's bus drivers added since,
-commits b2a1600 to 1737f75) and the mismatch bench (per-seed line decks, notes 118 to 124) grew. How
-much of the 2.6-fold rise over 1983e1f is the machine and how much the benches was not
-separated: no bench was timed on this machine at an earlier commit. The cuts stand in
-`signoff/pending` as `budget-bench-cpu`.
+commits b2a1600 to 1737f75) and the mismatch bench (per-seed line decks, notes 118 to 124) grew. After the run, the code-step bench at tt
+was run by hand at both commits side by side on this machine (`taskset -c 2,3` for 1983e1f and
+`-c 4,5` for 48de952, own TMPDIRs, nothing else running): 14.87 CPU-minutes (min_pulse 104.663
+ps, as in its CI) against 15.26 (105.954 ps, as in the CI above), wall 15.2 and 15.6 minutes.
+The bench grew by 2.6 % since 1983e1f; the same work cost 3.4 times its 1983e1f CI figure (4.42).
+So most of the rise is the machine's speed today, not the benches. Only this one bench was
+compared. The architecture's budgets are CPU-minutes on 2 cores of whatever machine CI runs on.
+On this machine the project is over them, and the cuts stand in `signoff/pending` as
+`budget-bench-cpu`.
 
 The complete CI run before it, of commit 1983e1f, was confined to two cores of the 8-core machine
 (`taskset -c 0,1`, so the slots and every process see a 2-core machine; own TMPDIR, empty HOME),
