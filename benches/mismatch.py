@@ -1614,8 +1614,7 @@ class Bench:
         without views the flips as first seen stand. A flip placed between two decks
         (bracket_flip) is in reach, whatever the last deck's code."""
         bases = {label: r["inplace"][label]["base"] for label in LABELS}
-        at = {seed: {label: code_pos(r["line_at"][seed][0][k], bases[label]) for k, label in enumerate(LABELS)}
-              for seed in r["seeds"]}
+        at = deck_positions(r, bases)
         bracketed = {(s, label) for s in r["seeds"] for label in LABELS
                      if views is not None and views[s][label].get("bracket")}
         # keep each deck's own flip where it lies out of reach; a flip within reach may be
@@ -1667,6 +1666,14 @@ class Bench:
         w = measure.load_wrdata(sub / "scan.txt", OUTPATH_PROBES)
         figs = iter(scan_figures(w, self.vdd, periods, timed, rises, falls, [code for _, code in slots_]))
         return {label: {p: next(figs) for p in positions[label]} for label, _ in FREQS}
+
+    def widen_scan(self, r, extra, bases):
+        """The nominal output path at the positions extra {label: positions}, scanned on their
+        own and added to r["nom_scan"] (a label with none scans its first code, unused)."""
+        more = self.scan(None, {l: v or [min(r["nom_scan"][l])] for l, v in extra.items()}, bases,
+                         f"scan_nom_more{sum(k.startswith('scan_nom_more') for k in self.runner.cpu_runs)}")
+        for label, ps in extra.items():
+            r["nom_scan"][label].update({p: more[label][p] for p in ps})
 
     def pd(self, seed, offsets):
         text, shifts = pd_deck(self.copier(seed), offsets, f"mismatch bench: detector sweep, seed {seed}")
@@ -1790,14 +1797,10 @@ class Bench:
             # the nominal scan first reaches every flip and what each far seed's decks see, so
             # a next deck is chosen on scanned line errors, not on the slope at the scan's end
             wider = scan_wanted(views, {l: r["nom_scan"][l] for l in LABELS}, {l: bases[l] for l in LABELS},
-                                {s: {l: code_pos(r["line_at"][s][0][k], bases[l]) for k, l in enumerate(LABELS)}
-                                 for s in seeds})
+                                deck_positions(r, bases))
             if any(wider.values()):
                 log(f"# the nominal scan widened to the flips and far decks' views: {wider}")
-                more = self.scan(None, {l: v or [min(r["nom_scan"][l])] for l, v in wider.items()}, bases,
-                                 f"scan_nom_more{sum(k.startswith('scan_nom_more') for k in self.runner.cpu_runs)}")
-                for label, ps in wider.items():
-                    r["nom_scan"][label].update({p: more[label][p] for p in ps})
+                self.widen_scan(r, wider, bases)
                 continue
             if self.place_lines(r, {s: {label: v["at"] for label, v in by.items()} for s, by in views.items()},
                                 views):
@@ -1812,10 +1815,7 @@ class Bench:
                 break
             # the codes beyond the scan, scanned on their own and added to it
             log(f"# flip pairs beyond the nominal scan: {extra}: those codes scanned")
-            more = self.scan(None, {l: v or [min(r["nom_scan"][l])] for l, v in extra.items()}, bases,
-                             f"scan_nom_more{sum(k.startswith('scan_nom_more') for k in self.runner.cpu_runs)}")
-            for label, ps in extra.items():
-                r["nom_scan"][label].update({p: more[label][p] for p in ps})
+            self.widen_scan(r, extra, bases)
             pairs = flip_pairs(r)
             for label in nom_pos:
                 missing = [p for seed in seeds for p in pairs[seed][label] if p not in r["nom_scan"][label]]
@@ -1828,6 +1828,12 @@ class Bench:
         r["cpu_runs"] = dict(self.runner.cpu_runs)
         r["minutes"] = (time.time() - started) / 60
         return r
+
+
+def deck_positions(r, bases):
+    """{seed: {label: the position of the seed's last line deck's code}}."""
+    return {seed: {label: code_pos(r["line_at"][seed][0][k], bases[label]) for k, label in enumerate(LABELS)}
+            for seed in r["seeds"]}
 
 
 def code_name(code):
@@ -2470,10 +2476,6 @@ def setup(corner_name, tag=""):
     return Path(folder), corner, env, header, cells, float(vdd[1]), float(sig)
 
 
-def ip_base(r, label):
-    return r["inplace"][label]["base"]
-
-
 def whole_core_check(bench, r, ev):
     """The whole core of every seed (every device's offset, the same draws) at each frequency,
     its flip searched from the per-block sums' own codes: its flip codes, worst quarter error
@@ -2497,7 +2499,7 @@ def whole_core_check(bench, r, ev):
             raise BenchError(f"check {label} seed {seed}: no two adjacent codes bracket the flip {theta:+.2f} ps")
         if flip_bracket(e_low, theta) is None:
             log(f"# check {label} seed {seed}: the flip {theta:+.3f} ps ({below:+.3f} to {above:+.3f}) lies "
-                f"outside C{code_at(bracket[0], ip_base(r, label))} to the next code's errors "
+                f"outside {code_name(code_at(bracket[0], r['inplace'][label]['base']))} to the next code's errors "
                 f"({e_low[bracket[0]]:+.3f} to {e_low[bracket[1]]:+.3f} ps), inside its span: that pair taken")
         q = {f"{p} {edge} {st}": by_pos[p]["q"][(edge, st)] for p in bracket for edge in EDGES for st in STATES}
         d = {f"{p} {out} {st}": by_pos[p]["duty"][(out, st)] for p in bracket for out in OUTS for st in STATES}
