@@ -435,9 +435,10 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        first lies farther); ``make mismatch-check`` rerun at ss and ff.
      - ``mismatch`` bench (``line_deck_offset_codes_*``); ``make mismatch-check`` at ss and ff
        at commit 67de776 on the saved bench runs of the current cells, after the mends of design
-       note 124: the flip pair agrees in 7 / 8 seeds (ss) and 8 / 7 (ff, 3.6 / 4.4 GHz), the
-       worst quarter error of each corner within 0.06 ps (ss) and 0.21 ps (ff) of the whole
-       cores' (datasheet, section Mismatch).
+       note 124: the flip pair agrees in 7 and 8 of 8 seeds at ss and 8 and 7 at ff (3.6 / 4.4
+       GHz), the worst quarter error of each corner within 0.06 ps (ss) and 0.21 ps (ff) of the
+       whole cores'; the same at tt (commit 56439d8): 6 and 8 of 8, within 0.02 ps (datasheet,
+       section Mismatch).
    * - N7
      - The transistor run holds a lock that it was given; the whole loop from reset was last run
        at 3223758.
