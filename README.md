@@ -24,9 +24,10 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. The rows below come from the last
-complete CI record: `.ci/run` on a clean clone of commit 48de952, confined to 2 cores
+complete CI record: `.ci/run` on a clean clone of commit 8a56ad6, confined to 2 cores
 (`taskset -c 0,1`, empty HOME, own TMPDIR): exit 0, `SIGNOFF OPEN`, 21 of 25 rows met, the three
-faults caught, 150.2 minutes and 283.9 CPU-minutes, over the CPU and time limits of CI
+faults caught, 90.1 minutes and 172.4 CPU-minutes: within the 200 CPU-minutes and 120 minutes of
+CI, over the 150 CPU-minutes aimed at, with four benches over their own budgets on this machine
 (`doc/devices.md`, `budget-bench-cpu` in `signoff/pending`).
 `quarter_4g4` misses at ss and stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) has every figure with its run.
 | row | what | limit | value (tt / ss / ff) | run |

@@ -9,10 +9,10 @@ fixed seeds (section Mismatch) and by nothing else; no figure here is random jit
 
 ## Figures of the last CI run
 
-The table gives every row's figure from `.ci/run` on a clean clone of commit 48de952 (confined
+The table gives every row's figure from `.ci/run` on a clean clone of commit 8a56ad6 (confined
 to 2 cores, empty HOME, own TMPDIR, schematic; exit 0, `SIGNOFF OPEN`, the three faults caught).
-Every figure equals that of the earlier 2-core run of commit 644d659, where that run had reached
-it, to the digits printed. The sections below give how each bench works, the terms and the
+Every figure equals that of the 2-core runs of commits 48de952 and 644d659, where those runs had
+reached it, to the digits printed. The sections below give how each bench works, the terms and the
 by-hand runs behind the design changes; where a section's figure differs from this table it
 names the earlier revision that made it. The run's cost is in `doc/devices.md`.
 
@@ -262,8 +262,8 @@ nominal duty extreme less or plus three standard deviations of its duty over the
 From `python3 -m benches.mismatch --corner tt|ss|ff`, by hand on the 8-core machine with the
 wide runs and the whole-core check beside them, commit 0c10c8c (ff at 519e132, whose bench
 change only adds line decks where 0c10c8c stopped), schematic. The same bench at 1070aac (by
-hand) and in the 2-core CI run of 48de952 gave every figure of this table again to the digits
-printed; the CPU row is of the first runs (those of 48de952's CI: 17.32 / 18.67 / 22.70 on 2
+hand) and in the 2-core CI runs of 48de952 and 8a56ad6 gave every figure of this table again to
+the digits printed; the CPU row is of the first runs (8a56ad6's CI: 13.15 / 13.14 / 12.64 on 2
 cores, `doc/devices.md`):
 
 | figure | tt | ss | ff | limit or budget |

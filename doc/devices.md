@@ -30,46 +30,61 @@ the same deck took 21.8 s of CPU with two runs on the 8-core machine, 24.0 s wit
 with eight (design note 51). signoff starts the benches of the three corners side by side and
 they wait for slots, so a bench's wall time includes its waits.
 
-**The last CI run, of commit 48de952**, on a clean clone confined to two cores of the 8-core
-machine (`taskset -c 0,1`, own TMPDIR, empty HOME, the other six cores idle but for short timing
-probes of one core at a time, about 5 minutes in all): exit 0, `SIGNOFF OPEN` (21 of 25 rows met: `quarter_4g4` at ss and the three flow
-rows, all in `signoff/pending`), the three faults caught, **150.2 minutes of wall time and 283.9
-CPU-minutes** (user 16960 s, system 73 s, `/usr/bin/time`). That is over the 200 CPU-minutes of
-the whole specification, over the 150 aimed at for the benches built so far, and over the 120
-minutes a CI run may take on a 2-core machine. Each bench's CPU-minutes are its own
-`bench_cpu_minutes` (its ngspice and Icarus children included):
+**The last CI run, of commit 8a56ad6** (2026-12-23), on a clean clone confined to two cores of
+the 8-core machine (`taskset -c 0,1`, own TMPDIR, empty HOME, the other six cores idle): exit 0,
+`SIGNOFF OPEN` (21 of 25 rows met: `quarter_4g4` at ss and the three flow rows, all in
+`signoff/pending`), the three faults caught, every figure the same as in the run of 48de952 to
+the digits printed, **90.1 minutes of wall time and 172.4 CPU-minutes** (user 10311 s, system
+36 s, `/usr/bin/time`). That is within the 200 CPU-minutes of the whole specification and the
+120 minutes a 2-core CI run may take, and over the 150 CPU-minutes aimed at for the benches built
+so far. Each bench's CPU-minutes are its own `bench_cpu_minutes` (its ngspice and Icarus children
+included); over its budget in bold:
 
-| bench | tt | ss | ff | budget a corner | run of 1983e1f (tt / ss / ff) |
-|---|---|---|---|---|---|
-| `loop` | 32.54 | 29.43 | 35.23 | 25 | 16.12 / 15.77 / 16.40 |
-| of it: lock point / settling / transistor run | 7.15 / 11.37 / 14.00 | 6.11 / 10.61 / 12.70 | 7.15 / 10.62 / 17.42 | | |
-| `model` | 5.48 | 5.40 | 6.99 | 4 | 2.21 / 2.48 / 3.52 |
-| `mismatch` | 17.32 | 18.67 | 22.70 | 10 | 6.52 / 6.94 / 6.22 |
-| `codestep` | 15.81 | 12.86 | 21.99 | 8 | 4.42 / 3.68 / 6.44 |
-| `ripple` | 5.73 | 4.73 | 6.67 | 3.5 | 1.87 / 2.04 / 2.10 |
-| `power` | 11.41 | | | 5 | 4.05 |
-| fault `fine_bit5_tied` (the model bench again) | 6.27 | 7.52 | 10.01 | 5 | 2.16 / 2.17 / 3.16 |
-| fault `latch_window_no_out` (`benches/seg_step.py` at ss, patched copy) | 1.85 | | | 2 | 0.51 |
-| all of CI (`/usr/bin/time`) | | | | 200 in all | 110.3 |
+| bench | tt | ss | ff | budget a corner | 48de952 (tt / ss / ff) | 1983e1f (tt / ss / ff) |
+|---|---|---|---|---|---|---|
+| `loop` | 21.72 | 21.32 | **28.82** | 25 | 32.54 / 29.43 / 35.23 | 16.12 / 15.77 / 16.40 |
+| of it: lock point / settling / transistor run | 3.90 / 6.03 / 11.76 | 3.97 / 5.95 / 11.38 | 6.36 / 7.98 / 14.47 | | | |
+| `model` | 3.20 | 3.08 | 3.80 | 4 | 5.48 / 5.40 / 6.99 | 2.21 / 2.48 / 3.52 |
+| `mismatch` | **13.15** | **13.14** | **12.64** | 10 | 17.32 / 18.67 / 22.70 | 6.52 / 6.94 / 6.22 |
+| `codestep` | 7.09 | 5.64 | **10.06** | 8 | 15.81 / 12.86 / 21.99 | 4.42 / 3.68 / 6.44 |
+| `ripple` | 3.06 | 3.06 | 3.19 | 3.5 | 5.73 / 4.73 / 6.67 | 1.87 / 2.04 / 2.10 |
+| `power` | **5.79** | | | 5 | 11.41 | 4.05 |
+| fault `fine_bit5_tied` (the model bench again) | 3.03 | 2.94 | 4.62 | 5 | 6.27 / 7.52 / 10.01 | 2.16 / 2.17 / 3.16 |
+| fault `latch_window_no_out` (`benches/seg_step.py` at ss, patched copy) | 0.76 | | | 2 | 1.85 | 0.51 |
+| all of CI (`/usr/bin/time`) | | | | 200 in all | 283.9 | 110.3 |
 
-**This machine's cores ran at less than half speed, and unevenly.** The same Python loop (30
-million multiply-adds, `taskset -c N`, process time) took 6.8 to 17.0 s of CPU on this VM's cores
-during the session (probes on cores 2 to 7 while the run went on) and
-15.3 / 16.2 s on cores 0 / 1 right after the run; steal time read zero. The unit tests took
-58.5 s here against 40.1 s in the previous session's 2-core run. The bench decks grew little
-since 1983e1f: the transistor run took 31 s of CPU per simulated ns at tt here, inside the 32 to
-42 s the architecture gives, while the settling run (the logic's bus drivers added since,
-commits b2a1600 to 1737f75) and the mismatch bench (per-seed line decks, notes 118 to 124) grew. After the run, the code-step bench at tt
-was run by hand at both commits side by side on this machine (`taskset -c 2,3` for 1983e1f and
-`-c 4,5` for 48de952, own TMPDIRs, nothing else running): 14.87 CPU-minutes (min_pulse 104.663
-ps, as in its CI) against 15.26 (105.954 ps, as in the CI above), wall 15.2 and 15.6 minutes.
-The bench grew by 2.6 % since 1983e1f; the same work cost 3.4 times its 1983e1f CI figure (4.42).
-So most of the rise is the machine's speed today, not the benches. Only this one bench was
-compared. The architecture's budgets are CPU-minutes on 2 cores of whatever machine CI runs on.
-On this machine the project is over them, and the cuts stand in `signoff/pending` as
+The benches sum to 158.8 CPU-minutes and the faults to 11.4; the unit tests, the RTL tests,
+the installs and signoff's own work make the rest (2.2).
+
+**The machine's speed moves from day to day, and most of the change since 1983e1f is the
+machine.** The code-step bench at tt, run by hand on cores 2 and 3 just before this CI run at
+the same commit (nothing else running), took 6.13 CPU-minutes; in 1983e1f's own CI it took 4.42,
+and side by side on one day 1983e1f's bench took 2.6 % less than 48de952's (below). So today's
+cores did the same work in about 1.35 times the CPU of 1983e1f's day, and in 48de952's CI run,
+earlier the same day, in about 3.4 times. A fixed Python loop (30 million multiply-adds, `taskset -c N`, process time) took 5.5
+to 7.0 s before this run on cores 0, 1, 4 and 7 and 6.8 to 17.0 s during 48de952's. Divided by 1.35, the loop
+bench at tt and ss (16.1 / 15.8) is where it was at 1983e1f (16.12 / 15.77); at ff it is 21.3
+against 16.40, most of it in the lock point, which took 6.36 CPU-minutes at ff against 3.90 at tt
+in this run and 7.15 at both in 48de952's, so run-to-run spread is not ruled out there. The
+mismatch bench, divided by 1.35, grew by 40 to 50 % (9.7 / 9.7 / 9.4 against 6.52 / 6.94 / 6.22):
+the per-seed line decks at each seed's own flip pair and the seed scans of design notes 118 to
+124 (at tt 8 first line decks, 9 more at the flips and 8 seed scans, 5.5 of its 13.15
+CPU-minutes). The other benches, divided by 1.35, lie within about 20 % of their 1983e1f figures
+either way; the factor comes from a code-step run alone on two cores, and benches in CI share
+the two cores with another run (the same code-step bench took 7.09 in CI against 6.13 alone).
+Divided by 1.35 the whole run comes to about 128 CPU-minutes. The architecture's budgets are
+CPU-minutes on 2 cores of whatever machine CI runs on, so on this machine today the project is
+over the 150 aimed at and over the budgets marked above; they stand in `signoff/pending` as
 `budget-bench-cpu`.
 
-The complete CI run before it, of commit 1983e1f, was confined to two cores of the 8-core machine
+The run before it, of commit 48de952 (earlier on 2026-12-23, the same conditions but for short one-core
+timing probes on the other cores), took 150.2 minutes and 283.9 CPU-minutes (table above) with
+the same figures. After that run, the code-step bench at tt was run by hand at 1983e1f and at
+48de952 side by side (`taskset -c 2,3` and `-c 4,5`, own TMPDIRs, nothing else running): 14.87
+CPU-minutes (min_pulse 104.663 ps, as in its CI) against 15.26 (105.954 ps), wall 15.2 and 15.6
+minutes: the bench grew by 2.6 % since 1983e1f.
+
+The complete CI run before those, of commit 1983e1f, was confined to two cores of the 8-core machine
 (`taskset -c 0,1`, so the slots and every process see a 2-core machine; own TMPDIR, empty HOME),
 with the other cores idle: 58.9 minutes of wall time and 110.3 CPU-minutes of user and system
 time in all, exit 0, `SIGNOFF OPEN` with 22 of 25 rows met (the three flow rows are not built)
