@@ -42,34 +42,58 @@ Nrp x rst_n vdd vdd pmos_rvt l=20n nfin=1
 Cxb xb 0 {cwire}
 .ends
 
-.subckt lqs_latch0 d en enb x xb rst vdd vss nt=2 ni=1
-* fine-code latch: lqs_latch preset to 0, the measurement code's fine bits
+.subckt lqs_latch0 d en enb x xb vdd vss nt=2 ni=1
+* fine-code latch: lqs_latch without a preset
+* The fine latches take the bus's fine bits through the c7 window during reset instead (ld held
+* high by the divider, cq7 preset, the logic's reset word the measurement code, fine 0), so the
+* preset devices and their rst inverter (eight devices) were taken out for the ld gate.
 Ntn d en x vss nmos_slvt l=20n nfin={nt}
 Ntp d enb x vdd pmos_slvt l=20n nfin={nt}
 Nip xb x vdd vdd pmos_slvt l=20n nfin={ni}
 Nin xb x vss vss nmos_slvt l=20n nfin={ni}
 Nkp x xb vdd vdd pmos_rvt l=80n nfin=1
 Nkn x xb vss vss nmos_rvt l=80n nfin=1
-Nrn x rst vss vss nmos_rvt l=20n nfin=1
 Cxb xb 0 {cwire}
 .ends
 
-.subckt lqs_win ld i o k y vdd vss
-* window gate y = !(ld & (i & o | k)), which drives the latches' p gates itself
+.subckt lqs_win arm i o k y vdd vss
+* window gate y = !(arm & (i & o | k)), which drives the latches' p gates itself
 * slvt, four n fins: the window opens on the output's rise through the n stack (rvt, three fins
-* and two inverters: enable 21 ps after the output at tt, 29 ps at ss); two p fins, as the
-* closing edge is not timed; i and o load their nets as before (six fins each)
-Npl y ld vdd vdd pmos_slvt l=20n nfin=2
+* and two inverters: enable 21 ps after the output at tt, 29 ps at ss); four p fins on arm, as
+* arm's fall closes the window when ld falls; i and o load their nets as before (six fins each)
+Npl y arm vdd vdd pmos_slvt l=20n nfin=4
 Npk m1 k vdd vdd pmos_slvt l=20n nfin=2
 Npi y i m1 vdd pmos_slvt l=20n nfin=2
 Npo y o m1 vdd pmos_slvt l=20n nfin=2
-Nnl y ld n1 vss nmos_slvt l=20n nfin=4
+Nnl y arm n1 vss nmos_slvt l=20n nfin=4
 Nni n1 i n2 vss nmos_slvt l=20n nfin=4
 Nno n2 o vss vss nmos_slvt l=20n nfin=4
 Nnk n1 k vss vss nmos_slvt l=20n nfin=4
 Cm1 m1 0 {cwire}
 Cn1 n1 0 {cwire}
 Cn2 n2 0 {cwire}
+.ends
+
+.subckt lqs_arm ld a q y vdd vss
+* ld gate y = !(ld & (a | q)), q = !y: q rises while ld is high and the input is low (a high)
+* and holds until ld falls, so a window opens only on an output rise with ld already high
+* The set input is a, not r1: a moves a whole segment delay before the output rise it arms, so
+* q has settled either way before a window can open (r1 leaves only the output stage's delay).
+* ld's fall is the timed edge: it closes every window before the bus moves, two stages ahead
+* of the window gate, so both stages pull hard on it (three p fins on ld, four n fins on q).
+* ld sees the six fins of the window gate it replaces, so the divider's edges stay put; a sees
+* one fin of each type.
+Npl y ld vdd vdd pmos_slvt l=20n nfin=3
+Npa m1 a vdd vdd pmos_slvt l=20n nfin=1
+Npq y q m1 vdd pmos_slvt l=20n nfin=1
+Nnl y ld n1 vss nmos_slvt l=20n nfin=3
+Nna n1 a vss vss nmos_slvt l=20n nfin=1
+Nnq n1 q vss vss nmos_slvt l=20n nfin=1
+Nip q y vdd vdd pmos_slvt l=20n nfin=1
+Nin q y vss vss nmos_slvt l=20n nfin=4
+Cm1 m1 0 {cwire}
+Cn1 n1 0 {cwire}
+Cy y 0 {cwire}
 .ends
 
 .subckt lqs_mbb p s pass turn vdd vss
@@ -211,11 +235,14 @@ Cps6 ps6 0 {cwire}
 Ctr2 tr2 0 {cwire}
 Ctr4 tr4 0 {cwire}
 Ctr6 tr6 0 {cwire}
-* latch window: en = ld & (in & out | cq7)
+* latch window: en = arm & (in & out | cq7), arm = ld armed while the input is low
+* With ld itself in the window, ld's rise inside a segment's in & out window opened a runt
+* there: the bits started to move and the keepers pulled back those short of vdd/2.
 * Stored bit 7 is one only at the measurement code: there the latches follow the bus for all of
 * ld, so the first code after a measurement loads whatever the line's delay (the in & out window
 * vanishes near half a period); outputs are gated during acquisition.
-XW1 ld in out k7 enb vdd vss lqs_win
+XA1 ld a arm armb vdd vss lqs_arm
+XW1 arm in out k7 enb vdd vss lqs_win
 * c7 term through two slow inverters: when latch 7 itself closes the window (the first code
 * after a measurement), every other latch must have loaded first (undelayed, the slvt latch 7
 * won that race and left fine bits at the preset at tt, C5, 4 GHz, where no in & out window
@@ -227,6 +254,8 @@ Nk2n k7 k1 vss vss nmos_rvt l=40n nfin=1
 Ck1 k1 0 {cwire}
 Ck7 k7 0 {cwire}
 XW2 enb en vdd vss lqs_invn n=6
+Carm arm 0 {cwire}
+Carmb armb 0 {cwire}
 Cenb enb 0 {cwire}
 Cen en 0 {cwire}
 * coarse latches; c7 is stored for the window only, element 8 always turns
@@ -251,17 +280,14 @@ Ccq7 cq7 0 {cwire}
 * one more inverter (high when set); each inverter has about a fin for each unit fin it drives
 * (with one fin on the a units the fall lost 0.2 ps from code 15 to 16). The r1 lines have the
 * later deadline: the input's next edge reaches r1 a segment delay after a.
-* The fine latches preset to 0: at the measurement code the fine banks are cleared, so a
-* boundary between segments is as short as the TDC's tap pitch allows.
-Nrsp rst rst_n vdd vdd pmos_rvt l=20n nfin=1
-Nrsn rst rst_n vss vss nmos_rvt l=20n nfin=1
-Crst rst 0 {cwire}
-XM0 f0 en enb fq0 fqb0 rst vdd vss lqs_latch0 nt=1 ni=1
-XM1 f1 en enb fq1 fqb1 rst vdd vss lqs_latch0 nt=1 ni=1
-XM2 f2 en enb fq2 fqb2 rst vdd vss lqs_latch0 nt=1 ni=1
-XM3 f3 en enb fq3 fqb3 rst vdd vss lqs_latch0 nt=1 ni=2
-XM4 f4 en enb fq4 fqb4 rst vdd vss lqs_latch0 nt=2 ni=3
-XM5 f5 en enb fq5 fqb5 rst vdd vss lqs_latch0 nt=2 ni=6
+* The fine latches take fine 0 with the measurement code: at that code the fine banks are
+* cleared, so a boundary between segments is as short as the TDC's tap pitch allows.
+XM0 f0 en enb fq0 fqb0 vdd vss lqs_latch0 nt=1 ni=1
+XM1 f1 en enb fq1 fqb1 vdd vss lqs_latch0 nt=1 ni=1
+XM2 f2 en enb fq2 fqb2 vdd vss lqs_latch0 nt=1 ni=1
+XM3 f3 en enb fq3 fqb3 vdd vss lqs_latch0 nt=1 ni=2
+XM4 f4 en enb fq4 fqb4 vdd vss lqs_latch0 nt=2 ni=3
+XM5 f5 en enb fq5 fqb5 vdd vss lqs_latch0 nt=2 ni=6
 XG1 fqb1 fg1 vdd vss lqs_invn n=1
 XG2 fqb2 fg2 vdd vss lqs_invn n=1
 XG3 fqb3 fg3 vdd vss lqs_invn n=2
