@@ -20,8 +20,9 @@ class ClosureError(Exception):
 
 def scenario(name, ref, t_end_ns, start_words=None, writes=(), t_release_ns=RESET_NS, track=None):
     """One run from reset: the reference pieces (lq_model.reference_edges), the run's length,
-    the latch words at power-up (five (c, f), m1..m4 then the slave; None: the preset) and the
-    register writes [(t_ns, addr, data)], every time from the run's start. With track (C, f) the
+    the latch words at power-up (five (c, f), m1..m4 then the slave, whose coarse bits rst_n
+    presets; None: the measurement code) and the register writes [(t_ns, addr, data)], every
+    time from the run's start. With track (C, f) the
     logic starts in lock at that code instead (track_preset); the model's divider still starts
     at t_release_ns."""
     return {"name": name, "ref": [list(p) for p in ref], "t_end_ns": float(t_end_ns),

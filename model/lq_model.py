@@ -208,12 +208,14 @@ class Segment:
 
     An edge inside the segment moves at the rate of the code it sees; a load while it is inside
     keeps the fraction it has travelled and finishes at the new code's rate (a chopped load).
-    An edge that would leave no later than the one ahead of it swallows that pulse."""
+    An edge that would leave no later than the one ahead of it swallows that pulse.
+    The latch window is armed while ld is high once the input has been low (lqs_arm)."""
 
     def __init__(self, fit, name, extra_ps, word):
         self.fit, self.name, self.extra = fit, name, extra_ps
         self.word = word
         self.in_level = self.out_level = 0
+        self.armed = False
         self.flight = []            # [t_in, level, t_out, delay]
         self.inputs = []            # (t, level, delay / delay at the measurement code)
         self.outputs = []           # (t, level)
@@ -230,6 +232,10 @@ class Segment:
     @property
     def k(self):
         return decode_word(*self.word)[2]
+
+    def arm(self, ld):
+        """arm = ld & (!in | arm)"""
+        self.armed = bool(ld) and (not self.in_level or self.armed)
 
     def take(self, t, level):
         self.in_level = level
@@ -288,9 +294,13 @@ class LerkaQuad:
     def __init__(self, fit, ref_edges, t_release_ps, start_words=None):
         self.fit = fit if "seg" in fit and isinstance(fit["seg"], dict) else check_fit(fit)
         fit = self.fit
+        self.rst_n = 0 if t_release_ps > 0 else 1
+
+        # power-up words: rst_n presets the coarse latches, the fine ones keep their bits
         words = list(start_words) if start_words else [MEAS_WORD] * (SEGMENTS + 1)
         if len(words) != SEGMENTS + 1:
             raise ValueError("start_words needs one word for each of the five segments")
+        words = [self._preset((int(c) & 0xFF, int(f) & 0x3F)) for c, f in words]
         extra = fit["line_extra_ps"] / SEGMENTS
         self.masters = [Segment(fit, f"m{i + 1}", extra, tuple(words[i])) for i in range(SEGMENTS)]
         self.slave = Segment(fit, "s", fit["slave_extra_ps"], tuple(words[SEGMENTS]))
@@ -304,6 +314,8 @@ class LerkaQuad:
         self.bus = MEAS_WORD
         self.tdc_en = 0
         self.ld = 1                 # the divider is held in reset: ck_div low, ld high
+        for seg in self.segments:
+            seg.arm(self.ld)
         self.ck_div = 0
         self.falls = 0              # ck_pad falls counted since the reset release
         self.pd_last = 0
@@ -317,6 +329,7 @@ class LerkaQuad:
         self.pd_samples = []        # (t_sample, decision)
         self.tdc_words = []         # (t_close, word)
         self.ckdiv_rises = []
+        self.ld_changes = []        # (t, level)
         self.ref_lost_changes = []  # (t, level)
 
         self.queue, self.order = [], 0
@@ -329,14 +342,19 @@ class LerkaQuad:
         self.order += 1
 
     # ---- windows
+    def _preset(self, word):
+        """The word a latch bank holds under rst_n: the coarse bits at the measurement code's."""
+        return word if self.rst_n else (MEAS_WORD[0], word[1])
+
     def _open(self, seg):
-        return self.ld and (seg.k or (seg.in_level and seg.out_level)) and seg.word != self.bus
+        window = seg.armed and (seg.k or (seg.in_level and seg.out_level))
+        return window and seg.word != self._preset(self.bus)
 
     def _window(self, seg, t):
         if not self._open(seg):
             seg.opened = None
         elif self.fit["latch_window_min_ps"] <= 0:
-            seg.load(t, self.bus)
+            seg.load(t, self._preset(self.bus))
         elif seg.opened is None:
             seg.opened = t
             self._schedule(t + self.fit["latch_window_min_ps"], WINDOW, (seg, t))
@@ -371,11 +389,16 @@ class LerkaQuad:
         if kind == REF:
             self._reference_edge(t, value, out)
         elif kind == RELEASE:
+            self.rst_n = 1
+            self._windows(t)
             out.append((t, "rst_n", 1))
             if self.last_ref_edge is not None:
                 self._refdet_arm(max(t, self.last_ref_edge[0]), self.last_ref_edge[1])
         elif kind == LD:
             self.ld = value
+            self.ld_changes.append((t, value))
+            for seg in self.segments:
+                seg.arm(value)
             self._windows(t)
         elif kind == CKDIV:
             self.ck_div = value
@@ -388,7 +411,7 @@ class LerkaQuad:
             seg, t_open = value
             if seg.opened == t_open and self._open(seg):
                 seg.opened = None
-                seg.load(t, self.bus)
+                seg.load(t, self._preset(self.bus))
         elif kind == PD_SAMPLE:
             self.pd_last = self.masters[-1].out_level
             self.pd_samples.append((t, self.pd_last))
@@ -444,19 +467,20 @@ class LerkaQuad:
             elif phase == 6:
                 self._schedule(t + fit["tdc_close_ps"], TDC_CLOSE, 0)
 
+    def _input(self, seg, t, level):
+        seg.take(t, level)
+        seg.arm(self.ld)
+        self._window(seg, t)
+
     def _line_input(self, t, level):
-        self.masters[0].take(t, level)
-        self.slave.take(t, level)
-        self._window(self.masters[0], t)
-        self._window(self.slave, t)
+        self._input(self.masters[0], t, level)
+        self._input(self.slave, t, level)
 
     def _segment_output(self, seg):
         t, level = seg.emit()
         self._window(seg, t)
         if seg is not self.slave and seg is not self.masters[-1]:
-            nxt = self.masters[self.masters.index(seg) + 1]
-            nxt.take(t, level)
-            self._window(nxt, t)
+            self._input(self.masters[self.masters.index(seg) + 1], t, level)
         return t
 
     # ---- the driver

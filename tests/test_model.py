@@ -1,6 +1,7 @@
 """Lerka-Quad behavioural model"""
 import copy
 import json
+import random
 from pathlib import Path
 
 import pytest
@@ -155,6 +156,105 @@ def test_tdc_reads_a_slower_line_further():
     drive(model, 30000, M.MEAS_WORD, tdc_en=1)
     fast = format(model.tdc_words[-1][1], "032b")[::-1]
     assert slow.index("1", slow.index("0")) > fast.index("1", fast.index("0"))
+
+
+# ---------------------------------------------------------------- the armed latch window
+
+def levels(history):
+    return [(t, level) for t, level, *_ in history]
+
+
+def step_at_rise(rise_index, word):
+    def tracker(model, rise, bus):
+        return word if rise >= rise_index else bus
+    return tracker
+
+
+def test_ld_rising_inside_a_window_loads_nothing_there():
+    fit = M.load_fit(RAW)
+    held, new = M.bus_word(1, 22), M.bus_word(1, 23)
+    model = M.LerkaQuad(fit, M.reference_edges([["run", 4e9, 40]]), 2000, [held] * 5)
+    drive(model, 40000, held, tracker=step_at_rise(4, new))
+    t_bus = model.ckdiv_rises[4]
+    t_ld = next(t for t, level in model.ld_changes if level and t > t_bus)
+    t_close = next(t for t, level in model.ld_changes if not level and t > t_ld)
+
+    # find the segments whose in & out window holds ld's rise
+    inside = [seg for seg in model.masters
+              if M.level_at(levels(seg.inputs), t_ld) and M.level_at(seg.outputs, t_ld)]
+    assert [seg.name for seg in inside] == ["m2"]
+    seg = inside[0]
+
+    # ld & in & out held there with another word on the bus, so an unarmed window opened at t_ld
+    assert seg.word == new and M.level_at(seg.loads, t_ld, None) == held
+    t_load = next(t for t, word in seg.loads if word == new)
+    assert t_load > t_ld
+
+    # the load comes at the first output rise after the input has fallen, before ld falls
+    t_fall = next(t for t, level in levels(seg.inputs) if not level and t > t_ld)
+    t_rise = next(t for t, level in seg.outputs if level and t > t_fall)
+    assert t_load == t_rise < t_close
+
+
+def test_every_master_loads_inside_the_ld_phase_after_a_change():
+    fit = M.load_fit(RAW)
+    held, new = M.bus_word(1, 22), M.bus_word(1, 23)
+    model = M.LerkaQuad(fit, M.reference_edges([["run", 4e9, 40]]), 2000, [held] * 5)
+    drive(model, 40000, held, tracker=step_at_rise(4, new))
+    t_ld = next(t for t, level in model.ld_changes if level and t > model.ckdiv_rises[4])
+    t_close = next(t for t, level in model.ld_changes if not level and t > t_ld)
+    for seg in model.segments:
+        t_load = next(t for t, word in seg.loads if word == new)
+        assert t_ld < t_load < t_close, seg.name
+        assert M.level_at(levels(seg.inputs), t_load) == 1 and M.level_at(seg.outputs, t_load) == 1
+
+
+def test_arm_follows_ld_and_the_input():
+    seg = M.Segment(M.load_fit(RAW), "m1", 0.0, M.MEAS_WORD)
+    seg.in_level = 1
+    seg.arm(1)
+    assert not seg.armed
+    seg.in_level = 0
+    seg.arm(1)
+    assert seg.armed
+    seg.in_level = 1
+    seg.arm(1)
+    assert seg.armed
+    seg.arm(0)
+    assert not seg.armed
+
+
+def random_words(seed):
+    rng = random.Random(seed)
+    return [(rng.randrange(256), rng.randrange(64)) for _ in range(M.SEGMENTS + 1)]
+
+
+def word_at(seg, t):
+    return M.level_at(seg.loads, t, None)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("pieces", [
+    [["run", 4.4e9, 12]], [["run", 3.6e9, 12]],
+    [["at", 4.0], ["run", 4.0e9, 12]], [["stop", 1, 4.0], ["run", 4.0e9, 12]],
+])
+def test_random_power_up_words_reach_the_measurement_code(corner, pieces):
+    fit = M.load_fit(ROOT / "model" / f"fit_{corner}.json")
+    for seed in range(1, 9):
+        start = random_words(seed)
+        model = M.LerkaQuad(fit, M.reference_edges(pieces), 4000, start)
+
+        # coarse bits preset by rst_n, fine bits as they powered up
+        assert [seg.word for seg in model.segments] == [(0xFF, f) for c, f in start]
+        drive(model, 12000, M.MEAS_WORD, tdc_en=1)
+        assert model.tdc_words, "no TDC sample"
+        t_sample = model.tdc_words[0][0]
+        for seg, (c, f) in zip(model.segments, start):
+            if f:
+                assert word_at(seg, t_sample) == M.MEAS_WORD, (seed, seg.name)
+            else:
+                assert seg.word == M.MEAS_WORD, (seed, seg.name)
+    assert any(f for seed in range(1, 9) for c, f in random_words(seed))
 
 
 # ---------------------------------------------------------------- two periods and the emptied line
