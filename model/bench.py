@@ -1315,7 +1315,8 @@ def run_loop(a):
 
 
 MODEL_FIGURES = ["lock_ns_3g6", "lock_ns_4g0", "lock_ns_4g4", "harmonic_locks", "harmonic_unlocked",
-                 "harmonic_runs", "refstop_code_moves", "refstop_relock_ns", "calfail_ok"]
+                 "harmonic_runs", "power_up_words_late", "refstop_code_moves", "refstop_relock_ns",
+                 "calfail_ok"]
 
 
 def run_model(a):

@@ -84,6 +84,19 @@ def bus_moves(rec, t_from, t_to):
     return sum(1 for t, *_ in rec["bus_changes"] if t_from < t <= t_to)
 
 
+def words_at_first_sample(rec, start_words):
+    """Each segment's latch word at the run's first TDC sample, m1..m4 then the slave; a segment
+    that loaded nothing by then holds its power-up word with the coarse bits preset."""
+    if not rec["tdc_words"]:
+        raise SystemExit(f"{rec['name']}: no TDC sample")
+    t_sample = rec["tdc_words"][0][0]
+    words = []
+    for name, (c, f) in zip(("m1", "m2", "m3", "m4", "s"), start_words):
+        loaded = [tuple(word) for t, word in rec["loads"][name] if t <= t_sample]
+        words.append(loaded[-1] if loaded else (lq_model.MEAS_WORD[0], f))
+    return words
+
+
 # ---------------------------------------------------------------- starts
 
 def lock_code(fit, fin):
@@ -113,19 +126,22 @@ def harmonic_scenarios(fit):
     for fin in (3.6e9, 4.0e9, 4.4e9):
         code = code_for_line(fit, 2e12 / fin)
         runs.append((scenario(f"h_2T_{fin / 1e9:.1f}", [["run", fin, 150]], 150, start_words=words(code)),
-                     f"every latch word at C{code[0]} f{code[1]} (line 2T) at power-up, reference "
-                     f"running through reset"))
+                     f"every latch word at C{code[0]} f{code[1]} (line 2T) at power-up, coarse bits "
+                     f"preset by rst_n, reference running through reset"))
     fin = 4.0e9
     code = code_for_line(fit, 2e12 / fin)
     runs.append((scenario("h_2T_quiet_4.0", [["at", 4.0], ["run", fin, 150]], 150, start_words=words(code)),
-                 f"latch words at C{code[0]} f{code[1]} (2T), reference starting at the reset release"))
+                 f"latch words at C{code[0]} f{code[1]} (2T) at power-up, coarse bits preset by rst_n, "
+                 f"reference starting at the reset release"))
     runs.append((scenario("h_long_4.4", [["run", 4.4e9, 150]], 150, start_words=words((7, 63))),
                  "latch words C7 f63 without the measurement term (c 0x7F), 4.4 GHz"))
+    # draw all fourteen bits: the coarse ones are preset by rst_n, the fine ones have no preset
+    # and hold their power-up bits until the first c7 window
     rng = random.Random(SEED)
     for fin in (3.6e9, 4.4e9):
         start = [(rng.randrange(256), rng.randrange(64)) for _ in range(5)]
         runs.append((scenario(f"h_random_{fin / 1e9:.1f}", [["run", fin, 150]], 150, start_words=start),
-                     f"random latch words (seed {SEED}) {start}"))
+                     f"random latch words (seed {SEED}, c and f) {start}"))
     runs.append((scenario("h_runt_4.0", [["at", 3.9], ["pulse", 20, 180], ["pulse", 15, 300],
                                          ["run", 4.0e9, 150]], 150),
                  "runts of 20 and 15 ps around the reset release, then 4.0 GHz"))
@@ -233,7 +249,7 @@ def run_all(fit_path, build_dir):
         say(f"lock_{name}: first code c 0x{first[1]:02x} f {first[2]}" if first else f"lock_{name}: no code")
 
     # starts that could settle at two periods
-    harmonic_count = unlocked = 0
+    harmonic_count = unlocked = late = 0
     for scn, how in harmonic:
         rec = results[scn["name"]]
         n = periods_of_line(rec)
@@ -244,7 +260,16 @@ def run_all(fit_path, build_dir):
         if t is None:
             unlocked += 1
         say(f"{scn['name']}: {how}: line {n:.3f} periods at the end, {settled}")
+
+        # count power-up words still off the measurement code at the first TDC sample
+        if scn["start_words"]:
+            words = words_at_first_sample(rec, scn["start_words"])
+            off = [w for w in words if w != lq_model.MEAS_WORD]
+            late += len(off)
+            say(f"{scn['name']}: words at the first TDC sample {words}"
+                f"{'' if not off else f', {len(off)} off the measurement code'}")
     figures["harmonic_locks"] = harmonic_count
+    figures["power_up_words_late"] = late
     figures["harmonic_unlocked"] = unlocked
     figures["harmonic_runs"] = len(harmonic)
 

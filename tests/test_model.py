@@ -355,3 +355,26 @@ def test_code_position_and_first_code_error():
     assert scenarios.first_code_error(rec, 30) == (40, 50, -10)
     with pytest.raises(SystemExit):
         scenarios.first_code_error({"rows": [(0, 0xFF, 63)]}, 0)
+
+
+def test_random_harmonic_starts_draw_every_bit():
+    from model import scenarios
+    starts = [scn["start_words"] for scn, how in scenarios.harmonic_scenarios(M.load_fit(RAW))
+              if scn["name"].startswith("h_random_")]
+    assert len(starts) == 2
+    for words in starts:
+        assert len(words) == 5 and all(0 <= c <= 255 and 0 <= f <= 63 for c, f in words)
+        assert any(f for c, f in words) and any(c & 0x80 == 0 for c, f in words)
+
+
+def test_words_at_first_sample():
+    from model import scenarios
+    start = [[0x03, 17], [0xFF, 0], [0x01, 40], [0x00, 63], [0x7F, 5]]
+    rec = {"name": "h", "tdc_words": [[5000.0, 123], [7000.0, 456]],
+           "loads": {"m1": [[10.0, [255, 0]]], "m2": [], "m3": [[5000.0, [255, 0]]],
+                     "m4": [[5000.5, [255, 0]]], "s": [[10.0, [255, 0]], [4000.0, [1, 2]]]}}
+    assert scenarios.words_at_first_sample(rec, start) == [(255, 0), (255, 0), (255, 0), (255, 63), (1, 2)]
+    with pytest.raises(SystemExit):
+        scenarios.words_at_first_sample(dict(rec, tdc_words=[]), start)
+    with pytest.raises(KeyError):
+        scenarios.words_at_first_sample(dict(rec, loads={"m1": []}), start)
