@@ -6,9 +6,13 @@
 * output and the eight taps are comparators on the ramps, so every edge time is an exact function
 * of node voltages and carries no time-step jitter. Taps compare at k/9 of the delay (stages
 * 2k of 18 at the measurement code).
-* The code is taken while ld & in & out (ld alone while the stored c7 is set, the measurement
+* The code is taken while arm & in & out (arm alone while the stored c7 is set, the measurement
 * code), and the rise delay uses the code held at the input's rise, so a code that lands after
-* the output's rise cannot move that edge. rst_n low presets the measurement code.
+* the output's rise cannot move that edge. As in lqs_arm, arm charges while ld is high and in is
+* low, holds while ld is high and clears when ld falls, so ld's rise inside an in & out window
+* opens nothing until the input has been low. rst_n low presets the whole measurement code: the
+* cell presets only its coarse latches, and its fine latches take fine 0 from the bus through
+* the c7 window during reset, which this preset stands for.
 .subckt lqb_seg in out t1 t2 t3 t4 t5 t6 t7 t8 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss
 * input level as a fraction, linear over the middle 30 % of the swing
 Bs s 0 V = min(max((v(in) - 0.35*v(vdd)) / (0.3*v(vdd)), 0), 1)
@@ -24,8 +28,12 @@ Bp p 0 V = (v(c0) > v(vdd)/2 ? 1 : 0) + (v(c1) > v(vdd)/2 ? 1 : 0) + (v(c2) > v(
 + + (v(f2) > v(vdd)/2 ? 4 : 0) + (v(f3) > v(vdd)/2 ? 8 : 0) + (v(f4) > v(vdd)/2 ? 16 : 0)
 + + (v(f5) > v(vdd)/2 ? 32 : 0)) / 64
 Bp7 p7 0 V = v(c7) > v(vdd)/2 ? 1 : 0
+* window armed by ld once the input has been low (2 ps time constant both ways)
+Barm 0 arm I = 0.5*(min(max((v(ld) - 0.4*v(vdd)) / (0.2*v(vdd)), 0), 1)*(1 - v(s))*(1 - v(arm))
++ - (1 - min(max((v(ld) - 0.4*v(vdd)) / (0.2*v(vdd)), 0), 1))*v(arm))
+Carm arm 0 1p
 * latch window, 0 to 1
-Bw w 0 V = min(max((v(ld) - 0.4*v(vdd)) / (0.2*v(vdd)), 0), 1) * (v(h7) > 0.5 ? 1 :
+Bw w 0 V = min(max((v(arm) - 0.4) / 0.2, 0), 1) * (v(h7) > 0.5 ? 1 :
 + min(max((v(in) - 0.4*v(vdd)) / (0.2*v(vdd)), 0), 1) * min(max((v(out) - 0.4*v(vdd)) / (0.2*v(vdd)), 0), 1))
 Br rs 0 V = min(max((v(rst_n) - 0.4*v(vdd)) / (0.2*v(vdd)), 0), 1)
 * held code (2 ps time constant while the window is open), preset to the measurement code. The
