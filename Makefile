@@ -15,6 +15,7 @@
 #   make bench-step      segment pulses through the ss hand-overs landing inside its edge (the
 #                        latch fault's own test, ss)
 #   make bench-random CORNER=tt  segment from random latch states (review R3)
+#   make bench-random-reset CORNER=tt    the same words in reset must reach the measurement code
 #   make bench-core-segs         five segments in place at one code (review R1), tt
 #   make bench-outpath CORNER=ss duty of out0 and out90 through the output path, 4.4 GHz
 #   make codestep CORNER=tt      least output pulse through the code changes, 4.4 GHz (min_pulse)
@@ -46,7 +47,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/Makefile.inc
 
-.PHONY: all model tap-table plot-model test unit signoff loop loop-full loop-vvp ckdiv-load bench-seg bench-latch bench-step bench-random bench-core-segs devices \
+.PHONY: all model tap-table plot-model test unit signoff loop loop-full loop-vvp ckdiv-load bench-seg bench-latch bench-step bench-random bench-random-reset bench-core-segs devices \
         bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple power power-blocks crossings \
         mismatch mismatch-check mismatch-wide handover-mismatch
 
@@ -111,6 +112,9 @@ bench-step:
 
 bench-random:
 	$(PYTHON) -m benches.seg_random --corner $(CORNER)
+
+bench-random-reset:
+	$(PYTHON) -m benches.seg_random --reset --corner $(CORNER)
 
 bench-core-segs:
 	$(PYTHON) -m benches.ngrun benches/core_segs.sp --corner tt

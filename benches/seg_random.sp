@@ -2,8 +2,11 @@
 * Run by benches/seg_random.py, which appends one seed's initial conditions before .end: every
 * latch storage node (xdut.cq0..cq7 and xdut.fq0..fq5, the latches' x nodes) at 0 or vdd, its
 * complement (xdut.cqb*, xdut.fqb*) opposite, and the window shut (xdut.en 0, xdut.enb vdd).
-* rst_n is held high, so no preset acts; ld is held low, so the latches keep their random word;
-* the bus sits at C = 0, f = 0 (a leak through a latch would show as a changed word).
+* By default rst_n is held high, so no preset acts; ld is held low, so the latches keep their
+* random word; the bus sits at C = 0, f = 0 (a leak through a latch would show as a changed
+* word). In reset (rst_level=0 ld_level=1 bus_c=1 appended) rst_n is low and ld high, as the
+* divider holds it in reset, and the bus sits at the measurement code (c0..c7 high, f0..f5 low),
+* which every stored bit must reach.
 * Driver and loads as in seg_tune.sp: pulse with 15 ps edges through 50 ohm and two standard
 * stages; the output drives a segment input, a replica input and a window-gate input.
 * The run starts with `uic` from that state (every other node at 0, as at power-up) and writes
@@ -11,6 +14,7 @@
 * input periods 1 to 3 (period k starts at the source's k-th rise).
 .param fin=4.4e9
 .param per={1/fin}
+.param rst_level=1 ld_level=0 bus_c=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vck src 0 pulse(0 {vdd} {0.25*per} 15p 15p {0.5*per-15p} {per})
@@ -22,16 +26,16 @@ Nd2p in d1 vdd vdd pmos_rvt l=20n nfin=4
 Nd2n in d1 vss vss nmos_rvt l=20n nfin=4
 Cd1 d1 0 {cwire}
 Cin in 0 {cwire}
-Vrst rst_n 0 {vdd}
-Vld ld 0 0
-Vc0 c0 0 0
-Vc1 c1 0 0
-Vc2 c2 0 0
-Vc3 c3 0 0
-Vc4 c4 0 0
-Vc5 c5 0 0
-Vc6 c6 0 0
-Vc7 c7 0 0
+Vrst rst_n 0 {rst_level*vdd}
+Vld ld 0 {ld_level*vdd}
+Vc0 c0 0 {bus_c*vdd}
+Vc1 c1 0 {bus_c*vdd}
+Vc2 c2 0 {bus_c*vdd}
+Vc3 c3 0 {bus_c*vdd}
+Vc4 c4 0 {bus_c*vdd}
+Vc5 c5 0 {bus_c*vdd}
+Vc6 c6 0 {bus_c*vdd}
+Vc7 c7 0 {bus_c*vdd}
 Vf0 f0 0 0
 Vf1 f1 0 0
 Vf2 f2 0 0

@@ -5,6 +5,8 @@ The known table: d_rise(C, f) = 30 + 15 C + 0.4 f, d_fall = d_rise + 1 (ps), so
 d(0, 0) = 30.5, d(7, 63) = 160.7, every coarse step 15, every fine range 25.2, fine over
 coarse 1.68, fine LSB 0.4 ps per code, duty error 1 ps.
 """
+from pathlib import Path
+
 import pytest
 
 from benches import seg_sweep as s
@@ -339,3 +341,89 @@ def test_held_compares_each_node_with_its_own_bit(end, ok):
 def test_held_bad_levels_raise(data):
     with pytest.raises(r.RandomError):
         r.held(data, {"cq0": 1, "fq0": 0}, VDD)
+
+
+# ---------------------------------------------------------------- seg_random in reset
+# tests/cases/seg_random_reset_*.txt come from tests/cases/seg_random_make_cases.py: seed 1's
+# word moving to the measurement code, the last node (fq5) crossing vdd/2 at 75 ps.
+
+CASES = Path(__file__).resolve().parent / "cases"
+RESET_LOG = "Doing analysis at TEMP = 25.000000\nNo. of Data Rows : 201\nvdd_end = 0.7\n"
+
+
+def reset_case(name):
+    return CASES / f"seg_random_reset_{name}.txt"
+
+
+def test_reset_run_reaches_the_measurement_code():
+    ok, t_last = r.read_reset_run(reset_case("good"), RESET_LOG, VDD, 4.4e9)
+    assert ok
+    assert t_last == pytest.approx(76e-12, abs=0.5e-12)
+
+
+def test_reset_run_with_a_fine_bit_left_does_not_reach():
+    ok, t_last = r.read_reset_run(reset_case("late"), RESET_LOG, VDD, 4.4e9)
+    assert not ok
+    # fq4 is now the last node to cross
+    assert t_last == pytest.approx(72e-12, abs=0.5e-12)
+
+
+def test_reset_run_garbled_or_missing_wrdata_fails():
+    with pytest.raises(r.RandomError):
+        r.read_reset_run(reset_case("garbled"), RESET_LOG, VDD, 4.4e9)
+    with pytest.raises(r.RandomError):
+        r.read_reset_run(reset_case("none"), RESET_LOG, VDD, 4.4e9)
+
+
+@pytest.mark.parametrize("log", [
+    RESET_LOG.replace("vdd_end = 0.7", "vdd_end = 0.63"),          # another corner's supply
+    RESET_LOG.replace("No. of Data Rows : 201\n", ""),               # no transient
+    RESET_LOG + "No. of Data Rows : 201\n",                          # run twice
+])
+def test_reset_run_bad_log_fails(log):
+    with pytest.raises(r.RandomError):
+        r.read_reset_run(reset_case("good"), log, VDD, 4.4e9)
+
+
+def test_reset_run_too_short_for_the_frequency_fails():
+    # 0.8 ns holds 3.2 periods at 4.4 GHz, not at 3.6 GHz
+    with pytest.raises(r.RandomError):
+        r.read_reset_run(reset_case("good"), RESET_LOG, VDD, 3.6e9)
+
+
+@pytest.mark.parametrize("end,ok", [
+    ({"cq0": 0.7, "cq7": 0.7, "fq0": 0.0, "fq5": 0.0}, True),
+    ({"cq0": 0.7, "cq7": 0.7, "fq0": 0.0, "fq5": 0.7}, False),     # a fine bit left
+    ({"cq0": 0.0, "cq7": 0.7, "fq0": 0.0, "fq5": 0.0}, False),     # a coarse bit not preset
+    ({"cq0": 0.0, "cq7": 0.7, "fq0": 0.7, "fq5": 0.0}, False),     # coarse and fine swapped
+])
+def test_reached_compares_with_the_measurement_code(end, ok):
+    data = {f"v(xdut.{n})": np.array([0.35, v]) for n, v in end.items()}
+    want = {n: r.MEAS_BITS[n] for n in end}
+    assert r.reached(data, VDD, want) is ok
+
+
+def test_reached_mid_level_or_missing_node_raises():
+    want = {"cq0": 1, "fq0": 0}
+    with pytest.raises(r.RandomError):
+        r.reached({"v(xdut.cq0)": np.array([0.7]), "v(xdut.fq0)": np.array([0.4])}, VDD, want)
+    with pytest.raises(r.RandomError):
+        r.reached({"v(xdut.cq0)": np.array([0.7])}, VDD, want)
+
+
+def test_last_crossing_takes_the_latest_node_either_way():
+    t = np.arange(0, 11) * 10e-12
+    up = np.where(t > 25e-12, VDD, 0.0)
+    down = np.where(t > 65e-12, 0.0, VDD)
+    assert r.last_crossing({"time": t, "v(xdut.cq0)": up, "v(xdut.fq0)": down}, VDD, ["cq0", "fq0"]) == pytest.approx(70e-12)
+    assert r.last_crossing({"time": t, "v(xdut.cq0)": down, "v(xdut.fq0)": up}, VDD, ["cq0", "fq0"]) == pytest.approx(70e-12)
+    flat = np.full_like(t, VDD)
+    assert r.last_crossing({"time": t, "v(xdut.cq0)": flat}, VDD, ["cq0"]) == 0.0
+
+
+def test_reset_deck_sets_reset_levels_and_the_measurement_bus():
+    deck = r.compose(r.DECK.read_text(), [".param fin=3.6e9", r.RESET_PARAMS])
+    assert deck.index(r.RESET_PARAMS) > deck.index(".param rst_level=1 ld_level=0 bus_c=0")
+    assert "Vrst rst_n 0 {rst_level*vdd}" in deck and "Vld ld 0 {ld_level*vdd}" in deck
+    assert sum(f"Vc{k} c{k} 0 {{bus_c*vdd}}" in deck for k in range(8)) == 8
+    assert sum(f"Vf{k} f{k} 0 0" in deck for k in range(6)) == 6
