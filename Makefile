@@ -24,8 +24,9 @@
 #   make mismatch CORNER=ss      quarter error and duty over 8 fixed mismatch seeds (quarter_*, duty_*)
 #   make mismatch-check CORNER=tt    the same, then whole-core runs of every seed beside the
 #                        per-block sums (outside CI; about 30 CPU-minutes a corner)
-#   make handover-mismatch CORNER=ss the tracker's two C0|C1 hand-overs written into the latches
-#                        of the mismatch seeds' five segments in place, real divider (outside CI)
+#   make handover-mismatch CORNER=ss the tracker's two hand-overs at the boundary nearest the
+#                        seeds' lock codes (3.6 and 4.4 GHz) written into the latches of the
+#                        mismatch seeds' five segments in place, real divider (outside CI)
 #   make mismatch-wide CORNER=ss     the mismatch bench on 32 further seeds, 1001 to 1032, into
 #                        build/mismatch-wide-CORNER, figures named wide_* (outside CI)
 #   make bench-BLOCK CORNER=tt   one block bench: inbuf bbpd div8 obuf refdet

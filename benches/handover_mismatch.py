@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
-"""Hand-over latch writes on the mismatch seeds' segments, 4.4 GHz."""
+"""Hand-over latch writes on the mismatch seeds' segments at their lock codes."""
 import argparse
+import hashlib
 import math
 import os
+import pickle
 import re
 import sys
+import time
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,7 +22,7 @@ from model.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-FIN = 4.4e9
+FREQS = mismatch.FREQS
 SEEDS = mismatch.SEEDS
 LIMIT_PS = 100.0
 MAX_STEP = "2.5p"
@@ -39,12 +43,19 @@ READ_AFTER = 30e-12        # the stored bits are read this long after ld falls
 RAIL = 0.1                 # a stored level within this share of vdd of a rail is firm
 WRITTEN = 0.1              # a stored node this share of vdd off its old rail has been written
 T_START = 30e-12           # the reference's first rise
-PROBES = (["ck_pad", "ck_m", "ck_s", "m1", "m2", "m3", "m4", "s1", "out90", "ck_div", "ld"] + BUS
+PROBES = (["ck_pad", "ck_m", "ck_s", "m1", "m2", "m3", "m4", "s1", "out0", "out90", "ck_div", "ld"] + BUS
           + [f"{seg}.{node}" for seg in SEGMENTS for node in ["en"] + STORED])
-BLOCKS = ([("xin", "lq_inbuf"), ("xdiv", "lq_div8"), ("xpd", "lq_bbpd"), ("xo90", "lq_obuf"),
+BLOCKS = ([("xin", "lq_inbuf"), ("xdiv", "lq_div8"), ("xpd", "lq_bbpd"), ("xo0", "lq_obuf"), ("xo90", "lq_obuf"),
            ("xtds", "lq_tdcdummy")] + [(seg, "lq_seg") for seg in SEGMENTS]
           + [(f"xl{i}", "lq_stdin") for i in (1, 2, 3, 6, 7)]
           + [(f"xl{i}", "lq_segin") for i in (4, 5, 8, 9, 10, 11)])
+WAVES = ["m1", "m2", "m3", "m4", "s1", "out0", "out90"]
+# At ss, 4.4 GHz the seeds hold C0 f12 to f42, and the C0|C1 hand-over codes lie about 25 ps
+# over T/4 there, so their windows are no lock state. The case is run and printed, and the
+# verdict leaves it out.
+OUTSIDE_LOCK = {("ss", "4g4", 0)}
+
+Case = namedtuple("Case", "label fin boundary name old new counted")
 
 
 class BenchError(Exception):
@@ -53,18 +64,120 @@ class BenchError(Exception):
 
 # ---------------------------------------------------------------- the hand-overs
 
-def handovers(k):
-    """The tracker's two hand-overs at the C0|C1 boundary as (name, old, new), the new code from
-    its own step rule (codestep.track_step) and K."""
-    up = ((0, 63), codestep.track_step((0, 63), 0, True, 1, k))
-    down = ((1, 0), codestep.track_step((1, 0), 1, False, 1, k))
+def handovers(k, boundary):
+    """The tracker's two hand-overs at the coarse boundary C|C+1 (C = boundary) as (name, old,
+    new), the new code from its own step rule (codestep.track_step) and K."""
+    c = boundary
+    up = ((c, 63), codestep.track_step((c, 63), c, True, 1, k))
+    down = ((c + 1, 0), codestep.track_step((c + 1, 0), c + 1, False, 1, k))
     return [("up", *up), ("down", *down)]
 
 
-def stop_time():
+def position(code, k):
+    """A code's place in the tracker's own coordinate, K C + f."""
+    return k * code[0] + code[1]
+
+
+def boundary_distance(at, boundary, k):
+    """Fine steps from position at to the nearest code of the boundary's two hand-overs
+    (C f(K-1) to C f63 and on to C+1 f(64-K)); zero between them."""
+    low, high = k * boundary + k - 1, k * boundary + 64
+    return max(low - at, 0.0, at - high)
+
+
+def nearest_boundary(positions, k):
+    """The boundary C|C+1 (C in 0..6) whose hand-over codes lie nearest the lock positions,
+    by the sum of their distances; the lower one on a tie."""
+    if not positions:
+        raise MeasureError("no lock positions")
+    return min(range(7), key=lambda c: (sum(boundary_distance(p, c, k) for p in positions), c))
+
+
+def lock_cases(corner, locks, k):
+    """Each frequency's hand-overs at the boundary nearest its seeds' lock positions (locks
+    {label: {seed: (lo, hi, position)}}), counted in the verdict unless listed outside lock,
+    and every listed case of the corner beside them, not counted."""
+    cases = []
+    for label, fin in FREQS:
+        if not locks.get(label):
+            raise MeasureError(f"{label}: no seed's lock codes")
+        near = nearest_boundary([at for _, _, at in locks[label].values()], k)
+        wanted = [near] + sorted(c for name, lab, c in OUTSIDE_LOCK if name == corner and lab == label and c != near)
+        for c in wanted:
+            counted = (corner, label, c) not in OUTSIDE_LOCK
+            cases += [Case(label, fin, c, name, old, new, counted) for name, old, new in handovers(k, c)]
+    return cases
+
+
+def case_group(case):
+    return f"{case.label}_c{case.boundary}c{case.boundary + 1}"
+
+
+def case_tag(seed, case):
+    return f"{label(seed)}_{case_group(case)}_{case.name}"
+
+
+def seed_locks(r, ev, k):
+    """{label: {seed: (lo code, hi code, flip position K C + f)}} from the mismatch bench's runs
+    r and their evaluation ev (mismatch.evaluate)."""
+    out = {}
+    for label, _ in FREQS:
+        base = r["inplace"][label]["base"]
+        seeds = ev["freq"][label]["seeds"]
+        if set(seeds) != set(r["seeds"]):
+            raise MeasureError(f"{label}: lock codes for seeds {sorted(seeds)}, not {sorted(r['seeds'])}")
+        out[label] = {}
+        for seed, s in seeds.items():
+            lo, hi = mismatch.code_at(s["lo"], base), mismatch.code_at(s["lo"] + 1, base)
+            at = k * base + s["pstar"]
+            if not position(lo, k) <= at <= position(hi, k):
+                raise MeasureError(f"{label} seed {seed}: flip at {at:.2f} outside its pair "
+                                   f"{mismatch.code_name(lo)}, {mismatch.code_name(hi)}")
+            out[label][seed] = (lo, hi, at)
+    return out
+
+
+def lock_key(header, cells, seeds):
+    """What the saved lock runs depend on: the corner, the cells, the seeds and the bench."""
+    core = (ROOT / "cells" / "lq_core.sp").read_text()
+    own = (ROOT / "benches" / "mismatch.py").read_text()
+    return hashlib.sha256("\n".join([header, cells, core, own, repr(tuple(seeds))]).encode()).hexdigest()
+
+
+def lock_codes(corner, seeds, folder, again=False):
+    """Each seed's lock codes at 3.6 and 4.4 GHz: the mismatch bench's own runs (mismatch.Bench)
+    at the corner, in folder. They are saved there and taken again while the corner, cells,
+    seeds and bench are unchanged, or with again. Returns (locks, CPU-minutes spent)."""
+    folder, header, cells, corner, env = ngrun.bench_environment(corner, folder)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    saved, key = folder / "results.pkl", lock_key(header, cells, seeds)
+    k = mismatch.K_FINE
+    old = pickle.loads(saved.read_bytes()) if saved.exists() else None
+    if old is not None and (old.get("lock_key") == key or again):
+        if tuple(old["seeds"]) != tuple(seeds):
+            raise BenchError(f"{saved}: saved for seeds {old['seeds']}, not {seeds}")
+        mismatch.log(f"# lock codes: the mismatch bench's runs saved in {saved}")
+        r, spent = old, 0.0
+    elif again:
+        raise BenchError(f"{saved}: no saved lock runs")
+    else:
+        vdd = re.search(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)", header, re.M | re.I)
+        _, _, _, sigma = corner_setup(corner)
+        mismatch.log(f"# lock codes: the mismatch bench's runs at {corner} in {folder}")
+        before = measure.child_cpu_minutes()
+        bench = mismatch.Bench(corner, folder, env, header, cells, float(vdd[1]), sigma, seeds)
+        r = bench.run()
+        r["lock_key"] = key
+        saved.write_bytes(pickle.dumps(r))
+        spent = measure.child_cpu_minutes() - before
+    return seed_locks(r, mismatch.evaluate(r), k), spent
+
+
+def stop_time(fin):
     """The run's end: the latest first ck_div rise, eight periods to ld's fall, 0.6 of a period
     for the last window's edges."""
-    per = 1 / FIN
+    per = 1 / fin
     falls = T_START + per / 2 + per * np.arange(12)
     first = falls[falls > RESET_END][FIRST_FALLS - 1] + FLOP_DELAY
     return first + 8.6 * per
@@ -82,13 +195,13 @@ def bus_sources(old, new, vdd):
     return "\n".join(lines)
 
 
-def deck(copier, old, new, stop, vdd):
-    """The input buffer, the four masters in a chain, the slave with out90's buffer, the
+def deck(copier, old, new, stop, vdd, fin):
+    """The input buffer, the four masters in a chain, the slave, both output buffers, the
     detector and the real divider, every one the copier's copy under its lq_core name, with
-    the core's loads, driven through 50 ohm. The bus moves to new on the first ck_div rise
-    after ARM through the kit's bus buffers."""
+    the core's loads, driven through 50 ohm at fin. The bus moves to new on the first ck_div
+    rise after ARM through the kit's bus buffers."""
     n = {path: copier.copy(cell, path) for path, cell in BLOCKS}
-    per = 1 / FIN
+    per = 1 / fin
     periods = [per] * int(math.ceil((stop - T_START) / per) + 1)
     ref, _, _ = mismatch.reference(periods, T_START)
     bus = " ".join(BUS)
@@ -113,7 +226,9 @@ XM4 m3 m4 {taps[3]} {bus} ld rst_n vdd vss {n['xm4']}
 XS1 ck_s s1 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 {bus} ld rst_n vdd vss {n['xs1']}
 XTDS ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 vdd vss {n['xtds']}
 XPD m4 ck_pd ck_div bb_q vdd vss {n['xpd']}
+XO0 ck_o oe out0 vdd vss {n['xo0']}
 XO90 s1 oe out90 vdd vss {n['xo90']}
+Cl0 out0 0 10f
 Cl90 out90 0 10f
 * the masters' taps and outputs and the replica clocks: the TDC's off samplers (bench parts)
 XT1 {taps[0]} vdd vss lq_tdcdummy
@@ -140,8 +255,7 @@ XL8 ck_m vdd vss {n['xl8']}
 XL9 ck_s vdd vss {n['xl9']}
 XL10 ck_pd vdd vss {n['xl10']}
 XL11 ck_o vdd vss {n['xl11']}
-* out0's buffer input, the reference detector's input and the TDC's clock gate (bench parts)
-XO0 ck_o vdd vss lq_stdin
+* the reference detector's input and the TDC's clock gate (bench parts)
 XRD ck_x vdd vss lq_stdin
 XCX ck_x vdd vss mm_gate nfin=4
 XST strobe vdd vss mm_gate nfin=4
@@ -169,7 +283,7 @@ ahb_out [dmove] [move] hb_dac
 {bus_sources(old, new, vdd)}
 * the logic's output buffers, each bus bit's wire to five segments
 {drivers}"""
-    return f"""* handover_mismatch: C{old[0]} f{old[1]} -> C{new[0]} f{new[1]}, seed {copier.seed}
+    return f"""* handover_mismatch: C{old[0]} f{old[1]} -> C{new[0]} f{new[1]} at {fin / 1e9:.1f} GHz, seed {copier.seed}
 .include header.spice
 .include cells.spice
 {body}
@@ -283,7 +397,8 @@ def judge_segment(w, seg, old, new, vdd, t_move, t_read):
     if slack is None:
         raise MeasureError(f"{seg}: no bit of the change landed ({late[0][0]}: {late[0][1]})")
     return {"windows": windows, "late": late, "mixed": int(0 < len(late) < changed), "peak": peak,
-            "disturbed": disturbed, "slack": slack, "width": width}
+            "disturbed": disturbed, "slack": slack, "width": width,
+            "least_window": min(close - open_ for open_, close in windows)}
 
 
 def pulse_extremes(t, v, level, t_from, t_to, need):
@@ -303,10 +418,10 @@ def stored_levels(w, seg, at):
     return [float(measure.sample(w["time"], w[f"{seg}.{name}"], [at])[0]) for name in STORED]
 
 
-def analyse(w, old, new, vdd):
+def analyse(w, old, new, vdd, fin):
     """The run's figures: the bus move, ld's high phase after it, each segment's write and every
     output's pulses through the change and at the old code before it."""
-    t, level, per = w["time"], vdd / 2, 1 / FIN
+    t, level, per = w["time"], vdd / 2, 1 / fin
     t_move = first_after(measure.crossings(t, w["ck_div"], level, "rise"), ARM, "ck_div rise")
     ld_rise = first_after(measure.crossings(t, w["ld"], level, "rise"), t_move, "ld rise")
     ld_fall = first_after(measure.crossings(t, w["ld"], level, "fall"), ld_rise, "ld fall")
@@ -329,18 +444,13 @@ def analyse(w, old, new, vdd):
             raise MeasureError(f"{seg} does not hold C{old[0]} f{old[1]} when the bus moves")
 
     segs = {seg: judge_segment(w, seg, old, new, vdd, t_move, t_read) for seg in SEGMENTS}
-    through = {}
-    for seg in SEGMENTS:
-        out = OUTPUTS[seg]
-        through[out] = (pulse_extremes(t, w[out], level, ld_rise - per, t[-1], 8),
-                        pulse_extremes(t, w[out], level, t_move, ld_rise - per, 4))
-    through["out90"] = (pulse_extremes(t, w["out90"], level, ld_rise - per, t[-1], 8),
-                        pulse_extremes(t, w["out90"], level, t_move, ld_rise - per, 4))
+    through = {out: (pulse_extremes(t, w[out], level, ld_rise - per, t[-1], 8),
+                     pulse_extremes(t, w[out], level, t_move, ld_rise - per, 4)) for out in WAVES}
     return {"t_move": t_move, "ld": (ld_rise, ld_fall), "segments": segs, "pulses": through}
 
 
-def read_run(path, old, new, vdd):
-    return analyse(measure.load_wrdata(path, PROBES), old, new, vdd)
+def read_run(path, old, new, vdd, fin):
+    return analyse(measure.load_wrdata(path, PROBES), old, new, vdd, fin)
 
 
 # ---------------------------------------------------------------- runs and report
@@ -363,107 +473,162 @@ def label(seed):
 def run_case(folder, entry, subs, sigma, vdd, seed, case, again=False):
     """One seed's hand-over: the deck through benches/ngrun.py (or, again, its finished run
     read anew), its log and its figures."""
-    name, old, new = case
-    sub = folder / f"{label(seed)}_{name}"
+    name, old, new, tag = case.name, case.old, case.new, case_tag(seed, case)
+    sub = folder / tag
     if again:
         if not (sub / "run.log").is_file():
-            raise BenchError(f"{label(seed)} {name}: no finished run in {sub}")
+            raise BenchError(f"{tag}: no finished run in {sub}")
         log = (sub / "run.log").read_text()
     else:
         (sub / "handover.txt").unlink(missing_ok=True)
-        text = deck(Copier(subs, seed, sigma, label(seed)), old, new, stop_time(), vdd)
-        mismatch.log(f"# {label(seed)} {name}: C{old[0]} f{old[1]} -> C{new[0]} f{new[1]}, ngspice started")
+        text = deck(Copier(subs, seed, sigma, label(seed)), old, new, stop_time(case.fin), vdd, case.fin)
+        mismatch.log(f"# {tag}: C{old[0]} f{old[1]} -> C{new[0]} f{new[1]}, ngspice started")
         try:
             log = ngrun.run_deck(sub, text, entry, "deck.sp")
         except SystemExit as error:
-            raise BenchError(f"{label(seed)} {name}: {error}") from None
+            raise BenchError(f"{tag}: {error}") from None
     try:
         mismatch.check_log(log)
-        figures = read_run(sub / "handover.txt", old, new, vdd)
+        figures = read_run(sub / "handover.txt", old, new, vdd, case.fin)
     except (mismatch.BenchError, MeasureError) as error:
-        raise BenchError(f"{label(seed)} {name}: {error} (see {sub})") from None
-    mismatch.log(f"# {label(seed)} {name}: done")
+        raise BenchError(f"{tag}: {error} (see {sub})") from None
+    mismatch.log(f"# {tag}: done")
     return figures
 
 
+def lock_lines(locks, cases, k):
+    """The seeds' lock positions and each case's boundary as printed lines, and the lock codes
+    as notes."""
+    lines, notes = [], []
+    for label, by_seed in locks.items():
+        for seed, (lo, hi, at) in sorted(by_seed.items()):
+            lines.append(f"lock_{label}_seed{seed} = {at:.2f}")
+            notes.append(f"# lock {label} seed {seed}: {mismatch.code_name(lo)} to {mismatch.code_name(hi)}, "
+                         f"flip at {at:.2f} (K C + f)")
+    for case in cases:
+        if case.name != "up":
+            continue
+        group = case_group(case)
+        near = min(boundary_distance(at, case.boundary, k) for _, _, at in locks[case.label].values())
+        lines += [f"boundary_{group}_counted = {int(case.counted)}",
+                  f"boundary_{group}_nearest_lock_steps = {near:.2f}"]
+    return lines, notes
+
+
 def report(results, cases, seeds):
-    """The printed lines and the verdicts: (lines, late bits, least pulse of s1 and out90 in ps)."""
-    if set(results) != {(seed, name) for seed in seeds for name, _, _ in cases}:
+    """The printed lines, notes and verdict: (lines, notes, totals over the counted cases:
+    {"late": late bits, "mixed": mixed codes, "least_pulse": s}), each case's worst taken over
+    its seeds and segments."""
+    if set(results) != {(seed, case) for seed in seeds for case in cases}:
         raise BenchError("a seed or a hand-over has no result")
-    lines, late, worst = [], [], {}
+    lines, notes, worst, groups = [], [], {}, {}
 
     def keep(key, value, where):
         if key not in worst or value < worst[key][0]:
             worst[key] = (value, where)
 
-    for seed in seeds:
-        for name, _, _ in cases:
-            r, tag = results[(seed, name)], f"{label(seed)}_{name}"
+    for case in cases:
+        group = case_group(case)
+        count = groups.setdefault(group, {"late": 0, "mixed": 0, "counted": case.counted})
+        for seed in seeds:
+            r, tag = results[(seed, case)], case_tag(seed, case)
             for seg in SEGMENTS:
                 s = r["segments"][seg]
                 lines += [f"{tag}_{seg}_late_bits = {len(s['late'])}", f"{tag}_{seg}_mixed = {s['mixed']}",
                           f"{tag}_{seg}_pullback_pct = {100 * s['peak']:.1f}",
                           f"{tag}_{seg}_land_slack_ps = {s['slack'] * 1e12:.2f}",
-                          f"{tag}_{seg}_window_ps = {s['width'] * 1e12:.2f}"]
-                late += [(tag, seg, bit, why) for bit, why in s["late"]]
-                keep("land_slack", s["slack"], f"{tag} {seg}")
+                          f"{tag}_{seg}_window_ps = {s['width'] * 1e12:.2f}",
+                          f"{tag}_{seg}_least_en_window_ps = {s['least_window'] * 1e12:.2f}"]
+                count["late"] += len(s["late"])
+                count["mixed"] += s["mixed"]
+                notes += [f"# late: {tag} {seg}.{bit}: {why}" for bit, why in s["late"]]
+                keep((group, "land_slack"), s["slack"], f"{tag} {seg}")
+                keep((group, "en_window"), s["least_window"], f"{tag} {seg}")
             for out, (through, before) in r["pulses"].items():
                 lines += [f"{tag}_{out}_least_high_ps = {through[0] * 1e12:.2f}",
                           f"{tag}_{out}_least_low_ps = {through[1] * 1e12:.2f}",
                           f"{tag}_{out}_old_high_ps = {before[0] * 1e12:.2f}",
                           f"{tag}_{out}_old_low_ps = {before[1] * 1e12:.2f}"]
-                kind = "out" if out in ("s1", "out90") else "master"
-                keep(f"{kind}_pulse", min(through), f"{tag} {out}")
-                keep(f"{kind}_old_pulse", min(before), f"{tag} {out}")
-    lines += [f"late_bits = {len(late)}",
-              f"late_segments = {len({(tag, seg) for tag, seg, _, _ in late})}",
-              f"mixed_codes = {sum(results[k]['segments'][seg]['mixed'] for k in results for seg in SEGMENTS)}",
-              f"least_pulse_out_ps = {worst['out_pulse'][0] * 1e12:.2f}",
-              f"least_pulse_out_old_ps = {worst['out_old_pulse'][0] * 1e12:.2f}",
-              f"least_pulse_master_ps = {worst['master_pulse'][0] * 1e12:.2f}",
-              f"least_pulse_master_old_ps = {worst['master_old_pulse'][0] * 1e12:.2f}",
-              f"least_land_slack_ps = {worst['land_slack'][0] * 1e12:.2f}"]
-    notes = [f"# least pulse of s1 and out90 in {worst['out_pulse'][1]}, of a master in {worst['master_pulse'][1]}, "
-             f"least slack in {worst['land_slack'][1]}"]
-    notes += [f"# late: {tag} {seg}.{bit}: {why}" for tag, seg, bit, why in late]
-    return lines, notes, len(late), worst["out_pulse"][0] * 1e12
+                keep((group, out, "high"), through[0], tag)
+                keep((group, out, "low"), through[1], tag)
+                keep((group, "pulse"), min(through), f"{tag} {out}")
+                keep((group, "old_pulse"), min(before), f"{tag} {out}")
+
+    # each boundary's figures over its seeds and both hand-overs
+    totals = {"late": 0, "mixed": 0, "least_pulse": math.inf}
+    for group, count in groups.items():
+        lines += [f"late_bits_{group} = {count['late']}", f"mixed_codes_{group} = {count['mixed']}",
+                  f"least_land_slack_ps_{group} = {worst[(group, 'land_slack')][0] * 1e12:.2f}",
+                  f"least_en_window_ps_{group} = {worst[(group, 'en_window')][0] * 1e12:.2f}",
+                  f"least_pulse_ps_{group} = {worst[(group, 'pulse')][0] * 1e12:.2f}",
+                  f"least_pulse_old_ps_{group} = {worst[(group, 'old_pulse')][0] * 1e12:.2f}"]
+        lines += [f"least_{edge}_ps_{group}_{out} = {worst[(group, out, edge)][0] * 1e12:.2f}"
+                  for out in WAVES for edge in ("high", "low")]
+        notes.append(f"# {group}{'' if count['counted'] else ' (outside lock, not counted)'}: least pulse in "
+                     f"{worst[(group, 'pulse')][1]}, least slack in {worst[(group, 'land_slack')][1]}, "
+                     f"least window in {worst[(group, 'en_window')][1]}")
+        if count["counted"]:
+            totals["late"] += count["late"]
+            totals["mixed"] += count["mixed"]
+            totals["least_pulse"] = min(totals["least_pulse"], worst[(group, "pulse")][0] * 1e12)
+    if math.isinf(totals["least_pulse"]):
+        raise BenchError("no case is counted")
+    lines += [f"late_bits = {totals['late']}", f"mixed_codes = {totals['mixed']}",
+              f"least_pulse_ps = {totals['least_pulse']:.2f}"]
+    return lines, notes, totals
 
 
 def main():
-    ap = argparse.ArgumentParser(description="hand-over latch writes on the mismatch seeds' segments, 4.4 GHz")
+    ap = argparse.ArgumentParser(description="hand-over latch writes on the mismatch seeds' segments at their lock codes")
     ap.add_argument("--corner", default="ss")
     ap.add_argument("--seeds", default=",".join(str(s) for s in SEEDS), help="comma-separated seeds")
     ap.add_argument("--nominal", action="store_true", help="the same decks without mismatch as well")
     ap.add_argument("--analyse", action="store_true", help="read the corner's finished runs again")
     a = ap.parse_args()
+    started = time.time()
     seeds = [int(s) for s in a.seeds.split(",") if s.strip()] + ([None] if a.nominal else [])
-    if not [s for s in seeds if s is not None]:
+    lock_seeds = tuple(s for s in seeds if s is not None)
+    if not lock_seeds:
         raise BenchError("no seeds")
 
     entry, _, vdd, sigma = corner_setup(a.corner)
     k, _ = codestep.logic_constants()
-    cases = handovers(k)
+    if k != mismatch.K_FINE:
+        raise BenchError(f"the logic's K is {k}, the mismatch bench's {mismatch.K_FINE}")
     folder = ROOT / "build" / f"handover-{a.corner}"
     subs = mismatch.parse_subckts(ngrun.cells_text())
     print(f"# corner {a.corner}, sigma {sigma * 1e3:.1f} mV, K = {k}, seeds {seeds}, run folder {folder}",
           file=sys.stderr, flush=True)
 
+    # the seeds' lock codes, then the boundaries nearest them
+    locks, lock_cpu = lock_codes(a.corner, lock_seeds, folder / "lock", a.analyse)
+    cases = lock_cases(a.corner, locks, k)
+    heads, lock_notes = lock_lines(locks, cases, k)
+    print("\n".join(lock_notes), file=sys.stderr, flush=True)
+    print("\n".join(heads), flush=True)
+
     # every seed and hand-over side by side; ngrun takes a slot for each run
-    jobs = [(seed, case) for seed in seeds for case in cases]
+    before = measure.child_cpu_minutes()
+    jobs = [(seed, case) for case in cases for seed in seeds]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         done = list(pool.map(lambda job: run_case(folder, entry, subs, sigma, vdd, *job, a.analyse), jobs))
-    results = {(seed, case[0]): r for (seed, case), r in zip(jobs, done)}
+    results = dict(zip(jobs, done))
 
-    lines, notes, late, least = report(results, cases, seeds)
+    lines, notes, totals = report(results, cases, seeds)
     print("\n".join(lines))
     print(f"sigma_mv = {sigma * 1e3:.2f}")
+    print(f"lock_cpu_minutes = {lock_cpu:.2f}")
+    print(f"handover_cpu_minutes = {measure.child_cpu_minutes() - before:.2f}")
     print(f"cpu_minutes = {measure.child_cpu_minutes():.2f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
     print("\n".join(notes), file=sys.stderr)
     failed = []
-    if late:
-        failed.append(f"{late} bits landed late")
-    if least < LIMIT_PS:
-        failed.append(f"pulse under 100 ps ({least:.2f} ps)")
+    if totals["mixed"]:
+        failed.append(f"{totals['mixed']} mixed codes")
+    if totals["late"]:
+        failed.append(f"{totals['late']} bits landed late")
+    if totals["least_pulse"] < LIMIT_PS:
+        failed.append(f"pulse under 100 ps ({totals['least_pulse']:.2f} ps)")
     if failed:
         print(f"handover_mismatch at {a.corner}: " + "; ".join(failed))
         sys.exit(1)
@@ -472,6 +637,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, mismatch.NetlistError) as error:
+    except (BenchError, MeasureError, mismatch.NetlistError, mismatch.BenchError) as error:
         print(f"handover_mismatch failed: {error}", file=sys.stderr)
         sys.exit(2)
