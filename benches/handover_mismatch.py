@@ -396,9 +396,14 @@ def judge_segment(w, seg, old, new, vdd, t_move, t_read):
             slack, width = fall - write["land"], fall - rise[-1]
     if slack is None:
         raise MeasureError(f"{seg}: no bit of the change landed ({late[0][0]}: {late[0][1]})")
+
+    # A window still open when the bus moves was opened for the old code (it closes some
+    # 14 ps after ld's fall at ff), so only the windows opened and closed after the move count.
+    whole = [close - open_ for open_, close in windows if t_move < open_ and close < t_read]
+    if not whole:
+        raise MeasureError(f"{seg}: no whole latch window between the move and the read")
     return {"windows": windows, "late": late, "mixed": int(0 < len(late) < changed), "peak": peak,
-            "disturbed": disturbed, "slack": slack, "width": width,
-            "least_window": min(close - open_ for open_, close in windows)}
+            "disturbed": disturbed, "slack": slack, "width": width, "least_window": min(whole)}
 
 
 def pulse_extremes(t, v, level, t_from, t_to, need):

@@ -249,7 +249,7 @@ def test_clean_run_known_answer():
         # a landing LANDS after the window opened, which was EN_OPEN after the output rise
         assert s["slack"] == pytest.approx(T / 2 - DELAY - EN_OPEN - LANDS, abs=0.05 * PS)
         assert s["width"] == pytest.approx(T / 2 - DELAY, abs=0.05 * PS)
-        assert s["least_window"] == pytest.approx(min(c - o for o, c in want), abs=0.05 * PS)
+        assert s["least_window"] == pytest.approx(T / 2 - DELAY - EN_OPEN + EN_CLOSE, abs=0.05 * PS)
     assert sorted(r["pulses"]) == sorted(hm.WAVES)
     for out, (through, before) in r["pulses"].items():
         assert through == pytest.approx((T / 2, T / 2), abs=0.05 * PS)
@@ -264,14 +264,33 @@ def test_clean_run_at_3g6_known_answer():
     for seg, s in r["segments"].items():
         assert s["late"] == [] and s["mixed"] == 0
         assert s["slack"] == pytest.approx(per / 2 - DELAY - EN_OPEN - LANDS, abs=0.05 * PS)
-        want = [(o, min(c, run.ld[2] + hm.READ_AFTER)) for o, c in run.windows(seg)]
-        assert s["least_window"] == pytest.approx(min(c - o for o, c in want), abs=0.05 * PS)
-        assert max(c - o for o, c in want) == pytest.approx(per / 2 - DELAY - EN_OPEN + EN_CLOSE, abs=0.05 * PS)
+        # every whole window is as wide; one cut by the read is left out
+        assert s["least_window"] == pytest.approx(per / 2 - DELAY - EN_OPEN + EN_CLOSE, abs=0.05 * PS)
     for out, (through, before) in r["pulses"].items():
         assert through == pytest.approx((per / 2, per / 2), abs=0.05 * PS)
     # the same run read at 4.4 GHz finds ld's phases too long
     with pytest.raises(MeasureError, match="four periods"):
         hm.analyse(run.waves(), *UP, VDD, FIN)
+
+
+def test_a_window_open_when_the_bus_moves_is_not_a_window_of_the_change():
+    run = Run()
+    w = run.waves()
+    t = w["time"]
+    w["xm2.en"] = np.maximum(w["xm2.en"], synth.wave(t, [MOVE - 40 * PS, MOVE + 0.5 * PS], 0.0, VDD))
+    s = hm.analyse(w, *UP, VDD, FIN)["segments"]["xm2"]
+    assert s["windows"][0] == pytest.approx((MOVE, MOVE + 0.5 * PS), abs=0.05 * PS)
+    assert s["least_window"] == pytest.approx(T / 2 - DELAY - EN_OPEN + EN_CLOSE, abs=0.05 * PS)
+    assert s["late"] == [] and s["mixed"] == 0
+
+
+def test_a_short_window_after_the_move_is_the_least():
+    run = Run()
+    w = run.waves()
+    (o1, c1), (o2, _) = run.windows("xm3")[:2]
+    w["xm3.en"] = np.maximum(w["xm3.en"], synth.wave(w["time"], [c1 + 30 * PS, c1 + 42 * PS], 0.0, VDD))
+    s = hm.analyse(w, *UP, VDD, FIN)["segments"]["xm3"]
+    assert s["least_window"] == pytest.approx(12 * PS, abs=0.05 * PS)
 
 
 def test_a_pulled_back_bit_is_late_and_leaves_a_mixed_code():
