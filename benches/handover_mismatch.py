@@ -43,13 +43,15 @@ READ_AFTER = 30e-12        # the stored bits are read this long after ld falls
 RAIL = 0.1                 # a stored level within this share of vdd of a rail is firm
 WRITTEN = 0.1              # a stored node this share of vdd off its old rail has been written
 T_START = 30e-12           # the reference's first rise
+NEW_PERIODS = 2.6          # the run goes on this long after ld's fall, for the new code's pulses
 PROBES = (["ck_pad", "ck_m", "ck_s", "m1", "m2", "m3", "m4", "s1", "out0", "out90", "ck_div", "ld"] + BUS
-          + [f"{seg}.{node}" for seg in SEGMENTS for node in ["en"] + STORED])
+          + [f"{seg}.{node}" for seg in SEGMENTS for node in ["en", "arm"] + STORED])
 BLOCKS = ([("xin", "lq_inbuf"), ("xdiv", "lq_div8"), ("xpd", "lq_bbpd"), ("xo0", "lq_obuf"), ("xo90", "lq_obuf"),
            ("xtds", "lq_tdcdummy")] + [(seg, "lq_seg") for seg in SEGMENTS]
           + [(f"xl{i}", "lq_stdin") for i in (1, 2, 3, 6, 7)]
           + [(f"xl{i}", "lq_segin") for i in (4, 5, 8, 9, 10, 11)])
 WAVES = ["m1", "m2", "m3", "m4", "s1", "out0", "out90"]
+CLOCKS = ("s1", "out0", "out90")     # the waves the outputs carry
 # At ss, 4.4 GHz the seeds hold C0 f12 to f42, and the C0|C1 hand-over codes lie about 25 ps
 # over T/4 there, so their windows are no lock state. The case is run and printed, and the
 # verdict leaves it out.
@@ -175,12 +177,12 @@ def lock_codes(corner, seeds, folder, again=False):
 
 
 def stop_time(fin):
-    """The run's end: the latest first ck_div rise, eight periods to ld's fall, 0.6 of a period
-    for the last window's edges."""
+    """The run's end: the latest first ck_div rise, eight periods to ld's fall, then NEW_PERIODS
+    periods of the new code."""
     per = 1 / fin
     falls = T_START + per / 2 + per * np.arange(12)
     first = falls[falls > RESET_END][FIRST_FALLS - 1] + FLOP_DELAY
-    return first + 8.6 * per
+    return first + (8 + NEW_PERIODS) * per
 
 
 # ---------------------------------------------------------------- the deck
@@ -313,6 +315,18 @@ def first_after(edges, t, what):
     if len(later) == 0:
         raise MeasureError(f"no {what} after {t * 1e9:.4f} ns")
     return float(later[0])
+
+
+def bus_margin(t, en, bus_at, vdd):
+    """Time from a segment's last window close to the bus's first move at bus_at: positive when
+    the window closed before, negative (the time the window stays open) when it was open."""
+    closes = measure.crossings(t, en, vdd / 2, "fall")
+    if measure.sample(t, en, [bus_at])[0] >= vdd / 2:
+        return bus_at - first_after(closes, bus_at, "window close")
+    before = closes[closes <= bus_at]
+    if len(before) == 0:
+        raise MeasureError(f"no window closed before the bus moved at {bus_at * 1e9:.4f} ns")
+    return bus_at - float(before[-1])
 
 
 def bit_write(t, x, old, new, vdd, t_from, t_read):
@@ -448,10 +462,20 @@ def analyse(w, old, new, vdd, fin):
         if not all((v >= (1 - RAIL) * vdd) if b else (v <= RAIL * vdd) for v, b in zip(levels, want)):
             raise MeasureError(f"{seg} does not hold C{old[0]} f{old[1]} when the bus moves")
 
+    # the bus's first move at the latches' inputs
+    moves = [x for name in BUS for edge in ("rise", "fall") for x in measure.crossings(t, w[name], level, edge)
+             if x > t_move - 5e-12]
+    if not moves:
+        raise MeasureError(f"no bus bit moves after {t_move * 1e9:.4f} ns")
+    bus_at = min(moves)
+
     segs = {seg: judge_segment(w, seg, old, new, vdd, t_move, t_read) for seg in SEGMENTS}
+    for seg in SEGMENTS:
+        segs[seg]["bus_margin"] = bus_margin(t, w[f"{seg}.en"], bus_at, vdd)
     through = {out: (pulse_extremes(t, w[out], level, ld_rise - per, t[-1], 8),
-                     pulse_extremes(t, w[out], level, t_move, ld_rise - per, 4)) for out in WAVES}
-    return {"t_move": t_move, "ld": (ld_rise, ld_fall), "segments": segs, "pulses": through}
+                     pulse_extremes(t, w[out], level, t_move, ld_rise - per, 4),
+                     pulse_extremes(t, w[out], level, t_read, t[-1], 3)) for out in WAVES}
+    return {"t_move": t_move, "bus_at": bus_at, "ld": (ld_rise, ld_fall), "segments": segs, "pulses": through}
 
 
 def read_run(path, old, new, vdd, fin):
@@ -521,12 +545,14 @@ def lock_lines(locks, cases, k):
 
 
 def report(results, cases, seeds):
-    """The printed lines, notes and verdict: (lines, notes, totals over the counted cases:
-    {"late": late bits, "mixed": mixed codes, "least_pulse": s}), each case's worst taken over
-    its seeds and segments."""
+    """The printed lines, notes and verdict: (lines, notes, totals over the counted cases), each
+    case's worst taken over its seeds and segments. A pulse's chop is its least width through
+    the change less the lesser of the same edge's least at the old and at the new code. A pulse
+    under the limit is the change's own when both codes' pulses of that edge are above it."""
     if set(results) != {(seed, case) for seed in seeds for case in cases}:
         raise BenchError("a seed or a hand-over has no result")
     lines, notes, worst, groups = [], [], {}, {}
+    limit = LIMIT_PS * 1e-12
 
     def keep(key, value, where):
         if key not in worst or value < worst[key][0]:
@@ -534,7 +560,8 @@ def report(results, cases, seeds):
 
     for case in cases:
         group = case_group(case)
-        count = groups.setdefault(group, {"late": 0, "mixed": 0, "counted": case.counted})
+        count = groups.setdefault(group, {"late": 0, "mixed": 0, "short_change": 0, "short_steady": 0,
+                                          "counted": case.counted})
         for seed in seeds:
             r, tag = results[(seed, case)], case_tag(seed, case)
             for seg in SEGMENTS:
@@ -543,43 +570,68 @@ def report(results, cases, seeds):
                           f"{tag}_{seg}_pullback_pct = {100 * s['peak']:.1f}",
                           f"{tag}_{seg}_land_slack_ps = {s['slack'] * 1e12:.2f}",
                           f"{tag}_{seg}_window_ps = {s['width'] * 1e12:.2f}",
-                          f"{tag}_{seg}_least_en_window_ps = {s['least_window'] * 1e12:.2f}"]
+                          f"{tag}_{seg}_least_en_window_ps = {s['least_window'] * 1e12:.2f}",
+                          f"{tag}_{seg}_bus_margin_ps = {s['bus_margin'] * 1e12:.2f}"]
                 count["late"] += len(s["late"])
                 count["mixed"] += s["mixed"]
                 notes += [f"# late: {tag} {seg}.{bit}: {why}" for bit, why in s["late"]]
                 keep((group, "land_slack"), s["slack"], f"{tag} {seg}")
                 keep((group, "en_window"), s["least_window"], f"{tag} {seg}")
-            for out, (through, before) in r["pulses"].items():
-                lines += [f"{tag}_{out}_least_high_ps = {through[0] * 1e12:.2f}",
-                          f"{tag}_{out}_least_low_ps = {through[1] * 1e12:.2f}",
-                          f"{tag}_{out}_old_high_ps = {before[0] * 1e12:.2f}",
-                          f"{tag}_{out}_old_low_ps = {before[1] * 1e12:.2f}"]
-                keep((group, out, "high"), through[0], tag)
-                keep((group, out, "low"), through[1], tag)
+                keep((group, "bus_margin"), s["bus_margin"], f"{tag} {seg}")
+            for out, (through, before, after) in r["pulses"].items():
+                for k, edge in enumerate(("high", "low")):
+                    steady = min(before[k], after[k])
+                    lines += [f"{tag}_{out}_least_{edge}_ps = {through[k] * 1e12:.2f}",
+                              f"{tag}_{out}_old_{edge}_ps = {before[k] * 1e12:.2f}",
+                              f"{tag}_{out}_new_{edge}_ps = {after[k] * 1e12:.2f}"]
+                    keep((group, out, edge), through[k], tag)
+                    keep((group, out, edge, "steady"), steady, tag)
+                    keep((group, "chop"), through[k] - steady, f"{tag} {out} {edge}")
+                    if through[k] < limit:
+                        count["short_steady" if steady < limit else "short_change"] += 1
+                        notes.append(f"# under {LIMIT_PS:.0f} ps: {tag} {out} {edge} {through[k] * 1e12:.2f} ps, "
+                                     f"old code {before[k] * 1e12:.2f}, new code {after[k] * 1e12:.2f}")
                 keep((group, "pulse"), min(through), f"{tag} {out}")
                 keep((group, "old_pulse"), min(before), f"{tag} {out}")
+                keep((group, "new_pulse"), min(after), f"{tag} {out}")
+                if out in CLOCKS:
+                    keep((group, "out_pulse"), min(through), f"{tag} {out}")
 
     # each boundary's figures over its seeds and both hand-overs
-    totals = {"late": 0, "mixed": 0, "least_pulse": math.inf}
+    totals = {"late": 0, "mixed": 0, "short_change": 0, "short_steady": 0, "least_pulse": math.inf,
+              "least_out_pulse": math.inf}
     for group, count in groups.items():
+        ps = {key[1:]: value * 1e12 for key, (value, _) in worst.items() if key[0] == group}
         lines += [f"late_bits_{group} = {count['late']}", f"mixed_codes_{group} = {count['mixed']}",
-                  f"least_land_slack_ps_{group} = {worst[(group, 'land_slack')][0] * 1e12:.2f}",
-                  f"least_en_window_ps_{group} = {worst[(group, 'en_window')][0] * 1e12:.2f}",
-                  f"least_pulse_ps_{group} = {worst[(group, 'pulse')][0] * 1e12:.2f}",
-                  f"least_pulse_old_ps_{group} = {worst[(group, 'old_pulse')][0] * 1e12:.2f}"]
-        lines += [f"least_{edge}_ps_{group}_{out} = {worst[(group, out, edge)][0] * 1e12:.2f}"
-                  for out in WAVES for edge in ("high", "low")]
+                  f"least_land_slack_ps_{group} = {ps[('land_slack',)]:.2f}",
+                  f"least_en_window_ps_{group} = {ps[('en_window',)]:.2f}",
+                  f"least_bus_margin_ps_{group} = {ps[('bus_margin',)]:.2f}",
+                  f"least_pulse_ps_{group} = {ps[('pulse',)]:.2f}",
+                  f"least_pulse_out_ps_{group} = {ps[('out_pulse',)]:.2f}",
+                  f"least_pulse_old_ps_{group} = {ps[('old_pulse',)]:.2f}",
+                  f"least_pulse_new_ps_{group} = {ps[('new_pulse',)]:.2f}",
+                  f"least_chop_ps_{group} = {round(ps[('chop',)], 2) + 0.0:.2f}",
+                  f"pulses_under_limit_change_{group} = {count['short_change']}",
+                  f"pulses_under_limit_steady_{group} = {count['short_steady']}"]
+        for out in WAVES:
+            for edge in ("high", "low"):
+                lines += [f"least_{edge}_ps_{group}_{out} = {ps[(out, edge)]:.2f}",
+                          f"steady_{edge}_ps_{group}_{out} = {ps[(out, edge, 'steady')]:.2f}"]
         notes.append(f"# {group}{'' if count['counted'] else ' (outside lock, not counted)'}: least pulse in "
-                     f"{worst[(group, 'pulse')][1]}, least slack in {worst[(group, 'land_slack')][1]}, "
-                     f"least window in {worst[(group, 'en_window')][1]}")
+                     f"{worst[(group, 'pulse')][1]}, least chop in {worst[(group, 'chop')][1]}, least slack in "
+                     f"{worst[(group, 'land_slack')][1]}, least window in {worst[(group, 'en_window')][1]}, "
+                     f"least bus margin in {worst[(group, 'bus_margin')][1]}")
         if count["counted"]:
-            totals["late"] += count["late"]
-            totals["mixed"] += count["mixed"]
-            totals["least_pulse"] = min(totals["least_pulse"], worst[(group, "pulse")][0] * 1e12)
+            for key in ("late", "mixed", "short_change", "short_steady"):
+                totals[key] += count[key]
+            totals["least_pulse"] = min(totals["least_pulse"], ps[("pulse",)])
+            totals["least_out_pulse"] = min(totals["least_out_pulse"], ps[("out_pulse",)])
     if math.isinf(totals["least_pulse"]):
         raise BenchError("no case is counted")
     lines += [f"late_bits = {totals['late']}", f"mixed_codes = {totals['mixed']}",
-              f"least_pulse_ps = {totals['least_pulse']:.2f}"]
+              f"least_pulse_ps = {totals['least_pulse']:.2f}", f"least_pulse_out_ps = {totals['least_out_pulse']:.2f}",
+              f"pulses_under_limit_change = {totals['short_change']}",
+              f"pulses_under_limit_steady = {totals['short_steady']}"]
     return lines, notes, totals
 
 
@@ -633,7 +685,8 @@ def main():
     if totals["late"]:
         failed.append(f"{totals['late']} bits landed late")
     if totals["least_pulse"] < LIMIT_PS:
-        failed.append(f"pulse under 100 ps ({totals['least_pulse']:.2f} ps)")
+        failed.append(f"pulse under 100 ps ({totals['least_pulse']:.2f} ps; {totals['short_change']} made by "
+                      f"the change, {totals['short_steady']} where the old or new code has one)")
     if failed:
         print(f"handover_mismatch at {a.corner}: " + "; ".join(failed))
         sys.exit(1)

@@ -56,19 +56,27 @@ class Run:
 
     PLACE = {"xm1": 1, "xm2": 2, "xm3": 3, "xm4": 4, "xs1": 1}
 
-    def __init__(self, old=UP[0], new=UP[1], writes=None, chop=None, fin=FIN):
+    def __init__(self, old=UP[0], new=UP[1], writes=None, chop=None, fin=FIN, highs=None):
         self.old, self.new, self.writes, self.chop = old, new, writes or {}, chop
+        self.highs = highs or {}
         self.period = period = 1 / fin
         self.ld = (LD_FALL0, LD_FALL0 + 4 * period, LD_FALL0 + 8 * period)
-        self.stop = self.ld[2] + 0.6 * period
+        self.stop = self.ld[2] + hm.NEW_PERIODS * period
 
     def windows(self, seg="xm1"):
         first, per = IN_RISE + self.PLACE[seg] * DELAY, self.period
         opens = [at + EN_OPEN for at in np.arange(first, self.stop, per) if self.ld[1] <= at <= self.ld[2]]
         return [(o, o - EN_OPEN - DELAY + per / 2 + EN_CLOSE) for o in opens]
 
+    def old_windows(self, seg):
+        """The windows of the ld-high phase that loaded the old code, before the move."""
+        first, per = IN_RISE + self.PLACE[seg] * DELAY, self.period
+        opens = [at + EN_OPEN for at in np.arange(first, self.ld[0], per)]
+        return [(o, o - EN_OPEN - DELAY + per / 2 + EN_CLOSE) for o in opens]
+
     def edges(self, place):
-        toggles = clock(IN_RISE + place * DELAY, self.period / 2, self.stop, self.period)
+        high = self.highs.get(place, self.period / 2)
+        toggles = clock(IN_RISE + place * DELAY, high, self.stop, self.period)
         if self.chop and place:
             k, width = self.chop
             toggles[k + 1] = toggles[k] + width
@@ -78,7 +86,7 @@ class Run:
         stop = self.stop
         toggles = {"ck_div": [MOVE, MOVE + 4 * self.period], "ld": list(self.ld)}
         chain = {place: self.edges(place) for place in range(5)}
-        en = {seg: [x for o, c in self.windows(seg) for x in (o, c)] for seg in hm.SEGMENTS}
+        en = {seg: [x for o, c in self.old_windows(seg) + self.windows(seg) for x in (o, c)] for seg in hm.SEGMENTS}
         points = {0.0, stop} | set(np.arange(0, stop, 1 * PS))
         for group in [toggles["ck_div"], toggles["ld"]] + list(chain.values()) + list(en.values()):
             points |= {x + d for x in group for d in (-2 * PS, 2 * PS)}
@@ -228,11 +236,11 @@ def test_deck_draws_every_device_and_moves_the_bus_on_ck_div():
 
 
 @pytest.mark.parametrize("fin", [3.6e9, 4.4e9])
-def test_stop_covers_ld_high_after_the_latest_first_rise(fin):
+def test_stop_covers_ld_high_and_the_new_code_after_the_latest_first_rise(fin):
     per = 1 / fin
     falls = hm.T_START + per / 2 + per * np.arange(8)
     fourth = falls[falls > hm.RESET_END][3]
-    assert hm.stop_time(fin) == pytest.approx(fourth + hm.FLOP_DELAY + 8.6 * per)
+    assert hm.stop_time(fin) == pytest.approx(fourth + hm.FLOP_DELAY + (8 + 2.6) * per)
 
 
 # ---------------------------------------------------------------- writes
@@ -250,10 +258,14 @@ def test_clean_run_known_answer():
         assert s["slack"] == pytest.approx(T / 2 - DELAY - EN_OPEN - LANDS, abs=0.05 * PS)
         assert s["width"] == pytest.approx(T / 2 - DELAY, abs=0.05 * PS)
         assert s["least_window"] == pytest.approx(T / 2 - DELAY - EN_OPEN + EN_CLOSE, abs=0.05 * PS)
+        # the bus moves 20 ps after ck_div; the old phase's last window closed well before
+        assert s["bus_margin"] == pytest.approx(MOVE + 20 * PS - run.old_windows(seg)[-1][1], abs=0.05 * PS)
+    assert r["bus_at"] == pytest.approx(MOVE + 20 * PS, abs=0.05 * PS)
     assert sorted(r["pulses"]) == sorted(hm.WAVES)
-    for out, (through, before) in r["pulses"].items():
-        assert through == pytest.approx((T / 2, T / 2), abs=0.05 * PS)
-        assert before == pytest.approx((T / 2, T / 2), abs=0.05 * PS)
+    for out, figures in r["pulses"].items():
+        assert len(figures) == 3
+        for pair in figures:
+            assert pair == pytest.approx((T / 2, T / 2), abs=0.05 * PS)
 
 
 def test_clean_run_at_3g6_known_answer():
@@ -266,8 +278,9 @@ def test_clean_run_at_3g6_known_answer():
         assert s["slack"] == pytest.approx(per / 2 - DELAY - EN_OPEN - LANDS, abs=0.05 * PS)
         # every whole window is as wide; one cut by the read is left out
         assert s["least_window"] == pytest.approx(per / 2 - DELAY - EN_OPEN + EN_CLOSE, abs=0.05 * PS)
-    for out, (through, before) in r["pulses"].items():
-        assert through == pytest.approx((per / 2, per / 2), abs=0.05 * PS)
+    for out, figures in r["pulses"].items():
+        for pair in figures:
+            assert pair == pytest.approx((per / 2, per / 2), abs=0.05 * PS)
     # the same run read at 4.4 GHz finds ld's phases too long
     with pytest.raises(MeasureError, match="four periods"):
         hm.analyse(run.waves(), *UP, VDD, FIN)
@@ -282,6 +295,18 @@ def test_a_window_open_when_the_bus_moves_is_not_a_window_of_the_change():
     assert s["windows"][0] == pytest.approx((MOVE, MOVE + 0.5 * PS), abs=0.05 * PS)
     assert s["least_window"] == pytest.approx(T / 2 - DELAY - EN_OPEN + EN_CLOSE, abs=0.05 * PS)
     assert s["late"] == [] and s["mixed"] == 0
+    # closed 19.5 ps before the bus moved (20 ps after ck_div)
+    assert s["bus_margin"] == pytest.approx(19.5 * PS, abs=0.05 * PS)
+
+
+def test_bus_margin_is_negative_while_a_window_is_open():
+    t = np.arange(0, 200, 0.5) * PS
+    for toggles, want in (([50 * PS, 110 * PS], -10 * PS), ([50 * PS, 90 * PS], 10 * PS),
+                          ([10 * PS, 20 * PS, 50 * PS, 110 * PS], -10 * PS)):
+        en = synth.wave(t, toggles, 0.0, VDD)
+        assert hm.bus_margin(t, en, 100 * PS, VDD) == pytest.approx(want, abs=0.05 * PS)
+    with pytest.raises(MeasureError, match="no window closed"):
+        hm.bus_margin(t, synth.wave(t, [], 0.0, VDD), 100 * PS, VDD)
 
 
 def test_a_short_window_after_the_move_is_the_least():
@@ -367,10 +392,11 @@ def test_a_garbled_waveform_fails():
 @pytest.mark.parametrize("k, width", [(14, 95 * PS), (15, 97 * PS)])
 def test_a_chopped_output_pulse_is_found(k, width):
     r = hm.analyse(Run(chop=(k, width)).waves(), *UP, VDD, FIN)
-    through, before = r["pulses"]["s1"]
+    through, before, after = r["pulses"]["s1"]
     short, other = (through[0], through[1]) if k % 2 == 0 else (through[1], through[0])
     assert short == pytest.approx(width, abs=0.05 * PS)
     assert before == pytest.approx((T / 2, T / 2), abs=0.05 * PS)
+    assert after == pytest.approx((T / 2, T / 2), abs=0.05 * PS)
 
 
 def report_cases(counted=True):
@@ -388,7 +414,9 @@ def test_report_takes_the_worst_in_both_orders_and_needs_every_run():
         results = {(1, up): first, (1, down): second, (2, up): clean, (2, down): late,
                    (1, up2): clean, (1, down2): clean, (2, up2): clean, (2, down2): clean}
         lines, notes, totals = hm.report(results, cases, [1, 2])
-        assert totals == {"late": 1, "mixed": 1, "least_pulse": pytest.approx(96.0, abs=0.05)}
+        assert totals == {"late": 1, "mixed": 1, "short_change": 6, "short_steady": 0,
+                          "least_pulse": pytest.approx(96.0, abs=0.05), "least_out_pulse": pytest.approx(96.0, abs=0.05)}
+        assert "least_chop_ps_4g4_c0c1 = -17.64" in lines and "least_chop_ps_3g6_c1c2 = 0.00" in lines
         assert "late_bits = 1" in lines and "mixed_codes = 1" in lines
         assert "late_bits_4g4_c0c1 = 1" in lines and "late_bits_3g6_c1c2 = 0" in lines
         assert "least_pulse_ps_4g4_c0c1 = 96.00" in lines
@@ -400,6 +428,21 @@ def test_report_takes_the_worst_in_both_orders_and_needs_every_run():
         hm.report({(1, up): clean, (1, down): clean}, cases, [1, 2])
 
 
+def test_a_short_pulse_at_both_codes_is_steady_not_the_change():
+    up, down, up2, down2 = cases = report_cases()
+    clean = hm.analyse(Run().waves(), *UP, VDD, FIN)
+    narrow = hm.analyse(Run(highs={4: 95 * PS}).waves(), *UP, VDD, FIN)
+    assert narrow["pulses"]["m4"][0][0] == pytest.approx(95 * PS, abs=0.05 * PS)
+    for first, second in ((narrow, clean), (clean, narrow)):
+        results = {(seed, case): clean for seed in (1, 2) for case in cases}
+        results[(1, up)], results[(2, up)] = first, second
+        lines, notes, totals = hm.report(results, cases, [1, 2])
+        assert totals["short_steady"] == 1 and totals["short_change"] == 0
+        assert totals["least_pulse"] == pytest.approx(95.0, abs=0.05)
+        assert totals["least_out_pulse"] == pytest.approx(113.64, abs=0.05)
+        assert "steady_high_ps_4g4_c0c1_m4 = 95.00" in lines and "least_chop_ps_4g4_c0c1 = 0.00" in lines
+
+
 def test_report_leaves_a_case_outside_lock_out_of_the_totals():
     up, down, up2, down2 = cases = report_cases(counted=False)
     clean = hm.analyse(Run().waves(), *UP, VDD, FIN)
@@ -408,7 +451,8 @@ def test_report_leaves_a_case_outside_lock_out_of_the_totals():
     results = {(seed, case): clean for seed in (1, 2) for case in cases}
     results[(2, down2)] = bad
     lines, notes, totals = hm.report(results, cases, [1, 2])
-    assert totals == {"late": 0, "mixed": 0, "least_pulse": pytest.approx(113.64, abs=0.05)}
+    assert totals == {"late": 0, "mixed": 0, "short_change": 0, "short_steady": 0,
+                      "least_pulse": pytest.approx(113.64, abs=0.05), "least_out_pulse": pytest.approx(113.64, abs=0.05)}
     assert "mixed_codes_3g6_c1c2 = 1" in lines and "least_pulse_ps_3g6_c1c2 = 90.00" in lines
     assert any("3g6_c1c2 (outside lock, not counted)" in n for n in notes)
     with pytest.raises(hm.BenchError, match="no case is counted"):
