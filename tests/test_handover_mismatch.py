@@ -443,6 +443,24 @@ def test_a_short_pulse_at_both_codes_is_steady_not_the_change():
         assert "steady_high_ps_4g4_c0c1_m4 = 95.00" in lines and "least_chop_ps_4g4_c0c1 = 0.00" in lines
 
 
+def test_report_takes_the_least_slack_window_and_bus_margin_in_both_orders():
+    import copy
+    up, down, up2, down2 = cases = report_cases()
+    clean = hm.analyse(Run().waves(), *UP, VDD, FIN)
+    tight = copy.deepcopy(clean)
+    tight["segments"]["xm4"].update(slack=3 * PS, least_window=11 * PS, bus_margin=-2 * PS)
+    for first, second in ((tight, clean), (clean, tight)):
+        results = {(seed, case): clean for seed in (1, 2) for case in cases}
+        results[(1, down)], results[(2, down)] = first, second
+        lines, notes, _ = hm.report(results, cases, [1, 2])
+        assert "least_land_slack_ps_4g4_c0c1 = 3.00" in lines
+        assert "least_en_window_ps_4g4_c0c1 = 11.00" in lines
+        assert "least_bus_margin_ps_4g4_c0c1 = -2.00" in lines
+        assert "least_land_slack_ps_3g6_c1c2 = 15.64" in lines
+        where = "seed1_4g4_c0c1_down xm4" if first is tight else "seed2_4g4_c0c1_down xm4"
+        assert f"least slack in {where}" in notes[-2] and f"least bus margin in {where}" in notes[-2]
+
+
 def test_report_leaves_a_case_outside_lock_out_of_the_totals():
     up, down, up2, down2 = cases = report_cases(counted=False)
     clean = hm.analyse(Run().waves(), *UP, VDD, FIN)
