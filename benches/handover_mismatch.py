@@ -35,7 +35,7 @@ BUS = mismatch.BUS
 # divider of four seeds in eight at ss had not settled from the uic start and gave its first
 # ck_div rise after the second ck fall, not the third or fourth.
 RESET_END = 320e-12
-OLD_AT = RESET_END + 20e-12    # the bus leaves the measurement code for the old one (preset window open)
+OLD_AT = RESET_END + 20e-12    # the bus leaves the measurement code for the old one (c7 window open)
 ARM = RESET_END + 50e-12       # the bus moves on the first ck_div rise after this
 FIRST_FALLS = 4            # the divider's first ck_div rise follows the third or fourth ck fall after reset
 FLOP_DELAY = 150e-12       # a pad fall to the ck_div rise it clocks, at most (73 ps at ss)
@@ -52,9 +52,9 @@ BLOCKS = ([("xin", "lq_inbuf"), ("xdiv", "lq_div8"), ("xpd", "lq_bbpd"), ("xo0",
           + [(f"xl{i}", "lq_segin") for i in (4, 5, 8, 9, 10, 11)])
 WAVES = ["m1", "m2", "m3", "m4", "s1", "out0", "out90"]
 CLOCKS = ("s1", "out0", "out90")     # the waves the outputs carry
-# At ss, 4.4 GHz the seeds hold C0 f12 to f42, and the C0|C1 hand-over codes lie about 25 ps
-# over T/4 there, so their windows are no lock state. The case is run and printed, and the
-# verdict leaves it out.
+# At ss, 4.4 GHz the seeds lock at C0 f9 to f14, about 30 fine steps under the C0|C1 hand-over
+# codes, which lie about 25 ps over T/4 there, so their windows are no lock state. The case is
+# run and printed, and the verdict leaves it out.
 OUTSIDE_LOCK = {("ss", "4g4", 0)}
 
 Case = namedtuple("Case", "label fin boundary name old new counted")
