@@ -1,4 +1,6 @@
 """Model against transistors on the loop's response to a frequency step."""
+from pathlib import Path
+
 import numpy as np
 
 
@@ -16,6 +18,33 @@ def _series(times, values, what):
     if np.any(np.diff(t) <= 0):
         raise AgreementError(f"{what}: times do not increase")
     return t, v
+
+
+def read_columns(path, columns):
+    """Columns of a CSV file with a header row, as arrays of floats. Lines that start with # are
+    comments. A missing file, column or value, or one that is not a number, raises."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines()
+                 if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise AgreementError(f"cannot read {path}: {error}") from None
+    if len(lines) < 2:
+        raise AgreementError(f"{path}: no header and rows")
+    head = lines[0].split(",")
+    missing = [c for c in columns if c not in head]
+    if missing:
+        raise AgreementError(f"{path}: no column {', '.join(missing)}")
+    idx = [head.index(c) for c in columns]
+    rows = []
+    for n, line in enumerate(lines[1:], 2):
+        cells = line.split(",")
+        if len(cells) != len(head):
+            raise AgreementError(f"{path}: row {n} has {len(cells)} fields, the header {len(head)}")
+        try:
+            rows.append([float(cells[i]) for i in idx])
+        except ValueError:
+            raise AgreementError(f"{path}: row {n} is not numbers: {line!r}") from None
+    return [np.array(col) for col in zip(*rows)]
 
 
 def corrections(code_times, positions, t_step):

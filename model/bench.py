@@ -1127,8 +1127,8 @@ def model_agreement(folder, fin, fit, plan, tr_dir, start, log):
     the same frequency step, against the transistor run's detector error and codes. The model's
     ck_div rises are brought onto the transistor run's by the difference of the first."""
     from model import agreement, scenarios
-    te, e = read_csv_columns(tr_dir / "tr_error.csv", ["time_ns", "m4_minus_ck_pd_ps"])
-    tc, cc, ff = read_csv_columns(tr_dir / "tr_code.csv", ["time_ns", "coarse", "fine"])
+    te, e = agreement.read_columns(tr_dir / "tr_error.csv", ["time_ns", "m4_minus_ck_pd_ps"])
+    tc, cc, ff = agreement.read_columns(tr_dir / "tr_code.csv", ["time_ns", "coarse", "fine"])
     t_step = plan["t_step"] * 1e9
     shift = 0.0
     for _ in range(2):
@@ -1254,14 +1254,6 @@ def own_run_fit(flip, fin):
     fit["ld_lead_ps"] = (ph["tdiv"] - ph["tldf"]) * 1e12
     fit["generator"] = "the loop bench's own measurements (python3 -m model.bench --loop); TDC, reference detector and input buffer typical"
     return fit, scale
-
-
-def read_csv_columns(path, columns):
-    lines = Path(path).read_text().splitlines()
-    head = lines[0].split(",")
-    idx = [head.index(c) for c in columns]
-    rows = [line.split(",") for line in lines[1:] if line.strip()]
-    return [np.array([float(r[i]) for r in rows]) for i in idx]
 
 
 def run_loop(a):
@@ -1429,7 +1421,8 @@ def main():
 
 
 if __name__ == "__main__":
+    from model import agreement, fit as fitting
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, agreement.AgreementError, fitting.FitError) as error:
         raise SystemExit(f"loop bench failed: {error}")
