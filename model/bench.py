@@ -1156,18 +1156,21 @@ def model_agreement(folder, fin, fit, plan, tr_dir, start, log):
     return worst, delay_pct, slew_pct
 
 
-def flip_position(fit, fin, c):
-    """Fine position from coarse c's f 0 at which the model's line, on its fit, puts the
-    detector's input error on its offset (a straight line through f 0 and 63 of c)."""
+def line_errors(fit, fin, c):
+    """The model's detector input error (ps) at f 0 to 63 of coarse c on its fit."""
     from model import lq_model
     checked = lq_model.load_fit(fit)
     per_ps = 1e12 / fin
+    return np.array([lq_model.line_delay(checked, (1 << c) - 1, f) - per_ps - checked["skew_ps"] for f in range(64)])
 
-    def err(f):
-        return lq_model.line_delay(checked, (1 << c) - 1, f) - per_ps - checked["skew_ps"]
 
-    e0, e63 = err(0), err(63)
-    return (checked["pd_offset_ps"] - e0) / ((e63 - e0) / 63)
+def flip_position(fit, fin, c):
+    """Fine position from coarse c's f 0 at which the model's line, on its fit, puts the
+    detector's input error on its offset; the line is linear between whole fine codes."""
+    errs = line_errors(fit, fin, c)
+    if np.any(np.diff(errs) <= 0):
+        raise BenchError(f"the model's line does not lengthen with every fine step at C{c}")
+    return float(np.interp(fit["pd_offset_ps"], errs, np.arange(64.0), left=np.nan, right=np.nan))
 
 
 # ---------------------------------------------------------------- reports
@@ -1330,10 +1333,15 @@ def run_loop(a):
     worst, delay_pct, slew_pct = model_agreement(folder, a.fin, model_fit, plan, trr["run_dir"], start, log_line)
     cpu.append(measure.child_cpu_minutes())
     print(f"step_delay_err_pct = {delay_pct:.2f}\nstep_slew_err_pct = {slew_pct:.2f}\nstep_err_pct = {worst:.2f}")
+    # both fits beside the transistors: the detector's offset, the line's excess, the error at
+    # the flip's lower code and the fine position of the flip on coarse lo
+    print(f"tr_flip_err_ps = {trr['flip_err_ps']:.3f}\ntr_flip_lo_err_ps = {trr['lo_err_ps']:.3f}\n"
+          f"tr_flip_f = {lo[1] + 0.5:.1f}")
     for name, fit in (("fit", model_fit), ("own_run_fit", own)):
         print(f"{name}_pd_offset_ps = {fit['pd_offset_ps']:.3f}\n{name}_line_extra_ps = {fit['line_extra_ps']:.3f}\n"
+              f"{name}_flip_lo_err_ps = {line_errors(fit, a.fin, lo[0])[lo[1]]:.3f}\n"
               f"{name}_flip_f = {flip_position(fit, a.fin, lo[0]):.2f}")
-    print(f"own_run_fit_fine_scale = {scale:.4f}\ntr_flip_f = {lo[1] + 0.5:.2f}")
+    print(f"own_run_fit_fine_scale = {scale:.4f}")
     print(f"cpu_minutes_agreement = {cpu[5] - cpu[4]:.2f}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {measure.child_cpu_minutes():.2f}")
 
