@@ -29,7 +29,7 @@ CORE_STOP = 3.5e-9
 CORE_CHANGE = 1.86e-9      # the held code: after the TDC's sample, before ld rises again
 EXTRA_GUESS = 20.0         # in-place line error assumed when picking the held code, ps
 FLIP_GUESS = -2.5          # detector flip assumed when picking the held code, ps
-PD_SWEEP = np.round(np.arange(1.0, -6.01, -0.5), 2)   # m4 - ck_pd offsets of the sweep, ps
+PD_SWEEP = np.round(np.arange(3.0, -4.01, -0.5), 2)   # m4 - ck_pd offsets of the sweep, ps
 REFDET_STOP = 8e-9
 TAPS = 32
 # the core's node under each TDC tap: segments 1 to 3 give their eight taps and their output
@@ -218,8 +218,11 @@ def divider_phases(t, ck_pad, ck_x, ck_div, ld, level, after):
 
 def flip_point(offsets, decisions):
     """(after a 0, after a 1, mean) of the offsets where the decision flips, from a sweep that
-    runs down and then back up; decisions are 1 for an offset below the flip. Each flip lies
-    midway between the two sweep points either side of it."""
+    runs down and then back up; decisions are 1 for an offset below the flip. The down sweep's
+    first 1 brackets the flip after a 0, the up sweep's first 0 the flip after a 1, each midway
+    between the two sweep points either side. Where the flip after a 0 lies above the flip after
+    a 1 (ss), an offset between them reads the opposite of the decision before, so the decisions
+    alternate there; every decision must follow the flip of the decision before it."""
     x = np.asarray(offsets, dtype=float)
     d = np.asarray(decisions)
     if x.ndim != 1 or x.shape != d.shape or len(x) < 4:
@@ -227,20 +230,28 @@ def flip_point(offsets, decisions):
     if np.any((d != 0) & (d != 1)) or not np.all(np.isfinite(x)):
         raise MeasureError("a decision is not 0 or 1, or an offset is not a number")
     turn = int(np.argmin(x))
-    flips = []
+    brackets = []
     for part, order in ((slice(0, turn + 1), "down"), (slice(turn, None), "up")):
         xs, ds = x[part], d[part]
         steps = np.diff(xs)
         if len(xs) < 2 or (order == "down" and np.any(steps >= 0)) or (order == "up" and np.any(steps <= 0)):
             raise MeasureError(f"the sweep's {order} part is not monotonic")
         want = (0, 1) if order == "down" else (1, 0)
-        change = np.flatnonzero(ds[:-1] != ds[1:])
-        if len(change) != 1 or (ds[0], ds[-1]) != want:
-            raise MeasureError(f"no single flip {want[0]} to {want[1]} in the {order} sweep: "
+        if (ds[0], ds[-1]) != want:
+            raise MeasureError(f"no flip {want[0]} to {want[1]} in the {order} sweep: "
                                f"{''.join(str(int(v)) for v in ds)}")
-        k = change[0]
-        flips.append((xs[k] + xs[k + 1]) / 2)
-    return flips[0], flips[1], (flips[0] + flips[1]) / 2
+        k = int(np.flatnonzero(ds != ds[0])[0])
+        brackets.append(tuple(sorted((xs[k - 1], xs[k]))))
+
+    # check every decision against the bracket of the flip that follows the decision before
+    for i in range(1, len(x)):
+        low, high = brackets[int(d[i - 1])]
+        if (d[i] == 1 and x[i] >= high) or (d[i] == 0 and x[i] <= low):
+            raise MeasureError(f"decision {int(d[i])} at {x[i]:+.2f} ps after a {int(d[i - 1])} lies outside "
+                               f"that flip's bracket {low:+.2f} to {high:+.2f} ps: "
+                               f"{''.join(str(int(v)) for v in d)}")
+    after0, after1 = (sum(b) / 2 for b in brackets)
+    return after0, after1, (after0 + after1) / 2
 
 
 def stop_times(t, ck_pad, lost, level, stop_start, stop_end):

@@ -153,6 +153,50 @@ def test_flip_point_known_answer_both_orders():
     assert mean == pytest.approx(-2.0)
 
 
+def detector(offsets, after0, after1, first=0):
+    """Decisions of a detector whose flip follows its decision before: 1 below after0 after a 0,
+    below after1 after a 1."""
+    out, last = [], first
+    for x in offsets:
+        last = int(x < (after1 if last else after0))
+        out.append(last)
+    return out
+
+
+def test_flip_point_alternating_band_known_answer():
+    # the flip after a 0 above the flip after a 1, as the detector at ss: 0.6 and 1.1 read
+    # the opposite of the decision before
+    down = list(np.round(np.arange(3.0, -4.01, -0.5), 2))
+    sweep = down + down[::-1][1:]
+    dec = detector(sweep, 1.13, 0.26)
+    assert "0101" in "".join(map(str, dec))
+    after0, after1, mean = fit.flip_point(sweep, dec)
+    assert after0 == pytest.approx(1.25)
+    assert after1 == pytest.approx(0.25)
+    assert mean == pytest.approx(0.75)
+
+
+def test_flip_point_stray_decision_raises():
+    down = list(np.round(np.arange(3.0, -4.01, -0.5), 2))
+    sweep = down + down[::-1][1:]
+    dec = detector(sweep, -1.2, -0.8)
+    dec[3] = 1          # a 1 at 1.5 ps, far above either flip
+    dec[2] = 0
+    with pytest.raises(MeasureError):
+        fit.flip_point(sweep, dec)
+    dec = detector(sweep, -1.2, -0.8)
+    dec[len(down) + 2] = 0          # a 0 at -3 ps on the way up
+    with pytest.raises(MeasureError):
+        fit.flip_point(sweep, dec)
+
+
+def test_flip_point_sweep_starting_inside_the_band_raises():
+    down = list(np.round(np.arange(1.0, -6.01, -0.5), 2))
+    sweep = down + down[::-1][1:]
+    with pytest.raises(MeasureError):
+        fit.flip_point(sweep, detector(sweep, 1.13, 0.26, first=0))
+
+
 def test_flip_point_swapped_sign_raises():
     down = [1, 0.5, 0, -0.5, -1]
     up = down[::-1][1:]

@@ -32,8 +32,9 @@ def write(name, columns, t):
 
 def pd_case():
     """A detector sweep: m4 rises 1 ps later than ck_pd in the sweep's first cycle, one cycle at
-    each offset of fit.PD_SWEEP after two at the first; sb takes 1 while m4 - ck_pd < -2.2 ps
-    going down and < -1.7 ps going up (flips -2.25 and -1.75 midway between the points)."""
+    each offset from 1 to -6 ps and back in 0.5 ps steps after two at the first; sb takes 1
+    while m4 - ck_pd < -2.2 ps going down and < -1.7 ps going up (flips -2.25 and -1.75 midway
+    between the points)."""
     offsets = list(np.round(np.arange(1.0, -6.01, -0.5), 2))
     sweep = [offsets[0]] * 2 + offsets + offsets[::-1][1:]
     pd_r = [50e-12 + k * PER for k in range(len(sweep) + 1)]
