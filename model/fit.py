@@ -220,7 +220,7 @@ def flip_point(offsets, decisions):
     """(after a 0, after a 1, mean) of the offsets where the decision flips, from a sweep that
     runs down and then back up; decisions are 1 for an offset below the flip. The down sweep's
     first 1 brackets the flip after a 0, the up sweep's first 0 the flip after a 1, each midway
-    between the two sweep points either side. Where the flip after a 0 lies above the flip after
+    between the two sweep points either side, both decided after a decision like the first. Where the flip after a 0 lies above the flip after
     a 1 (ss), an offset between them reads the opposite of the decision before, so the decisions
     alternate there; every decision must follow the flip of the decision before it."""
     x = np.asarray(offsets, dtype=float)
@@ -240,7 +240,12 @@ def flip_point(offsets, decisions):
         if (ds[0], ds[-1]) != want:
             raise MeasureError(f"no flip {want[0]} to {want[1]} in the {order} sweep: "
                                f"{''.join(str(int(v)) for v in ds)}")
+        # the point before the change must itself follow a decision like its own, so that
+        # both points of the bracket were decided after the same decision
         k = int(np.flatnonzero(ds != ds[0])[0])
+        if k < 2:
+            raise MeasureError(f"the {order} sweep changes at its {'first' if k == 0 else 'second'} point, "
+                               f"so its flip is not bracketed: {''.join(str(int(v)) for v in ds)}")
         brackets.append(tuple(sorted((xs[k - 1], xs[k]))))
 
     # check every decision against the bracket of the flip that follows the decision before

@@ -197,6 +197,16 @@ def test_flip_point_sweep_starting_inside_the_band_raises():
         fit.flip_point(sweep, detector(sweep, 1.13, 0.26, first=0))
 
 
+def test_flip_point_sweep_turning_on_the_flip_raises():
+    # the turn reads 1 after a 0 and the next point 0: no point read 1 after a 1 brackets the flip
+    down = [3.0, 2.5, 2.0, 1.5, 1.0, 0.5, 0.0, -0.5, -0.91]
+    sweep = down + down[::-1][1:]
+    dec = detector(sweep, -0.76, -1.27)
+    assert dec[len(down) - 1:len(down) + 1] == [1, 0]
+    with pytest.raises(MeasureError):
+        fit.flip_point(sweep, dec)
+
+
 def test_flip_point_swapped_sign_raises():
     down = [1, 0.5, 0, -0.5, -1]
     up = down[::-1][1:]
