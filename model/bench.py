@@ -41,8 +41,10 @@ Lock point, from the detector's own decision in place:
   third correction (track_plan). The detector's input error of every reference cycle and the
   logic's code of every ck_div cycle go to tr_error.csv and tr_code.csv. quarter_err_ps is this
   run's, on both edges of out0 and out90 from the third rise to the step.
-- model_agreement: the model fitted from these runs' measurements, started in lock at the same
-  code, with the same step.
+- model_agreement: the model as the model bench fits it (model/fit.py's block decks, rerun in
+  this bench's own folder at the corner), started in lock at the transistor run's code, with the
+  same step. A fit from this bench's own runs (own_run_fit) is printed beside it and never feeds
+  the figure.
 --full: the whole transistor core and the logic from one register write 5 fine steps above the
 flip's upper code, through lock and hold.
 """
@@ -1120,16 +1122,13 @@ def analyse_started(path, fin, vdd, plan, csv_dir=None):
     return r
 
 
-def model_agreement(folder, fin, flip, plan, tr_dir, start, log):
-    """step_err_pct: the model, fitted here, started in lock at the transistor run's start code
-    with the same frequency step, against the transistor run's detector error and codes. The
-    model's ck_div rises are brought onto the transistor run's by the difference of the first."""
+def model_agreement(folder, fin, fit, plan, tr_dir, start, log):
+    """step_err_pct: the model on `fit`, started in lock at the transistor run's start code with
+    the same frequency step, against the transistor run's detector error and codes. The model's
+    ck_div rises are brought onto the transistor run's by the difference of the first."""
     from model import agreement, scenarios
-    fit, scale = agreement_fit(flip, fin)
-    (folder / "agreement_fit.json").write_text(json.dumps(fit, indent=1) + "\n")
-    log(f"agreement_fine_scale = {scale:.4f}\nagreement_line_extra_ps = {fit['line_extra_ps']:.3f}")
-    te, e = read_csv_columns(tr_dir / "tr_error.csv", ["time_ns", "m4_minus_ck_pd_ps"])
-    tc, cc, ff = read_csv_columns(tr_dir / "tr_code.csv", ["time_ns", "coarse", "fine"])
+    te, e = agreement.read_columns(tr_dir / "tr_error.csv", ["time_ns", "m4_minus_ck_pd_ps"])
+    tc, cc, ff = agreement.read_columns(tr_dir / "tr_code.csv", ["time_ns", "coarse", "fine"])
     t_step = plan["t_step"] * 1e9
     shift = 0.0
     for _ in range(2):
@@ -1147,10 +1146,31 @@ def model_agreement(folder, fin, flip, plan, tr_dir, start, log):
     transistor = (te, e, tc, cc * K_FINE + ff)
     model = (np.asarray(resp.err_time_ns) - shift, resp.err_ps, np.asarray(resp.code_time_ns) - shift,
              resp.position)
+    # the codes of both runs at each ck_div rise up to the transistor run's end
+    model_codes = [p for t, p in zip(model[2], model[3]) if t <= tc[-1] + 0.01]
+    log(f"agreement_codes_transistors = {' '.join(str(int(p)) for p in transistor[3])}\n"
+        f"agreement_codes_model = {' '.join(str(int(p)) for p in model_codes)}")
     worst, delay_pct, slew_pct, (d_tr, s_tr, d_m, s_m) = agreement.step_error_pct(transistor, model, t_step, 8e9 / fin)
     log(f"agreement_delay_ns = {d_tr:.3f} (transistors), {d_m:.3f} (model)\n"
         f"agreement_slew_ps_per_ns = {s_tr:.4f} (transistors), {s_m:.4f} (model)")
     return worst, delay_pct, slew_pct
+
+
+def line_errors(fit, fin, c):
+    """The model's detector input error (ps) at f 0 to 63 of coarse c on its fit."""
+    from model import lq_model
+    checked = lq_model.load_fit(fit)
+    per_ps = 1e12 / fin
+    return np.array([lq_model.line_delay(checked, (1 << c) - 1, f) - per_ps - checked["skew_ps"] for f in range(64)])
+
+
+def flip_position(fit, fin, c):
+    """Fine position from coarse c's f 0 at which the model's line, on its fit, puts the
+    detector's input error on its offset; the line is linear between whole fine codes."""
+    errs = line_errors(fit, fin, c)
+    if np.any(np.diff(errs) <= 0):
+        raise BenchError(f"the model's line does not lengthen with every fine step at C{c}")
+    return float(np.interp(fit["pd_offset_ps"], errs, np.arange(64.0), left=np.nan, right=np.nan))
 
 
 # ---------------------------------------------------------------- reports
@@ -1188,8 +1208,9 @@ def log_line(text):
 TYPICAL_FIT = ROOT / "model" / "fit_tt.json"
 
 
-def agreement_fit(flip, fin):
-    """The model's fit from this bench's own measurements at the corner: the segment table of
+def own_run_fit(flip, fin):
+    """A diagnostic printed beside step_err_pct, which it never feeds: the model's fit from this
+    bench's own measurements at the corner, the segment table of
     the lock point, its fine part scaled so that the table's slope round the flip's lower code
     equals the line's mean slope in place over the held run's 24 fine steps (the model's
     segment is linear between its table points; the four stepped codes round the flip carry the
@@ -1236,14 +1257,6 @@ def agreement_fit(flip, fin):
     fit["ld_lead_ps"] = (ph["tdiv"] - ph["tldf"]) * 1e12
     fit["generator"] = "the loop bench's own measurements (python3 -m model.bench --loop); TDC, reference detector and input buffer typical"
     return fit, scale
-
-
-def read_csv_columns(path, columns):
-    lines = Path(path).read_text().splitlines()
-    head = lines[0].split(",")
-    idx = [head.index(c) for c in columns]
-    rows = [line.split(",") for line in lines[1:] if line.strip()]
-    return [np.array([float(r[i]) for r in rows]) for i in idx]
 
 
 def run_loop(a):
@@ -1305,12 +1318,31 @@ def run_loop(a):
         print(f"tdc_first_c = {first['c']}\ntdc_first_f = {first['f']}\n"
               f"tdc_first_err_steps = {first['c'] * K_FINE + first['f'] - trr['flip_lo_pos']}")
 
-    # the model's agreement
+    # the model bench's fit, rerun here from its own block decks
+    from model import fit as fitting
+    fitted = fitting.fit(folder / "fit", env, a.corner, log=log_line)
+    model_fit = fitting.fit_file(fitted, f"generated by python3 -m model.bench --loop (model/fit.py's block decks) at {corner}")
+    (folder / "model_fit.json").write_text(json.dumps(model_fit, indent=1) + "\n")
+    cpu.append(measure.child_cpu_minutes())
+    log_line(f"cpu_minutes_fit = {cpu[4] - cpu[3]:.2f}")
+
+    # the model's agreement on that fit
     flip = dict(est, lo=lo, hi=hi, flip_err_ps=trr["flip_err_ps"], lo_err_ps=trr["lo_err_ps"])
-    worst, delay_pct, slew_pct = model_agreement(folder, a.fin, flip, plan, trr["run_dir"], start, log_line)
+    own, scale = own_run_fit(flip, fin=a.fin)
+    (folder / "own_run_fit.json").write_text(json.dumps(own, indent=1) + "\n")
+    worst, delay_pct, slew_pct = model_agreement(folder, a.fin, model_fit, plan, trr["run_dir"], start, log_line)
     cpu.append(measure.child_cpu_minutes())
     print(f"step_delay_err_pct = {delay_pct:.2f}\nstep_slew_err_pct = {slew_pct:.2f}\nstep_err_pct = {worst:.2f}")
-    print(f"cpu_minutes_agreement = {cpu[4] - cpu[3]:.2f}")
+    # both fits beside the transistors: the detector's offset, the line's excess, the error at
+    # the flip's lower code and the fine position of the flip on coarse lo
+    print(f"tr_flip_err_ps = {trr['flip_err_ps']:.3f}\ntr_flip_lo_err_ps = {trr['lo_err_ps']:.3f}\n"
+          f"tr_flip_f = {lo[1] + 0.5:.1f}")
+    for name, fit in (("fit", model_fit), ("own_run_fit", own)):
+        print(f"{name}_pd_offset_ps = {fit['pd_offset_ps']:.3f}\n{name}_line_extra_ps = {fit['line_extra_ps']:.3f}\n"
+              f"{name}_flip_lo_err_ps = {line_errors(fit, a.fin, lo[0])[lo[1]]:.3f}\n"
+              f"{name}_flip_f = {flip_position(fit, a.fin, lo[0]):.2f}")
+    print(f"own_run_fit_fine_scale = {scale:.4f}")
+    print(f"cpu_minutes_agreement = {cpu[5] - cpu[4]:.2f}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {measure.child_cpu_minutes():.2f}")
 
 
@@ -1398,7 +1430,8 @@ def main():
 
 
 if __name__ == "__main__":
+    from model import agreement, fit as fitting
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, agreement.AgreementError, fitting.FitError) as error:
         raise SystemExit(f"loop bench failed: {error}")
