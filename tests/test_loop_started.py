@@ -228,13 +228,13 @@ def _built():
 
 
 def test_tdc_first_known_word():
-    # taps 1..4 high, 5..8 low, 9..16 high: n 9. With the logic's table (taps 8 and 9 at 139
-    # and 157), K0 161 and count 9's offset 18: x = (-4 + 14 + 1) / 2 = 5 (Q.6), so C0 and
-    # f = 32 + round(44 (5/64 - 1/2)) = 13
+    # taps 1..4 high, 5..8 low, 9..16 high: n 9. With the logic's table (taps 8 and 9 at 137
+    # and 156), K0 166 and count 9's offset 20: x = (-9 + 10 + 1) / 2 = 1 (Q.6), so C0 and
+    # f = 32 + round(44 (1/64 - 1/2)) = 11
     _built()
     print("decoding 0x0000FF0F through lq_logic in Icarus")
     r = bench.tdc_first(0x0000FF0F)
-    assert (r["n"], r["valid"], r["c"], r["f"]) == (9, 1, 0, 13)
+    assert (r["n"], r["valid"], r["c"], r["f"]) == (9, 1, 0, 11)
     # one tap later: the bracket of taps 9 and 10
     r = bench.tdc_first(0x0001FE0F)
     assert r["n"] == 10 and r["valid"] == 1 and (r["c"], r["f"]) != (0, 17)
