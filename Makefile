@@ -6,7 +6,7 @@
 #   make model CORNER=ss the model bench at one corner (python3 -m model.bench --model)
 #   make loop CORNER=ss  the loop bench's two runs at one corner (python3 -m model.bench --loop: settling
 #                        with behavioural segments and divider, then transistors alone)
-#   make loop-full CORNER=ss     the whole transistor loop from one override write (about an hour)
+#   make loop-full CORNER=ss     the whole transistor loop from reset, 80 ns (about an hour)
 #   make loop-vvp        the loop bench's Icarus builds: the logic started in lock for d_cosim,
 #                        and the first code from one TDC word
 #   make ckdiv-load      the logic's load on ck_div from lq_logic on the kit's cells (yosys)
@@ -97,7 +97,7 @@ loop-vvp: $(COSIM_BUILD)/lq_cosim_track.vvp $(COSIM_BUILD)/lq_tdc_first.vvp
 ckdiv-load:
 	yosys -q -c benches/ckdiv_load.tcl
 
-loop-full: cosim-vvp
+loop-full: cosim-vvp loop-vvp
 	$(PYTHON) -m model.bench --full --corner $(CORNER)
 
 bench-seg:

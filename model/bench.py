@@ -2,7 +2,7 @@
 """Lerka-Quad's loop bench (signoff bench `loop`) and the whole transistor loop (make loop-full).
 
     python3 -m model.bench --loop [--corner tt] [--fin 4e9]      the signoff bench's two runs
-    python3 -m model.bench --full [--corner tt] [--stop-ns 70]   the whole transistor loop
+    python3 -m model.bench --full [--corner tt] [--stop-ns 80]   the whole transistor loop
     python3 -m model.bench --model [--corner tt]
 
 Under signoff it runs in $SIGNOFF_DIR with the corner's $SIGNOFF_HEADER and the cells of
@@ -10,19 +10,15 @@ $SIGNOFF_NETLIST; by hand it makes both from the locked limits file and cells/ i
 build/loop-<corner>/ (--loop) or build/loop-full-<corner>/ (--full). Every core deck loads ck_div
 with the logic's clock input (CKDIV_LOAD).
 
-Lock point, from the detector's own decision in place:
+Lock point of --loop, from the detector's own decision in place:
 1. The segment's transistor bench (benches/seg_tune.sp) at f 0 and 63 of C = 0, 1, .. until
    T/4 lies inside C, then at two interpolated fine codes, gives the code (C, f) nearest T/4 and
    the delay table d(C, f) at the corner.
 2. The whole transistor core with the bus held at that code and 24 steps below (bench sources,
    no logic) gives the fourth segment's rise against ck_pd at both, so the code where the timing
-   in place crosses zero, the line's slope in place and the divider's phases. With --loop the
-   run first holds the measurement code with tdc_en high for one ck_div cycle, and the TDC's word
-   is decoded by the logic itself in Icarus (model/lq_tdc_first.sv) into the first code.
-3. --full only: the whole core with the bus stepped once a ck_div cycle through that code and
-   three below; bb_q read two rises after each code gives the two adjacent codes where the
-   detector flips, and the detector's input error at each (up to two more stepped runs round
-   the zero of the errors measured so far when the flip lies outside those codes).
+   in place crosses zero, the line's slope in place and the divider's phases. The run first
+   holds the measurement code with tdc_en high for one ck_div cycle, and the TDC's word is
+   decoded by the logic itself in Icarus (model/lq_tdc_first.sv) into the first code.
 
 --loop, the specification's two runs (each figure names its run):
 - settling run: behavioural segments (model/behavioural/lqb_seg.sp, delay from the segment's
@@ -43,8 +39,10 @@ Lock point, from the detector's own decision in place:
   run's, on both edges of out0 and out90 from the third rise to the step.
 - model_agreement: the model fitted from these runs' measurements, started in lock at the same
   code, with the same step.
---full: the whole transistor core and the logic from one register write 5 fine steps above the
-flip's upper code, through lock and hold.
+--full: the whole transistor core and the logic in d_cosim from reset, for FULL_STOP_NS: the
+logic measures with the TDC on transistors, decodes, searches and tracks, and sets the lock flag
+itself. No register is written. The flip and the first code's distance from it come from the
+run's own dither (analyse_reset).
 """
 import argparse
 import json
@@ -75,8 +73,10 @@ TDC_CHANGE = 1.86e-9   # held run with the TDC: the measurement code until after
 BEHAVIOURAL = ROOT / "model" / "behavioural"
 K_FINE = 44          # fine steps per coarse step, the logic's reset value (hand-over)
 SETTLE_OFFSET = 6    # the settling run starts this many fine steps above the timing's zero
-FULL_OFFSET = 5      # the whole transistor loop starts this many above it (6 above the lower)
 STEP_FINE = 6        # the least frequency step, in fine steps of the line in place
+# the whole loop from reset: the model locks 43 to 52 ns after release over 3.6 to 4.4 GHz, and
+# hold needs 4 settled decisions (16 ns) more
+FULL_STOP_NS = 80.0
 MAX_STEP = "2.5p"    # a 4 ps step moved line edges by 5 ps
 T_WRITE_NS = 10.41   # the one register write: third hclk rise (200 MHz) after reset
 STEP_PLAN = 7.5      # the frequency step in fine steps of the held run's slope in place
@@ -378,17 +378,22 @@ def ref_step(per, t_step, per2, t_stop):
 def logic_block(word):
     """The logic in d_cosim, its bridges, and one register write of `word` to register 1 at
     the hclk rise of T_WRITE_NS (hclk 200 MHz, rising at 0.41 ns + k 5 ns; reset released at
-    0.31 ns, so this is the first rise after the hclk reset synchroniser)."""
+    0.31 ns, so this is the first rise after the hclk reset synchroniser). With word None there
+    is no write: we stays low and the logic runs from reset on its own."""
     qs = " ".join(f"q{i}" for i in range(1, 33))
     outs = BUS_BITS + ["tdc_en", "oe"]
     bridged = " ".join(f"b{name}" for name in outs)
     drivers = bus_drivers(outs)
     ins = "dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe"
-    wbits = " ".join("hi" if (word >> (15 - i)) & 1 else "lo" for i in range(16))
+    wbits = " ".join("hi" if word is not None and (word >> (15 - i)) & 1 else "lo" for i in range(16))
     dqs = " ".join(f"dq{i}" for i in range(1, 33))
     t0 = T_WRITE_NS - 2.5
+    write = (f"pwl(0 0 {t0:.3f}n 0 {t0 + 0.02:.3f}n {{vdd}} {t0 + 5:.3f}n {{vdd}} {t0 + 5.02:.3f}n 0)"
+             if word is not None else "0")
+    wnote = ("One write to register 1: bit 15 (go) and the codes." if word is not None
+             else "No register write.")
     return f"""Vhck ahck 0 pulse(0 {{vdd}} 0.4n 20p 20p 2.48n 5n)
-Vwe awe 0 pwl(0 0 {t0:.3f}n 0 {t0 + 0.02:.3f}n {{vdd}} {t0 + 5:.3f}n {{vdd}} {t0 + 5.02:.3f}n 0)
+Vwe awe 0 {write}
 * ---- bridges into the logic (bench parts): thresholds at mid-supply, 1 ps delays
 .model adcb adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 abr [ck_div ahck rst_n bb_q ref_lost awe {qs}]
@@ -398,7 +403,7 @@ alo lo d_lo
 ahi hi d_hi
 .model d_hi d_pullup
 * input pins, din[56] first: tdc_q[31:0] (tap 32 first), wdata[15:0], addr[2:0], we, ref_lost,
-* bb_q, rst_n, hclk, ck_div. One write to register 1: bit 15 (go) and the codes.
+* bb_q, rst_n, hclk, ck_div. {wnote}
 adut [ {" ".join(f"dq{i}" for i in range(32, 0, -1))}
 + {wbits}
 + lo lo hi dwe drl dbb drst dhck dck ]
@@ -460,6 +465,39 @@ Cl90 out90 0 10f
 .options method=trap klu
 .tran {MAX_STEP} {t_stop_ns:.3f}n uic
 {CONTROL.format(start="run", t_check=t_stop_ns - 0.05)}.end
+"""
+
+
+FULL_VECTORS = LOOP_VECTORS + " v(rst_n)"
+
+
+def full_deck(fin, vdd, t_stop_ns):
+    """The whole transistor core and the logic from reset, with no register write. The TDC's
+    word is read where tdc_en first falls, at the ck_div rise at which the logic captures it; a
+    run in which tdc_en never rose reads none."""
+    level = vdd / 2
+    words = "\n".join(f"meas tran tdcq{i} find v(q{i}) when v(tdc_en)={level:.4f} fall=1" for i in range(1, 33))
+    return deck_head("Lerka-Quad whole transistor loop: transistor core, the logic in d_cosim from reset",
+                     fin, ("loop_cells.spice",), "",
+                     "* reference: ideal edges (15 ps) behind 50 ohm (bench parts)\n" + ref_pulse()) + f"""{core_pins()}
+* each output drives 10 fF
+Cl0 out0 0 10f
+Cl90 out90 0 10f
+{logic_block(None)}
+.options method=trap klu
+.tran {MAX_STEP} {t_stop_ns:.3f}n uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran t_end_check find v(ck_pad) at={t_stop_ns - 0.05:.3f}n
+let tdc_en_top = vecmax(v(tdc_en))
+if tdc_en_top > {level:.4f}
+{words}
+end
+wrdata loop.txt {FULL_VECTORS}
+.endc
+.end
 """
 
 
@@ -634,51 +672,6 @@ def tdc_first(word, vvp=TDC_FIRST_VVP):
     return r
 
 
-def stepped_schedule(fin, r1, codes):
-    """The bus of a stepped run: codes[0] from reset, codes[j] from ck_div rise j + 150 ps (rise 1
-    at r1); and the time of the last decision's read, rise len(codes) + 1 + 100 ps."""
-    div = 8.0 / fin
-    rises = [r1 + k * div for k in range(len(codes) + 2)]    # rises[k] is rise k + 1
-    schedule = [(0.0,) + codes[0]] + [(rises[j - 1] + 150e-12,) + codes[j] for j in range(1, len(codes))]
-    return schedule, rises[len(codes)] + 0.1e-9
-
-
-def stepped_run(folder, env, fin, vdd, r1, codes, tag):
-    """The whole core with the bus stepped by bench sources (stepped_schedule), analysed by
-    stepped_decisions."""
-    schedule, t_read = stepped_schedule(fin, r1, codes)
-    name = f"core_step_{tag}"
-    run_transistor(folder, name + ".sp",
-                held_deck(f"core with the bus stepped once a ck_div cycle ({tag})", fin, schedule,
-                          (t_read + 0.1e-9) * 1e9, name + ".txt"), env)
-    return stepped_decisions(folder / (name + ".txt"), fin, vdd, r1, codes, name)
-
-
-def stepped_decisions(path, fin, vdd, r1, codes, name):
-    """Per code of a stepped run: bb_q read at rise j + 2 (the logic's own timing: the detector
-    samples in cycle j + 1, recaptures at its ck_div fall) and the detector's input error over
-    the ck_pd rises in which the line holds that code."""
-    per = 1.0 / fin
-    e = held_edges(path, vdd)
-    real_r = e["ck_div_r"]
-    if len(real_r) < len(codes) + 1 or abs(real_r[0] - r1) > 20e-12:
-        raise BenchError(f"{name}: ck_div rises moved from the held run's ({real_r[:2]} against {r1})")
-    if e["time"][-1] < real_r[len(codes)] + 0.105e-9:
-        raise BenchError(f"{name}: the data end before the last decision's read")
-    tpd, err = measure.cycle_errors(e["m4_r"], e["ck_pd_r"], per)
-    out = []
-    for j, code in enumerate(codes):
-        read = real_r[j + 1] + 0.1e-9
-        bb = measure.levels_to_bits(measure.sample(e["time"], e["w"]["bb_q"], [read]), vdd)[0]
-        start = (real_r[0] - 2 * per) if j == 0 else (real_r[j - 1] + 6 * per)
-        stop = real_r[j] + 4.5 * per
-        sel = (tpd > start) & (tpd < stop)
-        if np.count_nonzero(sel) < 3:
-            raise BenchError(f"{name}: fewer than 3 ck_pd rises at code {code}")
-        out.append((code, int(bb), float(np.mean(err[sel])) * 1e12))
-    return out
-
-
 def code_at(c, p, kc_below, kc_above):
     """The bus code (C, f) of fine position p counted from coarse c's f 0."""
     if p < 0:
@@ -723,57 +716,6 @@ def lock_estimate(folder, env, fin, vdd, log, tdc=False):
             "zero": zero, "slope_held": slope_held, "kc_below": kc_below, "kc_above": kc_above}
 
 
-def lock_flip(folder, env, fin, vdd, est, log):
-    """Step 3: one stepped run of the whole core through the estimate and three codes below it
-    (first_positions; the detector flipped 1 to 2 steps below the timing's zero in place, at
-    m4 - ck_pd of -2.4 to -3.0 ps); while the flip is not among the codes tried, up to twice more
-    round the zero of the errors measured so far. Returns est with the flip added."""
-    c, held = est["c"], est["held"]
-    tried = {}
-    points = [(est["f_seg"], held["err_ps"]), (est["f_seg"] - HELD_SPAN, held["err_b_ps"])]
-
-    def try_codes(positions, tag):
-        codes = [code_at(c, p, est["kc_below"], est["kc_above"]) for p in positions]
-        got = stepped_run(folder, env, fin, vdd, held["div_rise"], codes, tag)
-        for p, (code, bb, err) in zip(positions, got):
-            tried[p] = (code, bb, err)
-            points.append((p, err))
-
-    try_codes(first_positions(est), "0")
-    for attempt in range(3):
-        pos = sorted(tried)
-        try:
-            lo, hi = measure.flip_codes(pos, [tried[p][1] for p in pos])
-            break
-        except measure.MeasureError as error:
-            if attempt == 2:
-                raise BenchError(f"no flip found in place: {error}")
-            if not (all(tried[p][1] == 1 for p in pos) or all(tried[p][1] == 0 for p in pos)):
-                raise BenchError(f"decisions in place out of order: {error}")
-            z = int(round(zero_code(points)[0]))
-            more = [p for p in range(z - 2, z + 2) if p not in tried]
-            if not more:
-                more = list(range(pos[-1] + 1, pos[-1] + 4)) if tried[pos[-1]][1] == 1 else list(range(pos[0] - 3, pos[0]))
-            log(f"# flip outside the codes tried, trying {more}")
-            try_codes(more, str(attempt + 1))
-    pos = sorted(tried)
-    errs = np.array([tried[p][2] for p in pos])
-    slope_in_place = float(np.polyfit(pos, errs, 1)[0])
-    for p in pos:
-        code, bb, err = tried[p]
-        log(f"# in place C{code[0]} f{code[1]}: bb_q {bb}, m4 - ck_pd {err:+.2f} ps")
-    flip_err = (tried[lo][2] + tried[hi][2]) / 2
-    lo_code, hi_code = tried[lo][0], tried[hi][0]
-    log(f"lock_flip_c = {lo_code[0]}\nlock_flip_f = {lo_code[1]}\nlock_flip_err_ps = {flip_err:.3f}\n"
-        f"line_slope_in_place_ps = {slope_in_place:.4f}")
-    return dict(est, lo=lo_code, hi=hi_code, flip_err_ps=flip_err, slope_in_place=slope_in_place,
-                lo_err_ps=tried[lo][2])
-
-
-def find_flip(folder, env, fin, vdd, log):
-    return lock_flip(folder, env, fin, vdd, lock_estimate(folder, env, fin, vdd, log), log)
-
-
 # ---------------------------------------------------------------- the two runs
 
 def settle_params(flip, shift):
@@ -797,12 +739,6 @@ def settle_deck(fin, flip, word, t_stop_ns, shift):
                      "transistors, the logic in d_cosim", fin, word, t_stop_ns, core="lq_core_settle",
                      cells=("loop_cells.spice", "settle_cells.spice"), params=params)
     return deck
-
-
-def first_positions(est):
-    """Fine positions (from coarse est["c"]'s f 0) of the first stepped codes: the estimate and
-    three below it (the detector flipped 1 to 2 steps below the timing's zero in place)."""
-    return list(range(est["f_est"] - 3, est["f_est"] + 1))
 
 
 # ---------------------------------------------------------------- analysis
@@ -844,6 +780,183 @@ def analyse(path, fin, vdd):
         result["lock_ns"] = t_from * 1e9
         result["lock_flag_ns"] = (reads[start] - 0.2e-9) * 1e9
     return result
+
+
+TDC_BIT_LINE = re.compile(r"^tdcq(\d+)\s*=\s*(\S+)", re.M)
+
+
+def parse_tdc_bits(text, vdd):
+    """The TDC's word (bit i = q(i+1)) from the whole loop's tdcq1 .. tdcq32 lines, or None when
+    the log has none of them."""
+    got = {}
+    for m in TDC_BIT_LINE.finditer(text):
+        k = int(m[1])
+        if k in got or not 1 <= k <= 32:
+            raise BenchError(f"whole loop: TDC bit line tdcq{k} twice or out of range")
+        try:
+            got[k] = float(m[2])
+        except ValueError:
+            raise BenchError(f"whole loop: unreadable TDC bit tdcq{k} = {m[2]}")
+    if not got:
+        return None
+    if len(got) != 32:
+        raise BenchError(f"whole loop: {len(got)} of the 32 TDC bits in the log")
+    bits = measure.levels_to_bits([got[k] for k in range(1, 33)], vdd)
+    return sum(int(b) << i for i, b in enumerate(bits))
+
+
+def thermometer_count(cbus):
+    """Coarse code of each coarse bus word (1 << C) - 1; None for the measurement code 0xFF."""
+    counts = []
+    for word in cbus:
+        word = int(word)
+        if word == 0xFF:
+            counts.append(None)
+        elif word & (word + 1) == 0 and word < 0x80:
+            counts.append(word.bit_length())
+        else:
+            raise BenchError(f"the coarse bus read {word:02x}, neither a code nor the measurement code")
+    return counts
+
+
+def code_name(c, f):
+    return f"C{c} f{f}"
+
+
+def analyse_reset(path, fin, vdd):
+    """The whole loop from reset: the logic's code at every ck_div rise after the release, the
+    first code after the measurement, the lock flag and its hold (measure.locked), the settled
+    codes, the flip from the settled dither, and the quarter error on both edges of out0 and
+    out90 over the settled dither."""
+    names = (["ck_pad", "out0", "out90", "ck_div", "lock", "cal", "oe", "tdc_en", "rst_n", "bb_q",
+              "xcore.m4", "xcore.ck_pd"] + list(BUS_BITS))
+    w = measure.load_wrdata(path, names)
+    t = w["time"]
+    per = 1.0 / fin
+    release = measure.crossings(t, w["rst_n"], vdd / 2, "rise")
+    if len(release) != 1:
+        raise BenchError(f"rst_n rose {len(release)} times, not once")
+    release = float(release[0])
+
+    # the logic's code just after every ck_div rise
+    rises = measure.crossings(t, w["ck_div"], vdd / 2, "rise")
+    rises = rises[rises > release]
+    reads = rises + 0.2e-9
+    reads = reads[reads < t[-1]]
+    if len(reads) < 10:
+        raise BenchError("fewer than 10 ck_div cycles after the release")
+    _, fine, cbus = read_bus(w, reads, vdd)
+    coarse = thermometer_count(cbus)
+    if coarse[0] is not None:
+        raise BenchError(f"the bus held {code_name(coarse[0], fine[0])} at the first rise, not the measurement code")
+    lock = measure.levels_to_bits(measure.sample(t, w["lock"], reads), 1.0)
+    bb = measure.levels_to_bits(measure.sample(t, w["bb_q"], reads), vdd)
+    oe = measure.levels_to_bits(measure.sample(t, w["oe"], reads), vdd)
+    # the measurement code sits far from every code, so a stretch that holds it never reads settled
+    pos = np.array([-1000 if c is None else c * K_FINE + int(f) for c, f in zip(coarse, fine)])
+    changes_t = reads - 0.2e-9
+    r = {"release_ns": release * 1e9, "reads": len(reads), "t_end_ns": float(t[-1]) * 1e9,
+         "measures": len(measure.crossings(t, w["tdc_en"], vdd / 2, "rise")),
+         "cal_fail_seen": int(np.any(w["cal"][t > release] > 0.5)),
+         "trace": [(float(x), c, int(f), int(lk), int(b), int(e))
+                   for x, c, f, lk, b, e in zip(changes_t, coarse, fine, lock, bb, oe)]}
+    first = next((k for k, c in enumerate(coarse) if c is not None), None)
+    r["first"] = None if first is None else (coarse[first], int(fine[first]))
+    r["first_ns"] = None if first is None else float(changes_t[first]) * 1e9 - r["release_ns"]
+    # the codes the logic took from the first code on (SEARCH, then TRACK)
+    path_codes = []
+    if first is not None:
+        for k in range(first, len(reads)):
+            if k == first or pos[k] != pos[k - 1]:
+                path_codes.append((float(changes_t[k]) * 1e9, coarse[k], int(fine[k])))
+    r["codes"] = path_codes
+
+    flag, start = measure.locked(reads, lock, pos, need=4)
+    r["locked"] = flag
+    if not flag:
+        return r
+    lock_rises = measure.crossings(t, w["lock"], 0.5, "rise")
+    lock_rises = lock_rises[lock_rises < reads[start]]
+    if len(lock_rises) == 0:
+        raise BenchError("the lock flag reads high with no rise before it")
+    r["lock_ns"] = float(lock_rises[-1] - release) * 1e9
+    r["hold_decisions"] = (len(reads) - 1 - start) // 2
+    r["oe_held"] = int(np.all(oe[start:] == 1))
+    r["settled"] = sorted({(coarse[k], int(fine[k])) for k in range(start, len(reads))},
+                          key=lambda cf: cf[0] * K_FINE + cf[1])
+
+    # quarter error from the first edge pair after the flag on which both outputs run
+    edges = {kind: (measure.crossings(t, w["out0"], vdd / 2, kind), measure.crossings(t, w["out90"], vdd / 2, kind))
+             for kind in ("rise", "fall")}
+    firsts = []
+    for kind in ("rise", "fall"):
+        for name, x in zip(("out0", "out90"), edges[kind]):
+            after = x[x > reads[start]]
+            if len(after) == 0:
+                raise BenchError(f"{name} has no {kind} after the lock flag")
+            firsts.append(after[0])
+    t_from = max(firsts)
+    worst, by_edge, means = measure.quarter_errors_both(edges, per, t_from, t_end=t[-1])
+    r.update({"quarter_err_ps": worst * 1e12, "quarter_rise_ps": by_edge["rise"] * 1e12,
+              "quarter_fall_ps": by_edge["fall"] * 1e12, "quarter_mean_rise_ps": means["rise"] * 1e12,
+              "quarter_mean_fall_ps": means["fall"] * 1e12,
+              "quarter_mean_ps": (means["rise"] + means["fall"]) / 2 * 1e12,
+              "quarter_from_ns": float(t_from) * 1e9})
+
+    # the detector's flip from the settled dither, where it holds exactly two codes
+    try:
+        lo, hi, holds = measure.dither_flip(changes_t, pos, changes_t[start], t[-1])
+        pd_r = measure.crossings(t, w["xcore.ck_pd"], vdd / 2, "rise")
+        m4_r = measure.crossings(t, w["xcore.m4"], vdd / 2, "rise")
+        t_err, err = measure.cycle_errors(m4_r, pd_r, per)
+        errs = hold_errors(holds, t_err, err, per)
+        r["flip"] = (divmod(lo, K_FINE), divmod(hi, K_FINE), errs[lo], errs[hi])
+        r["first_err_steps"] = int(pos[first]) - lo
+    except measure.MeasureError as error:
+        r["flip"] = None
+        r["flip_note"] = str(error)
+    return r
+
+
+def report_reset(r, tdc=None):
+    """Print the whole loop's figures; tdc is lq_tdc_first's reading of the run's TDC word."""
+    print(f"release_ns = {r['release_ns']:.3f}\nmeasures = {r['measures']}\ncal_fail_seen = {r['cal_fail_seen']}")
+    if tdc is None:
+        print("tdc_word = none")
+    else:
+        print(f"tdc_word = {tdc['word']:08x}\ntdc_n = {tdc['n']}\ntdc_valid = {tdc['valid']}")
+        decoded = "cal_fail" if tdc["c"] is None else code_name(tdc["c"], tdc["f"])
+        print(f"tdc_decoded = {decoded}")
+    if r["first"] is None:
+        print("first_code = none (the bus never left the measurement code)")
+    else:
+        print(f"first_code = {code_name(*r['first'])}\nfirst_code_ns = {r['first_ns']:.2f}")
+        if tdc is not None and tdc["c"] is not None:
+            print(f"first_code_is_decoded = {int(r['first'] == (tdc['c'], tdc['f']))}")
+    print("codes = " + " ".join(f"{code_name(c, f)}@{x - r['release_ns']:.1f}" for x, c, f in r["codes"]))
+    print(f"locked = {r['locked']}")
+    if r["locked"]:
+        print(f"lock_ns = {r['lock_ns']:.2f}\nhold_decisions = {r['hold_decisions']}\noe_held = {r['oe_held']}")
+        print("settled_codes = " + " ".join(code_name(c, f) for c, f in r["settled"]))
+        for name in ("quarter_err_ps", "quarter_rise_ps", "quarter_fall_ps", "quarter_mean_rise_ps",
+                     "quarter_mean_fall_ps", "quarter_mean_ps"):
+            print(f"{name} = {r[name]:.3f}")
+        if r["flip"] is None:
+            print(f"flip = none ({r['flip_note']})")
+        else:
+            lo, hi, e_lo, e_hi = r["flip"]
+            print(f"flip = {code_name(*lo)} | {code_name(*hi)}\nflip_err_lo_ps = {e_lo:.3f}\nflip_err_hi_ps = {e_hi:.3f}\n"
+                  f"first_code_err_steps = {r['first_err_steps']:+d}")
+    else:
+        tail = r["trace"][-12:]
+        print("last_codes = " + " ".join("meas" if c is None else code_name(c, f) for _, c, f, *_ in tail))
+
+
+def write_trace(path, r):
+    with open(path, "w") as out:
+        out.write("time_ns,coarse,fine,lock,bb_q,oe\n")
+        for x, c, f, lk, b, e in r["trace"]:
+            out.write(f"{x * 1e9:.4f},{'meas' if c is None else c},{f},{lk},{b},{e}\n")
 
 
 # ---------------------------------------------------------------- the loop bench, started in lock
@@ -1168,7 +1281,7 @@ def report(r, prefix=""):
 def prepare(kind, corner_name):
     if not VVP.exists():
         raise SystemExit(f"bench: {VVP} is missing; run make cosim-vvp first")
-    if kind == "loop":
+    if kind in ("loop", "loop-full"):
         done = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", "-s", "loop-vvp"],
                               capture_output=True, text=True)
         if done.returncode != 0 or not TRACK_VVP.exists() or not TDC_FIRST_VVP.exists():
@@ -1345,23 +1458,42 @@ def run_model(a):
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {measure.child_cpu_minutes():.2f}")
 
 
+def source_commit():
+    """The work tree's commit, marked when tracked sources differ from it."""
+    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        raise BenchError(f"git rev-parse failed: {head.stderr.strip()}")
+    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True)
+    return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
+
+
+def full_tdc(log, vdd):
+    """The run's TDC word from its log and lq_tdc_first's decode of it, or None."""
+    word = parse_tdc_bits(log, vdd)
+    return None if word is None else tdc_first(word)
+
+
 def run_full(a):
+    """The whole transistor loop from reset (make loop-full)."""
     started = time.time()
     folder, corner, env, vdd = prepare("loop-full", a.corner)
-    flip = find_flip(folder, env, a.fin, vdd, log_line)
-    c, f = code_at(flip["hi"][0], flip["hi"][1] + FULL_OFFSET, flip["kc_below"], flip["kc_above"])
-    # load, a step every 2 cycles to the flip, lock (3 alternating decisions), 4 settled decisions
-    stop_ns = a.stop_ns or max(70.0, override_load_time(a.fin, flip["held"]["div_rise"]) * 1e9
-                               + 16 * (FULL_OFFSET + 1) / a.fin * 1e9 + 12 + 16 + 4)
-    print(f"full_devices = {devices(folder, ['loop_cells.spice'], 'lq_core')}\n"
-          f"full_steps_min = {int(stop_ns / 2.5e-3)}\noverride_c = {c}\noverride_f = {f}\n"
-          f"start_steps_above_flip = {FULL_OFFSET}", flush=True)
+    stop_ns = a.stop_ns or FULL_STOP_NS
+    commit = source_commit()
+    (folder / "run.txt").write_text(f"commit {commit}\ncorner {corner}\nfin {a.fin:.6g}\nstop_ns {stop_ns:.1f}\n"
+                                    f"command python3 -m model.bench --full --corner {a.corner}\n")
+    print(f"full_commit = {commit}\nfull_devices = {devices(folder, ['loop_cells.spice'], 'lq_core')}\n"
+          f"full_sim_ns = {stop_ns:.1f}\nfull_steps_min = {int(stop_ns / 2.5e-3)}", flush=True)
+
+    # run from reset
     t0 = time.time()
-    run_ngspice(folder, "loop.sp", loop_deck("Lerka-Quad closed loop: transistor core with the logic in "
-                                             "d_cosim, one override write", a.fin,
-                                             override_word(c, f), stop_ns), env)
-    report(analyse(folder / "loop.txt", a.fin, vdd))
-    print(f"loop_sim_ns = {stop_ns:.1f}\nloop_minutes = {(time.time() - t0) / 60:.2f}")
+    log = run_transistor(folder, "loop.sp", full_deck(a.fin, vdd, stop_ns), env)
+    print(f"loop_minutes = {(time.time() - t0) / 60:.2f}", flush=True)
+
+    # read it
+    r = analyse_reset(folder / "loop.txt", a.fin, vdd)
+    write_trace(folder / "full_code.csv", r)
+    report_reset(r, full_tdc(log, vdd))
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}\nbench_cpu_minutes = {measure.child_cpu_minutes():.2f}")
 
 
@@ -1372,18 +1504,22 @@ def main():
     ap.add_argument("--model", action="store_true", help="the model bench: fit at the corner, then the model's runs")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--fin", type=float, default=4e9)
-    ap.add_argument("--stop-ns", type=float, default=None, help="--full: simulated ns (default: as needed, 70 or more)")
+    ap.add_argument("--stop-ns", type=float, default=None, help=f"--full: simulated ns (default {FULL_STOP_NS:.0f})")
     ap.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
-    ap.add_argument("--analyse", metavar="FOLDER", help="read a finished whole loop (loop.sp.log, loop.txt) again")
+    ap.add_argument("--analyse", metavar="FOLDER", help="read a finished run (loop.sp.log, loop.txt) again; with --full, the whole loop from reset")
     a = ap.parse_args()
     if not 1 <= a.jobs <= 3:
         raise SystemExit("bench: --jobs must be 1, 2 or 3")
     NGSPICE_SLOTS[0] = threading.Semaphore(a.jobs)
     if a.analyse:
         folder = Path(a.analyse)
-        measure.check_ngspice_log((folder / "loop.sp.log").read_text())
+        log = (folder / "loop.sp.log").read_text()
+        measure.check_ngspice_log(log)
         vdd = float(re.search(r"\.param vdd=(\S+)", (folder / "loop_header.spice").read_text())[1])
-        report(analyse(folder / "loop.txt", a.fin, vdd))
+        if a.full:
+            report_reset(analyse_reset(folder / "loop.txt", a.fin, vdd), full_tdc(log, vdd))
+        else:
+            report(analyse(folder / "loop.txt", a.fin, vdd))
         return
     if a.model:
         run_model(a)
