@@ -1,64 +1,107 @@
 #!/usr/bin/env python3
-"""Plot the closed transistor loop's lock transient at each corner (doc/lock_transient.png).
+"""Plot the whole transistor loop's lock transient from reset (doc/lock_transient.png).
 
-    python3 -m tools.plot_lock [build/loop-full-tt build/loop-full-ss build/loop-full-ff]
+    python3 -m tools.plot_lock [build/loop-full-tt] [out.png]
 
-Reads each run folder's loop.txt (the whole transistor loop, python3 -m model.bench --full, or
-a loop bench's settle/ or transistor/ folder) and plots the code position
-(coarse x K + fine, read just after every ck_div rise) and the lock flag against time. This file
-generated doc/lock_transient.png; the runs it read are named in the figure's title lines.
+Reads a finished `python3 -m model.bench --full` run folder (loop.txt, loop_header.spice and
+run.txt, which names the commit and command) and plots the logic's code after every ck_div
+rise with the lock flag, and the quarter error of every rising and falling edge pair once both
+outputs run. The title names the run.
 """
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from model import bench, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
-K = 44
-VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
+
+def run_info(folder):
+    info = dict(line.split(" ", 1) for line in (folder / "run.txt").read_text().splitlines() if " " in line)
+    for key in ("commit", "corner", "fin", "command"):
+        if key not in info:
+            raise SystemExit(f"plot_lock: {folder / 'run.txt'} has no {key}")
+    return info
 
 
-def trace(folder):
-    corner = next(p for p in reversed(folder.parts) if p.split("-")[-1] in VDD).split("-")[-1]
-    vdd = VDD[corner]
-    names = ["ck_div", "lock"] + [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
-    w = measure.load_wrdata(folder / "loop.txt", names)
-    t = w["time"]
-    reads = measure.crossings(t, w["ck_div"], vdd / 2, "rise") + 0.2e-9
-    reads = reads[reads < t[-1]]
-    bits = lambda n, lv: measure.levels_to_bits(measure.sample(t, w[n], reads), lv)
-    cbus = measure.bus_value([bits(f"c{i}", vdd) for i in range(8)])
-    fine = measure.bus_value([bits(f"f{i}", vdd) for i in range(6)])
-    coarse = np.array([bin(int(v) & 0x7F).count("1") for v in cbus])
-    pos = np.where(cbus == 0xFF, np.nan, coarse * K + fine)
-    return corner, reads, pos, bits("lock", 1.0)
+def quarter_series(path, fin, vdd, t_from):
+    """(time, error ps) of each out0 edge's pair from t_from on, for rises and for falls."""
+    w = measure.load_wrdata(path, ["out0", "out90"])
+    t, per, out = w["time"], 1.0 / fin, {}
+    for kind in ("rise", "fall"):
+        t0 = measure.crossings(t, w["out0"], vdd / 2, kind)
+        t90 = measure.crossings(t, w["out90"], vdd / 2, kind)
+        errs = measure.quarter_errors(t0, t90, per, t_from, t_end=t[-1])
+        chosen = t0[(t0 >= t_from) & (t0 <= t[-1] - per)]
+        out[kind] = (chosen, errs * 1e12)
+    return out
 
 
 def main():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    folders = [Path(a) for a in sys.argv[1:]] or [ROOT / "build" / f"loop-full-{c}" for c in ("tt", "ss", "ff")]
-    fig, axes = plt.subplots(1, len(folders), figsize=(9, 2.8), sharey=False)
-    for ax, folder in zip(np.atleast_1d(axes), folders):
-        corner, t, pos, lock = trace(folder)
-        ax.step(t * 1e9, pos, where="post", label="code (C x 44 + f)")
-        ax2 = ax.twinx()
-        ax2.step(t * 1e9, lock, where="post", color="tab:red", label="lock")
-        ax2.set_ylim(-0.1, 1.5)
-        ax2.set_yticks([0, 1])
-        ax.set_title(f"{corner}, 4 GHz", fontsize=9)
-        ax.set_xlabel("time (ns)")
-        ax.grid(alpha=0.3)
-    np.atleast_1d(axes)[0].set_ylabel("code position")
-    fig.suptitle("closed transistor loop: one override write, tracking, lock and hold (model/bench.py --full)", fontsize=9)
+
+    # read the run
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "loop-full-tt"
+    target = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / "lock_transient.png"
+    info = run_info(folder)
+    fin = float(info["fin"])
+    vdd = float(re.search(r"\.param vdd=(\S+)", (folder / "loop_header.spice").read_text())[1])
+    print(f"# reading {folder / 'loop.txt'}", flush=True)
+    r = bench.analyse_reset(folder / "loop.txt", fin, vdd)
+    release = r["release_ns"]
+    times = np.array([x * 1e9 - release for x, *_ in r["trace"]])
+    pos = np.array([np.nan if c is None else c * bench.K_FINE + f for _, c, f, *_ in r["trace"]])
+    lock = np.array([lk for _, _, _, lk, *_ in r["trace"]])
+
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7.5, 4.6), sharex=True,
+                                      gridspec_kw={"height_ratios": [3, 2]})
+
+    # codes and lock flag
+    top.step(times, pos, where="post", color="tab:blue", label=f"code (C x {bench.K_FINE} + f)")
+    meas = np.isnan(pos)
+    if meas.any():
+        end = r["first_ns"] if r["first"] is not None else times[-1]
+        top.axvspan(0, end, color="0.9", label="measurement code")
+    if r["first"] is not None:
+        c, f = r["first"]
+        top.annotate(f"first code C{c} f{f}", (r["first_ns"], c * bench.K_FINE + f), textcoords="offset points",
+                     xytext=(8, 4), fontsize=8)
+    if r["locked"]:
+        codes = ", ".join(f"C{c} f{f}" for c, f in r["settled"])
+        top.annotate(f"settled {codes}", (times[-1], pos[-1]), textcoords="offset points", xytext=(-4, 8),
+                     ha="right", fontsize=8)
+    flag = top.twinx()
+    flag.step(times, lock, where="post", color="tab:red", label="lock")
+    flag.set_ylim(-0.1, 1.6)
+    flag.set_yticks([0, 1])
+    flag.set_ylabel("lock", color="tab:red")
+    top.set_ylabel("code position")
+    top.grid(alpha=0.3)
+    top.legend(loc="upper left", fontsize=8)
+
+    # quarter error once both outputs run
+    if r["locked"]:
+        series = quarter_series(folder / "loop.txt", fin, vdd, r["quarter_from_ns"] * 1e-9)
+        for kind, colour in (("rise", "tab:green"), ("fall", "tab:purple")):
+            x, e = series[kind]
+            bottom.plot(x * 1e9 - release, e, ".", ms=3, color=colour, label=f"{kind}, worst {np.max(np.abs(e)):.2f} ps")
+        bottom.axhline(0, color="0.5", lw=0.8)
+        bottom.legend(loc="upper left", fontsize=8)
+    bottom.set_ylabel("quarter error (ps)")
+    bottom.set_xlabel("time after reset release (ns)")
+    bottom.grid(alpha=0.3)
+
+    lock_text = f"lock flag at {r['lock_ns']:.1f} ns" if r["locked"] else "no lock"
+    fig.suptitle(f"Whole transistor loop from reset, {info['corner']}, {fin / 1e9:.1f} GHz, schematic, {lock_text}\n"
+                 f"commit {info['commit']}: {info['command']}", fontsize=9)
     fig.tight_layout()
-    out = ROOT / "doc" / "lock_transient.png"
-    fig.savefig(out, dpi=90)
-    print(f"# wrote {out}")
+    fig.savefig(target, dpi=90)
+    print(f"# wrote {target}")
 
 
 if __name__ == "__main__":
