@@ -67,14 +67,12 @@ def main():
     if meas.any():
         end = r["first_ns"] if r["first"] is not None else times[-1]
         top.axvspan(0, end, color="0.9", label="measurement code")
+    notes = []
     if r["first"] is not None:
-        c, f = r["first"]
-        top.annotate(f"first code C{c} f{f}", (r["first_ns"], c * bench.K_FINE + f), textcoords="offset points",
-                     xytext=(8, 4), fontsize=8)
+        notes.append("first code C{} f{}".format(*r["first"]))
     if r["locked"]:
-        codes = ", ".join(f"C{c} f{f}" for c, f in r["settled"])
-        top.annotate(f"settled {codes}", (times[-1], pos[-1]), textcoords="offset points", xytext=(-4, 8),
-                     ha="right", fontsize=8)
+        notes.append("settled " + ", ".join(f"C{c} f{f}" for c, f in r["settled"]))
+    top.text(0.98, 0.05, "\n".join(notes), transform=top.transAxes, ha="right", va="bottom", fontsize=8)
     flag = top.twinx()
     flag.step(times, lock, where="post", color="tab:red", label="lock")
     flag.set_ylim(-0.1, 1.6)
