@@ -171,11 +171,11 @@ def run_reset_seed(corner_name, seed, fin, base):
     return seed, fin, bits, ok, t_last
 
 
-def main_reset(corner_name, jobs):
-    base = ROOT / "build" / "bench" / f"seg_random-{corner_name}"
+def run_all(jobs, calls, what):
+    """Run (function, args...) calls side by side; every failure is gathered, then the script
+    stops naming them all."""
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_reset_seed, corner_name, seed, fin, base)
-                   for fin in RESET_FINS for seed in SEEDS]
+        futures = [pool.submit(*call) for call in calls]
         results, errors = [], []
         for fut in futures:
             try:
@@ -183,7 +183,14 @@ def main_reset(corner_name, jobs):
             except RandomError as e:
                 errors.append(str(e))
     if errors:
-        raise SystemExit("seg_random --reset failed:\n  " + "\n  ".join(errors))
+        raise SystemExit(f"{what} failed:\n  " + "\n  ".join(errors))
+    return results
+
+
+def main_reset(corner_name, jobs):
+    base = ROOT / "build" / "bench" / f"seg_random-{corner_name}"
+    results = run_all(jobs, [(run_reset_seed, corner_name, seed, fin, base)
+                             for fin in RESET_FINS for seed in SEEDS], "seg_random --reset")
 
     # seeds and words
     for seed, fin, bits, ok, t_last in results:
@@ -248,16 +255,7 @@ def main():
         main_reset(a.corner, a.jobs)
         return
     base = ROOT / "build" / "bench" / f"seg_random-{a.corner}"
-    with ThreadPoolExecutor(max_workers=a.jobs) as pool:
-        futures = [pool.submit(run_seed, a.corner, seed, base) for seed in SEEDS]
-        results, errors = [], []
-        for fut in futures:
-            try:
-                results.append(fut.result())
-            except RandomError as e:
-                errors.append(str(e))
-    if errors:
-        raise SystemExit("seg_random failed:\n  " + "\n  ".join(errors))
+    results = run_all(a.jobs, [(run_seed, a.corner, seed, base) for seed in SEEDS], "seg_random")
     for seed, bits, counts, ok, ok_held in results:
         c = "".join(str(bits[n]) for n in reversed(COARSE))
         f = "".join(str(bits[n]) for n in reversed(FINE))

@@ -6,7 +6,8 @@ test or run that shows where it stands. These readings fed it: the review of the
 R12), a second reading of the plan (cases S1 to S3), the review of the first cut (L1 to L9), the
 review of the revised plan (P1 to P5), the review of the benches after the third landing (M1 to
 M9), the review of the plan revised after it (Q1 to Q5) and the review of the mismatch and
-transistor-run landings (N1 to N9). Severity is **high** where the case fails a binding
+transistor-run landings (N1 to N9) and the review of the one-offset-a-device landings and of the
+quadrature calibration (second table, its own R1 to R10). Severity is **high** where the case fails a binding
 row, **medium** where it eats a budget or the run time that CI depends on, and **low** where it
 concerns the records. Results are from schematic runs on the ASAP7 models unless a row says
 model. "Next stage" marks a part that is not built yet and stands in ``signoff/pending``.
@@ -399,9 +400,9 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
        found late bits at every corner from a runt window that ``ld``'s rise opens (note 119).
      - Seeds 9 to 24 at tt run without a stop (note 120); ``make mismatch-wide`` runs its 32 seeds
        at tt, ss and ff without a stop after the mends of notes 122 and 124. ``make handover-mismatch`` at commit
-       919b9f6: 116 / 54 / 7 late bits at ss / tt / ff; the armed window (commits 06a9643,
-       b65c7c0, not taken yet) clears tt and leaves 32 at ss, at codes that are not held there.
-       Listed in ``signoff/pending``.
+       919b9f6: 116 / 54 / 7 late bits at ss / tt / ff. The armed window is now taken (design
+       note 125), and at the lock codes the same bench finds no late bit and no mixed code at
+       any corner (note 128; second table, R2 and R3).
    * - N3
      - Three mismatch rows were met by a netlist rewrite (``m`` one-fin devices drawing sigma /
        sqrt(m)), not by the circuit.
@@ -443,18 +444,116 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - The transistor run holds a lock that it was given; the whole loop from reset was last run
        at 3223758.
      - medium
-     - None for the row (the specification's two-run split). ``make loop-full`` is rerun at the
-       current revision.
-     - Next stage: ``make loop-full`` at tt, ss and ff (``release-loop-full`` in
-       ``signoff/pending``).
+     - None for the row (the specification's two-run split). ``make loop-full`` now runs the
+       whole transistor core and the logic from reset: MEASURE with the TDC on transistors,
+       SEARCH, TRACK and the lock flag set by the logic, no register written.
+     - ``make loop-full`` at tt, ss and ff at commit LOOPFULL_COMMIT (datasheet, section Whole
+       transistor loop): LOOPFULL_RESULT
    * - N8
      - ``model_agreement`` compares the transistors with a model fitted from the same run.
      - high
-     - Compare with the model as the model bench fits it from block simulations.
-     - Next stage (``model-agreement-own-fit`` in ``signoff/pending``).
+     - The loop bench reruns the model bench's block decks (``model/fit.py``) in its own folder
+       and compares the transistor run with that model, started at the same code with the same
+       step; the own-run fit is printed beside it and feeds nothing (design note 127).
+     - ``model_agreement`` at every corner (loop bench): 5.72 / 18.87 / 1.26 % by hand at
+       8aa4f54; the CI figures are in the datasheet. The detector offset in place is still about
+       0.9 ps off at ss (``model-pd-offset-in-place``). A unit test gives ``step_error_pct`` a
+       response one decision cycle late (100.8 %) and one with half the fine slope (42.7 %)
+       against a committed tt transistor response.
    * - N9
      - (checked, not a fault) ``measure.decision_zero`` takes its zero from the moves it judges.
      - low
      - A logic of the wrong sign makes the deciding samples overlap, which fails; after the
        step each move must also follow the step's sign. No change.
      - Unit tests of ``decision_zero``.
+
+
+Review of the one-offset-a-device landings and of the quadrature calibration
+----------------------------------------------------------------------------
+
+This reading numbers its cases R1 to R10 again; they are not the plan's R1 to R12 above. R6 to
+R10 concern the quadrature calibration, which is not built yet, so they stay open until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, and where it stands
+   * - R1
+     - The quarter error over mismatch has no margin by open-loop matching: 16 unseen seeds miss
+       at tt, 4.4 GHz (5.06 ps), and the 8 fixed seeds miss at ss, 4.4 GHz (5.26 ps) after three
+       recorded attempts.
+     - high
+     - The output path calibrates itself: out90's rise and fall trims set by a quadrature
+       detector at the outputs.
+     - Next stage: the calibration blocks, logic and model are not built (``signoff/pending``);
+       ``quarter_4g4`` at ss stays pending with its attempts.
+   * - R2
+     - ``ld`` rises inside a master's in & out window and opens a runt: 54 late bits and 3 mixed
+       codes at tt on the 8 seeds (design note 119).
+     - high
+     - The armed window, arm = ld & (a | arm), is taken in every segment (design note 125); the
+       model's window and the behavioural segment follow it, and the tap table and fits were
+       rerun (note 126).
+     - ``make handover-mismatch`` at the lock codes, tt, ss and ff: no late bit and no mixed code
+       (design note 128). ``make bench-random-reset``: every random word reaches the
+       measurement code at every corner. The latch fault on the armed gate is caught in CI.
+   * - R3
+     - The C0 f63 -> C1 f20 case at ss, 4.4 GHz lies 25 ps over T/4, at codes the loop never
+       holds there.
+     - medium
+     - The hand-overs are written at the coarse boundary nearest the seeds' own lock codes at
+       each corner and frequency; the ss case is kept as a listed case outside lock.
+     - ``make handover-mismatch`` at tt, ss and ff (commit 939dc56): the ss, 4.4 GHz C0|C1 case
+       leaves 27 late bits and one mixed code, outside lock. At the lock codes the masters' high
+       time falls to 87.71 ps (tt) and 94.39 ps (ff) at 4.4 GHz on the old code C f63, the fine
+       bank's edge balance (note 128, ``handover-master-pulse`` in ``signoff/pending``); the
+       outputs keep 106.97 ps or more.
+   * - R4
+     - CI's cost measured on 2 cores moved 2.6-fold with the machine.
+     - medium
+     - One ``.ci/run`` at the end on the machine as it is, within 150 CPU-minutes; no separate
+       2-core run.
+     - CIFIGURE
+   * - R5
+     - The systematic rise/fall term was never attempted (nominal quarter error 2.49 / 2.26 /
+       1.43 ps at 4.4 GHz).
+     - medium
+     - With both edges trimmed the trims must cover it; the slave's and buffers' edge balance is
+       still aimed at.
+     - Open: ``budget-quarter-systematic`` and ``budget-seg-rise-fall`` in ``signoff/pending``.
+   * - R6
+     - A trim of the mean skew leaves half the rise/fall difference (seed 7 at ss near 4 ps).
+     - high
+     - Trim out90's rise and fall each, from a second decision on AND(o0, !o90) against AND(!o0,
+       o90).
+     - Next stage: open until the calibration is built.
+   * - R7
+     - The detector's zero would carry its own mismatch (about 20 untrimmed devices ahead of the
+       comparators, 1.5 to 2 ps at three sigma).
+     - high
+     - Offset trim with each pair of filter outputs tied at vdd/2; a second search with the
+       receivers' inputs exchanged, each trim ending at the mean of its two codes.
+     - Next stage: open until the calibration is built.
+   * - R8
+     - A binary search's first move on live outputs (7 to 9.6 ps at ss) chops a 4.4 GHz pulse.
+     - high
+     - Moves of at most 2.5 ps (4, 2, 1 steps), counted as code changes in the code-step bench
+       and the model's rows.
+     - Next stage: open until the calibration is built.
+   * - R9
+     - Decisions taken while the filters leave the rails pick the wrong side.
+     - medium
+     - Decide only once ``oe`` has been high for 2 cycles; trims held on ``ref_lost`` and kept
+       through the relock.
+     - Next stage: open until the calibration is built.
+   * - R10
+     - Each seed's own closed calibration on transistors costs 30 to 60 CPU-minutes a corner.
+     - medium
+     - Short per-seed decks in the mismatch bench (duties against trim codes, the comparator's
+       residual), the closed calibration in ``make mismatch-check`` outside CI.
+     - Next stage: open until the calibration is built.

@@ -151,16 +151,30 @@ reach 31 fine steps, so at ff one step of reach was left. The model bench's TDC 
 and -7 at 4 GHz (design note 67); the transmission-gate samplers slowed the edge they measured,
 which the model did not (design note 86). The loop bench after the TDC's change is below.
 
-Model agreement (`model_agreement`, `model/agreement.py`): the bench fits the model to its own
-runs (the segment table of the lock point with its fine part scaled to the held run's mean slope
-in place over 24 fine steps, the line's in-place excess at the flip's lower code, the detector's
-flip in place from the dither, the skew and the divider's phases; the TDC's and the reference
-detector's keys, which act in neither the start nor the step, from `model/fit_tt.json`), starts
-it in lock at the same code in the same way, runs the same frequency step, and compares the
+Model agreement (`model_agreement`, `model/agreement.py`): the bench reruns the model bench's
+block decks (`model/fit.py`: segment table, core at the measurement code, detector, missing-edge
+detector) in its own folder at the corner, builds the model exactly as the model bench does,
+starts it in lock at the transistor run's code, runs the same frequency step, and compares the
 detector's input error averaged over each ck_div cycle: the worse of the slew over the first
-three corrections after the step and the delay to the first correction. Model and transistors
-step through the same codes at the same ck_div rises; the slew differs by 6 to 14 %, most at ff
-(design note 66).
+three corrections after the step and the delay to the first correction. The model's parameters
+never come from the transistor run it is compared with. Beside the figure the bench prints the
+block fit's detector offset and line excess (`fit_pd_offset_ps`, `fit_line_extra_ps`) and those
+of a fit from its own runs (`own_run_fit_*`, a diagnostic that feeds nothing). By hand at commit
+8aa4f54 (schematic, the three corners side by side on the 8-core machine):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `step_err_pct` (%): delay / slew | 5.72: 0.01 / 5.72 | 18.87: 0.01 / 18.87 | 1.26: 0.01 / 1.26 |
+| block fit: detector offset / line excess (ps) | -1.010 / 28.997 | +0.761 / 28.556 | -1.472 / 26.613 |
+| own-run fit (printed only): detector offset / line excess (ps) | -0.751 / 25.811 | -0.159 / 24.371 | -1.489 / 18.479 |
+| flip position (fine step), transistors / block fit | 15.5 / 14.11 | 21.5 / 22.01 | 20.5 / 16.87 |
+| bench CPU (min): lock point / settling / transistor / fit | 3.03 / 3.89 / 9.68 / 3.23 | 2.82 / 3.85 / 9.66 / 3.20 | 4.35 / 4.65 / 11.21 / 3.32 |
+
+ss is the nearest to the limit: the block deck's detector offset lies about 0.9 ps from the one
+that the transistor run's dither gives, so the model's flip sits half a step above (design notes
+126 and 127, `model-pd-offset-in-place`). A unit test (`tests/test_agreement.py`) gives
+`step_error_pct` a model response one decision cycle late (100.8 %) and one with half the fine
+slope (42.7 %) against a committed tt transistor response; both exceed 20 %.
 
 The settling run's figures come from a line of behavioural segments and are not transistor
 figures; `quarter_err_ps` is the transistor run's. The settling run's lock flag comes 4 to 8 ns
@@ -345,15 +359,32 @@ but raised the nominal quarter error at 3.6 GHz to 2.3 ps, so `quarter_3g6` went
 slvt in the stages on the path lost the fine bank's monotonicity at ff. The slave's spread comes
 from four stages on the fine banks' slow nodes (note 115).
 
-**Latch writes under mismatch (`make handover-mismatch`, outside CI).** The tracker's two C0|C1
-hand-overs (C0 f63 -> C1 f20 and C1 f0 -> C0 f43) were written at 4.4 GHz into the latches of
-all five segments, with the real divider, on the 8 seeds (commit 919b9f6, before the output
-buffer's change, schematic). The slave and out90 kept every high and low time at 106.9 ps or more
-at tt and 107.4 ps at ff; at ss the least was 99.91 ps on the slave's output (seed 3, down) and
-103.3 ps on out90. Bits landed a window late at every corner (116, 54 and 7 bits at ss, tt and
-ff), because `ld`'s rise opens a runt window in a master, and in 8 of the 54 runs a master held a
-mixed code for one period (design note 119). A mend (the armed window) is built and not yet
-taken; the case stands in `signoff/pending`.
+**Latch writes under mismatch (`make handover-mismatch`, outside CI).** The bench first runs the
+mismatch bench's own measurement at the corner to find each seed's lock pair, then writes the
+tracker's two hand-overs (up C f63 -> C+1 f20, down C+1 f0 -> C f43, K = 44) at the coarse
+boundary nearest those codes, at 3.6 and 4.4 GHz, into the latches of all five segments in place
+on the 8 seeds, with the real divider and out0's buffer (commit 939dc56, armed window,
+schematic). A pulse is counted as the change's own where it is shorter than that edge's steady
+width at both codes.
+
+| corner, frequency | seeds' lock codes | boundary | late bits / mixed codes | least landing slack (ps) | least master pulse (ps) | least slave, out0, out90 pulse (ps) |
+|---|---|---|---|---|---|---|
+| tt, 3.6 GHz | C1 f28 to f35 | C0\|C1 | 0 / 0 | 36.87 | 116.88 | 132.81 |
+| tt, 4.4 GHz | C0 f39 to f47 | C0\|C1 | 0 / 0 | 8.90 | **87.71** | 106.97 |
+| ss, 3.6 GHz | C0 f32 to f40 | C0\|C1 | 0 / 0 | 14.94 | 113.39 | 127.02 |
+| ff, 3.6 GHz | C2 f34 to f41 | C2\|C3 | 0 / 0 | 26.31 | 119.60 | 132.58 |
+| ff, 4.4 GHz | C1 f32 to f39 | C1\|C2 | 0 / 0 | 14.06 | **94.39** | 108.10 |
+| ss, 4.4 GHz (listed, outside lock) | C0 f9 to f14 | C0\|C1 | 27 / 1 | -159.62 | 56.96 | 100.28 |
+
+At the lock codes no bit landed late and no code was mixed at any corner, and the outputs kept
+every pulse over 100 ps. The masters' high time at 4.4 GHz fell under 100 ps at tt and ff on the
+up hand-over's old code C f63, before the bus moved (one pulse of 98.81 ps at tt, seed 5, was the
+change's own): at C f63 each master's fall is about 4.5 ps faster than its rise, so the high time
+shrinks along the chain (design note 128, `handover-master-pulse` in `signoff/pending`). The ss,
+4.4 GHz C0|C1 case lies about 30 fine steps above the seeds' lock codes and is kept as a listed
+case outside lock. The bench took 45.5 / 44.2 / 53.8 CPU-minutes at tt / ss / ff on the loaded
+8-core machine. Before the armed window (commit 919b9f6) the C0|C1 case left 116, 54 and 7 late
+bits at ss, tt and ff, and a master held a mixed code for a period in 8 of 54 runs (note 119).
 
 **Whole-core check (`make mismatch-check CORNER=tt`, outside CI; earlier revision, m = n drawn as n devices).** The whole core of each seed,
 every one of its 1962 devices with the same draws, at 3.6 and 4.4 GHz, its flip searched as the

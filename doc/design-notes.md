@@ -1176,3 +1176,60 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      the adjacent pair whose errors reach into the flip's span (`span_bracket`) and says so in
      its log. The nominal cores of the CI bench keep the strict bracket. Both checks ran through
      (datasheet, mismatch section).
+
+## Armed latch window, the detector's two flips and the loop from reset (cells/lq_seg.sp, model/, benches/handover_mismatch.py)
+
+125. **The armed window is taken (note 119), and the model follows it.** The cell change of note
+     119 (`lqs_arm`, arm = ld & (a | arm), the six fine-latch presets and their rst inverter taken
+     out) is now in `cells/lq_seg.sp`. The model still opened its window on `ld` & (k | in &
+     out), and `lqb_seg` on `ld`, and the harmonic starts held all fourteen bits of a start word
+     through reset while the cell presets only the coarse latches. Fix: each model segment carries
+     arm (set while `ld` is high and its input low, cleared when `ld` falls) and the window is
+     arm & (k | in & out); `rst_n` presets only the coarse bits, and the fine bits keep their
+     power-up values until a window loads the bus's fine 0. `lqb_seg` has an arm node. The
+     harmonic starts count the segments still off the measurement code at the first TDC sample
+     (`power_up_words_late`, 0 at tt, ss and ff). `make bench-random-reset` (one segment, rst_n
+     low, `ld` high, random words on all fourteen storage nodes by `.ic`, 8 seeds) took every
+     word to the measurement code at 4.4 and 3.6 GHz at every corner, the last storage node
+     crossing 32.0 / 41.5 / 25.0 ps after the window opened (tt / ss / ff). With the armed cell
+     the latch fault's own test gives 98.13 ps on its copy and 110.42 ps on the clean cell, and
+     `make bench-latch CORNER=ss` a latch margin of 4.01 ps.
+126. **The fit's detector sweep stopped at ss on the armed cell.** `python3 -m model.fit --corner
+     ss` read `101111...` down the sweep and stopped ("no single flip 0 to 1"). The detector
+     has two flips, one after a 0 and one after a 1, and at ss the flip after a 0 (+1.26 ps) lies
+     above the flip after a 1 (+0.26 ps); an offset between them reads the opposite of the
+     decision before it, so the decisions alternate there. The armed cell's segment is about 1
+     ps slower at ss, and the sweep's top (+1.0 ps) moved into that band. The tt and ff fits had
+     come from a sweep that turned on the flip (bottom at -0.91 ps at tt). Fix: the sweep runs from
+     +3 to -4 ps (15 points), each flip comes from the first change in its direction between two
+     points decided after the same decision, every decision must follow the flip of the one
+     before, and a sweep that turns on the flip is swept again (`flip_point`, with tests). The
+     detector's offset is the mean of the two flips: -1.010 / +0.761 / -1.472 ps at tt / ss / ff
+     (-0.687 / stop / -1.380 before). `make tap-table` was rerun on these fits (commit 8718f6a).
+127. **The model that signs the lock rows was never compared with transistors (review N8).** The
+     loop bench fitted its model from the transistor run it judged. Fix: the loop bench reruns
+     the model bench's block decks (`model/fit.py`) in its own folder and compares the
+     transistor run with that model, started at the same code with the same frequency step; the
+     old own-run fit is printed beside it as `own_run_fit_*` and feeds nothing. By hand at the
+     branch's commit 8aa4f54, `step_err_pct` is 5.72 / 18.87 / 1.26 % at tt / ss / ff, the
+     delay part within 0.01 % and the rest the slew. ss is the nearest to the limit: the block
+     fit's detector offset (+0.76 ps) lies about 0.9 ps from the one that the transistor run's
+     dither gives (-0.16 ps), so the model's flip sits half a step above the transistors'. At ff
+     the block fit places the lock 3.6 fine steps low, from the line: its excess is measured at
+     the fit's held code C1 f55, 35 steps from the lock code, where the table's fine slope is
+     about 14 % below the slope in place. Neither is mended (`model-pd-offset-in-place`).
+128. **Hand-overs at the lock codes leave the masters' high time under 100 ps at 4.4 GHz.** `make
+     handover-mismatch` now writes the tracker's two hand-overs at the coarse boundary nearest
+     the 8 seeds' own lock codes at 3.6 and 4.4 GHz (the mismatch bench's measurement, run inside
+     the bench), with the armed window (commit 939dc56, schematic). No bit landed late and no
+     code was mixed at any corner; the slave, `out0` and `out90` kept 106.97 ps or more. The
+     masters' least high time was 87.71 ps at tt and 94.39 ps at ff (4.4 GHz), all but one on
+     the up hand-over's old code C f63 before the bus moved. At C f63 each master's fall is about
+     4.5 ps faster than its rise (tt, no mismatch: m4 high 95.89 ps), while at C+1 f20, the same
+     delay, it is 1.3 ps slower, so the high time shrinks along the chain. It is the fine bank's
+     edge balance at high fine codes (`budget-seg-rise-fall`), not the write, and the outputs are
+     not touched. Not mended: balancing the two edges moves every segment delay by several ps.
+     The ss, 4.4 GHz C0|C1 case lies about 30 fine steps above the seeds' lock codes (C0 f9 to
+     f14) and is kept as a listed case outside lock: 27 late bits and one mixed code (seed 8,
+     master 3, whose in & out window was 21.8 ps with the enable opening 21.5 ps after the
+     output's rise; the one-fin fq0 and fq1 reached 48 % of vdd and fell back).
