@@ -86,8 +86,14 @@ def parse_reset_log(text):
 # ---------------------------------------------------------------- cases
 
 def cases(fit):
-    shortest = closure.lq_model.line_delay(fit, *closure.lq_model.bus_word(0, 0))
+    model = closure.lq_model
+    shortest = model.line_delay(fit, *model.bus_word(0, 0))
     unserved = 1e12 / (0.9 * shortest)
+
+    # a step beyond the coarse window's reach from the 4.0 GHz lock code: the window ends one
+    # coarse code above it, so the longest line there is C+1 f63; 10 % beyond that
+    held = max(c for c in range(7) if model.line_delay(fit, *model.bus_word(c, 0)) <= 250.0)
+    beyond = 1e12 / (1.1 * model.line_delay(fit, *model.bus_word(held + 1, 63)))
     run = lambda fin, ns: [["run", fin, ns]]
     ov = lambda t, c, f: (t, 1, 0x8000 | (c << 6) | f)
     stop = lambda level: [["run", 4.0e9, 70], ["stop", level, 50], ["run", 4.0e9, 200]]
@@ -98,7 +104,8 @@ def cases(fit):
         scenario("calfail_all_high", run(0.7e9, 400), 400),
         scenario("calfail_to_end", run(1.2e9, 300), 300),
         scenario("calfail_unserved", run(unserved, 300), 300),
-        scenario("reacquire", [["run", 4.0e9, 80], ["run", 2.6e9, 750]], 750),
+        scenario("reacquire", [["run", 4.0e9, 80], ["run", beyond, 900]], 900),
+        scenario("reacquire_2g6", [["run", 4.0e9, 80], ["run", 2.6e9, 750]], 750),
         scenario("override_min", run(4.4e9, 250), 250, writes=[ov(80, 0, 20)]),
         scenario("override_max", run(4.0e9, 400), 400, writes=[ov(80, 3, 0)]),
         scenario("override_out", run(4.0e9, 260), 260,
@@ -106,7 +113,7 @@ def cases(fit):
         scenario("refstop_low", stop(0), 200),
         scenario("refstop_high", stop(1), 200),
         dict(scenario("reset_mid", run(4.0e9, 200), 200), reset_mid={"rises": 12, "low_ns": 7.3}),
-    ], unserved
+    ], unserved, beyond
 
 
 # ---------------------------------------------------------------- the cocotb side
@@ -266,31 +273,32 @@ def judge_calfail(j, rec, what):
     j.check(f"{what}: retries after cal_fail", retries >= 2, f"{retries} measurements")
 
 
-def judge_reacquire(j, rec, t_step_ps):
+def judge_reacquire(j, rec, t_step_ps, fin, prefix=""):
     rows = rec["rows"]
+    name = f"{prefix}reacquire"
     before = [n for n, r in enumerate(rows) if r[0] < t_step_ps]
-    j.check("reacquire: locked before the step", bool(before) and rows[before[-1]][5] == 1)
+    j.check(f"{name}: locked before the step", bool(before) and rows[before[-1]][5] == 1)
     after = before[-1] + 1 if before else 0
     loss = next((n for n in range(after, len(rows)) if not rows[n][5]), None)
-    j.check("reacquire: lock lost after the step to 2.6 GHz", loss is not None,
+    j.check(f"{name}: lock lost after the step to {fin / 1e9:.2f} GHz", loss is not None,
             f"at {rows[loss][0] / 1e3:.1f} ns" if loss is not None else "never")
     if loss is None or loss + 2 >= len(rows):
         return
-    j.check("reacquire: oe falls with lock", not rows[loss][4])
+    j.check(f"{name}: oe falls with lock", not rows[loss][4])
     held = (rows[loss + 1][1:3] == rows[loss][1:3]) and tuple(rows[loss + 2][1:3]) == MEAS
-    j.check("reacquire: code held 2 cycles, then the measurement code", held,
+    j.check(f"{name}: code held 2 cycles, then the measurement code", held,
             f"{j.code(rows[loss])}, {j.code(rows[loss + 1])}, {j.code(rows[loss + 2])}")
     tens = [n for n in range(loss, len(rows)) if rows[n][3]]
-    j.check("reacquire: one measurement after the loss", len(tens) == 1, f"{len(tens)}")
+    j.check(f"{name}: one measurement after the loss", len(tens) == 1, f"{len(tens)}")
     i = lock_index(rows, loss)
     cycles = i - loss if i is not None else len(rows)
-    j.check(f"reacquire: relock within {RELOCK_CYCLES} ck_div cycles of the loss", cycles <= RELOCK_CYCLES,
-            f"{cycles} cycles, {(rows[i][0] - rows[loss][0]) / 1e3:.1f} ns at 2.6 GHz" if i is not None else "no lock")
+    j.check(f"{name}: relock within {RELOCK_CYCLES} ck_div cycles of the loss", cycles <= RELOCK_CYCLES,
+            f"{cycles} cycles, {(rows[i][0] - rows[loss][0]) / 1e3:.1f} ns at {fin / 1e9:.2f} GHz" if i is not None else "no lock")
     if i is not None:
         worst, count = quarter_after(rec, rows[i][0])
-        j.check("reacquire: quarter error within 5 ps after relock", count > 0 and worst <= QUARTER_PS,
+        j.check(f"{name}: quarter error within 5 ps after relock", count > 0 and worst <= QUARTER_PS,
                 f"worst {worst:.2f} ps at {j.code(rows[-1])}")
-    j.check("reacquire: cal_fail low (one loss)", not any(r[6] for r in rows))
+    j.check(f"{name}: cal_fail low (one loss)", not any(r[6] for r in rows))
 
 
 def rows_from(rows, t_ps):
@@ -448,9 +456,9 @@ def main():
         say(f"fit: {fit_path.relative_to(ROOT)} ({raw['generator'][:70]})")
         k = logic_k()
         unknown = reset_test(build)
-        scenarios, unserved = cases(fit)
+        scenarios, unserved, beyond = cases(fit)
         say(f"running {len(scenarios)} cases in one Icarus process (logic K {k}, unserved input "
-            f"{unserved / 1e9:.2f} GHz)")
+            f"{unserved / 1e9:.2f} GHz, step beyond the coarse window {beyond / 1e9:.2f} GHz)")
         results = run_cases(raw, scenarios, build / "cases")
     except (BenchError, closure.ClosureError, closure.lq_model.FitError, OSError,
             json.JSONDecodeError, subprocess.SubprocessError) as error:
@@ -465,7 +473,12 @@ def main():
     judge_calfail(j, results["calfail_all_high"], "calfail_all_high (0.7 GHz, every tap high)")
     judge_calfail(j, results["calfail_to_end"], "calfail_to_end (1.2 GHz, low run to the last tap)")
     judge_calfail(j, results["calfail_unserved"], f"calfail_unserved ({unserved / 1e9:.2f} GHz)")
-    judge_reacquire(j, results["reacquire"], 80e3)
+    judge_reacquire(j, results["reacquire"], 80e3, beyond)
+
+    # listed case, not counted: at 2.6 GHz the refitted tt line reaches lock inside the window
+    listed = Judge(k)
+    judge_reacquire(listed, results["reacquire_2g6"], 80e3, 2.6e9, prefix="listed ")
+    say(f"listed case reacquire_2g6: {listed.failures} of {listed.count} checks missed (not counted)")
     judge_override_min(j, results["override_min"], 80e3)
     judge_override_max(j, results["override_max"], 80e3)
     judge_override_out(j, results["override_out"], [(80e3, (4, 10)), (120e3, (7, 5)), (160e3, (1, 30))])

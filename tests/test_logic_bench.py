@@ -126,7 +126,18 @@ def test_refstop_without_a_stop_fails():
 # cases and fit
 def test_cases_unserved_input_beyond_the_shortest_line():
     fit = lb.closure.lq_model.load_fit(CASES / "model_fit_tt.json")
-    scenarios, unserved = lb.cases(fit)
+    scenarios, unserved, beyond = lb.cases(fit)
     shortest = lb.closure.lq_model.line_delay(fit, 0, 0)
     assert 1e12 / unserved < shortest
     assert len({s["name"] for s in scenarios}) == len(scenarios)
+
+
+def test_cases_reacquire_step_beyond_the_window():
+    # the 4.0 GHz lock holds C1 on this fit (C1 f0 <= 250 ps < C2 f0); the window's longest line
+    # is C2 f63, and the step lies 10 % beyond it
+    fit = lb.closure.lq_model.load_fit(CASES / "model_fit_tt.json")
+    line = lb.closure.lq_model.line_delay
+    assert line(fit, 1, 0) <= 250.0 < line(fit, 3, 0)
+    _, _, beyond = lb.cases(fit)
+    assert abs(1e12 / beyond - 1.1 * line(fit, 3, 63)) < 1e-6
+    assert 1e12 / beyond > line(fit, 3, 63)

@@ -59,7 +59,7 @@ CI, over the 150 CPU-minutes aimed at, with four benches over their own budgets 
 | `flow_drc` | routing violations | 0 | pending (tt) | flow not built |
 | `random_jitter` | added random jitter, 10 kHz to 100 MHz (stretch, estimate) | <= 0.4 ps rms | pending | noise estimate not built |
 
-The whole transistor loop, outside CI (`make loop-full`, one run a corner, on the cells of commit 3223758, an earlier revision that is rerun at the release): locked at tt, ss and ff, lock flag at 49.0 / 49.0 / 49.2 ns, worst quarter error on rising edges 0.80 / 1.09 / 0.97 ps, about an hour a corner. The model's lock from reset at tt: `doc/lock_model_tt.png`.
+WHOLELOOP
 The crossings of the corners' ranges (`make crossings`, `doc/crossings.md`): 31 of 32 block
 runs met; `seg_latch.sp` at ss with low passives leaves a hand-over away from lock at 95.6 ps.
 The mismatch bench at the four crossings (by hand, commits 2a25ea5 and 593ef6d, when an
@@ -67,8 +67,9 @@ instance with m = n still drew n devices) met all four of its rows; it has not b
 one offset a device. `make mismatch-wide` (32 further seeds, run through at every corner at
 commit 1070aac: worst 4.31 / 6.25, 4.81 / 5.17 and 4.05 / 4.51 ps at tt, ss and ff), `make
 mismatch-check` (the whole core of every seed beside the per-block sums, at tt, ss and ff) and
-`make handover-mismatch` (the C0|C1 hand-overs written into the mismatch seeds' latches) are
-recorded in the datasheet's mismatch section, failures too.
+`make handover-mismatch` (the tracker's hand-overs at the boundary nearest the seeds' own lock
+codes, written into the mismatch seeds' latches) are recorded in the datasheet's mismatch
+section, failures too.
 
 ## Set-up on a fresh machine
 
@@ -87,12 +88,12 @@ and `make crossings` needs tclsh:
 `make test` is the test command that `.ci/run` calls; it ends with `signoff run`, whose last
 line is `SIGNOFF PASS`, `OPEN` (every failure is pending), `FAIL` or `ERROR`. Only `SIGNOFF
 PASS` is signed off. Block benches: `make bench-seg CORNER=ss`, `make bench-latch`,
-`make bench-random`, `make bench-core-segs`, `make bench-outpath`, `make codestep`, `make bench-step`,
+`make bench-random`, `make bench-random-reset` (random latch words through reset to the measurement code), `make bench-core-segs`, `make bench-outpath`, `make codestep`, `make bench-step`,
 `make bench-refdet` and the rest in the Makefile. Outside CI: `make loop-full CORNER=ss` (the
-whole transistor loop, about an hour), `make mismatch-check CORNER=ss` (whole-core runs of the
+whole transistor loop from reset, about half an hour), `make mismatch-check CORNER=ss` (whole-core runs of the
 mismatch seeds beside the bench's per-block sums), `make mismatch-wide CORNER=ss` (the mismatch
-bench on 32 further seeds, 1001 to 1032), `make handover-mismatch CORNER=ss` (the tracker's C0|C1
-hand-overs written into the latches of the mismatch seeds' five segments) and `make crossings`.
+bench on 32 further seeds, 1001 to 1032), `make handover-mismatch CORNER=ss` (the tracker's
+hand-overs at the seeds' lock codes written into the latches of the mismatch seeds' five segments) and `make crossings`.
 
 Every ngspice run waits for one of the machine's slots (one a core, at least two; lock files in
 the system's temporary folder), so benches started side by side share the machine.
