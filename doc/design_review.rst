@@ -447,8 +447,10 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - None for the row (the specification's two-run split). ``make loop-full`` now runs the
        whole transistor core and the logic from reset: MEASURE with the TDC on transistors,
        SEARCH, TRACK and the lock flag set by the logic, no register written.
-     - ``make loop-full`` at tt, ss and ff at commit LOOPFULL_COMMIT (datasheet, section Whole
-       transistor loop): LOOPFULL_RESULT
+     - ``make loop-full`` at tt, ss and ff at commit e3e51ce (datasheet, section Whole
+       transistor loop): locked from reset at every corner, flag at 46.69 / 46.72 / 46.67 ns,
+       first code C1 f13 / C0 f20 / C2 f13, worst quarter error 1.48 / 1.59 / 0.87 ps (tt / ss /
+       ff). The row still takes the two-run split in CI.
    * - N8
      - ``model_agreement`` compares the transistors with a model fitted from the same run.
      - high

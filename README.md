@@ -59,7 +59,12 @@ CI, over the 150 CPU-minutes aimed at, with four benches over their own budgets 
 | `flow_drc` | routing violations | 0 | pending (tt) | flow not built |
 | `random_jitter` | added random jitter, 10 kHz to 100 MHz (stretch, estimate) | <= 0.4 ps rms | pending | noise estimate not built |
 
-WHOLELOOP
+The whole transistor loop from reset, outside CI (`make loop-full`, one run a corner, commit
+e3e51ce, schematic): the logic measures with the TDC on transistors, searches, tracks and sets
+its own lock flag at 46.69 / 46.72 / 46.67 ns at tt / ss / ff, first code C1 f13 / C0 f20 / C2
+f13, settled C1 f15|f16 / C0 f21|f22 / C2 f20|f21, worst quarter error on both edges of both
+outputs 1.48 / 1.59 / 0.87 ps, about half an hour a corner. Its lock transient at tt:
+`doc/lock_transient.png`; the model's lock from reset at tt: `doc/lock_model_tt.png`.
 The crossings of the corners' ranges (`make crossings`, `doc/crossings.md`): 31 of 32 block
 runs met; `seg_latch.sp` at ss with low passives leaves a hand-over away from lock at 95.6 ps.
 The mismatch bench at the four crossings (by hand, commits 2a25ea5 and 593ef6d, when an

@@ -202,28 +202,31 @@ run is the same). The table above is the earlier revision's.
 
 ## Whole transistor loop (`make loop-full`, 4 GHz)
 
-The whole core and the logic from one override write 5 fine steps above the flip's upper code,
-through lock and hold, in one run (outside CI).
+The whole transistor core (1996 devices, every analog block as transistors) and the logic in
+d_cosim from reset, for 80 ns, outside CI: the logic measures with the TDC on transistors,
+decodes, searches, tracks and sets the lock flag itself. No register is written and nothing is
+preset. Run with `make loop-full CORNER=tt|ss|ff` at commit e3e51ce (armed latch window, tap
+table of commit 8718f6a), schematic, the three corners side by side on the 8-core machine.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| locked (flag up and held, code within +-1 step for 4 or more settled decisions) | 1 | 1 | 1 |
-| worst quarter error after lock, dither included (ps) | 0.80 | 1.09 | 0.97 |
-| mean quarter error (ps) | -0.43 | -0.57 | -0.60 |
-| lock flag set (ns after reset) | 48.98 | 49.00 | 49.21 |
-| detector's flip in place (lower code, error at the flip) | C1 f22, -2.45 ps | C0 f25, -3.04 ps | C2 f26, -2.92 ps |
-| start (one write) and settled code | C1 f28, C1 f23 | C0 f31, C0 f26 | C2 f32, C2 f27 |
-| simulated time of the loop run (ns) | 73 | 73 | 73 |
-| loop run / whole bench, wall (min) | 40.4 / 60.9 | 40.6 / 58.7 | 43.0 / 64.5 |
-| whole bench, CPU (min) | 51.9 | 49.7 | 55.8 |
+| TDC word (tap 32 first), count n | f81fe07f, 14 | c3f8fe1f, 10 | 1ffc01ff, 19 |
+| first code (the logic's decode, 14.7 ns after release) | C1 f13 | C0 f20 | C2 f13 |
+| search path (fine code after each step) | f29 f21 f17 f15 f16 | f36 f28 f24 f22 f21 | f29 f21 f17 f19 f20 |
+| lock flag set (ns after reset release) | 46.69 | 46.72 | 46.67 |
+| locked (flag held, 8 settled decisions after it, `oe` held) | 1 | 1 | 1 |
+| settled codes (dither) | C1 f15 / f16 | C0 f21 / f22 | C2 f20 / f21 |
+| first code's distance from the flip in the dither (fine steps) | -2 | -1 | -7 |
+| worst quarter error after lock, rise / fall, both outputs (ps) | -0.55 / +1.48 | -0.82 / +1.59 | -0.87 / +0.26 |
+| mean quarter error, rise / fall (ps) | -0.15 / +1.29 | -0.07 / +1.01 | -0.38 / +0.03 |
+| whole bench, wall / CPU (min) | 29.2 / 29.1 | 27.9 / 27.8 | 39.4 / 39.2 |
 
-From `make loop-full CORNER=tt|ss|ff` on the cells of commit 3223758 (segment 298 devices, core
-1962), three corners at once beside other runs, recorded in commit 4f9046e. That revision decoded
-the divider's strobe from its masters (design note 44), had no load on ck_div and started the
-loop bench's runs differently. Its flag times and worst quarter errors equal the loop bench's
-two-run figures of that revision to the hundredth, which was not looked into. The table is an earlier revision's and is rerun at the release (`release-loop-full` in
-`signoff/pending`). The lock transients are in `doc/lock_transient.png`
-(`tools/plot_lock.py`).
+Every corner locked from reset within the 60 ns of the model's row, and the settled codes equal
+those of the loop bench's transistor runs. The quarter error is taken on both edges of `out0`
+and `out90` from the first edge pair after the flag. At ff the first try at a 2.5 ps step stopped
+at 7.3 ns (time step too small near the TDC's gate when `tdc_en` rises) and the run was repeated
+at 2 ps, as every core deck is. The lock transient of the tt run is `doc/lock_transient.png`
+(`python3 -m tools.plot_lock build/loop-full-tt doc/lock_transient.png`).
 
 ## Mismatch (signoff bench `mismatch`, 3.6 and 4.4 GHz)
 
