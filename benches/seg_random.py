@@ -100,24 +100,24 @@ def passes(counts):
     return all(n >= 1 for n in counts[2:])
 
 
-def held(data, bits, vdd):
-    """True when every storage node ends on the side of vdd/2 that its bit set."""
-    try:
-        end = [data[f"v(xdut.{node})"][-1] for node in bits]
-        got = measure.levels_to_bits(end, vdd)
-    except (KeyError, IndexError, measure.MeasureError) as e:
-        raise RandomError(f"storage levels at the end of the run: {e}") from None
-    return all(int(g) == b for g, b in zip(got, bits.values()))
-
-
-def reached(data, vdd, want=MEAS_BITS):
-    """True when every storage node ends at the measurement code's bit."""
+def ends_at(data, want, vdd):
+    """True when every storage node named in want ends on the side of vdd/2 of its bit."""
     try:
         end = [data[f"v(xdut.{node})"][-1] for node in want]
         got = measure.levels_to_bits(end, vdd)
     except (KeyError, IndexError, measure.MeasureError) as e:
         raise RandomError(f"storage levels at the end of the run: {e}") from None
     return all(int(g) == b for g, b in zip(got, want.values()))
+
+
+def held(data, bits, vdd):
+    """True when every storage node ends on the side of vdd/2 that its bit set."""
+    return ends_at(data, bits, vdd)
+
+
+def reached(data, vdd, want=MEAS_BITS):
+    """True when every storage node ends at the measurement code's bit."""
+    return ends_at(data, want, vdd)
 
 
 def last_crossing(data, vdd, nodes=STORE):
