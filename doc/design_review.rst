@@ -520,7 +520,9 @@ R10 concern the quadrature calibration, which is not built yet, so they stay ope
      - medium
      - One ``.ci/run`` at the end on the machine as it is, within 150 CPU-minutes; no separate
        2-core run.
-     - CIFIGURE
+     - ``.ci/run`` on a clean clone of commit 5b0fec9 on this 8-core machine (own TMPDIR, empty
+       HOME): exit 0, ``SIGNOFF OPEN``, 31.4 minutes and 153.8 CPU-minutes, over the 150 aimed
+       at (``budget-bench-cpu`` in ``signoff/pending``; ``doc/devices.md``).
    * - R5
      - The systematic rise/fall term was never attempted (nominal quarter error 2.49 / 2.26 /
        1.43 ps at 4.4 GHz).

@@ -1233,3 +1233,15 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      f14) and is kept as a listed case outside lock: 27 late bits and one mixed code (seed 8,
      master 3, whose in & out window was 21.8 ps with the enable opening 21.5 ps after the
      output's rise; the one-fin fq0 and fq1 reached 48 % of vdd and fell back).
+129. **The logic bench's re-acquisition case stopped losing lock on the refitted line.** In the CI
+     run of commit 9f0dbe2 the case "reacquire" (a step from 4.0 to 2.6 GHz, where the tracker
+     must run into the end of its coarse window and lose lock) found no loss: on the refitted tt
+     line (commit 8718f6a, segments about 0.85 ps slower and the line's excess 28.997 against
+     27.206 ps) the window's longest line, C2 f63, reaches past 2.6 GHz's 384.6 ps, so the tracker
+     handed over to C2 and held lock at C2 f61 / f62. The logic did what it should; the case's
+     frequency had been chosen on the old line. Fix: the step is taken from the fit, 10 % beyond
+     the line at one coarse code above the 4.0 GHz lock code at f63 (2.36 GHz at tt), and runs
+     900 ns so the relock is seen (loss at 732.5 ns, relock in 24 cycles, quarter error 0.58
+     ps). The 2.6 GHz case is kept as a listed case that is printed and not counted. The
+     hclk fault still fails the bench on its copy (4 checks). The same run also failed
+     `model_agreement` at ss (21.54 %), listed in `signoff/pending` (note 127).
