@@ -30,7 +30,39 @@ the same deck took 21.8 s of CPU with two runs on the 8-core machine, 24.0 s wit
 with eight (design note 51). signoff starts the benches of the three corners side by side and
 they wait for slots, so a bench's wall time includes its waits.
 
-**The last CI run, of commit 8a56ad6** (2026-12-23), on a clean clone confined to two cores of
+**The last CI run, of commit 5b0fec9** (2026-12-23), on a clean clone on this 8-core machine as
+it was (own TMPDIR, empty HOME, nothing else running, `/usr/bin/time`): exit 0, `SIGNOFF OPEN`
+(20 of 25 rows met: `model_agreement` and `quarter_4g4` at ss and the three flow rows, all in
+`signoff/pending`), the three faults caught, **31.4 minutes of wall time and 153.8 CPU-minutes**
+(user 9183 s, system 44 s). That is over the 150 CPU-minutes aimed at, by 3.8. The run of
+9f0dbe2 before it, which shared the machine with three `make loop-full` runs for its first 22
+minutes and failed on the logic bench, took 157.2 CPU-minutes with the same figures. Each
+bench's CPU-minutes are its own `bench_cpu_minutes`; over its budget in bold:
+
+| bench | tt | ss | ff | budget a corner |
+|---|---|---|---|---|
+| `loop` | 21.42 | 20.19 | 24.23 | 25 |
+| of it: lock point / settling / transistor run / the model bench's fit | 4.22 / 5.43 / 9.10 / 2.65 | 3.75 / 5.13 / 8.75 / 2.55 | 6.18 / 4.90 / 9.54 / 3.59 | |
+| `model` | 3.97 | **4.08** | **4.94** | 4 |
+| `mismatch` | 11.71 | 10.38 | 10.90 | 16 (with the calibration) |
+| `codestep` | 5.63 | 4.51 | 7.73 | 8 |
+| `ripple` | 2.52 | 2.51 | 2.20 | 3.5 |
+| `power` | 4.65 | | | 5 |
+| fault `fine_bit5_tied` (the model bench again) | 3.06 | 2.77 | 3.69 | 5 |
+| fault `latch_window_no_out` | 0.54 | | | 2 |
+| all of CI (`/usr/bin/time`) | | | | 150 aimed at |
+
+The benches sum to 141.5 CPU-minutes and the faults to about 10.1; the unit tests, the RTL
+tests, the installs and signoff's own work make the rest. The loop bench grew by about 3 CPU-
+minutes a corner for the model bench's fit that its agreement now reruns (design note 127).
+Most of the ff excess in the loop and model benches is decks whose time step collapses at 2.5 ps
+and that are run again at 2 ps (eight such repeats in the loop bench at ff, one in the model
+bench); starting those decks at the step that succeeds, and sharing the loop bench's
+measurement-code core run with the fit's, are the cuts weighed and not yet made.
+
+The earlier 2-core record follows for comparison.
+
+**The 2-core CI run of commit 8a56ad6** (2026-12-23), on a clean clone confined to two cores of
 the 8-core machine (`taskset -c 0,1`, own TMPDIR, empty HOME, the other six cores idle): exit 0,
 `SIGNOFF OPEN` (21 of 25 rows met: `quarter_4g4` at ss and the three flow rows, all in
 `signoff/pending`), the three faults caught, every figure the same as in the run of 48de952 to
