@@ -24,34 +24,33 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. The rows below come from the last
-complete CI record: `.ci/run` on a clean clone of commit 8a56ad6, confined to 2 cores
-(`taskset -c 0,1`, empty HOME, own TMPDIR): exit 0, `SIGNOFF OPEN`, 21 of 25 rows met, the three
-faults caught, 90.1 minutes and 172.4 CPU-minutes: within the 200 CPU-minutes and 120 minutes of
-CI, over the 150 CPU-minutes aimed at, with four benches over their own budgets on this machine
-(`doc/devices.md`, `budget-bench-cpu` in `signoff/pending`).
-`quarter_4g4` misses at ss and stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) has every figure with its run.
+complete CI record: `.ci/run` on a clean clone of commit 5b0fec9 on the 8-core machine as it was
+(own TMPDIR, empty HOME): exit 0, `SIGNOFF OPEN`, 20 of 25 rows met, the three faults caught,
+31.4 minutes and 153.8 CPU-minutes, over the 150 CPU-minutes aimed at (`doc/devices.md`,
+`budget-bench-cpu` in `signoff/pending`). `model_agreement` and `quarter_4g4` miss at ss and
+stand in `signoff/pending`. The datasheet (`doc/datasheet.md`) has every figure with its run.
 | row | what | limit | value (tt / ss / ff) | run |
 |---|---|---|---|---|
 | `lock_3g6` | lock from reset, 3.6 GHz (model) | <= 60 ns | 52.05 / 52.07 / 52.03 ns | signoff bench `model`: fit on transistors at the corner, model closed around the RTL |
-| `lock_4g0` | lock from reset, 4.0 GHz (model) | <= 60 ns | 46.95 / 46.97 / 46.93 ns | signoff bench `model` |
-| `lock_4g4` | lock from reset, 4.4 GHz (model) | <= 60 ns | 42.78 / 42.80 / 42.76 ns | signoff bench `model` |
+| `lock_4g0` | lock from reset, 4.0 GHz (model) | <= 60 ns | 46.95 / 46.98 / 46.93 ns | signoff bench `model` |
+| `lock_4g4` | lock from reset, 4.4 GHz (model) | <= 60 ns | 42.78 / 42.81 / 42.76 ns | signoff bench `model` |
 | `no_harmonic_lock` | starts up to 2T that settle elsewhere than T (model) | 0 runs | 0 / 0 / 0 of 15 | signoff bench `model` |
 | `refstop_hold` | code steps during a 50 ns reference stop (model) | 0 | 0 / 0 / 0 | signoff bench `model`, stops low and high |
-| `refstop_relock` | lock back after the stop (model) | <= 60 ns | 14.95 / 14.97 / 14.93 ns | signoff bench `model` |
-| `range_fast_end` | segment's least delay, C0 f0 | <= 56.8 ps | 32.90 / 44.70 / 24.76 ps | signoff bench `model`: segment table on transistors, 3 GHz input |
-| `range_slow_end` | segment's greatest delay, C7 f63 | >= 69.4 ps | 166.57 / 224.55 / 128.45 ps | signoff bench `model`, schematic |
-| `fine_covers_coarse` | fine range over one coarse step, least over C | >= 1.0 | 1.47 / 1.29 / 1.76 | signoff bench `model`, schematic |
+| `refstop_relock` | lock back after the stop (model) | <= 60 ns | 14.95 / 14.98 / 14.93 ns | signoff bench `model` |
+| `range_fast_end` | segment's least delay, C0 f0 | <= 56.8 ps | 33.82 / 45.90 / 25.58 ps | signoff bench `model`: segment table on transistors, 3 GHz input |
+| `range_slow_end` | segment's greatest delay, C7 f63 | >= 69.4 ps | 167.46 / 225.65 / 129.30 ps | signoff bench `model`, schematic |
+| `fine_covers_coarse` | fine range over one coarse step, least over C | >= 1.0 | 1.46 / 1.29 / 1.77 | signoff bench `model`, schematic |
 | `loop_lock_tt` | closed loop locks and holds (tt) | >= 1 | 1 (tt) | signoff bench `loop`: settling run (behavioural segments and divider) and transistor run started in lock |
 | `loop_lock` | closed loop locks and holds | >= 1 | 1 / 1 / 1 | signoff bench `loop`, both runs |
-| `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 1.44 / 0.86 / 0.67 ps | signoff bench `loop`, transistor run, both edges of both outputs, no mismatch |
-| `model_agreement` | model against transistors, frequency step | <= 20 % | 1.45 / 4.46 / 3.24 % | signoff bench `loop`: the model fitted to the bench's own runs, started in lock at the same code, same step mid-run |
-| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | 3.10 / 4.93 / 3.44 ps | signoff bench `mismatch`: 8 fixed seeds, one offset of sigvt a device as drawn, flip on the whole core, each block's change, line decks at each seed's own flip, the output path at its two flip codes |
-| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 3.35 / **5.26** / 2.98 ps (pending at ss) | signoff bench `mismatch` |
-| `duty_low` | least duty over mismatch | >= 47 % | 48.57 / 48.31 / 49.10 % | signoff bench `mismatch`, out0 and out90 at 3.6 and 4.4 GHz |
-| `duty_high` | greatest duty over mismatch | <= 53 % | 51.54 / 52.70 / 51.43 % | signoff bench `mismatch` |
-| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 105.95 / 105.28 / 107.51 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
-| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 2.07 / 2.49 / 1.36 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
-| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.408 mW (tt) | signoff bench `power`: core on transistors 0.199 mW, logic 0.209 mW from OpenSTA on the synthesised netlist with its own activity |
+| `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 1.48 / 1.59 / 0.68 ps | signoff bench `loop`, transistor run, both edges of both outputs, no mismatch |
+| `model_agreement` | model against transistors, frequency step | <= 20 % | 3.40 / **21.54** / 0.97 % (pending at ss) | signoff bench `loop`: the model as the model bench fits it from block decks rerun in the bench, started in lock at the transistor run's code, same step mid-run |
+| `quarter_3g6` | quarter error over mismatch, 3.6 GHz | <= 5 ps | 3.34 / 4.78 / 3.22 ps | signoff bench `mismatch`: 8 fixed seeds, one offset of sigvt a device as drawn, flip on the whole core, each block's change, line decks at each seed's own flip, the output path at its two flip codes |
+| `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 3.32 / **5.98** / 3.11 ps (pending at ss) | signoff bench `mismatch` |
+| `duty_low` | least duty over mismatch | >= 47 % | 48.52 / 48.31 / 49.04 % | signoff bench `mismatch`, out0 and out90 at 3.6 and 4.4 GHz |
+| `duty_high` | greatest duty over mismatch | <= 53 % | 51.73 / 52.96 / 51.31 % | signoff bench `mismatch` |
+| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 105.94 / 105.90 / 107.90 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
+| `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 2.06 / 2.52 / 1.34 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
+| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.416 mW (tt) | signoff bench `power`: core on transistors 0.200 mW, logic 0.216 mW from OpenSTA on the synthesised netlist with its own activity |
 | `logic_bench` | failed checks of the logic's bench around the model | 0 | 0 of 85 (tt) | signoff bench `logic` (cocotb on Icarus, typical fit) |
 | `logic_reset` | outputs unknown after reset (Icarus) | 0 | 0 (tt) | signoff bench `logic` (tests/rtl/tb_reset.sv) |
 | `flow_setup` | setup slack, slow and fast, 5 % derate | >= 0 ns | pending (tt) | flow not built |
