@@ -456,9 +456,10 @@ Cckdiv ck_div 0 {CKDIV_LOAD}
 
 
 def loop_deck(title, fin, word, t_stop_ns, core="lq_core", cells=("loop_cells.spice",), ref=None,
-              params=""):
-    """A core deck with the logic in d_cosim."""
+              params="", control=None):
+    """A core deck with the logic in d_cosim; control replaces the usual .control block."""
     ref = "* reference: ideal edges (15 ps) behind 50 ohm (bench parts)\n" + (ref or ref_pulse())
+    control = control or CONTROL.format(start="run", t_check=t_stop_ns - 0.05)
     return deck_head(title, fin, cells, params, ref) + f"""{core_pins(core)}
 * each output drives 10 fF
 Cl0 out0 0 10f
@@ -466,7 +467,7 @@ Cl90 out90 0 10f
 {logic_block(word)}
 .options method=trap klu
 .tran {MAX_STEP} {t_stop_ns:.3f}n uic
-{CONTROL.format(start="run", t_check=t_stop_ns - 0.05)}.end
+{control}.end
 """
 
 
@@ -479,16 +480,7 @@ def full_deck(fin, vdd, t_stop_ns):
     run in which tdc_en never rose reads none."""
     level = vdd / 2
     words = "\n".join(f"meas tran tdcq{i} find v(q{i}) when v(tdc_en)={level:.4f} fall=1" for i in range(1, 33))
-    return deck_head("Lerka-Quad whole transistor loop: transistor core, the logic in d_cosim from reset",
-                     fin, ("loop_cells.spice",), "",
-                     "* reference: ideal edges (15 ps) behind 50 ohm (bench parts)\n" + ref_pulse()) + f"""{core_pins()}
-* each output drives 10 fF
-Cl0 out0 0 10f
-Cl90 out90 0 10f
-{logic_block(None)}
-.options method=trap klu
-.tran {MAX_STEP} {t_stop_ns:.3f}n uic
-.control
+    control = f""".control
 set wr_singlescale
 set wr_vecnames
 run
@@ -499,8 +491,9 @@ if tdc_en_top > {level:.4f}
 end
 wrdata loop.txt {FULL_VECTORS}
 .endc
-.end
 """
+    return loop_deck("Lerka-Quad whole transistor loop: transistor core, the logic in d_cosim from reset",
+                     fin, None, t_stop_ns, control=control)
 
 
 def held_deck(title, fin, schedule, t_stop_ns, out_name, core="lq_core", cells=("loop_cells.spice",),
