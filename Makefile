@@ -19,6 +19,8 @@
 #   make bench-core-segs         five segments in place at one code (review R1), tt
 #   make bench-outpath CORNER=ss duty of out0 and out90 through the output path, 4.4 GHz
 #   make codestep CORNER=tt      least output pulse through the code changes, 4.4 GHz (min_pulse)
+#   make handover CORNER=ff VDD=0.735 TEMP=125   quarter error after the tracker's own coarse
+#                        hand-over in lock (handover_quarter; VDD and TEMP default to the corner's)
 #   make ripple CORNER=tt        jitter for 7 mV pp supply ripple at 50 MHz, codes held, 3.6 GHz
 #   make power                   power of the core and the logic, 4 GHz, locked, tt (power)
 #   make power-blocks            the same with the core's power by block (about 21 CPU-minutes)
@@ -48,7 +50,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/Makefile.inc
 
-.PHONY: all model tap-table plot-model test unit signoff loop loop-full loop-vvp ckdiv-load bench-seg bench-latch bench-step bench-random bench-random-reset bench-core-segs devices \
+.PHONY: all model tap-table plot-model test unit signoff loop loop-full loop-vvp ckdiv-load bench-seg bench-latch bench-step bench-random bench-random-reset bench-core-segs handover devices \
         bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet bench-outpath codestep ripple power power-blocks crossings \
         mismatch mismatch-check mismatch-wide handover-mismatch
 
@@ -128,6 +130,9 @@ bench-inbuf bench-bbpd bench-div8 bench-obuf bench-refdet:
 
 codestep:
 	$(PYTHON) -m benches.codestep --corner $(CORNER)
+
+handover:
+	$(PYTHON) -m benches.handover --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
 ripple:
 	$(PYTHON) -m benches.ripple --corner $(CORNER)
