@@ -33,7 +33,9 @@ LOCK_FINE = (16, 47)       # the lock code's fine part, so that the 16-step stay
 MEAS = (0xFF, 0)           # the measurement code (c bus, f bus)
 STORED_C = [f"xs1.cq{i}" for i in range(8)]
 STORED_F = [f"xs1.fq{i}" for i in range(6)]
-BUS = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)] + ["oe", "tdc_en"]
+# the slave's own code bus, as on the core's XS1
+SLAVE_BUS = [f"cs{i}" for i in range(8)] + [f"fs{i}" for i in range(6)]
+BUS = SLAVE_BUS + ["oe", "tdc_en"]
 SEQUENCE_PROBES = " ".join(f"v({n})" for n in ["out0", "out90", "ck_div", "ck_s", "s1"] + BUS + STORED_C + STORED_F)
 PAUSE_PROBES = " ".join(f"v({n})" for n in ["ck_div"] + STORED_C + STORED_F)
 FAILED_MEAS = re.compile(r"^\s*(\w+)\s*=\s*failed|^\s*\.?meas\w*\s.*\bfailed\b", re.I | re.M)
@@ -496,9 +498,9 @@ def sweep_deck(fin=FIN, codes=SWEEP_CODES):
     hold = SWEEP_PERIODS * per
     sources = []
     for i in range(8):
-        sources.append((f"c{i}", [1 if i == 7 else (thermometer(c) >> i) & 1 for c, _ in codes]))
+        sources.append((f"cs{i}", [1 if i == 7 else (thermometer(c) >> i) & 1 for c, _ in codes]))
     for i in range(6):
-        sources.append((f"f{i}", [(f >> i) & 1 for _, f in codes]))
+        sources.append((f"fs{i}", [(f >> i) & 1 for _, f in codes]))
     lines = []
     for name, bits in sources:
         points = [f"0 {{{bits[0]}*vdd}}"]
@@ -508,7 +510,7 @@ def sweep_deck(fin=FIN, codes=SWEEP_CODES):
         lines.append(f"V{name} {name} 0 pwl({' '.join(points)})")
     # run one period past the last code: at ss the slowest code's output rise came after it
     stop = len(codes) * hold + per
-    bus = " ".join(f"c{i}" for i in range(8)) + " " + " ".join(f"f{i}" for i in range(6)) + " ld"
+    bus = " ".join(SLAVE_BUS) + " ld"
     sequencer = "\n".join(lines) + "\nVld ld 0 {vdd}\nVoe oe 0 {vdd}\nVrst rst_n 0 pwl(0 0 20p 0 30p {vdd})\n"
     return f"""* sweep: slave segment delay at a few codes, {fin / 1e9:.1f} GHz
 .include header.spice
@@ -529,13 +531,14 @@ wrdata sweep.txt v(ck_s) v(s1)
 
 # one segment's latch input, closed, measured at tt (fF): a coarse bit and f4, f5 (two-fin
 # transmission gates), f0 to f3 (one fin)
-LATCH_PIN_FF = {**{f"c{i}": 0.047 for i in range(8)}, **{f"f{i}": 0.024 for i in range(4)},
-                "f4": 0.047, "f5": 0.047}
+LATCH_PIN_FF = {**{f"cs{i}": 0.047 for i in range(8)}, **{f"fs{i}": 0.024 for i in range(4)},
+                "fs4": 0.047, "fs5": 0.047}
 
 
 def bus_drivers():
-    """The kit buffers onto the bus, oe and tdc_en, each with its wire and the bus bits with the
-    four master segments' latch inputs."""
+    """The kit buffers onto the slave's bus, oe and tdc_en, each with its wire. A bus bit keeps
+    the load of a bit that runs to all five segments (five wires and four closed latch inputs),
+    more than the slave's own bus carries in the core, so that the bench's figures stand."""
     nets = [(f"b{name}", name, f"{{5*cwire+{4 * pin:.3f}e-15*cmul}}") for name, pin in LATCH_PIN_FF.items()]
     nets += [("boe", "oe", "{2*cwire}"), ("btdc_en", "tdc_en", "{cwire}")]
     try:
@@ -547,7 +550,7 @@ def bus_drivers():
 def main_deck(stop):
     """The sequence's deck for ngspice's pipe mode: no control block, the bench sends the commands."""
     per = 1 / FIN
-    bus = " ".join(f"c{i}" for i in range(8)) + " " + " ".join(f"f{i}" for i in range(6)) + " ld"
+    bus = " ".join(SLAVE_BUS) + " ld"
     sequencer = """Vrst rst_n 0 pwl(0 0 300p 0 320p {vdd})
 XDIV ck_x rst_n ck_div ld strobe vdd vss lq_div8
 * the divider's other loads: four more window gates on ld (3 fins), the detector's recapture
@@ -568,11 +571,11 @@ abr [ck_div rst_n] [dck drst] adcb
 aseq [drst dck] [dten doe df5 df4 df3 df2 df1 df0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] cs_seq
 .model cs_seq d_cosim simulation="ivlng" sim_args=["./codestep_seq.vvp"] delay=1p
 * ---- bridges with 5 ps edges (bench parts), each into one kit BUFx2 as the logic's own output
-* driver, as in the loop deck; a bus bit's wire runs to five segments, and the four master
-* segments' closed latch inputs hang on it too
+* driver, as in the loop deck; a slave bus bit carries the wire of five segments and four closed
+* latch inputs, as a bit of one bus for all five segments would
 .model dacb dac_bridge out_low=0 out_high={vdd} t_rise=5p t_fall=5p
 abus [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe]
-+ [bc0 bc1 bc2 bc3 bc4 bc5 bc6 bc7 bf0 bf1 bf2 bf3 bf4 bf5 btdc_en boe] dacb
++ [bcs0 bcs1 bcs2 bcs3 bcs4 bcs5 bcs6 bcs7 bfs0 bfs1 bfs2 bfs3 bfs4 bfs5 btdc_en boe] dacb
 """ + bus_drivers()
     return f"""* codestep: output path through the code sequence, 4.4 GHz
 .include header.spice
@@ -788,8 +791,8 @@ def analyse(path, rows, vdd):
     reads = np.concatenate(([rises[0] - 0.1e-9], at[1:len(rows)] + 0.2e-9))
     bits = {n: measure.levels_to_bits(measure.sample(t, w[n], reads), vdd) for n in BUS}
     for k, r in enumerate(rows):
-        c = int(sum(bits[f"c{i}"][k] << i for i in range(8)))
-        f = int(sum(bits[f"f{i}"][k] << i for i in range(6)))
+        c = int(sum(bits[f"cs{i}"][k] << i for i in range(8)))
+        f = int(sum(bits[f"fs{i}"][k] << i for i in range(6)))
         if (c, f, int(bits["oe"][k]), int(bits["tdc_en"][k])) != (r["c"], r["f"], r["oe"], r["tdc_en"]):
             raise MeasureError(f"bus after change {k} ({r['name']}) reads c {c:#04x} f {f} oe "
                                f"{bits['oe'][k]} tdc_en {bits['tdc_en'][k]}, not the sequence's")

@@ -41,7 +41,8 @@ adut [ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi l
 +      lo lo lo lo lo lo lo lo w2 w2 lo w2 lo w2 lo w0
 +      lo lo a0 we lo bb rst hck ck ]
 +    [ rd15 rd14 rd13 rd12 rd11 rd10 rd9 rd8 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
-+      cal lock oe ten f5 f4 f3 f2 f1 f0 c7 c6 c5 c4 c3 c2 c1 c0 ] lq_logic
++      cal lock oe ten f5 f4 f3 f2 f1 f0 c7 c6 c5 c4 c3 c2 c1 c0
++      cs7 cs6 cs5 cs4 cs3 cs2 cs1 cs0 fs5 fs4 fs3 fs2 fs1 fs0 ] lq_logic
 .model lq_logic d_cosim simulation="ivlng" sim_args=["../../cosim/lq_cosim.vvp"] delay=1p
 
 * ---------------- observation (bench parts) ----------------

@@ -42,7 +42,9 @@ Vf4 f4 0 {g4}
 Vf5 f5 0 {g5}
 Vtdc tdc_en 0 0
 Voe oe 0 {vdd}
-Xcore ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost
+* the slave's own bus (cs, fs) on the masters' nets: one held code for all five segments
+Xcore ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5
++ c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26
 + q27 q28 q29 q30 q31 q32 vdd vss lq_core
 Cl0 out0 0 {10f*cmul}

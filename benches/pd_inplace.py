@@ -136,7 +136,9 @@ Voe oe 0 {{vdd}}
 * the logic's clock-tree input on ck_div
 Cckdiv ck_div 0 2.35f
 {fit.bus_sources([(0.0, (1 << c) - 1, f)])}
-Xcore ck_pad ck_pad_b rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost
+* the slave's own bus (cs, fs) on the masters' nets: one held code for all five segments
+Xcore ck_pad ck_pad_b rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5
++ c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost
 + {qs} vdd vss lq_core_split
 Cl0 out0 0 10f
 Cl90 out90 0 10f

@@ -93,10 +93,11 @@ def logical_lines(text):
     return lines
 
 
-def metered_core(text, core="lq_core", supply="vdd", meter=True):
+def metered_core(text, core="lq_core", supply="vdd", meter=True, nets=None):
     """The body of subcircuit core for the bench's top, each instance on its own supply net
     (supply_<instance>) behind a 0 V ammeter Vam_<instance> from supply; with meter False, the
-    body as it stands, every instance on supply itself.
+    body as it stands, every instance on supply itself. nets ({port: net}) puts ports on other
+    nets of the bench, as an instance line would.
 
     Returns (ports, lines, blocks, unmetered): the core's ports, which the bench names alike,
     the ammeters and the body, {instance: subcircuit}, and the other body lines that touch the
@@ -112,9 +113,16 @@ def metered_core(text, core="lq_core", supply="vdd", meter=True):
     ports = [p.lower() for p in lines[starts[0]].split()[2:] if "=" not in p]
     if supply not in ports:
         raise BenchError(f"{core} has no port {supply}")
+    nets = {k.lower(): v for k, v in (nets or {}).items()}
+    wrong = sorted(set(nets) - set(ports) | set(nets) & {supply})
+    if wrong:
+        raise BenchError(f"{core}: {' '.join(wrong)} cannot be put on another net")
     ammeters, body, blocks, unmetered = [], [], {}, []
     for line in lines[starts[0] + 1:ends[0]]:
         fields = line.split()
+        if nets:
+            fields = fields[:1] + [nets.get(f.lower(), f) for f in fields[1:]]
+            line = " ".join(fields)
         if fields[0].lower().startswith(".subckt"):
             raise BenchError(f"a subcircuit defined inside {core}")
         if not fields[0].lower().startswith("x"):
@@ -344,6 +352,10 @@ def parse_default_activity(text, total):
 
 # ---------------------------------------------------------------- the analog core
 
+# the slave's own bus on the masters' nets: one held code for all five segments
+SLAVE_ON_MASTERS = {**{f"cs{i}": f"c{i}" for i in range(8)}, **{f"fs{i}": f"f{i}" for i in range(6)}}
+
+
 def bus_sources(code):
     """DC sources of the code bus at (coarse, fine): thermometer c0..c6, c7 low, binary f."""
     c, f = code
@@ -357,6 +369,8 @@ def core_deck(code, core_lines, blocks, stop, metered=True):
     per = 1 / FIN
     if any("src" in (f.lower() for f in line.split()[1:]) for line in core_lines):
         raise BenchError("the core uses the net src, the bench's clock source")
+    if any(set(SLAVE_ON_MASTERS) & {f.lower() for f in line.split()[1:]} for line in core_lines):
+        raise BenchError("the slave's bus is on no source: give metered_core nets=SLAVE_ON_MASTERS")
     probes = " ".join(["v(ck_div)", "i(vdd)"] + [f"i(vam_{name})" for name in (blocks if metered else [])]
                       + [f"v({n})" for n in STORED])
     body = "\n".join(core_lines)
@@ -453,7 +467,8 @@ def analog(folder, env, vdd, log, again=False, metered=False):
         codestep.run_ngspice(folder, "sweep", codestep.sweep_deck(FIN), env)
     code, sweep = codestep.pick_lock_code(folder / "sweep.txt", vdd, FIN, (0, 63))
     log(f"lock-like code C{code[0]} f{code[1]} (slave nearest {0.25e12 / FIN:.2f} ps at {FIN / 1e9:.1f} GHz)")
-    ports, lines, blocks, unmetered = metered_core((ROOT / "cells" / "lq_core.sp").read_text(), meter=metered)
+    ports, lines, blocks, unmetered = metered_core((ROOT / "cells" / "lq_core.sp").read_text(), meter=metered,
+                                                   nets=SLAVE_ON_MASTERS)
     for line in unmetered if metered else []:
         log(f"unmetered on vdd: {line}")
     if again:

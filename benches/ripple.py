@@ -58,7 +58,7 @@ SUPPLY_PP_TOL = 0.02
 EDGES = ("rise", "fall")
 PATHS = ("out0", "out90", "quarter")
 SERIES = tuple(f"{path}_{edge}" for path in PATHS for edge in EDGES)
-BUS = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
+BUS = codestep.SLAVE_BUS
 STORED = codestep.STORED_C + codestep.STORED_F
 PROBES = ["ck_pad", "out0", "out90", "vdd", "ld"] + STORED
 

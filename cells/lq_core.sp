@@ -1,8 +1,8 @@
 * lq_core: Lerka-Quad's analog core, every block as transistors (cells/*.sp), wired.
 * ck_pad -> lq_inbuf -> ck_m -> four master segments -> lq_bbpd d; ck_pd -> lq_bbpd ck;
 * ck_s -> slave segment -> lq_obuf -> out90; ck_o -> lq_obuf -> out0; ck_x -> lq_div8,
-* lq_refdet and the TDC clock. The code bus (c, f), tdc_en and oe come from the logic; ck_div,
-* bb_q, ref_lost and the TDC word q1..q32 go to it.
+* lq_refdet and the TDC clock. The masters' code bus (c, f), the slave's own code bus (cs, fs),
+* tdc_en and oe come from the logic; ck_div, bb_q, ref_lost and the TDC word q1..q32 go to it.
 * Equal loads (review R1): every segment output drives one segment input (the next segment, or
 * lq_segin) and one standard input (lq_bbpd's d, lq_obuf's in, or lq_stdin); ck_m, ck_pd, ck_s
 * and ck_o each drive the same: one segment input's worth plus lq_segin. Every segment's eight
@@ -12,7 +12,7 @@
 * m3), then the first five taps of segment 4. An output tap halves each segment boundary's
 * four-stage gap, and segment 4's last taps lie beyond the longest period at every corner.
 * The load dummies are defined here, after the core: they are loads, not blocks of their own.
-.subckt lq_core ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 vdd vss
+.subckt lq_core ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 fs0 fs1 fs2 fs3 fs4 fs5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 vdd vss
 XIN ck_pad ck_m ck_pd ck_s ck_o ck_x vdd vss lq_inbuf
 XDIV ck_x rst_n ck_div ld strobe vdd vss lq_div8
 XRD ck_x rst_n ref_lost vdd vss lq_refdet
@@ -20,7 +20,7 @@ XM1 ck_m m1 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 
 XM2 m1 m2 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss lq_seg
 XM3 m2 m3 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss lq_seg
 XM4 m3 m4 tp28 tp29 tp30 tp31 tp32 tu1 tu2 tu3 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss lq_seg
-XS1 ck_s s1 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 ld rst_n vdd vss lq_seg
+XS1 ck_s s1 ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 fs0 fs1 fs2 fs3 fs4 fs5 ld rst_n vdd vss lq_seg
 XTDC tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 m1 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 m2 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 m3 tp28 tp29 tp30 tp31 tp32 ck_x strobe tdc_en q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 vdd vss lq_tdc
 * the taps the TDC leaves out (the fourth segment's last three), the slave's nine and the four
 * timed replica clocks carry a sampler's off-state load each, as every sampled tap does

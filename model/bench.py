@@ -257,9 +257,19 @@ def delay_table(table, shift_ps):
 
 # ---------------------------------------------------------------- decks
 
-def core_pins(name="lq_core"):
+BUS_BITS = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
+SLAVE_BITS = [f"cs{i}" for i in range(8)] + [f"fs{i}" for i in range(6)]
+
+
+def core_pins(name="lq_core", slave=BUS_BITS):
+    """The core's instance line. The slave's code pins take the nets slave: its own bus where
+    the logic drives it, the masters' nets where bench sources hold one code on both."""
+    if len(slave) != len(BUS_BITS):
+        raise BenchError(f"the slave's bus has {len(slave)} nets, not {len(BUS_BITS)}")
     qs = " ".join(f"q{i}" for i in range(1, 33))
-    return (f"Xcore ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost\n"
+    return (f"Xcore ck_pad rst_n {' '.join(BUS_BITS)}\n"
+            f"+ {' '.join(slave)}\n"
+            f"+ tdc_en oe out0 out90 ck_div ld bb_q ref_lost\n"
             f"+ {qs} vdd vss {name}")
 
 
@@ -322,12 +332,10 @@ def settle_core(core_text):
     return "\n".join(out) + "\n"
 
 
-BUS_BITS = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
-
-
-# the wire each logic output drives: the code bus to five segments' latches, oe to both output
-# buffers, tdc_en to the TDC's gate
-BUS_WIRES = {**{name: "{5*cwire}" for name in BUS_BITS}, "oe": "{2*cwire}", "tdc_en": "{cwire}"}
+# the wire each logic output drives: the masters' bus to four segments' latches, the slave's
+# bus to one, oe to both output buffers, tdc_en to the TDC's gate
+BUS_WIRES = {**{name: "{4*cwire}" for name in BUS_BITS}, **{name: "{cwire}" for name in SLAVE_BITS},
+             "oe": "{2*cwire}", "tdc_en": "{cwire}"}
 
 
 def bus_drivers(outs):
@@ -383,10 +391,11 @@ def logic_block(word):
     0.31 ns, so this is the first rise after the hclk reset synchroniser). With word None there
     is no write: we stays low and the logic runs from reset on its own."""
     qs = " ".join(f"q{i}" for i in range(1, 33))
-    outs = BUS_BITS + ["tdc_en", "oe"]
+    outs = BUS_BITS + ["tdc_en", "oe"] + SLAVE_BITS
     bridged = " ".join(f"b{name}" for name in outs)
     drivers = bus_drivers(outs)
-    ins = "dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 df0 df1 df2 df3 df4 df5 dten doe"
+    ins = " ".join(f"d{name}" for name in BUS_BITS) + " dten doe " + " ".join(f"d{name}" for name in SLAVE_BITS)
+    slave_pins = " ".join(f"d{name}" for name in SLAVE_BITS[7::-1] + SLAVE_BITS[:7:-1])
     wbits = " ".join("hi" if word is not None and (word >> (15 - i)) & 1 else "lo" for i in range(16))
     dqs = " ".join(f"dq{i}" for i in range(1, 33))
     t0 = T_WRITE_NS - 2.5
@@ -406,11 +415,14 @@ ahi hi d_hi
 .model d_hi d_pullup
 * input pins, din[56] first: tdc_q[31:0] (tap 32 first), wdata[15:0], addr[2:0], we, ref_lost,
 * bb_q, rst_n, hclk, ck_div. {wnote}
+* output pins, each field from its highest bit: rdata[15:0], cal_fail, lock, oe, tdc_en, f[5:0],
+* c[7:0], then the slave's cs[7:0] and fs[5:0]
 adut [ {" ".join(f"dq{i}" for i in range(32, 0, -1))}
 + {wbits}
 + lo lo hi dwe drl dbb drst dhck dck ]
 + [ rd15 rd14 rd13 rd12 rd11 rd10 rd9 rd8 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
-+ dcal dlock doe dten df5 df4 df3 df2 df1 df0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ] lq_logic
++ dcal dlock doe dten df5 df4 df3 df2 df1 df0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ {slave_pins} ] lq_logic
 .model lq_logic d_cosim simulation="ivlng" sim_args=["./lq_cosim.vvp"] delay=1p
 * ---- the logic's outputs into the core: bridges with 5 ps edges (bench parts), each into one
 * kit BUFx2 as the logic's own output driver, on the wire to its loads
@@ -429,7 +441,7 @@ def override_word(c, f):
 
 LOOP_VECTORS = ("v(ck_pad) v(out0) v(out90) v(ck_div) v(lock) v(cal) v(xcore.m4) v(xcore.ck_pd) "
                 "v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) "
-                "v(bb_q) v(oe) v(tdc_en)")
+                "v(bb_q) v(oe) v(tdc_en) " + " ".join(f"v({name})" for name in SLAVE_BITS))
 CONTROL = """.control
 set wr_singlescale
 set wr_vecnames
@@ -460,7 +472,7 @@ def loop_deck(title, fin, word, t_stop_ns, core="lq_core", cells=("loop_cells.sp
     """A core deck with the logic in d_cosim; control replaces the usual .control block."""
     ref = "* reference: ideal edges (15 ps) behind 50 ohm (bench parts)\n" + (ref or ref_pulse())
     control = control or CONTROL.format(start="run", t_check=t_stop_ns - 0.05)
-    return deck_head(title, fin, cells, params, ref) + f"""{core_pins(core)}
+    return deck_head(title, fin, cells, params, ref) + f"""{core_pins(core, SLAVE_BITS)}
 * each output drives 10 fF
 Cl0 out0 0 10f
 Cl90 out90 0 10f
@@ -1086,7 +1098,7 @@ def track_deck(fin, plan):
     t_stop_ns = plan["t_stop"] * 1e9
     return deck_head("Lerka-Quad transistor run: whole transistor core, the logic in d_cosim started "
                      "in lock at the settled code, then a frequency step", fin, ("loop_cells.spice",), "",
-                     ref) + f"""{core_pins()}
+                     ref) + f"""{core_pins(slave=SLAVE_BITS)}
 * each output drives 10 fF
 Cl0 out0 0 10f
 Cl90 out90 0 10f

@@ -395,7 +395,9 @@ Vrst rst_n 0 pwl(0 0 300p 0 320p {{vdd}})
 Vten tdc_en 0 pwl(0 {{vdd}} {CORE_CHANGE:.6e} {{vdd}} {CORE_CHANGE + 20e-12:.6e} 0)
 Voe oe 0 {{vdd}}
 {bus_sources(schedule)}
-Xcore ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost
+* the slave's own bus (cs, fs) on the masters' nets: one held code for all five segments
+Xcore ck_pad rst_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5
++ c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 tdc_en oe out0 out90 ck_div ld bb_q ref_lost
 + {qs} vdd vss lq_core
 Cl0 out0 0 10f
 Cl90 out90 0 10f

@@ -294,9 +294,9 @@ def synthetic_run(path, chop_at=None, lands=True, early=False):
         out90 = [0.5 * NS, 0.54 * NS] + out90
     ck_s = clock(0.2 * NS, T / 2, int(stop / T) - 1)
     s1 = [x + 57 * PS for x in ck_s]
-    waves = {"out0": out0, "out90": out90, "ck_div": ck_div, "ck_s": ck_s, "s1": s1, "oe": oe, "f0": f0,
+    waves = {"out0": out0, "out90": out90, "ck_div": ck_div, "ck_s": ck_s, "s1": s1, "oe": oe, "fs0": f0,
              "xs1.fq0": fq0}
-    high = {"c0", "xs1.cq0", "f4", "xs1.fq4"}
+    high = {"cs0", "xs1.cq0", "fs4", "xs1.fq4"}
     t = axis(waves.values(), stop)
     names = ["out0", "out90", "ck_div", "ck_s", "s1"] + cs.BUS + cs.STORED_C + cs.STORED_F
     columns = [t] + [wave(t, waves.get(n, []), start=VDD if n in high else 0.0) for n in names]

@@ -68,10 +68,13 @@ def test_missing_or_garbled_input_fails(call):
 
 
 def test_loop_and_codestep_decks_drive_every_logic_output_through_a_buffer():
-    outs = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)] + ["tdc_en", "oe"]
-    for text in (bench.logic_block(0x8000), codestep.main_deck(1e-9)):
+    masters = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
+    slave = [f"cs{i}" for i in range(8)] + [f"fs{i}" for i in range(6)]
+    for text, outs in ((bench.logic_block(0x8000), masters + slave + ["tdc_en", "oe"]),
+                       (codestep.main_deck(1e-9), slave + ["tdc_en", "oe"])):
         lines = text.splitlines()
         for net in outs:
             assert sum(line.startswith(f"XBUF_{net} ") and line.split()[1] == f"b{net}"
                        and line.split()[4] == net for line in lines) == 1
+        assert sum(line.startswith("XBUF_") for line in lines) == len(outs)
         assert "t_rise=5p t_fall=5p" in text

@@ -113,6 +113,12 @@ def test_settle_core_swaps_segments_and_divider_keeps_the_rest():
     lines = text.splitlines()
     assert lines[0].startswith(".subckt lq_core_settle ") and lines[-1] == ".ends lq_core_settle"
     assert sum(line.endswith(" lqb_seg") for line in lines) == 5
+    # the behavioural slave takes its own bus, the masters theirs
+    segs = {line.split()[0]: line.split()[11:25] for line in lines if line.endswith(" lqb_seg")}
+    assert segs["XS1"] == [f"cs{i}" for i in range(8)] + [f"fs{i}" for i in range(6)]
+    for k in range(1, 5):
+        assert segs[f"XM{k}"] == [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
+    assert " cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 fs0 fs1 fs2 fs3 fs4 fs5 tdc_en " in lines[0]
     assert not any(line.split() and line.split()[-1] in ("lq_seg", "lq_div8") for line in lines)
     assert sum(" lqb_div8 " in line for line in lines) == 1
     # a behavioural segment keeps its input load where a transistor block drives it (ck_m,

@@ -183,6 +183,87 @@ def test_track_deck_has_no_write_and_loads_ck_div():
     assert re.search(r"^\.tran 2\.5p 26\.743n uic$", deck, re.M)
 
 
+# ---------------------------------------------------------------- the masters' and the slave's bus
+
+MASTER_BUS = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
+SLAVE_BUS = [f"cs{i}" for i in range(8)] + [f"fs{i}" for i in range(6)]
+
+
+def joined(deck):
+    """The deck's lines with continuation lines joined, comments left out."""
+    lines = []
+    for line in deck.splitlines():
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def core_nets(deck):
+    """The nets on the core instance's bus pins: (masters' c, f, slave's cs, fs)."""
+    line = next(x.split() for x in joined(deck) if x.startswith("Xcore "))
+    if len(line) != 1 + 2 + 28 + 8 + 32 + 3:
+        raise AssertionError(f"the core instance has {len(line) - 2} pins")
+    return line[3:17], line[17:31]
+
+
+def logic_pins(deck):
+    """The logic's d_cosim input and output pin vectors."""
+    line = next(x for x in joined(deck) if x.startswith("adut "))
+    m = re.fullmatch(r"adut \[(.*?)\] \[(.*?)\] lq_logic", line)
+    return m[1].split(), m[2].split()
+
+
+def logic_decks():
+    est = {"held": {"div_rise": R1}, "slope_held": 1.44, "f_est": 22}
+    return {"loop": bench.loop_deck("t", FIN, 0x8000, 10.0), "full": bench.full_deck(FIN, VDD, 10.0),
+            "track": bench.track_deck(FIN, bench.track_plan(FIN, est)),
+            "settle": bench.loop_deck("t", FIN, 0x8000, 10.0, core="lq_core_settle")}
+
+
+@pytest.mark.parametrize("name", ["loop", "full", "track", "settle"])
+def test_logic_decks_drive_the_slave_from_its_own_bus(name):
+    deck = logic_decks()[name]
+    masters, slave = core_nets(deck)
+    assert masters == MASTER_BUS and slave == SLAVE_BUS
+    ins, outs = logic_pins(deck)
+    assert len(ins) == 57 and len(outs) == 48
+    # pins 0 to 33 as before, then cs[7] down to cs[0] and fs[5] down to fs[0]
+    assert outs[16:34] == ["dcal", "dlock", "doe", "dten"] + [f"df{i}" for i in range(5, -1, -1)] \
+        + [f"dc{i}" for i in range(7, -1, -1)]
+    assert outs[34:] == [f"dcs{i}" for i in range(7, -1, -1)] + [f"dfs{i}" for i in range(5, -1, -1)]
+    lines = joined(deck)
+    bridge = next(x for x in lines if x.startswith("abus "))
+    got = re.fullmatch(r"abus \[(.*?)\] \[(.*?)\] dacb", bridge)
+    pairs = dict(zip(got[1].split(), got[2].split()))
+    assert len(pairs) == 30
+    for net in MASTER_BUS + SLAVE_BUS:
+        assert pairs[f"d{net}"] == f"b{net}"
+        assert sum(x.startswith(f"XBUF_{net} ") and x.split()[1] == f"b{net}" and x.split()[4] == net
+                   for x in lines) == 1
+    wires = {x.split()[1]: x.split()[3] for x in lines if x.startswith("CW_")}
+    assert {wires[n] for n in MASTER_BUS} == {"{4*cwire}"} and {wires[n] for n in SLAVE_BUS} == {"{cwire}"}
+    assert wires["oe"] == "{2*cwire}" and wires["tdc_en"] == "{cwire}" and len(wires) == 30
+    # the slave's bus is written with the masters'
+    assert all(f" v({n}) " in deck or f" v({n})\n" in deck for n in MASTER_BUS + SLAVE_BUS)
+
+
+def test_held_decks_put_the_slave_on_the_masters_sources():
+    for deck in (bench.held_deck("t", FIN, [(0.0, 1, 23)], 6.0, "core_held.txt"),
+                 bench.held_deck("t", FIN, [(0.0, 1, 23)], 6.0, "h.txt", core="lq_core_settle")):
+        masters, slave = core_nets(deck)
+        assert masters == MASTER_BUS and slave == MASTER_BUS
+        assert "lq_logic" not in deck and " cs0" not in deck
+        driven = [x.split()[1] for x in joined(deck) if x.startswith("V") and x.split()[1] in MASTER_BUS + SLAVE_BUS]
+        assert sorted(driven) == sorted(MASTER_BUS)
+
+
+def test_core_pins_refuse_a_short_slave_bus():
+    with pytest.raises(bench.BenchError):
+        bench.core_pins(slave=SLAVE_BUS[:13])
+
+
 # ---------------------------------------------------------------- the dither and both edges
 
 def test_dither_flip_known_answer_in_either_direction():

@@ -93,13 +93,38 @@ def test_plain_core_keeps_every_instance_on_the_supply():
 
 
 def test_plain_core_deck_has_no_ammeter_and_the_default_abstol():
-    _, lines, blocks, _ = pw.metered_core((ROOT / "cells" / "lq_core.sp").read_text(), meter=False)
+    _, lines, blocks, _ = pw.metered_core((ROOT / "cells" / "lq_core.sp").read_text(), meter=False,
+                                          nets=pw.SLAVE_ON_MASTERS)
     deck = pw.core_deck((1, 30), lines, blocks, 5 * NS, metered=False)
     probes = [line for line in deck.splitlines() if line.startswith("wrdata")][0].split()
     assert "i(vdd)" in probes and not [p for p in probes if p.startswith("i(vam_")]
     assert "Vam_" not in deck and "abstol" not in deck
-    metered = pw.core_deck((1, 30), *pw.metered_core((ROOT / "cells" / "lq_core.sp").read_text())[1:3], 5 * NS)
+    metered = pw.core_deck((1, 30), *pw.metered_core((ROOT / "cells" / "lq_core.sp").read_text(),
+                                                     nets=pw.SLAVE_ON_MASTERS)[1:3], 5 * NS)
     assert "abstol=1e-9" in metered
+
+
+def test_slave_bus_sits_on_the_masters_sources():
+    text = (ROOT / "cells" / "lq_core.sp").read_text()
+    ports, lines, blocks, _ = pw.metered_core(text, nets=pw.SLAVE_ON_MASTERS)
+    assert ports[16:30] == list(pw.SLAVE_ON_MASTERS)
+    bus = [f"c{i}" for i in range(8)] + [f"f{i}" for i in range(6)]
+    slave = next(line.split() for line in lines if line.startswith("XS1 "))
+    master = next(line.split() for line in lines if line.startswith("XM1 "))
+    assert slave[11:25] == bus and master[11:25] == bus
+    assert not [line for line in lines if set(pw.SLAVE_ON_MASTERS) & set(line.split())]
+    deck = pw.core_deck((1, 30), lines, blocks, 5 * NS)
+    assert "Vc0 c0 0 {1*vdd}" in deck and "Vf1 f1 0 {1*vdd}" in deck and " cs0 " not in deck
+
+
+def test_slave_bus_left_off_its_sources_fails():
+    text = (ROOT / "cells" / "lq_core.sp").read_text()
+    _, lines, blocks, _ = pw.metered_core(text)
+    with pytest.raises(pw.BenchError, match="slave's bus"):
+        pw.core_deck((1, 30), lines, blocks, 5 * NS)
+    for nets in ({"cq0": "c0"}, {"vdd": "vdd2"}):
+        with pytest.raises(pw.BenchError, match="another net"):
+            pw.metered_core(text, nets=nets)
 
 
 def test_analyse_core_plain_gives_the_total_alone(tmp_path):
@@ -114,7 +139,7 @@ def test_analyse_core_plain_gives_the_total_alone(tmp_path):
 
 
 def test_core_deck_probes_every_ammeter():
-    _, lines, blocks, _ = pw.metered_core((ROOT / "cells" / "lq_core.sp").read_text())
+    _, lines, blocks, _ = pw.metered_core((ROOT / "cells" / "lq_core.sp").read_text(), nets=pw.SLAVE_ON_MASTERS)
     deck = pw.core_deck((1, 30), lines, blocks, 5 * NS)
     probes = [line for line in deck.splitlines() if line.startswith("wrdata")][0].split()
     for name in blocks:

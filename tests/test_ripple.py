@@ -584,7 +584,7 @@ def test_deck_holds_the_code_and_puts_the_divider_on_the_supply():
     deck = ripple.ripple_deck("ripple", (2, 37), RIPPLE)
     lines = deck.splitlines()
     on_supply = sorted(line.split()[1] for line in lines if line.startswith("V") and line.split()[2:] == ["vdd", "0"])
-    assert on_supply == sorted(["c0", "c1", "f0", "f2", "f5", "oe"])
+    assert on_supply == sorted(["cs0", "cs1", "fs0", "fs2", "fs5", "oe"])
     assert f"Vdd vdd 0 sin({{vdd+0}} 0.0035 5e+07 {ripple.RIPPLE_START:.6e} 0 0)" in lines
     assert f".tran 1p {RIPPLE[0][2] + T:.6e} 0 2.5p uic" in lines
     assert "XDIV ck_x rst_n ck_div ld strobe vdd vss lq_div8" in lines

@@ -66,13 +66,14 @@ input of one kit BUFx24 (2.35 fF), the first stage of the clock tree in front of
 flops (`benches/ckdiv_load.tcl`).
 
 The logic's outputs reach the core as a synthesised logic would drive them. The d_cosim bridges
-give 5 ps edges into one kit BUFx2 for each of c[8], f[6], `oe` and `tdc_en` (the schematic cell
-of `asap7sc7p5t_28_R.cdl`, read by `benches/kitcells.py`), and each buffer drives its wire: five
-local nets on a bus bit (one at each segment), two on `oe`, one on `tdc_en`. One segment's latch
+give 5 ps edges into one kit BUFx2 for each of c[8], f[6], the slave's cs[8] and fs[6], `oe` and
+`tdc_en` (the schematic cell of `asap7sc7p5t_28_R.cdl`, read by `benches/kitcells.py`), and each
+buffer drives its wire: four local nets on a bit of the masters' bus (one at each master segment),
+one on a bit of the slave's bus, two on `oe`, one on `tdc_en`. One segment's latch
 input takes 0.047 fF with its latch closed (0.024 fF on f0 to f3) and 0.78 to 1.43 fF while its
 window is open (a lone segment at tt with its latches held open, run by hand on the bus-driver commits
-(b2a1600 to 1737f75)). The windows open one after the other, the first master segment's and the
-slave's together, so a buffer supplies at most about 2.9 fF at once. A BUFx2
+(b2a1600 to 1737f75)). The masters' windows open one after the other, so a buffer supplies at
+most one open window at once. A BUFx2
 drives 1.5 fF in 11.0 / 11.6 ps (rise / fall) at tt and 14.6 / 15.7 ps at ss. The table below
 predates the drivers (the bus came straight from bridges with 20 ps edges); the run with them is
 given after it.
@@ -453,8 +454,10 @@ time varied by up to 1.5 times between runs (design note 92).
 ## Code steps (signoff bench `codestep`, 4.4 GHz)
 
 `benches/codestep.py` drives lq_inbuf, the slave segment, both output buffers and lq_div8 on
-transistors (about 524 devices), with the code bus, `oe` and `tdc_en` moving on the divider's own
-ck_div rise from a sequencer in d_cosim. A short sweep first finds the lock position at 4.4 GHz.
+transistors (about 524 devices), with the slave's code bus (cs, fs), `oe` and `tdc_en` moving on the divider's own
+ck_div rise from a sequencer in d_cosim. Each bit of that bus keeps the load of a bus shared by
+all five segments (five local nets and four closed latch inputs), more than it carries in the core.
+A short sweep first finds the lock position at 4.4 GHz.
 The changes come from `lq_track`'s own step rules (K and the SEARCH sizes read from `rtl/`), in
 one run: `oe` rising at the lock code, fine steps of 1, 2, 4, 8 and 16 up and back, and at every
 boundary inside the +-1 coarse window of a code that a count can load the up hand-over C f63 to
@@ -483,7 +486,7 @@ beside other runs (schematic):
 Figures above: schematic, from `.ci/run` on a clean clone of commit 29a9c07 on 2 cores (`doc/devices.md`); runs by hand of commit da3854f gave the same figures.
 
 With the bus behind the kit's buffers (as in the loop deck: 5 ps bridge edges, one BUFx2 a
-bit, each bus bit on five local nets plus the four master segments' closed latch inputs), the
+bit), each bus bit on five local nets plus four master segments' closed latch inputs, the
 bench was run at every corner (`signoff sim signoff/lerka_quad.toml codestep --corner
 tt|ss|ff`, one after the other, run by hand on the bus-driver commits (b2a1600 to 1737f75), schematic, with four to six
 other ngspice runs on the 8-core machine):

@@ -19,8 +19,9 @@ The core's 1996 include the dummies that equalise loads (`lq_segin`, `lq_stdin`,
 off-state TDC samplers on the taps that the TDC leaves out, the slave's nine nodes and the four
 timed replica clocks). The settling run's core, with behavioural segments and divider and
 without the TDC's samplers, has 184 devices (the loop bench at tt); the code-step deck about 588.
-The loop and code-step decks add 64 bench devices outside the core: the logic's 16 output
-drivers, one kit BUFx2 (four transistors) each.
+The code-step deck adds 64 bench devices outside the core: the sequencer's 16 output drivers,
+one kit BUFx2 (four transistors) each. The loop decks add 120 in the same way, as the logic has
+30 output drivers: 16 for the masters' bus, tdc_en and oe, and 14 for the slave's own bus (cs, fs).
 
 ## Cost of CI
 
