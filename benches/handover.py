@@ -166,8 +166,8 @@ def sweep_deck(codes, fin=FIN):
     per = 1 / fin
     hold = HOLD_PERIODS * per
     lines = []
-    bits = [(f"c{i}", [1 if i == 7 else (codestep.thermometer(c) >> i) & 1 for c, _ in codes]) for i in range(8)]
-    bits += [(f"f{i}", [(f >> i) & 1 for _, f in codes]) for i in range(6)]
+    bits = [(f"cs{i}", [1 if i == 7 else (codestep.thermometer(c) >> i) & 1 for c, _ in codes]) for i in range(8)]
+    bits += [(f"fs{i}", [(f >> i) & 1 for _, f in codes]) for i in range(6)]
     for name, values in bits:
         points = [f"0 {{{values[0]}*vdd}}"]
         for j in range(1, len(values)):
@@ -175,7 +175,7 @@ def sweep_deck(codes, fin=FIN):
             points.append(f"{at:.6e} {{{values[j - 1]}*vdd}} {at + 10e-12:.6e} {{{values[j]}*vdd}}")
         lines.append(f"V{name} {name} 0 pwl({' '.join(points)})")
     stop = len(codes) * hold + per
-    bus = " ".join(f"c{i}" for i in range(8)) + " " + " ".join(f"f{i}" for i in range(6)) + " ld"
+    bus = " ".join(codestep.SLAVE_BUS) + " ld"
     sequencer = "\n".join(lines) + "\nVld ld 0 {vdd}\nVoe oe 0 {vdd}\nVrst rst_n 0 pwl(0 0 20p 0 30p {vdd})\n"
     return f"""* hand-over: the output path at {len(codes)} codes, {fin / 1e9:.1f} GHz
 .include header.spice
