@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 HCLK_PS = 5000           # 200 MHz
 RESET_NS = 4.0           # rst_n low from the scenario's start
 JOB_ENV = "LQ_CLOSURE_JOB"
-OUTPUTS = ("c", "f", "tdc_en", "oe", "lock", "cal_fail")
+OUTPUTS = ("c", "f", "tdc_en", "oe", "lock", "cal_fail", "cs", "fs")
 
 
 class ClosureError(Exception):
@@ -39,9 +39,11 @@ def track_preset(c, f):
         raise ClosureError(f"C{c} f{f} is not a code")
     return [("rck_m", 1), ("rst_ck_n", 1), ("rh_m", 1), ("rst_h_n", 1),
             ("blank", 0), ("rl_2", 0), ("rl_1", 0),
-            ("u_seq.state", 5), ("u_seq.wcnt", 1), ("u_seq.ssize", 0), ("u_seq.oe", 1),
+            ("u_seq.state", 5), ("u_seq.wcnt", 1), ("u_seq.ssize", 0), ("u_seq.hsearch", 0),
+            ("u_seq.oe", 1),
             ("u_track.c_code", c), ("u_track.centre", c), ("u_track.c_bus", (1 << c) - 1),
-            ("u_track.f_bus", f), ("u_track.mcode", 0), ("u_track.fresh", 1),
+            ("u_track.f_bus", f), ("u_track.cs_bus", (1 << c) - 1), ("u_track.fs_bus", f),
+            ("u_track.mcode", 0), ("u_track.fresh", 1),
             ("u_lock.last_up", 0), ("u_lock.run", 3), ("u_lock.endcnt", 0), ("u_lock.lock", 1)]
 
 
@@ -107,13 +109,15 @@ class LoopEnv:
             LoopEnv.clocks[key].start()
 
     async def _watch_bus(self, t0, changes):
+        """[t, c, f, cs, fs] at each change of either bus."""
         from cocotb.triggers import First
         from cocotb.utils import get_sim_time
         dut = self.dut
+        names = ("c", "f", "cs", "fs")
         while not self.done:
-            await First(dut.c.value_change, dut.f.value_change)
+            await First(*(getattr(dut, name).value_change for name in names))
             if not self.done:
-                changes.append([get_sim_time("ps") - t0, _unsigned(dut.c, "c"), _unsigned(dut.f, "f")])
+                changes.append([get_sim_time("ps") - t0] + [_unsigned(getattr(dut, name), name) for name in names])
 
     def _outputs(self):
         return [_unsigned(getattr(self.dut, name), name) for name in OUTPUTS]
@@ -154,10 +158,10 @@ class LoopEnv:
         model = lq_model.LerkaQuad(self.fit, edges, scn["t_release_ns"] * 1e3, start)
         t_end = scn["t_end_ns"] * 1e3
         await Timer(1, unit="ps")
-        c, f, tdc_en, *_ = self._outputs()
+        c, f, tdc_en, _, _, _, cs, fs = self._outputs()
         rows = []
         while True:
-            events = model.advance((c, f), tdc_en, t_limit=t_end)
+            events = model.advance((c, f), tdc_en, t_limit=t_end, slave_bus=(cs, fs))
             for t, name, value in events:
                 wait = t0 + round(t) - get_sim_time("ps")
                 if wait > 0:
@@ -167,7 +171,7 @@ class LoopEnv:
                 break
             await Timer(1, unit="ps")
             values = self._outputs()
-            c, f, tdc_en = values[:3]
+            c, f, tdc_en, _, _, _, cs, fs = values
             rows.append([events[-1][0]] + values)
         self.done = True
 
@@ -176,7 +180,8 @@ class LoopEnv:
         period_end = rises[-1] - rises[-2] if len(rises) > 1 else float("nan")
         record = {
             "name": scn["name"], "t_release_ps": scn["t_release_ns"] * 1e3, "t_end_ps": t_end,
-            "rows": rows, "quarter": model.quarter_errors(), "pd_rises": model.pd_rises,
+            "rows": rows, "quarter": model.quarter_errors(), "slave_transits": model.slave.transits,
+            "pd_rises": model.pd_rises,
             "m4_rises": model.m4_rises(), "pd_samples": model.pd_samples,
             "tdc_words": model.tdc_words,
             "bus_changes": bus_changes, "ref_edges": model.ref_edges,

@@ -30,6 +30,12 @@ QUARTER_PS = 5.0
 BLANK_RISES = 3          # decisions blanked after a lost reference
 SEARCH_FIRST = 16
 RELOCK_CYCLES = 30       # 60 ns at 500 MHz: the re-acquisition runs below the band, in cycles
+SEARCH_RISES = 10        # the longest hand-over search: five steps, each judged two rises later
+SETTLED_RISES = 10       # rises after a search that give the masters' settled code
+HANDOVER_K = (30, 60)    # register K of the hand-over cases, against about 42 on the tt line
+K_WRITE_NS = 80.0
+WRONG_STEPS = 8          # a first hand-over code at least this far from equal delay shows K wrong
+HELD_MOVE_PS = 0.1       # the slave's own delay through a search, each edge
 
 
 def say(text):
@@ -97,6 +103,13 @@ def cases(fit):
     run = lambda fin, ns: [["run", fin, ns]]
     ov = lambda t, c, f: (t, 1, 0x8000 | (c << 6) | f)
     stop = lambda level: [["run", 4.0e9, 70], ["stop", level, 50], ["run", 4.0e9, 200]]
+
+    # At tt the band's only coarse boundary lies at its top (4.4 GHz flips at C1 f0), so the
+    # drift runs to 4.5 GHz to take the down hand-over with margin, then back to 3.8 GHz.
+    drift = [["run", 3.8e9, 100], ["ramp", 3.8e9, 4.5e9, 500], ["run", 4.5e9, 600],
+             ["ramp", 4.5e9, 3.8e9, 1000], ["run", 3.8e9, 1100]]
+    handovers = [scenario(f"handover_k{k}", drift, 1100, writes=[(K_WRITE_NS, 4, k)])
+                 for k in HANDOVER_K]
     return [
         scenario("lock_3g6", run(3.6e9, 130), 130),
         scenario("lock_4g0", run(4.0e9, 130), 130),
@@ -113,7 +126,7 @@ def cases(fit):
         scenario("refstop_low", stop(0), 200),
         scenario("refstop_high", stop(1), 200),
         dict(scenario("reset_mid", run(4.0e9, 200), 200), reset_mid={"rises": 12, "low_ns": 7.3}),
-    ], unserved, beyond
+    ] + handovers, unserved, beyond
 
 
 # ---------------------------------------------------------------- the cocotb side
@@ -201,7 +214,7 @@ class Judge:
             self.failures += 1
         say(f"check {name}: {'pass' if ok else 'FAIL'}{f' ({detail})' if detail else ''}")
 
-    # row fields: t_ps, c, f, tdc_en, oe, lock, cal_fail
+    # row fields: t_ps, c, f, tdc_en, oe, lock, cal_fail, cs, fs
     def position(self, row):
         if (row[1], row[2]) == MEAS:
             return None
@@ -412,6 +425,119 @@ def judge_refstop(j, rec, level):
                 f"worst {worst:.2f} ps")
 
 
+def word_code(c, f):
+    """(C, f) of a bus word, or None for the measurement code."""
+    return None if (c, f) == MEAS else (bin(c & 0x7F).count("1"), f)
+
+
+def equal_delay_fine(fit, coarse, word):
+    """The fine code at this coarse code whose segment delay is nearest that of the bus word."""
+    model = closure.lq_model
+    delay = model.segment_delay(fit, *word, True)
+    return min(range(64), key=lambda f: abs(model.segment_delay(fit, *model.bus_word(coarse, f), True) - delay))
+
+
+def transit_move(rec, t_from, t_to):
+    """(largest spread of the slave's delay over its rising or its falling output edges in
+    [t_from, t_to], edges counted)."""
+    spread, count = 0.0, 0
+    for level in (0, 1):
+        delays = [d for t, lv, d in rec.get("slave_transits") or [] if lv == level and t_from <= t <= t_to]
+        if delays:
+            spread = max(spread, max(delays) - min(delays))
+            count += len(delays)
+    return spread, count
+
+
+def slave_apart(rows):
+    """(searches, stray): each run of rises at which the slave's word differs from the masters'
+    as (h, s), h the rise of the masters' coarse hand-over that opened it and s the first rise
+    at which the words agree again (None if never), and the number of differing rises that no
+    hand-over explains (the slave moved, the run did not open at a coarse step of one, or it
+    outlasted a search)."""
+    searches, stray, n = [], 0, 1
+    while n < len(rows):
+        if rows[n][7:9] == rows[n][1:3]:
+            n += 1
+            continue
+        h = n
+        while n < len(rows) and rows[n][7:9] != rows[n][1:3]:
+            n += 1
+        end = n if n < len(rows) else None
+        before, at = word_code(*rows[h - 1][1:3]), word_code(*rows[h][1:3])
+        opened = (before is not None and at is not None and abs(at[0] - before[0]) == 1
+                  and rows[h][7:9] == rows[h - 1][1:3] == rows[h - 1][7:9])
+        held = all(rows[m][7:9] == rows[h][7:9] for m in range(h, n))
+        if opened and held and (n - h <= SEARCH_RISES or end is None):
+            searches.append((h, end))
+        else:
+            stray += n - h
+    return searches, stray
+
+
+def judge_slave_bus(j, records):
+    """The slave's word equals the masters' at every rise outside a hand-over search."""
+    for rec in records:
+        _, stray = slave_apart(rec["rows"])
+        j.check(f"{rec['name']}: slave bus apart from the masters' only in a hand-over search", stray == 0,
+                f"{stray} rises")
+
+
+def judge_handover(j, rec, fit, k):
+    rows = rec["rows"]
+    name = rec["name"]
+    w = rows_from(rows, (K_WRITE_NS + 20.0) * 1e3)
+    if w >= len(rows):
+        j.check(f"{name}: rows after the K write", False, "run too short")
+        return
+    j.check(f"{name}: locked before the drift", rows[w][5] == 1 and rows[w][4] == 1)
+    searches, _ = slave_apart(rows)
+    searches = [(h, e) for h, e in searches if h > w]
+    ups = [(h, e) for h, e in searches if word_code(*rows[h][1:3])[0] > word_code(*rows[h - 1][1:3])[0]]
+    downs = [x for x in searches if x not in ups]
+    j.check(f"{name}: a hand-over down and one up in the drift", len(downs) >= 1 and len(ups) >= 1,
+            f"{len(downs)} down, {len(ups)} up")
+
+    for h, end in searches:
+        way = "up" if (h, end) in ups else "down"
+        label = f"{name} {way} at {rows[h][0] / 1e3:.1f} ns"
+        before = rows[h - 1][1:3]
+        coarse, first = word_code(*rows[h][1:3])
+        f_eq = equal_delay_fine(fit, coarse, before)
+        say(f"{label}: masters {Judge.code(rows[h - 1])} -> C{coarse} f{first} with K {k}; equal delay "
+            f"C{coarse} f{f_eq}, {first - f_eq:+d} fine steps; slave held at {Judge.code(rows[h - 1])}")
+        j.check(f"{label}: K wrong, the masters' first code {WRONG_STEPS} or more fine steps from equal delay",
+                abs(first - f_eq) >= WRONG_STEPS, f"{first - f_eq:+d}")
+        j.check(f"{label}: slave held until the search's last step", end is not None and end - h <= SEARCH_RISES,
+                f"{end - h} rises" if end is not None else "never took the masters' code")
+        if end is None:
+            continue
+        landed = word_code(*rows[end][7:9])
+        settled = [word_code(*r[1:3]) for r in rows[end + 1:end + 1 + SETTLED_RISES]]
+        fines = sorted(code[1] for code in settled if code and code[0] == landed[0])
+        if len(fines) != len(settled) or not fines:
+            j.check(f"{label}: slave lands within 1 fine step of the masters' settled code", False,
+                    f"masters leave C{landed[0]} after the search")
+            continue
+        middle = fines[len(fines) // 2]
+        j.check(f"{label}: slave lands within 1 fine step of the masters' settled code",
+                abs(landed[1] - middle) <= 1,
+                f"C{landed[0]} f{landed[1]}, masters settle at f{middle} (f{fines[0]}..f{fines[-1]}), "
+                f"equal delay f{f_eq}")
+        model = closure.lq_model
+        would = abs(model.segment_delay(fit, *rows[h][1:3], True) - model.segment_delay(fit, *before, True))
+        moved, edges = transit_move(rec, rows[h][0], rows[end][0])
+        j.check(f"{label}: out90 held through the search", edges > 0 and moved <= HELD_MOVE_PS,
+                f"the slave's delay moves {moved:.3f} ps over {edges} edges; the masters' first code "
+                f"would move it {would:.2f} ps")
+
+    worst, count = quarter_after(rec, rows[w][0])
+    j.check(f"{name}: quarter error within {QUARTER_PS:.0f} ps through and after the hand-overs",
+            count > 0 and worst <= QUARTER_PS, f"worst {worst:.2f} ps over {count} edges")
+    j.check(f"{name}: lock and oe held through the drift", all(r[4] and r[5] for r in rows[w:]))
+    j.check(f"{name}: no measurement and cal_fail low after lock", not any(r[3] or r[6] for r in rows[w:]))
+
+
 def judge_reset_mid(j, rec):
     rows = rec["rows"]
     notes = rec.get("reset_mid") or {}
@@ -420,9 +546,11 @@ def judge_reset_mid(j, rec):
         return
     at = notes["at_assert"]
     j.check("reset_mid: rst_n low takes the outputs to reset at once",
-            (at[0], at[1]) == MEAS and at[2:] == [0, 0, 0, 0], f"c 0x{at[0]:02x} f {at[1]} rest {at[2:]}")
+            (at[0], at[1]) == MEAS and at[2:6] == [0, 0, 0, 0] and tuple(at[6:8]) == MEAS,
+            f"c 0x{at[0]:02x} f {at[1]} cs 0x{at[6]:02x} fs {at[7]} rest {at[2:6]}")
     low = notes["before_release"]
-    j.check("reset_mid: outputs held at reset while rst_n is low", (low[0], low[1]) == MEAS and low[2:] == [0, 0, 0, 0])
+    j.check("reset_mid: outputs held at reset while rst_n is low",
+            (low[0], low[1]) == MEAS and low[2:6] == [0, 0, 0, 0] and tuple(low[6:8]) == MEAS)
     k = notes["rise_before"]
     j.check("reset_mid: locked before the reset", 0 <= k < len(rows) and rows[k][5] == 1)
     after = rows[k + 1:]
@@ -485,6 +613,9 @@ def main():
     judge_refstop(j, results["refstop_low"], "low")
     judge_refstop(j, results["refstop_high"], "high")
     judge_reset_mid(j, results["reset_mid"])
+    for k_reg in HANDOVER_K:
+        judge_handover(j, results[f"handover_k{k_reg}"], fit, k_reg)
+    judge_slave_bus(j, [results[s["name"]] for s in scenarios])
 
     # report
     say(f"{j.count} checks, {j.failures} failed; {(time.time() - started) / 60:.2f} min, "

@@ -3,11 +3,11 @@
 module lq_cosim_track (
     input  logic [56:25] din_hi,   // din[56:25]: tdc_q[31:0]
     input  logic [24:0]  din_lo,   // din[24:0]
-    output logic [33:18] dout_hi,  // dout[33:18]: rdata
-    output logic [17:0]  dout_lo   // dout[17:0]
+    output logic [47:32] dout_hi,  // dout[47:32]: rdata
+    output logic [31:0]  dout_lo   // dout[31:0]
 );
     logic [56:0] din;
-    logic [33:0] dout;
+    logic [47:0] dout;
     logic        held_high = 1'b1;
 
     // Keep the pins and their two-port order of rtl/cosim/lq_cosim.sv.
@@ -22,8 +22,8 @@ module lq_cosim_track (
     lq_logic u_logic (
         .ck_div(din[0]), .hclk(din[1]), .rst_n(held_high), .bb_q(din[3]), .ref_lost(din[4] && din[2]),
         .we(din[5]), .addr(din[8:6]), .wdata(din[24:9]), .tdc_q(din[56:25]),
-        .c(dout[7:0]), .f(dout[13:8]), .tdc_en(dout[14]), .oe(dout[15]), .lock(dout[16]),
-        .cal_fail(dout[17]), .rdata(dout[33:18])
+        .c(dout[21:14]), .f(dout[27:22]), .cs(dout[13:6]), .fs(dout[5:0]), .tdc_en(dout[28]),
+        .oe(dout[29]), .lock(dout[30]), .cal_fail(dout[31]), .rdata(dout[47:32])
     );
 
     // read the start code, coarse and fine in decimal, from lq_start.txt in the run folder
@@ -81,6 +81,7 @@ module lq_cosim_track (
         u_logic.u_seq.state     = 3'd5;
         u_logic.u_seq.wcnt      = 2'd1;
         u_logic.u_seq.ssize     = 5'd0;
+        u_logic.u_seq.hsearch   = 1'b0;
         u_logic.u_seq.lost_once = 1'b0;
         u_logic.u_seq.fail_loss = 1'b0;
         u_logic.u_seq.tdc_en    = 1'b0;
@@ -93,6 +94,8 @@ module lq_cosim_track (
         u_logic.u_track.centre = start_c[2:0];
         u_logic.u_track.c_bus  = 8'((9'd1 << start_c[2:0]) - 9'd1);
         u_logic.u_track.f_bus  = start_f[5:0];
+        u_logic.u_track.cs_bus = u_logic.u_track.c_bus;
+        u_logic.u_track.fs_bus = start_f[5:0];
         u_logic.u_track.mcode  = 1'b0;
         u_logic.u_track.fresh  = 1'b1;
 

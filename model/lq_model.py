@@ -219,6 +219,7 @@ class Segment:
         self.flight = []            # [t_in, level, t_out, delay]
         self.inputs = []            # (t, level, delay / delay at the measurement code)
         self.outputs = []           # (t, level)
+        self.transits = []          # (t_out, level, t_out - t_in)
         self.loads = []             # (t, word)
         self.opened = None          # time the latch window opened
 
@@ -269,6 +270,7 @@ class Segment:
         t_in, level, t_out, _ = self.flight.pop(0)
         self.out_level = level
         self.outputs.append((t_out, level))
+        self.transits.append((t_out, level, t_out - t_in))
         return t_out, level
 
 
@@ -289,7 +291,8 @@ class LerkaQuad:
     Times are ps from the scenario's start. advance() takes the logic's outputs that hold from
     the last ck_div rise on and runs to the next ck_div rise (or to t_limit), returning the
     changes of the logic's inputs on the way: (t, name, value) with name in rst_n, ck_div, bb_q,
-    tdc_q, ref_lost."""
+    tdc_q, ref_lost. The four masters load the masters' bus (c, f), the slave its own bus
+    (cs, fs)."""
 
     def __init__(self, fit, ref_edges, t_release_ps, start_words=None):
         self.fit = fit if "seg" in fit and isinstance(fit["seg"], dict) else check_fit(fit)
@@ -312,6 +315,7 @@ class LerkaQuad:
         # state
         self.now = 0.0
         self.bus = MEAS_WORD
+        self.slave_bus = MEAS_WORD
         self.tdc_en = 0
         self.ld = 1                 # the divider is held in reset: ck_div low, ld high
         for seg in self.segments:
@@ -346,15 +350,18 @@ class LerkaQuad:
         """The word a latch bank holds under rst_n: the coarse bits at the measurement code's."""
         return word if self.rst_n else (MEAS_WORD[0], word[1])
 
+    def _bus_of(self, seg):
+        return self.slave_bus if seg is self.slave else self.bus
+
     def _open(self, seg):
         window = seg.armed and (seg.k or (seg.in_level and seg.out_level))
-        return window and seg.word != self._preset(self.bus)
+        return window and seg.word != self._preset(self._bus_of(seg))
 
     def _window(self, seg, t):
         if not self._open(seg):
             seg.opened = None
         elif self.fit["latch_window_min_ps"] <= 0:
-            seg.load(t, self._preset(self.bus))
+            seg.load(t, self._preset(self._bus_of(seg)))
         elif seg.opened is None:
             seg.opened = t
             self._schedule(t + self.fit["latch_window_min_ps"], WINDOW, (seg, t))
@@ -411,7 +418,7 @@ class LerkaQuad:
             seg, t_open = value
             if seg.opened == t_open and self._open(seg):
                 seg.opened = None
-                seg.load(t, self._preset(self.bus))
+                seg.load(t, self._preset(self._bus_of(seg)))
         elif kind == PD_SAMPLE:
             self.pd_last = self.masters[-1].out_level
             self.pd_samples.append((t, self.pd_last))
@@ -484,9 +491,14 @@ class LerkaQuad:
         return t
 
     # ---- the driver
-    def advance(self, bus=None, tdc_en=None, t_limit=math.inf):
+    def advance(self, bus=None, tdc_en=None, t_limit=math.inf, slave_bus=None):
+        """slave_bus None: the slave takes the masters' bus."""
         if bus is not None:
             self.bus = (int(bus[0]), int(bus[1]))
+            self.slave_bus = self.bus
+        if slave_bus is not None:
+            self.slave_bus = (int(slave_bus[0]), int(slave_bus[1]))
+        if bus is not None or slave_bus is not None:
             self._windows(self.now)
         if tdc_en is not None:
             self.tdc_en = int(tdc_en)

@@ -26,8 +26,9 @@
 //    then lock is re-qualified by 2 settled alternations.
 //
 // Status words (register 7; the page is bit 1 of register 0):
-//   page 0: {lock, cal_fail, mcode, state[2:0], 1'b0, C[2:0], f[5:0]}
-//           (mcode: the bus holds the measurement code; state: see lq_seq)
+//   page 0: {lock, cal_fail, mcode, state[2:0], hsearch, C[2:0], f[5:0]}
+//           (mcode: the bus holds the measurement code; state: see lq_seq; hsearch: a
+//           hand-over search is running; C and f are the masters' code)
 //   page 1: {valid, C_dec[2:0], f_dec[5:0], n[5:0]} of the last count
 //
 // K0, K, FMID, NMIN and NMAX are the reset values of registers 2, 4, 5 and 6; register 3 is
@@ -54,7 +55,7 @@ module lq_logic #(
         8'h14, 8'h14, 8'h14, 8'h14, 8'h14, 8'h14, 8'h14, 8'h14  // counts 8 to 1
     },
     // end of generated constants
-    parameter logic [6:0]  K        = 7'd44,   // fine steps per coarse step (16.0 / 0.36 ps at tt)
+    parameter logic [6:0]  K        = 7'd44,   // fine steps per coarse step at tt (16.0 / 0.36 ps)
     parameter logic [5:0]  FMID     = 6'd32,   // fine preset at mid-step
     parameter logic [5:0]  NMIN     = 6'd4,    // lowest valid count
     parameter logic [5:0]  NMAX     = 6'd31,   // highest valid count
@@ -73,8 +74,10 @@ module lq_logic #(
     input  logic [2:0]  addr,
     input  logic [15:0] wdata,
     input  logic        we,
-    output logic [7:0]  c,
+    output logic [7:0]  c,        // masters' code bus
     output logic [5:0]  f,
+    output logic [7:0]  cs,       // slave's code bus
+    output logic [5:0]  fs,
     output logic        tdc_en,
     output logic        oe,
     output logic        lock,
@@ -150,6 +153,7 @@ module lq_logic #(
 
     // ---------------- ck_div core ----------------
     logic       cap, set_meas, load, step, up, in_track, dec_used;
+    logic       handover, clamp, hold, hsearch;
     logic [2:0] load_c, c_code, centre, state, dec_c;
     logic [5:0] load_f, dec_f, n;
     logic [4:0] size;
@@ -165,17 +169,17 @@ module lq_logic #(
     lq_seq #(.CFIT_MIN(CFIT_MIN), .CFIT_MAX(CFIT_MAX)) u_seq (
         .clk(ck_div), .rst_n(rst_ck_n), .go(go), .ov_c(ov_c), .ov_f(ov_f), .blank(blank),
         .bb_q(bb_q), .fresh(fresh), .dec_valid(dec_valid), .dec_c(dec_c), .dec_f(dec_f),
-        .lost(lost), .lock_d(lock_d), .tdc_en(tdc_en), .oe(oe), .cal_fail(cal_fail),
-        .cap(cap), .set_meas(set_meas), .load(load), .load_c(load_c), .load_f(load_f),
-        .step(step), .up(up), .size(size), .in_track(in_track), .dec_used(dec_used),
-        .state(state)
+        .lost(lost), .lock_d(lock_d), .handover(handover), .tdc_en(tdc_en), .oe(oe),
+        .cal_fail(cal_fail), .cap(cap), .set_meas(set_meas), .load(load), .load_c(load_c),
+        .load_f(load_f), .step(step), .up(up), .size(size), .clamp(clamp), .hold(hold),
+        .hsearch(hsearch), .in_track(in_track), .dec_used(dec_used), .state(state)
     );
 
     lq_track u_track (
         .clk(ck_div), .rst_n(rst_ck_n), .set_meas(set_meas), .load(load), .load_c(load_c),
-        .load_f(load_f), .step(step), .up(up), .size(size), .k(k), .c_bus(c), .f_bus(f),
-        .c_code(c_code), .centre(centre), .mcode(mcode), .fresh(fresh), .at_hi(at_hi),
-        .at_lo(at_lo)
+        .load_f(load_f), .step(step), .up(up), .size(size), .k(k), .clamp(clamp), .hold(hold),
+        .c_bus(c), .f_bus(f), .cs_bus(cs), .fs_bus(fs), .handover(handover),
+        .c_code(c_code), .centre(centre), .mcode(mcode), .fresh(fresh), .at_hi(at_hi), .at_lo(at_lo)
     );
 
     lq_lock u_lock (
@@ -186,5 +190,5 @@ module lq_logic #(
     assign lock = lock_r && !ref_lost && !blank;
 
     assign st_ck = {dec_valid, dec_c, dec_f, n,
-                    lock, cal_fail, mcode, state, 1'b0, c_code, f};
+                    lock, cal_fail, mcode, state, hsearch, c_code, f};
 endmodule

@@ -10,6 +10,8 @@
 //   2    K0[11:0]   offset, Q.6 coarse steps       same
 //   3    reserved (ignored)                      0
 //   4    K[6:0]     fine steps per coarse step     same
+//                   (the decode's scale and the
+//                   hand-over search's first code)
 //   5    FMID[5:0]  fine preset at mid-step        same
 //   6    {NMAX[5:0], NMIN[5:0]}  valid counts      same
 //   7    read-only status                          page 0: st0, page 1: st1 (see lq_logic)

@@ -16,7 +16,13 @@
 //              at the measurement code), measure again
 //   SEARCH [4] fine steps of 16, 8, 4, 2, 1 in the decision's direction, one per used decision
 //   TRACK  [5] +-1 per used decision; lock from lq_lock; six outward decisions at a code end:
-//              lost -> LOST
+//              lost -> LOST. A step that takes a coarse hand-over starts a hand-over search
+//              (hsearch): the masters' fine code moves by 16, 8, 4, 2, 1 at the new coarse code,
+//              one step per used decision, cut at 0 and 63 (no further hand-over), while the
+//              slave's bus holds the code it had before the hand-over. The slave takes the
+//              masters' code at the rise of the size-1 step and follows them from then on. lock,
+//              oe and the loss rule run on as in TRACK; a loss, an override or a blanked
+//              decision (lost reference) ends the search, and the slave takes the masters' code.
 //   LOST   [6] oe and lock fell at the rise that entered LOST; the code is held for 2 cycles,
 //              then the bus takes the measurement code and WAIT gives the line 2 cycles to
 //              settle before tdc_en. A second loss with no lock since the first (the re-measure
@@ -48,6 +54,7 @@ module lq_seq #(
     input  logic [5:0] dec_f,
     input  logic       lost,       // from lq_lock
     input  logic       lock_d,     // from lq_lock
+    input  logic       handover,   // from lq_track: this rise's step takes a hand-over
     output logic       tdc_en,
     output logic       oe,
     output logic       cal_fail,
@@ -59,6 +66,9 @@ module lq_seq #(
     output logic       step,       // track: one step this rise
     output logic       up,
     output logic [4:0] size,
+    output logic       clamp,      // track: no hand-over, steps cut at the fine ends
+    output logic       hold,       // track: the slave's bus keeps its word
+    output logic       hsearch,    // a hand-over search is running
     output logic       in_track,   // TRACK, and no override this rise
     output logic       dec_used,   // a settled, unblanked decision is used at this rise
     output logic [2:0] state
@@ -70,6 +80,7 @@ module lq_seq #(
     logic [1:0] wcnt, wcnt_n;
     logic [4:0] ssize, ssize_n;   // search step size
     logic       tdc_en_n, cal_fail_n;
+    logic       hsearch_n;
     logic       lost_once, lost_once_n;   // a loss since the last lock, override or reset
     logic       fail_loss, fail_loss_n;   // the loss repeated: cal_fail held
     logic       ov_ok;
@@ -79,7 +90,8 @@ module lq_seq #(
     assign in_track = !go && (state == TRACK);
     assign up       = bb_q;
     assign step     = dec_used;
-    assign size     = (state == SEARCH) ? ssize : 5'd1;
+    assign size     = (state == SEARCH || hsearch) ? ssize : 5'd1;
+    assign clamp    = hsearch;
     assign cap      = !go && (state == MEAS);
 
     always_comb begin
@@ -94,6 +106,8 @@ module lq_seq #(
         cal_fail_n = cal_fail;
         lost_once_n = lost_once;
         fail_loss_n = fail_loss;
+        hsearch_n  = 1'b0;
+        hold       = 1'b0;
         if (go) begin
             load       = 1'b1;
             load_c     = ov_c;
@@ -135,7 +149,7 @@ module lq_seq #(
                         ssize_n = ssize >> 1;
                         if (ssize == 5'd1) state_n = TRACK;
                     end
-                TRACK:
+                TRACK: begin
                     if (lost) begin
                         wcnt_n      = 2'd1;
                         state_n     = LOST;
@@ -149,6 +163,20 @@ module lq_seq #(
                         fail_loss_n = 1'b0;
                         cal_fail_n  = 1'b0;
                     end
+
+                    // hand-over search: start at 16, halve per used decision, end after 1
+                    if (!lost && !blank) begin
+                        if (hsearch) begin
+                            hsearch_n = !(dec_used && ssize == 5'd1);
+                            hold      = hsearch_n;
+                            if (dec_used) ssize_n = ssize >> 1;
+                        end else if (dec_used && handover) begin
+                            hsearch_n = 1'b1;
+                            hold      = 1'b1;
+                            ssize_n   = 5'd16;
+                        end
+                    end
+                end
                 LOST:
                     if (wcnt == 2'd0) begin
                         set_meas = 1'b1;
@@ -168,6 +196,7 @@ module lq_seq #(
             ssize    <= 5'd16;
             lost_once <= 1'b0;
             fail_loss <= 1'b0;
+            hsearch  <= 1'b0;
             tdc_en   <= 1'b0;
             cal_fail <= 1'b0;
             oe       <= 1'b0;
@@ -177,6 +206,7 @@ module lq_seq #(
             ssize    <= ssize_n;
             lost_once <= lost_once_n;
             fail_loss <= fail_loss_n;
+            hsearch  <= hsearch_n;
             tdc_en   <= tdc_en_n;
             cal_fail <= cal_fail_n;
             oe       <= lock_d;

@@ -1,17 +1,23 @@
-// lq_track: the code bus and its steps.
+// lq_track: the two code buses and their steps.
 //
-// The bus (c thermometer, f binary) is registered and changes only on a ck_div rise. Coarse code
-// C in 0..7 gives c = (1 << C) - 1 (more ones = slower); the measurement code is c = 8'hFF,
-// f = 6'h00, and it is the reset value. A step moves f by +-size (16, 8, 4, 2, 1; up = slower).
-// A step past a fine end hands over to the next coarse code with K fine steps per coarse step:
-// f + size > 63 -> C + 1, f + size - K; f - size < 0 -> C - 1, f - size + K (f = 64 - K going up
-// from 63 by 1, f = K - 1 going down from 0 by 1). The coarse code stays within +-1 of the
-// window centre and within 0..7, because a window of +-2 reached the 2T point at ss, 4.4 GHz; a
-// step that would leave that range is cut at the code end (f = 63 or 0), so a step outward
-// from a code end is not taken.
+// The masters' bus (c thermometer, f binary) is registered and changes only on a ck_div rise.
+// Coarse code C in 0..7 gives c = (1 << C) - 1 (more ones = slower); the measurement code is
+// c = 8'hFF, f = 6'h00, and it is the reset value. A step moves f by +-size (16, 8, 4, 2, 1;
+// up = slower). A step past a fine end hands over to the next coarse code with K fine steps per
+// coarse step: f + size > 63 -> C + 1, f + size - K; f - size < 0 -> C - 1, f - size + K
+// (f = 64 - K going up from 63 by 1, f = K - 1 going down from 0 by 1). The coarse code stays
+// within +-1 of the window centre and within 0..7, because a window of +-2 reached the 2T point
+// at ss, 4.4 GHz; a step that would leave that range is cut at the code end (f = 63 or 0), so a
+// step outward from a code end is not taken. While clamp is high no hand-over is taken: every
+// step is cut at f = 63 or 0 at the present coarse code.
 //
-// fresh is high for the one cycle after the bus was written: a decision read at that rise
-// judges the code before the change and must not be used.
+// The slave's bus (cs, fs, same encoding) takes the masters' next word at every rise unless
+// hold is high, when it keeps its own. K is one value for every corner, so a hand-over lands
+// up to about 18 fine steps from the code of equal delay; the slave is held while the masters
+// search that code. handover tells the sequencer that this rise's step takes a hand-over.
+//
+// fresh is high for the one cycle after the masters' bus was written: a decision read at that
+// rise judges the code before the change and must not be used.
 `timescale 1ps / 1ps
 module lq_track (
     input  logic       clk,
@@ -24,8 +30,13 @@ module lq_track (
     input  logic       up,        // direction: 1 = slower (f up)
     input  logic [4:0] size,      // fine steps in this step
     input  logic [6:0] k,         // fine steps per coarse step
+    input  logic       clamp,     // no hand-over: a step past a fine end is cut there
+    input  logic       hold,      // the slave's bus keeps its word this rise
     output logic [7:0] c_bus,
     output logic [5:0] f_bus,
+    output logic [7:0] cs_bus,    // slave's bus
+    output logic [5:0] fs_bus,
+    output logic       handover,  // this rise's step takes a hand-over
     output logic [2:0] c_code,    // coarse code behind c_bus (not meaningful while mcode)
     output logic [2:0] centre,    // coarse window centre
     output logic       mcode,     // the bus holds the measurement code
@@ -38,16 +49,16 @@ module lq_track (
     logic [5:0] f_n;
     logic       mcode_n;
     logic [7:0] c_bus_n;
-    logic signed [8:0] fs;        // f +- size: -16 .. 79
-    logic signed [8:0] fh_up;     // fs - K, after a hand-over up
-    logic signed [8:0] fh_dn;     // fs + K, after a hand-over down
+    logic signed [8:0] f_sum;     // f +- size: -16 .. 79
+    logic signed [8:0] fh_up;     // f_sum - K, after a hand-over up
+    logic signed [8:0] fh_dn;     // f_sum + K, after a hand-over down
     logic [5:0] f_step, f_hup, f_hdn;
 
-    assign fs     = up ? $signed({3'b000, f_bus}) + $signed({4'b0000, size})
+    assign f_sum  = up ? $signed({3'b000, f_bus}) + $signed({4'b0000, size})
                        : $signed({3'b000, f_bus}) - $signed({4'b0000, size});
-    assign fh_up  = fs - $signed({2'b00, k});
-    assign fh_dn  = fs + $signed({2'b00, k});
-    assign f_step = fs[5:0];
+    assign fh_up  = f_sum - $signed({2'b00, k});
+    assign fh_dn  = f_sum + $signed({2'b00, k});
+    assign f_step = f_sum[5:0];
     assign f_hup  = (fh_up < 0) ? 6'd0 : (fh_up > 9'sd63) ? 6'd63 : fh_up[5:0];
     assign f_hdn  = (fh_dn < 0) ? 6'd0 : (fh_dn > 9'sd63) ? 6'd63 : fh_dn[5:0];
     assign c_hi   = (centre == 3'd7) ? 3'd7 : centre + 3'd1;
@@ -60,6 +71,7 @@ module lq_track (
         f_n      = f_bus;
         centre_n = centre;
         mcode_n  = mcode;
+        handover = 1'b0;
         if (load) begin
             c_n      = load_c;
             f_n      = load_f;
@@ -69,16 +81,18 @@ module lq_track (
             mcode_n  = 1'b1;
             f_n      = 6'h00;
         end else if (step && !mcode) begin
-            if (fs > 9'sd63) begin
-                if (c_code < c_hi) begin
-                    c_n = c_code + 3'd1;
-                    f_n = f_hup;
+            if (f_sum > 9'sd63) begin
+                if (c_code < c_hi && !clamp) begin
+                    c_n   = c_code + 3'd1;
+                    f_n   = f_hup;
+                    handover = 1'b1;
                 end else
                     f_n = 6'd63;
-            end else if (fs < 9'sd0) begin
-                if (c_code > c_lo) begin
-                    c_n = c_code - 3'd1;
-                    f_n = f_hdn;
+            end else if (f_sum < 9'sd0) begin
+                if (c_code > c_lo && !clamp) begin
+                    c_n   = c_code - 3'd1;
+                    f_n   = f_hdn;
+                    handover = 1'b1;
                 end else
                     f_n = 6'd0;
             end else
@@ -92,6 +106,8 @@ module lq_track (
         if (!rst_n) begin
             c_bus  <= 8'hFF;
             f_bus  <= 6'h00;
+            cs_bus <= 8'hFF;
+            fs_bus <= 6'h00;
             c_code <= 3'd0;
             centre <= 3'd0;
             mcode  <= 1'b1;
@@ -99,6 +115,10 @@ module lq_track (
         end else begin
             c_bus  <= c_bus_n;
             f_bus  <= f_n;
+            if (!hold) begin
+                cs_bus <= c_bus_n;
+                fs_bus <= f_n;
+            end
             c_code <= c_n;
             centre <= centre_n;
             mcode  <= mcode_n;

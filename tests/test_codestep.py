@@ -593,7 +593,8 @@ module tb;
     integer count, i;
 
     lq_track dut (.clk(clk), .rst_n(rst_n), .set_meas(set_meas), .load(load), .load_c(load_c),
-                  .load_f(load_f), .step(step), .up(up), .size(size), .k(7'dK), .c_bus(c_bus),
+                  .load_f(load_f), .step(step), .up(up), .size(size), .k(7'dK), .clamp(1'b0),
+                  .hold(1'b0), .c_bus(c_bus),
                   .f_bus(f_bus), .c_code(c_code), .centre(centre), .mcode(mcode), .fresh(fresh),
                   .at_hi(at_hi), .at_lo(at_lo));
 

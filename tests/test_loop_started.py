@@ -271,7 +271,8 @@ def test_wrapper_and_model_preset_the_same_registers():
     sets = dict(re.findall(r"u_logic\.([\w.]+)\s*=\s*([^;]+);", text))
     for path, value in closure.track_preset(2, 23):
         assert path in sets, path
-        if path in ("u_track.c_code", "u_track.centre", "u_track.c_bus", "u_track.f_bus"):
+        if path in ("u_track.c_code", "u_track.centre", "u_track.c_bus", "u_track.f_bus",
+                    "u_track.cs_bus", "u_track.fs_bus"):
             continue
         assert int(re.sub(r"^\d*'s?[bdh]", "", sets[path].strip()), 10) == value, path
 
@@ -294,17 +295,24 @@ alo lo d_lo
 .model d_lo d_pulldown
 adut [ {ins} ]
 + [ rd15 rd14 rd13 rd12 rd11 rd10 rd9 rd8 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
-+ cal lock oe ten f5 f4 f3 f2 f1 f0 c7 c6 c5 c4 c3 c2 c1 c0 ] lq_logic
++ cal lock oe ten f5 f4 f3 f2 f1 f0 c7 c6 c5 c4 c3 c2 c1 c0
++ cs7 cs6 cs5 cs4 cs3 cs2 cs1 cs0 fs5 fs4 fs3 fs2 fs1 fs0 ] lq_logic
 .model lq_logic d_cosim simulation="ivlng" sim_args=["./lq_cosim_track.vvp"] delay=1p
 .model obs dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
-aobs [c0 c1 c2 f0 f1 f2 f3 f4 f5 lock oe] [vc0 vc1 vc2 vf0 vf1 vf2 vf3 vf4 vf5 vlock voe] obs
+aobs [c0 c1 c2 f0 f1 f2 f3 f4 f5 lock oe cs0 cs1 cs2 fs0 fs1 fs2 fs3 fs4 fs5]
++ [vc0 vc1 vc2 vf0 vf1 vf2 vf3 vf4 vf5 vlock voe vcs0 vcs1 vcs2 vfs0 vfs1 vfs2 vfs3 vfs4 vfs5] obs
 .tran 10p 12n
 .control
 run
 let cbus = v(vc0) + 2*v(vc1) + 4*v(vc2)
 let fbus = v(vf0) + 2*v(vf1) + 4*v(vf2) + 8*v(vf3) + 16*v(vf4) + 32*v(vf5)
+let csbus = v(vcs0) + 2*v(vcs1) + 4*v(vcs2)
+let fsbus = v(vfs0) + 2*v(vfs1) + 4*v(vfs2) + 8*v(vfs3) + 16*v(vfs4) + 32*v(vfs5)
 meas tran c_0 find cbus at=0.05n
 meas tran f_0 find fbus at=0.05n
+meas tran cs_0 find csbus at=0.05n
+meas tran fs_0 find fsbus at=0.05n
+meas tran fs_4 find fsbus at=4n
 meas tran f_2 find fbus at=2n
 meas tran f_4 find fbus at=4n
 meas tran f_6 find fbus at=6n
@@ -322,6 +330,7 @@ meas tran oe_min min v(voe) from=0.05n to=12n
     assert "lq_cosim_track: preset in TRACK and lock at C2 f23" in log
     got = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
     assert got["c_0"] == 3 and got["f_0"] == 23
+    assert got["cs_0"] == 3 and got["fs_0"] == 23 and got["fs_4"] == 24
     # rise 1 (1.1 ns) unused, rise 2 up, rise 3 unused, rise 4 down (bb_q low from 4 ns)
     assert [got[f"f_{k}"] for k in (2, 4, 6, 8, 10)] == [23, 24, 24, 23, 23]
     assert got["lock_min"] == 1 and got["oe_min"] == 1

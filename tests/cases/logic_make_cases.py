@@ -6,7 +6,8 @@
 logic_reset_good.txt is the log of tests/rtl/tb_reset.sv at the current RTL, copied by hand; the
 other reset logs are cut or garbled from it here. The records are small hand-made runs in the
 layout of model/closure.py (rows read after each ck_div rise: t_ps, c, f, tdc_en, oe, lock,
-cal_fail), at 500 MHz, K 44:
+cal_fail; the slave's cs, fs that follow are left out, as no judge of these records reads
+them), at 500 MHz, K 44:
   logic_lock_*.json     lock at C1 f30 after a load at C1 f14; the first SEARCH step is 16 (good)
                         or 8 (step8); the window file leaves the coarse window (C1 to C3)
   logic_refstop_*.json  locked at C1 f22, reference stopped from 100 to 150 ns; clean (no bus

@@ -5,7 +5,9 @@
 // window's top), override inside and outside the fitted window, the one-write override and its
 // latency, lost-reference blanking (a 50 ns stop and a short pulse), calibration failure and
 // retry, a first code 24 fine steps off (SEARCH's reach), a target no code in the window serves
-// (cal_fail at the repeated loss), register access and status.
+// (cal_fail at the repeated loss), register access and status, and the hand-over search in
+// TRACK with register K 28 and 56 against the stand-in's 40 (search sizes and directions, the
+// slave's bus held until the size-1 step, lock and oe held, the cut at f0 and f63).
 // ck_div runs at 500 MHz, hclk at 103 MHz (unrelated phase). Every wait is bounded by a count
 // of rises. Self-checking; closing line "N passed, M failed"; exits non-zero on a failure.
 `timescale 1ps/1ps
@@ -17,8 +19,8 @@ module tb_loop;
     logic [15:0] wdata = 16'd0;
     logic        bb_q, bb_q1;
     logic [31:0] tdc_q, tdc_q1;
-    logic [7:0]  c, c1;
-    logic [5:0]  f, f1;
+    logic [7:0]  c, c1, cs, cs1;
+    logic [5:0]  f, f1, fs, fs1;
     logic        tdc_en, oe, lock, cal_fail, tdc_en1, oe1, lock1, cal_fail1;
     logic [15:0] rdata, rdata1;
     bit          ck_run = 1'b1;
@@ -36,7 +38,7 @@ module tb_loop;
 
     lq_logic #(.TAPPOS(TAPS), .XOFF(256'h0), .K0(12'd64), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6)) u_dut (
         .ck_div(ck_div), .hclk(hclk), .rst_n(rst_n), .bb_q(bb_q), .tdc_q(tdc_q),
-        .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c), .f(f),
+        .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c), .f(f), .cs(cs), .fs(fs),
         .tdc_en(tdc_en), .oe(oe), .lock(lock), .cal_fail(cal_fail), .rdata(rdata)
     );
     lq_standin u_line (.ck_div(ck_div), .c(c), .f(f), .tdc_en(tdc_en), .bb_q(bb_q),
@@ -46,8 +48,8 @@ module tb_loop;
     lq_logic #(.TAPPOS(TAPS), .XOFF(256'h0), .K0(12'd64), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6),
                .TAP_INV(ALT)) u_dut1 (
         .ck_div(ck_div), .hclk(hclk), .rst_n(rst_n), .bb_q(bb_q1), .tdc_q(tdc_q1),
-        .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c1), .f(f1),
-        .tdc_en(tdc_en1), .oe(oe1), .lock(lock1), .cal_fail(cal_fail1), .rdata(rdata1)
+        .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c1), .f(f1), .cs(cs1),
+        .fs(fs1), .tdc_en(tdc_en1), .oe(oe1), .lock(lock1), .cal_fail(cal_fail1), .rdata(rdata1)
     );
     lq_standin u_line1 (.ck_div(ck_div), .c(c1), .f(f1), .tdc_en(tdc_en1), .bb_q(bb_q1),
                         .tdc_q(tdc_q1));
@@ -55,14 +57,14 @@ module tb_loop;
     // a third loop whose K0 puts the first code 24 fine steps above the target
     logic        bb_q2, tdc_en2, oe2, lock2, cal_fail2;
     logic [31:0] tdc_q2;
-    logic [7:0]  c2;
-    logic [5:0]  f2;
+    logic [7:0]  c2, cs2;
+    logic [5:0]  f2, fs2;
     logic [15:0] rdata2;
 
     lq_logic #(.TAPPOS(TAPS), .XOFF(256'h0), .K0(12'd24), .K(7'd40), .CFIT_MIN(3'd1), .CFIT_MAX(3'd6)) u_dut2 (
         .ck_div(ck_div), .hclk(hclk), .rst_n(rst_n), .bb_q(bb_q2), .tdc_q(tdc_q2),
-        .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c2), .f(f2),
-        .tdc_en(tdc_en2), .oe(oe2), .lock(lock2), .cal_fail(cal_fail2), .rdata(rdata2)
+        .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c2), .f(f2), .cs(cs2),
+        .fs(fs2), .tdc_en(tdc_en2), .oe(oe2), .lock(lock2), .cal_fail(cal_fail2), .rdata(rdata2)
     );
     lq_standin u_line2 (.ck_div(ck_div), .c(c2), .f(f2), .tdc_en(tdc_en2), .bb_q(bb_q2),
                         .tdc_q(tdc_q2));
@@ -73,18 +75,19 @@ module tb_loop;
     // ---------------- per-rise record and monitors ----------------
     int          nr = 0;            // rises so far
     time         t_rise = 0;
-    logic [7:0]  hc[$];
-    logic [5:0]  hf[$];
+    logic [7:0]  hc[$], hcs[$];
+    logic [5:0]  hf[$], hfs[$];
     bit          hchg[$], hten[$], hoe[$], hlock[$], hcal[$];
     int          off_edge = 0;      // bus, tdc_en or oe changed away from a ck_div rise
     int          consec = 0;        // bus changed at two successive rises
     int          illegal = 0;       // c neither thermometer nor the measurement code
     int          oe_bad = 0;        // oe rose without lock
     int          ten_cnt = 0;       // rises with tdc_en high
+    int          apart = 0;         // slave's bus apart from the masters' other than in a search
 
     always @(posedge ck_div) t_rise = $time;
 
-    always @(c, f, tdc_en, oe)
+    always @(c, f, cs, fs, tdc_en, oe)
         if (rst_n && $time != t_rise) begin
             off_edge++;
             $display("FAIL: output change off a ck_div rise at %0t", $time);
@@ -94,6 +97,8 @@ module tb_loop;
         #1;
         hc.push_back(c);
         hf.push_back(f);
+        hcs.push_back(cs);
+        hfs.push_back(fs);
         hten.push_back(tdc_en);
         hoe.push_back(oe);
         hlock.push_back(lock);
@@ -102,17 +107,20 @@ module tb_loop;
         if (nr > 1 && hchg[nr] && hchg[nr-1]) consec++;
         if (!(c == 8'hFF || c == 8'h00 || c == 8'h01 || c == 8'h03 || c == 8'h07 ||
               c == 8'h0F || c == 8'h1F || c == 8'h3F || c == 8'h7F)) illegal++;
+        if (!(cs == 8'hFF || cs == 8'h00 || cs == 8'h01 || cs == 8'h03 || cs == 8'h07 ||
+              cs == 8'h0F || cs == 8'h1F || cs == 8'h3F || cs == 8'h7F)) illegal++;
+        if ((cs != c || fs != f) != u_dut.u_seq.hsearch) apart++;
         if (nr > 0 && oe && !hoe[nr-1] && !lock) oe_bad++;
         if (tdc_en) ten_cnt++;
         nr++;
     end
 
-    // watchdog by count: the whole bench needs about 1600 rises
+    // watchdog by count: the whole bench needs about 2200 rises
     always @(posedge ck_div)
-        if (nr > 6000) begin
+        if (nr > 8000) begin
             $display("tb_loop stopped by the watchdog");
             $display("%0d passed, %0d failed", passed, failed + 1);
-            $fatal(1, "tb_loop: watchdog, over 6000 ck_div rises");
+            $fatal(1, "tb_loop: watchdog, over 8000 ck_div rises");
         end
 
     // ---------------- helpers ----------------
@@ -213,28 +221,62 @@ module tb_loop;
 
     // successive distinct bus codes and the record index of each change, from record i0 on
     int    at[$];      // filled by changes()
-    string cs[$];
+    string codes[$];
 
     task automatic changes(input int i0, input int i1);
         at = {};
-        cs = {};
+        codes = {};
         for (int i = i0; i <= i1 && i < nr; i++)
             if (hchg[i]) begin
                 at.push_back(i);
-                cs.push_back(code(hc[i], hf[i]));
+                codes.push_back(code(hc[i], hf[i]));
             end
     endtask
 
     function automatic string seq();
         string r;
         r = "";
-        foreach (cs[j]) r = {r, (j == 0) ? "" : " ", cs[j]};
+        foreach (codes[j]) r = {r, (j == 0) ? "" : " ", codes[j]};
         return r;
     endfunction
 
     function automatic real four_d(input logic [7:0] cv, input logic [5:0] fv);
         return 4.0 * u_line.seg_delay(cv, fv);
     endfunction
+
+    // check the hand-over at record h and the search after it: sizes 16, 8, 4, 2, 1, each in the
+    // direction the stand-in's line asks for at period t, the coarse code held, the slave's bus
+    // held at its word before the hand-over until the size-1 step, then equal to the masters'
+    task automatic check_search(input int h, input real t, input string who);
+        int size, bad_step, bad_gap, bad_c, held, apart_after, unlocked;
+        changes(h, nr - 1);
+        $display("%s: masters %s; slave %s until rise %0d", who, seq(), code(hcs[h], hfs[h]),
+                 (at.size() >= 6) ? at[5] - h : -1);
+        check(at.size() >= 6 && at[0] == h, $sformatf("%s: hand-over and five search steps: %s", who, seq()));
+        if (at.size() < 6 || at[0] != h) return;
+        bad_step = 0;
+        bad_gap  = 0;
+        bad_c    = 0;
+        for (int j = 1; j <= 5; j++) begin
+            size = (16 >> (j - 1)) * ((four_d(hc[at[j-1]], hf[at[j-1]]) < t) ? 1 : -1);
+            if (int'(hf[at[j]]) - int'(hf[at[j-1]]) != size) bad_step++;
+            if (at[j] - at[j-1] != 2) bad_gap++;
+            if (hc[at[j]] != hc[h]) bad_c++;
+        end
+        check(bad_step == 0, $sformatf("%s: search steps 16, 8, 4, 2, 1 in the decisions' direction: %s", who, seq()));
+        check(bad_gap == 0 && bad_c == 0, $sformatf("%s: one step every 2 rises, coarse code held", who));
+        held = 0;
+        for (int i = h; i < at[5]; i++) if (hcs[i] != hc[h-1] || hfs[i] != hf[h-1]) held++;
+        check(hcs[h-1] == hc[h-1] && hfs[h-1] == hf[h-1] && held == 0,
+              $sformatf("%s: slave's bus held at %s until the size-1 step", who, code(hc[h-1], hf[h-1])));
+        apart_after = 0;
+        for (int i = at[5]; i < nr; i++) if (hcs[i] != hc[i] || hfs[i] != hf[i]) apart_after++;
+        check(apart_after == 0, $sformatf("%s: slave's bus takes %s at the size-1 step and follows", who,
+                                          code(hc[at[5]], hf[at[5]])));
+        unlocked = 0;
+        for (int i = h - 1; i < nr; i++) if (!hlock[i] || !hoe[i]) unlocked++;
+        check(unlocked == 0, $sformatf("%s: lock and oe held through the search", who));
+    endtask
 
     // ---------------- scenarios ----------------
     int    idx, idx2, i_ld, i_lk, n_ten, e0, e1, e2, e3, e4, e5, e6, bad;
@@ -268,8 +310,8 @@ module tb_loop;
         // stand-in: 4d at C2/f47 = 248 < 250 -> up 16 -> f63 (273.6) -> down 8 -> f55 (260.8)
         // -> down 4 -> f51 (254.4) -> down 2 -> f49 (251.2) -> down 1 -> f48 (249.6): TRACK
         // -> f49 -> f48 ... lock
-        check(cs.size() >= 6 && cs[0] == "C2/f47" && cs[1] == "C2/f63" && cs[2] == "C2/f55" &&
-              cs[3] == "C2/f51" && cs[4] == "C2/f49" && cs[5] == "C2/f48",
+        check(codes.size() >= 6 && codes[0] == "C2/f47" && codes[1] == "C2/f63" && codes[2] == "C2/f55" &&
+              codes[3] == "C2/f51" && codes[4] == "C2/f49" && codes[5] == "C2/f48",
               $sformatf("A: search sequence 16, 8, 4, 2, 1: %s", seq()));
         check(at.size() >= 2 && hf[at[1]] - hf[at[0]] == 16, "A: SEARCH's first step is 16");
         bad = 0;
@@ -317,8 +359,8 @@ module tb_loop;
         check(i_ld > 0, "C: override C2/f60 on the bus");
         wait_lock(80, i_lk);
         changes(i_ld, nr - 1);
-        check(cs.size() >= 5 && cs[1] == "C2/f61" && cs[2] == "C2/f62" && cs[3] == "C2/f63" &&
-              cs[4] == "C3/f24", $sformatf("C: hand-over up C2/f63 -> C3/f24 (64 - K): %s", seq()));
+        check(codes.size() >= 5 && codes[1] == "C2/f61" && codes[2] == "C2/f62" && codes[3] == "C2/f63" &&
+              codes[4] == "C3/f24", $sformatf("C: hand-over up C2/f63 -> C3/f24 (64 - K): %s", seq()));
         check(i_lk > 0 && cc(c) == 3 && (f == 26 || f == 27), $sformatf("C: locked at %s", code(c, f)));
         bad = 0;
         for (int i = i_ld + 1; i < nr; i++) if (hchg[i] && hchg[i-1]) bad++;
@@ -329,7 +371,7 @@ module tb_loop;
         wait_code(2, 61, 30, i_ld);
         rises(12);
         changes(i_ld, nr - 1);
-        check(cs.size() >= 4 && cs[2] == "C2/f63" && cs[3] == "C3/f28",
+        check(codes.size() >= 4 && codes[2] == "C2/f63" && codes[3] == "C3/f28",
               $sformatf("C: hand-over up with K 36 from register 4: %s", seq()));
         reg_write(3'd4, 16'd40);
         reg_read(3'd4, rd);
@@ -344,8 +386,8 @@ module tb_loop;
         check(i_ld > 0, "D: override C3/f3 on the bus");
         wait_lock(80, i_lk);
         changes(i_ld, nr - 1);
-        check(cs.size() >= 5 && cs[1] == "C3/f2" && cs[2] == "C3/f1" && cs[3] == "C3/f0" &&
-              cs[4] == "C2/f39", $sformatf("D: hand-over down C3/f0 -> C2/f39 (K - 1): %s", seq()));
+        check(codes.size() >= 5 && codes[1] == "C3/f2" && codes[2] == "C3/f1" && codes[3] == "C3/f0" &&
+              codes[4] == "C2/f39", $sformatf("D: hand-over down C3/f0 -> C2/f39 (K - 1): %s", seq()));
         check(i_lk > 0 && cc(c) == 2 && (f == 35 || f == 36), $sformatf("D: locked at %s", code(c, f)));
 
         // ================= E: loss of lock at a code end, while locked =================
@@ -608,18 +650,18 @@ module tb_loop;
         // C3/f8.2; 16, 8, 4, 2, 1 reaches 31, so it locks as soon as u_dut (1 step off)
         set_ref(250.0, 0.5);
         do_reset();
-        cs = {};
+        codes = {};
         idx = -1;
         idx2 = -1;
         for (int i = 0; i < 60 && (idx < 0 || idx2 < 0); i++) begin
             rises(1);
-            if (c2 != 8'hFF && (cs.size() == 0 || code(c2, f2) != cs[cs.size()-1]))
-                cs.push_back(code(c2, f2));
+            if (c2 != 8'hFF && (codes.size() == 0 || code(c2, f2) != codes[codes.size()-1]))
+                codes.push_back(code(c2, f2));
             if (lock2 && idx < 0) idx = i;
             if (lock && idx2 < 0) idx2 = i;
         end
-        check(cs.size() >= 6 && cs[0] == "C3/f32" && cs[1] == "C3/f16" && cs[2] == "C3/f8" &&
-              cs[3] == "C3/f12" && cs[4] == "C3/f10" && cs[5] == "C3/f9",
+        check(codes.size() >= 6 && codes[0] == "C3/f32" && codes[1] == "C3/f16" && codes[2] == "C3/f8" &&
+              codes[3] == "C3/f12" && codes[4] == "C3/f10" && codes[5] == "C3/f9",
               $sformatf("L: search from 24 steps off: %s", seq()));
         check(idx >= 0 && idx == idx2,
               $sformatf("L: locks at the same rise as the loop 1 step off (%0d, %0d)", idx, idx2));
@@ -657,10 +699,100 @@ module tb_loop;
         check(i_lk > 0 && !hcal[i_lk] && hcal[i_lk-1], "M: the line served again: cal_fail falls at lock");
         check(cc(c) == 2 && (f == 48 || f == 49), $sformatf("M: locked at %s", code(c, f)));
 
+        // ================= N: hand-over search, register K 28 against the line's 40 =========
+        // C3/f0 (236.8 ps) is C2/f40 on the stand-in, C2/f63 (273.6 ps) is C3/f23
+        set_ref(240.4, 0.5);     // target C3/f2.25
+        do_reset();
+        repeat (2) @(posedge hclk);                // the hclk reset synchroniser
+        reg_write(3'd4, 16'd28);
+        override(3, 10);         // window C2..C4
+        wait_code(3, 10, 30, i_ld);
+        wait_lock(60, i_lk);
+        rises(6);
+        check(i_lk > 0 && lock && cc(c) == 3 && (f == 2 || f == 3), $sformatf("N: locked at %s with K 28", code(c, f)));
+        set_ref(235.0, 0.5);     // target C2/f38.9
+        wait_code(2, 27, 40, idx);
+        check(idx > 0, "N: hand-over down C3/f0 -> C2/f27 (K - 1 with K 28)");
+        rises(16);
+        if (idx > 0) check_search(idx, 235.0, "N down, K 28");
+        check(cc(c) == 2 && (f == 38 || f == 39), $sformatf("N down, K 28: settled at %s", code(c, f)));
+        set_ref(274.4, 0.5);     // target C3/f23.5
+        wait_code(3, 36, 120, idx);
+        check(idx > 0, "N: hand-over up C2/f63 -> C3/f36 (64 - K with K 28)");
+        rises(16);
+        if (idx > 0) check_search(idx, 274.4, "N up, K 28");
+        check(cc(c) == 3 && (f == 23 || f == 24), $sformatf("N up, K 28: settled at %s", code(c, f)));
+
+        // ================= O: register K 56, status, the cut at f0 and f63 =================
+        set_ref(272.8, 0.5);     // target C2/f62.5
+        do_reset();
+        repeat (2) @(posedge hclk);                // the hclk reset synchroniser
+        reg_write(3'd4, 16'd56);
+        override(2, 55);         // window C1..C3
+        wait_code(2, 55, 30, i_ld);
+        wait_lock(60, i_lk);
+        rises(6);
+        check(i_lk > 0 && lock && cc(c) == 2 && (f == 62 || f == 63), $sformatf("O: locked at %s with K 56", code(c, f)));
+        set_ref(276.0, 0.5);     // target C3/f24.5
+        wait_code(3, 8, 40, idx);
+        check(idx > 0, "O: hand-over up C2/f63 -> C3/f8 (64 - K with K 56)");
+        // pause ck_div inside the search: the status shows it
+        rises(3);
+        @(negedge ck_div);
+        ck_run = 1'b0;
+        #60000 reg_read(3'd7, rd);
+        check(rd[9] && rd[12:10] == 3'd5 && rd[15], $sformatf("O: status page 0 shows the search in TRACK, locked (%h)", rd));
+        ck_run = 1'b1;
+        rises(16);
+        if (idx > 0) check_search(idx, 276.0, "O up, K 56");
+        check(cc(c) == 3 && (f == 24 || f == 25), $sformatf("O up, K 56: settled at %s", code(c, f)));
+        #60000 reg_read(3'd7, rd);
+        check(!rd[9] && rd[15], $sformatf("O: status shows no search once it ended (%h)", rd));
+        set_ref(232.0, 0.5);     // target C2/f36.8
+        wait_code(2, 55, 120, idx);
+        check(idx > 0, "O: hand-over down C3/f0 -> C2/f55 (K - 1 with K 56)");
+        rises(16);
+        if (idx > 0) check_search(idx, 232.0, "O down, K 56");
+        check(cc(c) == 2 && (f == 36 || f == 37), $sformatf("O down, K 56: settled at %s", code(c, f)));
+
+        // the period steps back right after each hand-over, so the search pushes against the
+        // fine end it started from: cut at C3/f0, then (after the hand-over down) at C2/f63
+        e0 = nr;
+        set_ref(276.0, 0.5);
+        wait_code(3, 8, 120, e1);
+        set_ref(232.0, 0.5);
+        wait_code(2, 55, 20, e2);
+        set_ref(276.0, 0.5);
+        wait_code(3, 8, 20, e3);
+        rises(16);
+        check(e1 > 0 && e2 == e1 + 8 && e3 == e2 + 8,
+              $sformatf("O: hand-overs 8 rises apart: C3/f8, C2/f55, C3/f8 (%0d, %0d)", e2 - e1, e3 - e2));
+        if (e1 > 0 && e2 == e1 + 8 && e3 == e2 + 8) begin
+            bad = 0;
+            for (int i = e1; i < e2; i++) if (cc(hc[i]) != 3 || (i >= e1 + 2 && hf[i] != 0)) bad++;
+            check(bad == 0, "O: search cut at C3/f0, no hand-over inside it");
+            bad = 0;
+            for (int i = e1; i < e1 + 7; i++) if (hcs[i] != hc[e1-1] || hfs[i] != hf[e1-1]) bad++;
+            check(bad == 0 && hcs[e1+7] == hc[e1+7] && hfs[e1+7] == 6'd0,
+                  $sformatf("O: slave held at %s, takes C3/f0 at the size-1 step", code(hc[e1-1], hf[e1-1])));
+            bad = 0;
+            for (int i = e2; i < e3; i++) if (cc(hc[i]) != 2 || (i >= e2 + 2 && hf[i] != 63)) bad++;
+            check(bad == 0, "O: search cut at C2/f63, no hand-over inside it");
+            bad = 0;
+            for (int i = e2; i < e2 + 7; i++) if (cc(hcs[i]) != 3 || hfs[i] != 0) bad++;
+            check(bad == 0 && hcs[e2+7] == hc[e2+7] && hfs[e2+7] == 6'd63,
+                  "O: slave held at C3/f0, takes C2/f63 at the size-1 step");
+            check_search(e3, 276.0, "O up after the cuts");
+            bad = 0;
+            for (int i = e0; i < nr; i++) if (!hlock[i] || !hoe[i]) bad++;
+            check(bad == 0, "O: lock and oe held through the cut searches");
+        end
+
         // ================= global monitors =================
         check(off_edge == 0, $sformatf("bus, tdc_en and oe change only at ck_div rises (%0d off)", off_edge));
         check(illegal == 0, $sformatf("coarse bus always thermometer or the measurement code (%0d bad)", illegal));
         check(oe_bad == 0, $sformatf("oe never rises without lock (%0d)", oe_bad));
+        check(apart == 0, $sformatf("slave's bus apart from the masters' exactly while a search runs (%0d rises off)", apart));
 
         $display("tb_loop done");
         $display("%0d passed, %0d failed", passed, failed);

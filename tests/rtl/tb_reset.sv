@@ -3,8 +3,8 @@
 // sampled (1) during reset before any clock edge (asynchronous assertion), (2) during reset
 // with both clocks running, (3) after release, at every ck_div rise for 40 rises; each time
 // rdata is read at each of the 8 addresses. Prints "unknown_outputs = N", N the
-// number of output bits (of 34: c 8, f 6, tdc_en, oe, lock, cal_fail, rdata 16) that were ever
-// X or Z, and exits non-zero if N > 0 or a sample point was not reached.
+// number of output bits (of 48: c 8, f 6, cs 8, fs 6, tdc_en, oe, lock, cal_fail, rdata 16) that
+// were ever X or Z, and exits non-zero if N > 0 or a sample point was not reached.
 `timescale 1ps/1ps
 module tb_reset;
     logic        ck_div = 1'b0, hclk = 1'b0, bb_q = 1'b0, ref_lost = 1'b0;
@@ -13,17 +13,17 @@ module tb_reset;
     logic [31:0] tdc_q = 32'h0000_FF0F;   // a valid word: taps 5..8 low, n 9
     logic [2:0]  addr = 3'd0;
     logic [15:0] wdata = 16'd0;
-    logic [7:0]  c;
-    logic [5:0]  f;
+    logic [7:0]  c, cs;
+    logic [5:0]  f, fs;
     logic        tdc_en, oe, lock, cal_fail;
     logic [15:0] rdata;
-    logic [33:0] unknown = 34'd0;   // bits ever seen as X or Z
+    logic [47:0] unknown = 48'd0;   // bits ever seen as X or Z
     int          samples = 0;
     bit          run = 1'b0;
 
     lq_logic u_dut (
         .ck_div(ck_div), .hclk(hclk), .rst_n(rst_n), .bb_q(bb_q), .tdc_q(tdc_q),
-        .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c), .f(f),
+        .ref_lost(ref_lost), .addr(addr), .wdata(wdata), .we(we), .c(c), .f(f), .cs(cs), .fs(fs),
         .tdc_en(tdc_en), .oe(oe), .lock(lock), .cal_fail(cal_fail), .rdata(rdata)
     );
 
@@ -32,9 +32,9 @@ module tb_reset;
     always @(negedge ck_div) bb_q <= ~bb_q;   // decisions alternate: the loop may lock
 
     task automatic sample();
-        logic [33:0] v;
-        v = {c, f, tdc_en, oe, lock, cal_fail, rdata};
-        for (int i = 0; i < 34; i++)
+        logic [47:0] v;
+        v = {c, f, cs, fs, tdc_en, oe, lock, cal_fail, rdata};
+        for (int i = 0; i < 48; i++)
             if (v[i] === 1'bx || v[i] === 1'bz) unknown[i] = 1'b1;
         samples++;
     endtask

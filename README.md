@@ -15,7 +15,7 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
                     |- ck_o  ----------------> lq_obuf -> out0  (10 fF)                        |
                     +- ck_x  -> lq_div8 -> ck_div, ld, strobe;  lq_refdet -> ref_lost ------->|
            taps of seg1..seg4 -> lq_tdc (one marked ck fall) -> q[32] ----------------------->|
- lq_logic (SV, on ck_div; registers on hclk) -> code bus c[8], f[6] -> every segment's latch   |
+ lq_logic (SV, on ck_div; registers on hclk) -> c[8], f[6] masters, cs[8], fs[6] slave latch  |
                                             -> tdc_en, oe, lock, cal_fail  <------------------+
 ```
 

@@ -1245,3 +1245,19 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      ps). The 2.6 GHz case is kept as a listed case that is printed and not counted. The
      hclk fault still fails the bench on its copy (4 checks). The same run also failed
      `model_agreement` at ss (21.54 %), listed in `signoff/pending` (note 127).
+130. **One K for every corner moved out90 by 6 to 8 ps at a hand-over in lock.** K (register 4,
+     reset 44) was fitted at tt and served every corner. In place at ff, 0.735 V, 125 C one
+     coarse step is only 26 to 30 fine steps, so the tracker's down hand-over in lock (C+1 f0
+     to C f(K - 1)) landed about 15 fine steps long, and since the slave shared the masters'
+     bus, out90's edges jumped by 6 to 8 ps against the 5 ps limit on the quarter. At ss, -40 C
+     the step is about 49 fine steps, so no fixed K can serve. Fix: the slave has its own code
+     bus (`cs`, `fs`). After a hand-over in TRACK the masters search the code of equal delay at
+     the new coarse code with steps of 16, 8, 4, 2 and 1, cut at f0 and f63, while the slave
+     holds its code. The slave takes the masters' code at the size-1 step, so out90 never sees
+     the hand-over's error, and K is only the search's start. The logic grew from 318 to 335
+     flops (yosys generic). In the logic bench K is written to 30 and 60 against the tt line's
+     42, and the input drifts across the C0|C1 boundary both ways. The masters' first codes
+     land 12 to 18 fine steps from equal delay, the slave's delay does not move through the
+     search, and the slave lands within one step of the masters' settled code. The transistor
+     decks must wire the slave's latch to `cs`, `fs` (pins 34 to 47 of the d_cosim wrappers),
+     and until they do the slave there still takes `c`, `f`.
