@@ -15,7 +15,7 @@ from model.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-FIN = 4.0e9
+FIN = 3.0e9               # a period past twice the longest timed delay (C3 f63 at ss, about 152 ps)
 HOLD_PERIODS = 2           # periods at each code; the last one is timed
 MAX_STEP = "2.5p"
 TABLE_COARSE = (0, 1, 2, 3)
@@ -148,6 +148,12 @@ def quarters(t, ck_s, out0, out90, level, codes, fin=FIN):
             pair.append(times[1] - times[0])
         out[code] = tuple(pair)
     return out
+
+
+def edge_errors(quarter, ref, codes, index):
+    """{code: error} of one edge (0 rise, 1 fall) against a quarter period taken as the rising
+    edges' quarter at the reference code, where the detector's rising edges hold the loop."""
+    return {code: quarter[code][index] - quarter[ref][0] for code in codes}
 
 
 def worst(errors):
@@ -298,15 +304,17 @@ def main():
             if code not in timed:
                 timed.append(code)
     _, quarter = run_sweep(folder, "landing", timed, env, vdd)
-    errors = {}
+    errors, before = {}, {}
     for (direction, c), case in cases.items():
-        ref = quarter[case["plan"]["ref"]]
-        for code in case["codes"]:
-            for edge, index in (("rise", 0), ("fall", 1)):
-                errors[(direction, c, code, edge)] = quarter[code][index] - ref[index]
+        ref = case["plan"]["ref"]
+        for edge, index in (("rise", 0), ("fall", 1)):
+            before[(direction, c, ref, edge)] = edge_errors(quarter, ref, [ref], index)[ref]
+            for code, error in edge_errors(quarter, ref, case["codes"], index).items():
+                errors[(direction, c, code, edge)] = error
 
     value, key = worst(errors)
     print(f"quarter_err_ps = {abs(value) * 1e12:.3f}")
+    print(f"quarter_err_before_ps = {abs(worst(before)[0]) * 1e12:.3f}")
     print(f"quarter_err_signed_ps = {value * 1e12:.3f}")
     print(f"# worst: {key[0]} C{key[1]}|C{key[1] + 1}, slave at C{key[2][0]} f{key[2][1]}, {key[3]}",
           file=sys.stderr)

@@ -141,3 +141,12 @@ def test_worst_in_both_orders():
     assert handover.worst({"a": 4.0, "b": -3.0}) == (4.0, "a")
     with pytest.raises(MeasureError):
         handover.worst({})
+
+
+def test_edge_errors_take_the_rising_quarter_at_the_reference():
+    quarter = {(1, 63): (62.0 * PS, 58.0 * PS), (2, 29): (62.5 * PS, 61.0 * PS)}
+    rise = handover.edge_errors(quarter, (1, 63), [(2, 29)], 0)
+    fall = handover.edge_errors(quarter, (1, 63), [(1, 63), (2, 29)], 1)
+    assert rise[(2, 29)] == pytest.approx(0.5 * PS)
+    assert fall[(1, 63)] == pytest.approx(-4.0 * PS)
+    assert fall[(2, 29)] == pytest.approx(-1.0 * PS)
