@@ -247,17 +247,45 @@ def track_step(code, centre, up, size, k):
     return c, fs
 
 
+def coarse_line(delay, c):
+    """The swept delays (f0, f63) of coarse code c, checked."""
+    if (c, 0) not in delay or (c, 63) not in delay:
+        raise MeasureError(f"C{c}: the sweep lacks f0 or f63")
+    d0, d63 = delay[(c, 0)], delay[(c, 63)]
+    if not (math.isfinite(d0) and math.isfinite(d63)):
+        raise MeasureError(f"C{c}: a swept delay is not a number")
+    if d63 <= d0:
+        raise MeasureError(f"C{c}: delay at f63 not above f0")
+    return d0, d63
+
+
+def equal_delay_fine(delay, code, coarse):
+    """The fine code at coarse whose delay equals that of code (C, f), on the sweep's straight
+    line within each coarse code, rounded to the nearest code and clamped to 0..63."""
+    c, f = code
+    d0, d63 = coarse_line(delay, c)
+    target = d0 + (d63 - d0) * f / 63
+    e0, e63 = coarse_line(delay, coarse)
+    fine = math.floor((target - e0) / (e63 - e0) * 63 + 0.5)
+    return min(max(fine, 0), 63)
+
+
+def slave_handovers(delay, boundaries):
+    """The slave's hand-over codes at each boundary b, as {b: (down, up)}: down is the fine code
+    at C = b of the delay of C = b + 1 f0, up the fine code at C = b + 1 of the delay of C = b
+    f63. The masters search these codes after their own hand-over, and the slave then moves to
+    them in one change."""
+    return {b: (equal_delay_fine(delay, (b + 1, 0), b), equal_delay_fine(delay, (b, 63), b + 1))
+            for b in boundaries}
+
+
 def lock_positions(delay, k, fin=FIN):
     """Code positions (K C + f, fine steps from C0 f0, the tracker's own coordinate) where the
     swept segment delay, linear in f within each coarse code, is a quarter period at fin."""
     quarter = 0.25 / fin
     points = []
     for c in sorted({c for c, _ in delay}):
-        if (c, 0) not in delay or (c, 63) not in delay:
-            raise MeasureError(f"C{c}: the sweep lacks f0 or f63")
-        d0, d63 = delay[(c, 0)], delay[(c, 63)]
-        if d63 <= d0:
-            raise MeasureError(f"C{c}: delay at f63 not above f0")
+        d0, d63 = coarse_line(delay, c)
         f = (quarter - d0) / (d63 - d0) * 63
         if 0 <= f <= 63:
             points.append(k * c + f)
@@ -313,6 +341,10 @@ class Walk:
     def hold(self, name, kind, oe, tdc_en=0, bus=None):
         self.add(name, kind, oe, ("hold",), tdc_en, bus)
 
+    def hand_over(self, name, kind, code):
+        self.code = code
+        self.add(name, kind, 1, ("handover",) + code)
+
     def path(self, start, target, centre=None):
         """The fewest tracker steps (up, size) from start to target inside the window of centre
         (by default the walk's own), or None."""
@@ -357,22 +389,27 @@ class Walk:
         self.hold("lost_tdc_en", "lost_tdc_en", 0, 1, bus=MEAS)
 
 
-def pair_starts(b, k):
+def pair_starts(b):
     """The two orders of a boundary's hand-overs: (first start, first up, second start)."""
     top, bottom = (b, 63), (b + 1, 0)
     return [(top, True, bottom), (bottom, False, top)]
 
 
-def sequence_rows(lock, boundaries, k, sizes, loadable=()):
-    """The bench's rows, each a load, a step of the tracker or a hold: from the lock code, the oe
-    rise and every fine size up and back; then both hand-overs at each boundary, reached by the
-    tracker's own steps inside its window; then a loss of lock while enabled. A boundary outside
-    the lock code's window is reached after the loss of lock, from the loadable code (loadable,
-    (C, f) pairs) nearest it, with oe raised again.
+def sequence_rows(lock, handovers, k, sizes, loadable=()):
+    """The bench's rows, each a load, a step of the tracker, a hand-over of the slave or a hold:
+    from the lock code, the oe rise and every fine size up and back; then both of the slave's
+    hand-overs at each boundary of handovers ({b: (down, up)} fine codes, from slave_handovers),
+    C+1 f0 -> C down and C f63 -> C+1 up, reached by the tracker's own steps inside its window;
+    then a loss of lock while enabled. A boundary outside the lock code's window is reached
+    after the loss of lock, from the loadable code (loadable, (C, f) pairs) nearest it, with oe
+    raised again.
 
-    The logic searches with oe low and raises oe only with lock; the bench runs every step with
-    oe high, the harder case. The order of the step sizes on the way to a boundary is the
-    bench's own, each step being one the tracker makes from that code.
+    At a hand-over in lock the masters step past the fine end and search while the slave holds
+    its code, so the search leaves the slave's bus as it is and takes no row; the slave's one
+    change follows, and the window centre stays. The logic searches with oe low and raises oe
+    only with lock; the bench runs every step with oe high, the harder case. The order of the
+    step sizes on the way to a boundary is the bench's own, each step being one the tracker
+    makes from that code.
     """
     walk = Walk(lock, k, sizes)
     walk.hold("oe_rise_lock", "oe_rise", 1)
@@ -382,13 +419,13 @@ def sequence_rows(lock, boundaries, k, sizes, loadable=()):
     if walk.code != lock:
         raise BenchError(f"the fine steps left the lock code for C{walk.code[0]} f{walk.code[1]}")
 
-    left, lost = list(boundaries), False
+    left, lost = sorted(handovers), False
     while left:
         # the nearest boundary inside the window, in either order of its hand-overs
         inside = [b for b in left if walk.centre - 1 <= b <= walk.centre]
         options = []
         for b in inside:
-            for first, up, second in pair_starts(b, k):
+            for first, up, second in pair_starts(b):
                 steps = walk.path(walk.code, first)
                 if steps is not None:
                     options.append((len(steps), b, first, up, second))
@@ -404,7 +441,7 @@ def sequence_rows(lock, boundaries, k, sizes, loadable=()):
                 for b in left:
                     if not code[0] - 1 <= b <= code[0]:
                         continue
-                    for first, _, _ in pair_starts(b, k):
+                    for first, _, _ in pair_starts(b):
                         steps = walk.path(code, first, code[0])
                         if steps is not None and (best is None or len(steps) < best[0]):
                             best = (len(steps), code)
@@ -418,12 +455,9 @@ def sequence_rows(lock, boundaries, k, sizes, loadable=()):
         left.remove(b)
         for start, direction in ((first, up), (second, not up)):
             walk.reach(start)
-            name = f"handover_{'up' if direction else 'down'}_c{b}"
-            walk.step(name, f"handover_{'up' if direction else 'down'}", direction, 1)
-            want = (b + 1, 64 - k) if direction else (b, k - 1)
-            if walk.code != want:
-                raise BenchError(f"{name}: the tracker's step gives C{walk.code[0]} f{walk.code[1]}, not "
-                                 f"C{want[0]} f{want[1]}")
+            way = "up" if direction else "down"
+            code = (b + 1, handovers[b][1]) if direction else (b, handovers[b][0])
+            walk.hand_over(f"slave_handover_{way}_c{b}", f"slave_handover_{way}", code)
 
     if not lost:
         walk.lose_lock()
@@ -895,10 +929,12 @@ def report(folder, runs, skipped, lock, sweep, started, layout=None):
     print(f"lock_coarse = {lock[0]}\nlock_fine = {lock[1]}")
     print(f"lock_delay_ps = {next(iter(runs.values()))[3] * 1e12:.3f}")
     if layout:
-        points, loadable, boundaries = layout
+        points, loadable, handovers = layout
         print(f"lock_position_low = {min(points):.2f}\nlock_position_high = {max(points):.2f}")
         print(f"loadable_coarse_low = {min(loadable)}\nloadable_coarse_high = {max(loadable)}")
-        print(f"handover_boundaries = {len(boundaries)}")
+        print(f"handover_boundaries = {len(handovers)}")
+        for b, (down, up) in handovers.items():
+            print(f"slave_handover_down_c{b}_fine = {down}\nslave_handover_up_c{b}_fine = {up}")
     print(f"quarter_ps = {0.25e12 / FIN:.3f}")
     for (c, f), d in sweep.items():
         print(f"seg_delay_c{c}_f{f}_ps = {d * 1e12:.3f}")
@@ -912,19 +948,22 @@ def report(folder, runs, skipped, lock, sweep, started, layout=None):
 
 
 def plan(sweep, k, sizes, lock):
-    """Lock positions, loadable coarse codes, hand-over boundaries and the rows at this corner."""
+    """Lock positions, loadable coarse codes, the slave's hand-overs at each boundary and the
+    rows at this corner."""
     points = lock_positions(sweep, k)
     codes = loadable_codes(points, sum(sizes), k, fine_middle())
     loadable = sorted({c for c, _ in codes})
-    boundaries = handover_boundaries(loadable)
-    return points, loadable, boundaries, sequence_rows(lock, boundaries, k, sizes, codes)
+    handovers = slave_handovers(sweep, handover_boundaries(loadable))
+    return points, loadable, handovers, sequence_rows(lock, handovers, k, sizes, codes)
 
 
-def print_plan(points, loadable, boundaries, reach):
+def print_plan(points, loadable, handovers, reach):
     print("# lock positions (fine steps from C0 f0): " + " ".join(f"{p:.1f}" for p in points), file=sys.stderr)
     print(f"# coarse codes a count can load (within {reach} fine steps of a lock position): "
           + " ".join(f"C{c}" for c in loadable), file=sys.stderr)
-    print("# hand-over boundaries: " + " ".join(f"C{b}|C{b + 1}" for b in boundaries), file=sys.stderr)
+    for b, (down, up) in handovers.items():
+        print(f"# slave's hand-overs at C{b}|C{b + 1}: C{b + 1} f0 -> C{b} f{down}, "
+              f"C{b} f63 -> C{b + 1} f{up}", file=sys.stderr)
 
 
 def main():
@@ -944,8 +983,8 @@ def main():
         run_ngspice(folder, "sweep", sweep_deck(), env)
     lock, sweep = pick_lock_code(folder / "sweep.txt", vdd)
     print(f"# lock code C{lock[0]} f{lock[1]}", file=sys.stderr)
-    points, loadable, boundaries, rows = plan(sweep, k, sizes, lock)
-    print_plan(points, loadable, boundaries, sum(sizes))
+    points, loadable, handovers, rows = plan(sweep, k, sizes, lock)
+    print_plan(points, loadable, handovers, sum(sizes))
 
     path = folder / name / f"{name}.txt"
     if a.analyse:
@@ -962,7 +1001,7 @@ def main():
 
     runs = {name: analyse(path, rows[:count], vdd)}
     skipped = {name: rows[count:]}
-    report(folder, runs, skipped, lock, sweep, started, (points, loadable, boundaries))
+    report(folder, runs, skipped, lock, sweep, started, (points, loadable, handovers))
 
 
 if __name__ == "__main__":

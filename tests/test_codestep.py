@@ -167,15 +167,16 @@ def test_log_ended_at_its_pause_with_an_error_or_a_failed_measure_fails():
 
 LOW, HIGH = 0.004 * VDD, 0.996 * VDD
 
-# lock code, boundaries and loadable codes as at tt, ss and ff (lock positions 59.4; 19; 97 and 106)
-PLANS = [((1, 16), [0, 1], cs.loadable_codes([59.4], 31, 44, 32)),
-         ((0, 21), [0], cs.loadable_codes([19.0], 31, 44, 32)),
-         ((2, 20), [0, 1, 2], cs.loadable_codes([97.0, 106.0], 31, 44, 32))]
+# lock code, the slave's hand-over codes at each boundary and loadable codes as at tt, ss and ff
+# (lock positions 59.4; 19; 97 and 106)
+PLANS = [((1, 16), {0: (44, 19), 1: (43, 20)}, cs.loadable_codes([59.4], 31, 44, 32)),
+         ((0, 21), {0: (51, 12)}, cs.loadable_codes([19.0], 31, 44, 32)),
+         ((2, 20), {0: (36, 27), 1: (35, 28), 2: (36, 27)}, cs.loadable_codes([97.0, 106.0], 31, 44, 32))]
 
 
 def plan_rows(i):
-    lock, boundaries, loadable = PLANS[i]
-    return cs.sequence_rows(lock, boundaries, 44, [1, 2, 4, 8, 16], loadable)
+    lock, handovers, loadable = PLANS[i]
+    return cs.sequence_rows(lock, handovers, 44, [1, 2, 4, 8, 16], loadable)
 C3, C4 = (0b111, 63), (0b1111, 63)
 SEQUENCE = [cs.row("start", "start", C3, 0), cs.row("oe_rise", "oe_rise", C3, 1),
             cs.row("up1", "coarse_up", C4, 1), cs.row("back", "handover_back", C3, 1),
@@ -238,7 +239,7 @@ def test_stop_after_refuses_a_short_or_long_read():
 def test_stop_in_the_hand_overs_where_the_stored_code_stays_at_c2():
     rows = plan_rows(2)
     names = [r["name"] for r in rows]
-    k = names.index("handover_up_c2")
+    k = names.index("slave_handover_up_c2")
     held = (0b11, 63)
     stored = [levels((r["c"], r["f"])) for r in rows[:k]] + [levels(held)] * (len(rows) - k)
     assert (rows[k - 1]["c"], rows[k - 1]["f"]) == held
@@ -469,6 +470,122 @@ def test_lock_positions_refuse_a_bad_sweep():
         cs.lock_positions({(1, 0): 20 * PS, (1, 63): 30 * PS}, 44)
 
 
+# a third of a ps a fine step at every coarse code: C0 40 to 61 ps, C1 50 to 71, C2 63 to 84
+LINES = {0: 40.0, 1: 50.0, 2: 63.0, 3: 75.0, 4: 88.0}
+
+
+def line_sweep(starts=LINES):
+    return {(c, f): (d + f / 3) * PS for c, d in starts.items() for f in (0, 63)}
+
+
+def test_equal_delay_fine_known_answer():
+    delay = line_sweep()
+    # C1 f0 is 50 ps, C0 f30 down; C0 f63 is 61 ps, C1 f33 up
+    assert cs.equal_delay_fine(delay, (1, 0), 0) == 30
+    assert cs.equal_delay_fine(delay, (0, 63), 1) == 33
+    assert cs.equal_delay_fine(delay, (2, 0), 1) == 39
+    assert cs.equal_delay_fine(delay, (1, 63), 2) == 24
+    # a code between the sweep's points: C1 f12 is 54 ps, C0 f42
+    assert cs.equal_delay_fine(delay, (1, 12), 0) == 42
+    assert cs.equal_delay_fine(delay, (1, 0), 1) == 0
+
+
+def test_equal_delay_fine_rounds_to_the_nearest_code():
+    delay = line_sweep()
+    for shift, fine in ((0.1, 30), (0.13, 30), (0.2, 31), (0.45, 31), (0.55, 32), (-0.1, 30), (-0.2, 29)):
+        delay[(1, 0)] = (50 + shift) * PS
+        assert cs.equal_delay_fine(delay, (1, 0), 0) == fine, shift
+
+
+def test_equal_delay_fine_is_clamped_to_the_fine_range():
+    delay = line_sweep({0: 40.0, 1: 38.0})
+    assert cs.equal_delay_fine(delay, (1, 0), 0) == 0
+    delay = line_sweep({0: 40.0, 1: 62.0})
+    assert cs.equal_delay_fine(delay, (0, 63), 1) == 0
+    assert cs.equal_delay_fine(delay, (1, 63), 0) == 63
+
+
+def test_slave_handovers_known_answer_in_both_directions():
+    handovers = cs.slave_handovers(line_sweep(), [0, 1])
+    assert handovers == {0: (30, 33), 1: (39, 24)}
+    assert cs.slave_handovers(line_sweep(), [1, 0]) == handovers
+    assert cs.slave_handovers(line_sweep(), []) == {}
+
+
+def test_slave_handovers_from_the_benchs_sweeps():
+    # tt, ss and ff: against K = 44 the tracker's own hand-over lands on C f43 and C+1 f20
+    tt = {code: d * PS for code, d in zip(cs.SWEEP_CODES, SWEEPS["tt"])}
+    ss = {code: d * PS for code, d in zip(cs.SWEEP_CODES, SWEEPS["ss"])}
+    ff = {code: d * PS for code, d in zip(cs.SWEEP_CODES, SWEEPS["ff"])}
+    assert cs.slave_handovers(tt, [0, 1]) == {0: (44, 19), 1: (43, 20)}
+    assert cs.slave_handovers(ss, [0]) == {0: (51, 12)}
+    assert cs.slave_handovers(ff, [0, 1, 2]) == {0: (36, 27), 1: (35, 28), 2: (36, 27)}
+
+
+def test_slave_handovers_refuse_a_bad_sweep():
+    delay = line_sweep()
+    del delay[(1, 63)]
+    with pytest.raises(MeasureError, match="f63"):
+        cs.slave_handovers(delay, [0])
+    with pytest.raises(MeasureError, match="C5"):
+        cs.slave_handovers(line_sweep(), [4])
+    for bad in (float("nan"), float("inf")):
+        delay = line_sweep()
+        delay[(0, 0)] = bad
+        with pytest.raises(MeasureError, match="not a number"):
+            cs.slave_handovers(delay, [0])
+    delay = line_sweep()
+    delay[(1, 63)] = 49 * PS
+    with pytest.raises(MeasureError, match="not above"):
+        cs.slave_handovers(delay, [0])
+
+
+def sweep_waves(path, starts=LINES, cut=None):
+    """The sweep's ck_s and s1 as the sweep deck steps the codes, the slave's delay at each
+    code from starts (a third of a ps a fine step); with cut, s1 stops toggling at that code."""
+    hold = cs.SWEEP_PERIODS * T
+    stop = len(cs.SWEEP_CODES) * hold + T
+    ck_s = clock(20 * PS, T / 2, int(stop / T) - 1)
+    s1 = []
+    for at in ck_s:
+        j = min(int(at / hold), len(cs.SWEEP_CODES) - 1)
+        if cut is not None and j >= cs.SWEEP_CODES.index(cut):
+            break
+        c, f = cs.SWEEP_CODES[j]
+        s1.append(at + (starts[c] + f / 3) * PS)
+    t = axis([ck_s, s1], stop)
+    lines = ["time v(ck_s) v(s1)"]
+    lines += [f"{x:.12e} {a:.12e} {b:.12e}" for x, a, b in zip(t, wave(t, ck_s), wave(t, s1))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_sweep_waveforms_to_the_slaves_handovers(tmp_path):
+    sweep_waves(tmp_path / "sweep.txt")
+    lock, delay = cs.pick_lock_code(tmp_path / "sweep.txt", VDD)
+    assert set(delay) == set(cs.SWEEP_CODES)
+    for (c, f), d in delay.items():
+        assert d == pytest.approx((LINES[c] + f / 3) * PS, abs=0.01 * PS)
+    assert lock == (1, 20)
+    assert cs.slave_handovers(delay, [0, 1]) == {0: (30, 33), 1: (39, 24)}
+
+
+def test_sweep_waveforms_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        cs.pick_lock_code(tmp_path / "none.txt", VDD)
+    sweep_waves(tmp_path / "sweep.txt")
+    lines = (tmp_path / "sweep.txt").read_text().splitlines()
+    (tmp_path / "cut.txt").write_text("\n".join(" ".join(line.split()[:2]) for line in lines) + "\n")
+    with pytest.raises(MeasureError):
+        cs.pick_lock_code(tmp_path / "cut.txt", VDD)
+    lines[40] = lines[40].replace("e", "x", 1)
+    (tmp_path / "garbled.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        cs.pick_lock_code(tmp_path / "garbled.txt", VDD)
+    sweep_waves(tmp_path / "stuck.txt", cut=(3, 0))
+    with pytest.raises(MeasureError, match="no slave output"):
+        cs.pick_lock_code(tmp_path / "stuck.txt", VDD)
+
+
 def loadable_coarse(points, reach, k, fmid):
     return sorted({c for c, _ in cs.loadable_codes(points, reach, k, fmid)})
 
@@ -500,10 +617,10 @@ def test_loadable_codes_known_answer():
     assert (7, 63) in cs.loadable_codes([7 * 44 + 70.0], 0, 44, 32)
 
 
-@pytest.mark.parametrize("lock, boundaries, loadable", PLANS)
-def test_sequence_follows_the_tracker(lock, boundaries, loadable):
+@pytest.mark.parametrize("lock, handovers, loadable", PLANS)
+def test_sequence_follows_the_tracker(lock, handovers, loadable):
     k = 44
-    rows = cs.sequence_rows(lock, boundaries, k, SIZES, loadable)
+    rows = cs.sequence_rows(lock, handovers, k, SIZES, loadable)
     assert (rows[0]["c"], rows[0]["f"], rows[0]["oe"]) == (cs.thermometer(lock[0]), lock[1], 0)
     assert rows[1]["kind"] == "oe_rise" and rows[1]["oe"] == 1
     assert len({r["name"] for r in rows}) == len(rows)
@@ -516,14 +633,18 @@ def test_sequence_follows_the_tracker(lock, boundaries, loadable):
             assert code_of(after) == stated_step(*code_of(before), bool(up), size, k), after["name"]
             assert after["oe"] == 1
 
-    # both hand-overs at each boundary, from the fine end, and no other coarse change by one step
-    for b in boundaries:
-        up = [i for i, r in enumerate(rows) if r["name"] == f"handover_up_c{b}"]
-        down = [i for i, r in enumerate(rows) if r["name"] == f"handover_down_c{b}"]
+    # both of the slave's hand-overs at each boundary, from the fine end to the equal-delay code,
+    # with oe high and the window centre kept; no other row is a hand-over
+    for b, (f_down, f_up) in handovers.items():
+        up = [i for i, r in enumerate(rows) if r["name"] == f"slave_handover_up_c{b}"]
+        down = [i for i, r in enumerate(rows) if r["name"] == f"slave_handover_down_c{b}"]
         assert len(up) == len(down) == 1
-        assert (code_of(rows[up[0] - 1]), code_of(rows[up[0]])) == ((b, 63), (b + 1, 64 - k))
-        assert (code_of(rows[down[0] - 1]), code_of(rows[down[0]])) == ((b + 1, 0), (b, k - 1))
-    assert sum(r["kind"].startswith("handover") for r in rows) == 2 * len(boundaries)
+        assert (code_of(rows[up[0] - 1]), code_of(rows[up[0]])) == ((b, 63), (b + 1, f_up))
+        assert (code_of(rows[down[0] - 1]), code_of(rows[down[0]])) == ((b + 1, 0), (b, f_down))
+        assert rows[up[0]]["kind"] == "slave_handover_up" and rows[down[0]]["kind"] == "slave_handover_down"
+        assert rows[up[0]]["oe"] == rows[down[0]]["oe"] == 1
+    moves = [r["move"][0] for r in rows]
+    assert moves.count("handover") == sum("handover" in r["kind"] for r in rows) == 2 * len(handovers)
 
     # each fine size up from the lock code and back
     for size in SIZES:
@@ -552,32 +673,32 @@ SWEEPS = {
 }
 
 
-@pytest.mark.parametrize("corner, lock, positions, loadable, boundaries, count", [
-    ("tt", (1, 16), [59.40, 59.37], [0, 1], [0, 1], 31),
-    ("ss", (0, 21), [21.15], [0], [0], 25),
-    ("ff", (2, 20), [98.88, 107.73], [1, 2], [0, 1, 2], 40),
+@pytest.mark.parametrize("corner, lock, positions, loadable, handovers, count", [
+    ("tt", (1, 16), [59.40, 59.37], [0, 1], PLANS[0][1], 31),
+    ("ss", (0, 21), [21.15], [0], PLANS[1][1], 25),
+    ("ff", (2, 20), [98.88, 107.73], [1, 2], PLANS[2][1], 44),
 ])
-def test_plan_from_the_benchs_sweeps(corner, lock, positions, loadable, boundaries, count):
+def test_plan_from_the_benchs_sweeps(corner, lock, positions, loadable, handovers, count):
     sweep = {code: d * PS for code, d in zip(cs.SWEEP_CODES, SWEEPS[corner])}
     points, coarse, found, rows = cs.plan(sweep, 44, SIZES, lock)
     assert points == [pytest.approx(p, abs=0.01) for p in positions]
-    assert (coarse, found, len(rows)) == (loadable, boundaries, count)
+    assert (coarse, found, len(rows)) == (loadable, handovers, count)
 
 
 def test_sequence_reaches_the_boundaries_by_steps():
     rows = plan_rows(0)
     names = [r["name"] for r in rows]
-    assert names[12:14] == ["reach1_16_down", "handover_down_c0"]
-    assert names.index("handover_up_c0") < names.index("handover_up_c1") < names.index("lost_oe_fall")
+    assert names[12:14] == ["reach1_16_down", "slave_handover_down_c0"]
+    assert names.index("slave_handover_up_c0") < names.index("slave_handover_up_c1") < names.index("lost_oe_fall")
 
 
 def test_sequence_outside_the_lock_window_follows_a_loss_of_lock():
     rows = plan_rows(2)
     names = [r["name"] for r in rows]
-    assert names.index("lost_tdc_en") < names.index("handover_down_c0")
-    assert names.index("lost_oe_fall") > max(names.index("handover_up_c1"), names.index("handover_up_c2"))
+    assert names.index("lost_tdc_en") < names.index("slave_handover_down_c0")
+    assert names.index("lost_oe_fall") > max(names.index("slave_handover_up_c1"), names.index("slave_handover_up_c2"))
     with pytest.raises(cs.BenchError, match="loadable"):
-        cs.sequence_rows((2, 20), [0, 1, 2], 44, SIZES, [(2, 30)])
+        cs.sequence_rows((2, 20), PLANS[2][1], 44, SIZES, [(2, 30)])
 
 
 TRACK_TB = """`timescale 1ps / 1ps
@@ -615,6 +736,7 @@ endmodule
 
 
 def move_word(move):
+    assert move[0] != "handover"
     if move[0] == "load":
         return 1 | (move[1] << 9) | (move[2] << 12)
     if move[0] == "meas":
@@ -625,23 +747,53 @@ def move_word(move):
     return 0
 
 
-@pytest.mark.parametrize("lock, boundaries, loadable", PLANS)
-def test_sequence_against_lq_track_in_icarus(tmp_path, lock, boundaries, loadable):
-    """The RTL's own tracker, driven by the sequence's loads and steps, puts the same bus."""
+def tracker_moves(rows, k):
+    """The tracker's moves for the rows, as (move, expected (c bus, f) or None, what it is). A
+    slave hand-over becomes the masters' own: the step of 1 past the fine end (C+1 f0 -> C f(K-1),
+    C f63 -> C+1 f(64-K)) and their search in steps of 16, 8, 4, 2 and 1 to the slave's new code;
+    the search's intermediate codes are not checked. A move that ends a row is named by the row."""
+    moves = []
+    for before, r in zip([None] + rows, rows):
+        if r["move"][0] != "handover":
+            moves.append((r["move"], (r["c"], r["f"]), r["name"]))
+            continue
+        _, c, f = r["move"]
+        up = c > code_of(before)[0]
+        start = 64 - k if up else k - 1
+        moves.append((("step", int(up), 1), (cs.thermometer(c), start), "masters' hand-over"))
+        left = f - start
+        assert abs(left) <= 31, r["name"]
+        for size in (16, 8, 4, 2, 1):
+            if abs(left) >= size:
+                moves.append((("step", int(left > 0), size), None, "masters' search"))
+                left -= size if left > 0 else -size
+        moves.append((("hold",), (r["c"], r["f"]), r["name"]))
+    return moves
+
+
+@pytest.mark.parametrize("lock, handovers, loadable", PLANS)
+def test_sequence_against_lq_track_in_icarus(tmp_path, lock, handovers, loadable):
+    """The RTL's own tracker, driven by the sequence's loads and steps, with the masters'
+    hand-over and search in place of each of the slave's hand-overs, puts the same bus."""
     k = 44
-    rows = cs.sequence_rows(lock, boundaries, k, SIZES, loadable)
+    rows = cs.sequence_rows(lock, handovers, k, SIZES, loadable)
+    moves = tracker_moves(rows, k)
+    assert len(moves) <= 128
+    assert [name for _, _, name in moves if not name.startswith("masters")] == [r["name"] for r in rows]
+    assert sum(name == "masters' hand-over" for _, _, name in moves) == 2 * len(handovers)
     (tmp_path / "tb.sv").write_text(TRACK_TB.replace("7'dK", f"7'd{k}"))
-    (tmp_path / "moves.hex").write_text("".join(f"{move_word(r['move']):05x}\n" for r in rows))
+    (tmp_path / "moves.hex").write_text("".join(f"{move_word(move):05x}\n" for move, _, _ in moves))
     built = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.sv", str(ROOT / "rtl" / "lq_track.sv")],
                            cwd=tmp_path, capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    done = subprocess.run(["vvp", "-n", "tb.vvp", f"+count={len(rows)}"], cwd=tmp_path,
+    done = subprocess.run(["vvp", "-n", "tb.vvp", f"+count={len(moves)}"], cwd=tmp_path,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     seen = [line.split()[2:] for line in done.stdout.splitlines() if line.startswith("row ")]
-    assert len(seen) == len(rows)
-    for r, (c, f) in zip(rows, seen):
-        assert (int(c, 16), int(f)) == (r["c"], r["f"]), r["name"]
+    assert len(seen) == len(moves)
+    for (_, want, name), (c, f) in zip(moves, seen):
+        if want is not None:
+            assert (int(c, 16), int(f)) == want, name
 
 
 def test_hex_rows_hold_the_last_row():

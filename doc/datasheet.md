@@ -457,13 +457,25 @@ transistors (about 524 devices), with the code bus, `oe` and `tdc_en` moving on 
 ck_div rise from a sequencer in d_cosim. A short sweep first finds the lock position at 4.4 GHz.
 The changes come from `lq_track`'s own step rules (K and the SEARCH sizes read from `rtl/`), in
 one run: `oe` rising at the lock code, fine steps of 1, 2, 4, 8 and 16 up and back, and at every
-boundary inside the +-1 coarse window of a code that a count can load the up hand-over C f63 to
-C+1 f20 and the down hand-over C+1 f0 to C f43 (K = 44), reached through the tracker's own steps;
-a boundary outside the lock code's window is reached after a loss of lock, by loading the
-nearest loadable code and raising `oe` again. Last comes a loss of lock as the logic makes it.
-A count can load any position within SEARCH's reach (31 fine steps) of the lock position, at
-the decoder's coarse code with a fine code of 10 to 53. A test in Icarus replays the sequence
-through `lq_track` itself. Each run decides from its own waveform whether a change landed.
+boundary inside the +-1 coarse window of a code that a count can load the slave's two
+hand-overs, reached through the tracker's own steps. A boundary outside the lock code's window
+is reached after a loss of lock, by loading the nearest loadable code and raising `oe` again.
+Last comes a loss of lock as the logic makes it. A count can load any position within SEARCH's
+reach (31 fine steps) of the lock position, at the decoder's coarse code with a fine code of 10
+to 53.
+
+At a hand-over in lock the master segments take the tracker's code (C f(K-1) down, C+1 f(64-K)
+up) and search the code of equal delay while the slave holds its own. The slave, the only
+segment in this bench, then moves in one change from C+1 f0 to the fine code at C of equal
+delay, or from C f63 to the fine code at C+1 of equal delay. The bench takes these codes from
+its own sweep at the corner (a straight line within each coarse code, rounded to the nearest
+fine code) and prints them as `slave_handover_down_cB_fine` and `slave_handover_up_cB_fine` for
+the boundary between C = B and B + 1. The search's own cycles leave the slave's bus unchanged
+and take no row.
+
+A test in Icarus replays the sequence through `lq_track` itself, with the tracker's own
+hand-over and a search to the slave's code in place of each of the slave's hand-overs. Each run
+decides from its own waveform whether a change landed.
 
 From `python3 -m benches.codestep --corner tt|ss|ff`, one corner at a time on the 8-core machine
 beside other runs (schematic):
