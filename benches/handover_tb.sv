@@ -6,22 +6,16 @@ module handover_tb;
     logic [15:0] wdata = 16'd0;
     logic        bb_q = 1'b0;
     logic [31:0] tdc_q = 32'h0;
-    logic [7:0]  c;
-    logic [5:0]  f;
+    logic [7:0]  c, cs;
+    logic [5:0]  f, fs;
     logic        tdc_en, oe, lock, cal_fail;
     logic [15:0] rdata;
 
     lq_logic u_logic (
         .ck_div(ck_div), .hclk(hclk), .rst_n(rst_n), .bb_q(bb_q), .tdc_q(tdc_q),
-        .ref_lost(1'b0), .addr(addr), .wdata(wdata), .we(we), .c(c), .f(f),
+        .ref_lost(1'b0), .addr(addr), .wdata(wdata), .we(we), .c(c), .f(f), .cs(cs), .fs(fs),
         .tdc_en(tdc_en), .oe(oe), .lock(lock), .cal_fail(cal_fail), .rdata(rdata)
     );
-
-    // the slave segment's code
-    logic [7:0] slave_c;
-    logic [5:0] slave_f;
-    assign slave_c = c;
-    assign slave_f = f;
 
     always #1000 ck_div = ~ck_div;
     always #2500 hclk = ~hclk;
@@ -84,7 +78,7 @@ module handover_tb;
         for (int i = 0; i < rises; i++) begin
             @(posedge ck_div);
             #2 $display("rise %0d c %0d f %0d sc %0d sf %0d lock %0d oe %0d", i, coarse(c), f,
-                        coarse(slave_c), slave_f, lock, oe);
+                        coarse(cs), fs, lock, oe);
         end
         $display("done");
         $finish;
