@@ -15,8 +15,9 @@ from model.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-FIN = 3.0e9               # a period past twice the longest timed delay (C3 f63 at ss, about 152 ps)
-HOLD_PERIODS = 2           # periods at each code; the last one is timed
+FIN = 3.6e9               # the band's low end: C3 f63 at ss, 0.665 V, 125 C still ends within its hold
+HOLD_PERIODS = 2           # periods at each code
+SETTLE_S = 100e-12         # after the bus moves, before a timed input edge
 MAX_STEP = "2.5p"
 TABLE_COARSE = (0, 1, 2, 3)
 TABLE_FINE = (0, 21, 42, 63)
@@ -125,27 +126,31 @@ def landing(rows, start_coarse, ref, count=LANDING_CODES):
 
 # ---------------------------------------------------------------- edges (tested)
 
+def timed_edge(t, ck_s, outs, level, edge, start, end):
+    """(input time, [output times]) of the latest input edge in [start + SETTLE_S, end) whose
+    every output edge comes before end: the bus moves at end, and ld is high, so an edge still
+    in the segment then would see the next code."""
+    ins = measure.crossings(t, ck_s, level, edge)
+    for t_in in reversed(ins[(ins >= start + SETTLE_S) & (ins < end)]):
+        times = []
+        for wave in outs:
+            later = measure.crossings(t, wave, level, edge)
+            later = later[later > t_in]
+            times.append(later[0] if len(later) else np.inf)
+        if max(times) < end:
+            return t_in, times
+    raise MeasureError(f"no input {edge} in [{start:.4g}, {end:.4g}) s whose outputs come before the next code")
+
+
 def quarters(t, ck_s, out0, out90, level, codes, fin=FIN):
-    """{code: (rise, fall)} of out90 less out0 (s) for the last input edge of each code's hold."""
-    per = 1 / fin
-    hold = HOLD_PERIODS * per
+    """{code: (rise, fall)} of out90 less out0 (s) for each code's timed edges."""
+    hold = HOLD_PERIODS / fin
     out = {}
     for j, code in enumerate(codes):
-        end = (j + 1) * hold
         pair = []
         for edge in ("rise", "fall"):
-            ins = measure.crossings(t, ck_s, level, edge)
-            ins = ins[(ins >= end - per) & (ins < end)]
-            if len(ins) != 1:
-                raise MeasureError(f"{len(ins)} input {edge}s in the timed period of C{code[0]} f{code[1]}")
-            times = []
-            for wave in (out0, out90):
-                later = measure.crossings(t, wave, level, edge)
-                later = later[later > ins[0]]
-                if len(later) == 0:
-                    raise MeasureError(f"no output {edge} after {ins[0]:.4g} s")
-                times.append(later[0])
-            pair.append(times[1] - times[0])
+            _, (t0, t90) = timed_edge(t, ck_s, (out0, out90), level, edge, j * hold, (j + 1) * hold)
+            pair.append(t90 - t0)
         out[code] = tuple(pair)
     return out
 
@@ -208,16 +213,11 @@ def run_sweep(folder, name, codes, env, vdd):
         (run / part).write_text((folder / part).read_text())
     codestep.run_ngspice(run, "sweep", sweep_deck(codes), env)
     w = measure.load_wrdata(run / "sweep.txt", ["ck_s", "s1", "out0", "out90"])
-    t, hold, per = w["time"], HOLD_PERIODS / FIN, 1 / FIN
+    t, hold = w["time"], HOLD_PERIODS / FIN
     delay = {}
     for j, code in enumerate(codes):
-        end = (j + 1) * hold
-        ins = measure.crossings(t, w["ck_s"], vdd / 2, "rise")
-        ins = ins[(ins >= end - per) & (ins < end)]
-        outs = measure.crossings(t, w["s1"], vdd / 2, "rise")
-        if len(ins) != 1 or not np.any(outs > ins[0]):
-            raise MeasureError(f"no timed slave rise at C{code[0]} f{code[1]}")
-        delay[code] = outs[outs > ins[0]][0] - ins[0]
+        t_in, (t_out,) = timed_edge(t, w["ck_s"], (w["s1"],), vdd / 2, "rise", j * hold, (j + 1) * hold)
+        delay[code] = t_out - t_in
     return delay, quarters(t, w["ck_s"], w["out0"], w["out90"], vdd / 2, codes)
 
 
@@ -278,7 +278,7 @@ def main():
 
     # measure the slave's table on transistors
     table_codes = [(c, f) for c in TABLE_COARSE for f in TABLE_FINE]
-    delay, _ = run_sweep(folder, "table", table_codes, env, vdd)
+    delay, table_quarter = run_sweep(folder, "table", table_codes, env, vdd)
     table = line_table(delay)
     table_path = folder / "line_table.hex"
     table_path.write_text(table_text(table))
@@ -297,13 +297,16 @@ def main():
                   + " ".join(f"C{x}f{y}" for x, y in codes)
                   + (f"; equal delay at f{eq:.1f}" if eq is not None else ""), file=sys.stderr)
 
-    # quarters on transistors at the reference and landing codes
+    # quarters on transistors at the landing codes; the reference codes (f0 and f63) are table
+    # codes, whose quarters a second deck repeats to within 0.001 ps
     timed = []
     for case in cases.values():
-        for code in [case["plan"]["ref"]] + case["codes"]:
-            if code not in timed:
+        for code in case["codes"]:
+            if code not in timed and code not in table_quarter:
                 timed.append(code)
-    _, quarter = run_sweep(folder, "landing", timed, env, vdd)
+    quarter = dict(table_quarter)
+    if timed:
+        quarter.update(run_sweep(folder, "landing", timed, env, vdd)[1])
     errors, before = {}, {}
     for (direction, c), case in cases.items():
         ref = case["plan"]["ref"]

@@ -150,3 +150,18 @@ def test_edge_errors_take_the_rising_quarter_at_the_reference():
     assert rise[(2, 29)] == pytest.approx(0.5 * PS)
     assert fall[(1, 63)] == pytest.approx(-4.0 * PS)
     assert fall[(2, 29)] == pytest.approx(-1.0 * PS)
+
+
+def test_timed_edge_skips_an_edge_still_in_the_segment_when_the_bus_moves():
+    ins = [(50 + 125 * k) * PS for k in range(6)]
+    outs = [at + 140 * PS for at in ins]
+    t = np.array(sorted({0.0, 1000 * PS} | {at + d for at in ins + outs for d in (-2 * PS, 2 * PS)}))
+    ck_s, out = synth.wave(t, ins), synth.wave(t, outs)
+    # the bus moves at 500 ps: the fall at 425 ps would still be in the segment, so 175 ps is timed
+    t_in, (t_out,) = handover.timed_edge(t, ck_s, (out,), VDD / 2, "fall", 0.0, 500 * PS)
+    assert t_in == pytest.approx(175 * PS, abs=0.1 * PS)
+    assert t_out - t_in == pytest.approx(140 * PS, abs=0.1 * PS)
+    t_in, _ = handover.timed_edge(t, ck_s, (out,), VDD / 2, "rise", 0.0, 500 * PS)
+    assert t_in == pytest.approx(300 * PS, abs=0.1 * PS)
+    with pytest.raises(MeasureError):
+        handover.timed_edge(t, ck_s, (out,), VDD / 2, "fall", 0.0, 300 * PS)
