@@ -6,7 +6,7 @@ test or run that shows where it stands. These readings fed it: the review of the
 R12), a second reading of the plan (cases S1 to S3), the review of the first cut (L1 to L9), the
 review of the revised plan (P1 to P5), the review of the benches after the third landing (M1 to
 M9), the review of the plan revised after it (Q1 to Q5) and the review of the mismatch and
-transistor-run landings (N1 to N9) and the review of the one-offset-a-device landings and of the
+transistor-run landings (N1 to N10) and the review of the one-offset-a-device landings and of the
 quadrature calibration (second table, its own R1 to R10). Severity is **high** where the case fails a binding
 row, **medium** where it eats a budget or the run time that CI depends on, and **low** where it
 concerns the records. Results are from schematic runs on the ASAP7 models unless a row says
@@ -468,6 +468,12 @@ model. "Next stage" marks a part that is not built yet and stands in ``signoff/p
      - A logic of the wrong sign makes the deciding samples overlap, which fails; after the
        step each move must also follow the step's sign. No change.
      - Unit tests of ``decision_zero``.
+   * - N10
+     - One K for all corners: at ff, 0.735 V, 125 C a hand-over in lock landed 14 fine steps
+       off, moving ``out90`` 7.98 ps.
+     - high
+     - Slave's own bus; masters search equal delay, slave held.
+     - ``handover_quarter``, every crossing: 1.37 to 2.92 ps.
 
 
 Review of the one-offset-a-device landings and of the quadrature calibration

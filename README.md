@@ -49,6 +49,7 @@ stand in `signoff/pending`. The datasheet (`doc/datasheet.md`) has every figure 
 | `duty_low` | least duty over mismatch | >= 47 % | 48.52 / 48.31 / 49.04 % | signoff bench `mismatch`, out0 and out90 at 3.6 and 4.4 GHz |
 | `duty_high` | greatest duty over mismatch | <= 53 % | 51.73 / 52.96 / 51.31 % | signoff bench `mismatch` |
 | `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 105.94 / 105.90 / 107.90 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
+| `handover_quarter` | quarter error after the tracker's own coarse hand-over in lock, -40 / 125 C, 0.665 / 0.735 V | <= 5 ps | 2.21 / 2.92 / 1.93 ps (worst of four crossings) | `make handover` by hand at commit 928839d at all twelve crossings: output path on transistors, the logic around four such segments |
 | `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 2.06 / 2.52 / 1.34 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
 | `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.416 mW (tt) | signoff bench `power`: core on transistors 0.200 mW, logic 0.216 mW from OpenSTA on the synthesised netlist with its own activity |
 | `logic_bench` | failed checks of the logic's bench around the model | 0 | 0 of 85 (tt) | signoff bench `logic` (cocotb on Icarus, typical fit) |

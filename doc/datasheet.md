@@ -541,6 +541,49 @@ rising edge is inside the segment, as a code landing through a window opened mid
 Clean it gives 110.6 ps; with the fault 98.5 and 98.1 ps, and it fails. Through the code-step
 bench's own changes the fault gives 103.4 ps at tt and 99.3 ps at ss (design note 69).
 
+## Hand-over in lock (signoff bench `handover`, every corner across the supply and temperature range)
+
+When the line drifts in lock (the die warms, the supply moves), the detector's flip walks across
+a fine end and the tracker hands over to the next coarse code. The masters take the code that K
+gives and search the code of equal delay while the slave holds its code, and then the slave moves
+once to the masters' settled code. Row `handover_quarter` judges `out90` right after that.
+
+`benches/handover.py` runs at each corner's process with the supply at 0.665 and 0.735 V and the
+temperature at -40 and 125 C (the row's `at`). It times the output path in place (lq_inbuf, the
+slave segment with the core's loads, both lq_obuf into 10 fF) at 3.6 GHz with `ld` high, the bus
+moving every two periods: first C0 to C3 at fine codes 0, 21, 42 and 63, from which a table of
+the segment's rising delay at every code is drawn in straight lines. The logic
+(`benches/handover_tb.sv`, the product's `rtl/` unchanged) then runs around four such segments as
+the masters' line: it is loaded at one fine end of each boundary C0|C1, C1|C2 and C2|C3, locks on
+the two end codes, and the period drifts so that the flip lies half a step past the end. The slave's
+first two codes after the masters' hand-over are then timed on transistors. The quarter period is
+taken as `out90` less `out0` on rising edges at the code before the hand-over, where the
+detector's rising edges held the loop, and the figure is the worst error of either edge at the
+slave's new codes. `quarter_err_before_ps` is the falling edge's error at the code before the
+hand-over, against the same quarter. The masters are taken as four copies of the slave in place,
+with no mismatch, and the detector's offset is left out.
+
+By hand at commit 928839d on this machine (`make handover CORNER=c VDD=v TEMP=t`, schematic),
+worst of the six hand-overs, after / before, in ps:
+
+| process | 0.665 V, -40 C | 0.665 V, 125 C | 0.735 V, -40 C | 0.735 V, 125 C |
+|---|---|---|---|---|
+| tt | 2.08 / 4.31 | 2.21 / 3.22 | 1.54 / 4.04 | 1.85 / 3.18 |
+| ss | 2.31 / 4.14 | 2.92 / 3.62 | 1.80 / 3.52 | 2.22 / 3.51 |
+| ff | 1.93 / 4.83 | 1.60 / 4.14 | 1.38 / 4.49 | 1.37 / 3.92 |
+
+The same bench on the logic before the hand-over search (the slave on the masters' bus) gave
+7.98 ps at ff, 0.735 V, 125 C: the down hand-over C2 f0 to C1 f43 landed about 14 fine steps above
+equal delay (C1 f28.6), because one coarse step is about 30 fine steps there against K = 44. With
+the search the slave lands at C1 f28 / f29 and the error is 1.37 ps. The bench prints each
+hand-over's landing code beside the table's code of equal delay (`landing_f_*`, `equal_f_*`) and
+the fine steps per coarse step (`fine_steps_per_coarse_c*`: 30 to 34 at ff, 0.735 V, 125 C).
+
+The error before the hand-over is the segment's own edge imbalance at the fine ends. At ff,
+0.735 V, 125 C the slave alone at C0 f63 rises in 61.9 ps and falls in 57.5 ps (4 GHz, by hand),
+so in lock at a fine end the falling edge's quarter error reaches 4.83 ps at ff, 0.665 V, -40 C
+with no mismatch (`budget-seg-rise-fall`).
+
 ## Model (signoff bench `model`)
 
 `model/lq_model.py` is an edge-time model of the line, the detector, the TDC, the divider and the

@@ -1247,17 +1247,25 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      `model_agreement` at ss (21.54 %), listed in `signoff/pending` (note 127).
 130. **One K for every corner moved out90 by 6 to 8 ps at a hand-over in lock.** K (register 4,
      reset 44) was fitted at tt and served every corner. In place at ff, 0.735 V, 125 C one
-     coarse step is only 26 to 30 fine steps, so the tracker's down hand-over in lock (C+1 f0
-     to C f(K - 1)) landed about 15 fine steps long, and since the slave shared the masters'
-     bus, out90's edges jumped by 6 to 8 ps against the 5 ps limit on the quarter. At ss, -40 C
-     the step is about 49 fine steps, so no fixed K can serve. Fix: the slave has its own code
+     coarse step is only about 30 fine steps, so the tracker's down hand-over in lock (C+1 f0 to
+     C f(K - 1)) landed about 14 fine steps long, and since the slave shared the masters' bus,
+     `out90` moved with it. Bench `handover` (row `handover_quarter`, 5 ps at every corner's
+     process across 0.665 to 0.735 V and -40 to 125 C) gave 7.98 ps there: C2 f0 to C1 f43 against
+     equal delay at C1 f28.6, and -6.70 ps for the up hand-over C1 f63 to C2 f20. At ss, -40 C a
+     coarse step is about 49 fine steps, so no fixed K can serve. Fix: the slave has its own code
      bus (`cs`, `fs`). After a hand-over in TRACK the masters search the code of equal delay at
      the new coarse code with steps of 16, 8, 4, 2 and 1, cut at f0 and f63, while the slave
-     holds its code. The slave takes the masters' code at the size-1 step, so out90 never sees
-     the hand-over's error, and K is only the search's start. The logic grew from 318 to 335
-     flops (yosys generic). In the logic bench K is written to 30 and 60 against the tt line's
-     42, and the input drifts across the C0|C1 boundary both ways. The masters' first codes
-     land 12 to 18 fine steps from equal delay, the slave's delay does not move through the
-     search, and the slave lands within one step of the masters' settled code. The transistor
-     decks must wire the slave's latch to `cs`, `fs` (pins 34 to 47 of the d_cosim wrappers),
-     and until they do the slave there still takes `c`, `f`.
+     holds its code; at the size-1 step the slave takes the masters' code. K is now only the
+     search's start. The logic grew from 318 to 335 flops (yosys generic), the loop decks by 14
+     bus drivers. The bench now gives 1.37 to 2.92 ps over the twelve crossings (commit 928839d).
+     In the logic bench, with K written to 30 and 60 against the tt line's 42, the masters' first
+     codes land 12 to 18 fine steps from equal delay and the slave within one step of the
+     masters' settled code.
+131. **The hand-over bench's first cut timed edges that were still inside the segment when the
+     bus moved.** With `ld` high the slave's latches follow the bus. The first cut timed each
+     code's last period, so once the segment's delay passed about 40 % of a period, the falling
+     edge timed there left after the next code arrived. At ss, 0.665 V, 125 C it read a fall of
+     168 ps against a rise of 128 ps at C2 f63 (4 GHz), and 3.5 ps more at C2 f51 than at f50
+     (3 GHz). Fix: each code is timed on the latest edge that enters 100 ps after the bus moved
+     and leaves the output buffer before the next move, at 3.6 GHz so that C3 f63 there still
+     fits. A test holds the rule.
