@@ -109,15 +109,20 @@ class LoopEnv:
             LoopEnv.clocks[key].start()
 
     async def _watch_bus(self, t0, changes):
-        """[t, c, f, cs, fs] at each change of either bus."""
-        from cocotb.triggers import First
+        """[t, c, f, cs, fs] at each time step that changes either bus, read once the step has
+        settled: a synthesised netlist moves the bits of one step in its own order."""
+        from cocotb.triggers import First, ReadOnly
         from cocotb.utils import get_sim_time
         dut = self.dut
         names = ("c", "f", "cs", "fs")
+        last = None
         while not self.done:
             await First(*(getattr(dut, name).value_change for name in names))
-            if not self.done:
-                changes.append([get_sim_time("ps") - t0] + [_unsigned(getattr(dut, name), name) for name in names])
+            await ReadOnly()
+            words = [_unsigned(getattr(dut, name), name) for name in names]
+            if not self.done and words != last:
+                changes.append([get_sim_time("ps") - t0] + words)
+                last = words
 
     def _outputs(self):
         return [_unsigned(getattr(self.dut, name), name) for name in OUTPUTS]
