@@ -37,9 +37,9 @@ stand in `signoff/pending`. The datasheet (`doc/datasheet.md`) has every figure 
 | `no_harmonic_lock` | starts up to 2T that settle elsewhere than T (model) | 0 runs | 0 / 0 / 0 of 15 | signoff bench `model` |
 | `refstop_hold` | code steps during a 50 ns reference stop (model) | 0 | 0 / 0 / 0 | signoff bench `model`, stops low and high |
 | `refstop_relock` | lock back after the stop (model) | <= 60 ns | 14.95 / 14.98 / 14.93 ns | signoff bench `model` |
-| `range_fast_end` | segment's least delay, C0 f0 | <= 56.8 ps | 33.82 / 45.90 / 25.58 ps | signoff bench `model`: segment table on transistors, 3 GHz input |
-| `range_slow_end` | segment's greatest delay, C7 f63 | >= 69.4 ps | 167.46 / 225.65 / 129.30 ps | signoff bench `model`, schematic |
-| `fine_covers_coarse` | fine range over one coarse step, least over C | >= 1.0 | 1.46 / 1.29 / 1.77 | signoff bench `model`, schematic |
+| `range_fast_end` | least delay, C0 f0, of one segment in seg_tune.sp (replica driver, taps unloaded) | <= 56.8 ps | 33.82 / 45.90 / 25.58 ps | signoff bench `model`: segment table on transistors, 3 GHz input |
+| `range_slow_end` | greatest delay, C7 f63, of one segment in seg_tune.sp (replica driver, taps unloaded) | >= 69.4 ps | 167.46 / 225.65 / 129.30 ps | signoff bench `model`, schematic |
+| `fine_covers_coarse` | fine range over one coarse step, least over C, of one segment in seg_tune.sp (replica driver, taps unloaded) | >= 1.0 | 1.46 / 1.29 / 1.77 | signoff bench `model`, schematic |
 | `loop_lock_tt` | closed loop locks and holds (tt) | >= 1 | 1 (tt) | signoff bench `loop`: settling run (behavioural segments and divider) and transistor run started in lock |
 | `loop_lock` | closed loop locks and holds | >= 1 | 1 / 1 / 1 | signoff bench `loop`, both runs |
 | `loop_quarter` | quarter error in lock, dither included, worst | <= 5 ps | 1.48 / 1.59 / 0.68 ps | signoff bench `loop`, transistor run, both edges of both outputs, no mismatch |

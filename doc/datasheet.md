@@ -611,9 +611,9 @@ schematic):
 | lock back after the stop, worse of low and high (ns, model) | 14.95 | 14.97 | 14.93 | <= 60 |
 | calibration failure: `cal_fail` set, `oe` never high, both inputs (model) | 1 | 1 | 1 | |
 | inputs used for it (GHz) | 6.92, 7.49 | 5.31, 5.75 | 8.68, 9.39 | |
-| segment's least delay, C0 f0 (ps, transistor table) | 32.90 | 44.70 | 24.76 | <= 56.8 |
-| segment's greatest delay, C7 f63 (ps, transistor table) | 166.57 | 224.55 | 128.45 | >= 69.4 |
-| fine range over one coarse step, least (transistor table) | 1.47 | 1.29 | 1.76 | >= 1.0 |
+| least delay, C0 f0, of one segment in seg_tune.sp (ps, replica driver, taps unloaded) | 32.90 | 44.70 | 24.76 | <= 56.8 |
+| greatest delay, C7 f63, of one segment in seg_tune.sp (ps) | 166.57 | 224.55 | 128.45 | >= 69.4 |
+| fine range over one coarse step, least, of one segment in seg_tune.sp | 1.47 | 1.29 | 1.76 | >= 1.0 |
 | fit: line's in-place excess over four bench segments (ps) | 25.48 | 27.55 | 26.14 | |
 | fit: ck_pd against ck_m (ps) | -0.20 | -0.29 | -0.12 | |
 | fit: detector offset, detector bench (ps) | -1.00 | -0.96 | -2.25 | |
@@ -781,7 +781,13 @@ Mean of rise and fall delay. ss runs at 3 GHz, because its longest delay is near
 | rise/fall difference, C0 to C3 (ps) | 1.71 | 1.83 | 3.05 | budget 2 |
 | rise/fall difference, all codes (ps) | 2.86 | 1.83 | 3.11 | |
 
-The signoff bench `model` prints the first three rows at each corner. Tuning curves:
+The figures are of one segment in seg_tune.sp (replica driver, taps unloaded). In place each
+segment is slower, by about a quarter of the line's in-place excess that the model bench's fit
+prints (29.00 / 28.56 / 26.61 ps over four segments at tt / ss / ff, `line_extra_ps` of the
+committed fits written by `python3 -m model.fit` at commit 8718f6a), so the fast end's margin in
+the product is smaller than this table shows.
+
+The signoff bench `model` prints the first three rows at each corner, from the same circuit. Tuning curves:
 `doc/seg_tuning_tt.png`, `doc/seg_tuning_ss.png`, `doc/seg_tuning_ff.png`. The segment has 300
 devices (budget 300).
 
