@@ -525,11 +525,12 @@ Cy y 0 {cwire}
 """
 
 
-def sweep_deck(fin=FIN, codes=SWEEP_CODES):
+def sweep_deck(fin=FIN, codes=SWEEP_CODES, periods=SWEEP_PERIODS, probes=("ck_s", "s1"),
+               title="sweep: slave segment delay at a few codes"):
     """The output path at fin with ld high and c7 set, so the slave's latches follow the bus,
-    which steps through codes every SWEEP_PERIODS periods."""
+    which steps through codes every `periods` periods."""
     per = 1 / fin
-    hold = SWEEP_PERIODS * per
+    hold = periods * per
     sources = []
     for i in range(8):
         sources.append((f"cs{i}", [1 if i == 7 else (thermometer(c) >> i) & 1 for c, _ in codes]))
@@ -546,7 +547,7 @@ def sweep_deck(fin=FIN, codes=SWEEP_CODES):
     stop = len(codes) * hold + per
     bus = " ".join(SLAVE_BUS) + " ld"
     sequencer = "\n".join(lines) + "\nVld ld 0 {vdd}\nVoe oe 0 {vdd}\nVrst rst_n 0 pwl(0 0 20p 0 30p {vdd})\n"
-    return f"""* sweep: slave segment delay at a few codes, {fin / 1e9:.1f} GHz
+    return f"""* {title}, {fin / 1e9:.1f} GHz
 .include header.spice
 .include cells.spice
 .param per={per:.6e}
@@ -557,7 +558,7 @@ def sweep_deck(fin=FIN, codes=SWEEP_CODES):
 set wr_singlescale
 set wr_vecnames
 run
-wrdata sweep.txt v(ck_s) v(s1)
+wrdata sweep.txt {" ".join(f"v({name})" for name in probes)}
 .endc
 .end
 """

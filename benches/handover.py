@@ -172,37 +172,9 @@ def worst(errors):
 # ---------------------------------------------------------------- runs
 
 def sweep_deck(codes, fin=FIN):
-    """The output path at fin with ld high and c7 set, so the slave's latches follow the bus,
-    which steps through codes every HOLD_PERIODS periods."""
-    per = 1 / fin
-    hold = HOLD_PERIODS * per
-    lines = []
-    bits = [(f"cs{i}", [1 if i == 7 else (codestep.thermometer(c) >> i) & 1 for c, _ in codes]) for i in range(8)]
-    bits += [(f"fs{i}", [(f >> i) & 1 for _, f in codes]) for i in range(6)]
-    for name, values in bits:
-        points = [f"0 {{{values[0]}*vdd}}"]
-        for j in range(1, len(values)):
-            at = j * hold
-            points.append(f"{at:.6e} {{{values[j - 1]}*vdd}} {at + 10e-12:.6e} {{{values[j]}*vdd}}")
-        lines.append(f"V{name} {name} 0 pwl({' '.join(points)})")
-    stop = len(codes) * hold + per
-    bus = " ".join(codestep.SLAVE_BUS) + " ld"
-    sequencer = "\n".join(lines) + "\nVld ld 0 {vdd}\nVoe oe 0 {vdd}\nVrst rst_n 0 pwl(0 0 20p 0 30p {vdd})\n"
-    return f"""* hand-over: the output path at {len(codes)} codes, {fin / 1e9:.1f} GHz
-.include header.spice
-.include cells.spice
-.param per={per:.6e}
-{codestep.output_path(bus, sequencer)}
-.options method=trap klu
-.tran 1p {stop:.6e} 0 {MAX_STEP} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata sweep.txt v(ck_s) v(s1) v(out0) v(out90)
-.endc
-.end
-"""
+    """The code-step bench's sweep of the output path, timing both outputs too."""
+    return codestep.sweep_deck(fin, codes, HOLD_PERIODS, ("ck_s", "s1", "out0", "out90"),
+                               f"hand-over: the output path at {len(codes)} codes")
 
 
 def run_sweep(folder, name, codes, env, vdd):
