@@ -24,11 +24,12 @@ ck_pad -> lq_inbuf -+- ck_m  -> seg1 -> seg2 -> seg3 -> seg4 --> lq_bbpd (d)    
 Figures from schematic (transistor) runs on the ASAP7 models unless marked; no layout exists on
 ASAP7. `pending` means not measured yet; every such row stands in `signoff/pending`. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. The rows below come from the last
-complete CI record: `.ci/run` on a clean clone of commit 5b0fec9 on the 8-core machine as it was
-(own TMPDIR, empty HOME): exit 0, `SIGNOFF OPEN`, 20 of 25 rows met, the three faults caught,
-31.4 minutes and 153.8 CPU-minutes, over the 150 CPU-minutes aimed at (`doc/devices.md`,
+complete CI record: `.ci/run` on a clean clone of commit e00a8ec on the 8-core machine as it was
+(own TMPDIR, empty HOME): exit 0, `SIGNOFF OPEN`, 21 of 26 rows met, the three faults caught,
+31.1 minutes and 158.7 CPU-minutes, over the 150 CPU-minutes aimed at (`doc/devices.md`,
 `budget-bench-cpu` in `signoff/pending`). `model_agreement` and `quarter_4g4` miss at ss and
 stand in `signoff/pending`. The datasheet (`doc/datasheet.md`) has every figure with its run.
+
 | row | what | limit | value (tt / ss / ff) | run |
 |---|---|---|---|---|
 | `lock_3g6` | lock from reset, 3.6 GHz (model) | <= 60 ns | 52.05 / 52.07 / 52.03 ns | signoff bench `model`: fit on transistors at the corner, model closed around the RTL |
@@ -48,11 +49,11 @@ stand in `signoff/pending`. The datasheet (`doc/datasheet.md`) has every figure 
 | `quarter_4g4` | quarter error over mismatch, 4.4 GHz | <= 5 ps | 3.32 / **5.98** / 3.11 ps (pending at ss) | signoff bench `mismatch` |
 | `duty_low` | least duty over mismatch | >= 47 % | 48.52 / 48.31 / 49.04 % | signoff bench `mismatch`, out0 and out90 at 3.6 and 4.4 GHz |
 | `duty_high` | greatest duty over mismatch | <= 53 % | 51.73 / 52.96 / 51.31 % | signoff bench `mismatch` |
-| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 105.94 / 105.90 / 107.90 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, both hand-overs |
-| `handover_quarter` | quarter error after the tracker's own coarse hand-over in lock, -40 / 125 C, 0.665 / 0.735 V | <= 5 ps | 2.21 / 2.92 / 1.93 ps (worst of four crossings) | `make handover` by hand at commit 928839d at all twelve crossings: output path on transistors, the logic around four such segments |
+| `min_pulse` | least high or low time through code changes, 4.4 GHz | >= 100 ps | 105.94 / 106.56 / 107.90 ps | signoff bench `codestep`: output path on transistors, changes from the tracker's step rules, the slave's hand-overs to the code of equal delay |
+| `handover_quarter` | quarter error after the tracker's own coarse hand-over in lock, -40 / 125 C, 0.665 / 0.735 V | <= 5 ps | 2.21 / 2.92 / 1.93 ps (worst of four crossings) | signoff bench `handover` at -40 / 125 C and 0.665 / 0.735 V: output path on transistors, the logic around four such segments |
 | `supply_jitter` | jitter for 7 mV pp ripple at 50 MHz, 3.6 GHz, codes held | <= 3 ps pp | 2.06 / 2.52 / 1.34 ps pp | signoff bench `ripple`: output path and divider on transistors, both edges, quasi-static check from vdd +-3.5 mV |
-| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.416 mW (tt) | signoff bench `power`: core on transistors 0.200 mW, logic 0.216 mW from OpenSTA on the synthesised netlist with its own activity |
-| `logic_bench` | failed checks of the logic's bench around the model | 0 | 0 of 85 (tt) | signoff bench `logic` (cocotb on Icarus, typical fit) |
+| `power` | power at 4 GHz, locked, 10 fF loads | <= 2 mW | 0.433 mW (tt) | signoff bench `power`: core on transistors 0.200 mW, logic 0.233 mW from OpenSTA on the synthesised netlist with its own activity |
+| `logic_bench` | failed checks of the logic's bench around the model | 0 | 0 of 127 (tt) | signoff bench `logic` (cocotb on Icarus, typical fit) |
 | `logic_reset` | outputs unknown after reset (Icarus) | 0 | 0 (tt) | signoff bench `logic` (tests/rtl/tb_reset.sv) |
 | `flow_setup` | setup slack, slow and fast, 5 % derate | >= 0 ns | pending (tt) | flow not built |
 | `flow_hold` | hold slack, slow and fast, 5 % derate | >= 0 ns | pending (tt) | flow not built |

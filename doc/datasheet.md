@@ -9,11 +9,13 @@ fixed seeds (section Mismatch) and by nothing else; no figure here is random jit
 
 ## Figures of the last CI run
 
-The table gives every row's figure from `.ci/run` on a clean clone of commit 5b0fec9 on this
+The table gives every row's figure from `.ci/run` on a clean clone of commit e00a8ec on this
 8-core machine as it was (own TMPDIR, empty HOME, nothing else running; schematic): exit 0,
-`SIGNOFF OPEN`, 20 of 25 rows met, the three faults caught, 31.4 minutes and 153.8 CPU-minutes.
-Every bench figure equals that of the failed run of commit 9f0dbe2 just before it, whose logic
-bench failed on its re-acquisition case (design note 129). The sections below give how each bench
+`SIGNOFF OPEN`, 21 of 26 rows met, the three faults caught, 31.1 minutes and 158.7 CPU-minutes.
+Against the run of commit 5b0fec9 before the slave's own bus, `min_pulse` at ss moved from 105.90
+to 106.56 ps (the code-step bench's path to the C0|C1 boundary no longer takes a 16-step from
+C1 f16), power from 0.416 to 0.433 mW (17 more flops), and the logic bench has 127 checks against
+85; every other figure is the same to the digits printed. The sections below give how each bench
 works, the terms and the by-hand runs behind the design changes; where a section's figure
 differs from this table it names the earlier revision that made it. The run's cost is in
 `doc/devices.md`.
@@ -28,12 +30,13 @@ differs from this table it names the earlier revision that made it. The run's co
 | `quarter_3g6` (ps) | 3.34 | 4.78 | 3.22 | <= 5 |
 | `quarter_4g4` (ps) | 3.32 | **5.98** (pending) | 3.11 | <= 5 |
 | `duty_low` / `duty_high` (%) | 48.52 / 51.73 | 48.31 / 52.96 | 49.04 / 51.31 | >= 47 / <= 53 |
-| `min_pulse` (ps) | 105.94 | 105.90 | 107.90 | >= 100 |
+| `min_pulse` (ps) | 105.94 | 106.56 | 107.90 | >= 100 |
+| `handover_quarter` (ps), worst of -40 / 125 C and 0.665 / 0.735 V | 2.21 | 2.92 | 1.93 | <= 5 |
 | `supply_jitter` (ps pp) | 2.06 | 2.52 | 1.34 | <= 3 |
-| `power` (mW, tt): core / logic | 0.416: 0.200 / 0.216 | | | <= 2 |
+| `power` (mW, tt): core / logic | 0.433: 0.200 / 0.233 | | | <= 2 |
 | lock from reset, 3.6 / 4.0 / 4.4 GHz (model, ns) | 52.05 / 46.95 / 42.78 | 52.07 / 46.98 / 42.81 | 52.03 / 46.93 / 42.76 | <= 60 |
-| segment range C0 f0 / C7 f63 (ps), fine over coarse | 33.82 / 167.46, 1.46 | 45.90 / 225.65, 1.29 | 25.58 / 129.30, 1.77 | <= 56.8 / >= 69.4, >= 1.0 |
-| `logic_bench` failures, `logic_reset` unknown outputs | 0 of 85, 0 | | | 0, 0 |
+| segment range C0 f0 / C7 f63 (ps), fine over coarse, of one segment in seg_tune.sp (replica driver, taps unloaded) | 33.82 / 167.46, 1.46 | 45.90 / 225.65, 1.29 | 25.58 / 129.30, 1.77 | <= 56.8 / >= 69.4, >= 1.0 |
+| `logic_bench` failures, `logic_reset` unknown outputs | 0 of 127, 0 | | | 0, 0 |
 
 Against the previous CI record (commit 8a56ad6, before the armed latch window): `quarter_4g4` at
 ss rose from 5.26 to 5.98 ps and `quarter_3g6` fell from 4.93 to 4.78 ps, the worst seed's
@@ -541,6 +544,21 @@ rising edge is inside the segment, as a code landing through a window opened mid
 Clean it gives 110.6 ps; with the fault 98.5 and 98.1 ps, and it fails. Through the code-step
 bench's own changes the fault gives 103.4 ps at tt and 99.3 ps at ss (design note 69).
 
+
+With the slave's own hand-overs (CI run of commit e00a8ec, schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| least high or low time, every change (ps, `min_pulse_ps`) | 105.94 | 106.56 | 107.90 |
+| where | out90 high, fine step of 16 down | out90 high, fine step of 16 down | out90 high, fine step of 16 down |
+| slave's hand-overs, least up / down (ps) | 109.86 / 110.17 | 108.36 / 109.92 | 109.85 / 109.44 |
+| slave's codes of equal delay, down / up: C0\|C1 | f48 / f15 | f55 / f8 | f40 / f23 |
+| C1\|C2 | f42 / f21 | | f34 / f29 |
+| C2\|C3 | | | f40 / f23 |
+| bench CPU (min) | 5.75 | 4.27 | 8.25 |
+
+At ss the least pulse rose from 105.90 ps because the path to the C0|C1 boundary now ends in one
+8-step from C1 f8 instead of a 16-step from C1 f16; a 16-step still runs at the lock code.
 ## Hand-over in lock (signoff bench `handover`, every corner across the supply and temperature range)
 
 When the line drifts in lock (the die warms, the supply moves), the detector's flip walks across
@@ -564,7 +582,8 @@ hand-over, against the same quarter. The masters are taken as four copies of the
 with no mismatch, and the detector's offset is left out.
 
 By hand at commit 928839d on this machine (`make handover CORNER=c VDD=v TEMP=t`, schematic),
-worst of the six hand-overs, after / before, in ps:
+worst of the six hand-overs, after / before, in ps. The CI run of commit e00a8ec gave the same
+figures after the hand-over at every crossing (0.73 to 1.00 CPU-minutes each).
 
 | process | 0.665 V, -40 C | 0.665 V, 125 C | 0.735 V, -40 C | 0.735 V, 125 C |
 |---|---|---|---|---|
@@ -746,24 +765,22 @@ edge and `lock` and `oe` stay high. A last check on every case requires the slav
 the masters' at every rise outside a search. `unknown_outputs` is from the Icarus reset test
 (`tests/rtl/tb_reset.sv`).
 
-From the same CI run (`signoff run`, bench `logic`; `python3 -m model.logic_bench` by hand gives
-the same):
+From the CI run of commit e00a8ec (`signoff run`, bench `logic`; `python3 -m model.logic_bench`
+by hand gives the same):
 
 | figure | value | specification |
 |---|---|---|
-| failed checks (`failures`) | 0 of 85 | 0 |
+| failed checks (`failures`) | 0 of 127 | 0 |
 | unknown outputs after reset (`unknown_outputs`) | 0 | 0 |
-| wall / CPU (min) | 0.13 / 0.08 | |
 
-With the planted fault `hclk_reacq` (re-acquisition started from `hclk` on a lost reference)
-4 checks fail: the bus moves during both stops.
+With the planted fault `hclk_reacq` (re-acquisition started from `hclk` on a lost reference, the
+measurement code forced onto both buses) 4 checks fail: the buses move during both stops.
 
-The table is from the CI run before the hand-over search. `python3 -m model.logic_bench` by hand
-with the search gives 0 failed of 127 checks and 0 unknown outputs. In the hand-over cases the
-masters' first code lands -12 (K 30) and +18 (K 60) fine steps from equal delay going down and
-+14 and -16 going up, and the slave lands within one step of the masters' settled code. The
-re-acquisition case loses lock at 556.2 ns instead of 732.5 ns, because its walk to the end of
-the coarse window crosses a hand-over whose search takes 31 fine steps in 10 rises.
+In the hand-over cases the masters' first code lands -12 (K 30) and +18 (K 60) fine steps from
+equal delay going down and +14 and -16 going up, and the slave lands within one step of the
+masters' settled code. The re-acquisition case loses lock at 556.2 ns instead of 732.5 ns before
+the search, because its walk to the end of the coarse window crosses a hand-over whose search
+takes 31 fine steps in 10 rises.
 
 ## Delay-line segment (`make bench-seg`, `benches/seg_sweep.py`)
 
@@ -783,8 +800,8 @@ Mean of rise and fall delay. ss runs at 3 GHz, because its longest delay is near
 
 The figures are of one segment in seg_tune.sp (replica driver, taps unloaded). In place each
 segment is slower, by about a quarter of the line's in-place excess that the model bench's fit
-prints (29.00 / 28.56 / 26.61 ps over four segments at tt / ss / ff, `line_extra_ps` of the
-committed fits written by `python3 -m model.fit` at commit 8718f6a), so the fast end's margin in
+prints (29.00 / 28.56 / 26.61 ps over four segments at tt / ss / ff, `fit_line_extra_ps` in the
+CI run of commit e00a8ec), so the fast end's margin in
 the product is smaller than this table shows.
 
 The signoff bench `model` prints the first three rows at each corner, from the same circuit. Tuning curves:

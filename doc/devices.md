@@ -31,7 +31,31 @@ the same deck took 21.8 s of CPU with two runs on the 8-core machine, 24.0 s wit
 with eight (design note 51). signoff starts the benches of the three corners side by side and
 they wait for slots, so a bench's wall time includes its waits.
 
-**The last CI run, of commit 5b0fec9** (2026-12-23), on a clean clone on this 8-core machine as
+**The last CI run, of commit e00a8ec** (2026-12-24), on a clean clone on this 8-core machine as
+it was (own TMPDIR, empty HOME, nothing else running, `/usr/bin/time`): exit 0, `SIGNOFF OPEN`
+(21 of 26 rows met: `model_agreement` and `quarter_4g4` at ss and the three flow rows, all in
+`signoff/pending`), the three faults caught, **31.1 minutes of wall time and 158.7 CPU-minutes**
+(user 9472 s, system 50 s). That is over the 150 CPU-minutes aimed at, by 8.7. Each bench's
+CPU-minutes are its own `bench_cpu_minutes`; over its budget in bold:
+
+| bench | tt | ss | ff | budget a corner |
+|---|---|---|---|---|
+| `loop` | 20.78 | 20.40 | **25.68** | 25 |
+| of it: lock point / settling / transistor run / the model bench's fit | 3.68 / 5.22 / 8.73 / 3.13 | 2.99 / 5.33 / 9.32 / 2.75 | 4.82 / 6.09 / 10.64 / 4.11 | |
+| `model` | 3.11 | 3.08 | **4.02** | 4 |
+| `mismatch` | 9.84 | 8.36 | 10.46 | 16 (with the calibration) |
+| `codestep` | 5.75 | 4.27 | **8.25** | 8 |
+| `ripple` | 2.37 | 2.61 | 2.52 | 3.5 |
+| `power` | 4.60 | | | 5 |
+| `handover`, worst of its four crossings (sum of the four) | 1.00 (3.59) | 0.78 (3.05) | 0.83 (3.08) | 1.5 a crossing (set here) |
+| fault `fine_bit5_tied` (the model bench again) | 3.32 | 3.26 | 3.18 | 5 |
+| all of CI (`/usr/bin/time`) | | | | 150 aimed at |
+
+The hand-over bench is new (row `handover_quarter`, twelve runs, 9.7 CPU-minutes in all), and
+the loop decks carry 14 more bus drivers for the slave's own bus. The other benches lie within
+about 15 % of the run of commit 5b0fec9 below, some up and some down, with the same figures.
+
+**The CI run of commit 5b0fec9** (2026-12-23), on a clean clone on this 8-core machine as
 it was (own TMPDIR, empty HOME, nothing else running, `/usr/bin/time`): exit 0, `SIGNOFF OPEN`
 (20 of 25 rows met: `model_agreement` and `quarter_4g4` at ss and the three flow rows, all in
 `signoff/pending`), the three faults caught, **31.4 minutes of wall time and 153.8 CPU-minutes**
