@@ -381,7 +381,9 @@ tracker's two hand-overs (up C f63 -> C+1 f20, down C+1 f0 -> C f43, K = 44) at 
 boundary nearest those codes, at 3.6 and 4.4 GHz, into the latches of all five segments in place
 on the 8 seeds, with the real divider and out0's buffer (commit 939dc56, armed window,
 schematic). A pulse is counted as the change's own where it is shorter than that edge's steady
-width at both codes.
+width at both codes. The run predates the slave's own bus: the masters still take these codes,
+but the slave now holds through the masters' search and moves once, and neither that nor the
+search's steps was run here (`handover-mismatch-search`).
 
 | corner, frequency | seeds' lock codes | boundary | late bits / mixed codes | least landing slack (ps) | least master pulse (ps) | least slave, out0, out90 pulse (ps) |
 |---|---|---|---|---|---|---|
@@ -828,7 +830,7 @@ make the segment 80 to 100 ps long at 4.4 GHz, so the window is short; there the
 C0 f21 and cannot hold those codes with `oe` high. At ss and 3.6 GHz, where they lie near lock,
 all four steps are clean (windows 38 to 61 ps, least pulse 126.6 ps).
 
-The tracker's own hand-overs at ss, up (C f63 to C+1 f20) and down (C+1 f0 to C f43), through
+The hand-overs that the tracker writes on the masters' bus at ss, up (C f63 to C+1 f20) and down (C+1 f0 to C f43), through
 the same deck with the segment's nodes written out (run by hand on the bus-driver commits (b2a1600 to 1737f75)). Each cell
 gives the window, the least high or low time and, in parentheses, how far it falls short of half
 a period less the step; "no load" means no window opened and the old code stayed.
