@@ -8,11 +8,11 @@ cosim_smoke: lq_logic in d_cosim (Icarus through ivlng), digital stimuli only
 *
 * Stimuli: ck_div 500 MHz, hclk 100 MHz, rst_n released at 10 ns, TDC word 0x0000FF0F (taps 1..4
 * high, 5..8 low, 9..16 high: the first low run ends at tap 9, n 9, which the logic's tap table,
-* K0 and count 9's offset decode to C0 f13: x = (TAPPOS of taps 8 and 9 - 2 K0 + 2 XOFF + 1) / 2
-* = (139 + 157 - 322 + 36 + 1) / 2 = 5 in Q.6 (rounded down), f = 32 + round(44 (5 - 32) / 64) = 13),
+* K0 and count 9's offset decode to C0 f11: x = (TAPPOS of taps 8 and 9 - 2 K0 + 2 XOFF + 1) / 2
+* = (137 + 156 - 332 + 40 + 1) / 2 = 1 in Q.6 (rounded down), f = 32 + round(44 (1 - 32) / 64) = 11),
 * bb_q high (slower) to 120 ns then low.
 * Register writes: addr 1 <- 212 = {C 3, f 20} (hclk rise at 65 ns), addr 0 <- 1 (go, 85 ns).
-* Expected: c/f = 255/0 after reset; tdc_en high for one 2 ns cycle; 0/13 after the first load;
+* Expected: c/f = 255/0 after reset; tdc_en high for one 2 ns cycle; 0/11 after the first load;
 * 7/20 at the override; +1 every 2 ck_div cycles while bb_q is high (5 in 20 ns), -1 every 2
 * cycles while it is low; one measurement only; cal_fail low. smoke_failures counts the known answers missed.
 
@@ -90,7 +90,7 @@ end
 if abs(c_meas - (0)) gt 0.01
   let smoke_failures = smoke_failures + 1
 end
-if abs(f_meas - (13)) gt 0.01
+if abs(f_meas - (11)) gt 0.01
   let smoke_failures = smoke_failures + 1
 end
 if abs(c_override - (7)) gt 0.01
