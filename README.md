@@ -94,7 +94,7 @@ and `make crossings` needs tclsh:
 `make test` is the test command that `.ci/run` calls; it ends with `signoff run`, whose last
 line is `SIGNOFF PASS`, `OPEN` (every failure is pending), `FAIL` or `ERROR`. Only `SIGNOFF
 PASS` is signed off. Block benches: `make bench-seg CORNER=ss`, `make bench-latch`,
-`make bench-random`, `make bench-random-reset` (random latch words through reset to the measurement code), `make bench-core-segs`, `make bench-outpath`, `make codestep`, `make bench-step`,
+`make bench-random`, `make bench-random-reset` (random latch words through reset to the measurement code), `make bench-core-segs`, `make bench-outpath`, `make codestep`, `make handover CORNER=ff VDD=0.735 TEMP=125`, `make bench-step`,
 `make bench-refdet` and the rest in the Makefile. Outside CI: `make loop-full CORNER=ss` (the
 whole transistor loop from reset, about half an hour), `make mismatch-check CORNER=ss` (whole-core runs of the
 mismatch seeds beside the bench's per-block sums), `make mismatch-wide CORNER=ss` (the mismatch
