@@ -600,6 +600,15 @@ the search the slave lands at C1 f28 / f29 and the error is 1.37 ps. The bench p
 hand-over's landing code beside the table's code of equal delay (`landing_f_*`, `equal_f_*`) and
 the fine steps per coarse step (`fine_steps_per_coarse_c*`: 30 to 34 at ff, 0.735 V, 125 C).
 
+On the whole transistor core with the logic in d_cosim (by hand at commit f30e7e2, schematic: the
+loop bench's started-in-lock deck, `model.bench.track_deck`, with the corner's temperature set to
+125 C, the logic preset in lock at C2 f1, 4.10 GHz, 42 ns, 16 CPU-minutes), at ff, 0.735 V,
+125 C: the masters stepped to C2 f0, handed over to C1 f43 and searched 27, 19, 23, 25, 26 while
+the slave held C2 f0 (quarter error +0.40 / +3.12 ps, rise / fall); at the size-1 step the slave
+moved to C1 f26 and then dithered with the masters between f25 and f26 (-0.59 to +0.35 ps rise,
++0.33 to +1.21 ps fall). `lock` and `oe` stayed high. Before the search, the same case held
+the slave at C1 f43 with 8.4 ps of quarter error.
+
 The error before the hand-over is the segment's own edge imbalance at the fine ends. At ff,
 0.735 V, 125 C the slave alone at C0 f63 rises in 61.9 ps and falls in 57.5 ps (4 GHz, by hand),
 so in lock at a fine end the falling edge's quarter error reaches 4.83 ps at ff, 0.665 V, -40 C

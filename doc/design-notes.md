@@ -1260,7 +1260,10 @@ design band 1.3 to 1.6 (the row's bar is 1.0).
      bus drivers. The bench now gives 1.37 to 2.92 ps over the twelve crossings (commit 928839d).
      In the logic bench, with K written to 30 and 60 against the tt line's 42, the masters' first
      codes land 12 to 18 fine steps from equal delay and the slave within one step of the
-     masters' settled code.
+     masters' settled code. On the whole transistor core at ff, 0.735 V, 125 C and 4.10 GHz (by hand,
+     started in lock at C2 f1) the masters searched C1 f43, 27, 19, 23, 25, 26 while the slave held
+     C2 f0, and the slave then moved to C1 f26; the worst quarter error was 3.12 ps before the
+     move (the fine end's falling edge) and 1.21 ps after it.
 131. **The hand-over bench's first cut timed edges that were still inside the segment when the
      bus moved.** With `ld` high the slave's latches follow the bus. The first cut timed each
      code's last period, so once the segment's delay passed about 40 % of a period, the falling
