@@ -606,8 +606,8 @@ loop bench's started-in-lock deck, `model.bench.track_deck`, with the corner's t
 125 C: the masters stepped to C2 f0, handed over to C1 f43 and searched 27, 19, 23, 25, 26 while
 the slave held C2 f0 (quarter error +0.40 / +3.12 ps, rise / fall); at the size-1 step the slave
 moved to C1 f26 and then dithered with the masters between f25 and f26 (-0.59 to +0.35 ps rise,
-+0.33 to +1.21 ps fall). `lock` and `oe` stayed high. Before the search, the same case held
-the slave at C1 f43 with 8.4 ps of quarter error.
++0.33 to +1.21 ps fall). `lock` and `oe` stayed high. The whole core was not run on the logic
+before the search; the hand-over bench gave 7.98 ps there (above).
 
 The error before the hand-over is the segment's own edge imbalance at the fine ends. At ff,
 0.735 V, 125 C the slave alone at C0 f63 rises in 61.9 ps and falls in 57.5 ps (4 GHz, by hand),
