@@ -801,9 +801,7 @@ def pick_lock_code(path, vdd, fin=FIN, fine=LOCK_FINE, codes=SWEEP_CODES):
     quarter = 0.25 / fin
     best = None
     for c in sorted({c for c, _ in codes}):
-        d0, d63 = delay[(c, 0)], delay[(c, 63)]
-        if d63 <= d0:
-            raise MeasureError(f"C{c}: delay at f63 not above f0")
+        d0, d63 = coarse_line(delay, c)
         f = int(round((quarter - d0) / (d63 - d0) * 63))
         f = min(max(f, fine[0]), fine[1])
         error = abs(d0 + (d63 - d0) * f / 63 - quarter)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Hand-over bench: quarter error after the tracker's own coarse hand-over in lock."""
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -214,23 +215,22 @@ def run_tb(vvp, table_path, plan):
 
 
 def setup(corner_name, vdd=None, temp=None):
-    """Folder, env and vdd under signoff, or by hand at a corner with its supply and
-    temperature moved to a crossing."""
-    dummies = (ROOT / "cells" / "lq_core.sp").read_text().split(".ends lq_core", 1)
-    if len(dummies) != 2:
-        raise BenchError("cells/lq_core.sp: no '.ends lq_core' before the load dummies")
+    """Folder, env, vdd and temperature under signoff (the code-step bench's set-up), or by hand
+    at a corner with its supply and temperature moved to a crossing."""
     tag = corner_name + (f"-{vdd}V" if vdd is not None else "") + (f"-{temp}C" if temp is not None else "")
-    folder, header, cells, corner, env = ngrun.bench_environment(corner_name, ROOT / "build" / "h-handover" / tag)
+    try:
+        folder, corner, env, _ = codestep.setup(corner_name, ROOT / "build" / "h-handover" / tag)
+    except codestep.BenchError as error:
+        raise BenchError(str(error)) from None
+    header = (folder / "header.spice").read_text()
     if vdd is not None or temp is not None:
-        if "SIGNOFF_DIR" in env:
+        if os.environ.get("SIGNOFF_DIR"):
             raise BenchError("--vdd and --temp are for runs by hand; signoff sets the crossing")
         entry = ngrun.corner(corner_name)
         entry = {**entry, "vdd": vdd if vdd is not None else entry["vdd"],
                  "temp": temp if temp is not None else entry["temp"]}
         header = ngrun.header(entry)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(cells + "\n" + dummies[1])
+        (folder / "header.spice").write_text(header)
     found = re.search(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)", header, re.M | re.I)
     if not found:
         raise BenchError("the header sets no vdd")
